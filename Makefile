@@ -1,0 +1,38 @@
+# Meetrix: make loop (the main job) and make test (what CI runs). Review runs are make targets too;
+# their latest results are recorded in docs/review.md.
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: loop test pytest signoff regulator startup window dev-loop clean
+
+# The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
+# lock transient to docs/lock_transient.png.
+loop:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot docs/lock_transient.png
+
+# The tests: the measurements' pytest cases, then the sign-off run, whole.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/meetrix.toml
+
+# Design-review runs (docs/review.md)
+regulator:
+	$(PYTHON) benches/regulator.py --corner $(CORNER)
+
+startup:
+	$(PYTHON) benches/startup.py --corner $(CORNER)
+
+window:
+	$(PYTHON) benches/window.py --corner $(CORNER)
+
+# The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
+TRAN ?=
+dev-loop:
+	$(PYTHON) benches/dev/loop_dev.py --tran "$(TRAN)" --tag dev
+
+clean:
+	rm -rf build

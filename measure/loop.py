@@ -1,0 +1,129 @@
+"""The locked run's figures, supply power, and the model's agreement on a reference phase step.
+
+Definitions (the project's architecture):
+  locked      over the last 10 reference cycles every cycle holds exactly N output rising edges,
+              the detector error stays within +-1 ps of its mean, and vctrl moves by less than
+              0.5 mV (sampled once a cycle, mid-way between reference edges, away from the pump's
+              pulses);
+  spe_ps      |injected period - mean of the other N - 1|, averaged over those cycles, only from a
+              locked run;
+  spur_dbc    from the output edges of those cycles (spectrum.spur_dbc), only from a locked run;
+  power_mw    vdd x mean supply current over those cycles;
+  model_error_pct  100 max_{k=1..30} |e_tran[k] - e_model[k]| / max_{k>=1} |e_tran[k]|, where
+              e[0] is the step itself.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ._checks import MeasureError, count, increasing, scalar, trace, vector
+from .cycles import _spe, detector_errors, edges_per_cycle, locate_cycles
+from .spectrum import spur_dbc
+
+
+@dataclass(frozen=True)
+class LockStatus:
+    locked: bool
+    counts: np.ndarray        # output edges in each cycle
+    errors_ps: np.ndarray     # detector error at each cycle's reference edge
+    error_dev_ps: float       # largest |error - mean error|
+    vctrl_move_mv: float      # max - min of vctrl sampled mid-cycle
+
+
+def lock_status(t, vctrl, out_edges, ref_edges, fb_edges, n, cycles: int = 10,
+                error_tol: float = 1e-12, vctrl_tol: float = 0.5e-3) -> LockStatus:
+    """Lock over the last `cycles` reference cycles of ref_edges (see the module text)."""
+    t, vctrl = trace(t, vctrl, "vctrl")
+    n = count(n, "N", 1)
+    cycles = count(cycles, "cycles", 1)
+    r = increasing(ref_edges, "reference edges", 2)
+    if r.size < cycles + 1:
+        raise MeasureError(f"{r.size - 1} reference cycles given; {cycles} are needed")
+    r = r[-(cycles + 1):]
+    if r[0] < t[0] or r[-1] > t[-1]:
+        raise MeasureError("the reference cycles reach outside the vctrl record")
+    counts = edges_per_cycle(out_edges, r)
+    err = detector_errors(fb_edges, r[:-1])
+    dev = float(np.max(np.abs(err - err.mean())))
+    mid = np.interp(0.5 * (r[:-1] + r[1:]), t, vctrl)
+    move = float(mid.max() - mid.min())
+    ok = bool(np.all(counts == n) and dev <= scalar(error_tol, "error_tol", nonneg=True)
+              and move < scalar(vctrl_tol, "vctrl_tol", positive=True))
+    return LockStatus(locked=ok, counts=counts, errors_ps=err * 1e12, error_dev_ps=dev * 1e12,
+                      vctrl_move_mv=move * 1e3)
+
+
+def mean_between(t, y, t0, t1) -> float:
+    """Time average of y over [t0, t1] on an uneven grid (trapezoids, interpolated at the ends)."""
+    t, y = trace(t, y, "y")
+    t0, t1 = scalar(t0, "t0"), scalar(t1, "t1")
+    if not t0 < t1:
+        raise MeasureError("the averaging window is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("the averaging window reaches outside the record")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def power_mw(t, i_branch, vdd, t0, t1) -> float:
+    """Supply power vdd x mean drawn current over [t0, t1], in mW.
+
+    i_branch is ngspice's branch current of the voltage source that supplies vdd: positive into its
+    + terminal, so negative while it supplies. A source that absorbs power on average raises (the
+    current's sign or the source is wrong).
+    """
+    vdd = scalar(vdd, "vdd", positive=True)
+    drawn = -mean_between(t, i_branch, t0, t1)
+    if drawn <= 0:
+        raise MeasureError(f"the supply absorbs {-drawn:.3e} A on average: wrong sign or wrong source")
+    return vdd * drawn * 1e3
+
+
+def model_error_pct(e_tran, e_model, k_max: int = 30) -> float:
+    """100 max_{k=1..k_max} |e_tran[k] - e_model[k]| / max_{k>=1} |e_tran[k]|.
+
+    Both sequences are detector errors per reference cycle, k = 0 the cycle of the step. The
+    normaliser is the loop's own response, not the step that injection passes straight through.
+    """
+    k_max = count(k_max, "k_max", 1)
+    a = vector(e_tran, "e_tran", k_max + 1)
+    b = vector(e_model, "e_model", k_max + 1)
+    norm = np.max(np.abs(a[1:]))
+    if norm == 0:
+        raise MeasureError("the transistor run shows no response after the step")
+    return float(100 * np.max(np.abs(a[1:k_max + 1] - b[1:k_max + 1])) / norm)
+
+
+def locked_run_figures(t, vctrl, i_branch, vdd, out_edges, ref_edges, fb_edges, n, latency,
+                       cycles: int = 10) -> dict[str, float]:
+    """locked, power_mw, and (only when locked) spe_ps and spur_dbc, over the same last cycles.
+
+    The cycles are the last `cycles` whole reference cycles whose injected edges, at both ends, are
+    in the output record.
+    """
+    n = count(n, "N", 2)
+    cycles = count(cycles, "cycles", 1)
+    out = increasing(out_edges, "output edges", 2)
+    c = locate_cycles(out, ref_edges, n, latency)
+    js = np.arange(c.n_edges.size)
+    js = js[c.inj[js] >= 1]
+    if js.size < cycles:
+        raise MeasureError(f"{js.size} whole reference cycles found; {cycles} are needed")
+    js = js[-cycles:]
+    r = c.ref[js[0]:js[-1] + 2]
+    status = lock_status(t, vctrl, out, r, fb_edges, n, cycles)
+    fig = {"locked": 1.0 if status.locked else 0.0,
+           "power_mw": power_mw(t, i_branch, vdd, r[0], r[-1])}
+    if status.locked:
+        fig["spe_ps"] = _spe(out, c, js, n).spe_ps
+        i0 = c.inj[js[0]]
+        fig["spur_dbc"] = spur_dbc(out[i0:i0 + cycles * n + 1], n)
+    return fig
+
+
+__all__ = ["LockStatus", "lock_status", "mean_between", "power_mw", "model_error_pct",
+           "locked_run_figures"]

@@ -1,0 +1,8 @@
+"""pytest set-up: the project root on sys.path, so that tests import measure/ (and the rest) as
+packages wherever pytest is started from."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))

@@ -1,0 +1,115 @@
+"""measure.cycles: edges per cycle, detector error, injected edges, static phase error, grid errors,
+deterministic jitter."""
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.cycles import (detector_errors, dj_pp_ps, edges_per_cycle, grid_errors, locate_cycles,
+                            static_phase_error)
+from measure_synth import LATENCY, T_REF, fb_edges, mdll_edges, mdll_segments
+
+
+@pytest.mark.parametrize("n", [10, 20])
+@pytest.mark.parametrize("delta", [2e-12, -2e-12])
+def test_static_phase_error_of_one_shortened_or_lengthened_period(n, delta):
+    out, ref = mdll_edges(n, 12, delta=delta)
+    s = static_phase_error(out, ref, n, LATENCY)
+    assert s.spe_ps == pytest.approx(2.0, abs=1e-6)
+    assert s.signed_ps == pytest.approx(delta * 1e12, abs=1e-6)
+    assert s.per_cycle_ps.size == 12
+
+
+def test_static_phase_error_takes_the_last_cycles_in_either_order():
+    n = 20   # P = (4000 ps - delta) / 20: P(6 ps) - P(2 ps) = -0.2 ps, P(2 ps) - P(-6 ps) = -0.4 ps
+    out, ref = mdll_segments(n, [(2, 6e-12), (10, 2e-12)])
+    np.testing.assert_allclose(static_phase_error(out, ref, n, LATENCY).per_cycle_ps,
+                               [6, 6, 5.8] + [2] * 9, atol=1e-6)
+    assert static_phase_error(out, ref, n, LATENCY, cycles=9).spe_ps == pytest.approx(2.0, abs=1e-6)
+    assert static_phase_error(out, ref, n, LATENCY, cycles=10).spe_ps == pytest.approx(2.38, abs=1e-6)
+    out, ref = mdll_segments(n, [(10, 2e-12), (2, -6e-12)])
+    assert static_phase_error(out, ref, n, LATENCY, cycles=1).spe_ps == pytest.approx(6.0, abs=1e-6)
+    s = static_phase_error(out, ref, n, LATENCY, cycles=2)   # cycles of 1.6 and -6 ps
+    assert (s.spe_ps, s.signed_ps) == (pytest.approx(3.8, abs=1e-6), pytest.approx(-2.2, abs=1e-6))
+    with pytest.raises(MeasureError):
+        static_phase_error(out, ref, n, LATENCY, cycles=13)
+
+
+def test_latency_a_quarter_period_off_raises_instead_of_picking_a_neighbour():
+    n = 20
+    out, ref = mdll_edges(n, 6, delta=2e-12)
+    period = T_REF / n
+    static_phase_error(out, ref, n, LATENCY + 0.2 * period)     # within T/4: same edges
+    with pytest.raises(MeasureError):
+        static_phase_error(out, ref, n, LATENCY + 0.3 * period)
+
+def test_a_cycle_with_an_extra_edge_raises():
+    n = 10
+    out, ref = mdll_edges(n, 6)
+    bad = np.sort(np.append(out, out[26] + 3e-12))
+    with pytest.raises(MeasureError):
+        static_phase_error(bad, ref, n, LATENCY)
+
+
+def test_edges_per_cycle_counts_each_reference_window():
+    n = 10
+    out, ref = mdll_edges(n, 5)
+    np.testing.assert_array_equal(edges_per_cycle(out, ref), [n] * 5)
+    extra = np.sort(np.append(out, ref[2] + 0.5 * T_REF / n + LATENCY))
+    np.testing.assert_array_equal(edges_per_cycle(extra, ref), [n, n, n + 1, n, n])
+
+
+def test_detector_error_sign_is_fb_minus_ref():
+    n = 20
+    _, ref = mdll_edges(n, 4)
+    errs = np.array([3e-12, -5e-12, 0.0, 7e-12, -1e-12])
+    np.testing.assert_allclose(detector_errors(fb_edges(ref, n, errs), ref), errs, atol=1e-21)
+
+
+def test_detector_error_outside_the_fb_record_raises():
+    n = 20
+    _, ref = mdll_edges(n, 4)
+    fb = fb_edges(ref, n)
+    with pytest.raises(MeasureError):
+        detector_errors(fb[fb < ref[2] - 0.6 * T_REF / n], ref)
+
+
+def test_grid_errors_ramp_with_the_period_error():
+    # a line 0.1 ps a period fast against T_ref / N: the k-th edge is k x 0.1 ps early
+    n = 20
+    p = T_REF / n - 0.1e-12
+    ref = 1e-9 + np.arange(5) * T_REF
+    k = np.arange(n)
+    out = np.append((ref[:4, None] + LATENCY + k * p).ravel(), ref[4] + LATENCY)
+    e = grid_errors(out, ref, n, LATENCY)
+    assert e.shape == (4, n)
+    np.testing.assert_allclose(e, np.tile(-k * 0.1e-12, (4, 1)), atol=1e-20)
+
+
+def test_dj_pp_takes_crest_against_trough_in_either_order():
+    crest = np.array([0.0, -1e-12, -3.8e-12])
+    trough = np.array([0.0, 1e-12, 3.8e-12])
+    assert dj_pp_ps(crest, trough) == pytest.approx(7.6, abs=1e-9)
+    assert dj_pp_ps(trough, crest) == pytest.approx(7.6, abs=1e-9)
+    assert dj_pp_ps(crest) == pytest.approx(3.8, abs=1e-9)
+
+
+def test_dj_pp_missing_or_garbled_sets_raise():
+    with pytest.raises(MeasureError):
+        dj_pp_ps()
+    with pytest.raises(MeasureError):
+        dj_pp_ps([0.0, 1e-12], [])
+    with pytest.raises(MeasureError):
+        dj_pp_ps([0.0, np.nan])
+    with pytest.raises(MeasureError):
+        dj_pp_ps([0.0, 1e-12], None)
+
+
+def test_locate_cycles_needs_two_reference_edges_inside_the_record():
+    n = 10
+    out, ref = mdll_edges(n, 3)
+    c = locate_cycles(out, ref, n, LATENCY)
+    np.testing.assert_array_equal(c.inj, [1, 11, 21, 31])
+    with pytest.raises(MeasureError):
+        locate_cycles(out[:5], ref, n, LATENCY)
+    with pytest.raises(MeasureError):
+        locate_cycles(out, ref, 0, LATENCY)

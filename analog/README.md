@@ -1,0 +1,60 @@
+# analog/: the eight blocks and their top level
+
+One subcircuit a file, named as the file, ports in the order of the architecture's block table.
+`mdll.sp` joins the eight blocks with the stated wire loads and holds no device of its own.
+
+## Conventions (every block)
+
+- Devices are ASAP7 `nmos_lvt` / `pmos_lvt` (BSIM-CMG through OSDI): instance names start with `N`,
+  sized by `nfin` (fins a finger) and `nf` (fingers). Each device has a short comment beside it with
+  the reason for its size.
+- The deck header defines `vdd`, `cscale`, `rscale`, `wire`, `avt`; blocks use them and never redefine
+  them. Every capacitor is ideal and written `{value*cscale}`; every resistor `{value*rscale}`.
+- Wire load: each net inside a block (not a port) carries `Cw_<net> <net> <vss> {0.15f*wire*cscale}`.
+  Nets between blocks carry 1 fF × wire and the reference route 5 fF × wire; those are in `mdll.sp`.
+- No ideal source, switch, delay, behavioural source or amplifier inside or between blocks.
+- Control inputs (en, step, preset, rst, codes) are CMOS levels on vdd, active high, driven in the
+  benches through kit cells (`*_ASAP7_75t_L`) from PWL sources with 30 ps edges.
+
+## Supplies and levels
+
+| domain | supply | blocks |
+|---|---|---|
+| core | vdd = 0.70 V (0.665 ss, 0.735 ff) | pfd logic, counter, out_buffer chain, pump, bias, regulator |
+| line | vreg = vctrl, lock window 0.40–0.47 V | ring, last stage of pfd's ref buffer, input side of out_buffer's restorer |
+
+## Timing protocol (one reference cycle, line period T = Tref/N)
+
+Times are at the mux input (ring stage 1). fb_p is stage 4's output fed back to the mux; it rises at
+k·T. The N-th rising edge is replaced by ref_p's rising edge during the select slot.
+
+- ring `out_p/out_n`: stage 2's outputs, polarity chosen so that `out_p` rises two stage delays
+  (≈ T/4) after a rising edge at the mux input: the injected edge is a rising edge of `out_p`.
+- out_buffer `out`: rises with `in_p` (the user's clock; the injected edge is a rising edge of out).
+  `clk_int` is the opposite polarity: it rises when `in_p` falls, i.e. ≈ T/4 *before* each rising edge
+  at the mux input, plus the restorer's latency.
+- counter counts `clk_int` rising edges. Cycle 0 is the injected cycle. `tc` is high for exactly the
+  clk_int cycle N−1 (it rises after the clk_int edge that starts cycle N−1, falls after the next one).
+  `fbdiv` rises after the clk_int edge that starts cycle 1 and falls after the one that starts cycle
+  ⌈N/2⌉+1: its falling edge is mid-count. Latency clk_int↑ → tc, fbdiv ≤ 60 ps at ss.
+- pfd opens the slot (`sel_p` high, `sel_n` low) on fb_p's falling edge (fb_n rising, restored) in the
+  cycle where tc is high: the slot is self-timed from the line and scales with N; tc only enables it
+  (tc must be stable from ≈ T/4 + 60 ps before to ≈ T/2 after that edge, which holds for latency
+  clk_int→tc below 3T/4). The slot closes on the later of the ref_p and fb_p rising edges
+  (C-element). ref_ok low or en_inj low hold the slot closed.
+- PFD: cleared while fbdiv is high and while en_inj is low; ref accepted from mid-count (fbdiv low),
+  fb only inside the slot. up = ref leads fb (the line is slow): the pump raises vctrl, vreg rises,
+  the line speeds up.
+
+## Block ports and budgets
+
+| block | ports | notes |
+|---|---|---|
+| bias | vdd vss ref en step nb_cp nb_reg vc_preset | nb_cp, nb_reg: gate voltages of diode-connected nmos_lvt mirrors (the pump and regulator mirror them); vc_preset 0.44 V, 0.47 V with step, ±10 mV over corners; ≤ 40 µA |
+| pfd | vdd vss vreg ref_in tc clk_int fb_p fb_n en_inj trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol |
+| pump | vdd vss vctrl up upb dn dnb nb_cp en gain0..gain2 | Icp = Iunit × (0.6 + code/7), up sources into vctrl |
+| loop_filter | vdd vss vctrl vc_preset preset | C_lf, preset switch |
+| regulator | vdd vss vctrl vreg nb_reg en | vreg follows vctrl; PMOS pass device carries the line current |
+| ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n | band code 0 = fastest |
+| counter | vdd vss clk_int n0..n4 rst tc fbdiv | N = n4..n0, 10..20 |
+| out_buffer | vdd vss vreg in_p in_n out clk_int | out drives 25 fF |
