@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window dev-loop clean
+.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to docs/lock_transient.png.
@@ -28,6 +28,9 @@ startup:
 
 window:
 	$(PYTHON) benches/window.py --corner $(CORNER)
+
+refloss:
+	$(PYTHON) benches/refloss.py --corner $(CORNER)
 
 # The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
 TRAN ?=

@@ -6,8 +6,8 @@
 *    gives I0 = n*VT*ln(8)/R1 ~ 2.5 uA. Its temperature rise (T) and the resistor spread (rscale)
 *    cancel at the three corners (ss: hot and R x1.2; ff: cold and R x0.8). A resistor start-up
 *    (Rsu, Nst1, Nst2) turns on only while nbm is low. Outputs of this branch:
-*      nb_reg    : diode NREGD (nmos_lvt nfin=2 nf=1) fed 5 uA (2 x I0) by NREGP.
-*      vc_preset : a gate-voltage multiplier. NVM carries ~2.5 uA per fin, the density where the
+*      nb_reg    : diode NREGD (nmos_lvt nfin=2 nf=1) fed 5 uA = 2 vg/RREG by NREGP (see below).
+*      vc_preset : a gate-voltage multiplier. NVM carries ~2.2 uA per fin, near the density where the
 *                  nmos_lvt gate-source voltage is the same at tt/25 C, ss/105 C and ff/-40 C
 *                  (~0.30 V: the slow corner's higher threshold is offset by its heat, the fast
 *                  corner's lower threshold by its cold). Its gate hangs on a tap of the chain
@@ -20,9 +20,11 @@
 *    ph1/ph2 made from ref, is held at vb = Vgs(NVM) by the OTA NA1..NA5 driving NPSC; so
 *    I_sc = vb * CB * fref (CB is x cscale, so Icp/C_lf holds over the passive spread). NPCP copies
 *    I_sc into the diode NCPD (nmos_lvt nfin=5 nf=1, Iunit/7 = 5.71 uA, 1.14 uA per fin); RF/CF filter
-*    the 250 MHz ripple before nb_cp. If ref stops, I_sc falls to zero (the pump is off then).
+*    the 250 MHz ripple before nb_cp. If ref stops, I_sc decays to zero (the pump is off then);
+*    from en rising (ref running) it settled in ~0.5 us at tt in the bias bench; a restart after ref
+*    returns was not simulated.
 * en (active high) turns everything on; en low pulls nb_cp, nb_reg and the mirror lines off.
-* Budget: ~35 uA at tt (I0 x 2 + 5 + 10 + OTA 2.5 + 2 x 5.7 + clock logic).
+* Budget at tt: I0 x 2 (5) + OTA tails 2.5 + nb_reg 2.5 + 5 + vc_preset 7.5 + SC 2.9 + 5.7 + clock ~ 32 uA.
 *
 * The lead may retune the pump's unit current: Iunit is set by the parameter iunit below (CB scales
 * with it; vb_nom is the nominal vb, fref_nom the reference).
@@ -50,8 +52,20 @@ NSTD st enb vss vss nmos_lvt nfin=1 nf=1        $ no start-up while en is low
 NOFF1 pb en vdd vdd pmos_lvt nfin=1 nf=1        $ en low: PMOS mirror line off
 NOFF2 nbm enb vss vss nmos_lvt nfin=1 nf=1      $ en low: NMOS line off
 
-* ---- nb_reg: 5 uA diode for the regulator ----
-NREGP nb_reg pb vdd vdd pmos_lvt nfin=4 nf=2    $ 2 x N4: 5 uA
+* ---- nb_reg: 5 uA diode for the regulator, from vg/RREG (flat in temperature, x 1/rscale) ----
+* The OTA NRA1..NRA5 holds r at vg (~0.29 V, the flat-temperature gate voltage of NVM), so NRP
+* carries vg/RREG = 2.5 uA and NREGP twice that. A copy of I0 (PTAT) would move +31% at tt/105 C and
+* +59% at ff/105 C (I0 ~ T/R); this current moves only with rscale (0.83x at ss, 1.25x at ff).
+NRA1 ra1d r rtl vss nmos_lvt nfin=4 nf=2        $ OTA + input (diode side), low density like the SC OTA
+NRA2 pr vg rtl vss nmos_lvt nfin=4 nf=2         $ OTA - input at vg
+NRA3 rtl nbm vss vss nmos_lvt nfin=1 nf=1       $ tail: half of I0 (1.25 uA)
+NRA4 ra1d ra1d vdd vdd pmos_lvt nfin=2 nf=1     $ mirror load
+NRA5 pr ra1d vdd vdd pmos_lvt nfin=2 nf=1
+NRP r pr vdd vdd pmos_lvt nfin=4 nf=1           $ 2.5 uA into RREG, 0.62 uA per fin (as N4)
+RREG r vss {116k*rscale}                        $ vg/RREG = 2.5 uA
+CCR pr vdd {0.5p*cscale}                        $ dominant pole of this loop (r's pole is ~GHz)
+NOFF7 pr en vdd vdd pmos_lvt nfin=1 nf=1        $ en low: NRP/NREGP off
+NREGP nb_reg pr vdd vdd pmos_lvt nfin=4 nf=2    $ 2 x NRP: 5 uA; drain ~0.30 V like r
 NREGD nb_reg nb_reg vss vss nmos_lvt nfin=2 nf=1 $ the diode the regulator mirrors (contract: nfin=2 nf=1, 5 uA)
 NOFF3 nb_reg enb vss vss nmos_lvt nfin=1 nf=1   $ en low: regulator bias off
 
@@ -144,4 +158,8 @@ Cw_atl atl vss {0.15f*wire*cscale}
 Cw_pg pg vss {0.15f*wire*cscale}
 Cw_ccz ccz vss {0.15f*wire*cscale}
 Cw_ncpd ncpd vss {0.15f*wire*cscale}
+Cw_ra1d ra1d vss {0.15f*wire*cscale}
+Cw_rtl rtl vss {0.15f*wire*cscale}
+Cw_pr pr vss {0.15f*wire*cscale}
+Cw_r r vss {0.15f*wire*cscale}
 .ends bias

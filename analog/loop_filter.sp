@@ -10,8 +10,8 @@
 * presetb is made here from preset.
 
 .subckt loop_filter vdd vss vctrl vc_preset preset
-.param c_lf=2p
-C_LF vctrl vss {c_lf*cscale}                    $ loop capacitor (nominal 2 pF)
+.param c_lf=4p
+C_LF vctrl vss {c_lf*cscale}                    $ loop capacitor 4 pF: beta = Icp kv/(C_lf fref) = 0.25 at kv 6.1/V, gain 1.03 (the first closed loop showed beta 0.5 with 2 pF)
 NPS_N vctrl preset vc_preset vss nmos_lvt nfin=4 nf=2   $ TG n side: at 0.44-0.47 V it has only vdd-0.47 of drive
 NPS_P vctrl presetb vc_preset vdd pmos_lvt nfin=4 nf=2  $ TG p side: carries most of the on-conductance at 0.44-0.47 V
 NPI_P presetb preset vdd vdd pmos_lvt nfin=1 nf=1  $ minimum inverter for the p-side gate; preset is static

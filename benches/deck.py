@@ -10,7 +10,11 @@ tree root).
 """
 from __future__ import annotations
 
+import os
+import re
 from pathlib import Path
+
+import numpy as np
 
 import spice
 
@@ -57,46 +61,55 @@ def level_pwl(changes: list[tuple[float, int]], start: int = 0) -> str:
     return "pwl(" + " ".join(f"{t:.7e} {{{v}*vdd}}" for t, v in pts) + ")"
 
 
-def settle_bias(corner: str, rundir: Path, vctrl: float, gain: int,
-                 t_settle: float = 480e-9) -> dict[str, float]:
-    """Node voltages of the bias cell and the pump after t_settle of a short run of those two
-    blocks alone (ref running through the kit buffer, en and the pump on, up and dn low, vctrl held).
+def _bias_with_average_resistor() -> str:
+    """The bias cell's subcircuit with its switched-capacitor resistor (NS1, NS2, CB) replaced by
+    the resistance it averages to, 1/(CB fref). Used only to compute a starting point."""
+    env = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(env).read_text() if env else (ROOT / "analog" / "bias.sp").read_text()
+    m = re.search(r"^\.subckt bias\b.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not m:
+        raise spice.SpiceError("the bias subcircuit is not in the netlist")
+    lines = m.group(0).splitlines()
+    kept = [l for l in lines if not re.match(r"^(NS1|NS2|CB)\s", l)]
+    if len(lines) - len(kept) != 3:
+        raise spice.SpiceError("the bias cell's switched-capacitor resistor (NS1, NS2, CB) was not found")
+    kept.insert(len(kept) - 1, "Rsc_avg x vss {1/(cb_sc*cscale*250meg)}")
+    return "\n".join(kept).replace(".subckt bias", ".subckt bias_avg", 1).replace(
+        ".ends bias", ".ends bias_avg") + "\n"
 
-    The bias cell's switched-capacitor reference takes a few hundred ns to settle from its
-    operating point, longer than a whole-loop run can afford; the whole-loop decks start from this
-    state (mdll_deck's ic). t_settle is a whole number of reference periods, so the snapshot has the
-    reference phase of the whole deck's t = 0 (reference low, first rising edge 2 ns later).
+
+def bias_start(corner: str, rundir: Path, vctrl: float, gain: int) -> dict[str, float]:
+    """Starting node voltages for the bias cell and the pump: those two blocks after 3 us from rest,
+    with the bias cell's switched-capacitor resistor replaced by its average resistance.
+
+    The real bias cell settles over about a microsecond from its own operating point (its loop is
+    slow and slews from rest), far longer than a whole-loop run can afford; the whole-loop decks start
+    from this state instead (mdll_deck's ic), and the transient then runs the real circuit.
     """
     rundir.mkdir(parents=True, exist_ok=True)
-    kit = spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir)
-    g = " ".join("hi" if b else "lo" for b in bits(gain, 3))
-    ncyc = int(round(t_settle / TREF)) + 1
+    g = " ".join(f"{{{b}*vdd}}" for b in bits(gain, 3))
     text = "\n".join([
-        "* bias and pump settling run", spice.header_text(corner),
-        spice.netlist_text(["bias", "pump"]), kit,
-        "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
-        *TIES,
-        f"Vref refsrc 0 {ref_pwl(2e-9, ncyc)}", "Xrefbuf 0 vdrv refsrc ref_in BUFx2_ASAP7_75t_L",
-        "Cw_ref_in ref_in 0 {5f*wire*cscale}",
-        "Xbias vdd 0 ref_in hi lo nb_cp nb_reg vc_preset bias",
-        f"Xpump vdd 0 vctrl lo hi lo hi nb_cp hi {g} pump",
-        "Cw_nb_cp nb_cp 0 {1f*wire*cscale}", "Cw_nb_reg nb_reg 0 {1f*wire*cscale}",
-        # the regulator's mirror input on nb_reg: its tail device gate, about 30 fins
-        "Cl_nb_reg nb_reg 0 {2f*cscale}",
+        "* bias and pump starting point (DC, average switched-capacitor resistance)",
+        spice.header_text(corner), spice.netlist_text(["pump"]), _bias_with_average_resistor(),
+        "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Ven en 0 {vdd}", "Vstep step 0 0",
+        "Xbias vdd 0 ref_in en step nb_cp nb_reg vc_preset bias_avg",
+        f"Vg0 g0 0 {g.split()[0]}", f"Vg1 g1 0 {g.split()[1]}", f"Vg2 g2 0 {g.split()[2]}",
+        "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+        "Xpump vdd 0 vctrl up upb dn dnb nb_cp en g0 g1 g2 pump",
         f"Vhold vctrl 0 {vctrl}",
-        f".tran 20p {t_settle:.7e}", ".control", "set filetype=binary", "option method=trap",
-        "option abstol=1e-11", "save all", "run", "write run.raw all", ".endc", ".end"]) + "\n"
-    d = spice.run(text, rundir, tstop=t_settle)
+        # From rest (uic) with vdd on: the start-up branch starts the bias as it does on the chip.
+        # No clock runs in this deck, so large steps serve; 3 us covers the slowest loop.
+        ".tran 200p 3u uic", ".control", "set filetype=binary", "option method=gear",
+        "option abstol=1e-11", "save all", "run", "write start.raw all", ".endc", ".end"]) + "\n"
+    d = spice.run(text, rundir, name="start", tstop=3e-6)
     out = {}
     for name, v in d.items():
-        if not name.startswith("v(") and name != "time":
-            name = f"v({name})"
-        if name.startswith("v(xbias.") or name.startswith("v(xpump."):
-            out["xdut." + name[2:-1]] = float(v[-1])
-        elif name in ("v(nb_cp)", "v(nb_reg)", "v(vc_preset)"):
-            out["xdut." + name[2:-1]] = float(v[-1])
+        key = name[2:-1] if name.startswith("v(") else name
+        if key.startswith(("xbias.", "xpump.")) or key in ("nb_cp", "nb_reg", "vc_preset"):
+            if "#" not in key:
+                out["xdut." + key] = float(v[-1])
     if "xdut.nb_cp" not in out:
-        raise spice.SpiceError(f"settling run in {rundir} gave no nb_cp")
+        raise spice.SpiceError(f"the starting point in {rundir} gave no nb_cp")
     return out
 
 

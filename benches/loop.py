@@ -5,11 +5,12 @@ Under signoff (a command bench) the corner comes from $SIGNOFF_HEADER and the ei
 $SIGNOFF_NETLIST; standalone (`make loop`), from the corner table and analog/. Either way the deck
 is analog/mdll.sp with its eight transistor blocks: no behavioural element. The reference enters
 through a kit buffer (BUFx2_ASAP7_75t_L) driven by a PWL source with 30 ps edges; the controls that
-change come through kit buffers, the static codes through kit tie cells; the kit cells have their
+change come through kit buffers, the static codes through two kit buffers (hi, lo); the kit cells have their
 own supply, so power_mw is the IP's alone.
 
 Steps:
- 1. preset band code: the code chosen for this corner (BAND_PRESET, with the run that chose it);
+ 1. preset band code: the code chosen for this corner (BAND_PRESET, with the run that chose it); the
+    bias cell and pump start from their settled state (deck.bias_start);
  2. lock vctrl: short runs with vctrl held by a source (injection and pump on) find where the pump's
     net charge per reference cycle is zero, to 50 uV or better (rounds of three runs in parallel,
     at most SEARCH_ROUNDS rounds);
@@ -54,15 +55,17 @@ VTOL = 50e-6           # lock vctrl found to this or better
 GAIN = 3               # pump gain code (0.6 + 3/7 = 1.03 x 40 uA)
 TRIM = 0               # delay trim code (signed; 0 = no offset)
 
-# Preset band code per corner: the code whose free-running frequency at vreg = vc_preset (0.44 V) is
-# nearest 5 GHz, from the ring's tuning sweep (benches/dev/ring_tb.py --corner tt: code 4 5.28 GHz,
-# code 5 4.86 GHz at 0.44 V... see docs/design-notes.md). Corners other than tt are pending.
+# Preset band code per corner, a stated constant: tt code 5, chosen by the ring's tuning sweep
+# `python3 benches/dev/ring_tb.py --corner tt --codes 4,5,6` (code 5: 4.10 / 5.32 / 6.25 GHz at vreg
+# 0.40 / 0.44 / 0.47 V, so 5 GHz lies inside the lock window). VCTRL_GUESS centres the lock-vctrl
+# search: 422.15 mV is where the first whole-loop run at tt locked (docs/design-notes.md). The
+# corners ss and ff are not built yet: the bench stops there with a failure (signoff/pending).
 BAND_PRESET = {"tt": 5}
-VCTRL_GUESS = {"tt": 0.427}
+VCTRL_GUESS = {"tt": 0.4222}
 
 
 def deck(corner: str, rundir: Path, band: int, ncyc: int, vctrl0: float, held: bool,
-         step_from: int | None, k_close: int = K_CLOSE) -> str:
+         step_from: int | None, ic: dict[str, float], k_close: int = K_CLOSE) -> str:
     """The whole deck, closed (vctrl starts at vctrl0) or with vctrl held at vctrl0.
 
     The counter starts just after a reference edge, so that its first slot (19.5 line periods later)
@@ -84,7 +87,7 @@ def deck(corner: str, rundir: Path, band: int, ncyc: int, vctrl0: float, held: b
                        ref=D.ref_pwl(T_REF0, ncyc + 1, shifts), controls=controls,
                        tstop=T_REF0 + ncyc * TREF - 1e-10, saves=saves,
                        vctrl_hold=vctrl0 if held else None, vctrl_ic=None if held else vctrl0,
-                       title=f"MDLL loop bench ({'held vctrl' if held else 'closed'})")
+                       title=f"MDLL loop bench ({'held vctrl' if held else 'closed'})", ic=ic)
 
 
 def ref_edges(d) -> np.ndarray:
@@ -92,11 +95,11 @@ def ref_edges(d) -> np.ndarray:
     return E.crossings(d["time"], d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=0.1 * vreg)
 
 
-def held_charge(corner: str, rundir: Path, band: int, v: float) -> float:
+def held_charge(corner: str, rundir: Path, band: int, v: float, ic: dict[str, float]) -> float:
     """Mean net charge (C) that the pump puts into vctrl per reference cycle with vctrl held at v:
     the cycles of reference edges 2 and 3 (edge 1 is the first injection, which aligns the line)."""
     ncyc = 4
-    d = spice.run(deck(corner, rundir, band, ncyc, v, True, None, k_close=1), rundir,
+    d = spice.run(deck(corner, rundir, band, ncyc, v, True, None, ic, k_close=1), rundir,
                   tstop=T_REF0 + ncyc * TREF - 1e-10)
     t = d["time"]
     r = ref_edges(d)
@@ -113,7 +116,8 @@ def held_charge(corner: str, rundir: Path, band: int, v: float) -> float:
     return float(np.mean(q))
 
 
-def find_lock_vctrl(corner: str, base: Path, band: int, v0: float) -> tuple[float, list]:
+def find_lock_vctrl(corner: str, base: Path, band: int, v0: float,
+                    ic: dict[str, float]) -> tuple[float, list]:
     """The vctrl where the pump's net charge per cycle is zero, to VTOL or better.
 
     Each round runs three held values in parallel (one ngspice thread each) and takes the root of
@@ -121,18 +125,21 @@ def find_lock_vctrl(corner: str, base: Path, band: int, v0: float) -> tuple[floa
     Done when two successive roots agree within VTOL; fails after SEARCH_ROUNDS rounds.
     """
     hist = []
-    centre, span = v0, 3e-3
+    # +-1 mV moves the held line's error by about +-25 ps at tt, inside its capture range
+    centre, span = v0, 1e-3
     prev = None
     for rnd in range(SEARCH_ROUNDS):
         vs = [centre - span, centre, centre + span]
         dirs = [base / f"held_r{rnd}_{k}" for k in range(3)]
         with ThreadPoolExecutor(3) as ex:
-            qs = list(ex.map(lambda a: held_charge(corner, a[0], band, a[1]), zip(dirs, vs)))
+            qs = list(ex.map(lambda a: held_charge(corner, a[0], band, a[1], ic), zip(dirs, vs)))
         hist += list(zip(vs, qs))
         slope, icpt = np.polyfit(vs, qs, 1)
         if slope >= 0:
             raise MeasureError(f"lock vctrl search: charge does not fall with vctrl: {hist}")
-        root = float(np.clip(-icpt / slope, 0.30, 0.55))
+        root = float(-icpt / slope)
+        if not 0.30 <= root <= 0.55:
+            raise MeasureError(f"lock vctrl search: root {root:.4f} V outside 0.30-0.55 V: {hist}")
         if prev is not None and abs(root - prev) < VTOL:
             return root, hist
         prev, centre, span = root, root, span / 10
@@ -191,13 +198,14 @@ def main() -> int:
         return 1
     band = BAND_PRESET[corner]
     try:
-        v_lock, hist = find_lock_vctrl(corner, base, band, VCTRL_GUESS[corner])
+        ic = D.bias_start(corner, base / "bias_start", VCTRL_GUESS[corner], GAIN)
+        v_lock, hist = find_lock_vctrl(corner, base, band, VCTRL_GUESS[corner], ic)
         for k, (v, q) in enumerate(hist):
             print(f"# held run {k}: vctrl {v*1e3:.4f} mV, net charge {q*1e15:+.4f} fC/cycle")
         print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
         ncyc = K_CLOSE + 1 + STEP_AT + AFTER
         step_from = K_CLOSE + 1 + STEP_AT
-        d = spice.run(deck(corner, base / "closed", band, ncyc, v_lock, False, step_from),
+        d = spice.run(deck(corner, base / "closed", band, ncyc, v_lock, False, step_from, ic),
                       base / "closed", tstop=T_REF0 + ncyc * TREF - 1e-10)
         t = d["time"]
         vdd = cv["vdd"]

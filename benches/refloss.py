@@ -5,8 +5,9 @@
 The deck is benches/deck.py's mdll_deck, closed as benches/loop.py closes it: the same band code
 (loop.BAND_PRESET), N = 20, pump gain and trim codes, controls and timing (line reset released at
 0.5 ns, counter and injection just after the first reference edge, the pump on at the mid-count of
-cycle loop.K_CLOSE); vctrl starts at --vctrl (default: loop.VCTRL_GUESS for the corner, 0.44 V where
-it has none). The reference runs STOP_AFTER cycles and then stays low (deck.ref_pwl's stop_after).
+cycle loop.K_CLOSE); the bias cell and the pump start from deck.bias_start's settled state; vctrl
+starts at --vctrl (default: loop.VCTRL_GUESS for the corner, 0.44 V where it has none). The
+reference runs STOP_AFTER cycles and then stays low (deck.ref_pwl's stop_after).
 
 Corners without a preset band code (loop.BAND_PRESET): the bench first picks the code whose
 free-running line runs nearest 5 GHz with vctrl held at 0.44 V (the whole deck, injection and pump
@@ -19,9 +20,15 @@ Figures (`name = number`), from the one closed run:
   line_ghz_after   the output's frequency over those windows
   pump_off         1 when xdut.up and xdut.dn stay below vdd/2 from ref_ok's fall (+0.1 ns, the
                    clear's gate delays) to the end
-  vctrl_drift_mv   vctrl at last edge + 100 ns minus vctrl at the last edge (no limit: reported);
-                   vctrl_drift_after_trip_mv the same from ref_ok's fall
-  refloss_ok       1 when the trip is within 8 ns, line_runs and pump_off
+  vctrl_drift_mv   vctrl at last edge + 100 ns minus vctrl at the last edge;
+                   vctrl_drift_after_trip_mv the same from ref_ok's fall; vctrl_min_mv and
+                   vctrl_max_mv over those 100 ns
+  vctrl_held       1 when vctrl stays inside the lock window, 0.40-0.47 V, through those 100 ns.
+                   The architecture has the line free-run "on its held vctrl" after a reference
+                   loss; the window is the range in which every target locks, so a vctrl that leaves
+                   it has not been held. (The brief gave vctrl_drift_mv no limit; this one is the
+                   bench's, from the architecture's lock window.)
+  refloss_ok       1 when the trip is within 8 ns, line_runs, pump_off and vctrl_held
   locked_before    measure.loop's lock test over the last LOCK_CYCLES cycles before the stop
                    (reported, not part of refloss_ok)
   wall_min
@@ -58,6 +65,7 @@ STOP_AFTER = 12        # reference cycles before the stop (the pump runs from th
 SPAN = 100e-9          # run on after the last reference edge
 WINDOW = 4e-9          # output edges counted per window
 TRIP_LIMIT = 8e-9      # two reference periods
+WINDOW_V = (0.40, 0.47)  # the lock window (architecture): vctrl_held
 LOCK_CYCLES = 4        # cycles before the stop that the lock test looks at
 VC_PRESET = 0.44       # vc_preset: the band search's control voltage
 F_TARGET = 5e9
@@ -75,7 +83,7 @@ def controls(k_close: int = LP.K_CLOSE) -> dict:
             "cp_en": D.level_pwl([(t_cp, 1)])}
 
 
-def free_ghz(corner: str, rundir: Path, band: int) -> float:
+def free_ghz(corner: str, rundir: Path, band: int, ic: dict[str, float]) -> float:
     """Free-running line frequency (GHz) at vctrl held at VC_PRESET: injection and pump off."""
     ctl = {"en": 1, "step": 0, "preset": 0, "rst_line": D.level_pwl([(0.3e-9, 0)], start=1),
            "rst_count": D.level_pwl([(0.4e-9, 0)], start=1), "inj_en": 0, "cp_en": 0}
@@ -83,7 +91,7 @@ def free_ghz(corner: str, rundir: Path, band: int) -> float:
     deck = D.mdll_deck(corner, rundir, band=band, n=LP.N, gain=LP.GAIN, trim=LP.TRIM,
                        ref=D.ref_pwl(LP.T_REF0, 1), controls=ctl, tstop=tstop,
                        saves=["v(xdut.out_p)", "v(xdut.out_n)", "v(vreg)"], vctrl_hold=VC_PRESET,
-                       title=f"free-running line, band {band}")
+                       title=f"free-running line, band {band}", ic=ic)
     d = spice.run(deck, rundir, tstop=tstop)
     t = d["time"]
     vreg = float(np.median(d["v(vreg)"][t > 1e-9]))
@@ -91,27 +99,28 @@ def free_ghz(corner: str, rundir: Path, band: int) -> float:
     return E.frequency(up[up > 1.5e-9]) / 1e9
 
 
-def find_band(corner: str, base: Path) -> int:
+def find_band(corner: str, base: Path, ic: dict[str, float]) -> int:
     """Binary search (bit 4 down to bit 0) for the code nearest F_TARGET; code 0 is the fastest."""
     code, seen = 0, {}
     for bit in range(4, -1, -1):
         trial = code | (1 << bit)
-        seen[trial] = free_ghz(corner, base / f"band_{trial}", trial)
+        seen[trial] = free_ghz(corner, base / f"band_{trial}", trial, ic)
         print(f"# band {trial}: {seen[trial]:.4f} GHz free running at vctrl {VC_PRESET} V")
         if seen[trial] * 1e9 >= F_TARGET:   # still fast enough: keep the capacitor
             code = trial
     if code not in seen:
-        seen[code] = free_ghz(corner, base / f"band_{code}", code)
+        seen[code] = free_ghz(corner, base / f"band_{code}", code, ic)
         print(f"# band {code}: {seen[code]:.4f} GHz free running at vctrl {VC_PRESET} V")
     # the neighbour one code slower may sit nearer the target
-    if code + 1 <= 31:
-        if code + 1 not in seen:
-            seen[code + 1] = free_ghz(corner, base / f"band_{code + 1}", code + 1)
-            print(f"# band {code + 1}: {seen[code + 1]:.4f} GHz free running at vctrl {VC_PRESET} V")
+    nxt = code + 1
+    if nxt <= 31 and nxt not in seen:
+        seen[nxt] = free_ghz(corner, base / f"band_{nxt}", nxt, ic)
+        print(f"# band {nxt}: {seen[nxt]:.4f} GHz free running at vctrl {VC_PRESET} V")
     return min(seen, key=lambda c: abs(seen[c] * 1e9 - F_TARGET))
 
 
-def refloss_deck(corner: str, rundir: Path, band: int, vctrl0: float) -> tuple[str, float]:
+def refloss_deck(corner: str, rundir: Path, band: int, vctrl0: float,
+                 ic: dict[str, float]) -> tuple[str, float]:
     t_last = LP.T_REF0 + (STOP_AFTER - 1) * TREF + TREF / 2
     tstop = t_last + SPAN + 1e-9
     saves = ["v(ref_in)", "v(ref_ok)", "v(out)", "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)",
@@ -119,7 +128,7 @@ def refloss_deck(corner: str, rundir: Path, band: int, vctrl0: float) -> tuple[s
     deck = D.mdll_deck(corner, rundir, band=band, n=LP.N, gain=LP.GAIN, trim=LP.TRIM,
                        ref=D.ref_pwl(LP.T_REF0, STOP_AFTER, stop_after=STOP_AFTER),
                        controls=controls(), tstop=tstop, saves=saves, vctrl_ic=vctrl0,
-                       title="MDLL reference-loss bench (closed, ref stops low)")
+                       title="MDLL reference-loss bench (closed, ref stops low)", ic=ic)
     return deck, tstop
 
 
@@ -138,6 +147,8 @@ def main() -> int:
     vctrl0 = a.vctrl if a.vctrl is not None else LP.VCTRL_GUESS.get(corner, VC_PRESET)
     misses = []
     try:
+        # the bias cell and pump start from their settled state, as in the loop bench
+        ic = D.bias_start(corner, base / "bias_start", vctrl0, LP.GAIN)
         if a.band is not None:
             band = a.band
             print(f"# band {band} from --band")
@@ -145,11 +156,11 @@ def main() -> int:
             band = LP.BAND_PRESET[corner]
             print(f"# band {band}: the loop bench's preset for {corner}")
         else:
-            band = find_band(corner, base)
+            band = find_band(corner, base, ic)
             print(f"band_found = {band}")
         print(f"# vctrl starts at {vctrl0:.4f} V; N = {LP.N}, gain {LP.GAIN}, trim {LP.TRIM}; "
               f"ref stops low after {STOP_AFTER} cycles")
-        deck, tstop = refloss_deck(corner, base / "closed", band, vctrl0)
+        deck, tstop = refloss_deck(corner, base / "closed", band, vctrl0, ic)
         d = spice.run(deck, base / "closed", tstop=tstop)
         t = d["time"]
         # before the stop: output edges per cycle and the lock test over the last cycles
@@ -176,12 +187,14 @@ def main() -> int:
             if f.trip > TRIP_LIMIT:
                 misses.append(f"ref_ok tripped after {f.trip * 1e9:.3f} ns (> 8 ns)")
             gaps = np.diff(out[out > f.last_ref - TREF])
-            print(f"# longest gap between output edges after the last edge: {gaps.max() * 1e9:.4f} ns")
+            print(f"# longest gap between output edges after the last edge: "
+                  f"{gaps.max() * 1e9:.4f} ns")
             print("# output edges per 4 ns window after the trip: " + " ".join(map(str, f.counts)))
             print(f"line_runs = {int(f.line_runs)}")
             if f.line_hz is not None:
                 print(f"line_ghz_after = {f.line_hz / 1e9:.4f}")
-            print(f"# up max {f.up_max * 1e3:.1f} mV, dn max {f.dn_max * 1e3:.1f} mV after the trip")
+            print(f"# up max {f.up_max * 1e3:.1f} mV, dn max {f.dn_max * 1e3:.1f} mV "
+                  "after the trip")
             print(f"pump_off = {int(f.pump_off)}")
             print(f"vctrl_drift_after_trip_mv = {f.vctrl_drift_after_trip * 1e3:.3f}")
             if not f.line_runs:
@@ -189,6 +202,13 @@ def main() -> int:
             if not f.pump_off:
                 misses.append("up or dn rose after the trip")
         print(f"vctrl_drift_mv = {f.vctrl_drift * 1e3:.3f}")
+        print(f"vctrl_min_mv = {f.vctrl_min * 1e3:.3f}")
+        print(f"vctrl_max_mv = {f.vctrl_max * 1e3:.3f}")
+        held = WINDOW_V[0] <= f.vctrl_min and f.vctrl_max <= WINDOW_V[1]
+        print(f"vctrl_held = {int(held)}")
+        if not held:
+            misses.append(f"vctrl left the lock window: {f.vctrl_min * 1e3:.1f} to "
+                          f"{f.vctrl_max * 1e3:.1f} mV")
         ok = not misses
         print(f"refloss_ok = {int(ok)}")
     except (spice.SpiceError, MeasureError) as exc:

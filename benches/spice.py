@@ -35,10 +35,14 @@ R_FLOOR = 1.0  # ohm: least resistor kept in a kit cell copy
 # "Timestep too small" and "aborted" when the transient stops early.
 _FATAL = re.compile(
     r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|aborted|"
-    r"singular matrix|could not find|unknown subckt|unknown model|no such vector|"
+    r"could not find|unknown subckt|unknown model|no such vector|"
     r"doAnalyses:|fatal)",
     re.IGNORECASE | re.MULTILINE,
 )
+# "singular matrix" during the operating point is resolved by ngspice's gmin or source stepping,
+# which then reports completion; a singular matrix that no completed stepping follows fails the run.
+_SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+_STEPPED = re.compile(r"(gmin stepping completed|source stepping completed)", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -224,6 +228,10 @@ def run(deck: str, rundir: Path | str, name: str = "run", expect_raw: bool = Tru
     if bad:
         line = next(l for l in log.splitlines() if _FATAL.search(l))
         raise SpiceError(f"ngspice reported '{line.strip()}'; see {log_path}")
+    for m in _SINGULAR.finditer(log):
+        if not _STEPPED.search(log, m.end()):
+            line = log[log.rfind("\n", 0, m.start()) + 1:log.find("\n", m.end())]
+            raise SpiceError(f"ngspice reported '{line.strip()}' and no stepping resolved it; see {log_path}")
     if not expect_raw:
         return None
     if not raw_path.exists():

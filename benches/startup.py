@@ -8,15 +8,17 @@ x cscale on each net between blocks, the ref route 5 fF x wire). What is not in 
 stands in for it:
   * loop filter and pump: vctrl comes from the bias cell's vc_preset through a bench resistor
     RPRESET (the preset switch, closed during the start-up sequence); no loop capacitor hangs on it;
-  * pfd: the slot is closed (sel_p from a kit tie-low cell, sel_n from a tie-high), ref_p from a
-    tie-low cell and ref_n tied to vreg (the pfd's ref buffer, whose last stage runs on vreg, with
-    the reference low); a 3 fF x cscale capacitor on fb_p and on fb_n stands in for the gates of
-    the pfd's fb restorer (the same load as benches/dev/ring_tb.py);
+  * pfd: the slot is closed (sel_p on the net lo, sel_n on hi), ref_p on lo and ref_n tied to
+    vreg (the pfd's ref buffer, whose last stage runs on vreg, with the reference low); 3 fF x
+    cscale on fb_p and on fb_n stand in for the gates of the pfd's fb restorer (the same load as
+    benches/dev/ring_tb.py);
   * the reference: ref_in (the bias cell's switched-capacitor clock) is tied low; it only feeds
     nb_cp, which nothing in this deck uses;
-  * the logic: en high, step low (tie cells); rst_line and rst_count through kit buffers
-    (BUFx2_ASAP7_75t_L) from PWL sources with 30 ps edges; N = 20 and the band code from tie cells.
-    The kit cells run from their own supply vdrv, which ramps with vdd (the logic is on vdd).
+  * the logic: rst_line and rst_count through kit buffers (BUFx2_ASAP7_75t_L) from PWL sources with
+    30 ps edges; en high, step low, N = 20 and the band code from the static nets hi and lo of
+    benches/deck.py (deck.TIES: kit buffers from DC sources, used in place of the kit's tie cells,
+    see deck.py). The kit cells run from their own supply vdrv, which ramps with vdd (the logic is
+    on vdd); their inputs are at the corner's vdd from t = 0.
   * out drives 25 fF x cscale (the clock-tree root), as in benches/deck.py.
 
 Power-up: every node starts at 0 (uic, no operating point); vdd (and vdrv) ramp linearly from 0 to
@@ -65,7 +67,8 @@ from measure._checks import MeasureError  # noqa: E402
 
 N = 20
 RPRESET = "2k"          # bench resistor vc_preset -> vctrl: about the preset switch's on-resistance
-SETTLE = 30e-9          # rst_line held this long after the ramp's end (vreg settles in it)
+SETTLE = 20e-9          # rst_line held this long after the ramp's end (tt, 10 ns ramp: vreg
+                        # was within 10 mV 9.7 ns after it)
 COUNT_AFTER = 1e-9      # rst_count released this long after rst_line
 RUN_AFTER = 25e-9       # run on after rst_line's release: > 2 fbdiv periods at code 31
 WITHIN = 32 * D.TREF    # fbdiv must rise within 32 reference cycles of the release
@@ -102,7 +105,8 @@ BETWEEN = ["nb_cp", "nb_reg", "vc_preset", "vctrl", "vreg", "ref_p", "ref_n", "s
 
 
 def startup_deck(corner: str, rundir: Path, case: Case) -> str:
-    kit = spice.kit_cells(["BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"], rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    kit = spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir)
     ramp = f"pwl(0 0 {case.ramp:.7e} {{vdd}})"
     net = {"en": "hi", "step": "lo", "ref_in": "lo", "sel_p": "lo", "sel_n": "hi", "ref_p": "lo",
            "ref_n": "vreg"}
@@ -112,15 +116,15 @@ def startup_deck(corner: str, rundir: Path, case: Case) -> str:
         net[f"n{k}"] = "hi" if b else "lo"
     lines = [f"* start-up deck (R9): {case.name}", spice.header_text(corner),
              spice.netlist_text(["bias", "regulator", "ring", "counter", "out_buffer"]), kit,
-             f"Vdd vdd 0 {ramp}", f"Vdrv vdrv 0 {ramp}",
-             "Xhi 0 vdrv hi TIEHIx1_ASAP7_75t_L", "Xlo 0 vdrv lo TIELOx1_ASAP7_75t_L"]
+             f"Vdd vdd 0 {ramp}", f"Vdrv vdrv 0 {ramp}", *D.TIES]
     if case.reset:
         lines += [f"Vrst_line rst_line_src 0 {D.level_pwl([(case.t_release, 0)], start=1)}",
                   "Xrst_line_buf 0 vdrv rst_line_src rst_line BUFx2_ASAP7_75t_L"]
         net["rst_line"] = "rst_line"
     else:
         net["rst_line"] = "lo"
-    lines += [f"Vrst_count rst_count_src 0 {D.level_pwl([(case.t_release + COUNT_AFTER, 0)], start=1)}",
+    count_pwl = D.level_pwl([(case.t_release + COUNT_AFTER, 0)], start=1)
+    lines += [f"Vrst_count rst_count_src 0 {count_pwl}",
               "Xrst_count_buf 0 vdrv rst_count_src rst_count BUFx2_ASAP7_75t_L"]
     net["rst_count"] = "rst_count"
 
@@ -174,8 +178,8 @@ def report(r: dict) -> bool:
     c, f = r["case"], r["fig"]
     p = c.name + "_"
     settled = abs(r["vrel"] - r["vfin"]) * 1e3 < SETTLED_MV
-    print(f"# {c.name}: vdd ramp {c.ramp * 1e9:.0f} ns, band {c.band}, "
-          f"{'rst_line released at %.1f ns' % (c.t_release * 1e9) if c.reset else 'no line reset'}, "
+    rel = f"rst_line released at {c.t_release * 1e9:.1f} ns" if c.reset else "no line reset"
+    print(f"# {c.name}: vdd ramp {c.ramp * 1e9:.0f} ns, band {c.band}, {rel}, "
           f"rst_count released at {(c.t_release + COUNT_AFTER) * 1e9:.1f} ns, run to "
           f"{c.tstop * 1e9:.1f} ns, {r['wall']:.2f} min")
     print(f"{p}vreg_rise_ns = {r['rise'] * 1e9:.3f}")

@@ -46,7 +46,8 @@ def longest_equal(t, vp, vn, tol, t0, t1) -> tuple[float, float]:
         raise MeasureError("the window reaches outside the record")
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))
-    g = np.concatenate(([np.interp(t0, t, vp - vn)], (vp - vn)[inside], [np.interp(t1, t, vp - vn)]))
+    dv = vp - vn
+    g = np.concatenate(([np.interp(t0, t, dv)], dv[inside], [np.interp(t1, t, dv)]))
     g = np.abs(g) - tol          # < 0 where the two sides are equal
     close = g < 0
     if not close.any():
@@ -143,7 +144,8 @@ def max_between(t, v, t0, t1) -> float:
     if t0 < t[0] or t1 > t[-1]:
         raise MeasureError("the window reaches outside the record")
     inside = v[(t > t0) & (t < t1)]
-    return float(max(np.interp(t0, t, v), np.interp(t1, t, v), inside.max() if inside.size else -np.inf))
+    ends = max(np.interp(t0, t, v), np.interp(t1, t, v))
+    return float(max(ends, inside.max()) if inside.size else ends)
 
 
 @dataclass(frozen=True)
@@ -159,6 +161,8 @@ class RefLoss:
     pump_off: bool                # both stay below half the logic level
     vctrl_drift: float            # vctrl at last_ref + span minus vctrl at last_ref (V)
     vctrl_drift_after_trip: float  # vctrl at last_ref + span minus vctrl at the trip (V)
+    vctrl_min: float              # least and largest vctrl over [last_ref, last_ref + span] (V)
+    vctrl_max: float
 
 
 def refloss_figures(t, ref, ref_ok, out, up, dn, vctrl, logic_level, span: float = 100e-9,
@@ -173,7 +177,8 @@ def refloss_figures(t, ref, ref_ok, out, up, dn, vctrl, logic_level, span: float
     lvl = scalar(logic_level, "logic_level", positive=True)
     span = scalar(span, "span", positive=True)
     h = 0.1 * lvl
-    re = np.concatenate((crossings(t, ref, lvl / 2, "rise", h), crossings(t, ref, lvl / 2, "fall", h)))
+    re = np.concatenate((crossings(t, ref, lvl / 2, "rise", h),
+                         crossings(t, ref, lvl / 2, "fall", h)))
     if re.size == 0:
         raise MeasureError("the reference has no edge in the record")
     last = float(re.max())
@@ -188,9 +193,10 @@ def refloss_figures(t, ref, ref_ok, out, up, dn, vctrl, logic_level, span: float
     f = first_after(crossings(t, ok, lvl / 2, "fall", h), last)
     vc_end = float(np.interp(end, t, vc))
     drift = vc_end - float(np.interp(last, t, vc))
+    vmin, vmax = -max_between(t, -vc, last, end), max_between(t, vc, last, end)
     if f is None or f >= end:
         return RefLoss(last, None, np.empty(0, dtype=int), False, None, np.nan, np.nan, False,
-                       drift, np.nan)
+                       drift, np.nan, vmin, vmax)
     oe = crossings(t, o, lvl / 2, "rise", h)
     counts = window_counts(oe, f, end, window)
     runs = bool(np.all(counts > 0))
@@ -199,7 +205,7 @@ def refloss_figures(t, ref, ref_ok, out, up, dn, vctrl, logic_level, span: float
     um = max_between(t, u, f + grace, end)
     dm = max_between(t, d, f + grace, end)
     return RefLoss(last, f - last, counts, runs, hz, um, dm, bool(um < lvl / 2 and dm < lvl / 2),
-                   drift, vc_end - float(np.interp(f, t, vc)))
+                   drift, vc_end - float(np.interp(f, t, vc)), vmin, vmax)
 
 
 __all__ = ["first_after", "longest_equal", "Startup", "startup_figures", "window_counts",

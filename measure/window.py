@@ -92,7 +92,7 @@ def narrowest_pulse(t, v, level, hysteresis=0.0, t0=None, t1=None) -> tuple[floa
 
 
 def time_above(t, v, level, t0, t1) -> float:
-    """Time that v spends above `level` in [t0, t1] (exact for the straight lines between samples)."""
+    """Time that v spends above `level` in [t0, t1] (exact for straight lines between samples)."""
     t, v = trace(t, v)
     level = scalar(level, "level")
     t0, t1 = _window(t, t0, t1)
@@ -160,7 +160,7 @@ def injected_edges(out_edges, marks, ref_edges) -> np.ndarray:
 
 
 def edges_between(out_edges, injected) -> np.ndarray:
-    """Output edges in each interval [injected[k], injected[k+1]): the count of a reference cycle."""
+    """Output edges in each interval [injected[k], injected[k+1]): each reference cycle's count."""
     out = increasing(out_edges, "output edges", 1)
     inj = increasing(injected, "injected edges", 2)
     return np.diff(np.searchsorted(out, inj, side="left"))

@@ -181,14 +181,18 @@ def test_startup_figures_refuse_garbled_input():
 T_REF = 4e-9
 
 
-def refloss_signals(trip_after=4e-9, out_gap=None, dn_pulse=None, ok_falls=True, vc_slope=-0.1e6):
+def refloss_signals(trip_after=4e-9, out_gap=None, dn_pulse=None, ok_falls=True, vc_slope=-0.1e6,
+                    up_pulse=None, stop_high=False):
     """ref runs 3 cycles from 1 ns and stops low (last edge, a fall, at 11 ns + 2 ns = 11 ns);
     ref_ok falls trip_after later; out runs at 5 GHz (out_gap = (t0, dur) stops it); dn_pulse =
-    (t0, dur); vctrl falls at vc_slope V/s from the last edge."""
+    (t0, dur), up_pulse the same; vctrl falls at vc_slope V/s from the last edge. stop_high: ref
+    rises once more and stays high (its last edge is then a rise)."""
     t_end = 130e-9
     r_rise = 1e-9 + T_REF * np.arange(3)
     r_fall = r_rise + T_REF / 2
-    last = r_fall[-1]
+    if stop_high:
+        r_rise = np.append(r_rise, r_rise[-1] + T_REF)
+    last = max(r_fall[-1], r_rise[-1])
     t, ref = trapezoid_clock(r_rise, r_fall, 30e-12, t_end, step=2e-12)
     ok = np.where(t < last + trip_after, VDD, 0.0) if ok_falls else np.full_like(t, VDD)
     o_r = np.arange(0.05e-9, t_end - T, T)
@@ -200,6 +204,8 @@ def refloss_signals(trip_after=4e-9, out_gap=None, dn_pulse=None, ok_falls=True,
     dn = np.zeros_like(t)
     if dn_pulse is not None:
         dn[(t >= dn_pulse[0]) & (t < dn_pulse[0] + dn_pulse[1])] = VDD
+    if up_pulse is not None:
+        up[(t >= up_pulse[0]) & (t < up_pulse[0] + up_pulse[1])] = VDD
     vc = 0.43 + np.where(t > last, (t - last) * vc_slope, 0.0)
     return t, ref, ok, out, up, dn, vc, last
 
@@ -214,6 +220,8 @@ def test_refloss_trip_runs_and_drift_have_their_known_values():
     assert f.pump_off
     assert f.vctrl_drift == pytest.approx(-10e-3, abs=1e-5)          # falls, so negative
     assert f.vctrl_drift_after_trip == pytest.approx(-9.6e-3, abs=1e-5)
+    assert f.vctrl_max == pytest.approx(0.43, abs=1e-6)              # at the last edge
+    assert f.vctrl_min == pytest.approx(0.42, abs=1e-5)              # 100 ns later
 
 
 def test_refloss_trip_later_is_longer_not_shorter():
@@ -226,7 +234,9 @@ def test_refloss_a_stalled_line_or_a_pump_pulse_after_the_trip_fails():
     stalled = refloss_figures(*refloss_signals(out_gap=(60e-9, 9e-9))[:7], VDD)
     assert not stalled.line_runs and stalled.counts.min() == 0
     late_dn = refloss_figures(*refloss_signals(dn_pulse=(40e-9, 0.2e-9))[:7], VDD)
-    assert not late_dn.pump_off
+    assert not late_dn.pump_off and late_dn.up_max < 0.01
+    late_up = refloss_figures(*refloss_signals(up_pulse=(90e-9, 0.2e-9))[:7], VDD)
+    assert not late_up.pump_off and late_up.dn_max < 0.01
     # a dn pulse before the trip is the stalled slot's, before ref_ok clears it: allowed
     early_dn = refloss_figures(*refloss_signals(dn_pulse=(12e-9, 2e-9))[:7], VDD)
     assert early_dn.pump_off
@@ -247,3 +257,21 @@ def test_refloss_refuses_a_short_record_or_garbled_input():
         refloss_figures(t, ref, ok[:-1], out, up, dn, vc, VDD)
     with pytest.raises(MeasureError):
         refloss_figures(t, ref, ok, out, up, None, vc, VDD)
+
+
+def test_refloss_last_edge_is_the_later_one_whichever_way_it_goes():
+    low = refloss_figures(*refloss_signals()[:7], VDD)
+    sig = refloss_signals(stop_high=True)
+    high = refloss_figures(*sig[:7], VDD)
+    assert low.last_ref == pytest.approx(11e-9, abs=1e-12)        # a fall
+    assert high.last_ref == pytest.approx(13e-9, abs=1e-12)       # a rise, one cycle later
+    assert high.last_ref == pytest.approx(sig[7], abs=1e-12)
+
+
+def test_refloss_vctrl_extremes_follow_the_slope_in_both_directions():
+    down = refloss_figures(*refloss_signals(vc_slope=-0.3e6)[:7], VDD)
+    up = refloss_figures(*refloss_signals(vc_slope=+0.3e6)[:7], VDD)
+    assert down.vctrl_min == pytest.approx(0.40, abs=1e-5) and down.vctrl_max == pytest.approx(0.43)
+    assert up.vctrl_max == pytest.approx(0.46, abs=1e-5) and up.vctrl_min == pytest.approx(0.43)
+    assert down.vctrl_drift == pytest.approx(-30e-3, abs=1e-5)
+    assert up.vctrl_drift == pytest.approx(+30e-3, abs=1e-5)

@@ -8,9 +8,11 @@ bench copies of their diodes (nmos_lvt nfin=5 nf=1 and nfin=2 nf=1, drains held 
 currents are the reported currents. All figures come from ngspice .meas lines in the decks; this
 script only prints them and checks the block's limits.
 
-deck "ref": ref running at 250 MHz from 1 ns, en rises at 5 ns; figures at 800-900 ns (the
-  switched-capacitor loop's drift over the previous 100 ns is printed); ref stops (held low) at
-  901 ns; figures again at 950-1000 ns.
+deck "ref": ref running at 250 MHz from 1 ns, en rises at 5 ns; figures at 1000-1100 ns (the
+  switched-capacitor loop's drift over the previous 100 ns is printed; its start from x = 0 takes
+  ~0.85 us at tt/-40 C); ref stops (held low) at 1101 ns; figures again at 1150-1200 ns.
+deck "ron" (after the two): loop filter alone, DC: the preset switch's on-resistance at 0.44 and
+  0.47 V (1 mV across it) and its off leakage with 50 mV across it.
 deck "noref": ref held low throughout (the start-up branch alone). en rises at 5 ns; vctrl is held at
   0.30 V by a bench switch until preset rises at 300 ns; step rises at 600 ns; preset falls at 900 ns;
   step falls at 1.0 us; en falls at 1.3 us; end 1.35 us.
@@ -27,10 +29,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 
 BUF = "BUFx2_ASAP7_75t_L"
-TSTOP = {"ref": 1.0e-6, "noref": 1.35e-6}
+TSTOP = {"ref": 1.2e-6, "noref": 1.35e-6}
 # 5 ps maximum step: ASAP7 with larger steps stops at ref edges ("timestep too small");
 # abstol 1e-10 A: at the default 1e-12 A BSIM-CMG needs ~10 Newton iterations a point.
-OPTIONS = ".option rshunt=1e12 abstol=1e-10"
+# rshunt 1e11 ohm on every node (10 pA at 1 V): with en low at t = 0 the operating point at ff/-40 C
+# does not converge with 1e12.
+OPTIONS = ".option rshunt=1e11 abstol=1e-10"
 
 COMMON = """
 vddb vddb 0 {vdd}
@@ -52,8 +56,8 @@ REF = """
 ven  en_s 0 pwl(0 0 5n 0 5.03n {vdd})
 vstp stp_s 0 0
 vpre pre_s 0 0
-* 225 periods of 4 ns from 1 ns: ref stops (low) after 901 ns
-vref ref_s 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n 225)
+* 275 periods of 4 ns from 1 ns: ref stops (low) after 1101 ns
+vref ref_s 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n 275)
 %(options)s
 .control
 set filetype=binary
@@ -61,23 +65,23 @@ tran 0.5p %(tstop)g 0 5p
 let icp = -i(vprobe_cp)
 let ireg = -i(vprobe_reg)
 let ibias = -i(vddb)
-meas tran vcp_ref avg v(vc_preset) from=800n to=900n
-meas tran ireg_ref avg ireg from=800n to=900n
-meas tran icp_ref avg icp from=800n to=900n
-meas tran icp_early avg icp from=700n to=800n
-meas tran ibias_ref avg ibias from=800n to=900n
-meas tran ncp_max max v(nb_cp) from=800n to=900n
-meas tran ncp_min min v(nb_cp) from=800n to=900n
-meas tran icp_max max icp from=800n to=900n
-meas tran icp_min min icp from=800n to=900n
-meas tran x_avg avg v(xbias.x) from=800n to=900n
-meas tran x_max max v(xbias.x) from=800n to=900n
-meas tran x_min min v(xbias.x) from=800n to=900n
-meas tran vg_avg avg v(xbias.vg) from=800n to=900n
-meas tran vcp_stop avg v(vc_preset) from=950n to=1000n
-meas tran ireg_stop avg ireg from=950n to=1000n
-meas tran icp_stop avg icp from=950n to=1000n
-meas tran ibias_stop avg ibias from=950n to=1000n
+meas tran vcp_ref avg v(vc_preset) from=1000n to=1100n
+meas tran ireg_ref avg ireg from=1000n to=1100n
+meas tran icp_ref avg icp from=1000n to=1100n
+meas tran icp_early avg icp from=900n to=1000n
+meas tran ibias_ref avg ibias from=1000n to=1100n
+meas tran ncp_max max v(nb_cp) from=1000n to=1100n
+meas tran ncp_min min v(nb_cp) from=1000n to=1100n
+meas tran icp_max max icp from=1000n to=1100n
+meas tran icp_min min icp from=1000n to=1100n
+meas tran x_avg avg v(xbias.x) from=1000n to=1100n
+meas tran x_max max v(xbias.x) from=1000n to=1100n
+meas tran x_min min v(xbias.x) from=1000n to=1100n
+meas tran vg_avg avg v(xbias.vg) from=1000n to=1100n
+meas tran vcp_stop avg v(vc_preset) from=1150n to=1200n
+meas tran ireg_stop avg ireg from=1150n to=1200n
+meas tran icp_stop avg icp from=1150n to=1200n
+meas tran ibias_stop avg ibias from=1150n to=1200n
 .endc
 .end
 """
@@ -120,9 +124,46 @@ meas tran ibias_off avg ibias from=1.33u to=1.35u
 """
 
 
+RON = """
+vddl vddl 0 {vdd}
+vddk vddk 0 {vdd}
+vpre pre_s 0 {vdd}
+xbpr 0 vddk pre_s preset %(buf)s
+xlf vddl 0 vctrl vcp preset loop_filter
+vcp vcp 0 0.44
+vct vctrl 0 0.441
+%(options)s
+.control
+op
+let ron_lo = 1m / abs(i(vct))
+print ron_lo
+alter vcp dc=0.47
+alter vct dc=0.471
+op
+let ron_hi = 1m / abs(i(vct))
+print ron_hi
+alter vpre dc=0
+alter vcp dc=0.44
+alter vct dc=0.49
+op
+let leak_up = abs(i(vct))
+print leak_up
+alter vct dc=0.39
+op
+let leak_dn = abs(i(vct))
+print leak_dn
+let clf = @c.xlf.c_lf[capacitance]
+print clf
+.endc
+.end
+"""
+
+
 def deck(which: str, corner: str, temp: float | None, rundir: Path) -> str:
     head = spice.header_text(corner, temp=temp)
     cells = spice.kit_cells([BUF], rundir)
+    if which == "ron":
+        return head + spice.netlist_text(["loop_filter"]) + cells + RON % {"buf": BUF, "options": OPTIONS}
     body = COMMON % {"buf": BUF} + (REF if which == "ref" else NOREF) % {
         "options": OPTIONS, "tstop": TSTOP[which]}
     return head + spice.netlist_text(["bias", "loop_filter"]) + cells + body
@@ -134,7 +175,6 @@ def main() -> int:
     ap.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
     ap.add_argument("--rundir", default=None)
     args = ap.parse_args()
-    cv = spice.corner_values(args.corner)
     tag = args.corner + ("" if args.temp is None else f"_{args.temp:g}C")
     base = Path(args.rundir) if args.rundir else spice.rundir_for(f"bias_tb_{tag}")
     t0 = time.time()
@@ -142,14 +182,15 @@ def main() -> int:
     def one(which: str) -> dict[str, float]:
         rundir = base / which
         rundir.mkdir(parents=True, exist_ok=True)
-        spice.run(deck(which, args.corner, args.temp, rundir), rundir, name="run", tstop=TSTOP[which],
-                  expect_raw=False)
+        spice.run(deck(which, args.corner, args.temp, rundir), rundir, name="run",
+                  tstop=TSTOP.get(which), expect_raw=False)
         return spice.log_values(rundir, "run")
 
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             fr, fn = pool.submit(one, "ref"), pool.submit(one, "noref")
             r, n = fr.result(), fn.result()
+        o = one("ron")
     except spice.SpiceError as exc:
         print(f"# run failed: {exc}")
         return 1
@@ -159,11 +200,13 @@ def main() -> int:
     need_n = ["vcp_lo_open", "ireg_noref", "icp_noref", "ibias_noref", "vcp_lo", "vcp_hi", "vcp_lo2",
               "vctrl_start", "tset_pre", "tset_step", "vctrl_before", "vctrl_after", "ireg_off",
               "ibias_off"]
-    missing = [k for k in need_r if k not in r] + [k for k in need_n if k not in n]
+    need_o = ["ron_lo", "ron_hi", "leak_up", "leak_dn", "clf"]
+    missing = ([k for k in need_r if k not in r] + [k for k in need_n if k not in n]
+               + [k for k in need_o if k not in o])
     if missing:
         print(f"# measurements missing from the logs: {missing}")
         return 1
-    c_lf = 2e-12 * cv["cscale"]
+    c_lf = o["clf"]  # C_LF as the deck has it (c_lf x cscale)
     out = {
         "vc_preset_lo_ref_v": r["vcp_ref"],
         "vc_preset_lo_after_ref_stop_v": r["vcp_stop"],
@@ -193,6 +236,10 @@ def main() -> int:
         "step_settle_to_1mv_ns": (n["tset_step"] - 600e-9) * 1e9,
         "preset_release_dv_mv": (n["vctrl_after"] - n["vctrl_before"]) * 1e3,
         "preset_release_q_fc": (n["vctrl_after"] - n["vctrl_before"]) * c_lf * 1e15,
+        "c_lf_pf": c_lf * 1e12,
+        "preset_ron_0p44_kohm": o["ron_lo"] / 1e3,
+        "preset_ron_0p47_kohm": o["ron_hi"] / 1e3,
+        "preset_off_leak_50mv_na": max(o["leak_up"], o["leak_dn"]) * 1e9,
         "wall_s": time.time() - t0,
     }
     for k, val in out.items():

@@ -57,3 +57,136 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - With the XSPICE stand-ins in the deck, ngspice tightens its truncation tolerance, and the kit
   cells' extracted RC networks then collapse the time step (over 5 minutes for 1 ns); the development
   deck drives its controls straight from PWL sources while an XSPICE stand-in is present.
+
+### PFD: the arbiters changed their minds when fb_p fell again
+- What: in the pfd's own check (ideal line and reference stimuli, tt, fb 46 ps early), bb and late
+  rose about 130 ps after the decision although fb had come first: bb read "ref first".
+- Cause: the arbiters' inputs were the levels ref_r and fb_r gated by the window; fb_r falls half a
+  line period after its edge, which released the mutex and handed it to the other side.
+- Fix: each input is held once its edge has come (an OAI21 keeps it high until the window clears),
+  and the three outputs are gated with the window's hold node so that they clear before their inputs
+  do (a 26 ps glitch on late at the clear went with it).
+- Run: the pfd check deck in the lead's scratch folder (pfd alone, ideal stimuli), errors +20, -60 ps:
+  bb, early and late now hold their decision with no glitch.
+
+### PFD: a dummy load device had no DC path inside
+- What: every run with the pfd needed gmin stepping, with "singular matrix" at the internal drain
+  node of the dummy load on ref_nr; the runner treats that warning as a failed run.
+- Cause: the dummy was a device with drain, source and body tied to one rail, which leaves the
+  model's internal nodes without a DC path.
+- Fix: the dummy is now an inverter whose output goes nowhere.
+- Run: `benches/dev/loop_dev.py --tran ring,pfd` (the run itself locked; its log carried the warning).
+
+### Simulation: the kit cells' extracted networks stall ngspice
+- What: runs that drive through kit cells took 10-20 Newton iterations a time point, ran many
+  times slower than without them, and several aborted with "timestep too small" at a reference edge
+  (once inside the kit buffer, once inside a tie cell).
+- Cause: the extraction joins nodes with 10 uOhm and 30 mOhm resistors, and the tie cells hold an
+  internal node through a device that is barely on. With ngspice's default 1 pA current tolerance
+  the iterations do not settle.
+- Fix: abstol = 10 pA in every whole-loop deck (every current of interest is a microamp or more);
+  the runner's copy of a kit cell raises extracted resistors below 1 ohm to 1 ohm (a cell's delay
+  moves by femtoseconds); the static codes come from two kit buffers (hi, lo) driven by DC sources
+  instead of tie cells. The counter's development bench found the abstol effect first.
+- Run: a 10 ns whole-deck run took 244 s with abstol 10 pA and had not finished after 20 minutes at
+  the default (lead's speed decks); the bias check deck aborted at 38 ns before the floor and ran
+  after it.
+
+### Simulation: time step of the whole-loop decks
+- What: with a 1 ps maximum step the whole deck (about 800 devices) simulates about 2.4 ns a minute,
+  so the loop bench's 150 ns closed run would take over an hour.
+- Cause: device evaluation is 92% of the time (about 6 us a device and Newton iteration), and the
+  1 ps cap sets the number of time points.
+- Fix: a 2 ps maximum step (100 points a 5 GHz period) for the whole-loop decks. Against 1 ps, a
+  held-vctrl run at tt moved the line's period by 0.045% (202.07 to 202.16 ps) and the detector
+  error by 2.4 ps after 20 periods; in the closed loop that offset is taken up by vctrl (about
+  0.1 mV), and the loop bench finds the lock vctrl at the same step as its closed run. The 2 ps
+  step aborted one ideal-stimulus pfd deck at a PWL corner; the 1 ps step is kept there.
+- Run: lead's speed decks (held vctrl 0.42 V, 10 ns, tt): 1 ps 244 s, 2 ps 175 s.
+
+### Loop bench: the bias cell needs about a microsecond to settle
+- What: the first whole-loop held runs showed a net pump charge of +0.96 fC a cycle that hardly
+  changed with vctrl (0.9685 to 0.955 fC over 6 mV), and the lock-vctrl search ran to its clip.
+- Cause: the pump had almost no current. The bias cell's switched-capacitor reference settles over
+  about a microsecond from its operating point (its regulation loop slews a 1 pF node with a
+  1.25 uA tail), while a held run lasts 18 ns. The search also took a clipped root as converged.
+- Fix: every whole-loop deck starts the bias cell and pump from the state they reach after 3 us
+  from rest with the switched capacitor replaced by its average resistance (deck.bias_start), and
+  the transient then runs the real circuit; a root outside 0.30-0.55 V now fails the search.
+- Run: `python3 benches/loop.py --corner tt` (first attempt), then the lead's bias check decks
+  (bias alone from its operating point: nb_cp 0.04 V at 1 ns, 0.24 V at 238 ns and still rising;
+  the averaged start: nb_cp 0.264 V).
+
+### Regulator: a light line at ss lost the amplifier's gain
+- What: the first full regulator (2400-fin pass device, 48-fin mirror, no bleeder) gave a closed-loop
+  bandwidth of 40.6 / 38.6 MHz and 33.0 dB rejection at 0.47 V with a 0.2 mA line at ss.
+- Cause: at 0.2 mA the pass device's source-gate voltage (0.128 V) was below the mirror output
+  device's saturation voltage, so that device left saturation (gm/gds about 5).
+- Fix: mirror widened to 128 fins and a 250 uA bleeder from nb_reg on vreg; a 150 uA bleeder fell off
+  the same edge (163 MHz), so 250 uA stays. The series resistor of the decap is 12 ohm (15 ohm left
+  68.4 deg of phase margin; 10 ohm cut the light-line bandwidth to 262 MHz). The tail switch went
+  from 32 to 64 fins (it dropped 27-50 mV and left the tail 25 mV from the edge at ss, 0.40 V).
+- Run: `python3 benches/regulator.py --corner ss` (regulator bench), then its variant sweeps; after
+  the fix 354 MHz and 48.1 dB at ss.
+- Bench: the phase-margin deck needed .nodeset to reach its operating point, and BSIM-CMG's ids
+  leaves out the m multiplier (the pass current read 1/30), so every block sizes by nf, never m.
+
+### Output buffer: duty and clk_int latency
+- What: a restorer without a latch gave 45.2% duty at ss, 0.40 V, 5.5 GHz; the first sizes gave a
+  clk_int latency of 40.19 ps (over the 40 ps budget) with slow 46 ps input edges at ss.
+- Cause: with only vreg on its gate the input n-device pulls down much more slowly than the fully
+  driven p-device pulls up, and the single-ended chain switched at its own threshold; on slow edges
+  the input device turned on late.
+- Fix: a cross-coupled latch across the restorer's outputs (duty 49.73% in the same case) and input
+  devices of 12 n-fins / 4 p-fins (35.1 ps with slow edges, 25.6 ps nominal at ss).
+- Run: `python3 benches/dev/out_buffer_tb.py --corner ss` (and its --drv-nf 8 variant).
+
+### Counter: the plain TSPC flip-flop glitched its output
+- What: in a one-flop check deck (ss, 6 GHz, 3 fF) qb dropped from 0.665 V to about 0.35 V after
+  every clock edge where d and q were both low: a glitch on tc in N-1 cycles of every N.
+- Cause: stage 3's pull-down conducts at the clock edge while its precharged node is still falling.
+- Fix: a third series device in stage 3's pull-down, driven by the inverse of stage 1's output.
+- Run: the counter helper's scratch one-flop deck; then `python3 benches/dev/counter_tb.py --corner
+  ss` shows a worst glitch of 0.43% of vdd (0.87% at ff).
+- The counter's netlist is generated (analog/gen/counter_gen.py); its 302 devices make it the
+  largest block in the whole-loop transient.
+
+### First whole loop on transistors: locked, but beta and the static error are off
+- Run: `python3 benches/loop.py --corner tt` (tt, N = 20, band 5, gain 3, trim 0; all eight blocks
+  transistors): locked = 1, lock vctrl 422.149 mV, spe_ps 9.05, spur_dbc -27.3, power_mw 0.762,
+  slot margins 18.1 / 51.2 / 35.9 / 36.8 ps against half a stage delay of 12.5 ps, 49 minutes.
+- Loop gain: after the 40 ps reference step the detector error's deviation fell by 0.43-0.55 a
+  cycle, so beta was about 0.5, twice the 0.23 target: the loop filter still had its first 2 pF and
+  kv at 0.42 V is about 6.1/V. Fix: C_lf = 4 pF (beta about 0.25).
+- Static error, first attempt (the 3 ps row, pending): the detector error settled at -18.5 ps
+  (the line's own edge 18.5 ps before ref at the mux input) and the output's static phase error was
+  9.05 ps. Two causes, measured in the same run: (1) the pump delivers a static +0.5 fC or so a cycle
+  (held run at 0.4225 V: +0.20 fC of up-over-down current during the 62 ps reset overlap, +0.17 fC
+  after the pulses, +0.05 fC of leakage), which the loop balances with a dn pulse; (2) the injected
+  edge crosses stage 1 in 17.1 ps and a natural edge in 23.9 ps, because ref_p rises in 9.7 ps
+  (20-80%) and fb_p in 18.8 ps: the band bank loads fb_p and the reference buffer's last stage is
+  driven at vdd. The two partly cancel at the output. Planned fix (next attempt): no band bank on the
+  fb nodes and a vreg replica stage before the reference buffer's last stage (so both mux inputs
+  have the same edges at every band code), a shorter reset overlap and a balanced pump null, then
+  the trim code as the logic would find it.
+
+### Bias: nb_reg drifted with temperature; the current budget at 105 C
+- What: nb_reg as a copy of the beta-multiplier current read 7.21 uA (+44%) at tt, 105 C (first bias
+  bench version); the first draft's current was estimated at about 43 uA at tt, 105 C (limit 40).
+- Cause: that current goes as T/R; and a 10 uA preset branch, the switched-capacitor current through
+  a 1:1 mirror and a 2.5 uA op-amp tail all grow with temperature.
+- Fix: nb_reg = vg/RREG through an op-amp loop (4.19-6.14 uA over tt/ss/ff in the bias bench); a
+  7.5 uA preset branch, Iunit/14 with a 2x mirror, a 1.25 uA tail: 37.0 uA at tt, 105 C.
+- Run: `python3 benches/dev/bias_tb.py --corner tt --temp 105`, and the helper's scratch operating
+  points. The bias bench's own decks needed a 5 ps step (20 ps aborted at the non-overlap clock
+  loop), rshunt at -40 C, and 1.2 us to let nb_cp settle from x = 0 at -40 C.
+- Still open (for the logic): vc_preset settles from 0.30 V in 129 ns at tt and 183 ns at ss with
+  2 pF (231 / 264 ns with 4 pF), longer than the sequencer's 32-cycle wait, and the 0.44 -> 0.47 V
+  step takes 58-220 ns against the kv count's 8-cycle settle.
+
+### Pump: the pulse deck was too slow
+- What: 5 ns of the pump's pulse deck took 546 s.
+- Cause: the default 1 pA abstol costs about 11 Newton iterations a point with BSIM-CMG.
+- Fix: abstol 1e-10 in that deck (2 iterations a point). Run: `python3 benches/dev/pump_tb.py
+  --corner tt --only tran`. The pump meets its match (0.54-2.17% worst over 0.35-0.50 V and all
+  codes) and its null residual is +0.065 fC (1.57 ps) at tt, code 3, 0.44 V.
