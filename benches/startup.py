@@ -27,7 +27,8 @@ through the regulator and vctrl from the bias cell's start-up branch, so a vdd r
 bias start-up, the regulator and the ring's reset together, as a power-on does. The vreg ramp that
 results is printed (vreg_rise_ns, 10-90 %). rst_line is held high for the ramp plus SETTLE (the
 sequencer's hold) and released; rst_count is released COUNT_AFTER later (N = 20 is latched while it
-is high). The run ends RUN_AFTER after the release.
+is high). The run ends RUN_AFTER after the release. SETTLE is 32 reference cycles, the hold the
+architecture's sequencer gives the line reset after its own reset.
 
 Cases: ramps 10 ns and 1 us x band codes 0 and 31, with the reset; and the 10 ns ramp, codes 0 and
 31, without it (rst_line low from t = 0, rst_count as in the reset case).
@@ -67,8 +68,10 @@ from measure._checks import MeasureError  # noqa: E402
 
 N = 20
 RPRESET = "2k"          # bench resistor vc_preset -> vctrl: about the preset switch's on-resistance
-SETTLE = 20e-9          # rst_line held this long after the ramp's end (tt, 10 ns ramp: vreg
-                        # was within 10 mV 9.7 ns after it)
+# rst_line is held this long after the ramp's end: 32 reference cycles, the sequencer's hold in the
+# architecture. 20 ns was too short for a 10 ns ramp with bias.sp's regulator bias of 17:22: vreg was
+# at 0.31 V when the line was released (docs/design-notes.md).
+SETTLE = 32 * D.TREF
 COUNT_AFTER = 1e-9      # rst_count released this long after rst_line
 RUN_AFTER = 25e-9       # run on after rst_line's release: > 2 fbdiv periods at code 31
 WITHIN = 32 * D.TREF    # fbdiv must rise within 32 reference cycles of the release

@@ -11,8 +11,10 @@ reference cycles after the first injection has aligned the line:
 
   edges    output rising edges per reference cycle (between successive injected edges): exactly N;
   runts    no pulse at the mux inputs (fb_p, fb_n, ref_p, ref_n) or at stage 1's outputs (s1p, s1n)
-           that crosses one of 20% / 80% of vreg but not the other, and no output pulse (high or
-           low) narrower than a quarter line period;
+           that crosses one of 20% / 80% of vreg but not the other (design review R1's runt: a
+           partial swing). The narrowest output pulse is printed (out_min_pulse_ps) and judged
+           nowhere: an injected error e shortens the injected period by e, so a short but whole
+           output pulse is the loop's correct response, not a runt;
   net      the PFD's net pulse (high time of up minus high time of dn around the reference edge, at
            vdd/2) against the line error of the same cycle: within +-2 ps.
 
@@ -113,7 +115,7 @@ def deck(corner: str, rundir: Path, n: int, band: int, vctrl: float,
                        saves=saves, vctrl_hold=vctrl, extra=[
                            # No gmin stepping: in every run of this deck it failed and source
                            # stepping found the operating point; at 0.4207 V (N = 20) its
-                           # "singular matrix" warning voided the run
+                           # "singular matrix" warnings voided a run under the runner of then
                            # (/tmp/w/win/n20_try1/n20/cal1).
                            ".option gminsteps=0"], ic=ic,
                        title=f"MDLL window bench, N = {n}, band {band}, "
@@ -192,21 +194,14 @@ def measure(d: dict, n: int, vdd: float) -> tuple[dict, list[str], list[str]]:
         if rt.size:
             notes.append(f"runt on {node} at " + ", ".join(f"{x * 1e9:.4f} ns" for x in rt))
     # output pulses (high and low) from the first injected edge on
-    n_narrow = 0
     try:
         start, width = W.pulses(t, out, vdd / 2, 0.1 * vdd, t_first - 1e-13, t1)
-        narrow = width < T / 4
-        n_narrow = int(narrow.sum())
-        for x, w in zip(start[narrow], width[narrow]):
-            notes.append(f"output pulse {w * 1e12:.2f} ps wide at {x * 1e9:.4f} ns "
-                         f"(< T/4 = {T / 4 * 1e12:.1f} ps)")
         fig["out_min_pulse_ps"] = float(width.min()) * 1e12
     except MeasureError as exc:
         misses.append(f"output pulses not measured: {exc}")
-    fig["runts"] = n_runt + n_narrow
+    fig["runts"] = n_runt
     if fig["runts"]:
-        misses.append(f"{n_runt} runt(s) at the mux inputs or stage 1, {n_narrow} output "
-                      "pulse(s) narrower than T/4")
+        misses.append(f"{n_runt} runt(s) at the mux inputs or stage 1")
     # the PFD's net pulse around r2 and r3 against the same cycle's line error
     p = W.pfd_net_pulses(t, d["v(xdut.up)"], d["v(xdut.dn)"], r[1:], vdd / 2, TREF / 8)
     for k in range(p.net.size):
@@ -290,8 +285,8 @@ def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report) -> None:
     pre = f"n{n}"
     print(f"# N = {n}: band {band}, whole transistor deck, vctrl held, pump off, injection on")
     # calibration: two held values expected near -80 and +20 ps, both inside the capture range (at
-    # N = 20 the line fails from about +40 ps slow: run /tmp/w/win/n20, and a calibration run at
-    # about +110 ps could not be measured, /tmp/w/win/n20_try1/n20/cal0)
+    # N = 20 the line fails from about +40 ps slow: runs /tmp/w/win/n20 and /tmp/w/win/n20_ic, and
+    # a calibration run at about +110 ps could not be measured, /tmp/w/win/n20_try1/n20/cal0)
     v0 = VCTRL_GUESS[(corner, n)]
     vs = [v0 - 80e-12 / SLOPE_GUESS, v0 + 20e-12 / SLOPE_GUESS]
     cal = [(base / pre / f"cal{k}", n, band, v) for k, v in enumerate(vs)]

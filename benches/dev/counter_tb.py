@@ -52,7 +52,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import spice  # noqa: E402
+from measure import edges  # noqa: E402
 
 TSTEP = 1e-12          # print step and largest internal step
 RST_HIGH = 0.6e-9      # rst high at the start (the clock runs)
@@ -126,14 +128,8 @@ write run.raw v(clk_int) v(rst) v(tc) v(fbdiv) i(vdd) i(vckm) v(n0)
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
-    """Times where v crosses level in the given direction, linearly interpolated."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    frac = s[idx] / (s[idx] - s[idx + 1])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+    """Times where v crosses level in the given direction (measure.edges.crossings)."""
+    return edges.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def edge_time(t: np.ndarray, v: np.ndarray, t50: float, vdd: float, rising: bool) -> float:

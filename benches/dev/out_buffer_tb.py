@@ -31,7 +31,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import spice  # noqa: E402
+from measure import edges  # noqa: E402
 
 SETTLE_CYCLES = 3      # input cycles before measuring
 MEAS_CYCLES = 6        # input cycles measured
@@ -91,14 +93,8 @@ write run.raw v(in_p) v(in_n) v(out) v(clk_int) i(Vdd) i(Vreg) i(Vip) i(Vin) v(d
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
-    """Times where v crosses level in the given direction, linearly interpolated."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    frac = s[idx] / (s[idx] - s[idx + 1])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+    """Times where v crosses level in the given direction (measure.edges.crossings)."""
+    return edges.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def clean_edge_times(t: np.ndarray, v: np.ndarray, lo: float, hi: float) -> np.ndarray:

@@ -26,7 +26,27 @@ The blocks are one subcircuit a file in `analog/` (`bias`, `pfd`, `pump`, `loop_
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistors (schematic, pre-layout, wire loads x1) at the typical corner
+(tt, 0.70 V, 25 C) unless the row says otherwise; none comes from a model, which is not built yet.
+The whole-loop figures come from `make loop` (benches/loop.py, tt, N = 20, band code 5, gain code 3,
+trim 0: lock vctrl found at 422.149 mV by six held runs, then 37 reference cycles closed with a 40 ps
+reference step; 57 minutes). Rows marked "not met" or "not run" are on `signoff/pending`.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| locked at N = 20 (5 GHz) | 1 | **1** (20 edges in every cycle; detector error within 0.04 ps and vctrl within 0.5 mV over the last 10 cycles) | make loop |
+| loop gain beta after a 40 ps step | 0.18-0.28 (plan) | about 0.26 (first correction 10 ps, then 0.74 a cycle) | make loop |
+| power at 5 GHz | <= 6 mW | **0.762 mW** (vdd x mean current, last 10 cycles) | make loop |
+| static phase error (trim 0) | <= 3 ps | **9.02 ps, not met** (pump offset and unequal mux-input edges: docs/design-notes.md) | make loop |
+| reference spur at 5 GHz | <= -32 dBc | **-27.4 dBc, not met** (follows the static error) | make loop |
+| select-slot margins: open after / open before / close after / close before | >= 12.5 ps each (half a stage) | 18.1 / 51.2 / 35.9 / 36.8 ps | make loop |
+| regulator: headroom, rejection at 1 MHz, bandwidth, phase margin at vreg 0.40 and 0.47 V | >= 50 mV at ss, >= 32 dB, >= 150 MHz, >= 60 deg | met at tt, ss and ff: 68 mV worst (ss), 48.1-56.5 dB, 341-911 MHz, 73.7-75.5 deg (bias from an ideal 5 uA) | make regulator (tt, and --corner ss, ff) |
+| window, line error -80 ... +80 ps, loop open | N edges, no runt, PFD within +-2 ps | **not met**: N = 20 meets -80 ... 0 ps, misses from +10 ps; N = 10 misses everywhere (PFD 10-19 ps off) | make window (N = 20, 10) |
+| start-up from all nodes at 0 (R9): vdd ramps of 10 ns and 1 us, band codes 0 and 31 | fbdiv toggles within 32 reference cycles | met: 1.10-1.46 ns after the line reset's release, outputs differential | make startup |
+| reference stopped low in lock (R10) | ref_ok within 8 ns; line runs on its held vctrl | ref_ok 4.76 ns, line runs, pump off; **vctrl not held** (falls 57 mV, 2 pF filter of that run) | make refloss |
+| output range, band overlap, mismatch SPE, supply jitter, bandwidth, peaking, lock time, jitter | specification | not run: their benches and the model are not built yet | signoff/pending |
+| ss and ff corners of the loop | specification | not run | signoff/pending |
+
 
 ## Set-up
 

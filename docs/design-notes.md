@@ -190,3 +190,47 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: abstol 1e-10 in that deck (2 iterations a point). Run: `python3 benches/dev/pump_tb.py
   --corner tt --only tran`. The pump meets its match (0.54-2.17% worst over 0.35-0.50 V and all
   codes) and its null residual is +0.065 fC (1.57 ps) at tt, code 3, 0.44 V.
+
+### Window bench (R1): the slow side and the band-dependent PFD zero
+- What: at tt, N = 20 (band 5) with the loop open, line errors from +40 ps leave 1 or 0 edges in the
+  cycle after the error, a runt on fb_n and up stuck high; +10 ... +30 ps keep 20 edges but the PFD's
+  net pulse is 2.2-3.1 ps off the error (limit 2). At N = 10 (band 18) the net pulse is 10.5-18.7 ps
+  off the error at every point, and +80 ps loses the line's own edge.
+- Cause: the injected edge returns to fb_p T/2 - e after the line's own N-th edge, so fb_p's last
+  high pulse is only T/2 - e wide (35.6 ps at +40 ps, after the slow edges); the restorer misses it
+  and the C-element never sees fb high, so the slot never closes. The band bank on the fb nodes
+  slows fb_p's edges (20-80% rise 18.3 ps at band 5, 39.8 ps at band 18) while ref_p, from the
+  reference buffer, rises in 9.2-9.5 ps: the fb path's latency to dn exceeds the ref path's to up by
+  an amount that grows with the band code. The slot also opens 48.8 ps after fb_p falls, after the
+  reference edge from about +51 ps on.
+- Fix: none yet (first attempt). Next: no band bank on the fb nodes (the bank's total kept on the
+  other six nodes), a vreg replica stage before the reference buffer's last stage so both mux inputs
+  have the same edges at every code, and a shorter slot-open and slot-close path.
+- Runs: `python3 benches/window.py --corner tt --n 20` and `--n 10` (window bench). The bench's own
+  first form also failed "output pulse narrower than T/4"; that criterion was the bench's and wrong
+  (an injected error e shortens the injected period by e, a whole short pulse is the correct
+  response), and the bench now judges R1's runt, a partial swing, and prints the narrowest pulse.
+- The bench found two more things: the first slot can open at any line phase (the bench delays the
+  reference from r1 on so the first slot opens before r1); and starting the bias cell settled raised
+  the net pulse by about 0.9 ps against starting it from its operating point, even with the pump off.
+
+### Reference loss (R10): dn drags vctrl down before ref_ok trips
+- What: with ref stopped low in lock at tt, vctrl fell from 422.2 to 365.7 mV (out of the lock
+  window) and the line free-ran at 3.33 GHz instead of on its held vctrl; ref_ok tripped 4.76 ns after
+  the last reference edge, the line kept running and the pump stayed off after the trip.
+- Cause: the slot after the last edge waits for ref; fb's own edge arrives in it, so dn sets
+  (50.14 ns) and stays on until ref_ok clears the detector (52.87 ns): 2.73 ns x about 41 uA over
+  2 pF, about 56 mV (half of it with the 4 pF filter now). ref_ok can't trip sooner than ref's 2 ns
+  half-period.
+- Fix: none yet (first attempt). Planned: clear the detector when up or dn stays on alone for longer
+  than about half the slowest line period (200-250 ps), which keeps the capture range and limits the
+  step to a few mV.
+- Run: `python3 benches/refloss.py --corner tt` (reference-loss run, 2 pF loop filter).
+
+### Start-up (R9): a 20 ns line-reset hold was too short after a 10 ns vdd ramp
+- What: the line was released with vreg at 0.31 V (the check "vreg settled" read 0).
+- Cause (likely, not isolated): vreg overshoots vctrl by 13-19 mV around 50 ns and settles within
+  2 mV by about 100 ns; the bias cell's op-amp-regulated nb_reg slews its 0.5 pF node with a 1.25 uA
+  tail, so the regulator's tail comes up slowly.
+- Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
+- Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
