@@ -35,7 +35,7 @@
 
 * ---- enable ----
 NENI_P enb en vdd vdd pmos_lvt nfin=1 nf=1      $ minimum inverter: static control
-NENI_N enb en vss vss nmos_lvt nfin=1 nf=1
+NENI_N enb en vss vss nmos_lvt nfin=1 nf=1      $ en inverter, n side: minimum, static control
 
 * ---- beta multiplier (start-up branch) ----
 N1 nbm nbm vss vss nmos_lvt nfin=2 nf=1         $ diode, 1.25 uA per fin: weak/moderate inversion
@@ -60,7 +60,7 @@ NRA1 ra1d r rtl vss nmos_lvt nfin=4 nf=2        $ OTA + input (diode side), low 
 NRA2 pr vg rtl vss nmos_lvt nfin=4 nf=2         $ OTA - input at vg
 NRA3 rtl nbm vss vss nmos_lvt nfin=1 nf=1       $ tail: half of I0 (1.25 uA)
 NRA4 ra1d ra1d vdd vdd pmos_lvt nfin=2 nf=1     $ mirror load
-NRA5 pr ra1d vdd vdd pmos_lvt nfin=2 nf=1
+NRA5 pr ra1d vdd vdd pmos_lvt nfin=2 nf=1       $ mirror load, output side (pr): same as NRA4
 NRP r pr vdd vdd pmos_lvt nfin=4 nf=1           $ 2.5 uA into RREG, 0.62 uA per fin (as N4)
 RREG r vss {116k*rscale}                        $ vg/RREG = 2.5 uA
 CCR pr vdd {0.5p*cscale}                        $ dominant pole of this loop (r's pole is ~GHz)
@@ -76,37 +76,37 @@ RT1 vc_preset ta {160.0k*rscale}                $ chain ~0.47/470k = 1 uA; ratio
 RT2 ta tb {22.2k*rscale}                          $ vc_preset(0.47) - vc_preset(0.44) step
 RT3 tb vss {287.8k*rscale}                        $ vg/vc_preset = 287.8k/470k (step high), 310.0k/470k (step low)
 NSA_N ta stepb vg vss nmos_lvt nfin=1 nf=1      $ tap select (no DC current: gate only): step low -> ta
-NSA_P ta step vg vdd pmos_lvt nfin=1 nf=1
+NSA_P ta step vg vdd pmos_lvt nfin=1 nf=1       $ tap select TG p side (step low: ta): minimum, gate current only
 NSB_N tb step vg vss nmos_lvt nfin=1 nf=1       $ step high -> tb
-NSB_P tb stepb vg vdd pmos_lvt nfin=1 nf=1
+NSB_P tb stepb vg vdd pmos_lvt nfin=1 nf=1      $ tap select TG p side (step high: tb): minimum, gate current only
 NSTI_P stepb step vdd vdd pmos_lvt nfin=1 nf=1  $ step inverter
-NSTI_N stepb step vss vss nmos_lvt nfin=1 nf=1
+NSTI_N stepb step vss vss nmos_lvt nfin=1 nf=1  $ step inverter, n side: minimum, static control
 Cvp vc_preset vss {0.2p*cscale}                 $ dominant pole of the multiplier loop when the preset switch is open
 
 * ---- non-overlapping clock from ref (gated by en) ----
 NRG1 rgn ref vdd vdd pmos_lvt nfin=1 nf=1       $ NAND(ref, en)
-NRG2 rgn en vdd vdd pmos_lvt nfin=1 nf=1
-NRG3 rgn ref rgm vss nmos_lvt nfin=1 nf=1
-NRG4 rgm en vss vss nmos_lvt nfin=1 nf=1
+NRG2 rgn en vdd vdd pmos_lvt nfin=1 nf=1        $ NAND(ref, en) p (en): minimum, a 250 MHz clock into minimum gates
+NRG3 rgn ref rgm vss nmos_lvt nfin=1 nf=1       $ NAND(ref, en) n (ref), series: minimum
+NRG4 rgm en vss vss nmos_lvt nfin=1 nf=1        $ NAND(ref, en) n (en), series: minimum
 NRI_P rg rgn vdd vdd pmos_lvt nfin=1 nf=1       $ rg = ref and en
-NRI_N rg rgn vss vss nmos_lvt nfin=1 nf=1
+NRI_N rg rgn vss vss nmos_lvt nfin=1 nf=1       $ rg = ref and en, inverter n side: minimum
 * ph1 = NOR(rgn, ph2d): CB on x while ref high; ph2 = NOR(rg, ph1d): CB shorted while ref low
-NP1A p1m rgn vdd vdd pmos_lvt nfin=1 nf=1
-NP1B ph1 ph2d p1m vdd pmos_lvt nfin=1 nf=1
-NP1C ph1 rgn vss vss nmos_lvt nfin=1 nf=1
-NP1D ph1 ph2d vss vss nmos_lvt nfin=1 nf=1
-NP2A p2m rg vdd vdd pmos_lvt nfin=1 nf=1
-NP2B ph2 ph1d p2m vdd pmos_lvt nfin=1 nf=1
-NP2C ph2 rg vss vss nmos_lvt nfin=1 nf=1
-NP2D ph2 ph1d vss vss nmos_lvt nfin=1 nf=1
+NP1A p1m rgn vdd vdd pmos_lvt nfin=1 nf=1       $ ph1 = NOR(rgn, ph2d), p series (rgn): minimum
+NP1B ph1 ph2d p1m vdd pmos_lvt nfin=1 nf=1      $ ph1 NOR, p series (ph2d): minimum
+NP1C ph1 rgn vss vss nmos_lvt nfin=1 nf=1       $ ph1 NOR, n (rgn): minimum
+NP1D ph1 ph2d vss vss nmos_lvt nfin=1 nf=1      $ ph1 NOR, n (ph2d): minimum
+NP2A p2m rg vdd vdd pmos_lvt nfin=1 nf=1        $ ph2 = NOR(rg, ph1d), p series (rg): minimum
+NP2B ph2 ph1d p2m vdd pmos_lvt nfin=1 nf=1      $ ph2 NOR, p series (ph1d): minimum
+NP2C ph2 rg vss vss nmos_lvt nfin=1 nf=1        $ ph2 NOR, n (rg): minimum
+NP2D ph2 ph1d vss vss nmos_lvt nfin=1 nf=1      $ ph2 NOR, n (ph1d): minimum
 ND1A p1i ph1 vdd vdd pmos_lvt nfin=1 nf=1       $ two inverters: the non-overlap delay
-ND1B p1i ph1 vss vss nmos_lvt nfin=1 nf=1
-ND1C ph1d p1i vdd vdd pmos_lvt nfin=1 nf=1
-ND1D ph1d p1i vss vss nmos_lvt nfin=1 nf=1
-ND2A p2i ph2 vdd vdd pmos_lvt nfin=1 nf=1
-ND2B p2i ph2 vss vss nmos_lvt nfin=1 nf=1
-ND2C ph2d p2i vdd vdd pmos_lvt nfin=1 nf=1
-ND2D ph2d p2i vss vss nmos_lvt nfin=1 nf=1
+ND1B p1i ph1 vss vss nmos_lvt nfin=1 nf=1       $ non-overlap delay inverter, n: minimum (its delay is the gap)
+ND1C ph1d p1i vdd vdd pmos_lvt nfin=1 nf=1      $ non-overlap delay, second inverter p: minimum
+ND1D ph1d p1i vss vss nmos_lvt nfin=1 nf=1      $ non-overlap delay, second inverter n: minimum
+ND2A p2i ph2 vdd vdd pmos_lvt nfin=1 nf=1       $ non-overlap delay of ph2, inverter p: minimum (its delay is the gap)
+ND2B p2i ph2 vss vss nmos_lvt nfin=1 nf=1       $ non-overlap delay of ph2, inverter n: minimum
+ND2C ph2d p2i vdd vdd pmos_lvt nfin=1 nf=1      $ non-overlap delay of ph2, second inverter p: minimum
+ND2D ph2d p2i vss vss nmos_lvt nfin=1 nf=1      $ non-overlap delay of ph2, second inverter n: minimum
 
 * ---- switched-capacitor resistor and its regulation loop ----
 NS1 x ph1 cbt vss nmos_lvt nfin=2 nf=1          $ CB to x: Ron*CB ~ 0.5 ps << 2 ns half period
@@ -117,7 +117,7 @@ NA1 a1d x atl vss nmos_lvt nfin=4 nf=2          $ OTA + input (diode side), 0.16
 NA2 pg vg atl vss nmos_lvt nfin=4 nf=2          $ OTA - input at vb
 NA3 atl nbm vss vss nmos_lvt nfin=1 nf=1        $ tail: half of I0 (1.25 uA)
 NA4 a1d a1d vdd vdd pmos_lvt nfin=2 nf=1        $ mirror load
-NA5 pg a1d vdd vdd pmos_lvt nfin=2 nf=1
+NA5 pg a1d vdd vdd pmos_lvt nfin=2 nf=1         $ mirror load, output side (pg): same as NA4
 NPSC x pg vdd vdd pmos_lvt nfin=2 nf=2          $ supplies I_sc = Iunit/14 into x, 0.7 uA per fin
 NPCP ncpd pg vdd vdd pmos_lvt nfin=4 nf=2       $ 2 x NPSC: Iunit/7 into NCPD (x and ncpd both ~0.3 V)
 CC pg ccz {1p*cscale}                           $ Miller compensation across NPSC
@@ -127,7 +127,7 @@ NCPD ncpd ncpd vss vss nmos_lvt nfin=5 nf=1     $ the pump's mirror diode: Iunit
 RF ncpd nb_cp {50k*rscale}                      $ ripple filter: pole ~3 MHz, -38 dB at 250 MHz
 CF nb_cp vss {1p*cscale}
 NOFF5 ncpd enb vss vss nmos_lvt nfin=1 nf=1     $ en low: pump bias off
-NOFF6 nb_cp enb vss vss nmos_lvt nfin=1 nf=1
+NOFF6 nb_cp enb vss vss nmos_lvt nfin=1 nf=1    $ en low: holds nb_cp at vss: minimum
 
 * ---- wire loads on internal nets ----
 Cw_enb enb vss {0.15f*wire*cscale}

@@ -15,6 +15,6 @@ C_LF vctrl vss {c_lf*cscale}                    $ loop capacitor 4 pF: beta = Ic
 NPS_N vctrl preset vc_preset vss nmos_lvt nfin=4 nf=2   $ TG n side: at 0.44-0.47 V it has only vdd-0.47 of drive
 NPS_P vctrl presetb vc_preset vdd pmos_lvt nfin=4 nf=2  $ TG p side: carries most of the on-conductance at 0.44-0.47 V
 NPI_P presetb preset vdd vdd pmos_lvt nfin=1 nf=1  $ minimum inverter for the p-side gate; preset is static
-NPI_N presetb preset vss vss nmos_lvt nfin=1 nf=1
+NPI_N presetb preset vss vss nmos_lvt nfin=1 nf=1$ minimum inverter n side for presetb; preset is static
 Cw_presetb presetb vss {0.15f*wire*cscale}
 .ends loop_filter

@@ -23,51 +23,51 @@
 
 * ---- enables: e_k = gain_k and en (base cell: en) ----
 NEI_P enb en vdd vdd pmos_lvt nfin=1 nf=1       $ minimum gates: static controls
-NEI_N enb en vss vss nmos_lvt nfin=1 nf=1
+NEI_N enb en vss vss nmos_lvt nfin=1 nf=1       $ en inverter, n side: minimum, static control
 NG0A e0b gain0 vdd vdd pmos_lvt nfin=1 nf=1     $ NAND(gain0, en)
-NG0B e0b en vdd vdd pmos_lvt nfin=1 nf=1
-NG0C e0b gain0 m0 vss nmos_lvt nfin=1 nf=1
-NG0D m0 en vss vss nmos_lvt nfin=1 nf=1
-NG0E e0 e0b vdd vdd pmos_lvt nfin=1 nf=1
-NG0F e0 e0b vss vss nmos_lvt nfin=1 nf=1
+NG0B e0b en vdd vdd pmos_lvt nfin=1 nf=1        $ NAND(gain0, en) p (en): minimum, static control
+NG0C e0b gain0 m0 vss nmos_lvt nfin=1 nf=1      $ NAND(gain0, en) n (gain0), series: minimum
+NG0D m0 en vss vss nmos_lvt nfin=1 nf=1         $ NAND(gain0, en) n (en), series: minimum
+NG0E e0 e0b vdd vdd pmos_lvt nfin=1 nf=1        $ e0 = not e0b, p: minimum
+NG0F e0 e0b vss vss nmos_lvt nfin=1 nf=1        $ e0 = not e0b, n: minimum
 NG1A e1b gain1 vdd vdd pmos_lvt nfin=1 nf=1     $ NAND(gain1, en)
-NG1B e1b en vdd vdd pmos_lvt nfin=1 nf=1
-NG1C e1b gain1 m1 vss nmos_lvt nfin=1 nf=1
-NG1D m1 en vss vss nmos_lvt nfin=1 nf=1
-NG1E e1 e1b vdd vdd pmos_lvt nfin=1 nf=1
-NG1F e1 e1b vss vss nmos_lvt nfin=1 nf=1
+NG1B e1b en vdd vdd pmos_lvt nfin=1 nf=1        $ NAND(gain1, en) p (en): minimum, static control
+NG1C e1b gain1 m1 vss nmos_lvt nfin=1 nf=1      $ NAND(gain1, en) n (gain1), series: minimum
+NG1D m1 en vss vss nmos_lvt nfin=1 nf=1         $ NAND(gain1, en) n (en), series: minimum
+NG1E e1 e1b vdd vdd pmos_lvt nfin=1 nf=1        $ e1 = not e1b, p: minimum
+NG1F e1 e1b vss vss nmos_lvt nfin=1 nf=1        $ e1 = not e1b, n: minimum
 NG2A e2b gain2 vdd vdd pmos_lvt nfin=1 nf=1     $ NAND(gain2, en)
-NG2B e2b en vdd vdd pmos_lvt nfin=1 nf=1
-NG2C e2b gain2 m2 vss nmos_lvt nfin=1 nf=1
-NG2D m2 en vss vss nmos_lvt nfin=1 nf=1
-NG2E e2 e2b vdd vdd pmos_lvt nfin=1 nf=1
-NG2F e2 e2b vss vss nmos_lvt nfin=1 nf=1
+NG2B e2b en vdd vdd pmos_lvt nfin=1 nf=1        $ NAND(gain2, en) p (en): minimum, static control
+NG2C e2b gain2 m2 vss nmos_lvt nfin=1 nf=1      $ NAND(gain2, en) n (gain2), series: minimum
+NG2D m2 en vss vss nmos_lvt nfin=1 nf=1         $ NAND(gain2, en) n (en), series: minimum
+NG2E e2 e2b vdd vdd pmos_lvt nfin=1 nf=1        $ e2 = not e2b, p: minimum
+NG2F e2 e2b vss vss nmos_lvt nfin=1 nf=1        $ e2 = not e2b, n: minimum
 
 * ---- gate switches: cell gates follow nb_cp / pb when enabled, else held off (no DC current) ----
 NTBN_N nb_cp en gnb vss nmos_lvt nfin=1 nf=1    $ base, down side
-NTBN_P nb_cp enb gnb vdd pmos_lvt nfin=1 nf=1
-NOBN gnb enb vss vss nmos_lvt nfin=1 nf=1
+NTBN_P nb_cp enb gnb vdd pmos_lvt nfin=1 nf=1   $ TG p side passing nb_cp to the base down cells: minimum (a gate line)
+NOBN gnb enb vss vss nmos_lvt nfin=1 nf=1       $ holds the base down cells off (gates at vss) while en is low: minimum
 NTBP_N pb en gpb vss nmos_lvt nfin=1 nf=1       $ base, up side
-NTBP_P pb enb gpb vdd pmos_lvt nfin=1 nf=1
-NOBP gpb en vdd vdd pmos_lvt nfin=1 nf=1
+NTBP_P pb enb gpb vdd pmos_lvt nfin=1 nf=1      $ TG p side passing pb to the base up cells: minimum (a gate line)
+NOBP gpb en vdd vdd pmos_lvt nfin=1 nf=1        $ holds the base up cells off (gates at vdd) while en is low: minimum
 NT0N_N nb_cp e0 gn0 vss nmos_lvt nfin=1 nf=1    $ gain0
-NT0N_P nb_cp e0b gn0 vdd pmos_lvt nfin=1 nf=1
-NO0N gn0 e0b vss vss nmos_lvt nfin=1 nf=1
-NT0P_N pb e0 gp0 vss nmos_lvt nfin=1 nf=1
-NT0P_P pb e0b gp0 vdd pmos_lvt nfin=1 nf=1
-NO0P gp0 e0 vdd vdd pmos_lvt nfin=1 nf=1
+NT0N_P nb_cp e0b gn0 vdd pmos_lvt nfin=1 nf=1   $ TG p side passing nb_cp to the gain0 down cells: minimum (a gate line)
+NO0N gn0 e0b vss vss nmos_lvt nfin=1 nf=1       $ holds the gain0 down cells off (gates at vss) while e0 is low: minimum
+NT0P_N pb e0 gp0 vss nmos_lvt nfin=1 nf=1       $ TG n side passing pb to the gain0 up cells: minimum (a gate line)
+NT0P_P pb e0b gp0 vdd pmos_lvt nfin=1 nf=1      $ TG p side passing pb to the gain0 up cells: minimum
+NO0P gp0 e0 vdd vdd pmos_lvt nfin=1 nf=1        $ holds the gain0 up cells off (gates at vdd) while e0 is low: minimum
 NT1N_N nb_cp e1 gn1 vss nmos_lvt nfin=1 nf=1    $ gain1
-NT1N_P nb_cp e1b gn1 vdd pmos_lvt nfin=1 nf=1
-NO1N gn1 e1b vss vss nmos_lvt nfin=1 nf=1
-NT1P_N pb e1 gp1 vss nmos_lvt nfin=1 nf=1
-NT1P_P pb e1b gp1 vdd pmos_lvt nfin=1 nf=1
-NO1P gp1 e1 vdd vdd pmos_lvt nfin=1 nf=1
+NT1N_P nb_cp e1b gn1 vdd pmos_lvt nfin=1 nf=1   $ TG p side passing nb_cp to the gain1 down cells: minimum (a gate line)
+NO1N gn1 e1b vss vss nmos_lvt nfin=1 nf=1       $ holds the gain1 down cells off (gates at vss) while e1 is low: minimum
+NT1P_N pb e1 gp1 vss nmos_lvt nfin=1 nf=1       $ TG n side passing pb to the gain1 up cells: minimum (a gate line)
+NT1P_P pb e1b gp1 vdd pmos_lvt nfin=1 nf=1      $ TG p side passing pb to the gain1 up cells: minimum
+NO1P gp1 e1 vdd vdd pmos_lvt nfin=1 nf=1        $ holds the gain1 up cells off (gates at vdd) while e1 is low: minimum
 NT2N_N nb_cp e2 gn2 vss nmos_lvt nfin=1 nf=1    $ gain2
-NT2N_P nb_cp e2b gn2 vdd pmos_lvt nfin=1 nf=1
-NO2N gn2 e2b vss vss nmos_lvt nfin=1 nf=1
-NT2P_N pb e2 gp2 vss nmos_lvt nfin=1 nf=1
-NT2P_P pb e2b gp2 vdd pmos_lvt nfin=1 nf=1
-NO2P gp2 e2 vdd vdd pmos_lvt nfin=1 nf=1
+NT2N_P nb_cp e2b gn2 vdd pmos_lvt nfin=1 nf=1   $ TG p side passing nb_cp to the gain2 down cells: minimum (a gate line)
+NO2N gn2 e2b vss vss nmos_lvt nfin=1 nf=1       $ holds the gain2 down cells off (gates at vss) while e2 is low: minimum
+NT2P_N pb e2 gp2 vss nmos_lvt nfin=1 nf=1       $ TG n side passing pb to the gain2 up cells: minimum (a gate line)
+NT2P_P pb e2b gp2 vdd pmos_lvt nfin=1 nf=1      $ TG p side passing pb to the gain2 up cells: minimum
+NO2P gp2 e2 vdd vdd pmos_lvt nfin=1 nf=1        $ holds the gain2 up cells off (gates at vdd) while e2 is low: minimum
 
 * ---- current cells (unit = 1 nmos fin = 2 pmos fins = Iunit/35) ----
 NDB sd gnb vss vss nmos_lvt nfin=3 nf=7         $ base 21 units = 0.6 Iunit
@@ -75,9 +75,9 @@ ND0 sd gn0 vss vss nmos_lvt nfin=5 nf=1         $ 5 units = Iunit/7
 ND1 sd gn1 vss vss nmos_lvt nfin=5 nf=2         $ 10 units = 2 Iunit/7
 ND2 sd gn2 vss vss nmos_lvt nfin=5 nf=4         $ 20 units = 4 Iunit/7
 NUB su gpb vdd vdd pmos_lvt nfin=6 nf=7         $ base, 2 fins a unit: 0.57 uA per fin keeps |Vdsat| ~0.1 V
-NU0 su gp0 vdd vdd pmos_lvt nfin=5 nf=2
-NU1 su gp1 vdd vdd pmos_lvt nfin=5 nf=4
-NU2 su gp2 vdd vdd pmos_lvt nfin=5 nf=8
+NU0 su gp0 vdd vdd pmos_lvt nfin=5 nf=2         $ gain0 up cell: 5 units at 2 p-fins a unit (10 fins)
+NU1 su gp1 vdd vdd pmos_lvt nfin=5 nf=4         $ gain1 up cell: 10 units (20 fins)
+NU2 su gp2 vdd vdd pmos_lvt nfin=5 nf=8         $ gain2 up cell: 20 units (40 fins)
 
 * ---- steering switches ----
 NSU_ON vctrl upb su vdd pmos_lvt nfin=4 nf=4    $ 16 fins: ~10-20 mV drop at 64 uA leaves the up source its headroom
@@ -94,7 +94,7 @@ NA2T t2 nb_cp vss vss nmos_lvt nfin=2 nf=1      $ A2 tail 2.3 uA
 NA2P a2d rep t2 vss nmos_lvt nfin=4 nf=2        $ A2 + input (rep), 0.14 uA per fin: tail stays saturated at vctrl 0.35 V
 NA2M pb vctrl t2 vss nmos_lvt nfin=4 nf=2       $ A2 - input (vctrl); output pb
 NA2L1 a2d a2d vdd vdd pmos_lvt nfin=2 nf=1      $ mirror load
-NA2L2 pb a2d vdd vdd pmos_lvt nfin=2 nf=1
+NA2L2 pb a2d vdd vdd pmos_lvt nfin=2 nf=1       $ mirror load, output side (pb): same as NA2L1
 CC2 pb vdd {1p*cscale}                          $ dominant pole of the matching loop; holds pb against switching kicks
 
 * ---- dump buffer A1: unity-gain follower, dump = vctrl ----
@@ -102,7 +102,7 @@ NA1T t1 nb_cp vss vss nmos_lvt nfin=2 nf=1      $ tail 2.3 uA: absorbs the small
 NA1P a1d vctrl t1 vss nmos_lvt nfin=4 nf=2      $ + input (vctrl)
 NA1M dump dump t1 vss nmos_lvt nfin=4 nf=2      $ - input tied to the output
 NA1L1 a1d a1d vdd vdd pmos_lvt nfin=2 nf=1      $ mirror load
-NA1L2 dump a1d vdd vdd pmos_lvt nfin=2 nf=1
+NA1L2 dump a1d vdd vdd pmos_lvt nfin=2 nf=1     $ mirror load, output side (dump): same as NA1L1
 CDUMP dump vss {100f*cscale}                    $ holds dump through a net up or down pulse (40 ps x 64 uA -> 26 mV)
 
 * ---- wire loads on internal nets ----
