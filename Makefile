@@ -1,14 +1,14 @@
 # Meetrix: make loop (the main job) and make test (what CI runs). Review runs are make targets too;
-# their latest results are recorded in docs/review.md.
+# their latest results are recorded in doc/review.md.
 PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
-# lock transient to docs/lock_transient.png.
+# lock transient to doc/lock_transient.png.
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot docs/lock_transient.png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff
@@ -19,7 +19,7 @@ pytest:
 signoff:
 	signoff run signoff/meetrix.toml
 
-# Design-review runs (docs/review.md)
+# Design-review runs (doc/review.md)
 regulator:
 	$(PYTHON) benches/regulator.py --corner $(CORNER)
 

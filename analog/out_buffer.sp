@@ -11,7 +11,7 @@
 * With vreg on its gate the input NMOS is only moderately on, so it is wider than its PMOS; with vreg
 * on the gate the input PMOS stays weakly on (~2 uA a fin), and the latch pulls that side fully low.
 * Without the latch, a falls (NMOS, vreg on the gate) much more slowly than it rises (PMOS, full
-* drive) and out's duty cycle fell to 45-47% at ss, vreg 0.40 V, 5.5 GHz (docs/design-notes.md);
+* drive) and out's duty cycle fell to 45-47% at ss, vreg 0.40 V, 5.5 GHz (doc/design-notes.md);
 * the latch makes a and b switch together, at their differential crossing.
 Nrna  a    in_p vss vss nmos_lvt nfin=4 nf=3   $ 12 fins: pulls a low with only vreg on its gate
 Nrpa  a    in_p vdd vdd pmos_lvt nfin=4 nf=1   $ 4 fins: full-drive rise of a; weak (leaks) at vreg

@@ -2,7 +2,7 @@
 * missing-edge detector. Transistors only; logic on vdd, the reference buffer's last stage on vreg.
 * Ports: vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n en_inj trim0..trim6 ref_p ref_n sel_p sel_n
 *        up upb dn dnb bb early late ref_ok
-* fbdiv is an input added to the architecture's list (docs/design-notes.md): the PFD is cleared while
+* fbdiv is an input added to the architecture's list (doc/design-notes.md): the PFD is cleared while
 * fbdiv is high and takes ref from mid-count (fbdiv falling), which needs the counter's mid-count.
 * clk_int is not used: the slot is timed from the line's own fb edge (tc only enables it) and ref_ok
 * is self-timed, so neither needs the line's clock.
@@ -102,7 +102,7 @@ Ncl6 clr clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ clr inverter
 * set: a pulse on fb_p's falling edge (fb_nr rising, while its delayed inverse fbd_b is still high),
 * in the cycle that tc marks, injection enabled and ref present. The edge, not the level, opens the
 * slot: tc may rise while fb_p is low, and a level would then open the slot late, on the wrong edge
-* (docs/design-notes.md). tc only enables. reset (C-element): ref_r and fb_r both high, or enok low.
+* (doc/design-notes.md). tc only enables. reset (C-element): ref_r and fb_r both high, or enok low.
 * slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok), c_b = NAND(ref_r, fb_r).
 Nfd1n fbd1 fb_nr vss vss nmos_lvt nfin=1 nf=1 $ pulse delay: three minimum inverters, ~20 ps
 Nfd1p fbd1 fb_nr vdd vdd pmos_lvt nfin=1 nf=1 $ pulse delay

@@ -24,7 +24,7 @@ EDGE = 30e-12
 CONTROLS = ["en", "step", "preset", "rst_line", "rst_count", "inj_en", "cp_en"]
 # Static code bits: the nets hi and lo, each from a kit buffer driven by a DC source. (The kit's tie
 # cells hold an internal node through a device that is barely on; with their extracted networks
-# ngspice's Newton iteration failed at the first reference edge: docs/design-notes.md.)
+# ngspice's Newton iteration failed at the first reference edge: doc/design-notes.md.)
 TIES = ["Vhisrc hisrc 0 {vdd}", "Xhi 0 vdrv hisrc hi BUFx2_ASAP7_75t_L",
         "Vlosrc losrc 0 0", "Xlo 0 vdrv losrc lo BUFx2_ASAP7_75t_L"]
 
@@ -150,9 +150,9 @@ def mdll_deck(corner: str, rundir: Path, *, band: int, n: int, gain: int, trim: 
         lines.append(f".ic v({node})={v:.6f}")
     lines += extra or []
     # abstol 10 pA: at the default 1 pA the kit cells' extracted netlists (milliohm resistors) take
-    # 10-20 Newton iterations a time point (docs/design-notes.md); every current here is >= 1 uA.
+    # 10-20 Newton iterations a time point (doc/design-notes.md); every current here is >= 1 uA.
     # A 2 ps step (100 a 5 GHz period): against 1 ps it moved the held line's period by 0.045%,
-    # which the closed loop takes up in vctrl (docs/design-notes.md).
+    # which the closed loop takes up in vctrl (doc/design-notes.md).
     lines += [f".tran {tstep} {tstop:.7e}", ".control", "set filetype=binary", "option method=trap",
               "option abstol=1e-11",
               "run", "write run.raw " + " ".join(saves), ".endc", ".end"]

@@ -20,7 +20,7 @@ Steps:
     power_mw; the select slot's four margins (design review R2) against half a stage delay; the
     bench's wall time.
 
-    python3 benches/loop.py [--corner tt] [--plot docs/lock_transient.png]
+    python3 benches/loop.py [--corner tt] [--plot doc/lock_transient.png]
 """
 from __future__ import annotations
 
@@ -58,7 +58,7 @@ TRIM = 0               # delay trim code (signed; 0 = no offset)
 # Preset band code per corner, a stated constant: tt code 5, chosen by the ring's tuning sweep
 # `python3 benches/dev/ring_tb.py --corner tt --codes 4,5,6` (code 5: 4.10 / 5.32 / 6.25 GHz at vreg
 # 0.40 / 0.44 / 0.47 V, so 5 GHz lies inside the lock window). VCTRL_GUESS centres the lock-vctrl
-# search: 422.15 mV is where the first whole-loop run at tt locked (docs/design-notes.md). The
+# search: 422.15 mV is where the first whole-loop run at tt locked (doc/design-notes.md). The
 # corners ss and ff are not built yet: the bench stops there with a failure (signoff/pending).
 BAND_PRESET = {"tt": 5}
 VCTRL_GUESS = {"tt": 0.4222}

@@ -70,7 +70,7 @@ N = 20
 RPRESET = "2k"          # bench resistor vc_preset -> vctrl: about the preset switch's on-resistance
 # rst_line is held this long after the ramp's end: 32 reference cycles, the sequencer's hold in the
 # architecture. 20 ns was too short for a 10 ns ramp with bias.sp's regulator bias of 17:22: vreg was
-# at 0.31 V when the line was released (docs/design-notes.md).
+# at 0.31 V when the line was released (doc/design-notes.md).
 SETTLE = 32 * D.TREF
 COUNT_AFTER = 1e-9      # rst_count released this long after rst_line
 RUN_AFTER = 25e-9       # run on after rst_line's release: > 2 fbdiv periods at code 31

@@ -3,7 +3,7 @@ Second review of the plan: the cases that held
 
 These are the cases of the plan's second review (issue 4) that hold against the plan as it was
 written. Each is restated briefly, with what the project did about it. The project's review table is
-``docs/review.md``.
+``doc/review.md``.
 
 1. **The select slot timed by tc alone cannot suit both ends of the range.** The plan placed the slot
    with the counter's terminal count, a delay on vdd that does not scale with the line's period. A
@@ -11,7 +11,7 @@ written. Each is restated briefly, with what the project did about it. The proje
    injects early and the static error grows to tens of ps with every row still passing at N = 20.
    The pfd now opens the slot on fb_p's own falling edge, with tc only enabling it, so the slot
    follows the line at any N. A related failure (tc rising inside a low half-period, opening the slot
-   late) showed in the first behavioural loop and is recorded in ``docs/design-notes.md``.
+   late) showed in the first behavioural loop and is recorded in ``doc/design-notes.md``.
 
 2. **A stopped reference stalls the line, and nothing clocked by ref can notice.** With ref stuck low
    the open slot waits for it forever; a detector that counts line cycles stops with the line, and

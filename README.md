@@ -37,7 +37,7 @@ reference step; 57 minutes). Rows marked "not met" or "not run" are on `signoff/
 | locked at N = 20 (5 GHz) | 1 | **1** (20 edges in every cycle; detector error within 0.04 ps and vctrl within 0.5 mV over the last 10 cycles) | make loop |
 | loop gain beta after a 40 ps step | 0.18-0.28 (plan) | about 0.26 (first correction 10 ps, then 0.74 a cycle) | make loop |
 | power at 5 GHz | <= 6 mW | **0.762 mW** (vdd x mean current, last 10 cycles) | make loop |
-| static phase error (trim 0) | <= 3 ps | **9.02 ps, not met** (pump offset and unequal mux-input edges: docs/design-notes.md) | make loop |
+| static phase error (trim 0) | <= 3 ps | **9.02 ps, not met** (pump offset and unequal mux-input edges: doc/design-notes.md) | make loop |
 | reference spur at 5 GHz | <= -32 dBc | **-27.4 dBc, not met** (follows the static error) | make loop |
 | select-slot margins: open after / open before / close after / close before | >= 12.5 ps each (half a stage) | 18.1 / 51.2 / 35.9 / 36.8 ps | make loop |
 | regulator: headroom, rejection at 1 MHz, bandwidth, phase margin at vreg 0.40 and 0.47 V | >= 50 mV at ss, >= 32 dB, >= 150 MHz, >= 60 deg | met at tt, ss and ff: 68 mV worst (ss), 48.1-56.5 dB, 341-911 MHz, 73.7-75.5 deg (bias from an ideal 5 uA) | make regulator (tt, and --corner ss, ff) |
@@ -54,7 +54,7 @@ Two commands do all the set-up, from the project's root (ngspice 45, the ASAP7 k
 `signoff` on PATH; Python packages pinned in `requirements.txt`):
 
     make loop     # the main job: the whole loop on transistors at tt, locked at N = 20;
-                  # writes the lock transient to docs/lock_transient.png
+                  # writes the lock transient to doc/lock_transient.png
     make test     # the tests: pytest, then `signoff run signoff/meetrix.toml` whole (what CI runs)
 
 `.ci/run` installs the pinned packages and runs `make test` on a clean clone.
@@ -71,4 +71,4 @@ item that is not met (or not built) listed with its reason in `signoff/pending`.
 `analog/` blocks · `benches/` the loop bench and review runs (`benches/dev/` development decks and
 behavioural stand-ins, used by no sign-off bench) · `measure/` waveform measurements (product code,
 with pytest cases in `tests/`) · `signoff/` configuration, locked limits, pending list · `rtl/` the
-logic (not built yet) · `docs/` design notes, review table, plots.
+logic (not built yet) · `doc/` design notes, review table, plots.
