@@ -1,0 +1,86 @@
+"""The fitted parameters that the model bench measures at one corner and the model reads.
+
+Times in seconds, frequencies in hertz, voltages in volts, currents in amperes, capacitance in farads.
+A Fit is written to and read from JSON so that one bench run can hand it to the logic's simulator.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+TRIM_CODES = tuple(range(-64, 64))
+BAND_CODES = tuple(range(32))
+GAIN_CODES = tuple(range(8))
+
+
+class FitError(ValueError):
+    """A fit that is incomplete or not physical."""
+
+
+@dataclass(frozen=True)
+class Fit:
+    corner: str
+    fref: float                              # reference frequency
+    c_lf: float                              # loop capacitor, as built at the corner
+    icp: tuple[float, ...]                   # pump current at gain codes 0..7
+    vc_preset: float                         # preset level with step low
+    vc_step: float                           # preset level with step high
+    band_v: tuple[float, ...]                # vctrl points of the band table, rising
+    band_f: tuple[tuple[float, ...], ...]    # line frequency at each band code (32) and band_v point
+    reg_pole: float                          # regulator's closed-loop -3 dB frequency (vctrl to vreg)
+    t_preset: float                          # vctrl settling to vc_preset from power-up, preset on
+    t_step: float                            # vctrl settling after step rises, preset on
+    offset: float                            # untrimmed static error, fb minus ref at the mux input
+    trim_delay: tuple[float, ...]            # added ref delay at trim codes -64..63
+    arbiter_offset: float = 0.0              # bb threshold, fb minus ref
+    window: float = 20e-12                   # early/late half-width
+    window_wide: float = 40e-12              # lock judged in this half-width until the trim converges
+    noise: dict = field(default_factory=dict)  # noise terms by source (model bench's own keys)
+
+    def __post_init__(self):
+        if len(self.icp) != len(GAIN_CODES):
+            raise FitError(f"icp needs {len(GAIN_CODES)} values, has {len(self.icp)}")
+        if len(self.band_f) != len(BAND_CODES):
+            raise FitError(f"band_f needs {len(BAND_CODES)} rows, has {len(self.band_f)}")
+        if any(len(row) != len(self.band_v) for row in self.band_f):
+            raise FitError("every band_f row needs one value per band_v point")
+        if list(self.band_v) != sorted(self.band_v) or len(self.band_v) < 2:
+            raise FitError("band_v must hold two or more rising points")
+        if len(self.trim_delay) != len(TRIM_CODES):
+            raise FitError(f"trim_delay needs {len(TRIM_CODES)} values, has {len(self.trim_delay)}")
+        for f in fields(self):
+            v = getattr(self, f.name)
+            vals = v if isinstance(v, tuple) else (v,)
+            for x in vals:
+                flat = x if isinstance(x, tuple) else (x,)
+                for y in flat:
+                    if isinstance(y, float) and not math.isfinite(y):
+                        raise FitError(f"{f.name} holds a non-finite value")
+        for name in ("fref", "c_lf", "reg_pole", "t_preset", "t_step"):
+            if getattr(self, name) <= 0:
+                raise FitError(f"{name} must be positive")
+
+    def to_json(self, path: Path | str) -> None:
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def from_json(cls, path: Path | str) -> "Fit":
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as exc:
+            raise FitError(f"{path}: {exc}") from exc
+        names = {f.name for f in fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise FitError(f"{path}: unknown keys {sorted(unknown)}")
+        for key in ("icp", "band_v", "trim_delay"):
+            if key in data:
+                data[key] = tuple(data[key])
+        if "band_f" in data:
+            data["band_f"] = tuple(tuple(row) for row in data["band_f"])
+        try:
+            return cls(**data)
+        except TypeError as exc:
+            raise FitError(f"{path}: {exc}") from exc
