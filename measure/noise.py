@@ -117,4 +117,79 @@ def isf_stats(x, gamma) -> tuple[float, float]:
     return float(np.sqrt(ms)), dc
 
 
-__all__ = ["integrate_psd", "jitter_rms_s", "kick_phase_shift", "isf", "isf_stats"]
+def kick_phase_shifts(kicked_edges, free_edges, kick_times, settle) -> np.ndarray:
+    """Phase shift (rad) of each of several kicks in one run, against a run without kicks.
+
+    Kick i's shift is the total shift after it (edges from kick_times[i] + settle up to the next
+    kick) minus the total after the kick before; the total before the first kick (the edges in the
+    three periods before it) is the zero. Each window must hold an edge.
+    """
+    k = increasing(kicked_edges, "kicked edges", 2)
+    fr = increasing(free_edges, "free-running edges", 3)
+    times = increasing(kick_times, "kick times", 1)
+    settle = scalar(settle, "settle", nonneg=True)
+    period = float(np.median(np.diff(fr)))
+    if times[0] - 3 * period < fr[0]:
+        raise MeasureError("the first kick comes less than three periods after the record starts")
+    bounds = np.append(times, np.inf)
+    base = k[(k > times[0] - 3 * period) & (k < times[0])]
+    if base.size == 0:
+        raise MeasureError("no edge before the first kick")
+    totals = [kick_phase_shift(base, fr, times[0] - 3 * period)]
+    for i, t in enumerate(times):
+        win = k[(k > t + settle) & (k < bounds[i + 1])]
+        if win.size == 0:
+            raise MeasureError(f"no edge between kick {i} (+ settle) and the next kick")
+        totals.append(kick_phase_shift(win, fr, t + settle))
+    return np.diff(np.array(totals))
+
+
+def phase_positions(times, edges) -> np.ndarray:
+    """Where each time falls in its period of an edge train, as a fraction in [0, 1)."""
+    t = vector(times, "times", 1)
+    e = increasing(edges, "edges", 2)
+    i = np.searchsorted(e, t, side="right")
+    if np.any(i == 0) or np.any(i == e.size):
+        raise MeasureError("a time lies outside the edge train")
+    return (t - e[i - 1]) / (e[i] - e[i - 1])
+
+
+def white_flicker(f, s, white_band=(1e8, 1e9), flicker_top: float = 1e4) -> tuple[float, float]:
+    """(white, K) of a noise density s(f) = white + K / f: white is the median over white_band,
+    K the median of (s - white) f over frequencies up to flicker_top (K is 0 where s is white)."""
+    f = increasing(f, "f", 3)
+    s = vector(s, "s", 3)
+    if s.size != f.size:
+        raise MeasureError(f"s has {s.size} points but f has {f.size}")
+    if np.any(s < 0):
+        raise MeasureError("a noise density is negative")
+    band = (f >= white_band[0]) & (f <= white_band[1])
+    low = f <= flicker_top
+    if not band.any() or not low.any():
+        raise MeasureError("the data do not reach the white band and the flicker region")
+    white = float(np.median(s[band]))
+    return white, float(max(0.0, np.median((s[low] - white) * f[low])))
+
+
+def isf_noise_sums(x, sensitivity, white, flicker) -> tuple[float, float]:
+    """A node's share of the line's phase noise from its ISF and its noise at the same phases.
+
+    sensitivity = dphi/dq (rad/C) at phases x; the node's noise current there is white(x) + K(x)/f.
+    Returns (mean of sensitivity^2 white, (mean of sensitivity sqrt(K))^2): the white part goes
+    into dphi/dt as white noise; flicker, slow beside the period, only through the mean.
+    """
+    x = increasing(x, "phase positions", 3)
+    g = vector(sensitivity, "sensitivity", 3)
+    w = vector(white, "white", 3)
+    k = vector(flicker, "flicker", 3)
+    if not g.size == w.size == k.size == x.size:
+        raise MeasureError("phases, sensitivities and noise must have one value each")
+    if np.any(w < 0) or np.any(k < 0):
+        raise MeasureError("a noise coefficient is negative")
+    rms, _ = isf_stats(x, g * np.sqrt(w))
+    _, dc = isf_stats(x, g * np.sqrt(k))
+    return rms ** 2, dc ** 2
+
+
+__all__ = ["integrate_psd", "jitter_rms_s", "kick_phase_shift", "isf", "isf_stats", "kick_phase_shifts",
+           "phase_positions", "white_flicker", "isf_noise_sums"]

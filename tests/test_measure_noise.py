@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.noise import integrate_psd, isf, isf_stats, jitter_rms_s, kick_phase_shift
+from measure.noise import (integrate_psd, isf, isf_noise_sums, isf_stats, jitter_rms_s, kick_phase_shift,
+                           kick_phase_shifts, phase_positions, white_flicker)
 
 
 def test_flat_phase_noise_integrates_to_the_known_jitter():
@@ -79,3 +80,67 @@ def test_isf_rms_includes_its_dc_part():
     assert rms == pytest.approx(np.sqrt(0.59), rel=1e-3)
     with pytest.raises(MeasureError):
         isf_stats(np.arange(4) / 3, np.ones(4))              # x reaches 1
+
+
+def kicked_train(shifts, period=200e-12, spacing=3.03125, first=20):
+    """Free and kicked edge trains: kick i at first + i spacing periods shifts every later edge."""
+    free = np.arange(first + len(shifts) * 4 + 10) * period
+    times = (first + np.arange(len(shifts)) * spacing) * period + 0.3 * period
+    kicked = free.copy()
+    for t, d in zip(times, shifts):
+        kicked[free > t] += d
+    return kicked, free, times
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_kick_of_a_run_is_read_apart(sign):
+    shifts_ps = sign * np.array([0.5, -0.2, 0.9, 0.05, -0.7, 0.3])
+    kicked, free, times = kicked_train(shifts_ps * 1e-12)
+    dphi = kick_phase_shifts(kicked, free, times, 1.5 * 200e-12)
+    np.testing.assert_allclose(dphi, -2 * np.pi * shifts_ps * 1e-12 / 200e-12, atol=1e-12)
+
+
+def test_kicks_without_edges_between_them_raise():
+    kicked, free, times = kicked_train([1e-13, 1e-13])
+    with pytest.raises(MeasureError):
+        kick_phase_shifts(kicked, free, times, 4 * 200e-12)     # the settle swallows the window
+    with pytest.raises(MeasureError):
+        kick_phase_shifts(kicked, free, times - 19 * 200e-12, 0.0)   # no three periods before
+
+
+def test_phase_positions_within_the_period():
+    edges = np.arange(10) * 200e-12
+    np.testing.assert_allclose(phase_positions([250e-12, 390e-12, 400e-12], edges), [0.25, 0.95, 0.0])
+    with pytest.raises(MeasureError):
+        phase_positions([2e-9], edges)
+
+
+def test_white_and_flicker_parts_of_a_density():
+    f = np.logspace(3, 11, 33)
+    s = 2e-23 + 9e-18 / f
+    w, k = white_flicker(f, s)
+    assert w == pytest.approx(2e-23, rel=1e-3)
+    assert k == pytest.approx(9e-18, rel=1e-3)
+    w, k = white_flicker(f, np.full(f.size, 3e-23))
+    assert (w, k) == (pytest.approx(3e-23), 0.0)
+    with pytest.raises(MeasureError):
+        white_flicker(f[:10], s[:10])                         # stops below the white band
+    with pytest.raises(MeasureError):
+        white_flicker(f, -s)
+
+
+def test_isf_noise_sums_of_known_shapes():
+    x = np.arange(16) / 16
+    g = 2e13 * np.cos(2 * np.pi * x) + 5e12                   # rad/C
+    w = np.full(16, 2e-23)
+    k = np.full(16, 9e-18)
+    white, flicker = isf_noise_sums(x, g, w, k)
+    assert white == pytest.approx((0.5 * 4e26 + 25e24) * 2e-23, rel=1e-9)
+    assert flicker == pytest.approx((5e12) ** 2 * 9e-18, rel=1e-9)
+    # noise only where the sensitivity is high counts more than noise where it is low
+    w_peak = np.where(np.cos(2 * np.pi * x) > 0.5, 4e-23, 1e-23)
+    assert isf_noise_sums(x, g, w_peak, k)[0] > isf_noise_sums(x, g, 5e-23 - w_peak, k)[0]
+    with pytest.raises(MeasureError):
+        isf_noise_sums(x, g, w[:8], k)
+    with pytest.raises(MeasureError):
+        isf_noise_sums(x, g, -w, k)

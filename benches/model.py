@@ -1,0 +1,783 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at one corner, the fit (model.params.Fit), then the phase-domain model.
+
+    python3 benches/model.py [--corner tt]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+import spice  # noqa: E402
+import deck as D  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure import ac as AC  # noqa: E402
+from measure import blockfit as BF  # noqa: E402
+from measure import edges as E  # noqa: E402
+from measure import noise as MN  # noqa: E402
+from model import noise as NZ  # noqa: E402
+from model import operating as OP  # noqa: E402
+from model import zdomain as Z  # noqa: E402
+from model.params import GAIN_CODES, TRIM_CODES, Fit, FitError  # noqa: E402
+
+FREF = 250e6
+EDGE = 30e-12
+LEVELS = (0.40, 0.42, 0.44, 0.455, 0.47)       # vctrl points of the band table (the lock window)
+DENSE_LEVEL = 0.44
+DENSE_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31)
+SPARSE_CODES = (2, 8, 16, 24)
+N_RANGE = tuple(range(10, 21))
+COUNT_BIASES = (-1, 0, 1)
+LINE_STEP = "2p"          # 100 points a 5 GHz period: frequency runs
+KICK_STEP = "2p"          # the kicks' own breakpoints set the step around each kicks
+FIRST_SETTLE = 5e-9       # the line's start and the regulator's slow tail (Rz Cdec) from rest
+LEVEL_SETTLE = 2.5e-9     # after a vctrl step of 20 mV or less: the tail's share is below 0.05%
+CODE_SETTLE_PERIODS = 1.0
+MEASURE_PERIODS = 1
+KV_DELTA = 5e-3           # kv at a point from vctrl +- this
+KICKS = 28                # charge kicks in the kick run, alternating between the two probed nodes
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 1e-12
+KICK_START = 1.5e-9       # the vreg tail moves both runs alike, so the kicks need not wait for it
+PROBED = ("s1p", "out_p")  # stage 1 (the mux) and stage 2, which stands for stages 2 to 4
+STAGE_NODES = ("s1p", "s1n", "out_p", "out_n", "s3p", "s3n", "fb_p", "fb_n")
+SETTLE_TOL = 1e-3         # vc_preset and its step are settled within 1 mV
+T_POWER_UP, T_STEP_UP, T_SETTLE_END = 5e-9, 700e-9, 1.3e-6
+# The pump's on-time in lock (the detector's reset overlap) is not measured here: 62 ps is the overlap
+# recorded by the first whole-loop run at tt (doc/design-notes.md); the pump's noise scales with it.
+T_ON = 62e-12
+# The reference path (the pfd's reference buffer and trim stage, the mux branch) is not simulated for
+# noise: its jitter is estimated as REF_STAGES line stage transitions of the line's own white noise.
+REF_STAGES = 6
+OFFSET_NOMINAL = 0.0
+TRIM_STEP_NOMINAL = 10e-12 / 64
+
+# The ring's and the pfd's ports that this bench drives; a port not named here stops the bench.
+RING_NETS = {"vreg": "vline", "vss": "0", "ref_p": "lo", "ref_n": "vline", "sel_p": "lo",
+             "sel_n": "hi", "rst": "rst", "out_p": "out_p", "out_n": "out_n", "fb_p": "fb_p",
+             "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n",
+             **{f"band{k}": f"band{k}" for k in range(5)},
+             **{n: n for n in STAGE_NODES}}
+PFD_DRIVEN = ("fb_p", "fb_n", "pre_p", "pre_n")
+
+
+class BenchError(RuntimeError):
+    """A block run whose result can't be used."""
+
+
+def netlist_source() -> str:
+    """The blocks' subcircuit text, as the decks include it."""
+    env = os.environ.get("SIGNOFF_NETLIST")
+    if env:
+        return Path(env).read_text()
+    return "\n".join((ROOT / "analog" / f"{b}.sp").read_text() for b in spice.BLOCKS)
+
+
+def subckt(text: str, name: str) -> tuple[list[str], str]:
+    """(ports, whole text) of a subcircuit, continuation lines joined."""
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not m:
+        raise BenchError(f"subcircuit {name} is not in the netlist")
+    body = m.group(0)
+    head = re.match(r"\.subckt[^\n]*(\n\+[^\n]*)*", body, re.IGNORECASE).group(0)
+    words = head.replace("\n+", " ").split()
+    return [w for w in words[2:] if "=" not in w], body
+
+
+def instance(text: str, block: str, inst: str, nets: dict[str, str]) -> str:
+    ports, _ = subckt(text, block)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"{block} has ports this bench does not drive: {missing}")
+    return f"X{inst} {' '.join(nets[p] for p in ports)} {block}"
+
+
+def ring_probe(text: str) -> str:
+    """The ring with its stage nodes s1p, s1n, s3p, s3n brought out as ports (kicks and frozen
+    bias points need them)."""
+    ports, body = subckt(text, "ring")
+    inner = [n for n in STAGE_NODES if n not in ports]
+    head = re.match(r"\.subckt[^\n]*(\n\+[^\n]*)*", body, re.IGNORECASE).group(0)
+    for n in inner:
+        if not re.search(rf"\b{n}\b", body[len(head):]):
+            raise BenchError(f"the ring has no node {n}")
+    new_head = ".subckt ring_probe " + " ".join(ports + inner)
+    return new_head + body[len(head):].replace(".ends ring", ".ends ring_probe", 1) + "\n"
+
+
+def run_time(x: float) -> str:
+    return f"{x:.7e}"
+
+
+def code_pwl(changes: list[tuple[float, int]], bit: int) -> str:
+    pts = [(0.0, (changes[0][1] >> bit) & 1)]
+    for (t, code), (_, before) in zip(changes[1:], changes[:-1]):
+        pts += [(t, (before >> bit) & 1), (t + EDGE, (code >> bit) & 1)]
+    return "pwl(" + " ".join(f"{run_time(t)} {{{v}*vdd}}" for t, v in pts) + ")"
+
+
+def level_pwl(changes: list[tuple[float, float]]) -> str:
+    pts = [(0.0, changes[0][1])]
+    for (t, v), (_, before) in zip(changes[1:], changes[:-1]):
+        pts += [(t, before), (t + EDGE, v)]
+    return "pwl(" + " ".join(f"{run_time(t)} {v:.6f}" for t, v in pts) + ")"
+
+
+# pfd load
+
+def pfd_input_charge(corner: str, rundir: Path, vreg: float) -> dict[str, float]:
+    """Charge over swing (F) that the pfd takes on each line input it shares with the ring, from a
+    short pfd run (inputs swung 0 -> vreg -> 0 in 30 ps by the bench's sources)."""
+    text = netlist_source()
+    ring_ports, _ = subckt(text, "ring")
+    pfd_ports, _ = subckt(text, "pfd")
+    driven = [p for p in PFD_DRIVEN if p in ring_ports and p in pfd_ports]
+    rundir.mkdir(parents=True, exist_ok=True)
+    nets = {"vdd": "vdd", "vss": "0", "vreg": "vreg"}
+    for p in pfd_ports:
+        if p in driven:
+            nets[p] = p
+        elif re.fullmatch(r"(ref_in|tc|clk_int|fbdiv|en_inj|wide|trim\d|band\d)", p):
+            nets[p] = "lo"
+        elif p not in nets:
+            nets[p] = f"o_{p}"
+    lines = ["* model bench: the pfd's load on the line", spice.header_text(corner),
+             spice.netlist_text(), spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir),
+             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", *D.TIES, f"Vreg vreg 0 {vreg}"]
+    rise = f"pwl(0 0 100p 0 130p {vreg} 300p {vreg} 330p 0)"
+    fall = f"pwl(0 {vreg} 100p {vreg} 130p 0 300p 0 330p {vreg})"
+    for p in driven:
+        lines.append(f"Vin_{p} {p} 0 {rise if p.endswith('_p') else fall}")
+    lines += [instance(text, "pfd", "pfd", nets), ".tran 0.5p 500p", ".control",
+              "set filetype=binary", "option method=trap", "option abstol=1e-11", "run",
+              "write run.raw " + " ".join(f"i(vin_{p})" for p in driven), ".endc", ".end"]
+    d = spice.run("\n".join(lines) + "\n", rundir, tstop=500e-12)
+    out = {}
+    for p in driven:
+        first, second = (90e-12, 250e-12), (290e-12, 450e-12)
+        rising = (first, second) if p.endswith("_p") else (second, first)
+        q_up, q_down = BF.edge_charges(d["time"], -d[f"i(vin_{p})"], *rising)
+        out[p] = BF.charge_capacitance(q_up, q_down, vreg)
+    return out
+
+
+# line runs: the ring through the regulator
+
+def line_deck(corner: str, rundir: Path, changes: list[tuple[float, float, int]], tstop: float,
+              loads: dict[str, float], tstep: str, saves: list[str], probe: bool = False,
+              kicks: list[tuple[float, str]] | None = None, title: str = "line") -> str:
+    """The ring on the regulator's vreg (bias cell for nb_reg, ref held low), loaded by the output
+    buffer (driving 25 fF and the counter's clock input) and by the pfd's measured input charge.
+
+    changes: (time, vctrl, band code) from time 0 on; vctrl comes from the bench's source, the
+    band bits through kit buffers with 30 ps edges. The ring's reset is released at 100 ps.
+    kicks: (time, node) charge kicks of KICK_CHARGE into a stage node (probe=True).
+    """
+    text = netlist_source()
+    rundir.mkdir(parents=True, exist_ok=True)
+    lines = [f"* model bench: {title}", spice.header_text(corner), spice.netlist_text(),
+             spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir),
+             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", *D.TIES,
+             f"Vc vctrl 0 {level_pwl([(t, v) for t, v, _ in changes])}",
+             "Vrsts rsts 0 pwl(0 {vdd} 100p {vdd} 130p 0)", "Xrst 0 vdrv rsts rst BUFx2_ASAP7_75t_L"]
+    for k in range(5):
+        lines += [f"Vb{k} b{k}s 0 {code_pwl([(t, c) for t, _, c in changes], k)}",
+                  f"Xb{k} 0 vdrv b{k}s band{k} BUFx2_ASAP7_75t_L"]
+    bias_nets = {"vdd": "vdd", "vss": "0", "ref": "lo", "en": "hi", "step": "lo", "nb_cp": "nb_cp",
+                 "nb_reg": "nb_reg", "vc_preset": "vc_preset"}
+    reg_nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vreg": "vreg", "nb_reg": "nb_reg", "en": "hi"}
+    lines += [instance(text, "bias", "bias", bias_nets), instance(text, "regulator", "reg", reg_nets),
+              "* the line's current through an ammeter", "Vam vreg vline 0"]
+    ring_ports, _ = subckt(text, "ring")
+    if probe:
+        lines.append(ring_probe(text).rstrip())
+        ports, _ = subckt(ring_probe(text), "ring_probe")
+        lines.append(f"Xring {' '.join(RING_NETS[p] for p in ports)} ring_probe")
+    else:
+        lines.append(instance(text, "ring", "ring", RING_NETS))
+    obuf = {"vdd": "vdd", "vss": "0", "vreg": "vreg", "in_p": "out_p", "in_n": "out_n", "out": "out",
+            "clk_int": "clk_int"}
+    lines += [instance(text, "out_buffer", "obuf", obuf), "Cout out 0 {25f*cscale}",
+              "* the counter's clock input", "Ccnt clk_int 0 {3f*cscale}"]
+    for p, c in loads.items():
+        lines.append(f"Cpfd_{p} {p} 0 {c:.4e}")
+    for net in ["vctrl", "vreg", "out_p", "out_n", "clk_int", "out"] + [p for p in ("fb_p", "fb_n", "pre_p", "pre_n") if p in ring_ports]:
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire*cscale}}")
+    for p in ("pre_p", "pre_n"):
+        if p not in ring_ports:
+            continue
+        if p not in loads:
+            raise BenchError(f"the ring's output {p} has no measured pfd load")
+    if kicks:
+        for node in sorted({n for _, n in kicks}):
+            pts = ["0 0"]
+            for t, n in kicks:
+                if n == node:
+                    pts.append(f"{run_time(t)} 0 {run_time(t + KICK_WIDTH / 2)} {KICK_CHARGE / KICK_WIDTH * 2:.6e} "
+                               f"{run_time(t + KICK_WIDTH)} 0")
+            lines.append(f"Ikick_{node} 0 {node} pwl({' '.join(pts)})")
+    control = [f".tran {tstep} {run_time(tstop)}", ".control", "set filetype=binary",
+               "option method=trap", "option abstol=1e-11", "run", "write run.raw " + " ".join(saves)]
+    if kicks:
+        for node in sorted({n for _, n in kicks}):
+            control.append(f"alter ikick_{node} pwl=[ 0 0 1e-9 0 ]")
+        control += ["run", "write free.raw " + " ".join(saves)]
+    lines += control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_schedule(points: list[tuple[float, int]], period_guess) -> tuple[list, list, float]:
+    """Changes and measurement windows for a list of (vctrl, code) points, in order.
+
+    A new vctrl waits LEVEL_SETTLE (FIRST_SETTLE at the start); a new code CODE_SETTLE_PERIODS
+    line periods; each point is then measured over the whole periods in MEASURE_PERIODS + 1
+    estimated periods (at least 0.4 ns).
+    period_guess(v, code) sizes the windows.
+    """
+    changes, windows = [], []
+    t = 0.0
+    v_prev = None
+    for v, code in points:
+        p = period_guess(v, code)
+        settle = FIRST_SETTLE if v_prev is None else (LEVEL_SETTLE if v != v_prev else CODE_SETTLE_PERIODS * p)
+        changes.append((t, v, code))
+        start = t + settle
+        end = start + max((MEASURE_PERIODS + 1) * p, 0.4e-9)
+        windows.append((start, end, v, code))
+        t, v_prev = end, v
+    return changes, windows, t + 20e-12
+
+
+def guess_period(v: float, code: int) -> float:
+    """A period estimate with 30% to spare, to size the windows (the tt line: 100 ps + 16 ps a code
+    unit at 0.44 V, about exp(6 (0.44 - v)) elsewhere)."""
+    return (100e-12 + 16.5e-12 * code) * math.exp(6 * (0.44 - v)) * 1.3
+
+
+def run_line_points(corner: str, rundir: Path, points, loads, title: str) -> list[dict]:
+    changes, windows, tstop = window_schedule(points, guess_period)
+    text = line_deck(corner, rundir, changes, tstop, loads, LINE_STEP,
+                     ["v(out_p)", "v(vreg)", "i(vam)"], title=title)
+    d = spice.run(text, rundir, tstop=tstop)
+    t = d["time"]
+    vline = float(np.median(d["v(vreg)"]))
+    up = E.crossings(t, d["v(out_p)"], vline / 2, "rise", hysteresis=0.1 * vline)
+    out = []
+    for start, end, v, code in windows:
+        e = up[(up >= start) & (up <= end)]
+        f = E.frequency(e, min_periods=MEASURE_PERIODS)
+        out.append({"vctrl": v, "code": code, "f": f,
+                    "vreg": BF.mean_between(t, d["v(vreg)"], start, end),
+                    "i_line": BF.mean_between(t, d["i(vam)"], start, end)})
+    return out
+
+
+def band_table(corner: str, rundir: Path, loads) -> tuple[BF.BandFit, list[dict]]:
+    points = []
+    for v in LEVELS:
+        points += [(v, c) for c in (DENSE_CODES if v == DENSE_LEVEL else SPARSE_CODES)]
+    res = run_line_points(corner, rundir, points, loads, "band table")
+    dense = [(r["code"], 1 / r["f"]) for r in res if r["vctrl"] == DENSE_LEVEL]
+    sparse: dict[float, tuple[list, list]] = {}
+    for r in res:
+        if r["vctrl"] != DENSE_LEVEL:
+            sparse.setdefault(r["vctrl"], ([], []))
+            sparse[r["vctrl"]][0].append(r["code"])
+            sparse[r["vctrl"]][1].append(1 / r["f"])
+    codes, periods = zip(*dense)
+    return BF.fit_band_table(DENSE_LEVEL, codes, periods, sparse), res
+
+
+def operating_point(corner: str, rundir: Path, loads, band: int, vctrl: float) -> dict:
+    """kv, the line's frequency and current, and its incremental resistance at one point, from the
+    line through the regulator at vctrl - KV_DELTA, vctrl, vctrl + KV_DELTA."""
+    pts = [(vctrl - KV_DELTA, band), (vctrl, band), (vctrl + KV_DELTA, band)]
+    lo, mid, hi = run_line_points(corner, rundir, pts, loads, f"operating point, band {band}")
+    di = hi["i_line"] - lo["i_line"]
+    if di <= 0:
+        raise BenchError(f"the line's current does not rise with vctrl ({lo['i_line']:.4e} -> {hi['i_line']:.4e} A)")
+    r_inc = (hi["vreg"] - lo["vreg"]) / di
+    return {"kv": E.kv_per_volt(lo["vctrl"], lo["f"], hi["vctrl"], hi["f"]), "f": mid["f"],
+            "vreg": mid["vreg"], "i_line": mid["i_line"], "r_inc": r_inc,
+            "v_rest": mid["vreg"] - mid["i_line"] * r_inc}
+
+
+# pump and loop filter
+
+def _code_sources(names: list[str]) -> list[str]:
+    out = []
+    for n in names:
+        out += [f"V{n}s {n}s 0 0", f"X{n}b 0 vdrv {n}s {n} BUFx2_ASAP7_75t_L"]
+    return out
+
+
+def _alter_bits(prefix: str, value: int, width: int, vdd: float) -> list[str]:
+    return [f"alter v{prefix}{k}s dc = {vdd if (value >> k) & 1 else 0.0}" for k in range(width)]
+
+
+def pump_runs(corner: str, rundir: Path, v_lock: float, v_cap: float, vload: tuple[float, float]) -> dict:
+    """Pump loaded by the loop filter, the regulator's input and the vctrl wire: up and down
+    currents at every gain code over vctrl 0.35-0.50 V (DC), the capacitance on vctrl at v_cap
+    (AC at 1 MHz), and the output noise current with up and down both on at v_lock at every code
+    (.noise). nb_cp comes from the bias cell with its switched-capacitor resistor averaged."""
+    text = netlist_source()
+    rundir.mkdir(parents=True, exist_ok=True)
+    vdd = spice.corner_values(corner)["vdd"]
+    r_load, v_rest = vload
+    pump = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "up": "up", "upb": "upb", "dn": "dn",
+            "dnb": "dnb", "nb_cp": "nb_cp", "en": "hi", "gain0": "g0", "gain1": "g1", "gain2": "g2"}
+    lf = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vc_preset": "vc_preset", "preset": "lo"}
+    reg = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vreg": "vreg", "nb_reg": "nb_reg", "en": "hi"}
+    lines = ["* model bench: pump and loop filter", spice.header_text(corner), spice.netlist_text(),
+             spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir), "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
+             *D.TIES, *_code_sources(["g0", "g1", "g2", "up", "upb", "dn", "dnb"]),
+             D._bias_with_average_resistor().rstrip(), "Xbias vdd 0 lo hi lo nb_cp nb_reg vc_preset bias_avg",
+             instance(text, "pump", "pump", pump), instance(text, "loop_filter", "lf", lf),
+             instance(text, "regulator", "reg", reg),
+             "* the line as a load: its incremental resistance to the voltage it extrapolates to",
+             f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
+             "Cw_vctrl vctrl 0 {1f*wire*cscale}", f"Vhold vctrl 0 dc {v_lock:.6f} ac 1",
+             "Hnoise hn 0 Vhold 1",
+             ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+             "let op_nb_cp = v(nb_cp)", "print op_nb_cp"]
+
+    def steer(up: int, dn: int) -> list[str]:
+        return [f"alter vups dc = {vdd * up}", f"alter vupbs dc = {vdd * (1 - up)}",
+                f"alter vdns dc = {vdd * dn}", f"alter vdnbs dc = {vdd * (1 - dn)}"]
+
+    for code in GAIN_CODES:
+        lines += _alter_bits("g", code, 3, vdd)
+        lines += steer(1, 0) + ["dc vhold 0.35 0.50 0.025", f"write up{code}.raw v(vctrl) i(vhold)"]
+        lines += steer(0, 1) + ["dc vhold 0.35 0.50 0.025", f"write dn{code}.raw v(vctrl) i(vhold)"]
+    lines += steer(0, 0) + [f"alter vhold dc = {v_cap:.6f}", "ac dec 5 1meg 10meg", "write cap.raw i(vhold)",
+                            f"alter vhold dc = {v_lock:.6f}"]
+    lines += steer(1, 1)
+    for code in GAIN_CODES:
+        lines += _alter_bits("g", code, 3, vdd)
+        lines += ["noise v(hn) vhold dec 5 1k 10g", "setplot previous", f"write noise{code}.raw onoise_spectrum"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", rundir, expect_raw=False)
+
+    out = {"nb_cp": spice.log_values(rundir).get("op_nb_cp"), "icp": [], "spread": [], "match": [], "noise_s": []}
+    if out["nb_cp"] is None:
+        raise BenchError(f"the pump run printed no nb_cp; see {rundir}")
+    for code in GAIN_CODES:
+        u = spice.read_raw(rundir / f"up{code}.raw")
+        dn = spice.read_raw(rundir / f"dn{code}.raw")
+        i_up, i_dn = np.abs(np.real(u["i(vhold)"])), np.abs(np.real(dn["i(vhold)"]))
+        v = np.real(u["v(vctrl)"])
+        mean = 0.5 * (i_up + i_dn)
+        if np.any(mean <= 0):
+            raise BenchError(f"gain code {code}: the pump delivers no current")
+        out["icp"].append(float(np.interp(v_cap, v, mean)))
+        out["spread"].append(float((mean.max() - mean.min()) / mean.mean()))
+        out["match"].append(float(np.max(np.abs(i_up - i_dn) / mean)))
+        d = spice.read_raw(rundir / f"noise{code}.raw")
+        out["noise_f"] = d["frequency"]
+        out["noise_s"].append(np.abs(d["onoise_spectrum"]) ** 2)
+    cap = spice.read_raw(rundir / "cap.raw")
+    out["c_lf"] = BF.capacitance_from_ac(cap["frequency"], cap["i(vhold)"], 1e6)
+    return out
+
+
+# regulator
+
+def regulator_run(corner: str, rundir: Path, v_lock: float, vload: tuple[float, float],
+                  nb_reg: float | None = None) -> dict:
+    """vreg over vctrl (AC) and vreg's noise (.noise), the line as its incremental resistance; the
+    amplifier's tail from the bias cell, or from a noiseless source at the value nb_reg."""
+    text = netlist_source()
+    rundir.mkdir(parents=True, exist_ok=True)
+    r_load, v_rest = vload
+    lines = ["* model bench: regulator", spice.header_text(corner), spice.netlist_text(),
+             spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir), "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", *D.TIES]
+    if nb_reg is None:
+        bias = {"vdd": "vdd", "vss": "0", "ref": "lo", "en": "hi", "step": "lo", "nb_cp": "nb_cp",
+                "nb_reg": "nb_reg", "vc_preset": "vc_preset"}
+        lines.append(instance(text, "bias", "bias", bias))
+    else:
+        lines.append(f"Vnbreg nb_reg 0 {nb_reg:.6f}")
+    reg = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vreg": "vreg", "nb_reg": "nb_reg", "en": "hi"}
+    lines += [instance(text, "regulator", "reg", reg),
+              "* the line as a load: its incremental resistance to the voltage it extrapolates to",
+              f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
+              "Cw_vreg vreg 0 {1f*wire*cscale}", f"Vc vctrl 0 dc {v_lock:.6f} ac 1",
+              ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+              "let op_nb_reg = v(nb_reg)", "let op_vreg = v(vreg)", "print op_nb_reg op_vreg", "ac dec 20 1k 100g", "write ac.raw v(vreg)",
+              "noise v(vreg) vc dec 5 1k 100g", "setplot previous", "write noise.raw onoise_spectrum",
+              ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", rundir, expect_raw=False)
+    vals = spice.log_values(rundir)
+    if "op_nb_reg" not in vals or "op_vreg" not in vals:
+        raise BenchError(f"the regulator run printed no nb_reg; see {rundir}")
+    a = spice.read_raw(rundir / "ac.raw")
+    nz = spice.read_raw(rundir / "noise.raw")
+    return {"nb_reg": vals["op_nb_reg"], "vreg": vals["op_vreg"],
+            "pole": AC.bandwidth_3db(a["frequency"], a["v(vreg)"]),
+            "noise_f": nz["frequency"], "noise_s": np.abs(nz["onoise_spectrum"]) ** 2}
+
+
+# preset settling
+
+def settling_run(corner: str, rundir: Path) -> dict:
+    """Bias cell, loop filter (preset on), pump (off) and regulator from power-up: en rises at
+    T_POWER_UP with vctrl at 0, step rises at T_STEP_UP. vc_preset and vc_step are vctrl's settled
+    levels; the times are those to within SETTLE_TOL."""
+    text = netlist_source()
+    rundir.mkdir(parents=True, exist_ok=True)
+    lines = ["* model bench: preset settling", spice.header_text(corner), spice.netlist_text(),
+             spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir), "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", *D.TIES,
+             f"Vens ens 0 pwl(0 0 {run_time(T_POWER_UP)} 0 {run_time(T_POWER_UP + EDGE)} {{vdd}})",
+             "Xenb 0 vdrv ens en BUFx2_ASAP7_75t_L",
+             f"Vsteps steps 0 pwl(0 0 {run_time(T_STEP_UP)} 0 {run_time(T_STEP_UP + EDGE)} {{vdd}})",
+             "Xstepb 0 vdrv steps step BUFx2_ASAP7_75t_L"]
+    bias = {"vdd": "vdd", "vss": "0", "ref": "lo", "en": "en", "step": "step", "nb_cp": "nb_cp",
+            "nb_reg": "nb_reg", "vc_preset": "vc_preset"}
+    pump = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "up": "lo", "upb": "hi", "dn": "lo",
+            "dnb": "hi", "nb_cp": "nb_cp", "en": "lo", "gain0": "lo", "gain1": "lo", "gain2": "lo"}
+    lf = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vc_preset": "vc_preset", "preset": "hi"}
+    reg = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vreg": "vreg", "nb_reg": "nb_reg", "en": "en"}
+    lines += [instance(text, "bias", "bias", bias), instance(text, "pump", "pump", pump),
+              instance(text, "loop_filter", "lf", lf), instance(text, "regulator", "reg", reg),
+              "Cw_vctrl vctrl 0 {1f*wire*cscale}", "Cw_vc_preset vc_preset 0 {1f*wire*cscale}",
+              "Cw_vreg vreg 0 {1f*wire*cscale}",
+              f".tran 1n {run_time(T_SETTLE_END)} 0 1n", ".control", "set filetype=binary",
+              "option method=gear", "option abstol=1e-11", "option rshunt=1e11", "run",
+              "write run.raw v(vctrl) v(vc_preset)", ".endc", ".end"]
+    d = spice.run("\n".join(lines) + "\n", rundir, tstop=T_SETTLE_END)
+    t, v = d["time"], d["v(vctrl)"]
+    low = BF.mean_between(t, v, T_STEP_UP - 40e-9, T_STEP_UP - 5e-9)
+    high = BF.mean_between(t, v, T_SETTLE_END - 40e-9, T_SETTLE_END)
+    drift = max(abs(BF.mean_between(t, v, T_STEP_UP - 80e-9, T_STEP_UP - 45e-9) - low),
+                abs(BF.mean_between(t, v, T_SETTLE_END - 80e-9, T_SETTLE_END - 45e-9) - high))
+    if drift > 0.2 * SETTLE_TOL:
+        raise BenchError(f"vctrl still moves {drift * 1e3:.3f} mV at the end of a preset level")
+    return {"vc_preset": low, "vc_step": high,
+            "t_preset": BF.settling_time(t, v, T_POWER_UP, T_STEP_UP - 5e-9, low, SETTLE_TOL),
+            "t_step": BF.settling_time(t, v, T_STEP_UP, T_SETTLE_END, high, SETTLE_TOL)}
+
+
+# the line's noise: charge kicks and frozen bias points
+
+def kick_run(corner: str, rundir: Path, loads, band: int, vctrl: float, period: float) -> dict:
+    """KICKS charge kicks alternating between the PROBED nodes, KICK_SPACING periods apart, so each
+    node is kicked at KICKS/2 phases spread over a period; then the same run without kicks."""
+    t0 = KICK_START
+    spacing = (3 + 1 / KICKS) * period
+    kicks = [(t0 + i * spacing, PROBED[i % 2]) for i in range(KICKS)]
+    tstop = kicks[-1][0] + 3 * period
+    saves = ["v(out_p)", "v(vreg)"] + [f"v({n})" for n in STAGE_NODES]
+    text = line_deck(corner, rundir, [(0.0, vctrl, band)], tstop + 20e-12, loads, KICK_STEP, saves,
+                     probe=True, kicks=kicks, title="charge kicks")
+    spice.run(text, rundir, expect_raw=False)
+    kicked = spice.read_raw(rundir / "run.raw")
+    free = spice.read_raw(rundir / "free.raw")
+    for d in (kicked, free):
+        if d["time"][-1] < tstop * (1 - 1e-6):
+            raise BenchError(f"the kick run ended at {d['time'][-1]:.4e} s, before {tstop:.4e} s")
+    vline = float(np.median(free["v(vreg)"]))
+    edges = [E.crossings(d["time"], d["v(out_p)"], vline / 2, "rise", hysteresis=0.1 * vline)
+             for d in (kicked, free)]
+    times = np.array([t for t, _ in kicks])
+    shifts = MN.kick_phase_shifts(edges[0], edges[1], times, 1.5 * period)
+    phases = MN.phase_positions(times, edges[1])
+    bias = {n: np.interp(times, free["time"], free[f"v({n})"]) for n in STAGE_NODES}
+    return {"times": times, "nodes": [n for _, n in kicks], "shifts": shifts, "phases": phases,
+            "bias": bias, "vreg": float(BF.mean_between(free["time"], free["v(vreg)"], t0, tstop)),
+            "f0": E.frequency(edges[1][edges[1] > t0])}
+
+
+def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[str, np.ndarray]) -> dict:
+    """Noise current into each PROBED node at each bias point: the ring with its eight stage nodes
+    held by sources at the free run's values (.noise, the current in the node's source)."""
+    text = netlist_source()
+    rundir.mkdir(parents=True, exist_ok=True)
+    probe = ring_probe(text)
+    ports, _ = subckt(probe, "ring_probe")
+    nets = dict(RING_NETS, rst="lo", vreg="vreg", ref_n="vreg",
+                **{f"band{k}": "hi" if (band >> k) & 1 else "lo" for k in range(5)})
+    npts = len(next(iter(bias.values())))
+    lines = ["* model bench: the line's noise at frozen bias points", spice.header_text(corner),
+             probe.rstrip(), spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir), "Vdrv vdrv 0 {vdd}",
+             *D.TIES, f"Vreg vreg 0 {vreg:.6f}", f"Xring {' '.join(nets[p] for p in ports)} ring_probe"]
+    for n in STAGE_NODES:
+        lines += [f"Vs_{n} {n}_s 0 {bias[n][0]:.6f}", f"Va_{n} {n} {n}_s 0"]
+    for n in PROBED:
+        lines.append(f"Hn_{n} hn_{n} 0 Va_{n} 1")
+    lines += ["Vdummy dummy 0 0 ac 1", "Rdummy dummy 0 1k", ".control", "set filetype=binary",
+              "option rshunt=1e11"]
+    k = 0
+    for i in range(npts):
+        for n in STAGE_NODES:
+            lines.append(f"alter vs_{n} dc = {bias[n][i]:.6f}")
+        for n in PROBED:
+            k += 1
+            lines += [f"noise v(hn_{n}) vdummy dec 4 1k 100g", "setplot previous",
+                      f"write n{i}_{n}.raw onoise_spectrum"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", rundir, expect_raw=False)
+    out = {n: {"white": [], "flicker": []} for n in PROBED}
+    for i in range(npts):
+        for n in PROBED:
+            d = spice.read_raw(rundir / f"n{i}_{n}.raw")
+            w, fl = MN.white_flicker(d["frequency"], np.abs(d["onoise_spectrum"]) ** 2)
+            out[n]["white"].append(w)
+            out[n]["flicker"].append(fl)
+    return out
+
+
+def line_noise(kick: dict, frozen: dict) -> dict:
+    """The line's timing-rate density from the kicks and the frozen bias points: stage 1 counts
+    twice (its two sides), stage 2 six times (the two sides of stages 2, 3 and 4)."""
+    weight = {"s1p": 2, "out_p": 6}
+    white = flicker = 0.0
+    stats = {}
+    for node in PROBED:
+        idx = [i for i, n in enumerate(kick["nodes"]) if n == node]
+        order = sorted(idx, key=lambda i: kick["phases"][i])
+        x = np.array([kick["phases"][i] for i in order])
+        sens = np.array([kick["shifts"][i] for i in order]) / KICK_CHARGE
+        w = np.array([frozen[node]["white"][i] for i in order])
+        k = np.array([frozen[node]["flicker"][i] for i in order])
+        sw, sf = MN.isf_noise_sums(x, sens, w, k)
+        white += weight[node] * sw
+        flicker += weight[node] * sf
+        rms, dc = MN.isf_stats(x, sens * 1e-15)
+        stats[node] = {"isf_rms_per_fc": rms, "isf_dc_per_fc": dc}
+    return {"white": white, "flicker": flicker, "stats": stats}
+
+
+def measure_beta(corner: str, rundir: Path | str, band: int, vctrl: float, gain: int) -> dict:
+    """kv, Icp, C_lf, beta and the regulator's pole at one operating point (band, vctrl, gain
+    code), from short block runs at the corner: the line through the regulator at vctrl and
+    vctrl +- KV_DELTA, the pump's DC current at the gain code, the capacitance on vctrl, and
+    the regulator's vctrl-to-vreg response with the line as its load."""
+    rundir = Path(rundir)
+    if gain not in GAIN_CODES:
+        raise BenchError(f"gain code {gain} is outside 0..7")
+    loads = pfd_input_charge(corner, rundir / "pfd", vctrl)
+    op = operating_point(corner, rundir / "line", loads, band, vctrl)
+    vload = (op["r_inc"], op["v_rest"])
+    pump = pump_runs(corner, rundir / "pump", vctrl, vctrl, vload)
+    reg = regulator_run(corner, rundir / "regulator", vctrl, vload)
+    icp = pump["icp"][gain]
+    beta = icp * op["kv"] / (pump["c_lf"] * FREF)
+    return {"kv": op["kv"], "icp": icp, "c_lf": pump["c_lf"], "beta": beta, "reg_pole": reg["pole"],
+            "f_line": op["f"], "i_line": op["i_line"]}
+
+
+# the model's rows
+
+def row_window(name: str, unit: float) -> tuple[float, float]:
+    """(min, max) of a row of the locked limits, in SI units: each N prints the count error's case
+    nearest an end of it."""
+    with open(spice.LIMITS, "rb") as f:
+        rows = {r["name"]: r for r in tomllib.load(f)["spec"]}
+    if name not in rows or "min" not in rows[name] or "max" not in rows[name]:
+        raise BenchError(f"the limits file has no window for {name}")
+    return rows[name]["min"] * unit, rows[name]["max"] * unit
+
+
+def calibration_codes(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, list[str], bool]:
+    """(band, gain) for every N and count bias, and lock times, from the logic's own sequence
+    (benches/logic.py cold_start) when the logic is on this branch; otherwise from the model's
+    rendering of the sequence, with no lock time."""
+    notes = []
+    try:
+        from logic import cold_start  # noqa: PLC0415
+    except ImportError:
+        notes.append("the logic's bench (benches/logic.py) is not on this branch: gain and band codes "
+                     "from the model's rendering of the sequence (model/operating.py), no lock time")
+        return {(n, b): {"band": None, "gain": None} for n in N_RANGE for b in COUNT_BIASES}, notes, False
+    out = {}
+    for n in N_RANGE:
+        for b in COUNT_BIASES:
+            r = cold_start(str(fit_path), n, str(rundir / f"logic_n{n}_b{b:+d}"), count_bias=b)
+            out[(n, b)] = r
+    return out, notes, True
+
+
+def model_rows(fit: Fit, codes: dict) -> list[dict]:
+    rows = []
+    for n in N_RANGE:
+        for b in COUNT_BIASES:
+            c = codes[(n, b)]
+            lp = OP.lock_point(fit, n, b, band=c.get("band"), gain=c.get("gain"))
+            bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
+            pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
+            rows.append({"n": n, "bias": b, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
+    return rows
+
+
+def jitter_budget(fit: Fit, lp: OP.LockPoint) -> tuple[np.ndarray, dict[str, np.ndarray], dict[str, float]]:
+    """Output density by source at the lock point, and each source's rms jitter 10 kHz-125 MHz."""
+    nz = fit.noise
+    f = np.logspace(4, np.log10(fit.fref / 2), 61)
+    b, n, pole = lp.beta, lp.n, fit.reg_pole
+    t_ref = 1 / fit.fref
+    icp = fit.icp[lp.gain]
+    line = NZ.line_rate_density(nz["line_white"], nz["line_flicker"], nz["line_f0"])
+    reg = NZ.table_density(nz["reg_f"], np.array(nz["reg_s"]) * lp.kv ** 2)
+    pump = NZ.table_density(nz["pump_f"], np.array(nz["pump_s"][lp.gain]) * nz["t_on"] / t_ref / icp ** 2)
+    bias_reg = np.clip(np.array(nz["reg_bias_s"]), 1e-40, None) * lp.kv ** 2
+    dens = {
+        "line": NZ.output_density(b, n, f, "rate", line, pole, fit.fref),
+        "pump": NZ.output_density(b, n, f, "error", pump, pole, fit.fref),
+        "regulator": NZ.output_density(b, n, f, "rate", reg, pole, fit.fref),
+        "bias": NZ.output_density(b, n, f, "rate", NZ.table_density(nz["reg_f"], bias_reg), pole, fit.fref),
+        "reference path": NZ.reference_density(b, n, f, nz["ref_sigma"], pole, fit.fref),
+    }
+    rms = {k: NZ.rms_jitter(f, v) for k, v in dens.items()}
+    return f, dens, rms
+
+
+def plot_noise(path: Path, f, dens, rms, f0: float, corner: str, lp: OP.LockPoint) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = sum(dens.values())
+    for name, s in dens.items():
+        ax.semilogx(f, NZ.phase_noise_dbc(s, f0), lw=1.0, label=f"{name} ({rms[name] * 1e12:.2f} ps)")
+    tot = math.sqrt(sum(v ** 2 for v in rms.values()))
+    ax.semilogx(f, NZ.phase_noise_dbc(total, f0), "k", lw=1.6, label=f"total ({tot * 1e12:.2f} ps rms)")
+    ax.set_xlabel("offset from the carrier (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Phase noise by source at {f0 / 1e9:.1f} GHz (N = {lp.n}), model estimate, corner {corner}\n"
+                 f"make model: band {lp.band}, gain {lp.gain}, beta {lp.beta:.3f}", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+
+
+def main() -> int:
+    p = argparse.ArgumentParser()
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--plot", default=None, help="write the phase noise by source as a PNG here")
+    a = p.parse_args()
+    wall0 = time.time()
+    cv = spice.corner_values(a.corner)
+    corner = cv["corner"]
+    base = spice.rundir_for(f"model_{corner}")
+    failed = []
+    try:
+        loads = pfd_input_charge(corner, base / "pfd", DENSE_LEVEL)
+        for k, c in loads.items():
+            print(f"# pfd load on {k}: {c * 1e15:.3f} fF (charge over swing)")
+        band_fit, band_points = band_table(corner, base / "band", loads)
+        print(f"# band table: {len(band_points)} points measured, fit error {band_fit.error * 100:.2f}% "
+              f"of the period (largest over the measured points)")
+        settle = settling_run(corner, base / "settle")
+        print(f"# vc_preset {settle['vc_preset'] * 1e3:.2f} mV settles in {settle['t_preset'] * 1e9:.1f} ns "
+              f"from power-up; vc_step {settle['vc_step'] * 1e3:.2f} mV in {settle['t_step'] * 1e9:.1f} ns")
+        table = band_fit.table()
+        draft = dict(corner=corner, fref=FREF, c_lf=4e-12, icp=tuple([40e-6] * 8),
+                     vc_preset=settle["vc_preset"], vc_step=settle["vc_step"], band_v=LEVELS,
+                     band_f=tuple(tuple(float(x) for x in row) for row in table), reg_pole=1e9,
+                     t_preset=settle["t_preset"], t_step=settle["t_step"], offset=OFFSET_NOMINAL,
+                     trim_delay=tuple(c * TRIM_STEP_NOMINAL for c in TRIM_CODES))
+        fit0 = Fit(**draft)
+        lp20 = OP.lock_point(fit0, 20)
+        op = operating_point(corner, base / "operating", loads, lp20.band, lp20.vctrl)
+        print(f"# N = 20 point: band {lp20.band}, vctrl {lp20.vctrl * 1e3:.2f} mV; kv {op['kv']:.3f}/V "
+              f"measured, {lp20.kv:.3f}/V from the table; line {op['f'] / 1e9:.4f} GHz, "
+              f"{op['i_line'] * 1e3:.3f} mA, {op['r_inc']:.1f} ohm")
+        vload = (op["r_inc"], op["v_rest"])
+        pump = pump_runs(corner, base / "pump", lp20.vctrl, settle["vc_preset"], vload)
+        for code in GAIN_CODES:
+            print(f"# gain {code}: Icp {pump['icp'][code] * 1e6:.2f} uA at vc_preset, "
+                  f"{pump['spread'][code] * 100:.1f}% over 0.35-0.50 V, up/down within "
+                  f"{pump['match'][code] * 100:.2f}%")
+        print(f"# C_lf {pump['c_lf'] * 1e12:.4f} pF on vctrl (loop filter, pump, regulator input, wire)")
+        reg = regulator_run(corner, base / "regulator", lp20.vctrl, vload)
+        reg0 = regulator_run(corner, base / "regulator_quiet_bias", lp20.vctrl, vload, nb_reg=reg["nb_reg"])
+        print(f"# regulator: vctrl to vreg -3 dB at {reg['pole'] / 1e6:.1f} MHz with the line's load")
+        kick = kick_run(corner, base / "kicks", loads, lp20.band, lp20.vctrl, 1 / op["f"])
+        frozen = frozen_noise(corner, base / "frozen", lp20.band, kick["vreg"], kick["bias"])
+        line = line_noise(kick, frozen)
+        for node, st in line["stats"].items():
+            print(f"# ISF at {node}: rms {st['isf_rms_per_fc']:.4f} rad/fC, mean {st['isf_dc_per_fc']:+.4f} rad/fC")
+        scale = (2 * math.pi * kick["f0"]) ** 2
+        period_var = line["white"] / scale / 2 / kick["f0"]
+        ref_sigma = math.sqrt(REF_STAGES * period_var / 8)
+        noise = {
+            "line_white": line["white"], "line_flicker": line["flicker"], "line_f0": kick["f0"],
+            "line_isf": line["stats"],
+            "reg_f": [float(x) for x in reg0["noise_f"]], "reg_s": [float(x) for x in reg0["noise_s"]],
+            "reg_bias_s": [float(x) for x in reg["noise_s"] - reg0["noise_s"]],
+            "pump_f": [float(x) for x in pump["noise_f"]],
+            "pump_s": [[float(x) for x in s] for s in pump["noise_s"]],
+            "t_on": T_ON, "ref_sigma": ref_sigma, "band_fit_error": band_fit.error,
+        }
+        fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
+        fit_path = base / "fit.json"
+        fit.to_json(fit_path)
+        print(f"# fit written to {fit_path}")
+
+        bw_window = row_window("loop_bandwidth", 1e6)
+        codes, notes, logic = calibration_codes(fit_path, base, fit)
+        for note in notes:
+            print(f"# {note}")
+        rows = model_rows(fit, codes)
+        for n in N_RANGE:
+            mine = [r for r in rows if r["n"] == n]
+            edge = OP.least_margin([r["bw"] for r in mine], *bw_window)
+            worst = next(r for r in mine if r["bw"] == edge)
+            detail = ", ".join(f"count {r['bias']:+d}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, "
+                               f"{r['bw'] / 1e6:.2f} MHz" for r in mine)
+            lp = worst["lp"]
+            print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V; {detail}")
+            print(f"bw_mhz = {worst['bw'] / 1e6:.3f}")
+        pk = max(rows, key=lambda r: r["peak"])
+        print(f"# worst peaking at N = {pk['n']}, count {pk['bias']:+d}, beta {pk['lp'].beta:.3f}, "
+              f"{pk['f_peak'] / 1e6:.1f} MHz")
+        print(f"peaking_db = {pk['peak']:.4f}")
+
+        lp_j = OP.lock_point(fit, 20, 0, band=codes[(20, 0)].get("band"), gain=codes[(20, 0)].get("gain"))
+        f, dens, rms = jitter_budget(fit, lp_j)
+        print(f"# jitter budget at 5 GHz (N = 20, band {lp_j.band}, gain {lp_j.gain}, beta {lp_j.beta:.3f}), "
+              f"10 kHz-125 MHz, estimate:")
+        for name, v in rms.items():
+            print(f"#   {name}: {v * 1e12:.3f} ps rms")
+        total = math.sqrt(sum(v ** 2 for v in rms.values()))
+        print(f"jitter_ps = {total * 1e12:.4f}")
+        if a.plot:
+            plot_noise(Path(a.plot), f, dens, rms, lp_j.n * fit.fref, corner, lp_j)
+
+        if logic:
+            times = []
+            for (n, b), r in codes.items():
+                if r.get("cal_fail"):
+                    failed.append(f"cold start at N = {n}, count {b:+d}: calibration failed")
+                else:
+                    times.append(r["lock_us"])
+                    print(f"# cold start N = {n}, count {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
+                          f"gain {r['gain']}, trim {r['trim']}")
+            if times and not failed:
+                print(f"lock_us = {max(times):.4f}")
+        else:
+            failed.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
+    except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError) as exc:
+        failed.append(str(exc))
+    print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+    for f_ in failed:
+        print(f"model bench failed: {f_}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+"""The operating point that the calibration reaches: band, lock vctrl, kv there, gain code and beta.
+
+The line's frequency on a band is smooth in vctrl: ln f is taken as a polynomial of up to third
+degree through the band table's points, so kv = (1/f) df/dvctrl = d(ln f)/dvctrl. The band search
+and the gain code follow the sequence the logic runs (binary search at vc_preset; kv counted on the
+final band at vc_preset and vc_step over COUNT_CYCLES reference cycles; the gain code that brings the
+counted beta nearest BETA_TARGET). A count error of count_bias counts is added to the count at
+vc_step, so count_bias = -1, 0, +1 covers the counter's +-1 quantisation.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .params import BAND_CODES, GAIN_CODES, Fit
+from .zdomain import FREF, ModelError
+
+COUNT_CYCLES = 200       # reference cycles a kv level is counted over
+BETA_TARGET = 0.23
+UNIT_CURRENT = 40e-6     # the pump's nominal unit: Icp = UNIT_CURRENT (0.6 + code / 7)
+C_NOMINAL = 4e-12        # the loop capacitor's nominal value (Icp / C_lf holds over the spread)
+STEP_NOMINAL = 0.03      # vc_step - vc_preset, held within +-5% by the bias cell
+
+
+def _band_poly(fit: Fit, band: int) -> np.poly1d:
+    if band not in BAND_CODES:
+        raise ModelError(f"band code {band} is outside 0..31")
+    v = np.asarray(fit.band_v, dtype=float)
+    f = np.asarray(fit.band_f[band], dtype=float)
+    if np.any(f <= 0):
+        raise ModelError(f"band {band} has a frequency that is zero or negative")
+    return np.poly1d(np.polyfit(v, np.log(f), min(3, v.size - 1)))
+
+
+def _inside(fit: Fit, v: float, what: str) -> None:
+    lo, hi = fit.band_v[0], fit.band_v[-1]
+    if not lo - 1e-9 <= v <= hi + 1e-9:
+        raise ModelError(f"{what} {v:.4f} V lies outside the band table ({lo:.3f}-{hi:.3f} V)")
+
+
+def line_frequency(fit: Fit, band: int, vctrl: float) -> float:
+    """The free-running line's frequency (Hz) on a band at vctrl."""
+    _inside(fit, vctrl, "vctrl")
+    return float(np.exp(_band_poly(fit, band)(vctrl)))
+
+
+def kv(fit: Fit, band: int, vctrl: float) -> float:
+    """kv = (1/f) df/dvctrl (1/V) on a band at vctrl."""
+    _inside(fit, vctrl, "vctrl")
+    return float(_band_poly(fit, band).deriv()(vctrl))
+
+
+def lock_vctrl(fit: Fit, band: int, n: int) -> float:
+    """The vctrl at which the line runs at N fref on a band (it must lie inside the band table)."""
+    target = math.log(n * fit.fref)
+    p = _band_poly(fit, band)
+    lo, hi = fit.band_v[0], fit.band_v[-1]
+    g_lo, g_hi = p(lo) - target, p(hi) - target
+    if g_lo * g_hi > 0:
+        raise ModelError(f"band {band} does not reach {n * fit.fref / 1e9:.3f} GHz inside "
+                         f"{lo:.3f}-{hi:.3f} V ({math.exp(p(lo)) / 1e9:.3f}-{math.exp(p(hi)) / 1e9:.3f} GHz)")
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if (p(mid) - target) * g_lo > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def search_band(fit: Fit, n: int) -> int:
+    """The band code that the binary search at vc_preset ends on: the highest code whose line still
+    runs at or above N fref (code 0 is the fastest)."""
+    target = n * fit.fref
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if line_frequency(fit, code | bit, fit.vc_preset) >= target:
+            code |= bit
+    return code
+
+
+def counts(fit: Fit, band: int, n: int, count_bias: int = 0) -> tuple[int, int]:
+    """fbdiv counts over COUNT_CYCLES reference cycles at vc_preset and at vc_step (+ count_bias)."""
+    per = COUNT_CYCLES / (n * fit.fref)
+    low = math.floor(line_frequency(fit, band, fit.vc_preset) * per)
+    high = math.floor(line_frequency(fit, band, fit.vc_step) * per) + int(count_bias)
+    if low <= 0 or high <= low:
+        raise ModelError(f"band {band}: counts {low} and {high} give no kv")
+    return low, high
+
+
+def gain_code(count_low: int, count_high: int) -> int:
+    """The gain code whose beta, from the counted kv and the pump's nominal gain, is nearest
+    BETA_TARGET."""
+    kv_counted = math.log(count_high / count_low) / STEP_NOMINAL
+    k0 = UNIT_CURRENT / (C_NOMINAL * FREF)
+    betas = [k0 * (0.6 + c / 7) * kv_counted for c in GAIN_CODES]
+    return int(np.argmin([abs(b - BETA_TARGET) for b in betas]))
+
+
+def beta(fit: Fit, band: int, vctrl: float, gain: int) -> float:
+    """beta = Icp kv / (C_lf fref) at the lock point, with the fitted pump current and capacitor."""
+    if gain not in GAIN_CODES:
+        raise ModelError(f"gain code {gain} is outside 0..7")
+    return fit.icp[gain] * kv(fit, band, vctrl) / (fit.c_lf * fit.fref)
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    n: int
+    band: int
+    vctrl: float
+    kv: float
+    gain: int
+    beta: float
+    count_bias: int
+
+
+def lock_point(fit: Fit, n: int, count_bias: int = 0, band: int | None = None,
+               gain: int | None = None) -> LockPoint:
+    """The operating point at N. band and gain default to what the calibration finds; pass the
+    logic's own codes to use those."""
+    band = search_band(fit, n) if band is None else band
+    v = lock_vctrl(fit, band, n)
+    if gain is None:
+        gain = gain_code(*counts(fit, band, n, count_bias))
+    return LockPoint(n=n, band=band, vctrl=v, kv=kv(fit, band, v), gain=gain,
+                     beta=beta(fit, band, v, gain), count_bias=count_bias)
+
+
+
+
+def least_margin(values, low: float, high: float) -> float:
+    """The value with the least margin to the window [low, high] (negative margin outside it)."""
+    vals = [float(v) for v in values]
+    if not vals or not all(math.isfinite(v) for v in vals):
+        raise ModelError("least_margin needs one or more finite values")
+    if not low < high:
+        raise ModelError("the window is empty")
+    return min(vals, key=lambda v: min(v - low, high - v))
+
+
+__all__ = ["COUNT_CYCLES", "BETA_TARGET", "UNIT_CURRENT", "C_NOMINAL", "STEP_NOMINAL",
+           "line_frequency", "kv", "lock_vctrl", "search_band", "counts", "gain_code", "beta",
+           "LockPoint", "lock_point", "least_margin"]
