@@ -3,12 +3,17 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop test pytest signoff model regulator startup window refloss dev-loop clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
+
+# The phase-domain model at one corner: block runs, the fit, bandwidth, peaking, lock time and the
+# jitter estimate; at tt it writes the phase noise by source to doc/phase_noise.png.
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff

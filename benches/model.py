@@ -34,7 +34,7 @@ from model.params import GAIN_CODES, TRIM_CODES, Fit, FitError  # noqa: E402
 
 FREF = 250e6
 EDGE = 30e-12
-LEVELS = (0.40, 0.42, 0.44, 0.455, 0.47)       # vctrl points of the band table (the lock window)
+LEVELS = (0.40, 0.42, 0.44, 0.46, 0.48)    # vctrl points of the band table: the lock window and vc_step's +-10 mV
 DENSE_LEVEL = 0.44
 DENSE_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31)
 SPARSE_CODES = (2, 8, 16, 24)
@@ -44,7 +44,8 @@ LINE_STEP = "2p"          # 100 points a 5 GHz period: frequency runs
 KICK_STEP = "2p"          # the kicks' own breakpoints set the step around each kicks
 FIRST_SETTLE = 5e-9       # the line's start and the regulator's slow tail (Rz Cdec) from rest
 LEVEL_SETTLE = 2.5e-9     # after a vctrl step of 20 mV or less: the tail's share is below 0.05%
-CODE_SETTLE_PERIODS = 1.0
+CODE_SETTLE_PERIODS = 1.5
+SPEED = {"tt": 1.0, "ss": 1.37, "ff": 0.8}   # line period against tt's, from the band runs
 MEASURE_PERIODS = 1
 KV_DELTA = 5e-3           # kv at a point from vctrl +- this
 KICKS = 28                # charge kicks in the kick run, alternating between the two probed nodes
@@ -63,6 +64,11 @@ T_ON = 62e-12
 REF_STAGES = 6
 OFFSET_NOMINAL = 0.0
 TRIM_STEP_NOMINAL = 10e-12 / 64
+
+# abstol 10 pA: at 1 pA the kit cells' extracted networks take 10-20 Newton iterations a point.
+# rshunt 1e11 ohm (10 pA at 1 V) on every node: the pfd's trim bank leaves floating switch nodes, and
+# its operating point at ff, -40 C does not converge without it.
+OPTIONS = ["option abstol=1e-11", "option rshunt=1e11"]
 
 # The ring's and the pfd's ports that this bench drives; a port not named here stops the bench.
 RING_NETS = {"vreg": "vline", "vss": "0", "ref_p": "lo", "ref_n": "vline", "sel_p": "lo",
@@ -160,8 +166,10 @@ def pfd_input_charge(corner: str, rundir: Path, vreg: float) -> dict[str, float]
     fall = f"pwl(0 {vreg} 100p {vreg} 130p 0 300p 0 330p {vreg})"
     for p in driven:
         lines.append(f"Vin_{p} {p} 0 {rise if p.endswith('_p') else fall}")
-    lines += [instance(text, "pfd", "pfd", nets), ".tran 0.5p 500p", ".control",
-              "set filetype=binary", "option method=trap", "option abstol=1e-11", "run",
+    # From rest (uic): the pfd's operating point at ff, -40 C does not converge even with stepping;
+    # its gates settle long before the first input edge at 100 ps.
+    lines += [instance(text, "pfd", "pfd", nets), ".tran 0.5p 500p uic", ".control",
+              "set filetype=binary", "option method=trap", *OPTIONS, "run",
               "write run.raw " + " ".join(f"i(vin_{p})" for p in driven), ".endc", ".end"]
     d = spice.run("\n".join(lines) + "\n", rundir, tstop=500e-12)
     out = {}
@@ -229,7 +237,8 @@ def line_deck(corner: str, rundir: Path, changes: list[tuple[float, float, int]]
                                f"{run_time(t + KICK_WIDTH)} 0")
             lines.append(f"Ikick_{node} 0 {node} pwl({' '.join(pts)})")
     control = [f".tran {tstep} {run_time(tstop)}", ".control", "set filetype=binary",
-               "option method=trap", "option abstol=1e-11", "run", "write run.raw " + " ".join(saves)]
+               "option method=trap", *OPTIONS, "run",
+               "write run.raw " + " ".join(saves)]
     if kicks:
         for node in sorted({n for _, n in kicks}):
             control.append(f"alter ikick_{node} pwl=[ 0 0 1e-9 0 ]")
@@ -260,14 +269,15 @@ def window_schedule(points: list[tuple[float, int]], period_guess) -> tuple[list
     return changes, windows, t + 20e-12
 
 
-def guess_period(v: float, code: int) -> float:
-    """A period estimate with 30% to spare, to size the windows (the tt line: 100 ps + 16 ps a code
-    unit at 0.44 V, about exp(6 (0.44 - v)) elsewhere)."""
-    return (100e-12 + 16.5e-12 * code) * math.exp(6 * (0.44 - v)) * 1.3
+def guess_period(corner: str, v: float, code: int) -> float:
+    """A period estimate with 30% to spare, to size the windows: the tt line runs 100 ps + 16.5 ps
+    a code at 0.44 V, about exp(6 (0.44 - v)) times that elsewhere, and SPEED[corner] times it at
+    the other corners."""
+    return (100e-12 + 16.5e-12 * code) * math.exp(6 * (0.44 - v)) * SPEED.get(corner, 1.5) * 1.3
 
 
 def run_line_points(corner: str, rundir: Path, points, loads, title: str) -> list[dict]:
-    changes, windows, tstop = window_schedule(points, guess_period)
+    changes, windows, tstop = window_schedule(points, lambda v, c: guess_period(corner, v, c))
     text = line_deck(corner, rundir, changes, tstop, loads, LINE_STEP,
                      ["v(out_p)", "v(vreg)", "i(vam)"], title=title)
     d = spice.run(text, rundir, tstop=tstop)
@@ -350,7 +360,7 @@ def pump_runs(corner: str, rundir: Path, v_lock: float, v_cap: float, vload: tup
              f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
              "Cw_vctrl vctrl 0 {1f*wire*cscale}", f"Vhold vctrl 0 dc {v_lock:.6f} ac 1",
              "Hnoise hn 0 Vhold 1",
-             ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+             ".control", "set filetype=binary", *OPTIONS, "op",
              "let op_nb_cp = v(nb_cp)", "print op_nb_cp"]
 
     def steer(up: int, dn: int) -> list[str]:
@@ -414,7 +424,7 @@ def regulator_run(corner: str, rundir: Path, v_lock: float, vload: tuple[float, 
               "* the line as a load: its incremental resistance to the voltage it extrapolates to",
               f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
               "Cw_vreg vreg 0 {1f*wire*cscale}", f"Vc vctrl 0 dc {v_lock:.6f} ac 1",
-              ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+              ".control", "set filetype=binary", *OPTIONS, "op",
               "let op_nb_reg = v(nb_reg)", "let op_vreg = v(vreg)", "print op_nb_reg op_vreg", "ac dec 20 1k 100g", "write ac.raw v(vreg)",
               "noise v(vreg) vc dec 5 1k 100g", "setplot previous", "write noise.raw onoise_spectrum",
               ".endc", ".end"]
@@ -454,7 +464,7 @@ def settling_run(corner: str, rundir: Path) -> dict:
               "Cw_vctrl vctrl 0 {1f*wire*cscale}", "Cw_vc_preset vc_preset 0 {1f*wire*cscale}",
               "Cw_vreg vreg 0 {1f*wire*cscale}",
               f".tran 1n {run_time(T_SETTLE_END)} 0 1n", ".control", "set filetype=binary",
-              "option method=gear", "option abstol=1e-11", "option rshunt=1e11", "run",
+              "option method=gear", *OPTIONS, "run",
               "write run.raw v(vctrl) v(vc_preset)", ".endc", ".end"]
     d = spice.run("\n".join(lines) + "\n", rundir, tstop=T_SETTLE_END)
     t, v = d["time"], d["v(vctrl)"]
@@ -517,7 +527,7 @@ def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[s
     for n in PROBED:
         lines.append(f"Hn_{n} hn_{n} 0 Va_{n} 1")
     lines += ["Vdummy dummy 0 0 ac 1", "Rdummy dummy 0 1k", ".control", "set filetype=binary",
-              "option rshunt=1e11"]
+              *OPTIONS]
     k = 0
     for i in range(npts):
         for n in STAGE_NODES:
@@ -673,7 +683,7 @@ def main() -> int:
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     base = spice.rundir_for(f"model_{corner}")
-    failed = []
+    failed, missing = [], []
     try:
         loads = pfd_input_charge(corner, base / "pfd", DENSE_LEVEL)
         for k, c in loads.items():
@@ -726,7 +736,8 @@ def main() -> int:
         fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
         fit_path = base / "fit.json"
         fit.to_json(fit_path)
-        print(f"# fit written to {fit_path}")
+        print(f"# fit written to {fit_path}; the untrimmed offset ({OFFSET_NOMINAL * 1e12:.1f} ps) and the trim "
+              f"table ({TRIM_STEP_NOMINAL * 1e12:.3f} ps a code) are nominal, not measured here")
 
         bw_window = row_window("loop_bandwidth", 1e6)
         codes, notes, logic = calibration_codes(fit_path, base, fit)
@@ -762,20 +773,21 @@ def main() -> int:
             times = []
             for (n, b), r in codes.items():
                 if r.get("cal_fail"):
-                    failed.append(f"cold start at N = {n}, count {b:+d}: calibration failed")
+                    missing.append(f"lock_us: the cold start at N = {n}, count {b:+d} set cal_fail")
                 else:
                     times.append(r["lock_us"])
                     print(f"# cold start N = {n}, count {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
                           f"gain {r['gain']}, trim {r['trim']}")
-            if times and not failed:
+            if not missing:
                 print(f"lock_us = {max(times):.4f}")
         else:
-            failed.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
+            missing.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
     except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError) as exc:
         failed.append(str(exc))
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-    for f_ in failed:
-        print(f"model bench failed: {f_}", file=sys.stderr)
+    # A figure with no value is left unprinted, so its row fails; a run that broke fails the bench.
+    for line in missing + failed:
+        print(f"model bench: {line}", file=sys.stderr)
     return 1 if failed else 0
 
 
