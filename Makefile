@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop test pytest signoff regulator startup window refloss dev-loop logic rtl-lint clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -31,6 +31,25 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# The logic: its cocotb cases around the edge-level model and the Icarus reset test; and the RTL's
+# lint (Verilator) and synthesis check (Yosys, read_slang: no latch, no warning).
+RTL = rtl/reset_sync.sv rtl/fbdiv_counter.sv rtl/registers.sv rtl/sequencer.sv \
+      rtl/lock_detector.sv rtl/offset_trim.sv rtl/meetrix_logic.sv
+
+logic:
+	$(PYTHON) benches/logic.py --rundir build/logic
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module meetrix_logic $(RTL)
+	mkdir -p build/rtl-lint
+	TMPDIR=/tmp yosys -q -l build/rtl-lint/yosys.log -p "read_slang $(RTL) --top meetrix_logic; \
+	  hierarchy -check -top meetrix_logic; proc; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr; \
+	  synth -top meetrix_logic -flatten; \
+	  select -assert-none t:\$$_DLATCH* t:\$$_SR_*; check -assert; stat"
+	! grep -i "warning" build/rtl-lint/yosys.log | grep -v -e "0 errors, 0 warnings" \
+	  -e "ABC: Warning: The network is combinational"
 
 # The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
 TRAN ?=
