@@ -186,13 +186,14 @@ module meetrix_logic #(
   );
 
   lock_detector u_lock (
-    .clk    (ref_clk),
-    .run_n  (run_n),
-    .clear  (restart),
-    .enable (closed && cp_en),
-    .outside(early_q || late_q),
-    .lock   (lock),
-    .loss   (loss)
+    .clk     (ref_clk),
+    .run_n   (run_n),
+    .clear   (restart),
+    .enable  (closed && cp_en),
+    .outside (early_q || late_q),
+    .fb_count(fb_count),
+    .lock    (lock),
+    .loss    (loss)
   );
 
   offset_trim u_trim (

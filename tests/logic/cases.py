@@ -23,7 +23,7 @@ LOCK_VREG = (0.40, 0.47)
 # registers
 CONTROL, DIVIDER, BAND_SET, TRIM_SET, STATUS, BAND_FOUND, TRIM_CODE, GAIN_CODE, LAST_COUNT = range(9)
 LOCK, LOL, CAL_FAIL, SEARCH_DONE, ERROR = (1 << k for k in range(5))
-AUTO_RELOCK, BACKGROUND_TRIM = 1 << 1, 1 << 4
+START, AUTO_RELOCK, MANUAL_BAND, MANUAL_TRIM, BACKGROUND_TRIM = (1 << k for k in range(5))
 
 
 class Checks:
@@ -316,6 +316,72 @@ async def calibration_fails(dut):
     checks.check(loop.out["cal_fail"] == 1, "cal_fail did not stay set")
     checks.note(f"cal_fail {elapsed * 1e6:.3f} us after reset release, band {loop.out['band']}, "
                 f"vctrl {loop.model.vctrl:.3f} V")
+    checks.finish()
+
+
+@cocotb.test(skip=bool(COLD_START))
+async def manual_band_too_slow(dut):
+    """Band 31 set by hand at N = 20: at 0.47 V the line is 36% slow, beyond what the slow side
+    pulls in. No lock: cal_fail at 8 us."""
+    checks = Checks("manual_band_too_slow")
+    loop = Loop(dut, typical())
+    release = await loop.reset()
+    loop.write(BAND_SET, 31, delay=WRITE_AFTER_RESET)
+    loop.write(CONTROL, MANUAL_BAND | AUTO_RELOCK | BACKGROUND_TRIM, delay=WRITE_AFTER_RESET + 1)
+    locked = await loop.until(lambda o: o["lock"] == 1 or o["cal_fail"] == 1,
+                              int(10e-6 * loop.fit.fref))
+    elapsed = loop.edge - release
+    rate = loop.model.frequency(31, loop.model.vreg) / (20 * loop.fit.fref)
+    checks.note(f"band {loop.out['band']}, line at {rate:.3f} of N fref, lock {loop.out['lock']}, "
+                f"cal_fail {loop.out['cal_fail']} at {elapsed * 1e6:.3f} us")
+    checks.check(loop.out["band"] == 31, "the manual band was not used")
+    checks.check(locked is not None and loop.out["lock"] == 0, "lock declared off the target rate")
+    checks.check(loop.out["cal_fail"] == 1, "cal_fail not set")
+    checks.finish()
+
+
+@cocotb.test(skip=bool(COLD_START))
+async def manual_band_and_trim(dut):
+    """Band and trim set by hand, then a software start: the codes are used as written, and the
+    window narrows once lock is found."""
+    checks = Checks("manual_band_and_trim")
+    loop = Loop(dut, typical())
+    await loop.reset()
+    loop.write(BAND_SET, 8, delay=WRITE_AFTER_RESET)
+    loop.write(TRIM_SET, -5 & 0x7F, delay=WRITE_AFTER_RESET + 1)
+    loop.write(CONTROL, START | AUTO_RELOCK | MANUAL_BAND | MANUAL_TRIM | BACKGROUND_TRIM,
+               delay=WRITE_AFTER_RESET + 2)
+    await loop.cycles_run(WRITE_AFTER_RESET + 4)
+    started = loop.edge
+    cycles = await loop.until(lambda o: o["lock"] == 1, int(2 * LOCK_LIMIT * loop.fit.fref))
+    lock_time = loop.edge - started
+    checks.check(cycles is not None and lock_time < LOCK_LIMIT, "no lock within 4 us of the start")
+    checks.check(loop.out["band"] == 8 and loop.out["trim"] == -5,
+                 f"band {loop.out['band']}, trim {loop.out['trim']}, not as written")
+    await loop.cycles_run(300)
+    checks.check(loop.out["lock"] == 1 and loop.out["wide"] == 0 and loop.out["trim"] == -5,
+                 "lock in the narrow window with the written trim not held")
+    status = await loop.read(STATUS)
+    checks.check(bool(status & SEARCH_DONE), "search done not set with a manual band")
+    if cycles is not None:
+        checks.note(f"lock {lock_time * 1e6:.3f} us after the start, band 8, trim -5")
+    checks.finish()
+
+
+@cocotb.test(skip=bool(COLD_START))
+async def half_rate_is_no_lock(dut):
+    """The fastest band reaches only 0.6 of 5 GHz at 0.47 V: from there the loop settles with one
+    injection every two reference cycles and the arbiters see no error. That is no lock."""
+    checks = Checks("half_rate_is_no_lock")
+    loop = Loop(dut, scaled_band(typical(), 12.0 / 40.58))
+    release = await loop.reset()
+    await loop.until(lambda o: o["lock"] == 1 or o["cal_fail"] == 1, int(10e-6 * loop.fit.fref))
+    elapsed = loop.edge - release
+    rate = loop.model.frequency(loop.out["band"], loop.model.vreg) / (20 * loop.fit.fref)
+    checks.note(f"line at {rate:.3f} of N fref, lock {loop.out['lock']}, "
+                f"cal_fail {loop.out['cal_fail']} at {elapsed * 1e6:.3f} us")
+    checks.check(loop.out["lock"] == 0, "lock declared at half the rate")
+    checks.check(loop.out["cal_fail"] == 1, "cal_fail not set")
     checks.finish()
 
 
