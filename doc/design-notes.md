@@ -234,3 +234,71 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   tail, so the regulator's tail comes up slowly.
 - Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
 - Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
+
+## Logic
+
+### Interface changes
+
+- **The reference clock port is `ref_clk`.** `ref` is a SystemVerilog keyword, so no tool reads a
+  port of that name; every other port keeps the architecture's name.
+- **The logic gains the output `wide`.** It selects the pfd's wide early/late window until the trim
+  has converged (R14).
+- **bb, early and late are taken at the falling edge of ref.** The logic samples them half a period
+  after the reference edge and again at the next rising edge, so the pfd must hold each decision
+  until at least that falling edge. Today's pfd clears them when fbdiv rises, one line period after
+  the edge (analog/pfd.sp, "bb = NOR(a1, opened_h)"); the edge-level model assumes the hold.
+- **Lock also needs the count.** Lock is set after 64 clear cycles only if fbdiv gave 63 +- 1 edges
+  over them (see the half-rate failure below); the 64-cycle rule is otherwise unchanged.
+- **The pump is switched at the falling edge of ref.** That is near mid-count, where the detector
+  is held clear, so the pump never takes part of a pulse when it turns on.
+- **CountBias.** The top level's parameter (default 0) adds a fixed error to every fbdiv count, for
+  the model bench's worst-count runs through `benches/logic.py`'s `cold_start`.
+
+### Logic: a loop settled at half the rate was called locked
+- What: with a band table whose fastest band reaches only 0.6 of 5 GHz at 0.47 V, the loop closed
+  from 0.47 V settled with the line at exactly half the rate, one injection every two reference
+  cycles, and lock was set at 3.36 us; cal_fail never came.
+- Cause: the detector takes ref only after mid-count, so at half the rate it ignores every other
+  reference edge and pairs the line's edge with the next one, with no error. The arbiters see the
+  same pairs, and the lock rule (early and late clear for 64 cycles) holds.
+- Fix: lock also needs 63 +- 1 fbdiv edges over the 64 clear cycles (lock_detector.sv). The case
+  now ends in cal_fail at 8.014 us.
+- Run: `make logic`, case half_rate_is_no_lock (model, edge level). The model's pytest
+  (`tests/test_model_edge.py`) keeps the half-rate settling from 0.30 V as a known answer.
+
+### Model: the slow side pulls in only from about 25%
+- What: in the edge-level model, a loop closed with the line more than about 25% slow does not pull
+  in: it settles at 0.77 of the rate (13 fbdiv edges in 20 reference cycles, early and late
+  alternating) or, further out, at half the rate. From the fast side it always pulls in.
+- Cause: a slow line lets the reference edge come before mid-count or before the slot opens; the
+  detector then ignores it, and its pulses alternate in sign.
+- Fix: none needed in the sequence, which closes the loop from the 0.47 V level on the searched band,
+  on the fast side; a line so far off is reported as cal_fail. A disturbance that slows the line by
+  over 25% would need auto-relock.
+- Run: `make logic`, case manual_band_too_slow (band 31 at N = 20, 36% slow at 0.47 V); the scan
+  of start levels behind it was a one-off with the model's pytest bench (25.2% pulls in, 26.4% does
+  not, at beta 0.26).
+
+### Logic: the trim's step literal was minus one
+- What: Yosys (read_slang) warned "vector literal too large for the given number of bits" at the
+  trim update.
+- Cause: `code + 1'sd1`: a one-bit signed literal holding 1 is -1, so the trim would have stepped
+  down for either sign of bb.
+- Fix: `7'sd1`. `make rtl-lint` now fails on any Yosys warning.
+- Run: `make rtl-lint`, before the first cocotb run.
+
+### Logic bench: a write to N just after reset was lost
+- What: the first run of case lock_n10 locked at N = 20.
+- Cause: the bench wrote N on the first rising edge after reset release, while the register block
+  was still held by the reset synchroniser, which releases on the second edge.
+- Fix: none in the logic (a synchronised reset release is intended); rtl/README.md states that
+  writes are taken from the second rising edge after release, and the bench writes then.
+- Run: `make logic`, case lock_n10.
+
+### Reset test: the first form left every output unknown
+- What: with ref never started, every output read x, in reset and after it.
+- Cause: the test started rst_n at 0 with no event, and the registers' asynchronous resets act on
+  rst_n's falling edge in simulation.
+- Fix: the test drives rst_n from x to 0 just after time zero, as a reset pin does at power-up;
+  with that every output is known in all seven samples, ref stopped or running.
+- Run: `make logic` (the Icarus reset test).

@@ -1,26 +1,156 @@
-# rtl/: the logic (not built yet)
+# rtl/: the logic
 
-The logic (sequencer, band search, loop-gain calibration, offset trim, lock detector, registers) is
-SystemVerilog clocked by ref, synthesised for ASAP7 standard cells. It is not written yet; it comes
-with the next issue. Until then the transistor benches drive its outputs from PWL sources through kit
-cells, and `signoff/pending` lists its rows (logic bench, reset test, flow) and its fault.
+The logic starts the loop, finds its band and pump gain, closes it, judges lock, trims the static
+phase offset and holds the register block. It is synthesisable SystemVerilog for the kit's standard
+cells, clocked by the reference (`ref_clk`, 250 MHz), with one asynchronous reset and no latch. The
+only other clock is `fbdiv`, whose edges are counted in their own domain and cross to the reference
+domain in Gray code.
 
-The plan is the architecture's (ports, sequence, registers), with these rules added from the second
-review of the plan (issue 4); each is also a pending row until the logic and its cocotb bench exist:
+| file | module | content |
+|---|---|---|
+| `meetrix_logic.sv` | `meetrix_logic` | top level: resets, arbiter sampling, loss handling, cal_fail |
+| `sequencer.sv` | `sequencer` | start-up, band search, kv counts, gain code, two-step closing, lock timeout |
+| `lock_detector.sv` | `lock_detector` | lock and loss of lock |
+| `offset_trim.sv` | `offset_trim` | sign-LMS trim on bb, convergence and end detection |
+| `registers.sv` | `registers` | register block, shadow N, sticky status |
+| `fbdiv_counter.sv` | `fbdiv_counter` | 10-bit fbdiv counter with its Gray-code crossing |
+| `reset_sync.sv` | `reset_sync` | asynchronous assertion, release on the second clock edge |
 
-- **Reference loss acts without a clock (case 2).** `ref_ok` comes from the pfd's self-timed
-  missing-edge detector, which needs no clock. The logic takes `ref_ok` low asynchronously: it clears
-  `inj_en`, `cp_en` and `lock` and sets `lol` at once, through asynchronous clear/set of those
-  registers, not on a ref edge (ref has stopped). The pfd already closes the slot and clears the
-  detector when `ref_ok` falls, so the line free-runs on its held vctrl. When ref returns, the
-  sequencer restarts from preset. The cocotb bench stops ref (not only drives `ref_ok` low).
-- **kv is measured on the final band, with counts long enough (case 3).** Both levels (vc_preset and
-  the stepped 0.47 V) are counted on the band the search ended on, about 200 reference cycles each
-  (still within the 4 µs budget); the preset levels' difference is held within ±5% by the bias cell.
-  The gain code's worst-case count error is carried into the model's bandwidth and peaking rows.
-- **lol is cleared by a write, not by a read (case 4).** The register port has no read strobe, so
-  `lol` (status bit 1) is sticky until software writes 1 to it through the write port; a new loss in
-  the same cycle as the clear wins.
-- **An end code with the count still off is not a failure by itself (case 5).** When the band search
-  ends at code 0 or 31 with its count off target, the loop is still closed there; `cal_fail` sets only
-  if lock does not follow within the 8 µs limit.
+## Ports
+
+The reference clock port is `ref_clk`, because `ref` is a SystemVerilog keyword. Every other name is
+the architecture's.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock; every register but the fbdiv counter runs on it |
+| rst_n | in | 1 | asynchronous reset, active low |
+| wr_en, wr_addr, wr_data | in | 1, 4, 8 | register write, taken at a rising edge of ref_clk |
+| rd_addr | in | 4 | register read address |
+| fbdiv | in | 1 | counter output, clk/N, counted on its rising edges |
+| bb, early, late | in | 1 each | arbiter decisions, taken at the falling edge of ref_clk |
+| ref_ok | in | 1 | the pfd's missing-edge detector; low acts without a clock |
+| band | out | 5 | band code (0 fastest) |
+| trim | out | 7 | trim code, two's complement, -64..63; a positive code delays the PFD's reference input |
+| gain | out | 3 | pump gain code, Icp = 40 uA (0.6 + code/7) |
+| ndiv | out | 5 | N for the counter; changes only while rst_count is high |
+| en | out | 1 | bias, regulator and pump enable |
+| preset, step | out | 1 each | loop filter preset to vc_preset; step selects 0.47 V |
+| rst_line, rst_count | out | 1 each | line reset, counter reset |
+| cp_en | out | 1 | pump enable; changes at the falling edge of ref_clk |
+| inj_en | out | 1 | injection enable (pfd en_inj) |
+| wide | out | 1 | the pfd's wide early/late window (about +-40 ps); low once the trim has converged |
+| lock, lol, cal_fail | out | 1 each | status, as in register 4 |
+| rd_data | out | 8 | register at rd_addr, registered at each rising edge |
+
+The top level has one parameter, `CountBias` (default 0), which adds a fixed error to every fbdiv
+count. Only the model bench sets it, through `benches/logic.py`'s `cold_start`, to carry the worst
+count error into its figures.
+
+The pfd must hold bb, early and late from its decision, which follows the reference edge by at most
+the capture range, until at least the falling edge of ref_clk half a period later. The logic takes
+them there and again at the next rising edge.
+
+## Sequence
+
+After reset release, after a software start, after a valid write to N, when the reference returns
+and after a loss of lock with auto-relock set, the sequencer runs the steps below. Their lengths are
+in reference cycles of 4 ns.
+
+| step | outputs | cycles | ends |
+|---|---|---|---|
+| preset | en, preset, rst_line, rst_count; N loaded into ndiv | 72 (vc_preset settles in up to 264 ns) | line and counter reset off |
+| band search | preset; trial band | 3 x (8 + 16) + 2 x (8 + 64) = 216 | band found |
+| kv, low level | preset; final band | 8 + 200 | count_low |
+| kv, high level | preset, step | 60 + 200 (the step settles in up to 220 ns) | count_high |
+| gain code | preset, step | up to 8 | gain |
+| injection | inj_en; pump off | 5 (inj_en follows by one cycle) | pump on at the next falling edge |
+| closed | inj_en, cp_en | until lock, about 12 + 64 | lock |
+
+The search is binary from code 16 down to code 0. Each trial sets one bit and counts fbdiv against
+the window length (the count at N fref); the bit stays set, which gives the slower band, when the
+count reaches the window length. The search therefore ends on the slowest band that still reaches
+the target at vc_preset, so the loop closes from the fast side. A search that ends at code 0 or 31
+with its count off closes the loop there all the same; cal_fail follows only if lock does not.
+
+Both kv levels are counted on the final band. With kv = (count_high - count_low) / (count_low x
+30 mV) and Icp/C_lf held by design at its nominal 40 uA / 4 pF, the gain code is the one whose loop
+gain beta = Icp kv / (C_lf fref) lies nearest 0.23; a count_high not above count_low gives code 7.
+
+The loop closes in two steps: injection first with the pump off for four cycles, then the pump at a
+falling edge of ref_clk, near mid-count, where the detector is held clear. The loop is closed from
+the 0.47 V level of the kv count, on the fast side of the target, where the line stalls for the
+reference and the pump pulls it in from any error. A line more than about 25% slow is not pulled
+in (the edge-level model settles at 0.77 or half the rate), so the sequence never closes there.
+
+From reset release, lock takes the reset synchroniser's 3 cycles and the steps above: 3.38 us in the
+logic bench (model, typical fit, N = 20), 0.62 us inside the 4 us limit. Every wait is a fixed count
+sized for the slowest corner, so only the closing varies with the corner.
+
+## Lock, loss and trim
+
+Lock is set after 64 consecutive cycles with early and late both clear and with 63 +- 1 fbdiv edges
+counted over those cycles. The count rejects a loop that has settled with one injection every two
+reference cycles, where the arbiters see no error. Until the trim has converged, early and late are
+judged in the wide window (`wide` high, R14).
+
+Lock is lost when 4 of the last 16 cycles were outside the window, or at once when ref_ok falls.
+lol is sticky until software writes 1 to its status bit; a new loss in the same cycle wins over the
+clear. A deliberate restart (a write to N, a software start) clears lock without setting lol.
+
+The trim runs while lock is set. Over each 32-cycle window it counts bb: more than 16 ones (the
+reference first) step the code down, fewer step it up, 16 leave it. The first reversal of the step,
+or an even window, marks convergence; `wide` then falls. With background trim set the trim goes on
+in the background, otherwise the code is frozen. The code is kept through every restart but a reset.
+
+cal_fail is set when lock has not followed within 2000 cycles (8 us) of a start, or when the trim
+has pushed against an end code for 4 windows in a row. A software start or a valid write to N
+clears it. After a timeout the loop stays closed and lock is still judged.
+
+## Reference loss
+
+ref_ok falls when ref has stopped, so ref_clk has stopped too. It clears lock, inj_en and cp_en
+through their asynchronous resets and shows on lol at once. Every other output holds, so the line
+runs on with its held vctrl. When ref returns, ref_ok rises, the reset synchroniser releases on the
+second edge, lol is made sticky and the sequence starts again from preset.
+
+## Registers
+
+Register writes are taken from the second rising edge of ref_clk after reset release.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | control | 0 start, 1 auto-relock, 2 manual band, 3 manual trim, 4 background trim | 0x12 | start: write 1 to restart, reads 0 |
+| 1 | N | 4..0 | 20 | writes outside 10..20 are refused and set the error bit; a valid write restarts |
+| 2 | band set | 4..0 | 0 | used at the search step when manual band is set |
+| 3 | trim set | 6..0, two's complement | 0 | the trim code while manual trim is set |
+| 4 | status | 0 lock, 1 lol, 2 cal_fail, 3 search done, 4 error | 0 | lol and error: write 1 to clear |
+| 5 | band found | 4..0 | 16 | read only: the band in use |
+| 6 | trim code | 7..0, two's complement | 0 | read only |
+| 7 | gain code | 2..0 | 3 | read only |
+| 8 | last count | 7..0 | 0 | read only: the last fbdiv count, held at 255 |
+
+## Verification
+
+`make logic` runs `benches/logic.py`: the cocotb cases in `tests/logic/cases.py`, which close the
+logic's loops around the edge-level model (`model/edge.py`) with the typical fit in
+`tests/cases/logic_fit_typical.json` (written by `tests/cases/logic_fit_typical.py`, which names
+each figure's source), and the Icarus reset test `tests/logic/reset_test.sv`. It prints
+`failures` and `unknown_outputs`. `make rtl-lint` runs Verilator's lint (-Wall) and a Yosys
+synthesis (read_slang) that fails on a latch or a warning.
+
+| case | what it shows | result (make logic, model, typical fit) |
+|---|---|---|
+| lock_n20, lock_n10 | lock from reset, band, beta, trim, registers | lock 3.382 / 3.394 us; beta 0.238 / 0.262; static error +1.18 ps after trim |
+| lock_n20_slow_settling | the same with vc_preset 264 ns and the step 220 ns (ss) | lock 3.382 us |
+| n_write_in_lock | N 20 -> 10 in lock; ndiv changes only in counter reset | relock 3.384 us after the write |
+| bad_n_writes | 9, 21, 0, 255 refused, error bit set, lock and N held | pass |
+| reference_stop | ref stopped 2 us: cleared without a clock, line held; relock | cleared 6.81 ns after the last edge; relock 3.384 us |
+| lol_write_clear | lol cleared by a write; a clear in the cycle of a new loss loses | pass |
+| end_code_locks | search ends at code 0 with 59.4 of 64 counts; the loop locks | lock 3.374 us, vreg 0.4535 V |
+| calibration_fails | no band reaches 5 GHz: cal_fail | cal_fail 8.014 us after release |
+| manual_band_too_slow, half_rate_is_no_lock | loops settled off the target rate are no lock | cal_fail 8.014 us |
+| manual_band_and_trim | manual codes and a software start | lock 2.512 us after the start |
+| offset_15ps_ff_window | R14: 15 ps untrimmed against a 12.5 ps window | lock in the wide window; static error +1.17 ps after trim |
+| trim_out_of_reach | 15 ps with a trim that reaches 9.6 ps | cal_fail, lock held in the wide window |
+| reference_glitch | R8: a 100 ps extra pulse 1 ns before an edge; one before mid-count | lol, lock again 3.392 us after it; the early one ignored |
