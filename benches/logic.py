@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's bench: the cocotb cases around model/edge.py (failures) and the Icarus reset test
-(unknown_outputs). Also cold_start(), which the model bench calls for lock_us.
-
-    python3 benches/logic.py [--rundir build/logic]
-"""
+"""The logic's bench: its cocotb cases around the edge-level model, and the Icarus reset test."""
 from __future__ import annotations
 
 import argparse
@@ -86,6 +82,13 @@ def case_results(results: Path) -> list[tuple[str, bool, str]]:
     return cases
 
 
+def expected_cases() -> list[str]:
+    """The cases that the bench run must report: every cocotb test but cold_start."""
+    text = (ROOT / "tests" / "logic" / "cases.py").read_text()
+    return re.findall(r"^@cocotb\.test\(skip=bool\(COLD_START\)\)\nasync def (\w+)", text,
+                      re.MULTILINE)
+
+
 def cocotb_cases(rundir: Path) -> tuple[int, list[str]]:
     """Runs the cases; returns the number that failed and one summary line per case."""
     rundir = Path(rundir).resolve()
@@ -96,6 +99,9 @@ def cocotb_cases(rundir: Path) -> tuple[int, list[str]]:
     results = _run_cases(runner, rundir / "build", rundir, {"LOGIC_SUMMARY": str(summary)},
                          rundir / "cases.log")
     cases = case_results(results)
+    missing = set(expected_cases()) - {name for name, _, _ in cases}
+    if missing or not expected_cases():
+        raise LogicBenchError(f"cases that did not run: {sorted(missing) or 'all'}")
     lines = {line.split(":", 1)[0]: line for line in summary.read_text().splitlines()}
     report = []
     for name, passed, message in cases:

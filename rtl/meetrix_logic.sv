@@ -1,7 +1,7 @@
-// ref is a SystemVerilog keyword, so the reference clock port is ref_clk.
 module meetrix_logic #(
   parameter int CountBias = 0
 ) (
+  // ref is a SystemVerilog keyword
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       wr_en,
@@ -87,8 +87,8 @@ module meetrix_logic #(
 
   assign ref_held = armed && !run_ok;
 
-  // arbiter decisions: taken at the falling edge of ref, half a cycle after they settle, and
-  // taken again at the rising edge to give a late decision time to resolve
+  // arbiter decisions: taken at the falling edge of ref, half a period after the reference edge,
+  // and again at the rising edge so that a decision that came late has time to resolve
   always_ff @(negedge ref_clk or negedge por_n) begin
     if (!por_n) begin
       bb_fall    <= 1'b0;

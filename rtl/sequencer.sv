@@ -33,7 +33,7 @@ module sequencer #(
   localparam int CoarseWindow = 16;
   localparam int FineWindow   = 64;
   localparam int KvWindow     = 200;
-  localparam int InjectCycles = 5;    // inj_en follows the state by one cycle: 4 cycles before the pump
+  localparam int InjectCycles = 5;    // inj_en lags the state by one: 4 cycles before the pump
   localparam int LockTimeout  = 2000; // 8 us
 
   // The step to 0.47 V settles in up to 220 ns; the count's synchroniser takes about 2.5 cycles

@@ -155,6 +155,21 @@ def test_the_loop_pulls_in_from_fast_and_moderately_slow_and_settles_at_half_rat
     assert all(d.early == 0 and d.late == 0 for d in list(b.model.decisions)[-10:])
 
 
+@pytest.mark.parametrize("slow, pulls_in", [(0.24, True), (0.28, False), (0.32, False)])
+def test_the_slow_side_pulls_in_from_about_a_quarter(slow, pulls_in):
+    f = fit(4.2e9, 5.8e9)
+    b = Bench(f)
+    b.model.vctrl = b.model.vreg = 0.40 + ((1 - slow) * 5e9 - 4.2e9) / 20e9
+    b.cycles(600, held(preset=False, cp_en=True))
+    recent = list(b.model.decisions)[-20:]
+    if pulls_in:
+        assert b.rises(since=b.t - 20 * T_REF) == 20
+        assert b.model.vctrl == pytest.approx(lock_vctrl(f), abs=1e-4)
+    else:
+        assert b.rises(since=b.t - 20 * T_REF) < 20
+        assert any(d.early or d.late for d in recent)
+
+
 def test_a_line_beyond_the_slow_capture_limit_slips_cycles_and_reads_late():
     period = 1 / 5e9
     error = 1.5 * SLOT_OPEN * period

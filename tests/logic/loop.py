@@ -1,6 +1,4 @@
-"""The loops of the logic closed around model/edge.py: one reference cycle at a time, the logic's
-outputs are read just after the rising edge of ref, the model follows the analog blocks over the
-cycle, and its fbdiv, bb, early, late and ref_ok edges are driven back at their times."""
+"""The logic's loops closed around model/edge.py, one reference cycle at a time."""
 from __future__ import annotations
 
 from cocotb.triggers import Timer

@@ -275,9 +275,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: none needed in the sequence, which closes the loop from the 0.47 V level on the searched band,
   on the fast side; a line so far off is reported as cal_fail. A disturbance that slows the line by
   over 25% would need auto-relock.
-- Run: `make logic`, case manual_band_too_slow (band 31 at N = 20, 36% slow at 0.47 V); the scan
-  of start levels behind it was a one-off with the model's pytest bench (25.2% pulls in, 26.4% does
-  not, at beta 0.26).
+- Run: `make logic`, case manual_band_too_slow (band 31 at N = 20, 36% slow at 0.47 V), and
+  `python3 -m pytest tests/test_model_edge.py` (24% slow pulls in, 28% and 32% do not, beta 0.26).
 
 ### Logic: the trim's step literal was minus one
 - What: Yosys (read_slang) warned "vector literal too large for the given number of bits" at the
