@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop test pytest signoff regulator startup window refloss trim dev-loop clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -31,6 +31,11 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# pfd delay trim and arbiter windows: make trim CORNER=ss WIRE=2
+WIRE ?=
+trim:
+	$(PYTHON) benches/trim.py --corner $(CORNER) $(if $(WIRE),--wire $(WIRE))
 
 # The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
 TRAN ?=

@@ -1,20 +1,17 @@
-* mdll: the analog top level. It instantiates the eight blocks and carries the stated wire loads;
-* it holds no device of its own. Nets between blocks carry 1 fF x wire, the reference route 5 fF x wire
-* (all x cscale, like every capacitor). The logic (rtl/) drives the control inputs.
-*
-* Ports: vdd vss ref_in | en step preset rst_line rst_count inj_en cp_en | band0..4 trim0..6 gain0..2
-*        n0..4 | out vctrl vreg fbdiv bb early late ref_ok
-.subckt mdll vdd vss ref_in en step preset rst_line rst_count inj_en cp_en
+* mdll: the analog top level; the eight blocks and the wire loads between them, no device of its own
+.subckt mdll vdd vss ref_in en step preset rst_line rst_count inj_en cp_en wide
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 gain0 gain1 gain2
 + n0 n1 n2 n3 n4 out vctrl vreg fbdiv bb early late ref_ok
 
 Xbias vdd vss ref_in en step nb_cp nb_reg vc_preset bias
-Xpfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n inj_en trim0 trim1 trim2 trim3 trim4 trim5 trim6
+Xpfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n inj_en wide
++ band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd
 Xpump vdd vss vctrl up upb dn dnb nb_cp cp_en gain0 gain1 gain2 pump
 Xlf vdd vss vctrl vc_preset preset loop_filter
 Xreg vdd vss vctrl vreg nb_reg en regulator
-Xring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst_line out_p out_n fb_p fb_n ring
+Xring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst_line out_p out_n fb_p fb_n
++ pre_p pre_n ring
 Xcnt vdd vss clk_int n0 n1 n2 n3 n4 rst_count tc fbdiv counter
 Xobuf vdd vss vreg out_p out_n out clk_int out_buffer
 
@@ -38,6 +35,8 @@ Cw_out_p out_p vss {1f*wire*cscale}
 Cw_out_n out_n vss {1f*wire*cscale}
 Cw_fb_p fb_p vss {1f*wire*cscale}
 Cw_fb_n fb_n vss {1f*wire*cscale}
+Cw_pre_p pre_p vss {1f*wire*cscale}
+Cw_pre_n pre_n vss {1f*wire*cscale}
 Cw_clk_int clk_int vss {1f*wire*cscale}
 Cw_tc tc vss {1f*wire*cscale}
 Cw_fbdiv fbdiv vss {1f*wire*cscale}
@@ -50,6 +49,7 @@ Cw_rst_line rst_line vss {1f*wire*cscale}
 Cw_rst_count rst_count vss {1f*wire*cscale}
 Cw_inj_en inj_en vss {1f*wire*cscale}
 Cw_cp_en cp_en vss {1f*wire*cscale}
+Cw_wide wide vss {1f*wire*cscale}
 Cw_band0 band0 vss {1f*wire*cscale}
 Cw_band1 band1 vss {1f*wire*cscale}
 Cw_band2 band2 vss {1f*wire*cscale}

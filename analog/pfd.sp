@@ -1,43 +1,83 @@
-* pfd: reference buffer, restorers, select slot, phase-frequency detector, delay trim, arbiters,
-* missing-edge detector. Transistors only; logic on vdd, the reference buffer's last stage on vreg.
-* Ports: vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n en_inj trim0..trim6 ref_p ref_n sel_p sel_n
-*        up upb dn dnb bb early late ref_ok
-* fbdiv is an input added to the architecture's list (doc/design-notes.md): the PFD is cleared while
-* fbdiv is high and takes ref from mid-count (fbdiv falling), which needs the counter's mid-count.
-* clk_int is not used: the slot is timed from the line's own fb edge (tc only enables it) and ref_ok
-* is self-timed, so neither needs the line's clock.
-*
-* Sizes: logic gates are n 2 fins / p 3 fins unless a comment says why (a p-fin carries about 3/4 of an
-* n-fin's current at 0.7 V, so 2:3 gives about equal edges). Signal names: *_b is active low.
-.subckt pfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n en_inj trim0 trim1 trim2 trim3 trim4
-+ trim5 trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok
+* pfd: reference buffer, select slot, phase-frequency detector, delay trim, arbiters, ref_ok
+.subckt pfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n en_inj wide
++ band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok
 
-* ==== reference buffer: ref_in (vdd) -> ref_p/ref_n (vreg swing), both through equal delays ====
+* Logic gates are n 2 fins / p 3 fins unless a comment says why (a p-fin carries about 3/4 of an
+* n-fin's current at 0.7 V). clk_int is not used: the slot is timed from the line's own edges and
+* ref_ok is self-timed.
+
+* reference buffer
+* ref_p must have fb_p's edge at every band code. fb_p is stage 4 of the ring, driven by stage 3
+* (pre_p/pre_n, which carries the band bank) and loaded by the mux, the fb restorer and its route.
+* The reference is therefore brought down to vreg and passed through a copy of stage 3 with the
+* same bank, switched by the same code, and a copy of stage 4 with the same loads.
 Nr1n r1 ref_in vss vss nmos_lvt nfin=2 nf=1 $ first inverter: small load on the 5 fF ref route
 Nr1p r1 ref_in vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3 for equal edges
-Nr2n r2 r1 vss vss nmos_lvt nfin=4 nf=2 $ r2 = ref, drives the 24+32+16-fin vreg stage: 8 n-fins
-Nr2p r2 r1 vdd vdd pmos_lvt nfin=4 nf=3 $ 12 p-fins, 2:3
-Nr2tn r2t vdd r1 vss nmos_lvt nfin=4 nf=2 $ transmission gate: r2t = not ref, one gate delay like r2
-Nr2tp r2t vss r1 vdd pmos_lvt nfin=4 nf=3 $ transmission gate, p half
-Nrpn ref_p r2t vss vss nmos_lvt nfin=3 nf=8 $ last stage on vreg, as a ring main inverter (24 n-fins)
-Nrpp ref_p r2t vreg vreg pmos_lvt nfin=4 nf=8 $ so ref_p's rising edge matches fb_p's (32 p-fins)
-Nrnn ref_n r2 vss vss nmos_lvt nfin=3 nf=8 $ n side, same
-Nrnp ref_n r2 vreg vreg pmos_lvt nfin=4 nf=8 $ n side, same
-Nrxpp ref_n ref_p vreg vreg pmos_lvt nfin=4 nf=4 $ cross-coupled pair as in a ring stage (half size)
-Nrxpn ref_n ref_p vss vss nmos_lvt nfin=3 nf=4 $ keeps ref_p/ref_n complementary
+Nr2n r2 r1 vss vss nmos_lvt nfin=2 nf=2 $ r2 = ref, drives the 12+16-fin level stage: 4 n-fins
+Nr2p r2 r1 vdd vdd pmos_lvt nfin=3 nf=2 $ 6 p-fins, 2:3
+Nr2tn r2t vdd r1 vss nmos_lvt nfin=2 nf=2 $ transmission gate: r2t = not ref, one gate delay like r2
+Nr2tp r2t vss r1 vdd pmos_lvt nfin=3 nf=2 $ transmission gate, p half
+Nlvpn lvl_p r2 vss vss nmos_lvt nfin=3 nf=4 $ level stage on vreg (lvl_p = not ref): half a main inverter
+Nlvpp lvl_p r2 vreg vreg pmos_lvt nfin=4 nf=4 $ so the copy of stage 3 sees a ring-like edge
+Nlvnn lvl_n r2t vss vss nmos_lvt nfin=3 nf=4 $ lvl_n = ref, same
+Nlvnp lvl_n r2t vreg vreg pmos_lvt nfin=4 nf=4 $ same
+Nrep1 rep_p lvl_p vss vss nmos_lvt nfin=3 nf=8 $ copy of stage 3 (rep_p as pre_p): 24 n-fins as the ring
+Nrep2 rep_p lvl_p vreg vreg pmos_lvt nfin=4 nf=8 $ 32 p-fins as the ring
+Nrep3 rep_n lvl_n vss vss nmos_lvt nfin=3 nf=8 $ rep_n as pre_n
+Nrep4 rep_n lvl_n vreg vreg pmos_lvt nfin=4 nf=8 $ as the ring
+Nrep5 rep_n rep_p vreg vreg pmos_lvt nfin=4 nf=4 $ stage 3's cross-coupled pair, same size
+Nrep6 rep_n rep_p vss vss nmos_lvt nfin=3 nf=4 $ pair
+Nrep7 rep_p rep_n vreg vreg pmos_lvt nfin=4 nf=4 $ pair, other side
+Nrep8 rep_p rep_n vss vss nmos_lvt nfin=3 nf=4 $ pair, other side
+Nrpn ref_p rep_n vss vss nmos_lvt nfin=3 nf=8 $ copy of stage 4: ref_p as fb_p, 24 n-fins
+Nrpp ref_p rep_n vreg vreg pmos_lvt nfin=4 nf=8 $ 32 p-fins
+Nrnn ref_n rep_p vss vss nmos_lvt nfin=3 nf=8 $ ref_n as fb_n
+Nrnp ref_n rep_p vreg vreg pmos_lvt nfin=4 nf=8 $ same
+Nrxpp ref_n ref_p vreg vreg pmos_lvt nfin=4 nf=4 $ stage 4's cross-coupled pair
+Nrxpn ref_n ref_p vss vss nmos_lvt nfin=3 nf=4 $ pair
 Nrxnp ref_p ref_n vreg vreg pmos_lvt nfin=4 nf=4 $ pair, other side
 Nrxnn ref_p ref_n vss vss nmos_lvt nfin=3 nf=4 $ pair, other side
 
-* ==== restorers (two identical): vreg-swing pair -> vdd logic; the rising input is the fast edge ====
-* The n-pair is driven by only 0.40-0.47 V, so it is 6x the cross-coupled p loads to win the fight.
+* band bank copy on rep_p and rep_n, as on pre_p and pre_n in the ring
+Cb0_rep_p rep_p b0_rep_p {1*3.2f*cscale}
+Cb1_rep_p rep_p b1_rep_p {2*3.2f*cscale}
+Cb2_rep_p rep_p b2_rep_p {4*3.2f*cscale}
+Cb3_rep_p rep_p b3_rep_p {8*3.2f*cscale}
+Cb4_rep_p rep_p b4_rep_p {16*3.2f*cscale}
+Nsw0_rep_p b0_rep_p band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch
+Nsw1_rep_p b1_rep_p band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1
+Nsw2_rep_p b2_rep_p band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2
+Nsw3_rep_p b3_rep_p band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3
+Nsw4_rep_p b4_rep_p band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4
+Cb0_rep_n rep_n b0_rep_n {1*3.2f*cscale}
+Cb1_rep_n rep_n b1_rep_n {2*3.2f*cscale}
+Cb2_rep_n rep_n b2_rep_n {4*3.2f*cscale}
+Cb3_rep_n rep_n b3_rep_n {8*3.2f*cscale}
+Cb4_rep_n rep_n b4_rep_n {16*3.2f*cscale}
+Nsw0_rep_n b0_rep_n band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch
+Nsw1_rep_n b1_rep_n band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1
+Nsw2_rep_n b2_rep_n band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2
+Nsw3_rep_n b3_rep_n band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3
+Nsw4_rep_n b4_rep_n band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4
+* pre_p and pre_n reach this block over a 1 fF x wire route; rep_p and rep_n carry the same
+Crt_rep_p rep_p vss {0.85f*wire*cscale}
+Crt_rep_n rep_n vss {0.85f*wire*cscale}
+
+* restorers
+* Four identical restorers bring a vreg-swing pair to vdd logic: ref, fb, pre, and a copy on rep
+* that only loads it like the pre restorer loads stage 3. The n-pair is driven by only 0.40-0.47 V,
+* so it is 6x the cross-coupled p loads to win the fight.
 Nqa1 qrn ref_p vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa2 qrp ref_n vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa3 qrn qrp vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load, 2 fins: weak so the n-pair wins
 Nqa4 qrp qrn vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load
-Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to three gates
+Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to five gates
 Nqa5p ref_r qrn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Nqa6n ref_nr qrp vss vss nmos_lvt nfin=3 nf=1 $ ref_nr: same inverter as fb_nr, for symmetry
 Nqa6p ref_nr qrp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
+Ndmn dmo ref_nr vss vss nmos_lvt nfin=1 nf=1 $ dummy load: fb_nr's open delay inverter, minimum
+Ndmp dmo ref_nr vdd vdd pmos_lvt nfin=1 nf=1 $ dummy load (an inverter, so it has a DC path)
 Nqb1 qfn fb_p vss vss nmos_lvt nfin=4 nf=3 $ fb restorer: identical to the ref restorer
 Nqb2 qfp fb_n vss vss nmos_lvt nfin=4 nf=3 $ fb restorer
 Nqb3 qfn qfp vdd vdd pmos_lvt nfin=2 nf=1 $ fb restorer load
@@ -46,45 +86,75 @@ Nqb5n fb_r qfn vss vss nmos_lvt nfin=3 nf=1 $ fb_r = fb_p restored
 Nqb5p fb_r qfn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Nqb6n fb_nr qfp vss vss nmos_lvt nfin=3 nf=1 $ fb_nr = fb_n restored (rises when fb_p falls)
 Nqb6p fb_nr qfp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-* ref_nr carries a dummy gate load equal to the slot gate and pulse inverter that fb_nr drives: an
-* inverter whose output goes nowhere (a device with drain and source tied has no DC path inside)
-Ndmn dmo ref_nr vss vss nmos_lvt nfin=5 nf=1 $ dummy load, as the NAND4 input and the pulse inverter
-Ndmp dmo ref_nr vdd vdd pmos_lvt nfin=3 nf=1 $ dummy load
+Nqc1 qpn pre_p vss vss nmos_lvt nfin=4 nf=3 $ pre restorer: the same restorer on stage 3
+Nqc2 qpp pre_n vss vss nmos_lvt nfin=4 nf=3 $ pre restorer
+Nqc3 qpn qpp vdd vdd pmos_lvt nfin=2 nf=1 $ pre restorer load
+Nqc4 qpp qpn vdd vdd pmos_lvt nfin=2 nf=1 $ pre restorer load
+Nqc5n pre_r qpn vss vss nmos_lvt nfin=3 nf=1 $ pre_r rises one stage before fb_r
+Nqc5p pre_r qpn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
+Nqd1 qdn rep_p vss vss nmos_lvt nfin=4 nf=3 $ copy of the pre restorer's input on rep
+Nqd2 qdp rep_n vss vss nmos_lvt nfin=4 nf=3 $ copy
+Nqd3 qdn qdp vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
+Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 
-* ==== delay trim (ref path) and its fixed twin (fb path) ====
-* ref_t = ref_r delayed by a 2-inverter stage whose inner node tr carries a binary capacitor bank.
-* Signed code (two's complement, trim6 the sign): bits 0-5 add 1..32 units, bit 6 removes 64 units
-* (the 64-unit capacitor is on while trim6 is low), and the fb twin carries a fixed 64 units, so code 0
-* has equal delays. A unit is 0.04 fF: about 0.15 ps at tt on the 2-fin inverter (range about +-10 ps).
-Nt1n tr ref_r vss vss nmos_lvt nfin=2 nf=1 $ weak driver so a small capacitor moves the delay
+* delay trim (ref path) and its twin (fb path)
+* ref_t = ref_r through two inverters; the inner node tr carries 127 equal units. A unit is a NAND2
+* of tr and its code line, one fin a device, whose output goes nowhere: enabled, its output swings
+* and the Miller charge loads tr; disabled, its output stays high. The charge comes from the rails,
+* never from a code line, so a line's driver does not weigh its bit. Bit k is 2^k units (fingers of
+* one NAND, each output stub with its own wire); the sign bit's 64 units are enabled while trim6 is
+* low. Gate loads do not follow cscale, so the step spreads only as the driver does from ss to ff.
+* The twin carries 64 units enabled and 63 disabled, as code 0 does.
+Nt1n tr ref_r vss vss nmos_lvt nfin=2 nf=1 $ weak driver so that a unit moves the delay
 Nt1p tr ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
 Nt2n ref_t tr vss vss nmos_lvt nfin=2 nf=1 $ second inverter: ref_t = ref_r delayed
 Nt2p ref_t tr vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
-Ct0 tr tc0 {0.04f*cscale}
-Ct1 tr tc1 {0.08f*cscale}
-Ct2 tr tc2 {0.16f*cscale}
-Ct3 tr tc3 {0.32f*cscale}
-Ct4 tr tc4 {0.64f*cscale}
-Ct5 tr tc5 {1.28f*cscale}
-Ct6 tr tc6 {2.56f*cscale}
-Nts0 tc0 trim0 vss vss nmos_lvt nfin=1 nf=1 $ bit 0 switch, minimum
-Nts1 tc1 trim1 vss vss nmos_lvt nfin=1 nf=1 $ bit 1, minimum
-Nts2 tc2 trim2 vss vss nmos_lvt nfin=1 nf=1 $ bit 2, minimum
-Nts3 tc3 trim3 vss vss nmos_lvt nfin=1 nf=1 $ bit 3, minimum (RC < 0.1 ps)
-Nts4 tc4 trim4 vss vss nmos_lvt nfin=2 nf=1 $ bit 4, 2 fins for its larger capacitor
-Nts5 tc5 trim5 vss vss nmos_lvt nfin=2 nf=2 $ bit 5, 4 fins
-Nts6 tc6 trim6b vss vss nmos_lvt nfin=2 nf=4 $ sign bit's 64 units, on while trim6 is low, 8 fins
-Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=1 $ trim6 inverter, minimum (static)
+Ntu0a tu0 tr tx0 vss nmos_lvt nfin=1 nf=1 $ bit 0: 1 unit, one fin each
+Ntu0b tx0 trim0 vss vss nmos_lvt nfin=1 nf=1 $ NAND2 series n, gated by the code
+Ntu0c tu0 tr vdd vdd pmos_lvt nfin=1 nf=1 $ NAND2 p on tr
+Ntu0d tu0 trim0 vdd vdd pmos_lvt nfin=1 nf=1 $ NAND2 p on the code: holds the output high
+Ntu1a tu1 tr tx1 vss nmos_lvt nfin=1 nf=2 $ bit 1: 2 units, one fin each
+Ntu1b tx1 trim1 vss vss nmos_lvt nfin=1 nf=2 $ NAND2 series n, gated by the code
+Ntu1c tu1 tr vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on tr
+Ntu1d tu1 trim1 vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on the code: holds the output high
+Ntu2a tu2 tr tx2 vss nmos_lvt nfin=1 nf=4 $ bit 2: 4 units, one fin each
+Ntu2b tx2 trim2 vss vss nmos_lvt nfin=1 nf=4 $ NAND2 series n, gated by the code
+Ntu2c tu2 tr vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on tr
+Ntu2d tu2 trim2 vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on the code: holds the output high
+Ntu3a tu3 tr tx3 vss nmos_lvt nfin=1 nf=8 $ bit 3: 8 units, one fin each
+Ntu3b tx3 trim3 vss vss nmos_lvt nfin=1 nf=8 $ NAND2 series n, gated by the code
+Ntu3c tu3 tr vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on tr
+Ntu3d tu3 trim3 vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on the code: holds the output high
+Ntu4a tu4 tr tx4 vss nmos_lvt nfin=1 nf=16 $ bit 4: 16 units, one fin each
+Ntu4b tx4 trim4 vss vss nmos_lvt nfin=1 nf=16 $ NAND2 series n, gated by the code
+Ntu4c tu4 tr vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on tr
+Ntu4d tu4 trim4 vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on the code: holds the output high
+Ntu5a tu5 tr tx5 vss nmos_lvt nfin=1 nf=32 $ bit 5: 32 units, one fin each
+Ntu5b tx5 trim5 vss vss nmos_lvt nfin=1 nf=32 $ NAND2 series n, gated by the code
+Ntu5c tu5 tr vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on tr
+Ntu5d tu5 trim5 vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on the code: holds the output high
+Ntu6a tu6 tr tx6 vss nmos_lvt nfin=1 nf=64 $ sign: 64 units, enabled while trim6 is low, one fin each
+Ntu6b tx6 trim6b vss vss nmos_lvt nfin=1 nf=64 $ NAND2 series n, gated by the code
+Ntu6c tu6 tr vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on tr
+Ntu6d tu6 trim6b vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on the code: holds the output high
+Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=1 $ trim6 inverter (static)
 Nt6p trim6b trim6 vdd vdd pmos_lvt nfin=3 nf=1 $ trim6 inverter
 Nf1n fr fb_r vss vss nmos_lvt nfin=2 nf=1 $ fb twin of the trim stage
 Nf1p fr fb_r vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
 Nf2n fb_t fr vss vss nmos_lvt nfin=2 nf=1 $ fb twin
 Nf2p fb_t fr vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
-Cf6 fr fc6 {2.56f*cscale}
-Nfs6 fc6 vdd vss vss nmos_lvt nfin=2 nf=4 $ always-on twin of the sign switch (64 units)
+Nfu1a fu1 fr fx1 vss nmos_lvt nfin=1 nf=64 $ twin: 64 units enabled
+Nfu1b fx1 vdd vss vss nmos_lvt nfin=1 nf=64 $ twin
+Nfu1c fu1 fr vdd vdd pmos_lvt nfin=1 nf=64 $ twin
+Nfu1d fu1 vdd vdd vdd pmos_lvt nfin=1 nf=64 $ twin (off)
+Nfu0a fu0 fr fx0 vss nmos_lvt nfin=1 nf=63 $ twin: 63 units disabled
+Nfu0b fx0 vss vss vss nmos_lvt nfin=1 nf=63 $ twin (off)
+Nfu0c fu0 fr vdd vdd pmos_lvt nfin=1 nf=63 $ twin
+Nfu0d fu0 vss vdd vdd pmos_lvt nfin=1 nf=63 $ twin
 
-* ==== enable and clear ====
-* enok = en_inj and ref_ok; clr = fbdiv or not enok (holds the detector and the fb window clear)
+* enable and clear
+* enok = en_inj and ref_ok; clr = fbdiv or not enok (holds the detector and the fb window clear);
+* arm = tc and enok enables the slot's set
 Nek1 enok_b en_inj ek1 vss nmos_lvt nfin=2 nf=1 $ NAND2 en_inj, ref_ok
 Nek2 ek1 ref_ok vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Nek3 enok_b en_inj vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p, 2 fins (static path)
@@ -97,32 +167,49 @@ Ncl3 cl1 fbdiv vdd vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p, 6 fins
 Ncl4 clr_b enok_b cl1 vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p
 Ncl5 clr clr_b vss vss nmos_lvt nfin=2 nf=1 $ clr inverter
 Ncl6 clr clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ clr inverter
+Nar1 arm_b tc ar1 vss nmos_lvt nfin=2 nf=1 $ NAND2 tc, enok (static while the slot opens)
+Nar2 ar1 enok vss vss nmos_lvt nfin=2 nf=1 $ NAND2
+Nar3 arm_b tc vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nar4 arm_b enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nar5 arm arm_b vss vss nmos_lvt nfin=2 nf=1 $ inverter
+Nar6 arm arm_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
 
-* ==== select slot ====
-* set: a pulse on fb_p's falling edge (fb_nr rising, while its delayed inverse fbd_b is still high),
-* in the cycle that tc marks, injection enabled and ref present. The edge, not the level, opens the
-* slot: tc may rise while fb_p is low, and a level would then open the slot late, on the wrong edge
-* (doc/design-notes.md). tc only enables. reset (C-element): ref_r and fb_r both high, or enok low.
-* slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok), c_b = NAND(ref_r, fb_r).
-Nfd1n fbd1 fb_nr vss vss nmos_lvt nfin=1 nf=1 $ pulse delay: three minimum inverters, ~20 ps
-Nfd1p fbd1 fb_nr vdd vdd pmos_lvt nfin=1 nf=1 $ pulse delay
-Nfd2n fbd2 fbd1 vss vss nmos_lvt nfin=1 nf=1 $ pulse delay
-Nfd2p fbd2 fbd1 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse delay
+* select slot
+* set: a pulse on fb_p's falling edge (fbo rising while its delayed inverse fbd_b is still high)
+* in the cycle that tc marks. The edge, not the level, opens the slot: tc may rise while fb_p is
+* low, and a level would then open it late, on the wrong edge. Stage 1 carries no band load, so
+* its delay, and the time the edge needs to leave it, is the same at every band code.
+* close (C-element): ref_r, and pre_r or fb_r. pre_r is stage 3's edge, one stage before fb_p's,
+* so the close does not wait on the last stage; fb_r stands in where stage 3, which carries the
+* band bank, turns a short pulse into a runt (a high code with the reference early). enok low also
+* closes. slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok),
+* c_b = not(ref_r and (pre_r or fb_r)).
+* The set waits two more gate delays (fbo) so that the slot opens at least T/16 after the edge has
+* left stage 1 at N = 10 and ff, where stage 1 takes about 15 ps and the logic is fastest.
+Nfo1n fbo1 fb_nr vss vss nmos_lvt nfin=1 nf=1 $ open delay, minimum inverter
+Nfo1p fbo1 fb_nr vdd vdd pmos_lvt nfin=1 nf=1 $ open delay
+Cfo1 fbo1 vss {0.3f*cscale}
+Nfo2n fbo fbo1 vss vss nmos_lvt nfin=2 nf=1 $ open delay, drives the NAND3 and the pulse chain
+Nfo2p fbo fbo1 vdd vdd pmos_lvt nfin=3 nf=1 $ open delay
+Nfd1n fbd1 fbo vss vss nmos_lvt nfin=1 nf=1 $ pulse width: three minimum inverters, ~20 ps
+Nfd1p fbd1 fbo vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
+Nfd2n fbd2 fbd1 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
+Nfd2p fbd2 fbd1 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
 Cfd2 fbd2 vss {0.3f*cscale}
-Nfd3n fbd_b fbd2 vss vss nmos_lvt nfin=1 nf=1 $ pulse delay
-Nfd3p fbd_b fbd2 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse delay
-Nss1 set_b fb_nr ss1 vss nmos_lvt nfin=4 nf=1 $ NAND4 fb_nr, fbd_b, tc, enok: 4 series n, 4 fins
-Nss2 ss1 tc ss2 vss nmos_lvt nfin=4 nf=1 $ NAND4
-Nss3 ss2 enok ss3 vss nmos_lvt nfin=4 nf=1 $ NAND4
-Nss3b ss3 fbd_b vss vss nmos_lvt nfin=4 nf=1 $ NAND4
-Nss4 set_b fb_nr vdd vdd pmos_lvt nfin=2 nf=1 $ NAND4 p
-Nss5 set_b tc vdd vdd pmos_lvt nfin=2 nf=1 $ NAND4 p
-Nss6 set_b enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND4 p
-Nss7 set_b fbd_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND4 p
-Ncc1 c_b ref_r cc1 vss nmos_lvt nfin=3 nf=1 $ NAND2 ref_r, fb_r: the slot's C-element condition
-Ncc2 cc1 fb_r vss vss nmos_lvt nfin=3 nf=1 $ NAND2 (ref_r and fb_r see the same gate)
-Ncc3 c_b ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
-Ncc4 c_b fb_r vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
+Nfd3n fbd_b fbd2 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
+Nfd3p fbd_b fbd2 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
+Nss1 set_b fbo ss1 vss nmos_lvt nfin=3 nf=1 $ NAND3 fbo, fbd_b, arm: 3 series n, 3 fins
+Nss2 ss1 arm ss2 vss nmos_lvt nfin=3 nf=1 $ NAND3
+Nss3 ss2 fbd_b vss vss nmos_lvt nfin=3 nf=1 $ NAND3
+Nss4 set_b fbo vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
+Nss5 set_b arm vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
+Nss6 set_b fbd_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
+Ncc1 c_b ref_r cc1 vss nmos_lvt nfin=3 nf=1 $ OAI21: ref_r in series with (pre_r or fb_r)
+Ncc2 cc1 pre_r vss vss nmos_lvt nfin=3 nf=1 $ OAI21
+Ncc2f cc1 fb_r vss vss nmos_lvt nfin=3 nf=1 $ OAI21, fb side
+Ncc3 c_b ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
+Ncc4 c_b pre_r cc4 vdd pmos_lvt nfin=3 nf=2 $ OAI21 p, series pair 6 fins
+Ncc4f cc4 fb_r vdd vdd pmos_lvt nfin=3 nf=2 $ OAI21 p, series pair
 Nsl1 slot set_b sl1 vss nmos_lvt nfin=3 nf=1 $ NAND2 set_b, hold_b
 Nsl2 sl1 hold_b vss vss nmos_lvt nfin=3 nf=1 $ NAND2
 Nsl3 slot set_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
@@ -134,7 +221,7 @@ Nsh4 hold_b slot vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
 Nsh5 hold_b c_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
 Nsh6 hold_b enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
 * drivers: sel_p = slot, sel_n = hold_b (its complement one gate later); each drives 8 enable gates
-* of the mux (84 n-fins, 96 p-fins): a 2-stage taper, 4 then 16 fins.
+* of the mux (84 n-fins, 96 p-fins): a 2-stage taper, 4 then 16 fins
 Nsd1n sd1 slot vss vss nmos_lvt nfin=2 nf=2 $ taper stage 1, 4 n-fins
 Nsd1p sd1 slot vdd vdd pmos_lvt nfin=3 nf=2 $ 6 p-fins
 Nsd2n sel_p sd1 vss vss nmos_lvt nfin=4 nf=4 $ taper stage 2, 16 n-fins
@@ -144,7 +231,7 @@ Nsd3p sd3 hold_b vdd vdd pmos_lvt nfin=3 nf=2 $ sel_n taper
 Nsd4n sel_n sd3 vss vss nmos_lvt nfin=4 nf=4 $ sel_n taper stage 2
 Nsd4p sel_n sd3 vdd vdd pmos_lvt nfin=4 nf=6 $ sel_n taper stage 2
 
-* ==== fb window: opened = set with the slot, cleared by clr; held through the slot's close ====
+* fb window: opened = set with the slot, cleared by clr; held through the slot's close
 Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=1 $ NAND2 set_b, opened_h
 Nop2 op1 opened_h vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Nop3 opened set_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
@@ -154,7 +241,7 @@ Noh2 oh1 clr_b vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Noh3 opened_h opened vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
 Noh4 opened_h clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
 
-* ==== phase-frequency detector ====
+* phase-frequency detector
 * Each side is an edge-triggered set flip-flop (D = 1): y is precharged while the clock is low and
 * reset is off; the clock's rising edge then pulls q_b low. Reset pulls y low and holds q_b high; the
 * flop needs a clock-low phase after reset before it can set, so it takes edges, never levels.
@@ -190,21 +277,37 @@ Ndon dn dq_b vss vss nmos_lvt nfin=3 nf=1 $ dn = not q_b
 Ndop dn dq_b vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Ndbn dnb dn vss vss nmos_lvt nfin=2 nf=1 $ dnb = not dn
 Ndbp dnb dn vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
-* reset: done is set by (up and dn) after a few gate delays (an overlap of at least 25 ps keeps the
-* pump out of its dead zone) and held until clr; rst_up = done or clr; rst_dn = rst_up or not opened.
+
+* reset
+* done is set by up and dn together after a few gate delays (an overlap of at least 25 ps keeps the
+* pump out of its dead zone), or by either one alone for longer than any pulse of the capture
+* range (about 0.35 ns), and held until clr; rst_up = done or clr; rst_dn = rst_up or not opened.
+* The timeout ends the lone dn pulse that a lost reference leaves (fb came, ref never will).
 Nad1 ud_b up ad1 vss nmos_lvt nfin=2 nf=1 $ NAND2 up, dn
 Nad2 ad1 dn vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Nad3 ud_b up vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
 Nad4 ud_b dn vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
 Nde1n de1 ud_b vss vss nmos_lvt nfin=1 nf=1 $ reset delay: two minimum inverters (the latch and
-* the reset gates add the rest of the >= 25 ps overlap)
+* the reset gates add the rest of the overlap)
 Nde1p de1 ud_b vdd vdd pmos_lvt nfin=1 nf=1 $ reset delay
 Nde2n de2_b de1 vss vss nmos_lvt nfin=1 nf=1 $ reset delay
 Nde2p de2_b de1 vdd vdd pmos_lvt nfin=1 nf=1 $ reset delay
-Ndo1 done de2_b dq1 vss nmos_lvt nfin=2 nf=1 $ done = NAND(de2_b, done_h): set latch
-Ndo2 dq1 done_h vss vss nmos_lvt nfin=2 nf=1 $ NAND2
-Ndo3 done de2_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
-Ndo4 done done_h vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
+Nto1 any_b up vss vss nmos_lvt nfin=1 nf=1 $ NOR2 up, dn: any_b low while either is on, minimum
+Nto2 any_b dn vss vss nmos_lvt nfin=1 nf=1 $ NOR2
+Nto3 to1 up vdd vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
+Nto4 any_b dn to1 vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
+Nto5 tz1 any_b vdd vdd pmos_lvt nfin=1 nf=1 $ timeout: two series single fins charge Cto slowly
+Nto6 tz any_b tz1 vdd pmos_lvt nfin=1 nf=1 $ timeout, second series fin
+Nto7 tz any_b vss vss nmos_lvt nfin=2 nf=1 $ timeout reset: empties Cto at once when both are off
+Cto tz vss {8f*cscale}
+Nto8 to_b tz vss vss nmos_lvt nfin=1 nf=1 $ to_b falls when tz passes its threshold, minimum
+Nto9 to_b tz vdd vdd pmos_lvt nfin=1 nf=1 $ timeout inverter
+Ndo1 done de2_b dq1 vss nmos_lvt nfin=2 nf=1 $ done = NAND3(de2_b, to_b, done_h): set latch
+Ndo1t dq1 to_b dq1t vss nmos_lvt nfin=2 nf=1 $ NAND3
+Ndo2 dq1t done_h vss vss nmos_lvt nfin=2 nf=1 $ NAND3
+Ndo3 done de2_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND3 p
+Ndo3t done to_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND3 p
+Ndo4 done done_h vdd vdd pmos_lvt nfin=3 nf=1 $ NAND3 p
 Ndh1 done_h done dh1 vss nmos_lvt nfin=2 nf=1 $ NAND2 done, clr_b
 Ndh2 dh1 clr_b vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Ndh3 done_h done vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
@@ -220,12 +323,12 @@ Nrd2 rd1 opened vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Nrd3 rst_dn rst_up_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
 Nrd4 rst_dn opened vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
 
-* ==== arbiters on the restored mux-input edges (before the trim) ====
+* arbiters on the restored mux-input edges (before the trim)
 * g_ref = opened and (ref_r or g_ref), g_fb the same with fb_r: each goes high on its edge once the
 * slot has opened and holds until the window clears, so the decision stands after fb_p falls again.
 * Each is an OAI21 (g_b = not(opened and (x or g))) and an inverter.
 * Each arbiter is a mutual-exclusion pair of NAND2 (symmetric, not a flip-flop).
-* bb = 1: ref first (fb - ref > 0). early = 1: fb + 20 ps before ref. late = 1: ref + 20 ps before fb.
+* bb = 1: ref first (fb - ref > 0). early = 1: fb + w before ref. late = 1: ref + w before fb.
 Nga1 gr_b opened ga1 vss nmos_lvt nfin=2 nf=1 $ OAI21: opened in series with (ref_r or g_ref)
 Nga2 ga1 ref_r vss vss nmos_lvt nfin=2 nf=1 $ OAI21
 Nga2h ga1 g_ref vss vss nmos_lvt nfin=2 nf=1 $ OAI21 hold path
@@ -242,19 +345,33 @@ Ngb4 gf_b fb_r gb4 vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
 Ngb4h gb4 g_fb vdd vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
 Ngb5 g_fb gf_b vss vss nmos_lvt nfin=2 nf=1 $ inverter
 Ngb6 g_fb gf_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
-* 20 ps delays: two minimum inverters with 0.8 fF each
-Ndr1n dr1 g_ref vss vss nmos_lvt nfin=1 nf=1 $ 20 ps delay, minimum inverter
-Ndr1p dr1 g_ref vdd vdd pmos_lvt nfin=1 nf=1 $ 20 ps delay
-Cdr1 dr1 vss {0.8f*cscale}
-Ndr2n g_ref_d dr1 vss vss nmos_lvt nfin=1 nf=1 $ 20 ps delay
-Ndr2p g_ref_d dr1 vdd vdd pmos_lvt nfin=1 nf=1 $ 20 ps delay
-Cdr2 g_ref_d vss {0.8f*cscale}
-Ndf1n df1 g_fb vss vss nmos_lvt nfin=1 nf=1 $ same delay on the fb side
-Ndf1p df1 g_fb vdd vdd pmos_lvt nfin=1 nf=1 $ same
-Cdf1 df1 vss {0.8f*cscale}
-Ndf2n g_fb_d df1 vss vss nmos_lvt nfin=1 nf=1 $ same
-Ndf2p g_fb_d df1 vdd vdd pmos_lvt nfin=1 nf=1 $ same
-Cdf2 g_fb_d vss {0.8f*cscale}
+* window delays w: two minimum inverters, each output loaded by the gates of a dummy inverter
+* (whose output goes nowhere) and by a capacitor that an n-switch grounds while wide is high
+* (w about 20 ps, and about 40 ps with wide)
+Ndr1n dr1 g_ref vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
+Ndr1p dr1 g_ref vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
+Nwr1n wlr1 dr1 vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
+Nwr1p wlr1 dr1 vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
+Cwr1 dr1 wsr1 {1.2f*cscale}
+Nwsr1 wsr1 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
+Ndr2n g_ref_d dr1 vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
+Ndr2p g_ref_d dr1 vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
+Nwr2n wlr2 g_ref_d vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
+Nwr2p wlr2 g_ref_d vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
+Cwr2 g_ref_d wsr2 {1.2f*cscale}
+Nwsr2 wsr2 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
+Ndf1n df1 g_fb vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
+Ndf1p df1 g_fb vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
+Nwf1n wlf1 df1 vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
+Nwf1p wlf1 df1 vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
+Cwf1 df1 wsf1 {1.2f*cscale}
+Nwsf1 wsf1 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
+Ndf2n g_fb_d df1 vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
+Ndf2p g_fb_d df1 vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
+Nwf2n wlf2 g_fb_d vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
+Nwf2p wlf2 g_fb_d vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
+Cwf2 g_fb_d wsf2 {1.2f*cscale}
+Nwsf2 wsf2 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
 * bb: mutex(g_ref, g_fb); a1 low when g_ref came first
 Nab1 a1 g_ref ab1 vss nmos_lvt nfin=2 nf=1 $ mutex NAND2 a1 = NAND(g_ref, a2)
 Nab2 ab1 a2 vss vss nmos_lvt nfin=2 nf=1 $ mutex
@@ -295,11 +412,11 @@ Nalo3 late opened_h vss vss nmos_lvt nfin=2 nf=1 $ NOR2
 Nalo2 alo k1 vdd vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p
 Nalo4 late opened_h alo vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p
 
-* ==== missing-edge detector: ref_ok, self-timed (no clock) ====
+* missing-edge detector
 * Every edge of ref (both ways) recharges x_ok to vdd through one of two p-stacks for about 50 ps;
 * R_ok discharges it. ref_ok = x_ok above the inverter threshold. R_ok*C_ok*ln2 = 4 ns nominal:
 * 2.6 ns at ff (passives -20%) stays above the 2 ns half-period, 5.8 ns at ss (+20%) stays within
-* the two reference periods that the architecture allows.
+* two reference periods.
 Nok1n ok1 r2 vss vss nmos_lvt nfin=1 nf=1 $ edge delay: minimum inverters loaded to ~50 ps
 Nok1p ok1 r2 vdd vdd pmos_lvt nfin=1 nf=1 $ edge delay
 Cok1 ok1 vss {1.5f*cscale}
@@ -319,43 +436,76 @@ Noo1p ok_b x_ok vdd vdd pmos_lvt nfin=1 nf=1 $ threshold inverter
 Noo2n ref_ok ok_b vss vss nmos_lvt nfin=2 nf=1 $ output inverter
 Noo2p ref_ok ok_b vdd vdd pmos_lvt nfin=3 nf=1 $ output inverter
 
-* ==== wire loads of the block's inner nets ====
+* wire loads of the inner nets
 Cw_r1 r1 vss {0.15f*wire*cscale}
 Cw_r2 r2 vss {0.15f*wire*cscale}
 Cw_r2t r2t vss {0.15f*wire*cscale}
+Cw_lvl_p lvl_p vss {0.15f*wire*cscale}
+Cw_lvl_n lvl_n vss {0.15f*wire*cscale}
+Cw_rep_p rep_p vss {0.15f*wire*cscale}
+Cw_rep_n rep_n vss {0.15f*wire*cscale}
+Cw_b0_rep_p b0_rep_p vss {0.15f*wire*cscale}
+Cw_b1_rep_p b1_rep_p vss {0.15f*wire*cscale}
+Cw_b2_rep_p b2_rep_p vss {0.15f*wire*cscale}
+Cw_b3_rep_p b3_rep_p vss {0.15f*wire*cscale}
+Cw_b4_rep_p b4_rep_p vss {0.15f*wire*cscale}
+Cw_b0_rep_n b0_rep_n vss {0.15f*wire*cscale}
+Cw_b1_rep_n b1_rep_n vss {0.15f*wire*cscale}
+Cw_b2_rep_n b2_rep_n vss {0.15f*wire*cscale}
+Cw_b3_rep_n b3_rep_n vss {0.15f*wire*cscale}
+Cw_b4_rep_n b4_rep_n vss {0.15f*wire*cscale}
 Cw_qrn qrn vss {0.15f*wire*cscale}
 Cw_qrp qrp vss {0.15f*wire*cscale}
 Cw_qfn qfn vss {0.15f*wire*cscale}
 Cw_qfp qfp vss {0.15f*wire*cscale}
+Cw_qpn qpn vss {0.15f*wire*cscale}
+Cw_qpp qpp vss {0.15f*wire*cscale}
+Cw_qdn qdn vss {0.15f*wire*cscale}
+Cw_qdp qdp vss {0.15f*wire*cscale}
 Cw_ref_r ref_r vss {0.15f*wire*cscale}
 Cw_ref_nr ref_nr vss {0.15f*wire*cscale}
 Cw_dmo dmo vss {0.15f*wire*cscale}
+Cw_cc4 cc4 vss {0.15f*wire*cscale}
 Cw_fb_r fb_r vss {0.15f*wire*cscale}
 Cw_fb_nr fb_nr vss {0.15f*wire*cscale}
+Cw_pre_r pre_r vss {0.15f*wire*cscale}
 Cw_tr tr vss {0.15f*wire*cscale}
 Cw_fr fr vss {0.15f*wire*cscale}
 Cw_ref_t ref_t vss {0.15f*wire*cscale}
 Cw_fb_t fb_t vss {0.15f*wire*cscale}
-Cw_tc0 tc0 vss {0.15f*wire*cscale}
-Cw_tc1 tc1 vss {0.15f*wire*cscale}
-Cw_tc2 tc2 vss {0.15f*wire*cscale}
-Cw_tc3 tc3 vss {0.15f*wire*cscale}
-Cw_tc4 tc4 vss {0.15f*wire*cscale}
-Cw_tc5 tc5 vss {0.15f*wire*cscale}
-Cw_tc6 tc6 vss {0.15f*wire*cscale}
-Cw_fc6 fc6 vss {0.15f*wire*cscale}
 Cw_trim6b trim6b vss {0.15f*wire*cscale}
+Cw_tu0 tu0 vss {1*0.15f*wire*cscale}
+Cw_tu1 tu1 vss {2*0.15f*wire*cscale}
+Cw_tu2 tu2 vss {4*0.15f*wire*cscale}
+Cw_tu3 tu3 vss {8*0.15f*wire*cscale}
+Cw_tu4 tu4 vss {16*0.15f*wire*cscale}
+Cw_tu5 tu5 vss {32*0.15f*wire*cscale}
+Cw_tu6 tu6 vss {64*0.15f*wire*cscale}
+Cw_fu1 fu1 vss {64*0.15f*wire*cscale}
+Cw_tx0 tx0 vss {1*0.15f*wire*cscale}
+Cw_tx1 tx1 vss {2*0.15f*wire*cscale}
+Cw_tx2 tx2 vss {4*0.15f*wire*cscale}
+Cw_tx3 tx3 vss {8*0.15f*wire*cscale}
+Cw_tx4 tx4 vss {16*0.15f*wire*cscale}
+Cw_tx5 tx5 vss {32*0.15f*wire*cscale}
+Cw_tx6 tx6 vss {64*0.15f*wire*cscale}
+Cw_fx1 fx1 vss {64*0.15f*wire*cscale}
+Cw_fx0 fx0 vss {63*0.15f*wire*cscale}
+Cw_fu0 fu0 vss {63*0.15f*wire*cscale}
 Cw_enok enok vss {0.15f*wire*cscale}
 Cw_enok_b enok_b vss {0.15f*wire*cscale}
 Cw_clr clr vss {0.15f*wire*cscale}
 Cw_clr_b clr_b vss {0.15f*wire*cscale}
+Cw_arm arm vss {0.15f*wire*cscale}
+Cw_arm_b arm_b vss {0.15f*wire*cscale}
 Cw_set_b set_b vss {0.15f*wire*cscale}
+Cw_fbo1 fbo1 vss {0.15f*wire*cscale}
+Cw_fbo fbo vss {0.15f*wire*cscale}
 Cw_fbd1 fbd1 vss {0.15f*wire*cscale}
 Cw_fbd2 fbd2 vss {0.15f*wire*cscale}
 Cw_fbd_b fbd_b vss {0.15f*wire*cscale}
 Cw_ss1 ss1 vss {0.15f*wire*cscale}
 Cw_ss2 ss2 vss {0.15f*wire*cscale}
-Cw_ss3 ss3 vss {0.15f*wire*cscale}
 Cw_c_b c_b vss {0.15f*wire*cscale}
 Cw_slot slot vss {0.15f*wire*cscale}
 Cw_hold_b hold_b vss {0.15f*wire*cscale}
@@ -372,6 +522,9 @@ Cw_dq_b dq_b vss {0.15f*wire*cscale}
 Cw_ud_b ud_b vss {0.15f*wire*cscale}
 Cw_de1 de1 vss {0.15f*wire*cscale}
 Cw_de2_b de2_b vss {0.15f*wire*cscale}
+Cw_any_b any_b vss {0.15f*wire*cscale}
+Cw_tz tz vss {0.15f*wire*cscale}
+Cw_to_b to_b vss {0.15f*wire*cscale}
 Cw_done done vss {0.15f*wire*cscale}
 Cw_done_h done_h vss {0.15f*wire*cscale}
 Cw_rst_up rst_up vss {0.15f*wire*cscale}
@@ -384,6 +537,14 @@ Cw_gf_b gf_b vss {0.15f*wire*cscale}
 Cw_ga1 ga1 vss {0.15f*wire*cscale}
 Cw_gb1 gb1 vss {0.15f*wire*cscale}
 Cw_dr1 dr1 vss {0.15f*wire*cscale}
+Cw_wlr1 wlr1 vss {0.15f*wire*cscale}
+Cw_wlr2 wlr2 vss {0.15f*wire*cscale}
+Cw_wlf1 wlf1 vss {0.15f*wire*cscale}
+Cw_wlf2 wlf2 vss {0.15f*wire*cscale}
+Cw_wsr1 wsr1 vss {0.15f*wire*cscale}
+Cw_wsr2 wsr2 vss {0.15f*wire*cscale}
+Cw_wsf1 wsf1 vss {0.15f*wire*cscale}
+Cw_wsf2 wsf2 vss {0.15f*wire*cscale}
 Cw_df1 df1 vss {0.15f*wire*cscale}
 Cw_g_ref_d g_ref_d vss {0.15f*wire*cscale}
 Cw_g_fb_d g_fb_d vss {0.15f*wire*cscale}
@@ -401,4 +562,36 @@ Cw_ok2 ok2 vss {0.15f*wire*cscale}
 Cw_ok3 ok3 vss {0.15f*wire*cscale}
 Cw_x_ok x_ok vss {0.15f*wire*cscale}
 Cw_ok_b ok_b vss {0.15f*wire*cscale}
+* series-stack nodes
+Cw_ab1 ab1 vss {0.15f*wire*cscale}
+Cw_ab2 ab2 vss {0.15f*wire*cscale}
+Cw_ad1 ad1 vss {0.15f*wire*cscale}
+Cw_ae1 ae1 vss {0.15f*wire*cscale}
+Cw_ae2 ae2 vss {0.15f*wire*cscale}
+Cw_al1 al1 vss {0.15f*wire*cscale}
+Cw_al2 al2 vss {0.15f*wire*cscale}
+Cw_ar1 ar1 vss {0.15f*wire*cscale}
+Cw_cc1 cc1 vss {0.15f*wire*cscale}
+Cw_cl1 cl1 vss {0.15f*wire*cscale}
+Cw_dh1 dh1 vss {0.15f*wire*cscale}
+Cw_dq1 dq1 vss {0.15f*wire*cscale}
+Cw_dq1t dq1t vss {0.15f*wire*cscale}
+Cw_dq2 dq2 vss {0.15f*wire*cscale}
+Cw_dy1 dy1 vss {0.15f*wire*cscale}
+Cw_ek1 ek1 vss {0.15f*wire*cscale}
+Cw_ga4 ga4 vss {0.15f*wire*cscale}
+Cw_gb4 gb4 vss {0.15f*wire*cscale}
+Cw_oh1 oh1 vss {0.15f*wire*cscale}
+Cw_okf okf vss {0.15f*wire*cscale}
+Cw_okr okr vss {0.15f*wire*cscale}
+Cw_op1 op1 vss {0.15f*wire*cscale}
+Cw_rd1 rd1 vss {0.15f*wire*cscale}
+Cw_ru1 ru1 vss {0.15f*wire*cscale}
+Cw_sh1 sh1 vss {0.15f*wire*cscale}
+Cw_sh2 sh2 vss {0.15f*wire*cscale}
+Cw_sl1 sl1 vss {0.15f*wire*cscale}
+Cw_to1 to1 vss {0.15f*wire*cscale}
+Cw_tz1 tz1 vss {0.15f*wire*cscale}
+Cw_uq2 uq2 vss {0.15f*wire*cscale}
+Cw_uy1 uy1 vss {0.15f*wire*cscale}
 .ends pfd

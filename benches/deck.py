@@ -139,7 +139,7 @@ def mdll_deck(corner: str, rundir: Path, *, band: int, n: int, gain: int, trim: 
             nets[name] = name
     codes = bits(band, 5) + bits(trim, 7) + bits(gain, 3) + bits(n, 5)
     code_nets = " ".join("hi" if b else "lo" for b in codes)
-    lines.append(f"Xdut vdd 0 ref_in {' '.join(nets[c] for c in CONTROLS)} {code_nets} "
+    lines.append(f"Xdut vdd 0 ref_in {' '.join(nets[c] for c in CONTROLS)} lo {code_nets} "
                  "out vctrl vreg fbdiv bb early late ref_ok mdll")
     lines.append("Cload out 0 {25f*cscale}")
     if vctrl_hold is not None:

@@ -23,12 +23,14 @@ Figures (`name = number`), from the one closed run:
   vctrl_drift_mv   vctrl at last edge + 100 ns minus vctrl at the last edge;
                    vctrl_drift_after_trip_mv the same from ref_ok's fall; vctrl_min_mv and
                    vctrl_max_mv over those 100 ns
-  vctrl_held       1 when vctrl stays inside the lock window, 0.40-0.47 V, through those 100 ns.
-                   The architecture has the line free-run "on its held vctrl" after a reference
-                   loss; the window is the range in which every target locks, so a vctrl that leaves
-                   it has not been held. (The brief gave vctrl_drift_mv no limit; this one is the
-                   bench's, from the architecture's lock window.)
-  refloss_ok       1 when the trip is within 8 ns, line_runs, pump_off and vctrl_held
+  vctrl_held       1 when vctrl stays inside the lock window, 0.40-0.47 V, through those 100 ns
+                   (the line free-runs on its held vctrl; the window is where every target locks)
+  freq_change_max_pct, freq_change_min_pct
+                   the output's frequency over every run of N periods from the last reference
+                   edge to 100 ns after it, against the locked N x 250 MHz: the fastest and the
+                   slowest, signed (the stall before ref_ok trips is the slowest)
+  refloss_ok       1 when the trip is within 8 ns, line_runs, pump_off, vctrl_held and the output
+                   never runs faster than locked (freq_change_max_pct <= 0)
   locked_before    measure.loop's lock test over the last LOCK_CYCLES cycles before the stop
                    (reported, not part of refloss_ok)
   wall_min
@@ -204,6 +206,11 @@ def main() -> int:
         print(f"vctrl_drift_mv = {f.vctrl_drift * 1e3:.3f}")
         print(f"vctrl_min_mv = {f.vctrl_min * 1e3:.3f}")
         print(f"vctrl_max_mv = {f.vctrl_max * 1e3:.3f}")
+        fc = S.frequency_change(out, LP.N / TREF, f.last_ref, f.last_ref + SPAN, LP.N)
+        print(f"freq_change_max_pct = {fc.fastest * 100:.4f}")
+        print(f"freq_change_min_pct = {fc.slowest * 100:.4f}")
+        if fc.fastest > 0:
+            misses.append(f"the output ran {fc.fastest * 100:.3f}% faster than locked")
         held = WINDOW_V[0] <= f.vctrl_min and f.vctrl_max <= WINDOW_V[1]
         print(f"vctrl_held = {int(held)}")
         if not held:

@@ -1,42 +1,8 @@
 #!/usr/bin/env python3
 """Window bench (design review R1): the whole MDLL on transistors, loop open, injection on.
 
-vctrl is held by a bench source, the pump is off (cp_en low) and injection is on (inj_en high).
-The deck is benches/deck.py's whole-MDLL deck (analog/mdll.sp with its eight transistor blocks).
-For each N the held vctrl sets the line error e = t(fb_p) - t(ref_p) at the mux input (the line's
-own N-th rising edge of fb_p against ref_p's rising edge; positive = line slow); the error per
-reference cycle is about N (T_line - T_ref / N), so a few calibration runs give e(vctrl) and each
-target in -80..+80 ps (10 ps steps) gets its vctrl by interpolation. At each point, over the two
-reference cycles after the first injection has aligned the line:
-
-  edges    output rising edges per reference cycle (between successive injected edges): exactly N;
-  runts    no pulse at the mux inputs (fb_p, fb_n, ref_p, ref_n) or at stage 1's outputs (s1p, s1n)
-           that crosses one of 20% / 80% of vreg but not the other (design review R1's runt: a
-           partial swing). The narrowest output pulse is printed (out_min_pulse_ps) and judged
-           nowhere: an injected error e shortens the injected period by e, so a short but whole
-           output pulse is the loop's correct response, not a runt;
-  net      the PFD's net pulse (high time of up minus high time of dn around the reference edge, at
-           vdd/2) against the line error of the same cycle: within +-2 ps.
-
-Each run (3.9 reference cycles, about 4 minutes): the bias cell and the pump start from their
-settled state (deck.bias_start, as in benches/loop.py); reference edges r0 = T_REF0, then r1, r2,
-r3 R1_DELAY later than the 250 MHz grid; the line's reset is released at 0.5 ns; injection on and
-the counter released just after r0 (as benches/loop.py does); the first slot opens before r1 at any
-phase of the free-running line, so r1 aligns the line by a late-reference stall. The errors are
-read at r2 and r3, the checks cover r1 + T/2 to the end of the record. Two calibration runs per N
-(expected near -80 and +20 ps, both inside the capture range) give the line e(vctrl); the points
-are interpolated (or extrapolated) from them. Each point also prints the free-running line before
-the first slot (free_ghz) and its error estimate N / f_free - T_ref (err_free_ps, about 6-10 ps
-above the injected line's), which stays readable where the injected line fails.
-
-The slot margins (benches/loop.py slot_margins) are tried at each point; that function takes the
-last 10 slots, so these 3-slot runs print a note instead.
-
-    python3 benches/window.py --corner tt [--n 10,20] [--rundir DIR]
-    python3 benches/window.py --corner tt --n 10 --scan-bands 17,18 [--rundir DIR]
-
-Prints `name = number` lines; exit 0 when every point meets every criterion, 2 when a point misses
-(it is printed as a miss), 1 when a simulation fails.
+    python3 benches/window.py --corner tt [--n 10,20] [--targets -40,0,40] [--rundir DIR]
+    python3 benches/window.py --corner tt --n 10 --scan-bands 17,18
 """
 from __future__ import annotations
 
@@ -62,33 +28,24 @@ from measure._checks import MeasureError  # noqa: E402
 TREF = D.TREF
 T_REF0 = 2e-9          # first reference rising edge (r0), as in benches/loop.py
 NCYC = 3               # reference cycles after r0: r1 aligns, errors at r2 and r3
-T_TAIL = 0.6e-9        # record kept after r3: the injected edge, the PFD's pulses and a half period
+T_TAIL = 0.8e-9        # record kept after r3: the injected edge, the PFD's pulses and a half period
 # The reference from r1 on is R1_DELAY later than a 250 MHz grid from r0, so that the first slot
 # opens before r1 at any phase of the free-running line: the first injection is then a
-# late-reference stall, which aligns the line cleanly. The first slot opens about
-# (N - 1 + phase) T + 50 ps after the counter's release; with r1 on the grid it opened 59 ps after
-# r1 in a calibration run at N = 20 (line about +110 ps slow, /tmp/w/win/n20_try1/n20/cal0): a
-# truncated first injection, a pulse of 27 ps on s1p that stages 2-4 swallowed, and the line
-# stalled until the reference fell. With R1_DELAY the first slot opened 0.22 to 0.65 ns before r1
-# in every run of /tmp/w/win/n20 and /tmp/w/win/n10 (first_slot_before_r1_ps).
+# late-reference stall, which aligns the line cleanly. With r1 on the grid the first slot could open
+# after r1, truncate the first injection and stall the line until the reference fell.
 R1_DELAY = 250e-12
 GAIN = 3               # pump gain code (the pump is off; as in benches/loop.py)
 TRIM = 0               # delay trim code: no offset
 TARGETS_PS = list(range(-80, 81, 10))
 NET_TOL_PS = 2.0       # PFD net pulse against the line error
 SPAN_TOL_PS = 5.0      # the reached errors must come within this of -80 and +80 ps
-JOBS = 2               # ngspice runs at a time (one thread each)
+JOBS = 3               # ngspice runs at a time (one thread each)
 
-# Band code per (corner, N). N = 20: benches/loop.py's preset at tt. N = 10 at tt: code 18, whose
-# free-running line in this deck is 2.500 GHz at vctrl 0.440 V (vreg 0.4416 V), from
-#   python3 benches/window.py --corner tt --n 10 --scan-bands 17,18 --rundir /tmp/w/win/scan
-# (code 17: 2.611 GHz; code 16, in an earlier run of this deck at 0.440 V: 2.722 GHz).
-BAND = {("tt", 20): 5, ("tt", 10): 18}
-# First guess of the vctrl of zero error, and of de/dvctrl (ps per V) for the calibration runs:
-# de/dv = -T_ref kv, about -25 ps/mV (kv about 6.3/V at 0.42 V in this deck).
-# From the first runs: N = 20, band 5: -131.5 ps (free-running) at 0.427 V, +113.3 ps at 0.4173 V;
-# N = 10, band 18: -10 ps at 0.440 V (the scan above).
-VCTRL_GUESS = {("tt", 20): 0.4215, ("tt", 10): 0.4396}
+# Band code and a first guess of the vctrl of zero error per (corner, N), from
+#   python3 benches/window.py --corner tt --n 10 --scan-bands 18,20 --scan-vctrl 0.44
+# and the free-running line of the first window runs; de/dvctrl = -T_ref kv is about -25 ps/mV.
+BAND = {("tt", 20): 5, ("tt", 10): 20}
+VCTRL_GUESS = {("tt", 20): 0.4125, ("tt", 10): 0.4416}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 
@@ -98,9 +55,7 @@ def deck(corner: str, rundir: Path, n: int, band: int, vctrl: float,
     cell and the pump start from ic (deck.bias_start) when given."""
     t_count = T_REF0 + 0.10e-9
     t_inj = T_REF0 + 0.05e-9
-    # cp_en is held low through its own kit buffer: when deck.py's static codes came from the kit's
-    # tie cells, cp_en on the TIELO cell failed the operating point at N = 20, band 5, 0.427 V
-    # ("trouble with node xhi.n_m0_g", run /tmp/w/win/e20_a_opfail).
+    # cp_en is held low through its own kit buffer (a tie cell there failed the operating point)
     controls = {"en": 1, "step": 0, "preset": 0,
                 "cp_en": D.level_pwl([(tstop() + 1e-9, 0)]),
                 "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
@@ -113,10 +68,8 @@ def deck(corner: str, rundir: Path, n: int, band: int, vctrl: float,
                        ref=D.ref_pwl(T_REF0, NCYC + 2, lambda k: R1_DELAY if k >= 1 else 0.0),
                        controls=controls, tstop=tstop(),
                        saves=saves, vctrl_hold=vctrl, extra=[
-                           # No gmin stepping: in every run of this deck it failed and source
-                           # stepping found the operating point; at 0.4207 V (N = 20) its
-                           # "singular matrix" warnings voided a run under the runner of then
-                           # (/tmp/w/win/n20_try1/n20/cal1).
+                           # No gmin stepping: it fails in this deck and source stepping
+                           # finds the operating point.
                            ".option gminsteps=0"], ic=ic,
                        title=f"MDLL window bench, N = {n}, band {band}, "
                              f"vctrl held at {vctrl:.6f} V")
@@ -137,6 +90,12 @@ MUX_NODES = ["v(xdut.fb_p)", "v(xdut.fb_n)", "v(xdut.ref_p)", "v(xdut.ref_n)",
 
 def measure(d: dict, n: int, vdd: float) -> tuple[dict, list[str], list[str]]:
     """One run's figures (name suffix -> value), the criteria it misses, and notes (comments).
+
+    Over the two reference cycles after r1 has aligned the line: exactly N output rising edges
+    between successive injected edges; no runt (a swing that crosses one of 20% / 80% of vreg but
+    not the other) at the mux inputs or stage 1; the PFD's net pulse (up's high time minus dn's)
+    within NET_TOL_PS of the line error e = t(fb_p) - t(ref_p) of the same cycle. A short but whole
+    output pulse is the loop's correct response to an error and is only printed.
 
     A criterion that can't be measured in this record is a miss, with its reason; a record with
     fewer than three reference edges after r0 at the mux, or no free-running line, raises
@@ -230,11 +189,28 @@ def run_point(corner: str, rundir: Path, n: int, band: int, vctrl: float, vdd: f
     except MeasureError as exc:
         return {}, [], [], ("measure", str(exc))
     try:
-        from loop import slot_margins
-        fig.update(slot_margins(d, vdd))
+        fig.update(margins(d, n, vdd))
     except MeasureError as exc:
-        notes.append(f"slot margins not measured (benches/loop.py slot_margins): {exc}")
+        notes.append(f"slot margins not measured: {exc}")
     return fig, misses, notes, None
+
+
+def margins(d: dict, n: int, vdd: float) -> dict[str, float]:
+    """The slot's four margins (ps), the least over the slots that open after r1 (the first slot
+    aligns the line and is not judged)."""
+    t = d["time"]
+    vreg = float(np.median(d["v(vreg)"][t > T_REF0]))
+    h = 0.1 * vreg
+    ref = E.crossings(t, d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=h)
+    r1 = ref[ref > T_REF0 + TREF / 2][0]
+    sel_up = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    sel_dn = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "fall", hysteresis=0.1 * vdd)
+    m = W.slot_margins(sel_up[sel_up > r1 + TREF / 2], sel_dn,
+                       E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=h),
+                       E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "fall", hysteresis=h),
+                       E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "rise", hysteresis=h),
+                       E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h))
+    return {f"margin_{k}_ps": float(np.min(v)) * 1e12 for k, v in m.items()}
 
 
 def fmt(v: float) -> str:
@@ -280,13 +256,12 @@ def run_many(jobs: list[tuple], corner: str, vdd: float, ic: dict[str, float] | 
         yield from ex.map(lambda j: run_point(corner, j[0], j[1], j[2], j[3], vdd, ic), jobs)
 
 
-def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report) -> None:
+def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report,
+             targets: list[int] = TARGETS_PS) -> None:
     band = BAND[(corner, n)]
     pre = f"n{n}"
     print(f"# N = {n}: band {band}, whole transistor deck, vctrl held, pump off, injection on")
-    # calibration: two held values expected near -80 and +20 ps, both inside the capture range (at
-    # N = 20 the line fails from about +40 ps slow: runs /tmp/w/win/n20 and /tmp/w/win/n20_ic, and
-    # a calibration run at about +110 ps could not be measured, /tmp/w/win/n20_try1/n20/cal0)
+    # calibration: two held values expected near -80 and +20 ps, both inside the capture range
     v0 = VCTRL_GUESS[(corner, n)]
     vs = [v0 - 80e-12 / SLOPE_GUESS, v0 + 20e-12 / SLOPE_GUESS]
     cal = [(base / pre / f"cal{k}", n, band, v) for k, v in enumerate(vs)]
@@ -310,10 +285,11 @@ def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report) -> None:
         rep.missed = True
         print(f"# {pre}: MISS: the line error does not fall as vctrl rises; no points run")
         return
-    targets = [(tg, vs[0] + (tg * 1e-12 - errs[0]) / slope) for tg in TARGETS_PS]
+    targets = [(tg, vs[0] + (tg * 1e-12 - errs[0]) / slope) for tg in targets]
     jobs = [(base / pre / f"e{tg:+d}", n, band, v) for tg, v in targets]
     res = run_many(jobs, corner, vdd, ic)
     reached, free, edges_ok, runts, worst = [], [], True, 0, 0.0
+    at_zero = None
     n_ok = 0
     for (tg, v), r in zip(targets, res):
         name = f"{pre}_e{tg:+d}"
@@ -328,6 +304,8 @@ def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report) -> None:
             reached.append(fig["err_ps"])      # a line error read from a line that kept N edges
         edges_ok &= fig["edges_min"] == n and fig["edges_max"] == n
         runts += fig["runts"]
+        if tg == 0:
+            at_zero = fig
         if "net_minus_err_ps" not in fig:
             worst = float("nan")
         elif abs(fig["net_minus_err_ps"]) > abs(worst):
@@ -340,14 +318,28 @@ def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report) -> None:
         # the free-running estimate N / f_free - T_ref, at every point that ran
         print(f"{pre}_err_free_min_ps = {min(free):.3f}")
         print(f"{pre}_err_free_max_ps = {max(free):.3f}")
+    # the slot's margins in lock (the point at zero error) against half a stage delay, T/16
+    half_stage = TREF / n / 16 * 1e12
+    names = ["margin_open_after_ps", "margin_open_before_ps", "margin_close_after_ps",
+             "margin_close_before_ps"]
+    print(f"{pre}_half_stage_ps = {half_stage:.3f}")
+    if at_zero is None or any(k not in at_zero for k in names):
+        rep.missed = True
+        print(f"# {pre}: MISS: the slot margins at zero error were not measured")
+    else:
+        least = min(at_zero[k] for k in names)
+        print(f"{pre}_margin_min_ps = {least:.3f}")
+        if least < half_stage:
+            rep.missed = True
+            print(f"# {pre}: MISS: a slot margin at zero error is below T/16 ({least:.2f} ps)")
     lo, hi = (min(reached), max(reached)) if reached else (float("nan"), float("nan"))
     # the line errors reached, at the points whose line kept N edges a cycle
     print(f"{pre}_err_min_ps = {lo:.3f}")
     print(f"{pre}_err_max_ps = {hi:.3f}")
-    if not (lo <= TARGETS_PS[0] + SPAN_TOL_PS and hi >= TARGETS_PS[-1] - SPAN_TOL_PS):
+    if not (lo <= min(targets)[0] + SPAN_TOL_PS and hi >= max(targets)[0] - SPAN_TOL_PS):
         rep.missed = True
         print(f"# {pre}: MISS: the line errors reached with N edges a cycle do not span "
-              f"{TARGETS_PS[0]}..{TARGETS_PS[-1]} ps")
+              f"{min(targets)[0]}..{max(targets)[0]} ps")
 
 
 def scan(corner: str, base: Path, n: int, codes: list[int], vctrl: float, vdd: float,
@@ -368,6 +360,8 @@ def main() -> int:
                    help="band codes to run at --scan-vctrl instead of the window "
                         "(choosing N's band)")
     p.add_argument("--scan-vctrl", type=float, default=0.44)
+    p.add_argument("--targets", default=None,
+                   help="line errors in ps, comma separated (default -80..80 in 10 ps steps)")
     a = p.parse_args()
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
@@ -388,7 +382,8 @@ def main() -> int:
                       file=sys.stderr)
                 rep.sim_failed = True
                 continue
-            window_n(corner, base, n, vdd, rep)
+            tg = [int(x) for x in a.targets.split(",")] if a.targets else TARGETS_PS
+            window_n(corner, base, n, vdd, rep, tg)
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
     if rep.sim_failed:
         return 1

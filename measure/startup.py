@@ -7,7 +7,8 @@ together. Either shows as out_p and out_n staying within `tol` of each other for
 period, which is what `longest_equal` measures.
 
 Reference loss: when ref stops, the missing-edge detector's ref_ok must fall, the line must keep
-running (edges in every window), and the pump's up and dn must stay low.
+running (edges in every window), the pump's up and dn must stay low, and the output must never run
+faster than its locked frequency.
 
 Times are seconds; edge lists are increasing times from measure.edges.crossings.
 """
@@ -208,5 +209,37 @@ def refloss_figures(t, ref, ref_ok, out, up, dn, vctrl, logic_level, span: float
                    drift, vc_end - float(np.interp(f, t, vc)), vmin, vmax)
 
 
+@dataclass(frozen=True)
+class FrequencyChange:
+    """The output's frequency over a reference loss, against the locked frequency (see
+    frequency_change)."""
+    change: np.ndarray     # relative change of each window, (f - f_locked) / f_locked
+    starts: np.ndarray     # each window's first edge (s)
+    fastest: float         # the largest change, signed (> 0: faster than locked)
+    slowest: float         # the least change, signed
+
+
+def frequency_change(edges, f_locked, t0, t1, count) -> FrequencyChange:
+    """The output's frequency over every run of `count` periods whose edges lie in [t0, t1].
+
+    Windows start at every edge: f = count / (t[k + count] - t[k]). A stalled line shows as a
+    long window and so a negative change. Fewer than count + 1 edges in [t0, t1] raises.
+    """
+    e = increasing(edges, "edge times", 0)
+    f0 = scalar(f_locked, "f_locked", positive=True)
+    t0, t1 = scalar(t0, "t0"), scalar(t1, "t1")
+    if not t0 < t1:
+        raise MeasureError("the window is empty")
+    count = int(count)
+    if count < 1:
+        raise MeasureError("count must be at least one period")
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < count + 1:
+        raise MeasureError(f"{e.size} edges in the window; {count + 1} are needed")
+    f = count / (e[count:] - e[:-count])
+    change = f / f0 - 1.0
+    return FrequencyChange(change, e[:-count], float(change.max()), float(change.min()))
+
+
 __all__ = ["first_after", "longest_equal", "Startup", "startup_figures", "window_counts",
-           "max_between", "RefLoss", "refloss_figures"]
+           "max_between", "RefLoss", "refloss_figures", "FrequencyChange", "frequency_change"]

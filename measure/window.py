@@ -176,5 +176,46 @@ def worst_deviation(a, b) -> float:
     return float(d[int(np.argmax(np.abs(d)))])
 
 
+def slot_margins(slot_open, slot_close, fb_rise, fb_fall, s1_rise, s1_fall) -> dict[str, np.ndarray]:
+    """The select slot's four margins for each slot that opens (design review R2), in seconds.
+
+    Edge lists are increasing times: the slot's opening and closing (sel_p), fb_p's rising and
+    falling edges at the mux input, stage 1's output s1p rising and falling. For a slot opening at
+    o and closing at c (the first close after o):
+      open_after   o minus the first s1p rise after the fb_p fall that precedes o (that edge has
+                   left stage 1 when the slot opens);
+      open_before  the first fb_p rise after that fall minus o (the line's own edge is still to
+                   come);
+      close_after  c minus the first s1p fall after o (the injected edge has left stage 1);
+      close_before the first fb_p fall after c minus c (the injected edge has not come back).
+    A slot that never closes, or an edge that the record lacks, raises.
+    """
+    so = increasing(slot_open, "slot openings", 1)
+    sc = increasing(slot_close, "slot closings", 1)
+    fr = increasing(fb_rise, "fb rising edges", 1)
+    ff = increasing(fb_fall, "fb falling edges", 1)
+    s1r = increasing(s1_rise, "s1 rising edges", 1)
+    s1f = increasing(s1_fall, "s1 falling edges", 1)
+
+    def first_after(e, x, what):
+        later = e[e > x]
+        if later.size == 0:
+            raise MeasureError(f"no {what} after {x:.6e} s")
+        return float(later[0])
+
+    out = {k: [] for k in ("open_after", "open_before", "close_after", "close_before")}
+    for o in so:
+        c = first_after(sc, o, "slot closing")
+        before = ff[ff < o]
+        if before.size == 0:
+            raise MeasureError(f"no fb falling edge before the slot at {o:.6e} s")
+        f = float(before[-1])
+        out["open_after"].append(o - first_after(s1r, f, "s1 rising edge"))
+        out["open_before"].append(first_after(fr, f, "fb rising edge") - o)
+        out["close_after"].append(c - first_after(s1f, o, "s1 falling edge"))
+        out["close_before"].append(first_after(ff, c, "fb falling edge") - c)
+    return {k: np.asarray(v) for k, v in out.items()}
+
+
 __all__ = ["runts", "pulses", "narrowest_pulse", "time_above", "NetPulses", "pfd_net_pulses",
-           "injected_edges", "edges_between", "worst_deviation"]
+           "injected_edges", "edges_between", "worst_deviation", "slot_margins"]

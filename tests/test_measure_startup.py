@@ -3,8 +3,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.startup import (first_after, longest_equal, max_between, refloss_figures,
-                             startup_figures, window_counts)
+from measure.startup import (first_after, frequency_change, longest_equal, max_between,
+                             refloss_figures, startup_figures, window_counts)
 from measure_synth import trapezoid_clock
 
 VDD = 0.7
@@ -39,7 +39,7 @@ def fbdiv_on(t, first_rise, period, high):
     return v
 
 
-# ---- first_after, longest_equal, window_counts, max_between ----
+# first_after, longest_equal, window_counts, max_between
 
 def test_first_after_takes_the_first_later_edge_or_none():
     e = np.array([1e-9, 2e-9, 3e-9])
@@ -107,7 +107,7 @@ def test_max_between_sees_a_pulse_inside_and_not_outside():
         max_between(t, v, 9e-9, 5e-9)
 
 
-# ---- startup_figures ----
+# startup_figures
 
 def test_a_clean_start_is_differential_with_the_known_first_edge_and_n_edges_per_fbdiv():
     t, vp, vn, rises = line(T_REL + 0.1e-9, T_REL + 25e-9)
@@ -176,7 +176,7 @@ def test_startup_figures_refuse_garbled_input():
         startup_figures(t[::-1], fb, vp, vn, T_REL, VDD / 2, VREG)
 
 
-# ---- refloss_figures ----
+# refloss_figures
 
 T_REF = 4e-9
 
@@ -275,3 +275,40 @@ def test_refloss_vctrl_extremes_follow_the_slope_in_both_directions():
     assert up.vctrl_max == pytest.approx(0.46, abs=1e-5) and up.vctrl_min == pytest.approx(0.43)
     assert down.vctrl_drift == pytest.approx(-30e-3, abs=1e-5)
     assert up.vctrl_drift == pytest.approx(+30e-3, abs=1e-5)
+
+
+# frequency_change
+
+def test_frequency_change_reads_a_known_slowdown_and_speedup_with_their_signs():
+    slow = np.arange(0, 100) * 202e-12              # 1% long periods: about -0.99%
+    f = frequency_change(slow, 5e9, 0.0, 1e-6, 20)
+    assert f.fastest == pytest.approx(200 / 202 - 1, rel=1e-6)
+    assert f.slowest == pytest.approx(200 / 202 - 1, rel=1e-6)
+    fast = np.arange(0, 100) * 198e-12
+    g = frequency_change(fast, 5e9, 0.0, 1e-6, 20)
+    assert g.fastest == pytest.approx(200 / 198 - 1, rel=1e-6) and g.fastest > 0
+
+
+def test_frequency_change_finds_a_stall_and_a_fast_stretch_in_either_order():
+    base = list(np.arange(0, 40) * 200e-12)
+    stall = base + list(base[-1] + 1e-9 + np.arange(1, 40) * 200e-12)    # 1 ns gap
+    fast = list(stall[-1] + np.arange(1, 40) * 190e-12)
+    a = frequency_change(np.array(stall + fast), 5e9, 0.0, 1e-6, 20)
+    t = np.array(base + list(base[-1] + np.arange(1, 40) * 190e-12))
+    b = frequency_change(np.concatenate((t, t[-1] + 1e-9 + np.arange(1, 40) * 200e-12)),
+                         5e9, 0.0, 1e-6, 20)
+    for f in (a, b):
+        assert f.fastest == pytest.approx(200 / 190 - 1, rel=1e-6)
+        assert f.slowest == pytest.approx(4000 / 5000 - 1, rel=1e-6)   # one 1 ns stall in 20
+
+
+def test_frequency_change_keeps_to_its_window_and_refuses_bad_input():
+    e = np.arange(0, 100) * 200e-12
+    with pytest.raises(MeasureError):
+        frequency_change(e, 5e9, 0.0, 2e-9, 20)              # 11 edges, 21 needed
+    with pytest.raises(MeasureError):
+        frequency_change(e[::-1], 5e9, 0.0, 1e-6, 20)
+    with pytest.raises(MeasureError):
+        frequency_change(e, 0.0, 0.0, 1e-6, 20)
+    with pytest.raises(MeasureError):
+        frequency_change(None, 5e9, 0.0, 1e-6, 20)

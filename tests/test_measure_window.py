@@ -5,6 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.window import (edges_between, injected_edges, narrowest_pulse, pfd_net_pulses, pulses,
+                            slot_margins,
                             runts, time_above, worst_deviation)
 
 PS = 1e-12
@@ -33,7 +34,7 @@ def train(pulses, t_end, lo=0.0):
     return pwl(pts)
 
 
-# ---- runts ----
+# runts
 
 def test_full_swing_pulses_are_no_runts():
     t, v = train([pulse(100 * PS, 100 * PS), pulse(300 * PS, 100 * PS)], 500 * PS)
@@ -91,7 +92,7 @@ def test_runts_rejects_bad_input():
         runts(t, v, 0.2, 0.8, t0=-1e-9)
 
 
-# ---- narrowest pulse ----
+# narrowest pulse
 
 @pytest.mark.parametrize("first", [True, False])
 def test_narrowest_pulse_finds_a_narrow_high_pulse_first_or_last(first):
@@ -131,7 +132,7 @@ def test_narrowest_pulse_needs_two_edges():
         narrowest_pulse(t, np.zeros(t.size), 0.5, 0.1)
 
 
-# ---- time above a level and the PFD's net pulse ----
+# time above a level and the PFD's net pulse
 
 def test_time_above_is_exact_for_a_trapezoid_and_clips_to_the_window():
     t, v = train([pulse(105 * PS, 100 * PS)], 400 * PS)      # above 0.5 from 105 to 205 ps
@@ -193,7 +194,7 @@ def test_net_pulse_rejects_bad_input():
         pfd_net_pulses(t, up, dn, r[::-1], 0.5, 500 * PS)
 
 
-# ---- edges between injected edges ----
+# edges between injected edges
 
 def line(n, ncyc, t_ref=4000 * PS, lat=30 * PS, extra=None):
     """Output edges: N a cycle after each reference edge (+ lat); marks 10 ps after each ref."""
@@ -227,7 +228,7 @@ def test_the_injected_edge_is_the_one_after_the_mark_not_an_earlier_line_edge():
         edges_between(out, inj[:1])
 
 
-# ---- worst deviation ----
+# worst deviation
 
 def test_worst_deviation_keeps_the_sign_of_the_largest_in_either_order():
     assert worst_deviation([3.0, -5.0], [0.0, 0.0]) == -5.0
@@ -238,3 +239,38 @@ def test_worst_deviation_keeps_the_sign_of_the_largest_in_either_order():
         worst_deviation([1.0], [1.0, 2.0])
     with pytest.raises(MeasureError):
         worst_deviation([], [])
+
+
+# slot margins
+
+def test_slot_margins_known_answer_for_two_slots():
+    # slot 1: fb falls 0, s1 rises 25, opens 60, fb rises 100 (before), s1 falls 120 (injected),
+    # closes 150, fb falls 210; slot 2 the same 1 ns later with a close 10 ps later
+    fb_fall = np.array([0, 210, 1000, 1210]) * PS
+    fb_rise = np.array([100, 1100]) * PS
+    s1_rise = np.array([25, 1025]) * PS
+    s1_fall = np.array([120, 1120]) * PS
+    m = slot_margins(np.array([60, 1060]) * PS, np.array([150, 1160]) * PS,
+                     fb_rise, fb_fall, s1_rise, s1_fall)
+    assert m["open_after"] == pytest.approx(np.array([35, 35]) * PS, abs=1e-3 * PS)
+    assert m["open_before"] == pytest.approx(np.array([40, 40]) * PS, abs=1e-3 * PS)
+    assert m["close_after"] == pytest.approx(np.array([30, 40]) * PS, abs=1e-3 * PS)
+    assert m["close_before"] == pytest.approx(np.array([60, 50]) * PS, abs=1e-3 * PS)
+
+
+def test_slot_margins_go_negative_when_the_slot_opens_before_the_edge_leaves_stage_1():
+    m = slot_margins(np.array([20]) * PS, np.array([150]) * PS, np.array([100]) * PS,
+                     np.array([0, 210]) * PS, np.array([25]) * PS, np.array([120]) * PS)
+    assert m["open_after"][0] == pytest.approx(-5 * PS, abs=1e-3 * PS)
+
+
+def test_slot_margins_reject_a_slot_that_never_closes_and_missing_edges():
+    args = dict(fb_rise=np.array([100]) * PS, fb_fall=np.array([0, 210]) * PS,
+                s1_rise=np.array([25]) * PS, s1_fall=np.array([120]) * PS)
+    with pytest.raises(MeasureError):
+        slot_margins(np.array([60]) * PS, np.array([40]) * PS, **args)
+    with pytest.raises(MeasureError):
+        slot_margins(np.array([60]) * PS, np.array([150]) * PS, np.array([100]) * PS,
+                     np.array([210]) * PS, np.array([25]) * PS, np.array([120]) * PS)
+    with pytest.raises(MeasureError):
+        slot_margins(None, np.array([150]) * PS, **args)

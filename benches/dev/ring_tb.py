@@ -37,12 +37,14 @@ Vseln sel_n 0 {{vdd}}
 Vrp ref_p 0 0
 Vrn ref_n 0 {vreg}
 Vrst rst 0 pwl(0 {{vdd}} 100p {{vdd}} 130p 0)
-{band}Xr vreg 0 ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n ring
-* loads: the out_buffer input (about 1 fF) and the pfd restorer (about 12 fins) plus 1 fF x wire
+{band}Xr vreg 0 ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n pre_p pre_n ring
+* loads: the out_buffer input (about 1 fF) and the pfd restorers (about 12 fins) plus 1 fF x wire
 Cl1 out_p 0 {{1f+1f*wire}}
 Cl2 out_n 0 {{1f+1f*wire}}
 Cl3 fb_p 0 {{3f+1f*wire}}
 Cl4 fb_n 0 {{3f+1f*wire}}
+Cl5 pre_p 0 {{3f+1f*wire}}
+Cl6 pre_n 0 {{3f+1f*wire}}
 .tran 0.5p 3n
 .control
 set filetype=binary

@@ -1,7 +1,9 @@
 # analog/: the eight blocks and their top level
 
 One subcircuit a file, named as the file, ports in the order of the architecture's block table.
-`mdll.sp` joins the eight blocks with the stated wire loads and holds no device of its own.
+`mdll.sp` joins the eight blocks with the stated wire loads and holds no device of its own. Its
+ports: vdd vss ref_in en step preset rst_line rst_count inj_en cp_en wide band0..band4 trim0..trim6
+gain0..gain2 n0..n4 out vctrl vreg fbdiv bb early late ref_ok.
 
 ## Conventions (every block)
 
@@ -37,24 +39,39 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   clk_int cycle N−1 (it rises after the clk_int edge that starts cycle N−1, falls after the next one).
   `fbdiv` rises after the clk_int edge that starts cycle 1 and falls after the one that starts cycle
   ⌈N/2⌉+1: its falling edge is mid-count. Latency clk_int↑ → tc, fbdiv ≤ 60 ps at ss.
+- ring stages: stage 1 (the mux) and stage 4 carry no band capacitor; the bank sits on stage 2
+  (`out_p/out_n`) and stage 3 (`pre_p/pre_n`), so the mux inputs `fb_p/fb_n` have one load at every
+  band code and stage 1's delay does not depend on the code. Stages 2 and 3 are the slow ones
+  (at N = 10 about 80 ps each, at N = 20 about 30 ps; stages 1 and 4 about 15-25 ps).
+- reference path in pfd: ref_in (vdd) → a level stage on vreg → a copy of stage 3 with the same
+  band bank, switched by the same code → a copy of stage 4 with the same loads → `ref_p/ref_n`. Both
+  mux inputs therefore have the same edge at every code; ref_p rises about 120 ps after ref_in.
 - pfd opens the slot (`sel_p` high, `sel_n` low) on fb_p's falling edge (fb_n rising, restored) in the
   cycle where tc is high: the slot is self-timed from the line and scales with N; tc only enables it
   (tc must be stable from ≈ T/4 + 60 ps before to ≈ T/2 after that edge, which holds for latency
-  clk_int→tc below 3T/4). The slot closes on the later of the ref_p and fb_p rising edges
-  (C-element). ref_ok low or en_inj low hold the slot closed.
+  clk_int→tc below 3T/4). The slot opens about 40 ps after fb_p falls, once the edge has left
+  stage 1. It closes on the later of ref_p's rising edge and stage 3's (`pre_p`, one stage before
+  fb_p's), or fb_p's where stage 3's pulse is a runt (C-element). ref_ok low or en_inj low hold the
+  slot closed.
 - PFD: cleared while fbdiv is high and while en_inj is low; ref accepted from mid-count (fbdiv low),
   fb only inside the slot. up = ref leads fb (the line is slow): the pump raises vctrl, vreg rises,
-  the line speeds up.
+  the line speeds up. Either output alone for longer than about 0.25 ns (tt) resets both until the
+  next clear; this ends the lone dn pulse of a lost reference.
+- trim: a signed 7-bit delay (two's complement, trim6 the sign) in the PFD's ref input after the
+  arbiters' taps; +1 delays the reference as the detector sees it by one step. Code 0 matches the
+  fb twin.
+- arbiters: bb = 1 when ref comes first; early = 1 when fb leads ref by more than w, late = 1 when ref
+  leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high.
 
 ## Block ports and budgets
 
 | block | ports | notes |
 |---|---|---|
 | bias | vdd vss ref en step nb_cp nb_reg vc_preset | nb_cp, nb_reg: gate voltages of diode-connected nmos_lvt mirrors (the pump and regulator mirror them); vc_preset 0.44 V, 0.47 V with step, ±10 mV over corners; ≤ 40 µA |
-| pfd | vdd vss vreg ref_in tc clk_int fb_p fb_n en_inj trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol |
+| pfd | vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n en_inj wide band0..band4 trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol; band0..4 switch the reference path's copy of the bank; wide (vdd level, from the logic) doubles the arbiters' window |
 | pump | vdd vss vctrl up upb dn dnb nb_cp en gain0..gain2 | Icp = Iunit × (0.6 + code/7), up sources into vctrl |
 | loop_filter | vdd vss vctrl vc_preset preset | C_lf, preset switch |
 | regulator | vdd vss vctrl vreg nb_reg en | vreg follows vctrl; PMOS pass device carries the line current |
-| ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n | band code 0 = fastest |
+| ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n pre_p pre_n | band code 0 = fastest; pre_p/pre_n are stage 3's outputs (pre_p rises one stage before fb_p) |
 | counter | vdd vss clk_int n0..n4 rst tc fbdiv | N = n4..n0, 10..20 |
 | out_buffer | vdd vss vreg in_p in_n out clk_int | out drives 25 fF |
