@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop logic rtl-lint clean
+.PHONY: loop test pytest signoff regulator startup window refloss trim dev-loop logic rtl-lint clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -31,6 +31,11 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# pfd delay trim and arbiter windows: make trim CORNER=ss WIRE=2
+WIRE ?=
+trim:
+	$(PYTHON) benches/trim.py --corner $(CORNER) $(if $(WIRE),--wire $(WIRE))
 
 # The logic: its cocotb cases around the edge-level model and the Icarus reset test; and the RTL's
 # lint (Verilator) and synthesis check (Yosys, read_slang: no latch, no warning).
