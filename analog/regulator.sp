@@ -1,27 +1,6 @@
-* regulator: the line's supply. vreg follows vctrl (unity gain).
-* Ports (architecture order): vdd vss vctrl vreg nb_reg en
-*
-* Error amplifier: NMOS input pair, PMOS current-mirror load, tail mirrored from nb_reg (the gate of
-* the bias cell's diode-connected nmos_lvt, nfin=2 nf=1, 5 uA). vctrl drives the pair device on the
-* mirror's output side (the inverting input); vreg drives the device on the diode side (the
-* non-inverting input). The amplifier's output is the gate of the PMOS pass device (source at vdd,
-* drain = vreg), which carries the whole line current. The mirror load makes the pass gate follow vdd,
-* so ripple on vdd barely changes the pass device's Vsg.
-*
-* Compensation: the loop's second pole is the pass gate (about 100 fF against the amplifier's output
-* resistance, 100-300 MHz). The decoupling capacitor has a series resistor whose zero sits near that
-* pole, so above both the loop is an integrator (amplifier gm over the pass gate's capacitance) times
-* gm_pass * Rz, and crosses unity between about 0.4 and 1.9 GHz over load and corner. A small direct
-* capacitor takes the line's current pulses at twice the line frequency; its pole with Rz sits above
-* the highest crossover. A 250 uA bleeder (mirrored from nb_reg) is the least load: with a light line
-* (0.2 mA) the pass device's Vsg would fall below the mirror output device's Vdsat at ss and the
-* amplifier would lose its gain (bandwidth 40 MHz, rejection 33 dB without it).
-*
-* en (vdd level, active high): low cuts the tail and pulls the pass gate to vdd, so the amplifier and
-* the pass device are off and vreg decays to 0 through its load and the bleeder.
 .subckt regulator vdd vss vctrl vreg nb_reg en
 
-* ---- error amplifier ----
+* error amplifier
 Ntail td nb_reg vss vss nmos_lvt nfin=2 nf=30 $ 30 units of the 5 uA bias diode (nfin=2 each): 150 uA tail, 75 uA a side, <= 200 uA budget
 Nen cs en td vss nmos_lvt nfin=4 nf=16 $ tail switch for en; 64 fins keep its drop near 20 mV so the tail stays saturated at vctrl = 0.40 V, ss
 Nfb md vreg cs vss nmos_lvt nfin=4 nf=32 $ non-inverting input (vreg); 128 fins put 75 uA in weak inversion (gm/I near 25/V) and keep Vgs low, so the tail node stays above 0.15 V at 0.40 V, ss
@@ -29,17 +8,18 @@ Nin pg vctrl cs vss nmos_lvt nfin=4 nf=32 $ inverting input (vctrl), matched to 
 Nld md md vdd vdd pmos_lvt nfin=4 nf=32 $ mirror diode; 128 fins put 75 uA in weak inversion: Vdsat near 0.12 V at ss, so the output device stays saturated when the pass gate is 0.15 V below vdd (light line at ss)
 Nlo pg md vdd vdd pmos_lvt nfin=4 nf=32 $ mirror output, matched to Nld; drives the pass gate and makes it track vdd
 
-* ---- pass device ----
+* pass device
 Npass vreg pg vdd vdd pmos_lvt nfin=4 nf=700 $ 2800 fins: 1.75 mA (line + bleed) at ss, 0.47 V is 0.63 uA a fin, deep enough in weak inversion that |Vds|-|Vdsat| stays near 65 mV (>= 50 mV)
-Noff pg en vdd vdd pmos_lvt nfin=2 nf=1 $ pulls the pass gate to vdd while en is low (the tail is off then); minimum size, it fights nothing
+Noff pg en vdd vdd pmos_lvt nfin=2 nf=1 $ pulls the pass gate to vdd while en is low (the tail is off then); 2 fins, it fights nothing
 Nbleed vreg nb_reg vss vss nmos_lvt nfin=2 nf=50 $ 50 units of the 5 uA bias diode: 250 uA minimum load. At a light line (0.2 mA) it keeps the pass device's Vsg above the mirror output's Vdsat (ss), so the amplifier keeps its gain; with en low it discharges vreg
 
-* ---- decoupling and compensation on vreg (ideal, x cscale / x rscale) ----
+* decoupling and compensation on vreg
+* Rz puts a zero near the pass gate's pole, so that above both the loop gain falls as an integrator
+* and crosses unity between 0.4 and 1.9 GHz over load and corner.
 Cdec esr vss {100p*cscale} $ holds vreg against line-current steps; sets the loop gain's slope below the zero, 100 pF keeps the light-line crossover (0.44 GHz at ss, 0.2 mA) near the zero
 Rz vreg esr {12*rscale} $ zero at 1/(2 pi Rz Cdec) = 133 MHz; above it the loop gain is (amp gm / pass-gate C) * gm_pass * Rz: 12 ohm puts the crossover at 0.4-1.9 GHz over load and corner (15 ohm left 68 deg at 1.5 mA, 10 ohm cut the light-load bandwidth at ss to 260 MHz)
 Chf vreg vss {3p*cscale} $ takes the line's current pulses (5-11 GHz); its pole with Rz (4.4 GHz) stays above the highest crossover
 
-* ---- wire load on the block's own nets ----
 Cw_td td vss {0.15f*wire*cscale}
 Cw_cs cs vss {0.15f*wire*cscale}
 Cw_md md vss {0.15f*wire*cscale}

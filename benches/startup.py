@@ -1,51 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up bench (design review R9): does the line start differentially from power-up, and does the
-counter's fbdiv toggle within 32 reference cycles of the line reset's release?
-
-The deck (transistors, schematic, pre-layout): bias, regulator, ring, counter and out_buffer from
-analog/ (spice.netlist_text), joined with the nets of analog/mdll.sp and its wire loads (1 fF x wire
-x cscale on each net between blocks, the ref route 5 fF x wire). What is not in the deck, and what
-stands in for it:
-  * loop filter and pump: vctrl comes from the bias cell's vc_preset through a bench resistor
-    RPRESET (the preset switch, closed during the start-up sequence); no loop capacitor hangs on it;
-  * pfd: the slot is closed (sel_p on the net lo, sel_n on hi), ref_p on lo and ref_n tied to
-    vreg (the pfd's ref buffer, whose last stage runs on vreg, with the reference low); 3 fF x
-    cscale on fb_p and on fb_n stand in for the gates of the pfd's fb restorer (the same load as
-    benches/dev/ring_tb.py);
-  * the reference: ref_in (the bias cell's switched-capacitor clock) is tied low; it only feeds
-    nb_cp, which nothing in this deck uses;
-  * the logic: rst_line and rst_count through kit buffers (BUFx2_ASAP7_75t_L) from PWL sources with
-    30 ps edges; en high, step low, N = 20 and the band code from the static nets hi and lo of
-    benches/deck.py (deck.TIES: kit buffers from DC sources, used in place of the kit's tie cells,
-    see deck.py). The kit cells run from their own supply vdrv, which ramps with vdd (the logic is
-    on vdd); their inputs are at the corner's vdd from t = 0.
-  * out drives 25 fF x cscale (the clock-tree root), as in benches/deck.py.
-
-Power-up: every node starts at 0 (uic, no operating point); vdd (and vdrv) ramp linearly from 0 to
-the corner's value over the ramp time, 10 ns or 1 us. vdd is ramped, not vctrl: vreg comes from vdd
-through the regulator and vctrl from the bias cell's start-up branch, so a vdd ramp exercises the
-bias start-up, the regulator and the ring's reset together, as a power-on does. The vreg ramp that
-results is printed (vreg_rise_ns, 10-90 %). rst_line is held high for the ramp plus SETTLE (the
-sequencer's hold) and released; rst_count is released COUNT_AFTER later (N = 20 is latched while it
-is high). The run ends RUN_AFTER after the release. SETTLE is 32 reference cycles, the hold the
-architecture's sequencer gives the line reset after its own reset.
-
-Cases: ramps 10 ns and 1 us x band codes 0 and 31, with the reset; and the 10 ns ramp, codes 0 and
-31, without it (rst_line low from t = 0, rst_count as in the reset case).
-
-Figures per case (prefix e.g. ramp10ns_code0_), by measure.startup.startup_figures from the release
-on: first_fbdiv_ns (first fbdiv rising edge after the release, from the release), fbdiv_toggles
-(it rose within 128 ns and fell after), line_ghz (out_p - out_n), equal_ps (longest time out_p and
-out_n stay within 10 % of vreg of each other: a common-mode latch holds them equal), differential
-(the line runs and equal_ps is shorter than a line period), vreg_at_release_mv, vreg_final_mv
-(median over the last 5 ns), vreg_settled (within 10 mV), ok. Summary: startup_ok (every reset
-case ok), wall_min. The cases without the reset are reported (latched = 1 when the ring does not
-run differentially) and are not part of startup_ok.
-
-Exit status 1 when a simulation or measurement fails, 2 when a criterion misses.
-
-    python3 benches/startup.py --corner tt [--rundir DIR] [--jobs 2] [--cases NAME,...]
-"""
+"""Start-up bench (review R9): the line starts differentially from power-up and fbdiv toggles."""
 from __future__ import annotations
 
 import argparse
@@ -68,9 +22,7 @@ from measure._checks import MeasureError  # noqa: E402
 
 N = 20
 RPRESET = "2k"          # bench resistor vc_preset -> vctrl: about the preset switch's on-resistance
-# rst_line is held this long after the ramp's end: 32 reference cycles, the sequencer's hold in the
-# architecture. 20 ns was too short for a 10 ns ramp with bias.sp's regulator bias of 17:22: vreg was
-# at 0.31 V when the line was released (doc/design-notes.md).
+# rst_line held after the ramp's end: the sequencer's 32 reference cycles (20 ns was too short)
 SETTLE = 32 * D.TREF
 COUNT_AFTER = 1e-9      # rst_count released this long after rst_line
 RUN_AFTER = 25e-9       # run on after rst_line's release: > 2 fbdiv periods at code 31
@@ -117,6 +69,9 @@ def startup_deck(corner: str, rundir: Path, case: Case) -> str:
         net[f"band{k}"] = "hi" if b else "lo"
     for k, b in enumerate(D.bits(N, 5)):
         net[f"n{k}"] = "hi" if b else "lo"
+    # Stand-ins: vctrl comes from vc_preset through RPRESET (the preset switch, closed during the
+    # start-up sequence); the slot is closed and ref held low; 3 fF on fb_p and fb_n stand for the
+    # pfd's restorer. The kit drivers' supply ramps with vdd, their inputs are at vdd from t = 0.
     lines = [f"* start-up deck (R9): {case.name}", spice.header_text(corner),
              spice.netlist_text(["bias", "regulator", "ring", "counter", "out_buffer"]), kit,
              f"Vdd vdd 0 {ramp}", f"Vdrv vdrv 0 {ramp}", *D.TIES]
@@ -212,7 +167,7 @@ def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
     p.add_argument("--rundir", default=None)
-    p.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    p.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     p.add_argument("--cases", default=None, help="comma-separated case names (default: all)")
     a = p.parse_args()
     wall0 = time.time()

@@ -1,22 +1,4 @@
-"""Development bench: bias cell and loop filter (transistors, schematic, pre-layout).
-
-Run from the project root:  python3 benches/dev/bias_tb.py --corner ss [--temp 105]
-
-Two transient decks at the corner, run side by side (two ngspice processes). Controls and ref go
-through kit buffers (BUFx2) from PWL/pulse sources with 30 ps edges; nb_cp and nb_reg are loaded by
-bench copies of their diodes (nmos_lvt nfin=5 nf=1 and nfin=2 nf=1, drains held at 0.30 V), whose
-currents are the reported currents. All figures come from ngspice .meas lines in the decks; this
-script only prints them and checks the block's limits.
-
-deck "ref": ref running at 250 MHz from 1 ns, en rises at 5 ns; figures at 1000-1100 ns (the
-  switched-capacitor loop's drift over the previous 100 ns is printed; its start from x = 0 takes
-  ~0.85 us at tt/-40 C); ref stops (held low) at 1101 ns; figures again at 1150-1200 ns.
-deck "ron" (after the two): loop filter alone, DC: the preset switch's on-resistance at 0.44 and
-  0.47 V (1 mV across it) and its off leakage with 50 mV across it.
-deck "noref": ref held low throughout (the start-up branch alone). en rises at 5 ns; vctrl is held at
-  0.30 V by a bench switch until preset rises at 300 ns; step rises at 600 ns; preset falls at 900 ns;
-  step falls at 1.0 us; en falls at 1.3 us; end 1.35 us.
-"""
+"""Development bench for analog/bias.sp and analog/loop_filter.sp at one corner."""
 from __future__ import annotations
 
 import argparse
@@ -174,6 +156,9 @@ def main() -> int:
     ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     ap.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
     ap.add_argument("--rundir", default=None)
+    ap.add_argument("--only", nargs="+", choices=["ref", "noref", "ron"], default=["ref", "noref", "ron"],
+                    help="decks to run (default all three)")
+    ap.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at a time")
     args = ap.parse_args()
     tag = args.corner + ("" if args.temp is None else f"_{args.temp:g}C")
     base = Path(args.rundir) if args.rundir else spice.rundir_for(f"bias_tb_{tag}")
@@ -186,77 +171,95 @@ def main() -> int:
                   tstop=TSTOP.get(which), expect_raw=False)
         return spice.log_values(rundir, "run")
 
+    res: dict[str, dict[str, float]] = {}
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            fr, fn = pool.submit(one, "ref"), pool.submit(one, "noref")
-            r, n = fr.result(), fn.result()
-        o = one("ron")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futs = {w: pool.submit(one, w) for w in ("ref", "noref") if w in args.only}
+            res = {w: f.result() for w, f in futs.items()}
+        if "ron" in args.only:
+            res["ron"] = one("ron")
     except spice.SpiceError as exc:
         print(f"# run failed: {exc}")
         return 1
-    need_r = ["vcp_ref", "ireg_ref", "icp_ref", "icp_early", "ibias_ref", "ncp_max", "ncp_min",
-              "icp_max", "icp_min", "x_avg", "x_max", "x_min", "vg_avg", "vcp_stop", "ireg_stop",
-              "icp_stop", "ibias_stop"]
-    need_n = ["vcp_lo_open", "ireg_noref", "icp_noref", "ibias_noref", "vcp_lo", "vcp_hi", "vcp_lo2",
-              "vctrl_start", "tset_pre", "tset_step", "vctrl_before", "vctrl_after", "ireg_off",
-              "ibias_off"]
-    need_o = ["ron_lo", "ron_hi", "leak_up", "leak_dn", "clf"]
-    missing = ([k for k in need_r if k not in r] + [k for k in need_n if k not in n]
-               + [k for k in need_o if k not in o])
+    need = {"ref": ["vcp_ref", "ireg_ref", "icp_ref", "icp_early", "ibias_ref", "ncp_max", "ncp_min",
+                    "icp_max", "icp_min", "x_avg", "x_max", "x_min", "vg_avg", "vcp_stop",
+                    "ireg_stop", "icp_stop", "ibias_stop"],
+            "noref": ["vcp_lo_open", "ireg_noref", "icp_noref", "ibias_noref", "vcp_lo", "vcp_hi",
+                      "vcp_lo2", "vctrl_start", "tset_pre", "tset_step", "vctrl_before",
+                      "vctrl_after", "ireg_off", "ibias_off"],
+            "ron": ["ron_lo", "ron_hi", "leak_up", "leak_dn", "clf"]}
+    missing = [k for w in res for k in need[w] if k not in res[w]]
     if missing:
         print(f"# measurements missing from the logs: {missing}")
         return 1
-    c_lf = o["clf"]  # C_LF as the deck has it (c_lf x cscale)
-    out = {
-        "vc_preset_lo_ref_v": r["vcp_ref"],
-        "vc_preset_lo_after_ref_stop_v": r["vcp_stop"],
-        "vc_preset_lo_noref_v": n["vcp_lo"],
-        "vc_preset_hi_noref_v": n["vcp_hi"],
-        "vc_preset_lo_noref_unloaded_v": n["vcp_lo_open"],
-        "vc_preset_lo_after_step_v": n["vcp_lo2"],
-        "nb_reg_ref_ua": r["ireg_ref"] * 1e6,
-        "nb_reg_after_ref_stop_ua": r["ireg_stop"] * 1e6,
-        "nb_reg_noref_ua": n["ireg_noref"] * 1e6,
-        "nb_cp_ua": r["icp_ref"] * 1e6,
-        "nb_cp_ua_per_iunit_over_7": r["icp_ref"] / (40e-6 / 7),
-        "nb_cp_drift_pct_last_100ns": (r["icp_ref"] - r["icp_early"]) / r["icp_ref"] * 100,
-        "nb_cp_after_ref_stop_ua": r["icp_stop"] * 1e6,
-        "nb_cp_ripple_mv_pp": (r["ncp_max"] - r["ncp_min"]) * 1e3,
-        "nb_cp_ripple_current_pct_pp": (r["icp_max"] - r["icp_min"]) / r["icp_ref"] * 100,
-        "sc_node_x_avg_v": r["x_avg"],
-        "sc_node_x_ripple_mv_pp": (r["x_max"] - r["x_min"]) * 1e3,
-        "sc_vb_v": r["vg_avg"],
-        "ibias_ref_ua": r["ibias_ref"] * 1e6,
-        "ibias_after_ref_stop_ua": r["ibias_stop"] * 1e6,
-        "ibias_noref_ua": n["ibias_noref"] * 1e6,
-        "ibias_off_ua": n["ibias_off"] * 1e6,
-        "nb_reg_off_ua": n["ireg_off"] * 1e6,
-        "vctrl_start_v": n["vctrl_start"],
-        "preset_settle_0p30_to_1mv_ns": (n["tset_pre"] - 300e-9) * 1e9,
-        "step_settle_to_1mv_ns": (n["tset_step"] - 600e-9) * 1e9,
-        "preset_release_dv_mv": (n["vctrl_after"] - n["vctrl_before"]) * 1e3,
-        "preset_release_q_fc": (n["vctrl_after"] - n["vctrl_before"]) * c_lf * 1e15,
-        "c_lf_pf": c_lf * 1e12,
-        "preset_ron_0p44_kohm": o["ron_lo"] / 1e3,
-        "preset_ron_0p47_kohm": o["ron_hi"] / 1e3,
-        "preset_off_leak_50mv_na": max(o["leak_up"], o["leak_dn"]) * 1e9,
-        "wall_s": time.time() - t0,
-    }
+    out: dict[str, float] = {}
+    checks: list[tuple[str, bool]] = []
+    if "ref" in res:
+        r = res["ref"]
+        out.update({
+            "vc_preset_lo_ref_v": r["vcp_ref"],
+            "vc_preset_lo_after_ref_stop_v": r["vcp_stop"],
+            "nb_reg_ref_ua": r["ireg_ref"] * 1e6,
+            "nb_reg_after_ref_stop_ua": r["ireg_stop"] * 1e6,
+            "nb_cp_ua": r["icp_ref"] * 1e6,
+            "nb_cp_ua_per_iunit_over_7": r["icp_ref"] / (40e-6 / 7),
+            "nb_cp_drift_pct_last_100ns": (r["icp_ref"] - r["icp_early"]) / r["icp_ref"] * 100,
+            "nb_cp_after_ref_stop_ua": r["icp_stop"] * 1e6,
+            "nb_cp_ripple_mv_pp": (r["ncp_max"] - r["ncp_min"]) * 1e3,
+            "nb_cp_ripple_current_pct_pp": (r["icp_max"] - r["icp_min"]) / r["icp_ref"] * 100,
+            "sc_node_x_avg_v": r["x_avg"],
+            "sc_node_x_ripple_mv_pp": (r["x_max"] - r["x_min"]) * 1e3,
+            "sc_vb_v": r["vg_avg"],
+            "ibias_ref_ua": r["ibias_ref"] * 1e6,
+            "ibias_after_ref_stop_ua": r["ibias_stop"] * 1e6,
+        })
+        checks += [
+            ("vc_preset 0.44 V +-10 mV, ref running", abs(out["vc_preset_lo_ref_v"] - 0.44) <= 0.010),
+            ("vc_preset 0.44 V +-10 mV, after ref stops",
+             abs(out["vc_preset_lo_after_ref_stop_v"] - 0.44) <= 0.010),
+            ("nb_reg 5 uA +-30%, ref running", 3.5 <= out["nb_reg_ref_ua"] <= 6.5),
+            ("nb_reg 5 uA +-30%, after ref stops", 3.5 <= out["nb_reg_after_ref_stop_ua"] <= 6.5),
+            ("bias total <= 40 uA, ref running", out["ibias_ref_ua"] <= 40),
+            ("nb_cp current present with ref", out["nb_cp_ua"] > 1.0),
+            ("nb_cp settled (drift < 1% in the last 100 ns)", abs(out["nb_cp_drift_pct_last_100ns"]) < 1.0),
+        ]
+    if "noref" in res:
+        n = res["noref"]
+        out.update({
+            "vc_preset_lo_noref_v": n["vcp_lo"],
+            "vc_preset_hi_noref_v": n["vcp_hi"],
+            "vc_preset_lo_noref_unloaded_v": n["vcp_lo_open"],
+            "vc_preset_lo_after_step_v": n["vcp_lo2"],
+            "nb_reg_noref_ua": n["ireg_noref"] * 1e6,
+            "ibias_noref_ua": n["ibias_noref"] * 1e6,
+            "ibias_off_ua": n["ibias_off"] * 1e6,
+            "nb_reg_off_ua": n["ireg_off"] * 1e6,
+            "vctrl_start_v": n["vctrl_start"],
+            "preset_settle_0p30_to_1mv_ns": (n["tset_pre"] - 300e-9) * 1e9,
+            "step_settle_to_1mv_ns": (n["tset_step"] - 600e-9) * 1e9,
+            "preset_release_dv_mv": (n["vctrl_after"] - n["vctrl_before"]) * 1e3,
+        })
+        if "ron" in res:
+            # C_LF as the deck has it (c_lf x cscale)
+            out["preset_release_q_fc"] = (n["vctrl_after"] - n["vctrl_before"]) * res["ron"]["clf"] * 1e15
+        checks += [
+            ("vc_preset 0.44 V +-10 mV, no ref", abs(out["vc_preset_lo_noref_v"] - 0.44) <= 0.010),
+            ("vc_preset 0.47 V +-10 mV, no ref", abs(out["vc_preset_hi_noref_v"] - 0.47) <= 0.010),
+            ("nb_reg 5 uA +-30%, no ref", 3.5 <= out["nb_reg_noref_ua"] <= 6.5),
+            ("bias total <= 40 uA, no ref", out["ibias_noref_ua"] <= 40),
+            ("en low: bias off (< 0.5 uA)", out["ibias_off_ua"] < 0.5 and out["nb_reg_off_ua"] < 0.05),
+        ]
+    if "ron" in res:
+        o = res["ron"]
+        out.update({
+            "c_lf_pf": o["clf"] * 1e12,
+            "preset_ron_0p44_kohm": o["ron_lo"] / 1e3,
+            "preset_ron_0p47_kohm": o["ron_hi"] / 1e3,
+            "preset_off_leak_50mv_na": max(o["leak_up"], o["leak_dn"]) * 1e9,
+        })
+    out["wall_s"] = time.time() - t0
     for k, val in out.items():
         print(f"{k} = {val:.6g}")
-    checks = [
-        ("vc_preset 0.44 V +-10 mV, ref running", abs(out["vc_preset_lo_ref_v"] - 0.44) <= 0.010),
-        ("vc_preset 0.44 V +-10 mV, after ref stops", abs(out["vc_preset_lo_after_ref_stop_v"] - 0.44) <= 0.010),
-        ("vc_preset 0.44 V +-10 mV, no ref", abs(out["vc_preset_lo_noref_v"] - 0.44) <= 0.010),
-        ("vc_preset 0.47 V +-10 mV, no ref", abs(out["vc_preset_hi_noref_v"] - 0.47) <= 0.010),
-        ("nb_reg 5 uA +-30%, ref running", 3.5 <= out["nb_reg_ref_ua"] <= 6.5),
-        ("nb_reg 5 uA +-30%, after ref stops", 3.5 <= out["nb_reg_after_ref_stop_ua"] <= 6.5),
-        ("nb_reg 5 uA +-30%, no ref", 3.5 <= out["nb_reg_noref_ua"] <= 6.5),
-        ("bias total <= 40 uA", max(out["ibias_ref_ua"], out["ibias_noref_ua"]) <= 40),
-        ("en low: bias off (< 0.5 uA)", out["ibias_off_ua"] < 0.5 and out["nb_reg_off_ua"] < 0.05),
-        ("nb_cp current present with ref", out["nb_cp_ua"] > 1.0),
-        ("nb_cp settled (drift < 1% in the last 100 ns)", abs(out["nb_cp_drift_pct_last_100ns"]) < 1.0),
-    ]
     bad = [name for name, ok in checks if not ok]
     for name in bad:
         print(f"# FAIL: {name}")

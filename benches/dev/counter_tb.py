@@ -1,45 +1,5 @@
 #!/usr/bin/env python3
-"""Development bench for analog/counter.sp (transistors, schematic, pre-layout).
-
-One transient a divide ratio N (10..20) and clock frequency, at one corner. clk_int comes from a
-pulse source through two kit inverters (INVx2, INVx3) on their own supply, so its edges are real
-ones (10-90% printed); n0..n4 and rst come from PWL sources with 30 ps edges through kit buffers
-(BUFx2). tc and fbdiv each drive 2 fF x cscale (the next stage's input) + 1 fF x wire x cscale.
-
-Default runs: 6 GHz for N = 10..20 at every corner, 5 GHz for N = 10..20 at tt (power), and
-2.5 GHz (the line's lowest target) for N = 10, 15, 20. Two ngspice runs at a time.
-
-Sequence: rst high for 0.6 ns with N on the code pins (the clock runs); rst falls half a period
-before a clk_int rising edge; 3N + 3 clock cycles counted; in the second frame, with rst low, the
-code pins change to 31 - N (every bit flips), which must change nothing; rst rises again for
-0.4 ns. The first clk_int rising edge after rst falls starts cycle 1 (the cycle in which rst falls
-is cycle 0 of the first frame).
-
-Checks (exit 1 on any failure, or on any run that errors):
-  - while rst is high (after 0.3 ns of settling, and 0.15 ns after it rises again), tc and fbdiv
-    stay below 10% of vdd;
-  - tc rises only after the clk_int edges that start cycles N-1, 2N-1, ... and falls only after the
-    next edge; fbdiv rises only after the edges that start cycles 1, N+1, ... and falls only after
-    those that start cycles ceil(N/2)+1, ...: the set of 50% crossings must equal the expected set,
-    one each a frame, so a missing, extra or misplaced edge fails;
-  - between its transitions each output stays within 10% of its rail (no glitch, full swing);
-  - latency clk_int rising (50%) -> tc and fbdiv (50%, rising and falling) <= 60 ps;
-  - tc is high for one clock period: high time / T within 1 +- 0.15 (tc_high_cycles, the worst);
-  - power at tt, 5 GHz <= 300 uW (vdd x the counter's mean supply current over two whole frames).
-
-Figures, one `name = number` line each, suffixed _n<N>_f<MHz>:
-  tc_lat_ps, fb_lat_ps        worst latency, rising or falling
-  tc_high_cycles              tc high time / T, the pulse farthest from 1
-  fb_duty_pct                 fbdiv high time / (N T)
-  tc_edge_ps, fb_edge_ps      worst 10-90% rise or fall time
-  tc_glitch_pct, fb_glitch_pct  worst excursion from the rail between transitions, % of vdd
-  frames_ok                   frames whose tc and fbdiv edges were all where expected
-  power_uw
-  clk_cin_ff                  charge into clk_int over a rising edge / vdd
-and per corner: failures, wall_s.
-
-Usage (from the project root): python3 benches/dev/counter_tb.py --corner ss
-"""
+"""Development bench for analog/counter.sp: count, latency, glitches and power at one corner."""
 from __future__ import annotations
 
 import argparse
@@ -88,18 +48,18 @@ def deck_text(corner: str, n: int, freq: float, rundir: Path,
     hdr = spice.header_text(corner) if wire is None else spice.header_text(corner, wire=wire)
     deck = hdr + spice.netlist_text(["counter"]) + spice.kit_cells(KIT, rundir)
     deck += f"""
-* supplies: Vdd for the counter alone (its power), Vdrv for the kit drivers
+* supplies: the counter alone, and the kit drivers
 Vdd  vdd  0 {{vdd}}
 Vdrv vdrv 0 {{vdd}}
-* clock: pulse source, then two kit inverters (real edges) into clk_int with its 1 fF x wire route;
-* the zero-volt source, between the route and the pin, measures the charge into the counter alone
+* clock through two kit inverters and the route
+* The zero-volt source between the route and the pin measures the charge into the counter alone.
 Vck ck0 0 pulse(0 {{vdd}} {t_clk0 - CLK_EDGE / 2} {CLK_EDGE} {CLK_EDGE} {half} {period})
 Xck1 0 vdrv ck0 ck1 INVx2_ASAP7_75t_L
 Xck2 0 vdrv ck1 ck2 INVx3_ASAP7_75t_L
 Cw_clk ck2 0 {{1f*wire*cscale}}
 Vckm ck2 clk_int 0
 Rckm ck2 clk_int 1meg
-* rst: high, falls near mid-period, rises again at the end
+* rst
 Vrs rs0 0 pwl(0 {{vdd}} {t_rst_fall} {{vdd}} {t_rst_fall + CODE_EDGE} 0 {t_rst_rise} 0
 + {t_rst_rise + CODE_EDGE} {{vdd}})
 Xrs 0 vdrv rs0 rst BUFx2_ASAP7_75t_L
@@ -110,12 +70,11 @@ Xrs 0 vdrv rs0 rst BUFx2_ASAP7_75t_L
                  f"Xn{b} 0 vdrv c{b} n{b} BUFx2_ASAP7_75t_L\n")
     deck += f"""
 Xdut vdd 0 clk_int n0 n1 n2 n3 n4 rst tc fbdiv counter
-* loads: the next stage's input (2 fF) and the route between blocks (1 fF x wire)
+* next stage's input and the route
 Ctc tc 0 {{2f*cscale + 1f*wire*cscale}}
 Cfb fbdiv 0 {{2f*cscale + 1f*wire*cscale}}
-* abstol 10 pA: with the default 1 pA, a kit cell holding its output low (its extracted netlist has
-* milliohm resistors) takes 10-20 Newton iterations a time point; 10 pA is far below any current
-* that moves a node here
+* With the default 1 pA abstol a kit cell holding its output low takes 10-20 Newton iterations a
+* time point; 10 pA is far below any current that moves a node here.
 .options method=trap abstol=1e-11
 .control
 set filetype=binary

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Development loop deck: the MDLL closed at N = 20 with any mix of behavioural stand-ins
-(benches/dev/behav/) and transistor blocks (analog/). No sign-off bench uses it.
-
-    python3 benches/dev/loop_dev.py --tran ring,pump --cycles 40 --band 6 --vctrl 0.44
-
---tran lists the blocks taken from analog/ (the rest are behavioural); 'all' takes all eight.
-Prints lock figures per reference cycle and writes build/dev_loop/<tag>/run.raw.
-"""
+"""Development loop deck: the MDLL closed at N = 20 with any mix of behavioural stand-ins and blocks."""
 from __future__ import annotations
 
 import argparse

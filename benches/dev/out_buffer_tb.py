@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Development bench for analog/out_buffer.sp (transistors, schematic, pre-layout).
-
-Runs the output buffer at one corner, at each line supply vreg (0.40 and 0.47 V by default) and each
-line frequency (2.5, 5.0 and 5.5 GHz by default). in_p and in_n come from complementary pulse sources
-on their own vreg supply through two inverters on vreg each, into a 15 fF x cscale stand-in for the
-rest of the ring node, so the input edges are real ones (their 10-90% times are printed). out drives
-25 fF x cscale, clk_int 3 fF (the counter's clock input) + 1 fF x wire x cscale.
-
-Figures, one `name = number` line each, suffixed _v<mV>_f<MHz>:
-  duty_out_pct, duty_clk_pct   high time / period at vdd/2 (mean over the measured cycles)
-  lat_clk_ps                   in_p falling (vreg/2) -> clk_int rising (vdd/2), worst of the cycles
-  lat_out_ps                   in_p rising (vreg/2) -> out rising (vdd/2), worst of the cycles
-  edge_in_ps                   in_p 10-90% rise time (the driver's edge)
-  edge_out_ps                  out 10-90% rise time
-  swing_out_pct, swing_clk_pct (max - min) / vdd over the measured cycles
-  ivdd_ua, ivreg_ua, power_uw  mean currents from vdd and from the block's vreg port; vdd*ivdd + vreg*ivreg
-  cin_p_ff, cin_n_ff           charge into in_p / in_n over one rising edge / vreg
-Pass/fail (exit 1 on any failure, or on any run that errors):
-  duty 45-55% (out), lat_clk <= 40 ps, full swing (>= 95%) on out and clk_int, one clean rising edge of out and
-  clk_int each input cycle, cin <= 3 fF, power <= 400 uW at tt 5 GHz.
-
-Usage (from the project root): python3 benches/dev/out_buffer_tb.py --corner ss
-"""
+"""Development bench for analog/out_buffer.sp: duty, latency, swing and power at one corner."""
 from __future__ import annotations
 
 import argparse
@@ -49,28 +27,30 @@ def deck_text(corner: str, vreg: float, freq: float, skew: float = 0.0,
     deck = spice.header_text(corner) if wire is None else spice.header_text(corner, wire=wire)
     deck += spice.netlist_text(["out_buffer"])
     deck += f"""
-* supplies: vdd for the block, vline for the input drivers, vreg for the block's vreg port
+* supplies: block, input drivers, the block's vreg port
 Vdd   vdd   0 {{vdd}}
 Vline vline 0 {vreg}
 Vreg  vreg  0 {vreg}
-* complementary sources on the line supply, then two inverters on vreg each (ring-like edges)
+* complementary inputs through two inverters on vreg, for ring-like edges
 Vsp sp 0 pulse(0 {vreg} 0 {SRC_EDGE} {SRC_EDGE} {half} {period})
 Vsn sn 0 pulse({vreg} 0 {skew} {SRC_EDGE} {SRC_EDGE} {half} {period})
 .subckt drv vline vss i o
-N1n m i vss vss nmos_lvt nfin=4 nf=4
-N1p m i vline vline pmos_lvt nfin=4 nf=4
-N2n o m vss vss nmos_lvt nfin=4 nf={drv_nf}
-N2p o m vline vline pmos_lvt nfin=4 nf={drv_nf}
+N1n m i vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: a sharp edge into the second inverter
+N1p m i vline vline pmos_lvt nfin=4 nf=4 $ as N1n
+N2n o m vss vss nmos_lvt nfin=4 nf={drv_nf} $ {drv_nf*4} fins by default: edges like a ring stage's into 15 fF
+N2p o m vline vline pmos_lvt nfin=4 nf={drv_nf} $ as N2n
 Cm m vss {{0.5f*cscale}}
 .ends drv
 Xdp vline 0 sp dp drv
 Xdn vline 0 sn dn drv
-* zero-volt sources measure the charge drawn by each input; the resistors across them carry no current
-* and give the gate-only input nodes a DC conductance (a bare source there leaves the matrix singular)
+* input charge meters
+* The resistors across the zero-volt sources carry no current; they give the gate-only input nodes
+* a DC conductance, without which the matrix is singular.
 Vip dp in_p 0
 Vin dn in_n 0
 Rip dp in_p 1meg
 Rin dn in_n 1meg
+* rest of the ring node, and the block's loads
 Cring_p dp 0 {{15f*cscale}}
 Cring_n dn 0 {{15f*cscale}}
 Xdut vdd 0 vreg in_p in_n out clk_int out_buffer

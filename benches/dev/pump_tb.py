@@ -1,24 +1,4 @@
-"""Development bench: charge pump (transistors, schematic, pre-layout).
-
-Run from the project root:  python3 benches/dev/pump_tb.py --corner ss
-
-Two decks at the corner. nb_cp comes from a bench diode (nmos_lvt nfin=5 nf=1, the bias cell's
-nb_cp diode) fed Iunit/7 = 5.714 uA by an ideal bench source, so these figures are the pump's own;
-the bias bench reports the real nb_cp current. Controls go through kit buffers (BUFx2) from DC/PWL
-sources; up/upb/dn/dnb through kit inverters (INVx2) from complementary PWL sources with 10 ps edges
-(they stand in for the PFD's outputs). vctrl is held by bench sources whose currents are measured.
-
-1. dc: vctrl swept 0.35-0.50 V for each gain code 0-7: up current (up on, dn off), down current
-   (dn on, up off), net current with both on, the supply current with both steered to dump; and
-   code 7 with en low.
-2. tran: codes 0, 3 and 7 side by side at vctrl 0.35, 0.44 and 0.50 V; 4 ns cycles at 250 MHz:
-   idle, null (up = dn = 25 ps), (up 65 ps, dn 25 ps), (up 25 ps, dn 65 ps), idle. PFD-like: both
-   pulses of a pair end together. Charge per cycle = integral of the vctrl source current.
-Options: abstol 1e-10 A (at the default 1e-12 A BSIM-CMG needs ~10 Newton iterations a point);
-1 ps maximum step in the pulse deck.
-All figures come from ngspice (.meas / let / print in the decks); this script prints them as
-`name = number` and checks the block's limits.
-"""
+"""Development bench for analog/pump.sp: currents, match and pulse charge at one corner."""
 from __future__ import annotations
 
 import argparse

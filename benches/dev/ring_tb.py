@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Development bench for the ring alone: free-running frequency and line current per band code and
-vreg, at one corner and temperature (ideal vreg source; the band bench proper runs through the
-regulator). Not a sign-off bench.
-
-    python3 benches/dev/ring_tb.py --corner tt --temp 25 --vreg 0.40,0.44,0.47 --codes 0,8,16,31
-
-Prints one line per point and `kv_per_v` at the middle vreg for each code.
-"""
+"""Development bench for analog/ring.sp alone: free-running frequency and current per band code and vreg."""
 from __future__ import annotations
 
 import argparse
@@ -21,32 +14,39 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import spice  # noqa: E402
+import deck as D  # noqa: E402
 from measure import edges as E  # noqa: E402
 
 
 def one(corner: str, temp: float, vreg: float, code: int, wire: float, rundir: Path):
-    bits = [(code >> k) & 1 for k in range(5)]
-    band = "".join(f"Vb{k} band{k} 0 {'{vdd}' if bits[k] else 0}\n" for k in range(5))
+    rundir.mkdir(parents=True, exist_ok=True)
+    band = " ".join("hi" if b else "lo" for b in D.bits(code, 5))
+    ties = "\n".join(D.TIES)
     deck = (
         "* ring free running\n"
         + spice.header_text(corner, temp=temp, wire=wire)
         + spice.netlist_text(["ring"])
-        + f"""Vreg vreg 0 {vreg}
-Vsel sel_p 0 0
-Vseln sel_n 0 {{vdd}}
+        + spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir)
+        + f"""Vdrv vdrv 0 {{vdd}}
+{ties}
+Vreg vreg 0 {vreg}
+* slot closed, reference low
 Vrp ref_p 0 0
 Vrn ref_n 0 {vreg}
-Vrst rst 0 pwl(0 {{vdd}} 100p {{vdd}} 130p 0)
-{band}Xr vreg 0 ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n ring
-* loads: the out_buffer input (about 1 fF) and the pfd restorer (about 12 fins) plus 1 fF x wire
-Cl1 out_p 0 {{1f+1f*wire}}
-Cl2 out_n 0 {{1f+1f*wire}}
-Cl3 fb_p 0 {{3f+1f*wire}}
-Cl4 fb_n 0 {{3f+1f*wire}}
+* line reset released at 100 ps
+Vrst rst_src 0 {D.level_pwl([(100e-12, 0)], start=1)}
+Xrst 0 vdrv rst_src rst BUFx2_ASAP7_75t_L
+Xr vreg 0 ref_p ref_n lo hi {band} rst out_p out_n fb_p fb_n ring
+* out_buffer input and pfd restorer, with the routes
+Cl1 out_p 0 {{(1f+1f*wire)*cscale}}
+Cl2 out_n 0 {{(1f+1f*wire)*cscale}}
+Cl3 fb_p 0 {{(3f+1f*wire)*cscale}}
+Cl4 fb_n 0 {{(3f+1f*wire)*cscale}}
 .tran 0.5p 3n
 .control
 set filetype=binary
 option method=trap
+option abstol=1e-11
 run
 write run.raw v(out_p) i(vreg)
 .endc

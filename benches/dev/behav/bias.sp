@@ -1,5 +1,4 @@
-* bias, behavioural stand-in: vc_preset = 0.44 V (0.47 V with step); nb_cp and nb_reg from ideal
-* currents into diode-connected devices. Same ports.
+* behavioural stand-in: ideal vc_preset and ideal currents into the two diodes
 .subckt bias vdd vss ref en step nb_cp nb_reg vc_preset
 .func sw(x) {0.5*(1+tanh((x-0.35)/0.02))}
 Bvp vc_preset vss V={0.44+0.03*sw(v(step))}

@@ -1,6 +1,5 @@
-* counter, behavioural stand-in: a Johnson (twisted-ring) counter of ten XSPICE flip-flops, which
-* divides by 20 only (n0..n4 are ignored). fbdiv = q0 is high in cycles 1..10; tc = q9 and not q8
-* marks cycle 19. Same ports as analog/counter.sp.
+* behavioural stand-in, a Johnson counter of XSPICE flip-flops
+* It divides by 20 only: n0..n4 are ignored.
 .subckt counter vdd vss clk_int n0 n1 n2 n3 n4 rst tc fbdiv
 Aad [clk_int rst] [dclk drst] adcb
 .model adcb adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)

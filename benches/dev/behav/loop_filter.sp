@@ -1,4 +1,4 @@
-* loop_filter, behavioural stand-in: C_lf and an ideal preset switch. Same ports.
+* behavioural stand-in: C_lf and an ideal preset switch
 .subckt loop_filter vdd vss vctrl vc_preset preset
 Clf vctrl vss {4p*cscale}
 Spre vctrl vc_preset preset vss swpre

@@ -1,4 +1,4 @@
-* out_buffer, behavioural stand-in: a comparator on in_p - in_n with 5 ps edges. Same ports.
+* behavioural stand-in: a comparator on in_p - in_n
 .subckt out_buffer vdd vss vreg in_p in_n out clk_int
 .func sw(x) {0.5*(1+tanh(x/0.01))}
 Bo xo vss V={v(vdd)*sw(v(in_p)-v(in_n))}

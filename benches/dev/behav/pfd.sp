@@ -1,6 +1,5 @@
-* pfd, behavioural stand-in: the same slot, detector and clear logic as analog/pfd.sp in XSPICE
-* gates with 5 ps delays; ideal thresholds stand for the restorers; no trim; bb/early/late low,
-* ref_ok high. Same ports as analog/pfd.sp.
+* behavioural stand-in: the slot, detector and clear logic of analog/pfd.sp in XSPICE gates
+* It has no trim, arbiters or missing-edge detector: bb, early and late stay low, ref_ok high.
 .subckt pfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n en_inj trim0 trim1 trim2 trim3 trim4
 + trim5 trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok
 .func sw(x, th) {0.5*(1+tanh((x-th)/0.01))}

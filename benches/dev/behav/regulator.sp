@@ -1,5 +1,4 @@
-* regulator, behavioural stand-in: vreg = vctrl through a 20 ohm source and a 50 pF decap (160 MHz).
-* Same ports.
+* behavioural stand-in: vreg follows vctrl through 20 ohm and 50 pF (160 MHz)
 .subckt regulator vdd vss vctrl vreg nb_reg en
 Ereg vx vss vctrl vss 1
 Rreg vx vreg 20

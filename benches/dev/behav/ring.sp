@@ -1,7 +1,6 @@
-* ring, behavioural stand-in: four first-order stages (B-source current into a capacitor) on the p
-* side, whose rate follows vreg and the band code; each n node is vreg minus its p node, so the
-* stand-in cannot latch in common mode (the transistor ring has cross-coupled pairs and a
-* differential reset for that). Stage 1 is the mux. Same ports as analog/ring.sp.
+* behavioural stand-in: four first-order stages, stage 1 the mux
+* Each n node is vreg minus its p node, so the stand-in cannot latch in common mode as the
+* transistor ring could.
 .subckt ring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n
 .param kr=1
 .func sw(x, th) {0.5*(1+tanh((x-th)/0.01))}

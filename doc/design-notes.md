@@ -234,3 +234,120 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   tail, so the regulator's tail comes up slowly.
 - Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
 - Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
+
+### Counter: a shared keeper enable let the latches fight
+- What: the first hand-written counter counted 12 at N = 10 at ss (N = 11 and 20 were right). While
+  rst was high the latch of t6 sat at 0.19 V against its decode gate.
+- Cause: the six latches' keepers shared one enable pair (six devices a latch). With rst high the
+  keepers were cut from the rails but still joined to one another through the shared nodes, so a
+  latch whose new value differed from its starting value was held by the other latches' keepers,
+  against a minimum decode gate.
+- Fix: each latch has its own keeper enable (eight devices a latch).
+- Run: `python3 benches/dev/counter_tb.py --corner ss --n 10 11 20 --slow-ghz`.
+
+### Loop filter: a device comment broke every deck that includes it
+- What: ngspice stopped on `analog/loop_filter.sp` with "unknown parameter (minimum)" at NPI_N, so
+  every deck that includes the loop filter (the bias bench, the window and reference-loss runs, the
+  loop bench) failed while reading the netlist.
+- Cause: the comment on NPI_N began with `$` right after `nf=1`. ngspice starts an inline comment at
+  `$` only after whitespace, so it read the comment's words as device parameters.
+- Fix: a space before the `$`. The parsed netlists of the bias cell, pump, loop filter, regulator
+  and output buffer are otherwise the same as before their comments were rewritten.
+- Run: `python3 benches/dev/bias_tb.py --corner tt --only ron` stopped with that error on the old
+  text; with the fix it reads C_lf 4 pF and a preset switch of 1.24 kOhm at 0.44 V and 1.28 kOhm at
+  0.47 V (0.03 nA off) at tt.
+
+## Counter written by hand
+
+`analog/counter.sp` is written by hand. The TSPC flip-flop is one subcircuit (`counter_tspc`, 10
+devices), which the counter instantiates eleven times, and the generator (`analog/gen/`) is gone.
+Function and timing are those of `analog/README.md`. The count fell from 302 devices to 242: flops
+110, resets 16, decode 24, latches 48, entry muxes 20, feedback 12, outputs 6, reset and clock
+buffers 6.
+
+- Where the devices went. Each stage's output node s drives the next flip-flop directly, and the
+  stages are stored in alternate polarity (odd stages take fb, even stages fbp), so the ring needs
+  no output inverters. The device that stops the stage-3 dip is gated by d itself, not by an
+  inverter of stage 1's node. tc is nor(s7, s8), the two stages that mark cycle N-1, in place of a
+  decode gate and a twelfth flop. With rst high every flop except s9 already has d at the value
+  that keeps its reset state, so one device (s held high) or two (p held high, s held low) reset it
+  with nothing to fight; s9, whose d differs, keeps the cut precharge and the held p. The entry
+  decode works from the pins and its six selects are latched, so the latches give both polarities
+  and no select inverters are needed.
+- Clocks: s1..s6 run on ck (two inverters, 11-19 ps after clk_int), s7..s11 on clk_int for the
+  outputs' latency. The only path from clk_int into ck is the feedback, which passes q10 and a NAND
+  before the entry flops: two gates that cover ck's delay.
+- Limits that stay: TSPC holds its state on node charge, so clk_int must run while rst is low
+  (the count is right at 1 GHz at ss, 105 C, N = 10, by `python3 benches/dev/counter_tb.py --corner
+  ss --n 10 --freq-ghz 1.0 --slow-ghz`; slower was not run). The ring does not correct itself: an
+  illegal state stays until rst, which the logic's restart gives.
+
+Results of the counter bench (transistors, schematic, pre-layout, wire = 1), `python3
+benches/dev/counter_tb.py --corner CORNER`: at every corner N = 10..20 at 6 GHz and N = 10, 15, 20
+at 2.5 GHz, at tt also N = 10..20 at 5 GHz; every frame counted right and no check failed. Latency
+is from clk_int rising to the output's 50% point, the worse edge; glitch is the largest excursion
+from the rail between transitions.
+
+| corner | tc latency | fbdiv latency | tc, fbdiv edge (10-90%) | glitch tc, fbdiv | clk_int load | power | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 24.5 ps | 22.4 ps | 20.4, 15.3 ps | 1.4, 0.70% | 2.21 fF | 21.9-24.9 uW at 5 GHz | 19 min |
+| ss | 35.7 ps | 32.1 ps | 34.9, 25.7 ps | 1.17, 0.58% | 1.95 fF | 23.6-27.1 uW at 6 GHz | 8.4 min |
+| ff | 17.2 ps | 16.2 ps | 12.1, 9.3 ps | 1.68, 0.90% | 2.63 fF | 30.5-34.3 uW at 6 GHz | 11.5 min |
+
+The generated counter (the same bench on the commit before this change) read, at ss and 6 GHz
+with N = 10 and 20, 32.6 ps (tc) and 32.7 ps (fbdiv), glitches of 0.13% and 0.43%, 1.68 fF on
+clk_int and 28.4-33.0 uW; its two runs took 145 s against 120 s for the same two runs of this
+counter (one run at a time).
+
+## Block circuits
+
+The block files keep only the reason beside each device; how each circuit works is kept here.
+
+**Bias.** A weak-inversion beta multiplier (N1, N2 of eight times N1's fins, R1, the PMOS mirror
+N3 and N4) makes I0 = n VT ln 8 / R1, about 2.5 uA, with no reference clock. Its rise with
+temperature and the resistor spread cancel at the three corners (ss is hot with R x 1.2, ff cold
+with R x 0.8). A resistor start-up (Rsu, NST1, NST2) acts only while nbm is low. nb_reg is a diode
+fed 5 uA = 2 vg/RREG by an OTA loop, so it moves only with rscale. vc_preset is a gate-voltage
+multiplier: NVM runs at the fin density where the nmos_lvt gate-source voltage is about 0.30 V at
+tt and 25 C, ss and 105 C, and ff and -40 C, and its gate sits on a tap of RT1..RT3, so vc_preset
+is Vgs(NVM) times the chain over the part below the tap (0.44 V on tap ta, 0.47 V on tb with step
+high). Only resistor ratios enter, so rscale cancels. The pump's reference needs ref: CB, switched
+by non-overlapping phases made from ref, is held at vb = Vgs(NVM) by an OTA that drives NPSC, so
+I_sc = vb CB fref = iunit/14, and NPCP copies twice that into the pump's diode NCPD. CB is x cscale
+like C_lf, so Icp/C_lf holds over the passive spread; RF and CF filter the 250 MHz ripple. If ref
+stops, I_sc decays to zero and the pump has no current, while nb_reg and vc_preset keep running.
+From en rising with ref running, nb_cp settled in about 0.5 us at tt in the bias bench; a restart
+after ref returns was not simulated. The estimate at tt is about 32 uA: 5 for the multiplier, 2.5
+for the two OTA tails, 7.5 for nb_reg, 7.5 for vc_preset and 8.6 for the switched capacitor and its
+copy. iunit, the pump's unit current, is a parameter of the cell, and CB scales with it.
+
+**Pump.** Icp = iunit x (0.6 + code/7). A unit is one nmos_lvt fin at the density of the bias
+cell's nb_cp diode (iunit/35, 1.14 uA at 40 uA) or two pmos_lvt fins; the base cell is 21 units and
+the gain cells 5, 10 and 20. Both sources stay on, and up and dn steer them between vctrl and a dump
+node that the follower A1 holds at vctrl, so su and sd see the same voltage either way. A replica
+(an up and a down cell, each with an always-on copy of its switch) meets at rep, and A2 sets the up
+cells' gate line pb so that rep = vctrl; this matches up and down at the actual vctrl. The code and
+en switch the cells' gates, so that no switch sits in the up path's headroom. With en low the cells
+are off while the replica, A1 and A2 keep running on nb_cp (about 7 uA), so the pump restarts at
+once.
+
+**Loop filter.** C_LF from vctrl to vss is the whole loop filter: injection resets the phase every
+reference cycle, so the tracking loop is first order. It is x cscale like the capacitor that sets
+Icp. A transmission gate ties vctrl to vc_preset while preset is high.
+
+**Regulator.** An NMOS pair with a PMOS mirror load, its tail mirrored from nb_reg. vctrl drives the
+device on the mirror's output side (the inverting input) and vreg the one on the diode side. The
+output is the gate of the PMOS pass device, which carries the whole line current; the mirror load
+makes the pass gate follow vdd, so ripple on vdd barely changes the pass device's source-gate
+voltage. The pass gate (about 100 fF against the amplifier's output resistance) is the second
+pole. Rz in series with Cdec puts a zero near it, so that above both the loop gain falls as an
+integrator times gm_pass Rz and crosses unity at 0.4-1.9 GHz over load and corner. Chf takes the
+line's current pulses; its pole with Rz lies above the highest crossover. The 250 uA bleeder is the
+least load. en low cuts the tail and pulls the pass gate to vdd, and vreg then decays through its
+load and the bleeder.
+
+**Output buffer.** in_p and in_n swing from 0 to vreg. Each drives an inverter on vdd, and a
+cross-coupled latch across their outputs a and b makes them switch together at the differential
+crossing. The input NMOS, with only vreg on its gate, is wider than the PMOS, and the input PMOS
+stays weakly on (about 2 uA a fin) until the latch pulls that side low. clk_int is taken one
+inverter later for a short latency, out after a tapered chain into 25 fF. vreg is not used.
