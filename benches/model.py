@@ -48,12 +48,13 @@ CODE_SETTLE_PERIODS = 1.5
 SPEED = {"tt": 1.0, "ss": 1.37, "ff": 0.8}   # line period against tt's, from the band runs
 MEASURE_PERIODS = 1
 KV_DELTA = 5e-3           # kv at a point from vctrl +- this
-KICKS = 28                # charge kicks in the kick run, alternating between the two probed nodes
+KICKS = 36                # charge kicks in the kick run, taking the probed nodes in turn
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 1e-12
 KICK_START = 1.5e-9       # the vreg tail moves both runs alike, so the kicks need not wait for it
-PROBED = ("s1p", "out_p")  # stage 1 (the mux) and stage 2, which stands for stages 2 to 4
-STAGE_NODES = ("s1p", "s1n", "out_p", "out_n", "s3p", "s3n", "fb_p", "fb_n")
+# stage 1 (the mux), stage 2 (banked, standing for stage 3 too) and stage 4 (fb_n = s4p, unbanked)
+PROBED = {"s1p": 2, "out_p": 4, "fb_n": 2}       # node: the stage nodes it stands for
+STAGE_NODES = ("s1p", "s1n", "out_p", "out_n", "pre_p", "pre_n", "fb_p", "fb_n")
 SETTLE_TOL = 1e-3         # vc_preset and its step are settled within 1 mV
 T_POWER_UP, T_STEP_UP, T_SETTLE_END = 5e-9, 700e-9, 1.3e-6
 # The pump's on-time in lock (the detector's reset overlap) is not measured here: 62 ps is the overlap
@@ -111,8 +112,8 @@ def instance(text: str, block: str, inst: str, nets: dict[str, str]) -> str:
 
 
 def ring_probe(text: str) -> str:
-    """The ring with its stage nodes s1p, s1n, s3p, s3n brought out as ports (kicks and frozen
-    bias points need them)."""
+    """The ring with its inner stage nodes (s1p, s1n) brought out as ports: the kicks and the
+    frozen bias points need them."""
     ports, body = subckt(text, "ring")
     inner = [n for n in STAGE_NODES if n not in ports]
     head = re.match(r"\.subckt[^\n]*(\n\+[^\n]*)*", body, re.IGNORECASE).group(0)
@@ -482,11 +483,12 @@ def settling_run(corner: str, rundir: Path) -> dict:
 # the line's noise: charge kicks and frozen bias points
 
 def kick_run(corner: str, rundir: Path, loads, band: int, vctrl: float, period: float) -> dict:
-    """KICKS charge kicks alternating between the PROBED nodes, KICK_SPACING periods apart, so each
-    node is kicked at KICKS/2 phases spread over a period; then the same run without kicks."""
+    """KICKS charge kicks taking the PROBED nodes in turn, 3 + 1/KICKS periods apart, so each node
+    is kicked at KICKS/3 phases spread over a period; then the same run without kicks."""
     t0 = KICK_START
     spacing = (3 + 1 / KICKS) * period
-    kicks = [(t0 + i * spacing, PROBED[i % 2]) for i in range(KICKS)]
+    nodes = list(PROBED)
+    kicks = [(t0 + i * spacing, nodes[i % len(nodes)]) for i in range(KICKS)]
     tstop = kicks[-1][0] + 3 * period
     saves = ["v(out_p)", "v(vreg)"] + [f"v({n})" for n in STAGE_NODES]
     text = line_deck(corner, rundir, [(0.0, vctrl, band)], tstop + 20e-12, loads, KICK_STEP, saves,
@@ -549,9 +551,8 @@ def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[s
 
 
 def line_noise(kick: dict, frozen: dict) -> dict:
-    """The line's timing-rate density from the kicks and the frozen bias points: stage 1 counts
-    twice (its two sides), stage 2 six times (the two sides of stages 2, 3 and 4)."""
-    weight = {"s1p": 2, "out_p": 6}
+    """The line's timing-rate density from the kicks and the frozen bias points, each probed node
+    counted for the stage nodes it stands for (PROBED)."""
     white = flicker = 0.0
     stats = {}
     for node in PROBED:
@@ -562,8 +563,8 @@ def line_noise(kick: dict, frozen: dict) -> dict:
         w = np.array([frozen[node]["white"][i] for i in order])
         k = np.array([frozen[node]["flicker"][i] for i in order])
         sw, sf = MN.isf_noise_sums(x, sens, w, k)
-        white += weight[node] * sw
-        flicker += weight[node] * sf
+        white += PROBED[node] * sw
+        flicker += PROBED[node] * sf
         rms, dc = MN.isf_stats(x, sens * 1e-15)
         stats[node] = {"isf_rms_per_fc": rms, "isf_dc_per_fc": dc}
     return {"white": white, "flicker": flicker, "stats": stats}
@@ -600,34 +601,47 @@ def row_window(name: str, unit: float) -> tuple[float, float]:
     return rows[name]["min"] * unit, rows[name]["max"] * unit
 
 
-def calibration_codes(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, list[str], bool]:
-    """(band, gain) for every N and count bias, and lock times, from the logic's own sequence
-    (benches/logic.py cold_start) when the logic is on this branch; otherwise from the model's
-    rendering of the sequence, with no lock time."""
-    notes = []
+def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, list[str]]:
+    """The codes the calibration reaches at every N, and the lock times.
+
+    With the logic's bench on the branch: its cold start (benches/logic.py) around the fit at every
+    N with its count bias -1, 0, +1 (added to every count), and, on the band it found, the gain code
+    that its rule gives with the kv count's difference off by -1 and +1 (model/operating.py).
+    Without it: the model's rendering of the logic's rules alone, and no lock time.
+    Returns cases {(n, label): (band, gain)}, cold starts {(n, bias): result} and notes.
+    """
+    cases, starts, notes = {}, {}, []
     try:
         from logic import cold_start  # noqa: PLC0415
     except ImportError:
-        notes.append("the logic's bench (benches/logic.py) is not on this branch: gain and band codes "
-                     "from the model's rendering of the sequence (model/operating.py), no lock time")
-        return {(n, b): {"band": None, "gain": None} for n in N_RANGE for b in COUNT_BIASES}, notes, False
-    out = {}
+        notes.append("the logic's bench (benches/logic.py) is not on this branch: band and gain codes "
+                     "from the model's rendering of the logic's rules, no lock time")
+        for n in N_RANGE:
+            band = OP.search_band(fit, n)
+            for d in COUNT_BIASES:
+                cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
+        return cases, starts, notes
     for n in N_RANGE:
         for b in COUNT_BIASES:
-            r = cold_start(str(fit_path), n, str(rundir / f"logic_n{n}_b{b:+d}"), count_bias=b)
-            out[(n, b)] = r
-    return out, notes, True
+            r = cold_start(str(fit_path), n, str(rundir), count_bias=b)
+            starts[(n, b)] = r
+            cases[(n, f"logic, count bias {b:+d}")] = (int(r["band"]), int(r["gain"]))
+        band, gain = cases[(n, "logic, count bias +0")]
+        for d in (-1, 1):
+            cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
+        mine = OP.gain_code(*OP.counts(fit, band, n, 0))
+        if mine != gain:
+            notes.append(f"N = {n}: the logic chose gain {gain}, the model's rendering of its rule {mine}")
+    return cases, starts, notes
 
 
-def model_rows(fit: Fit, codes: dict) -> list[dict]:
+def model_rows(fit: Fit, cases: dict) -> list[dict]:
     rows = []
-    for n in N_RANGE:
-        for b in COUNT_BIASES:
-            c = codes[(n, b)]
-            lp = OP.lock_point(fit, n, b, band=c.get("band"), gain=c.get("gain"))
-            bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
-            pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
-            rows.append({"n": n, "bias": b, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
+    for (n, label), (band, gain) in cases.items():
+        lp = OP.lock_point(fit, n, band=band, gain=gain)
+        bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
+        pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
+        rows.append({"n": n, "case": label, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
     return rows
 
 
@@ -740,25 +754,28 @@ def main() -> int:
               f"table ({TRIM_STEP_NOMINAL * 1e12:.3f} ps a code) are nominal, not measured here")
 
         bw_window = row_window("loop_bandwidth", 1e6)
-        codes, notes, logic = calibration_codes(fit_path, base, fit)
+        cases, starts, notes = calibration(fit_path, base / "logic", fit)
         for note in notes:
             print(f"# {note}")
-        rows = model_rows(fit, codes)
+        rows = model_rows(fit, cases)
         for n in N_RANGE:
             mine = [r for r in rows if r["n"] == n]
             edge = OP.least_margin([r["bw"] for r in mine], *bw_window)
             worst = next(r for r in mine if r["bw"] == edge)
-            detail = ", ".join(f"count {r['bias']:+d}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, "
-                               f"{r['bw'] / 1e6:.2f} MHz" for r in mine)
             lp = worst["lp"]
-            print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V; {detail}")
+            print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V")
+            for r in mine:
+                print(f"#   {r['case']}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, {r['bw'] / 1e6:.2f} MHz, "
+                      f"peaking {r['peak']:.3f} dB")
             print(f"bw_mhz = {worst['bw'] / 1e6:.3f}")
         pk = max(rows, key=lambda r: r["peak"])
-        print(f"# worst peaking at N = {pk['n']}, count {pk['bias']:+d}, beta {pk['lp'].beta:.3f}, "
+        print(f"# worst peaking at N = {pk['n']} ({pk['case']}), beta {pk['lp'].beta:.3f}, "
               f"{pk['f_peak'] / 1e6:.1f} MHz")
         print(f"peaking_db = {pk['peak']:.4f}")
 
-        lp_j = OP.lock_point(fit, 20, 0, band=codes[(20, 0)].get("band"), gain=codes[(20, 0)].get("gain"))
+        nominal = "logic, count bias +0" if starts else "count difference +0"
+        band20, gain20 = cases[(20, nominal)]
+        lp_j = OP.lock_point(fit, 20, band=band20, gain=gain20)
         f, dens, rms = jitter_budget(fit, lp_j)
         print(f"# jitter budget at 5 GHz (N = 20, band {lp_j.band}, gain {lp_j.gain}, beta {lp_j.beta:.3f}), "
               f"10 kHz-125 MHz, estimate:")
@@ -769,20 +786,21 @@ def main() -> int:
         if a.plot:
             plot_noise(Path(a.plot), f, dens, rms, lp_j.n * fit.fref, corner, lp_j)
 
-        if logic:
+        if starts:
             times = []
-            for (n, b), r in codes.items():
-                if r.get("cal_fail"):
-                    missing.append(f"lock_us: the cold start at N = {n}, count {b:+d} set cal_fail")
+            for (n, b), r in starts.items():
+                if r.get("cal_fail") or r.get("lock_us") is None:
+                    missing.append(f"lock_us: the cold start at N = {n}, count bias {b:+d} did not lock "
+                                   f"(cal_fail {r.get('cal_fail')})")
                 else:
                     times.append(r["lock_us"])
-                    print(f"# cold start N = {n}, count {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
+                    print(f"# cold start N = {n}, count bias {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
                           f"gain {r['gain']}, trim {r['trim']}")
             if not missing:
                 print(f"lock_us = {max(times):.4f}")
         else:
             missing.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
-    except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError) as exc:
+    except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError, RuntimeError) as exc:
         failed.append(str(exc))
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
     # A figure with no value is left unprinted, so its row fails; a run that broke fails the bench.

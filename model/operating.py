@@ -2,10 +2,12 @@
 
 The line's frequency on a band is smooth in vctrl: ln f is taken as a polynomial of up to third
 degree through the band table's points, so kv = (1/f) df/dvctrl = d(ln f)/dvctrl. The band search
-and the gain code follow the sequence the logic runs (binary search at vc_preset; kv counted on the
-final band at vc_preset and vc_step over COUNT_CYCLES reference cycles; the gain code that brings the
-counted beta nearest BETA_TARGET). A count error of count_bias counts is added to the count at
-vc_step, so count_bias = -1, 0, +1 covers the counter's +-1 quantisation.
+and the gain code follow the logic's rules (rtl/README.md): a binary search at vc_preset that ends on
+the slowest band still reaching N fref; kv counted on the final band at vc_preset and vc_step over
+COUNT_CYCLES reference cycles as (count_high - count_low) / (count_low STEP_NOMINAL); the gain code
+whose beta, with the pump's nominal gain, is nearest BETA_TARGET. A count error of count_bias is
+added to the count at vc_step, so count_bias = -1, 0, +1 covers the counter's +-1 quantisation of
+the kv count's difference.
 """
 from __future__ import annotations
 
@@ -86,15 +88,17 @@ def counts(fit: Fit, band: int, n: int, count_bias: int = 0) -> tuple[int, int]:
     per = COUNT_CYCLES / (n * fit.fref)
     low = math.floor(line_frequency(fit, band, fit.vc_preset) * per)
     high = math.floor(line_frequency(fit, band, fit.vc_step) * per) + int(count_bias)
-    if low <= 0 or high <= low:
-        raise ModelError(f"band {band}: counts {low} and {high} give no kv")
+    if low <= 0:
+        raise ModelError(f"band {band}: the line does not run at vc_preset")
     return low, high
 
 
 def gain_code(count_low: int, count_high: int) -> int:
     """The gain code whose beta, from the counted kv and the pump's nominal gain, is nearest
-    BETA_TARGET."""
-    kv_counted = math.log(count_high / count_low) / STEP_NOMINAL
+    BETA_TARGET; code 7 when count_high is not above count_low."""
+    if count_high <= count_low:
+        return GAIN_CODES[-1]
+    kv_counted = (count_high - count_low) / (count_low * STEP_NOMINAL)
     k0 = UNIT_CURRENT / (C_NOMINAL * FREF)
     betas = [k0 * (0.6 + c / 7) * kv_counted for c in GAIN_CODES]
     return int(np.argmin([abs(b - BETA_TARGET) for b in betas]))

@@ -52,10 +52,15 @@ def test_counts_and_gain_code():
     assert low == math.floor(band_f0(15) * per)
     assert high == math.floor(band_f0(15) * math.exp(KV * 0.03) * per)
     assert counts(fit, 15, 20, count_bias=1)[1] == high + 1
-    # beta at code c is 0.04 (0.6 + c/7) kv: kv 5/V gives 0.234 at code 4, 8/V 0.238 at code 1,
-    # 4/V 0.233 at code 6; at 12/V even code 0 is above (0.288)
+    # kv counted = (high - low) / (low 30 mV); beta at code c is 0.04 (0.6 + c/7) kv: kv 5/V gives
+    # 0.234 at code 4, 8/V 0.238 at code 1, 4/V 0.233 at code 6; at 12/V even code 0 is above
     for kv_counted, code in ((5, 4), (8, 1), (4, 6), (12, 0)):
-        assert gain_code(10000, round(10000 * math.exp(kv_counted * 0.03))) == code
+        assert gain_code(10000, round(10000 * (1 + kv_counted * 0.03))) == code
+    # the nearest code either way: at 6.0/V 0.2469 (code 3) beats 0.2126 (code 2); at 6.2/V 0.2197
+    # (code 2) beats 0.2551 (code 3)
+    assert gain_code(10000, 11800) == 3
+    assert gain_code(10000, 11860) == 2
+    assert gain_code(10000, 10000) == 7 and gain_code(10000, 9990) == 7
 
 
 def test_lock_point_beta():
