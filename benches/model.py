@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at one corner, the fit (model.params.Fit), then the phase-domain model.
 
-    python3 benches/model.py [--corner tt]
+    python3 benches/model.py [--corner tt] [--plot doc/phase_noise.png]
 """
 from __future__ import annotations
 
@@ -37,11 +37,11 @@ EDGE = 30e-12
 LEVELS = (0.40, 0.42, 0.44, 0.46, 0.48)    # vctrl points of the band table: the lock window and vc_step's +-10 mV
 DENSE_LEVEL = 0.44
 DENSE_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31)
-SPARSE_CODES = (2, 8, 16, 24)
+SPARSE_CODES = (2, 8, 12, 16, 24)
 N_RANGE = tuple(range(10, 21))
 COUNT_BIASES = (-1, 0, 1)
 LINE_STEP = "2p"          # 100 points a 5 GHz period: frequency runs
-KICK_STEP = "2p"          # the kicks' own breakpoints set the step around each kicks
+KICK_STEP = "2p"          # the kicks' own breakpoints set the step around each kick
 FIRST_SETTLE = 5e-9       # the line's start and the regulator's slow tail (Rz Cdec) from rest
 LEVEL_SETTLE = 2.5e-9     # after a vctrl step of 20 mV or less: the tail's share is below 0.05%
 CODE_SETTLE_PERIODS = 1.5
@@ -67,8 +67,8 @@ OFFSET_NOMINAL = 0.0
 TRIM_STEP_NOMINAL = 10e-12 / 64
 
 # abstol 10 pA: at 1 pA the kit cells' extracted networks take 10-20 Newton iterations a point.
-# rshunt 1e11 ohm (10 pA at 1 V) on every node: the pfd's trim bank leaves floating switch nodes, and
-# its operating point at ff, -40 C does not converge without it.
+# rshunt 1e11 ohm (10 pA at 1 V) on every node: the bias cell's averaged copy (the switched capacitor's
+# node) and the pfd's trim bank leave nodes with no DC path, and their operating points fail without it.
 OPTIONS = ["option abstol=1e-11", "option rshunt=1e11"]
 
 # The ring's and the pfd's ports that this bench drives; a port not named here stops the bench.
@@ -308,7 +308,11 @@ def band_table(corner: str, rundir: Path, loads) -> tuple[BF.BandFit, list[dict]
             sparse[r["vctrl"]][0].append(r["code"])
             sparse[r["vctrl"]][1].append(1 / r["f"])
     codes, periods = zip(*dense)
-    return BF.fit_band_table(DENSE_LEVEL, codes, periods, sparse), res
+    fit = BF.fit_band_table(DENSE_LEVEL, codes, periods, sparse)
+    levels = list(fit.levels)
+    for r in res:
+        r["fit_error"] = fit.period(r["code"], levels.index(r["vctrl"])) * r["f"] - 1
+    return fit, res
 
 
 def operating_point(corner: str, rundir: Path, loads, band: int, vctrl: float) -> dict:
@@ -703,8 +707,13 @@ def main() -> int:
         for k, c in loads.items():
             print(f"# pfd load on {k}: {c * 1e15:.3f} fF (charge over swing)")
         band_fit, band_points = band_table(corner, base / "band", loads)
+        in_range = [abs(r["fit_error"]) for r in band_points
+                    if min(N_RANGE) * FREF / 1.2 <= r["f"] <= max(N_RANGE) * FREF * 1.2]
+        if not in_range:
+            raise BenchError("no measured band point lies near the output range")
         print(f"# band table: {len(band_points)} points measured, fit error {band_fit.error * 100:.2f}% "
-              f"of the period (largest over the measured points)")
+              f"of the period (largest over the measured points), {max(in_range) * 100:.2f}% over those at "
+              f"{min(N_RANGE) * FREF / 1.2e9:.2f}-{max(N_RANGE) * FREF * 1.2e-9:.1f} GHz")
         settle = settling_run(corner, base / "settle")
         print(f"# vc_preset {settle['vc_preset'] * 1e3:.2f} mV settles in {settle['t_preset'] * 1e9:.1f} ns "
               f"from power-up; vc_step {settle['vc_step'] * 1e3:.2f} mV in {settle['t_step'] * 1e9:.1f} ns")

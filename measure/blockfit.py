@@ -1,15 +1,16 @@
 """Figures that the model bench takes from block runs: input charge, capacitance from an AC current,
 settling time, and the band table's fit.
 
-Band table. A band bit switches a capacitor onto every stage node; an off bit still leaves part of
-its capacitor through the off switch, so the bits do not weigh exactly 1, 2, 4, 8, 16. The line's
-period at one vctrl is taken as a polynomial in the bank's effective load X:
+Band table. A band bit switches a capacitor onto the banked stage nodes; an off bit still leaves part
+of its capacitor through the off switch, so the bits do not weigh exactly 1, 2, 4, 8, 16, and two
+bits on together slow the line by a few ps more than each alone. The line's period at one vctrl is
+taken as
 
-    T(code) = t0 + a X + g X^2,   X(code) = sum_k bit_k(code) x_k
+    T(code) = t0 + a X + g X^2 + e max(m - 1, 0),   X(code) = sum_k bit_k(code) x_k
 
-The unit weights x_k (in seconds, a = 1) come from many codes at one vctrl; at every other vctrl a
-few codes give t0, a and g for the same x_k. The fit's error is the largest relative difference
-between fitted and measured periods.
+with m the number of bits on. The weights x_k (in seconds, a = 1) come from many codes at one vctrl;
+at every other vctrl a few codes give t0, a, g and e for the same x_k. The fit's error is the
+largest relative difference between fitted and measured periods.
 """
 from __future__ import annotations
 
@@ -101,13 +102,14 @@ def _bits(codes: np.ndarray) -> np.ndarray:
 class BandFit:
     units: np.ndarray                  # x_k (s), bits 0..4
     levels: np.ndarray                 # vctrl of each fitted level, rising
-    coefs: np.ndarray                  # (t0, a, g) at each level
+    coefs: np.ndarray                  # (t0, a, g, e) at each level
     error: float                       # largest |T_fit - T| / T over every measured point
 
     def period(self, code: int, level_index: int) -> float:
-        x = float((_bits(np.array([code])) @ self.units)[0])
-        t0, a, g = self.coefs[level_index]
-        return t0 + a * x + g * x * x
+        bits = _bits(np.array([code]))
+        x = float((bits @ self.units)[0])
+        t0, a, g, e = self.coefs[level_index]
+        return t0 + a * x + g * x * x + e * max(int(bits.sum()) - 1, 0)
 
     def table(self, codes=range(32)) -> np.ndarray:
         """Frequency (Hz) at every code (rows) and level (columns)."""
@@ -125,7 +127,7 @@ def fit_band_table(dense_level, dense_codes, dense_periods, sparse, iterations: 
     """Fit the band table (see the module text).
 
     dense_codes/dense_periods: many codes at dense_level, every bit set alone at least once and code 0;
-    sparse: {level: (codes, periods)} with three or more distinct codes each.
+    sparse: {level: (codes, periods)} with four or more distinct codes each, one with two bits on.
     """
     dense_level = scalar(dense_level, "dense level")
     dc = _codes(dense_codes, "dense codes")
@@ -139,19 +141,20 @@ def fit_band_table(dense_level, dense_codes, dense_periods, sparse, iterations: 
     if np.unique(dc).size < BITS + 3:
         raise MeasureError(f"the dense codes must hold at least {BITS + 3} distinct codes")
     b = _bits(dc)
+    extra = np.maximum(b.sum(axis=1) - 1, 0)
     unit = dp[dc == 0].mean()
     y = dp / unit
 
     def residual(p):
         xs = b @ p[1:1 + BITS]
-        return p[0] + xs + p[-1] * xs ** 2 - y
+        return p[0] + xs + p[-2] * xs ** 2 + p[-1] * extra - y
 
-    p = np.concatenate(([1.0], [y[dc == (1 << k)].mean() - 1 for k in range(BITS)], [0.0]))
+    p = np.concatenate(([1.0], [y[dc == (1 << k)].mean() - 1 for k in range(BITS)], [0.0, 0.0]))
     damping = 1e-3
     cost = np.sum(residual(p) ** 2)
     for _ in range(count(iterations, "iterations")):
         xs = b @ p[1:1 + BITS]
-        jac = np.column_stack([np.ones_like(xs), b * (1 + 2 * p[-1] * xs)[:, None], xs ** 2])
+        jac = np.column_stack([np.ones_like(xs), b * (1 + 2 * p[-2] * xs)[:, None], xs ** 2, extra])
         a_mat = jac.T @ jac
         step = np.linalg.solve(a_mat + damping * np.diag(np.diag(a_mat)), -jac.T @ residual(p))
         trial = np.sum(residual(p + step) ** 2)
@@ -166,8 +169,8 @@ def fit_band_table(dense_level, dense_codes, dense_periods, sparse, iterations: 
     for lv, (codes, periods) in sparse.items():
         c = _codes(codes, f"codes at {lv}")
         p = vector(periods, f"periods at {lv}", 1)
-        if p.size != c.size or np.unique(c).size < 3:
-            raise MeasureError(f"the level {lv} needs three or more distinct codes with a period each")
+        if p.size != c.size or np.unique(c).size < 4 or np.all(_bits(c).sum(axis=1) < 2):
+            raise MeasureError(f"the level {lv} needs four or more distinct codes, one with two bits on")
         if np.any(p <= 0):
             raise MeasureError("a period is zero or negative")
         levels[scalar(lv, "level")] = (c, p)
@@ -175,11 +178,12 @@ def fit_band_table(dense_level, dense_codes, dense_periods, sparse, iterations: 
     coefs, worst = [], 0.0
     for lv in order:
         c, p = levels[lv]
-        xs = _bits(c) @ x / unit
-        a_mat = np.column_stack([np.ones_like(xs), xs, xs ** 2])
+        bits = _bits(c)
+        xs = bits @ x / unit
+        a_mat = np.column_stack([np.ones_like(xs), xs, xs ** 2, np.maximum(bits.sum(axis=1) - 1, 0)])
         cf = np.linalg.lstsq(a_mat, p / unit, rcond=None)[0]
         worst = max(worst, float(np.max(np.abs(a_mat @ cf - p / unit) / (p / unit))))
-        coefs.append(cf * np.array([unit, 1.0, 1 / unit]))
+        coefs.append(cf * np.array([unit, 1.0, 1 / unit, unit]))
     coefs = np.array(coefs)
     if np.any(coefs[:, 0] <= 0) or np.any(coefs[:, 1] <= 0):
         raise MeasureError("the fitted band table has a non-physical period law")

@@ -66,14 +66,16 @@ def test_a_level_that_has_not_settled_raises():
 UNITS = np.array([13.7, 29.5, 62.6, 127.6, 258.3]) * 1e-12    # bits 0..4, not binary
 
 
-def law(codes, t0, a, g):
-    x = ((np.asarray(codes)[:, None] >> np.arange(5)) & 1) @ UNITS
-    return t0 + a * x + g * x * x
+def law(codes, t0, a, g, e):
+    bits = (np.asarray(codes)[:, None] >> np.arange(5)) & 1
+    x = bits @ UNITS
+    return t0 + a * x + g * x * x + e * np.maximum(bits.sum(axis=1) - 1, 0)
 
 
-LAWS = {0.40: (130e-12, 1.31, 9.4e7), 0.44: (102.5e-12, 1.0, 9.6e7), 0.47: (90e-12, 0.83, 1.15e8)}
+LAWS = {0.40: (130e-12, 1.31, 9.4e7, 8e-12), 0.44: (102.5e-12, 1.0, 9.6e7, 7e-12),
+        0.47: (90e-12, 0.83, 1.15e8, 6e-12)}
 DENSE = [0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31]
-SPARSE = [2, 8, 16, 24]
+SPARSE = [2, 8, 12, 16, 24]
 
 
 def test_band_fit_recovers_a_known_law():
@@ -103,5 +105,7 @@ def test_band_fit_without_every_bit_or_with_a_bad_code_raises(codes):
 def test_band_fit_with_a_thin_level_raises():
     with pytest.raises(MeasureError):
         fit_band_table(0.44, DENSE, law(DENSE, *LAWS[0.44]), {0.40: ([2, 8], law([2, 8], *LAWS[0.40]))})
+    with pytest.raises(MeasureError):                       # no code with two bits on
+        fit_band_table(0.44, DENSE, law(DENSE, *LAWS[0.44]), {0.40: ([1, 2, 8, 16], law([1, 2, 8, 16], *LAWS[0.40]))})
     with pytest.raises(MeasureError):
         fit_band_table(0.44, DENSE, -law(DENSE, *LAWS[0.44]), {})

@@ -417,3 +417,68 @@ cross-coupled latch across their outputs a and b makes them switch together at t
 crossing. The input NMOS, with only vreg on its gate, is wider than the PMOS, and the input PMOS
 stays weakly on (about 2 uA a fin) until the latch pulls that side low. clk_int is taken one
 inverter later for a short latency, out after a tapered chain into 25 fF. vreg is not used.
+
+## Model
+
+### Model bench: the band bank's bits do not add
+- What: a band table fitted as a straight line in the code missed the measured periods by up to 4%
+  at tt; a polynomial in the bits' own weights still missed them by 2.35% at tt and 4.22% at ss
+  (code 0 and code 4 worst), and the line ran at 4.91 GHz where the table put 5 GHz (tt, band 7).
+- Cause: the bits do not weigh 1, 2, 4, 8, 16 (an off bit keeps part of its capacitor through its
+  switch, the small bits most), and any two bits on together slow the line by 5 to 17 ps more than
+  each alone, about the same for every pair, so no function of a summed load fits.
+- Fix: the period law carries a term for each bit on beyond the first (measure/blockfit.py), and
+  each level other than 0.44 V measures five codes, two of them with two bits on.
+- Run: `make model` and `python3 benches/model.py --corner ss`; the fit's error is printed.
+
+### Model bench: the regulator's slow tail sets the windows
+- What: after a 40 mV step of vctrl the line's frequency kept rising by 0.2% over 2 ns and was
+  settled to 0.02% only after about 7 ns.
+- Cause: the decap's zero (Rz Cdec = 1.2 ns) leaves a slow tail of about 1.5% of a step at vreg.
+- Fix: the band table steps vctrl by 20 mV at most and waits 2.5 ns after each step (5 ns from the
+  line's start); the kick run needs no wait, because the tail moves the kicked and the free run
+  alike.
+- Run: a 25 ns line run at tt (band 5, vctrl 0.40 -> 0.44 V), now the band table of `make model`.
+
+### Model bench: windows sized for tt missed periods at ss
+- What: at ss the band table stopped with "1 whole periods found; at least 2 are needed", and some
+  windows at tt started inside the period in which the band code switched.
+- Cause: the windows were sized from tt's periods with 30% to spare; the line at ss is about 1.37x
+  slower, and one estimated period after a code switch can end before the first whole period.
+- Fix: the estimate scales with the corner (SPEED in benches/model.py) and each window waits 1.5
+  estimated periods after a code switch and spans two.
+- Run: `python3 benches/model.py --corner ss`.
+
+### Model bench: the pfd's operating point at ff
+- What: the short pfd run that measures its load on the line stopped at ff, -40 C, with
+  "Timestep too small" at the first time point, also with rshunt and stepping.
+- Cause: the operating point of the whole pfd (latches, the trim bank's floating switch nodes) does
+  not converge at ff, -40 C.
+- Fix: the run starts from rest (uic); its gates settle long before the first input edge at 100 ps.
+  At tt the load reads 0.650 fF either way.
+- Run: `python3 benches/model.py --corner ff`.
+
+### Model: vc_preset from power-up takes longer than the sequence waits
+- What: vctrl reaches vc_preset within 1 mV 403 ns after en rises at tt and 518 ns at ss (from 0 V,
+  the bias cell starting too); the sequence waits 72 cycles (288 ns) before the band search, and the
+  step to vc_step took 176 ns at tt and 252 ns at ss against its 60-cycle (240 ns) wait.
+- Cause: the 231-264 ns the sequence was sized for were measured from 0.30 V with the bias cell
+  already running.
+- Fix: none in the model; it hands the measured times to the logic's cold start (Fit.t_preset,
+  t_step), which still locked at every N. Longer waits would fit the 4 us limit (lock 3.39 us).
+- Run: `make model` (tt) and `python3 benches/model.py --corner ss`, the settling run.
+
+### Model: a kv count's error of one
+- What: with the counts of the first gain rule (ln of the count ratio) the model's rendering of the
+  sequence picked gain 4 where the count's difference was one short (tt N = 15, 16, 19, 20), beta
+  0.28-0.30 and peaking 1.002 dB at tt, 1.025 dB at ff.
+- Cause: the kv count is the secant from vc_preset to vc_step, above the lock vctrl, where kv is
+  about 10% higher, and Icp at tt is 4% above its nominal 41 uA, so beta lands above the 0.23 the
+  rule aims at.
+- Fix: none in the model. The logic's rule, which the model now follows (kv as the count
+  difference over count_low, rtl/README.md), gives beta 0.21-0.25 with the difference off by one.
+- Run: `make model` (tt) before the logic landed, and after.
+
+### Model bench: benches/model.py is not importable as `model`
+- The bench shares its name with the package model/, so `import model` finds the package. The loop
+  bench loads it by path (importlib.util.spec_from_file_location), as `benches/loop.py` does.
