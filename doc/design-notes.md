@@ -428,8 +428,12 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   switch, the small bits most), and any two bits on together slow the line by 5 to 17 ps more than
   each alone, about the same for every pair, so no function of a summed load fits.
 - Fix: the period law carries a term for each bit on beyond the first (measure/blockfit.py), and
-  each level other than 0.44 V measures five codes, two of them with two bits on.
-- Run: `make model` and `python3 benches/model.py --corner ss`; the fit's error is printed.
+  each level other than 0.44 V measures five codes, two of them with two bits on. The fit now misses
+  by 1.51% / 3.29% / 0.70% at tt / ss / ff (code 1, at 9 GHz and more), and by 0.60% / 1.80% /
+  0.23% over the points at 2.1-6.0 GHz; the line ran at 5.003 GHz where the table put 5 GHz at tt
+  (5.083 GHz at ss), and kv measured there agrees with the table's within 0.8%.
+- Run: `make model` and `python3 benches/model.py --corner ss` / `--corner ff`; the fit's errors
+  are printed.
 
 ### Model bench: the regulator's slow tail sets the windows
 - What: after a 40 mV step of vctrl the line's frequency kept rising by 0.2% over 2 ns and was
@@ -468,16 +472,20 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   t_step), which still locked at every N. Longer waits would fit the 4 us limit (lock 3.39 us).
 - Run: `make model` (tt) and `python3 benches/model.py --corner ss`, the settling run.
 
-### Model: a kv count's error of one
-- What: with the counts of the first gain rule (ln of the count ratio) the model's rendering of the
-  sequence picked gain 4 where the count's difference was one short (tt N = 15, 16, 19, 20), beta
-  0.28-0.30 and peaking 1.002 dB at tt, 1.025 dB at ff.
+### Model: the gain code puts beta above its target, and peaking over 1 dB at ss
+- What: with the logic's own codes (its cold start around the fit) beta lands at 0.26-0.31 instead
+  of 0.23: peaking 1.035 dB at ss (N = 15, gain 5, beta 0.306), 0.984 dB at tt (N = 18, count bias
+  -1, gain 3, beta 0.291), 0.966 dB at ff; the row's limit is 1 dB. The logic picks one code above
+  the model's rendering of its rule at 7 of 11 N at ss and 4 at tt.
 - Cause: the kv count is the secant from vc_preset to vc_step, above the lock vctrl, where kv is
-  about 10% higher, and Icp at tt is 4% above its nominal 41 uA, so beta lands above the 0.23 the
-  rule aims at.
-- Fix: none in the model. The logic's rule, which the model now follows (kv as the count
-  difference over count_low, rtl/README.md), gives beta 0.21-0.25 with the difference off by one.
-- Run: `make model` (tt) before the logic landed, and after.
+  8-10% higher; Icp at tt is 4% above its nominal 41 uA; the gain code's steps are 14% apart; and at
+  ss the step to vc_step settles in 252 ns against the sequence's 240 ns wait, so the high count is
+  still short (the edge model settles vctrl with a time constant of t_step / 5).
+- Fix: none in the model (it reports what the logic does). For the logic: aim the rule at about
+  0.21, which puts the secant's bias inside the window, and wait at least the measured t_step at ss
+  (about 64 cycles) before the high count.
+- Run: `python3 benches/model.py --corner ss`, `make model` (tt), `--corner ff`. Before the logic
+  landed, the model's own rendering with the log of the count ratio gave 1.002 dB at tt.
 
 ### Model bench: benches/model.py is not importable as `model`
 - The bench shares its name with the package model/, so `import model` finds the package. The loop

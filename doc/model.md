@@ -1,0 +1,94 @@
+# Phase-domain model
+
+The model predicts the loop's bandwidth, peaking, lock time and random jitter at a corner from short
+block runs at that corner. `make model` (benches/model.py) runs the blocks, writes the fit
+(model/params.py, `Fit`) into its run folder, hands it to the logic's cold start and prints the four
+figures. The model never runs a simulation; every number it uses comes from the fit.
+
+## Parts
+
+| part | file | content |
+|---|---|---|
+| tracking loop | model/zdomain.py | one update a reference cycle with the regulator's lag; step response, exact -3 dB bandwidth, the jitter transfer to the output edges and its peaking |
+| operating point | model/operating.py | line frequency and kv from the band table, lock vctrl, the logic's band search and gain rule, beta at the lock point |
+| noise | model/noise.py | output density of each source through the loop, rms jitter, phase noise |
+| edge level | model/edge.py | the blocks edge by edge, for the logic's bench (written with the logic) |
+| fit | model/params.py | the parameters the bench hands over, as JSON |
+
+The tracking loop is e[k] = -beta (1 - beta)^(k-1) e0 after a reference step e0, with
+beta = Icp kv / (C_lf fref). vreg follows vctrl through the regulator's pole, so a cycle's N edges
+see only part of a new vctrl, and the rest the next cycle (`lag_constants`). The bandwidth is the
+exact -3 dB point of H(z) = beta L(z) / (z - 1 + beta L(z)). The peaking is the largest gain from
+the reference's phase to the output edges' time deviation at the same frequency, 10 kHz to fref/2:
+the injected edge passes straight through, and the loop's correction builds up over the N - 1 edges
+that follow.
+
+Noise enters the same loop as three kinds of input: the line's timing rate (the line's own devices,
+and the regulator's output noise times kv), accumulated from each injection; the pump's current
+noise over Icp, a time error once a cycle; and the reference path's jitter on each injected edge.
+The output's density at f adds every input frequency f + l fref that the edges fold onto f.
+Random jitter from this model is an estimate: ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+## Block runs
+
+Every run includes the corner's header and the blocks' netlists ($SIGNOFF_HEADER and
+$SIGNOFF_NETLIST under signoff); codes and controls come through kit buffers.
+
+| run | blocks | gives |
+|---|---|---|
+| pfd load | pfd, its line inputs swung by the bench from rest | charge over swing on fb_p, fb_n, pre_p, pre_n: the ring's load in the line runs |
+| band table | bias, regulator, ring, out_buffer (25 fF, counter input), pfd load | line frequency at 13 codes at 0.44 V and 5 codes at 0.40, 0.42, 0.46, 0.48 V; `band_f` for all 32 codes by a fit whose error is printed |
+| settling | bias, loop_filter (preset on), pump, regulator, from power-up | `vc_preset`, `vc_step`, `t_preset`, `t_step` (within 1 mV) |
+| operating point | as the band table, at the N = 20 band and lock vctrl +- 5 mV | kv measured against the table's, the line's current and incremental resistance |
+| pump | pump, loop_filter, regulator input, bias (switched capacitor averaged) | `icp` at each gain code (DC, vctrl 0.35-0.50 V), `c_lf` (AC at 1 MHz), the pump's noise with up and dn on (.noise) |
+| regulator | bias, regulator, the line as its incremental resistance | `reg_pole` (vctrl to vreg, -3 dB), vreg's noise with and without the bias cell's (.noise) |
+| kicks | as the band table, at the N = 20 point | 36 charge kicks of 0.5 fC on s1p, out_p and fb_n (12 phases each) against a run without kicks: dphi/dq |
+| frozen points | ring, its eight stage nodes held at the free run's values at each kick | each probed node's noise current at that phase (.noise): white and flicker parts |
+
+The line's timing-rate density sums, over the stage nodes, the mean of (dphi/dq)^2 times the node's
+white noise and the square of the mean of dphi/dq times the root of its flicker coefficient; s1p
+stands for stage 1, out_p for stages 2 and 3 (banked), fb_n for stage 4.
+
+Not measured by the bench: the detector's reset overlap (T_on = 62 ps, the first whole-loop run at
+tt), which scales the pump's noise; the reference path's jitter, estimated as six line stage
+transitions of the line's own white noise; the untrimmed offset and the trim table, which stay
+nominal (0 ps, 0.156 ps a code) for the logic's cold start.
+
+## Results
+
+Model figures, schematic blocks, wire = 1, from `make model` (tt) and
+`python3 benches/model.py --corner ss` / `--corner ff`, one ngspice thread.
+
+| corner | bw_mhz, N = 10..20 (8-25) | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time |
+|---|---|---|---|---|---|---|
+| tt | 9.31-10.74 | 0.984 | 3.390 | 0.963 | 1.51% (0.60% at 2.1-6 GHz) | 7.3 min |
+| ss | 10.18-11.11 | **1.035, not met** | 3.398 | 1.080 | 3.29% (1.80%) | 7.4 min |
+| ff | 9.76-12.89 | 0.966 | 3.390 | 0.892 | 0.70% (0.23%) | 5.6 min |
+
+bw_mhz is printed once for each N: of the cases the bench runs (the logic's cold start with its
+count bias -1, 0 and +1, and its gain rule with the kv count's difference off by one), the one
+nearest an end of the window. peaking_db is the worst over all N and cases; lock_us the slowest
+cold start. The logic's gain code puts beta at 0.26-0.31, above its 0.23 target, which costs the
+peaking row at ss (doc/design-notes.md, "the gain code puts beta above its target").
+
+With the loop capacitor at half its value (the fault `tests/faults/loop_filter_half_capacitor.patch`),
+C_lf reads 2.00 pF and bw_mhz 25.9-29.2 MHz at tt, outside 8-25 MHz at every N, and peaking
+1.66 dB.
+
+## Jitter budget at 5 GHz (tt, estimate)
+
+10 kHz to 125 MHz, N = 20, the band and gain code of the logic's cold start. The phase noise by
+source is in `doc/phase_noise.png` (`make model`).
+
+| source | budget (ps rms) | model (ps rms) |
+|---|---|---|
+| line (ISF and .noise), accumulated over N cycles | 1.5 | 0.557 |
+| pump, S = (T_on/T_ref)(S_P + S_N), with the bias cell's nb_cp | 0.8 | 0.526 |
+| regulator output noise through kv | 0.8 | 0.547 |
+| bias cell through the regulator's tail | 0.5 (with the next row) | 0.058 |
+| reference path, trim and mux (scaled from the line's noise) | | 0.196 |
+| root sum of squares (limit 4, stretch 3) | 1.9 | 0.963 |
+
+At ss the total is 1.080 ps and at ff 0.892 ps. The pump's flicker noise sets the phase noise below
+about 3 MHz; the line and the regulator set it above.
