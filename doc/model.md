@@ -50,6 +50,11 @@ The line's timing-rate density sums, over the stage nodes, the mean of (dphi/dq)
 white noise and the square of the mean of dphi/dq times the root of its flicker coefficient; s1p
 stands for stage 1, out_p for stages 2 and 3 (banked), fb_n for stage 4.
 
+The ISF's mean, which sets how flicker reaches the line's phase, is the small difference of its two
+lobes, so the line's flicker term is uncertain (it moved by a factor of 60 between a 2 ps and a 1 ps
+step in the kick run at tt, while the white term moved by 1.3%); the line's jitter over 10 kHz to
+125 MHz comes from its white part.
+
 Not measured by the bench: the detector's reset overlap (T_on = 62 ps, the first whole-loop run at
 tt), which scales the pump's noise; the reference path's jitter, estimated as six line stage
 transitions of the line's own white noise; the untrimmed offset and the trim table, which stay
@@ -62,9 +67,9 @@ Model figures, schematic blocks, wire = 1, from `make model` (tt) and
 
 | corner | bw_mhz, N = 10..20 (8-25) | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time |
 |---|---|---|---|---|---|---|
-| tt | 9.31-10.74 | 0.984 | 3.390 | 0.963 | 1.51% (0.60% at 2.1-6 GHz) | 7.3 min |
-| ss | 10.18-11.11 | **1.035, not met** | 3.398 | 1.080 | 3.29% (1.80%) | 7.4 min |
-| ff | 9.76-12.89 | 0.966 | 3.390 | 0.892 | 0.70% (0.23%) | 5.6 min |
+| tt | 9.31-10.74 | 0.984 | 3.390 | 0.961 | 1.51% (0.60% at 2.1-6 GHz) | 10.0 min |
+| ss | 10.18-11.11 | **1.035, not met** | 3.398 | 1.075 | 3.29% (1.80%) | 8.9 min |
+| ff | 9.76-12.89 | 0.966 | 3.390 | 0.893 | 0.70% (0.23%) | 8.8 min |
 
 bw_mhz is printed once for each N: of the cases the bench runs (the logic's cold start with its
 count bias -1, 0 and +1, and its gain rule with the kv count's difference off by one), the one
@@ -72,9 +77,9 @@ nearest an end of the window. peaking_db is the worst over all N and cases; lock
 cold start. The logic's gain code puts beta at 0.26-0.31, above its 0.23 target, which costs the
 peaking row at ss (doc/design-notes.md, "the gain code puts beta above its target").
 
-With the loop capacitor at half its value (the fault `tests/faults/loop_filter_half_capacitor.patch`),
-C_lf reads 2.00 pF and bw_mhz 25.9-29.2 MHz at tt, outside 8-25 MHz at every N, and peaking
-1.66 dB.
+With the loop capacitor at half its value (`tests/faults/loop_filter_half_capacitor.patch` applied
+to a copy, then `python3 benches/model.py --corner tt` there), C_lf reads 2.00 pF and bw_mhz
+25.9-38.0 MHz, outside 8-25 MHz at every N, with peaking 1.95 dB.
 
 ## Jitter budget at 5 GHz (tt, estimate)
 
@@ -83,12 +88,12 @@ source is in `doc/phase_noise.png` (`make model`).
 
 | source | budget (ps rms) | model (ps rms) |
 |---|---|---|
-| line (ISF and .noise), accumulated over N cycles | 1.5 | 0.557 |
+| line (ISF and .noise), accumulated over N cycles | 1.5 | 0.554 |
 | pump, S = (T_on/T_ref)(S_P + S_N), with the bias cell's nb_cp | 0.8 | 0.526 |
 | regulator output noise through kv | 0.8 | 0.547 |
 | bias cell through the regulator's tail | 0.5 (with the next row) | 0.058 |
-| reference path, trim and mux (scaled from the line's noise) | | 0.196 |
-| root sum of squares (limit 4, stretch 3) | 1.9 | 0.963 |
+| reference path, trim and mux (scaled from the line's noise) | | 0.195 |
+| root sum of squares (limit 4, stretch 3) | 1.9 | 0.961 |
 
-At ss the total is 1.080 ps and at ff 0.892 ps. The pump's flicker noise sets the phase noise below
+At ss the total is 1.075 ps and at ff 0.893 ps. The pump's flicker noise sets the phase noise below
 about 3 MHz; the line and the regulator set it above.
