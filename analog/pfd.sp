@@ -18,11 +18,11 @@ Nr2n r2 r1 vss vss nmos_lvt nfin=2 nf=2 $ r2 = ref, drives the 12+16-fin level s
 Nr2p r2 r1 vdd vdd pmos_lvt nfin=3 nf=2 $ 6 p-fins, 2:3
 Nr2tn r2t vdd r1 vss nmos_lvt nfin=2 nf=2 $ transmission gate: r2t = not ref, one gate delay like r2
 Nr2tp r2t vss r1 vdd pmos_lvt nfin=3 nf=2 $ transmission gate, p half
-Nlvpn lvl_p r2 vss vss nmos_lvt nfin=3 nf=4 $ level stage on vreg (lvl_p = not ref): half a main inverter
+Nlvpn lvl_p r2 vss vss nmos_lvt nfin=3 nf=4 $ level stage on vreg (lvl_p = not ref), half-size
 Nlvpp lvl_p r2 vreg vreg pmos_lvt nfin=4 nf=4 $ so the copy of stage 3 sees a ring-like edge
 Nlvnn lvl_n r2t vss vss nmos_lvt nfin=3 nf=4 $ lvl_n = ref, same
 Nlvnp lvl_n r2t vreg vreg pmos_lvt nfin=4 nf=4 $ same
-Nrep1 rep_p lvl_p vss vss nmos_lvt nfin=3 nf=8 $ copy of stage 3 (rep_p as pre_p): 24 n-fins as the ring
+Nrep1 rep_p lvl_p vss vss nmos_lvt nfin=3 nf=8 $ copy of stage 3 (rep_p as pre_p): 24 n-fins
 Nrep2 rep_p lvl_p vreg vreg pmos_lvt nfin=4 nf=8 $ 32 p-fins as the ring
 Nrep3 rep_n lvl_n vss vss nmos_lvt nfin=3 nf=8 $ rep_n as pre_n
 Nrep4 rep_n lvl_n vreg vreg pmos_lvt nfin=4 nf=8 $ as the ring
@@ -98,59 +98,67 @@ Nqd3 qdn qdp vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 
 * delay trim (ref path) and its twin (fb path)
-* ref_t = ref_r through two inverters; the inner node tr carries 127 equal units. A unit is a NAND2
-* of tr and its code line, one fin a device, whose output goes nowhere: enabled, its output swings
-* and the Miller charge loads tr; disabled, its output stays high. The charge comes from the rails,
-* never from a code line, so a line's driver does not weigh its bit. Bit k is 2^k units (fingers of
-* one NAND, each output stub with its own wire); the sign bit's 64 units are enabled while trim6 is
-* low. Gate loads do not follow cscale, so the step spreads only as the driver does from ss to ff.
-* The twin carries 64 units enabled and 63 disabled, as code 0 does.
-Nt1n tr ref_r vss vss nmos_lvt nfin=2 nf=1 $ weak driver so that a unit moves the delay
-Nt1p tr ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
+* ref_t = ref_r through two gates; the inner node tr carries 127 equal units. A unit is a
+* NAND2 of tr and its code line, two fingers of one fin a device (a single finger has twice the
+* shared diffusion a finger and weighed 40% less at ss), whose output goes nowhere. Enabled, its
+* output swings and the Miller charge loads tr; disabled, its output stays high. The charge comes
+* from the rails, never from a code line, so a line's driver does not weigh its bit. Bit k is 2^k
+* units (fingers of one NAND, each output stub with its own wire); the sign bit's 64 units are
+* enabled while trim6 is low. Gate loads do not follow cscale, and the step stays within about 10%
+* from ss to ff. The twin carries 64 units enabled and 63 disabled, as code 0 does.
+* The driver is a NAND2 with opened, and so is the twin's: each passes one edge a reference cycle
+* from the same static state. Left toggling at the line rate, the twin's slow node never settled
+* and ran 9 ps ahead of the trim at 5 GHz.
+Nt1n tr ref_r t1x vss nmos_lvt nfin=2 nf=4 $ NAND2 driver: series n, 8 fins (as 4 fins alone)
+Nt1m t1x opened vss vss nmos_lvt nfin=2 nf=4 $ series n on opened
+Nt1p tr ref_r vdd vdd pmos_lvt nfin=3 nf=2 $ 6 fins, 2:3 against the series pair
+Nt1q tr opened vdd vdd pmos_lvt nfin=3 nf=2 $ p on opened
 Nt2n ref_t tr vss vss nmos_lvt nfin=2 nf=1 $ second inverter: ref_t = ref_r delayed
 Nt2p ref_t tr vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
-Ntu0a tu0 tr tx0 vss nmos_lvt nfin=1 nf=1 $ bit 0: 1 unit, one fin each
-Ntu0b tx0 trim0 vss vss nmos_lvt nfin=1 nf=1 $ NAND2 series n, gated by the code
-Ntu0c tu0 tr vdd vdd pmos_lvt nfin=1 nf=1 $ NAND2 p on tr
-Ntu0d tu0 trim0 vdd vdd pmos_lvt nfin=1 nf=1 $ NAND2 p on the code: holds the output high
-Ntu1a tu1 tr tx1 vss nmos_lvt nfin=1 nf=2 $ bit 1: 2 units, one fin each
-Ntu1b tx1 trim1 vss vss nmos_lvt nfin=1 nf=2 $ NAND2 series n, gated by the code
-Ntu1c tu1 tr vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on tr
-Ntu1d tu1 trim1 vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on the code: holds the output high
-Ntu2a tu2 tr tx2 vss nmos_lvt nfin=1 nf=4 $ bit 2: 4 units, one fin each
-Ntu2b tx2 trim2 vss vss nmos_lvt nfin=1 nf=4 $ NAND2 series n, gated by the code
-Ntu2c tu2 tr vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on tr
-Ntu2d tu2 trim2 vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on the code: holds the output high
-Ntu3a tu3 tr tx3 vss nmos_lvt nfin=1 nf=8 $ bit 3: 8 units, one fin each
-Ntu3b tx3 trim3 vss vss nmos_lvt nfin=1 nf=8 $ NAND2 series n, gated by the code
-Ntu3c tu3 tr vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on tr
-Ntu3d tu3 trim3 vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on the code: holds the output high
-Ntu4a tu4 tr tx4 vss nmos_lvt nfin=1 nf=16 $ bit 4: 16 units, one fin each
-Ntu4b tx4 trim4 vss vss nmos_lvt nfin=1 nf=16 $ NAND2 series n, gated by the code
-Ntu4c tu4 tr vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on tr
-Ntu4d tu4 trim4 vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on the code: holds the output high
-Ntu5a tu5 tr tx5 vss nmos_lvt nfin=1 nf=32 $ bit 5: 32 units, one fin each
-Ntu5b tx5 trim5 vss vss nmos_lvt nfin=1 nf=32 $ NAND2 series n, gated by the code
-Ntu5c tu5 tr vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on tr
-Ntu5d tu5 trim5 vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on the code: holds the output high
-Ntu6a tu6 tr tx6 vss nmos_lvt nfin=1 nf=64 $ sign: 64 units, enabled while trim6 is low, one fin each
-Ntu6b tx6 trim6b vss vss nmos_lvt nfin=1 nf=64 $ NAND2 series n, gated by the code
-Ntu6c tu6 tr vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on tr
-Ntu6d tu6 trim6b vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on the code: holds the output high
-Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=1 $ trim6 inverter (static)
-Nt6p trim6b trim6 vdd vdd pmos_lvt nfin=3 nf=1 $ trim6 inverter
-Nf1n fr fb_r vss vss nmos_lvt nfin=2 nf=1 $ fb twin of the trim stage
-Nf1p fr fb_r vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
+Ntu0a tu0 tr tx0 vss nmos_lvt nfin=1 nf=2 $ bit 0: 1 unit, two fingers of one fin each
+Ntu0b tx0 trim0 vss vss nmos_lvt nfin=1 nf=2 $ NAND2 series n, gated by the code
+Ntu0c tu0 tr vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on tr
+Ntu0d tu0 trim0 vdd vdd pmos_lvt nfin=1 nf=2 $ NAND2 p on the code: holds the output high
+Ntu1a tu1 tr tx1 vss nmos_lvt nfin=1 nf=4 $ bit 1: 2 units, two fingers of one fin each
+Ntu1b tx1 trim1 vss vss nmos_lvt nfin=1 nf=4 $ NAND2 series n, gated by the code
+Ntu1c tu1 tr vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on tr
+Ntu1d tu1 trim1 vdd vdd pmos_lvt nfin=1 nf=4 $ NAND2 p on the code: holds the output high
+Ntu2a tu2 tr tx2 vss nmos_lvt nfin=1 nf=8 $ bit 2: 4 units, two fingers of one fin each
+Ntu2b tx2 trim2 vss vss nmos_lvt nfin=1 nf=8 $ NAND2 series n, gated by the code
+Ntu2c tu2 tr vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on tr
+Ntu2d tu2 trim2 vdd vdd pmos_lvt nfin=1 nf=8 $ NAND2 p on the code: holds the output high
+Ntu3a tu3 tr tx3 vss nmos_lvt nfin=1 nf=16 $ bit 3: 8 units, two fingers of one fin each
+Ntu3b tx3 trim3 vss vss nmos_lvt nfin=1 nf=16 $ NAND2 series n, gated by the code
+Ntu3c tu3 tr vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on tr
+Ntu3d tu3 trim3 vdd vdd pmos_lvt nfin=1 nf=16 $ NAND2 p on the code: holds the output high
+Ntu4a tu4 tr tx4 vss nmos_lvt nfin=1 nf=32 $ bit 4: 16 units, two fingers of one fin each
+Ntu4b tx4 trim4 vss vss nmos_lvt nfin=1 nf=32 $ NAND2 series n, gated by the code
+Ntu4c tu4 tr vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on tr
+Ntu4d tu4 trim4 vdd vdd pmos_lvt nfin=1 nf=32 $ NAND2 p on the code: holds the output high
+Ntu5a tu5 tr tx5 vss nmos_lvt nfin=1 nf=64 $ bit 5: 32 units, two fingers of one fin each
+Ntu5b tx5 trim5 vss vss nmos_lvt nfin=1 nf=64 $ NAND2 series n, gated by the code
+Ntu5c tu5 tr vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on tr
+Ntu5d tu5 trim5 vdd vdd pmos_lvt nfin=1 nf=64 $ NAND2 p on the code: holds the output high
+Ntu6a tu6 tr tx6 vss nmos_lvt nfin=1 nf=128 $ sign: 64 units, enabled while trim6 is low
+Ntu6b tx6 trim6b vss vss nmos_lvt nfin=1 nf=128 $ NAND2 series n, gated by the code
+Ntu6c tu6 tr vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on tr
+Ntu6d tu6 trim6b vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on the code: holds the output high
+Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=2 $ trim6 inverter, 4 fins: drives 128 gates
+Nt6p trim6b trim6 vdd vdd pmos_lvt nfin=3 nf=2 $ trim6 inverter, 6 fins
+Nf1n fr fb_r f1x vss nmos_lvt nfin=2 nf=4 $ fb twin of the trim driver
+Nf1m f1x opened vss vss nmos_lvt nfin=2 nf=4 $ fb twin
+Nf1p fr fb_r vdd vdd pmos_lvt nfin=3 nf=2 $ fb twin
+Nf1q fr opened vdd vdd pmos_lvt nfin=3 nf=2 $ fb twin
 Nf2n fb_t fr vss vss nmos_lvt nfin=2 nf=1 $ fb twin
 Nf2p fb_t fr vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
-Nfu1a fu1 fr fx1 vss nmos_lvt nfin=1 nf=64 $ twin: 64 units enabled
-Nfu1b fx1 vdd vss vss nmos_lvt nfin=1 nf=64 $ twin
-Nfu1c fu1 fr vdd vdd pmos_lvt nfin=1 nf=64 $ twin
-Nfu1d fu1 vdd vdd vdd pmos_lvt nfin=1 nf=64 $ twin (off)
-Nfu0a fu0 fr fx0 vss nmos_lvt nfin=1 nf=63 $ twin: 63 units disabled
-Nfu0b fx0 vss vss vss nmos_lvt nfin=1 nf=63 $ twin (off)
-Nfu0c fu0 fr vdd vdd pmos_lvt nfin=1 nf=63 $ twin
-Nfu0d fu0 vss vdd vdd pmos_lvt nfin=1 nf=63 $ twin
+Nfu1a fu1 fr fx1 vss nmos_lvt nfin=1 nf=128 $ twin: 64 units enabled
+Nfu1b fx1 vdd vss vss nmos_lvt nfin=1 nf=128 $ twin
+Nfu1c fu1 fr vdd vdd pmos_lvt nfin=1 nf=128 $ twin
+Nfu1d fu1 vdd vdd vdd pmos_lvt nfin=1 nf=128 $ twin (off)
+Nfu0a fu0 fr fx0 vss nmos_lvt nfin=1 nf=126 $ twin: 63 units disabled
+Nfu0b fx0 vss vss vss nmos_lvt nfin=1 nf=126 $ twin (off)
+Nfu0c fu0 fr vdd vdd pmos_lvt nfin=1 nf=126 $ twin
+Nfu0d fu0 vss vdd vdd pmos_lvt nfin=1 nf=126 $ twin
 
 * enable and clear
 * enok = en_inj and ref_ok; clr = fbdiv or not enok (holds the detector and the fb window clear);
@@ -181,9 +189,11 @@ Nar6 arm arm_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
 * its delay, and the time the edge needs to leave it, is the same at every band code.
 * close (C-element): ref_r, and pre_r or fb_r. pre_r is stage 3's edge, one stage before fb_p's,
 * so the close does not wait on the last stage; fb_r stands in where stage 3, which carries the
-* band bank, turns a short pulse into a runt (a high code with the reference early). enok low also
-* closes. slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok),
-* c_b = not(ref_r and (pre_r or fb_r)).
+* band bank, turns a short pulse into a runt (a high code with the reference early). A reference
+* so early that the line's own pulse dies in the ring would leave the mux on ref for good: the
+* detector's reset (done, at the latest its timeout) then closes the slot. enok low also closes.
+* slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok),
+* c_b = not(ref_r and (pre_r or fb_r or done)).
 * The set waits two more gate delays (fbo) so that the slot opens at least T/16 after the edge has
 * left stage 1 at N = 10 and ff, where stage 1 takes about 15 ps and the logic is fastest.
 Nfo1n fbo1 fb_nr vss vss nmos_lvt nfin=1 nf=1 $ open delay, minimum inverter
@@ -204,12 +214,14 @@ Nss3 ss2 fbd_b vss vss nmos_lvt nfin=3 nf=1 $ NAND3
 Nss4 set_b fbo vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
 Nss5 set_b arm vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
 Nss6 set_b fbd_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Ncc1 c_b ref_r cc1 vss nmos_lvt nfin=3 nf=1 $ OAI21: ref_r in series with (pre_r or fb_r)
-Ncc2 cc1 pre_r vss vss nmos_lvt nfin=3 nf=1 $ OAI21
-Ncc2f cc1 fb_r vss vss nmos_lvt nfin=3 nf=1 $ OAI21, fb side
-Ncc3 c_b ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
-Ncc4 c_b pre_r cc4 vdd pmos_lvt nfin=3 nf=2 $ OAI21 p, series pair 6 fins
-Ncc4f cc4 fb_r vdd vdd pmos_lvt nfin=3 nf=2 $ OAI21 p, series pair
+Ncc1 c_b ref_r cc1 vss nmos_lvt nfin=3 nf=1 $ OAI31: ref_r in series with (pre_r or fb_r or done)
+Ncc2 cc1 pre_r vss vss nmos_lvt nfin=3 nf=1 $ OAI31
+Ncc2f cc1 fb_r vss vss nmos_lvt nfin=3 nf=1 $ OAI31, fb side
+Ncc2d cc1 done vss vss nmos_lvt nfin=2 nf=1 $ OAI31, detector reset (static by then)
+Ncc3 c_b ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ OAI31 p
+Ncc4 c_b pre_r cc4 vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack 6 fins
+Ncc4f cc4 fb_r cc5 vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack
+Ncc4d cc5 done vdd vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack
 Nsl1 slot set_b sl1 vss nmos_lvt nfin=3 nf=1 $ NAND2 set_b, hold_b
 Nsl2 sl1 hold_b vss vss nmos_lvt nfin=3 nf=1 $ NAND2
 Nsl3 slot set_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
@@ -232,10 +244,10 @@ Nsd4n sel_n sd3 vss vss nmos_lvt nfin=4 nf=4 $ sel_n taper stage 2
 Nsd4p sel_n sd3 vdd vdd pmos_lvt nfin=4 nf=6 $ sel_n taper stage 2
 
 * fb window: opened = set with the slot, cleared by clr; held through the slot's close
-Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=1 $ NAND2 set_b, opened_h
-Nop2 op1 opened_h vss vss nmos_lvt nfin=2 nf=1 $ NAND2
-Nop3 opened set_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
-Nop4 opened opened_h vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
+Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=2 $ NAND2 set_b, opened_h: 4 fins, opened gates 40 fins
+Nop2 op1 opened_h vss vss nmos_lvt nfin=2 nf=2 $ NAND2
+Nop3 opened set_b vdd vdd pmos_lvt nfin=3 nf=2 $ NAND2 p, 6 fins
+Nop4 opened opened_h vdd vdd pmos_lvt nfin=3 nf=2 $ NAND2 p
 Noh1 opened_h opened oh1 vss nmos_lvt nfin=2 nf=1 $ NAND2 opened, clr_b
 Noh2 oh1 clr_b vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Noh3 opened_h opened vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
@@ -352,25 +364,25 @@ Ndr1n dr1 g_ref vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
 Ndr1p dr1 g_ref vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
 Nwr1n wlr1 dr1 vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
 Nwr1p wlr1 dr1 vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
-Cwr1 dr1 wsr1 {1.2f*cscale}
+Cwr1 dr1 wsr1 {1.8f*cscale}
 Nwsr1 wsr1 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
 Ndr2n g_ref_d dr1 vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
 Ndr2p g_ref_d dr1 vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
 Nwr2n wlr2 g_ref_d vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
 Nwr2p wlr2 g_ref_d vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
-Cwr2 g_ref_d wsr2 {1.2f*cscale}
+Cwr2 g_ref_d wsr2 {1.8f*cscale}
 Nwsr2 wsr2 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
 Ndf1n df1 g_fb vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
 Ndf1p df1 g_fb vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
 Nwf1n wlf1 df1 vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
 Nwf1p wlf1 df1 vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
-Cwf1 df1 wsf1 {1.2f*cscale}
+Cwf1 df1 wsf1 {1.8f*cscale}
 Nwsf1 wsf1 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
 Ndf2n g_fb_d df1 vss vss nmos_lvt nfin=1 nf=1 $ window delay, minimum inverter
 Ndf2p g_fb_d df1 vdd vdd pmos_lvt nfin=1 nf=1 $ window delay
 Nwf2n wlf2 g_fb_d vss vss nmos_lvt nfin=2 nf=1 $ gate load, sets w narrow
 Nwf2p wlf2 g_fb_d vdd vdd pmos_lvt nfin=2 nf=1 $ gate load
-Cwf2 g_fb_d wsf2 {1.2f*cscale}
+Cwf2 g_fb_d wsf2 {1.8f*cscale}
 Nwsf2 wsf2 wide vss vss nmos_lvt nfin=2 nf=1 $ wide switch, RC far below w
 * bb: mutex(g_ref, g_fb); a1 low when g_ref came first
 Nab1 a1 g_ref ab1 vss nmos_lvt nfin=2 nf=1 $ mutex NAND2 a1 = NAND(g_ref, a2)
@@ -466,10 +478,13 @@ Cw_ref_r ref_r vss {0.15f*wire*cscale}
 Cw_ref_nr ref_nr vss {0.15f*wire*cscale}
 Cw_dmo dmo vss {0.15f*wire*cscale}
 Cw_cc4 cc4 vss {0.15f*wire*cscale}
+Cw_cc5 cc5 vss {0.15f*wire*cscale}
 Cw_fb_r fb_r vss {0.15f*wire*cscale}
 Cw_fb_nr fb_nr vss {0.15f*wire*cscale}
 Cw_pre_r pre_r vss {0.15f*wire*cscale}
 Cw_tr tr vss {0.15f*wire*cscale}
+Cw_t1x t1x vss {0.15f*wire*cscale}
+Cw_f1x f1x vss {0.15f*wire*cscale}
 Cw_fr fr vss {0.15f*wire*cscale}
 Cw_ref_t ref_t vss {0.15f*wire*cscale}
 Cw_fb_t fb_t vss {0.15f*wire*cscale}

@@ -2,49 +2,49 @@
 
 * The pfd alone with vreg at 0.44 V. The reference enters through a kit buffer; fb_p/fb_n and
 * pre_p/pre_n take ref_p/ref_n, so both restorers see the same edges and the trim is read between
-* each path's own restored and trimmed node. One reference period of 0.5 ns per code; fbdiv clears
-* the detector after each rising edge and the falling edge opens the next slot. The codes run
-* from -64 to +63 (two's complement) through every pair that crosses a carry of the binary code,
-* so each step that could differ from its neighbours is measured. Five more periods with wide
-* high give the wide windows.
+* each path's own restored and trimmed node. One reference period of 0.6 ns per code: fbdiv clears
+* the detector after each rising edge, the code changes, and the falling edge opens the next slot.
+* After two periods to settle, the codes run from -64 to +63 (two's complement) through every pair
+* that crosses a carry of the binary code, so each step that could differ from its neighbours is
+* measured. Five more periods with wide high give the wide windows.
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vreg vreg 0 0.44
-Vref refsrc 0 pulse(0 {vdd} 0.97n 30p 30p 220p 0.5n)
+Vref refsrc 0 pulse(0 {vdd} 0.97n 30p 30p 270p 0.6n)
 Xref 0 vdrv refsrc ref_in BUFx2_ASAP7_75t_L
-Vfbdiv fbdivsrc 0 pulse(0 {vdd} 1.07n 30p 30p 70p 0.5n)
+Vfbdiv fbdivsrc 0 pulse(0 {vdd} 1.21n 30p 30p 30p 0.6n)
 Xfbdiv 0 vdrv fbdivsrc fbdiv BUFx2_ASAP7_75t_L
 Vhi hisrc 0 {vdd}
 Xhi 0 vdrv hisrc hi BUFx2_ASAP7_75t_L
 Vlo losrc 0 0
 Xlo 0 vdrv losrc lo BUFx2_ASAP7_75t_L
-Vwide widesrc 0 pwl(0 0 18.62n 0 18.65n {vdd})
+Vwide widesrc 0 pwl(0 0 23.55n 0 23.58n {vdd})
 Xwide 0 vdrv widesrc wide BUFx2_ASAP7_75t_L
 
-* code bits, changed 0.12 ns after each rising edge (the code lines settle for 0.38 ns)
-Vt0 t0src 0 pwl(0 0 1.12n 0 1.15n {vdd} 1.62n {vdd} 1.65n 0 2.12n 0 2.15n {vdd} 3.12n {vdd} 3.15n
-+ 0 3.62n 0 3.65n {vdd} 4.62n {vdd} 4.65n 0 5.12n 0 5.15n {vdd} 6.12n {vdd} 6.15n 0 6.62n 0 6.65n
-+ {vdd} 7.62n {vdd} 7.65n 0 8.12n 0 8.15n {vdd} 8.62n {vdd} 8.65n 0 9.12n 0 9.15n {vdd} 9.62n
-+ {vdd} 9.65n 0 10.12n 0 10.15n {vdd} 10.62n {vdd} 10.65n 0 11.12n 0 11.15n {vdd} 11.62n {vdd}
-+ 11.65n 0 12.12n 0 12.15n {vdd} 13.12n {vdd} 13.15n 0 13.62n 0 13.65n {vdd} 14.62n {vdd} 14.65n 0
-+ 15.12n 0 15.15n {vdd} 16.12n {vdd} 16.15n 0 16.62n 0 16.65n {vdd} 17.62n {vdd} 17.65n 0 18.12n 0
-+ 18.15n {vdd})
-Vt1 t1src 0 pwl(0 0 1.62n 0 1.65n {vdd} 3.12n {vdd} 3.15n 0 4.12n 0 4.15n {vdd} 4.62n {vdd} 4.65n
-+ 0 5.62n 0 5.65n {vdd} 6.12n {vdd} 6.15n 0 7.12n 0 7.15n {vdd} 7.62n {vdd} 7.65n 0 8.62n 0 8.65n
-+ {vdd} 9.62n {vdd} 9.65n 0 10.62n 0 10.65n {vdd} 11.62n {vdd} 11.65n 0 12.62n 0 12.65n {vdd}
-+ 13.12n {vdd} 13.15n 0 14.12n 0 14.15n {vdd} 14.62n {vdd} 14.65n 0 15.62n 0 15.65n {vdd} 16.12n
-+ {vdd} 16.15n 0 17.62n 0 17.65n {vdd})
-Vt2 t2src 0 pwl(0 0 2.62n 0 2.65n {vdd} 3.12n {vdd} 3.15n 0 4.12n 0 4.15n {vdd} 4.62n {vdd} 4.65n
-+ 0 5.62n 0 5.65n {vdd} 6.12n {vdd} 6.15n 0 7.62n 0 7.65n {vdd} 9.62n {vdd} 9.65n 0 11.62n 0
-+ 11.65n {vdd} 13.12n {vdd} 13.15n 0 14.12n 0 14.15n {vdd} 14.62n {vdd} 14.65n 0 15.62n 0 15.65n
-+ {vdd} 16.12n {vdd} 16.15n 0 17.12n 0 17.15n {vdd})
-Vt3 t3src 0 pwl(0 0 2.62n 0 2.65n {vdd} 3.12n {vdd} 3.15n 0 4.12n 0 4.15n {vdd} 4.62n {vdd} 4.65n
-+ 0 6.12n 0 6.15n {vdd} 9.62n {vdd} 9.65n 0 13.12n 0 13.15n {vdd} 14.62n {vdd} 14.65n 0 15.62n 0
-+ 15.65n {vdd} 16.12n {vdd} 16.15n 0 17.12n 0 17.15n {vdd})
-Vt4 t4src 0 pwl(0 0 2.62n 0 2.65n {vdd} 3.12n {vdd} 3.15n 0 4.62n 0 4.65n {vdd} 9.62n {vdd} 9.65n
-+ 0 14.62n 0 14.65n {vdd} 16.12n {vdd} 16.15n 0 17.12n 0 17.15n {vdd})
-Vt5 t5src 0 pwl(0 0 3.12n 0 3.15n {vdd} 9.62n {vdd} 9.65n 0 16.12n 0 16.15n {vdd})
-Vt6 t6src 0 pwl(0 {vdd} 9.62n {vdd} 9.65n 0)
+* code bits, changed 0.35 ns after each rising edge
+Vt0 t0src 0 pwl(0 0 2.55n 0 2.58n {vdd} 3.15n {vdd} 3.18n 0 3.75n 0 3.78n {vdd} 4.95n {vdd} 4.98n
++ 0 5.55n 0 5.58n {vdd} 6.75n {vdd} 6.78n 0 7.35n 0 7.38n {vdd} 8.55n {vdd} 8.58n 0 9.15n 0 9.18n
++ {vdd} 10.35n {vdd} 10.38n 0 10.95n 0 10.98n {vdd} 11.55n {vdd} 11.58n 0 12.15n 0 12.18n {vdd}
++ 12.75n {vdd} 12.78n 0 13.35n 0 13.38n {vdd} 13.95n {vdd} 13.98n 0 14.55n 0 14.58n {vdd} 15.15n
++ {vdd} 15.18n 0 15.75n 0 15.78n {vdd} 16.95n {vdd} 16.98n 0 17.55n 0 17.58n {vdd} 18.75n {vdd}
++ 18.78n 0 19.35n 0 19.38n {vdd} 20.55n {vdd} 20.58n 0 21.15n 0 21.18n {vdd} 22.35n {vdd} 22.38n 0
++ 22.95n 0 22.98n {vdd})
+Vt1 t1src 0 pwl(0 0 3.15n 0 3.18n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
++ 0 7.95n 0 7.98n {vdd} 8.55n {vdd} 8.58n 0 9.75n 0 9.78n {vdd} 10.35n {vdd} 10.38n 0 11.55n 0
++ 11.58n {vdd} 12.75n {vdd} 12.78n 0 13.95n 0 13.98n {vdd} 15.15n {vdd} 15.18n 0 16.35n 0 16.38n
++ {vdd} 16.95n {vdd} 16.98n 0 18.15n 0 18.18n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0 19.98n {vdd}
++ 20.55n {vdd} 20.58n 0 22.35n 0 22.38n {vdd})
+Vt2 t2src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
++ 0 7.95n 0 7.98n {vdd} 8.55n {vdd} 8.58n 0 10.35n 0 10.38n {vdd} 12.75n {vdd} 12.78n 0 15.15n 0
++ 15.18n {vdd} 16.95n {vdd} 16.98n 0 18.15n 0 18.18n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0 19.98n
++ {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
+Vt3 t3src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
++ 0 8.55n 0 8.58n {vdd} 12.75n {vdd} 12.78n 0 16.95n 0 16.98n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0
++ 19.98n {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
+Vt4 t4src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.75n 0 6.78n {vdd} 12.75n {vdd}
++ 12.78n 0 18.75n 0 18.78n {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
+Vt5 t5src 0 pwl(0 0 4.95n 0 4.98n {vdd} 12.75n {vdd} 12.78n 0 20.55n 0 20.58n {vdd})
+Vt6 t6src 0 pwl(0 {vdd} 12.75n {vdd} 12.78n 0)
 Xt0 0 vdrv t0src trim0 BUFx2_ASAP7_75t_L
 Xt1 0 vdrv t1src trim1 BUFx2_ASAP7_75t_L
 Xt2 0 vdrv t2src trim2 BUFx2_ASAP7_75t_L
@@ -64,10 +64,9 @@ Cdn dn 0 {1f*wire*cscale}
 Csp sel_p 0 {1f*wire*cscale}
 Csn sel_n 0 {1f*wire*cscale}
 
-* rshunt 1e11 ohm on every node (10 pA at 1 V): without it the operating point at ff, -40 C fails
-* in the kit buffers' extracted networks
-.option rshunt=1e11
-.tran 1p 21.5n
+* uic: at ff, -40 C no stepping finds the operating point of the pfd with the kit buffers; the
+* first two periods settle every latch before anything is measured
+.tran 1p 26.6n uic
 .control
 set filetype=binary
 option method=trap
@@ -83,7 +82,7 @@ let half = 0.5*v(vdd)[0]
 let dly = vector(36)
 let k = 0
 while k < 36
-  let tk = 0.8n + k*0.5n
+  let tk = 2.0n + k*0.6n
   let dref = 1
   let dfb = 1
   meas tran dref trig v(xdut.ref_r) val=$&half rise=1 td=$&tk targ v(xdut.ref_t) val=$&half rise=1 td=$&tk
@@ -127,8 +126,8 @@ print trim_code0_ps trim_step_max_ps trim_step_min_ps trim_rise_min_ps trim_reac
 
 * arbiter windows: the delay of each window chain, at code 0 (wide low) and in the last periods
 * (wide high); early compares fb delayed with ref, late ref delayed with fb
-let t0 = 9.8n
-let t1 = 20.3n
+let t0 = 12.8n
+let t1 = 24.2n
 meas tran window_early_ps trig v(xdut.g_fb) val=$&half rise=1 td=$&t0 targ v(xdut.g_fb_d) val=$&half rise=1 td=$&t0
 meas tran window_late_ps trig v(xdut.g_ref) val=$&half rise=1 td=$&t0 targ v(xdut.g_ref_d) val=$&half rise=1 td=$&t0
 meas tran window_early_wide_ps trig v(xdut.g_fb) val=$&half rise=1 td=$&t1 targ v(xdut.g_fb_d) val=$&half rise=1 td=$&t1

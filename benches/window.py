@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Window bench (design review R1): the whole MDLL on transistors, loop open, injection on.
 
-    python3 benches/window.py --corner tt [--n 10,20] [--targets -40,0,40] [--rundir DIR]
+    python3 benches/window.py --corner tt [--n 10,20] [--targets=-40,0,40] [--rundir DIR]
     python3 benches/window.py --corner tt --n 10 --scan-bands 17,18
 """
 from __future__ import annotations
