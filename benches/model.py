@@ -34,7 +34,7 @@ from model.params import GAIN_CODES, TRIM_CODES, Fit, FitError  # noqa: E402
 
 FREF = 250e6
 EDGE = 30e-12
-LEVELS = (0.40, 0.42, 0.44, 0.455, 0.47)       # vctrl points of the band table (the lock window)
+LEVELS = (0.40, 0.42, 0.44, 0.46, 0.48)    # vctrl points of the band table: the lock window and vc_step's +-10 mV
 DENSE_LEVEL = 0.44
 DENSE_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31)
 SPARSE_CODES = (2, 8, 16, 24)
@@ -44,15 +44,17 @@ LINE_STEP = "2p"          # 100 points a 5 GHz period: frequency runs
 KICK_STEP = "2p"          # the kicks' own breakpoints set the step around each kicks
 FIRST_SETTLE = 5e-9       # the line's start and the regulator's slow tail (Rz Cdec) from rest
 LEVEL_SETTLE = 2.5e-9     # after a vctrl step of 20 mV or less: the tail's share is below 0.05%
-CODE_SETTLE_PERIODS = 1.0
+CODE_SETTLE_PERIODS = 1.5
+SPEED = {"tt": 1.0, "ss": 1.37, "ff": 0.8}   # line period against tt's, from the band runs
 MEASURE_PERIODS = 1
 KV_DELTA = 5e-3           # kv at a point from vctrl +- this
-KICKS = 28                # charge kicks in the kick run, alternating between the two probed nodes
+KICKS = 36                # charge kicks in the kick run, taking the probed nodes in turn
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 1e-12
 KICK_START = 1.5e-9       # the vreg tail moves both runs alike, so the kicks need not wait for it
-PROBED = ("s1p", "out_p")  # stage 1 (the mux) and stage 2, which stands for stages 2 to 4
-STAGE_NODES = ("s1p", "s1n", "out_p", "out_n", "s3p", "s3n", "fb_p", "fb_n")
+# stage 1 (the mux), stage 2 (banked, standing for stage 3 too) and stage 4 (fb_n = s4p, unbanked)
+PROBED = {"s1p": 2, "out_p": 4, "fb_n": 2}       # node: the stage nodes it stands for
+STAGE_NODES = ("s1p", "s1n", "out_p", "out_n", "pre_p", "pre_n", "fb_p", "fb_n")
 SETTLE_TOL = 1e-3         # vc_preset and its step are settled within 1 mV
 T_POWER_UP, T_STEP_UP, T_SETTLE_END = 5e-9, 700e-9, 1.3e-6
 # The pump's on-time in lock (the detector's reset overlap) is not measured here: 62 ps is the overlap
@@ -63,6 +65,11 @@ T_ON = 62e-12
 REF_STAGES = 6
 OFFSET_NOMINAL = 0.0
 TRIM_STEP_NOMINAL = 10e-12 / 64
+
+# abstol 10 pA: at 1 pA the kit cells' extracted networks take 10-20 Newton iterations a point.
+# rshunt 1e11 ohm (10 pA at 1 V) on every node: the pfd's trim bank leaves floating switch nodes, and
+# its operating point at ff, -40 C does not converge without it.
+OPTIONS = ["option abstol=1e-11", "option rshunt=1e11"]
 
 # The ring's and the pfd's ports that this bench drives; a port not named here stops the bench.
 RING_NETS = {"vreg": "vline", "vss": "0", "ref_p": "lo", "ref_n": "vline", "sel_p": "lo",
@@ -105,8 +112,8 @@ def instance(text: str, block: str, inst: str, nets: dict[str, str]) -> str:
 
 
 def ring_probe(text: str) -> str:
-    """The ring with its stage nodes s1p, s1n, s3p, s3n brought out as ports (kicks and frozen
-    bias points need them)."""
+    """The ring with its inner stage nodes (s1p, s1n) brought out as ports: the kicks and the
+    frozen bias points need them."""
     ports, body = subckt(text, "ring")
     inner = [n for n in STAGE_NODES if n not in ports]
     head = re.match(r"\.subckt[^\n]*(\n\+[^\n]*)*", body, re.IGNORECASE).group(0)
@@ -160,8 +167,10 @@ def pfd_input_charge(corner: str, rundir: Path, vreg: float) -> dict[str, float]
     fall = f"pwl(0 {vreg} 100p {vreg} 130p 0 300p 0 330p {vreg})"
     for p in driven:
         lines.append(f"Vin_{p} {p} 0 {rise if p.endswith('_p') else fall}")
-    lines += [instance(text, "pfd", "pfd", nets), ".tran 0.5p 500p", ".control",
-              "set filetype=binary", "option method=trap", "option abstol=1e-11", "run",
+    # From rest (uic): the pfd's operating point at ff, -40 C does not converge even with stepping;
+    # its gates settle long before the first input edge at 100 ps.
+    lines += [instance(text, "pfd", "pfd", nets), ".tran 0.5p 500p uic", ".control",
+              "set filetype=binary", "option method=trap", *OPTIONS, "run",
               "write run.raw " + " ".join(f"i(vin_{p})" for p in driven), ".endc", ".end"]
     d = spice.run("\n".join(lines) + "\n", rundir, tstop=500e-12)
     out = {}
@@ -229,7 +238,8 @@ def line_deck(corner: str, rundir: Path, changes: list[tuple[float, float, int]]
                                f"{run_time(t + KICK_WIDTH)} 0")
             lines.append(f"Ikick_{node} 0 {node} pwl({' '.join(pts)})")
     control = [f".tran {tstep} {run_time(tstop)}", ".control", "set filetype=binary",
-               "option method=trap", "option abstol=1e-11", "run", "write run.raw " + " ".join(saves)]
+               "option method=trap", *OPTIONS, "run",
+               "write run.raw " + " ".join(saves)]
     if kicks:
         for node in sorted({n for _, n in kicks}):
             control.append(f"alter ikick_{node} pwl=[ 0 0 1e-9 0 ]")
@@ -260,14 +270,15 @@ def window_schedule(points: list[tuple[float, int]], period_guess) -> tuple[list
     return changes, windows, t + 20e-12
 
 
-def guess_period(v: float, code: int) -> float:
-    """A period estimate with 30% to spare, to size the windows (the tt line: 100 ps + 16 ps a code
-    unit at 0.44 V, about exp(6 (0.44 - v)) elsewhere)."""
-    return (100e-12 + 16.5e-12 * code) * math.exp(6 * (0.44 - v)) * 1.3
+def guess_period(corner: str, v: float, code: int) -> float:
+    """A period estimate with 30% to spare, to size the windows: the tt line runs 100 ps + 16.5 ps
+    a code at 0.44 V, about exp(6 (0.44 - v)) times that elsewhere, and SPEED[corner] times it at
+    the other corners."""
+    return (100e-12 + 16.5e-12 * code) * math.exp(6 * (0.44 - v)) * SPEED.get(corner, 1.5) * 1.3
 
 
 def run_line_points(corner: str, rundir: Path, points, loads, title: str) -> list[dict]:
-    changes, windows, tstop = window_schedule(points, guess_period)
+    changes, windows, tstop = window_schedule(points, lambda v, c: guess_period(corner, v, c))
     text = line_deck(corner, rundir, changes, tstop, loads, LINE_STEP,
                      ["v(out_p)", "v(vreg)", "i(vam)"], title=title)
     d = spice.run(text, rundir, tstop=tstop)
@@ -350,7 +361,7 @@ def pump_runs(corner: str, rundir: Path, v_lock: float, v_cap: float, vload: tup
              f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
              "Cw_vctrl vctrl 0 {1f*wire*cscale}", f"Vhold vctrl 0 dc {v_lock:.6f} ac 1",
              "Hnoise hn 0 Vhold 1",
-             ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+             ".control", "set filetype=binary", *OPTIONS, "op",
              "let op_nb_cp = v(nb_cp)", "print op_nb_cp"]
 
     def steer(up: int, dn: int) -> list[str]:
@@ -414,7 +425,7 @@ def regulator_run(corner: str, rundir: Path, v_lock: float, vload: tuple[float, 
               "* the line as a load: its incremental resistance to the voltage it extrapolates to",
               f"Rline vreg vrest {r_load:.4f}", f"Vrest vrest 0 {v_rest:.6f}",
               "Cw_vreg vreg 0 {1f*wire*cscale}", f"Vc vctrl 0 dc {v_lock:.6f} ac 1",
-              ".control", "set filetype=binary", "option abstol=1e-11", "option rshunt=1e11", "op",
+              ".control", "set filetype=binary", *OPTIONS, "op",
               "let op_nb_reg = v(nb_reg)", "let op_vreg = v(vreg)", "print op_nb_reg op_vreg", "ac dec 20 1k 100g", "write ac.raw v(vreg)",
               "noise v(vreg) vc dec 5 1k 100g", "setplot previous", "write noise.raw onoise_spectrum",
               ".endc", ".end"]
@@ -454,7 +465,7 @@ def settling_run(corner: str, rundir: Path) -> dict:
               "Cw_vctrl vctrl 0 {1f*wire*cscale}", "Cw_vc_preset vc_preset 0 {1f*wire*cscale}",
               "Cw_vreg vreg 0 {1f*wire*cscale}",
               f".tran 1n {run_time(T_SETTLE_END)} 0 1n", ".control", "set filetype=binary",
-              "option method=gear", "option abstol=1e-11", "option rshunt=1e11", "run",
+              "option method=gear", *OPTIONS, "run",
               "write run.raw v(vctrl) v(vc_preset)", ".endc", ".end"]
     d = spice.run("\n".join(lines) + "\n", rundir, tstop=T_SETTLE_END)
     t, v = d["time"], d["v(vctrl)"]
@@ -472,11 +483,12 @@ def settling_run(corner: str, rundir: Path) -> dict:
 # the line's noise: charge kicks and frozen bias points
 
 def kick_run(corner: str, rundir: Path, loads, band: int, vctrl: float, period: float) -> dict:
-    """KICKS charge kicks alternating between the PROBED nodes, KICK_SPACING periods apart, so each
-    node is kicked at KICKS/2 phases spread over a period; then the same run without kicks."""
+    """KICKS charge kicks taking the PROBED nodes in turn, 3 + 1/KICKS periods apart, so each node
+    is kicked at KICKS/3 phases spread over a period; then the same run without kicks."""
     t0 = KICK_START
     spacing = (3 + 1 / KICKS) * period
-    kicks = [(t0 + i * spacing, PROBED[i % 2]) for i in range(KICKS)]
+    nodes = list(PROBED)
+    kicks = [(t0 + i * spacing, nodes[i % len(nodes)]) for i in range(KICKS)]
     tstop = kicks[-1][0] + 3 * period
     saves = ["v(out_p)", "v(vreg)"] + [f"v({n})" for n in STAGE_NODES]
     text = line_deck(corner, rundir, [(0.0, vctrl, band)], tstop + 20e-12, loads, KICK_STEP, saves,
@@ -517,7 +529,7 @@ def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[s
     for n in PROBED:
         lines.append(f"Hn_{n} hn_{n} 0 Va_{n} 1")
     lines += ["Vdummy dummy 0 0 ac 1", "Rdummy dummy 0 1k", ".control", "set filetype=binary",
-              "option rshunt=1e11"]
+              *OPTIONS]
     k = 0
     for i in range(npts):
         for n in STAGE_NODES:
@@ -539,9 +551,8 @@ def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[s
 
 
 def line_noise(kick: dict, frozen: dict) -> dict:
-    """The line's timing-rate density from the kicks and the frozen bias points: stage 1 counts
-    twice (its two sides), stage 2 six times (the two sides of stages 2, 3 and 4)."""
-    weight = {"s1p": 2, "out_p": 6}
+    """The line's timing-rate density from the kicks and the frozen bias points, each probed node
+    counted for the stage nodes it stands for (PROBED)."""
     white = flicker = 0.0
     stats = {}
     for node in PROBED:
@@ -552,8 +563,8 @@ def line_noise(kick: dict, frozen: dict) -> dict:
         w = np.array([frozen[node]["white"][i] for i in order])
         k = np.array([frozen[node]["flicker"][i] for i in order])
         sw, sf = MN.isf_noise_sums(x, sens, w, k)
-        white += weight[node] * sw
-        flicker += weight[node] * sf
+        white += PROBED[node] * sw
+        flicker += PROBED[node] * sf
         rms, dc = MN.isf_stats(x, sens * 1e-15)
         stats[node] = {"isf_rms_per_fc": rms, "isf_dc_per_fc": dc}
     return {"white": white, "flicker": flicker, "stats": stats}
@@ -590,34 +601,47 @@ def row_window(name: str, unit: float) -> tuple[float, float]:
     return rows[name]["min"] * unit, rows[name]["max"] * unit
 
 
-def calibration_codes(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, list[str], bool]:
-    """(band, gain) for every N and count bias, and lock times, from the logic's own sequence
-    (benches/logic.py cold_start) when the logic is on this branch; otherwise from the model's
-    rendering of the sequence, with no lock time."""
-    notes = []
+def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, list[str]]:
+    """The codes the calibration reaches at every N, and the lock times.
+
+    With the logic's bench on the branch: its cold start (benches/logic.py) around the fit at every
+    N with its count bias -1, 0, +1 (added to every count), and, on the band it found, the gain code
+    that its rule gives with the kv count's difference off by -1 and +1 (model/operating.py).
+    Without it: the model's rendering of the logic's rules alone, and no lock time.
+    Returns cases {(n, label): (band, gain)}, cold starts {(n, bias): result} and notes.
+    """
+    cases, starts, notes = {}, {}, []
     try:
         from logic import cold_start  # noqa: PLC0415
     except ImportError:
-        notes.append("the logic's bench (benches/logic.py) is not on this branch: gain and band codes "
-                     "from the model's rendering of the sequence (model/operating.py), no lock time")
-        return {(n, b): {"band": None, "gain": None} for n in N_RANGE for b in COUNT_BIASES}, notes, False
-    out = {}
+        notes.append("the logic's bench (benches/logic.py) is not on this branch: band and gain codes "
+                     "from the model's rendering of the logic's rules, no lock time")
+        for n in N_RANGE:
+            band = OP.search_band(fit, n)
+            for d in COUNT_BIASES:
+                cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
+        return cases, starts, notes
     for n in N_RANGE:
         for b in COUNT_BIASES:
-            r = cold_start(str(fit_path), n, str(rundir / f"logic_n{n}_b{b:+d}"), count_bias=b)
-            out[(n, b)] = r
-    return out, notes, True
+            r = cold_start(str(fit_path), n, str(rundir), count_bias=b)
+            starts[(n, b)] = r
+            cases[(n, f"logic, count bias {b:+d}")] = (int(r["band"]), int(r["gain"]))
+        band, gain = cases[(n, "logic, count bias +0")]
+        for d in (-1, 1):
+            cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
+        mine = OP.gain_code(*OP.counts(fit, band, n, 0))
+        if mine != gain:
+            notes.append(f"N = {n}: the logic chose gain {gain}, the model's rendering of its rule {mine}")
+    return cases, starts, notes
 
 
-def model_rows(fit: Fit, codes: dict) -> list[dict]:
+def model_rows(fit: Fit, cases: dict) -> list[dict]:
     rows = []
-    for n in N_RANGE:
-        for b in COUNT_BIASES:
-            c = codes[(n, b)]
-            lp = OP.lock_point(fit, n, b, band=c.get("band"), gain=c.get("gain"))
-            bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
-            pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
-            rows.append({"n": n, "bias": b, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
+    for (n, label), (band, gain) in cases.items():
+        lp = OP.lock_point(fit, n, band=band, gain=gain)
+        bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
+        pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
+        rows.append({"n": n, "case": label, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
     return rows
 
 
@@ -673,7 +697,7 @@ def main() -> int:
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     base = spice.rundir_for(f"model_{corner}")
-    failed = []
+    failed, missing = [], []
     try:
         loads = pfd_input_charge(corner, base / "pfd", DENSE_LEVEL)
         for k, c in loads.items():
@@ -726,28 +750,32 @@ def main() -> int:
         fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
         fit_path = base / "fit.json"
         fit.to_json(fit_path)
-        print(f"# fit written to {fit_path}")
+        print(f"# fit written to {fit_path}; the untrimmed offset ({OFFSET_NOMINAL * 1e12:.1f} ps) and the trim "
+              f"table ({TRIM_STEP_NOMINAL * 1e12:.3f} ps a code) are nominal, not measured here")
 
         bw_window = row_window("loop_bandwidth", 1e6)
-        codes, notes, logic = calibration_codes(fit_path, base, fit)
+        cases, starts, notes = calibration(fit_path, base / "logic", fit)
         for note in notes:
             print(f"# {note}")
-        rows = model_rows(fit, codes)
+        rows = model_rows(fit, cases)
         for n in N_RANGE:
             mine = [r for r in rows if r["n"] == n]
             edge = OP.least_margin([r["bw"] for r in mine], *bw_window)
             worst = next(r for r in mine if r["bw"] == edge)
-            detail = ", ".join(f"count {r['bias']:+d}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, "
-                               f"{r['bw'] / 1e6:.2f} MHz" for r in mine)
             lp = worst["lp"]
-            print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V; {detail}")
+            print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V")
+            for r in mine:
+                print(f"#   {r['case']}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, {r['bw'] / 1e6:.2f} MHz, "
+                      f"peaking {r['peak']:.3f} dB")
             print(f"bw_mhz = {worst['bw'] / 1e6:.3f}")
         pk = max(rows, key=lambda r: r["peak"])
-        print(f"# worst peaking at N = {pk['n']}, count {pk['bias']:+d}, beta {pk['lp'].beta:.3f}, "
+        print(f"# worst peaking at N = {pk['n']} ({pk['case']}), beta {pk['lp'].beta:.3f}, "
               f"{pk['f_peak'] / 1e6:.1f} MHz")
         print(f"peaking_db = {pk['peak']:.4f}")
 
-        lp_j = OP.lock_point(fit, 20, 0, band=codes[(20, 0)].get("band"), gain=codes[(20, 0)].get("gain"))
+        nominal = "logic, count bias +0" if starts else "count difference +0"
+        band20, gain20 = cases[(20, nominal)]
+        lp_j = OP.lock_point(fit, 20, band=band20, gain=gain20)
         f, dens, rms = jitter_budget(fit, lp_j)
         print(f"# jitter budget at 5 GHz (N = 20, band {lp_j.band}, gain {lp_j.gain}, beta {lp_j.beta:.3f}), "
               f"10 kHz-125 MHz, estimate:")
@@ -758,24 +786,26 @@ def main() -> int:
         if a.plot:
             plot_noise(Path(a.plot), f, dens, rms, lp_j.n * fit.fref, corner, lp_j)
 
-        if logic:
+        if starts:
             times = []
-            for (n, b), r in codes.items():
-                if r.get("cal_fail"):
-                    failed.append(f"cold start at N = {n}, count {b:+d}: calibration failed")
+            for (n, b), r in starts.items():
+                if r.get("cal_fail") or r.get("lock_us") is None:
+                    missing.append(f"lock_us: the cold start at N = {n}, count bias {b:+d} did not lock "
+                                   f"(cal_fail {r.get('cal_fail')})")
                 else:
                     times.append(r["lock_us"])
-                    print(f"# cold start N = {n}, count {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
+                    print(f"# cold start N = {n}, count bias {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
                           f"gain {r['gain']}, trim {r['trim']}")
-            if times and not failed:
+            if not missing:
                 print(f"lock_us = {max(times):.4f}")
         else:
-            failed.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
-    except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError) as exc:
+            missing.append("lock_us: the logic's cold start (benches/logic.py) is not on this branch")
+    except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError, RuntimeError) as exc:
         failed.append(str(exc))
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-    for f_ in failed:
-        print(f"model bench failed: {f_}", file=sys.stderr)
+    # A figure with no value is left unprinted, so its row fails; a run that broke fails the bench.
+    for line in missing + failed:
+        print(f"model bench: {line}", file=sys.stderr)
     return 1 if failed else 0
 
 
