@@ -72,7 +72,7 @@ Nqa1 qrn ref_p vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa2 qrp ref_n vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa3 qrn qrp vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load, 2 fins: weak so the n-pair wins
 Nqa4 qrp qrn vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load
-Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to five gates
+Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to two gates
 Nqa5p ref_r qrn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Nqa6n ref_nr qrp vss vss nmos_lvt nfin=3 nf=1 $ ref_nr: same inverter as fb_nr, for symmetry
 Nqa6p ref_nr qrp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
@@ -98,7 +98,7 @@ Nqd3 qdn qdp vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 
 * delay trim (ref path) and its twin (fb path)
-* ref_t = ref_r through two gates; the inner node tr carries 127 equal units. A unit is a
+* ref_t = g_ref through two inverters; the inner node tr carries 127 equal units. A unit is a
 * NAND2 of tr and its code line, two fingers of one fin a device (a single finger has twice the
 * shared diffusion a finger and weighed 40% less at ss), whose output goes nowhere. Enabled, its
 * output swings and the Miller charge loads tr; disabled, its output stays high. The charge comes
@@ -106,13 +106,12 @@ Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 * units (fingers of one NAND, each output stub with its own wire); the sign bit's 64 units are
 * enabled while trim6 is low. Gate loads do not follow cscale, and the step stays within about 10%
 * from ss to ff. The twin carries 64 units enabled and 63 disabled, as code 0 does.
-* The driver is a NAND2 with opened, and so is the twin's: each passes one edge a reference cycle
-* from the same static state. Left toggling at the line rate, the twin's slow node never settled
-* and ran 9 ps ahead of the trim at 5 GHz.
-Nt1n tr ref_r t1x vss nmos_lvt nfin=2 nf=4 $ NAND2 driver: series n, 8 fins (as 4 fins alone)
-Nt1m t1x opened vss vss nmos_lvt nfin=2 nf=4 $ series n on opened
-Nt1p tr ref_r vdd vdd pmos_lvt nfin=3 nf=2 $ 6 fins, 2:3 against the series pair
-Nt1q tr opened vdd vdd pmos_lvt nfin=3 nf=2 $ p on opened
+* The trim and its twin are driven from the arbiters' latched edges (g_ref, g_fb): one edge a
+* reference cycle, held until the clear. Driven from fb_r at the line rate, the twin's slow node
+* never settled (9 ps ahead at 5 GHz) and, with the reference early, lost the line's short last
+* pulse.
+Nt1n tr g_ref vss vss nmos_lvt nfin=3 nf=2 $ driver, 6 fins: sets the step (about 0.18 ps) with the units
+Nt1p tr g_ref vdd vdd pmos_lvt nfin=3 nf=3 $ 9 fins, 2:3
 Nt2n ref_t tr vss vss nmos_lvt nfin=2 nf=1 $ second inverter: ref_t = ref_r delayed
 Nt2p ref_t tr vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
 Ntu0a tu0 tr tx0 vss nmos_lvt nfin=1 nf=2 $ bit 0: 1 unit, two fingers of one fin each
@@ -145,10 +144,8 @@ Ntu6c tu6 tr vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on tr
 Ntu6d tu6 trim6b vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on the code: holds the output high
 Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=2 $ trim6 inverter, 4 fins: drives 128 gates
 Nt6p trim6b trim6 vdd vdd pmos_lvt nfin=3 nf=2 $ trim6 inverter, 6 fins
-Nf1n fr fb_r f1x vss nmos_lvt nfin=2 nf=4 $ fb twin of the trim driver
-Nf1m f1x opened vss vss nmos_lvt nfin=2 nf=4 $ fb twin
-Nf1p fr fb_r vdd vdd pmos_lvt nfin=3 nf=2 $ fb twin
-Nf1q fr opened vdd vdd pmos_lvt nfin=3 nf=2 $ fb twin
+Nf1n fr g_fb vss vss nmos_lvt nfin=3 nf=2 $ fb twin of the trim driver
+Nf1p fr g_fb vdd vdd pmos_lvt nfin=3 nf=3 $ fb twin
 Nf2n fb_t fr vss vss nmos_lvt nfin=2 nf=1 $ fb twin
 Nf2p fb_t fr vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
 Nfu1a fu1 fr fx1 vss nmos_lvt nfin=1 nf=128 $ twin: 64 units enabled
@@ -244,7 +241,7 @@ Nsd4n sel_n sd3 vss vss nmos_lvt nfin=4 nf=4 $ sel_n taper stage 2
 Nsd4p sel_n sd3 vdd vdd pmos_lvt nfin=4 nf=6 $ sel_n taper stage 2
 
 * fb window: opened = set with the slot, cleared by clr; held through the slot's close
-Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=2 $ NAND2 set_b, opened_h: 4 fins, opened gates 40 fins
+Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=2 $ NAND2 set_b, opened_h: 4 fins, opened starts an early g_ref
 Nop2 op1 opened_h vss vss nmos_lvt nfin=2 nf=2 $ NAND2
 Nop3 opened set_b vdd vdd pmos_lvt nfin=3 nf=2 $ NAND2 p, 6 fins
 Nop4 opened opened_h vdd vdd pmos_lvt nfin=3 nf=2 $ NAND2 p
@@ -347,16 +344,16 @@ Nga2h ga1 g_ref vss vss nmos_lvt nfin=2 nf=1 $ OAI21 hold path
 Nga3 gr_b opened vdd vdd pmos_lvt nfin=2 nf=1 $ OAI21 p
 Nga4 gr_b ref_r ga4 vdd pmos_lvt nfin=3 nf=1 $ OAI21 p, series pair 3 fins
 Nga4h ga4 g_ref vdd vdd pmos_lvt nfin=3 nf=1 $ OAI21 p, series pair
-Nga5 g_ref gr_b vss vss nmos_lvt nfin=2 nf=1 $ inverter
-Nga6 g_ref gr_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
+Nga5 g_ref gr_b vss vss nmos_lvt nfin=2 nf=2 $ inverter, 4 fins: drives the trim and the arbiters
+Nga6 g_ref gr_b vdd vdd pmos_lvt nfin=3 nf=2 $ inverter, 6 fins
 Ngb1 gf_b opened gb1 vss nmos_lvt nfin=2 nf=1 $ the same on the fb side
 Ngb2 gb1 fb_r vss vss nmos_lvt nfin=2 nf=1 $ OAI21
 Ngb2h gb1 g_fb vss vss nmos_lvt nfin=2 nf=1 $ OAI21 hold path
 Ngb3 gf_b opened vdd vdd pmos_lvt nfin=2 nf=1 $ OAI21 p
 Ngb4 gf_b fb_r gb4 vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
 Ngb4h gb4 g_fb vdd vdd pmos_lvt nfin=3 nf=1 $ OAI21 p
-Ngb5 g_fb gf_b vss vss nmos_lvt nfin=2 nf=1 $ inverter
-Ngb6 g_fb gf_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
+Ngb5 g_fb gf_b vss vss nmos_lvt nfin=2 nf=2 $ inverter, 4 fins: drives the twin and the arbiters
+Ngb6 g_fb gf_b vdd vdd pmos_lvt nfin=3 nf=2 $ inverter, 6 fins
 * window delays w: two minimum inverters, each output loaded by the gates of a dummy inverter
 * (whose output goes nowhere) and by a capacitor that an n-switch grounds while wide is high
 * (w about 20 ps, and about 40 ps with wide)
@@ -483,8 +480,6 @@ Cw_fb_r fb_r vss {0.15f*wire*cscale}
 Cw_fb_nr fb_nr vss {0.15f*wire*cscale}
 Cw_pre_r pre_r vss {0.15f*wire*cscale}
 Cw_tr tr vss {0.15f*wire*cscale}
-Cw_t1x t1x vss {0.15f*wire*cscale}
-Cw_f1x f1x vss {0.15f*wire*cscale}
 Cw_fr fr vss {0.15f*wire*cscale}
 Cw_ref_t ref_t vss {0.15f*wire*cscale}
 Cw_fb_t fb_t vss {0.15f*wire*cscale}

@@ -1,42 +1,6 @@
 #!/usr/bin/env python3
-"""Reference-loss bench (design review R10, second review case 2): the whole MDLL on transistors
-(schematic, pre-layout), locked, then the reference stops low and the run goes on for 100 ns.
-
-The deck is benches/deck.py's mdll_deck, closed as benches/loop.py closes it: the same band code
-(loop.BAND_PRESET), N = 20, pump gain and trim codes, controls and timing (line reset released at
-0.5 ns, counter and injection just after the first reference edge, the pump on at the mid-count of
-cycle loop.K_CLOSE); the bias cell and the pump start from deck.bias_start's settled state; vctrl
-starts at --vctrl (default: loop.VCTRL_GUESS for the corner, 0.44 V where it has none). The
-reference runs STOP_AFTER cycles and then stays low (deck.ref_pwl's stop_after).
-
-Corners without a preset band code (loop.BAND_PRESET): the bench first picks the code whose
-free-running line runs nearest 5 GHz with vctrl held at 0.44 V (the whole deck, injection and pump
-off, one short run a code, a binary search over the five bits), and prints it as band_found.
-
-Figures (`name = number`), from the one closed run:
-  ref_ok_trip_ns   last reference edge (at ref_in, either way) to ref_ok's fall; limit 8 ns
-  line_runs        1 when every 4 ns window from ref_ok's fall to last edge + 100 ns holds an
-                   output rising edge
-  line_ghz_after   the output's frequency over those windows
-  pump_off         1 when xdut.up and xdut.dn stay below vdd/2 from ref_ok's fall (+0.1 ns, the
-                   clear's gate delays) to the end
-  vctrl_drift_mv   vctrl at last edge + 100 ns minus vctrl at the last edge;
-                   vctrl_drift_after_trip_mv the same from ref_ok's fall; vctrl_min_mv and
-                   vctrl_max_mv over those 100 ns
-  vctrl_held       1 when vctrl stays inside the lock window, 0.40-0.47 V, through those 100 ns
-                   (the line free-runs on its held vctrl; the window is where every target locks)
-  freq_change_max_pct, freq_change_min_pct
-                   the output's frequency over every run of N periods from the last reference
-                   edge to 100 ns after it, against the locked N x 250 MHz: the fastest and the
-                   slowest, signed (the stall before ref_ok trips is the slowest)
-  refloss_ok       1 when the trip is within 8 ns, line_runs, pump_off, vctrl_held and the output
-                   never runs faster than locked (freq_change_max_pct <= 0)
-  locked_before    measure.loop's lock test over the last LOCK_CYCLES cycles before the stop
-                   (reported, not part of refloss_ok)
-  wall_min
-The lock and loss-of-lock flags of the logic (rtl/) are not in this deck and are not checked.
-
-Exit status 1 when a simulation or measurement fails, 2 when a criterion misses.
+"""Reference-loss bench (design review R10): the whole MDLL on transistors, locked at N = 20, then
+the reference stops low and the run goes on for 100 ns.
 
     python3 benches/refloss.py --corner tt [--rundir DIR] [--vctrl V] [--band CODE]
 """
@@ -63,13 +27,16 @@ from measure import startup as S  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
 TREF = D.TREF
-STOP_AFTER = 12        # reference cycles before the stop (the pump runs from the mid-count of 2)
+STOP_AFTER = 8         # reference cycles before the stop (the pump runs from the mid-count of 2)
 SPAN = 100e-9          # run on after the last reference edge
 WINDOW = 4e-9          # output edges counted per window
 TRIP_LIMIT = 8e-9      # two reference periods
 WINDOW_V = (0.40, 0.47)  # the lock window (architecture): vctrl_held
 LOCK_CYCLES = 4        # cycles before the stop that the lock test looks at
 VC_PRESET = 0.44       # vc_preset: the band search's control voltage
+# starting vctrl where the loop bench has none that fits the line: tt, band 5, from the window
+# bench's calibration (python3 benches/window.py --corner tt --n 20)
+VCTRL_START = {"tt": 0.4134}
 F_TARGET = 5e9
 
 
@@ -134,6 +101,12 @@ def refloss_deck(corner: str, rundir: Path, band: int, vctrl0: float,
     return deck, tstop
 
 
+# Figures of the closed run: ref_ok's trip after the last reference edge (limit 8 ns); the line
+# running (an output edge in every 4 ns window after the trip); up and dn off after the trip;
+# vctrl's drift and extremes over the 100 ns, held inside the lock window 0.40-0.47 V; the output's
+# frequency over every run of N periods after the last edge against the locked N x 250 MHz, the
+# fastest (which must not exceed 0) and the slowest (the stall before the trip). The logic's lock
+# and loss-of-lock flags are not in this deck.
 def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
@@ -146,7 +119,7 @@ def main() -> int:
     corner, vdd = cv["corner"], cv["vdd"]
     base = Path(a.rundir) if a.rundir else spice.rundir_for(f"refloss_{corner}")
     base.mkdir(parents=True, exist_ok=True)
-    vctrl0 = a.vctrl if a.vctrl is not None else LP.VCTRL_GUESS.get(corner, VC_PRESET)
+    vctrl0 = a.vctrl if a.vctrl is not None else VCTRL_START.get(corner, VC_PRESET)
     misses = []
     try:
         # the bias cell and pump start from their settled state, as in the loop bench

@@ -2,10 +2,6 @@
 """Runs benches/trim.sp at one corner and wire load, which a plain deck can't take by itself.
 
     python3 benches/trim.py --corner ss --wire 2
-
-Prints the deck's code-to-delay table and its figures as `name = number`; exit 1 when the
-simulation or a measurement fails, 2 when the trim misses a criterion (monotonic, step <= 0.3 ps,
-reach >= +-10 ps).
 """
 from __future__ import annotations
 

@@ -1,12 +1,6 @@
 * pfd delay trim and arbiter windows
 
-* The pfd alone with vreg at 0.44 V. The reference enters through a kit buffer; fb_p/fb_n and
-* pre_p/pre_n take ref_p/ref_n, so both restorers see the same edges and the trim is read between
-* each path's own restored and trimmed node. One reference period of 0.6 ns per code: fbdiv clears
-* the detector after each rising edge, the code changes, and the falling edge opens the next slot.
-* After two periods to settle, the codes run from -64 to +63 (two's complement) through every pair
-* that crosses a carry of the binary code, so each step that could differ from its neighbours is
-* measured. Five more periods with wide high give the wide windows.
+* supplies, reference, clear and wide
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vreg vreg 0 0.44
@@ -21,7 +15,10 @@ Xlo 0 vdrv losrc lo BUFx2_ASAP7_75t_L
 Vwide widesrc 0 pwl(0 0 23.55n 0 23.58n {vdd})
 Xwide 0 vdrv widesrc wide BUFx2_ASAP7_75t_L
 
-* code bits, changed 0.35 ns after each rising edge
+* code bits
+* One reference period of 0.6 ns a code, changed 0.35 ns after each rising edge. After two periods
+* that settle the latches, the codes run from -64 to +63 through every pair that crosses a carry of
+* the binary code, where a step could differ from its neighbours; wide rises for the last periods.
 Vt0 t0src 0 pwl(0 0 2.55n 0 2.58n {vdd} 3.15n {vdd} 3.18n 0 3.75n 0 3.78n {vdd} 4.95n {vdd} 4.98n
 + 0 5.55n 0 5.58n {vdd} 6.75n {vdd} 6.78n 0 7.35n 0 7.38n {vdd} 8.55n {vdd} 8.58n 0 9.15n 0 9.18n
 + {vdd} 10.35n {vdd} 10.38n 0 10.95n 0 10.98n {vdd} 11.55n {vdd} 11.58n 0 12.15n 0 12.18n {vdd}
@@ -54,6 +51,8 @@ Xt5 0 vdrv t5src trim5 BUFx2_ASAP7_75t_L
 Xt6 0 vdrv t6src trim6 BUFx2_ASAP7_75t_L
 
 * the pfd, loaded as in mdll.sp (1 fF x wire between blocks, 5 fF x wire on the ref route)
+* fb_p/fb_n and pre_p/pre_n take ref_p/ref_n, so both restorers see the same edges; the trim is read
+* between each path's own restored and trimmed node.
 Xdut vdd 0 vreg ref_in hi lo fbdiv ref_p ref_n ref_p ref_n hi wide lo lo lo lo lo
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd
 Cref ref_in 0 {5f*wire*cscale}

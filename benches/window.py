@@ -45,7 +45,7 @@ JOBS = 3               # ngspice runs at a time (one thread each)
 #   python3 benches/window.py --corner tt --n 10 --scan-bands 18,20 --scan-vctrl 0.44
 # and the free-running line of the first window runs; de/dvctrl = -T_ref kv is about -25 ps/mV.
 BAND = {("tt", 20): 5, ("tt", 10): 20}
-VCTRL_GUESS = {("tt", 20): 0.4125, ("tt", 10): 0.4416}
+VCTRL_GUESS = {("tt", 20): 0.4134, ("tt", 10): 0.4416}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 

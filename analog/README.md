@@ -41,25 +41,28 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   ⌈N/2⌉+1: its falling edge is mid-count. Latency clk_int↑ → tc, fbdiv ≤ 60 ps at ss.
 - ring stages: stage 1 (the mux) and stage 4 carry no band capacitor; the bank sits on stage 2
   (`out_p/out_n`) and stage 3 (`pre_p/pre_n`), so the mux inputs `fb_p/fb_n` have one load at every
-  band code and stage 1's delay does not depend on the code. Stages 2 and 3 are the slow ones
-  (at N = 10 about 80 ps each, at N = 20 about 30 ps; stages 1 and 4 about 15-25 ps).
+  band code and stage 1's delay does not depend on the code (about 19 ps at tt, N = 20). Stages 2
+  and 3 are the slow ones (about 30 ps each at N = 20, about 80 ps at N = 10).
 - reference path in pfd: ref_in (vdd) → a level stage on vreg → a copy of stage 3 with the same
   band bank, switched by the same code → a copy of stage 4 with the same loads → `ref_p/ref_n`. Both
-  mux inputs therefore have the same edge at every code; ref_p rises about 120 ps after ref_in.
+  mux inputs therefore have the same edge at every code (ref_p and fb_p rise in 11-12 ps, 20-80%,
+  at tt, band 5).
 - pfd opens the slot (`sel_p` high, `sel_n` low) on fb_p's falling edge (fb_n rising, restored) in the
   cycle where tc is high: the slot is self-timed from the line and scales with N; tc only enables it
   (tc must be stable from ≈ T/4 + 60 ps before to ≈ T/2 after that edge, which holds for latency
-  clk_int→tc below 3T/4). The slot opens about 40 ps after fb_p falls, once the edge has left
+  clk_int→tc below 3T/4). The slot opens about 55 ps after fb_p falls (tt), once the edge has left
   stage 1. It closes on the later of ref_p's rising edge and stage 3's (`pre_p`, one stage before
-  fb_p's), or fb_p's where stage 3's pulse is a runt (C-element). ref_ok low or en_inj low hold the
-  slot closed.
+  fb_p's), or fb_p's where stage 3's pulse is a runt (C-element), or on the detector's reset when
+  the line's own pulse has died in the ring (a reference too early for the line to follow). ref_ok
+  low or en_inj low hold the slot closed. A reference earlier than the slot's opening waits for it.
 - PFD: cleared while fbdiv is high and while en_inj is low; ref accepted from mid-count (fbdiv low),
   fb only inside the slot. up = ref leads fb (the line is slow): the pump raises vctrl, vreg rises,
   the line speeds up. Either output alone for longer than about 0.25 ns (tt) resets both until the
   next clear; this ends the lone dn pulse of a lost reference.
 - trim: a signed 7-bit delay (two's complement, trim6 the sign) in the PFD's ref input after the
   arbiters' taps; +1 delays the reference as the detector sees it by one step. Code 0 matches the
-  fb twin.
+  fb twin. Trim and twin are driven from the arbiters' latched edges, so each passes one edge a
+  cycle.
 - arbiters: bb = 1 when ref comes first; early = 1 when fb leads ref by more than w, late = 1 when ref
   leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high.
 

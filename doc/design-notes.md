@@ -234,3 +234,90 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   tail, so the regulator's tail comes up slowly.
 - Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
 - Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
+
+## Interface changes: the line and the detector (second review)
+
+- **ring gains pre_p, pre_n** (stage 3's outputs) at the end of its ports, as planned. pre_p rises one
+  stage before fb_p.
+- **pfd gains pre_p, pre_n** after fb_n, and **wide, band0..band4** after en_inj, as planned. band0..4
+  switch the reference path's copy of the band bank (R18), not a replica for the slot's opening: the
+  slot opening needs no band code (below).
+- **mdll gains wide** after cp_en; benches/deck.py drives it low.
+- **The band bank moved to stages 2 and 3.** Stage 1 (the mux) and stage 4 (fb_p/fb_n) carry no band
+  capacitor; stages 2 and 3 carry the whole bank (unit 3.2 fF on four nodes instead of 1.6 fF on
+  eight, the same total). The mux inputs then have one load at every code, the reference path needs a
+  copy of stage 3 only, and stage 1's delay (about 15-20 ps) no longer depends on the code, so the
+  slot opened from fb_p's falling edge tracks it without a band-loaded replica (R16's equivalent).
+  The out_buffer's input (out_p/out_n) now carries twice the bank it did.
+- **The slot opens from fb_p's own falling edge, about 55 ps later** (two gate delays more than
+  before), and closes on ref_r and the earliest of pre_r, fb_r and the detector's reset. No band
+  code reaches the slot logic.
+- **The trim is built from NAND units and driven from the arbiters' latched edges.** The delay trim
+  takes g_ref and its fb twin g_fb (each set by its edge once the slot has opened, held until the
+  clear), so each passes one edge a reference cycle whatever the width of the line's pulse.
+
+### Window bench: the PFD read 9-10 ps off the line error (trim twin at the line rate)
+- What: at tt, N = 20, band 5, loop open, the PFD's net pulse was 8.8-10.4 ps more negative than
+  the line error at every point from -84 to +15 ps, although the two mux inputs now had the same
+  edges (ref_p 10.8 ps, fb_p 11.8 ps 20-80%) and the trim deck balanced code 0 within 0.2 ps.
+- Cause: the fb twin of the trim stage toggled with fb_p at 5 GHz. Its inner node carries 127 units
+  (48 ps from input to node) and never settled within a half period, so it crossed 9.3 ps earlier
+  than the reference's, which toggles once a reference cycle (a debug run with the trim's inner
+  nodes saved: ref_r to tr 48.2 ps, fb_r to fr 38.9 ps).
+- Fix, first attempt: both trim drivers as NAND2 gates with `opened`, so each passes one edge a
+  cycle from the same static state. The whole negative side then read -0.49 to -0.62 ps, but from
+  +20 ps (reference early) the net pulse ran 4-100 ps over the error: the twin's slow node (48 ps
+  from input to node) cannot pass the line's last pulse, T/2 - e wide, before it ends.
+- Fix: the trim and the twin are driven from the arbiters' latched edges g_ref and g_fb (set by
+  the edge once the slot has opened, held until the clear at mid-count): one edge a cycle, held.
+- Runs: `python3 benches/window.py --corner tt --n 20 --targets=-80,-40,0,40,80`, the same deck at
+  vctrl 0.4147 V, then `python3 benches/window.py --corner tt --n 20`.
+
+### Window bench: an early reference stopped the line (stage 3's runt, then a swallowed pulse)
+- What: at N = 10, band 20, +67 ps (reference early), the slot never closed: the mux stayed on ref
+  and the line stopped until the next reference cycle (1 output edge in that cycle). At N = 20,
+  band 5, the same from about +45 ps.
+- Cause: with the reference early, the line's own last pulse is T/2 - e wide at every stage. At
+  N = 10 stage 3 (which carries the band bank, 64 fF at code 20) turned it into a runt (pre_p rose
+  to 0.31 of 0.44 V), so pre_r never rose and the C-element never closed. At N = 20 a reference
+  earlier than T/2 minus the slot's opening delay waits for the slot, and the pulse left at stage 1
+  (about 45 ps) dies in stages 2 and 3 (about 33 ps each at band 5): no pre or fb edge comes at all.
+- Fix: the C-element takes pre_r or fb_r (fb_p is restored by stage 4 where pre_p is a runt), and
+  the detector's reset closes the slot as well, so a swallowed pulse costs one line edge (the up
+  pulse runs into the 0.25 ns timeout, which then closes the slot) instead of a stopped line. The
+  early side's reach at N = 20 stays limited by the ring: a pulse narrower than about 1.4 stage
+  delays of a banked stage does not pass stages 2 and 3 (see the window results).
+- Runs: `python3 benches/window.py --corner tt --n 10 --scan-bands 18,20 --scan-vctrl 0.44` and
+  `python3 benches/window.py --corner tt --n 20 --targets=-80,-40,0,40,80`.
+
+### Delay trim: units that drew their charge from the code lines
+- What: the first unit was a p-device whose gate was the trim node and whose source and drain were
+  its code line. Bits of 32 and 64 units weighed less than the lower bits (code 0 sat 5.7 ps below
+  code -1 at tt), and the operating point needed stepping (singular matrix at the devices' inner
+  nodes) and failed at ff, -40 C. Units as inverters powered from the code line had the same sag
+  (0.05-0.17 ps a unit, non-monotonic at every carry).
+- Cause: each unit takes its channel or output charge from its code line during the edge, so the
+  line sags through its driver by an amount that grows with the bit's weight; a device with source
+  and drain tied and its channel off leaves inner nodes without a DC path.
+- Fix: a unit is a NAND2 of the trim node and the code line, fed from the rails, two fingers of one
+  fin a device (single fingers weighed 40% less at ss), with a proportional wire stub. The trim deck
+  then reads 0.20-0.25 ps a step at tt, monotonic, reach +14.0 / -13.4 ps.
+- Runs: `make trim CORNER=tt` (and ss, ff) over each version.
+
+### Trim deck: code changes inside the previous measurement; ff operating point
+- What: at ss the table jumped by several ps between neighbouring codes; at ff (-40 C) no stepping
+  found the operating point of the pfd with the kit buffers (rshunt did not help).
+- Cause: at ss the reference reaches the trim 0.2 ns after ref_in, after the code had already
+  changed for the next period. At ff the latches' operating point is the issue; the kit buffer alone
+  converges.
+- Fix: 0.6 ns a code, the code changed 0.35 ns after each edge, the clear after the trim's output;
+  the deck starts with uic and two settling periods before the first measured code.
+- Run: `make trim CORNER=ss`, `make trim CORNER=ff`.
+
+### Whole-loop decks: the loop filter's device line is rejected by ngspice
+- What: every deck that includes analog/loop_filter.sp stops with "unknown parameter (minimum)".
+- Cause: the comment of NPI_N starts with "$" and no space before it (`nf=1$ minimum`), which
+  ngspice reads as part of the parameter.
+- Fix: a space before the "$" in analog/loop_filter.sp (not changed here); the line and detector's
+  runs used the blocks with that space added, through $SIGNOFF_NETLIST.
+- Run: any `make window` or `make refloss`.
