@@ -110,8 +110,8 @@ Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 * reference cycle, held until the clear. Driven from fb_r at the line rate, the twin's slow node
 * never settled (9 ps ahead at 5 GHz) and, with the reference early, lost the line's short last
 * pulse.
-Nt1n tr g_ref vss vss nmos_lvt nfin=3 nf=2 $ driver, 6 fins: sets the step (about 0.18 ps) with the units
-Nt1p tr g_ref vdd vdd pmos_lvt nfin=3 nf=3 $ 9 fins, 2:3
+Nt1n tr g_ref vss vss nmos_lvt nfin=5 nf=1 $ driver, 5 fins: sets the step (about 0.2 ps) with the units
+Nt1p tr g_ref vdd vdd pmos_lvt nfin=4 nf=2 $ 8 fins, about 2:3
 Nt2n ref_t tr vss vss nmos_lvt nfin=2 nf=1 $ second inverter: ref_t = ref_r delayed
 Nt2p ref_t tr vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
 Ntu0a tu0 tr tx0 vss nmos_lvt nfin=1 nf=2 $ bit 0: 1 unit, two fingers of one fin each
@@ -144,8 +144,8 @@ Ntu6c tu6 tr vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on tr
 Ntu6d tu6 trim6b vdd vdd pmos_lvt nfin=1 nf=128 $ NAND2 p on the code: holds the output high
 Nt6n trim6b trim6 vss vss nmos_lvt nfin=2 nf=2 $ trim6 inverter, 4 fins: drives 128 gates
 Nt6p trim6b trim6 vdd vdd pmos_lvt nfin=3 nf=2 $ trim6 inverter, 6 fins
-Nf1n fr g_fb vss vss nmos_lvt nfin=3 nf=2 $ fb twin of the trim driver
-Nf1p fr g_fb vdd vdd pmos_lvt nfin=3 nf=3 $ fb twin
+Nf1n fr g_fb vss vss nmos_lvt nfin=5 nf=1 $ fb twin of the trim driver
+Nf1p fr g_fb vdd vdd pmos_lvt nfin=4 nf=2 $ fb twin
 Nf2n fb_t fr vss vss nmos_lvt nfin=2 nf=1 $ fb twin
 Nf2p fb_t fr vdd vdd pmos_lvt nfin=3 nf=1 $ fb twin
 Nfu1a fu1 fr fx1 vss nmos_lvt nfin=1 nf=128 $ twin: 64 units enabled

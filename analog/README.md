@@ -64,7 +64,12 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   fb twin. Trim and twin are driven from the arbiters' latched edges, so each passes one edge a
   cycle.
 - arbiters: bb = 1 when ref comes first; early = 1 when fb leads ref by more than w, late = 1 when ref
-  leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high.
+  leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high (trim deck: 20.2 / 56.2
+  ps at tt, 18.5 / 37.1 ps at ff with wire = 2).
+- capture: every point from -80 to +30 ps (N = 20) and from -80 to +20 ps (N = 10) keeps N edges and
+  a PFD net pulse within 2 ps of the line error (window bench, tt). A reference earlier than that
+  leaves the line a last pulse too short for the banked stages 2 and 3; the detector's reset then
+  closes the slot and at most one line edge is lost (doc/design-notes.md).
 
 ## Block ports and budgets
 

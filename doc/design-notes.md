@@ -321,3 +321,46 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: a space before the "$" in analog/loop_filter.sp (not changed here); the line and detector's
   runs used the blocks with that space added, through $SIGNOFF_NETLIST.
 - Run: any `make window` or `make refloss`.
+
+### Window bench (R1, R13, R16, R18): the new line and detector at tt
+- Results (transistors, schematic, wire = 1, tt, loop open, trim 0). N = 20, band 5, 10 ps steps:
+  from -80 to +30 ps every point holds 20 edges a cycle, no runt, and a PFD net pulse within
+  -0.55 ... +1.99 ps of the line error (-0.55 ... +0.30 ps up to +20 ps). N = 10, band 20, 20 ps
+  steps: from -80 to +20 ps, 10 edges, no runt, net pulse within -0.55 ... +0.02 ps. Slot margins
+  at zero error: N = 20 open after 40.0, open before 41.4, close after 39.7, close before 44.5 ps
+  (T/16 = 12.5 ps); N = 10 40.0, 143.5, 38.5, 144.4 ps (T/16 = 25 ps).
+- What failed: the early side. N = 20 from +40 ps: 19 edges in one cycle, up runs into the 0.25 ns
+  timeout (net pulse about +400 ps). N = 10: +40 ps reads +4.3 ps off; from +60 ps the net pulse
+  is about +590 ps off (10 edges are kept).
+- Cause: with the reference early the line's own last pulse is T/2 - e wide at every stage, and at
+  N = 20 a reference earlier than about T/2 minus the slot's opening (55 ps) waits for the slot,
+  which leaves a pulse of about 45 ps. With the whole bank on stages 2 and 3, those two stages take
+  about 33 ps each at N = 20 and about 80 ps at N = 10, and a pulse shorter than about twice their
+  delay dies in stage 3 (N = 10, +60 ps: 130 ps wide at stage 1, passed by stage 2, lost in stage
+  3). Stage 4 then never sees the line's own edge; the detector's reset closes the slot, so the
+  line loses at most one edge, but the PFD reads the timeout.
+- Fix: none in this round. The early side needs every stage at about T/8: the bank on all eight
+  nodes again, with a copy of stages 3 and 4 and their banks in the reference path (R18's first
+  form), and the slot's opening delayed by a copy of stage 1 loaded at the band code (R16's first
+  form). That costs about 20 more switches in the pfd and brings back the 20 taken out of the ring.
+- Runs: `python3 benches/window.py --corner tt --n 20` and
+  `python3 benches/window.py --corner tt --n 10 --targets=-80,-60,-40,-20,0,20,40,60,80`
+  (19 minutes). The window runs used a trim driver of 4 n-fins / 6 p-fins; the final 5 / 8 changes
+  only the trim's step, the same on both paths.
+
+### Whole-loop decks do not reach an operating point at ff
+- What: the window bench at ff (N = 20, band 10, vctrl 0.44 V) and any whole-loop deck at ff,
+  -40 C, stop at the operating point ("trouble with node xhi.n_m0_s", a kit buffer), after gmin and
+  source stepping fail. The blocks of 19b8897 (before this round) fail the same way; rshunt and
+  more source steps do not help.
+- Cause: not isolated; the kit buffers alone converge at ff.
+- Fix: none yet. The ff window spot check and the reference-loss run at ff could not run. The trim
+  deck (pfd alone) starts with uic instead.
+- Run: `python3 benches/window.py --corner ff --n 20 --scan-bands 10 --scan-vctrl 0.44`.
+
+### Device count of the line and the detector
+- The pfd has 331 devices (236 before this round) and the ring 68 (88): 75 more in the whole-loop
+  deck. The reference path's copy of stage 3 with its bank, the level stage and the copy of the pre
+  restorer take 26; the pre restorer 6; the NAND trim and its twin 36 (10 before); the window
+  switch 16 (8); the detector's timeout 11; the slot's enable, opening delay and close 12. The ring
+  lost the 20 band switches of stages 1 and 4.
