@@ -12,36 +12,38 @@ Vhi hisrc 0 {vdd}
 Xhi 0 vdrv hisrc hi BUFx2_ASAP7_75t_L
 Vlo losrc 0 0
 Xlo 0 vdrv losrc lo BUFx2_ASAP7_75t_L
-Vwide widesrc 0 pwl(0 0 23.55n 0 23.58n {vdd})
+Vwide widesrc 0 pwl(0 0 45.15n 0 45.18n {vdd})
 Xwide 0 vdrv widesrc wide BUFx2_ASAP7_75t_L
 
 * code bits
-* One reference period of 0.6 ns a code, changed 0.35 ns after each rising edge. After two periods
-* that settle the latches, the codes run from -64 to +63 through every pair that crosses a carry of
-* the binary code, where a step could differ from its neighbours; wide rises for the last periods.
-Vt0 t0src 0 pwl(0 0 2.55n 0 2.58n {vdd} 3.15n {vdd} 3.18n 0 3.75n 0 3.78n {vdd} 4.95n {vdd} 4.98n
-+ 0 5.55n 0 5.58n {vdd} 6.75n {vdd} 6.78n 0 7.35n 0 7.38n {vdd} 8.55n {vdd} 8.58n 0 9.15n 0 9.18n
-+ {vdd} 10.35n {vdd} 10.38n 0 10.95n 0 10.98n {vdd} 11.55n {vdd} 11.58n 0 12.15n 0 12.18n {vdd}
-+ 12.75n {vdd} 12.78n 0 13.35n 0 13.38n {vdd} 13.95n {vdd} 13.98n 0 14.55n 0 14.58n {vdd} 15.15n
-+ {vdd} 15.18n 0 15.75n 0 15.78n {vdd} 16.95n {vdd} 16.98n 0 17.55n 0 17.58n {vdd} 18.75n {vdd}
-+ 18.78n 0 19.35n 0 19.38n {vdd} 20.55n {vdd} 20.58n 0 21.15n 0 21.18n {vdd} 22.35n {vdd} 22.38n 0
-+ 22.95n 0 22.98n {vdd})
-Vt1 t1src 0 pwl(0 0 3.15n 0 3.18n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
-+ 0 7.95n 0 7.98n {vdd} 8.55n {vdd} 8.58n 0 9.75n 0 9.78n {vdd} 10.35n {vdd} 10.38n 0 11.55n 0
-+ 11.58n {vdd} 12.75n {vdd} 12.78n 0 13.95n 0 13.98n {vdd} 15.15n {vdd} 15.18n 0 16.35n 0 16.38n
-+ {vdd} 16.95n {vdd} 16.98n 0 18.15n 0 18.18n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0 19.98n {vdd}
-+ 20.55n {vdd} 20.58n 0 22.35n 0 22.38n {vdd})
-Vt2 t2src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
-+ 0 7.95n 0 7.98n {vdd} 8.55n {vdd} 8.58n 0 10.35n 0 10.38n {vdd} 12.75n {vdd} 12.78n 0 15.15n 0
-+ 15.18n {vdd} 16.95n {vdd} 16.98n 0 18.15n 0 18.18n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0 19.98n
-+ {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
-Vt3 t3src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.15n 0 6.18n {vdd} 6.75n {vdd} 6.78n
-+ 0 8.55n 0 8.58n {vdd} 12.75n {vdd} 12.78n 0 16.95n 0 16.98n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0
-+ 19.98n {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
-Vt4 t4src 0 pwl(0 0 4.35n 0 4.38n {vdd} 4.95n {vdd} 4.98n 0 6.75n 0 6.78n {vdd} 12.75n {vdd}
-+ 12.78n 0 18.75n 0 18.78n {vdd} 20.55n {vdd} 20.58n 0 21.75n 0 21.78n {vdd})
-Vt5 t5src 0 pwl(0 0 4.95n 0 4.98n {vdd} 12.75n {vdd} 12.78n 0 20.55n 0 20.58n {vdd})
-Vt6 t6src 0 pwl(0 {vdd} 12.75n {vdd} 12.78n 0)
+* Two reference periods of 0.6 ns a code, changed 0.35 ns after a rising edge and read on the
+* second edge: at ss, 105 C a unit's inner node needs more than one period to settle after a
+* change. After two periods that settle the latches, the codes run from -64 to +63 through every
+* pair that crosses a carry of the binary code, where a step could differ from its neighbours; wide
+* rises for the last periods.
+Vt0 t0src 0 pwl(0 0 3.15n 0 3.18n {vdd} 4.35n {vdd} 4.38n 0 5.55n 0 5.58n {vdd} 7.95n {vdd} 7.98n
++ 0 9.15n 0 9.18n {vdd} 11.55n {vdd} 11.58n 0 12.75n 0 12.78n {vdd} 15.15n {vdd} 15.18n 0 16.35n 0
++ 16.38n {vdd} 18.75n {vdd} 18.78n 0 19.95n 0 19.98n {vdd} 21.15n {vdd} 21.18n 0 22.35n 0 22.38n
++ {vdd} 23.55n {vdd} 23.58n 0 24.75n 0 24.78n {vdd} 25.95n {vdd} 25.98n 0 27.15n 0 27.18n {vdd}
++ 28.35n {vdd} 28.38n 0 29.55n 0 29.58n {vdd} 31.95n {vdd} 31.98n 0 33.15n 0 33.18n {vdd} 35.55n
++ {vdd} 35.58n 0 36.75n 0 36.78n {vdd} 39.15n {vdd} 39.18n 0 40.35n 0 40.38n {vdd} 42.75n {vdd}
++ 42.78n 0 43.95n 0 43.98n {vdd})
+Vt1 t1src 0 pwl(0 0 4.35n 0 4.38n {vdd} 7.95n {vdd} 7.98n 0 10.35n 0 10.38n {vdd} 11.55n {vdd}
++ 11.58n 0 13.95n 0 13.98n {vdd} 15.15n {vdd} 15.18n 0 17.55n 0 17.58n {vdd} 18.75n {vdd} 18.78n 0
++ 21.15n 0 21.18n {vdd} 23.55n {vdd} 23.58n 0 25.95n 0 25.98n {vdd} 28.35n {vdd} 28.38n 0 30.75n 0
++ 30.78n {vdd} 31.95n {vdd} 31.98n 0 34.35n 0 34.38n {vdd} 35.55n {vdd} 35.58n 0 37.95n 0 37.98n
++ {vdd} 39.15n {vdd} 39.18n 0 42.75n 0 42.78n {vdd})
+Vt2 t2src 0 pwl(0 0 6.75n 0 6.78n {vdd} 7.95n {vdd} 7.98n 0 10.35n 0 10.38n {vdd} 11.55n {vdd}
++ 11.58n 0 13.95n 0 13.98n {vdd} 15.15n {vdd} 15.18n 0 18.75n 0 18.78n {vdd} 23.55n {vdd} 23.58n 0
++ 28.35n 0 28.38n {vdd} 31.95n {vdd} 31.98n 0 34.35n 0 34.38n {vdd} 35.55n {vdd} 35.58n 0 37.95n 0
++ 37.98n {vdd} 39.15n {vdd} 39.18n 0 41.55n 0 41.58n {vdd})
+Vt3 t3src 0 pwl(0 0 6.75n 0 6.78n {vdd} 7.95n {vdd} 7.98n 0 10.35n 0 10.38n {vdd} 11.55n {vdd}
++ 11.58n 0 15.15n 0 15.18n {vdd} 23.55n {vdd} 23.58n 0 31.95n 0 31.98n {vdd} 35.55n {vdd} 35.58n 0
++ 37.95n 0 37.98n {vdd} 39.15n {vdd} 39.18n 0 41.55n 0 41.58n {vdd})
+Vt4 t4src 0 pwl(0 0 6.75n 0 6.78n {vdd} 7.95n {vdd} 7.98n 0 11.55n 0 11.58n {vdd} 23.55n {vdd}
++ 23.58n 0 35.55n 0 35.58n {vdd} 39.15n {vdd} 39.18n 0 41.55n 0 41.58n {vdd})
+Vt5 t5src 0 pwl(0 0 7.95n 0 7.98n {vdd} 23.55n {vdd} 23.58n 0 39.15n 0 39.18n {vdd})
+Vt6 t6src 0 pwl(0 {vdd} 23.55n {vdd} 23.58n 0)
 Xt0 0 vdrv t0src trim0 BUFx2_ASAP7_75t_L
 Xt1 0 vdrv t1src trim1 BUFx2_ASAP7_75t_L
 Xt2 0 vdrv t2src trim2 BUFx2_ASAP7_75t_L
@@ -65,7 +67,7 @@ Csn sel_n 0 {1f*wire*cscale}
 
 * uic: at ff, -40 C no stepping finds the operating point of the pfd with the kit buffers; the
 * first two periods settle every latch before anything is measured
-.tran 1p 26.6n uic
+.tran 1p 48.2n uic
 .control
 set filetype=binary
 option method=trap
@@ -81,7 +83,7 @@ let half = 0.5*v(vdd)[0]
 let dly = vector(36)
 let k = 0
 while k < 36
-  let tk = 2.0n + k*0.6n
+  let tk = 2.6n + k*1.2n
   let dref = 1
   let dfb = 1
   meas tran dref trig v(xdut.ref_r) val=$&half rise=1 td=$&tk targ v(xdut.ref_t) val=$&half rise=1 td=$&tk
@@ -125,8 +127,8 @@ print trim_code0_ps trim_step_max_ps trim_step_min_ps trim_rise_min_ps trim_reac
 
 * arbiter windows: the delay of each window chain, at code 0 (wide low) and in the last periods
 * (wide high); early compares fb delayed with ref, late ref delayed with fb
-let t0 = 12.8n
-let t1 = 24.2n
+let t0 = 24.2n
+let t1 = 46.4n
 meas tran window_early_ps trig v(xdut.g_fb) val=$&half rise=1 td=$&t0 targ v(xdut.g_fb_d) val=$&half rise=1 td=$&t0
 meas tran window_late_ps trig v(xdut.g_ref) val=$&half rise=1 td=$&t0 targ v(xdut.g_ref_d) val=$&half rise=1 td=$&t0
 meas tran window_early_wide_ps trig v(xdut.g_fb) val=$&half rise=1 td=$&t1 targ v(xdut.g_fb_d) val=$&half rise=1 td=$&t1

@@ -360,7 +360,6 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 
 ### Device count of the line and the detector
 - The pfd has 331 devices (236 before this round) and the ring 68 (88): 75 more in the whole-loop
-  deck. The reference path's copy of stage 3 with its bank, the level stage and the copy of the pre
-  restorer take 26; the pre restorer 6; the NAND trim and its twin 36 (10 before); the window
-  switch 16 (8); the detector's timeout 11; the slot's enable, opening delay and close 12. The ring
+  deck. Most of the pfd's are the reference path's copy of stage 3 with its bank switches, the pre
+  restorer and its copy, and the trim's NAND units (four devices a bit, eight in the twin); the ring
   lost the 20 band switches of stages 1 and 4.
