@@ -290,7 +290,7 @@ Ndbp dnb dn vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
 * reset
 * done is set by up and dn together after a few gate delays (an overlap of at least 25 ps keeps the
 * pump out of its dead zone), or by either one alone for longer than any pulse of the capture
-* range (about 0.35 ns), and held until clr; rst_up = done or clr; rst_dn = rst_up or not opened.
+* range (about 0.25 ns at tt), and held until clr; rst_up = done or clr; rst_dn = rst_up or not opened.
 * The timeout ends the lone dn pulse that a lost reference leaves (fb came, ref never will).
 Nad1 ud_b up ad1 vss nmos_lvt nfin=2 nf=1 $ NAND2 up, dn
 Nad2 ad1 dn vss vss nmos_lvt nfin=2 nf=1 $ NAND2

@@ -363,3 +363,66 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   deck. Most of the pfd's are the reference path's copy of stage 3 with its bank switches, the pre
   restorer and its copy, and the trim's NAND units (four devices a bit, eight in the twin); the ring
   lost the 20 band switches of stages 1 and 4.
+
+### Trim deck at ss: neighbouring steps of 0.07 and 0.38 ps
+- What: with one reference period a code, ss read steps of 0.07-0.08 ps and 0.33-0.38 ps side by
+  side at both ends of the range (codes -64 ... -61 and +61 ... +63), while the middle steps were
+  about 0.2 ps; tt and ff were even (0.18-0.23 ps).
+- Cause: the steps that follow a large code change come out wrong, at the bottom after the first
+  codes and at the top after the jump from +33 to +61; the units' inner nodes settle over more than
+  one period at ss, 105 C. The deck measured too soon after a change; the logic changes the code
+  once in 32 reference cycles.
+- Fix: two periods a code, read on the second edge.
+- Runs: `make trim CORNER=ss` and `make trim CORNER=ss WIRE=2`, before and after.
+
+### Reference loss (R10): the lone dn pulse now ends at the detector's timeout
+- Result (transistors, tt, N = 20, band 5, 4 pF, reference stopped low after 8 cycles): ref_ok
+  trips 4.81 ns after the last edge, the line runs (19-20 output edges in every 4 ns), the pump
+  stays off, and vctrl moves by -2.51 mV over the 100 ns (-0.004 mV after the trip), inside the
+  lock window. The output never runs faster than locked: over every run of 20 periods the
+  frequency stays between -41.7% (the line waits in the open slot until ref_ok trips, the longest
+  gap 3.0 ns) and -1.4% of 5 GHz. The run was not locked when the reference stopped (detector error
+  -4 to -13 ps over the last cycles; locked_before = 0), so the figures hold for a loop close to lock.
+- The fix for the earlier 57 mV drag: either of up and dn alone for longer than about 0.25 ns (tt)
+  sets the detector's reset (a weak charge of 8 fF, emptied at once when both are low), well beyond
+  the capture range's pulses; the reset then holds until the clear.
+- Not run: ss (time) and ff (no operating point, above).
+- Run: `make refloss` (benches/refloss.py, tt, 41.5 minutes).
+
+### Whole loop with the new line and detector: locked, static error now the pump's alone
+- Run: `make loop` (benches/loop.py, tt, N = 20, band 5, gain 3, trim 0; 68 minutes): lock vctrl
+  414.024 mV after three held rounds, then 37 cycles closed with a 40 ps reference step. The bench
+  stopped in its own analysis ("no output edge within T/4 of t_ref + latency"): it hands every
+  reference edge to measure.cycles.locate_cycles, and the first one, before injection starts, has
+  no injected edge near the final latency (196 ps against 75.5 ps). The same figures from the same
+  record without that first edge (measure.loop.locked_run_figures on the edges from the second on):
+  locked = 1, spe_ps 17.25 (trim 0), spur_dbc -21.5, power_mw 0.780, slot margins 40.0 / 40.7 /
+  39.1 / 45.9 ps (T/16 = 12.5 ps).
+- What: the static error grew from 9.0 to 17.3 ps. The detector error settles at -18.3 ps: the
+  loop holds a dn pulse of that width to cancel the pump's net charge a cycle (held runs: +0.25 fC
+  at 0.4138 V, 0 at 0.41402 V, about -0.011 fC a 10 uV step).
+- Cause: the two mux inputs now have the same edges (the window bench reads the PFD within 0.6 ps
+  at every error from -80 to +20 ps), so the injected and the natural edges leave stage 1 alike, and
+  the pump's offset is no longer partly cancelled by the edge mismatch that the earlier loop had.
+  The trim's reach (+12.4 / -12.0 ps at ff, wire = 2) does not cover 18 ps.
+- Fix: the pump's null (pump and its bench), after which the trim takes only mismatch; not in
+  this part.
+
+### Delay trim and arbiter windows: results (R14, R15)
+- Trim (transistors, pfd alone, `make trim CORNER=c WIRE=w`, 4-10 minutes each; two periods a code
+  at tt, wire = 2 and at ss, one at the others): monotonic at every corner and wire, every step
+  within 0.3 ps, reach beyond +-10 ps. Steps and reach (code 0 against its twin):
+
+  | corner, wire | step min-max (ps) | reach +63 / -64 (ps) | code 0 (ps) |
+  |---|---|---|---|
+  | tt, 1 | 0.187-0.227 | +13.25 / -12.66 | -0.29 |
+  | tt, 2 | 0.178-0.205 | +12.39 / -11.94 | -0.29 |
+  | ss, 1 | 0.198-0.239 | +13.99 / -13.37 | -0.40 |
+  | ss, 2 | 0.188-0.226 | +13.03 / -12.57 | -0.30 |
+  | ff, 1 | 0.182-0.222 | +13.18 / -12.61 | -0.20 |
+  | ff, 2 | 0.176-0.205 | +12.38 / -11.96 | -0.22 |
+
+- Windows (delay of each window chain, early and late within 0.3 ps of each other), narrow / wide:
+  tt 20.3 / 56.4 ps, ff 14.6 / 34.8 ps, ss 29.2 / 90.4 ps (wire = 1); with wire = 2 tt 27.2 / 60.5,
+  ff 18.4 / 37.0, ss 40.9 / 97.5 ps. The switched part is an ideal capacitor, so the wide window
+  spreads about 2.6:1 from ff to ss.
