@@ -308,8 +308,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - What: at ss the table jumped by several ps between neighbouring codes; at ff (-40 C) no stepping
   found the operating point of the pfd with the kit buffers (rshunt did not help).
 - Cause: at ss the reference reaches the trim 0.2 ns after ref_in, after the code had already
-  changed for the next period. At ff the latches' operating point is the issue; the kit buffer alone
-  converges.
+  changed for the next period. At ff the latches' operating point is the likely cause; the kit
+  buffer alone converges.
 - Fix: 0.6 ns a code, the code changed 0.35 ns after each edge, the clear after the trim's output;
   the deck starts with uic and two settling periods before the first measured code.
 - Run: `make trim CORNER=ss`, `make trim CORNER=ff`.
@@ -345,8 +345,9 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   form). That costs about 20 more switches in the pfd and brings back the 20 taken out of the ring.
 - Runs: `python3 benches/window.py --corner tt --n 20` and
   `python3 benches/window.py --corner tt --n 10 --targets=-80,-60,-40,-20,0,20,40,60,80`
-  (19 minutes). The window runs used a trim driver of 4 n-fins / 6 p-fins; the final 5 / 8 changes
-  only the trim's step, the same on both paths.
+  (19 minutes). The window runs used a trim driver of 4 n-fins / 6 p-fins; with the final 5 / 8
+  two points of the same deck (N = 20, vctrl 0.4149 and 0.41265 V) read -41 and +24 / +16 ps with
+  the net pulse within +0.23 and +0.27 ps, 20 edges, no runt.
 
 ### Whole-loop decks do not reach an operating point at ff
 - What: the window bench at ff (N = 20, band 10, vctrl 0.44 V) and any whole-loop deck at ff,
