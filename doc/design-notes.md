@@ -490,3 +490,195 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
 ### Model bench: benches/model.py is not importable as `model`
 - The bench shares its name with the package model/, so `import model` finds the package. The loop
   bench loads it by path (importlib.util.spec_from_file_location), as `benches/loop.py` does.
+## Interface changes: the line and the detector (second review)
+
+- **ring gains pre_p, pre_n** (stage 3's outputs) at the end of its ports, as planned. pre_p rises one
+  stage before fb_p.
+- **pfd gains pre_p, pre_n** after fb_n, and **wide, band0..band4** after en_inj, as planned. band0..4
+  switch the reference path's copy of the band bank (R18), not a replica for the slot's opening: the
+  slot opening needs no band code (below).
+- **mdll gains wide** after cp_en; benches/deck.py drives it low.
+- **The band bank moved to stages 2 and 3.** Stage 1 (the mux) and stage 4 (fb_p/fb_n) carry no band
+  capacitor; stages 2 and 3 carry the whole bank (unit 3.2 fF on four nodes instead of 1.6 fF on
+  eight, the same total). The mux inputs then have one load at every code, the reference path needs a
+  copy of stage 3 only, and stage 1's delay (about 15-20 ps) no longer depends on the code, so the
+  slot opened from fb_p's falling edge tracks it without a band-loaded replica (R16's equivalent).
+  The out_buffer's input (out_p/out_n) now carries twice the bank it did.
+- **The slot opens from fb_p's own falling edge, about 55 ps later** (two gate delays more than
+  before), and closes on ref_r and the earliest of pre_r, fb_r and the detector's reset. No band
+  code reaches the slot logic.
+- **The trim is built from NAND units and driven from the arbiters' latched edges.** The delay trim
+  takes g_ref and its fb twin g_fb (each set by its edge once the slot has opened, held until the
+  clear), so each passes one edge a reference cycle whatever the width of the line's pulse.
+
+### Window bench: the PFD read 9-10 ps off the line error (trim twin at the line rate)
+- What: at tt, N = 20, band 5, loop open, the PFD's net pulse was 8.8-10.4 ps more negative than
+  the line error at every point from -84 to +15 ps, although the two mux inputs now had the same
+  edges (ref_p 10.8 ps, fb_p 11.8 ps 20-80%) and the trim deck balanced code 0 within 0.2 ps.
+- Cause: the fb twin of the trim stage toggled with fb_p at 5 GHz. Its inner node carries 127 units
+  (48 ps from input to node) and never settled within a half period, so it crossed 9.3 ps earlier
+  than the reference's, which toggles once a reference cycle (a debug run with the trim's inner
+  nodes saved: ref_r to tr 48.2 ps, fb_r to fr 38.9 ps).
+- Fix, first attempt: both trim drivers as NAND2 gates with `opened`, so each passes one edge a
+  cycle from the same static state. The whole negative side then read -0.49 to -0.62 ps, but from
+  +20 ps (reference early) the net pulse ran 4-100 ps over the error: the twin's slow node (48 ps
+  from input to node) cannot pass the line's last pulse, T/2 - e wide, before it ends.
+- Fix: the trim and the twin are driven from the arbiters' latched edges g_ref and g_fb (set by
+  the edge once the slot has opened, held until the clear at mid-count): one edge a cycle, held.
+- Runs: `python3 benches/window.py --corner tt --n 20 --targets=-80,-40,0,40,80`, the same deck at
+  vctrl 0.4147 V, then `python3 benches/window.py --corner tt --n 20`.
+
+### Window bench: an early reference stopped the line (stage 3's runt, then a swallowed pulse)
+- What: at N = 10, band 20, +67 ps (reference early), the slot never closed: the mux stayed on ref
+  and the line stopped until the next reference cycle (1 output edge in that cycle). At N = 20,
+  band 5, the same from about +45 ps.
+- Cause: with the reference early, the line's own last pulse is T/2 - e wide at every stage. At
+  N = 10 stage 3 (which carries the band bank, 64 fF at code 20) turned it into a runt (pre_p rose
+  to 0.31 of 0.44 V), so pre_r never rose and the C-element never closed. At N = 20 a reference
+  earlier than T/2 minus the slot's opening delay waits for the slot, and the pulse left at stage 1
+  (about 45 ps) dies in stages 2 and 3 (about 33 ps each at band 5): no pre or fb edge comes at all.
+- Fix: the C-element takes pre_r or fb_r (fb_p is restored by stage 4 where pre_p is a runt), and
+  the detector's reset closes the slot as well, so a swallowed pulse costs one line edge (the up
+  pulse runs into the 0.25 ns timeout, which then closes the slot) instead of a stopped line. The
+  early side's reach at N = 20 stays limited by the ring: a pulse narrower than about 1.4 stage
+  delays of a banked stage does not pass stages 2 and 3 (see the window results).
+- Runs: `python3 benches/window.py --corner tt --n 10 --scan-bands 18,20 --scan-vctrl 0.44` and
+  `python3 benches/window.py --corner tt --n 20 --targets=-80,-40,0,40,80`.
+
+### Delay trim: units that drew their charge from the code lines
+- What: the first unit was a p-device whose gate was the trim node and whose source and drain were
+  its code line. Bits of 32 and 64 units weighed less than the lower bits (code 0 sat 5.7 ps below
+  code -1 at tt), and the operating point needed stepping (singular matrix at the devices' inner
+  nodes) and failed at ff, -40 C. Units as inverters powered from the code line had the same sag
+  (0.05-0.17 ps a unit, non-monotonic at every carry).
+- Cause: each unit takes its channel or output charge from its code line during the edge, so the
+  line sags through its driver by an amount that grows with the bit's weight; a device with source
+  and drain tied and its channel off leaves inner nodes without a DC path.
+- Fix: a unit is a NAND2 of the trim node and the code line, fed from the rails, two fingers of one
+  fin a device (single fingers weighed 40% less at ss), with a proportional wire stub. The trim deck
+  then reads 0.20-0.25 ps a step at tt, monotonic, reach +14.0 / -13.4 ps.
+- Runs: `make trim CORNER=tt` (and ss, ff) over each version.
+
+### Trim deck: code changes inside the previous measurement; ff operating point
+- What: at ss the table jumped by several ps between neighbouring codes; at ff (-40 C) no stepping
+  found the operating point of the pfd with the kit buffers (rshunt did not help).
+- Cause: at ss the reference reaches the trim 0.2 ns after ref_in, after the code had already
+  changed for the next period. At ff the latches' operating point is the likely cause; the kit
+  buffer alone converges.
+- Fix: 0.6 ns a code, the code changed 0.35 ns after each edge, the clear after the trim's output;
+  the deck starts with uic and two settling periods before the first measured code.
+- Run: `make trim CORNER=ss`, `make trim CORNER=ff`.
+
+### Whole-loop decks: the loop filter's device line is rejected by ngspice
+- What: every deck that includes analog/loop_filter.sp stops with "unknown parameter (minimum)".
+- Cause: the comment of NPI_N starts with "$" and no space before it (`nf=1$ minimum`), which
+  ngspice reads as part of the parameter.
+- Fix: a space before the "$" in analog/loop_filter.sp (not changed here); the line and detector's
+  runs used the blocks with that space added, through $SIGNOFF_NETLIST.
+- Run: any `make window` or `make refloss`.
+
+### Window bench (R1, R13, R16, R18): the new line and detector at tt
+- Results (transistors, schematic, wire = 1, tt, loop open, trim 0). N = 20, band 5, 10 ps steps:
+  from -80 to +30 ps every point holds 20 edges a cycle, no runt, and a PFD net pulse within
+  -0.55 ... +1.99 ps of the line error (-0.55 ... +0.30 ps up to +20 ps). N = 10, band 20, 20 ps
+  steps: from -80 to +20 ps, 10 edges, no runt, net pulse within -0.55 ... +0.02 ps. Slot margins
+  at zero error: N = 20 open after 40.0, open before 41.4, close after 39.7, close before 44.5 ps
+  (T/16 = 12.5 ps); N = 10 40.0, 143.5, 38.5, 144.4 ps (T/16 = 25 ps).
+- What failed: the early side. N = 20 from +40 ps: 19 edges in one cycle, up runs into the 0.25 ns
+  timeout (net pulse about +400 ps). N = 10: +40 ps reads +4.3 ps off; from +60 ps the net pulse
+  is about +590 ps off (10 edges are kept).
+- Cause: with the reference early the line's own last pulse is T/2 - e wide at every stage, and at
+  N = 20 a reference earlier than about T/2 minus the slot's opening (55 ps) waits for the slot,
+  which leaves a pulse of about 45 ps. With the whole bank on stages 2 and 3, those two stages take
+  about 33 ps each at N = 20 and about 80 ps at N = 10, and a pulse shorter than about twice their
+  delay dies in stage 3 (N = 10, +60 ps: 130 ps wide at stage 1, passed by stage 2, lost in stage
+  3). Stage 4 then never sees the line's own edge; the detector's reset closes the slot, so the
+  line loses at most one edge, but the PFD reads the timeout.
+- Fix: none in this round. The early side needs every stage at about T/8: the bank on all eight
+  nodes again, with a copy of stages 3 and 4 and their banks in the reference path (R18's first
+  form), and the slot's opening delayed by a copy of stage 1 loaded at the band code (R16's first
+  form). That costs about 20 more switches in the pfd and brings back the 20 taken out of the ring.
+- Runs: `python3 benches/window.py --corner tt --n 20` and
+  `python3 benches/window.py --corner tt --n 10 --targets=-80,-60,-40,-20,0,20,40,60,80`
+  (19 minutes). The window runs used a trim driver of 4 n-fins / 6 p-fins; with the final 5 / 8
+  two points of the same deck (N = 20, vctrl 0.4149 and 0.41265 V) read -41 and +24 / +16 ps with
+  the net pulse within +0.23 and +0.27 ps, 20 edges, no runt.
+
+### Whole-loop decks do not reach an operating point at ff
+- What: the window bench at ff (N = 20, band 10, vctrl 0.44 V) and any whole-loop deck at ff,
+  -40 C, stop at the operating point ("trouble with node xhi.n_m0_s", a kit buffer), after gmin and
+  source stepping fail. The blocks of 19b8897 (before this round) fail the same way; rshunt and
+  more source steps do not help.
+- Cause: not isolated; the kit buffers alone converge at ff.
+- Fix: none yet. The ff window spot check and the reference-loss run at ff could not run. The trim
+  deck (pfd alone) starts with uic instead.
+- Run: `python3 benches/window.py --corner ff --n 20 --scan-bands 10 --scan-vctrl 0.44`.
+
+### Device count of the line and the detector
+- The pfd has 331 devices (236 before this round) and the ring 68 (88): 75 more in the whole-loop
+  deck. Most of the pfd's are the reference path's copy of stage 3 with its bank switches, the pre
+  restorer and its copy, and the trim's NAND units (four devices a bit, eight in the twin); the ring
+  lost the 20 band switches of stages 1 and 4.
+
+### Trim deck at ss: neighbouring steps of 0.07 and 0.38 ps
+- What: with one reference period a code, ss read steps of 0.07-0.08 ps and 0.33-0.38 ps side by
+  side at both ends of the range (codes -64 ... -61 and +61 ... +63), while the middle steps were
+  about 0.2 ps; tt and ff were even (0.18-0.23 ps).
+- Cause: the steps that follow a large code change come out wrong, at the bottom after the first
+  codes and at the top after the jump from +33 to +61; the units' inner nodes settle over more than
+  one period at ss, 105 C. The deck measured too soon after a change; the logic changes the code
+  once in 32 reference cycles.
+- Fix: two periods a code, read on the second edge.
+- Runs: `make trim CORNER=ss` and `make trim CORNER=ss WIRE=2`, before and after.
+
+### Reference loss (R10): the lone dn pulse now ends at the detector's timeout
+- Result (transistors, tt, N = 20, band 5, 4 pF, reference stopped low after 8 cycles): ref_ok
+  trips 4.81 ns after the last edge, the line runs (19-20 output edges in every 4 ns), the pump
+  stays off, and vctrl moves by -2.51 mV over the 100 ns (-0.004 mV after the trip), inside the
+  lock window. The output never runs faster than locked: over every run of 20 periods the
+  frequency stays between -41.7% (the line waits in the open slot until ref_ok trips, the longest
+  gap 3.0 ns) and -1.4% of 5 GHz. The run was not locked when the reference stopped (detector error
+  -4 to -13 ps over the last cycles; locked_before = 0), so the figures hold for a loop close to lock.
+- The fix for the earlier 57 mV drag: either of up and dn alone for longer than about 0.25 ns (tt)
+  sets the detector's reset (a weak charge of 8 fF, emptied at once when both are low), well beyond
+  the capture range's pulses; the reset then holds until the clear.
+- Not run: ss (time) and ff (no operating point, above).
+- Run: `make refloss` (benches/refloss.py, tt, 41.5 minutes).
+
+### Whole loop with the new line and detector: locked, static error now the pump's alone
+- Run: `make loop` (benches/loop.py, tt, N = 20, band 5, gain 3, trim 0; 68 minutes): lock vctrl
+  414.024 mV after three held rounds, then 37 cycles closed with a 40 ps reference step. The bench
+  stopped in its own analysis ("no output edge within T/4 of t_ref + latency"): it hands every
+  reference edge to measure.cycles.locate_cycles, and the first one, before injection starts, has
+  no injected edge near the final latency (196 ps against 75.5 ps). The same figures from the same
+  record without that first edge (measure.loop.locked_run_figures on the edges from the second on):
+  locked = 1, spe_ps 17.25 (trim 0), spur_dbc -21.5, power_mw 0.780, slot margins 40.0 / 40.7 /
+  39.1 / 45.9 ps (T/16 = 12.5 ps).
+- What: the static error grew from 9.0 to 17.3 ps. The detector error settles at -18.3 ps: the
+  loop holds a dn pulse of that width to cancel the pump's net charge a cycle (held runs: +0.25 fC
+  at 0.4138 V, 0 at 0.41402 V, about -0.011 fC a 10 uV step).
+- Cause: the two mux inputs now have the same edges (the window bench reads the PFD within 0.6 ps
+  at every error from -80 to +20 ps), so the injected and the natural edges leave stage 1 alike, and
+  the pump's offset is no longer partly cancelled by the edge mismatch that the earlier loop had.
+  The trim's reach (+12.4 / -12.0 ps at ff, wire = 2) does not cover 18 ps.
+- Fix: the pump's null (pump and its bench), after which the trim takes only mismatch; not in
+  this part.
+
+### Delay trim and arbiter windows: results (R14, R15)
+- Trim (transistors, pfd alone, `make trim CORNER=c WIRE=w`, 4-10 minutes each; two periods a code
+  at tt, wire = 2 and at ss, one at the others): monotonic at every corner and wire, every step
+  within 0.3 ps, reach beyond +-10 ps. Steps and reach (code 0 against its twin):
+
+  | corner, wire | step min-max (ps) | reach +63 / -64 (ps) | code 0 (ps) |
+  |---|---|---|---|
+  | tt, 1 | 0.187-0.227 | +13.25 / -12.66 | -0.29 |
+  | tt, 2 | 0.178-0.205 | +12.39 / -11.94 | -0.29 |
+  | ss, 1 | 0.198-0.239 | +13.99 / -13.37 | -0.40 |
+  | ss, 2 | 0.188-0.226 | +13.03 / -12.57 | -0.30 |
+  | ff, 1 | 0.182-0.222 | +13.18 / -12.61 | -0.20 |
+  | ff, 2 | 0.176-0.205 | +12.38 / -11.96 | -0.22 |
+
+- Windows (delay of each window chain, early and late within 0.3 ps of each other), narrow / wide:
+  tt 20.3 / 56.4 ps, ff 14.6 / 34.8 ps, ss 29.2 / 90.4 ps (wire = 1); with wire = 2 tt 27.2 / 60.5,
+  ff 18.4 / 37.0, ss 40.9 / 97.5 ps. The switched part is an ideal capacitor, so the wide window
+  spreads about 2.6:1 from ff to ss.
