@@ -234,3 +234,37 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   tail, so the regulator's tail comes up slowly.
 - Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
 - Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
+
+### Simulation: no operating point at ss and ff, -40 C
+- What: the band deck (bias, regulator, ring, out_buffer, pfd, kit buffers) found no operating
+  point at ss and ff, -40 C. Direct Newton, gmin stepping, source stepping and ngspice's transient
+  operating point all ended in NaN ("Transient op failed, timestep too small"), run as a plain deck
+  under `signoff sim` too. The pfd alone and the bias cell alone failed the same way from about
+  -28 C at ss; the ring, the regulator and out_buffer alone converged. A 10 GOhm shunt on every
+  node made some of these decks converge and not others. A power-up from zero (uic) runs, but the
+  regulator's 100 pF and the bias cell need far longer than a bench can spend (vreg at 157 mV after
+  6 ns).
+- Cause: not isolated. Each device gives finite currents from -40 to +40 V at -40 C, and the
+  transient from any nearby state runs, so the failure lies in the operating-point iteration; a
+  DC temperature sweep from 25 C without shunts stopped at -28 C.
+- Fix: `benches/coldstart.py` reaches the state by a DC sweep of the temperature from 25 C to the
+  run's temperature in 5 C steps, with a 10 GOhm shunt on every node (at most 0.07 nA), and the
+  transient starts from it through `.ic` on every node, without the shunt. The band and supply
+  benches start this way at every corner and temperature.
+- Run: `python3 benches/band.py --corner ss --temp -40 --direct-op` (fails at the operating
+  point); without `--direct-op` the bench runs.
+
+### Band bench: the first period after a band change is off
+- What: with the codes in binary order, code 16 read 2% high at 0.475 V (tt, -40 C): the first
+  whole period after the change from 15 read 267.7 ps, the next ones 304.9 ps. In Gray order,
+  where each change switches one bit, the first whole period was still up to 3.5% off (code 12,
+  0.395 V) and one period later within 0.05%. A line edge within a kit buffer's delay after the
+  code's PWL edge also belonged to the old code (code 24 read 6% high).
+- Cause: a bank that has been switched off keeps the charge of its floating bottom plate; when its
+  switch closes, that charge goes into the stage node and disturbs the period in which it closes.
+  The size depends on the bank's history. The line itself settles within a period.
+- Fix: the bench visits the codes in Gray order, starts counting 60 ps after a code's PWL edge and
+  drops the first whole period after every change. In the product the band search settles for
+  8 cycles after each change, far longer than this.
+- Run: `python3 benches/band.py --corner tt --temp -40` (its first versions: binary order, then
+  Gray order without the dropped period).
