@@ -309,7 +309,7 @@ def plot(tables: list[Path], out: Path) -> int:
     cmds = "; ".join(d["command"] for d in data)
     fig.suptitle(f"Band codes 0 (top) to 31, transistors (schematic, pre-layout)\n{cmds}", fontsize=9)
     fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    fig.savefig(out, dpi=90)
     print(f"# wrote {out}")
     return 0
 

@@ -1,55 +1,14 @@
 #!/usr/bin/env python3
-"""Regulator bench (design review R6): analog/regulator.sp on transistors (schematic, pre-layout).
+"""Regulator bench: headroom, supply rejection, closed-loop bandwidth and phase margin of
+analog/regulator.sp at vreg 0.40 and 0.47 V over the line's load range, biased by the bias cell.
 
-At one corner, with vctrl at 0.40 V and at 0.47 V, for each DC line current of the sweep
-(0.2, 0.5, 1.0, 1.5 mA; 2.0 mA added at ff, at both vctrl values), it measures:
-
-  headroom   |Vds| - |Vdsat| of the pass device at the operating point (Vdsat is BSIM-CMG's vdssat)
-  psrr       rejection of vdd ripple at 1 MHz, -20 log10 |vreg / vdd|, as a positive number of dB
-  bw         closed-loop -3 dB bandwidth of vreg / vctrl
-  pm         phase margin of the regulator loop (fu: its unity-gain frequency)
-  amp        the amplifier's current: vdd current minus the pass device's current
-  bleed      the pass device's current minus the line current (the block's own least load)
-  offset     vreg - vctrl at the operating point
-
-and prints the worst over the sweep (least headroom, rejection, bandwidth, margin; most current,
-offset and fu) as `name = number` lines: headroom_mv_040, psrr_db_040, bw_mhz_040, pm_deg_040,
-fu_max_mhz_040, offset_mv_040, loopcheck_db_040, the same for 047, then amp_ua and bleed_ua (worst
-over both vctrl values). Every load point's values are printed above them as comments.
-
-How the loop is broken: the bench makes an open-loop copy of the regulator subcircuit in which the
-feedback device's gate (instance Nfb, gate vreg) is brought out to an extra port. A 1 kH inductor from
-vreg to that port keeps the DC operating point (closed loop at DC); a 1 F capacitor injects 1 V AC at
-the port. The return ratio is T = -v(vreg) / v(port). The bench checks that the open copy's operating
-point equals the closed one's (vreg within 0.1 mV), and that T / (1 + T) matches the measured
-vreg / vctrl within 1 dB up to 10 GHz (printed as loopcheck_db), before it uses T.
-
-Stand-ins (the bench's own, ideal): vdd and vctrl are ideal sources; the line is an ideal DC current
-sink (the sweep above) for the AC figures; nb_reg is the gate of a diode-connected nmos_lvt (nfin=2,
-nf=1) fed by an ideal 5 uA, standing in for the bias cell's start-up branch; en comes from a kit
-inverter (INVx1_ASAP7_75t_L) on vdd driven by a DC or PWL source (30 ps edges).
-
-Transient (one run per vctrl value): en low until 2 ns, then high; the line is 0 until then, 0.2 mA
-DC after, and from 20 ns adds triangular pulses at 10 GHz (twice a 5 GHz line, 25 ps up, 25 ps down)
-so that its mean is the sweep's largest current. ngspice's own measurements give off_mv (vreg at
-2 ns, en low), start_ns (en rising to vreg at 95% of vctrl), overshoot_mv (most vreg above vctrl
-before the step), droop_mv (vctrl minus the least vreg after the step), ripple_mv (peak-to-peak vreg
-over the last 5 ns) and err_mv (mean vreg over the last 5 ns minus vctrl).
-
-When analog/ring.sp exists (or under signoff), the real ring is the load too: free running, band code
-0, sel_p low, sel_n high, ref_p low, ref_n high, rst high for the first 3 ns then low (all through kit
-inverters on vdd). It prints ring_ma (mean current into the ring through an ammeter between the
-regulator and the ring, over the last 4 ns), ring_ghz (frequency at out_p over 10 periods) and
-ring_ripple_mv (peak-to-peak vreg over the last 4 ns).
-
-Exit status 1 when any simulation or measurement fails, and 2 when any figure misses its limit
-(headroom >= 50 mV, pm >= 60 deg, bw >= 150 MHz, psrr >= 32 dB, amp <= 200 uA).
-
-Usage (from the project root): python3 benches/regulator.py --corner tt [--rundir DIR] [--no-ring]
+    python3 benches/regulator.py --corner ss
+    python3 benches/regulator.py --plot doc/regulator_rejection.png build/regulator/*/rejection.json
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -60,6 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure import ac  # noqa: E402
@@ -70,6 +31,10 @@ LOADS_MA_FF = LOADS_MA + (2.0,)
 F_PSRR = 1e6
 LIMITS = {"headroom_mv": (">=", 50.0), "pm_deg": (">=", 60.0), "bw_mhz": (">=", 150.0),
           "psrr_db": (">=", 32.0), "amp_ua": ("<=", 200.0)}
+# With the bias cell in the decks, the operating point at ff (-40 C) ran for over 8 minutes without
+# converging; a 10 GOhm shunt on every node (at most 0.07 nA) lets it converge in seconds and is
+# far below every node's own conductance (doc/design-notes.md).
+SHUNT = "rshunt=1e10"
 FB_DEVICE = "nfb"        # the regulator's feedback input device (its gate is vreg)
 TSTEP = 1e-12
 
@@ -77,8 +42,6 @@ TSTEP = 1e-12
 class BenchError(RuntimeError):
     """The bench could not build or read a run."""
 
-
-# ---------------------------------------------------------------- the regulator's own text
 
 def _netlist_lines(path: Path, seen: set[Path] | None = None) -> list[str]:
     """A netlist's lines with its .include files expanded (for finding one subcircuit)."""
@@ -149,8 +112,6 @@ def regulator_open_text() -> str:
     return "\n".join(out) + "\n"
 
 
-# ---------------------------------------------------------------- decks
-
 def _nodeset(tag: str, vreg: float, vdd: float, vreg_node: str | None = None) -> str:
     """A starting point for the operating point (the diode and the loop otherwise need stepping)."""
     x = f"x{tag}"
@@ -160,17 +121,25 @@ def _nodeset(tag: str, vreg: float, vdd: float, vreg_node: str | None = None) ->
 
 
 def _bias_and_en(tag: str, vddnode: str) -> str:
-    return f"""Ib_{tag} 0 nb_{tag} dc 5u
-Nbias_{tag} nb_{tag} nb_{tag} 0 0 nmos_lvt nfin=2 nf=1
+    """The bias cell on the block's own vdd, enabled, its reference held low (nb_reg needs no
+    reference); nb_reg carries its wire load."""
+    return f"""Vz_{tag} zero_{tag} 0 dc 0
+Vo_{tag} one_{tag} 0 dc {{vdd}}
 Xen_{tag} 0 {vddnode} zero_{tag} en_{tag} INVx1_ASAP7_75t_L
-Vz_{tag} zero_{tag} 0 dc 0
+Xlo_{tag} 0 {vddnode} one_{tag} lo_{tag} INVx1_ASAP7_75t_L
+Xbias_{tag} {vddnode} 0 lo_{tag} en_{tag} lo_{tag} nbcp_{tag} nb_{tag} vcp_{tag} bias
+Cw_nb_{tag} nb_{tag} 0 {{1f*wire*cscale}}
 """
 
 
 def ac_deck(corner: str, vreg: float, loads_ma: tuple[float, ...], rundir: Path) -> str:
+    """Three copies a load (the line as a DC current sink): vreg / vctrl, vreg / vdd, and the loop
+    broken at the feedback device's gate, where a 1 kH inductor from vreg keeps the operating point
+    and a 1 F capacitor injects the AC; T = -v(vreg) / v(port) is used only if T / (1 + T) matches
+    the measured vreg / vctrl within 1 dB up to 10 GHz (loopcheck_db)."""
     vdd = spice.corner_values(corner)["vdd"]
     deck = spice.header_text(corner)
-    deck += spice.netlist_text(["regulator"])
+    deck += spice.netlist_text(["regulator", "bias"])
     deck += spice.kit_cells(["INVx1_ASAP7_75t_L"], rundir)
     deck += regulator_open_text()
     saves, prints = [], []
@@ -207,7 +176,7 @@ Vinj_{c} inj_{c} 0 dc 0 ac 1
             f"let op_ivdd_{k} = -i(vdd_{a})",
             f"print op_vreg_{k} op_vregopen_{k} op_vdsat_{k} op_ipass_{k} op_ivdd_{k}",
         ]
-    deck += "\n.options method=trap\n.control\nset filetype=binary\nop\n"
+    deck += f"\n.options method=trap {SHUNT}\n.control\nset filetype=binary\nop\n"
     deck += "\n".join(prints)
     deck += f"\nac dec 40 1k 100g\nwrite ac.raw frequency {' '.join(saves)}\n.endc\n.end\n"
     return deck
@@ -221,21 +190,19 @@ def tran_deck(corner: str, vreg: float, i_peak_avg_ma: float, rundir: Path) -> t
     t_en, t_step, tstop = 2e-9, 20e-9, 50e-9
     vdd = spice.corner_values(corner)["vdd"]
     deck = spice.header_text(corner)
-    deck += spice.netlist_text(["regulator"])
+    deck += spice.netlist_text(["regulator", "bias"])
     deck += spice.kit_cells(["INVx1_ASAP7_75t_L"], rundir)
     deck += f"""
 Vdd vdd 0 dc {{vdd}}
 Vc vc 0 dc {vreg}
-Ib_t 0 nb_t dc 5u
-Nbias_t nb_t nb_t 0 0 nmos_lvt nfin=2 nf=1
-* en from a kit inverter: its input is high (en low) until {t_en * 1e9:g} ns, then falls in 30 ps
+{_bias_and_en('b', 'vdd')}* the bias cell runs from the start; the regulator's en rises at {t_en * 1e9:g} ns (30 ps edge)
 Ven eni 0 pwl(0 {{vdd}} {t_en} {{vdd}} {t_en + 30e-12} 0)
 Xen_t 0 vdd eni en_t INVx1_ASAP7_75t_L
-Xt vdd 0 vc vreg nb_t en_t regulator
+Xt vdd 0 vc vreg nb_b en_t regulator
 Idc vreg 0 pwl(0 0 {t_en} 0 {t_en + 30e-12} 0.2m)
 Ipul vreg 0 pulse(0 {peak:.4f}m {t_step} {base / 2} {base / 2} 0 {period})
-.nodeset v(nb_t)=0.3 v(en_t)=0 v(vreg)=0 v(xt.pg)={vdd} v(xt.md)={vdd - 0.2:.3f}
-.options method=trap
+.nodeset v(nb_b)=0.3 v(en_t)=0 v(vreg)=0 v(xt.pg)={vdd} v(xt.md)={vdd - 0.2:.3f}
+.options method=trap {SHUNT}
 .control
 set filetype=binary
 tran {TSTEP} {tstop} 0 {TSTEP}
@@ -263,7 +230,7 @@ def ring_deck(corner: str, vreg: float, rundir: Path) -> tuple[str, float]:
     tstop = 12e-9
     vdd = spice.corner_values(corner)["vdd"]
     deck = spice.header_text(corner)
-    deck += spice.netlist_text(["regulator", "ring"])
+    deck += spice.netlist_text(["regulator", "bias", "ring"])
     deck += spice.kit_cells(["INVx1_ASAP7_75t_L"], rundir)
     # inverter inputs: a low input gives a high output. rst: high until 3 ns.
     deck += f"""
@@ -282,7 +249,7 @@ Xi_refn 0 vdd lo ref_n INVx1_ASAP7_75t_L
 Xi_band 0 vdd hi band INVx1_ASAP7_75t_L
 Xi_rst 0 vdd rsti rst INVx1_ASAP7_75t_L
 Xring vline 0 ref_p ref_n sel_p sel_n band band band band band rst out_p out_n fb_p fb_n ring
-.options method=trap
+.options method=trap {SHUNT}
 .control
 set filetype=binary
 tran {TSTEP} {tstop} 0 {TSTEP}
@@ -301,9 +268,8 @@ write ring.raw v(vreg) v(out_p) v(out_n)
     return deck, tstop
 
 
-# ---------------------------------------------------------------- figures
-
-def ac_figures(corner: str, vreg: float, loads_ma, rundir: Path, vdd: float) -> list[dict]:
+def ac_figures(corner: str, vreg: float, loads_ma, rundir: Path, vdd: float) -> tuple[list[dict], dict]:
+    """The figures at each load, and the rejection (dB, positive) across frequency at each load."""
     name = f"ac_{round(vreg * 100):03d}"
     deck = ac_deck(corner, vreg, loads_ma, rundir)
     deck = deck.replace("write ac.raw", f"write {name}.raw")
@@ -337,7 +303,44 @@ def ac_figures(corner: str, vreg: float, loads_ma, rundir: Path, vdd: float) -> 
             # the broken loop's T / (1 + T) against the measured vreg / vctrl, up to 10 GHz
             "loopcheck_db": ac.max_db_difference(f, data[f"v(vreg_a{k})"], ac.closed_loop(t), 10e9),
         })
-    return rows
+    curves = {"f": f.tolist()}
+    for k, il in enumerate(loads_ma):
+        curves[f"{il:g}"] = (-20 * np.log10(np.abs(data[f"v(vreg_b{k})"]))).tolist()
+    return rows, curves
+
+
+def plot(files: list[Path], out: Path, load: str = "0.5") -> int:
+    """Rejection across frequency at one line load, each corner, both ends of the window."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    colors = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    corners = []
+    for path in files:
+        d = json.loads(path.read_text())
+        corners.append(d["corner"])
+        for vreg, style in (("0.40", "-"), ("0.47", "--")):
+            c = d["curves"][vreg]
+            if load not in c:
+                raise BenchError(f"{path}: no curve at {load} mA")
+            ax.semilogx(c["f"], c[load], style, color=colors.get(d["corner"], "k"), lw=1.2,
+                        label=f"{d['corner']} ({d['vdd']} V, {d['temp']:g} C), vreg {vreg} V")
+    ax.axvline(F_PSRR, color="0.5", lw=0.8, ls=":")
+    ax.axhline(LIMITS["psrr_db"][1], color="0.3", lw=0.8)
+    ax.set_xlim(1e4, 1e11)
+    ax.set_xlabel("frequency of the ripple on vdd (Hz)")
+    ax.set_ylabel("rejection, vdd to vreg (dB)")
+    ax.set_title(f"Regulator supply rejection at a {load} mA line, transistors (schematic)\n"
+                 f"make regulator: python3 benches/regulator.py --corner {' | '.join(corners)}",
+                 fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    print(f"# wrote {out}")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -346,9 +349,17 @@ def main(argv=None) -> int:
     p.add_argument("--rundir", default=None, help="run folder (default: signoff's, else build/regulator)")
     p.add_argument("--no-ring", action="store_true", help="skip the real-ring check")
     p.add_argument("--no-tran", action="store_true", help="skip the pulsed-load transient")
+    p.add_argument("--plot", default=None, help="plot the rejection.json files given")
+    p.add_argument("files", nargs="*", type=Path)
     args = p.parse_args(argv)
+    if args.plot:
+        if not args.files:
+            print("# FAILED: --plot needs the rejection.json files of regulator runs", file=sys.stderr)
+            return 1
+        return plot(args.files, Path(args.plot))
     t0 = time.time()
-    rundir = Path(args.rundir) if args.rundir else spice.rundir_for("regulator")
+    rundir = (Path(args.rundir) if args.rundir else Path(os.environ["SIGNOFF_DIR"])
+              if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "regulator" / args.corner)
     rundir.mkdir(parents=True, exist_ok=True)
     cv = spice.corner_values(args.corner)
     corner = cv.get("corner", args.corner)
@@ -360,10 +371,12 @@ def main(argv=None) -> int:
                                         or (ROOT / "analog" / "ring.sp").exists())
     misses: list[str] = []
     worst: dict[str, float] = {}
+    rejection: dict[str, dict] = {}
     try:
         for vreg in VREGS:
             tag = f"{round(vreg * 100):03d}"
-            rows = ac_figures(args.corner, vreg, loads, rundir, vdd)
+            rows, curves = ac_figures(args.corner, vreg, loads, rundir, vdd)
+            rejection[f"{vreg:.2f}"] = curves
             for r in rows:
                 print(f"# vreg {vreg:.2f} V, load {r['load_ma']:.1f} mA: "
                       + ", ".join(f"{k} {v:.2f}" for k, v in r.items() if k != "load_ma"))
@@ -417,6 +430,9 @@ def main(argv=None) -> int:
         print(f"wall_s = {time.time() - t0:.1f}")
         return 1
     print(f"wall_s = {time.time() - t0:.1f}")
+    (rundir / "rejection.json").write_text(json.dumps({
+        "corner": corner, "vdd": vdd, "temp": cv["temp"],
+        "command": f"python3 benches/regulator.py --corner {corner}", "curves": rejection}))
     if misses:
         print("# figures that miss their limits: " + "; ".join(misses), file=sys.stderr)
         return 2
