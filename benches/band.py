@@ -24,6 +24,7 @@ import spice  # noqa: E402
 from coldstart import continuation_ic, ic_lines  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.band import band_figures, segment_frequency, window_ends  # noqa: E402
+from measure.edges import diff_crossings  # noqa: E402
 
 BLOCKS = ["bias", "regulator", "ring", "out_buffer", "pfd"]
 KIT = "BUFx2_ASAP7_75t_L"
@@ -43,8 +44,9 @@ T_SETTLE = 1.5e-9
 # Each code runs for PERIODS planned periods: the one cut by the change, one dropped, one counted.
 PERIODS = 3.15
 MARGIN = 1.05
-# At most a fiftieth of the period a time step keeps the frequency within about 0.2%; the fastest
-# codes run in their own transient at that step, the rest at TMAX_SLOW (8 ps aborted in a kit cell).
+# At most a fiftieth of the period a time step keeps the frequency within about 0.1%; the fastest
+# codes run in their own transient at that step, the rest at TMAX_SLOW (6 ps aborted in a kit
+# buffer at ff, -40 C).
 STEPS_A_PERIOD = 50
 FAST_PERIOD = 200e-12
 TMAX_SLOW = 4e-12
@@ -115,9 +117,13 @@ def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
 
 
 def transient(circuit_text: str, ic: str, tstop: float, tmax: float, name: str) -> str:
+    # xmu = 0.45 damps the trapezoidal rule slightly: with pure trap, a static kit buffer's
+    # extracted network rang until the step collapsed at ff, -40 C (4 ps); the line's frequency
+    # moved by at most 0.1% against 1 ps steps (doc/design-notes.md)
     return (circuit_text + ic + ".save v(out_p) v(out_n) v(vreg)\n"
             f".tran {tmax:.3e} {tstop:.6e}\n.control\nset filetype=binary\noption method=trap\n"
-            f"option abstol=1e-11\nrun\nwrite {name}.raw v(out_p) v(out_n) v(vreg)\n.endc\n.end\n")
+            f"option xmu=0.45\noption abstol=1e-11\nrun\n"
+            f"write {name}.raw v(out_p) v(out_n) v(vreg)\n.endc\n.end\n")
 
 
 def gray_order(codes: list[int]) -> list[int]:
@@ -155,6 +161,19 @@ def measure_segments(d: dict, segments, codes, min_periods: int = 1) -> dict[int
     return out
 
 
+def replan(d: dict, segments, period: dict[int, float]) -> dict[int, float]:
+    """Planned periods after a run in which some code ran slower than planned: each code's longest
+    interval between edges in its segment (or its whole segment, if it held fewer than two edges)
+    with a margin, never less than the old plan."""
+    edges = diff_crossings(d["time"], d["v(out_p)"], d["v(out_n)"], "rise", 0.05)
+    new = dict(period)
+    for code, start, stop, _ in segments:
+        e = edges[(edges >= start) & (edges <= stop)]
+        seen = np.diff(e).max() if e.size >= 2 else stop - start
+        new[code] = max(period[code], 1.1 * seen)
+    return new
+
+
 class Bench:
     def __init__(self, corner: str, temp: float, rundir: Path):
         self.corner, self.temp, self.rundir = corner, temp, rundir.resolve()
@@ -174,8 +193,18 @@ class Bench:
     def run(self, vctrl: float, segments, tmax: float, name: str) -> dict:
         text = circuit(self.corner, self.header_temp, self.rundir, vctrl, segments)
         tstop = segments[-1][2]
-        deck = transient(text, self.ic[vctrl], tstop, tmax, name)
-        return spice.run(deck, self.rundir, name=name, tstop=tstop)
+        try:
+            return spice.run(transient(text, self.ic[vctrl], tstop, tmax, name), self.rundir,
+                             name=name, tstop=tstop)
+        except spice.SpiceError as exc:
+            # at ff, -40 C a 4 ps step stopped once in a kit buffer where 3 ps ran through
+            # (doc/design-notes.md): one more try at three quarters of the step
+            log = self.rundir / f"{name}.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"# {name}: {exc}; run again with a {0.75 * tmax * 1e12:.2f} ps step")
+            return spice.run(transient(text, self.ic[vctrl], tstop, 0.75 * tmax, name),
+                             self.rundir, name=name, tstop=tstop)
 
     def probe(self) -> dict[int, float]:
         """Periods of codes 0 and 31 at the slowest held vctrl, to plan the runs."""
@@ -211,8 +240,8 @@ class Bench:
                 except MeasureError as exc:
                     if attempt == 1:
                         raise
-                    print(f"# {tag} {label}: {exc}; the run is repeated with twice the time a code")
-                    period = {c: 2 * p for c, p in period.items()}
+                    print(f"# {tag} {label}: {exc}; the run is repeated with the periods it showed")
+                    period = replan(d, segments, period)
             result.update({c: m[c] for c in group})
         return result
 

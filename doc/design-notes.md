@@ -268,3 +268,29 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   8 cycles after each change, far longer than this.
 - Run: `python3 benches/band.py --corner tt --temp -40` (its first versions: binary order, then
   Gray order without the dropped period).
+
+### Regulator bench: the bias cell in place of the ideal 5 uA
+- What: with the bias cell feeding nb_reg, the regulator deck at ff (-40 C) ran over 8 minutes in
+  its operating point without converging (tt and ss converged at once). The figures moved against
+  the ideal 5 uA: closed-loop bandwidth at ss 275 MHz (was 354 MHz; nb_reg gives 0.83x at ss), and
+  the amplifier at ff 199.96 uA against its 200 uA budget (nb_reg gives 1.25x at ff).
+- Cause: the operating point at -40 C, as in the note above; the amplifier's current follows
+  nb_reg, which the bias cell sets as vg/RREG and so scales with 1/rscale.
+- Fix: a 10 GOhm shunt on every node in the regulator decks (at most 0.07 nA; the tt and ss
+  figures did not move in their last digit with it). The budgets are met at every corner, the
+  amplifier's with no margin at ff.
+- Run: `make regulator` (benches/regulator.py at tt, ss, ff).
+
+### Band bench: the time step collapsed in a static kit buffer
+- What: at ff, -40 C the band bench's first transient stopped at 0.9 ns with "Timestep too small"
+  in the kit buffer that holds the net hi (4 ps maximum step, trapezoidal rule); at tt, 25 C 8 ps
+  had stopped the same way.
+- Cause: the buffer's extracted network has time constants of femtoseconds, which the pure
+  trapezoidal rule leaves undamped at a step of picoseconds.
+- Fix: `option xmu=0.45` (slightly damped trapezoidal rule) in the band decks, with steps of at
+  most 4 ps. Against 1 ps steps of the pure rule (tt, 25 C) the line's period moved by -0.06% at
+  793 ps with 4 ps steps and by +0.1% at 84 ps with 2 ps steps, where the pure rule had moved it by
+  +0.3%. That was not enough: at ff, -40 C a 40 ns transient still stopped at 3.38 ns with 4 ps
+  (xmu = 0.4 stopped sooner, 6 ps at once), and ran through with 3 ps. A transient that stops this
+  way is run once more at three quarters of its step.
+- Run: `python3 benches/band.py --corner ff --temp -40`.
