@@ -3,12 +3,17 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop test pytest signoff model regulator startup window refloss trim dev-loop logic rtl-lint clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
+
+# The phase-domain model at one corner: block runs, the fit, bandwidth, peaking, lock time and the
+# jitter estimate; at tt it writes the phase noise by source to doc/phase_noise.png.
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff
@@ -31,6 +36,30 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# pfd delay trim and arbiter windows: make trim CORNER=ss WIRE=2
+WIRE ?=
+trim:
+	$(PYTHON) benches/trim.py --corner $(CORNER) $(if $(WIRE),--wire $(WIRE))
+
+# The logic: its cocotb cases around the edge-level model and the Icarus reset test; and the RTL's
+# lint (Verilator) and synthesis check (Yosys, read_slang: no latch, no warning).
+RTL = rtl/reset_sync.sv rtl/fbdiv_counter.sv rtl/registers.sv rtl/sequencer.sv \
+      rtl/lock_detector.sv rtl/offset_trim.sv rtl/meetrix_logic.sv
+
+logic:
+	$(PYTHON) benches/logic.py --rundir build/logic
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module meetrix_logic $(RTL)
+	mkdir -p build/rtl-lint
+	TMPDIR=/tmp yosys -q -l build/rtl-lint/yosys.log -p "read_slang $(RTL) --top meetrix_logic; \
+	  hierarchy -check -top meetrix_logic; proc; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr; \
+	  synth -top meetrix_logic -flatten; \
+	  select -assert-none t:\$$_DLATCH* t:\$$_SR_*; check -assert; stat"
+	! grep -i "warning" build/rtl-lint/yosys.log | grep -v -e "0 errors, 0 warnings" \
+	  -e "ABC: Warning: The network is combinational"
 
 # The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
 TRAN ?=
