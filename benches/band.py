@@ -78,7 +78,8 @@ def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
             segments: list[tuple[int, float, float]]) -> str:
     """The deck without its analysis: the corner, the five blocks, drivers, loads and wires."""
     wires = ["vreg", "nb_reg", "nb_cp", "vc_preset", "vctrl", "ref_p", "ref_n", "sel_p", "sel_n",
-             "up", "upb", "dn", "dnb", "out_p", "out_n", "fb_p", "fb_n", "clk_int", "out", "hi", "lo",
+             "up", "upb", "dn", "dnb", "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "clk_int",
+             "out", "hi", "lo",
              "rst_line", "band0", "band1", "band2", "band3", "band4", "bb", "early", "late", "ref_ok"]
     lines = [
         f"* band bench: vctrl held at {vctrl} V, band codes {[s[0] for s in segments]}",
@@ -96,14 +97,14 @@ def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
         f"Xrst 0 vdrv rstsrc rst_line {KIT}",
         *band_sources(segments),
 
-        "* the line and its neighbours; injection off",
+        "* the line and its neighbours; injection off, the pfd's window narrow",
         "Xbias vdd 0 ref_in hi lo nb_cp nb_reg vc_preset bias",
         "Xreg vdd 0 vctrl vreg nb_reg hi regulator",
         "Xring vreg 0 ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst_line out_p out_n "
-        "fb_p fb_n ring",
+        "fb_p fb_n pre_p pre_n ring",
         "Xobuf vdd 0 vreg out_p out_n out clk_int out_buffer",
-        "Xpfd vdd 0 vreg ref_in lo clk_int lo fb_p fb_n lo lo lo lo lo lo lo lo ref_p ref_n sel_p "
-        "sel_n up upb dn dnb bb early late ref_ok pfd",
+        "Xpfd vdd 0 vreg ref_in lo clk_int lo fb_p fb_n pre_p pre_n lo lo band0 band1 band2 band3 "
+        "band4 lo lo lo lo lo lo lo ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd",
 
         "* loads: the clock-tree root, and the counter's clock input (1.7-2.3 fF) on clk_int",
         "Cout out 0 {25f*cscale}",

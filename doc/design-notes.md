@@ -235,65 +235,6 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: the bench holds the line reset for 32 reference cycles, the sequencer's hold; all cases pass.
 - Runs: `python3 benches/startup.py --corner tt` with a 20 ns hold, then with 128 ns.
 
-### Simulation: no operating point at ss and ff, -40 C
-- What: the band deck (bias, regulator, ring, out_buffer, pfd, kit buffers) found no operating
-  point at ss and ff, -40 C. Direct Newton, gmin stepping, source stepping and ngspice's transient
-  operating point all ended in NaN ("Transient op failed, timestep too small"), run as a plain deck
-  under `signoff sim` too. The pfd alone and the bias cell alone failed the same way from about
-  -28 C at ss; the ring, the regulator and out_buffer alone converged. A 10 GOhm shunt on every
-  node made some of these decks converge and not others. A power-up from zero (uic) runs, but the
-  regulator's 100 pF and the bias cell need far longer than a bench can spend (vreg at 157 mV after
-  6 ns).
-- Cause: not isolated. Each device gives finite currents from -40 to +40 V at -40 C, and the
-  transient from any nearby state runs, so the failure lies in the operating-point iteration; a
-  DC temperature sweep from 25 C without shunts stopped at -28 C.
-- Fix: `benches/coldstart.py` reaches the state by a DC sweep of the temperature from 25 C to the
-  run's temperature in 5 C steps, with a 10 GOhm shunt on every node (at most 0.07 nA), and the
-  transient starts from it through `.ic` on every node, without the shunt. The band and supply
-  benches start this way at every corner and temperature.
-- Run: `python3 benches/band.py --corner ss --temp -40 --direct-op` (fails at the operating
-  point); without `--direct-op` the bench runs.
-
-### Band bench: the first period after a band change is off
-- What: with the codes in binary order, code 16 read 2% high at 0.475 V (tt, -40 C): the first
-  whole period after the change from 15 read 267.7 ps, the next ones 304.9 ps. In Gray order,
-  where each change switches one bit, the first whole period was still up to 3.5% off (code 12,
-  0.395 V) and one period later within 0.05%. A line edge within a kit buffer's delay after the
-  code's PWL edge also belonged to the old code (code 24 read 6% high).
-- Cause: a bank that has been switched off keeps the charge of its floating bottom plate; when its
-  switch closes, that charge goes into the stage node and disturbs the period in which it closes.
-  The size depends on the bank's history. The line itself settles within a period.
-- Fix: the bench visits the codes in Gray order, starts counting 60 ps after a code's PWL edge and
-  drops the first whole period after every change. In the product the band search settles for
-  8 cycles after each change, far longer than this.
-- Run: `python3 benches/band.py --corner tt --temp -40` (its first versions: binary order, then
-  Gray order without the dropped period).
-
-### Regulator bench: the bias cell in place of the ideal 5 uA
-- What: with the bias cell feeding nb_reg, the regulator deck at ff (-40 C) ran over 8 minutes in
-  its operating point without converging (tt and ss converged at once). The figures moved against
-  the ideal 5 uA: closed-loop bandwidth at ss 275 MHz (was 354 MHz; nb_reg gives 0.83x at ss), and
-  the amplifier at ff 199.96 uA against its 200 uA budget (nb_reg gives 1.25x at ff).
-- Cause: the operating point at -40 C, as in the note above; the amplifier's current follows
-  nb_reg, which the bias cell sets as vg/RREG and so scales with 1/rscale.
-- Fix: a 10 GOhm shunt on every node in the regulator decks (at most 0.07 nA; the tt and ss
-  figures did not move in their last digit with it). The budgets are met at every corner, the
-  amplifier's with no margin at ff.
-- Run: `make regulator` (benches/regulator.py at tt, ss, ff).
-
-### Band bench: the time step collapsed in a static kit buffer
-- What: at ff, -40 C the band bench's first transient stopped at 0.9 ns with "Timestep too small"
-  in the kit buffer that holds the net hi (4 ps maximum step, trapezoidal rule); at tt, 25 C 8 ps
-  had stopped the same way.
-- Cause: the buffer's extracted network has time constants of femtoseconds, which the pure
-  trapezoidal rule leaves undamped at a step of picoseconds.
-- Fix: `option xmu=0.45` (slightly damped trapezoidal rule) in the band decks, with steps of at
-  most 4 ps. Against 1 ps steps of the pure rule (tt, 25 C) the line's period moved by -0.06% at
-  793 ps with 4 ps steps and by +0.1% at 84 ps with 2 ps steps, where the pure rule had moved it by
-  +0.3%. That was not enough: at ff, -40 C a 40 ns transient still stopped at 3.38 ns with 4 ps
-  (xmu = 0.4 stopped sooner, 6 ps at once), and ran through with 3 ps. A transient that stops this
-  way is run once more at three quarters of its step.
-- Run: `python3 benches/band.py --corner ff --temp -40`.
 ## Logic
 
 ### Interface changes
@@ -549,3 +490,65 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
 ### Model bench: benches/model.py is not importable as `model`
 - The bench shares its name with the package model/, so `import model` finds the package. The loop
   bench loads it by path (importlib.util.spec_from_file_location), as `benches/loop.py` does.
+
+## Range and supply benches
+
+### Simulation: no operating point at ss and ff, -40 C
+- What: the band deck (bias, regulator, ring, out_buffer, pfd, kit buffers) found no operating
+  point at ss and ff, -40 C. Direct Newton, gmin stepping, source stepping and ngspice's transient
+  operating point all ended in NaN ("Transient op failed, timestep too small"), run as a plain deck
+  under `signoff sim` too. The pfd alone and the bias cell alone failed the same way from about
+  -28 C at ss; the ring, the regulator and out_buffer alone converged. A 10 GOhm shunt on every
+  node made some of these decks converge and not others. A power-up from zero (uic) runs, but the
+  regulator's 100 pF and the bias cell need far longer than a bench can spend (vreg at 157 mV after
+  6 ns).
+- Cause: not isolated. Each device gives finite currents from -40 to +40 V at -40 C, and the
+  transient from any nearby state runs, so the failure lies in the operating-point iteration; a
+  DC temperature sweep from 25 C without shunts stopped at -28 C.
+- Fix: `benches/coldstart.py` reaches the state by a DC sweep of the temperature from 25 C to the
+  run's temperature in 5 C steps, with a 10 GOhm shunt on every node (at most 0.07 nA), and the
+  transient starts from it through `.ic` on every node, without the shunt. The band and supply
+  benches start this way at every corner and temperature.
+- Run: `python3 benches/band.py --corner ss --temp -40 --direct-op` (fails at the operating
+  point); without `--direct-op` the bench runs.
+
+### Band bench: the first period after a band change is off
+- What: with the codes in binary order, code 16 read 2% high at 0.475 V (tt, -40 C): the first
+  whole period after the change from 15 read 267.7 ps, the next ones 304.9 ps. In Gray order,
+  where each change switches one bit, the first whole period was still up to 3.5% off (code 12,
+  0.395 V) and one period later within 0.05%. A line edge within a kit buffer's delay after the
+  code's PWL edge also belonged to the old code (code 24 read 6% high).
+- Cause: a bank that has been switched off keeps the charge of its floating bottom plate; when its
+  switch closes, that charge goes into the stage node and disturbs the period in which it closes.
+  The size depends on the bank's history. The line itself settles within a period.
+- Fix: the bench visits the codes in Gray order, starts counting 60 ps after a code's PWL edge and
+  drops the first whole period after every change. In the product the band search settles for
+  8 cycles after each change, far longer than this.
+- Run: `python3 benches/band.py --corner tt --temp -40` (its first versions: binary order, then
+  Gray order without the dropped period).
+
+### Regulator bench: the bias cell in place of the ideal 5 uA
+- What: with the bias cell feeding nb_reg, the regulator deck at ff (-40 C) ran over 8 minutes in
+  its operating point without converging (tt and ss converged at once). The figures moved against
+  the ideal 5 uA: closed-loop bandwidth at ss 275 MHz (was 354 MHz; nb_reg gives 0.83x at ss), and
+  the amplifier at ff 199.96 uA against its 200 uA budget (nb_reg gives 1.25x at ff).
+- Cause: the operating point at -40 C, as in the note above; the amplifier's current follows
+  nb_reg, which the bias cell sets as vg/RREG and so scales with 1/rscale.
+- Fix: a 10 GOhm shunt on every node in the regulator decks (at most 0.07 nA; the tt and ss
+  figures did not move in their last digit with it). The budgets are met at every corner, the
+  amplifier's with no margin at ff.
+- Run: `make regulator` (benches/regulator.py at tt, ss, ff).
+
+### Band bench: the time step collapsed in a static kit buffer
+- What: at ff, -40 C the band bench's first transient stopped at 0.9 ns with "Timestep too small"
+  in the kit buffer that holds the net hi (4 ps maximum step, trapezoidal rule); at tt, 25 C 8 ps
+  had stopped the same way.
+- Cause: the buffer's extracted network has time constants of femtoseconds, which the pure
+  trapezoidal rule leaves undamped at a step of picoseconds.
+- Fix: `option xmu=0.45` (slightly damped trapezoidal rule) in the band decks, with steps of at
+  most 4 ps. Against 1 ps steps of the pure rule (tt, 25 C) the line's period moved by -0.06% at
+  793 ps with 4 ps steps and by +0.1% at 84 ps with 2 ps steps, where the pure rule had moved it by
+  +0.3%. That was not enough: at ff, -40 C a 40 ns transient still stopped at 3.38 ns with 4 ps
+  (xmu = 0.4 stopped sooner, 6 ps at once), and ran through with 3 ps. A transient that stops this
+  way is run once more at three quarters of its step.
+- Run: `python3 benches/band.py --corner ff --temp -40`.
