@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop test pytest signoff regulator startup window refloss pfdcp dev-loop clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -31,6 +31,10 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# Detector, pump and mux over 20 fixed mismatch seeds (the pfdcp rows)
+pfdcp:
+	$(PYTHON) benches/pfdcp.py --corner $(CORNER)
 
 # The development loop with behavioural stand-ins (benches/dev/); TRAN lists transistor blocks.
 TRAN ?=

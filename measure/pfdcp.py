@@ -1,0 +1,208 @@
+"""Detector-and-pump measurements: edges at the mux, decisions, charges, thresholds, pump nulls,
+the trim search and the static phase error.
+
+Offsets are fb - ref at the mux inputs (positive: the line's edge after the reference edge).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ._checks import MeasureError, increasing, scalar, trace, vector
+from .edges import crossings
+
+
+@dataclass(frozen=True)
+class CycleEdges:
+    """Edges of each measured cycle: the reference edge and the line's edge that the mux discards
+    (both at the mux inputs), the line's last natural edge before them, and the mux output edges
+    that the reference edge and the natural edge make."""
+    ref: np.ndarray
+    fb: np.ndarray
+    natural: np.ndarray
+    ref_out: np.ndarray
+    natural_out: np.ndarray
+
+    @property
+    def offset(self) -> np.ndarray:
+        return self.fb - self.ref
+
+    @property
+    def ref_delay(self) -> np.ndarray:
+        return self.ref_out - self.ref
+
+    @property
+    def fb_delay(self) -> np.ndarray:
+        return self.natural_out - self.natural
+
+    @property
+    def branch(self) -> np.ndarray:
+        """Delay through the mux's reference branch less that through its fb branch."""
+        return self.ref_delay - self.fb_delay
+
+
+def _first(edges: np.ndarray, t0: float, t1: float, what: str) -> float:
+    sel = edges[(edges >= t0) & (edges < t1)]
+    if sel.size == 0:
+        raise MeasureError(f"no {what} between {t0 * 1e9:.4f} and {t1 * 1e9:.4f} ns")
+    return float(sel[0])
+
+
+def cycle_edges(t, ref_p, ref_n, fb_p, fb_n, out_p, out_n, starts, period,
+                hysteresis: float) -> CycleEdges:
+    """Find each cycle's edges. Edge times are differential crossings (p - n rising through 0);
+    out_p is the mux output that rises as its inputs' p side rises.
+
+    starts: a time before each cycle's reference edge, at most half a line period before it;
+    period: the line period. A cycle whose edges are missing raises.
+    """
+    t, ref_p = trace(t, ref_p, "ref_p")
+    period = scalar(period, "period", positive=True)
+    starts = increasing(starts, "cycle starts", 1)
+    names = ("ref_n", "fb_p", "fb_n", "out_p", "out_n")
+    waves = [trace(t, w, n)[1] for w, n in zip((ref_n, fb_p, fb_n, out_p, out_n), names)]
+    ref_n, fb_p, fb_n, out_p, out_n = waves
+    ref_e = crossings(t, ref_p - ref_n, 0.0, "rise", hysteresis)
+    fb_e = crossings(t, fb_p - fb_n, 0.0, "rise", hysteresis)
+    out_e = crossings(t, out_p - out_n, 0.0, "rise", hysteresis)
+    cols: list[list[float]] = [[], [], [], [], []]
+    for k, s in enumerate(starts):
+        r = _first(ref_e, s, s + period, f"reference edge in cycle {k}")
+        near = fb_e[np.abs(fb_e - r) < period / 2]
+        if near.size != 1:
+            raise MeasureError(f"cycle {k}: {near.size} line edges within half a period of the "
+                               "reference edge, one is needed")
+        f = float(near[0])
+        nat = _first(fb_e, f - 1.5 * period, f - 0.5 * period, f"natural line edge in cycle {k}")
+        r_out = _first(out_e, r, r + period / 2, f"mux output edge after the reference in cycle {k}")
+        n_out = _first(out_e, nat, nat + period / 2, f"mux output edge after the line in cycle {k}")
+        for col, v in zip(cols, (r, f, nat, r_out, n_out)):
+            col.append(v)
+    return CycleEdges(*(np.array(c) for c in cols))
+
+
+def edge_delays(t, a, b, starts, span, level: float, hysteresis: float) -> np.ndarray:
+    """For each start: the delay from a's first rising edge in [start, start + span) to b's next
+    rising edge."""
+    t, a = trace(t, a, "a")
+    _, b = trace(t, b, "b")
+    starts = increasing(starts, "starts", 1)
+    span = scalar(span, "span", positive=True)
+    ea = crossings(t, a, level, "rise", hysteresis)
+    eb = crossings(t, b, level, "rise", hysteresis)
+    out = []
+    for s in starts:
+        x = _first(ea, s, s + span, "edge of a")
+        out.append(_first(eb, x, x + span, "edge of b") - x)
+    return np.array(out)
+
+
+def edge_counts(t, v, bounds, level: float, hysteresis: float) -> np.ndarray:
+    """Rising edges of v in each window [bounds[k], bounds[k + 1])."""
+    t, v = trace(t, v)
+    b = increasing(bounds, "window bounds", 2)
+    e = crossings(t, v, level, "rise", hysteresis)
+    return np.diff(np.searchsorted(e, b))
+
+
+def decisions(t, v, times, high: float, strict: bool = True) -> np.ndarray:
+    """Logic levels of v at the given times: 1 above 80% of high, 0 below 20%. A level between
+    raises, or with strict false (an arbiter read at its threshold) counts as 1 above half."""
+    t, v = trace(t, v)
+    times = vector(times, "sample times", 1)
+    high = scalar(high, "logic high", positive=True)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("a sample time lies outside the record")
+    x = np.interp(times, t, v) / high
+    bad = np.flatnonzero((x > 0.2) & (x < 0.8))
+    if bad.size and strict:
+        raise MeasureError(f"undecided level {x[bad[0]]:.2f} of high at {times[bad[0]] * 1e9:.4f} ns")
+    return (x >= 0.5).astype(int)
+
+
+def charges(t, i, bounds) -> np.ndarray:
+    """Integral of i over each window [bounds[k], bounds[k + 1])."""
+    t, i = trace(t, i, "current")
+    b = increasing(bounds, "window bounds", 2)
+    if b[0] < t[0] or b[-1] > t[-1]:
+        raise MeasureError("a charge window lies outside the record")
+    grid = np.union1d(t, b)
+    ig = np.interp(grid, t, i)
+    cum = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (ig[1:] + ig[:-1]) / 2)])
+    return np.diff(np.interp(b, grid, cum))
+
+
+def threshold(x, decision, rising: bool = True) -> tuple[float, float]:
+    """Bracket (lo, hi) of the offset where a decision flips: 0 below and 1 above it (rising),
+    or 1 below and 0 above (not rising). Both sides must be seen, and no decision may contradict
+    another."""
+    x = vector(x, "offsets", 2)
+    dec = vector(decision, "decisions", 2)
+    if x.size != dec.size:
+        raise MeasureError("offsets and decisions differ in length")
+    if not np.all((dec == 0) | (dec == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    one = dec == (1 if rising else 0)
+    if one.all() or not one.any():
+        raise MeasureError("every decision is the same: the threshold is not bracketed")
+    lo, hi = float(x[~one].max()), float(x[one].min())
+    if lo >= hi:
+        raise MeasureError(f"decisions contradict each other between {lo * 1e12:.3f} and "
+                           f"{hi * 1e12:.3f} ps")
+    return lo, hi
+
+
+def null_offset(x, q) -> tuple[float, float]:
+    """The offset where a straight line through (x, q) crosses zero, and its slope (> 0)."""
+    x = vector(x, "offsets", 2)
+    q = vector(q, "charges", 2)
+    if x.size != q.size:
+        raise MeasureError("offsets and charges differ in length")
+    if np.ptp(x) <= 0:
+        raise MeasureError("the offsets are all equal: no slope")
+    slope, icpt = np.polyfit(x, q, 1)
+    if not slope > 0:
+        raise MeasureError(f"the charge does not rise with the offset (slope {slope:.3e})")
+    return float(-icpt / slope), float(slope)
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    """Where the sign search on bb ends: it steps from `start` towards the arbiter's threshold
+    and, once its step reverses, dithers between `codes` (two neighbours). `at_end` means it ran
+    into an end code instead."""
+    codes: tuple[int, int]
+    at_end: bool
+    path: tuple[int, ...]
+
+
+def trim_search(null, thr: float, start: int = 0, lowest: int = -64, highest: int = 63) -> TrimResult:
+    """The trim as the sign search finds it: with the loop locked at null(code), bb is 1 (the
+    reference first) when null(code) > thr, which steps the code down, else up."""
+    thr = scalar(thr, "threshold")
+    code = start
+    path = [code]
+    last = 0
+    for _ in range(highest - lowest + 2):
+        n = scalar(null(code), f"null at code {code}")
+        step = -1 if n > thr else 1
+        if last and step != last:
+            pair = sorted((code, path[-2]))
+            return TrimResult((pair[0], pair[1]), False, tuple(path))
+        nxt = code + step
+        if nxt < lowest or nxt > highest:
+            return TrimResult((code, code), True, tuple(path))
+        last = step
+        code = nxt
+        path.append(code)
+    raise MeasureError("the trim search did not end")
+
+
+def worst(values, labels) -> tuple[float, object]:
+    """The value of largest magnitude (sign kept) and its label."""
+    v = vector(values, "values", 1)
+    if len(labels) != v.size:
+        raise MeasureError("values and labels differ in length")
+    k = int(np.argmax(np.abs(v)))
+    return float(v[k]), labels[k]
