@@ -203,16 +203,18 @@ def open_ring(ring: Subckt) -> tuple[Subckt, tuple[str, str]]:
     return Subckt("ring_open", ring.ports + list(drv.values()), body + extra), (p_out, n_out)
 
 
-def with_mismatch(sub: Subckt, seed: int, avt: float) -> Subckt:
+def with_mismatch(sub: Subckt, seed: int, avt: float, only: str | None = None) -> Subckt:
     """The subcircuit with a threshold offset on every device: sigma = avt / sqrt(nfin nf m).
 
     Each device's draw depends on the seed, the subcircuit and the device's name only, so a seed
     gives every device the same offset at every corner. Seed 0 is the circuit without mismatch.
+    With only, just the devices whose subcircuit/name matches that pattern get theirs.
     """
     body = []
     for line in sub.body:
         d = Device.parse(line)
-        if d is not None and seed:
+        if d is not None and seed and (only is None or
+                                       re.search(only, f"{sub.name}/{d.name}", re.IGNORECASE)):
             area = d.param("nfin") * d.param("nf") * d.param("m")
             key = zlib.crc32(f"{sub.name}/{d.name.lower()}".encode())
             z = np.random.default_rng([seed, key]).standard_normal()
@@ -256,7 +258,7 @@ class Bench:
     ring_ports: list[str]
 
 
-def make_bench(corner: str, seed: int, avt: float) -> Bench:
+def make_bench(corner: str, seed: int, avt: float, only: str | None = None) -> Bench:
     subs = parse_subckts(netlist_source())
     missing = [b for b in BLOCKS if b not in subs]
     if missing:
@@ -264,8 +266,8 @@ def make_bench(corner: str, seed: int, avt: float) -> Bench:
     ring, mux = open_ring(subs["ring"])
     out = {}
     for name in ("bias", "pfd", "pump", "loop_filter"):
-        out[name] = with_mismatch(subs[name], seed, avt)
-    out["ring_open"] = with_mismatch(ring, seed, avt)
+        out[name] = with_mismatch(subs[name], seed, avt, only)
+    out["ring_open"] = with_mismatch(ring, seed, avt, only)
     out["bias"] = bias_started(out["bias"])
     pfd_nets = {n for l in subs["pfd"].body for n in l.split()[1:4]}
     return Bench(corner, seed, out, mux, {"ref_r", "ref_t"} <= pfd_nets,
@@ -663,7 +665,7 @@ class NominalResult:
     weights: np.ndarray | None   # trim delay of each code bit (s), from the single-bit codes
     early: tuple[float, float] | None
     late: tuple[float, float] | None
-    bracket: float = 4e-12
+    bracket: float = 6e-12
 
     @property
     def thr_drive(self) -> float:
@@ -687,23 +689,26 @@ class NominalResult:
 
 
 def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float]:
-    """Null and slope at code 0, from the code-0 cycles nearest the null: interpolated between
-    the nearest on either side where they bracket it, else from the nearest one along the slope
-    of the two nearest (or the given slope where those lie within 1 ps)."""
+    """Null and slope at code 0 from the code-0 cycles. The slope is a straight line's through
+    those within 15 ps of the null (or the given slope where they span less than 1 ps); the null
+    is interpolated between the nearest cycles on either side where they bracket it, else taken
+    from the nearest one along the slope."""
     idx = np.flatnonzero(p.code == 0)
     if idx.size == 0:
         raise MeasureError("no cycle at code 0")
     x, q = p.edges.offset[idx], p.charge[idx]
-    below, above = np.flatnonzero(q < 0), np.flatnonzero(q >= 0)
-    if below.size and above.size:
-        pair = [below[np.argmax(q[below])], above[np.argmin(q[above])]]
-    else:
-        pair = list(np.argsort(np.abs(q))[:2])
-    if len(pair) == 2 and abs(x[pair[0]] - x[pair[1]]) > 1e-12:
-        _, slope = P.null_offset(x[pair], q[pair])
+    near = int(np.argmin(np.abs(q)))
+    guess = x[near] - q[near] / (slope or SLOPE_GUESS)
+    keep = np.abs(x - guess) < 15e-12
+    if keep.sum() >= 2 and np.ptp(x[keep]) > 1e-12:
+        _, slope = P.null_offset(x[keep], q[keep])
     elif slope is None:
         raise MeasureError("the code-0 cycles give no slope")
-    near = pair[int(np.argmin(np.abs(q[pair])))]
+    below, above = np.flatnonzero(q < 0), np.flatnonzero(q >= 0)
+    if below.size and above.size:
+        lo, hi = below[np.argmax(q[below])], above[np.argmin(q[above])]
+        if abs(x[hi] - x[lo]) < 5e-12:
+            return P.null_offset(x[[lo, hi]], q[[lo, hi]])[0], float(slope)
     return float(x[near] - q[near] / slope), float(slope)
 
 
@@ -806,9 +811,9 @@ def seed_line(r: SeedResult) -> str:
 
 def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], pre: list[str],
              band: int, vdd: float, nodeset: dict[str, float] | None, wide: int = 0,
-             name: str | None = None) -> tuple[Bench, PassData, dict[str, float]]:
+             name: str | None = None, only: str | None = None) -> tuple[Bench, PassData, dict[str, float]]:
     """Build, run and measure one pass; returns the pass's operating point too."""
-    bench = make_bench(corner, seed, avt)
+    bench = make_bench(corner, seed, avt, only)
     rundir = base / (name or f"seed{seed:02d}")
     netlist = write_netlist(bench, rundir)
     op = nodeset if nodeset is not None else operating_point(bench, rundir / "op", netlist, band)
@@ -823,6 +828,10 @@ def main() -> int:
     ap.add_argument("--seeds", type=int, default=SEEDS)
     ap.add_argument("--bisect", type=int, default=5, help="bisection cycles a seed")
     ap.add_argument("--rundir", default=None)
+    ap.add_argument("--only", default=None,
+                    help="mismatch only on devices whose subckt/name matches this pattern "
+                         "(to find which devices set a figure)")
+    ap.add_argument("--seed-list", default=None, help="comma-separated seeds instead of 1..--seeds")
     a = ap.parse_args()
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
@@ -864,10 +873,13 @@ def main() -> int:
     sys.stdout.flush()
     results: list[SeedResult] = []
     failed = []
-    for seed in range(1, a.seeds + 1):
+    seeds = [int(x) for x in a.seed_list.split(",")] if a.seed_list else range(1, a.seeds + 1)
+    if a.only:
+        print(f"# mismatch only on devices matching {a.only!r}: an attribution run, not the row")
+    for seed in seeds:
         steps, pre = seed_program(nom, a.bisect)
         try:
-            _, p, _ = run_seed(corner, seed, avt, base, steps, pre, band, vdd, op0)
+            _, p, _ = run_seed(corner, seed, avt, base, steps, pre, band, vdd, op0, only=a.only)
             r = seed_result(seed, p, nom)
         except spice.SpiceError as exc:
             print(f"# seed {seed:2d}: SIMULATION FAILED: {exc}")
