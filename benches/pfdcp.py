@@ -45,16 +45,16 @@ FBDIV = (0.25e-9, 0.37e-9)   # the detector is cleared while fbdiv is high
 REF_HIGH = 0.33e-9
 LEAD = 1               # line periods before the slot-opening edge
 BASE = 100e-12         # the line's PWL sources run BASE early and are delayed by BASE + offset
-OFFSET_MAX = 60e-12
+OFFSET_MAX = 80e-12
 VCTRL = 0.44           # vctrl and vreg held at vc_preset, the middle of the lock window
 GAIN = 3               # pump gain code, as in the loop bench
 TRIM_BITS = 7
 SIM_OPTIONS = ["option method=trap", "option abstol=1e-11"]
 TSTEP_MAX = "2p"       # at 3 ps and more the transient stops with "timestep too small"
 # Band code per corner: the code whose free-running line is nearest 5 GHz at vreg 0.44 V
-# (benches/dev/ring_tb.py --vreg 0.44: tt code 5 5.32 GHz; ss codes 2 / 4 5.84 / 4.59 GHz;
-# ff codes 9 / 12 5.34 / 4.55 GHz).
-BAND = {"tt": 5, "ss": 3, "ff": 10}
+# (benches/dev/ring_tb.py --vreg 0.44: tt codes 5 / 6 5.41 / 4.98 GHz; ss codes 3 / 4 5.22 /
+# 4.66 GHz; ff codes 10 / 11 5.23 / 4.97 GHz).
+BAND = {"tt": 6, "ss": 3, "ff": 11}
 # Kit inverters drive every input; their sources are the complements of the nets they make.
 DRIVER = "INVx4_ASAP7_75t_L"      # the line's drivers, on the line's level
 CLOCK = "INVx2_ASAP7_75t_L"       # reference and bias clock into their routes
@@ -297,10 +297,12 @@ class Timing:
 
 @dataclass
 class Step:
-    """One measured cycle of a pass. offset (s) and code are control-language expressions that
-    the deck evaluates at the pause before the cycle (the first step's must be numbers); after
-    holds control lines run once the cycle's decisions and charge are measured."""
-    offset: str
+    """One measured cycle of a pass. target (fb - ref at the mux inputs, s) and code are
+    control-language expressions that the deck evaluates at the pause before the cycle (the first
+    step's must be numbers); after holds control lines run once the cycle's decisions, charge and
+    offset d<k> are measured. The deck turns a target into a drive offset with the latency
+    difference measured so far (shift)."""
+    target: str
     code: str = "0"
     after: list[str] = field(default_factory=list)
 
@@ -372,13 +374,15 @@ def sources(n_cycles: int, timing: Timing, offset0: float, code0: int) -> dict[s
     return out
 
 
-def control(steps: list[Step], vdd: float, preamble: list[str]) -> list[str]:
+def control(steps: list[Step], vdd: float, preamble: list[str], shift: float) -> list[str]:
     """The deck's control lines: run cycle by cycle, pausing after each one's decisions to set
     the next cycle's offset and code from what the cycles so far have measured."""
-    lines = ["set filetype=binary", *SIM_OPTIONS, f"let vhalf = {vdd / 2}"]
+    lines = ["set filetype=binary", *SIM_OPTIONS, f"let vhalf = {vdd / 2}",
+             f"let shift = {shift:.6e}"]
     lines += [f"let lb{b} = {(1 - v) * vdd}" for b, v in enumerate(bits(int(float(steps[0].code))))]
     last = len(steps) - 1
-    lines += [f"let o0 = {float(steps[0].offset):.6e}", f"let c0 = {int(float(steps[0].code))}"]
+    lines += [f"let o0 = {float(steps[0].target) - shift:.6e}",
+              f"let c0 = {int(float(steps[0].code))}"]
     lines += preamble
     if last > 0:
         lines.append(f"stop when time > {pause_time(0):.9e}")
@@ -389,7 +393,7 @@ def control(steps: list[Step], vdd: float, preamble: list[str]) -> list[str]:
             lines.append("delete all")
             if k < last:
                 lines.append(f"stop when time > {pause_time(k):.9e}")
-            lines += [f"let off = {step.offset}",
+            lines += [f"let off = ({step.target}) - shift",
                       f"if off > {OFFSET_MAX}", f"let off = {OFFSET_MAX}", "end",
                       f"if off < {-OFFSET_MAX}", f"let off = {-OFFSET_MAX}", "end",
                       f"let o{k} = off", f"let tdv = {BASE} + off",
@@ -410,7 +414,13 @@ def control(steps: list[Step], vdd: float, preamble: list[str]) -> list[str]:
         lines += [f"meas tran bb{k} find v(bb) at={tr + T_SAMPLE:.9e}",
                   f"meas tran early{k} find v(early) at={tr + T_SAMPLE:.9e}",
                   f"meas tran late{k} find v(late) at={tr + T_SAMPLE:.9e}",
-                  f"meas tran q{k} integ i(vhold) from={t0:.9e} to={pause_time(k):.9e}"]
+                  f"meas tran q{k} integ i(vhold) from={t0:.9e} to={pause_time(k):.9e}",
+                  # the offset at the mux inputs, and with it the latency difference
+                  "let dref = v(ref_p) - v(ref_n)", "let dfb = v(fb_p) - v(fb_n)",
+                  f"meas tran tr{k} when dref=0 rise=1 from={tr:.9e} to={tr + CYCLE / 2:.9e}",
+                  f"let ta = tr{k} - {T_LINE / 2}", f"let tb = tr{k} + {T_LINE / 2}",
+                  f"meas tran tf{k} when dfb=0 rise=1 from=$&ta to=$&tb",
+                  f"let d{k} = tf{k} - tr{k}", f"let shift = d{k} - o{k}"]
         lines += step.after
         lines.append(f'echo "pfdcp_cycle {k} $&o{k} $&c{k}"')
     return lines
@@ -437,12 +447,12 @@ SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(bb)", "v(early)", "v(l
 
 def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: Timing,
          band: int, wide: int = 0, nodeset: dict[str, float] | None = None,
-         op_only: bool = False, preamble: list[str] | None = None) -> str:
+         op_only: bool = False, preamble: list[str] | None = None, shift: float = 0.0) -> str:
     """A pass deck; with op_only, a deck that writes its operating point."""
     rundir.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells([GATE, CLOCK, DRIVER], rundir)
     vdd = vdd_value(bench.corner)
-    src = sources(len(steps), timing, float(steps[0].offset), int(float(steps[0].code)))
+    src = sources(len(steps), timing, float(steps[0].target) - shift, int(float(steps[0].code)))
     band_bits = {f"band{k}": ("hi" if (band >> k) & 1 else "lo") for k in range(5)}
     nets = {"vdd": "vdd", "vss": "0", "vreg": "vreg", "ref_in": "ref_in", "tc": "tc",
             "clk_int": "lo", "fbdiv": "fbdiv", "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p",
@@ -489,7 +499,7 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
     if bench.has_trim_nodes:
         saves += ["v(xpfd.ref_r)", "v(xpfd.ref_t)"]
     lines.append(".save " + " ".join(saves))
-    lines += [".control", *control(steps, vdd, preamble or []), "write run.raw " + " ".join(saves),
+    lines += [".control", *control(steps, vdd, preamble or [], shift), "write run.raw " + " ".join(saves),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -538,29 +548,36 @@ def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
 
 SLOPE_GUESS = 40e-6    # C/s: the pump's charge per cycle against the offset (Icp about 41 uA)
 NULL_GUESS = -10e-12
-BISECT = {"bb": (-12e-12, 12e-12), "early": (-45e-12, -5e-12), "late": (5e-12, 45e-12)}
+BISECT = {"bb": (-12e-12, 12e-12), "early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
 # single-bit codes: the trim's code-to-delay table is their sum (the bank's bits are separate)
 TABLE_CODES = [1, 2, 4, 8, 16, 32, -64]
 
 
 def bisect_lines(name: str, k: int) -> list[str]:
-    """Update the bracket (lo_name, hi_name) from cycle k's decision. bb and late are 1 above
-    their threshold, early below it."""
+    """Update the bracket (lo_name, hi_name) with cycle k's offset and decision. bb and late are
+    1 above their threshold, early below it."""
     above = name != "early"
-    hi_if_one = f"let hi_{name} = o{k}" if above else f"let lo_{name} = o{k}"
-    lo_if_zero = f"let lo_{name} = o{k}" if above else f"let hi_{name} = o{k}"
-    return [f"if {name}{k} > vhalf", hi_if_one, "else", lo_if_zero, "end"]
+    if_one = f"let hi_{name} = d{k}" if above else f"let lo_{name} = d{k}"
+    if_zero = f"let lo_{name} = d{k}" if above else f"let hi_{name} = d{k}"
+    return [f"if {name}{k} > vhalf", if_one, "else", if_zero, "end"]
+
+
+def newton_lines(k: int, name: str) -> list[str]:
+    """name = the offset that cycle k's charge points to along the slope, at most 15 ps away."""
+    return [f"let dx = q{k} / slope", "if dx > 15e-12", "let dx = 15e-12", "end",
+            "if dx < -15e-12", "let dx = -15e-12", "end", f"let {name} = d{k} - dx"]
 
 
 def nominal_program(n_bisect: int, early_late: bool) -> tuple[list[Step], list[str]]:
-    """Seed 0: the pump null at code 0 (three cycles), then the arbiters' thresholds by
-    bisection, with the single-bit trim codes riding on those cycles."""
+    """Seed 0: the pump null at code 0 (three cycles, each aimed by the charge of the one
+    before), then the arbiters' thresholds by bisection, with the single-bit trim codes riding on
+    those cycles."""
     pre = [f"let slope = {SLOPE_GUESS}"]
     for name, (lo, hi) in BISECT.items():
         pre += [f"let lo_{name} = {lo}", f"let hi_{name} = {hi}"]
-    steps = [Step("0", "0"),
-             Step(f"{NULL_GUESS}", "0"),
-             Step("o1 - q1 / slope", "0")]
+    steps = [Step("0", "0", newton_lines(0, "n1")),
+             Step("n1", "0", newton_lines(1, "n2")),
+             Step("n2", "0")]
     names = ["bb"] + (["early", "late"] if early_late else [])
     codes = list(TABLE_CODES)
     for name in names:
@@ -575,20 +592,22 @@ def seed_program(nominal: "NominalResult", n_bisect: int) -> tuple[list[Step], l
     """One seed: the pump null at code 0 (two cycles), then the bb threshold by bisection, each
     of those cycles at the trim code that the nulls so far put nearest to the bracket's middle
     (alternating sides), which measures the nulls where the sign search ends."""
-    lo, hi = nominal.thr_drive - nominal.bracket, nominal.thr_drive + nominal.bracket
-    pre = [f"let slope = {nominal.slope}", f"let step = {nominal.step_drive}",
+    lo, hi = nominal.thr - nominal.bracket, nominal.thr + nominal.bracket
+    pre = [f"let slope = {nominal.slope}", f"let step = {nominal.step}",
            f"let lo_bb = {lo}", f"let hi_bb = {hi}"]
-    steps = [Step(f"{nominal.null_drive}", "0"),
-             Step("o0 - q0 / slope", "0",
-                  ["let ds = o1 - o0", "if abs(ds) > 1e-12", "let slope = (q1 - q0) / ds", "end",
-                   "let null0 = o1 - q1 / slope"])]
+    steps = [Step(f"{nominal.null0}", "0", newton_lines(0, "n1")),
+             Step("n1", "0",
+                  ["let dd = d1 - d0", "if abs(dd) > 1e-12", "let s1 = (q1 - q0) / dd",
+                   f"if s1 > {0.5 * nominal.slope}", f"if s1 < {2 * nominal.slope}",
+                   "let slope = s1", "end", "end", "end",
+                   "let null0 = d1 - q1 / slope"])]
     for j in range(n_bisect):
         k = len(steps)
         side = "+ 1" if j % 2 else ""
         code = f"floor((0.5 * (lo_bb + hi_bb) - null0) / step) {side}"
         after = bisect_lines("bb", k) + [
-            f"if abs(c{k}) > 1.5", f"let step = (o{k} - q{k} / slope - null0) / c{k}", "end",
-            "if step < 0.02e-12", f"let step = {nominal.step_drive}", "end"]
+            f"if abs(c{k}) > 1.5", f"let s1 = (d{k} - q{k} / slope - null0) / c{k}",
+            f"if s1 > {0.25 * nominal.step}", "let step = s1", "end", "end"]
         steps.append(Step("0.5 * (lo_bb + hi_bb)", code, after))
     return steps, pre
 
@@ -663,23 +682,17 @@ class NominalResult:
     null0: float
     slope: float
     weights: np.ndarray | None   # trim delay of each code bit (s), from the single-bit codes
+    null_scale: float            # the pump null's shift over the trim delay's
     early: tuple[float, float] | None
     late: tuple[float, float] | None
     bracket: float = 6e-12
 
     @property
-    def thr_drive(self) -> float:
-        return self.thr - self.shift
-
-    @property
-    def null_drive(self) -> float:
-        return self.null0 - self.shift
-
-    @property
-    def step_drive(self) -> float:
+    def step(self) -> float:
+        """The pump null's mean shift a trim code (s)."""
         if self.weights is None:
             return 0.15e-12
-        return float((self.table(63) - self.table(-64)) / 127)
+        return float(self.null_scale * (self.table(63) - self.table(-64)) / 127)
 
     def table(self, code: int) -> float:
         """The trim's delay at a code less that at code 0, as the sum of its bits' delays."""
@@ -713,12 +726,16 @@ def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float
 
 
 def nominal_result(p: PassData) -> NominalResult:
+    """The first cycle settles the bench (its edges differ from the later cycles' by up to a few
+    ps at the arbiters), so thresholds leave it out."""
     if p.fault:
         raise MeasureError(f"detector fault without mismatch: {p.fault}")
     shift = float(np.median(p.edges.offset - p.drive))
     null0, slope = null_at_code0(p)
-    lo, hi = P.threshold(p.edges.offset, p.bb, rising=True)
+    x = p.edges.offset[1:]
+    lo, hi = P.threshold(x, p.bb[1:], rising=True)
     weights = None
+    scale = 1.0
     if p.trim_delay is not None:
         zero = float(np.median(p.trim_delay[p.code == 0]))
         w = []
@@ -728,11 +745,19 @@ def nominal_result(p: PassData) -> NominalResult:
                 raise MeasureError(f"the single-bit code {c} was not run")
             w.append(float(sel[0]) - zero)
         weights = np.array(w)
+        # the null moves more than the trim's delay at half swing: scale by the large code
+        # whose cycle lies nearest its null
+        big = [k for k in range(len(p.code)) if abs(int(p.code[k])) >= 8]
+        if big:
+            k = min(big, key=lambda k: abs(p.charge[k]))
+            c = int(p.code[k])
+            scale = float((p.edges.offset[k] - p.charge[k] / slope - null0) /
+                          float(np.dot(bits(c), weights)))
     early = late = None
-    if p.early.any():
-        early = P.threshold(p.edges.offset, p.early, rising=False)
-        late = P.threshold(p.edges.offset, p.late, rising=True)
-    return NominalResult(shift, 0.5 * (lo + hi), null0, slope, weights, early, late)
+    if p.early[1:].any():
+        early = P.threshold(x, p.early[1:], rising=False)
+        late = P.threshold(x, p.late[1:], rising=True)
+    return NominalResult(shift, 0.5 * (lo + hi), null0, slope, weights, scale, early, late)
 
 
 @dataclass
@@ -761,7 +786,7 @@ class SeedResult:
 
 
 def seed_result(seed: int, p: PassData, nominal: NominalResult) -> SeedResult:
-    lo, hi = P.threshold(p.edges.offset, p.bb, rising=True)
+    lo, hi = P.threshold(p.edges.offset[1:], p.bb[1:], rising=True)
     thr = 0.5 * (lo + hi)
     branch = float(np.mean(p.edges.branch[1:]))
     if p.fault:
@@ -776,7 +801,7 @@ def seed_result(seed: int, p: PassData, nominal: NominalResult) -> SeedResult:
     nulls = {c: (float(np.mean(v)), True) for c, v in measured.items()}
     nulls[0] = (null0, True)
     # codes that no cycle ran: the nominal table, scaled to the nulls measured at other codes
-    scale = 1.0
+    scale = nominal.null_scale
     if measured and nominal.weights is not None:
         a = np.array([(nominal.table(c), nulls[c][0] - null0) for c in measured])
         if np.dot(a[:, 0], a[:, 0]) > 0:
@@ -811,13 +836,15 @@ def seed_line(r: SeedResult) -> str:
 
 def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], pre: list[str],
              band: int, vdd: float, nodeset: dict[str, float] | None, wide: int = 0,
-             name: str | None = None, only: str | None = None) -> tuple[Bench, PassData, dict[str, float]]:
+             name: str | None = None, only: str | None = None,
+             shift: float = 0.0) -> tuple[Bench, PassData, dict[str, float]]:
     """Build, run and measure one pass; returns the pass's operating point too."""
     bench = make_bench(corner, seed, avt, only)
     rundir = base / (name or f"seed{seed:02d}")
     netlist = write_netlist(bench, rundir)
     op = nodeset if nodeset is not None else operating_point(bench, rundir / "op", netlist, band)
-    text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op, preamble=pre)
+    text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op, preamble=pre,
+                shift=shift)
     d = run_pass(text, rundir, len(steps))
     return bench, analyse(d, rundir, bench, len(steps), vdd), op
 
@@ -854,7 +881,7 @@ def main() -> int:
         if "wide" in bench0.pfd_ports:
             steps, pre = nominal_program(7, True)
             _, pw, _ = run_seed(corner, 0, avt, base, steps, pre, band, vdd, op0, wide=1,
-                                name="nominal_wide")
+                                name="nominal_wide", shift=nom.shift)
             wide_nom = nominal_result(pw)
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# nominal run failed: {exc}")
@@ -879,7 +906,8 @@ def main() -> int:
     for seed in seeds:
         steps, pre = seed_program(nom, a.bisect)
         try:
-            _, p, _ = run_seed(corner, seed, avt, base, steps, pre, band, vdd, op0, only=a.only)
+            _, p, _ = run_seed(corner, seed, avt, base, steps, pre, band, vdd, op0, only=a.only,
+                               shift=nom.shift)
             r = seed_result(seed, p, nom)
         except spice.SpiceError as exc:
             print(f"# seed {seed:2d}: SIMULATION FAILED: {exc}")
