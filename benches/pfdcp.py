@@ -203,7 +203,8 @@ def open_ring(ring: Subckt) -> tuple[Subckt, tuple[str, str]]:
     return Subckt("ring_open", ring.ports + list(drv.values()), body + extra), (p_out, n_out)
 
 
-def with_mismatch(sub: Subckt, seed: int, avt: float, only: str | None = None) -> Subckt:
+def with_mismatch(sub: Subckt, seed: int, avt: float, only: str | None = None,
+                  scale: float = 1.0) -> Subckt:
     """The subcircuit with a threshold offset on every device: sigma = avt / sqrt(nfin nf m).
 
     Each device's draw depends on the seed, the subcircuit and the device's name only, so a seed
@@ -219,7 +220,7 @@ def with_mismatch(sub: Subckt, seed: int, avt: float, only: str | None = None) -
             key = zlib.crc32(f"{sub.name}/{d.name.lower()}".encode())
             z = np.random.default_rng([seed, key]).standard_normal()
             d.rest = [t for t in d.rest if not t.lower().startswith("delvtrand=")]
-            d.rest.append(f"delvtrand={z * avt / math.sqrt(area):.6e}")
+            d.rest.append(f"delvtrand={scale * z * avt / math.sqrt(area):.6e}")
             line = d.line()
         body.append(line)
     return Subckt(sub.name, sub.ports, body)
@@ -258,7 +259,8 @@ class Bench:
     ring_ports: list[str]
 
 
-def make_bench(corner: str, seed: int, avt: float, only: str | None = None) -> Bench:
+def make_bench(corner: str, seed: int, avt: float, only: str | None = None,
+               scale: float = 1.0) -> Bench:
     subs = parse_subckts(netlist_source())
     missing = [b for b in BLOCKS if b not in subs]
     if missing:
@@ -266,8 +268,8 @@ def make_bench(corner: str, seed: int, avt: float, only: str | None = None) -> B
     ring, mux = open_ring(subs["ring"])
     out = {}
     for name in ("bias", "pfd", "pump", "loop_filter"):
-        out[name] = with_mismatch(subs[name], seed, avt, only)
-    out["ring_open"] = with_mismatch(ring, seed, avt, only)
+        out[name] = with_mismatch(subs[name], seed, avt, only, scale)
+    out["ring_open"] = with_mismatch(ring, seed, avt, only, scale)
     out["bias"] = bias_started(out["bias"])
     pfd_nets = {n for l in subs["pfd"].body for n in l.split()[1:4]}
     return Bench(corner, seed, out, mux, {"ref_r", "ref_t"} <= pfd_nets,
@@ -549,6 +551,7 @@ def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
 SLOPE_GUESS = 40e-6    # C/s: the pump's charge per cycle against the offset (Icp about 41 uA)
 NULL_GUESS = -10e-12
 BISECT = {"bb": (-12e-12, 12e-12), "early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
+BISECT_WIDE = {"early": (-75e-12, -15e-12), "late": (15e-12, 75e-12)}
 # single-bit codes: the trim's code-to-delay table is their sum (the bank's bits are separate)
 TABLE_CODES = [1, 2, 4, 8, 16, 32, -64]
 
@@ -568,17 +571,18 @@ def newton_lines(k: int, name: str) -> list[str]:
             "if dx < -15e-12", "let dx = -15e-12", "end", f"let {name} = d{k} - dx"]
 
 
-def nominal_program(n_bisect: int, early_late: bool) -> tuple[list[Step], list[str]]:
+def nominal_program(n_bisect: int, early_late: bool,
+                    windows_only: bool = False) -> tuple[list[Step], list[str]]:
     """Seed 0: the pump null at code 0 (three cycles, each aimed by the charge of the one
     before), then the arbiters' thresholds by bisection, with the single-bit trim codes riding on
     those cycles."""
     pre = [f"let slope = {SLOPE_GUESS}"]
-    for name, (lo, hi) in BISECT.items():
+    for name, (lo, hi) in {**BISECT, **(BISECT_WIDE if windows_only else {})}.items():
         pre += [f"let lo_{name} = {lo}", f"let hi_{name} = {hi}"]
     steps = [Step("0", "0", newton_lines(0, "n1")),
              Step("n1", "0", newton_lines(1, "n2")),
              Step("n2", "0")]
-    names = ["bb"] + (["early", "late"] if early_late else [])
+    names = ([] if windows_only else ["bb"]) + (["early", "late"] if early_late else [])
     codes = list(TABLE_CODES)
     for name in names:
         for _ in range(n_bisect):
@@ -845,7 +849,21 @@ def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], 
     op = nodeset if nodeset is not None else operating_point(bench, rundir / "op", netlist, band)
     text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op, preamble=pre,
                 shift=shift)
-    d = run_pass(text, rundir, len(steps))
+    try:
+        d = run_pass(text, rundir, len(steps))
+    except spice.SpiceError as exc:
+        # a seed's mismatch can put its operating point out of the nominal one's reach: reach it
+        # in steps of a quarter of the mismatch, each from the one before
+        if nodeset is None or "initial timepoint" not in (rundir / "run.log").read_text():
+            raise
+        op = nodeset
+        for scale in (0.25, 0.5, 0.75, 1.0):
+            part = make_bench(corner, seed, avt, only, scale)
+            folder = rundir / f"op_{scale:g}"
+            op = operating_point(part, folder, write_netlist(part, folder), band, nodeset=op)
+        text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op,
+                    preamble=pre, shift=shift)
+        d = run_pass(text, rundir, len(steps))
     return bench, analyse(d, rundir, bench, len(steps), vdd), op
 
 
@@ -879,7 +897,7 @@ def main() -> int:
         nom = nominal_result(p0)
         wide_nom = None
         if "wide" in bench0.pfd_ports:
-            steps, pre = nominal_program(7, True)
+            steps, pre = nominal_program(7, True, windows_only=True)
             _, pw, _ = run_seed(corner, 0, avt, base, steps, pre, band, vdd, op0, wide=1,
                                 name="nominal_wide", shift=nom.shift)
             wide_nom = nominal_result(pw)
@@ -890,8 +908,16 @@ def main() -> int:
           f"{nom.null0 * ps:+.2f} ps, pump slope {nom.slope * 1e6:.1f} uA, mux branches "
           f"{float(np.mean(p0.edges.branch[1:])) * ps:+.2f} ps")
     if nom.weights is not None:
-        print("# trim bit delays " + ", ".join(f"{c:+d}: {w * ps:+.3f} ps"
-                                                for c, w in zip(TABLE_CODES, nom.weights)))
+        print("# trim bit delays at half swing " + ", ".join(
+            f"{c:+d}: {w * ps:+.3f} ps" for c, w in zip(TABLE_CODES, nom.weights)) +
+            f"; the pump null moves {nom.null_scale:.2f} times as far")
+    branch0 = float(np.mean(p0.edges.branch[1:]))
+    print(f"nominal_thr_ps = {nom.thr * ps:.3f}")
+    print(f"nominal_null_ps = {nom.null0 * ps:.3f}")
+    print(f"nominal_branch_ps = {branch0 * ps:.3f}")
+    print(f"nominal_spe_trim_ps = {(branch0 - nom.thr) * ps:.3f}")
+    print(f"nominal_spe_untrim_ps = {(branch0 - nom.null0) * ps:.3f}")
+    print(f"trim_step_mean_ps = {nom.step * ps:.3f}")
     for tag, n in (("", nom), ("_wide", wide_nom)):
         if n is None or n.early is None:
             continue
@@ -931,22 +957,28 @@ def main() -> int:
     print(f"thr_spread_ps = {abs(thr) * ps:.3f}")
     print(f"branch_worst_ps = {abs(branch) * ps:.3f}")
     faults = [r.seed for r in results if r.fault]
+    good = [r for r in results if not r.fault]
     print(f"detector_fault_seeds = {len(faults)}")
-    if faults:
-        print(f"# the detector fails at seeds {faults}: no static phase error is given")
-    else:
-        trim, s_trim = P.worst([r.spe_trim for r in results], labels)
-        untrim, s_untrim = P.worst([r.spe_untrim for r in results], labels)
+    if good:
+        glabels = [r.seed for r in good]
+        trim, s_trim = P.worst([r.spe_trim for r in good], glabels)
+        untrim, s_untrim = P.worst([r.spe_untrim for r in good], glabels)
         steps_ps = [abs(r.nulls[r.trim.codes[1]][0] - r.nulls[r.trim.codes[0]][0])
-                    for r in results if r.trim.codes[0] != r.trim.codes[1]]
-        print(f"spe_trim_ps = {abs(trim) * ps:.3f}")
-        print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
-        print(f"# worst seeds: after trim {s_trim} ({trim * ps:+.2f} ps), untrimmed {s_untrim} "
-              f"({untrim * ps:+.2f} ps)")
+                    for r in good if r.trim.codes[0] != r.trim.codes[1]]
+        if faults:
+            # a seed whose detector fails has no static error at all, so the rows get no figure
+            print(f"# the detector fails at seeds {faults}: no static phase error is given. Over "
+                  f"the {len(good)} seeds that work: after trim {abs(trim) * ps:.2f} ps (seed "
+                  f"{s_trim}), untrimmed {abs(untrim) * ps:.2f} ps (seed {s_untrim})")
+        else:
+            print(f"spe_trim_ps = {abs(trim) * ps:.3f}")
+            print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
+            print(f"# worst seeds: after trim {s_trim} ({trim * ps:+.2f} ps), untrimmed "
+                  f"{s_untrim} ({untrim * ps:+.2f} ps)")
         if steps_ps:
             print(f"trim_step_ps = {max(steps_ps) * ps:.3f}")
-        print(f"leak_ps = {max(abs(r.leak) for r in results) * ps:.4f}")
-        print(f"trim_end_seeds = {sum(r.trim.at_end for r in results)}")
+        print(f"leak_ps = {max(abs(r.leak) for r in good) * ps:.4f}")
+        print(f"trim_end_seeds = {sum(r.trim.at_end for r in good)}")
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
     return 0
 
