@@ -838,6 +838,24 @@ def seed_line(r: SeedResult) -> str:
 # the bench
 
 
+def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, rundir: Path,
+                         band: int, nominal: dict[str, float]) -> dict[str, float]:
+    """The seed's operating point, reached from the nominal one in steps of its mismatch: in one
+    step where that converges, else in halves, else in quarters, each from the one before."""
+    last = None
+    for scales in ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0)):
+        op = nominal
+        try:
+            for scale in scales:
+                part = make_bench(corner, seed, avt, only, scale)
+                folder = rundir / f"op_{scale:g}"
+                op = operating_point(part, folder, write_netlist(part, folder), band, nodeset=op)
+            return op
+        except spice.SpiceError as exc:
+            last = exc
+    raise spice.SpiceError(f"seed {seed}: no operating point in quarter steps of mismatch: {last}")
+
+
 def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], pre: list[str],
              band: int, vdd: float, nodeset: dict[str, float] | None, wide: int = 0,
              name: str | None = None, only: str | None = None,
@@ -846,24 +864,13 @@ def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], 
     bench = make_bench(corner, seed, avt, only)
     rundir = base / (name or f"seed{seed:02d}")
     netlist = write_netlist(bench, rundir)
-    op = nodeset if nodeset is not None else operating_point(bench, rundir / "op", netlist, band)
+    if nodeset is None:
+        op = operating_point(bench, rundir / "op", netlist, band)
+    else:
+        op = seed_operating_point(corner, seed, avt, only, rundir, band, nodeset)
     text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op, preamble=pre,
                 shift=shift)
-    try:
-        d = run_pass(text, rundir, len(steps))
-    except spice.SpiceError as exc:
-        # a seed's mismatch can put its operating point out of the nominal one's reach: reach it
-        # in steps of a quarter of the mismatch, each from the one before
-        if nodeset is None or "initial timepoint" not in (rundir / "run.log").read_text():
-            raise
-        op = nodeset
-        for scale in (0.25, 0.5, 0.75, 1.0):
-            part = make_bench(corner, seed, avt, only, scale)
-            folder = rundir / f"op_{scale:g}"
-            op = operating_point(part, folder, write_netlist(part, folder), band, nodeset=op)
-        text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op,
-                    preamble=pre, shift=shift)
-        d = run_pass(text, rundir, len(steps))
+    d = run_pass(text, rundir, len(steps))
     return bench, analyse(d, rundir, bench, len(steps), vdd), op
 
 
@@ -925,7 +932,8 @@ def main() -> int:
         print(f"window_late{tag}_ps = {0.5 * (n.late[0] + n.late[1]) * ps:.3f}")
     sys.stdout.flush()
     results: list[SeedResult] = []
-    failed = []
+    failed: list[int] = []
+    sim_failed: list[int] = []
     seeds = [int(x) for x in a.seed_list.split(",")] if a.seed_list else range(1, a.seeds + 1)
     if a.only:
         print(f"# mismatch only on devices matching {a.only!r}: an attribution run, not the row")
@@ -937,7 +945,8 @@ def main() -> int:
             r = seed_result(seed, p, nom)
         except spice.SpiceError as exc:
             print(f"# seed {seed:2d}: SIMULATION FAILED: {exc}")
-            return 1
+            sim_failed.append(seed)
+            continue
         except MeasureError as exc:
             print(f"# seed {seed:2d}: not measured: {exc}")
             failed.append(seed)
@@ -945,10 +954,10 @@ def main() -> int:
         results.append(r)
         print(seed_line(r))
         sys.stdout.flush()
-    if failed or not results:
-        print(f"# seeds not measured: {failed}; no figure is given")
+    if failed or sim_failed or not results:
+        print(f"# seeds not simulated: {sim_failed}, not measured: {failed}; no figure is given")
         print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-        return 0
+        return 1 if sim_failed else 0
     labels = [r.seed for r in results]
     thr, s_thr = P.worst([0.5 * sum(r.thr) - nom.thr for r in results], labels)
     branch, s_branch = P.worst([r.branch for r in results], labels)
