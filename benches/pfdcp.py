@@ -508,8 +508,12 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
 
 def operating_point(bench: Bench, rundir: Path, netlist: Path, band: int,
                     nodeset: dict[str, float] | None = None) -> dict[str, float]:
-    """Node voltages at the bench's operating point: a starting guess for every pass."""
+    """Node voltages at the bench's operating point: a starting guess for every pass. From a
+    starting guess, Newton's method alone must converge (gmin and source stepping, which take
+    minutes to fail here, are left out)."""
     text = deck(bench, rundir, netlist, [Step("0")], Timing(), band, nodeset=nodeset, op_only=True)
+    if nodeset is not None:
+        text = text.replace(".control\n", ".option gminsteps=0 srcsteps=0\n.control\n", 1)
     spice.run(text, rundir, name="op", expect_raw=False)
     d = spice.read_raw(rundir / "op.raw")
     return {k[2:-1]: float(v[0]) for k, v in d.items()
@@ -840,10 +844,11 @@ def seed_line(r: SeedResult) -> str:
 
 def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, rundir: Path,
                          band: int, nominal: dict[str, float]) -> dict[str, float]:
-    """The seed's operating point, reached from the nominal one in steps of its mismatch: in one
-    step where that converges, else in halves, else in quarters, each from the one before."""
+    """The seed's operating point, reached from the nominal one in steps of its mismatch, each
+    from the one before: in halves, else in quarters. (A direct step that fails costs minutes in
+    ngspice's own fallbacks; two steps that converge cost under a second.)"""
     last = None
-    for scales in ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0)):
+    for scales in ((0.5, 1.0), (0.25, 0.5, 0.75, 1.0)):
         op = nominal
         try:
             for scale in scales:
@@ -972,8 +977,6 @@ def main() -> int:
         glabels = [r.seed for r in good]
         trim, s_trim = P.worst([r.spe_trim for r in good], glabels)
         untrim, s_untrim = P.worst([r.spe_untrim for r in good], glabels)
-        steps_ps = [abs(r.nulls[r.trim.codes[1]][0] - r.nulls[r.trim.codes[0]][0])
-                    for r in good if r.trim.codes[0] != r.trim.codes[1]]
         if faults:
             # a seed whose detector fails has no static error at all, so the rows get no figure
             print(f"# the detector fails at seeds {faults}: no static phase error is given. Over "
@@ -984,8 +987,6 @@ def main() -> int:
             print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
             print(f"# worst seeds: after trim {s_trim} ({trim * ps:+.2f} ps), untrimmed "
                   f"{s_untrim} ({untrim * ps:+.2f} ps)")
-        if steps_ps:
-            print(f"trim_step_ps = {max(steps_ps) * ps:.3f}")
         print(f"leak_ps = {max(abs(r.leak) for r in good) * ps:.4f}")
         print(f"trim_end_seeds = {sum(r.trim.at_end for r in good)}")
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
