@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff model regulator startup window refloss trim dev-loop logic rtl-lint clean
+.PHONY: loop test pytest signoff model regulator startup window refloss pfdcp trim dev-loop logic rtl-lint clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -36,6 +36,10 @@ window:
 
 refloss:
 	$(PYTHON) benches/refloss.py --corner $(CORNER)
+
+# Detector, pump and mux over 20 fixed mismatch seeds (the pfdcp rows)
+pfdcp:
+	$(PYTHON) benches/pfdcp.py --corner $(CORNER)
 
 # pfd delay trim and arbiter windows: make trim CORNER=ss WIRE=2
 WIRE ?=
