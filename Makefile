@@ -3,12 +3,16 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff regulator startup window refloss dev-loop clean
+.PHONY: loop settle test pytest signoff regulator startup window refloss dev-loop clean
 
-# The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
-# lock transient to doc/lock_transient.png.
+# The main job: the loop bench at one corner (a transistor run started in lock and the settling run
+# with the fitted behavioural ring and counter); writes the lock transient to doc/lock_transient.png.
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
+
+# The settling run with every block on transistors, at tt (about an hour).
+settle:
+	$(PYTHON) benches/loop.py --corner tt --settle-transistor
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff

@@ -1,26 +1,8 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole MDLL on transistors, closed at N = 20 (5 GHz), at one corner.
+"""Loop bench: the MDLL at N = 20 (5 GHz) at one corner, in the specification's two-run form.
 
-Under signoff (a command bench) the corner comes from $SIGNOFF_HEADER and the eight blocks from
-$SIGNOFF_NETLIST; standalone (`make loop`), from the corner table and analog/. Either way the deck
-is analog/mdll.sp with its eight transistor blocks: no behavioural element. The reference enters
-through a kit buffer (BUFx2_ASAP7_75t_L) driven by a PWL source with 30 ps edges; the controls that
-change come through kit buffers, the static codes through two kit buffers (hi, lo); the kit cells have their
-own supply, so power_mw is the IP's alone.
-
-Steps:
- 1. preset band code: the code chosen for this corner (BAND_PRESET, with the run that chose it); the
-    bias cell and pump start from their settled state (deck.bias_start);
- 2. lock vctrl: short runs with vctrl held by a source (injection and pump on) find where the pump's
-    net charge per reference cycle is zero, to 50 uV or better (rounds of three runs in parallel,
-    at most SEARCH_ROUNDS rounds);
- 3. the closed run from that vctrl: injection on, then the pump on at a mid-count; a 40 ps reference
-    phase step STEP_AT cycles after the pump is on, and 30 cycles after it;
- 4. figures from the last 10 cycles (measure/): locked; spe_ps and spur_dbc only if locked;
-    power_mw; the select slot's four margins (design review R2) against half a stage delay; the
-    bench's wall time.
-
-    python3 benches/loop.py [--corner tt] [--plot doc/lock_transient.png]
+    python3 benches/loop.py [--corner tt] [--plot doc/lock_transient.png] [--jobs 3]
+    python3 benches/loop.py --corner tt --settle-transistor     (make settle)
 """
 from __future__ import annotations
 
@@ -28,6 +10,7 @@ import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,50 +27,51 @@ from measure import cycles as C  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
 N = 20
-TREF = 4e-9
+TREF = D.TREF
+F_TARGET = N / TREF
 T_REF0 = 2e-9          # first reference rising edge
-K_CLOSE = 2            # reference cycle (after T_REF0) at whose mid-count the pump turns on
-STEP_AT = 5            # cycles after the pump turns on
-STEP = 40e-12          # reference phase step
-AFTER = 30             # cycles after the step
-SEARCH_ROUNDS = 4      # most rounds of held-vctrl runs for the lock vctrl
-VTOL = 50e-6           # lock vctrl found to this or better
+K_CLOSE = 2            # the reference loss run closes the pump at this cycle's mid-count
 GAIN = 3               # pump gain code (0.6 + 3/7 = 1.03 x 40 uA)
-TRIM = 0               # delay trim code (signed; 0 = no offset)
+TRIM = 0               # the untrimmed code
+TRIM_RANGE = (-64, 63)
+STEP = 40e-12          # reference phase step, late then early
+JOBS = 3               # ngspice runs at a time, one thread each
 
-# Preset band code per corner, a stated constant: tt code 5, chosen by the ring's tuning sweep
-# `python3 benches/dev/ring_tb.py --corner tt --codes 4,5,6` (code 5: 4.10 / 5.32 / 6.25 GHz at vreg
-# 0.40 / 0.44 / 0.47 V, so 5 GHz lies inside the lock window). VCTRL_GUESS centres the lock-vctrl
-# search: 422.15 mV is where the first whole-loop run at tt locked (doc/design-notes.md). The
-# corners ss and ff are not built yet: the bench stops there with a failure (signoff/pending).
+# transistor run started in lock
+CLOSED_LATE_AT = 4     # reference edge of the late step (the pump is on from cycle 1's mid-count)
+AFTER_LATE = 10        # cycles after the late step
+AFTER_EARLY = 22       # cycles after the early step: the lock window starts 12 cycles after it
+LOCK_CYCLES = 10
+
+# held-vctrl runs
+VTOL = 50e-6           # lock vctrl found to this or better
+HELD_ROUNDS = 7        # most rounds of held runs for the trim-0 lock, the bb change and the code
+WIDE_SPAN = 1e-3       # first round: held vctrl at the guess and +-1 mV
+FINE_SPAN = 0.1e-3     # later rounds: +-0.1 mV
+BB_STEP_PS = 1.5       # spacing of the held runs that bracket bb's change of sign, in detector ps
+TRIM_STEP_PS = 0.15    # first guess of the trim's step, for the first trial codes only
+
+# band search and the ring's fit for the settling run
+BAND_ROUNDS = 4
+FREE_TSTOP = 5.2e-9    # free-running runs: line released at 0.2 ns, counter at 0.5 ns
+FIT_OFFSETS = (-0.03, 0.03)   # the ring's fit: held vctrl at vc_preset and these offsets (V)
+
+# settling run
+SETTLE_PHASE = 250e-12  # the reference from r1 on, against the 250 MHz grid that r0 starts
+SETTLE_PUMP_AT = 4      # injection on at r0; the pump on at this cycle's mid-count
+SETTLE_CYCLES = 64      # bound on the settling run, in reference cycles
+
+# Starting points, per corner. BAND_GUESS starts the band search (the bench finds the code
+# itself); BAND_PRESET and TRIM_PRESET are the codes the bench found in its last run at that
+# corner, which the reference-loss run and `make settle` take as given.
+BAND_GUESS = {"tt": 6, "ss": 3, "ff": 9}
 BAND_PRESET = {"tt": 5}
+TRIM_PRESET = {"tt": 0}
+VC_PRESET = 0.44
 VCTRL_GUESS = {"tt": 0.4222}
+KV_GUESS = 6.0         # 1/V, for the first held round's centre only
 
-
-def deck(corner: str, rundir: Path, band: int, ncyc: int, vctrl0: float, held: bool,
-         step_from: int | None, ic: dict[str, float], k_close: int = K_CLOSE) -> str:
-    """The whole deck, closed (vctrl starts at vctrl0) or with vctrl held at vctrl0.
-
-    The counter starts just after a reference edge, so that its first slot (19.5 line periods later)
-    opens shortly before the next one; injection is on from then; the pump turns on at the
-    mid-count of cycle K_CLOSE. From cycle step_from on, the reference is STEP later.
-    """
-    t_count = T_REF0 + 0.10e-9
-    t_inj = T_REF0 + 0.05e-9
-    t_cp = T_REF0 + k_close * TREF + TREF / 2
-    controls = {"en": 1, "step": 0, "preset": 0,
-                "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
-                "rst_count": D.level_pwl([(t_count, 0)], start=1),
-                "inj_en": D.level_pwl([(t_inj, 1)]),
-                "cp_en": D.level_pwl([(t_cp, 1)])}
-    shifts = (lambda k: STEP if k >= step_from else 0.0) if step_from is not None else None
-    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(xdut.sel_p)", "v(xdut.xring.s1p)", "v(out)",
-             "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)", "i(vdd)"] + (["i(vhold)"] if held else [])
-    return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=TRIM,
-                       ref=D.ref_pwl(T_REF0, ncyc + 1, shifts), controls=controls,
-                       tstop=T_REF0 + ncyc * TREF - 1e-10, saves=saves,
-                       vctrl_hold=vctrl0 if held else None, vctrl_ic=None if held else vctrl0,
-                       title=f"MDLL loop bench ({'held vctrl' if held else 'closed'})", ic=ic)
+BEHAV = ROOT / "benches" / "behav"
 
 
 def ref_edges(d) -> np.ndarray:
@@ -95,55 +79,353 @@ def ref_edges(d) -> np.ndarray:
     return E.crossings(d["time"], d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=0.1 * vreg)
 
 
-def held_charge(corner: str, rundir: Path, band: int, v: float, ic: dict[str, float]) -> float:
-    """Mean net charge (C) that the pump puts into vctrl per reference cycle with vctrl held at v:
-    the cycles of reference edges 2 and 3 (edge 1 is the first injection, which aligns the line)."""
-    ncyc = 4
-    d = spice.run(deck(corner, rundir, band, ncyc, v, True, None, ic, k_close=1), rundir,
-                  tstop=T_REF0 + ncyc * TREF - 1e-10)
+def fb_edges(d) -> np.ndarray:
+    vreg = float(np.median(d["v(vreg)"]))
+    return E.crossings(d["time"], d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=0.1 * vreg)
+
+
+def out_edges(d, vdd: float) -> np.ndarray:
+    return E.crossings(d["time"], d["v(out)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+
+
+def injection_latency(r: np.ndarray, out: np.ndarray) -> float:
+    """Median time from a reference edge at the mux to the next output edge (the injected one)."""
+    lat = [out[out > x][0] - x for x in r if np.any(out > x)]
+    if not lat:
+        raise MeasureError("no output edge after the reference edges")
+    return float(np.median(lat))
+
+
+# free-running line: band search and the ring's fit
+
+@dataclass
+class FreeRun:
+    band: int
+    vctrl: float           # held, or vc_preset through the preset switch
+    freq: float
+    vreg: float
+    i_ring: float          # mean current into the ring's supply
+    # clk_int rising to tc (and fbdiv) rising and falling; None when the run is too short for it
+    tc_latency: tuple[float, float] | None
+    fbdiv_latency: tuple[float, float] | None
+
+
+def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
+             vctrl: float | None = None) -> FreeRun:
+    """The whole deck free running: injection and pump off, vctrl at vc_preset through the loop
+    filter's preset switch (vctrl None, as the band search has it) or held by a source."""
+    vc = ic["xdut.vc_preset"]
+    controls = {"en": 1, "step": 0, "preset": 1 if vctrl is None else 0,
+                "rst_line": D.level_pwl([(0.2e-9, 0)], start=1),
+                "rst_count": D.level_pwl([(0.5e-9, 0)], start=1),
+                "inj_en": 0, "cp_en": 0}
+    saves = ["v(out)", "v(vreg)", "v(xdut.clk_int)", "v(xdut.tc)", "v(fbdiv)", "i(v.xdut.vring_supply)"]
+    text = D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=TRIM,
+                       ref=D.ref_pwl(T_REF0, 0), controls=controls, tstop=FREE_TSTOP, saves=saves,
+                       vctrl_hold=vctrl, vctrl_ic=vc if vctrl is None else None, ic=ic,
+                       probe_ring=True, title=f"MDLL free-running line, band {band}")
+    d = spice.run(text, rundir, tstop=FREE_TSTOP)
+    t = d["time"]
+    t0 = FREE_TSTOP - 2.5e-9
+    out = out_edges(d, vdd)
+    f = E.frequency(out[out > t0], min_periods=8)
+    vreg = L.mean_between(t, d["v(vreg)"], t0, t[-1])
+    i_ring = L.mean_between(t, d["i(v.xdut.vring_supply)"], t0, t[-1])
+    clk = E.crossings(t, d["v(xdut.clk_int)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    lat = {}
+    for name, node in (("tc", "v(xdut.tc)"), ("fbdiv", "v(fbdiv)")):
+        pair = []
+        for edge in ("rise", "fall"):
+            x = E.crossings(t, d[node], vdd / 2, edge, hysteresis=0.1 * vdd)
+            if x.size:
+                pair.append(float(np.median(C.edge_delays(clk, x, 0.75 / f))))
+        lat[name] = tuple(pair) if len(pair) == 2 else None
+    return FreeRun(band, vc if vctrl is None else vctrl, f,
+                   vreg, i_ring, lat["tc"], lat["fbdiv"])
+
+
+def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tuple[int, dict]:
+    """The code whose free-running line at vc_preset is nearest 5 GHz, with both neighbours run.
+
+    Each round runs up to `jobs` codes in parallel; the period is close to linear in the band
+    capacitance, so the next codes come from a straight line of 1/f against the code.
+    """
+    runs: dict[int, FreeRun] = {}
+    guess = BAND_GUESS.get(corner, 6)
+    todo = [guess - 2, guess, guess + 2]
+    for rnd in range(BAND_ROUNDS):
+        todo = [c for c in dict.fromkeys(todo) if 0 <= c <= 31 and c not in runs][:jobs]
+        if todo:
+            with ThreadPoolExecutor(len(todo)) as ex:
+                got = list(ex.map(lambda c: free_run(corner, base / f"band_{c}", c, ic, vdd), todo))
+            runs.update({r.band: r for r in got})
+        codes = sorted(runs)
+        best = min(codes, key=lambda c: abs(runs[c].freq - F_TARGET))
+        need = [c for c in (best - 1, best + 1) if 0 <= c <= 31 and c not in runs]
+        if not need:
+            return best, runs
+        if len(codes) >= 2:
+            slope, icpt = np.polyfit(codes, [1 / runs[c].freq for c in codes], 1)
+            pred = int(round((1 / F_TARGET - icpt) / slope))
+            todo = [pred, *need, pred - 1, pred + 1]
+        else:
+            todo = need
+    raise MeasureError(f"band search did not settle in {BAND_ROUNDS} rounds: "
+                       + ", ".join(f"{c}: {runs[c].freq/1e9:.3f} GHz" for c in sorted(runs)))
+
+
+# held-vctrl runs
+
+@dataclass
+class Held:
+    vctrl: float
+    trim: int
+    charge: float          # pump's net charge in the cycle of r2 (C), + = up
+    error: float           # detector error at r2: t(fb_p) - t(ref_p) at the mux (s)
+    bb: int                # arbiter at r2: 1 = ref first
+    spe: float             # injected period at r2 - mean of the N - 1 before it (s, signed)
+    period: float          # mean line period in that cycle, injected one left out
+
+
+HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.15e-9
+
+
+def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
+              **sim) -> str:
+    """vctrl held by a source, injection on from r0 (the first slot aligns the line at r1), the
+    pump on from cycle 0's mid-count, the wide early/late window on as before the trim converges.
+    Everything is read in the cycle of r2. sim goes to deck.mdll_deck (tstep, options, rusage)."""
+    controls = {"en": 1, "step": 0, "preset": 0, "wide": 1,
+                "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
+                "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
+                "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)]),
+                "cp_en": D.level_pwl([(T_REF0 + TREF / 2, 1)])}
+    controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
+    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)"]
+    return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
+                       ref=D.ref_pwl(T_REF0, 4), controls=controls, tstop=HELD_TSTOP, saves=saves,
+                       vctrl_hold=vctrl, ic=ic,
+                       title=f"MDLL held vctrl {vctrl:.6f} V, band {band}, trim {trim}", **sim)
+
+
+def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
     t = d["time"]
     r = ref_edges(d)
-    r = r[r > T_REF0 + 1.5 * TREF]
-    q = []
-    for x in r:
-        t0, t1 = x - TREF / 2, x + TREF / 2
-        if t1 > t[-1]:
-            break
-        # i(vhold) is positive into the source's + terminal: the pump's up current
-        q.append(L.mean_between(t, d["i(vhold)"], t0, t1) * (t1 - t0))
-    if len(q) < 2:
-        raise MeasureError(f"held run at {v:.6f} V: fewer than two whole cycles after closing")
-    return float(np.mean(q))
+    r = r[r > T_REF0 + TREF / 2][:2]
+    if r.size < 2:
+        raise MeasureError("held run: fewer than two reference edges after r0")
+    fb = fb_edges(d)
+    out = out_edges(d, vdd)
+    latency = injection_latency(r, out)
+    spe = C.injected_period_errors(out, r, N, latency)[0]
+    half = TREF / N / 2
+    own = fb[(fb > r[0] + half) & (fb < r[1] - half)]
+    return Held(vctrl=vctrl, trim=trim,
+                charge=float(L.charge_per_cycle(t, d["i(vhold)"], r[1:], TREF)[0]),
+                error=float(C.detector_errors(fb, r[1:])[0]),
+                bb=int(C.high_in_windows(t, d["v(bb)"], r[1:] - 0.2e-9, r[1:] + 1.2e-9, vdd / 2)[0]),
+                spe=float(spe), period=float(np.mean(np.diff(own))))
 
 
-def find_lock_vctrl(corner: str, base: Path, band: int, v0: float,
-                    ic: dict[str, float]) -> tuple[float, list]:
-    """The vctrl where the pump's net charge per cycle is zero, to VTOL or better.
+def held_run(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
+             vdd: float) -> Held:
+    d = spice.run(held_deck(corner, rundir, band, trim, vctrl, ic), rundir, tstop=HELD_TSTOP)
+    return held_measure(d, vctrl, trim, vdd)
 
-    Each round runs three held values in parallel (one ngspice thread each) and takes the root of
-    the straight line through their charges; the next round brackets that root ten times closer.
-    Done when two successive roots agree within VTOL; fails after SEARCH_ROUNDS rounds.
-    """
-    hist = []
-    # +-1 mV moves the held line's error by about +-25 ps at tt, inside its capture range
-    centre, span = v0, 1e-3
-    prev = None
-    for rnd in range(SEARCH_ROUNDS):
-        vs = [centre - span, centre, centre + span]
-        dirs = [base / f"held_r{rnd}_{k}" for k in range(3)]
-        with ThreadPoolExecutor(3) as ex:
-            qs = list(ex.map(lambda a: held_charge(corner, a[0], band, a[1], ic), zip(dirs, vs)))
-        hist += list(zip(vs, qs))
-        slope, icpt = np.polyfit(vs, qs, 1)
+
+def root(xs, ys) -> tuple[float, float, float]:
+    """Root of the straight line through (xs, ys), its slope, and the largest residual in x."""
+    slope, icpt = np.polyfit(xs, ys, 1)
+    if slope == 0:
+        raise MeasureError("flat fit: no root")
+    resid = np.max(np.abs(np.polyval([slope, icpt], xs) - ys)) / abs(slope)
+    return float(-icpt / slope), float(slope), float(resid)
+
+
+class HeldSearch:
+    """Held runs in rounds of `jobs` in parallel; every run is kept for the later fits."""
+
+    def __init__(self, corner, base, band, ic, vdd, jobs):
+        self.corner, self.base, self.band, self.ic, self.vdd, self.jobs = corner, base, band, ic, vdd, jobs
+        self.runs: list[Held] = []
+        self.rounds = 0
+
+    def round(self, points: list[tuple[float, int]]) -> list[Held]:
+        if self.rounds >= HELD_ROUNDS:
+            raise MeasureError(f"held-run search used its {HELD_ROUNDS} rounds")
+        k = self.rounds
+        self.rounds += 1
+        dirs = [self.base / f"held_r{k}_{j}" for j in range(len(points))]
+        with ThreadPoolExecutor(min(self.jobs, len(points))) as ex:
+            got = list(ex.map(lambda a: held_run(self.corner, a[0], self.band, a[1][1], a[1][0],
+                                                 self.ic, self.vdd), zip(dirs, points)))
+        for h in got:
+            print(f"# held round {k}: vctrl {h.vctrl*1e3:.4f} mV, trim {h.trim:+d}: net charge "
+                  f"{h.charge*1e15:+.4f} fC, detector error {h.error*1e12:+.3f} ps, bb {h.bb}, "
+                  f"signed spe {h.spe*1e12:+.3f} ps, period {h.period*1e12:.3f} ps")
+        self.runs += got
+        return got
+
+    def trim0(self) -> list[Held]:
+        return sorted((h for h in self.runs if h.trim == 0), key=lambda h: h.vctrl)
+
+    def charge0(self, v: float) -> float:
+        """Net charge at trim 0, interpolated between the held runs."""
+        h = self.trim0()
+        return float(np.interp(v, [x.vctrl for x in h], [x.charge for x in h]))
+
+
+def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, list[Held]]:
+    """Lock vctrl at trim 0 to VTOL or better: a root bracketed by the runs of a fine round whose
+    straight line fits them within VTOL. Returns it, the charge slope and that round."""
+    pts = [guess - WIDE_SPAN, guess, guess + WIDE_SPAN]
+    got = s.round([(v, 0) for v in pts])
+    while True:
+        v0, slope, resid = root([h.vctrl for h in got], [h.charge for h in got])
         if slope >= 0:
-            raise MeasureError(f"lock vctrl search: charge does not fall with vctrl: {hist}")
-        root = float(-icpt / slope)
-        if not 0.30 <= root <= 0.55:
-            raise MeasureError(f"lock vctrl search: root {root:.4f} V outside 0.30-0.55 V: {hist}")
-        if prev is not None and abs(root - prev) < VTOL:
-            return root, hist
-        prev, centre, span = root, root, span / 10
-    raise MeasureError(f"lock vctrl not found to {VTOL*1e6:.0f} uV in {SEARCH_ROUNDS} rounds: {hist}")
+            raise MeasureError("held runs: the net charge does not fall with vctrl")
+        if not 0.30 <= v0 <= 0.55:
+            raise MeasureError(f"held runs: lock vctrl {v0:.4f} V outside 0.30-0.55 V")
+        span = max(h.vctrl for h in got) - min(h.vctrl for h in got)
+        inside = min(h.vctrl for h in got) <= v0 <= max(h.vctrl for h in got)
+        if span <= 2.5 * FINE_SPAN and inside and resid <= VTOL:
+            return v0, slope, got
+        got = s.round([(v0 - FINE_SPAN, 0), (v0, 0), (v0 + FINE_SPAN, 0)])
+
+
+def bb_bracket(runs: list[Held]) -> tuple[float, float] | None:
+    """The closest pair of held vctrl values between which bb changes, or None."""
+    h = sorted(runs, key=lambda x: x.vctrl)
+    pairs = [(a.vctrl, b.vctrl) for a, b in zip(h, h[1:]) if a.bb != b.bb]
+    return min(pairs, key=lambda p: p[1] - p[0]) if pairs else None
+
+
+def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
+    """The code at which the logic's sign search on bb ends, and the lock vctrl with it.
+
+    bb is decided on the mux-input edges before the trim, so it depends on vctrl alone; the trim
+    only moves the vctrl at which the pump's net charge is zero. The search settles where bb
+    changes sign: the bench brackets the vctrl v_bb of that change with held runs (BB_STEP_PS
+    apart in detector error), then finds the code whose net charge at v_bb changes sign. The net
+    charge is taken as the trim-0 charge (interpolated) plus a part that depends on the code alone,
+    so runs at neighbouring vctrl values serve for the code too.
+    """
+    t0 = s.trim0()
+    v_e0, slope_e, _ = root([h.vctrl for h in t0], [h.error for h in t0])
+    dv = abs(BB_STEP_PS * 1e-12 / slope_e)
+    e_lock0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
+    # a code that adds delay to ref in the detector moves the lock to a later fb (lower vctrl)
+    codes = trial_codes(int(round(-e_lock0 / (TRIM_STEP_PS * 1e-12))))
+    s.round([(v_e0 - dv, codes[0]), (v_e0, codes[1]), (v_e0 + dv, codes[2])])
+
+    for _ in range(HELD_ROUNDS):
+        br = bb_bracket(s.runs)
+        if br is None:
+            # bb has one sign over every run so far: step beyond the far end
+            h = sorted(s.runs, key=lambda x: x.vctrl)
+            # bb = 1 (ref first) means fb is late: the line is slow, so bb changes higher up
+            go_up = h[0].bb == 1
+            edge = h[-1].vctrl if go_up else h[0].vctrl
+            s.round([(edge + k * dv * (1 if go_up else -1), 0) for k in (1, 2, 4)])
+            continue
+        v_bb = 0.5 * (br[0] + br[1])
+        g = code_offsets(s)
+        cands = sorted(g)
+        q_bb = s.charge0(v_bb)
+        qs = [q_bb + g[c] for c in cands]
+        c_star = end_or_crossing(cands, qs)
+        need = [c for c in (c_star - 1, c_star, c_star + 1) if lo <= c <= hi and c not in g]
+        if not need and br[1] - br[0] <= 1.01 * dv:
+            q = {c: q_bb + g[c] for c in cands}
+            pick = choose_code(q, lo, hi)
+            return {"trim": pick, "v_bb": v_bb, "bb_bracket": br, "charge_at_v_bb": q,
+                    "v_lock": v_bb - q[pick] / slope_q}
+        # the next round refines the bb bracket and measures the missing codes near v_bb
+        vs = [br[0] + (br[1] - br[0]) * f for f in (0.25, 0.5, 0.75)]
+        todo = (need + [c_star, c_star - 1, c_star + 1])[:3]
+        s.round(list(zip(vs, todo)))
+    raise MeasureError("trim search did not settle")
+
+
+def trial_codes(want: int) -> list[int]:
+    """Three distinct non-zero codes towards `want`, spread so that the first round brackets the
+    code where the net charge changes sign even when the trim's step is off by half or double."""
+    lo, hi = TRIM_RANGE
+    want = int(np.clip(want, lo, hi))
+    if abs(want) < 4:
+        sign = 1 if want >= 0 else -1
+        return [sign, 2 * sign, 4 * sign] if sign > 0 else [4 * sign, 2 * sign, sign]
+    for factors in ((0.5, 1.0, 1.5), (0.25, 0.5, 1.0)):
+        codes = sorted({int(np.clip(round(want * f), lo, hi)) for f in factors})
+        if len(codes) == 3:
+            return codes
+    raise MeasureError(f"no three trial codes towards {want}")
+
+
+def code_offsets(s: HeldSearch) -> dict[int, float]:
+    """Each code's part of the net charge: the run's charge less the trim-0 charge at its vctrl
+    (mean over the runs of that code)."""
+    g: dict[int, list[float]] = {0: [0.0]}
+    for h in s.runs:
+        if h.trim != 0:
+            g.setdefault(h.trim, []).append(h.charge - s.charge0(h.vctrl))
+    return {c: float(np.mean(v)) for c, v in g.items()}
+
+
+def end_or_crossing(codes: list[int], qs: list[float]) -> int:
+    """The code nearest the zero of the net charge, by straight lines between measured codes;
+    an end of the range when every measured code leaves the same sign."""
+    lo, hi = TRIM_RANGE
+    qs = np.asarray(qs)
+    for a, b, qa, qb in zip(codes, codes[1:], qs, qs[1:]):
+        if qa == 0:
+            return a
+        if qa * qb < 0:
+            return int(round(a + (b - a) * qa / (qa - qb)))
+    # one sign everywhere: the sign search runs to the end that the charge points to
+    falling = (qs[-1] - qs[0]) * (codes[-1] - codes[0]) < 0 if len(codes) > 1 else True
+    return hi if (qs[0] > 0) == falling else lo
+
+
+def choose_code(q: dict[int, float], lo: int, hi: int) -> int:
+    """Where the sign search on bb ends: of the two neighbouring codes between which the net
+    charge at v_bb changes sign, the one nearer zero; an end code when it never changes sign."""
+    codes = sorted(q)
+    for a, b in zip(codes, codes[1:]):
+        if b == a + 1 and q[a] * q[b] <= 0:
+            return a if abs(q[a]) <= abs(q[b]) else b
+    ends = [c for c in (lo, hi) if c in q]
+    if ends:
+        return min(ends, key=lambda c: abs(q[c]))
+    raise MeasureError(f"no change of sign between neighbouring codes: {q}")
+
+
+# the transistor run started in lock
+
+def closed_deck(corner: str, rundir: Path, band: int, trim: int, vctrl0: float, ic: dict,
+                ncyc: int) -> str:
+    t_cp = T_REF0 + TREF + TREF / 2
+    controls = {"en": 1, "step": 0, "preset": 0, "wide": 0,
+                "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
+                "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
+                "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)]),
+                "cp_en": D.level_pwl([(t_cp, 1)])}
+    controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
+    early_at = CLOSED_LATE_AT + AFTER_LATE
+
+    def shift(k: int) -> float:
+        return STEP if CLOSED_LATE_AT <= k < early_at else 0.0
+
+    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(xdut.sel_p)", "v(xdut.xring.s1p)", "v(out)",
+             "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)", "i(vdd)"]
+    return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
+                       ref=D.ref_pwl(T_REF0, ncyc + 1, shift), controls=controls,
+                       tstop=closed_tstop(ncyc), saves=saves, vctrl_ic=vctrl0, ic=ic,
+                       title=f"MDLL closed from lock, band {band}, trim {trim}")
+
+
+def closed_tstop(ncyc: int) -> float:
+    return T_REF0 + ncyc * TREF + 0.3e-9
 
 
 def slot_margins(d, vdd: float) -> dict[str, float]:
@@ -172,11 +454,11 @@ def slot_margins(d, vdd: float) -> dict[str, float]:
         if sc.size == 0:
             raise MeasureError("a slot that never closes")
         sc = sc[0]
-        f_fall = fb_dn[fb_dn < so][-1]           # fb_p's falling edge that opened the slot
-        s1_after_fall = s1_up[s1_up > f_fall][0]  # it leaves stage 1 (s1p rises)
-        f_rise = fb_up[fb_up > f_fall][0]         # the N-th rising edge at the mux input
-        s1_inj = s1_dn[s1_dn > so][0]             # the injected edge leaves stage 1 (s1p falls)
-        f_ret = fb_dn[fb_dn > sc][0]              # the injected edge back at the mux input
+        f_fall = fb_dn[fb_dn < so][-1]
+        s1_after_fall = s1_up[s1_up > f_fall][0]
+        f_rise = fb_up[fb_up > f_fall][0]
+        s1_inj = s1_dn[s1_dn > so][0]
+        f_ret = fb_dn[fb_dn > sc][0]
         m["open_after"].append(so - s1_after_fall)
         m["open_before"].append(f_rise - so)
         m["close_after"].append(sc - s1_inj)
@@ -184,58 +466,226 @@ def slot_margins(d, vdd: float) -> dict[str, float]:
     return {f"margin_{k}_ps": float(np.min(v) * 1e12) for k, v in m.items()}
 
 
+def closed_run(corner: str, base: Path, band: int, trim: int, v_lock: float, ic: dict,
+               vdd: float) -> dict:
+    ncyc = CLOSED_LATE_AT + AFTER_LATE + AFTER_EARLY
+    rundir = base / "closed"
+    d = spice.run(closed_deck(corner, rundir, band, trim, v_lock, ic, ncyc), rundir,
+                  tstop=closed_tstop(ncyc))
+    t = d["time"]
+    r = ref_edges(d)
+    out = out_edges(d, vdd)
+    fb = fb_edges(d)
+    latency = injection_latency(r[-11:-1], out)
+    fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, r, fb, N, latency)
+    rr = r[r > T_REF0 + TREF / 2]          # r1, r2, ...: r1 is the first injection
+    err = C.detector_errors(fb, rr[rr < t[-1] - 0.2e-9])
+    counts = C.edges_per_cycle(out, rr[:err.size] + latency)
+    fig.update(slot_margins(d, vdd))
+    return {"d": d, "fig": fig, "errors": err, "counts": counts, "ref": rr, "latency": latency}
+
+
+# the settling run
+
+def behavioural_files(rundir: Path) -> dict[str, Path]:
+    """The behavioural ring and counter, each with the ports of the netlist's block: a port the
+    block does not have yet (the ring's pre_p, pre_n) becomes an inner node of the copy."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for block in ("ring", "counter"):
+        src = (BEHAV / f"{block}.sp").read_text()
+        want = D.subckt_ports(spice.block_text(block), block)
+        have = D.subckt_ports(src, block)
+        if not set(want) <= set(have):
+            raise spice.SpiceError(f"the behavioural {block} lacks ports {sorted(set(want) - set(have))}")
+        if want != have:
+            lines = src.splitlines()
+            i = next(k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {block}"))
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                j += 1
+            lines[i:j] = [f".subckt {block} " + " ".join(want)]
+            src = "\n".join(lines) + "\n"
+        path = rundir.resolve() / f"behav_{block}.sp"
+        path.write_text(src)
+        out[block] = path
+    return out
+
+
+def calibrate_behaviour(corner: str, rundir: Path, files: dict[str, Path], vdd: float) -> dict:
+    """The stand-ins' own constants: the ring's period per unit of its rate parameter, and the
+    counter's latency at two output-edge settings (behavioural elements only, seconds to run)."""
+    f_cal = 5e9
+    te = (40e-12, 80e-12)
+    lines = ["* behavioural ring and counter calibration", spice.header_text(corner),
+             f".include {files['ring']}", f".include {files['counter']}",
+             f".param ring_k=1 ring_f0={f_cal} ring_f1=0 ring_f2=0 ring_v0=0.44",
+             ".param ring_i0=0 ring_i1=0 ring_i2=0",
+             f".param count_tc_edge={te[0]} count_fbdiv_edge={te[1]}",
+             "Vreg vreg 0 0.44", "Vsel sel_p 0 0", "Vseln sel_n 0 {vdd}", "Vrefp ref_p 0 0",
+             "Vrefn ref_n 0 0.44", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+             "Vrst rst 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)"]
+    ring_nodes = {"vreg": "vreg", "vss": "0", "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p",
+                  "sel_n": "sel_n", "rst": "rst", "out_p": "out_p", "out_n": "out_n",
+                  "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n"}
+    ring_ports = D.subckt_ports(files["ring"].read_text(), "ring")
+    lines.append("Xring " + " ".join(ring_nodes.get(p, "lo") for p in ring_ports) + " ring")
+    clk = " ".join(f"{k*200e-12 + 1e-9:.4e} 0 {k*200e-12 + 1.015e-9:.4e} {{vdd}} "
+                   f"{k*200e-12 + 1.1e-9:.4e} {{vdd}} {k*200e-12 + 1.115e-9:.4e} 0" for k in range(30))
+    count_nodes = {"vdd": "vdd", "vss": "0", "clk_int": "clk", "rst": "crst", "tc": "tc",
+                   "fbdiv": "fbdiv"}
+    bits = dict(zip(["n0", "n1", "n2", "n3", "n4"], ["hi" if b else "lo" for b in D.bits(N, 5)]))
+    cports = D.subckt_ports(files["counter"].read_text(), "counter")
+    lines += ["Vdd vdd 0 {vdd}", f"Vclk clk 0 pwl(0 0 {clk})", "Vcrst crst 0 pwl(0 {vdd} 0.9n {vdd} 0.93n 0)",
+              "Xcnt " + " ".join(count_nodes.get(p, bits.get(p, "lo")) for p in cports) + " counter",
+              ".tran 1p 7n", ".control", "set filetype=binary", "option method=trap",
+              "save v(out_p) v(clk) v(tc) v(fbdiv)", "run", "write run.raw v(out_p) v(clk) v(tc) v(fbdiv)",
+              ".endc", ".end"]
+    d = spice.run("\n".join(lines) + "\n", rundir, tstop=7e-9)
+    t = d["time"]
+    out = E.crossings(t, d["v(out_p)"], 0.22, "rise", hysteresis=0.04)
+    f_b = E.frequency(out[out > 1.5e-9], min_periods=4)
+    clk_e = E.crossings(t, d["v(clk)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    cal = {"ring_k": f_cal / f_b}
+    for name, edge in (("tc", te[0]), ("fbdiv", te[1])):
+        lat = []
+        for sense in ("rise", "fall"):
+            x = E.crossings(t, d[f"v({name})"], vdd / 2, sense, hysteresis=0.1 * vdd)
+            lat.append(float(np.median(C.edge_delays(clk_e, x, 150e-12))))
+        cal[name] = (edge, float(np.mean(lat)))
+    return cal
+
+
+def fit_params(fits: list[FreeRun], cal: dict, counter_lat: dict) -> list[str]:
+    """.param lines for the stand-ins: the ring's frequency and supply current as quadratics in
+    vreg through the fit runs, and the counter's output edges for the measured latencies.
+
+    A stand-in latency is its internal part (calibration: latency - edge/2) plus half its output
+    edge, so the edge for a wanted latency is 2 (wanted - internal part).
+    """
+    fits = sorted(fits, key=lambda r: r.vreg)
+    v = np.array([r.vreg for r in fits])
+    v0 = float(v[len(v) // 2])
+    pf = np.polyfit(v - v0, [r.freq for r in fits], 2)
+    pi = np.polyfit(v - v0, [r.i_ring for r in fits], 2)
+    out = [f".param ring_k={cal['ring_k']:.6g} ring_v0={v0:.6g}",
+           f".param ring_f0={pf[2]:.6g} ring_f1={pf[1]:.6g} ring_f2={pf[0]:.6g}",
+           f".param ring_i0={pi[2]:.6g} ring_i1={pi[1]:.6g} ring_i2={pi[0]:.6g}"]
+    for name in ("tc", "fbdiv"):
+        edge, lat = cal[name]
+        internal = lat - edge / 2
+        if counter_lat[name] is None:
+            raise MeasureError(f"the free-running run at the band gave no {name} latency")
+        want = float(np.mean(counter_lat[name]))
+        new_edge = 2 * (want - internal)
+        if new_edge <= 5e-12:
+            raise MeasureError(f"the behavioural counter can't be as fast as {want*1e12:.1f} ps on {name}")
+        out.append(f".param count_{name}_edge={new_edge:.6g}")
+    return out
+
+
+def settle_deck(corner: str, rundir: Path, band: int, trim: int, ic: dict, ncyc: int,
+                behavioural: dict[str, Path] | None, params: list[str], uic: bool = False) -> str:
+    controls = {"en": 1, "step": 0, "wide": 0,
+                "preset": D.level_pwl([(T_REF0 + 0.05e-9, 0)], start=1),
+                "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
+                "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
+                "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)]),
+                "cp_en": D.level_pwl([(T_REF0 + SETTLE_PUMP_AT * TREF + TREF / 2, 1)])}
+    controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
+    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vctrl)", "v(vreg)", "i(vdd)"]
+    return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
+                       ref=D.ref_pwl(T_REF0, ncyc + 1, lambda k: SETTLE_PHASE if k >= 1 else 0.0),
+                       controls=controls, tstop=closed_tstop(ncyc), saves=saves,
+                       vctrl_ic=None if uic else ic["xdut.vc_preset"], ic=ic, uic=uic,
+                       behavioural=behavioural, extra=params,
+                       title="MDLL settling run from preset codes"
+                             + (", behavioural ring and counter" if behavioural else ""))
+
+
+# the stand-ins' state nodes at reset: the ring held by rst, every counter stage cleared
+BEHAV_RESET = {"xdut.xring.a1": 0.0, "xdut.xring.a2": "vreg", "xdut.xring.a3": 0.0,
+               "xdut.xring.a4": "vreg"}
+
+
+def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: float,
+               behavioural: dict[str, Path] | None, params: list[str]) -> dict:
+    """The settling run; with stand-ins it starts (uic) from the operating point of the same deck
+    on transistors, and the stand-ins' own nodes from their reset state."""
+    if behavioural:
+        tran = settle_deck(corner, rundir / "op", band, trim, ic, SETTLE_CYCLES, None, [])
+        op = D.operating_point(tran, rundir / "op")
+        start = {n: v for n, v in op.items() if not n.startswith(("xdut.xring.", "xdut.xcnt."))}
+        start.update({n: (op[v] if isinstance(v, str) else v) for n, v in BEHAV_RESET.items()})
+        text = settle_deck(corner, rundir, band, trim, start, SETTLE_CYCLES, behavioural, params,
+                           uic=True)
+    else:
+        text = settle_deck(corner, rundir, band, trim, ic, SETTLE_CYCLES, None, params)
+    d = spice.run(text, rundir, tstop=closed_tstop(SETTLE_CYCLES))
+    t = d["time"]
+    r = ref_edges(d)
+    r = r[r > T_REF0 + TREF / 2]
+    out = out_edges(d, vdd)
+    fb = fb_edges(d)
+    r = r[r < t[-1] - 0.2e-9]
+    status = L.lock_status(t, d["v(vctrl)"], out, r, fb, N, LOCK_CYCLES)
+    s = L.settled_cycle(t, d["v(vctrl)"], out, r, fb, N, LOCK_CYCLES)
+    err = C.detector_errors(fb, r)
+    return {"d": d, "status": status, "settled": s, "errors": err,
+            "counts": C.edges_per_cycle(out, r), "ref": r}
+
+
+# model comparison
+
+def model_error(corner: str, base: Path, band: int, v_lock: float,
+                steps: dict[str, np.ndarray]) -> tuple[float | None, str]:
+    """model_error_pct for each step (k = 1 up to the cycles the run has after it, at most 30), the
+    worse of the two; None and the reason when the model's step response is not there."""
+    import importlib.util
+    import inspect
+    try:
+        from model.zdomain import step_errors
+    except ImportError as exc:
+        return None, f"model.zdomain.step_errors is not available ({exc})"
+    path = ROOT / "benches" / "model.py"
+    if not path.exists():
+        return None, "benches/model.py (measure_beta) is not available"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    fit = bench.measure_beta(corner, base / "beta", band, v_lock, GAIN)
+    accepted = inspect.signature(step_errors).parameters
+    extra = {k: v for k, v in fit.items() if k in accepted and k not in ("beta", "e0", "k_max")}
+    worst, notes = None, []
+    for name, e_tran in steps.items():
+        k_max = min(30, e_tran.size - 1)
+        e_model = np.asarray(step_errors(fit["beta"], float(e_tran[0]), k_max, **extra), dtype=float)
+        if e_model.size == k_max:
+            e_model = np.r_[e_tran[0], e_model]
+        pct = L.model_error_pct(e_tran[:k_max + 1], e_model, k_max)
+        notes.append(f"{name} step {pct:.2f} % over k = 1..{k_max}")
+        worst = pct if worst is None else max(worst, pct)
+    return worst, f"beta {fit['beta']:.4f}; " + ", ".join(notes)
+
+
 def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
     p.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
+    p.add_argument("--jobs", type=int, default=JOBS)
+    p.add_argument("--settle-transistor", action="store_true",
+                   help="only the settling run, every block on transistors, at the recorded codes")
     a = p.parse_args()
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
-    base = spice.rundir_for(f"loop_{corner}")
-    if corner not in BAND_PRESET:
-        print(f"no preset band code for corner {corner}: this corner is not built yet", file=sys.stderr)
-        return 1
-    band = BAND_PRESET[corner]
+    vdd = cv["vdd"]
+    base = spice.rundir_for(f"loop_{corner}" + ("_settle" if a.settle_transistor else ""))
     try:
-        ic = D.bias_start(corner, base / "bias_start", VCTRL_GUESS[corner], GAIN)
-        v_lock, hist = find_lock_vctrl(corner, base, band, VCTRL_GUESS[corner], ic)
-        for k, (v, q) in enumerate(hist):
-            print(f"# held run {k}: vctrl {v*1e3:.4f} mV, net charge {q*1e15:+.4f} fC/cycle")
-        print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
-        ncyc = K_CLOSE + 1 + STEP_AT + AFTER
-        step_from = K_CLOSE + 1 + STEP_AT
-        d = spice.run(deck(corner, base / "closed", band, ncyc, v_lock, False, step_from, ic),
-                      base / "closed", tstop=T_REF0 + ncyc * TREF - 1e-10)
-        t = d["time"]
-        vdd = cv["vdd"]
-        r = ref_edges(d)
-        out = E.crossings(t, d["v(out)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-        fb = E.crossings(t, d["v(xdut.fb_p)"], float(np.median(d["v(vreg)"])) / 2, "rise",
-                         hysteresis=0.1 * float(np.median(d["v(vreg)"])))
-        # latency from a reference edge at the mux to the output edge it injects, from this run
-        lat = []
-        for x in r[-11:-1]:
-            nxt = out[out > x]
-            if nxt.size:
-                lat.append(nxt[0] - x)
-        if not lat:
-            raise MeasureError("no output edge after the reference edges")
-        latency = float(np.median(lat))
-        fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, r, fb, N, latency)
-        print(f"locked = {int(fig['locked'])}")
-        if fig["locked"]:
-            print(f"spe_ps = {fig['spe_ps']:.4f}")
-            print(f"spur_dbc = {fig['spur_dbc']:.3f}")
-        print(f"power_mw = {fig['power_mw']:.4f}")
-        err = C.detector_errors(fb, r[r > T_REF0 + (K_CLOSE + 1) * TREF - TREF / 2][:-1])
-        for k, e in enumerate(err):
-            print(f"# cycle {k}: detector error {e*1e12:+.3f} ps")
-        for k, v in slot_margins(d, vdd).items():
-            print(f"{k} = {v:.3f}")
-        print(f"half_stage_ps = {TREF / N / 16 * 1e12:.3f}")
-        if a.plot:
-            plot(d, r, out, vdd, v_lock, Path(a.plot), corner, step_from)
+        if a.settle_transistor:
+            settle_transistor(corner, base, vdd)
+        else:
+            two_runs(corner, base, vdd, a.jobs, a.plot)
     except (spice.SpiceError, MeasureError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
@@ -244,22 +694,161 @@ def main() -> int:
     return 0
 
 
-def plot(d, r, out, vdd, v_lock, path: Path, corner: str, step_from: int) -> None:
+def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | None) -> None:
+    ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
+    vc = ic["xdut.vc_preset"]
+
+    # band search at vc_preset, then the ring's fit at that band
+    band, runs = band_search(corner, base, ic, vdd, jobs)
+    for c in sorted(runs):
+        r = runs[c]
+        print(f"# free-running line, band {c}: {r.freq/1e9:.4f} GHz at vctrl {r.vctrl*1e3:.2f} mV "
+              f"(vc_preset), vreg {r.vreg*1e3:.2f} mV")
+    print(f"band_code = {band}")
+    with ThreadPoolExecutor(min(jobs, len(FIT_OFFSETS))) as ex:
+        fits = list(ex.map(lambda dv: free_run(corner, base / f"fit_{dv*1e3:+.0f}mv", band, ic, vdd,
+                                               vctrl=vc + dv), FIT_OFFSETS))
+    fits.append(runs[band])
+    fits.sort(key=lambda r: r.vreg)
+    for r in fits:
+        print(f"# ring fit point: vctrl {r.vctrl*1e3:.2f} mV, vreg {r.vreg*1e3:.2f} mV, "
+              f"{r.freq/1e9:.4f} GHz, ring current {r.i_ring*1e6:.1f} uA")
+    kv = float(np.polyfit([r.vctrl for r in fits], [r.freq for r in fits], 1)[0] / F_TARGET)
+    guess = vc + (F_TARGET / runs[band].freq - 1) / kv
+    print(f"# kv about {kv:.2f} /V at the band; first guess of the lock vctrl {guess*1e3:.3f} mV")
+
+    # held runs: the trim-0 lock, then the code where the sign search on bb ends
+    s = HeldSearch(corner, base, band, ic, vdd, jobs)
+    v0, slope_q, last = find_trim0_lock(s, guess)
+    v_sorted = sorted(last, key=lambda h: h.vctrl)
+    spe_untrim = float(np.interp(v0, [h.vctrl for h in v_sorted], [h.spe for h in v_sorted]))
+    e0 = float(np.interp(v0, [h.vctrl for h in v_sorted], [h.error for h in v_sorted]))
+    _, _, resid = root([h.vctrl for h in last], [h.charge for h in last])
+    print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (straight line through the last round's held "
+          f"runs, within {resid*1e6:.1f} uV of them); detector error there {e0*1e12:+.3f} ps")
+    trim = find_trim(s, v0, slope_q)
+    print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
+          f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
+          + ", ".join(f"{c:+d}: {q*1e15:+.3f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
+    print(f"trim_code = {trim['trim']}")
+    v_lock = trim["v_lock"]
+    print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
+    print(f"# held-run rounds: {s.rounds}")
+
+    # the transistor run from lock, and beside it the settling run with the fitted stand-ins
+    files = behavioural_files(base / "behav")
+    with ThreadPoolExecutor(2) as ex:
+        closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
+        cal = calibrate_behaviour(corner, base / "behav_cal", files, vdd)
+        lat = {"tc": runs[band].tc_latency, "fbdiv": runs[band].fbdiv_latency}
+        params = fit_params(fits, cal, lat)
+        settle = settle_run(corner, base / "settle", band, trim["trim"], ic, vdd, files, params)
+        closed = closed_job.result()
+
+    fig = closed["fig"]
+    print("# transistor run started in lock: analog/mdll.sp, eight transistor blocks, band "
+          f"{band}, trim {trim['trim']:+d}, vctrl from {v_lock*1e3:.4f} mV; 40 ps late step at "
+          f"reference edge {CLOSED_LATE_AT}, 40 ps early step at {CLOSED_LATE_AT + AFTER_LATE}, "
+          f"{AFTER_EARLY} cycles after it; figures over the last {LOCK_CYCLES} cycles")
+    err, counts = closed["errors"], closed["counts"]
+    for k, e in enumerate(err):
+        n_k = counts[k] if k < counts.size else -1
+        print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {n_k}")
+    late = L.step_response(err, CLOSED_LATE_AT - 1)[:AFTER_LATE]
+    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1)
+    for name, resp in (("late", late), ("early", early)):
+        ok = int(np.sign(resp[1]) == -np.sign(resp[0]))
+        print(f"{name}_step_error_ps = {resp[0]*1e12:.3f}")
+        print(f"{name}_first_correction_ps = {resp[1]*1e12:.3f}")
+        print(f"{name}_correction_sign_ok = {ok}")
+    print(f"edges_per_cycle_min = {int(counts.min())}")
+    print(f"edges_per_cycle_max = {int(counts.max())}")
+    print(f"tran_locked = {int(fig['locked'])}")
+    if fig["locked"]:
+        print(f"spe_ps = {fig['spe_ps']:.4f}")
+        print(f"spur_dbc = {fig['spur_dbc']:.3f}")
+    print(f"power_mw = {fig['power_mw']:.4f}")
+    for k in ("margin_open_after_ps", "margin_open_before_ps", "margin_close_after_ps",
+              "margin_close_before_ps"):
+        print(f"{k} = {fig[k]:.3f}")
+    print(f"half_stage_ps = {TREF / N / 16 * 1e12:.3f}")
+    print("# held runs at the trim-0 lock vctrl (the loop's steady state without trim)")
+    print(f"spe_untrim_ps = {abs(spe_untrim)*1e12:.4f}")
+
+    print("# model against the transistor run: detector error after each step")
+    pct, why = model_error(corner, base, band, v_lock, {"late": late, "early": early})
+    if pct is None:
+        print(f"loop bench: model_error_pct not computed: {why}", file=sys.stderr)
+        print(f"# model_error_pct not computed: {why}")
+    else:
+        print(f"# {why}")
+        print(f"model_error_pct = {pct:.3f}")
+
+    st = settle["status"]
+    print("# settling run: analog/mdll.sp with the ring and counter behavioural (benches/behav/, "
+          f"fitted at this corner and band), the other six blocks on transistors; preset codes, "
+          f"vctrl from vc_preset {vc*1e3:.2f} mV, reference {SETTLE_PHASE*1e12:.0f} ps off the "
+          f"grid from r1, pump on at cycle {SETTLE_PUMP_AT}'s mid-count, {SETTLE_CYCLES} cycles")
+    for line in params:
+        print(f"# {line}")
+    print(f"settle_locked = {int(st.locked)}")
+    if settle["settled"] is not None:
+        print(f"settle_cycles = {settle['settled'] + 1}")
+    print(f"settle_error_dev_ps = {st.error_dev_ps:.4f}")
+    print(f"settle_vctrl_move_mv = {st.vctrl_move_mv:.4f}")
+    print("# both runs")
+    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
+    if plot_path:
+        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
+
+
+def settle_transistor(corner: str, base: Path, vdd: float) -> None:
+    if corner not in BAND_PRESET or corner not in TRIM_PRESET:
+        raise MeasureError(f"no recorded band and trim codes for corner {corner}")
+    band, trim = BAND_PRESET[corner], TRIM_PRESET[corner]
+    ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
+    settle = settle_run(corner, base / "settle", band, trim, ic, vdd, None, [])
+    st = settle["status"]
+    print(f"# settling run, every block on transistors: band {band}, trim {trim:+d}, vctrl from "
+          f"vc_preset {ic['xdut.vc_preset']*1e3:.2f} mV, reference {SETTLE_PHASE*1e12:.0f} ps off "
+          f"the grid from r1, pump on at cycle {SETTLE_PUMP_AT}'s mid-count, {SETTLE_CYCLES} cycles")
+    d = settle["d"]
+    mid = 0.5 * (settle["ref"][:-1] + settle["ref"][1:])
+    vmid = np.interp(mid, d["time"], d["v(vctrl)"])
+    for k, (e, n_k, v) in enumerate(zip(settle["errors"], settle["counts"], vmid)):
+        print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {n_k}, "
+              f"vctrl {v*1e3:.3f} mV")
+    print(f"settle_locked = {int(st.locked)}")
+    if settle["settled"] is not None:
+        print(f"settle_cycles = {settle['settled'] + 1}")
+    print(f"settle_error_dev_ps = {st.error_dev_ps:.4f}")
+    print(f"settle_vctrl_move_mv = {st.vctrl_move_mv:.4f}")
+
+
+def plot(closed: dict, settle: dict, v_lock: float, path: Path, corner: str, band: int,
+         trim: int) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    t = d["time"]
-    counts = C.edges_per_cycle(out, r)
-    fig, ax = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, dpi=100)
-    ax[0].plot(t * 1e9, (d["v(vctrl)"] - v_lock) * 1e3, lw=0.8)
-    ax[0].axvline((T_REF0 + step_from * TREF) * 1e9, color="r", lw=0.6, ls="--")
-    ax[0].set_ylabel("vctrl - %.2f mV\n(mV)" % (v_lock * 1e3))
-    ax[0].set_title(f"Lock transient, transistors, corner {corner}, N = {N}: 40 ps ref step (dashed)",
-                    fontsize=9)
-    ax[1].step(r[:-1] * 1e9, counts, where="post")
-    ax[1].set_ylabel("output edges\nper ref cycle")
+    fig, ax = plt.subplots(3, 1, figsize=(7, 6), dpi=100)
+    err = closed["errors"]
+    ax[0].plot(np.arange(1, err.size + 1), err * 1e12, "o-", ms=3, lw=0.8)
+    for k in (CLOSED_LATE_AT, CLOSED_LATE_AT + AFTER_LATE):
+        ax[0].axvline(k, color="r", lw=0.6, ls="--")
+    ax[0].set_ylabel("detector error\n(ps)")
+    ax[0].set_xlabel("reference cycle")
+    ax[0].set_title(f"Transistors, corner {corner}, N = {N}, band {band}, trim {trim:+d}: "
+                    "40 ps late, then early step (dashed)", fontsize=9)
+    d = closed["d"]
+    ax[1].plot(d["time"] * 1e9, (d["v(vctrl)"] - v_lock) * 1e3, lw=0.8)
+    ax[1].set_ylabel(f"vctrl - {v_lock*1e3:.2f} mV\n(mV)")
     ax[1].set_xlabel("time (ns)")
-    ax[1].set_ylim(0, N + 3)
+    s = settle["d"]
+    ax[2].plot(s["time"] * 1e9, s["v(vctrl)"] * 1e3, lw=0.8)
+    ax[2].set_ylabel("vctrl (mV)")
+    ax[2].set_xlabel("time (ns)")
+    ax[2].set_title("Settling run from vc_preset: ring and counter behavioural, fitted at the corner",
+                    fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)

@@ -131,6 +131,47 @@ def netlist_text(blocks: list[str] | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
+def block_text(block: str) -> str:
+    """One block's subcircuit text, from $SIGNOFF_NETLIST or analog/<block>.sp."""
+    env = os.environ.get("SIGNOFF_NETLIST")
+    path = Path(env) if env else ROOT / "analog" / f"{block}.sp"
+    if not path.exists():
+        raise SpiceError(f"{path} is missing")
+    m = re.search(rf"^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*$", path.read_text(),
+                  re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not m:
+        raise SpiceError(f"subcircuit {block} not found in {path}")
+    return m.group(0) + "\n"
+
+
+def netlist_text_except(exclude: list[str], rundir: Path) -> str:
+    """The blocks' subcircuits without those named in exclude, for a deck that brings its own.
+
+    Standalone, the other blocks' files are included; under signoff, a copy of $SIGNOFF_NETLIST
+    with each excluded subcircuit cut out is written to rundir/blocks.sp and included.
+    """
+    unknown = set(exclude) - set(BLOCKS)
+    if unknown:
+        raise SpiceError(f"not blocks of the design: {sorted(unknown)}")
+    env = os.environ.get("SIGNOFF_NETLIST")
+    if not env:
+        return netlist_text([b for b in BLOCKS if b not in exclude])
+    path = Path(env)
+    if not path.exists():
+        raise SpiceError(f"$SIGNOFF_NETLIST names {path}, which does not exist")
+    text = path.read_text()
+    for name in exclude:
+        pattern = rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?"
+        text, cut = re.subn(pattern, "", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if cut != 1:
+            raise SpiceError(f"subcircuit {name} found {cut} times in {path}")
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    out = rundir.resolve() / "blocks.sp"
+    out.write_text(text)
+    return f".include {out}\n"
+
+
 def kit_cells(names: list[str], rundir: Path) -> str:
     """Copy the named kit cells into rundir/kit_cells.sp and return an .include line for it.
 
@@ -177,7 +218,7 @@ def kit_cells(names: list[str], rundir: Path) -> str:
                     parts[3] = repr(R_FLOOR)
                     line = " ".join(parts) + "\n"
             out.append(line)
-    path = rundir / "kit_cells.sp"
+    path = Path(rundir).resolve() / "kit_cells.sp"
     path.write_text("".join(out))
     return f".include {path}\n"
 
@@ -206,7 +247,7 @@ def run(deck: str, rundir: Path | str, name: str = "run", expect_raw: bool = Tru
     The deck must write its vectors with `write <name>.raw ...` under `set filetype=binary`.
     tstop, when given, is the end time the raw file must reach.
     """
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     deck_path = rundir / f"{name}.sp"
     log_path = rundir / f"{name}.log"

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ._checks import MeasureError, count, increasing, scalar, flat
+from ._checks import MeasureError, count, flat, increasing, scalar, trace, vector
 
 
 def ref_period(ref_edges) -> float:
@@ -169,5 +169,66 @@ def dj_pp_ps(*error_sets) -> float:
     return float((a.max() - a.min()) * 1e12)
 
 
+def injected_period_errors(out_edges, ref_edges, n, latency) -> np.ndarray:
+    """For each reference edge after the first: the injected period that ends on its injected edge
+    less the mean of the N - 1 periods of the cycle before it (s, signed; negative = ref early).
+
+    The same quantity as static_phase_error's, paired the other way round, so that a record that
+    ends just after an injected edge yields it. Every cycle used must hold exactly N edges.
+    """
+    n = count(n, "N", 2)
+    out = increasing(out_edges, "output edges", 2)
+    c = locate_cycles(out, ref_edges, n, latency)
+    js = np.arange(c.n_edges.size)
+    _check_counts(c, js, n)
+    d = np.empty(js.size)
+    for q, j in enumerate(js):
+        i1 = c.inj[j + 1]
+        d[q] = (out[i1] - out[i1 - 1]) - np.diff(out[c.inj[j]:i1]).mean()
+    return d
+
+
+def high_in_windows(t, v, starts, ends, level) -> np.ndarray:
+    """1 for each window [starts[j], ends[j]] in which v rises above level at any sample, else 0.
+
+    Reads a digital decision that is valid only for part of a cycle (an arbiter's output that the
+    detector clears again), one value a window. A window outside the record raises.
+    """
+    t, v = trace(t, v)
+    a = vector(starts, "window starts", 1)
+    b = vector(ends, "window ends", 1)
+    level = scalar(level, "level")
+    if a.size != b.size:
+        raise MeasureError(f"{a.size} window starts but {b.size} ends")
+    if np.any(b <= a):
+        raise MeasureError("a window ends before it starts")
+    if a.min() < t[0] or b.max() > t[-1]:
+        raise MeasureError("a window reaches outside the record")
+    out = np.empty(a.size, dtype=int)
+    for j, (x, y) in enumerate(zip(a, b)):
+        inside = (t >= x) & (t <= y)
+        out[j] = int(np.any(v[inside] > level))
+    return out
+
+
+def edge_delays(from_edges, to_edges, max_delay) -> np.ndarray:
+    """For each edge of from_edges, the delay to the first edge of to_edges after it, for those
+    whose next edge comes within max_delay (a latency from a clock edge to an output it sets).
+
+    No such pair raises.
+    """
+    a = increasing(from_edges, "edges", 1)
+    b = increasing(to_edges, "following edges", 1)
+    max_delay = scalar(max_delay, "max_delay", positive=True)
+    i = np.searchsorted(b, a, side="right")
+    ok = i < b.size
+    d = b[i[ok]] - a[ok]
+    d = d[d <= max_delay]
+    if d.size == 0:
+        raise MeasureError(f"no edge follows another within {max_delay:.3e} s")
+    return d
+
+
 __all__ = ["ref_period", "edges_per_cycle", "detector_errors", "Cycles", "locate_cycles",
-           "StaticPhaseError", "static_phase_error", "grid_errors", "dj_pp_ps"]
+           "StaticPhaseError", "static_phase_error", "grid_errors", "dj_pp_ps",
+           "injected_period_errors", "high_in_windows", "edge_delays"]

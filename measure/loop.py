@@ -10,7 +10,7 @@ Definitions (the project's architecture):
   spur_dbc    from the output edges of those cycles (spectrum.spur_dbc), only from a locked run;
   power_mw    vdd x mean supply current over those cycles;
   model_error_pct  100 max_{k=1..30} |e_tran[k] - e_model[k]| / max_{k>=1} |e_tran[k]|, where
-              e[0] is the step itself.
+              e[0] is the step itself (step_response gives e_tran from a run's detector errors).
 """
 from __future__ import annotations
 
@@ -125,5 +125,47 @@ def locked_run_figures(t, vctrl, i_branch, vdd, out_edges, ref_edges, fb_edges, 
     return fig
 
 
+def charge_per_cycle(t, i_branch, centres, period) -> np.ndarray:
+    """Charge that a branch current carries in each window [c - period/2, c + period/2], in C.
+
+    With vctrl held by a source, that source's branch current (positive into its + terminal) is
+    the pump's net current into vctrl, so each value is the pump's net charge in one reference
+    cycle (positive = net up).
+    """
+    t, i_branch = trace(t, i_branch, "current")
+    c = increasing(centres, "window centres", 1)
+    period = scalar(period, "period", positive=True)
+    return np.array([mean_between(t, i_branch, x - period / 2, x + period / 2) * period for x in c])
+
+
+def step_response(errors, k_step: int, before: int = 2) -> np.ndarray:
+    """Detector errors from the cycle of a step on, less their mean over the `before` cycles
+    ahead of it: e[0] is the step as the detector sees it, e[1:] the loop's own response."""
+    e = vector(errors, "detector errors", 2)
+    k_step = count(k_step, "k_step", 1)
+    before = count(before, "before", 1)
+    if k_step < before:
+        raise MeasureError(f"{k_step} cycles before the step; {before} are needed")
+    if k_step + 1 >= e.size:
+        raise MeasureError("no cycle after the step")
+    return e[k_step:] - e[k_step - before:k_step].mean()
+
+
+def settled_cycle(t, vctrl, out_edges, ref_edges, fb_edges, n, cycles: int = 10) -> int | None:
+    """The first reference cycle s from which the lock definition holds over cycles s ... s +
+    cycles - 1 and over every later window of `cycles` cycles to the end of ref_edges; None when
+    the last window is not locked."""
+    r = increasing(ref_edges, "reference edges", 2)
+    cycles = count(cycles, "cycles", 1)
+    if r.size < cycles + 1:
+        raise MeasureError(f"{r.size - 1} reference cycles given; {cycles} are needed")
+    first = None
+    for j in range(r.size - cycles - 1, -1, -1):
+        if not lock_status(t, vctrl, out_edges, r[:j + cycles + 1], fb_edges, n, cycles).locked:
+            break
+        first = j
+    return first
+
+
 __all__ = ["LockStatus", "lock_status", "mean_between", "power_mw", "model_error_pct",
-           "locked_run_figures"]
+           "locked_run_figures", "charge_per_cycle", "step_response", "settled_cycle"]

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.cycles import (detector_errors, dj_pp_ps, edges_per_cycle, grid_errors, locate_cycles,
+from measure.cycles import (detector_errors, dj_pp_ps, edge_delays, edges_per_cycle, grid_errors,
+                            high_in_windows, injected_period_errors, locate_cycles,
                             static_phase_error)
 from measure_synth import LATENCY, T_REF, fb_edges, mdll_edges, mdll_segments
 
@@ -113,3 +114,75 @@ def test_locate_cycles_needs_two_reference_edges_inside_the_record():
         locate_cycles(out[:5], ref, n, LATENCY)
     with pytest.raises(MeasureError):
         locate_cycles(out, ref, 0, LATENCY)
+
+
+def test_high_in_windows_reads_one_decision_a_window():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.zeros_like(t)
+    for a in (1.2e-9, 5.3e-9):              # pulses after the 1st and 3rd window starts
+        v[(t > a) & (t < a + 0.2e-9)] = 0.7
+    starts = np.array([1e-9, 3e-9, 5e-9, 7e-9])
+    np.testing.assert_array_equal(high_in_windows(t, v, starts, starts + 1e-9, 0.35), [1, 0, 1, 0])
+    # a pulse just outside a window is not read
+    np.testing.assert_array_equal(high_in_windows(t, v, [1.45e-9], [2e-9], 0.35), [0])
+
+
+def test_high_in_windows_with_bad_windows_raises():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        high_in_windows(t, v, [1e-9], [0.5e-9], 0.35)
+    with pytest.raises(MeasureError):
+        high_in_windows(t, v, [9e-9], [11e-9], 0.35)
+    with pytest.raises(MeasureError):
+        high_in_windows(t, v, [1e-9, 2e-9], [1.5e-9], 0.35)
+    with pytest.raises(MeasureError):
+        high_in_windows(t, v[:-1], [1e-9], [2e-9], 0.35)
+
+
+def test_edge_delays_pairs_each_edge_with_the_next_one():
+    clock = np.arange(10) * 200e-12
+    out = clock[[2, 5, 7]] + np.array([31e-12, 47e-12, 38e-12])
+    np.testing.assert_allclose(edge_delays(clock, out, 100e-12), [31e-12, 47e-12, 38e-12], atol=1e-21)
+    # order matters: from the outputs to the next clock edge is another delay
+    np.testing.assert_allclose(edge_delays(out, clock, 190e-12), [169e-12, 153e-12, 162e-12], atol=1e-21)
+
+
+def test_edge_delays_with_none_in_reach_or_garbled_input_raises():
+    clock = np.arange(10) * 200e-12
+    with pytest.raises(MeasureError):
+        edge_delays(clock, clock[:1] - 1e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        edge_delays(clock, clock + 150e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        edge_delays(clock[::-1], clock, 100e-12)
+    with pytest.raises(MeasureError):
+        edge_delays(clock, [], 100e-12)
+
+
+@pytest.mark.parametrize("delta", [3e-12, -1.5e-12])
+def test_injected_period_errors_pair_each_injected_edge_with_the_cycle_before(delta):
+    n = 20
+    out, ref = mdll_edges(n, 3, delta=delta)
+    np.testing.assert_allclose(injected_period_errors(out, ref, n, LATENCY), [delta] * 3, atol=1e-21)
+    # a record that ends on the injected edge of ref[2] gives the value at ref[1] and ref[2]
+    cut = out[out <= ref[2] + LATENCY + 1e-15]
+    np.testing.assert_allclose(injected_period_errors(cut, ref[:3], n, LATENCY), [delta] * 2, atol=1e-21)
+
+
+def test_injected_period_errors_see_a_change_of_delta_at_the_right_edge():
+    # segments of 6 ps then 2 ps: each injected period belongs to the cycle before it, so this
+    # pairing reads each cycle's own delta where static_phase_error mixes the two at the change
+    n = 20
+    out, ref = mdll_segments(n, [(2, 6e-12), (2, 2e-12)])
+    np.testing.assert_allclose(injected_period_errors(out, ref, n, LATENCY), [6e-12, 6e-12, 2e-12, 2e-12],
+                               atol=1e-18)
+    np.testing.assert_allclose(static_phase_error(out, ref, n, LATENCY).per_cycle_ps, [6, 6, 5.8, 2],
+                               atol=1e-6)
+
+
+def test_injected_period_errors_with_an_extra_edge_raise():
+    n = 10
+    out, ref = mdll_edges(n, 3)
+    with pytest.raises(MeasureError):
+        injected_period_errors(np.sort(np.append(out, out[15] + 3e-12)), ref, n, LATENCY)

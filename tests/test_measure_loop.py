@@ -3,7 +3,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import lock_status, locked_run_figures, mean_between, model_error_pct, power_mw
+from measure.loop import (charge_per_cycle, lock_status, locked_run_figures, mean_between, model_error_pct,
+                          power_mw, settled_cycle)
+from measure.loop import step_response as measure_step_response
 from measure.spectrum import spur_dbc
 from measure_synth import LATENCY, T0, T_REF, fb_edges, mdll_edges
 
@@ -160,3 +162,57 @@ def test_an_unlocked_run_gives_no_static_phase_error_and_no_spur():
     fig = locked_run_figures(t, v, np.full_like(t, -3e-3), 0.7, out, ref, fb, N, LATENCY)
     assert fig["locked"] == 0.0
     assert "spe_ps" not in fig and "spur_dbc" not in fig
+
+
+def test_charge_per_cycle_integrates_each_window():
+    t = np.linspace(0, 12e-9, 12001)
+    i = np.zeros_like(t)
+    i[(t > 3.9e-9) & (t < 4.1e-9)] = 50e-6          # 10 fC of up in the cycle around 4 ns
+    i[(t > 7.95e-9) & (t < 8.05e-9)] = -20e-6       # 2 fC of down in the cycle around 8 ns
+    q = charge_per_cycle(t, i, [4e-9, 8e-9], 4e-9)
+    np.testing.assert_allclose(q, [10e-15, -2e-15], rtol=2e-2)
+    q = charge_per_cycle(t, i + 1e-6, [4e-9, 8e-9], 4e-9)   # a static 1 uA adds 4 fC a cycle
+    np.testing.assert_allclose(q, [14e-15, 2e-15], rtol=2e-2)
+
+
+def test_charge_per_cycle_outside_the_record_or_garbled_raises():
+    t = np.linspace(0, 12e-9, 1201)
+    i = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(t, i, [11e-9], 4e-9)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(t, i, [8e-9, 4e-9], 4e-9)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(t, i[:-1], [4e-9], 4e-9)
+
+
+def test_step_response_takes_the_level_before_the_step():
+    e = np.r_[np.full(4, -3e-12), step_response(0.25, k=12) - 3e-12]
+    got = measure_step_response(e, 4)
+    np.testing.assert_allclose(got, step_response(0.25, k=12), atol=1e-21)
+    assert got[0] == pytest.approx(-40e-12) and got[1] == pytest.approx(10e-12)
+    # a late and an early step give responses of opposite sign
+    np.testing.assert_allclose(measure_step_response(-e, 4), -step_response(0.25, k=12), atol=1e-21)
+
+
+def test_step_response_without_cycles_around_the_step_raises():
+    e = np.zeros(10)
+    with pytest.raises(MeasureError):
+        measure_step_response(e, 1)
+    with pytest.raises(MeasureError):
+        measure_step_response(e, 9)
+    with pytest.raises(MeasureError):
+        measure_step_response(np.r_[e, np.nan], 4)
+
+
+def test_settled_cycle_is_where_lock_starts_to_hold():
+    t, v, out, ref, fb = run(vctrl_drift=0.2e-3)                 # moving throughout: never
+    assert settled_cycle(t, v, out, ref, fb, N) is None
+    t, v, out, ref, fb = run()
+    assert settled_cycle(t, v, out, ref, fb, N) == 0             # locked from the start
+    errs = np.zeros(CYCLES + 1)
+    errs[2] = 3e-12                                              # one disturbed cycle at 2
+    t, v, out, ref, fb = run(errors=errs)
+    assert settled_cycle(t, v, out, ref, fb, N) == 3
+    with pytest.raises(MeasureError):
+        settled_cycle(t, v, out, ref[:5], fb, N)
