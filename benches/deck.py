@@ -232,8 +232,8 @@ def operating_point(text: str, rundir: Path) -> dict[str, float]:
     i = text.find("\n.tran ")
     if i < 0:
         raise spice.SpiceError("the deck has no .tran line")
-    op = text[:i] + "\n" + "\n".join([".op", ".control", *SIM_OPTIONS, "run", "write op.raw all",
-                                       ".endc", ".end"]) + "\n"
+    op = text[:i] + "\n" + "\n".join([".control", *SIM_OPTIONS, "op", "write op.raw all", ".endc",
+                                       ".end"]) + "\n"
     d = spice.run(op, rundir, name="op")
     out = {k[2:-1]: float(v[0]) for k, v in d.items() if k.startswith("v(") and "#" not in k}
     if "vreg" not in out:

@@ -35,24 +35,32 @@ GAIN = 3               # pump gain code (0.6 + 3/7 = 1.03 x 40 uA)
 TRIM = 0               # the untrimmed code
 TRIM_RANGE = (-64, 63)
 STEP = 40e-12          # reference phase step, late then early
-JOBS = 3               # ngspice runs at a time, one thread each
+JOBS = 3               # ngspice runs at a time, one thread each: held rounds take two, the
+                       # settling run the third
+# Maximum step of every run of this bench (benches/speed.py): against 1 ps it moves the held line's
+# period by 0.3 ps, which the loop takes up in vctrl, and the detector error and static phase
+# error at the held-run lock point by less than 0.1 ps. A run that stops with "timestep too
+# small" at 3 ps is run again at 2 ps (doc/design-notes.md).
+TSTEP = "3p"
+TSTEP_FALLBACK = "2p"
 
 # transistor run started in lock
 CLOSED_LATE_AT = 4     # reference edge of the late step (the pump is on from cycle 1's mid-count)
 AFTER_LATE = 10        # cycles after the late step
-AFTER_EARLY = 22       # cycles after the early step: the lock window starts 12 cycles after it
+AFTER_EARLY = 20       # cycles after the early step: the lock window starts 10 cycles after it
 LOCK_CYCLES = 10
 
 # held-vctrl runs
 VTOL = 50e-6           # lock vctrl found to this or better
-HELD_ROUNDS = 7        # most rounds of held runs for the trim-0 lock, the bb change and the code
-WIDE_SPAN = 1e-3       # first round: held vctrl at the guess and +-1 mV
-FINE_SPAN = 0.1e-3     # later rounds: +-0.1 mV
-BB_STEP_PS = 1.5       # spacing of the held runs that bracket bb's change of sign, in detector ps
+HELD_ROUNDS = 9        # most rounds of held runs for the trim-0 lock, the bb change and the code
+WIDE_SPAN = 0.3e-3     # first round: held vctrl at the guess +-0.3 mV
+FINE_SPAN = 0.07e-3    # later rounds: +-0.07 mV about the last zero
+BB_STEP_PS = 1.5       # step of the held runs that look for bb's change of sign (detector ps)
+BB_FINE_PS = 0.3       # bb's change of sign is bracketed to twice this, then halved
 TRIM_STEP_PS = 0.15    # first guess of the trim's step, for the first trial codes only
 
 # band search and the ring's fit for the settling run
-BAND_ROUNDS = 4
+BAND_RUNS = 12         # most free-running runs in the band search
 FREE_TSTOP = 5.2e-9    # free-running runs: line released at 0.2 ns, counter at 0.5 ns
 FIT_OFFSETS = (-0.03, 0.03)   # the ring's fit: held vctrl at vc_preset and these offsets (V)
 
@@ -64,14 +72,25 @@ SETTLE_CYCLES = 64      # bound on the settling run, in reference cycles
 # Starting points, per corner. BAND_GUESS starts the band search (the bench finds the code
 # itself); BAND_PRESET and TRIM_PRESET are the codes the bench found in its last run at that
 # corner, which the reference-loss run and `make settle` take as given.
-BAND_GUESS = {"tt": 6, "ss": 3, "ff": 9}
-BAND_PRESET = {"tt": 5}
+BAND_GUESS = {"tt": 7, "ss": 3, "ff": 11}
+BAND_PRESET = {"tt": 7}
 TRIM_PRESET = {"tt": 0}
 VC_PRESET = 0.44
-VCTRL_GUESS = {"tt": 0.4222}
+VCTRL_GUESS = {"tt": 0.43915}
 KV_GUESS = 6.0         # 1/V, for the first held round's centre only
 
 BEHAV = ROOT / "benches" / "behav"
+
+
+def run(text: str, rundir: Path, tstop: float) -> dict:
+    """spice.run, and once more at TSTEP_FALLBACK when ngspice stopped with a collapsed step."""
+    try:
+        return spice.run(text, rundir, tstop=tstop)
+    except spice.SpiceError as exc:
+        if "timestep too small" not in str(exc).lower() or f".tran {TSTEP} " not in text:
+            raise
+        print(f"# {rundir.name}: stopped at {TSTEP} ({exc}); run again at {TSTEP_FALLBACK}")
+        return spice.run(text.replace(f".tran {TSTEP} ", f".tran {TSTEP_FALLBACK} "), rundir, tstop=tstop)
 
 
 def ref_edges(d) -> np.ndarray:
@@ -123,8 +142,8 @@ def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
     text = D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=TRIM,
                        ref=D.ref_pwl(T_REF0, 0), controls=controls, tstop=FREE_TSTOP, saves=saves,
                        vctrl_hold=vctrl, vctrl_ic=vc if vctrl is None else None, ic=ic,
-                       probe_ring=True, title=f"MDLL free-running line, band {band}")
-    d = spice.run(text, rundir, tstop=FREE_TSTOP)
+                       probe_ring=True, title=f"MDLL free-running line, band {band}", tstep=TSTEP)
+    d = run(text, rundir, FREE_TSTOP)
     t = d["time"]
     t0 = FREE_TSTOP - 2.5e-9
     out = out_edges(d, vdd)
@@ -152,8 +171,8 @@ def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tup
     """
     runs: dict[int, FreeRun] = {}
     guess = BAND_GUESS.get(corner, 6)
-    todo = [guess - 2, guess, guess + 2]
-    for rnd in range(BAND_ROUNDS):
+    todo = [guess, guess - 2, guess + 2]
+    while len(runs) < BAND_RUNS:
         todo = [c for c in dict.fromkeys(todo) if 0 <= c <= 31 and c not in runs][:jobs]
         if todo:
             with ThreadPoolExecutor(len(todo)) as ex:
@@ -170,7 +189,7 @@ def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tup
             todo = [pred, *need, pred - 1, pred + 1]
         else:
             todo = need
-    raise MeasureError(f"band search did not settle in {BAND_ROUNDS} rounds: "
+    raise MeasureError(f"band search did not settle in {BAND_RUNS} runs: "
                        + ", ".join(f"{c}: {runs[c].freq/1e9:.3f} GHz" for c in sorted(runs)))
 
 
@@ -185,6 +204,7 @@ class Held:
     bb: int                # arbiter at r2: 1 = ref first
     spe: float             # injected period at r2 - mean of the N - 1 before it (s, signed)
     period: float          # mean line period in that cycle, injected one left out
+    gate_diff: float       # t(g_fb) - t(g_ref) at r2: the arbiter's own inputs (s)
 
 
 HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.15e-9
@@ -201,11 +221,13 @@ def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic:
                 "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)]),
                 "cp_en": D.level_pwl([(T_REF0 + TREF / 2, 1)])}
     controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
-    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)"]
+    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)",
+             "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)"]
     return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
                        ref=D.ref_pwl(T_REF0, 4), controls=controls, tstop=HELD_TSTOP, saves=saves,
                        vctrl_hold=vctrl, ic=ic,
-                       title=f"MDLL held vctrl {vctrl:.6f} V, band {band}, trim {trim}", **sim)
+                       title=f"MDLL held vctrl {vctrl:.6f} V, band {band}, trim {trim}",
+                       **({"tstep": TSTEP} | sim))
 
 
 def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
@@ -220,7 +242,14 @@ def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
     spe = C.injected_period_errors(out, r, N, latency)[0]
     half = TREF / N / 2
     own = fb[(fb > r[0] + half) & (fb < r[1] - half)]
-    return Held(vctrl=vctrl, trim=trim,
+    gates = []
+    for node in ("v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)"):
+        x = E.crossings(t, d[node], vdd / 2, "rise", hysteresis=0.1 * vdd)
+        x = x[(x > r[1] - half) & (x < r[1] + 2 * half)]
+        if x.size != 1:
+            raise MeasureError(f"held run: {x.size} rising edges of {node} at r2, not one")
+        gates.append(x[0])
+    return Held(vctrl=vctrl, trim=trim, gate_diff=float(gates[0] - gates[1]),
                 charge=float(L.charge_per_cycle(t, d["i(vhold)"], r[1:], TREF)[0]),
                 error=float(C.detector_errors(fb, r[1:])[0]),
                 bb=int(C.high_in_windows(t, d["v(bb)"], r[1:] - 0.2e-9, r[1:] + 1.2e-9, vdd / 2)[0]),
@@ -229,7 +258,7 @@ def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
 
 def held_run(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
              vdd: float) -> Held:
-    d = spice.run(held_deck(corner, rundir, band, trim, vctrl, ic), rundir, tstop=HELD_TSTOP)
+    d = run(held_deck(corner, rundir, band, trim, vctrl, ic), rundir, HELD_TSTOP)
     return held_measure(d, vctrl, trim, vdd)
 
 
@@ -255,7 +284,7 @@ class HeldSearch:
             raise MeasureError(f"held-run search used its {HELD_ROUNDS} rounds")
         k = self.rounds
         self.rounds += 1
-        dirs = [self.base / f"held_r{k}_{j}" for j in range(len(points))]
+        dirs = [self.base / f"held_r{k}_{j}" if self.base else None for j in range(len(points))]
         with ThreadPoolExecutor(min(self.jobs, len(points))) as ex:
             got = list(ex.map(lambda a: held_run(self.corner, a[0], self.band, a[1][1], a[1][0],
                                                  self.ic, self.vdd), zip(dirs, points)))
@@ -270,27 +299,41 @@ class HeldSearch:
         return sorted((h for h in self.runs if h.trim == 0), key=lambda h: h.vctrl)
 
     def charge0(self, v: float) -> float:
-        """Net charge at trim 0, interpolated between the held runs."""
+        """Net charge at trim 0: straight lines between the held runs, and beyond the outer runs
+        the line through the last two."""
         h = self.trim0()
-        return float(np.interp(v, [x.vctrl for x in h], [x.charge for x in h]))
+        x = np.array([r.vctrl for r in h])
+        y = np.array([r.charge for r in h])
+        if x.size < 2:
+            raise MeasureError("fewer than two trim-0 held runs")
+        if v < x[0] or v > x[-1]:
+            i = 0 if v < x[0] else x.size - 2
+            return float(y[i] + (y[i + 1] - y[i]) * (v - x[i]) / (x[i + 1] - x[i]))
+        return float(np.interp(v, x, y))
 
 
-def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, list[Held]]:
-    """Lock vctrl at trim 0 to VTOL or better: a root bracketed by the runs of a fine round whose
-    straight line fits them within VTOL. Returns it, the charge slope and that round."""
-    pts = [guess - WIDE_SPAN, guess, guess + WIDE_SPAN]
-    got = s.round([(v, 0) for v in pts])
+def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, float]:
+    """Lock vctrl at trim 0: the zero of the net charge, bracketed by two held runs FINE_SPAN
+    either side of it. Returns it, the charge slope there and a bound on its error: the
+    quadratic through the trim-0 runs, over the bracket, departs from the straight line between
+    its ends by at most |q''| span^2 / 8."""
+    got = s.round([(guess - WIDE_SPAN, 0), (guess + WIDE_SPAN, 0)])
     while True:
-        v0, slope, resid = root([h.vctrl for h in got], [h.charge for h in got])
-        if slope >= 0:
+        (a, b) = sorted(got, key=lambda h: h.vctrl)
+        if b.charge >= a.charge:
             raise MeasureError("held runs: the net charge does not fall with vctrl")
+        slope = (b.charge - a.charge) / (b.vctrl - a.vctrl)
+        v0 = a.vctrl - a.charge / slope
         if not 0.30 <= v0 <= 0.55:
             raise MeasureError(f"held runs: lock vctrl {v0:.4f} V outside 0.30-0.55 V")
-        span = max(h.vctrl for h in got) - min(h.vctrl for h in got)
-        inside = min(h.vctrl for h in got) <= v0 <= max(h.vctrl for h in got)
-        if span <= 2.5 * FINE_SPAN and inside and resid <= VTOL:
-            return v0, slope, got
-        got = s.round([(v0 - FINE_SPAN, 0), (v0, 0), (v0 + FINE_SPAN, 0)])
+        span = b.vctrl - a.vctrl
+        if span <= 2.5 * FINE_SPAN and a.vctrl <= v0 <= b.vctrl:
+            h = s.trim0()
+            curve = np.polyfit([x.vctrl for x in h], [x.charge for x in h], 2)[0] if len(h) >= 3 else 0.0
+            bound = abs(curve) * span ** 2 / 8 / abs(slope)
+            if bound <= VTOL:
+                return float(v0), float(slope), float(bound)
+        got = s.round([(v0 - FINE_SPAN, 0), (v0 + FINE_SPAN, 0)])
 
 
 def bb_bracket(runs: list[Held]) -> tuple[float, float] | None:
@@ -305,61 +348,96 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
 
     bb is decided on the mux-input edges before the trim, so it depends on vctrl alone; the trim
     only moves the vctrl at which the pump's net charge is zero. The search settles where bb
-    changes sign: the bench brackets the vctrl v_bb of that change with held runs (BB_STEP_PS
-    apart in detector error), then finds the code whose net charge at v_bb changes sign. The net
-    charge is taken as the trim-0 charge (interpolated) plus a part that depends on the code alone,
-    so runs at neighbouring vctrl values serve for the code too.
+    changes sign: the bench brackets the vctrl v_bb of that change with held runs, and finds the
+    two neighbouring codes between which the net charge at v_bb changes sign (the search dithers
+    between them; the one nearer zero is taken). The net charge is the trim-0 charge
+    (interpolated) plus a part that depends on the code alone, so every run serves both the
+    bracket and the code.
     """
+    lo, hi = TRIM_RANGE
     t0 = s.trim0()
     v_e0, slope_e, _ = root([h.vctrl for h in t0], [h.error for h in t0])
     dv = abs(BB_STEP_PS * 1e-12 / slope_e)
+    fine = abs(BB_FINE_PS * 1e-12 / slope_e)
     e_lock0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
+    # The mutex is symmetric, so bb should change where its inputs g_fb and g_ref rise together:
+    # at a detector error of error - gate_diff in every run. The first trial brackets that point.
+    e_thr = float(np.median([h.error - h.gate_diff for h in s.runs]))
+    v_pred = v_e0 + e_thr / slope_e
     # a code that adds delay to ref in the detector moves the lock to a later fb (lower vctrl)
-    codes = trial_codes(int(round(-e_lock0 / (TRIM_STEP_PS * 1e-12))))
-    s.round([(v_e0 - dv, codes[0]), (v_e0, codes[1]), (v_e0 + dv, codes[2])])
+    codes = trial_codes(int(round((e_thr - e_lock0) / (TRIM_STEP_PS * 1e-12))))
+    print(f"# bb expected to change at a detector error of {e_thr*1e12:+.3f} ps (held vctrl "
+          f"{v_pred*1e3:.4f} mV), from the arbiter's inputs")
+    s.round([(v_pred - fine, codes[0]), (v_pred + fine, codes[1])])
 
     for _ in range(HELD_ROUNDS):
         br = bb_bracket(s.runs)
         if br is None:
-            # bb has one sign over every run so far: step beyond the far end
+            # bb has one sign over every run so far: bb = 1 (ref first) means fb is late, so the
+            # line is slow and bb changes higher up
             h = sorted(s.runs, key=lambda x: x.vctrl)
-            # bb = 1 (ref first) means fb is late: the line is slow, so bb changes higher up
             go_up = h[0].bb == 1
             edge = h[-1].vctrl if go_up else h[0].vctrl
-            s.round([(edge + k * dv * (1 if go_up else -1), 0) for k in (1, 2, 4)])
+            step = dv if go_up else -dv
+            s.round([(edge + 2 * step, 0), (edge + 6 * step, 0)])
             continue
+        narrow = br[1] - br[0] <= 2.01 * fine
         v_bb = 0.5 * (br[0] + br[1])
         g = code_offsets(s)
-        cands = sorted(g)
-        q_bb = s.charge0(v_bb)
-        qs = [q_bb + g[c] for c in cands]
-        c_star = end_or_crossing(cands, qs)
-        need = [c for c in (c_star - 1, c_star, c_star + 1) if lo <= c <= hi and c not in g]
-        if not need and br[1] - br[0] <= 1.01 * dv:
-            q = {c: q_bb + g[c] for c in cands}
+        q = {c: s.charge0(v_bb) + g[c] for c in g}
+        pair = crossing_pair(q)
+        missing = [c for c in pair if c not in q]
+        if narrow and not missing:
             pick = choose_code(q, lo, hi)
             return {"trim": pick, "v_bb": v_bb, "bb_bracket": br, "charge_at_v_bb": q,
                     "v_lock": v_bb - q[pick] / slope_q}
-        # the next round refines the bb bracket and measures the missing codes near v_bb
-        vs = [br[0] + (br[1] - br[0]) * f for f in (0.25, 0.5, 0.75)]
-        todo = (need + [c_star, c_star - 1, c_star + 1])[:3]
+        todo = (missing + list(pair))[:2]
+        if narrow:
+            # the bracket is fine enough: the runs halve it and measure the codes still missing
+            vs = [v_bb - fine / 2, v_bb + fine / 2]
+        elif br[1] - br[0] > 4 * dv:
+            # a wide bracket is searched from its end nearer the expected change, dv and 3 dv in
+            near_lo = abs(br[0] - v_pred) <= abs(br[1] - v_pred)
+            vs = [br[0] + dv, br[0] + 3 * dv] if near_lo else [br[1] - dv, br[1] - 3 * dv]
+        else:
+            vs = [br[0] + (br[1] - br[0]) / 3, br[0] + 2 * (br[1] - br[0]) / 3]
         s.round(list(zip(vs, todo)))
     raise MeasureError("trim search did not settle")
 
 
+def crossing_pair(q: dict[int, float]) -> tuple[int, ...]:
+    """The two neighbouring codes around the zero of q (straight lines between measured codes),
+    or the end code alone when q keeps one sign to the end of the range."""
+    lo, hi = TRIM_RANGE
+    c = end_or_crossing(sorted(q), [q[k] for k in sorted(q)])
+    codes = sorted(q)
+    qs = np.array([q[k] for k in codes])
+    exact = next((k for k in codes if q[k] == 0), None)
+    if exact is not None:
+        return (exact,)
+    if c in (lo, hi) and np.all(np.sign(qs) == np.sign(qs[0])):
+        return (c,)
+    # the measured pair that brackets the zero, and the code nearest the straight-line zero
+    for a, b in zip(codes, codes[1:]):
+        if q[a] * q[b] < 0:
+            x = a + (b - a) * q[a] / (q[a] - q[b])
+            first = int(np.clip(np.floor(x), lo, hi - 1))
+            return (first, first + 1)
+    return (c,)
+
+
 def trial_codes(want: int) -> list[int]:
-    """Three distinct non-zero codes towards `want`, spread so that the first round brackets the
-    code where the net charge changes sign even when the trim's step is off by half or double."""
+    """Two distinct non-zero codes either side of `want`, so that the first trial brackets the
+    code where the net charge changes sign even when the trim's step is 40 % off its guess."""
     lo, hi = TRIM_RANGE
     want = int(np.clip(want, lo, hi))
-    if abs(want) < 4:
-        sign = 1 if want >= 0 else -1
-        return [sign, 2 * sign, 4 * sign] if sign > 0 else [4 * sign, 2 * sign, sign]
-    for factors in ((0.5, 1.0, 1.5), (0.25, 0.5, 1.0)):
-        codes = sorted({int(np.clip(round(want * f), lo, hi)) for f in factors})
-        if len(codes) == 3:
-            return codes
-    raise MeasureError(f"no three trial codes towards {want}")
+    sign = 1 if want >= 0 else -1
+    if abs(want) < 3:
+        return sorted([sign, 3 * sign])
+    a, b = (int(np.clip(round(f * want), lo, hi)) for f in (0.6, 1.4))
+    if a == b:
+        a = int(np.clip(round(0.3 * want), lo, hi))
+    return sorted([a, b])
 
 
 def code_offsets(s: HeldSearch) -> dict[int, float]:
@@ -420,7 +498,7 @@ def closed_deck(corner: str, rundir: Path, band: int, trim: int, vctrl0: float, 
              "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)", "i(vdd)"]
     return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
                        ref=D.ref_pwl(T_REF0, ncyc + 1, shift), controls=controls,
-                       tstop=closed_tstop(ncyc), saves=saves, vctrl_ic=vctrl0, ic=ic,
+                       tstop=closed_tstop(ncyc), saves=saves, vctrl_ic=vctrl0, ic=ic, tstep=TSTEP,
                        title=f"MDLL closed from lock, band {band}, trim {trim}")
 
 
@@ -470,8 +548,7 @@ def closed_run(corner: str, base: Path, band: int, trim: int, v_lock: float, ic:
                vdd: float) -> dict:
     ncyc = CLOSED_LATE_AT + AFTER_LATE + AFTER_EARLY
     rundir = base / "closed"
-    d = spice.run(closed_deck(corner, rundir, band, trim, v_lock, ic, ncyc), rundir,
-                  tstop=closed_tstop(ncyc))
+    d = run(closed_deck(corner, rundir, band, trim, v_lock, ic, ncyc), rundir, closed_tstop(ncyc))
     t = d["time"]
     r = ref_edges(d)
     out = out_edges(d, vdd)
@@ -598,7 +675,7 @@ def settle_deck(corner: str, rundir: Path, band: int, trim: int, ic: dict, ncyc:
                        ref=D.ref_pwl(T_REF0, ncyc + 1, lambda k: SETTLE_PHASE if k >= 1 else 0.0),
                        controls=controls, tstop=closed_tstop(ncyc), saves=saves,
                        vctrl_ic=None if uic else ic["xdut.vc_preset"], ic=ic, uic=uic,
-                       behavioural=behavioural, extra=params,
+                       behavioural=behavioural, extra=params, tstep=TSTEP,
                        title="MDLL settling run from preset codes"
                              + (", behavioural ring and counter" if behavioural else ""))
 
@@ -621,7 +698,7 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
                            uic=True)
     else:
         text = settle_deck(corner, rundir, band, trim, ic, SETTLE_CYCLES, None, params)
-    d = spice.run(text, rundir, tstop=closed_tstop(SETTLE_CYCLES))
+    d = run(text, rundir, closed_tstop(SETTLE_CYCLES))
     t = d["time"]
     r = ref_edges(d)
     r = r[r > T_REF0 + TREF / 2]
@@ -637,12 +714,10 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
 
 # model comparison
 
-def model_error(corner: str, base: Path, band: int, v_lock: float,
-                steps: dict[str, np.ndarray]) -> tuple[float | None, str]:
-    """model_error_pct for each step (k = 1 up to the cycles the run has after it, at most 30), the
-    worse of the two; None and the reason when the model's step response is not there."""
+def model_fit(corner: str, base: Path, band: int, v_lock: float) -> tuple[dict | None, str]:
+    """The model's loop gain at the lock point (benches/model.py's measure_beta, from block runs
+    at this corner), with model.zdomain's step response; None and the reason when not there."""
     import importlib.util
-    import inspect
     try:
         from model.zdomain import step_errors
     except ImportError as exc:
@@ -654,6 +729,14 @@ def model_error(corner: str, base: Path, band: int, v_lock: float,
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     fit = bench.measure_beta(corner, base / "beta", band, v_lock, GAIN)
+    return {"fit": fit, "step_errors": step_errors}, ""
+
+
+def model_compare(model: dict, steps: dict[str, np.ndarray]) -> tuple[float, str]:
+    """model_error_pct for each step (k = 1 up to the cycles the run has after it, at most 30),
+    the worse of the two."""
+    import inspect
+    fit, step_errors = model["fit"], model["step_errors"]
     accepted = inspect.signature(step_errors).parameters
     extra = {k: v for k, v in fit.items() if k in accepted and k not in ("beta", "e0", "k_max")}
     worst, notes = None, []
@@ -662,10 +745,11 @@ def model_error(corner: str, base: Path, band: int, v_lock: float,
         e_model = np.asarray(step_errors(fit["beta"], float(e_tran[0]), k_max, **extra), dtype=float)
         if e_model.size == k_max:
             e_model = np.r_[e_tran[0], e_model]
-        pct = L.model_error_pct(e_tran[:k_max + 1], e_model, k_max)
+        pct = L.model_error_pct(e_tran[:k_max + 1], e_model[:k_max + 1], k_max)
         notes.append(f"{name} step {pct:.2f} % over k = 1..{k_max}")
         worst = pct if worst is None else max(worst, pct)
-    return worst, f"beta {fit['beta']:.4f}; " + ", ".join(notes)
+    return worst, f"beta {fit['beta']:.4f} (" + ", ".join(f"{k} {v:.4g}" for k, v in fit.items()
+                                                       if isinstance(v, float)) + "); " + ", ".join(notes)
 
 
 def main() -> int:
@@ -716,34 +800,40 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
     kv = float(np.polyfit([r.vctrl for r in fits], [r.freq for r in fits], 1)[0] / F_TARGET)
     guess = vc + (F_TARGET / runs[band].freq - 1) / kv
     print(f"# kv about {kv:.2f} /V at the band; first guess of the lock vctrl {guess*1e3:.3f} mV")
-
-    # held runs: the trim-0 lock, then the code where the sign search on bb ends
-    s = HeldSearch(corner, base, band, ic, vdd, jobs)
-    v0, slope_q, last = find_trim0_lock(s, guess)
-    v_sorted = sorted(last, key=lambda h: h.vctrl)
-    spe_untrim = float(np.interp(v0, [h.vctrl for h in v_sorted], [h.spe for h in v_sorted]))
-    e0 = float(np.interp(v0, [h.vctrl for h in v_sorted], [h.error for h in v_sorted]))
-    _, _, resid = root([h.vctrl for h in last], [h.charge for h in last])
-    print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (straight line through the last round's held "
-          f"runs, within {resid*1e6:.1f} uV of them); detector error there {e0*1e12:+.3f} ps")
-    trim = find_trim(s, v0, slope_q)
-    print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
-          f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
-          + ", ".join(f"{c:+d}: {q*1e15:+.3f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
-    print(f"trim_code = {trim['trim']}")
-    v_lock = trim["v_lock"]
-    print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
-    print(f"# held-run rounds: {s.rounds}")
-
-    # the transistor run from lock, and beside it the settling run with the fitted stand-ins
     files = behavioural_files(base / "behav")
-    with ThreadPoolExecutor(2) as ex:
-        closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
-        cal = calibrate_behaviour(corner, base / "behav_cal", files, vdd)
-        lat = {"tc": runs[band].tc_latency, "fbdiv": runs[band].fbdiv_latency}
-        params = fit_params(fits, cal, lat)
-        settle = settle_run(corner, base / "settle", band, trim["trim"], ic, vdd, files, params)
-        closed = closed_job.result()
+    cal = calibrate_behaviour(corner, base / "behav_cal", files, vdd)
+    lat = {"tc": runs[band].tc_latency, "fbdiv": runs[band].fbdiv_latency}
+    params = fit_params(fits, cal, lat)
+
+    # The settling run closes the loop as the sequencer does, before the offset trim: trim 0.
+    # It runs beside the held runs and the transistor run.
+    with ThreadPoolExecutor(1) as settle_pool:
+        settle_job = settle_pool.submit(settle_run, corner, base / "settle", band, TRIM, ic, vdd,
+                                        files, params)
+
+        # held runs: the trim-0 lock, then the code where the sign search on bb ends
+        s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
+        v0, slope_q, bound = find_trim0_lock(s, guess)
+        t0 = s.trim0()
+        spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
+        e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
+        print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
+              f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
+        trim = find_trim(s, v0, slope_q)
+        print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
+              f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
+              + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
+        print(f"trim_code = {trim['trim']}")
+        v_lock = trim["v_lock"]
+        print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
+        print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
+
+        # the transistor run from lock; beside it the model's block runs at the lock point
+        with ThreadPoolExecutor(1) as ex:
+            closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
+            model, why = model_fit(corner, base, band, v_lock)
+            closed = closed_job.result()
+        settle = settle_job.result()
 
     fig = closed["fig"]
     print("# transistor run started in lock: analog/mdll.sp, eight transistor blocks, band "
@@ -776,17 +866,18 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
     print(f"spe_untrim_ps = {abs(spe_untrim)*1e12:.4f}")
 
     print("# model against the transistor run: detector error after each step")
-    pct, why = model_error(corner, base, band, v_lock, {"late": late, "early": early})
-    if pct is None:
+    if model is None:
         print(f"loop bench: model_error_pct not computed: {why}", file=sys.stderr)
         print(f"# model_error_pct not computed: {why}")
     else:
+        pct, why = model_compare(model, {"late": late, "early": early})
         print(f"# {why}")
         print(f"model_error_pct = {pct:.3f}")
 
     st = settle["status"]
     print("# settling run: analog/mdll.sp with the ring and counter behavioural (benches/behav/, "
-          f"fitted at this corner and band), the other six blocks on transistors; preset codes, "
+          f"fitted at this corner and band), the other six blocks on transistors; band {band}, "
+          f"trim {TRIM} (before the offset trim), "
           f"vctrl from vc_preset {vc*1e3:.2f} mV, reference {SETTLE_PHASE*1e12:.0f} ps off the "
           f"grid from r1, pump on at cycle {SETTLE_PUMP_AT}'s mid-count, {SETTLE_CYCLES} cycles")
     for line in params:

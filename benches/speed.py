@@ -21,21 +21,18 @@ import spice  # noqa: E402
 import deck as D  # noqa: E402
 import loop as LP  # noqa: E402
 
-TRAP = ["option method=trap", "option abstol=1e-11"]
+TRAP = ["option method=trap", "option abstol=1e-11", "option klu"]
+GEAR = ["option method=gear", "option abstol=1e-11", "option klu"]
 # name: (maximum step, options, vctrl offset from the reference point in V)
-GEAR = ["option method=gear", "option abstol=1e-11"]
 VARIANTS = {
     "ref": ("1p", TRAP, 0.0),
     "ref_up": ("1p", TRAP, 0.2e-3),
     "s2": ("2p", TRAP, 0.0),
+    "s2_sparse": ("2p", ["option method=trap", "option abstol=1e-11"], 0.0),
     "s3": ("3p", TRAP, 0.0),
-    "s4": ("4p", TRAP, 0.0),
     "gear2": ("2p", GEAR, 0.0),
     "gear3": ("3p", GEAR, 0.0),
-    "gear4": ("4p", GEAR, 0.0),
     "s2_reltol2m": ("2p", TRAP + ["option reltol=2e-3"], 0.0),
-    "s2_trtol1": ("2p", TRAP + ["option trtol=1"], 0.0),
-    "s2_gmin0": ("2p", TRAP + ["option gminsteps=0"], 0.0),
     "s2_saveall": ("2p", TRAP, 0.0),
 }
 RUSAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
