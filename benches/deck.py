@@ -222,18 +222,19 @@ def mdll_deck(corner: str, rundir: Path, *, band: int, n: int, gain: int, trim: 
 
 
 def operating_point(text: str, rundir: Path) -> dict[str, float]:
-    """The node voltages of a deck's operating point (its .ic held), from the deck with its
-    transient replaced by .op; nodes inside devices (names with #) are left out.
+    """The node voltages at the start of a deck's transient (its operating point with the .ic
+    nodes held), from the deck run for 2 ps; nodes inside devices (names with #) are left out.
 
     The settling run's deck with the behavioural ring starts from this state of the transistor
     deck, with uic: ngspice found no operating point of the whole deck once the transistor ring
-    was out of it (doc/design-notes.md).
+    was out of it (doc/design-notes.md). A plain `op` would not do: it ignores .ic, and the bias
+    cell then sits in its unsettled state (nb_cp near 0).
     """
     i = text.find("\n.tran ")
     if i < 0:
         raise spice.SpiceError("the deck has no .tran line")
-    op = text[:i] + "\n" + "\n".join([".control", *SIM_OPTIONS, "op", "write op.raw all", ".endc",
-                                       ".end"]) + "\n"
+    op = text[:i] + "\n" + "\n".join([".tran 1p 2p", ".control", *SIM_OPTIONS, "run",
+                                       "write op.raw all", ".endc", ".end"]) + "\n"
     d = spice.run(op, rundir, name="op")
     out = {k[2:-1]: float(v[0]) for k, v in d.items() if k.startswith("v(") and "#" not in k}
     if "vreg" not in out:

@@ -143,7 +143,10 @@ def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
                        ref=D.ref_pwl(T_REF0, 0), controls=controls, tstop=FREE_TSTOP, saves=saves,
                        vctrl_hold=vctrl, vctrl_ic=vc if vctrl is None else None, ic=ic,
                        probe_ring=True, title=f"MDLL free-running line, band {band}", tstep=TSTEP)
-    d = run(text, rundir, FREE_TSTOP)
+    return free_measure(run(text, rundir, FREE_TSTOP), band, vc if vctrl is None else vctrl, vdd)
+
+
+def free_measure(d: dict, band: int, vctrl: float, vdd: float) -> FreeRun:
     t = d["time"]
     t0 = FREE_TSTOP - 2.5e-9
     out = out_edges(d, vdd)
@@ -159,8 +162,7 @@ def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
             if x.size:
                 pair.append(float(np.median(C.edge_delays(clk, x, 0.75 / f))))
         lat[name] = tuple(pair) if len(pair) == 2 else None
-    return FreeRun(band, vc if vctrl is None else vctrl, f,
-                   vreg, i_ring, lat["tc"], lat["fbdiv"])
+    return FreeRun(band, vctrl, f, vreg, i_ring, lat["tc"], lat["fbdiv"])
 
 
 def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tuple[int, dict]:
@@ -396,9 +398,12 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
             # the bracket is fine enough: the runs halve it and measure the codes still missing
             vs = [v_bb - fine / 2, v_bb + fine / 2]
         elif br[1] - br[0] > 4 * dv:
-            # a wide bracket is searched from its end nearer the expected change, dv and 3 dv in
+            # A wide bracket is searched from its end nearer the expected change: in steps of the
+            # fine bracket when that end is within dv of it, else dv and 3 dv in.
             near_lo = abs(br[0] - v_pred) <= abs(br[1] - v_pred)
-            vs = [br[0] + dv, br[0] + 3 * dv] if near_lo else [br[1] - dv, br[1] - 3 * dv]
+            near = br[0] if near_lo else br[1]
+            step = (fine if abs(near - v_pred) < dv else dv) * (1 if near_lo else -1)
+            vs = [near + step, near + 3 * step]
         else:
             vs = [br[0] + (br[1] - br[0]) / 3, br[0] + 2 * (br[1] - br[0]) / 3]
         s.round(list(zip(vs, todo)))
@@ -549,17 +554,26 @@ def closed_run(corner: str, base: Path, band: int, trim: int, v_lock: float, ic:
     ncyc = CLOSED_LATE_AT + AFTER_LATE + AFTER_EARLY
     rundir = base / "closed"
     d = run(closed_deck(corner, rundir, band, trim, v_lock, ic, ncyc), rundir, closed_tstop(ncyc))
+    return closed_measure(d, vdd)
+
+
+def closed_measure(d: dict, vdd: float) -> dict:
     t = d["time"]
     r = ref_edges(d)
     out = out_edges(d, vdd)
     fb = fb_edges(d)
     latency = injection_latency(r[-11:-1], out)
-    fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, r, fb, N, latency)
+    # the lock figures from the last cycles alone: the early step may break the count for a cycle
+    fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, r[-(LOCK_CYCLES + 3):],
+                               fb, N, latency)
     rr = r[r > T_REF0 + TREF / 2]          # r1, r2, ...: r1 is the first injection
-    err = C.detector_errors(fb, rr[rr < t[-1] - 0.2e-9])
-    counts = C.edges_per_cycle(out, rr[:err.size] + latency)
+    rr = rr[rr < t[-1] - 0.2e-9]
+    err = C.detector_errors(fb, rr)
+    counts = C.edges_per_cycle(out, rr + latency)
+    mid = 0.5 * (rr[:-1] + rr[1:])
     fig.update(slot_margins(d, vdd))
-    return {"d": d, "fig": fig, "errors": err, "counts": counts, "ref": rr, "latency": latency}
+    return {"d": d, "fig": fig, "errors": err, "counts": counts, "ref": rr, "latency": latency,
+            "vctrl_mid": np.interp(mid, t, d["v(vctrl)"])}
 
 
 # the settling run
@@ -841,18 +855,25 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
           f"reference edge {CLOSED_LATE_AT}, 40 ps early step at {CLOSED_LATE_AT + AFTER_LATE}, "
           f"{AFTER_EARLY} cycles after it; figures over the last {LOCK_CYCLES} cycles")
     err, counts = closed["errors"], closed["counts"]
-    for k, e in enumerate(err):
-        n_k = counts[k] if k < counts.size else -1
-        print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {n_k}")
+    for k, e in enumerate(err[:-1]):
+        print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {counts[k]}, "
+              f"vctrl {closed['vctrl_mid'][k]*1e3:.3f} mV")
     late = L.step_response(err, CLOSED_LATE_AT - 1)[:AFTER_LATE]
-    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1)
-    for name, resp in (("late", late), ("early", early)):
-        ok = int(np.sign(resp[1]) == -np.sign(resp[0]))
-        print(f"{name}_step_error_ps = {resp[0]*1e12:.3f}")
-        print(f"{name}_first_correction_ps = {resp[1]*1e12:.3f}")
-        print(f"{name}_correction_sign_ok = {ok}")
-    print(f"edges_per_cycle_min = {int(counts.min())}")
-    print(f"edges_per_cycle_max = {int(counts.max())}")
+    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1)[:-1]
+    clean = {}
+    for name, first, resp in (("late", CLOSED_LATE_AT - 1, late),
+                              ("early", CLOSED_LATE_AT + AFTER_LATE - 1, early)):
+        n_k = counts[first:first + resp.size]
+        clean[name] = bool(np.all(n_k == N))
+        print(f"{name}_step_edges_min = {int(n_k.min())}")
+        print(f"{name}_step_edges_max = {int(n_k.max())}")
+        if clean[name]:
+            print(f"{name}_step_error_ps = {resp[0]*1e12:.3f}")
+            print(f"{name}_first_correction_ps = {resp[1]*1e12:.3f}")
+            print(f"{name}_correction_sign_ok = {int(np.sign(resp[1]) == -np.sign(resp[0]))}")
+        else:
+            print(f"# {name} step: a cycle after it does not hold {N} output edges (see the cycles "
+                  "above); its response is not compared with the model")
     print(f"tran_locked = {int(fig['locked'])}")
     if fig["locked"]:
         print(f"spe_ps = {fig['spe_ps']:.4f}")
@@ -866,11 +887,13 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
     print(f"spe_untrim_ps = {abs(spe_untrim)*1e12:.4f}")
 
     print("# model against the transistor run: detector error after each step")
-    if model is None:
+    steps = {k: v for k, v in (("late", late), ("early", early)) if clean[k]}
+    if model is None or not steps:
+        why = why if model is None else "neither step kept N edges in every cycle after it"
         print(f"loop bench: model_error_pct not computed: {why}", file=sys.stderr)
         print(f"# model_error_pct not computed: {why}")
     else:
-        pct, why = model_compare(model, {"late": late, "early": early})
+        pct, why = model_compare(model, steps)
         print(f"# {why}")
         print(f"model_error_pct = {pct:.3f}")
 

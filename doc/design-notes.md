@@ -417,3 +417,92 @@ cross-coupled latch across their outputs a and b makes them switch together at t
 crossing. The input NMOS, with only vreg on its gate, is wider than the PMOS, and the input PMOS
 stays weakly on (about 2 uA a fin) until the latch pulls that side low. clk_int is taken one
 inverter later for a short latency, out after a tapered chain into 25 fF. vreg is not used.
+
+## Loop bench at every corner
+
+The loop bench (`benches/loop.py`) runs the specification's two-run form at each corner, N = 20.
+It finds its own preset codes at the corner, with the whole deck on transistors:
+
+| step | runs | how |
+|---|---|---|
+| band code | free-running line at vc_preset (preset switch on, injection and pump off), 5.2 ns each | the code whose line is nearest 5 GHz, with both neighbours run; 1/f is close to linear in the code, which picks the next codes |
+| ring fit | the same at vctrl held 30 mV either side of vc_preset | frequency and ring current (0 V probe on the ring's supply) as quadratics in vreg; the counter's latencies from the vc_preset run |
+| trim-0 lock | held vctrl, injection and pump on, read in the cycle of the third reference edge | the zero of the pump's net charge, bracketed 0.14 mV wide; spe_untrim_ps is the held runs' static phase error there |
+| trim code | held runs at other codes | see below |
+| transistor run | closed from the lock vctrl at the found codes, 34 cycles | late 40 ps step at cycle 4, early step at cycle 14, lock judged over the last 10 |
+| settling run | ring and counter behavioural, trim 0, vctrl from vc_preset, 64 cycles | lock over the last 10 cycles; the first cycle from which it holds is printed |
+
+The trim is found as the logic's sign search on bb would end. bb is decided on the restored mux-input
+edges before the trim, so it depends on vctrl alone, and the trim only moves the vctrl at which the
+pump's net charge is zero. The search therefore ends at the code whose lock vctrl is where bb changes
+sign. The bench predicts that vctrl from the arbiter's own inputs (where g_fb and g_ref rise
+together), brackets bb's change of sign with held runs to 0.6 ps of detector error, and finds the
+two neighbouring codes between which the net charge at that vctrl changes sign. The net charge is
+taken as the trim-0 charge (interpolated between held runs) plus a part that depends on the code
+alone, so every held run serves both the bracket and the codes. Of the two codes, the one with the
+smaller net charge is the preset; the search dithers between them. The lock vctrl at that code
+follows from the charge slope.
+
+The settling run closes the loop as the sequencer does, before the offset trim (trim 0). It runs
+beside the held runs and the transistor run, so the bench needs three ngspice processes.
+
+### Simulation: where the whole deck's time goes
+- What: the whole deck (803 devices with the hand-written counter) ran about 4.5 ns a minute at
+  the 2 ps maximum step, so the two-run form did not fit 55 minutes a corner.
+- Cause: ngspice's resource report (`rusage all`) gives 91% of the transient time to loading the
+  devices, about 3.7 Newton iterations a point and no rejected points: the time follows the
+  number of points and iterations. The sparse solver spent 60 s on each operating point.
+- Fix: trap with a 3 ps maximum step and the KLU solver for every run of the loop bench. The
+  table is one held-vctrl run of the loop bench each (12.15 ns, tt, band 7, vctrl held at
+  439.150 mV, read at the third reference edge); the last two columns are at the vctrl where that
+  setting's net pump charge is zero, from the 1 ps slopes (ref and ref_up, 0.2 mV apart), which is
+  where the closed loop settles:
+
+  | setting | points | iterations/point | transient s | line period ps | lock vctrl mV | detector error ps | static phase error ps |
+  |---|---|---|---|---|---|---|---|
+  | trap 1 ps (reference) | 12212 | 3.15 | 276 | 199.512 | 439.059 | -8.040 | +7.432 |
+  | trap 2 ps, sparse | 6137 | 3.68 | 175 | 199.630 | 439.154 | -8.049 | +7.489 |
+  | trap 2 ps, KLU | 6137 | 3.68 | 162 | 199.630 | 439.154 | -8.049 | +7.489 |
+  | trap 3 ps, KLU | 4114 | 4.08 | 82 | 199.818 | 439.307 | -7.952 | +7.434 |
+  | gear 2 ps, KLU | 6137 | 3.76 | 127 | 199.998 | 439.449 | -8.018 | +7.391 |
+  | gear 3 ps, KLU | 4114 | 4.18 | 100 | 200.545 | 439.925 | -8.335 | +8.123 |
+  | trap 2 ps, reltol 2e-3 | 6137 | 3.62 | 144 | 199.630 | 439.154 | -8.050 | +7.490 |
+  | trap 2 ps, every node saved | 6137 | 3.68 | 156 | 199.630 | 439.154 | -8.049 | +7.489 |
+
+  Wall times moved by 20-30% with the machine's load (other runs shared it), so points and
+  iterations are the firmer measure: 3 ps takes 26% fewer iterations than 2 ps. The step moves
+  the held line's period (0.3 ps at 3 ps), which the loop takes up in vctrl (0.25 mV), while the
+  detector error and static phase error at the lock point move by 0.09 ps and 0.002 ps. Gear
+  shifts the period more and moves the static error by 0.7 ps at 3 ps. KLU gives the same
+  waveforms (same points and iterations) and takes 21 s on the operating point against 60 s.
+  reltol 2e-3 and saving fewer nodes buy nothing measurable. The other benches keep deck.py's
+  2 ps default; KLU is deck.py's default for all.
+- Run: `python3 benches/speed.py --corner tt --band 7 --vctrl 0.43915`.
+
+### Simulation: 3 and 4 ps steps stopped ngspice after the counter's release
+- What: with the generated counter (302 devices), the held run stopped with "timestep too small"
+  (trouble at the static code buffer's input, xhi.n_m0_g) at 8.1 ns with a 3 ps maximum step and
+  at 2.47 ns with 4 ps, trap or gear, sparse or KLU; a behavioural settling run at 2 ps stopped
+  the same way at 38 ns (trap) and 76 ns (gear).
+- Cause: not isolated. With rst_count held high the 4 ps run passed the same point, so the
+  counter's first edges after its release start it; the saved waveforms hold no NaN up to the stop.
+- Fix: with the hand-written counter the 3 ps runs pass (speed study above). The loop bench runs a
+  deck that still stops at 3 ps once more at 2 ps and says so in its output.
+- Run: `python3 benches/speed.py --corner tt --band 5 --vctrl 0.4222` at commit 44ecc81 (the
+  generated counter, before the merge of the hand-written one).
+
+### Settling run: no operating point once the transistor ring was out of the deck
+- What: the settling run's deck (the ring and counter behavioural) found no operating point: gmin
+  stepping, source stepping and the transient operating point all failed, with NaN in every node.
+  The same deck with a ring of plain resistors, or with the transistor counter and the behavioural
+  ring, failed too; with the transistor ring in place it passed, and `.nodeset` at the transistor
+  deck's operating point did not help. Separately, the stand-ins' expressions could overflow (tanh
+  of a large argument, a division by vreg near 0) while the solver searched.
+- Cause: not isolated beyond "the transistor ring's absence"; the singular-matrix warnings at
+  BSIM-CMG's internal nodes that the whole deck also shows are a likely part of it.
+- Fix: the deck with the stand-ins starts with uic from the operating point of the same deck on
+  transistors (deck.operating_point, about 20 s with KLU), the stand-ins' nodes from their reset
+  state; the internal device nodes start at 0 and settle within 1 ns, before the first reference
+  edge (vreg dips 11 mV and is back by 1 ns). The stand-ins clamp vreg to 0.1-1 V and tanh's
+  argument to +-20 inside their expressions.
+- Run: `python3 benches/loop.py --corner tt` (the settling run's deck).
