@@ -67,7 +67,7 @@ FIT_OFFSETS = (-0.03, 0.03)   # the ring's fit: held vctrl at vc_preset and thes
 # settling run
 SETTLE_PHASE = 250e-12  # the reference from r1 on, against the 250 MHz grid that r0 starts
 SETTLE_PUMP_AT = 4      # injection on at r0; the pump on at this cycle's mid-count
-SETTLE_CYCLES = 64      # bound on the settling run, in reference cycles
+SETTLE_CYCLES = 48      # bound on the settling run, in reference cycles
 
 # Starting points, per corner. BAND_GUESS starts the band search (the bench finds the code
 # itself); BAND_PRESET and TRIM_PRESET are the codes the bench found in its last run at that
@@ -858,8 +858,11 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
     for k, e in enumerate(err[:-1]):
         print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {counts[k]}, "
               f"vctrl {closed['vctrl_mid'][k]*1e3:.3f} mV")
-    late = L.step_response(err, CLOSED_LATE_AT - 1)[:AFTER_LATE]
-    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1)[:-1]
+    # Both steps are measured from the locked error of the run's last cycles (the reference ends
+    # at its first phase); the cycles before the late step still settle from the start.
+    level = float(np.mean(err[-(LOCK_CYCLES + 1):-1])) if fig["locked"] else None
+    late = L.step_response(err, CLOSED_LATE_AT - 1, level=level)[:AFTER_LATE]
+    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1, level=level)[:-1]
     clean = {}
     for name, first, resp in (("late", CLOSED_LATE_AT - 1, late),
                               ("early", CLOSED_LATE_AT + AFTER_LATE - 1, early)):

@@ -138,16 +138,19 @@ def charge_per_cycle(t, i_branch, centres, period) -> np.ndarray:
     return np.array([mean_between(t, i_branch, x - period / 2, x + period / 2) * period for x in c])
 
 
-def step_response(errors, k_step: int, before: int = 2) -> np.ndarray:
-    """Detector errors from the cycle of a step on, less their mean over the `before` cycles
-    ahead of it: e[0] is the step as the detector sees it, e[1:] the loop's own response."""
+def step_response(errors, k_step: int, before: int = 2, level=None) -> np.ndarray:
+    """Detector errors from the cycle of a step on, less the locked level: `level` when given
+    (the run's own locked error, e.g. its last cycles'), else their mean over the `before` cycles
+    ahead of the step. e[0] is the step as the detector sees it, e[1:] the loop's own response."""
     e = vector(errors, "detector errors", 2)
     k_step = count(k_step, "k_step", 1)
     before = count(before, "before", 1)
-    if k_step < before:
-        raise MeasureError(f"{k_step} cycles before the step; {before} are needed")
     if k_step + 1 >= e.size:
         raise MeasureError("no cycle after the step")
+    if level is not None:
+        return e[k_step:] - scalar(level, "level")
+    if k_step < before:
+        raise MeasureError(f"{k_step} cycles before the step; {before} are needed")
     return e[k_step:] - e[k_step - before:k_step].mean()
 
 

@@ -195,6 +195,15 @@ def test_step_response_takes_the_level_before_the_step():
     np.testing.assert_allclose(measure_step_response(-e, 4), -step_response(0.25, k=12), atol=1e-21)
 
 
+def test_step_response_against_a_given_level():
+    e = np.r_[[-1e-12, 0.5e-12], step_response(0.25, k=12) + 2e-12]   # still settling before
+    np.testing.assert_allclose(measure_step_response(e, 2, level=2e-12), step_response(0.25, k=12),
+                               atol=1e-21)
+    assert measure_step_response(e, 2)[1] == pytest.approx(10e-12 + 2.25e-12)
+    with pytest.raises(MeasureError):
+        measure_step_response(e, 2, level=float("nan"))
+
+
 def test_step_response_without_cycles_around_the_step_raises():
     e = np.zeros(10)
     with pytest.raises(MeasureError):

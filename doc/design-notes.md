@@ -500,9 +500,20 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   of a large argument, a division by vreg near 0) while the solver searched.
 - Cause: not isolated beyond "the transistor ring's absence"; the singular-matrix warnings at
   BSIM-CMG's internal nodes that the whole deck also shows are a likely part of it.
-- Fix: the deck with the stand-ins starts with uic from the operating point of the same deck on
-  transistors (deck.operating_point, about 20 s with KLU), the stand-ins' nodes from their reset
-  state; the internal device nodes start at 0 and settle within 1 ns, before the first reference
+- Fix: the deck with the stand-ins starts with uic from the state at t = 0 of the same deck on
+  transistors (deck.operating_point: that deck run for 2 ps, about 20 s with KLU), the stand-ins'
+  nodes from their reset state; the internal device nodes start at 0 and settle within 1 ns, before the first reference
   edge (vreg dips 11 mV and is back by 1 ns). The stand-ins clamp vreg to 0.1-1 V and tanh's
   argument to +-20 inside their expressions.
 - Run: `python3 benches/loop.py --corner tt` (the settling run's deck).
+
+### Settling run: the first start state had the bias cell unsettled
+- What: the first settling run with the stand-ins (tt, band 7, trim 0, 64 cycles) never settled.
+  vctrl rose from 438.45 to 441.30 mV over 32 cycles while the detector error went from +29 to
+  -45 ps, then fell, overshot, and the line dropped to 19 edges a cycle from cycle 47.
+- Cause: the start state came from ngspice's `op`, which ignores `.ic`. The bias cell then sat in
+  its unsettled state (nb_cp 0.034 V against 0.264 V settled), the pump had almost no current, and
+  vctrl followed its leakage until nb_cp recovered, about a microsecond later.
+- Fix: the start state is the first point of the transistor deck's own transient, whose operating
+  point holds the `.ic` nodes (deck.operating_point).
+- Run: `python3 benches/loop.py --corner tt` (its settling run, then the fixed one).
