@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff model regulator startup window refloss pfdcp trim dev-loop logic rtl-lint clean
+.PHONY: loop settle test pytest signoff model regulator startup window refloss pfdcp trim dev-loop logic rtl-lint clean
 
-# The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
-# lock transient to doc/lock_transient.png.
+# The main job: the loop bench at one corner (a transistor run started in lock and the settling run
+# with the fitted behavioural ring and counter); writes the lock transient to doc/lock_transient.png.
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
 
@@ -14,6 +14,10 @@ loop:
 # jitter estimate; at tt it writes the phase noise by source to doc/phase_noise.png.
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
+
+# The settling run with every block on transistors, at tt (about an hour).
+settle:
+	$(PYTHON) benches/loop.py --corner tt --settle-transistor
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff
