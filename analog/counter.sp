@@ -1,5 +1,5 @@
-* positive-edge TSPC flip-flop: s = not d, taken at the rising clock edge
-* p is a port so that the counter can attach reset devices; pre is the precharge supply
+* TSPC flip-flop, s = not d at the rising edge
+* p and the precharge supply pre are brought out so that the counter can reset the flop.
 .subckt counter_tspc vdd vss clk d s p pre n3=2 p3=2
 
 * stage 1, transparent while clk is low
@@ -131,7 +131,7 @@ Nfb_nb fb_s y vss vss nmos_lvt nfin=2 $ as Nfb_na
 Nfbp_p fbp fb vdd vdd pmos_lvt nfin=2 $ 2 fins drive up to three mux inputs
 Nfbp_n fbp fb vss vss nmos_lvt nfin=2 $ as Nfbp_p
 
-* entry muxes: stage i takes the feedback while t_i is high
+* entry muxes, feedback while t_i is high
 Nm2_fn d2 t2 fbp vss nmos_lvt nfin=1 $ mux pass gate: minimum, its select is static
 Nm2_fp d2 u2 fbp vdd pmos_lvt nfin=1 $ minimum, the other side of the same pass gate
 Nm2_sn d2 u2 s1 vss nmos_lvt nfin=1 $ mux pass gate from the stage before: minimum

@@ -284,9 +284,9 @@ buffers 6.
 
 Results of the counter bench (transistors, schematic, pre-layout, wire = 1), `python3
 benches/dev/counter_tb.py --corner CORNER`: at every corner N = 10..20 at 6 GHz and N = 10, 15, 20
-at 2.5 GHz, at tt also N = 10..20 at 5 GHz; every frame counted right and no check failed. Latency
-is from clk_int rising to the output's 50% point, the worse edge; glitch is the largest excursion
-from the rail between transitions.
+at 2.5 GHz, at tt also N = 10..20 at 5 GHz, two runs at a time; every frame counted right and no
+check failed. Latency is from clk_int rising to the output's 50% point, the worse edge; glitch is
+the largest excursion from the rail between transitions.
 
 | corner | tc latency | fbdiv latency | tc, fbdiv edge (10-90%) | glitch tc, fbdiv | clk_int load | power | wall time |
 |---|---|---|---|---|---|---|---|
@@ -298,6 +298,13 @@ The generated counter (the same bench on the commit before this change) read, at
 with N = 10 and 20, 32.6 ps (tc) and 32.7 ps (fbdiv), glitches of 0.13% and 0.43%, 1.68 fF on
 clk_int and 28.4-33.0 uW; its two runs took 145 s against 120 s for the same two runs of this
 counter (one run at a time).
+
+The start-up deck with this counter, `make startup` at tt (transistors), gave startup_ok = 1: in
+the four reset cases fbdiv first rose 1.10 ns (band 0, line at 9.02 GHz) and 1.46 ns (band 31,
+1.59 GHz) after the line reset's release, with 20 line edges in every fbdiv cycle, and both cases
+without the reset ran differentially. The cases took 10.7, 10.9, 17.3 and 11.6 min (10 ns ramps)
+and 67.6 and 75.9 min (1 us ramps), 194 min in all with one run at a time on a fully loaded machine,
+against 14-15 and 74-87 min recorded with the generated counter.
 
 ## Block circuits
 
