@@ -255,7 +255,9 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   and output buffer are otherwise the same as before their comments were rewritten.
 - Run: `python3 benches/dev/bias_tb.py --corner tt --only ron` stopped with that error on the old
   text; with the fix it reads C_lf 4 pF and a preset switch of 1.24 kOhm at 0.44 V and 1.28 kOhm at
-  0.47 V (0.03 nA off) at tt.
+  0.47 V (0.03 nA off) at tt. The whole bias bench then passed at tt (`python3
+  benches/dev/bias_tb.py --corner tt --jobs 1`, 10 min): vc_preset 0.439 and 0.469 V, nb_reg
+  4.95 uA, nb_cp 5.77 uA, 32.1 uA in all, vc_preset settled from 0.30 V in 231 ns.
 
 ## Counter written by hand
 
