@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff model regulator startup window refloss trim dev-loop logic rtl-lint clean
+.PHONY: loop test pytest signoff model regulator band supply supply-whole startup window refloss trim \
+	dev-loop logic rtl-lint clean
 
 # The main job: the whole loop on transistors at the typical corner, locked at N = 20; writes the
 # lock transient to doc/lock_transient.png.
@@ -24,10 +25,29 @@ pytest:
 signoff:
 	signoff run signoff/meetrix.toml
 
-# Design-review runs (doc/review.md)
+# Regulator at the three corners (exit 2: a figure misses its budget); writes
+# doc/regulator_rejection.png.
+CORNERS ?= tt ss ff
 regulator:
-	$(PYTHON) benches/regulator.py --corner $(CORNER)
+	for c in $(CORNERS); do $(PYTHON) benches/regulator.py --corner $$c || [ $$? -eq 2 ] || exit 1; done
+	$(PYTHON) benches/regulator.py --plot doc/regulator_rejection.png \
+		$(foreach c,$(CORNERS),build/regulator/$(c)/rejection.json)
 
+# Band codes at both ends of the temperature range; writes doc/tuning_curves.png.
+TEMPS ?= -40 105
+band:
+	for t in $(TEMPS); do $(PYTHON) benches/band.py --corner $(CORNER) --temp $$t || exit 1; done
+	$(PYTHON) benches/band.py --plot doc/tuning_curves.png \
+		$(foreach t,$(TEMPS),build/band/$(CORNER)_$(t)/table.json)
+
+# Supply ripple: windows at the crest and trough, and the whole 1.2 us run (about two hours).
+supply:
+	$(PYTHON) benches/supply.py --corner $(CORNER)
+
+supply-whole:
+	$(PYTHON) benches/supply.py --corner $(CORNER) --whole
+
+# Design-review runs (doc/review.md)
 startup:
 	$(PYTHON) benches/startup.py --corner $(CORNER)
 

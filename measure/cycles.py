@@ -169,5 +169,18 @@ def dj_pp_ps(*error_sets) -> float:
     return float((a.max() - a.min()) * 1e12)
 
 
+def paired_difference_ps(errors_a, errors_b) -> float:
+    """Largest |a - b| between two sets of edge errors taken edge by edge (same shape), in ps:
+    the same edges at the ripple's crest and trough, or two cycles of one window."""
+    if errors_a is None or errors_b is None:
+        raise MeasureError("an edge error set is missing")
+    a, b = np.asarray(errors_a), np.asarray(errors_b)
+    if a.shape != b.shape:
+        raise MeasureError(f"edge error sets of shapes {a.shape} and {b.shape} can't be paired")
+    a, b = flat(a, "edge errors a", 1), flat(b, "edge errors b", 1)
+    return float(np.abs(a - b).max() * 1e12)
+
+
 __all__ = ["ref_period", "edges_per_cycle", "detector_errors", "Cycles", "locate_cycles",
-           "StaticPhaseError", "static_phase_error", "grid_errors", "dj_pp_ps"]
+           "StaticPhaseError", "static_phase_error", "grid_errors", "dj_pp_ps",
+           "paired_difference_ps"]

@@ -113,3 +113,23 @@ def test_locate_cycles_needs_two_reference_edges_inside_the_record():
         locate_cycles(out[:5], ref, n, LATENCY)
     with pytest.raises(MeasureError):
         locate_cycles(out, ref, 0, LATENCY)
+
+
+def test_paired_difference_takes_the_largest_edge_by_edge_gap_in_either_order():
+    from measure.cycles import paired_difference_ps
+    crest = np.array([[0.0, 1.0e-12, 2.0e-12], [0.0, 1.5e-12, 2.5e-12]])
+    trough = np.array([[0.0, -1.0e-12, 0.5e-12], [0.0, 1.5e-12, 2.5e-12]])
+    assert paired_difference_ps(crest, trough) == pytest.approx(2.0, abs=1e-9)
+    assert paired_difference_ps(trough, crest) == pytest.approx(2.0, abs=1e-9)
+    # the same edges shifted together read their shift, not the spread inside a set
+    assert paired_difference_ps(crest, crest + 0.3e-12) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_paired_difference_of_unpaired_or_garbled_sets_raises():
+    from measure.cycles import paired_difference_ps
+    with pytest.raises(MeasureError):
+        paired_difference_ps(np.zeros((2, 3)), np.zeros((2, 4)))
+    with pytest.raises(MeasureError):
+        paired_difference_ps(np.zeros(3), [0.0, np.nan, 0.0])
+    with pytest.raises(MeasureError):
+        paired_difference_ps(None, np.zeros(3))

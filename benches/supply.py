@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Supply bench: deterministic jitter of the open-loop line for 10 mV pk-pk of 1 MHz ripple on vdd.
+
+    python3 benches/supply.py --corner tt            windows at the ripple's crest and trough
+    python3 benches/supply.py --corner tt --whole    the whole 1.2 us run with the sine on vdd
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+import spice  # noqa: E402
+import deck as D  # noqa: E402
+from coldstart import continuation_ic  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure import cycles as C  # noqa: E402
+from measure import edges as E  # noqa: E402
+from measure import window as W  # noqa: E402
+from measure.band import mean_between  # noqa: E402
+from measure.spectrum import ripple_rejection_db, tone_rejection_db  # noqa: E402
+
+N = 20
+GAIN = 3
+TRIM = 0
+TREF = D.TREF
+RIPPLE = 10e-3                 # V pk-pk on vdd
+F_RIPPLE = 1e6
+T_REF0 = 2e-9                  # r0; injection and the counter start just after it
+# From r1 on the reference is R1_DELAY late against r0's grid, so the first slot opens before r1 at
+# any phase of the free-running line and r1 aligns the line by a late-reference stall
+# (benches/window.py, where this was measured).
+R1_DELAY = 250e-12
+T_TAIL = 0.35e-9
+T_FREE = 1.5e-9                # free-running line settled after its reset (0.5 ns)
+# r1 aligns the line by a stall, after which the first period ran 3.5 ps long at tt (the whole cycle
+# [r1, r2) sat 3.5 ps off [r2, r3)): the windows count [r2, r3) and [r3, r4), after ordinary
+# injections (doc/design-notes.md)
+WINDOW_CYCLES = 4
+WHOLE = 1.2e-6
+SEARCH_ROUNDS = 5
+ERROR_TOL = 1e-12              # |mean error| the held vctrl must reach
+CAPTURE = 30e-12               # free-running error beyond which the injected error is not read
+# Preset band code and first vctrl guess at N = 20 for each corner: tt from this bench's own search
+# (band 5, 413.13 mV on the ring with stage-3 outputs); ss and ff from the band bench at the corner's
+# temperature, the code whose 5 GHz point lies nearest vc_preset (0.44 V), as the band search
+# would pick it:
+#   python3 benches/band.py --corner ss --temp 105   code 4, 5 GHz at vctrl 447.8 mV
+#   python3 benches/band.py --corner ff --temp -40   code 11, 5 GHz at vctrl 440.1 mV
+# and de/dvctrl for the first step (about -T_ref kv).
+PRESET = {"tt": (5, 0.41313), "ss": (4, 0.4478), "ff": (11, 0.4401)}
+SLOPE_GUESS = -25e-12 / 1e-3
+
+
+def controls() -> dict:
+    return {"en": 1, "step": 0, "preset": 0, "cp_en": 0,
+            "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
+            "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
+            "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)])}
+
+
+SAVES = ["v(ref_in)", "v(out)", "v(vreg)", "v(vdd)", "v(xdut.ref_p)", "v(xdut.fb_p)",
+         "v(xdut.xring.s1p)", "v(xdut.sel_p)"]
+
+
+def whole_deck(corner: str, rundir: Path, band: int, vctrl: float, ncyc: int, tstop: float,
+               supply: str, ic: dict | None, title: str) -> str:
+    """benches/deck.py's whole MDLL deck with vctrl held, the pump off and injection on; vdd from
+    `supply` (a source value in place of {vdd})."""
+    text = D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=TRIM,
+                       ref=D.ref_pwl(T_REF0, ncyc, lambda k: R1_DELAY if k >= 1 else 0.0),
+                       controls=controls(), tstop=tstop, saves=SAVES, vctrl_hold=vctrl, ic=ic,
+                       title=title, extra=[".save " + " ".join(SAVES),
+                                           # damped trapezoidal rule, as in the band bench
+                                           ".options xmu=0.45"])
+    if "Vdd vdd 0 {vdd}\n" not in text:
+        raise spice.SpiceError("benches/deck.py no longer writes 'Vdd vdd 0 {vdd}'")
+    return text.replace("Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 {supply}\n", 1)
+
+
+def circuit_only(text: str) -> str:
+    """A deck without its analysis and its .save (the DC continuation keeps every node)."""
+    i = text.find("\n.tran ")
+    if i < 0:
+        raise spice.SpiceError("no .tran line in the deck")
+    return "".join(line for line in text[:i + 1].splitlines(keepends=True)
+                   if not line.startswith(".save "))
+
+
+def start_states(corner: str, rundir: Path, band: int, vctrl: float, temp: float,
+                 vdd: float) -> dict[str, dict]:
+    """DC states at the trough, nominal and crest supply (the line in reset, vctrl held)."""
+    text = circuit_only(whole_deck(corner, rundir, band, vctrl, 1, 1e-9, "{vdd}", None, "start"))
+    levels = [vdd - RIPPLE / 2, vdd, vdd + RIPPLE / 2]
+    states = continuation_ic(text, rundir, temp, "vdd", levels)
+    # the held vctrl, the reference and the controls come from their own sources
+    keep = lambda s: {k: v for k, v in s.items() if k != "vctrl"}  # noqa: E731
+    return {"trough": keep(states[0]), "nominal": keep(states[1]), "crest": keep(states[2])}
+
+
+def run(corner: str, rundir: Path, band: int, vctrl: float, ncyc: int, supply: str, ic: dict,
+        name: str) -> dict:
+    tstop = T_REF0 + ncyc * TREF + R1_DELAY + T_TAIL
+    text = whole_deck(corner, rundir, band, vctrl, ncyc + 1, tstop, supply, ic,
+                      f"supply bench {name}: N = {N}, band {band}, vctrl held at {vctrl:.6f} V, "
+                      f"vdd {supply}")
+    return spice.run(text.replace("write run.raw", f"write {name}.raw"), rundir, name=name,
+                     tstop=tstop)
+
+
+def edges(d: dict, vdd: float) -> dict:
+    """Reference (ref_in, kit buffer output), mux-input and output edges of one run."""
+    t = d["time"]
+    vreg = float(np.median(d["v(vreg)"][t > T_REF0]))
+    h = 0.1 * vreg
+    ref = E.crossings(t, d["v(ref_in)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    mux_ref = E.crossings(t, d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=h)
+    fb = E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=h)
+    s1_dn = E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h)
+    # out is taken at half the supply it runs from, ripple and all
+    out = E.crossings(t, d["v(out)"] - d["v(vdd)"] / 2, 0.0, "rise", hysteresis=0.1 * vdd)
+    ref, mux_ref = ref[ref > T_REF0 + TREF / 2], mux_ref[mux_ref > T_REF0 + TREF / 2]
+    return {"ref": ref, "mux_ref": mux_ref, "fb": fb, "s1_dn": s1_dn, "out": out}
+
+
+def free_error(d: dict, vdd: float) -> float:
+    """The line's error estimated from its free-running period before the first slot opens:
+    N / f - T_ref. It reads a few ps above the injected line's error, but it can be read at any
+    error, also outside the capture range."""
+    t = d["time"]
+    e = edges(d, vdd)
+    sel = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    first_slot = sel[0] if sel.size else t[-1]
+    fb = e["fb"]
+    f = E.frequency(fb[(fb > T_FREE) & (fb < first_slot - TREF / N)])
+    return N / f - TREF
+
+
+def latency(d: dict, vdd: float) -> float:
+    """Reference edge at ref_in to the injected rising edge of out, median over the cycles."""
+    e = edges(d, vdd)
+    inj = W.injected_edges(e["out"], e["s1_dn"], e["mux_ref"])
+    k = min(inj.size, e["ref"].size)
+    return float(np.median(inj[:k] - e["ref"][:k]))
+
+
+def window_figures(d: dict, vdd: float, lat: float) -> dict:
+    """Edge errors of the cycles [r2, r3) and [r3, r4), vreg's mean over them and the line error
+    at r3 and r4 (both after an ordinary injection)."""
+    e = edges(d, vdd)
+    ref = e["ref"][1:WINDOW_CYCLES]
+    mux = e["mux_ref"][2:WINDOW_CYCLES]
+    if ref.size < WINDOW_CYCLES - 1 or mux.size < WINDOW_CYCLES - 2:
+        raise MeasureError(f"{e['ref'].size} reference edges after r0; {WINDOW_CYCLES} are needed")
+    grid = C.grid_errors(e["out"], ref, N, lat, t_ref=TREF)
+    if grid.shape[0] < WINDOW_CYCLES - 2:
+        raise MeasureError(f"{grid.shape[0]} whole reference cycles; {WINDOW_CYCLES - 2} are needed")
+    return {"grid": grid, "vreg": mean_between(d["time"], d["v(vreg)"], ref[0], ref[-1]),
+            "error": float(np.mean(C.detector_errors(e["fb"], mux)))}
+
+
+def windows(corner: str, rundir: Path, band: int, v0: float, ic: dict, vdd: float) -> tuple:
+    """Crest and trough windows at the held vctrl whose mean line error over both is within
+    ERROR_TOL (secant steps; a first step on the free-running error when the line starts outside
+    the capture range). Returns vctrl, the latency and each window's figures."""
+    history: list[tuple[float, float]] = []
+    v = v0
+    for k in range(SEARCH_ROUNDS):
+        d = {"crest": run(corner, rundir, band, v, WINDOW_CYCLES, f"{{vdd+{RIPPLE / 2:.4f}}}",
+                          ic["crest"], f"crest{k}")}
+        free = free_error(d["crest"], vdd)
+        if abs(free) > CAPTURE:
+            # outside the capture range the injected error means nothing: step on the free line's
+            print(f"# round {k}: vctrl {v * 1e3:.4f} mV, free-running error {free * 1e12:+.2f} ps")
+            v = v - free / SLOPE_GUESS
+            continue
+        d["trough"] = run(corner, rundir, band, v, WINDOW_CYCLES, f"{{vdd-{RIPPLE / 2:.4f}}}",
+                          ic["trough"], f"trough{k}")
+        lat = latency(d["crest"], vdd)
+        win = {side: window_figures(d[side], vdd, lat) for side in d}
+        err = (win["crest"]["error"] + win["trough"]["error"]) / 2
+        history.append((v, err))
+        print(f"# round {k}: vctrl {v * 1e3:.4f} mV, line error {err * 1e12:+.2f} ps "
+              f"(crest {win['crest']['error'] * 1e12:+.2f}, trough {win['trough']['error'] * 1e12:+.2f}, "
+              f"free-running {free * 1e12:+.2f} ps)")
+        if abs(err) <= ERROR_TOL:
+            return v, lat, win
+        if len(history) == 1:
+            slope = SLOPE_GUESS
+        else:
+            (va, ea), (vb, eb) = history[-2], history[-1]
+            slope = (eb - ea) / (vb - va)
+            if not slope < 0:
+                raise MeasureError(f"the line error does not fall as vctrl rises: {history}")
+        v = v - err / slope
+    raise MeasureError(f"no held vctrl within {ERROR_TOL * 1e12:.1f} ps after {SEARCH_ROUNDS} rounds: "
+                       + ", ".join(f"{a * 1e3:.4f} mV {b * 1e12:+.2f} ps" for a, b in history))
+
+
+def setup(args) -> tuple:
+    cv = spice.corner_values(args.corner)
+    corner, vdd, temp = cv["corner"], cv["vdd"], cv["temp"]
+    rundir = (Path(args.rundir) if args.rundir else Path(os.environ["SIGNOFF_DIR"])
+              if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "supply" /
+              (f"{corner}_whole" if args.whole else corner))
+    rundir = rundir.resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    if corner not in PRESET:
+        raise MeasureError(f"no preset band code for corner {corner}")
+    band, v0 = PRESET[corner]
+    v0 = float(args.vctrl) if args.vctrl else v0
+    print(f"# supply bench, corner {corner} (vdd {vdd} V, {temp:g} C), transistors: whole MDLL deck, "
+          f"pump off, vctrl held, injection on; N = {N}, band {band}; {RIPPLE * 1e3:g} mV pk-pk, "
+          f"{F_RIPPLE / 1e6:g} MHz on vdd")
+    return corner, vdd, temp, rundir, band, v0
+
+
+def windowed(args) -> int:
+    t0 = time.time()
+    try:
+        corner, vdd, temp, rundir, band, v0 = setup(args)
+        ic = start_states(corner, rundir, band, v0, temp, vdd)
+        v, lat, win = windows(corner, rundir, band, v0, ic, vdd)
+        dj = C.dj_pp_ps(win["crest"]["grid"], win["trough"]["grid"])
+        psrr = ripple_rejection_db(RIPPLE, win["crest"]["vreg"] - win["trough"]["vreg"])
+    except (spice.SpiceError, MeasureError) as exc:
+        print(f"# FAILED: {exc}", file=sys.stderr)
+        print(f"wall_s = {time.time() - t0:.1f}")
+        return 1
+    print(f"vctrl_held_mv = {v * 1e3:.4f}")
+    print(f"latency_ps = {lat * 1e12:.2f}")
+    for side in ("crest", "trough"):
+        w = win[side]
+        print(f"# {side}: vreg {w['vreg'] * 1e3:.4f} mV, line error {w['error'] * 1e12:+.2f} ps, "
+              f"edge errors {w['grid'].min() * 1e12:+.2f} to {w['grid'].max() * 1e12:+.2f} ps")
+        print(f"{side}_vreg_mv = {w['vreg'] * 1e3:.4f}")
+        print(f"{side}_dj_pp_ps = {C.dj_pp_ps(w['grid']):.3f}")
+        # quasi-static: the two cycles of a window must repeat
+        print(f"{side}_cycle_repeat_ps = {C.paired_difference_ps(w['grid'][-1], w['grid'][0]):.3f}")
+    # the ripple's own share: each edge's error at the crest against the same edge at the trough
+    print(f"ripple_dj_ps = {C.paired_difference_ps(win['crest']['grid'], win['trough']['grid']):.3f}")
+    print(f"dj_pp_ps = {dj:.3f}")
+    print(f"psrr_db = {psrr:.2f}")
+    print(f"wall_s = {time.time() - t0:.1f}")
+    return 0
+
+
+def whole(args) -> int:
+    t0 = time.time()
+    try:
+        corner, vdd, temp, rundir, band, v0 = setup(args)
+        ic = start_states(corner, rundir, band, v0, temp, vdd)
+        v, lat, _ = windows(corner, rundir, band, v0, ic, vdd)
+        ncyc = int(WHOLE / TREF)
+        supply = f"sin({{vdd}} {RIPPLE / 2} {F_RIPPLE:g} {T_REF0} 0 0)"
+        d = run(corner, rundir, band, v, ncyc, supply, ic["nominal"], "whole")
+        e = edges(d, vdd)
+        # from r2 on, as in the windows
+        grid = C.grid_errors(e["out"], e["ref"][1:], N, lat, t_ref=TREF)
+        dj = C.dj_pp_ps(grid)
+        t = d["time"]
+        keep = t > T_REF0
+        psrr = tone_rejection_db(t[keep], d["v(vdd)"][keep], d["v(vreg)"][keep], F_RIPPLE)
+    except (spice.SpiceError, MeasureError) as exc:
+        print(f"# FAILED: {exc}", file=sys.stderr)
+        print(f"wall_s = {time.time() - t0:.1f}")
+        return 1
+    print(f"vctrl_held_mv = {v * 1e3:.4f}")
+    print(f"latency_ps = {lat * 1e12:.2f}")
+    print(f"cycles = {grid.shape[0]}")
+    print(f"whole_dj_pp_ps = {dj:.3f}")
+    print(f"whole_psrr_db = {psrr:.2f}")
+    print(f"wall_s = {time.time() - t0:.1f}")
+    (rundir / "whole.json").write_text(json.dumps({"corner": corner, "vctrl": v, "latency": lat,
+                                                   "dj_pp_ps": dj, "psrr_db": psrr,
+                                                   "grid_ps": (grid * 1e12).tolist()}))
+    return 0
+
+
+def main() -> int:
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--rundir", default=None)
+    p.add_argument("--vctrl", default=None, help="first guess of the held vctrl (V)")
+    p.add_argument("--whole", action="store_true", help="the whole 1.2 us run instead of windows")
+    args = p.parse_args()
+    return whole(args) if args.whole else windowed(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -552,3 +552,16 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   (xmu = 0.4 stopped sooner, 6 ps at once), and ran through with 3 ps. A transient that stops this
   way is run once more at three quarters of its step.
 - Run: `python3 benches/band.py --corner ff --temp -40`.
+
+### Supply bench: the cycle after the aligning stall is not the steady one
+- What: the first form of the supply bench counted the cycles [r1, r2) and [r2, r3) of each window
+  (tt, band 5, held vctrl 413.27 mV): every edge of the first cycle sat about 3.5 ps later than the
+  same edge of the second, so the two cycles did not repeat, and the held vctrl, zeroed on the error
+  at r2, carried the same bias.
+- Cause: r1 aligns the line by a late-reference stall (the first slot opens before r1 at any line
+  phase), and the first period after a stall runs about 3.5 ps longer than after an ordinary
+  injection.
+- Fix: the windows count [r2, r3) and [r3, r4), and the held vctrl zeroes the mean of the errors at
+  r3 and r4 over the crest and trough windows, so the search runs on the windows themselves; each
+  window prints how well its two cycles repeat (crest_cycle_repeat_ps, trough_cycle_repeat_ps).
+- Run: `python3 benches/supply.py --corner tt` (first form: dj_pp_ps 6.117, psrr_db 63.69).
