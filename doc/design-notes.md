@@ -852,3 +852,16 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
 - Fix: the start state is the first point of the transistor deck's own transient, whose operating
   point holds the `.ic` nodes (deck.operating_point).
 - Run: `python3 benches/loop.py --corner tt` (its settling run, then the fixed one).
+
+### Supply bench: the cycle after the aligning stall is not the steady one
+- What: the first form of the supply bench counted the cycles [r1, r2) and [r2, r3) of each window
+  (tt, band 5, held vctrl 413.27 mV): every edge of the first cycle sat about 3.5 ps later than the
+  same edge of the second, so the two cycles did not repeat, and the held vctrl, zeroed on the error
+  at r2, carried the same bias.
+- Cause: r1 aligns the line by a late-reference stall (the first slot opens before r1 at any line
+  phase), and the first period after a stall runs about 3.5 ps longer than after an ordinary
+  injection.
+- Fix: the windows count [r2, r3) and [r3, r4), and the held vctrl zeroes the mean of the errors at
+  r3 and r4 over the crest and trough windows, so the search runs on the windows themselves; each
+  window prints how well its two cycles repeat (crest_cycle_repeat_ps, trough_cycle_repeat_ps).
+- Run: `python3 benches/supply.py --corner tt` (first form: dj_pp_ps 6.117, psrr_db 63.69).
