@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Detector-and-pump bench: pfd, pump, loop_filter, bias and the ring's mux stage over fixed
-mismatch seeds, at one corner.
-
-    python3 benches/pfdcp.py [--corner tt] [--seeds 20] [--rundir DIR]
-"""
+mismatch seeds, at one corner."""
 from __future__ import annotations
 
 import argparse
@@ -376,7 +373,8 @@ def sources(n_cycles: int, timing: Timing, offset0: float, code0: int) -> dict[s
     return out
 
 
-def control(steps: list[Step], vdd: float, preamble: list[str], shift: float) -> list[str]:
+def control(steps: list[Step], vdd: float, preamble: list[str], shift: float,
+            uic: bool = False) -> list[str]:
     """The deck's control lines: run cycle by cycle, pausing after each one's decisions to set
     the next cycle's offset and code from what the cycles so far have measured."""
     lines = ["set filetype=binary", *SIM_OPTIONS, f"let vhalf = {vdd / 2}",
@@ -388,7 +386,7 @@ def control(steps: list[Step], vdd: float, preamble: list[str], shift: float) ->
     lines += preamble
     if last > 0:
         lines.append(f"stop when time > {pause_time(0):.9e}")
-    lines.append(f"tran 1p {tstop_of(len(steps)):.9e} 0 {TSTEP_MAX}")
+    lines.append(f"tran 1p {tstop_of(len(steps)):.9e} 0 {TSTEP_MAX}" + (" uic" if uic else ""))
     for k, step in enumerate(steps):
         tr = ref_time(k)
         if k > 0:
@@ -449,7 +447,8 @@ SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(bb)", "v(early)", "v(l
 
 def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: Timing,
          band: int, wide: int = 0, nodeset: dict[str, float] | None = None,
-         op_only: bool = False, preamble: list[str] | None = None, shift: float = 0.0) -> str:
+         op_only: bool = False, preamble: list[str] | None = None, shift: float = 0.0,
+         temp: float | None = None, ic: dict[str, float] | None = None) -> str:
     """A pass deck; with op_only, a deck that writes its operating point."""
     rundir.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells([GATE, CLOCK, DRIVER], rundir)
@@ -466,7 +465,7 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
     nets.update({f"trim{b}": f"trim{b}" for b in range(TRIM_BITS)})
     gain = " ".join("hi" if (GAIN >> k) & 1 else "lo" for k in range(3))
     lines = [f"* pfdcp bench, corner {bench.corner}, seed {bench.seed}, {len(steps)} cycles",
-             spice.header_text(bench.corner), f".include {netlist}", kit,
+             spice.header_text(bench.corner, temp=temp), f".include {netlist}", kit,
              f".param vline={VCTRL}", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
              "Vline vline 0 {vline}", f"Vreg vreg 0 {VCTRL}", f"Vhold vctrl 0 {VCTRL}",
              "Vhisrc hisrc 0 0", f"Xhi 0 vdrv hisrc hi {GATE}",
@@ -492,6 +491,7 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
               "early", "late", "ref_ok", "hi", "lo"] + [f"trim{b}" for b in range(TRIM_BITS)]:
         lines.append(f"Cw_{n} {n} 0 {{1f*wire*cscale}}")
     lines += [f".nodeset v({k})={v:.6f}" for k, v in (nodeset or {}).items()]
+    lines += [f".ic v({k})={v:.6f}" for k, v in (ic or {}).items()]
     if op_only:
         lines += [".control", "set filetype=binary", "option abstol=1e-11", "op",
                   "write op.raw all", ".endc", ".end"]
@@ -501,23 +501,29 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
     if bench.has_trim_nodes:
         saves += ["v(xpfd.ref_r)", "v(xpfd.ref_t)"]
     lines.append(".save " + " ".join(saves))
-    lines += [".control", *control(steps, vdd, preamble or [], shift), "write run.raw " + " ".join(saves),
-              ".endc", ".end"]
+    lines += [".control", *control(steps, vdd, preamble or [], shift, ic is not None),
+              "write run.raw " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def operating_point(bench: Bench, rundir: Path, netlist: Path, band: int,
-                    nodeset: dict[str, float] | None = None) -> dict[str, float]:
-    """Node voltages at the bench's operating point: a starting guess for every pass. From a
+                    nodeset: dict[str, float] | None = None,
+                    temp: float | None = None) -> tuple[dict[str, float], float]:
+    """Node voltages at the bench's operating point, and the current into vctrl there (its
+    leakage). From a
     starting guess, Newton's method alone must converge (gmin and source stepping, which take
     minutes to fail here, are left out)."""
-    text = deck(bench, rundir, netlist, [Step("0")], Timing(), band, nodeset=nodeset, op_only=True)
+    text = deck(bench, rundir, netlist, [Step("0")], Timing(), band, nodeset=nodeset, op_only=True,
+                temp=temp)
     if nodeset is not None:
         text = text.replace(".control\n", ".option gminsteps=0 srcsteps=0\n.control\n", 1)
     spice.run(text, rundir, name="op", expect_raw=False)
     d = spice.read_raw(rundir / "op.raw")
-    return {k[2:-1]: float(v[0]) for k, v in d.items()
-            if k.startswith("v(") and "#" not in k and "%" not in k}
+    out = {k[2:-1]: float(v[0]) for k, v in d.items()
+           if k.startswith("v(") and "#" not in k and "%" not in k}
+    if "i(vhold)" not in d and "vhold#branch" not in d:
+        raise spice.SpiceError(f"{rundir / 'op.raw'} holds no current of vhold")
+    return out, float(d.get("i(vhold)", d.get("vhold#branch"))[0])
 
 
 def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
@@ -553,7 +559,6 @@ def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
 # programs
 
 SLOPE_GUESS = 40e-6    # C/s: the pump's charge per cycle against the offset (Icp about 41 uA)
-NULL_GUESS = -10e-12
 BISECT = {"bb": (-12e-12, 12e-12), "early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
 BISECT_WIDE = {"early": (-75e-12, -15e-12), "late": (15e-12, 75e-12)}
 # single-bit codes: the trim's code-to-delay table is their sum (the bank's bits are separate)
@@ -603,7 +608,8 @@ def seed_program(nominal: "NominalResult", n_bisect: int) -> tuple[list[Step], l
     lo, hi = nominal.thr - nominal.bracket, nominal.thr + nominal.bracket
     pre = [f"let slope = {nominal.slope}", f"let step = {nominal.step}",
            f"let lo_bb = {lo}", f"let hi_bb = {hi}"]
-    steps = [Step(f"{nominal.null0}", "0", newton_lines(0, "n1")),
+    start = nominal.null0 if math.isfinite(nominal.null0) else nominal.thr
+    steps = [Step(f"{start}", "0", newton_lines(0, "n1")),
              Step("n1", "0",
                   ["let dd = d1 - d0", "if abs(dd) > 1e-12", "let s1 = (q1 - q0) / dd",
                    f"if s1 > {0.5 * nominal.slope}", f"if s1 < {2 * nominal.slope}",
@@ -648,7 +654,8 @@ def logged_cycles(rundir: Path, n: int) -> np.ndarray:
     return np.array([out[k] for k in range(n)])
 
 
-def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: float) -> PassData:
+def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: float,
+            leak: float) -> PassData:
     t = d["time"]
     starts = np.array([ref_time(k) for k in range(n)])
     p, m = bench.mux_out
@@ -667,7 +674,6 @@ def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: f
         if bad.size and fault is None:
             fault = (f"{name} pulsed {count[bad[0]]} times in cycle {bad[0]} (cycles "
                      f"{bad.tolist()} of {n} miss)")
-    leak = float(d["i(vhold)"][0])
     charge = P.charges(t, d["i(vhold)"], bounds) + leak * (TREF - CYCLE)
     delay = None
     if "v(xpfd.ref_r)" in d:
@@ -736,10 +742,15 @@ def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float
 def nominal_result(p: PassData) -> NominalResult:
     """The first cycle settles the bench (its edges differ from the later cycles' by up to a few
     ps at the arbiters), so thresholds leave it out."""
-    if p.fault:
-        raise MeasureError(f"detector fault without mismatch: {p.fault}")
     shift = float(np.median(p.edges.offset - p.drive))
-    null0, slope = null_at_code0(p)
+    try:
+        if p.fault:
+            raise MeasureError(f"detector fault without mismatch: {p.fault}")
+        null0, slope = null_at_code0(p)
+    except MeasureError as exc:
+        # the seeds' searches then start from the threshold; their nulls are judged on their own
+        print(f"# nominal pump null not measured: {exc}")
+        null0, slope = float("nan"), SLOPE_GUESS
     x = p.edges.offset[1:]
     lo, hi = P.threshold(x, p.bb[1:], rising=True)
     weights = None
@@ -756,7 +767,7 @@ def nominal_result(p: PassData) -> NominalResult:
         # the null moves more than the trim's delay at half swing: scale by the large code
         # whose cycle lies nearest its null
         big = [k for k in range(len(p.code)) if abs(int(p.code[k])) >= 8]
-        if big:
+        if big and math.isfinite(null0):
             k = min(big, key=lambda k: abs(p.charge[k]))
             c = int(p.code[k])
             scale = float((p.edges.offset[k] - p.charge[k] / slope - null0) /
@@ -799,7 +810,10 @@ def seed_result(seed: int, p: PassData, nominal: NominalResult) -> SeedResult:
     branch = float(np.mean(p.edges.branch[1:]))
     if p.fault:
         return SeedResult(seed, (lo, hi), branch, fault=p.fault)
-    null0, slope = null_at_code0(p, nominal.slope)
+    try:
+        null0, slope = null_at_code0(p, nominal.slope)
+    except MeasureError as exc:
+        return SeedResult(seed, (lo, hi), branch, fault=f"pump null not measured: {exc}")
     measured: dict[int, list[float]] = {}
     for k in range(len(p.code)):
         c = int(p.code[k])
@@ -843,7 +857,7 @@ def seed_line(r: SeedResult) -> str:
 
 
 def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, rundir: Path,
-                         band: int, nominal: dict[str, float]) -> dict[str, float]:
+                         band: int, nominal: dict[str, float]) -> tuple[dict[str, float], float]:
     """The seed's operating point, reached from the nominal one in steps of its mismatch, each
     from the one before: in halves, else in quarters. (A direct step that fails costs minutes in
     ngspice's own fallbacks; two steps that converge cost under a second.)"""
@@ -854,8 +868,9 @@ def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, r
             for scale in scales:
                 part = make_bench(corner, seed, avt, only, scale)
                 folder = rundir / f"op_{scale:g}"
-                op = operating_point(part, folder, write_netlist(part, folder), band, nodeset=op)
-            return op
+                op, leak = operating_point(part, folder, write_netlist(part, folder), band,
+                                           nodeset=op)
+            return op, leak
         except spice.SpiceError as exc:
             last = exc
     raise spice.SpiceError(f"seed {seed}: no operating point in quarter steps of mismatch: {last}")
@@ -870,13 +885,21 @@ def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], 
     rundir = base / (name or f"seed{seed:02d}")
     netlist = write_netlist(bench, rundir)
     if nodeset is None:
-        op = operating_point(bench, rundir / "op", netlist, band)
+        # from scratch at 25 C, then from there at the corner's temperature: at ff, -40 C, every
+        # stepping of ngspice's fails from scratch (the node voltages turn to nan)
+        op, leak = operating_point(bench, rundir / "op_25c", netlist, band, temp=25)
+        if spice.corner_values(corner)["temp"] != 25:
+            op, leak = operating_point(bench, rundir / "op", netlist, band, nodeset=op)
     else:
-        op = seed_operating_point(corner, seed, avt, only, rundir, band, nodeset)
-    text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, nodeset=op, preamble=pre,
-                shift=shift)
+        op, leak = seed_operating_point(corner, seed, avt, only, rundir, band, nodeset)
+    # The transient starts from that operating point as it is (uic): its own operating point,
+    # found again from the same start, failed at ff (nan) where the plain one had converged.
+    # The devices' internal nodes start at 0 and settle within the first cycle, which no
+    # threshold uses.
+    text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, preamble=pre,
+                shift=shift, ic=op)
     d = run_pass(text, rundir, len(steps))
-    return bench, analyse(d, rundir, bench, len(steps), vdd), op
+    return bench, analyse(d, rundir, bench, len(steps), vdd, leak), op
 
 
 def main() -> int:
@@ -925,10 +948,12 @@ def main() -> int:
             f"; the pump null moves {nom.null_scale:.2f} times as far")
     branch0 = float(np.mean(p0.edges.branch[1:]))
     print(f"nominal_thr_ps = {nom.thr * ps:.3f}")
-    print(f"nominal_null_ps = {nom.null0 * ps:.3f}")
+    if math.isfinite(nom.null0):
+        print(f"nominal_null_ps = {nom.null0 * ps:.3f}")
     print(f"nominal_branch_ps = {branch0 * ps:.3f}")
     print(f"nominal_spe_trim_ps = {(branch0 - nom.thr) * ps:.3f}")
-    print(f"nominal_spe_untrim_ps = {(branch0 - nom.null0) * ps:.3f}")
+    if math.isfinite(nom.null0):
+        print(f"nominal_spe_untrim_ps = {(branch0 - nom.null0) * ps:.3f}")
     print(f"trim_step_mean_ps = {nom.step * ps:.3f}")
     for tag, n in (("", nom), ("_wide", wide_nom)):
         if n is None or n.early is None:
@@ -970,16 +995,22 @@ def main() -> int:
           f"{s_branch} ({branch * ps:+.2f} ps)")
     print(f"thr_spread_ps = {abs(thr) * ps:.3f}")
     print(f"branch_worst_ps = {abs(branch) * ps:.3f}")
+    arb, s_arb = P.worst([r.branch - 0.5 * sum(r.thr) for r in results], labels)
+    # the error that the trim leaves from the arbiter and the mux alone (quantisation and leakage
+    # aside), over every seed, also those whose detector or pump fails
+    print(f"spe_arbiter_mux_ps = {abs(arb) * ps:.3f}")
+    print(f"# worst seed for the arbiter and mux terms: {s_arb} ({arb * ps:+.2f} ps)")
     faults = [r.seed for r in results if r.fault]
     good = [r for r in results if not r.fault]
-    print(f"detector_fault_seeds = {len(faults)}")
+    print(f"failed_seeds = {len(faults)}")
     if good:
         glabels = [r.seed for r in good]
         trim, s_trim = P.worst([r.spe_trim for r in good], glabels)
         untrim, s_untrim = P.worst([r.spe_untrim for r in good], glabels)
         if faults:
             # a seed whose detector fails has no static error at all, so the rows get no figure
-            print(f"# the detector fails at seeds {faults}: no static phase error is given. Over "
+            print(f"# the detector or the pump null fails at seeds {faults}: no static phase error "
+                  f"is given. Over "
                   f"the {len(good)} seeds that work: after trim {abs(trim) * ps:.2f} ps (seed "
                   f"{s_trim}), untrimmed {abs(untrim) * ps:.2f} ps (seed {s_untrim})")
         else:
