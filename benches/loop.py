@@ -207,6 +207,8 @@ class Held:
     spe: float             # injected period at r2 - mean of the N - 1 before it (s, signed)
     period: float          # mean line period in that cycle, injected one left out
     gate_diff: float       # t(g_fb) - t(g_ref) at r2: the arbiter's own inputs (s)
+    up: float              # up's and dn's high time around r2 (s)
+    dn: float
 
 
 HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.15e-9
@@ -224,7 +226,7 @@ def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic:
                 "cp_en": D.level_pwl([(T_REF0 + TREF / 2, 1)])}
     controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
     saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)",
-             "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)"]
+             "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)", "v(xdut.up)", "v(xdut.dn)"]
     return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
                        ref=D.ref_pwl(T_REF0, 4), controls=controls, tstop=HELD_TSTOP, saves=saves,
                        vctrl_hold=vctrl, ic=ic,
@@ -251,7 +253,14 @@ def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
         if x.size != 1:
             raise MeasureError(f"held run: {x.size} rising edges of {node} at r2, not one")
         gates.append(x[0])
+    pulses = []
+    for node in ("v(xdut.up)", "v(xdut.dn)"):
+        w0, w1 = r[1] - TREF / 4, r[1] + TREF / 4
+        inside = (t >= w0) & (t <= w1)
+        pulses.append((w1 - w0) * L.mean_between(t, (d[node] > vdd / 2).astype(float), w0, w1)
+                      if np.any(inside) else 0.0)
     return Held(vctrl=vctrl, trim=trim, gate_diff=float(gates[0] - gates[1]),
+                up=float(pulses[0]), dn=float(pulses[1]),
                 charge=float(L.charge_per_cycle(t, d["i(vhold)"], r[1:], TREF)[0]),
                 error=float(C.detector_errors(fb, r[1:])[0]),
                 bb=int(C.high_in_windows(t, d["v(bb)"], r[1:] - 0.2e-9, r[1:] + 1.2e-9, vdd / 2)[0]),
@@ -293,7 +302,8 @@ class HeldSearch:
         for h in got:
             print(f"# held round {k}: vctrl {h.vctrl*1e3:.4f} mV, trim {h.trim:+d}: net charge "
                   f"{h.charge*1e15:+.4f} fC, detector error {h.error*1e12:+.3f} ps, bb {h.bb}, "
-                  f"signed spe {h.spe*1e12:+.3f} ps, period {h.period*1e12:.3f} ps")
+                  f"signed spe {h.spe*1e12:+.3f} ps, period {h.period*1e12:.3f} ps, up {h.up*1e12:.0f} ps, "
+                  f"dn {h.dn*1e12:.0f} ps")
         self.runs += got
         return got
 
@@ -323,7 +333,10 @@ def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, float]:
     while True:
         (a, b) = sorted(got, key=lambda h: h.vctrl)
         if b.charge >= a.charge:
-            raise MeasureError("held runs: the net charge does not fall with vctrl")
+            raise MeasureError(
+                "held runs: the net charge does not fall with vctrl ("
+                + ", ".join(f"{h.charge*1e15:+.3f} fC with up {h.up*1e12:.0f} ps and dn "
+                            f"{h.dn*1e12:.0f} ps at {h.vctrl*1e3:.3f} mV" for h in (a, b)) + ")")
         slope = (b.charge - a.charge) / (b.vctrl - a.vctrl)
         v0 = a.vctrl - a.charge / slope
         if not 0.30 <= v0 <= 0.55:
@@ -792,6 +805,33 @@ def main() -> int:
     return 0
 
 
+def transistor_part(corner: str, base: Path, band: int, ic: dict, vdd: float, jobs: int,
+                    guess: float):
+    # held runs: the trim-0 lock, then the code where the sign search on bb ends
+    s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
+    v0, slope_q, bound = find_trim0_lock(s, guess)
+    t0 = s.trim0()
+    spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
+    e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
+    print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
+          f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
+    trim = find_trim(s, v0, slope_q)
+    print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
+          f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
+          + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
+    print(f"trim_code = {trim['trim']}")
+    v_lock = trim["v_lock"]
+    print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
+    print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
+
+    # the transistor run from lock; beside it the model's block runs at the lock point
+    with ThreadPoolExecutor(1) as ex:
+        closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
+        model, why = model_fit(corner, base, band, v_lock)
+        closed = closed_job.result()
+    return trim, v_lock, spe_untrim, closed, model, why
+
+
 def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | None) -> None:
     ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
     vc = ic["xdut.vc_preset"]
@@ -825,28 +865,13 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         settle_job = settle_pool.submit(settle_run, corner, base / "settle", band, TRIM, ic, vdd,
                                         files, params)
 
-        # held runs: the trim-0 lock, then the code where the sign search on bb ends
-        s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
-        v0, slope_q, bound = find_trim0_lock(s, guess)
-        t0 = s.trim0()
-        spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
-        e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
-        print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
-              f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
-        trim = find_trim(s, v0, slope_q)
-        print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
-              f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
-              + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
-        print(f"trim_code = {trim['trim']}")
-        v_lock = trim["v_lock"]
-        print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
-        print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
-
-        # the transistor run from lock; beside it the model's block runs at the lock point
-        with ThreadPoolExecutor(1) as ex:
-            closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
-            model, why = model_fit(corner, base, band, v_lock)
-            closed = closed_job.result()
+        try:
+            trim, v_lock, spe_untrim, closed, model, why = transistor_part(
+                corner, base, band, ic, vdd, jobs, guess)
+        except (spice.SpiceError, MeasureError):
+            # the settling run's figures still count: print them, then fail
+            print_settle(settle_job.result(), band, vc, params)
+            raise
         settle = settle_job.result()
 
     fig = closed["fig"]
@@ -900,6 +925,15 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         print(f"# {why}")
         print(f"model_error_pct = {pct:.3f}")
 
+    print_settle(settle, band, vc, params)
+    st = settle["status"]
+    print("# both runs")
+    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
+    if plot_path:
+        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
+
+
+def print_settle(settle: dict, band: int, vc: float, params: list[str]) -> None:
     st = settle["status"]
     print("# settling run: analog/mdll.sp with the ring and counter behavioural (benches/behav/, "
           f"fitted at this corner and band), the other six blocks on transistors; band {band}, "
@@ -913,10 +947,6 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         print(f"settle_cycles = {settle['settled'] + 1}")
     print(f"settle_error_dev_ps = {st.error_dev_ps:.4f}")
     print(f"settle_vctrl_move_mv = {st.vctrl_move_mv:.4f}")
-    print("# both runs")
-    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
-    if plot_path:
-        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
 
 
 def settle_transistor(corner: str, base: Path, vdd: float) -> None:
