@@ -7,6 +7,7 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -82,15 +83,60 @@ KV_GUESS = 6.0         # 1/V, for the first held round's centre only
 BEHAV = ROOT / "benches" / "behav"
 
 
+# set once a deck of this corner had no operating point: later decks start from start_state
+_NO_COLD_OP = []
+
+
 def run(text: str, rundir: Path, tstop: float) -> dict:
-    """spice.run, and once more at TSTEP_FALLBACK when ngspice stopped with a collapsed step."""
+    """spice.run, with two fallbacks that the output states: a run that stopped with a collapsed
+    step runs again at TSTEP_FALLBACK, and a deck with no operating point starts (uic) from
+    start_state."""
+    if _NO_COLD_OP:
+        return spice.run(with_start(text, start_state(text, rundir / "start")), rundir, tstop=tstop)
     try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
-        if "timestep too small" not in str(exc).lower() or f".tran {TSTEP} " not in text:
+        msg = str(exc).lower()
+        if "operating point" in msg or _no_op(rundir):
+            print(f"# {rundir.name}: no operating point at the corner; this and later runs start "
+                  "from the state at 25 C (start_state)")
+            _NO_COLD_OP.append(rundir.name)
+            return spice.run(with_start(text, start_state(text, rundir / "start")), rundir,
+                             tstop=tstop)
+        if "timestep too small" not in msg or f".tran {TSTEP} " not in text:
             raise
         print(f"# {rundir.name}: stopped at {TSTEP} ({exc}); run again at {TSTEP_FALLBACK}")
         return spice.run(text.replace(f".tran {TSTEP} ", f".tran {TSTEP_FALLBACK} "), rundir, tstop=tstop)
+
+
+def _no_op(rundir: Path) -> bool:
+    log = Path(rundir) / "run.log"
+    return log.exists() and "operating point could not be simulated" in log.read_text()
+
+
+def start_state(text: str, rundir: Path) -> dict[str, float]:
+    """The deck's state at t = 0 (deck.operating_point), its .ic nodes held. At -40 C ngspice
+    finds no operating point of the whole deck (gmin and source stepping end in NaN), while the
+    same deck at 25 C has one; the state is then taken at 25 C, and the run at the corner's
+    temperature settles from it within a nanosecond, well before the first reference edge."""
+    if not _NO_COLD_OP:
+        try:
+            return D.operating_point(text, rundir)
+        except spice.SpiceError:
+            _NO_COLD_OP.append(rundir.name)
+    i = text.find("\n.tran ")
+    return D.operating_point(text[:i] + "\n.temp 25" + text[i:], rundir)
+
+
+def with_start(text: str, state: dict[str, float]) -> str:
+    """The deck started with uic from state; its own .ic values win."""
+    own = dict(re.findall(r"^\.ic v\(([^)]+)\)=(\S+)$", text, re.MULTILINE))
+    merged = {**{k: f"{v:.6g}" for k, v in state.items()}, **own}
+    body = re.sub(r"^\.ic .*\n", "", text, flags=re.MULTILINE)
+    i = body.find("\n.tran ")
+    j = body.find("\n", i + 1)
+    ics = "\n".join(f".ic v({k})={v}" for k, v in merged.items())
+    return body[:i] + "\n" + ics + body[i:j] + " uic" + body[j:]
 
 
 def ref_edges(d) -> np.ndarray:
@@ -718,7 +764,7 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
     on transistors, and the stand-ins' own nodes from their reset state."""
     if behavioural:
         tran = settle_deck(corner, rundir / "op", band, trim, ic, SETTLE_CYCLES, None, [])
-        op = D.operating_point(tran, rundir / "op")
+        op = start_state(tran, rundir / "op")
         start = {n: v for n, v in op.items() if not n.startswith(("xdut.xring.", "xdut.xcnt."))}
         start.update({n: (op[v] if isinstance(v, str) else v) for n, v in BEHAV_RESET.items()})
         text = settle_deck(corner, rundir, band, trim, start, SETTLE_CYCLES, behavioural, params,

@@ -517,3 +517,18 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
 - Fix: the start state is the first point of the transistor deck's own transient, whose operating
   point holds the `.ic` nodes (deck.operating_point).
 - Run: `python3 benches/loop.py --corner tt` (its settling run, then the fixed one).
+
+### Loop at ss: the detector's dn side never fires
+- What: at ss (band 5, N = 20) every held run gave a net charge of about +7 fC a cycle whatever
+  vctrl was (+6.98 fC at 444.42 mV with a detector error of +11.2 ps, +7.15 fC at 445.02 mV with
+  -2.4 ps), so no lock vctrl exists and the loop bench stops there. The settling run at ss shows
+  the same detector.
+- Cause: in the pfd's dn flip-flop, y is precharged only while fb_t is low and rst_dn is off. At ss
+  the fb window opens (opened rises, rst_dn falls) 115 ps after the reference-cycle's mark and
+  fb_t, the restored fb edge through the trim's twin, is low only from 137.5 to 211.9 ps: 74 ps, in
+  which the two series 2-fin PMOS do not lift dy past vdd/2 against its keeper. The dn flop takes
+  no edge; up (143 ps) is ended by the mid-count clear instead of the detector's reset.
+- Fix: none in the loop bench; the dn flop's precharge (or the window's timing) belongs to the pfd.
+  The held runs now print each run's up and dn pulse widths.
+- Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
+  of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
