@@ -7,6 +7,7 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -82,15 +83,60 @@ KV_GUESS = 6.0         # 1/V, for the first held round's centre only
 BEHAV = ROOT / "benches" / "behav"
 
 
+# set once a deck of this corner had no operating point: later decks start from start_state
+_NO_COLD_OP = []
+
+
 def run(text: str, rundir: Path, tstop: float) -> dict:
-    """spice.run, and once more at TSTEP_FALLBACK when ngspice stopped with a collapsed step."""
+    """spice.run, with two fallbacks that the output states: a run that stopped with a collapsed
+    step runs again at TSTEP_FALLBACK, and a deck with no operating point starts (uic) from
+    start_state."""
+    if _NO_COLD_OP:
+        return spice.run(with_start(text, start_state(text, rundir / "start")), rundir, tstop=tstop)
     try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
-        if "timestep too small" not in str(exc).lower() or f".tran {TSTEP} " not in text:
+        msg = str(exc).lower()
+        if "operating point" in msg or _no_op(rundir):
+            print(f"# {rundir.name}: no operating point at the corner; this and later runs start "
+                  "from the state at 25 C (start_state)")
+            _NO_COLD_OP.append(rundir.name)
+            return spice.run(with_start(text, start_state(text, rundir / "start")), rundir,
+                             tstop=tstop)
+        if "timestep too small" not in msg or f".tran {TSTEP} " not in text:
             raise
         print(f"# {rundir.name}: stopped at {TSTEP} ({exc}); run again at {TSTEP_FALLBACK}")
         return spice.run(text.replace(f".tran {TSTEP} ", f".tran {TSTEP_FALLBACK} "), rundir, tstop=tstop)
+
+
+def _no_op(rundir: Path) -> bool:
+    log = Path(rundir) / "run.log"
+    return log.exists() and "operating point could not be simulated" in log.read_text()
+
+
+def start_state(text: str, rundir: Path) -> dict[str, float]:
+    """The deck's state at t = 0 (deck.operating_point), its .ic nodes held. At -40 C ngspice
+    finds no operating point of the whole deck (gmin and source stepping end in NaN), while the
+    same deck at 25 C has one; the state is then taken at 25 C, and the run at the corner's
+    temperature settles from it within a nanosecond, well before the first reference edge."""
+    if not _NO_COLD_OP:
+        try:
+            return D.operating_point(text, rundir)
+        except spice.SpiceError:
+            _NO_COLD_OP.append(rundir.name)
+    i = text.find("\n.tran ")
+    return D.operating_point(text[:i] + "\n.temp 25" + text[i:], rundir)
+
+
+def with_start(text: str, state: dict[str, float]) -> str:
+    """The deck started with uic from state; its own .ic values win."""
+    own = dict(re.findall(r"^\.ic v\(([^)]+)\)=(\S+)$", text, re.MULTILINE))
+    merged = {**{k: f"{v:.6g}" for k, v in state.items()}, **own}
+    body = re.sub(r"^\.ic .*\n", "", text, flags=re.MULTILINE)
+    i = body.find("\n.tran ")
+    j = body.find("\n", i + 1)
+    ics = "\n".join(f".ic v({k})={v}" for k, v in merged.items())
+    return body[:i] + "\n" + ics + body[i:j] + " uic" + body[j:]
 
 
 def ref_edges(d) -> np.ndarray:
@@ -207,6 +253,8 @@ class Held:
     spe: float             # injected period at r2 - mean of the N - 1 before it (s, signed)
     period: float          # mean line period in that cycle, injected one left out
     gate_diff: float       # t(g_fb) - t(g_ref) at r2: the arbiter's own inputs (s)
+    up: float              # up's and dn's high time around r2 (s)
+    dn: float
 
 
 HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.15e-9
@@ -224,7 +272,7 @@ def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic:
                 "cp_en": D.level_pwl([(T_REF0 + TREF / 2, 1)])}
     controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
     saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)",
-             "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)"]
+             "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)", "v(xdut.up)", "v(xdut.dn)"]
     return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
                        ref=D.ref_pwl(T_REF0, 4), controls=controls, tstop=HELD_TSTOP, saves=saves,
                        vctrl_hold=vctrl, ic=ic,
@@ -251,7 +299,14 @@ def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
         if x.size != 1:
             raise MeasureError(f"held run: {x.size} rising edges of {node} at r2, not one")
         gates.append(x[0])
+    pulses = []
+    for node in ("v(xdut.up)", "v(xdut.dn)"):
+        w0, w1 = r[1] - TREF / 4, r[1] + TREF / 4
+        inside = (t >= w0) & (t <= w1)
+        pulses.append((w1 - w0) * L.mean_between(t, (d[node] > vdd / 2).astype(float), w0, w1)
+                      if np.any(inside) else 0.0)
     return Held(vctrl=vctrl, trim=trim, gate_diff=float(gates[0] - gates[1]),
+                up=float(pulses[0]), dn=float(pulses[1]),
                 charge=float(L.charge_per_cycle(t, d["i(vhold)"], r[1:], TREF)[0]),
                 error=float(C.detector_errors(fb, r[1:])[0]),
                 bb=int(C.high_in_windows(t, d["v(bb)"], r[1:] - 0.2e-9, r[1:] + 1.2e-9, vdd / 2)[0]),
@@ -293,7 +348,8 @@ class HeldSearch:
         for h in got:
             print(f"# held round {k}: vctrl {h.vctrl*1e3:.4f} mV, trim {h.trim:+d}: net charge "
                   f"{h.charge*1e15:+.4f} fC, detector error {h.error*1e12:+.3f} ps, bb {h.bb}, "
-                  f"signed spe {h.spe*1e12:+.3f} ps, period {h.period*1e12:.3f} ps")
+                  f"signed spe {h.spe*1e12:+.3f} ps, period {h.period*1e12:.3f} ps, up {h.up*1e12:.0f} ps, "
+                  f"dn {h.dn*1e12:.0f} ps")
         self.runs += got
         return got
 
@@ -323,7 +379,10 @@ def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, float]:
     while True:
         (a, b) = sorted(got, key=lambda h: h.vctrl)
         if b.charge >= a.charge:
-            raise MeasureError("held runs: the net charge does not fall with vctrl")
+            raise MeasureError(
+                "held runs: the net charge does not fall with vctrl ("
+                + ", ".join(f"{h.charge*1e15:+.3f} fC with up {h.up*1e12:.0f} ps and dn "
+                            f"{h.dn*1e12:.0f} ps at {h.vctrl*1e3:.3f} mV" for h in (a, b)) + ")")
         slope = (b.charge - a.charge) / (b.vctrl - a.vctrl)
         v0 = a.vctrl - a.charge / slope
         if not 0.30 <= v0 <= 0.55:
@@ -705,7 +764,7 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
     on transistors, and the stand-ins' own nodes from their reset state."""
     if behavioural:
         tran = settle_deck(corner, rundir / "op", band, trim, ic, SETTLE_CYCLES, None, [])
-        op = D.operating_point(tran, rundir / "op")
+        op = start_state(tran, rundir / "op")
         start = {n: v for n, v in op.items() if not n.startswith(("xdut.xring.", "xdut.xcnt."))}
         start.update({n: (op[v] if isinstance(v, str) else v) for n, v in BEHAV_RESET.items()})
         text = settle_deck(corner, rundir, band, trim, start, SETTLE_CYCLES, behavioural, params,
@@ -792,6 +851,33 @@ def main() -> int:
     return 0
 
 
+def transistor_part(corner: str, base: Path, band: int, ic: dict, vdd: float, jobs: int,
+                    guess: float):
+    # held runs: the trim-0 lock, then the code where the sign search on bb ends
+    s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
+    v0, slope_q, bound = find_trim0_lock(s, guess)
+    t0 = s.trim0()
+    spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
+    e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
+    print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
+          f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
+    trim = find_trim(s, v0, slope_q)
+    print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
+          f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
+          + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
+    print(f"trim_code = {trim['trim']}")
+    v_lock = trim["v_lock"]
+    print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
+    print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
+
+    # the transistor run from lock; beside it the model's block runs at the lock point
+    with ThreadPoolExecutor(1) as ex:
+        closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
+        model, why = model_fit(corner, base, band, v_lock)
+        closed = closed_job.result()
+    return trim, v_lock, spe_untrim, closed, model, why
+
+
 def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | None) -> None:
     ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
     vc = ic["xdut.vc_preset"]
@@ -825,28 +911,13 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         settle_job = settle_pool.submit(settle_run, corner, base / "settle", band, TRIM, ic, vdd,
                                         files, params)
 
-        # held runs: the trim-0 lock, then the code where the sign search on bb ends
-        s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
-        v0, slope_q, bound = find_trim0_lock(s, guess)
-        t0 = s.trim0()
-        spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
-        e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
-        print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
-              f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
-        trim = find_trim(s, v0, slope_q)
-        print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
-              f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
-              + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
-        print(f"trim_code = {trim['trim']}")
-        v_lock = trim["v_lock"]
-        print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
-        print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
-
-        # the transistor run from lock; beside it the model's block runs at the lock point
-        with ThreadPoolExecutor(1) as ex:
-            closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
-            model, why = model_fit(corner, base, band, v_lock)
-            closed = closed_job.result()
+        try:
+            trim, v_lock, spe_untrim, closed, model, why = transistor_part(
+                corner, base, band, ic, vdd, jobs, guess)
+        except (spice.SpiceError, MeasureError):
+            # the settling run's figures still count: print them, then fail
+            print_settle(settle_job.result(), band, vc, params)
+            raise
         settle = settle_job.result()
 
     fig = closed["fig"]
@@ -900,6 +971,15 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         print(f"# {why}")
         print(f"model_error_pct = {pct:.3f}")
 
+    print_settle(settle, band, vc, params)
+    st = settle["status"]
+    print("# both runs")
+    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
+    if plot_path:
+        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
+
+
+def print_settle(settle: dict, band: int, vc: float, params: list[str]) -> None:
     st = settle["status"]
     print("# settling run: analog/mdll.sp with the ring and counter behavioural (benches/behav/, "
           f"fitted at this corner and band), the other six blocks on transistors; band {band}, "
@@ -913,10 +993,6 @@ def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | No
         print(f"settle_cycles = {settle['settled'] + 1}")
     print(f"settle_error_dev_ps = {st.error_dev_ps:.4f}")
     print(f"settle_vctrl_move_mv = {st.vctrl_move_mv:.4f}")
-    print("# both runs")
-    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
-    if plot_path:
-        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
 
 
 def settle_transistor(corner: str, base: Path, vdd: float) -> None:
