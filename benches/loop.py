@@ -71,14 +71,13 @@ SETTLE_PUMP_AT = 4      # injection on at r0; the pump on at this cycle's mid-co
 SETTLE_CYCLES = 48      # bound on the settling run, in reference cycles
 
 # Starting points, per corner. BAND_GUESS starts the band search (the bench finds the code
-# itself); BAND_PRESET and TRIM_PRESET are the codes the bench found in its last run at that
-# corner, which the reference-loss run and `make settle` take as given.
-BAND_GUESS = {"tt": 7, "ss": 3, "ff": 11}
-BAND_PRESET = {"tt": 7}
-TRIM_PRESET = {"tt": 0}
-VC_PRESET = 0.44
+# itself); BAND_PRESET is the code that search found in the bench's last run at each corner, and
+# VCTRL_GUESS the trim-0 lock vctrl there, which the reference-loss run, the speed study and
+# `make settle` take as given.
+BAND_GUESS = {"tt": 7, "ss": 5, "ff": 12}
+BAND_PRESET = {"tt": 7, "ss": 5, "ff": 12}
 VCTRL_GUESS = {"tt": 0.43915}
-KV_GUESS = 6.0         # 1/V, for the first held round's centre only
+VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"
 
@@ -91,13 +90,15 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
     """spice.run, with two fallbacks that the output states: a run that stopped with a collapsed
     step runs again at TSTEP_FALLBACK, and a deck with no operating point starts (uic) from
     start_state."""
-    if _NO_COLD_OP:
-        return spice.run(with_start(text, start_state(text, rundir / "start")), rundir, tstop=tstop)
+    uic = re.search(r"^\.tran .* uic$", text, re.MULTILINE) is not None
+    if _NO_COLD_OP and not uic:
+        text = with_start(text, start_state(text, rundir / "start"))
+        uic = True
     try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
         msg = str(exc).lower()
-        if "operating point" in msg or _no_op(rundir):
+        if not uic and ("operating point" in msg or _no_op(rundir)):
             print(f"# {rundir.name}: no operating point at the corner; this and later runs start "
                   "from the state at 25 C (start_state)")
             _NO_COLD_OP.append(rundir.name)
@@ -453,6 +454,10 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
             return {"trim": pick, "v_bb": v_bb, "bb_bracket": br, "charge_at_v_bb": q,
                     "v_lock": v_bb - q[pick] / slope_q}
         todo = (missing + list(pair))[:2]
+        if len(todo) == 1:
+            # one code left to measure (an end code, or the pair's both codes measured): both
+            # runs of the round take it, at two vctrl values, so the bracket narrows twice as fast
+            todo = todo * 2
         if narrow:
             # the bracket is fine enough: the runs halve it and measure the codes still missing
             vs = [v_bb - fine / 2, v_bb + fine / 2]
@@ -996,9 +1001,9 @@ def print_settle(settle: dict, band: int, vc: float, params: list[str]) -> None:
 
 
 def settle_transistor(corner: str, base: Path, vdd: float) -> None:
-    if corner not in BAND_PRESET or corner not in TRIM_PRESET:
-        raise MeasureError(f"no recorded band and trim codes for corner {corner}")
-    band, trim = BAND_PRESET[corner], TRIM_PRESET[corner]
+    if corner not in BAND_PRESET:
+        raise MeasureError(f"no recorded band code for corner {corner}")
+    band, trim = BAND_PRESET[corner], TRIM
     ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
     settle = settle_run(corner, base / "settle", band, trim, ic, vdd, None, [])
     st = settle["status"]

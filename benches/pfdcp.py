@@ -885,8 +885,8 @@ def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], 
     rundir = base / (name or f"seed{seed:02d}")
     netlist = write_netlist(bench, rundir)
     if nodeset is None:
-        # from scratch at 25 C, then from there at the corner's temperature: at ff, -40 C, every
-        # stepping of ngspice's fails from scratch (the node voltages turn to nan)
+        # from rest at 25 C, then from there at the corner's temperature: at ff, -40 C, every
+        # stepping of ngspice's fails from rest (the node voltages turn to nan)
         op, leak = operating_point(bench, rundir / "op_25c", netlist, band, temp=25)
         if spice.corner_values(corner)["temp"] != 25:
             op, leak = operating_point(bench, rundir / "op", netlist, band, nodeset=op)

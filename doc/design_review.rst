@@ -1,36 +1,208 @@
-Second review of the plan: the cases that held
-==============================================
+Design review table
+===================
 
-These are the cases of the plan's second review (issue 4) that hold against the plan as it was
-written. Each is restated briefly, with what the project did about it. The project's review table is
-``doc/review.md``.
+The findings of the plan's design review (R1 to R12), of the review of the first transistor loop (R13
+to R19) and the five cases of the second review of the plan (C1 to C5): for each, the failing case
+in brief, its severity, the fix or the reason for none, the test or run that covers it, and its
+latest result. Results are from transistors (schematic, pre-layout, wire loads x1) unless the row
+says model or RTL; every run named here is a make target or bench command of the project. A result
+that is not met, or a run that has not been made, is also a row of ``signoff/pending``.
 
-1. **The select slot timed by tc alone cannot suit both ends of the range.** The plan placed the slot
-   with the counter's terminal count, a delay on vdd that does not scale with the line's period. A
-   delay that suits 5 GHz opens the slot too early at 2.5 GHz, while fb_p is still high, so the mux
-   injects early and the static error grows to tens of ps with every row still passing at N = 20.
-   The pfd now opens the slot on fb_p's own falling edge, with tc only enabling it, so the slot
-   follows the line at any N. A related failure (tc rising inside a low half-period, opening the slot
-   late) showed in the first behavioural loop and is recorded in ``doc/design-notes.md``.
+Severity: *high*, the loop fails to lock, locks wrongly or misses a binding row; *medium*, a row's
+margin or a recovery path; *low*, a figure's method or the run time.
 
-2. **A stopped reference stalls the line, and nothing clocked by ref can notice.** With ref stuck low
-   the open slot waits for it forever; a detector that counts line cycles stops with the line, and
-   ref-clocked logic cannot clear lock or set lol. The pfd's missing-edge detector is now self-timed
-   (an RC recharged by every ref edge): when it trips it closes the slot and clears the detector, so
-   the line free-runs on its held vctrl. The logic's asynchronous response is a rule in
-   ``rtl/README.md``, pending with the logic.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
 
-3. **The kv measurement is too coarse for the β window.** A 30 mV step moves the line by under 9%,
-   and 64- and 128-cycle counts resolve it only to about ±27%, taken partly on a band the search then
-   left; with preset levels off by ±10 mV the gain code can put β outside 0.18-0.28. The rule (both
-   counts on the final band, about 200 cycles each, preset difference within ±5%) is in
-   ``rtl/README.md`` and pending with the logic and the model.
-
-4. **lol cannot be "clear on read" without a read strobe.** A user who leaves rd_addr on the status
-   register would see lol set and cleared within a reference cycle. lol is now cleared by writing 1
-   to its bit, and a new loss wins over a clear in the same cycle (``rtl/README.md``, pending).
-
-5. **cal_fail can flag a good part at the range's ends.** The band search runs at 0.44 V, but the
-   range is budgeted at the window's ends, so a part that just meets its range can end the search on
-   an end code with the count off and still lock inside 0.40-0.47 V. cal_fail now needs the loop to
-   fail to lock within 8 µs as well (``rtl/README.md``, pending).
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - latest result
+   * - R1
+     - The slot closed on the injected edge alone: a slow line loses fb_p's edge, N + 1 edges, the
+       pump runs the wrong way.
+     - high
+     - The slot closes on the later of ref_p and fb_p (C-element); the PFD takes fb until then.
+     - ``make window`` (benches/window.py): loop open, line error -80 ... +80 ps, N = 10 and 20: N
+       edges, no runt, PFD net pulse within +-2 ps of the error.
+     - Not met on the early side. tt, N = 20: -80 ... +30 ps meet all three (net pulse within
+       -0.55 ... +1.99 ps); from +40 ps one cycle holds 19 edges and up runs to the detector's
+       timeout. N = 10: -80 ... +20 ps meet; +40 ps reads 4.3 ps off, from +60 ps the timeout.
+       ss and ff not run.
+   * - R2
+     - The slot's budget as "half a period each side" collides with the injected edge's return.
+     - high
+     - Four margins (open after / before, close after / before), each at least half a stage delay.
+     - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
+       margins at N = 20; the window bench prints them per point at N = 10 and 20.
+     - See the loop rows of ``README.md`` for N = 20 at each corner. Window bench, tt, zero error:
+       N = 20 40.0 / 41.4 / 39.7 / 44.5 ps (T/16 = 12.5), N = 10 40.0 / 143.5 / 38.5 / 144.4 ps
+       (T/16 = 25).
+   * - R3
+     - Bandwidth from the small-beta rule understates it (beta 0.55 gives 33.6 MHz, not 22).
+     - medium
+     - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
+     - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
+       case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
+     - pytest passes. Model bench (model, fitted from transistor block runs): see ``doc/model.md``.
+   * - R4
+     - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
+     - medium
+     - peaking_db from reference phase to the output edges' time deviation, every N.
+     - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
+       1.16 dB); model bench ``peaking_db``.
+     - pytest passes. Model bench: see ``doc/model.md`` and ``README.md``.
+   * - R5
+     - Model agreement normalised by the step let a model with half the true beta pass.
+     - low
+     - Normalised by the loop's own response (k >= 1).
+     - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
+       both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
+       steps.
+     - pytest passes; the loop bench's figure at each corner is in ``README.md``.
+   * - R6
+     - No headroom at the top of the range at ss: rejection collapses.
+     - high
+     - Lock window vreg 0.40-0.47 V; pass device with at least 50 mV beyond saturation at ss.
+     - ``make regulator`` (benches/regulator.py, tt, ss, ff, bias from the bias cell).
+     - Met at tt, ss, ff: headroom worst 68 mV (ss, 0.47 V), rejection at 1 MHz 48-57 dB,
+       bandwidth from 275 MHz (ss), phase margin 73.7-75.5 deg; the amplifier at ff 199.96 uA
+       against its 200 uA budget (no margin).
+   * - R7
+     - kv spans 4x over the control range, so beta leaves its window.
+     - high
+     - Lock window with vc_preset at its kv centre; kv counted after the band search; 3-bit pump
+       gain code.
+     - Band bench (``make band``; kv at both ends of each code); model ``bw_mhz`` and
+       ``peaking_db`` with the gain code the logic finds; logic cases.
+     - Band bench: kv at both ends of each code at every corner and temperature (sign-off logs).
+       Model: see ``doc/model.md``.
+   * - R8
+     - The PFD paired a ref edge with the wrong slot after a glitch or a random closing phase.
+     - high
+     - PFD armed once a counter cycle (cleared at mid-count, fb only in the slot); closing in two
+       steps (injection, then the pump at a mid-count).
+     - Logic case ``reference_glitch`` (benches/logic.py, RTL around the edge-level model); model
+       pytest on the closing (tests/test_model_edge.py). The transistor glitch deck at ss and ff is
+       not built.
+     - RTL and model cases pass. Transistor glitch deck: not built (``signoff/pending``).
+   * - R9
+     - The pseudo-differential ring can start latched in common mode.
+     - high
+     - Differential reset in stage 1, held until vreg settles.
+     - ``make startup`` (benches/startup.py): all nodes from 0, vdd ramps of 10 ns and 1 us, band
+       codes 0 and 31.
+     - Met at tt: fbdiv toggles 1.10-1.46 ns after the reset's release, outputs differential. ss,
+       ff and the temperature ends not run.
+   * - R10
+     - No way back from a lost reference, a write to N, or loss of lock.
+     - high
+     - Self-timed ref_ok in the pfd (slot closed, detector cleared); the logic clears inj_en, cp_en
+       and lock and sets lol on ref_ok low without a clock; restart on a write to N and on ref's
+       return.
+     - ``make refloss`` (benches/refloss.py); logic cases ``reference_stop``, ``n_write_in_lock``,
+       ``bad_n_writes``.
+     - refloss, tt: ref_ok 4.81 ns after the last edge, the line runs, vctrl moves -2.5 mV, the
+       output never faster than locked (worst -1.4 ... -41.7%). Logic cases pass. refloss at ss
+       and ff not run.
+   * - R11
+     - The offset budget left the mux out; the trim moved the loop gain.
+     - high
+     - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
+     - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
+     - See the spe_mismatch row of ``README.md``.
+   * - R12
+     - Simulation time did not fit CI.
+     - low
+     - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
+     - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
+     - See the CI wall time in ``README.md``.
+   * - R13
+     - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
+     - high
+     - The C-element closes on stage 3's restored edge or the detector's reset, not stage 4.
+     - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
+       bench on the early side.
+     - Not met: see R1 (from +40 ps one edge is lost at N = 20, tt) and the loop bench's
+       ``early_step_edges_min`` in ``README.md``.
+   * - R14
+     - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
+     - high
+     - The logic judges lock with the wide window (``wide`` high) before the trim and the narrow
+       one after it.
+     - ``make trim`` (early/late window widths); logic case ``offset_15ps_ff_window``.
+     - Windows narrow / wide: tt 20.3 / 56.4, ff 14.6 / 34.8, ss 29.2 / 90.4 ps (wire = 1). The
+       logic case passes.
+   * - R15
+     - The trim bank's weights were set by the wire load on its switch nodes.
+     - high
+     - Equal unit cells (NAND2 loads), code 0 balanced against a twin.
+     - ``make trim CORNER=c WIRE=w`` at every corner, wire 1 and 2.
+     - Met: monotonic, steps 0.176-0.239 ps, reach +12.4 / -12.0 ps or more at every corner and
+       wire.
+   * - R16
+     - The slot opened while stage 1 was still switching at N = 10 and at ff.
+     - high
+     - The slot opens on fb_p's falling edge restored, after a copy of stage 1.
+     - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
+     - Window bench, tt: open-after 40.0 ps at N = 20 and N = 10 (half a stage 12.5 / 25 ps). The
+       loop bench's margins at each corner are in ``README.md``. N = 10 at ss and ff not run.
+   * - R17
+     - Start-up no longer fit 4 us with the measured settling times.
+     - high
+     - The logic's waits from the benches' measured settling; kv counts sized to need.
+     - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
+       corner.
+     - See the lock_time row of ``README.md``.
+   * - R18
+     - The two mux inputs had unequal edges, so the static error moved with the band.
+     - high
+     - The reference path through banked copies of stages 3 and 4, switched by the same code.
+     - Window bench at N = 10 and 20; pfdcp ``spe_untrim_ps``; loop bench ``spe_untrim_ps``.
+     - Window bench, tt: the PFD reads the line error within -0.55 ... +0.30 ps up to +20 ps at
+       N = 20 and within 0.6 ps at N = 10. The untrimmed static error is now the pump's offset
+       (R11 row and ``README.md``).
+   * - R19
+     - The whole-loop run took over 30 minutes a corner.
+     - low
+     - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
+       and a settling run with the ring and counter behavioural, fitted at the corner.
+     - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
+     - See the loop rows and the wall times in ``README.md``.
+   * - C1
+     - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
+       40 ps with every row passing at N = 20.
+     - high
+     - The slot opens on fb_p's own falling edge; tc only enables it.
+     - Window bench at N = 10 (margins and PFD error); the closed loop at N = 10 is not built.
+     - Window bench, tt, N = 10: margins 40.0 / 143.5 / 38.5 / 144.4 ps, PFD within 0.6 ps from
+       -80 to +20 ps. Closed loop at N = 10 and the corners: not run (``signoff/pending``).
+   * - C2
+     - With ref stopped low the line stalls and nothing clocked by ref can clear lock or set lol.
+     - high
+     - Self-timed ref_ok in the pfd; the logic acts on ref_ok low asynchronously.
+     - ``make refloss``; logic case ``reference_stop`` and the Icarus reset test.
+     - Met at tt (refloss) and in RTL (logic bench: lol set and lock cleared with no ref edge).
+   * - C3
+     - kv counted too coarsely (+-27%) to hold beta in 0.18-0.28.
+     - high
+     - Both kv levels counted on the final band, about 200 cycles each; the model's rows use the
+       gain code the logic finds with the worst count error.
+     - Model bench (gain code from the logic's rule with the count off by one each way); logic
+       cases.
+     - See the peaking and loop_bandwidth rows of ``README.md``.
+   * - C4
+     - lol "cleared on read" with no read strobe: a user polling status never sees a loss.
+     - medium
+     - lol cleared by writing 1 to its status bit; a new loss wins over a clear in the same cycle.
+     - Logic case ``lol_write_clear``; fault tests/faults/lol_clear_wins.patch.
+     - Met in RTL (logic bench); the fault is caught by the logic bench.
+   * - C5
+     - cal_fail set on a good part whose search ends on an end code at the range's ends.
+     - medium
+     - An end code closes the loop; cal_fail only if lock does not follow within 8 us.
+     - Logic cases ``end_code_locks`` and ``calibration_fails``.
+     - Met in RTL (logic bench).

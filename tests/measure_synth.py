@@ -1,4 +1,4 @@
-"""Synthetic signals with known answers for the measure/ tests (test helpers, not product code)."""
+"""Synthetic signals with known answers for the measure/ tests (test code, not product code)."""
 from __future__ import annotations
 
 import numpy as np

@@ -26,7 +26,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   cross-coupled pair cannot hold the sides apart from a start that is not clean.
 - Fix: the differential reset in stage 1 (rst pulls s1p down and s1n up), released after vreg settles;
   the ring then starts differentially. The start-up deck (R9) is the run that must show it.
-- Run: exploratory ngspice decks in the lead's scratch folder, before `analog/ring.sp` was written.
+- Run: exploratory decks before `analog/ring.sp` was written, not kept; the start-up deck
+  (`make startup`) is the kept run that shows the differential start.
 
 ### Ring: stacked (twice-length) main devices too slow at ss
 - What: with every main device two fins in series, the fastest code reached only 5.2 GHz at ss,
@@ -34,7 +35,7 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Cause: stacking halves the drive at 0.47 V, where a fin gives only about 14 µA.
 - Fix: single devices in the main inverters (the architecture's "where speed allows" does not hold
   here); flicker is left to the model's jitter estimate.
-- Run: exploratory ring sweep (lead's scratch), then `analog/ring.sp` measured 6.7 GHz at ss,
+- Run: an exploratory sweep (not kept), then `analog/ring.sp` measured 6.7 GHz at ss,
   wire = 2, code 0 (first-cut band sweep).
 
 ### PFD: the slot opened on a level, not an edge
@@ -66,8 +67,9 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: each input is held once its edge has come (an OAI21 keeps it high until the window clears),
   and the three outputs are gated with the window's hold node so that they clear before their inputs
   do (a 26 ps glitch on late at the clear went with it).
-- Run: the pfd check deck in the lead's scratch folder (pfd alone, ideal stimuli), errors +20, -60 ps:
-  bb, early and late now hold their decision with no glitch.
+- Run: a pfd deck with ideal stimuli (errors +20, -60 ps), not kept; bb, early and late then held
+  their decision with no glitch. The kept runs of the arbiters are the trim deck's window
+  measurements (`make trim`).
 
 ### PFD: a dummy load device had no DC path inside
 - What: every run with the pfd needed gmin stepping, with "singular matrix" at the internal drain
@@ -89,7 +91,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   moves by femtoseconds); the static codes come from two kit buffers (hi, lo) driven by DC sources
   instead of tie cells. The counter's development bench found the abstol effect first.
 - Run: a 10 ns whole-deck run took 244 s with abstol 10 pA and had not finished after 20 minutes at
-  the default (lead's speed decks); the bias check deck aborted at 38 ns before the floor and ran
+  the default (held-vctrl speed decks, since replaced by `python3 benches/speed.py`); the bias
+  check deck aborted at 38 ns before the floor and ran
   after it.
 
 ### Simulation: time step of the whole-loop decks
@@ -102,7 +105,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   error by 2.4 ps after 20 periods; in the closed loop that offset is taken up by vctrl (about
   0.1 mV), and the loop bench finds the lock vctrl at the same step as its closed run. The 2 ps
   step aborted one ideal-stimulus pfd deck at a PWL corner; the 1 ps step is kept there.
-- Run: lead's speed decks (held vctrl 0.42 V, 10 ns, tt): 1 ps 244 s, 2 ps 175 s.
+- Run: held-vctrl speed decks (0.42 V, 10 ns, tt): 1 ps 244 s, 2 ps 175 s; the kept form of this
+  study is `python3 benches/speed.py` ("Simulation: where the whole deck's time goes").
 
 ### Loop bench: the bias cell needs about a microsecond to settle
 - What: the first whole-loop held runs showed a net pump charge of +0.96 fC a cycle that hardly
@@ -113,7 +117,7 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
 - Fix: every whole-loop deck starts the bias cell and pump from the state they reach after 3 us
   from rest with the switched capacitor replaced by its average resistance (deck.bias_start), and
   the transient then runs the real circuit; a root outside 0.30-0.55 V now fails the search.
-- Run: `python3 benches/loop.py --corner tt` (first attempt), then the lead's bias check decks
+- Run: `python3 benches/loop.py --corner tt` (first attempt), then bias check decks, not kept
   (bias alone from its operating point: nb_cp 0.04 V at 1 ns, 0.24 V at 238 ns and still rising;
   the averaged start: nb_cp 0.264 V).
 
@@ -146,10 +150,11 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   every clock edge where d and q were both low: a glitch on tc in N-1 cycles of every N.
 - Cause: stage 3's pull-down conducts at the clock edge while its precharged node is still falling.
 - Fix: a third series device in stage 3's pull-down, driven by the inverse of stage 1's output.
-- Run: the counter helper's scratch one-flop deck; then `python3 benches/dev/counter_tb.py --corner
+- Run: a one-flop deck, not kept; then `python3 benches/dev/counter_tb.py --corner
   ss` shows a worst glitch of 0.43% of vdd (0.87% at ff).
-- The counter's netlist is generated (analog/gen/counter_gen.py); its 302 devices make it the
-  largest block in the whole-loop transient.
+- The counter was first generated by a script (302 devices); it is now written by hand
+  (`analog/counter.sp`: the TSPC flop once as a subcircuit, eleven flops and a NOR for tc, 242
+  devices), and the generator is gone.
 
 ### First whole loop on transistors: locked, but beta and the static error are off
 - Run: `python3 benches/loop.py --corner tt` (tt, N = 20, band 5, gain 3, trim 0; all eight blocks
@@ -177,8 +182,8 @@ transistors (schematic, pre-layout) unless a note says behavioural or model.
   a 1:1 mirror and a 2.5 uA op-amp tail all grow with temperature.
 - Fix: nb_reg = vg/RREG through an op-amp loop (4.19-6.14 uA over tt/ss/ff in the bias bench); a
   7.5 uA preset branch, Iunit/14 with a 2x mirror, a 1.25 uA tail: 37.0 uA at tt, 105 C.
-- Run: `python3 benches/dev/bias_tb.py --corner tt --temp 105`, and the helper's scratch operating
-  points. The bias bench's own decks needed a 5 ps step (20 ps aborted at the non-overlap clock
+- Run: `python3 benches/dev/bias_tb.py --corner tt --temp 105` (operating points from separate
+  decks, not kept). The bias bench's own decks needed a 5 ps step (20 ps aborted at the non-overlap clock
   loop), rshunt at -40 C, and 1.2 us to let nb_cp settle from x = 0 at -40 C.
 - Still open (for the logic): vc_preset settles from 0.30 V in 129 ns at tt and 183 ns at ss with
   2 pF (231 / 264 ns with 4 pF), longer than the sequencer's 32-cycle wait, and the 0.44 -> 0.47 V
@@ -765,7 +770,7 @@ It finds its own preset codes at the corner, with the whole deck on transistors:
 | trim-0 lock | held vctrl, injection and pump on, read in the cycle of the third reference edge | the zero of the pump's net charge, bracketed 0.14 mV wide; spe_untrim_ps is the held runs' static phase error there |
 | trim code | held runs at other codes | see below |
 | transistor run | closed from the lock vctrl at the found codes, 34 cycles | late 40 ps step at cycle 4, early step at cycle 14, lock judged over the last 10 |
-| settling run | ring and counter behavioural, trim 0, vctrl from vc_preset, 64 cycles | lock over the last 10 cycles; the first cycle from which it holds is printed |
+| settling run | ring and counter behavioural, trim 0, vctrl from vc_preset, at most 48 cycles | lock over the last 10 cycles; the first cycle from which it holds is printed |
 
 The trim is found as the logic's sign search on bb would end. bb is decided on the restored mux-input
 edges before the trim, so it depends on vctrl alone, and the trim only moves the vctrl at which the
@@ -879,3 +884,38 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   The held runs now print each run's up and dn pulse widths.
 - Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
   of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
+
+### Loop at ff: no operating point of the whole deck at -40 C
+- What: at ff every deck of the loop bench (first the free-running band runs) stopped before its
+  transient: gmin stepping, source stepping (also with 200 steps), 100 gmin steps, the sparse
+  solver, rshunt 1e11, the deck without its .ic lines or with them as .nodeset all ended with NaN
+  in every node ("trouble with node xhi.n_m0_s"). The same deck at ff models and 25 C found its
+  operating point by source stepping; at -10 C it failed too. The two kit buffers alone at -40 C
+  needed gmin stepping.
+- Cause: not isolated; the cold devices make the homotopy fail somewhere in the whole deck.
+- Fix: once a deck of the corner has no operating point, the bench starts that deck and every
+  later one (uic) from its own state at t = 0 at 25 C, with the deck's .ic values kept (the bias
+  cell's settled state, vctrl). Only the nodes inside the devices start at 0; they settle within a
+  nanosecond, before the first reference edge at 2 ns and far before anything is read.
+- Run: `python3 benches/loop.py --corner ff`.
+
+### Loop at tt: the 40 ps early step loses an edge and the loop has not re-locked 20 cycles later
+- Run: `python3 benches/loop.py --corner tt` (47 minutes): band 7, trim-0 lock vctrl 439.70 mV with
+  the detector at -17.67 ps (spe_untrim_ps 16.94); the trim search ends at the end code +63
+  (net charge at the bb change +0.81 fC at code 0, +0.40 at +38, +0.14 at +63), lock vctrl
+  439.073 mV. Transistor run from there: before the early step the detector error settles to
+  -0.5 ... -0.8 ps, and the late 40 ps step is corrected with the right sign (first correction
+  10.9 ps, model_error_pct 16.8 over the late step). The early step at reference edge 14 leaves 19
+  output edges in that cycle; up then runs to the detector's timeout for five cycles (+2.76 mV a
+  cycle), the line takes 21 edges in two cycles, and twenty cycles after the step the detector is
+  still at -22 ps and falling: tran_locked = 0, so locked = 0, and spe_ps and spur_dbc (printed
+  only from a locked run) are not given. The settling run locks (18 cycles). Power 0.831 mW,
+  margins 40.1 / 39.2 / 38.2 / 46.8 ps.
+- Cause: the window's early side (R1, R13): at N = 20 a reference more than about 30 ps early
+  leaves the line's own last pulse too short to pass the banked stages 2 and 3 ("Window bench (R1,
+  R13, R16, R18): the new line and detector at tt"), so the cycle loses an edge and the detector
+  pairs the wrong edges until the loop walks back. The row lock_typical, met with the earlier
+  bench (one late step), is missed with the early step that R13 adds.
+- Fix: none in this round; it is the line's: every stage at about T/8 (the bank on all eight
+  nodes, copies of stages 3 and 4 with their banks in the reference path) so that the early side
+  of the window reaches +80 ps. The trim's end code comes from the pump's offset (R11 row).
