@@ -256,8 +256,8 @@ Noh4 opened_h clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
 * flop needs a clock-low phase after reset before it can set, so it takes edges, never levels.
 * Weak keepers hold y low after reset and q_b either way, through the ns that they may float
 * (leakage at 105 C); the strong paths overpower them.
-Nuy1 uy1 ref_t vdd vdd pmos_lvt nfin=2 nf=1 $ precharge (clock low), 2 fins
-Nuy2 uy rst_up uy1 vdd pmos_lvt nfin=2 nf=1 $ precharge blocked during reset
+Nuy1 uy1 ref_t vdd vdd pmos_lvt nfin=4 nf=1 $ precharge (clock low), 4 fins: at 2 the pair hardly beat the keeper at ss
+Nuy2 uy rst_up uy1 vdd pmos_lvt nfin=4 nf=1 $ precharge blocked during reset, 4 fins as Nuy1
 Nuy3 uy rst_up vss vss nmos_lvt nfin=2 nf=1 $ reset pulls y low
 Nuyk uy uyb vss vss nmos_lvt nfin=1 nf=1 $ keeper: holds y low after reset (the precharge overpowers it)
 Nuyin uyb uy vss vss nmos_lvt nfin=1 nf=1 $ y's sense inverter for the keeper, minimum
@@ -271,8 +271,8 @@ Nuon up uq_b vss vss nmos_lvt nfin=3 nf=1 $ up = not q_b; drives the pump's stee
 Nuop up uq_b vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Nubn upb up vss vss nmos_lvt nfin=2 nf=1 $ upb = not up
 Nubp upb up vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
-Ndy1 dy1 fb_t vdd vdd pmos_lvt nfin=2 nf=1 $ dn side: same flop, clocked by fb_t
-Ndy2 dy rst_dn dy1 vdd pmos_lvt nfin=2 nf=1 $ same
+Ndy1 dy1 fb_t vdd vdd pmos_lvt nfin=4 nf=1 $ dn side: same flop, clocked by fb_t
+Ndy2 dy rst_dn dy1 vdd pmos_lvt nfin=4 nf=1 $ same
 Ndy3 dy rst_dn vss vss nmos_lvt nfin=2 nf=1 $ same
 Ndyk dy dyb vss vss nmos_lvt nfin=1 nf=1 $ same keeper
 Ndyin dyb dy vss vss nmos_lvt nfin=1 nf=1 $ same sense inverter
