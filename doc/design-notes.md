@@ -879,3 +879,45 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   The held runs now print each run's up and dn pulse widths.
 - Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
   of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
+
+### Loop at ss: the detector's precharge pairs widened
+- What: the dn flop never set at ss (note above). In a held run at 444.72 mV (ss, band 5, trim 0)
+  dy peaked at 0.26 V in the cycle of r2, dn stayed low, up lasted 135 ps and the net charge was
+  +6.69 fC.
+- Cause: the precharge is two 2-fin PMOS in series against a 1-fin NMOS keeper that is fully on
+  while dy is low. At ss, 105 C the pair only just outdrives the keeper, so dy rises slowly and did
+  not reach the sense inverter's threshold inside the precharge window. The up flop has the same
+  ratio but a much longer window, so it hid the fault.
+- Fix: both precharge pairs (Nuy1, Nuy2, Ndy1, Ndy2) are 4 fins, so the detector stays symmetric.
+  Held runs (ss, band 5, trim 0) now show both pulses, and the net charge changes sign:
+
+  | vctrl (mV) | net charge (fC) | detector error (ps) | up / dn (ps) |
+  |---|---|---|---|
+  | 444.42 | +1.340 | +11.53 | 111 / 99 |
+  | 445.02 | +0.675 | -2.26 | 102 / 105 |
+  | 445.50 | +0.138 | -13.09 | 102 / 114 |
+  | 445.80 | -0.191 | -19.92 | 102 / 123 |
+
+  The zero is near 445.63 mV, where the detector error is about -16 ps. That offset comes from the
+  pump's net charge at zero error (about +0.8 fC a cycle at ss), which the loop cancels with a
+  longer dn pulse. It is not the detector's.
+- Held runs before and after at the other corners (trim 0) move by at most 0.015 fC and 0.001 ps
+  in the detector error:
+
+  | corner, band, vctrl (mV) | net charge before / after (fC) | detector error (ps) |
+  |---|---|---|
+  | tt, 7, 438.65 | +1.124 / +1.130 | +9.116 |
+  | tt, 7, 439.25 | +0.471 / +0.477 | -6.403 |
+  | ff, 12, 441.10 | +0.387 / +0.398 | -1.336 |
+  | ff, 12, 441.40 | -0.293 / -0.278 | -21.063 |
+
+  Both pulses are about 3 ps wider at tt because the reset nets carry the wider gates. The ff decks
+  started from the state at 25 C (no operating point at -40 C).
+- The delay trim at ss is still monotonic with every step within 0.3 ps. Its steps are
+  0.207-0.249 ps (0.198-0.239 before), its reach +14.69 / -13.93 ps (+13.99 / -13.37) and code 0
+  -0.40 ps (unchanged). The larger ref_t load raises the step by about 4%.
+- With 4 fins the clock edge lifts the floating high dy about 85 mV above vdd at tt and 95 mV at
+  ff (about 35 mV with 2 fins), coupled through the wider gates.
+- Runs: the held runs of `python3 benches/loop.py --corner ss` (and tt, ff) at the vctrl values
+  above, with dy, fb_t and rst_dn saved, about 2-3 minutes each; `make trim CORNER=ss` (9.3
+  minutes). The whole loop bench was not run at any corner after the change.
