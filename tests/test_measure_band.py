@@ -50,7 +50,7 @@ def test_garbled_tables_raise(low, high):
         band_figures(low, high)
 
 
-# ---- mean_between, segment_frequency, window_ends ----
+# mean_between, segment_frequency, window_ends
 from measure.band import mean_between, segment_frequency, window_ends  # noqa: E402
 
 
