@@ -27,7 +27,7 @@ class LogicBenchError(RuntimeError):
     """A simulation that could not run, or whose result can't be read."""
 
 
-def _runner(build_dir: Path, count_bias: int):
+def _runner(build_dir: Path):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicBenchError(f"{tool} is not on PATH")
@@ -39,7 +39,7 @@ def _runner(build_dir: Path, count_bias: int):
     log = build_dir / "build.log"
     try:
         runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                     parameters={"CountBias": count_bias}, timescale=("1ps", "1ps"),
+                     timescale=("1ps", "1ps"),
                      log_file=log)
     except (SystemExit, Exception) as exc:
         raise LogicBenchError(f"the RTL did not build (see {log}): {exc}") from exc
@@ -95,7 +95,7 @@ def cocotb_cases(rundir: Path) -> tuple[int, list[str]]:
     rundir.mkdir(parents=True, exist_ok=True)
     summary = rundir / "cases.txt"
     summary.write_text("")
-    runner = _runner(rundir / "build", 0)
+    runner = _runner(rundir / "build")
     results = _run_cases(runner, rundir / "build", rundir, {"LOGIC_SUMMARY": str(summary)},
                          rundir / "cases.log")
     cases = case_results(results)
@@ -133,29 +133,33 @@ def reset_test(rundir: Path) -> tuple[int, list[str]]:
     return int(found[0]), notes
 
 
-def cold_start(fit_json_path, n: int, rundir, count_bias: int = 0) -> dict:
-    """The logic from reset around model/edge.py with the given Fit, N = n, every fbdiv count
-    biased by count_bias. Returns lock_us (None without lock within 12 us), band, gain, trim and
-    cal_fail (trim and codes as they stand once the trim has converged, or at 128 windows)."""
+def cold_start(fit_json_path, n: int, rundir, count_slip: int = 0) -> dict:
+    """The logic from reset around model/edge.py with the given Fit, N = n, and the kv count at the
+    step level off by count_slip fbdiv edges (-1, 0 or +1). Returns lock_us (None without lock
+    within 12 us), band, gain, trim and cal_fail (trim and codes as they stand once the trim has
+    converged, or at 128 windows)."""
     fit_json_path = Path(fit_json_path).resolve()
     rundir = Path(rundir).resolve()
     if not fit_json_path.is_file():
         raise LogicBenchError(f"{fit_json_path} does not exist")
     if not 10 <= int(n) <= 20:
         raise LogicBenchError(f"N = {n} is outside 10..20")
+    if int(count_slip) not in (-1, 0, 1):
+        raise LogicBenchError(f"a count slip is -1, 0 or +1, not {count_slip}")
     rundir.mkdir(parents=True, exist_ok=True)
-    result = rundir / f"cold_start_n{n}_bias{count_bias}.json"
+    tag = f"n{n}_slip{int(count_slip):+d}"
+    result = rundir / f"cold_start_{tag}.json"
     if result.exists():
         result.unlink()
-    build_dir = rundir / f"build_bias{count_bias}"
-    runner = _runner(build_dir, int(count_bias))
+    build_dir = rundir / "build"
+    runner = _runner(build_dir)
     env = {"LOGIC_COLD_START": str(fit_json_path), "LOGIC_N": str(int(n)),
-           "LOGIC_RESULT": str(result)}
-    results = _run_cases(runner, build_dir, rundir, env,
-                         rundir / f"cold_start_n{n}_bias{count_bias}.log")
+           "LOGIC_COUNT_SLIP": str(int(count_slip)), "LOGIC_RESULT": str(result)}
+    results = _run_cases(runner, build_dir, rundir, env, rundir / f"cold_start_{tag}.log")
     cases = case_results(results)
     if not result.exists() or not all(passed for _, passed, _ in cases):
-        raise LogicBenchError(f"cold start at N = {n} did not run to its end: {cases}")
+        raise LogicBenchError(f"cold start at N = {n}, count slip {count_slip:+d} did not run to "
+                              f"its end: {cases}")
     return json.loads(result.read_text())
 
 

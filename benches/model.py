@@ -39,7 +39,7 @@ DENSE_LEVEL = 0.44
 DENSE_CODES = (0, 1, 2, 3, 4, 5, 6, 8, 12, 16, 20, 24, 31)
 SPARSE_CODES = (2, 8, 12, 16, 24)
 N_RANGE = tuple(range(10, 21))
-COUNT_BIASES = (-1, 0, 1)
+COUNT_ERRORS = (-1, 0, 1)   # fbdiv edges off in the kv count at the step level
 LINE_STEP = "2p"          # 100 points a 5 GHz period: frequency runs
 KICK_STEP = "1p"          # 200 points a 5 GHz period: the kick run (2 ps moved the white sum by 1.3%)
 FIRST_SETTLE = 5e-9       # the line's start and the regulator's slow tail (Rz Cdec) from rest
@@ -609,10 +609,11 @@ def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, lis
     """The codes the calibration reaches at every N, and the lock times.
 
     With the logic's bench on the branch: its cold start (benches/logic.py) around the fit at every
-    N with its count bias -1, 0, +1 (added to every count), and, on the band it found, the gain code
-    that its rule gives with the kv count's difference off by -1 and +1 (model/operating.py).
+    N with the kv count at the step level off by -1, 0 and +1 fbdiv edges (the edge model's count
+    slip), and, on the band it found, the gain code that the model's copy of its rule gives with
+    the kv count's difference off by -1 and +1 (model/operating.py).
     Without it: the model's rendering of the logic's rules alone, and no lock time.
-    Returns cases {(n, label): (band, gain)}, cold starts {(n, bias): result} and notes.
+    Returns cases {(n, label): (band, gain)}, cold starts {(n, slip): result} and notes.
     """
     cases, starts, notes = {}, {}, []
     try:
@@ -622,15 +623,15 @@ def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, lis
                      "from the model's rendering of the logic's rules, no lock time")
         for n in N_RANGE:
             band = OP.search_band(fit, n)
-            for d in COUNT_BIASES:
+            for d in COUNT_ERRORS:
                 cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
         return cases, starts, notes
     for n in N_RANGE:
-        for b in COUNT_BIASES:
-            r = cold_start(str(fit_path), n, str(rundir), count_bias=b)
-            starts[(n, b)] = r
-            cases[(n, f"logic, count bias {b:+d}")] = (int(r["band"]), int(r["gain"]))
-        band, gain = cases[(n, "logic, count bias +0")]
+        for slip in COUNT_ERRORS:
+            r = cold_start(str(fit_path), n, str(rundir), count_slip=slip)
+            starts[(n, slip)] = r
+            cases[(n, f"logic, count slip {slip:+d}")] = (int(r["band"]), int(r["gain"]))
+        band, gain = cases[(n, "logic, count slip +0")]
         for d in (-1, 1):
             cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
         mine = OP.gain_code(*OP.counts(fit, band, n, 0))
@@ -782,7 +783,7 @@ def main() -> int:
               f"{pk['f_peak'] / 1e6:.1f} MHz")
         print(f"peaking_db = {pk['peak']:.4f}")
 
-        nominal = "logic, count bias +0" if starts else "count difference +0"
+        nominal = "logic, count slip +0" if starts else "count difference +0"
         band20, gain20 = cases[(20, nominal)]
         lp_j = OP.lock_point(fit, 20, band=band20, gain=gain20)
         f, dens, rms = jitter_budget(fit, lp_j)
@@ -797,13 +798,13 @@ def main() -> int:
 
         if starts:
             times = []
-            for (n, b), r in starts.items():
+            for (n, slip), r in starts.items():
                 if r.get("cal_fail") or r.get("lock_us") is None:
-                    missing.append(f"lock_us: the cold start at N = {n}, count bias {b:+d} did not lock "
+                    missing.append(f"lock_us: the cold start at N = {n}, count slip {slip:+d} did not lock "
                                    f"(cal_fail {r.get('cal_fail')})")
                 else:
                     times.append(r["lock_us"])
-                    print(f"# cold start N = {n}, count bias {b:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
+                    print(f"# cold start N = {n}, count slip {slip:+d}: lock {r['lock_us']:.3f} us, band {r['band']}, "
                           f"gain {r['gain']}, trim {r['trim']}")
             if not missing:
                 print(f"lock_us = {max(times):.4f}")

@@ -1,7 +1,9 @@
 """Edge-level form of the analog blocks, followed from one edge to the next between the reference
 edges that the logic's bench supplies.
 
-    line          f = band_f[band](vreg), vreg lagging vctrl through the regulator's pole
+    line          f = exp(P_band(vreg)) inside the band table, P the polynomial of model/operating.py,
+                  and straight on with its end slope beyond the table; vreg lags vctrl through
+                  the regulator's pole
     counter       phase in line periods; fbdiv rises at 1 and falls at ceil(N/2) + 1 (mid-count)
     slot          opens SLOT_OPEN of a line period before the line's own N-th edge; the reference
                   edge replaces that edge, the line stalls in the slot until ref rises, and a
@@ -14,6 +16,8 @@ edges that the logic's bench supplies.
                   window_wide; each decision holds until the next one
     preset, step  vctrl -> vc_preset or vc_step with time constant t_preset or t_step / SETTLE_TAUS
     ref_ok        falls REF_OK_TRIP reference periods after ref's last edge, rises after its next
+    count slip    slip_count(+1) adds one fbdiv pulse at the counter's next rising output, slip_count(-1)
+                  swallows the next one: the logic's fbdiv count off by one edge
 """
 from __future__ import annotations
 
@@ -21,7 +25,9 @@ import math
 from collections import deque
 from dataclasses import dataclass
 
+from model.operating import band_law
 from model.params import BAND_CODES, GAIN_CODES, TRIM_CODES, Fit
+from model.zdomain import ModelError
 
 # figures that the fit does not carry
 SLOT_OPEN = 3 / 8       # fb_p falls half a line period before its edge; the replica stage adds 1/8
@@ -31,6 +37,7 @@ ARBITER_DELAY = 30e-12  # arbiter outputs after the later of their two edges
 SETTLE_TAUS = 5.0       # a settling time is taken as five time constants (0.7% of the step left)
 VCTRL_MAX = 0.6         # the pump's current sources leave their compliance about here
 MAX_STEP = 100e-12      # longest step while vctrl or vreg is still moving
+SLIP_PULSE = 50e-12     # width and spacing of an added fbdiv pulse
 
 
 class EdgeModelError(ValueError):
@@ -81,6 +88,7 @@ class EdgeModel:
         if not isinstance(fit, Fit):
             raise EdgeModelError(f"a Fit is needed, not {type(fit).__name__}")
         self.fit = fit
+        self.laws: dict[int, tuple] = {}
         self.t_ref = 1.0 / fit.fref
         self.t = 0.0
         self.vctrl = 0.0
@@ -92,6 +100,8 @@ class EdgeModel:
         self.slot = False
         self.pending_fb = None
         self.fbdiv = 0
+        self.slip = 0
+        self.t_end = 0.0
 
         # detector and arbiters
         self.armed = False
@@ -111,14 +121,34 @@ class EdgeModel:
 
     # line
 
+    def _law(self, band: int) -> tuple:
+        """(coefficients of ln f, and (v, f, df/dv) at both ends of the table) for a band."""
+        if band not in self.laws:
+            try:
+                p = band_law(self.fit, band)
+            except ModelError as exc:
+                raise EdgeModelError(str(exc)) from exc
+            ends = []
+            for v in (self.fit.band_v[0], self.fit.band_v[-1]):
+                f = math.exp(p(v))
+                ends.append((v, f, f * p.deriv()(v)))
+            self.laws[band] = ([float(c) for c in p.coeffs], ends)
+        return self.laws[band]
+
     def frequency(self, band: int, vreg: float) -> float:
-        """Line frequency of a band at vreg: linear between the table's points, and extended
-        along its end segments beyond them."""
-        v = self.fit.band_v
-        f = self.fit.band_f[band]
-        j = min(max(sum(1 for x in v if x <= vreg) - 1, 0), len(v) - 2)
-        slope = (f[j + 1] - f[j]) / (v[j + 1] - v[j])
-        return max(0.0, f[j] + slope * (vreg - v[j]))
+        """Line frequency of a band at vreg: the smooth law inside the table, and straight on along
+        its end slopes beyond it."""
+        coeffs, (low, high) = self._law(band)
+        if vreg < low[0]:
+            v, f, slope = low
+        elif vreg > high[0]:
+            v, f, slope = high
+        else:
+            x = 0.0
+            for c in coeffs:
+                x = x * vreg + c
+            return math.exp(x)
+        return max(0.0, f + slope * (vreg - v))
 
     def kv(self, band: int, vreg: float, dv: float = 1e-4) -> float:
         """(1/f) df/dv at vreg."""
@@ -242,6 +272,23 @@ class EdgeModel:
 
     # line events
 
+    def slip_count(self, edges: int) -> None:
+        """One fbdiv rising edge more (+1) or fewer (-1) than the line gives, at the counter's next
+        rising output (an added pulse waits for a rise with room for it before the run's end)."""
+        if edges not in (-1, 1):
+            raise EdgeModelError(f"a count slip is one edge, +1 or -1, not {edges!r}")
+        self.slip += edges
+
+    def _fbdiv_rise(self, events: list) -> None:
+        if self.slip < 0:
+            self.slip += 1
+            return
+        self.fbdiv = 1
+        events.append((self.t, "fbdiv", 1))
+        if self.slip > 0 and self.t + 2 * SLIP_PULSE < self.t_end:
+            self.slip -= 1
+            events += [(self.t + SLIP_PULSE, "fbdiv", 0), (self.t + 2 * SLIP_PULSE, "fbdiv", 1)]
+
     def _inject(self, t: float, f: float, ndiv: int) -> None:
         """The reference edge starts cycle 0; the line's own edge, if still to come, reaches the
         detector at its own time."""
@@ -254,14 +301,14 @@ class EdgeModel:
     def _line_event(self, name: str, f: float, c: Controls, events: list) -> None:
         if name == "fbdiv_rise":
             self.phase = 1.0
-            self.fbdiv = 1
-            events.append((self.t, "fbdiv", 1))
+            self._fbdiv_rise(events)
             self._pfd_clear(self.t, c)
             self._arbiter_close(self.t, c, events)
         elif name == "fbdiv_fall":
             self.phase = float(self._mid_count(c))
-            self.fbdiv = 0
-            events.append((self.t, "fbdiv", 0))
+            if self.fbdiv:
+                self.fbdiv = 0
+                events.append((self.t, "fbdiv", 0))
             self.armed = self._injecting(c)
         elif name == "slot":
             self.phase = c.ndiv - SLOT_OPEN
@@ -323,6 +370,7 @@ class EdgeModel:
         if any(level not in (0, 1) for _, level in ref_edges):
             raise EdgeModelError("a reference edge's level must be 0 or 1")
         events: list = []
+        self.t_end = t_end
 
         if c.rst_count or not c.en or c.rst_line:
             self.phase = 0.0

@@ -4,10 +4,10 @@ The line's frequency on a band is smooth in vctrl: ln f is taken as a polynomial
 degree through the band table's points, so kv = (1/f) df/dvctrl = d(ln f)/dvctrl. The band search
 and the gain code follow the logic's rules (rtl/README.md): a binary search at vc_preset that ends on
 the slowest band still reaching N fref; kv counted on the final band at vc_preset and vc_step over
-COUNT_CYCLES reference cycles as (count_high - count_low) / (count_low STEP_NOMINAL); the gain code
-whose beta, with the pump's nominal gain, is nearest BETA_TARGET. A count error of count_bias is
-added to the count at vc_step, so count_bias = -1, 0, +1 covers the counter's +-1 quantisation of
-the kv count's difference.
+COUNT_CYCLES reference cycles as (count_high - count_low) / (COUNT_CYCLES STEP_NOMINAL), the slope
+normalised by the count at N fref; the gain code whose counted beta, with the pump's nominal gain,
+is nearest BETA_COUNTED. A count error of count_error is added to the count at vc_step, so
+count_error = -1, 0, +1 covers the counter's +-1 quantisation of the kv count's difference.
 """
 from __future__ import annotations
 
@@ -19,14 +19,20 @@ import numpy as np
 from .params import BAND_CODES, GAIN_CODES, Fit
 from .zdomain import FREF, ModelError
 
-COUNT_CYCLES = 200       # reference cycles a kv level is counted over
+COUNT_CYCLES = 176       # reference cycles a kv level is counted over
 BETA_TARGET = 0.23
 UNIT_CURRENT = 40e-6     # the pump's nominal unit: Icp = UNIT_CURRENT (0.6 + code / 7)
 C_NOMINAL = 4e-12        # the loop capacitor's nominal value (Icp / C_lf holds over the spread)
 STEP_NOMINAL = 0.03      # vc_step - vc_preset, held within +-5% by the bias cell
 
+# The logic holds its aim for the counted beta as 400 x 7 BETA_COUNTED C_NOMINAL FREF STEP_NOMINAL /
+# UNIT_CURRENT = GAIN_SCALE (rtl/sequencer.sv, GainScale).
+GAIN_SCALE = 447
+BETA_COUNTED = GAIN_SCALE / (400 * 7) * UNIT_CURRENT / (C_NOMINAL * FREF * STEP_NOMINAL)
 
-def _band_poly(fit: Fit, band: int) -> np.poly1d:
+
+def band_law(fit: Fit, band: int) -> np.poly1d:
+    """ln f of a band as a polynomial in vctrl, through the band table's points."""
     if band not in BAND_CODES:
         raise ModelError(f"band code {band} is outside 0..31")
     v = np.asarray(fit.band_v, dtype=float)
@@ -45,19 +51,19 @@ def _inside(fit: Fit, v: float, what: str) -> None:
 def line_frequency(fit: Fit, band: int, vctrl: float) -> float:
     """The free-running line's frequency (Hz) on a band at vctrl."""
     _inside(fit, vctrl, "vctrl")
-    return float(np.exp(_band_poly(fit, band)(vctrl)))
+    return float(np.exp(band_law(fit, band)(vctrl)))
 
 
 def kv(fit: Fit, band: int, vctrl: float) -> float:
     """kv = (1/f) df/dvctrl (1/V) on a band at vctrl."""
     _inside(fit, vctrl, "vctrl")
-    return float(_band_poly(fit, band).deriv()(vctrl))
+    return float(band_law(fit, band).deriv()(vctrl))
 
 
 def lock_vctrl(fit: Fit, band: int, n: int) -> float:
     """The vctrl at which the line runs at N fref on a band (it must lie inside the band table)."""
     target = math.log(n * fit.fref)
-    p = _band_poly(fit, band)
+    p = band_law(fit, band)
     lo, hi = fit.band_v[0], fit.band_v[-1]
     g_lo, g_hi = p(lo) - target, p(hi) - target
     if g_lo * g_hi > 0:
@@ -83,25 +89,25 @@ def search_band(fit: Fit, n: int) -> int:
     return code
 
 
-def counts(fit: Fit, band: int, n: int, count_bias: int = 0) -> tuple[int, int]:
-    """fbdiv counts over COUNT_CYCLES reference cycles at vc_preset and at vc_step (+ count_bias)."""
+def counts(fit: Fit, band: int, n: int, count_error: int = 0) -> tuple[int, int]:
+    """fbdiv counts over COUNT_CYCLES reference cycles at vc_preset and at vc_step (+ count_error)."""
     per = COUNT_CYCLES / (n * fit.fref)
     low = math.floor(line_frequency(fit, band, fit.vc_preset) * per)
-    high = math.floor(line_frequency(fit, band, fit.vc_step) * per) + int(count_bias)
+    high = math.floor(line_frequency(fit, band, fit.vc_step) * per) + int(count_error)
     if low <= 0:
         raise ModelError(f"band {band}: the line does not run at vc_preset")
     return low, high
 
 
 def gain_code(count_low: int, count_high: int) -> int:
-    """The gain code whose beta, from the counted kv and the pump's nominal gain, is nearest
-    BETA_TARGET; code 7 when count_high is not above count_low."""
-    if count_high <= count_low:
-        return GAIN_CODES[-1]
-    kv_counted = (count_high - count_low) / (count_low * STEP_NOMINAL)
-    k0 = UNIT_CURRENT / (C_NOMINAL * FREF)
-    betas = [k0 * (0.6 + c / 7) * kv_counted for c in GAIN_CODES]
-    return int(np.argmin([abs(b - BETA_TARGET) for b in betas]))
+    """The number of codes k in 0..6 whose counted beta at k + 1/2, with the pump's nominal gain, is
+    at most BETA_COUNTED: the code nearest it. A count_high not above count_low gives code 7.
+
+    With kv_counted = delta / (COUNT_CYCLES STEP_NOMINAL) the comparison is, as the logic makes it
+    in integers, delta <= GAIN_SCALE COUNT_CYCLES / (400 (4.7 + k)), rounded down."""
+    delta = count_high - count_low
+    return sum(1 for k in GAIN_CODES[:-1]
+               if delta <= GAIN_SCALE * COUNT_CYCLES // (400 * k + 1880))
 
 
 def beta(fit: Fit, band: int, vctrl: float, gain: int) -> float:
@@ -119,19 +125,19 @@ class LockPoint:
     kv: float
     gain: int
     beta: float
-    count_bias: int
+    count_error: int
 
 
-def lock_point(fit: Fit, n: int, count_bias: int = 0, band: int | None = None,
+def lock_point(fit: Fit, n: int, count_error: int = 0, band: int | None = None,
                gain: int | None = None) -> LockPoint:
     """The operating point at N. band and gain default to what the calibration finds; pass the
     logic's own codes to use those."""
     band = search_band(fit, n) if band is None else band
     v = lock_vctrl(fit, band, n)
     if gain is None:
-        gain = gain_code(*counts(fit, band, n, count_bias))
+        gain = gain_code(*counts(fit, band, n, count_error))
     return LockPoint(n=n, band=band, vctrl=v, kv=kv(fit, band, v), gain=gain,
-                     beta=beta(fit, band, v, gain), count_bias=count_bias)
+                     beta=beta(fit, band, v, gain), count_error=count_error)
 
 
 
@@ -146,6 +152,6 @@ def least_margin(values, low: float, high: float) -> float:
     return min(vals, key=lambda v: min(v - low, high - v))
 
 
-__all__ = ["COUNT_CYCLES", "BETA_TARGET", "UNIT_CURRENT", "C_NOMINAL", "STEP_NOMINAL",
+__all__ = ["band_law", "COUNT_CYCLES", "BETA_TARGET", "GAIN_SCALE", "BETA_COUNTED", "UNIT_CURRENT", "C_NOMINAL", "STEP_NOMINAL",
            "line_frequency", "kv", "lock_vctrl", "search_band", "counts", "gain_code", "beta",
            "LockPoint", "lock_point", "least_margin"]

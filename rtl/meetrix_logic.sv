@@ -1,6 +1,4 @@
-module meetrix_logic #(
-  parameter int CountBias = 0
-) (
+module meetrix_logic (
   // ref is a SystemVerilog keyword
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -156,9 +154,7 @@ module meetrix_logic #(
   // a lost reference shows on lol at once, before any clock
   assign lol = lol_held || (armed && !ref_ok);
 
-  sequencer #(
-    .CountBias(CountBias)
-  ) u_sequencer (
+  sequencer u_sequencer (
     .clk        (ref_clk),
     .por_n      (por_n),
     .run_n      (run_n),

@@ -1,6 +1,4 @@
-module sequencer #(
-  parameter int CountBias = 0
-) (
+module sequencer (
   input  logic       clk,
   input  logic       por_n,
   input  logic       run_n,
@@ -28,25 +26,30 @@ module sequencer #(
 );
 
   // sequence timing, reference cycles
-  localparam int PresetCycles = 72;   // vc_preset settles in up to 264 ns (ss, 4 pF)
-  localparam int BandSettle   = 8;
+  localparam int PresetCycles = 160;  // vc_preset settles in up to 518 ns from power-up (ss)
+  localparam int BandSettle   = 4;    // the count's synchroniser takes about 2.5 of them
   localparam int CoarseWindow = 16;
   localparam int FineWindow   = 64;
-  localparam int KvWindow     = 200;
+  localparam int KvWindow     = 176;
+  localparam int StepSettle   = 80;   // the step to vc_step settles in up to 252 ns (ss)
   localparam int InjectCycles = 5;    // inj_en lags the state by one: 4 cycles before the pump
   localparam int LockTimeout  = 2000; // 8 us
 
-  // The step to 0.47 V settles in up to 220 ns; the count's synchroniser takes about 2.5 cycles
-  // of that wait, so it is 60 cycles rather than 55.
-  localparam int StepSettle = 60;
+  // The gain code aims beta = Icp kv / (C_lf fref) with kv = (count_high - count_low) /
+  // (KvWindow 30 mV), the slope over the count at N fref, which is the lock point's frequency. With
+  // the pump's nominal Icp = 40 uA (0.6 + code/7) and C_lf = 4 pF, code k + 1 is taken while
+  // delta <= GainScale KvWindow / (400 (4.7 + k)), GainScale = 400 x 7 B C_lf fref 30 mV / 40 uA.
+  // B is 0.2129 rather than 0.23 because the pump gives up to 1.10 of its nominal Icp/C_lf (ff);
+  // beta then lands at 0.19-0.24 at every N and corner with the count off by one edge (make model).
+  localparam int GainScale = 447;
 
-  // Gain code for beta = Icp kv / (C_lf fref) = 0.23 with Icp = 40 uA (0.6 + code/7), C_lf = 4 pF,
-  // fref = 250 MHz and kv = (count_high - count_low) / (count_low 30 mV). The code is the number
-  // of k in 0..6 with 7 K count_low >= (4.7 + k) delta, K = 0.23 C_lf fref 30 mV / 40 uA = 0.1725;
-  // both sides are scaled by 400 to stay in integers.
-  localparam int GainLhsScale  = 483;
-  localparam int GainRhsOffset = 1880;
-  localparam int GainRhsStep   = 400;
+  function automatic logic [2:0] gain_for(input logic signed [11:0] difference);
+    logic [2:0] code;
+    code = '0;
+    for (int k = 0; k < 7; k++)
+      if (int'(difference) <= GainScale * KvWindow / (400 * k + 1880)) code = code + 1'b1;
+    return code;
+  endfunction
 
   typedef enum logic [2:0] {
     Preset,
@@ -65,17 +68,12 @@ module sequencer #(
   logic        [9:0]  count_start;
   logic        [9:0]  count_low;
   logic signed [11:0] delta;
-  logic        [23:0] gain_rhs;
-  logic        [2:0]  gain_trial;
 
   logic        [7:0]  settle_cycles;
   logic        [7:0]  window_cycles;
   logic        [4:0]  trial_bit;
-  logic        [9:0]  elapsed;
-  logic signed [11:0] biased;
   logic        [9:0]  measured;
   logic signed [11:0] measured_delta;
-  logic        [23:0] gain_lhs;
 
   // phases 0-4 are the band search's decisions, 5 and 6 the two kv levels
   always_comb begin
@@ -86,15 +84,10 @@ module sequencer #(
     trial_bit = 5'b10000 >> phase;
   end
 
-  // count over the window, with the bench's bias, held within 0..1023
+  // count over the window
   always_comb begin
-    elapsed  = fb_count - count_start;
-    biased   = $signed({2'b00, elapsed}) + 12'(CountBias);
-    if (biased < 0) measured = '0;
-    else if (biased > 12'sd1023) measured = '1;
-    else measured = biased[9:0];
+    measured       = fb_count - count_start;
     measured_delta = $signed({2'b00, measured}) - $signed({2'b00, count_low});
-    gain_lhs = 24'(GainLhsScale) * 24'(count_low);
   end
 
   always_ff @(posedge clk or negedge por_n) begin
@@ -114,8 +107,6 @@ module sequencer #(
       count_start <= '0;
       count_low   <= '0;
       delta       <= '0;
-      gain_rhs    <= '0;
-      gain_trial  <= '0;
       last_count  <= '0;
     end else if (restart) begin
       state       <= Preset;
@@ -182,10 +173,8 @@ module sequencer #(
               step      <= 1'b1;
               phase     <= 3'd6;
             end else begin
-              delta      <= measured_delta;
-              gain_rhs   <= 24'(GainRhsOffset) * 24'(measured_delta);
-              gain_trial <= '0;
-              state      <= Gain;
+              delta <= measured_delta;
+              state <= Gain;
             end
           end else begin
             timer <= timer + 1'b1;
@@ -193,16 +182,11 @@ module sequencer #(
         end
 
         Gain: begin
-          // one comparison a cycle; gain_rhs is (4.7 + k) 400 delta for trial code k
-          if (delta > 0 && gain_trial != 3'd7 && gain_lhs >= gain_rhs) begin
-            gain_trial <= gain_trial + 1'b1;
-            gain_rhs   <= gain_rhs + 24'(GainRhsStep) * 24'(delta);
-          end else begin
-            gain   <= (delta > 0) ? gain_trial : 3'd7;
-            preset <= 1'b0;
-            step   <= 1'b0;
-            state  <= Inject;
-          end
+          // a count_high not above count_low passes every threshold: code 7
+          gain   <= gain_for(delta);
+          preset <= 1'b0;
+          step   <= 1'b0;
+          state  <= Inject;
         end
 
         Inject: begin

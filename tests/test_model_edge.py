@@ -57,13 +57,14 @@ def line_error_frequency(e):
     return N / (T_REF + e)
 
 
-def test_frequency_is_linear_in_vreg_and_extends_beyond_the_table():
+def test_frequency_follows_ln_f_inside_the_table_and_extends_straight_beyond_it():
     m = EdgeModel(fit(4e9, 6e9))
-    assert m.frequency(3, 0.44) == pytest.approx(5e9, rel=1e-12)
-    assert m.frequency(3, 0.50) == pytest.approx(6.5e9, rel=1e-12)
-    assert m.frequency(3, 0.36) == pytest.approx(3e9, rel=1e-12)
+    k = math.log(1.5) / 0.08                       # ln f is a straight line through two points
+    assert m.frequency(3, 0.44) == pytest.approx(math.sqrt(24) * 1e9, rel=1e-12)
+    assert m.kv(3, 0.44) == pytest.approx(k, rel=1e-6)
+    assert m.frequency(3, 0.50) == pytest.approx(6e9 * (1 + k * 0.02), rel=1e-12)
+    assert m.frequency(3, 0.36) == pytest.approx(4e9 * (1 - k * 0.04), rel=1e-12)
     assert m.frequency(3, 0.0) == 0.0
-    assert m.kv(3, 0.44) == pytest.approx(25e9 / 5e9, rel=1e-6)
 
 
 @pytest.mark.parametrize("error", [30e-12, -30e-12, 12e-12, -12e-12])
@@ -113,9 +114,9 @@ def test_one_pump_pulse_moves_vctrl_by_icp_times_the_error_over_c(error, offset,
 
 
 def lock_vctrl(f: Fit, band=5):
-    """vctrl where the line runs at N fref."""
+    """vctrl where the line runs at N fref (ln f straight between the two points)."""
     (v0, v1), (f0, f1) = f.band_v, f.band_f[band]
-    return v0 + (N * FREF - f0) * (v1 - v0) / (f1 - f0)
+    return v0 + math.log(N * FREF / f0) * (v1 - v0) / math.log(f1 / f0)
 
 
 def test_the_loop_error_falls_by_one_minus_beta_each_cycle():
@@ -129,7 +130,7 @@ def test_the_loop_error_falls_by_one_minus_beta_each_cycle():
     beta = 40e-6 * 1.6 * b.model.kv(5, lock_vctrl(f)) / (C_LF * FREF)
     for e0, e1 in zip(errors, errors[1:]):
         assert e1 / e0 == pytest.approx(1 - beta, abs=0.02)
-    assert beta == pytest.approx(40e-6 * 1.6 * 4.0 / (C_LF * FREF), rel=1e-3)
+    assert beta == pytest.approx(40e-6 * 1.6 * math.log(5.8 / 4.2) / 0.08 / (C_LF * FREF), rel=1e-6)
 
 
 @pytest.mark.parametrize("offset, trim", [(-6e-12, 20), (3e-12, -10)])
@@ -159,7 +160,7 @@ def test_the_loop_pulls_in_from_fast_and_moderately_slow_and_settles_at_half_rat
 def test_the_slow_side_pulls_in_from_about_a_quarter(slow, pulls_in):
     f = fit(4.2e9, 5.8e9)
     b = Bench(f)
-    b.model.vctrl = b.model.vreg = 0.40 + ((1 - slow) * 5e9 - 4.2e9) / 20e9
+    b.model.vctrl = b.model.vreg = 0.40 + 0.08 * math.log((1 - slow) * 5e9 / 4.2e9) / math.log(5.8 / 4.2)
     b.cycles(600, held(preset=False, cp_en=True))
     recent = list(b.model.decisions)[-20:]
     if pulls_in:
@@ -185,6 +186,23 @@ def test_without_injection_fbdiv_runs_at_the_line_over_n():
     b = Bench(fit(4.4e9, 4.4e9))
     b.cycles(200, held(inj_en=False))
     assert b.rises(since=100 * T_REF) == pytest.approx(100 * 4.4e9 / N / FREF, abs=1)
+
+
+@pytest.mark.parametrize("slip", [1, -1])
+def test_a_count_slip_adds_or_swallows_exactly_one_fbdiv_edge(slip):
+    counts = []
+    for k in (0, slip):
+        b = Bench(fit(4.4e9, 4.4e9))
+        b.cycles(50, held(inj_en=False))
+        if k:
+            b.model.slip_count(k)
+        b.cycles(100, held(inj_en=False))
+        counts.append(b.rises(since=50 * T_REF))
+        levels = [v for _, name, v in sorted(b.events, key=lambda e: e[0]) if name == "fbdiv"]
+        assert all(x != y for x, y in zip(levels, levels[1:]))
+    assert counts[1] - counts[0] == slip
+    with pytest.raises(EdgeModelError):
+        b.model.slip_count(2)
 
 
 def test_reset_holds_fbdiv_low():

@@ -1,12 +1,14 @@
 """model.operating and model.params: the calibration's operating point on a fit with known answers."""
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.operating import (counts, gain_code, kv, least_margin, line_frequency, lock_point,
-                             lock_vctrl, search_band)
+from model.operating import (BETA_COUNTED, COUNT_CYCLES, GAIN_SCALE, counts, gain_code, kv,
+                             least_margin, line_frequency, lock_point, lock_vctrl, search_band)
 from model.params import Fit, FitError
 from model.zdomain import ModelError
 
@@ -48,19 +50,39 @@ def test_lock_vctrl_and_band_search():
 def test_counts_and_gain_code():
     fit = make_fit()
     low, high = counts(fit, 15, 20)
-    per = 200 / (20 * 250e6)
+    per = 176 / (20 * 250e6)
     assert low == math.floor(band_f0(15) * per)
     assert high == math.floor(band_f0(15) * math.exp(KV * 0.03) * per)
-    assert counts(fit, 15, 20, count_bias=1)[1] == high + 1
-    # kv counted = (high - low) / (low 30 mV); beta at code c is 0.04 (0.6 + c/7) kv: kv 5/V gives
-    # 0.234 at code 4, 8/V 0.238 at code 1, 4/V 0.233 at code 6; at 12/V even code 0 is above
-    for kv_counted, code in ((5, 4), (8, 1), (4, 6), (12, 0)):
-        assert gain_code(10000, round(10000 * (1 + kv_counted * 0.03))) == code
-    # the nearest code either way: at 6.0/V 0.2469 (code 3) beats 0.2126 (code 2); at 6.2/V 0.2197
-    # (code 2) beats 0.2551 (code 3)
-    assert gain_code(10000, 11800) == 3
-    assert gain_code(10000, 11860) == 2
+    assert counts(fit, 15, 20, count_error=1)[1] == high + 1
+    assert counts(fit, 15, 20, count_error=-1)[1] == high - 1
+    # kv counted = (high - low) / (176 x 30 mV), the slope over the count at N fref; the counted
+    # beta at code c is 0.04 (0.6 + c/7) kv, aimed at 447 / 2100 = 0.2129: kv 5/V (26 counts) gives
+    # 0.2026 at code 3, 8/V (42) 0.191 at code 0, 4/V (21) 0.2091 at code 5, 3/V (16) only 0.194 at
+    # code 7; 12/V (63) is above it even at code 0
+    for kv_counted, code in ((5, 3), (8, 0), (4, 5), (3, 7), (12, 0)):
+        assert gain_code(180, 180 + round(176 * kv_counted * 0.03)) == code
+    # the threshold of code k + 1 is delta <= 447 x 176 // (400 (4.7 + k)), both sides of each
+    for delta, code in ((18, 7), (19, 6), (20, 6), (21, 5), (22, 5), (23, 4), (25, 4), (26, 3),
+                        (29, 3), (30, 2), (34, 2), (35, 1), (41, 1), (42, 0)):
+        assert gain_code(190, 190 + delta) == code
+    # the count at vc_preset does not scale the slope: only the difference counts
+    assert gain_code(176, 202) == gain_code(230, 256) == 3
+    assert BETA_COUNTED == pytest.approx(447 / 2100, rel=1e-12)
+    assert gain_code(226, 200) == 7
     assert gain_code(10000, 10000) == 7 and gain_code(10000, 9990) == 7
+
+
+def test_the_gain_rule_copies_the_sequencer():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv").read_text()
+
+    def localparam(name):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        assert len(found) == 1, f"{name} not found once in rtl/sequencer.sv"
+        return int(found[0])
+
+    assert localparam("GainScale") == GAIN_SCALE
+    assert localparam("KvWindow") == COUNT_CYCLES
+    assert "400 * k + 1880" in text
 
 
 def test_lock_point_beta():

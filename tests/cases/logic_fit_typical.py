@@ -17,12 +17,20 @@ V0 = 0.268
 R = 0.05
 BAND_V = (0.40, 0.44, 0.47)
 
-# trim: equal unit cells (design review R15); 0.2 ps a step at tt is assumed (step <= 0.3 ps)
-TRIM_STEP = 0.2e-12
+# pump: 1.04 of its nominal current at every code (make model, tt: 42.80 uA at code 3)
+ICP_SCALE = 1.04
+
+# trim: code +63 adds 13.25 ps and code -64 takes 12.66 ps off (make trim CORNER=tt, wire = 1)
+TRIM_UP = 13.25e-12 / 63
+TRIM_DOWN = 12.66e-12 / 64
 
 
 def line_frequency(code: int, v: float) -> float:
     return A * (v - V0) / (1 + R * code)
+
+
+def trim_delay(code: int) -> float:
+    return code * (TRIM_UP if code > 0 else TRIM_DOWN)
 
 
 def typical() -> Fit:
@@ -30,19 +38,19 @@ def typical() -> Fit:
         corner="tt",
         fref=250e6,
         c_lf=4e-12,                                      # design notes: C_lf = 4 pF
-        icp=tuple(40e-6 * (0.6 + k / 7) for k in GAIN_CODES),  # pump gain code, architecture
-        vc_preset=0.44,
-        vc_step=0.47,
+        icp=tuple(ICP_SCALE * 40e-6 * (0.6 + k / 7) for k in GAIN_CODES),
+        vc_preset=0.439,    # make model, tt: 438.86 mV
+        vc_step=0.469,      # make model, tt: 469.01 mV
         band_v=BAND_V,
         band_f=tuple(tuple(line_frequency(code, v) for v in BAND_V) for code in BAND_CODES),
-        reg_pole=341e6,     # lowest closed-loop bandwidth of the regulator bench (make regulator)
-        t_preset=231e-9,    # vc_preset from power-up with 4 pF at tt (bias bench, design notes)
-        t_step=58e-9,       # the 0.44 -> 0.47 V step at tt (bias bench, design notes)
+        reg_pole=856e6,     # make model, tt: vctrl to vreg -3 dB with the line's load
+        t_preset=403e-9,    # make model, tt: vc_preset within 1 mV from power-up
+        t_step=176e-9,      # make model, tt: the step to vc_step within 1 mV
         offset=-6e-12,      # assumed, inside the budget's 10 ps untrimmed; fb leads ref
-        trim_delay=tuple(code * TRIM_STEP for code in TRIM_CODES),
+        trim_delay=tuple(trim_delay(code) for code in TRIM_CODES),
         arbiter_offset=1e-12,  # the budget's arbiter figure
-        window=20e-12,
-        window_wide=40e-12,
+        window=20.3e-12,       # make trim CORNER=tt, wire = 1: narrow window
+        window_wide=56.4e-12,  # the same run: wide window
     )
 
 

@@ -145,9 +145,39 @@ async def lock_n10(dut):
 
 @cocotb.test(skip=bool(COLD_START))
 async def lock_n20_slow_settling(dut):
-    """The typical fit with the slowest settling times measured (ss, 4 pF)."""
+    """The typical fit with the settling times and arbiter windows of ss (make model and make trim
+    at ss: vc_preset 518 ns from power-up, the step 252 ns; windows 29.2 and 90.4 ps)."""
     await normal_lock(dut, "lock_n20_slow_settling", 20,
-                      dataclasses.replace(typical(), t_preset=264e-9, t_step=220e-9))
+                      dataclasses.replace(typical(), t_preset=518e-9, t_step=252e-9,
+                                          window=29.2e-12, window_wide=90.4e-12))
+
+
+@cocotb.test(skip=bool(COLD_START))
+async def lock_n20_late_offset(dut):
+    """fb lags ref by 8 ps untrimmed: the trim must go negative (a negative code advances the
+    detector's reference input) to bring the error to the arbiter's threshold."""
+    await normal_lock(dut, "lock_n20_late_offset", 20,
+                      dataclasses.replace(typical(), offset=8e-12))
+
+
+@cocotb.test(skip=bool(COLD_START))
+async def count_slip_reaches_the_kv_count(dut):
+    """The model's count slip, which the model bench uses for the worst count error, moves the
+    logic's kv count at the step level (register 8, last count) by exactly one edge."""
+    checks = Checks("count_slip_reaches_the_kv_count")
+    counts = {}
+    for slip in (0, 1, -1):
+        loop = Loop(dut, typical(), count_slip=slip)
+        await loop.reset()
+        closed = await loop.until(lambda o: o["inj_en"] == 1, int(LOCK_LIMIT * loop.fit.fref))
+        checks.check(closed is not None, f"slip {slip:+d}: the loop was never closed")
+        counts[slip] = await loop.read(LAST_COUNT)
+        checks.check(loop.count_slip == 0 and loop.model.slip == 0,
+                     f"slip {slip:+d} not taken by the count")
+    checks.note(f"count at the step level {counts[0]}, with slips +1 / -1: {counts[1]} / {counts[-1]}")
+    checks.check(counts[1] - counts[0] == 1 and counts[0] - counts[-1] == 1,
+                 f"counts {counts} do not differ by one edge")
+    checks.finish()
 
 
 @cocotb.test(skip=bool(COLD_START))
@@ -257,14 +287,14 @@ async def lol_write_clear(dut):
         await loop.cycles_run(2)
 
         # a loss sets lol; its latency from the step is measured here
-        latency = await phase_step_loss(loop, 400e-12)
-        checks.check(latency > 0, "a 400 ps reference step did not set lol")
+        latency = await phase_step_loss(loop, 800e-12)
+        checks.check(latency > 0, "an 800 ps reference step did not set lol")
         relock = await loop.until(lambda o: o["lock"] == 1, 400)
         checks.check(relock is not None, "no lock after the step")
 
         # a clear that lands on the edge of a new loss: lol must read 1 throughout
         if latency and relock:
-            await loop.cycle(extra=400e-12)
+            await loop.cycle(extra=800e-12)
             loop.write(STATUS, LOL, delay=latency - 2)
             dropped = False
             for _ in range(latency + 20):
@@ -277,7 +307,7 @@ async def lol_write_clear(dut):
             loop.write(STATUS, LOL)
             await loop.cycles_run(3)
             checks.check(loop.out["lol"] == 0, "writing 1 to the lol bit did not clear it")
-            checks.note(f"lol {latency} cycles after a 400 ps step; clear and loss in one cycle "
+            checks.note(f"lol {latency} cycles after an 800 ps step; clear and loss in one cycle "
                         f"{'kept lol' if not dropped else 'cleared lol'}")
     checks.finish()
 
@@ -387,11 +417,12 @@ async def half_rate_is_no_lock(dut):
 
 @cocotb.test(skip=bool(COLD_START))
 async def offset_15ps_ff_window(dut):
-    """R14: 15 ps untrimmed (fb leads ref) against the 12.5 ps window of ff; lock is judged in the
-    wide window until the trim has converged."""
+    """R14: 15 ps untrimmed (fb leads ref) against the narrow window of ff (make trim CORNER=ff,
+    wire = 1: 14.6 ps, wide 34.8 ps); lock is judged in the wide window until the trim has
+    converged. The trim here has the largest step allowed (0.3 ps, reach 18.9 ps)."""
     checks = Checks("offset_15ps_ff_window")
-    fit = linear_trim(dataclasses.replace(typical(), offset=-15e-12, window=12.5e-12,
-                                          window_wide=40e-12), 0.3e-12)
+    fit = linear_trim(dataclasses.replace(typical(), offset=-15e-12, window=14.6e-12,
+                                          window_wide=34.8e-12), 0.3e-12)
     loop = Loop(dut, fit)
     if await lock_from_reset(loop, 20, checks) is not None:
         checks.check(loop.out["wide"] == 1, "lock not judged in the wide window")
@@ -408,9 +439,11 @@ async def offset_15ps_ff_window(dut):
 
 @cocotb.test(skip=bool(COLD_START))
 async def trim_out_of_reach(dut):
-    """15 ps untrimmed with a trim that reaches 9.6 ps: cal_fail from the trim held at its end."""
+    """The same 15 ps with the trim that ff has (make trim CORNER=ff, wire = 1: +13.18 ps at code
+    +63): cal_fail from the trim held at its end, lock kept in the wide window."""
     checks = Checks("trim_out_of_reach")
-    fit = linear_trim(dataclasses.replace(typical(), offset=-15e-12, window=12.5e-12), 0.15e-12)
+    fit = linear_trim(dataclasses.replace(typical(), offset=-15e-12, window=14.6e-12,
+                                          window_wide=34.8e-12), 13.18e-12 / 63)
     loop = Loop(dut, fit)
     if await lock_from_reset(loop, 20, checks) is not None:
         cycles = await loop.until(lambda o: o["cal_fail"] == 1, 100 * 32)
@@ -452,8 +485,9 @@ async def cold_start(dut):
     """benches/logic.py's cold_start: lock from reset around a given fit."""
     fit = Fit.from_json(COLD_START)
     n = int(os.environ["LOGIC_N"])
-    checks = Checks(f"cold_start N = {n}")
-    loop = Loop(dut, fit)
+    slip = int(os.environ.get("LOGIC_COUNT_SLIP", "0"))
+    checks = Checks(f"cold_start N = {n}, count slip {slip:+d}")
+    loop = Loop(dut, fit, count_slip=slip)
     release = await loop.reset()
     if n != 20:
         loop.write(DIVIDER, n, delay=WRITE_AFTER_RESET)
@@ -461,6 +495,8 @@ async def cold_start(dut):
     cycles = await loop.until(lambda o: o["lock"] == 1 or o["cal_fail"] == 1, limit)
     result = {"lock_us": None, "band": loop.out["band"], "gain": loop.out["gain"],
               "trim": loop.out["trim"], "cal_fail": loop.out["cal_fail"]}
+    checks.check(loop.count_slip == 0 and loop.model.slip == 0,
+                 f"the count slip {slip:+d} never reached the kv count")
     if cycles is not None and loop.out["lock"]:
         result["lock_us"] = (loop.edge - release) * 1e6
         await loop.until(lambda o: o["wide"] == 0 or o["cal_fail"] == 1, 128 * 32)

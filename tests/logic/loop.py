@@ -19,8 +19,12 @@ def to_ps(t: float) -> int:
     return int(round(t / PS))
 
 
+# the sequencer's kv count at the step level (state Count, phase 6)
+COUNT_STATE, HIGH_LEVEL_PHASE = 2, 6
+
+
 class Loop:
-    def __init__(self, dut, fit: Fit):
+    def __init__(self, dut, fit: Fit, count_slip: int = 0):
         self.dut = dut
         self.fit = fit
         self.model = EdgeModel(fit)
@@ -35,6 +39,7 @@ class Loop:
         self.rd_addr = 0
         self.fbdiv_rises = 0
         self.after_ref_loss: tuple[float, dict] | None = None
+        self.count_slip = count_slip
 
     def now(self) -> float:
         return (get_sim_time(unit="ps") - self.origin) * PS
@@ -60,6 +65,11 @@ class Loop:
             else:
                 out[name] = int(bits, 2)
         return out
+
+    def in_high_count(self) -> bool:
+        sequencer = self.dut.u_sequencer
+        return (int(sequencer.state.value) == COUNT_STATE
+                and int(sequencer.phase.value) == HIGH_LEVEL_PHASE)
 
     def controls(self) -> Controls:
         o = self.out
@@ -99,6 +109,11 @@ class Loop:
         unknown = [k for k, v in self.out.items() if v < 0 and k not in SIGNED]
         if unknown or set(str(self.dut.trim.value)) - {"0", "1"}:
             raise AssertionError(f"outputs unknown in the loop: {unknown}")
+
+        # the count error goes into the first kv count at the step level after a start
+        if self.count_slip and self.in_high_count():
+            self.model.slip_count(self.count_slip)
+            self.count_slip = 0
 
         events = self.model.run(end, edges, self.controls())
         actions = [(t, "ref_clk", level) for t, level in edges if t > start]
