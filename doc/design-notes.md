@@ -879,3 +879,41 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   The held runs now print each run's up and dn pulse widths.
 - Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
   of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
+
+### Logic: the gain rule re-aimed, and waits sized from the measured settling
+- What: the gain code put beta at 0.26-0.31 and peaking at 1.035 dB at ss ("the gain code puts
+  beta above its target"), and the preset wait (72 cycles, 288 ns) and the step wait (60 cycles,
+  240 ns) were shorter than the settling the model bench measures at ss (518 and 252 ns).
+- Cause: the rule divided the counted slope by count_low, the line at vc_preset, which lies up to a
+  band step above the lock point's frequency, and it aimed at 0.23 with the pump's nominal
+  Icp/C_lf, while the pump gives 0.98-1.03 of it at ss, 1.03-1.05 at tt and 1.08-1.10 at ff. The
+  edge-level model also drew the line as straight segments between the table's points, while the
+  operating point takes kv from its ln f polynomial, so the logic's count and the model's beta came
+  from two different lines.
+- Fix: the slope is divided by the count at N fref (the window, 176 cycles), so kv is read at the
+  lock point's frequency; on the model bench's fits the lock point's kv is 0.97-1.07 of the counted
+  one. The aim is 0.2129 (GainScale 447) and the code is one comparison per threshold in a single
+  cycle. The waits are 160 cycles at preset and 80 at the step (640 and 320 ns); the band search
+  settles 4 cycles after each trial, which still starts its count 1.5 cycles after the change. The
+  edge-level model uses the operating point's law. GainScale 457 (the next integer step of the
+  thresholds) was run on the same fits: beta 0.200-0.268, with 0.265-0.268 at ff and peaking
+  0.901 dB, so 447 (0.191-0.239, peaking 0.820 dB) was kept.
+- Run: `make model` (tt), `python3 benches/model.py --corner ss` and `--corner ff`; `make logic`.
+
+### Logic: CountBias removed; the count error is carried by the edge-level model
+- The top level's CountBias parameter (a fixed error added to every fbdiv count for the model
+  bench's worst-count runs) is gone, so the product has no test knob. The edge-level model's
+  `slip_count(+1 / -1)` adds or swallows one fbdiv edge, and the logic's bench applies it in the
+  first kv count at the step level after a start. `benches/logic.py`'s `cold_start` takes
+  `count_slip` (-1, 0, +1) and the model bench runs all three at every N. The case
+  count_slip_reaches_the_kv_count shows that the slip moves that count by exactly one edge.
+- Run: `make logic`.
+
+### Model tests: the gain code's known answers were for the old rule
+- What: `tests/test_model_operating.py::test_counts_and_gain_code` failed (code 0 where 3 was
+  expected for a counted kv of 5/V) once the rule divided by the window.
+- Cause: its known answers divided the slope by count_low and aimed at 0.2076.
+- Fix: new known answers for the rule as the sequencer makes it: each threshold from both sides,
+  a count_low that does not scale the result, and a test that reads GainScale and KvWindow from
+  rtl/sequencer.sv so that the model's copy cannot drift from the logic.
+- Run: `python3 -m pytest -q tests/test_model_operating.py`.

@@ -12,7 +12,7 @@ figures. The model never runs a simulation; every number it uses comes from the 
 | tracking loop | model/zdomain.py | one update a reference cycle with the regulator's lag; step response, exact -3 dB bandwidth, the jitter transfer to the output edges and its peaking |
 | operating point | model/operating.py | line frequency and kv from the band table, lock vctrl, the logic's band search and gain rule, beta at the lock point |
 | noise | model/noise.py | output density of each source through the loop, rms jitter, phase noise |
-| edge level | model/edge.py | the blocks edge by edge, for the logic's bench (written with the logic) |
+| edge level | model/edge.py | the blocks edge by edge for the logic's bench, the line on the operating point's law; a count slip adds or swallows one fbdiv edge |
 | fit | model/params.py | the parameters the bench hands over, as JSON |
 
 The tracking loop is e[k] = -beta (1 - beta)^(k-1) e0 after a reference step e0, with
@@ -65,17 +65,21 @@ nominal (0 ps, 0.156 ps a code) for the logic's cold start.
 Model figures, schematic blocks, wire = 1, from `make model` (tt) and
 `python3 benches/model.py --corner ss` / `--corner ff`, one ngspice thread.
 
-| corner | bw_mhz, N = 10..20 (8-25) | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time |
-|---|---|---|---|---|---|---|
-| tt | 9.31-10.74 | 0.984 | 3.390 | 0.961 | 1.51% (0.60% at 2.1-6 GHz) | 10.0 min |
-| ss | 10.18-11.11 | **1.035, not met** | 3.398 | 1.075 | 3.29% (1.80%) | 8.9 min |
-| ff | 9.76-12.89 | 0.966 | 3.390 | 0.893 | 0.70% (0.23%) | 8.8 min |
+| corner | bw_mhz, N = 10..20 (8-25) | N = 10 / 20 | beta over N and cases | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8.73-10.59 | 10.25 / 10.40 | 0.194-0.239 | 0.816 | 3.538 | 0.948 | 1.51% (0.60% at 2.1-6 GHz) | 11.7 min |
+| ss | 8.62-10.40 | 10.24 / 9.20 | 0.191-0.237 | 0.820 | 3.534 | 1.067 | 3.29% (1.80%) | 10.1 min |
+| ff | 9.97-10.54 | 10.50 / 10.17 | 0.219-0.230 | 0.769 | 3.530 | 0.868 | 0.70% (0.23%) | 11.4 min |
 
-bw_mhz is printed once for each N: of the cases the bench runs (the logic's cold start with its
-count bias -1, 0 and +1, and its gain rule with the kv count's difference off by one), the one
-nearest an end of the window. peaking_db is the worst over all N and cases; lock_us the slowest
-cold start. The logic's gain code puts beta at 0.26-0.31, above its 0.23 target, which costs the
-peaking row at ss (doc/design-notes.md, "the gain code puts beta above its target").
+bw_mhz is printed once for each N: of the cases the bench runs, the one nearest an end of the
+window. The cases are the logic's cold start around the fit with the kv count at the step level
+off by -1, 0 and +1 fbdiv edges (the edge-level model's count slip), and the model's copy of the
+gain rule on the band the logic found with the count's difference off by -1 and +1. peaking_db is
+the worst over all N and cases, lock_us the slowest cold start. Over these cases beta lands at
+0.191-0.239, inside 0.23 +- 20% (0.184-0.276), and the largest (0.239, tt, N = 19) gives the worst
+peaking. The lowest (0.191, ss, N = 15 with the count one edge high) sets the lowest bandwidth,
+8.62 MHz. At ss the logic chose one code below the model's copy of its rule at N = 13 and 17; the
+count slips cover such a difference.
 
 With the loop capacitor at half its value (`tests/faults/loop_filter_half_capacitor.patch` applied
 to a copy, then `python3 benches/model.py --corner tt` there), C_lf reads 2.00 pF and bw_mhz
@@ -88,12 +92,12 @@ source is in `doc/phase_noise.png` (`make model`).
 
 | source | budget (ps rms) | model (ps rms) |
 |---|---|---|
-| line (ISF and .noise), accumulated over N cycles | 1.5 | 0.554 |
-| pump, S = (T_on/T_ref)(S_P + S_N), with the bias cell's nb_cp | 0.8 | 0.526 |
-| regulator output noise through kv | 0.8 | 0.547 |
+| line (ISF and .noise), accumulated over N cycles | 1.5 | 0.550 |
+| pump, S = (T_on/T_ref)(S_P + S_N), with the bias cell's nb_cp | 0.8 | 0.510 |
+| regulator output noise through kv | 0.8 | 0.544 |
 | bias cell through the regulator's tail | 0.5 (with the next row) | 0.058 |
-| reference path, trim and mux (scaled from the line's noise) | | 0.195 |
-| root sum of squares (limit 4, stretch 3) | 1.9 | 0.961 |
+| reference path, trim and mux (scaled from the line's noise) | | 0.192 |
+| root sum of squares (limit 4, stretch 3) | 1.9 | 0.948 |
 
-At ss the total is 1.075 ps and at ff 0.893 ps. The pump's flicker noise sets the phase noise below
+At ss the total is 1.067 ps and at ff 0.868 ps. The pump's flicker noise sets the phase noise below
 about 3 MHz; the line and the regulator set it above.

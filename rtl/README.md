@@ -43,10 +43,6 @@ the architecture's.
 | lock, lol, cal_fail | out | 1 each | status, as in register 4 |
 | rd_data | out | 8 | register at rd_addr, registered at each rising edge |
 
-The top level has one parameter, `CountBias` (default 0), which adds a fixed error to every fbdiv
-count. Only the model bench sets it, through `benches/logic.py`'s `cold_start`, to carry the worst
-count error into its figures.
-
 The pfd must hold bb, early and late from its decision, which follows the reference edge by at most
 the capture range, until at least the falling edge of ref_clk half a period later. The logic takes
 them there and again at the next rising edge.
@@ -59,11 +55,11 @@ in reference cycles of 4 ns.
 
 | step | outputs | cycles | ends |
 |---|---|---|---|
-| preset | en, preset, rst_line, rst_count; N loaded into ndiv | 72 (vc_preset settles in up to 264 ns) | line and counter reset off |
-| band search | preset; trial band | 3 x (8 + 16) + 2 x (8 + 64) = 216 | band found |
-| kv, low level | preset; final band | 8 + 200 | count_low |
-| kv, high level | preset, step | 60 + 200 (the step settles in up to 220 ns) | count_high |
-| gain code | preset, step | up to 8 | gain |
+| preset | en, preset, rst_line, rst_count; N loaded into ndiv | 160 (vc_preset settles in up to 518 ns from power-up) | line and counter reset off |
+| band search | preset; trial band | 3 x (4 + 16) + 2 x (4 + 64) = 196 | band found |
+| kv, low level | preset; final band | 4 + 176 | count_low |
+| kv, high level | preset, step | 80 + 176 (the step settles in up to 252 ns) | count_high |
+| gain code | preset, step | 1 | gain |
 | injection | inj_en; pump off | 5 (inj_en follows by one cycle) | pump on at the next falling edge |
 | closed | inj_en, cp_en | until lock, about 12 + 64 | lock |
 
@@ -73,9 +69,22 @@ count reaches the window length. The search therefore ends on the slowest band t
 the target at vc_preset, so the loop closes from the fast side. A search that ends at code 0 or 31
 with its count off closes the loop there all the same; cal_fail follows only if lock does not.
 
-Both kv levels are counted on the final band. With kv = (count_high - count_low) / (count_low x
-30 mV) and Icp/C_lf held by design at its nominal 40 uA / 4 pF, the gain code is the one whose loop
-gain beta = Icp kv / (C_lf fref) lies nearest 0.23; a count_high not above count_low gives code 7.
+Each settling wait starts the count about 1.5 cycles after the change it waits for, because the
+fbdiv count reaches the reference domain through a synchroniser of about 2.5 cycles. The preset and
+step waits are the settling times measured by the model bench at ss (518 and 252 ns) with about 25%
+to spare.
+
+Both kv levels are counted on the final band over 176 cycles. The difference of the two counts,
+divided by the count at N fref (176) and by the 30 mV step, is the line's slope over its frequency at
+the lock point. With Icp/C_lf at its nominal 40 uA / 4 pF, the gain code is the one whose counted
+loop gain Icp kv / (C_lf fref) lies nearest 0.2129, taken as the number of codes k in 0..6 for which
+
+    delta <= 447 x 176 / (400 (4.7 + k))    (integer division)
+
+holds, so delta of 18 or less gives code 7 and 42 or more code 0. A count_high not above count_low
+gives code 7. The aim lies below the loop's 0.23 because the pump gives 0.98 to 1.10 of its nominal
+Icp/C_lf over the corners. With it, beta lands at 0.19 to 0.24 for N = 10 to 20 at tt, ss and ff,
+with the step's count one fbdiv edge off either way (doc/model.md).
 
 The loop closes in two steps: injection first with the pump off for four cycles, then the pump at a
 falling edge of ref_clk, near mid-count, where the detector is held clear. The loop is closed from
@@ -83,9 +92,10 @@ the 0.47 V level of the kv count, on the fast side of the target, where the line
 reference and the pump pulls it in from any error. A line more than about 25% slow is not pulled
 in (the edge-level model settles at 0.77 or half the rate), so the sequence never closes there.
 
-From reset release, lock takes the reset synchroniser's 3 cycles and the steps above: 3.38 us in the
-logic bench (model, typical fit, N = 20), 0.62 us inside the 4 us limit. Every wait is a fixed count
-sized for the slowest corner, so only the closing varies with the corner.
+From reset release, lock takes the reset synchroniser's 3 cycles and the steps above: 3.514 us in
+the logic bench (model, typical fit, N = 20), and at most 3.54 us in the model bench's cold starts
+at tt, ss and ff, 0.46 us inside the 4 us limit. Every wait is a fixed count sized for the slowest
+corner, so only the closing varies with the corner.
 
 ## Lock, loss and trim
 
@@ -139,18 +149,24 @@ each figure's source), and the Icarus reset test `tests/logic/reset_test.sv`. It
 `failures` and `unknown_outputs`. `make rtl-lint` runs Verilator's lint (-Wall) and a Yosys
 synthesis (read_slang) that fails on a latch or a warning.
 
+The model bench (doc/model.md) runs the same cases' `cold_start` through `benches/logic.py` around
+the fit it has just made, at every N, with the kv count at the step level one fbdiv edge off either
+way (the edge-level model's count slip). The logic itself has no test parameter.
+
 | case | what it shows | result (make logic, model, typical fit) |
 |---|---|---|
-| lock_n20, lock_n10 | lock from reset, band, beta, trim, registers | lock 3.382 / 3.394 us; beta 0.238 / 0.262; static error +1.18 ps after trim |
-| lock_n20_slow_settling | the same with vc_preset 264 ns and the step 220 ns (ss) | lock 3.382 us |
-| n_write_in_lock | N 20 -> 10 in lock; ndiv changes only in counter reset | relock 3.384 us after the write |
+| lock_n20, lock_n10 | lock from reset, band, beta, trim, registers | lock 3.514 / 3.526 us; beta 0.216 / 0.236; static error +1.13 ps after trim |
+| lock_n20_slow_settling | the same with the settling times (518 and 252 ns) and arbiter windows of ss | lock 3.506 us |
+| lock_n20_late_offset | fb 8 ps late untrimmed: the trim goes negative | trim -35, static error +0.90 ps |
+| count_slip_reaches_the_kv_count | the model's count slip moves the step level's count by one edge | 205, and 206 / 204 with +1 / -1 |
+| n_write_in_lock | N 20 -> 10 in lock; ndiv changes only in counter reset | relock 3.516 us after the write |
 | bad_n_writes | 9, 21, 0, 255 refused, error bit set, lock and N held | pass |
-| reference_stop | ref stopped 2 us: cleared without a clock, line held; relock | cleared 6.81 ns after the last edge; relock 3.384 us |
-| lol_write_clear | lol cleared by a write; a clear in the cycle of a new loss loses | pass |
-| end_code_locks | search ends at code 0 with 59.4 of 64 counts; the loop locks | lock 3.374 us, vreg 0.4535 V |
+| reference_stop | ref stopped 2 us: cleared without a clock, line held; relock | cleared 6.81 ns after the last edge; relock 3.516 us |
+| lol_write_clear | lol cleared by a write; a clear in the cycle of a new loss loses | pass (800 ps step) |
+| end_code_locks | search ends at code 0 with 59.1 of 64 counts; the loop locks | lock 3.498 us, vreg 0.4533 V |
 | calibration_fails | no band reaches 5 GHz: cal_fail | cal_fail 8.014 us after release |
 | manual_band_too_slow, half_rate_is_no_lock | loops settled off the target rate are no lock | cal_fail 8.014 us |
-| manual_band_and_trim | manual codes and a software start | lock 2.512 us after the start |
-| offset_15ps_ff_window | R14: 15 ps untrimmed against a 12.5 ps window | lock in the wide window; static error +1.17 ps after trim |
-| trim_out_of_reach | 15 ps with a trim that reaches 9.6 ps | cal_fail, lock held in the wide window |
-| reference_glitch | R8: a 100 ps extra pulse 1 ns before an edge; one before mid-count | lol, lock again 3.392 us after it; the early one ignored |
+| manual_band_and_trim | manual codes and a software start | lock 2.724 us after the start |
+| offset_15ps_ff_window | R14: 15 ps untrimmed against ff's 14.6 ps window (wide 34.8 ps) | lock in the wide window; static error +1.17 ps after trim |
+| trim_out_of_reach | 15 ps with ff's trim, which reaches 13.18 ps | cal_fail, lock held in the wide window |
+| reference_glitch | R8: a 100 ps extra pulse 1 ns before an edge; one before mid-count | lol, lock again 3.524 us after it; the early one ignored |
