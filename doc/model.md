@@ -83,7 +83,7 @@ count slips cover such a difference.
 
 With the loop capacitor at half its value (`tests/faults/loop_filter_half_capacitor.patch` applied
 to a copy, then `python3 benches/model.py --corner tt` there), C_lf reads 2.00 pF and bw_mhz
-25.9-38.0 MHz, outside 8-25 MHz at every N, with peaking 1.95 dB.
+24.6-27.4 MHz, outside 8-25 MHz at every N but 12, with peaking 1.60 dB (9.6 min).
 
 ## Jitter budget at 5 GHz (tt, estimate)
 
