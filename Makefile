@@ -1,5 +1,5 @@
 # Meetrix: make loop (the main job) and make test (what CI runs). Review runs are make targets too;
-# their latest results are recorded in doc/review.md.
+# their latest results are recorded in doc/design_review.rst.
 PYTHON ?= python3
 CORNER ?= tt
 
@@ -51,7 +51,7 @@ supply:
 supply-whole:
 	$(PYTHON) benches/supply.py --corner $(CORNER) --whole
 
-# Design-review runs (doc/review.md)
+# Design-review runs (doc/design_review.rst)
 startup:
 	$(PYTHON) benches/startup.py --corner $(CORNER)
 

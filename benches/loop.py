@@ -104,10 +104,19 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
             _NO_COLD_OP.append(rundir.name)
             return spice.run(with_start(text, start_state(text, rundir / "start")), rundir,
                              tstop=tstop)
-        if "timestep too small" not in msg or f".tran {TSTEP} " not in text:
+        if not ("timestep too small" in msg or _step_collapsed(rundir)) or f".tran {TSTEP} " not in text:
             raise
-        print(f"# {rundir.name}: stopped at {TSTEP} ({exc}); run again at {TSTEP_FALLBACK}")
-        return spice.run(text.replace(f".tran {TSTEP} ", f".tran {TSTEP_FALLBACK} "), rundir, tstop=tstop)
+        # as in the band and supply decks: xmu = 0.45 damps the trapezoidal rule slightly, where
+        # a static kit buffer's femtosecond time constants collapse the step
+        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; run again at {TSTEP_FALLBACK} "
+              "with xmu = 0.45")
+        text = text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {TSTEP_FALLBACK} ")
+        return spice.run(text, rundir, tstop=tstop)
+
+
+def _step_collapsed(rundir: Path) -> bool:
+    log = Path(rundir) / "run.log"
+    return log.exists() and "timestep too small" in log.read_text().lower()
 
 
 def _no_op(rundir: Path) -> bool:

@@ -3,7 +3,7 @@ Design review table
 
 The findings of the plan's design review (R1 to R12), of the review of the first transistor loop (R13
 to R19) and the five cases of the second review of the plan (C1 to C5): for each, the failing case
-in brief, its severity, the fix or the reason for none, the test or run that covers it, and its
+in short, its severity, the fix or the reason for none, the test or run that covers it, and its
 latest result. Results are from transistors (schematic, pre-layout, wire loads x1) unless the row
 says model or RTL; every run named here is a make target or bench command of the project. A result
 that is not met, or a run that has not been made, is also a row of ``signoff/pending``.
@@ -189,8 +189,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
    * - C3
      - kv counted too coarsely (+-27%) to hold beta in 0.18-0.28.
      - high
-     - Both kv levels counted on the final band, about 200 cycles each; the model's rows use the
-       gain code the logic finds with the worst count error.
+     - Both kv levels counted on the final band, 176 cycles each, the slope read at the lock
+       point's count; the model's rows use the gain code the logic finds with the count one edge
+       off either way.
      - Model bench (gain code from the logic's rule with the count off by one each way); logic
        cases.
      - See the peaking and loop_bandwidth rows of ``README.md``.
