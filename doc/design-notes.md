@@ -879,3 +879,85 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   The held runs now print each run's up and dn pulse widths.
 - Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
   of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
+
+## Pump null
+
+The null deck (`benches/dev/pump_null_tb.py`) drives the pump from the pfd, with the loop filter on
+vctrl and vctrl held at 0.44 V (gain code 3), and steps the line's edge against the reference over
+a few cycles. The null is the input offset (fb - ref at the mux input) at which the net charge a
+cycle is zero; the deck also splits it into the pump's part (the up-minus-dn pulse width at the
+pump's pins for zero charge) and the pfd's part (the rest).
+
+### Pump: an 18 ps null with the pfd's own edges
+- What: main's pump gave zero net charge at an offset of -18.16 ps (tt, band 6, six offsets,
+  240 s): +0.79 fC a cycle at zero offset, of which +0.36 fC came while both pulses were on and
+  +0.44 fC as they ended. This is the detector error at which the whole loop settles (-17.7 ps).
+  The pulse deck of `pump_tb.py` had not shown it, because it drives upb and dnb as exact
+  complements.
+- Cause: each steering pair was gated straight from up, upb, dn and dnb, and the pfd makes upb and
+  dnb one inverter after up and dn. At up's rise both up switches were off for that inverter
+  delay, su rose to 0.66 V on its own capacitance and emptied into vctrl when NSU_ON closed; at the
+  end NSU_ON (gated by upb) opened an inverter delay after NSD_ON (gated by dn).
+- Fix (tried, not taken: see the last note of this part): each pair is driven by its own latch
+  (NOR for the p-switches, NAND for the n-switches, with a two-inverter hold-off), so every edge
+  hands the current over make-before-break and neither
+  switch waits on the pfd's complement outputs. up and dn each see one inverter of the same size.
+  With a wire load on every new net this gave -5.1 ps (next note).
+- Run: `python3 benches/dev/pump_null_tb.py --corner tt`, with main's analog/pump.sp.
+
+### Pump: with latched drivers up's current ended 4.6 ps after dn's
+- What: the latched drivers left a null of -5.1 ps at tt (three offsets: -8, 0, +8 ps, 123 s),
+  +0.19 fC a cycle, all of it in the 80 ps after the pulses; both-on and idle charge were below
+  0.01 fC.
+- Cause: NSU_ON's gate crossed 0.22 V (about su - |Vt|) at 300.3 ps and NSD_ON's crossed 0.61 V
+  (about sd + Vt) at 295.7 ps. The p-switch stops only after its gate has risen about a third of
+  the swing, the n-switch after its gate has fallen about an eighth, and the two release chains
+  were equal.
+- Fix: up's release chain faster (NFU3 two fins, NFU4 three). The null is then -1.60 ps, of which
+  the pump's part is 0.00 ps and the pfd's -1.60 ps (at zero offset up is 1.76 ps wider than dn at
+  the pump's pins, dn rising 2.1 ps after up). A first try fed uoff from ua (one inverter less):
+  +7.8 ps, up's current then ending 4.7 ps early and starting 1.7 ps late.
+- Run: `python3 benches/dev/pump_null_tb.py --corner tt --tstep 1.5p --offsets=-8,0,8 --save
+  xpump.uon,xpump.uoff,xpump.don,xpump.doff` (104 s). The 2 ps step stops in ngspice in this deck
+  at tt, and the deck reruns at 1.5 ps by itself.
+
+### Pump null deck: ss and ff do not run with the pfd in place
+- What: at ss the pfd's dn never fires in this deck (0 dn edges in every cycle, with a 200 ps and a
+  300 ps line period; up ends at the detector's timeout), as in the loop bench at ss. At ff, -40 C
+  the deck finds no operating point ("trouble with node xhi.n_m0_d"), as the whole-loop decks.
+- Cause: the pfd's dn flop at ss (see "Loop at ss: the detector's dn side never fires"); the ff
+  operating point as in "Simulation: no operating point at ss and ff, -40 C".
+- Fix: `--coldstart` starts the deck from the DC continuation in temperature of
+  `benches/coldstart.py`, which runs at ff. For ss, `--kit` drives the pump from kit cells instead
+  of the pfd: dn 190 ps after the reference, up offset from it, both 68 ps wide at the overlap and
+  upb and dnb one kit inverter after up and dn, as the pfd makes them; it gives the pump's part of
+  the null alone. The pfd-driven null at ss stays unmeasured until the pfd's dn flop is mended.
+- Run: `python3 benches/dev/pump_null_tb.py --corner ss --period 300` (fails),
+  `python3 benches/dev/pump_null_tb.py --corner ff --coldstart --tstep 1.5p --offsets=-8,0,8`,
+  `python3 benches/dev/pump_null_tb.py --corner ss --kit --tstep 1.5p --offsets=-8,0,8`.
+
+### Pump: latched drivers null the pump but lose its short-pulse charge
+- What: with the latched drivers and up's faster release chain, the null moved as below (gain 3,
+  vctrl 0.44 V, three offsets -8, 0, +8 ps unless noted), and the pump still matches its currents
+  (0.59-0.83% over 0.35-0.50 V at every code, Icp 43.2 uA at code 3, 51.6 uW at code 7). But
+  its pulse-pair check fails: 65 ps against 25 ps pulses give 1.24-1.39 times (t_up - t_dn) Icp at
+  every code and vctrl (limit 0.8-1.2; main's pump 1.10 and 1.00 at code 3, 0.44 V), and 25 ps
+  against 25 ps leaves 0.21 fC (main's 0.04 fC). With the pfd's 68 ps pulses the charge is linear
+  in the offset, with a slope of 38.1-38.4 uA against main's 43.9 uA (tt).
+
+  | corner, drive | main's pump, null ps | latched drivers, null ps |
+  |---|---|---|
+  | tt, pfd | -18.16 (six offsets) | -1.60 (pump 0.00, pfd -1.60) |
+  | ff, pfd, coldstart | -12.08 (pump -11.40) | -0.55 (pump +0.83, pfd -1.38) |
+  | tt, kit cells (pump's part alone) | -13.39 | -0.12 |
+  | ss, kit cells (pump's part alone) | -11.65 | +1.29 |
+
+- Cause: not isolated. A pulse shorter than a latch's handover (the hold-off inverters and the
+  release chain, 15-20 ps at tt) leaves the current split between the pair for most of its
+  width. Faster hold-off inverters (two and three fins) brought the 25 ps up pulse to 0.97 but left
+  the 25 ps dn pulse at 1.32 and the 25 ps pair at 0.52 fC.
+- Fix: none yet; the pump stays as it was, because the pfd's overlap may be as short as 25 ps and
+  the loop's gain is set from Icp. Whatever replaces the direct drive must start and end up's and
+  dn's currents together from the pfd's true edges, not from upb and dnb, and pass the pulse pairs.
+- Run: `python3 benches/dev/pump_tb.py --corner tt` (869 s); the nulls from
+  `python3 benches/dev/pump_null_tb.py` at each corner as in the notes above (104-173 s each).
