@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import spice  # noqa: E402
+import loop  # noqa: E402
 import deck as D  # noqa: E402
 from coldstart import continuation_ic  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -42,22 +43,16 @@ T_REF0 = 2e-9                  # r0; injection and the counter start just after 
 R1_DELAY = 250e-12
 T_TAIL = 0.35e-9
 T_FREE = 1.5e-9                # free-running line settled after its reset (0.5 ns)
-# r1 aligns the line by a stall, after which the first period ran 3.5 ps long at tt (the whole cycle
-# [r1, r2) sat 3.5 ps off [r2, r3)): the windows count [r2, r3) and [r3, r4), after ordinary
-# injections (doc/design-notes.md)
-WINDOW_CYCLES = 4
+# r1 aligns the line by a stall, and the line error then settles over a few injections (at ss
+# +7.3, -2.3, +0.9 ps at r2, r3, r4): the windows count [r4, r5) and [r5, r6) of a run of six
+# reference cycles (doc/design-notes.md)
+WINDOW_FIRST = 4
+WINDOW_CYCLES = 6
 WHOLE = 1.2e-6
 SEARCH_ROUNDS = 5
 ERROR_TOL = 1e-12              # |mean error| the held vctrl must reach
 CAPTURE = 30e-12               # free-running error beyond which the injected error is not read
-# Preset band code and first vctrl guess at N = 20 for each corner: tt from this bench's own search
-# (band 5, 413.13 mV on the ring with stage-3 outputs); ss and ff from the band bench at the corner's
-# temperature, the code whose 5 GHz point lies nearest vc_preset (0.44 V), as the band search
-# would pick it:
-#   python3 benches/band.py --corner ss --temp 105   code 4, 5 GHz at vctrl 447.8 mV
-#   python3 benches/band.py --corner ff --temp -40   code 11, 5 GHz at vctrl 440.1 mV
-# and de/dvctrl for the first step (about -T_ref kv).
-PRESET = {"tt": (5, 0.41313), "ss": (4, 0.4478), "ff": (11, 0.4401)}
+# de/dvctrl for the first step (about -T_ref kv)
 SLOPE_GUESS = -25e-12 / 1e-3
 
 
@@ -128,8 +123,22 @@ def edges(d: dict, vdd: float) -> dict:
     s1_dn = E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h)
     # out is taken at half the supply it runs from, ripple and all
     out = E.crossings(t, d["v(out)"] - d["v(vdd)"] / 2, 0.0, "rise", hysteresis=0.1 * vdd)
+    sel = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     ref, mux_ref = ref[ref > T_REF0 + TREF / 2], mux_ref[mux_ref > T_REF0 + TREF / 2]
-    return {"ref": ref, "mux_ref": mux_ref, "fb": fb, "s1_dn": s1_dn, "out": out}
+    return {"ref": ref, "mux_ref": mux_ref, "fb": fb, "s1_dn": s1_dn, "out": out, "sel": sel}
+
+
+def check_slots(e: dict, count: int) -> None:
+    """Each of the first `count` reference edges at the mux must have a slot opened in the half
+    cycle before it. Without the slot the mux never passes the reference, the line runs free and
+    its edge errors are no measure of the ripple."""
+    ref = e["mux_ref"][:count]
+    if ref.size < count:
+        raise MeasureError(f"{ref.size} reference edges at the mux after r0; {count} are needed")
+    for k, r in enumerate(ref, start=1):
+        if not np.any((e["sel"] > r - TREF / 2) & (e["sel"] <= r)):
+            raise MeasureError(f"no select slot opened before reference edge r{k} "
+                               f"({e['sel'].size} slot openings in the run): the line is not injected")
 
 
 def free_error(d: dict, vdd: float) -> float:
@@ -138,8 +147,7 @@ def free_error(d: dict, vdd: float) -> float:
     error, also outside the capture range."""
     t = d["time"]
     e = edges(d, vdd)
-    sel = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    first_slot = sel[0] if sel.size else t[-1]
+    first_slot = e["sel"][0] if e["sel"].size else t[-1]
     fb = e["fb"]
     f = E.frequency(fb[(fb > T_FREE) & (fb < first_slot - TREF / N)])
     return N / f - TREF
@@ -154,16 +162,18 @@ def latency(d: dict, vdd: float) -> float:
 
 
 def window_figures(d: dict, vdd: float, lat: float) -> dict:
-    """Edge errors of the cycles [r2, r3) and [r3, r4), vreg's mean over them and the line error
-    at r3 and r4 (both after an ordinary injection)."""
+    """Edge errors of the cycles from r(WINDOW_FIRST) to r(WINDOW_CYCLES), vreg's mean over them
+    and the line error at the end of each (all after ordinary injections)."""
     e = edges(d, vdd)
-    ref = e["ref"][1:WINDOW_CYCLES]
-    mux = e["mux_ref"][2:WINDOW_CYCLES]
-    if ref.size < WINDOW_CYCLES - 1 or mux.size < WINDOW_CYCLES - 2:
+    check_slots(e, WINDOW_CYCLES)
+    count = WINDOW_CYCLES - WINDOW_FIRST
+    ref = e["ref"][WINDOW_FIRST - 1:WINDOW_CYCLES]
+    mux = e["mux_ref"][WINDOW_FIRST:WINDOW_CYCLES]
+    if ref.size < count + 1 or mux.size < count:
         raise MeasureError(f"{e['ref'].size} reference edges after r0; {WINDOW_CYCLES} are needed")
     grid = C.grid_errors(e["out"], ref, N, lat, t_ref=TREF)
-    if grid.shape[0] < WINDOW_CYCLES - 2:
-        raise MeasureError(f"{grid.shape[0]} whole reference cycles; {WINDOW_CYCLES - 2} are needed")
+    if grid.shape[0] < count:
+        raise MeasureError(f"{grid.shape[0]} whole reference cycles; {count} are needed")
     return {"grid": grid, "vreg": mean_between(d["time"], d["v(vreg)"], ref[0], ref[-1]),
             "error": float(np.mean(C.detector_errors(e["fb"], mux)))}
 
@@ -183,6 +193,7 @@ def windows(corner: str, rundir: Path, band: int, v0: float, ic: dict, vdd: floa
             print(f"# round {k}: vctrl {v * 1e3:.4f} mV, free-running error {free * 1e12:+.2f} ps")
             v = v - free / SLOPE_GUESS
             continue
+        check_slots(edges(d["crest"], vdd), WINDOW_CYCLES)
         d["trough"] = run(corner, rundir, band, v, WINDOW_CYCLES, f"{{vdd-{RIPPLE / 2:.4f}}}",
                           ic["trough"], f"trough{k}")
         lat = latency(d["crest"], vdd)
@@ -214,14 +225,27 @@ def setup(args) -> tuple:
               (f"{corner}_whole" if args.whole else corner))
     rundir = rundir.resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    if corner not in PRESET:
-        raise MeasureError(f"no preset band code for corner {corner}")
-    band, v0 = PRESET[corner]
-    v0 = float(args.vctrl) if args.vctrl else v0
     print(f"# supply bench, corner {corner} (vdd {vdd} V, {temp:g} C), transistors: whole MDLL deck, "
-          f"pump off, vctrl held, injection on; N = {N}, band {band}; {RIPPLE * 1e3:g} mV pk-pk, "
+          f"pump off, vctrl held, injection on; N = {N}; {RIPPLE * 1e3:g} mV pk-pk, "
           f"{F_RIPPLE / 1e6:g} MHz on vdd")
+    band, v0 = first_point(corner, rundir, vdd, args)
+    print(f"# band {band}, first held vctrl {v0 * 1e3:.4f} mV")
     return corner, vdd, temp, rundir, band, v0
+
+
+def first_point(corner: str, rundir: Path, vdd: float, args) -> tuple[int, float]:
+    """Band code and first held vctrl: given, or from the loop bench's band search at the corner."""
+    if args.band is not None:
+        return args.band, float(args.vctrl) if args.vctrl else loop.VC_PRESET
+    ic = D.bias_start(corner, rundir / "bias_start", loop.VC_PRESET, loop.GAIN)
+    band, runs = loop.band_search(corner, rundir / "band", ic, vdd, 1)
+    for c in sorted(runs):
+        r = runs[c]
+        print(f"# free-running line, band {c}: {r.freq / 1e9:.4f} GHz at vctrl {r.vctrl * 1e3:.2f} mV "
+              f"(vc_preset), vreg {r.vreg * 1e3:.2f} mV")
+    r = runs[band]
+    free = N / r.freq - TREF
+    return band, float(args.vctrl) if args.vctrl else r.vctrl - free / SLOPE_GUESS
 
 
 def windowed(args) -> int:
@@ -260,16 +284,19 @@ def whole(args) -> int:
         corner, vdd, temp, rundir, band, v0 = setup(args)
         ic = start_states(corner, rundir, band, v0, temp, vdd)
         v, lat, _ = windows(corner, rundir, band, v0, ic, vdd)
-        ncyc = int(WHOLE / TREF)
+        ncyc = args.cycles or int(WHOLE / TREF)
         supply = f"sin({{vdd}} {RIPPLE / 2} {F_RIPPLE:g} {T_REF0} 0 0)"
         d = run(corner, rundir, band, v, ncyc, supply, ic["nominal"], "whole")
         e = edges(d, vdd)
-        # from r2 on, as in the windows
-        grid = C.grid_errors(e["out"], e["ref"][1:], N, lat, t_ref=TREF)
+        check_slots(e, e["mux_ref"].size)
+        # from the windows' first edge on
+        grid = C.grid_errors(e["out"], e["ref"][WINDOW_FIRST - 1:], N, lat, t_ref=TREF)
         dj = C.dj_pp_ps(grid)
         t = d["time"]
         keep = t > T_REF0
-        psrr = tone_rejection_db(t[keep], d["v(vdd)"][keep], d["v(vreg)"][keep], F_RIPPLE)
+        psrr = None
+        if t[-1] - T_REF0 >= 1 / F_RIPPLE:
+            psrr = tone_rejection_db(t[keep], d["v(vdd)"][keep], d["v(vreg)"][keep], F_RIPPLE)
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
         print(f"wall_s = {time.time() - t0:.1f}")
@@ -278,7 +305,10 @@ def whole(args) -> int:
     print(f"latency_ps = {lat * 1e12:.2f}")
     print(f"cycles = {grid.shape[0]}")
     print(f"whole_dj_pp_ps = {dj:.3f}")
-    print(f"whole_psrr_db = {psrr:.2f}")
+    if psrr is None:
+        print("# whole_psrr_db not measured: the run spans less than one period of the ripple")
+    else:
+        print(f"whole_psrr_db = {psrr:.2f}")
     print(f"wall_s = {time.time() - t0:.1f}")
     (rundir / "whole.json").write_text(json.dumps({"corner": corner, "vctrl": v, "latency": lat,
                                                    "dj_pp_ps": dj, "psrr_db": psrr,
@@ -291,7 +321,10 @@ def main() -> int:
     p.add_argument("--corner", default="tt")
     p.add_argument("--rundir", default=None)
     p.add_argument("--vctrl", default=None, help="first guess of the held vctrl (V)")
+    p.add_argument("--band", type=int, default=None, help="band code (default: the band search's)")
     p.add_argument("--whole", action="store_true", help="the whole 1.2 us run instead of windows")
+    p.add_argument("--cycles", type=int, default=None,
+                   help="reference cycles of the whole run (default: 1.2 us)")
     args = p.parse_args()
     return whole(args) if args.whole else windowed(args)
 
