@@ -879,3 +879,47 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   The held runs now print each run's up and dn pulse widths.
 - Run: `python3 benches/loop.py --corner ss` (held round 0); the node times are from one held run
   of the same deck (vctrl 444.72 mV) with rst_dn, fb_t and dy saved.
+
+### Supply bench at ss and ff: the held-vctrl search started on the wrong band
+- What: at ss the supply bench ran band 4 from a held vctrl of 447.8 mV, a preset taken from the
+  band bench. The free-running line's error was -472.94 ps a reference cycle (about 5.67 GHz), and
+  the bench exited 1 after round 0 of the held-vctrl search. ff failed the same way at band 11.
+- Cause: the presets were tt's own search and the band bench's 5 GHz points, not the whole deck's
+  line at the corner. In the whole deck at ss band 4 runs at 5.43 GHz at vc_preset (440.70 mV) and
+  band 5 at 4.89 GHz.
+- Fix: the bench runs the loop bench's band search at its corner (free-running line at vc_preset,
+  the code nearest 5 GHz) and starts the held vctrl at vc_preset moved by that code's
+  free-running error over the first slope guess. It found band 7 at tt (4.997 GHz at 438.86 mV),
+  band 5 at ss (4.891 GHz at 440.70 mV, first vctrl 444.28 mV) and band 12 at ff (4.970 GHz at
+  441.46 mV, first vctrl 442.44 mV). `--band` and `--vctrl` still set both by hand.
+- Run: `python3 benches/supply.py --corner ss`.
+
+### Supply bench at ff: no select slot, so the line ran free
+- What: with the band search in place, ff (band 12, vctrl held at 442.44 mV) printed dj_pp_ps
+  45.548 and psrr_db 58.84. sel_p never rose in either window. The line ran free at 198.9 ps a
+  period, the detector error walked by -21 ps a cycle (+54.9, +34.0, +13.1, -8.4 ps at r1 to r4),
+  and the search stopped where that walk crossed zero.
+- Cause: at ff and -40 C the pfd's slot latch does not hold. tc rises at 5.79 ns, set_b dips to
+  0.18 V for about 11 ps at 5.945 ns, slot reaches 0.54 V and hold_b falls only to 0.49 V, so the
+  slot closes again at 5.96 ns and the mux never passes the reference.
+- Fix: the bench checks that a slot opens in the half cycle before each reference edge it
+  counts and fails with that reason when one does not. The set pulse's width against the latch
+  is the pfd's to mend.
+- Run: `python3 benches/supply.py --corner ff`. The node times are from the crest window's deck
+  (round 0) run to 9 ns with tc, set_b, slot and hold_b saved.
+
+### Supply bench at ss: the windows came before the line error had settled
+- What: at ss (band 5, vctrl held at 444.16 mV) the windows [r2, r3) and [r3, r4) gave dj_pp_ps
+  4.521 and psrr_db 79.40, but each window's two cycles sat about 3 ps apart
+  (crest_cycle_repeat_ps 3.111, trough 2.903) while the ripple's own share was 0.678 ps.
+- Cause: after r1's aligning stall the injected line error decays by a factor of about -0.35 a
+  cycle (+7.34, -2.27, +0.89 ps at r2, r3, r4 in the crest window), so the cycles counted were
+  still part of the start and not the quasi-static line the bench assumes.
+- Fix: each window runs six reference cycles and counts [r4, r5) and [r5, r6). At ss the error
+  at r4, r5 and r6 was then -1.43, -1.96 and -1.72 ps. With vctrl held at 444.20 mV the windows
+  repeat within 0.28 ps and give dj_pp_ps 1.872 (ripple share 0.636 ps) and psrr_db 79.28, in 30
+  minutes. tt, now on band 7 at 438.52 mV, gives dj_pp_ps 1.725 and psrr_db 65.08 in 29 minutes.
+  Both are above the 12-minute aim: each window run took about 6 minutes on a shared machine,
+  and the band search about 5.
+- Run: `python3 benches/supply.py --corner ss` (before and after the change) and
+  `python3 benches/supply.py --corner tt`.
