@@ -198,11 +198,11 @@ Nfo1p fbo1 fb_nr vdd vdd pmos_lvt nfin=1 nf=1 $ open delay
 Cfo1 fbo1 vss {0.3f*cscale}
 Nfo2n fbo fbo1 vss vss nmos_lvt nfin=2 nf=1 $ open delay, drives the NAND3 and the pulse chain
 Nfo2p fbo fbo1 vdd vdd pmos_lvt nfin=3 nf=1 $ open delay
-Nfd1n fbd1 fbo vss vss nmos_lvt nfin=1 nf=1 $ pulse width: three minimum inverters, ~20 ps
+Nfd1n fbd1 fbo vss vss nmos_lvt nfin=1 nf=1 $ pulse width: three minimum inverters and Cfd2
 Nfd1p fbd1 fbo vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
 Nfd2n fbd2 fbd1 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
 Nfd2p fbd2 fbd1 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
-Cfd2 fbd2 vss {0.3f*cscale}
+Cfd2 fbd2 vss {1.0f*cscale}             $ 1 fF: at ff, -40 C the set pulse lasts 18 ps, long enough for the slot latch (11 ps with 0.3 fF did not hold it)
 Nfd3n fbd_b fbd2 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
 Nfd3p fbd_b fbd2 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
 Nss1 set_b fbo ss1 vss nmos_lvt nfin=3 nf=1 $ NAND3 fbo, fbd_b, arm: 3 series n, 3 fins

@@ -1121,3 +1121,22 @@ pump's pins for zero charge) and the pfd's part (the rest).
   and the band search about 5.
 - Run: `python3 benches/supply.py --corner ss` (before and after the change) and
   `python3 benches/supply.py --corner tt`.
+
+### Select slot at ff, -40 C: the set pulse too short for the slot latch
+- What: at ff the supply bench found no select slot open before any reference edge, so the line ran
+  free (`python3 benches/supply.py --corner ff`: "no select slot opened before reference edge r1");
+  the loop bench's held runs at ff read detector errors of -64 and +97 ps with the static error
+  near +0.6 ps whatever vctrl was, the same cause. In the supply bench's crest deck at ff (9 ns,
+  extra nodes saved) set_b dipped for about 11 ps, slot reached only 0.54 V and hold_b fell only to
+  0.49 V, so the latch fell back and sel_p never rose.
+- Cause: the set pulse is three minimum inverters with 0.3 fF on the middle node: about 20 ps at
+  tt and 11 ps at ff, -40 C, less than the slot latch (NAND2 into the NAND3, with the sel taper on
+  slot) needs to flip.
+- Fix: 1 fF on the middle node (Cfd2): set_b low for 18 ps at ff, -40 C, and the slot opens and
+  holds (sel_p high from 5.963 ns in the same deck; 1.6 fF gave the same). The opening edge is not
+  moved, only the pulse's end. Held runs at tt (band 7, trim 0) did not move: +1.129 fC / +9.109 ps
+  at 438.65 mV and +0.477 fC / -6.407 ps at 439.25 mV, against +1.130 / +9.116 and +0.477 / -6.403
+  before. At ff (band 12) the held runs now read a detector error that follows vctrl: +1.390 fC /
+  +26.99 ps at 441.10 mV, +0.748 fC / +8.90 ps at 441.70 mV.
+- Runs: `python3 benches/supply.py --corner ff` (before); the held runs of `python3 benches/loop.py
+  --corner ff` and `--corner tt` (after).
