@@ -87,27 +87,33 @@ _NO_COLD_OP = []
 
 
 def run(text: str, rundir: Path, tstop: float) -> dict:
-    """spice.run, with two fallbacks that the output states: a run that stopped with a collapsed
-    step runs again at TSTEP_FALLBACK, and a deck with no operating point starts (uic) from
-    start_state."""
+    """spice.run, with two fallbacks that the output states: a deck with no operating point starts
+    (uic) from start_state, and a run whose time step collapsed runs again at TSTEP_FALLBACK."""
     uic = re.search(r"^\.tran .* uic$", text, re.MULTILINE) is not None
     if _NO_COLD_OP and not uic:
         text = with_start(text, start_state(text, rundir / "start"))
         uic = True
     try:
+        return run_stepped(text, rundir, tstop)
+    except spice.SpiceError as exc:
+        if uic or not ("operating point" in str(exc).lower() or _no_op(rundir)):
+            raise
+        print(f"# {rundir.name}: no operating point at the corner; this and later runs start "
+              "from the state at 25 C (start_state)")
+        _NO_COLD_OP.append(rundir.name)
+        return run_stepped(with_start(text, start_state(text, rundir / "start")), rundir, tstop)
+
+
+def run_stepped(text: str, rundir: Path, tstop: float) -> dict:
+    """spice.run; a transient whose time step collapsed runs again at TSTEP_FALLBACK with
+    xmu = 0.45, as in the band and supply decks: it damps the trapezoidal rule slightly, where a
+    static kit buffer's femtosecond time constants collapse the step."""
+    try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
-        msg = str(exc).lower()
-        if not uic and ("operating point" in msg or _no_op(rundir)):
-            print(f"# {rundir.name}: no operating point at the corner; this and later runs start "
-                  "from the state at 25 C (start_state)")
-            _NO_COLD_OP.append(rundir.name)
-            return spice.run(with_start(text, start_state(text, rundir / "start")), rundir,
-                             tstop=tstop)
-        if not ("timestep too small" in msg or _step_collapsed(rundir)) or f".tran {TSTEP} " not in text:
+        collapsed = "timestep too small" in str(exc).lower() or _step_collapsed(rundir)
+        if not collapsed or _no_op(rundir) or f".tran {TSTEP} " not in text:
             raise
-        # as in the band and supply decks: xmu = 0.45 damps the trapezoidal rule slightly, where
-        # a static kit buffer's femtosecond time constants collapse the step
         print(f"# {rundir.name}: the time step collapsed at {TSTEP}; run again at {TSTEP_FALLBACK} "
               "with xmu = 0.45")
         text = text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {TSTEP_FALLBACK} ")
