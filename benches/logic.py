@@ -51,9 +51,12 @@ def _run_cases(runner, build_dir: Path, test_dir: Path, env: dict, log: Path) ->
     if results.exists():
         results.unlink()
 
-    # the runner hands this process's sys.path to the simulator's Python
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
+    # The runner hands this process's sys.path to the simulator's Python. The project's root goes
+    # first, also when PYTHONPATH already holds it behind benches/: there `import model` would find
+    # benches/model.py instead of the package model/.
+    while str(ROOT) in sys.path:
+        sys.path.remove(str(ROOT))
+    sys.path.insert(0, str(ROOT))
     try:
         runner.test(test_module=CASES, hdl_toplevel=TOP, build_dir=build_dir, test_dir=test_dir,
                     results_xml=str(results), extra_env=env, log_file=log, seed=1)

@@ -17,7 +17,7 @@ cycle and the tracking loop is first order in the frequency error.
            counter (÷N) ◄── clk_int ── out_buffer ◄── ring: mux stage + 3 stages, band bank
                                            │ out        (on vreg)
  bias ─► nb_cp (pump), nb_reg (regulator), vc_preset (loop filter)
- logic (rtl/, not built yet): sequencer, band search, gain calibration, trim, lock detector, registers
+ logic (rtl/): sequencer, band search, gain calibration, trim, lock detector, registers
 ```
 
 The blocks are one subcircuit a file in `analog/` (`bias`, `pfd`, `pump`, `loop_filter`,
@@ -26,27 +26,65 @@ The blocks are one subcircuit a file in `analog/` (`bias`, `pfd`, `pump`, `loop_
 
 ## Results
 
-Every figure below is from transistors (schematic, pre-layout, wire loads x1) at the typical corner
-(tt, 0.70 V, 25 C) unless the row says otherwise; none comes from a model, which is not built yet.
-The whole-loop figures come from `make loop` (benches/loop.py, tt, N = 20, band code 5, gain code 3,
-trim 0: lock vctrl found at 422.149 mV by six held runs, then 37 reference cycles closed with a 40 ps
-reference step; 57 minutes). Rows marked "not met" or "not run" are on `signoff/pending`.
+Figures from `make test` (the sign-off run: every bench at tt, ss and ff; the band bench at -40 and
+105 °C), on transistors (schematic, pre-layout, wire loads x1) unless the source says model or RTL.
+The model's figures come from the phase-domain model fitted by the model bench to transistor block
+runs at its corner; its jitter is an estimate. Each bench also runs alone at one corner:
+`python3 benches/<bench>.py --corner <c>`. A row that is not met is on `signoff/pending` with its
+reason; "no value" means the bench printed none, and why is on that list.
 
-| figure | limit | result | run |
-|---|---|---|---|
-| locked at N = 20 (5 GHz) | 1 | **1** (20 edges in every cycle; detector error within 0.04 ps and vctrl within 0.5 mV over the last 10 cycles) | make loop |
-| loop gain beta after a 40 ps step | 0.18-0.28 (plan) | about 0.26 (first correction 10 ps, then 0.74 a cycle) | make loop |
-| power at 5 GHz | <= 6 mW | **0.762 mW** (vdd x mean current, last 10 cycles) | make loop |
-| static phase error (trim 0) | <= 3 ps | **9.02 ps, not met** (pump offset and unequal mux-input edges: doc/design-notes.md) | make loop |
-| reference spur at 5 GHz | <= -32 dBc | **-27.4 dBc, not met** (follows the static error) | make loop |
-| select-slot margins: open after / open before / close after / close before | >= 12.5 ps each (half a stage) | 18.1 / 51.2 / 35.9 / 36.8 ps | make loop |
-| regulator: headroom, rejection at 1 MHz, bandwidth, phase margin at vreg 0.40 and 0.47 V | >= 50 mV at ss, >= 32 dB, >= 150 MHz, >= 60 deg | met at tt, ss and ff: 68 mV worst (ss), 48.1-56.5 dB, 341-911 MHz, 73.7-75.5 deg (bias from an ideal 5 uA) | make regulator (tt, and --corner ss, ff) |
-| window, line error -80 ... +80 ps, loop open | N edges, no runt, PFD within +-2 ps | **not met**: N = 20 meets -80 ... 0 ps, misses from +10 ps; N = 10 misses everywhere (PFD 10-19 ps off) | make window (N = 20, 10) |
-| start-up from all nodes at 0 (R9): vdd ramps of 10 ns and 1 us, band codes 0 and 31 | fbdiv toggles within 32 reference cycles | met: 1.10-1.46 ns after the line reset's release, outputs differential | make startup |
-| reference stopped low in lock (R10) | ref_ok within 8 ns; line runs on its held vctrl | ref_ok 4.76 ns, line runs, pump off; **vctrl not held** (falls 57 mV, 2 pF filter of that run) | make refloss |
-| output range, band overlap, mismatch SPE, supply jitter, bandwidth, peaking, lock time, jitter | specification | not run: their benches and the model are not built yet | signoff/pending |
-| ss and ff corners of the loop | specification | not run | signoff/pending |
+| row | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.19 / 1.52 | 0.78 / 1.01 | 1.81 / 2.27 | band | transistors |
+| range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.76 / 11.36 | 9.69 / 9.37 | 13.95 / 13.43 | band | transistors |
+| band_overlap, -40 / 105 °C | >= 10% | 78.5 / 70.7 | 76.4 / 69.0 | 81.7 / 74.0 | band | transistors |
+| spe_locked (after trim) | <= 3 ps | **no value** (not locked after the early step) | 0.62 | **no value** (no lock vctrl) | loop | transistors |
+| spe_untrimmed (stretch, printed) | <= 3 ps | 17.07 | 16.98 | no value | loop (held runs) | transistors |
+| spe_mismatch (20 seeds, after trim) | <= 3 ps | **no value** (nominal run stops) | **112.5** | **186.4** | pfdcp | transistors |
+| ref_spur | <= -32 dBc | **no value** | -37.4 | **no value** | loop | transistors |
+| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 8.73-10.59 | 8.62-10.40 | 9.97-10.54 | model | model |
+| peaking | <= 1 dB | 0.816 | 0.820 | 0.769 | model | model |
+| lock_time | <= 4 us | 3.538 | 3.534 | 3.530 | model (the logic's own cold start) | model and RTL |
+| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.948 | 1.067 | 0.868 | model | model |
+| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 1.73 (65.1 dB) | 1.87 (79.3 dB) | 1.92 (59.1 dB) | supply, alone (see below) | transistors |
+| power at 5 GHz | <= 6 mW at tt | 0.832 | 0.747 | no value | loop | transistors |
+| lock_typical | 1 at tt | **0** | | | loop (both runs) | transistors, and behavioural ring and counter |
+| lock | 1 | **0** | 1 | **no value** | loop (both runs) | transistors, and behavioural ring and counter |
+| model_agreement | <= 20% | 17.3 | **no value** | **no value** | loop | transistors against model |
+| logic_bench: failures | 0 | 0 (17 cases) | | | logic | RTL around the edge-level model |
+| logic_reset: unknown_outputs | 0 | 0 | | | logic | RTL |
+| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
 
+The loop bench at tt (`make loop`, 47-54 minutes): band 7, the trim-0 lock at 439.70 mV with the
+detector at -17.7 ps, the trim search at its end code +63, then the transistor run from lock:
+the 40 ps late step is corrected with the right sign (first correction 11.0 ps, beta about 0.27),
+but the 40 ps early step loses an output edge and the loop has not re-locked 18 cycles later
+(design review R13); the settling run (ring and counter behavioural) locks in 18 cycles. The slot's
+margins at N = 20: 39.9 / 39.3 / 38.2 / 46.7 ps at tt, 55.7 / 26.5 / 51.6 / 33.4 ps at ss (half a
+stage: 12.5 ps). `doc/lock_transient.png` is that run's record (`make loop`).
+
+The supply figures come from `python3 benches/supply.py --corner tt` and `--corner ff` on this
+design (24 and 37 minutes) and `--corner ss` on the design before the detector's precharge and
+set-pulse changes (30 minutes): the last sign-off run timed that bench out at 25 minutes, which is
+now 60.
+
+Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
+
+| run | criterion | latest result |
+|---|---|---|
+| window, loop open, line error -80 ... +80 ps (`make window`) | N edges, no runt, PFD within +-2 ps | **not met** on the early side: tt, N = 20 meets -80 ... +30 ps, N = 10 -80 ... +20 ps; ss and ff not run |
+| start-up from all nodes at 0 (`make startup`) | fbdiv toggles within 32 reference cycles | met at tt; ss, ff and the temperature ends not run |
+| reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
+| regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg | met at tt, ss, ff (68 mV, 48-57 dB, from 275 MHz, 73.7-75.5 deg) |
+| delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (steps 0.176-0.249 ps) |
+| phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
+
+The last whole `.ci/run` on a fresh clone took 111 minutes on 8 cores (each bench's wall time is
+printed) and ended SIGNOFF FAIL, on a commit before three changes made after it from its logs: the
+supply bench's time-out (25 to 60 minutes), the logic bench's import order in the fault copy
+(the logic fault crashed the bench instead of failing its case), and the second circuit fault moved
+from the band bench (about 55 minutes of the run) to the model bench (about 15). The loop bench
+takes 52-54 minutes a corner beside the other benches, the longest of them.
 
 ## Set-up
 
@@ -68,7 +106,8 @@ item that is not met (or not built) listed with its reason in `signoff/pending`.
 
 ## Where things are
 
-`analog/` blocks · `benches/` the loop bench and review runs (`benches/dev/` development decks and
-behavioural stand-ins, used by no sign-off bench) · `measure/` waveform measurements (product code,
-with pytest cases in `tests/`) · `signoff/` configuration, locked limits, pending list · `rtl/` the
-logic (not built yet) · `doc/` design notes, review table, plots.
+`analog/` blocks · `benches/` the sign-off benches and review runs (`benches/dev/` development decks,
+used by no sign-off bench; `benches/behav/` the settling run's behavioural ring and counter) ·
+`measure/` waveform measurements (product code, with pytest cases in `tests/`) · `model/` the
+phase-domain model (`doc/model.md`) · `rtl/` the logic (`rtl/README.md`) · `signoff/` configuration,
+locked limits, pending list · `doc/` design notes, the review table (`doc/design_review.rst`), plots.

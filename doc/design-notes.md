@@ -1140,3 +1140,67 @@ pump's pins for zero charge) and the pfd's part (the rest).
   +26.99 ps at 441.10 mV, +0.748 fC / +8.90 ps at 441.70 mV.
 - Runs: `python3 benches/supply.py --corner ff` (before); the held runs of `python3 benches/loop.py
   --corner ff` and `--corner tt` (after).
+
+### Loop at ss and ff with the detector's precharge and the slot's set pulse
+- Runs: `make test` (the sign-off run: loop bench at tt, ss, ff), and `python3 benches/loop.py
+  --corner ff` alone.
+- ss (band 5): trim-0 lock 445.63 mV with the detector at -15.97 ps (spe_untrim_ps 16.98); the
+  trim search ends at +63 (net charge at the bb change +0.87 fC at code 0, +0.012 fC at +63);
+  the transistor run locks: spe_ps 0.62, spur_dbc -37.4, power 0.747 mW, margins 55.7 / 26.5 /
+  51.6 / 33.4 ps. Each step costs one cycle of 19 or 21 edges and the loop re-locks within ten
+  cycles, so locked = 1, but neither step is compared with the model (no model_error_pct).
+  53 minutes beside the other benches.
+- tt: as "Loop at tt" above (trim +63, locked 0 after the early step; model_error_pct 17.3 over
+  the late step; 54 minutes).
+- ff (band 12): the held runs disagree with each other: at 442.06 and 442.66 mV +0.381 and
+  -0.186 fC, then at 442.40 and 442.54 mV -0.317 and -0.067 fC, with the line's period shorter at
+  the lower vctrl (198.98 against 199.34 ps). The bench stops: "the net charge does not fall with
+  vctrl". The settling run at ff locks (16 cycles). Cause not isolated; every ff deck starts from
+  its own state at 25 C (no operating point at -40 C), and a state that has not settled when the
+  held run is read would give such scatter. An earlier version of the bench stopped sooner at ff,
+  in a free-running band run whose time step collapsed after the 25 C start; such a run now runs
+  again at 2 ps with xmu = 0.45.
+
+### pfdcp bench: the nominal run stops at tt; seed nulls far off at ss and ff
+- What: at tt the bench's nominal run stops ("every decision is the same: the threshold is not
+  bracketed"): in the wide-window run the late bisection sees no late decision at +45 ps and every
+  decision after it reads the same value. The same happens with the pfd as it was before the
+  detector's precharge change (4 fins) and with the earlier set pulse, so neither change caused
+  it. At ss and ff the bench runs every seed but gives spe_trim_ps 112.5 and 186.4, with 16 of 20
+  seeds at the trim's end code and pump nulls at code 0 of -50 to -87 ps at some seeds, against
+  -12 to -18 ps in the pump null deck without mismatch (benches/dev/pump_null_tb.py).
+- Cause: not isolated.
+- Fix: none yet; the row spe_mismatch stays on the pending list with these figures.
+- Runs: `make test` (pfdcp at tt, ss, ff); `python3 benches/pfdcp.py --corner tt --seeds 0` with
+  the pfd of each version.
+
+### Supply bench: the sign-off run timed it out
+- What: in the sign-off run the supply bench had not finished any corner after its 25 minutes
+  (about 30 minutes alone since it finds its own band and reads six-cycle windows, 40 beside the
+  other benches), so supply_jitter had no value.
+- Fix: the bench's time-out is 60 minutes; the model, pfdcp and band benches, which ran within 1-6
+  minutes of theirs beside the others, have 40, 75 and 45.
+- Run: `make test`.
+
+### Sign-off: the band-bank fault took most of CI's time
+- What: the sign-off run's faults reran the band bench at every corner and temperature for the
+  band-bank wiring fault (six runs of 13-22 minutes, two at a time beside the other faults): about
+  55 minutes after the benches' own 61, which with the supply bench running to its end would pass
+  CI's two hours.
+- Fix: the second circuit fault is now a pump slip aimed at the model bench
+  (tests/faults/pump_base_cells_short.patch: base current cells of 4 fingers instead of 7, Icp
+  about 30% low, bw_mhz below 8 MHz), whose three runs take about 15 minutes. The band-bank fault
+  was caught when it ran (overlap_pct -89.7 to -224.4 at the corners it reached) and is dropped.
+- Run: `make test`; the pump fault alone: apply the patch to a copy and run
+  `python3 benches/model.py --corner tt` there.
+
+### Logic fault: the logic bench crashed in the sign-off copy instead of failing a case
+- What: in the sign-off run the fault lol_clear_wins was not caught: the logic bench in the
+  patched copy stopped before any case ("cannot import name 'noise' from partially initialized
+  module 'model'"), and a crash is no catch.
+- Cause: with PYTHONPATH holding the project's root behind benches/ (as in the copy's run), the
+  bench left sys.path as it was, and the simulator's Python found benches/model.py as `model`.
+- Fix: the bench puts the project's root first in sys.path whatever PYTHONPATH holds.
+- Runs: `PYTHONPATH=$PWD python3 benches/logic.py --rundir build/logic` (before: no results;
+  after: failures = 0), and the same in a copy with tests/faults/lol_clear_wins.patch applied
+  (failures = 1, lol_write_clear).
