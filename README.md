@@ -39,7 +39,8 @@ reason; "no value" means the bench printed none, and why is on that list.
 | range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.76 / 11.36 | 9.69 / 9.37 | 13.95 / 13.43 | band | transistors |
 | band_overlap, -40 / 105 °C | >= 10% | 78.5 / 70.7 | 76.4 / 69.0 | 81.7 / 74.0 | band | transistors |
 | spe_locked (after trim) | <= 3 ps | **no value** (not locked after the early step) | 0.62 | **no value** (no lock vctrl) | loop | transistors |
-| spe_untrimmed (stretch, printed) | <= 3 ps | 17.07 | 16.98 | no value | loop (held runs) | transistors |
+| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | no value | 130.2 | 197.2 | pfdcp | transistors |
+| static error before trim, no mismatch (printed) | none | 17.07 | 16.98 | no value | loop (held runs) | transistors |
 | spe_mismatch (20 seeds, after trim) | <= 3 ps | **no value** (nominal run stops) | **112.5** | **186.4** | pfdcp | transistors |
 | ref_spur | <= -32 dBc | **no value** | -37.4 | **no value** | loop | transistors |
 | loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 8.73-10.59 | 8.62-10.40 | 9.97-10.54 | model | model |
@@ -91,8 +92,8 @@ takes 52-54 minutes a corner beside the other benches, the longest of them.
 Two commands do all the set-up, from the project's root (ngspice 45, the ASAP7 kit under $PDK_ROOT and
 `signoff` on PATH; Python packages pinned in `requirements.txt`):
 
-    make loop     # the main job: the whole loop on transistors at tt, locked at N = 20;
-                  # writes the lock transient to doc/lock_transient.png
+    make loop     # the main job: the loop bench at tt, N = 20 (the transistor run from lock with
+                  # both reference steps, and the settling run); writes doc/lock_transient.png
     make test     # the tests: pytest, then `signoff run signoff/meetrix.toml` whole (what CI runs)
 
 `.ci/run` installs the pinned packages and runs `make test` on a clean clone.
