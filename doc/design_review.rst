@@ -38,7 +38,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - See the loop rows of ``README.md`` for N = 20 at each corner. Window bench, tt, zero error:
+     - Loop bench (``make test``), N = 20: tt 39.9 / 39.3 / 38.2 / 46.7 ps, ss 55.7 / 26.5 / 51.6 /
+       33.4 ps (half a stage 12.5 ps); ff no value (no lock vctrl). Window bench, tt, zero error:
        N = 20 40.0 / 41.4 / 39.7 / 44.5 ps (T/16 = 12.5), N = 10 40.0 / 143.5 / 38.5 / 144.4 ps
        (T/16 = 25).
    * - R3
@@ -47,14 +48,15 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
-     - pytest passes. Model bench (model, fitted from transistor block runs): see ``doc/model.md``.
+     - pytest passes. Model bench (model fitted to transistor block runs, ``make test``): bw_mhz
+       8.73-10.59 (tt), 8.62-10.40 (ss), 9.97-10.54 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
      - medium
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench: see ``doc/model.md`` and ``README.md``.
+     - pytest passes. Model bench: peaking_db 0.816 (tt), 0.820 (ss), 0.769 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
      - low
@@ -62,7 +64,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes; the loop bench's figure at each corner is in ``README.md``.
+     - pytest passes. Loop bench: 17.3% at tt over the late step; no value at ss (both steps
+       cost a cycle of 19 or 21 edges) and ff (no lock vctrl).
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -113,21 +116,25 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
      - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
-     - See the spe_mismatch row of ``README.md``.
+     - Not met: tt no value (the bench's nominal run stops); ss 112.5 ps and ff 186.4 ps after
+       trim, with seed pump nulls the pump deck does not show (not trusted until explained).
+       Without mismatch: 1.39 ps (ss), -2.22 ps (ff) after trim.
    * - R12
      - Simulation time did not fit CI.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - See the CI wall time in ``README.md``.
+     - The last ``.ci/run`` took 111 minutes; the band fault's 55 minutes of it are replaced by a
+       model-bench fault of about 15. The loop bench takes 52-54 minutes a corner.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
      - The C-element closes on stage 3's restored edge or the detector's reset, not stage 4.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Not met: see R1 (from +40 ps one edge is lost at N = 20, tt) and the loop bench's
-       ``early_step_edges_min`` in ``README.md``.
+     - Not met at tt: the early step leaves 19 edges in one cycle and the loop has not re-locked
+       18 cycles later (locked 0). At ss each step costs one cycle of 19 or 21 edges and the loop
+       re-locks (locked 1). ff: no value.
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high
@@ -148,15 +155,16 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - The slot opens on fb_p's falling edge restored, after a copy of stage 1.
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Window bench, tt: open-after 40.0 ps at N = 20 and N = 10 (half a stage 12.5 / 25 ps). The
-       loop bench's margins at each corner are in ``README.md``. N = 10 at ss and ff not run.
+     - Window bench, tt: open-after 40.0 ps at N = 20 and N = 10 (half a stage 12.5 / 25 ps). Loop
+       bench, N = 20: open-after 39.9 ps (tt), 55.7 ps (ss). N = 10 at ss and ff not run.
    * - R17
      - Start-up no longer fit 4 us with the measured settling times.
      - high
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - See the lock_time row of ``README.md``.
+     - Model bench: lock_us 3.538 (tt), 3.534 (ss), 3.530 (ff), with waits of 160 cycles for
+       vc_preset (518 ns at ss) and 80 for the kv step (252 ns at ss).
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
      - high
@@ -171,7 +179,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - See the loop rows and the wall times in ``README.md``.
+     - Loop bench in both runs at every corner: 52-54 minutes a corner; the settling run locks at
+       tt (18 cycles), ss (34) and ff (16). ``make settle`` (the whole transistor settling run at
+       tt, about an hour) has not been run with these blocks (``signoff/pending``).
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
        40 ps with every row passing at N = 20.
@@ -194,7 +204,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
        off either way.
      - Model bench (gain code from the logic's rule with the count off by one each way); logic
        cases.
-     - See the peaking and loop_bandwidth rows of ``README.md``.
+     - Met in the model: beta 0.191-0.239 with the count one edge off either way, bw 8.62-10.59
+       MHz, peaking at most 0.820 dB at tt, ss, ff.
    * - C4
      - lol "cleared on read" with no read strobe: a user polling status never sees a loss.
      - medium

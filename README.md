@@ -78,6 +78,7 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
 | regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg | met at tt, ss, ff (68 mV, 48-57 dB, from 275 MHz, 73.7-75.5 deg) |
 | delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (steps 0.176-0.249 ps) |
+| whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
 The last whole `.ci/run` on a fresh clone took 111 minutes on 8 cores (each bench's wall time is
