@@ -64,10 +64,9 @@ but the 40 ps early step loses an output edge and the loop has not re-locked 18 
 margins at N = 20: 39.9 / 39.3 / 38.2 / 46.7 ps at tt, 55.7 / 26.5 / 51.6 / 33.4 ps at ss (half a
 stage: 12.5 ps). `doc/lock_transient.png` is that run's record (`make loop`).
 
-The supply figures come from `python3 benches/supply.py --corner tt` and `--corner ff` on this
-design (24 and 37 minutes) and `--corner ss` on the design before the detector's precharge and
-set-pulse changes (30 minutes): the last sign-off run timed that bench out at 25 minutes, which is
-now 60.
+The supply figures come from `python3 benches/supply.py --corner tt`, `--corner ss` and `--corner ff`
+run alone on this design (24, 27 and 37 minutes): the last sign-off run timed that bench out at 25
+minutes, which is now 60.
 
 Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
 
@@ -85,8 +84,10 @@ The last whole `.ci/run` on a fresh clone took 111 minutes on 8 cores (each benc
 printed) and ended SIGNOFF FAIL, on a commit before three changes made after it from its logs: the
 supply bench's time-out (25 to 60 minutes), the logic bench's import order in the fault copy
 (the logic fault crashed the bench instead of failing its case), and the second circuit fault moved
-from the band bench (about 55 minutes of the run) to the model bench (about 15). The loop bench
-takes 52-54 minutes a corner beside the other benches, the longest of them.
+from the band bench (about 55 minutes of the run) to the model bench. A sign-off run of the model
+and logic benches with the three faults (a copy with the other benches left out) then read the spec
+in 10 minutes and caught all three faults in 20. The loop bench takes 52-54 minutes a corner beside
+the other benches, the longest of them.
 
 ## Set-up
 
