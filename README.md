@@ -84,10 +84,8 @@ The last whole `.ci/run` on a fresh clone took 111 minutes on 8 cores (each benc
 printed) and ended SIGNOFF FAIL, on a commit before three changes made after it from its logs: the
 supply bench's time-out (25 to 60 minutes), the logic bench's import order in the fault copy
 (the logic fault crashed the bench instead of failing its case), and the second circuit fault moved
-from the band bench (about 55 minutes of the run) to the model bench. A sign-off run of the model
-and logic benches with the three faults (a copy with the other benches left out) then read the spec
-in 10 minutes and caught all three faults in 20. The loop bench takes 52-54 minutes a corner beside
-the other benches, the longest of them.
+from the band bench (about 55 minutes of the run) to the model bench (about 15 minutes a corner).
+The loop bench takes 52-54 minutes a corner beside the other benches, the longest of them.
 
 ## Set-up
 
