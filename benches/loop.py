@@ -76,7 +76,7 @@ SETTLE_CYCLES = 48      # bound on the settling run, in reference cycles
 # `make settle` take as given.
 BAND_GUESS = {"tt": 7, "ss": 5, "ff": 12}
 BAND_PRESET = {"tt": 7, "ss": 5, "ff": 12}
-VCTRL_GUESS = {"tt": 0.43915}
+VCTRL_GUESS = {"tt": 0.43970}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"

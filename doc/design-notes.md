@@ -729,7 +729,7 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   The size depends on the bank's history. The line itself settles within a period.
 - Fix: the bench visits the codes in Gray order, starts counting 60 ps after a code's PWL edge and
   drops the first whole period after every change. In the product the band search settles for
-  8 cycles after each change, far longer than this.
+  4 cycles after each change (8 when this note was written), far longer than this.
 - Run: `python3 benches/band.py --corner tt --temp -40` (its first versions: binary order, then
   Gray order without the dropped period).
 
@@ -1103,8 +1103,8 @@ pump's pins for zero charge) and the pfd's part (the rest).
 - Fix: the bench checks that a slot opens in the half cycle before each reference edge it
   counts and fails with that reason when one does not. The set pulse's width against the latch
   is the pfd's to mend.
-- Run: `python3 benches/supply.py --corner ff`. The node times are from the crest window's deck
-  (round 0) run to 9 ns with tc, set_b, slot and hold_b saved.
+- Run: `python3 benches/supply.py --corner ff`. The node times are from a copy of the crest
+  window's deck (round 0) run to 9 ns with tc, set_b, slot and hold_b saved (not kept).
 
 ### Supply bench at ss: the windows came before the line error had settled
 - What: at ss (band 5, vctrl held at 444.16 mV) the windows [r2, r3) and [r3, r4) gave dj_pp_ps
@@ -1127,7 +1127,7 @@ pump's pins for zero charge) and the pfd's part (the rest).
   free (`python3 benches/supply.py --corner ff`: "no select slot opened before reference edge r1");
   the loop bench's held runs at ff read detector errors of -64 and +97 ps with the static error
   near +0.6 ps whatever vctrl was, the same cause. In the supply bench's crest deck at ff (9 ns,
-  extra nodes saved) set_b dipped for about 11 ps, slot reached only 0.54 V and hold_b fell only to
+  extra nodes saved, not kept) set_b dipped for about 11 ps, slot reached only 0.54 V and hold_b fell only to
   0.49 V, so the latch fell back and sel_p never rose.
 - Cause: the set pulse is three minimum inverters with 0.3 fF on the middle node: about 20 ps at
   tt and 11 ps at ff, -40 C, less than the slot latch (NAND2 into the NAND3, with the sel taper on
