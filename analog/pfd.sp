@@ -9,9 +9,9 @@
 
 * reference buffer
 * ref_p must have fb_p's edge at every band code. fb_p is stage 4 of the ring, driven by stage 3
-* (pre_p/pre_n, which carries the band bank) and loaded by the mux, the fb restorer and its route.
-* The reference is therefore brought down to vreg and passed through a copy of stage 3 with the
-* same bank, switched by the same code, and a copy of stage 4 with the same loads.
+* (pre_p/pre_n); both carry the band bank, and fb_p is loaded by the mux, the fb restorer and its
+* route. The reference is therefore brought down to vreg and passed through a copy of stage 3 and
+* a copy of stage 4, each with the same bank switched by the same code, and the same loads.
 Nr1n r1 ref_in vss vss nmos_lvt nfin=2 nf=1 $ first inverter: small load on the 5 fF ref route
 Nr1p r1 ref_in vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3 for equal edges
 Nr2n r2 r1 vss vss nmos_lvt nfin=2 nf=2 $ r2 = ref, drives the 12+16-fin level stage: 4 n-fins
@@ -39,27 +39,48 @@ Nrxpn ref_n ref_p vss vss nmos_lvt nfin=3 nf=4 $ pair
 Nrxnp ref_p ref_n vreg vreg pmos_lvt nfin=4 nf=4 $ pair, other side
 Nrxnn ref_p ref_n vss vss nmos_lvt nfin=3 nf=4 $ pair, other side
 
-* band bank copy on rep_p and rep_n, as on pre_p and pre_n in the ring
-Cb0_rep_p rep_p b0_rep_p {1*3.2f*cscale}
-Cb1_rep_p rep_p b1_rep_p {2*3.2f*cscale}
-Cb2_rep_p rep_p b2_rep_p {4*3.2f*cscale}
-Cb3_rep_p rep_p b3_rep_p {8*3.2f*cscale}
-Cb4_rep_p rep_p b4_rep_p {16*3.2f*cscale}
+* band bank copies on rep_p and rep_n (as on pre_p and pre_n in the ring) and on ref_p and ref_n
+* (as on fb_p and fb_n)
+Cb0_rep_p rep_p b0_rep_p {1*2.13f*cscale}
+Cb1_rep_p rep_p b1_rep_p {2*2.13f*cscale}
+Cb2_rep_p rep_p b2_rep_p {4*2.13f*cscale}
+Cb3_rep_p rep_p b3_rep_p {8*2.13f*cscale}
+Cb4_rep_p rep_p b4_rep_p {16*2.13f*cscale}
 Nsw0_rep_p b0_rep_p band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch
 Nsw1_rep_p b1_rep_p band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1
 Nsw2_rep_p b2_rep_p band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2
 Nsw3_rep_p b3_rep_p band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3
 Nsw4_rep_p b4_rep_p band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4
-Cb0_rep_n rep_n b0_rep_n {1*3.2f*cscale}
-Cb1_rep_n rep_n b1_rep_n {2*3.2f*cscale}
-Cb2_rep_n rep_n b2_rep_n {4*3.2f*cscale}
-Cb3_rep_n rep_n b3_rep_n {8*3.2f*cscale}
-Cb4_rep_n rep_n b4_rep_n {16*3.2f*cscale}
+Cb0_rep_n rep_n b0_rep_n {1*2.13f*cscale}
+Cb1_rep_n rep_n b1_rep_n {2*2.13f*cscale}
+Cb2_rep_n rep_n b2_rep_n {4*2.13f*cscale}
+Cb3_rep_n rep_n b3_rep_n {8*2.13f*cscale}
+Cb4_rep_n rep_n b4_rep_n {16*2.13f*cscale}
 Nsw0_rep_n b0_rep_n band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch
 Nsw1_rep_n b1_rep_n band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1
 Nsw2_rep_n b2_rep_n band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2
 Nsw3_rep_n b3_rep_n band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3
 Nsw4_rep_n b4_rep_n band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4
+Cb0_ref_p ref_p b0_ref_p {1*2.13f*cscale}
+Cb1_ref_p ref_p b1_ref_p {2*2.13f*cscale}
+Cb2_ref_p ref_p b2_ref_p {4*2.13f*cscale}
+Cb3_ref_p ref_p b3_ref_p {8*2.13f*cscale}
+Cb4_ref_p ref_p b4_ref_p {16*2.13f*cscale}
+Nsw0_ref_p b0_ref_p band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch on fb
+Nsw1_ref_p b1_ref_p band1 vss vss nmos_lvt nfin=2 nf=2 $ as the ring's bit 1 switch on fb
+Nsw2_ref_p b2_ref_p band2 vss vss nmos_lvt nfin=2 nf=4 $ as the ring's bit 2 switch on fb
+Nsw3_ref_p b3_ref_p band3 vss vss nmos_lvt nfin=2 nf=8 $ as the ring's bit 3 switch on fb
+Nsw4_ref_p b4_ref_p band4 vss vss nmos_lvt nfin=2 nf=16 $ as the ring's bit 4 switch on fb
+Cb0_ref_n ref_n b0_ref_n {1*2.13f*cscale}
+Cb1_ref_n ref_n b1_ref_n {2*2.13f*cscale}
+Cb2_ref_n ref_n b2_ref_n {4*2.13f*cscale}
+Cb3_ref_n ref_n b3_ref_n {8*2.13f*cscale}
+Cb4_ref_n ref_n b4_ref_n {16*2.13f*cscale}
+Nsw0_ref_n b0_ref_n band0 vss vss nmos_lvt nfin=2 nf=1 $ as the ring's bit 0 switch on fb
+Nsw1_ref_n b1_ref_n band1 vss vss nmos_lvt nfin=2 nf=2 $ as the ring's bit 1 switch on fb
+Nsw2_ref_n b2_ref_n band2 vss vss nmos_lvt nfin=2 nf=4 $ as the ring's bit 2 switch on fb
+Nsw3_ref_n b3_ref_n band3 vss vss nmos_lvt nfin=2 nf=8 $ as the ring's bit 3 switch on fb
+Nsw4_ref_n b4_ref_n band4 vss vss nmos_lvt nfin=2 nf=16 $ as the ring's bit 4 switch on fb
 * pre_p and pre_n reach this block over a 1 fF x wire route; rep_p and rep_n carry the same
 Crt_rep_p rep_p vss {0.85f*wire*cscale}
 Crt_rep_n rep_n vss {0.85f*wire*cscale}
@@ -453,6 +474,16 @@ Cw_lvl_p lvl_p vss {0.15f*wire*cscale}
 Cw_lvl_n lvl_n vss {0.15f*wire*cscale}
 Cw_rep_p rep_p vss {0.15f*wire*cscale}
 Cw_rep_n rep_n vss {0.15f*wire*cscale}
+Cw_b0_ref_p b0_ref_p vss {0.15f*wire*cscale}
+Cw_b1_ref_p b1_ref_p vss {0.15f*wire*cscale}
+Cw_b2_ref_p b2_ref_p vss {0.15f*wire*cscale}
+Cw_b3_ref_p b3_ref_p vss {0.15f*wire*cscale}
+Cw_b4_ref_p b4_ref_p vss {0.15f*wire*cscale}
+Cw_b0_ref_n b0_ref_n vss {0.15f*wire*cscale}
+Cw_b1_ref_n b1_ref_n vss {0.15f*wire*cscale}
+Cw_b2_ref_n b2_ref_n vss {0.15f*wire*cscale}
+Cw_b3_ref_n b3_ref_n vss {0.15f*wire*cscale}
+Cw_b4_ref_n b4_ref_n vss {0.15f*wire*cscale}
 Cw_b0_rep_p b0_rep_p vss {0.15f*wire*cscale}
 Cw_b1_rep_p b1_rep_p vss {0.15f*wire*cscale}
 Cw_b2_rep_p b2_rep_p vss {0.15f*wire*cscale}

@@ -65,52 +65,75 @@ Nx4np fb_n fb_p vreg vreg pmos_lvt nfin=4 nf=4 $ latch
 Nx4nn fb_n fb_p vss vss nmos_lvt nfin=3 nf=4 $ latch
 
 * band bank
-* Binary capacitors on stage 2 and stage 3 outputs only, to vss through n-switches. The mux
-* inputs (fb) and stage 1 stay free of them, so fb_p has the same load and edge at every code
-* and the reference path in pfd can copy it (a replica of stage 3 with the same bank drives a
-* replica of stage 4). Unit 3.2 fF x cscale: the 1.6 fF of eight nodes on four, the same total,
-* so 31 units still reach fmin <= 2.25 GHz at ff, 0.40 V. Switch fins scale with the capacitor
-* (bit k: 2 fins x 2^k fingers), the same RC in every bit.
-Cb0_out_p out_p b0_out_p {1*3.2f*cscale}
-Cb1_out_p out_p b1_out_p {2*3.2f*cscale}
-Cb2_out_p out_p b2_out_p {4*3.2f*cscale}
-Cb3_out_p out_p b3_out_p {8*3.2f*cscale}
-Cb4_out_p out_p b4_out_p {16*3.2f*cscale}
+* Binary capacitors on the outputs of stages 2, 3 and 4, to vss through n-switches. Stage 1 (the
+* mux output) stays free of them, so its delay is the same at every code and the slot timed from
+* fb_p tracks it; fb_p carries the bank and the reference path in pfd copies it (copies of stages
+* 3 and 4 with the same bank, switched by the same code), so both mux inputs keep equal edges.
+* Spread over three stages, no stage is much slower than T/8: with the bank on stages 2 and 3
+* alone (3.2 fF unit), a reference 40 ps early at N = 20 left a last pulse that died in stage 3.
+* Unit 2.13 fF x cscale: the 3.2 fF of four nodes on six, the same total, so 31 units still reach
+* fmin <= 2.25 GHz at ff, 0.40 V. Switch fins scale with the capacitor (bit k: 2 fins x 2^k
+* fingers), the same RC in every bit.
+Cb0_out_p out_p b0_out_p {1*2.13f*cscale}
+Cb1_out_p out_p b1_out_p {2*2.13f*cscale}
+Cb2_out_p out_p b2_out_p {4*2.13f*cscale}
+Cb3_out_p out_p b3_out_p {8*2.13f*cscale}
+Cb4_out_p out_p b4_out_p {16*2.13f*cscale}
 Nsw0_out_p b0_out_p band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
 Nsw1_out_p b1_out_p band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
 Nsw2_out_p b2_out_p band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
 Nsw3_out_p b3_out_p band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
 Nsw4_out_p b4_out_p band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
-Cb0_out_n out_n b0_out_n {1*3.2f*cscale}
-Cb1_out_n out_n b1_out_n {2*3.2f*cscale}
-Cb2_out_n out_n b2_out_n {4*3.2f*cscale}
-Cb3_out_n out_n b3_out_n {8*3.2f*cscale}
-Cb4_out_n out_n b4_out_n {16*3.2f*cscale}
+Cb0_out_n out_n b0_out_n {1*2.13f*cscale}
+Cb1_out_n out_n b1_out_n {2*2.13f*cscale}
+Cb2_out_n out_n b2_out_n {4*2.13f*cscale}
+Cb3_out_n out_n b3_out_n {8*2.13f*cscale}
+Cb4_out_n out_n b4_out_n {16*2.13f*cscale}
 Nsw0_out_n b0_out_n band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
 Nsw1_out_n b1_out_n band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
 Nsw2_out_n b2_out_n band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
 Nsw3_out_n b3_out_n band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
 Nsw4_out_n b4_out_n band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
-Cb0_pre_p pre_p b0_pre_p {1*3.2f*cscale}
-Cb1_pre_p pre_p b1_pre_p {2*3.2f*cscale}
-Cb2_pre_p pre_p b2_pre_p {4*3.2f*cscale}
-Cb3_pre_p pre_p b3_pre_p {8*3.2f*cscale}
-Cb4_pre_p pre_p b4_pre_p {16*3.2f*cscale}
+Cb0_pre_p pre_p b0_pre_p {1*2.13f*cscale}
+Cb1_pre_p pre_p b1_pre_p {2*2.13f*cscale}
+Cb2_pre_p pre_p b2_pre_p {4*2.13f*cscale}
+Cb3_pre_p pre_p b3_pre_p {8*2.13f*cscale}
+Cb4_pre_p pre_p b4_pre_p {16*2.13f*cscale}
 Nsw0_pre_p b0_pre_p band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
 Nsw1_pre_p b1_pre_p band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
 Nsw2_pre_p b2_pre_p band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
 Nsw3_pre_p b3_pre_p band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
 Nsw4_pre_p b4_pre_p band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
-Cb0_pre_n pre_n b0_pre_n {1*3.2f*cscale}
-Cb1_pre_n pre_n b1_pre_n {2*3.2f*cscale}
-Cb2_pre_n pre_n b2_pre_n {4*3.2f*cscale}
-Cb3_pre_n pre_n b3_pre_n {8*3.2f*cscale}
-Cb4_pre_n pre_n b4_pre_n {16*3.2f*cscale}
+Cb0_pre_n pre_n b0_pre_n {1*2.13f*cscale}
+Cb1_pre_n pre_n b1_pre_n {2*2.13f*cscale}
+Cb2_pre_n pre_n b2_pre_n {4*2.13f*cscale}
+Cb3_pre_n pre_n b3_pre_n {8*2.13f*cscale}
+Cb4_pre_n pre_n b4_pre_n {16*2.13f*cscale}
 Nsw0_pre_n b0_pre_n band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
 Nsw1_pre_n b1_pre_n band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
 Nsw2_pre_n b2_pre_n band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
 Nsw3_pre_n b3_pre_n band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
 Nsw4_pre_n b4_pre_n band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
+Cb0_fb_p fb_p b0_fb_p {1*2.13f*cscale}
+Cb1_fb_p fb_p b1_fb_p {2*2.13f*cscale}
+Cb2_fb_p fb_p b2_fb_p {4*2.13f*cscale}
+Cb3_fb_p fb_p b3_fb_p {8*2.13f*cscale}
+Cb4_fb_p fb_p b4_fb_p {16*2.13f*cscale}
+Nsw0_fb_p b0_fb_p band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
+Nsw1_fb_p b1_fb_p band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
+Nsw2_fb_p b2_fb_p band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
+Nsw3_fb_p b3_fb_p band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
+Nsw4_fb_p b4_fb_p band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
+Cb0_fb_n fb_n b0_fb_n {1*2.13f*cscale}
+Cb1_fb_n fb_n b1_fb_n {2*2.13f*cscale}
+Cb2_fb_n fb_n b2_fb_n {4*2.13f*cscale}
+Cb3_fb_n fb_n b3_fb_n {8*2.13f*cscale}
+Cb4_fb_n fb_n b4_fb_n {16*2.13f*cscale}
+Nsw0_fb_n b0_fb_n band0 vss vss nmos_lvt nfin=2 nf=1 $ bit 0 switch, 2 fins for one unit
+Nsw1_fb_n b1_fb_n band1 vss vss nmos_lvt nfin=2 nf=2 $ bit 1 switch, 2x bit 0
+Nsw2_fb_n b2_fb_n band2 vss vss nmos_lvt nfin=2 nf=4 $ bit 2 switch, 4x bit 0
+Nsw3_fb_n b3_fb_n band3 vss vss nmos_lvt nfin=2 nf=8 $ bit 3 switch, 8x bit 0
+Nsw4_fb_n b4_fb_n band4 vss vss nmos_lvt nfin=2 nf=16 $ bit 4 switch, 16x bit 0
 Cw_b0_out_p b0_out_p vss {0.15f*wire*cscale}
 Cw_b1_out_p b1_out_p vss {0.15f*wire*cscale}
 Cw_b2_out_p b2_out_p vss {0.15f*wire*cscale}
@@ -132,6 +155,16 @@ Cw_b2_pre_n b2_pre_n vss {0.15f*wire*cscale}
 Cw_b3_pre_n b3_pre_n vss {0.15f*wire*cscale}
 Cw_b4_pre_n b4_pre_n vss {0.15f*wire*cscale}
 
+Cw_b0_fb_p b0_fb_p vss {0.15f*wire*cscale}
+Cw_b1_fb_p b1_fb_p vss {0.15f*wire*cscale}
+Cw_b2_fb_p b2_fb_p vss {0.15f*wire*cscale}
+Cw_b3_fb_p b3_fb_p vss {0.15f*wire*cscale}
+Cw_b4_fb_p b4_fb_p vss {0.15f*wire*cscale}
+Cw_b0_fb_n b0_fb_n vss {0.15f*wire*cscale}
+Cw_b1_fb_n b1_fb_n vss {0.15f*wire*cscale}
+Cw_b2_fb_n b2_fb_n vss {0.15f*wire*cscale}
+Cw_b3_fb_n b3_fb_n vss {0.15f*wire*cscale}
+Cw_b4_fb_n b4_fb_n vss {0.15f*wire*cscale}
 * wire loads of the inner nets
 Cw_s1p s1p vss {0.15f*wire*cscale}
 Cw_s1n s1n vss {0.15f*wire*cscale}

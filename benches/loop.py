@@ -104,20 +104,33 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
         return run_stepped(with_start(text, start_state(text, rundir / "start")), rundir, tstop)
 
 
+# Runs whose time step collapsed at TSTEP: once one has, every later run of the bench at this
+# corner runs at TSTEP_FALLBACK too, so that the held runs that the search compares share one
+# step (at ff a 2 ps run read the line's period 0.4 ps shorter than a 3 ps run at the same vctrl).
+_COLLAPSED: list[str] = []
+
+
+def _fallback(text: str) -> str:
+    return text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {TSTEP_FALLBACK} ")
+
+
 def run_stepped(text: str, rundir: Path, tstop: float) -> dict:
     """spice.run; a transient whose time step collapsed runs again at TSTEP_FALLBACK with
     xmu = 0.45, as in the band and supply decks: it damps the trapezoidal rule slightly, where a
-    static kit buffer's femtosecond time constants collapse the step."""
+    static kit buffer's femtosecond time constants collapse the step. After the first collapse
+    every later run starts at the fallback (_COLLAPSED)."""
+    if _COLLAPSED and f".tran {TSTEP} " in text:
+        return spice.run(_fallback(text), rundir, tstop=tstop)
     try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
         collapsed = "timestep too small" in str(exc).lower() or _step_collapsed(rundir)
         if not collapsed or _no_op(rundir) or f".tran {TSTEP} " not in text:
             raise
-        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; run again at {TSTEP_FALLBACK} "
-              "with xmu = 0.45")
-        text = text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {TSTEP_FALLBACK} ")
-        return spice.run(text, rundir, tstop=tstop)
+        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; this and every later run at "
+              f"{TSTEP_FALLBACK} with xmu = 0.45")
+        _COLLAPSED.append(rundir.name)
+        return spice.run(_fallback(text), rundir, tstop=tstop)
 
 
 def _step_collapsed(rundir: Path) -> bool:
@@ -648,7 +661,7 @@ def closed_measure(d: dict, vdd: float) -> dict:
     rr = r[r > T_REF0 + TREF / 2]          # r1, r2, ...: r1 is the first injection
     rr = rr[rr < t[-1] - 0.2e-9]
     err = C.detector_errors(fb, rr)
-    counts = C.edges_per_cycle(out, rr + latency)
+    counts = C.edges_per_injection(out, rr, latency, TREF / N)
     mid = 0.5 * (rr[:-1] + rr[1:])
     fig.update(slot_margins(d, vdd))
     return {"d": d, "fig": fig, "errors": err, "counts": counts, "ref": rr, "latency": latency,

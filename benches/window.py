@@ -41,11 +41,12 @@ NET_TOL_PS = 2.0       # PFD net pulse against the line error
 SPAN_TOL_PS = 5.0      # the reached errors must come within this of -80 and +80 ps
 JOBS = 3               # ngspice runs at a time (one thread each)
 
-# Band code and a first guess of the vctrl of zero error per (corner, N), from
-#   python3 benches/window.py --corner tt --n 10 --scan-bands 18,20 --scan-vctrl 0.44
+# Band code and a first guess of the vctrl of zero error per (corner, N), from the scans
+#   python3 benches/window.py --corner tt --n 20 --scan-bands 4,5,6 --scan-vctrl 0.4134
+#   python3 benches/window.py --corner tt --n 10 --scan-bands 19,20,21 --scan-vctrl 0.4416
 # and the free-running line of the first window runs; de/dvctrl = -T_ref kv is about -25 ps/mV.
-BAND = {("tt", 20): 5, ("tt", 10): 20}
-VCTRL_GUESS = {("tt", 20): 0.4134, ("tt", 10): 0.4416}
+BAND = {("tt", 20): 5, ("tt", 10): 19}
+VCTRL_GUESS = {("tt", 20): 0.4189, ("tt", 10): 0.4409}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 

@@ -28,10 +28,12 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot closes on the later of ref_p and fb_p (C-element); the PFD takes fb until then.
      - ``make window`` (benches/window.py): loop open, line error -80 ... +80 ps, N = 10 and 20: N
        edges, no runt, PFD net pulse within +-2 ps of the error.
-     - Not met on the early side. tt, N = 20: -80 ... +30 ps meet all three (net pulse within
-       -0.55 ... +1.99 ps); from +40 ps one cycle holds 19 edges and up runs to the detector's
-       timeout. N = 10: -80 ... +20 ps meet; +40 ps reads 4.3 ps off, from +60 ps the timeout.
-       ss and ff not run.
+     - Not met at the early end, with the band bank on stages 2, 3 and 4. tt, N = 20 (band 5):
+       -92.5 ... +58.7 ps meet all three (net pulse within -1.38 ... +0.75 ps); at +73.6 ps the
+       20 edges stay but the net pulse is 6.9 ps off. N = 10 (band 19): -79.8 ... +59.9 ps meet;
+       the +80 ps point (+67.8 ps reached) has two runts. ss and ff not run. Runs:
+       ``python3 benches/window.py --corner tt --n 20 --targets=-40,0,30,40,50,60`` and
+       ``--n 10 --targets=-80,0,40,60,80``.
    * - R2
      - The slot's budget as "half a period each side" collides with the injected edge's return.
      - high
@@ -155,8 +157,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - The slot opens on fb_p's falling edge restored, after a copy of stage 1.
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Window bench, tt: open-after 40.0 ps at N = 20 and N = 10 (half a stage 12.5 / 25 ps). Loop
-       bench, N = 20: open-after 39.9 ps (tt), 55.7 ps (ss). N = 10 at ss and ff not run.
+     - Window bench, tt, zero error: open-after 43.0 ps at N = 20 and 46.3 ps at N = 10 (half a
+       stage 12.5 / 25 ps). Loop bench, N = 20: open-after 42.8 ps (tt), 57.0 ps (ss)
+       (``python3 benches/loop.py --corner tt|ss``). N = 10 at ss and ff not run.
    * - R17
      - Start-up no longer fit 4 us with the measured settling times.
      - high
@@ -168,11 +171,12 @@ margin or a recovery path; *low*, a figure's method or the run time.
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
      - high
-     - The reference path through banked copies of stages 3 and 4, switched by the same code.
+     - The reference path through copies of stages 3 and 4, each with the band bank switched by
+       the same code (the bank now on stages 2, 3 and 4 of the ring).
      - Window bench at N = 10 and 20; pfdcp ``spe_untrim_ps``; loop bench ``spe_untrim_ps``.
-     - Window bench, tt: the PFD reads the line error within -0.55 ... +0.30 ps up to +20 ps at
-       N = 20 and within 0.6 ps at N = 10. The untrimmed static error is now the pump's offset
-       (R11 row and ``README.md``).
+     - Window bench, tt: the PFD reads the line error within -1.38 ... +0.75 ps from -92.5 to
+       +58.7 ps at N = 20 (band 5) and within -1.79 ... +0.97 ps from -79.8 to +59.9 ps at N = 10
+       (band 19). The untrimmed static error is the pump's offset (R11 row and ``README.md``).
    * - R19
      - The whole-loop run took over 30 minutes a corner.
      - low

@@ -33,6 +33,19 @@ def edges_per_cycle(out_edges, ref_edges) -> np.ndarray:
     return np.diff(np.searchsorted(out, r, side="left"))
 
 
+def edges_per_injection(out_edges, ref_edges, latency, period) -> np.ndarray:
+    """Number of output rising edges in each reference cycle, the cycles split half a line period
+    before each injected edge (at ref + latency - period / 2).
+
+    Split at ref + latency itself, an injected edge that comes a fraction of a picosecond early
+    falls in the cycle before, which then reads N + 1 and its own N - 1 with no edge lost.
+    """
+    lat = scalar(latency, "latency", nonneg=True)
+    per = scalar(period, "line period", positive=True)
+    r = increasing(ref_edges, "reference edges", 2)
+    return edges_per_cycle(out_edges, r + lat - 0.5 * per)
+
+
 def detector_errors(fb_edges, ref_edges) -> np.ndarray:
     """Detector error at each reference edge: t(fb_p) - t(ref), with the fb_p edge nearest to it.
 
@@ -241,6 +254,6 @@ def paired_difference_ps(errors_a, errors_b) -> float:
     return float(np.abs(a - b).max() * 1e12)
 
 
-__all__ = ["ref_period", "edges_per_cycle", "detector_errors", "Cycles", "locate_cycles",
+__all__ = ["ref_period", "edges_per_cycle", "edges_per_injection", "detector_errors", "Cycles", "locate_cycles",
            "StaticPhaseError", "static_phase_error", "grid_errors", "dj_pp_ps",
            "injected_period_errors", "high_in_windows", "edge_delays", "paired_difference_ps"]

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.cycles import (detector_errors, dj_pp_ps, edge_delays, edges_per_cycle, grid_errors,
+from measure.cycles import (detector_errors, dj_pp_ps, edge_delays, edges_per_cycle,
+                            edges_per_injection, grid_errors,
                             high_in_windows, injected_period_errors, locate_cycles,
                             static_phase_error)
 from measure_synth import LATENCY, T_REF, fb_edges, mdll_edges, mdll_segments
@@ -57,6 +58,29 @@ def test_edges_per_cycle_counts_each_reference_window():
     np.testing.assert_array_equal(edges_per_cycle(out, ref), [n] * 5)
     extra = np.sort(np.append(out, ref[2] + 0.5 * T_REF / n + LATENCY))
     np.testing.assert_array_equal(edges_per_cycle(extra, ref), [n, n, n + 1, n, n])
+
+
+def test_edges_per_injection_is_not_moved_by_an_injected_edge_a_hair_early():
+    n = 20
+    out, ref = mdll_edges(n, 6)
+    inj = np.searchsorted(out, ref + LATENCY - 1e-15)     # the injected edges
+    jit = out.copy()
+    jit[inj[2]] -= 0.2e-12                                 # one injected edge 0.2 ps early
+    jit[inj[4]] += 0.3e-12                                 # another 0.3 ps late
+    # split at ref + latency, the early edge moves to the cycle before it
+    np.testing.assert_array_equal(edges_per_cycle(jit, ref + LATENCY), [n, n + 1, n - 1, n, n, n])
+    np.testing.assert_array_equal(edges_per_injection(jit, ref, LATENCY, T_REF / n), [n] * 6)
+    # an edge really lost (the third cycle's tenth) still reads N - 1
+    lost = np.delete(jit, inj[2] + 9)
+    np.testing.assert_array_equal(edges_per_injection(lost, ref, LATENCY, T_REF / n),
+                                  [n, n, n - 1, n, n, n])
+
+
+@pytest.mark.parametrize("latency, period", [(None, 2e-10), (LATENCY, 0.0), (LATENCY, "x")])
+def test_edges_per_injection_refuses_a_missing_or_garbled_input(latency, period):
+    out, ref = mdll_edges(20, 4)
+    with pytest.raises(MeasureError):
+        edges_per_injection(out, ref, latency, period)
 
 
 def test_detector_error_sign_is_fb_minus_ref():

@@ -56,13 +56,13 @@ reason; "no value" means the bench printed none, and why is on that list.
 | logic_reset: unknown_outputs | 0 | 0 | | | logic | RTL |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
 
-The loop bench at tt (`make loop`, 47-54 minutes): band 7, the trim-0 lock at 439.70 mV with the
-detector at -17.7 ps, the trim search at its end code +63, then the transistor run from lock:
-the 40 ps late step is corrected with the right sign (first correction 11.0 ps, beta about 0.27),
-but the 40 ps early step loses an output edge and the loop has not re-locked 18 cycles later
-(design review R13); the settling run (ring and counter behavioural) locks in 18 cycles. The slot's
-margins at N = 20: 39.9 / 39.3 / 38.2 / 46.7 ps at tt, 55.7 / 26.5 / 51.6 / 33.4 ps at ss (half a
-stage: 12.5 ps). `doc/lock_transient.png` is that run's record (`make loop`).
+The loop bench at tt (`make loop`, 51 minutes alone): band 6, the trim-0 lock at 433.53 mV with the
+detector at -17.8 ps, the trim search at its end code +63, then the transistor run from lock: the
+40 ps late and the 40 ps early step each keep 20 edges in every cycle and the loop re-locks
+(locked 1: spe_ps 1.92, spur_dbc -60.6, power 0.828 mW); the settling run (ring and counter
+behavioural) locks in 18 cycles. The slot's margins at N = 20: 42.8 / 34.6 / 40.9 / 38.0 ps at tt,
+57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). `doc/lock_transient.png` is that run's
+record (`make loop`).
 
 The supply figures come from `python3 benches/supply.py --corner tt`, `--corner ss` and `--corner ff`
 run alone on this design (24, 27 and 37 minutes): the last sign-off run timed that bench out at 25

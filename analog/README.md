@@ -39,14 +39,14 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   clk_int cycle N−1 (it rises after the clk_int edge that starts cycle N−1, falls after the next one).
   `fbdiv` rises after the clk_int edge that starts cycle 1 and falls after the one that starts cycle
   ⌈N/2⌉+1: its falling edge is mid-count. Latency clk_int↑ → tc, fbdiv ≤ 60 ps at ss.
-- ring stages: stage 1 (the mux) and stage 4 carry no band capacitor; the bank sits on stage 2
-  (`out_p/out_n`) and stage 3 (`pre_p/pre_n`), so the mux inputs `fb_p/fb_n` have one load at every
-  band code and stage 1's delay does not depend on the code (about 19 ps at tt, N = 20). Stages 2
-  and 3 are the slow ones (about 30 ps each at N = 20, about 80 ps at N = 10).
+- ring stages: stage 1 (the mux) carries no band capacitor, so its delay does not depend on the
+  code; the bank sits on stage 2 (`out_p/out_n`), stage 3 (`pre_p/pre_n`) and stage 4
+  (`fb_p/fb_n`), a third of it on each, so no stage is much slower than T/8 and a short last pulse
+  (a reference that comes early) passes.
 - reference path in pfd: ref_in (vdd) → a level stage on vreg → a copy of stage 3 with the same
-  band bank, switched by the same code → a copy of stage 4 with the same loads → `ref_p/ref_n`. Both
-  mux inputs therefore have the same edge at every code (ref_p and fb_p rise in 11-12 ps, 20-80%,
-  at tt, band 5).
+  band bank, switched by the same code → a copy of stage 4 with the same bank and loads →
+  `ref_p/ref_n`. Both mux inputs therefore have the same edge at every code (window bench, tt: the
+  PFD reads the line error within 1.4 ps from -92 to +59 ps at N = 20).
 - pfd opens the slot (`sel_p` high, `sel_n` low) on fb_p's falling edge (fb_n rising, restored) in the
   cycle where tc is high: the slot is self-timed from the line and scales with N; tc only enables it
   (tc must be stable from ≈ T/4 + 60 ps before to ≈ T/2 after that edge, which holds for latency
@@ -66,10 +66,11 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
 - arbiters: bb = 1 when ref comes first; early = 1 when fb leads ref by more than w, late = 1 when ref
   leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high (trim deck: 20.2 / 56.2
   ps at tt, 18.5 / 37.1 ps at ff with wire = 2).
-- capture: every point from -80 to +30 ps (N = 20) and from -80 to +20 ps (N = 10) keeps N edges and
-  a PFD net pulse within 2 ps of the line error (window bench, tt). A reference earlier than that
-  leaves the line a last pulse too short for the banked stages 2 and 3; the detector's reset then
-  closes the slot and at most one line edge is lost (doc/design-notes.md).
+- capture: every point from -92 to +59 ps (N = 20, band 5) and from -80 to +60 ps (N = 10, band 19)
+  keeps N edges, no runt and a PFD net pulse within 2 ps of the line error (window bench, tt). A
+  reference earlier than that leaves the line a last pulse too short for the banked stages 2, 3
+  and 4 (N = 10, +68 ps: two runts), or waits for the slot (N = 20, +74 ps: 20 edges, the net
+  pulse 6.9 ps off) (doc/design-notes.md).
 
 ## Block ports and budgets
 

@@ -919,6 +919,63 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
 - Fix: none in this round; it is the line's: every stage at about T/8 (the bank on all eight
   nodes, copies of stages 3 and 4 with their banks in the reference path) so that the early side
   of the window reaches +80 ps. The trim's end code comes from the pump's offset (R11 row).
+### Window's early side: the band bank on stages 2, 3 and 4
+- What failed: "Loop at tt: the 40 ps early step loses an edge" above, and the window bench's
+  early side from +40 ps (N = 20) and +40 ps (N = 10).
+- Cause: with the whole bank on stages 2 and 3, those two stages took about 33 ps each at N = 20
+  (stages 1 and 4 about 17 ps), and a last pulse shorter than about twice a stage's delay died in
+  stage 3.
+- Fix: the bank spread over the outputs of stages 2, 3 and 4 (unit 2.13 fF, the same total), and
+  the reference path's copy of stage 4 carries the same bank, so the two mux inputs keep equal
+  edges (R18). Stage 1 stays free of it, so the slot timed from fb_p still tracks stage 1 (R16).
+  60 more devices (20 switches in the ring, 20 in the pfd, and their capacitors).
+- Results (transistors, schematic, wire = 1, tt, loop open, trim 0): N = 20 (band 5, zero error
+  at 418.90 mV) keeps 20 edges with no runt and the PFD's net pulse within -1.38 ... +0.75 ps of
+  the line error from -92.5 to +58.7 ps; at +73.6 ps the 20 edges stay but the net pulse is 6.9 ps
+  off. N = 10 (band 19, zero error at 440.88 mV) meets the three criteria from -79.8 to +59.9 ps;
+  at +67.8 ps (the +80 ps point) two runts and the net pulse 106 ps off. Margins at zero error:
+  N = 20 43.0 / 33.5 / 41.8 / 36.2 ps, N = 10 46.3 / 122.5 / 43.8 / 123.9 ps. The open-before
+  margin at N = 20 fell from 41.4 to 33.5 ps (the banked fb_p is slower at the restorer).
+- Runs: `python3 benches/window.py --corner tt --n 20 --scan-bands 4,5,6 --scan-vctrl 0.4134`
+  and `--n 10 --scan-bands 19,20,21 --scan-vctrl 0.4416` (the band for each N),
+  `python3 benches/window.py --corner tt --n 20 --targets=-40,0,30,40,50,60` and
+  `python3 benches/window.py --corner tt --n 10 --targets=-80,0,40,60,80` (12 minutes each).
+- The band bench at ff, 105 C on this line: fmin 2.19 GHz (2.27 before), fmax 13.05 GHz, overlap
+  72.5% (`python3 benches/band.py --corner ff --temp 105`, 15 minutes); the model at tt: bw_mhz
+  9.89-10.82, peaking 0.80 dB, lock 3.53 us, jitter 0.92 ps (estimate)
+  (`python3 benches/model.py --corner tt`, 15 minutes).
+
+### Loop bench: a cycle read 19 or 21 edges with none lost
+- What: with the bank on stages 2, 3 and 4 the transistor run at tt locked through both steps
+  (tran_locked 1), but the bench printed 21 and 19 output edges in the cycles at the late step, 21
+  at the early step and 19 at cycle 28, long after both, so neither step was compared with the model.
+- Cause: the bench split the cycles at ref + latency, the median time of the injected output edge
+  itself; from the run's record the injected edges sat 0.001-0.4 ps either side of that split, so
+  an edge a hair early was counted in the cycle before. No edge was lost (the record split half a
+  line period earlier holds 20 edges in every cycle). The 19 and 21 edges that the loop at ss
+  printed at each step ("Loop at ss and ff with the detector's precharge and the slot's set pulse")
+  may have had the same cause; not checked on that record.
+- Fix: measure.cycles.edges_per_injection splits each cycle half a line period before its injected
+  edge; pytest cases with an injected edge 0.2 ps early and 0.3 ps late, and a lost edge.
+- Run: `make loop` (benches/loop.py, tt; 51 minutes), its record re-read with the new split.
+
+### Loop at ff: the held runs disagreed because they ran at two time steps
+- What: "Loop at ss and ff with the detector's precharge and the slot's set pulse" below: at ff the
+  held runs disagreed, the line's period shorter at the lower vctrl. The same with the bank on
+  stages 2, 3 and 4 (band 11): at 437.4005 mV (trim +30) 200.102 ps, at 437.3868 mV (trim +31)
+  199.706 ps.
+- Cause: at ff about half the held runs collapse their time step at 3 ps and run again at 2 ps
+  with xmu = 0.45 ("the time step collapsed" lines of the log). Taken apart, the 2 ps runs
+  (437.3868 ... 437.8544 mV) and the 3 ps runs (437.2544 ... 437.5876 mV) each fall monotonically
+  at -1.38 ps/mV, and at one vctrl the 2 ps run reads the period 0.42 ps shorter: the search
+  compared runs made at two steps.
+- Fix: after the first collapse at a corner, every later run of the bench starts at the fallback
+  step (benches/loop.py, _COLLAPSED). At ff a free-running band run collapses before the held
+  runs start, so they all share the 2 ps step. Runs of one round that start together before the
+  first collapse may still differ.
+- Run: `python3 benches/loop.py --corner ff` (stopped in its held rounds once the cause was read
+  from its log); the fixed bench at ff is the sign-off run's.
+
 ### Loop at ss: the detector's precharge pairs widened
 - What: the dn flop never set at ss (note above). In a held run at 444.72 mV (ss, band 5, trim 0)
   dy peaked at 0.26 V in the cycle of r2, dn stayed low, up lasted 135 ps and the net charge was

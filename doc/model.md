@@ -48,7 +48,7 @@ $SIGNOFF_NETLIST under signoff); codes and controls come through kit buffers.
 
 The line's timing-rate density sums, over the stage nodes, the mean of (dphi/dq)^2 times the node's
 white noise and the square of the mean of dphi/dq times the root of its flicker coefficient; s1p
-stands for stage 1, out_p for stages 2 and 3 (banked), fb_n for stage 4.
+stands for stage 1 (no bank), out_p for stages 2 and 3, fb_n for stage 4 (each banked).
 
 The ISF's mean, which sets how flicker reaches the line's phase, is the small difference of its two
 lobes, so the line's flicker term is uncertain (it moved by a factor of 60 between a 2 ps and a 1 ps
