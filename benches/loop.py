@@ -75,8 +75,8 @@ SETTLE_CYCLES = 48      # bound on the settling run, in reference cycles
 # VCTRL_GUESS the trim-0 lock vctrl there, which the reference-loss run, the speed study and
 # `make settle` take as given.
 BAND_GUESS = {"tt": 7, "ss": 5, "ff": 12}
-BAND_PRESET = {"tt": 7, "ss": 5, "ff": 12}
-VCTRL_GUESS = {"tt": 0.43970}
+BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
+VCTRL_GUESS = {"tt": 0.43353}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"

@@ -66,8 +66,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes. Loop bench: 17.3% at tt over the late step; no value at ss (both steps
-       cost a cycle of 19 or 21 edges) and ff (no lock vctrl).
+     - pytest passes. Loop bench, both steps: 67.5% at tt and 149% at ss, from the early step
+       (the late step alone 7.9% and 14.2%): the early step is cut at the slot, which the model's
+       injection does not have (``signoff/pending``, model_agreement). ff: FF_R5.
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -134,9 +135,11 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The C-element closes on stage 3's restored edge or the detector's reset, not stage 4.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Not met at tt: the early step leaves 19 edges in one cycle and the loop has not re-locked
-       18 cycles later (locked 0). At ss each step costs one cycle of 19 or 21 edges and the loop
-       re-locks (locked 1). ff: no value.
+     - Met at tt with the bank on stages 2, 3 and 4: both steps keep 20 edges in every cycle and
+       the loop re-locks (locked 1, ``make loop``). ss: 20 edges in every cycle, but the slot opens
+       only 20.2 ps before the reference, so the 43 ps early error is cut at the slot, the next
+       cycle reads +18.3 ps and 20 cycles later the error still moves 0.1 ps a cycle (locked 0,
+       ``python3 benches/loop.py --corner ss``). ff: FF_R13.
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high
