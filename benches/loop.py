@@ -104,10 +104,13 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
         return run_stepped(with_start(text, start_state(text, rundir / "start")), rundir, tstop)
 
 
-# Runs whose time step collapsed at TSTEP: once one has, every later run of the bench at this
-# corner runs at TSTEP_FALLBACK too, so that the held runs that the search compares share one
-# step (at ff a 2 ps run read the line's period 0.4 ps shorter than a 3 ps run at the same vctrl).
+# Runs whose time step collapsed at TSTEP. With --shared-step, once one has, every later run of
+# the bench at this corner runs at TSTEP_FALLBACK too, so that the held runs that the search
+# compares share one step (at ff a 2 ps run read the line's period 0.4 ps shorter than a 3 ps run
+# at the same vctrl). Off by default: at ff the closed run at 2 ps does not fit the bench's time
+# beside the other benches of the sign-off run (doc/design-notes.md).
 _COLLAPSED: list[str] = []
+SHARED_STEP: list[bool] = [False]
 
 
 def _fallback(text: str) -> str:
@@ -117,9 +120,9 @@ def _fallback(text: str) -> str:
 def run_stepped(text: str, rundir: Path, tstop: float) -> dict:
     """spice.run; a transient whose time step collapsed runs again at TSTEP_FALLBACK with
     xmu = 0.45, as in the band and supply decks: it damps the trapezoidal rule slightly, where a
-    static kit buffer's femtosecond time constants collapse the step. After the first collapse
-    every later run starts at the fallback (_COLLAPSED)."""
-    if _COLLAPSED and f".tran {TSTEP} " in text:
+    static kit buffer's femtosecond time constants collapse the step. With SHARED_STEP, every run
+    after the first collapse starts at the fallback (_COLLAPSED)."""
+    if SHARED_STEP[0] and _COLLAPSED and f".tran {TSTEP} " in text:
         return spice.run(_fallback(text), rundir, tstop=tstop)
     try:
         return spice.run(text, rundir, tstop=tstop)
@@ -127,7 +130,8 @@ def run_stepped(text: str, rundir: Path, tstop: float) -> dict:
         collapsed = "timestep too small" in str(exc).lower() or _step_collapsed(rundir)
         if not collapsed or _no_op(rundir) or f".tran {TSTEP} " not in text:
             raise
-        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; this and every later run at "
+        later = " and every later run" if SHARED_STEP[0] else ""
+        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; run this{later} again at "
               f"{TSTEP_FALLBACK} with xmu = 0.45")
         _COLLAPSED.append(rundir.name)
         return spice.run(_fallback(text), rundir, tstop=tstop)
@@ -865,7 +869,10 @@ def main() -> int:
     p.add_argument("--jobs", type=int, default=JOBS)
     p.add_argument("--settle-transistor", action="store_true",
                    help="only the settling run, every block on transistors, at the recorded codes")
+    p.add_argument("--shared-step", action="store_true",
+                   help="after the first collapsed time step, every later run at the fallback step")
     a = p.parse_args()
+    SHARED_STEP[0] = a.shared_step
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]

@@ -68,7 +68,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        steps.
      - pytest passes. Loop bench, both steps: 67.5% at tt and 149% at ss, from the early step
        (the late step alone 7.9% and 14.2%): the early step is cut at the slot, which the model's
-       injection does not have (``signoff/pending``, model_agreement). ff: FF_R5.
+       injection does not have (``signoff/pending``, model_agreement). ff: no value (no lock vctrl).
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -139,7 +139,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        the loop re-locks (locked 1, ``make loop``). ss: 20 edges in every cycle, but the slot opens
        only 20.2 ps before the reference, so the 43 ps early error is cut at the slot, the next
        cycle reads +18.3 ps and 20 cycles later the error still moves 0.1 ps a cycle (locked 0,
-       ``python3 benches/loop.py --corner ss``). ff: FF_R13.
+       ``python3 benches/loop.py --corner ss``). ff: no value (no lock vctrl, ``signoff/pending``).
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high

@@ -969,12 +969,17 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   (437.3868 ... 437.8544 mV) and the 3 ps runs (437.2544 ... 437.5876 mV) each fall monotonically
   at -1.38 ps/mV, and at one vctrl the 2 ps run reads the period 0.42 ps shorter: the search
   compared runs made at two steps.
-- Fix: after the first collapse at a corner, every later run of the bench starts at the fallback
-  step (benches/loop.py, _COLLAPSED). At ff a free-running band run collapses before the held
-  runs start, so they all share the 2 ps step. Runs of one round that start together before the
-  first collapse may still differ.
-- Run: `python3 benches/loop.py --corner ff` (stopped in its held rounds once the cause was read
-  from its log); the fixed bench at ff is the sign-off run's.
+- Fix, as an option of the bench (`--shared-step`): after the first collapse at a corner, every
+  later run starts at the fallback step (benches/loop.py, _COLLAPSED). At ff a free-running band
+  run collapses before the held runs start, so they all share the 2 ps step. Runs of one round
+  that start together before the first collapse may still differ.
+- Result: in a whole `.ci/run` with the option on, the ff search found a lock vctrl after six held
+  rounds and started its closed run 50 minutes in, at 2 ps; the run was stopped at 58 minutes. The
+  tt loop took 78.3 of its 80 minutes in that run (with one more transistor run beside it) and ss
+  reached its 80, so the option is off in
+  the sign-off run, where ff keeps the mixed steps and finds no lock vctrl.
+- Runs: `python3 benches/loop.py --corner ff` (mixed steps) and `python3 benches/loop.py
+  --corner ff --shared-step`.
 
 ### Loop at ss: the detector's precharge pairs widened
 - What: the dn flop never set at ss (note above). In a held run at 444.72 mV (ss, band 5, trim 0)
