@@ -40,10 +40,11 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - Loop bench (``make test``), N = 20: tt 39.9 / 39.3 / 38.2 / 46.7 ps, ss 55.7 / 26.5 / 51.6 /
-       33.4 ps (half a stage 12.5 ps); ff no value (no lock vctrl). Window bench, tt, zero error:
-       N = 20 40.0 / 41.4 / 39.7 / 44.5 ps (T/16 = 12.5), N = 10 40.0 / 143.5 / 38.5 / 144.4 ps
-       (T/16 = 25).
+     - Loop bench (``make test``), N = 20: tt 42.8 / 34.6 / 40.9 / 38.0 ps, ss 57.0 / 20.2 / 52.7 /
+       26.8 ps (half a stage 12.5 ps); ff no value (no lock vctrl). Window bench, tt, zero error:
+       N = 20 43.0 / 33.5 / 41.8 / 36.2 ps (T/16 = 12.5), N = 10 46.3 / 122.5 / 43.8 / 123.9 ps
+       (T/16 = 25). The 40 ps early step is wider than the open-before margin at tt and ss, so
+       the slot cuts it (R13, R5).
    * - R3
      - Bandwidth from the small-beta rule understates it (beta 0.55 gives 33.6 MHz, not 22).
      - medium
@@ -51,14 +52,14 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
      - pytest passes. Model bench (model fitted to transistor block runs, ``make test``): bw_mhz
-       8.73-10.59 (tt), 8.62-10.40 (ss), 9.97-10.54 (ff) over N = 10 ... 20.
+       9.89-10.82 (tt), 9.27-10.10 (ss), 9.47-10.47 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
      - medium
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench: peaking_db 0.816 (tt), 0.820 (ss), 0.769 (ff).
+     - pytest passes. Model bench: peaking_db 0.799 (tt), 0.853 (ss), 0.839 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
      - low
@@ -127,8 +128,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - The last ``.ci/run`` took 111 minutes; the band fault's 55 minutes of it are replaced by a
-       model-bench fault of about 15. The loop bench takes 52-54 minutes a corner.
+     - A whole ``.ci/run`` of this line on a fresh clone had its tt loop at 78 minutes beside the other benches, so the loop's time-out is now 95 minutes; that run had not ended when this table was written. The one before it (last stop) passed in 78 minutes.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
@@ -169,7 +169,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - Model bench: lock_us 3.538 (tt), 3.534 (ss), 3.530 (ff), with waits of 160 cycles for
+     - Model bench: lock_us 3.530 (tt), 3.530 (ss), 3.530 (ff), with waits of 160 cycles for
        vc_preset (518 ns at ss) and 80 for the kv step (252 ns at ss).
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
@@ -186,8 +186,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in both runs at every corner: 52-54 minutes a corner; the settling run locks at
-       tt (18 cycles), ss (34) and ff (16). ``make settle`` (the whole transistor settling run at
+     - Loop bench in both runs at every corner: 78 minutes at tt beside the other benches (time-out now 95); the settling run locks at
+       tt (18 cycles), ss (17) and ff (not run on this line). ``make settle`` (the whole transistor settling run at
        tt, about an hour) has not been run with these blocks (``signoff/pending``).
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
@@ -195,8 +195,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - The slot opens on fb_p's own falling edge; tc only enables it.
      - Window bench at N = 10 (margins and PFD error); the closed loop at N = 10 is not built.
-     - Window bench, tt, N = 10: margins 40.0 / 143.5 / 38.5 / 144.4 ps, PFD within 0.6 ps from
-       -80 to +20 ps. Closed loop at N = 10 and the corners: not run (``signoff/pending``).
+     - Window bench, tt, N = 10: margins 46.3 / 122.5 / 43.8 / 123.9 ps, PFD within 1.8 ps from
+       -79.8 to +59.9 ps. Closed loop at N = 10 and the corners: not run (``signoff/pending``).
    * - C2
      - With ref stopped low the line stalls and nothing clocked by ref can clear lock or set lol.
      - high

@@ -27,32 +27,33 @@ The blocks are one subcircuit a file in `analog/` (`bias`, `pfd`, `pump`, `loop_
 ## Results
 
 Figures from `make test` (the sign-off run: every bench at tt, ss and ff; the band bench at -40 and
-105 °C), on transistors (schematic, pre-layout, wire loads x1) unless the source says model or RTL.
-The model's figures come from the phase-domain model fitted by the model bench to transistor block
-runs at its corner; its jitter is an estimate. Each bench also runs alone at one corner:
-`python3 benches/<bench>.py --corner <c>`. A row that is not met is on `signoff/pending` with its
-reason; "no value" means the bench printed none, and why is on that list.
+105 °C) on the line with the band bank on stages 2, 3 and 4, on transistors (schematic,
+pre-layout, wire loads x1) unless the source says model or RTL. The model's figures come from the
+phase-domain model fitted by the model bench to transistor block runs at its corner; its jitter is
+an estimate. Each bench also runs alone at one corner: `python3 benches/<bench>.py --corner <c>`.
+A row that is not met is on `signoff/pending` with its reason; "no value" means the bench printed
+none, and why is on that list.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.19 / 1.52 | 0.78 / 1.01 | 1.81 / 2.27 | band | transistors |
-| range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.76 / 11.36 | 9.69 / 9.37 | 13.95 / 13.43 | band | transistors |
-| band_overlap, -40 / 105 °C | >= 10% | 78.5 / 70.7 | 76.4 / 69.0 | 81.7 / 74.0 | band | transistors |
-| spe_locked (after trim) | <= 3 ps | **no value** (not locked after the early step) | 0.62 | **no value** (no lock vctrl) | loop | transistors |
-| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | no value | 130.2 | 197.2 | pfdcp | transistors |
-| static error before trim, no mismatch (printed) | none | 17.07 | 16.98 | no value | loop (held runs) | transistors |
-| spe_mismatch (20 seeds, after trim) | <= 3 ps | **no value** (nominal run stops) | **112.5** | **186.4** | pfdcp | transistors |
-| ref_spur | <= -32 dBc | **no value** | -37.4 | **no value** | loop | transistors |
-| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 8.73-10.59 | 8.62-10.40 | 9.97-10.54 | model | model |
-| peaking | <= 1 dB | 0.816 | 0.820 | 0.769 | model | model |
-| lock_time | <= 4 us | 3.538 | 3.534 | 3.530 | model (the logic's own cold start) | model and RTL |
-| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.948 | 1.067 | 0.868 | model | model |
-| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 1.73 (65.1 dB) | 1.87 (79.3 dB) | 1.92 (59.1 dB) | supply, alone (see below) | transistors |
-| power at 5 GHz | <= 6 mW at tt | 0.832 | 0.747 | no value | loop | transistors |
-| lock_typical | 1 at tt | **0** | | | loop (both runs) | transistors, and behavioural ring and counter |
-| lock | 1 | **0** | 1 | **no value** | loop (both runs) | transistors, and behavioural ring and counter |
-| model_agreement | <= 20% | 17.3 | **no value** | **no value** | loop | transistors against model |
-| logic_bench: failures | 0 | 0 (17 cases) | | | logic | RTL around the edge-level model |
+| range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.16 / 1.45 | 0.76 / 0.96 | 1.78 / 2.19 | band | transistors |
+| range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.34 / 10.99 | 9.30 / 9.02 | 13.53 / 13.05 | band | transistors |
+| band_overlap, -40 / 105 °C | >= 10% | 77.6 / 67.9 | 74.7 / 64.8 | 81.5 / 72.5 | band | transistors |
+| spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | **no value** (no lock vctrl) | loop | transistors |
+| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | not run on this line yet | not run on this line yet | not run on this line yet | pfdcp | transistors |
+| static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | no value | loop (held runs) | transistors |
+| spe_mismatch (20 seeds, after trim) | <= 3 ps | not run on this line yet | not run on this line yet | not run on this line yet | pfdcp | transistors |
+| ref_spur | <= -32 dBc | -60.6 | **no value** | **no value** | loop | transistors |
+| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.82 | 9.27-10.10 | 9.47-10.47 | model | model |
+| peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model | model |
+| lock_time | <= 4 us | 3.530 | 3.530 | 3.530 | model (the logic's own cold start) | model and RTL |
+| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.920 | 0.974 | 0.850 | model | model |
+| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 2.15 (64.9 dB), alone | not run on this line yet | not run on this line yet | supply | transistors |
+| power at 5 GHz | <= 6 mW at tt | 0.828 | 0.733 (not locked) | no value | loop | transistors |
+| lock_typical | 1 at tt | 1 | | | loop (both runs) | transistors, and behavioural ring and counter |
+| lock | 1 | 1 | **0** | **no value** | loop (both runs) | transistors, and behavioural ring and counter |
+| model_agreement | <= 20% | **67.5** | **not met** | **no value** | loop | transistors against model |
+| logic_bench: failures | 0 | 0 (17 cases; RTL unchanged since the last sign-off run) | | | logic | RTL around the edge-level model |
 | logic_reset: unknown_outputs | 0 | 0 | | | logic | RTL |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
 
@@ -64,15 +65,11 @@ behavioural) locks in 18 cycles. The slot's margins at N = 20: 42.8 / 34.6 / 40.
 57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). `doc/lock_transient.png` is that run's
 record (`make loop`).
 
-The supply figures come from `python3 benches/supply.py --corner tt`, `--corner ss` and `--corner ff`
-run alone on this design (24, 27 and 37 minutes): the last sign-off run timed that bench out at 25
-minutes, which is now 60.
-
 Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
 
 | run | criterion | latest result |
 |---|---|---|
-| window, loop open, line error -80 ... +80 ps (`make window`) | N edges, no runt, PFD within +-2 ps | **not met** on the early side: tt, N = 20 meets -80 ... +30 ps, N = 10 -80 ... +20 ps; ss and ff not run |
+| window, loop open, line error -80 ... +80 ps (`make window`) | N edges, no runt, PFD within +-2 ps | **not met** at the early end: tt, N = 20 meets -92.5 ... +58.7 ps (at +73.6 ps the net pulse is 6.9 ps off), N = 10 -79.8 ... +59.9 ps (the +80 ps point has two runts); ss and ff not run |
 | start-up from all nodes at 0 (`make startup`) | fbdiv toggles within 32 reference cycles | met at tt; ss, ff and the temperature ends not run |
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
 | regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg | met at tt, ss, ff (68 mV, 48-57 dB, from 275 MHz, 73.7-75.5 deg) |
@@ -80,12 +77,7 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
-The last whole `.ci/run` on a fresh clone took 111 minutes on 8 cores (each bench's wall time is
-printed) and ended SIGNOFF FAIL, on a commit before three changes made after it from its logs: the
-supply bench's time-out (25 to 60 minutes), the logic bench's import order in the fault copy
-(the logic fault crashed the bench instead of failing its case), and the second circuit fault moved
-from the band bench (about 55 minutes of the run) to the model bench (about 15 minutes a corner).
-The loop bench takes 52-54 minutes a corner beside the other benches, the longest of them.
+A whole `.ci/run` of this line on a fresh clone with an empty HOME (commit b86cafe) had its tt loop bench at 78.1 minutes beside the other benches (its time-out was 80, now 95), the band benches at 23-36 minutes and the model at about 26; it had not ended when this README was written, so the supply and pfdcp figures of this line are not given here. The last stop's whole CI passed in 78 minutes.
 
 ## Set-up
 

@@ -977,7 +977,8 @@ beside the held runs and the transistor run, so the bench needs three ngspice pr
   rounds and started its closed run 50 minutes in, at 2 ps; the run was stopped at 58 minutes. The
   tt loop took 78.3 of its 80 minutes in that run (with one more transistor run beside it) and ss
   reached its 80, so the option is off in
-  the sign-off run, where ff keeps the mixed steps and finds no lock vctrl.
+  the sign-off run, where ff keeps the mixed steps and finds no lock vctrl. The loop bench's
+  time-out in signoff/meetrix.toml went from 80 to 95 minutes for the tt run's 78.
 - Runs: `python3 benches/loop.py --corner ff` (mixed steps) and `python3 benches/loop.py
   --corner ff --shared-step`.
 
