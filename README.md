@@ -40,9 +40,9 @@ none, and why is on that list.
 | range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.34 / 10.99 | 9.30 / 9.02 | 13.53 / 13.05 | band | transistors |
 | band_overlap, -40 / 105 °C | >= 10% | 77.6 / 67.9 | 74.7 / 64.8 | 81.5 / 72.5 | band | transistors |
 | spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | **no value** (no lock vctrl) | loop | transistors |
-| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | not run on this line yet | not run on this line yet | not run on this line yet | pfdcp | transistors |
+| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | not read yet | 122.36 | not read yet | pfdcp | transistors |
 | static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | no value | loop (held runs) | transistors |
-| spe_mismatch (20 seeds, after trim) | <= 3 ps | not run on this line yet | not run on this line yet | not run on this line yet | pfdcp | transistors |
+| spe_mismatch (20 seeds, after trim) | <= 3 ps | not read yet | **104.93** | not read yet | pfdcp | transistors |
 | ref_spur | <= -32 dBc | -60.6 | **no value** | **no value** | loop | transistors |
 | loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.82 | 9.27-10.10 | 9.47-10.47 | model | model |
 | peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model | model |
@@ -53,7 +53,7 @@ none, and why is on that list.
 | lock_typical | 1 at tt | 1 | | | loop (both runs) | transistors, and behavioural ring and counter |
 | lock | 1 | 1 | **0** | **no value** | loop (both runs) | transistors, and behavioural ring and counter |
 | model_agreement | <= 20% | **67.5** | **not met** | **no value** | loop | transistors against model |
-| logic_bench: failures | 0 | 0 (17 cases; RTL unchanged since the last sign-off run) | | | logic | RTL around the edge-level model |
+| logic_bench: failures | 0 | 0 (17 cases) | | | logic | RTL around the edge-level model |
 | logic_reset: unknown_outputs | 0 | 0 | | | logic | RTL |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
 
