@@ -77,7 +77,7 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
-A whole `.ci/run` of this line on a fresh clone with an empty HOME (commit b86cafe) had its tt loop bench at 78.1 minutes beside the other benches (its time-out was 80, now 95), the band benches at 23-36 minutes and the model at about 26; it had not ended when this README was written, so the supply and pfdcp figures of this line are not given here. The last stop's whole CI passed in 78 minutes.
+A whole `.ci/run` of this line on a fresh clone with an empty HOME (commit b86cafe) had its tt loop bench at 78.1 minutes beside the other benches (its time-out was 80, now 95), the band benches at 23-36 minutes and the model at about 26; it had not ended when this README was written, so the supply figures and the pfdcp figures at tt and ff of this line are not given here ("not read yet"). The last stop's whole CI passed in 78 minutes.
 
 ## Set-up
 
