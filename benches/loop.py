@@ -59,6 +59,9 @@ FINE_SPAN = 0.07e-3    # later rounds: +-0.07 mV about the last zero
 BB_STEP_PS = 1.5       # step of the held runs that look for bb's change of sign (detector ps)
 BB_FINE_PS = 0.3       # bb's change of sign is bracketed to twice this, then halved
 TRIM_STEP_PS = 0.15    # first guess of the trim's step, for the first trial codes only
+BB_OFFSET_PS = 2.4     # first guess of how much later than its inputs' crossing the arbiter
+                       # turns bb (detector ps): in the loop bench's held runs bb changed 2.34-2.64
+                       # ps after it at tt and 1.48-2.50 ps after it at ff
 
 # band search and the ring's fit for the settling run
 BAND_RUNS = 12         # most free-running runs in the band search
@@ -68,22 +71,26 @@ FIT_OFFSETS = (-0.03, 0.03)   # the ring's fit: held vctrl at vc_preset and thes
 # settling run
 SETTLE_PHASE = 250e-12  # the reference from r1 on, against the 250 MHz grid that r0 starts
 SETTLE_PUMP_AT = 4      # injection on at r0; the pump on at this cycle's mid-count
-SETTLE_CYCLES = 48      # bound on the settling run, in reference cycles
+SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it settled in 16-18 at
+                        # tt, ss and ff, and the lock window takes LOCK_CYCLES after that
 
-# Starting points, per corner. BAND_GUESS starts the band search (the bench finds the code
-# itself); BAND_PRESET is the code that search found in the bench's last run at each corner, and
-# VCTRL_GUESS the trim-0 lock vctrl there, which the reference-loss run, the speed study and
-# `make settle` take as given.
-BAND_GUESS = {"tt": 7, "ss": 5, "ff": 12}
+# Starting points, per corner. The band search starts at BAND_PRESET and its two neighbours (the
+# bench still finds the code itself: one round when the preset still holds); BAND_PRESET is the
+# code that search found in the bench's last run at each corner, and
+# VCTRL_GUESS the trim-0 lock vctrl there, about which the held search's first round starts and
+# which the reference-loss run, the speed study and `make settle` take as given.
 BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
-VCTRL_GUESS = {"tt": 0.43353}
+VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43753}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"
 
 
-# set once a deck of this corner had no operating point: later decks start from start_state
+# set once a deck of this corner had no operating point: later decks start from start_state.
+# At ff (-40 C) no deck of this bench has one (every run of its last runs there), so the
+# bench starts there without trying.
 _NO_COLD_OP = []
+NO_COLD_OP_CORNERS = ("ff",)
 
 
 def run(text: str, rundir: Path, tstop: float) -> dict:
@@ -111,6 +118,11 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
 # beside the other benches of the sign-off run (doc/design-notes.md).
 _COLLAPSED: list[str] = []
 SHARED_STEP: list[bool] = [False]
+# Corners whose runs start at TSTEP_FALLBACK: at ff (-40 C) every held run collapsed its step at
+# 3 ps, with xmu = 0.45, rshunt = 1e12 or gmin = 1e-10 alike, 5.7-9.8 ns into the 12 ns run at the
+# static code buffer's gate node (xhi.n_m0_g), so the 3 ps attempt only cost time
+# (doc/design-notes.md, "Loop bench: run time").
+FALLBACK_CORNERS = ("ff",)
 
 
 def _fallback(text: str) -> str:
@@ -251,8 +263,8 @@ def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tup
     capacitance, so the next codes come from a straight line of 1/f against the code.
     """
     runs: dict[int, FreeRun] = {}
-    guess = BAND_GUESS.get(corner, 6)
-    todo = [guess, guess - 2, guess + 2]
+    guess = BAND_PRESET.get(corner, 6)
+    todo = [guess, guess - 1, guess + 1]
     while len(runs) < BAND_RUNS:
         todo = [c for c in dict.fromkeys(todo) if 0 <= c <= 31 and c not in runs][:jobs]
         if todo:
@@ -403,12 +415,12 @@ class HeldSearch:
         return float(np.interp(v, x, y))
 
 
-def find_trim0_lock(s: HeldSearch, guess: float) -> tuple[float, float, float]:
+def find_trim0_lock(s: HeldSearch, guess: float, span: float = WIDE_SPAN) -> tuple[float, float, float]:
     """Lock vctrl at trim 0: the zero of the net charge, bracketed by two held runs FINE_SPAN
     either side of it. Returns it, the charge slope there and a bound on its error: the
     quadratic through the trim-0 runs, over the bracket, departs from the straight line between
     its ends by at most |q''| span^2 / 8."""
-    got = s.round([(guess - WIDE_SPAN, 0), (guess + WIDE_SPAN, 0)])
+    got = s.round([(guess - span, 0), (guess + span, 0)])
     while True:
         (a, b) = sorted(got, key=lambda h: h.vctrl)
         if b.charge >= a.charge:
@@ -454,14 +466,15 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
     dv = abs(BB_STEP_PS * 1e-12 / slope_e)
     fine = abs(BB_FINE_PS * 1e-12 / slope_e)
     e_lock0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
-    # The mutex is symmetric, so bb should change where its inputs g_fb and g_ref rise together:
-    # at a detector error of error - gate_diff in every run. The first trial brackets that point.
-    e_thr = float(np.median([h.error - h.gate_diff for h in s.runs]))
+    # The mutex is symmetric, so bb would change where its inputs g_fb and g_ref rise together
+    # (at a detector error of error - gate_diff in every run), but it decides BB_OFFSET_PS later
+    # than that. The first trial brackets that point.
+    e_thr = float(np.median([h.error - h.gate_diff for h in s.runs])) + BB_OFFSET_PS * 1e-12
     v_pred = v_e0 + e_thr / slope_e
     # a code that adds delay to ref in the detector moves the lock to a later fb (lower vctrl)
     codes = trial_codes(int(round((e_thr - e_lock0) / (TRIM_STEP_PS * 1e-12))))
     print(f"# bb expected to change at a detector error of {e_thr*1e12:+.3f} ps (held vctrl "
-          f"{v_pred*1e3:.4f} mV), from the arbiter's inputs")
+          f"{v_pred*1e3:.4f} mV), from the arbiter's inputs and its offset")
     s.round([(v_pred - fine, codes[0]), (v_pred + fine, codes[1])])
 
     for _ in range(HELD_ROUNDS):
@@ -485,6 +498,13 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
             pick = choose_code(q, lo, hi)
             return {"trim": pick, "v_bb": v_bb, "bb_bracket": br, "charge_at_v_bb": q,
                     "v_lock": v_bb - q[pick] / slope_q}
+        end = end_code_over(s, br, g)
+        if end is not None:
+            # The net charge keeps one sign at every measured code from one end of the bracket
+            # to the other (it falls with vctrl, so also in between): wherever bb changes inside
+            # it, the sign search runs to this end code, and narrowing the bracket changes nothing.
+            return {"trim": end, "v_bb": v_bb, "bb_bracket": br, "charge_at_v_bb": q,
+                    "v_lock": v_bb - q[end] / slope_q}
         todo = (missing + list(pair))[:2]
         if len(todo) == 1:
             # one code left to measure (an end code, or the pair's both codes measured): both
@@ -504,6 +524,16 @@ def find_trim(s: HeldSearch, v0: float, slope_q: float) -> dict:
             vs = [br[0] + (br[1] - br[0]) / 3, br[0] + 2 * (br[1] - br[0]) / 3]
         s.round(list(zip(vs, todo)))
     raise MeasureError("trim search did not settle")
+
+
+def end_code_over(s: HeldSearch, br: tuple[float, float], g: dict[int, float]) -> int | None:
+    """The end code of the trim range when it is measured and the net charge at both ends of the
+    bb bracket keeps one sign over every measured code, pointing to that end; else None."""
+    lo, hi = TRIM_RANGE
+    pairs = [crossing_pair({c: s.charge0(v) + g[c] for c in g}) for v in br]
+    if pairs[0] == pairs[1] and len(pairs[0]) == 1 and pairs[0][0] in (lo, hi) and pairs[0][0] in g:
+        return pairs[0][0]
+    return None
 
 
 def crossing_pair(q: dict[int, float]) -> tuple[int, ...]:
@@ -873,10 +903,19 @@ def main() -> int:
                    help="after the first collapsed time step, every later run at the fallback step")
     a = p.parse_args()
     SHARED_STEP[0] = a.shared_step
+    # line by line, so that a run stopped by a time-out still leaves what it printed
+    sys.stdout.reconfigure(line_buffering=True)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     vdd = cv["vdd"]
+    if corner in FALLBACK_CORNERS:
+        SHARED_STEP[0] = True
+        _COLLAPSED.append(f"every run at {corner}")
+        print(f"# every run at {corner} starts at the fallback step {TSTEP_FALLBACK} with xmu = 0.45")
+    if corner in NO_COLD_OP_CORNERS:
+        _NO_COLD_OP.append(f"every deck at {corner}")
+        print(f"# every deck at {corner} starts from the same deck's state at 25 C (start_state)")
     base = spice.rundir_for(f"loop_{corner}" + ("_settle" if a.settle_transistor else ""))
     try:
         if a.settle_transistor:
@@ -895,7 +934,14 @@ def transistor_part(corner: str, base: Path, band: int, ic: dict, vdd: float, jo
                     guess: float):
     # held runs: the trim-0 lock, then the code where the sign search on bb ends
     s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
-    v0, slope_q, bound = find_trim0_lock(s, guess)
+    if corner in VCTRL_GUESS:
+        # the corner's trim-0 lock from the bench's last run there: the first round brackets it
+        # at the fine span (a miss costs one more round, from the straight line through it)
+        print(f"# first held round about the corner's recorded trim-0 lock "
+              f"{VCTRL_GUESS[corner]*1e3:.3f} mV, +-{FINE_SPAN*1e3:.2f} mV")
+        v0, slope_q, bound = find_trim0_lock(s, VCTRL_GUESS[corner], FINE_SPAN)
+    else:
+        v0, slope_q, bound = find_trim0_lock(s, guess)
     t0 = s.trim0()
     spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
     e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
