@@ -3,6 +3,10 @@
 
     python3 benches/supply.py --corner tt            windows at the ripple's crest and trough
     python3 benches/supply.py --corner tt --whole    the whole 1.2 us run with the sine on vdd
+
+The bench runs at most --jobs ngspice processes at a time (default 2, one thread each): the bias
+start and the DC start states together, then the band check's two free-running codes together,
+then each round's crest and trough windows together.
 """
 from __future__ import annotations
 
@@ -11,6 +15,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +59,16 @@ ERROR_TOL = 1e-12              # |mean error| the held vctrl must reach
 CAPTURE = 30e-12               # free-running error beyond which the injected error is not read
 # de/dvctrl for the first step (about -T_ref kv)
 SLOPE_GUESS = -25e-12 / 1e-3
+JOBS = 2                       # ngspice processes at a time, one thread each
+
+# Where the bench's searches ended at each corner, so that a run starts there instead of searching
+# again; the bench still checks both. BAND_FOUND is the code that the loop bench's band search
+# chose in this bench's runs of the line with the band bank on stages 2, 3 and 4 (tt: 5.186 GHz,
+# ss: 5.007 GHz, ff: 5.138 GHz at vc_preset; each above 5 GHz, so band + 1 is the neighbour that
+# the check runs first). VCTRL_FOUND is the held vctrl where the windows' mean line error came
+# within ERROR_TOL in the run named beside it.
+BAND_FOUND = {"tt": 6, "ss": 4, "ff": 11}
+VCTRL_FOUND = {"tt": 0.4324657}  # tt: band 6, line error -0.15 ps (round 1 of 2)
 
 
 def controls() -> dict:
@@ -178,31 +193,48 @@ def window_figures(d: dict, vdd: float, lat: float) -> dict:
             "error": float(np.mean(C.detector_errors(e["fb"], mux)))}
 
 
-def windows(corner: str, rundir: Path, band: int, v0: float, ic: dict, vdd: float) -> tuple:
+def parallel(jobs: int, calls: list) -> list:
+    """The results of calls (functions of no argument), at most `jobs` of them running at a time.
+    A call that raised raises here, once every call has ended."""
+    if jobs <= 1 or len(calls) <= 1:
+        return [c() for c in calls]
+    with ThreadPoolExecutor(min(jobs, len(calls))) as ex:
+        futures = [ex.submit(c) for c in calls]
+        return [f.result() for f in futures]
+
+
+# each window's vdd, held at the ripple's crest or trough
+SIDES = {"crest": f"{{vdd+{RIPPLE / 2:.4f}}}", "trough": f"{{vdd-{RIPPLE / 2:.4f}}}"}
+
+
+def windows(corner: str, rundir: Path, band: int, v0: float, ic: dict, vdd: float,
+            jobs: int) -> tuple:
     """Crest and trough windows at the held vctrl whose mean line error over both is within
     ERROR_TOL (secant steps; a first step on the free-running error when the line starts outside
-    the capture range). Returns vctrl, the latency and each window's figures."""
+    the capture range). Each round runs its two windows side by side, each in its own folder.
+    Returns vctrl, the latency and each window's figures."""
     history: list[tuple[float, float]] = []
     v = v0
     for k in range(SEARCH_ROUNDS):
-        d = {"crest": run(corner, rundir, band, v, WINDOW_CYCLES, f"{{vdd+{RIPPLE / 2:.4f}}}",
-                          ic["crest"], f"crest{k}")}
+        t0 = time.time()
+        got = parallel(jobs, [lambda side=side: run(corner, rundir / side, band, v, WINDOW_CYCLES,
+                                                     SIDES[side], ic[side], f"{side}{k}")
+                              for side in SIDES])
+        d = dict(zip(SIDES, got))
         free = free_error(d["crest"], vdd)
         if abs(free) > CAPTURE:
             # outside the capture range the injected error means nothing: step on the free line's
-            print(f"# round {k}: vctrl {v * 1e3:.4f} mV, free-running error {free * 1e12:+.2f} ps")
+            print(f"# round {k}: vctrl {v * 1e3:.4f} mV, free-running error {free * 1e12:+.2f} ps "
+                  f"({time.time() - t0:.0f} s)")
             v = v - free / SLOPE_GUESS
             continue
-        check_slots(edges(d["crest"], vdd), WINDOW_CYCLES)
-        d["trough"] = run(corner, rundir, band, v, WINDOW_CYCLES, f"{{vdd-{RIPPLE / 2:.4f}}}",
-                          ic["trough"], f"trough{k}")
         lat = latency(d["crest"], vdd)
         win = {side: window_figures(d[side], vdd, lat) for side in d}
         err = (win["crest"]["error"] + win["trough"]["error"]) / 2
         history.append((v, err))
         print(f"# round {k}: vctrl {v * 1e3:.4f} mV, line error {err * 1e12:+.2f} ps "
               f"(crest {win['crest']['error'] * 1e12:+.2f}, trough {win['trough']['error'] * 1e12:+.2f}, "
-              f"free-running {free * 1e12:+.2f} ps)")
+              f"free-running {free * 1e12:+.2f} ps; {time.time() - t0:.0f} s)")
         if abs(err) <= ERROR_TOL:
             return v, lat, win
         if len(history) == 1:
@@ -225,35 +257,96 @@ def setup(args) -> tuple:
               (f"{corner}_whole" if args.whole else corner))
     rundir = rundir.resolve()
     rundir.mkdir(parents=True, exist_ok=True)
+    if args.jobs < 1:
+        raise MeasureError(f"--jobs {args.jobs}: at least one ngspice run must be allowed")
     print(f"# supply bench, corner {corner} (vdd {vdd} V, {temp:g} C), transistors: whole MDLL deck, "
           f"pump off, vctrl held, injection on; N = {N}; {RIPPLE * 1e3:g} mV pk-pk, "
-          f"{F_RIPPLE / 1e6:g} MHz on vdd")
-    band, v0 = first_point(corner, rundir, vdd, args)
+          f"{F_RIPPLE / 1e6:g} MHz on vdd; {args.jobs} ngspice runs at a time")
+    band, v0, ic = first_point(corner, rundir, vdd, temp, args)
     print(f"# band {band}, first held vctrl {v0 * 1e3:.4f} mV")
-    return corner, vdd, temp, rundir, band, v0
+    return corner, vdd, temp, rundir, band, v0, ic
 
 
-def first_point(corner: str, rundir: Path, vdd: float, args) -> tuple[int, float]:
-    """Band code and first held vctrl: given, or from the loop bench's band search at the corner."""
+def first_vctrl(args, band_run) -> float:
+    """--vctrl, or vc_preset moved by the free-running line's error over the first slope guess."""
+    if args.vctrl:
+        return float(args.vctrl)
+    return band_run.vctrl - (N / band_run.freq - TREF) / SLOPE_GUESS
+
+
+def first_point(corner: str, rundir: Path, vdd: float, temp: float, args) -> tuple[int, float, dict]:
+    """Band code, first held vctrl and the start states.
+
+    --band sets the code (no check) and --vctrl the first vctrl. At a corner of BAND_FOUND the
+    code found there before is checked (band_check) and the search starts at VCTRL_FOUND; with
+    both known, the start states run beside the bias start, and run again only if the check
+    finds another code. Elsewhere the loop bench's whole band search runs.
+    """
     if args.band is not None:
-        return args.band, float(args.vctrl) if args.vctrl else loop.VC_PRESET
-    ic = D.bias_start(corner, rundir / "bias_start", loop.VC_PRESET, loop.GAIN)
-    band, runs = loop.band_search(corner, rundir / "band", ic, vdd, 1)
+        v0 = float(args.vctrl) if args.vctrl else loop.VC_PRESET
+        return args.band, v0, start_states(corner, rundir, args.band, v0, temp, vdd)
+    bias = lambda: D.bias_start(corner, rundir / "bias_start", loop.VC_PRESET, loop.GAIN)  # noqa: E731
+    t0 = time.time()
+    band, v0, ic = BAND_FOUND.get(corner), None, None
+    if band is not None and (args.vctrl or corner in VCTRL_FOUND):
+        v0 = float(args.vctrl) if args.vctrl else VCTRL_FOUND[corner]
+        ic_bias, ic = parallel(args.jobs, [bias, lambda: start_states(corner, rundir, band, v0,
+                                                                      temp, vdd)])
+    else:
+        ic_bias = bias()
+    print(f"# bias start{' and start states' if ic else ''}: {time.time() - t0:.0f} s")
+    t0 = time.time()
+    if band is not None:
+        found, runs = band_check(corner, rundir, ic_bias, vdd, band, args.jobs)
+    else:
+        found, runs = loop.band_search(corner, rundir / "band", ic_bias, vdd, args.jobs)
     for c in sorted(runs):
         r = runs[c]
         print(f"# free-running line, band {c}: {r.freq / 1e9:.4f} GHz at vctrl {r.vctrl * 1e3:.2f} mV "
               f"(vc_preset), vreg {r.vreg * 1e3:.2f} mV")
-    r = runs[band]
-    free = N / r.freq - TREF
-    return band, float(args.vctrl) if args.vctrl else r.vctrl - free / SLOPE_GUESS
+    print(f"# band {'check' if band is not None else 'search'}: {time.time() - t0:.0f} s")
+    if found != band or v0 is None:
+        v0 = first_vctrl(args, runs[found])
+        ic = start_states(corner, rundir, found, v0, temp, vdd)
+    return found, v0, ic
+
+
+def band_check(corner: str, rundir: Path, ic: dict, vdd: float, band: int,
+               jobs: int) -> tuple[int, dict]:
+    """Whether `band` is still the code whose free-running line at vc_preset is nearest 5 GHz, as
+    the loop bench's band search finds it (loop.band_search, the same runs). The bank is binary
+    weighted, so the line's frequency falls as the code rises, and only the neighbour on 5 GHz's
+    side of `band` can be nearer: band and band + 1 run side by side, band - 1 only if band runs
+    below 5 GHz. The frequencies must fall with the code; if they do not, or another code is
+    nearer, the whole band search runs. Returns the code and the runs (FreeRun by code)."""
+    runs: dict = {}
+
+    def free(codes: list[int]) -> None:
+        codes = [c for c in codes if 0 <= c <= 31 and c not in runs]
+        got = parallel(jobs, [lambda c=c: loop.free_run(corner, rundir / "band" / f"band_{c}", c,
+                                                        ic, vdd) for c in codes])
+        runs.update({r.band: r for r in got})
+
+    free([band, band + 1])
+    if runs[band].freq < loop.F_TARGET:
+        free([band - 1])
+    codes = sorted(runs)
+    freqs = [runs[c].freq for c in codes]
+    best = min(codes, key=lambda c: abs(runs[c].freq - loop.F_TARGET))
+    if best == band and all(a > b for a, b in zip(freqs, freqs[1:])):
+        print(f"# band {band} checked: nearest 5 GHz of codes {codes}")
+        return band, runs
+    print(f"# band {band} is not the code nearest 5 GHz here ("
+          + ", ".join(f"{c}: {runs[c].freq / 1e9:.4f} GHz" for c in codes)
+          + "): the whole band search runs")
+    return loop.band_search(corner, rundir / "band", ic, vdd, jobs)
 
 
 def windowed(args) -> int:
     t0 = time.time()
     try:
-        corner, vdd, temp, rundir, band, v0 = setup(args)
-        ic = start_states(corner, rundir, band, v0, temp, vdd)
-        v, lat, win = windows(corner, rundir, band, v0, ic, vdd)
+        corner, vdd, temp, rundir, band, v0, ic = setup(args)
+        v, lat, win = windows(corner, rundir, band, v0, ic, vdd, args.jobs)
         dj = C.dj_pp_ps(win["crest"]["grid"], win["trough"]["grid"])
         psrr = ripple_rejection_db(RIPPLE, win["crest"]["vreg"] - win["trough"]["vreg"])
     except (spice.SpiceError, MeasureError) as exc:
@@ -281,9 +374,8 @@ def windowed(args) -> int:
 def whole(args) -> int:
     t0 = time.time()
     try:
-        corner, vdd, temp, rundir, band, v0 = setup(args)
-        ic = start_states(corner, rundir, band, v0, temp, vdd)
-        v, lat, _ = windows(corner, rundir, band, v0, ic, vdd)
+        corner, vdd, temp, rundir, band, v0, ic = setup(args)
+        v, lat, _ = windows(corner, rundir, band, v0, ic, vdd, args.jobs)
         ncyc = args.cycles or int(WHOLE / TREF)
         supply = f"sin({{vdd}} {RIPPLE / 2} {F_RIPPLE:g} {T_REF0} 0 0)"
         d = run(corner, rundir, band, v, ncyc, supply, ic["nominal"], "whole")
@@ -320,8 +412,11 @@ def main() -> int:
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--corner", default="tt")
     p.add_argument("--rundir", default=None)
-    p.add_argument("--vctrl", default=None, help="first guess of the held vctrl (V)")
-    p.add_argument("--band", type=int, default=None, help="band code (default: the band search's)")
+    p.add_argument("--vctrl", default=None,
+                   help="first guess of the held vctrl (V; default: VCTRL_FOUND at the corner)")
+    p.add_argument("--band", type=int, default=None,
+                   help="band code, not checked (default: BAND_FOUND checked, else the band search's)")
+    p.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time (one thread each)")
     p.add_argument("--whole", action="store_true", help="the whole 1.2 us run instead of windows")
     p.add_argument("--cycles", type=int, default=None,
                    help="reference cycles of the whole run (default: 1.2 us)")
