@@ -65,10 +65,15 @@ JOBS = 2                       # ngspice processes at a time, one thread each
 # again; the bench still checks both. BAND_FOUND is the code that the loop bench's band search
 # chose in this bench's runs of the line with the band bank on stages 2, 3 and 4 (tt: 5.186 GHz,
 # ss: 5.007 GHz, ff: 5.138 GHz at vc_preset; each above 5 GHz, so band + 1 is the neighbour that
-# the check runs first). VCTRL_FOUND is the held vctrl where the windows' mean line error came
-# within ERROR_TOL in the run named beside it.
+# the check runs first). VCTRL_FOUND is the held vctrl of the windows' mean line error nearest
+# zero, from this bench's runs at each corner (doc/design-notes.md, "Supply bench: run time"):
+#   tt  432.4657 mV: -0.15 ps, round 1 of the two-round run from vc_preset's guess
+#   ss  440.0103 mV: the secant's zero of -2.17 ps at 440.1250 mV and -0.53 ps at 440.0383 mV
+#   ff  437.1200 mV: +0.18 ps, round 0
+# The held vctrl where the search stops moves dj_pp_ps by about a fifth of the line error left
+# there (ss: 1.987 ps at -0.53 ps), so the search starts where that error is nearest zero.
 BAND_FOUND = {"tt": 6, "ss": 4, "ff": 11}
-VCTRL_FOUND = {"tt": 0.4324657}  # tt: band 6, line error -0.15 ps (round 1 of 2)
+VCTRL_FOUND = {"tt": 0.4324657, "ss": 0.4400103, "ff": 0.4371200}
 
 
 def controls() -> dict:

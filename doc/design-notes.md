@@ -1245,6 +1245,44 @@ pump's pins for zero charge) and the pfd's part (the rest).
   minutes of theirs beside the others, have 40, 75 and 45.
 - Run: `make test`.
 
+### Supply bench: run time
+- What: the bench took 37 minutes at tt (2206 s, one ngspice run at a time; band 6, dj_pp_ps
+  2.148, psrr_db 64.86). In the sign-off run of commit b86cafe, beside the other benches, it had
+  ended only its first round's two windows at tt after 30 minutes, and only the first crest
+  window at ss and ff after 18 and 23 minutes, when CI's time ran out.
+- Cause: each window is a 26.6 ns run of the whole deck at the 2 ps step (13 404 points, 6 to 11
+  minutes), and the bench ran four of them one after the other: the held-vctrl search started
+  from vc_preset moved by the free-running error, 16.7 ps off at tt, so it needed a second round
+  (-0.15 ps). The band search ran three codes one after the other from BAND_GUESS, and the crest
+  and trough windows of a round, which do not depend on each other, ran in turn.
+- Fix: the bench starts at the band code and the held vctrl where its last runs ended
+  (BAND_FOUND, VCTRL_FOUND in benches/supply.py, each naming its run) and checks both. The band
+  check runs the found code and its neighbour on 5 GHz's side (the bank is binary weighted, so the
+  frequency falls with the code and the other neighbour is farther); another nearest code, or
+  frequencies that do not fall with the code, run the loop bench's whole band search. The vctrl
+  search runs as before from the found vctrl, to the same ERROR_TOL. Two ngspice runs at a time
+  (`--jobs`, default 2): the bias start beside the start states, the band check's two codes
+  together, each round's crest and trough windows together, each window in its own folder. The
+  windows' decks, step, length and cycles are as before.
+- Runs (`python3 benches/supply.py --corner C`, 2 ngspice runs at a time, on a machine shared with
+  other runs at a load of 8 to 13 on 8 cores, so the times are upper bounds):
+  tt 618 s (bias start and start states 40 s, band check 71 s, one round 507 s): dj_pp_ps 2.148,
+  psrr_db 64.86, the same figures and held vctrl (432.4657 mV) as before; the crest window's edge
+  errors moved by at most 0.001 ps, from the start states now solved at that vctrl.
+  ff with `--vctrl 0.43712` (now VCTRL_FOUND, so the same run as at the defaults) 844 s (39 s; band check 238 s, of which
+  about 36 s on the operating point that each code fails at -40 C and 92 s on code 11's collapsed
+  3 ps step before its 2 ps run; one round 566 s): line error +0.18 ps, dj_pp_ps 2.287 and psrr_db
+  59.12, against 2.266 and 59.12 in the sign-off run (the search ends anywhere within ERROR_TOL,
+  and dj_pp_ps moves with the line error it ends at).
+  ss with `--vctrl 0.440125` (a guess from the sign-off run's first crest window, -8.18 ps at
+  440.477 mV) 1254 s in two rounds (-2.17 ps, then -0.53 ps at 440.0383 mV, 543 and 563 s):
+  dj_pp_ps 1.987, psrr_db 82.10, against 2.105 and 82.19 in the sign-off run. VCTRL_FOUND at
+  ss is the secant's zero of those two rounds, 440.0103 mV; at the bench's defaults ss then took
+  722 s (38 s; band check 90 s; one round 594 s): line error +0.01 ps, dj_pp_ps 2.103, psrr_db
+  82.19, the sign-off run's figures. Where the search stops within ERROR_TOL moves dj_pp_ps by
+  about a fifth of the line error left there, so VCTRL_FOUND holds each corner's vctrl nearest
+  zero error.
+
 ### Sign-off: the band-bank fault took most of CI's time
 - What: the sign-off run's faults reran the band bench at every corner and temperature for the
   band-bank wiring fault (six runs of 13-22 minutes, two at a time beside the other faults): about
