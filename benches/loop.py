@@ -80,7 +80,7 @@ SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it set
 # VCTRL_GUESS the trim-0 lock vctrl there, about which the held search's first round starts and
 # which the reference-loss run, the speed study and `make settle` take as given.
 BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
-VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43753}
+VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43754}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"
@@ -118,32 +118,39 @@ def run(text: str, rundir: Path, tstop: float) -> dict:
 # beside the other benches of the sign-off run (doc/design-notes.md).
 _COLLAPSED: list[str] = []
 SHARED_STEP: list[bool] = [False]
-# Corners whose runs start at TSTEP_FALLBACK: at ff (-40 C) every held run collapsed its step at
-# 3 ps, with xmu = 0.45, rshunt = 1e12 or gmin = 1e-10 alike, 5.7-9.8 ns into the 12 ns run at the
-# static code buffer's gate node (xhi.n_m0_g), so the 3 ps attempt only cost time
-# (doc/design-notes.md, "Loop bench: run time").
-FALLBACK_CORNERS = ("ff",)
+# Corners whose runs start at their own step with xmu = 0.45. At ff (-40 C) every held run
+# collapsed its step at 3 ps, with xmu = 0.45, rshunt = 1e12, gmin = 1e-10, itl4 = 40 or gear
+# alike, 4-10 ns into the 12 ns run at the static code buffer's gate node (xhi.n_m0_g), so the
+# 3 ps attempt only cost time; at 2.5 ps with xmu = 0.45 the held run passes with 20% fewer
+# points than at 2 ps and the same net charge within 0.01 fC (doc/design-notes.md, "Loop
+# bench: run time"). A run that collapses at the corner's step runs again at TSTEP_FALLBACK.
+CORNER_STEP = {"ff": "2.5p"}
+START_STEP: list[str] = []
 
 
-def _fallback(text: str) -> str:
-    return text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {TSTEP_FALLBACK} ")
+def _fallback(text: str, step: str = TSTEP_FALLBACK) -> str:
+    return text.replace(f".tran {TSTEP} ", f".options xmu=0.45\n.tran {step} ")
 
 
 def run_stepped(text: str, rundir: Path, tstop: float) -> dict:
     """spice.run; a transient whose time step collapsed runs again at TSTEP_FALLBACK with
     xmu = 0.45, as in the band and supply decks: it damps the trapezoidal rule slightly, where a
-    static kit buffer's femtosecond time constants collapse the step. With SHARED_STEP, every run
-    after the first collapse starts at the fallback (_COLLAPSED)."""
-    if SHARED_STEP[0] and _COLLAPSED and f".tran {TSTEP} " in text:
-        return spice.run(_fallback(text), rundir, tstop=tstop)
-    try:
+    static kit buffer's femtosecond time constants collapse the step. At a corner of CORNER_STEP
+    every run starts at that step (START_STEP); with SHARED_STEP, every run after the first
+    collapse starts at the fallback (_COLLAPSED)."""
+    if f".tran {TSTEP} " not in text:
         return spice.run(text, rundir, tstop=tstop)
+    if SHARED_STEP[0] and _COLLAPSED:
+        return spice.run(_fallback(text), rundir, tstop=tstop)
+    step = START_STEP[0] if START_STEP else TSTEP
+    try:
+        return spice.run(_fallback(text, step) if START_STEP else text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
         collapsed = "timestep too small" in str(exc).lower() or _step_collapsed(rundir)
-        if not collapsed or _no_op(rundir) or f".tran {TSTEP} " not in text:
+        if not collapsed or _no_op(rundir):
             raise
         later = " and every later run" if SHARED_STEP[0] else ""
-        print(f"# {rundir.name}: the time step collapsed at {TSTEP}; run this{later} again at "
+        print(f"# {rundir.name}: the time step collapsed at {step}; run this{later} again at "
               f"{TSTEP_FALLBACK} with xmu = 0.45")
         _COLLAPSED.append(rundir.name)
         return spice.run(_fallback(text), rundir, tstop=tstop)
@@ -892,6 +899,17 @@ def model_compare(model: dict, steps: dict[str, np.ndarray]) -> tuple[float, str
                                                        if isinstance(v, float)) + "); " + ", ".join(notes)
 
 
+def corner_setup(corner: str) -> None:
+    """The corner's starting step and start state (CORNER_STEP, NO_COLD_OP_CORNERS), for
+    this bench and the benches that run its decks (benches/supply.py)."""
+    if corner in CORNER_STEP and not START_STEP:
+        START_STEP.append(CORNER_STEP[corner])
+        print(f"# every run at {corner} starts at the step {CORNER_STEP[corner]} with xmu = 0.45")
+    if corner in NO_COLD_OP_CORNERS and not _NO_COLD_OP:
+        _NO_COLD_OP.append(f"every deck at {corner}")
+        print(f"# every deck at {corner} starts from the same deck's state at 25 C (start_state)")
+
+
 def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
@@ -909,13 +927,7 @@ def main() -> int:
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     vdd = cv["vdd"]
-    if corner in FALLBACK_CORNERS:
-        SHARED_STEP[0] = True
-        _COLLAPSED.append(f"every run at {corner}")
-        print(f"# every run at {corner} starts at the fallback step {TSTEP_FALLBACK} with xmu = 0.45")
-    if corner in NO_COLD_OP_CORNERS:
-        _NO_COLD_OP.append(f"every deck at {corner}")
-        print(f"# every deck at {corner} starts from the same deck's state at 25 C (start_state)")
+    corner_setup(corner)
     base = spice.rundir_for(f"loop_{corner}" + ("_settle" if a.settle_transistor else ""))
     try:
         if a.settle_transistor:

@@ -257,6 +257,8 @@ def windows(corner: str, rundir: Path, band: int, v0: float, ic: dict, vdd: floa
 def setup(args) -> tuple:
     cv = spice.corner_values(args.corner)
     corner, vdd, temp = cv["corner"], cv["vdd"], cv["temp"]
+    # the loop bench's free-running runs (the band check) start as that bench starts them here
+    loop.corner_setup(corner)
     rundir = (Path(args.rundir) if args.rundir else Path(os.environ["SIGNOFF_DIR"])
               if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "supply" /
               (f"{corner}_whole" if args.whole else corner))

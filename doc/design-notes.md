@@ -1283,6 +1283,36 @@ pump's pins for zero charge) and the pfd's part (the rest).
   about a fifth of the line error left there, so VCTRL_FOUND holds each corner's vctrl nearest
   zero error.
 
+### Loop bench: run time
+- What: in the sign-off run of commit b86cafe the loop bench took 78 minutes at tt, and at ss and
+  ff it had not ended when CI's two hours ran out (ff had started 24 minutes late, beside six band
+  runs, and was in its seventh held round after an hour). Nothing of ss's and ff's output reached
+  the log, which Python had buffered.
+- Cause: the held runs (12.15 ns of the whole deck each, two at a time) took 5 rounds at tt and 7
+  or more at ss and ff: the first round always spanned +-0.3 mV about a guess from the band fit;
+  the first bb trial was placed where the arbiter's inputs cross, about 2.4 ps before where bb
+  turns; and the trim search narrowed the bb bracket to 0.6 ps of detector error even when the
+  code ended at an end of the range wherever in the bracket bb turned (tt: +63). At ff every run
+  first ran at 3 ps until its step collapsed 4-10 ns in, at the static code buffer's gate node
+  (xhi.n_m0_g), then ran again at 2 ps; each first tried a cold operating point that -40 C never
+  has. The band search ran 5 codes from BAND_GUESS, and the settling run was bounded at 48
+  cycles where it settles in 16-18.
+- Fix: the band search starts at BAND_PRESET and its two neighbours (one round while the preset
+  holds); the first held round brackets the corner's recorded trim-0 lock (VCTRL_GUESS) at
+  +-0.07 mV; the first bb trial sits BB_OFFSET_PS = 2.4 ps past the inputs' crossing (tt's bb
+  turned 2.34-2.64 ps past it, ff's 1.48-2.50 ps); the trim search ends as soon as an end code
+  holds at both ends of the bb bracket (the net charge falls with vctrl, so it holds in between);
+  at ff every deck starts from its state at 25 C (NO_COLD_OP_CORNERS) and every run at 2.5 ps with
+  xmu = 0.45 (CORNER_STEP; a collapse there runs again at 2 ps); the settling run is bounded at 34
+  cycles; the bench prints line by line. The supply bench's band check takes ff's start the same
+  way (loop.corner_setup).
+- Runs: one held run at ff, band 11, 437.26 mV (`benches/loop.py`'s held deck): at 3 ps it
+  collapsed at 5.7 ns (trap), 9.8 ns (rshunt = 1e12; gmin = 1e-10), 4.1 ns (gear), at the initial
+  point (itl4 = 40), also with xmu = 0.45; at 2.5 ps with xmu = 0.45 it passed with 4931 points
+  against 6146 at 2 ps, net charge +0.463 fC at 437.06 mV where the 2 ps runs give +0.463 fC,
+  detector error within 0.2 ps. `python3 benches/loop.py --corner ff` with these changes at 2 ps:
+  FF_RESULT
+
 ### Sign-off: the band-bank fault took most of CI's time
 - What: the sign-off run's faults reran the band bench at every corner and temperature for the
   band-bank wiring fault (six runs of 13-22 minutes, two at a time beside the other faults): about
