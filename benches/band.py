@@ -2,8 +2,13 @@
 """Band bench: every band code of the free-running line, through the regulator, at the lock
 window's ends (vreg 0.40 and 0.47 V), at one corner and temperature.
 
-    python3 benches/band.py --corner tt --temp -40
+    python3 benches/band.py --corner tt --temp -40 [--jobs 2]
     python3 benches/band.py --plot doc/tuning_curves.png build/band/tt_-40/table.json ...
+
+Two probes (codes 0 and 31 at the lowest and highest held vctrl) plan every run. The runs (at each
+held vctrl, the codes in groups of neighbouring periods, each group at its own time step, the
+longest in two halves) are then independent, and --jobs of them run side by side (one ngspice
+thread each).
 """
 from __future__ import annotations
 
@@ -12,6 +17,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,17 +47,30 @@ T_RELEASE = 50e-12
 # The DC start has the line stopped, so the regulator meets a 1 mA step when the reset falls: its
 # period error fell below 0.05% within 1.5 ns in the first runs at tt (doc/design-notes.md).
 T_SETTLE = 1.5e-9
-# Each code runs for PERIODS planned periods: the one cut by the change, one dropped, one counted.
-PERIODS = 3.15
-MARGIN = 1.05
-# At most a fiftieth of the period a time step keeps the frequency within about 0.1%; the fastest
-# codes run in their own transient at that step, the rest at TMAX_SLOW (6 ps aborted in a kit
-# buffer at ff, -40 C).
+# The line's period is read on the rising crossings of each of its three differential stage pairs
+# (out, pre, fb) and of their inverses: six phases about a sixth of a period apart (at most 0.18 of
+# a period at ss, -40 C). After a change the earliest phase's first whole period is dropped and
+# its next one counted, so a code needs at most 2.18 periods after its start; each code runs for
+# PERIODS planned periods. (Counting on out's rising crossings alone needed up to 3 periods.)
+PHASES = (("out_p", "out_n"), ("out_n", "out_p"), ("pre_p", "pre_n"), ("pre_n", "pre_p"),
+          ("fb_p", "fb_n"), ("fb_n", "fb_p"))
+PERIODS = 2.3
+HYSTERESIS = 0.05
+# Planned periods: the probes' periods interpolated linearly in the code (within 0.5% of the
+# measured ones at every corner and temperature of the sign-off run), with this margin.
+MARGIN = 1.03
+# At most a fiftieth of the period a time step keeps the frequency within about 0.1%, and steps
+# above 4 ps stopped in a kit buffer (6 ps at ff, -40 C, 8 ps at ss, -40 C). The codes are cut into
+# runs of neighbouring periods, each at a fiftieth of its shortest period and at most TMAX_SLOW,
+# with the fewest time steps in all (groups()).
 STEPS_A_PERIOD = 50
-FAST_PERIOD = 200e-12
 TMAX_SLOW = 4e-12
 TMAX_PROBE = 4e-12
-T_PROBE_31 = 5e-9
+# code 31's probe segment: 2.3 periods of up to 1.74 ns (1.36 ns at ss, -40 C, vctrl 0.395 V)
+T_PROBE_31 = 4e-9
+# the group with the most time steps at each held vctrl (the slow codes) runs in this many
+# transients of about equal length
+SLOW_PARTS = 2
 
 
 def bits(code: int) -> list[int]:
@@ -74,9 +93,11 @@ def band_sources(segments: list[tuple[int, float, float]]) -> list[str]:
     return lines
 
 
-def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
+def circuit(corner: str, temp: float | None, kit: str, vctrl: float,
             segments: list[tuple[int, float, float]]) -> str:
-    """The deck without its analysis: the corner, the five blocks, drivers, loads and wires."""
+    """The deck without its analysis: the corner, the five blocks, drivers, loads and wires.
+
+    kit is the .include line of the kit cells (spice.kit_cells), written once for all runs."""
     wires = ["vreg", "nb_reg", "nb_cp", "vc_preset", "vctrl", "ref_p", "ref_n", "sel_p", "sel_n",
              "up", "upb", "dn", "dnb", "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "clk_int",
              "out", "hi", "lo",
@@ -84,7 +105,7 @@ def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
     lines = [
         f"* band bench: vctrl held at {vctrl} V, band codes {[s[0] for s in segments]}",
         spice.header_text(corner, temp=temp), spice.netlist_text(BLOCKS).rstrip(),
-        spice.kit_cells([KIT], rundir).rstrip(),
+        kit.rstrip(),
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         f"Vctrl vctrl 0 {vctrl}",
@@ -117,14 +138,17 @@ def circuit(corner: str, temp: float | None, rundir: Path, vctrl: float,
     return "\n".join(lines) + "\n"
 
 
+SAVED = " ".join(f"v({n})" for n in ("out_p", "out_n", "pre_p", "pre_n", "fb_p", "fb_n", "vreg"))
+
+
 def transient(circuit_text: str, ic: str, tstop: float, tmax: float, name: str) -> str:
     # xmu = 0.45 damps the trapezoidal rule slightly: with pure trap, a static kit buffer's
     # extracted network rang until the step collapsed at ff, -40 C (4 ps); the line's frequency
     # moved by at most 0.1% against 1 ps steps (doc/design-notes.md)
-    return (circuit_text + ic + ".save v(out_p) v(out_n) v(vreg)\n"
+    return (circuit_text + ic + f".save {SAVED}\n"
             f".tran {tmax:.3e} {tstop:.6e}\n.control\nset filetype=binary\noption method=trap\n"
             f"option xmu=0.45\noption abstol=1e-11\nrun\n"
-            f"write {name}.raw v(out_p) v(out_n) v(vreg)\n.endc\n.end\n")
+            f"write {name}.raw {SAVED}\n.endc\n.end\n")
 
 
 def gray_order(codes: list[int]) -> list[int]:
@@ -149,6 +173,31 @@ def plan(codes: list[int], period: dict[int, float], first: float) -> list[tuple
     return segments
 
 
+def line_frequency(d: dict, start: float, stop: float, skip: int,
+                   min_periods: int = 1) -> dict:
+    """The line's frequency in [start, stop] on the earliest of the six phases (PHASES).
+
+    The phase whose rising crossing comes first after start is taken, and segment_frequency reads
+    it (skip whole periods dropped, then min_periods counted) up to the crossing that ends them.
+    In a settled line every phase has the same period: at ss, -40 C they agreed within 0.005%.
+    """
+    t = d["time"]
+    best = None
+    for p, n in PHASES:
+        e = diff_crossings(t, d[f"v({p})"], d[f"v({n})"], "rise", HYSTERESIS)
+        e = e[(e >= start) & (e <= stop)]
+        if e.size >= skip + min_periods + 1 and (best is None or e[0] < best[0]):
+            best = (e[0], e[skip + min_periods], p, n)
+    if best is None:
+        raise MeasureError(f"no phase of the line has {skip} + {min_periods} whole periods in "
+                           f"{start:.4e}..{stop:.4e} s")
+    _, end, p, n = best
+    # the next crossing of that phase is more than a period later: the window ends between
+    return segment_frequency(t, d[f"v({p})"], d[f"v({n})"], d["v(vreg)"], start,
+                             min(stop, end + EDGE), skip=skip, min_periods=min_periods,
+                             hysteresis=HYSTERESIS)
+
+
 def measure_segments(d: dict, segments, codes, min_periods: int = 1) -> dict[int, dict]:
     out = {}
     for code, start, stop, skip in segments:
@@ -156,9 +205,7 @@ def measure_segments(d: dict, segments, codes, min_periods: int = 1) -> dict[int
             continue
         if start == 0.0:
             start = T_SETTLE
-        out[code] = segment_frequency(d["time"], d["v(out_p)"], d["v(out_n)"], d["v(vreg)"],
-                                      start + EDGE + T_SWITCH, stop, skip=skip,
-                                      min_periods=min_periods)
+        out[code] = line_frequency(d, start + EDGE + T_SWITCH, stop, skip, min_periods)
     return out
 
 
@@ -166,7 +213,7 @@ def replan(d: dict, segments, period: dict[int, float]) -> dict[int, float]:
     """Planned periods after a run in which some code ran slower than planned: each code's longest
     interval between edges in its segment (or its whole segment, if it held fewer than two edges)
     with a margin, never less than the old plan."""
-    edges = diff_crossings(d["time"], d["v(out_p)"], d["v(out_n)"], "rise", 0.05)
+    edges = diff_crossings(d["time"], d["v(out_p)"], d["v(out_n)"], "rise", HYSTERESIS)
     new = dict(period)
     for code, start, stop, _ in segments:
         e = edges[(edges >= start) & (edges <= stop)]
@@ -175,24 +222,94 @@ def replan(d: dict, segments, period: dict[int, float]) -> dict[int, float]:
     return new
 
 
+def linear_plan(p0: float, p31: float) -> dict[int, float]:
+    """Planned periods of every code from codes 0 and 31, linear in the code, with MARGIN."""
+    return {c: MARGIN * (p0 + (p31 - p0) * c / 31) for c in CODES}
+
+
+def split(codes: list[int], period: dict[int, float], parts: int) -> list[list[int]]:
+    """The codes in Gray order, cut into `parts` runs of about equal planned length."""
+    order = gray_order(codes)
+    total = sum(period[c] for c in order)
+    chunks: list[list[int]] = [[]]
+    acc = 0.0
+    for c in order:
+        if acc >= total * len(chunks) / parts and len(chunks) < parts:
+            chunks.append([])
+        chunks[-1].append(c)
+        acc += period[c]
+    return [ch for ch in chunks if ch]
+
+
+def tag(vctrl: float) -> str:
+    return f"v{round(vctrl * 1000):03d}"
+
+
+def step_of(codes: list[int], period: dict[int, float]) -> float:
+    """A run's maximum step: a fiftieth of its shortest planned period, at most TMAX_SLOW."""
+    return min(TMAX_SLOW, min(period[c] for c in codes) / STEPS_A_PERIOD)
+
+
+def lead(codes: list[int], period: dict[int, float]) -> float:
+    """When a run's first change comes: after the settle and, if code 0 is measured, its periods."""
+    return T_SETTLE + (PERIODS * period[0] + EDGE if 0 in codes else 0.3e-9)
+
+
+def run_steps(codes: list[int], period: dict[int, float]) -> float:
+    """A run's time steps, the measure of its CPU time: its length over its maximum step."""
+    length = lead(codes, period) + sum(PERIODS * period[c] + EDGE + T_SWITCH
+                                       for c in codes if c != 0)
+    return length / step_of(codes, period)
+
+
+def groups(codes: list[int], period: dict[int, float]) -> list[list[int]]:
+    """The codes cut into runs of neighbouring planned periods with the fewest time steps in all.
+
+    Each run pays its settle but takes a step fitted to its own fastest code; the cut is found
+    by dynamic programming over the codes sorted by planned period."""
+    order = sorted(codes, key=lambda c: period[c])
+    best = [0.0] + [float("inf")] * len(order)
+    cut = [0] * (len(order) + 1)
+    for j in range(1, len(order) + 1):
+        for i in range(j):
+            steps = best[i] + run_steps(order[i:j], period)
+            if steps < best[j]:
+                best[j], cut[j] = steps, i
+    out = []
+    j = len(order)
+    while j:
+        out.append(sorted(order[cut[j]:j]))
+        j = cut[j]
+    return out[::-1]
+
+
 class Bench:
     def __init__(self, corner: str, temp: float, rundir: Path):
         self.corner, self.temp, self.rundir = corner, temp, rundir.resolve()
         self.header_temp = None if os.environ.get("SIGNOFF_HEADER") else temp
         self.ic: dict[float, str] = {}
+        # operating points still being found (futures), which a run at that vctrl waits for
+        self.pending: dict[float, object] = {}
+        # the kit cells and (standalone) ngspice's start-up file are written once, here, so that
+        # runs side by side never read a file that another run is rewriting
+        self.kit = spice.kit_cells([KIT], self.rundir)
+        init = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+        if not init.exists():
+            env = spice._write_spiceinit(self.rundir)
+            os.environ["SPICE_USERINIT_DIR"] = env["SPICE_USERINIT_DIR"]
 
-    def start_states(self, direct: bool = False) -> None:
+    def start_state(self, vctrl: float, direct: bool = False) -> None:
+        """The operating point at one held vctrl, by continuation in temperature (coldstart.py)."""
         if direct:
-            self.ic = {v: "" for v in VCTRL}
+            self.ic[vctrl] = ""
             return
-        text = circuit(self.corner, self.header_temp, self.rundir, VCTRL[0], [(0, 0.0, 1e-9, 0)])
-        states = continuation_ic(text, self.rundir, self.temp, "vctrl", list(VCTRL))
-        for v, s in zip(VCTRL, states):
-            # vctrl's own source sets it; the band nets are the plan's
-            self.ic[v] = ic_lines(s, skip=("vctrl",))
+        text = circuit(self.corner, self.header_temp, self.kit, vctrl, [(0, 0.0, 1e-9, 0)])
+        state, = continuation_ic(text, self.rundir, self.temp, name=f"start_{tag(vctrl)}")
+        # vctrl's own source sets it; the band nets are the plan's
+        self.ic[vctrl] = ic_lines(state, skip=("vctrl",))
 
     def run(self, vctrl: float, segments, tmax: float, name: str) -> dict:
-        text = circuit(self.corner, self.header_temp, self.rundir, vctrl, segments)
+        text = circuit(self.corner, self.header_temp, self.kit, vctrl, segments)
         tstop = segments[-1][2]
         try:
             return spice.run(transient(text, self.ic[vctrl], tstop, tmax, name), self.rundir,
@@ -203,48 +320,61 @@ class Bench:
             log = self.rundir / f"{name}.log"
             if not log.exists() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"# {name}: {exc}; run again with a {0.75 * tmax * 1e12:.2f} ps step")
+            print(f"# {name}: {exc}; run again with a {0.75 * tmax * 1e12:.2f} ps step", flush=True)
             return spice.run(transient(text, self.ic[vctrl], tstop, 0.75 * tmax, name),
                              self.rundir, name=name, tstop=tstop)
 
-    def probe(self) -> dict[int, float]:
-        """Periods of codes 0 and 31 at the slowest held vctrl, to plan the runs."""
+    def probe(self, vctrl: float, direct: bool = False) -> dict[int, dict]:
+        """Codes 0 and 31 at one held vctrl, from its operating point, to plan the runs. Code 31
+        is measured as in the runs (4 ps steps, one period dropped after the change), so this is
+        its figure at that vctrl; code 0 runs here at 4 ps, coarser than a fiftieth of its period
+        at ff, so it only plans."""
+        self.start_state(vctrl, direct)
         first = T_SETTLE + 0.6e-9
         segments = [(0, 0.0, first, 0), (31, first, first + T_PROBE_31, 1)]
-        d = self.run(VCTRL[0], segments, TMAX_PROBE, "probe")
-        m = measure_segments(d, segments, (0, 31))
-        return {0: 1 / m[0]["f"], 31: 1 / m[31]["f"]}
+        d = self.run(vctrl, segments, TMAX_PROBE, f"probe_{tag(vctrl)}")
+        return measure_segments(d, segments, (0, 31))
 
-    def sweep(self, vctrl: float, period: dict[int, float], tag: str, rescale: bool) -> dict[int, dict]:
-        """Every code at one vctrl, fast codes and slow codes in their own transients.
+    def tasks(self, plans: dict[float, dict[int, float]],
+              done: dict[float, set[int]]) -> list[tuple]:
+        """Every run as (vctrl, codes, planned periods, name): at each held vctrl the codes not in
+        done[vctrl], in the groups of groups(); the group with the most steps is cut into
+        SLOW_PARTS runs, so that the longest run is not much more than the others."""
+        out = []
+        for v in VCTRL:
+            period = plans[v]
+            cut = groups([c for c in CODES if c not in done.get(v, ())], period)
+            longest = max(range(len(cut)), key=lambda k: run_steps(cut[k], period))
+            for k, group in enumerate(cut):
+                parts = split(group, period, SLOW_PARTS) if k == longest else [group]
+                for j, part in enumerate(parts):
+                    out.append((v, part, period, f"{tag(v)}_g{k + 1}" + (f"_{j + 1}" if j else "")))
+        return out
 
-        With rescale, the slow codes' planned periods are scaled by what the fast codes measured
-        against their own plan (the line's speed-up from the last vctrl is nearly the same for
-        every code)."""
-        fast = [c for c in CODES if period[c] < FAST_PERIOD]
-        slow = [c for c in CODES if period[c] >= FAST_PERIOD]
-        result: dict[int, dict] = {}
-        for group, label in ((fast, "fast"), (slow, "slow")):
-            if not group:
-                continue
-            if label == "slow" and rescale and fast:
-                ratio = max(1 / (result[c]["f"] * period[c]) for c in fast)
-                period = {c: p * min(1.0, ratio * MARGIN) for c, p in period.items()}
-            tmax = min(TMAX_SLOW, min(period[c] for c in group) / STEPS_A_PERIOD)
-            first = T_SETTLE + (PERIODS * period[0] + EDGE if 0 in group else 0.3e-9)
-            for attempt in range(2):
-                segments = plan(group, period, first)
-                d = self.run(vctrl, segments, tmax, f"{tag}_{label}")
-                try:
-                    m = measure_segments(d, segments, group)
-                    break
-                except MeasureError as exc:
-                    if attempt == 1:
-                        raise
-                    print(f"# {tag} {label}: {exc}; the run is repeated with the periods it showed")
-                    period = replan(d, segments, period)
-            result.update({c: m[c] for c in group})
-        return result
+    @staticmethod
+    def cost(task: tuple) -> float:
+        return run_steps(task[1], task[2])
+
+    def sweep(self, task: tuple) -> dict[int, dict]:
+        """One run: code 0 first, then the task's codes in Gray order (code 0 counted if listed)."""
+        vctrl, group, period, name = task
+        if vctrl in self.pending:
+            self.pending[vctrl].result()
+        tmax = step_of(group, period)
+        first = lead(group, period)
+        for attempt in range(2):
+            segments = plan(group, period, first)
+            d = self.run(vctrl, segments, tmax, name)
+            try:
+                m = measure_segments(d, segments, group)
+                break
+            except MeasureError as exc:
+                if attempt == 1:
+                    raise
+                print(f"# {name}: {exc}; the run is repeated with the periods it showed",
+                      flush=True)
+                period = replan(d, segments, period)
+        return {c: m[c] for c in group}
 
 
 def figures(table: dict[int, list[dict]]) -> dict:
@@ -269,18 +399,46 @@ def main_run(args) -> int:
           f"{', '.join(str(v) for v in VCTRL)} V")
     try:
         bench = Bench(corner, temp, rundir)
-        bench.start_states(args.direct_op)
-        probe = bench.probe()
-        print(f"# probe at vctrl {VCTRL[0]} V: code 0 {probe[0] * 1e12:.1f} ps, code 31 "
-              f"{probe[31] * 1e12:.1f} ps")
-        period = {c: MARGIN * (probe[0] + (probe[31] - probe[0]) * c / 31) for c in CODES}
+        ends = (VCTRL[0], VCTRL[-1])
+        if args.jobs < 1:
+            raise ValueError(f"--jobs {args.jobs}: at least one run at a time")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            try:
+                # the two probes from their operating points side by side; the other operating
+                # points are found next, before any run (the pool takes its work in order)
+                found = {v: pool.submit(bench.probe, v, args.direct_op) for v in ends}
+                bench.pending = {v: pool.submit(bench.start_state, v, args.direct_op)
+                                 for v in VCTRL if v not in ends}
+                probes = {v: f.result() for v, f in found.items()}
+                for v in ends:
+                    print(f"# probe at vctrl {v} V: code 0 {1e12 / probes[v][0]['f']:.1f} ps, "
+                          f"code 31 {1e12 / probes[v][31]['f']:.1f} ps", flush=True)
+                plans = {v: linear_plan(1 / probes[v][0]["f"], 1 / probes[v][31]["f"])
+                         for v in ends}
+                # the held vctrl between them: the geometric mean of the two plans, which was 2-4%
+                # longer than the measured periods at every corner (ln f is concave in vctrl)
+                for v in VCTRL[1:-1]:
+                    plans[v] = {c: (plans[ends[0]][c] * plans[ends[1]][c]) ** 0.5 for c in CODES}
+                # code 31 at the probed vctrl is the probe's; longest runs first, each started as
+                # soon as a job is free
+                tasks = sorted(bench.tasks(plans, {v: {31} for v in ends}), key=bench.cost,
+                               reverse=True)
+                results = list(pool.map(bench.sweep, tasks))
+            except BaseException:
+                # a failed run fails the bench: the runs not yet started are dropped
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
         table: dict[int, list[dict]] = {c: [] for c in CODES}
-        for k, v in enumerate(VCTRL):
-            m = bench.sweep(v, period, f"v{round(v * 1000):03d}", rescale=k > 0)
+        for v in VCTRL:
+            m: dict[int, dict] = {31: probes[v][31]} if v in ends else {}
+            for task, r in zip(tasks, results):
+                if task[0] == v:
+                    m.update(r)
+            missing = sorted(set(CODES) - set(m))
+            if missing:
+                raise MeasureError(f"codes {missing} were not run at vctrl {v} V")
             for c in CODES:
                 table[c].append(m[c])
-            # frequency rises with vreg, so this vctrl's periods bound the next one's
-            period = {c: 1 / m[c]["f"] for c in CODES}
         fig = figures(table)
     except (spice.SpiceError, MeasureError, ValueError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
@@ -349,6 +507,7 @@ def main() -> int:
     p.add_argument("--corner", default="tt")
     p.add_argument("--temp", default=None, help="temperature (C); default: the corner's")
     p.add_argument("--rundir", default=None)
+    p.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side (default 2)")
     p.add_argument("--plot", default=None, help="write the tuning curves of the given tables here")
     p.add_argument("--direct-op", action="store_true",
                    help="start from ngspice's own operating point (fails at ss and ff, -40 C)")
