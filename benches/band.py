@@ -364,7 +364,11 @@ class Bench:
         first = lead(group, period)
         for attempt in range(2):
             segments = plan(group, period, first)
+            t0 = time.time()
             d = self.run(vctrl, segments, tmax, name)
+            print(f"# run {name}: codes {' '.join(str(c) for c in gray_order(group))}, "
+                  f"{segments[-1][2] * 1e9:.2f} ns at {tmax * 1e12:.2f} ps, "
+                  f"{time.time() - t0:.0f} s", flush=True)
             try:
                 m = measure_segments(d, segments, group)
                 break
@@ -420,9 +424,12 @@ def main_run(args) -> int:
                 for v in VCTRL[1:-1]:
                     plans[v] = {c: (plans[ends[0]][c] * plans[ends[1]][c]) ** 0.5 for c in CODES}
                 # code 31 at the probed vctrl is the probe's; longest runs first, each started as
-                # soon as a job is free
+                # soon as a job is free, but the first at a vctrl whose operating point is ready
+                # (the job free first would otherwise wait for the other one to find it)
                 tasks = sorted(bench.tasks(plans, {v: {31} for v in ends}), key=bench.cost,
                                reverse=True)
+                ready = next((k for k, t in enumerate(tasks) if t[0] not in bench.pending), 0)
+                tasks.insert(0, tasks.pop(ready))
                 results = list(pool.map(bench.sweep, tasks))
             except BaseException:
                 # a failed run fails the bench: the runs not yet started are dropped
