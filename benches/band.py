@@ -288,6 +288,8 @@ class Bench:
         self.corner, self.temp, self.rundir = corner, temp, rundir.resolve()
         self.header_temp = None if os.environ.get("SIGNOFF_HEADER") else temp
         self.ic: dict[float, str] = {}
+        # the largest step a run may take: lowered for the later runs when a run's step collapsed
+        self.step_cap = TMAX_SLOW
         # operating points still being found (futures), which a run at that vctrl waits for
         self.pending: dict[float, object] = {}
         # the kit cells and (standalone) ngspice's start-up file are written once, here, so that
@@ -311,18 +313,26 @@ class Bench:
     def run(self, vctrl: float, segments, tmax: float, name: str) -> dict:
         text = circuit(self.corner, self.header_temp, self.kit, vctrl, segments)
         tstop = segments[-1][2]
+        step = min(tmax, self.step_cap)
+        t0 = time.time()
         try:
-            return spice.run(transient(text, self.ic[vctrl], tstop, tmax, name), self.rundir,
-                             name=name, tstop=tstop)
+            d = spice.run(transient(text, self.ic[vctrl], tstop, step, name), self.rundir,
+                          name=name, tstop=tstop)
         except spice.SpiceError as exc:
             # at ff, -40 C a 4 ps step stopped once in a kit buffer where 3 ps ran through
-            # (doc/design-notes.md): one more try at three quarters of the step
+            # (doc/design-notes.md): one more try at three quarters of the step, and the runs
+            # started after this one take no larger step (at ff, -40 C most 4 ps runs stopped)
             log = self.rundir / f"{name}.log"
             if not log.exists() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"# {name}: {exc}; run again with a {0.75 * tmax * 1e12:.2f} ps step", flush=True)
-            return spice.run(transient(text, self.ic[vctrl], tstop, 0.75 * tmax, name),
-                             self.rundir, name=name, tstop=tstop)
+            step *= 0.75
+            self.step_cap = min(self.step_cap, step)
+            print(f"# {name}: {exc}; run again with a {step * 1e12:.2f} ps step", flush=True)
+            d = spice.run(transient(text, self.ic[vctrl], tstop, step, name),
+                          self.rundir, name=name, tstop=tstop)
+        print(f"# run {name}: {tstop * 1e9:.2f} ns at {step * 1e12:.2f} ps, "
+              f"{time.time() - t0:.0f} s", flush=True)
+        return d
 
     def probe(self, vctrl: float, direct: bool = False) -> dict[int, dict]:
         """Codes 0 and 31 at one held vctrl, from its operating point, to plan the runs. Code 31
@@ -364,11 +374,9 @@ class Bench:
         first = lead(group, period)
         for attempt in range(2):
             segments = plan(group, period, first)
-            t0 = time.time()
+            print(f"# run {name}: codes {' '.join(str(c) for c in gray_order(group))}",
+                  flush=True)
             d = self.run(vctrl, segments, tmax, name)
-            print(f"# run {name}: codes {' '.join(str(c) for c in gray_order(group))}, "
-                  f"{segments[-1][2] * 1e9:.2f} ns at {tmax * 1e12:.2f} ps, "
-                  f"{time.time() - t0:.0f} s", flush=True)
             try:
                 m = measure_segments(d, segments, group)
                 break
