@@ -758,6 +758,52 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   (xmu = 0.4 stopped sooner, 6 ps at once), and ran through with 3 ps. A transient that stops this
   way is run once more at three quarters of its step.
 - Run: `python3 benches/band.py --corner ff --temp -40`.
+
+### Band bench: run time
+- What: the sign-off run took 23-36 minutes for each corner and temperature (six a sign-off), and
+  25.1 minutes at ss, -40 C with one ngspice process beside lighter work (1504 s, commit 7737577).
+- Cause: about 212 ns of transient at ss, -40 C, nearly all of it at the 4 ps maximum step (24 ms a
+  point: 3.4 Newton iterations, 87% of the time in loading the devices). Each code ran 3.15 planned
+  periods with 5% margin, as the count waited up to a period for out's next rising crossing before
+  it dropped one period and counted one; each held vctrl's slow codes ran in one transient (85, 64
+  and 48 ns) and its fast ones (every code under 200 ps) at a fiftieth of the fastest code's period;
+  and every run waited for the one before it, since each held vctrl was planned from the last.
+- Fix: (1) two probes side by side, codes 0 and 31 at vctrl 0.395 and 0.475 V, plan every run:
+  the period is linear in the code within 0.5% at every corner and temperature of the sign-off
+  run, and the geometric mean of the two ends is 2-4% above the period at 0.435 V; code 31's probe
+  is its figure at those two vctrl. (2) The period is read on whichever of six phases (rising
+  crossings of out, pre and fb and of their inverses, at most 0.18 of a period apart) crosses first
+  after the change, with its first whole period dropped as before, so a code needs 2.18 periods and
+  is planned 2.3 with 3% margin. At ss, -40 C, 0.395 V, codes 20 and 21, every phase's periods after
+  the dropped one agreed within 0.005% (943.93-943.97 and 979.94 ps). (3) At each held vctrl the
+  codes are grouped by planned period so that the time steps in all are fewest (each run at a
+  fiftieth of its fastest code's period, at most 4 ps); the longest group runs in two halves.
+  (4) The runs are independent and run two at a time (`--jobs 2`), longest first. Larger steps do not
+  help the slow codes: 8 ps stopped in the kit buffer on hi at 0.98 ns at ss, -40 C too, and the KLU
+  solver stopped a run at its last point, so the sparse solver and 4 ps stay.
+  At ff, -40 C most runs at 4 ps stopped there and ran again at 3 ps (as the old bench's slowest
+  run did), so after the first such stop the later runs start at the smaller step.
+- Figures: fmax moved up by 0.12-0.14% at -40 C (0.05-0.07% at 105 C) because code 0 now runs at a fiftieth of its own
+  planned period at every held vctrl, where the old bench took the last vctrl's period: at tt,
+  -40 C, 0.475 V, code 0's period is 85.539 ps at 1 ps steps, 85.675 ps at the new 1.79 ps and
+  85.758 ps at the old 2.14 ps. The other codes' f_lo and f_hi moved by at most 0.09%, kv by at
+  most 0.07 (of 3.2-9.6), overlap by at most 0.1 points. Where two pairs' overlaps were within
+  0.1 points (ff and ss, 105 C), the pair named can change.
+- Runs (`python3 benches/band.py --corner C --temp T` at 797cf30-2ebc991, two ngspice processes,
+  beside other work at a load of about 10 on 8 cores), fmin / fmax GHz / overlap % (pair); before: the sign-off run
+  (one process each, six bench runs side by side with the other benches):
+  | corner, temp | wall s after | after | wall s before | before |
+  |---|---|---|---|---|
+  | ss, -40 C | 607 | 0.76408 / 9.31421 / 74.698 (0) | 2132 | 0.76407 / 9.30147 / 74.705 (0) |
+  | ss, 105 C | 619 | 0.96142 / 9.02929 / 64.773 (0) | 1809 | 0.96141 / 9.02405 / 64.773 (1) |
+  | tt, -40 C | 579 | 1.16037 / 11.35556 / 77.688 (0) | 1712 | 1.16036 / 11.34115 / 77.646 (0) |
+  | tt, 105 C | 533 | 1.44852 / 11.00014 / 67.975 (0) | 1496 | 1.44851 / 10.99293 / 67.908 (0) |
+  | ff, -40 C | 621 | 1.77876 / 13.54608 / 81.435 (0) | 1670 | 1.77874 / 13.52957 / 81.475 (0) |
+  | ff, 105 C | 521 | 2.19093 / 13.06035 / 72.625 (1) | 1400 | 2.19070 / 13.05425 / 72.533 (0) |
+
+  (ss, 105 C: pairs 0 and 1 were 64.794 and 64.773, now 64.773 and 64.814; ff, 105 C: 72.533 and
+  72.623, now 72.634 and 72.625.) Before the shared smaller step, ff, -40 C took 653 s, each 4 ps
+  run stopping and running again on its own. ss, -40 C alone at one process took 1504 s before.
 ## Loop bench at every corner
 
 The loop bench (`benches/loop.py`) runs the specification's two-run form at each corner, N = 20.
