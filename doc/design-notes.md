@@ -783,15 +783,15 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   solver stopped a run at its last point, so the sparse solver and 4 ps stay.
   At ff, -40 C most runs at 4 ps stopped there and ran again at 3 ps (as the old bench's slowest
   run did), so after the first such stop the later runs start at the smaller step.
-- Figures: fmax moved up by 0.12-0.14% at -40 C (0.05-0.07% at 105 C) because code 0 now runs at a fiftieth of its own
-  planned period at every held vctrl, where the old bench took the last vctrl's period: at tt,
-  -40 C, 0.475 V, code 0's period is 85.539 ps at 1 ps steps, 85.675 ps at the new 1.79 ps and
+- Figures: fmax moved up by 0.12-0.14% at -40 C (0.05-0.07% at 105 C) because code 0 now runs at
+  a fiftieth of its own planned period at every held vctrl, where the old bench took the last
+  vctrl's period: at tt, -40 C, 0.475 V, code 0's period is 85.539 ps at 1 ps steps, 85.675 ps at the new 1.79 ps and
   85.758 ps at the old 2.14 ps. The other codes' f_lo and f_hi moved by at most 0.09%, kv by at
   most 0.07 (of 3.2-9.6), overlap by at most 0.1 points. Where two pairs' overlaps were within
   0.1 points (ff and ss, 105 C), the pair named can change.
 - Runs (`python3 benches/band.py --corner C --temp T` at 797cf30-2ebc991, two ngspice processes,
-  beside other work at a load of about 10 on 8 cores), fmin / fmax GHz / overlap % (pair); before: the sign-off run
-  (one process each, six bench runs side by side with the other benches):
+  beside other work at a load of about 10 on 8 cores), fmin / fmax GHz / overlap % (pair); before:
+  the sign-off run (one process each, the six runs side by side with the other benches):
   | corner, temp | wall s after | after | wall s before | before |
   |---|---|---|---|---|
   | ss, -40 C | 607 | 0.76408 / 9.31421 / 74.698 (0) | 2132 | 0.76407 / 9.30147 / 74.705 (0) |
