@@ -250,14 +250,14 @@ def step_of(codes: list[int], period: dict[int, float]) -> float:
     return min(TMAX_SLOW, min(period[c] for c in codes) / STEPS_A_PERIOD)
 
 
-def lead(codes: list[int], period: dict[int, float]) -> float:
+def first_change(codes: list[int], period: dict[int, float]) -> float:
     """When a run's first change comes: after the settle and, if code 0 is measured, its periods."""
     return T_SETTLE + (PERIODS * period[0] + EDGE if 0 in codes else 0.3e-9)
 
 
 def run_steps(codes: list[int], period: dict[int, float]) -> float:
     """A run's time steps, the measure of its CPU time: its length over its maximum step."""
-    length = lead(codes, period) + sum(PERIODS * period[c] + EDGE + T_SWITCH
+    length = first_change(codes, period) + sum(PERIODS * period[c] + EDGE + T_SWITCH
                                        for c in codes if c != 0)
     return length / step_of(codes, period)
 
@@ -371,7 +371,7 @@ class Bench:
         if vctrl in self.pending:
             self.pending[vctrl].result()
         tmax = step_of(group, period)
-        first = lead(group, period)
+        first = first_change(group, period)
         for attempt in range(2):
             segments = plan(group, period, first)
             print(f"# run {name}: codes {' '.join(str(c) for c in gray_order(group))}",
