@@ -1,17 +1,25 @@
 #!/usr/bin/env python3
 """Model bench: block runs at one corner, the fit (model.params.Fit), then the phase-domain model.
 
-    python3 benches/model.py [--corner tt] [--plot doc/phase_noise.png]
+    python3 benches/model.py [--corner tt] [--plot doc/phase_noise.png] [--jobs 2]
+
+The block runs are independent decks; --jobs of them run at a time (one ngspice thread each), and
+as many of the logic's cold starts (block_runs gives the order). The band table is cut into --jobs
+runs, each from rest; that moves its periods by about 1e-4, as much as ngspice's own spread between
+runs (doc/design-notes.md, "Model bench: run time").
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
+import multiprocessing
 import os
 import re
 import sys
 import time
 import tomllib
+from concurrent.futures import Executor, ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -237,14 +245,8 @@ def line_deck(corner: str, rundir: Path, changes: list[tuple[float, float, int]]
                     pts.append(f"{run_time(t)} 0 {run_time(t + KICK_WIDTH / 2)} {KICK_CHARGE / KICK_WIDTH * 2:.6e} "
                                f"{run_time(t + KICK_WIDTH)} 0")
             lines.append(f"Ikick_{node} 0 {node} pwl({' '.join(pts)})")
-    control = [f".tran {tstep} {run_time(tstop)}", ".control", "set filetype=binary",
-               "option method=trap", *OPTIONS, "run",
-               "write run.raw " + " ".join(saves)]
-    if kicks:
-        for node in sorted({n for _, n in kicks}):
-            control.append(f"alter ikick_{node} pwl=[ 0 0 1e-9 0 ]")
-        control += ["run", "write free.raw " + " ".join(saves)]
-    lines += control + [".endc", ".end"]
+    lines += [f".tran {tstep} {run_time(tstop)}", ".control", "set filetype=binary",
+              "option method=trap", *OPTIONS, "run", "write run.raw " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -295,11 +297,37 @@ def run_line_points(corner: str, rundir: Path, points, loads, title: str) -> lis
     return out
 
 
-def band_table(corner: str, rundir: Path, loads) -> tuple[BF.BandFit, list[dict]]:
+def split_points(corner: str, points: list[tuple[float, int]], parts: int) -> list[list[tuple[float, int]]]:
+    """The points cut into at most `parts` runs of consecutive points, each run its own process
+    from rest (FIRST_SETTLE again), with the longest run as short as it can be. Consecutive points
+    stay consecutive, so no run steps vctrl by more than the list does."""
+    guess = lambda v, c: guess_period(corner, v, c)  # noqa: E731
+    parts = max(1, min(parts, len(points)))
+    best, best_len = [list(points)], window_schedule(list(points), guess)[2]
+    for cuts in itertools.combinations(range(1, len(points)), parts - 1):
+        runs = [list(points[a:b]) for a, b in zip((0, *cuts), (*cuts, len(points)))]
+        length = max(window_schedule(r, guess)[2] for r in runs)
+        if length < best_len:
+            best, best_len = runs, length
+    return best
+
+
+def run_line_parts(pool: Executor, parts: int, corner: str, rundir: Path, points, loads,
+                   title: str) -> list[dict]:
+    """run_line_points over the runs of split_points(parts), each a job of the pool; the results in
+    the points' order. One run keeps rundir itself; several take rundir/part<k>."""
+    runs = split_points(corner, points, parts)
+    dirs = [rundir] if len(runs) == 1 else [rundir / f"part{k}" for k in range(len(runs))]
+    futures = [pool.submit(run_line_points, corner, d, r, loads, f"{title}, part {k + 1} of {len(runs)}")
+               for k, (d, r) in enumerate(zip(dirs, runs))]
+    return [x for f in futures for x in f.result()]
+
+
+def band_table(corner: str, rundir: Path, loads, pool: Executor, parts: int) -> tuple[BF.BandFit, list[dict]]:
     points = []
     for v in LEVELS:
         points += [(v, c) for c in (DENSE_CODES if v == DENSE_LEVEL else SPARSE_CODES)]
-    res = run_line_points(corner, rundir, points, loads, "band table")
+    res = run_line_parts(pool, parts, corner, rundir, points, loads, "band table")
     dense = [(r["code"], 1 / r["f"]) for r in res if r["vctrl"] == DENSE_LEVEL]
     sparse: dict[float, tuple[list, list]] = {}
     for r in res:
@@ -319,7 +347,12 @@ def operating_point(corner: str, rundir: Path, loads, band: int, vctrl: float) -
     """kv, the line's frequency and current, and its incremental resistance at one point, from the
     line through the regulator at vctrl - KV_DELTA, vctrl, vctrl + KV_DELTA."""
     pts = [(vctrl - KV_DELTA, band), (vctrl, band), (vctrl + KV_DELTA, band)]
-    lo, mid, hi = run_line_points(corner, rundir, pts, loads, f"operating point, band {band}")
+    return operating_from(*run_line_points(corner, rundir, pts, loads, f"operating point, band {band}"))
+
+
+def operating_from(lo: dict, mid: dict, hi: dict) -> dict:
+    """kv, frequency, current and incremental resistance from the line's points at vctrl -
+    KV_DELTA, vctrl and vctrl + KV_DELTA (run_line_points results)."""
     di = hi["i_line"] - lo["i_line"]
     if di <= 0:
         raise BenchError(f"the line's current does not rise with vctrl ({lo['i_line']:.4e} -> {hi['i_line']:.4e} A)")
@@ -486,20 +519,36 @@ def settling_run(corner: str, rundir: Path) -> dict:
 
 # the line's noise: charge kicks and frozen bias points
 
-def kick_run(corner: str, rundir: Path, loads, band: int, vctrl: float, period: float) -> dict:
-    """KICKS charge kicks taking the PROBED nodes in turn, 3 + 1/KICKS periods apart, so each node
-    is kicked at KICKS/3 phases spread over a period; then the same run without kicks."""
-    t0 = KICK_START
+def kick_schedule(period: float) -> tuple[list[tuple[float, str]], float]:
+    """KICKS charge kicks taking the PROBED nodes in turn, 3 + 1/KICKS periods apart from
+    KICK_START, so each node is kicked at KICKS/3 phases spread over a period; and the runs' end,
+    3 periods after the last kick."""
     spacing = (3 + 1 / KICKS) * period
     nodes = list(PROBED)
-    kicks = [(t0 + i * spacing, nodes[i % len(nodes)]) for i in range(KICKS)]
+    kicks = [(KICK_START + i * spacing, nodes[i % len(nodes)]) for i in range(KICKS)]
+    return kicks, kicks[-1][0] + 3 * period
+
+
+KICK_SAVES = ["v(out_p)", "v(vreg)"] + [f"v({n})" for n in STAGE_NODES]
+FREE_MARGIN = 1.05        # the free run is sized for a period this much above the band table's
+
+
+
+def kick_deck_run(corner: str, rundir: Path, loads, band: int, vctrl: float,
+                  kicks: list[tuple[float, str]], tstop: float) -> dict[str, np.ndarray]:
+    """The probed line at (band, vctrl) to tstop, with the given kicks (none: the free run). The
+    kicked and the free run are independent decks of the same circuit, so they run side by side."""
+    text = line_deck(corner, rundir, [(0.0, vctrl, band)], tstop + 20e-12, loads, KICK_STEP, KICK_SAVES,
+                     probe=True, kicks=kicks, title="charge kicks" if kicks else "free run for the kicks")
+    return spice.run(text, rundir, tstop=tstop)
+
+
+def kick_measure(kicked: dict, free: dict, kicks: list[tuple[float, str]], period: float) -> dict:
+    """Each kick's phase shift (the kicked run's edges against the free run's), its phase in the
+    period, and the free run's stage node voltages at the kick times. The free run may run on past
+    the kicked one; its frequency f0 is taken over the kicked run's span."""
+    t0 = kicks[0][0]
     tstop = kicks[-1][0] + 3 * period
-    saves = ["v(out_p)", "v(vreg)"] + [f"v({n})" for n in STAGE_NODES]
-    text = line_deck(corner, rundir, [(0.0, vctrl, band)], tstop + 20e-12, loads, KICK_STEP, saves,
-                     probe=True, kicks=kicks, title="charge kicks")
-    spice.run(text, rundir, expect_raw=False)
-    kicked = spice.read_raw(rundir / "run.raw")
-    free = spice.read_raw(rundir / "free.raw")
     for d in (kicked, free):
         if d["time"][-1] < tstop * (1 - 1e-6):
             raise BenchError(f"the kick run ended at {d['time'][-1]:.4e} s, before {tstop:.4e} s")
@@ -512,7 +561,7 @@ def kick_run(corner: str, rundir: Path, loads, band: int, vctrl: float, period: 
     bias = {n: np.interp(times, free["time"], free[f"v({n})"]) for n in STAGE_NODES}
     return {"times": times, "nodes": [n for _, n in kicks], "shifts": shifts, "phases": phases,
             "bias": bias, "vreg": float(BF.mean_between(free["time"], free["v(vreg)"], t0, tstop)),
-            "f0": E.frequency(edges[1][edges[1] > t0])}
+            "f0": E.frequency(edges[1][(edges[1] > t0) & (edges[1] <= kicked["time"][-1])])}
 
 
 def frozen_noise(corner: str, rundir: Path, band: int, vreg: float, bias: dict[str, np.ndarray]) -> dict:
@@ -605,7 +654,14 @@ def row_window(name: str, unit: float) -> tuple[float, float]:
     return rows[name]["min"] * unit, rows[name]["max"] * unit
 
 
-def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, list[str]]:
+def cold_starts(fit_path: str, rundir: str, runs: list[tuple[int, int]]) -> dict:
+    """The logic's cold starts for the (n, count slip) pairs in turn, in one folder (its RTL build
+    is that folder's own)."""
+    from logic import cold_start  # noqa: PLC0415
+    return {(n, slip): cold_start(fit_path, n, rundir, count_slip=slip) for n, slip in runs}
+
+
+def calibration(fit_path: Path, rundir: Path, fit: Fit, jobs: int = 1) -> tuple[dict, dict, list[str]]:
     """The codes the calibration reaches at every N, and the lock times.
 
     With the logic's bench on the branch: its cold start (benches/logic.py) around the fit at every
@@ -617,7 +673,7 @@ def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, lis
     """
     cases, starts, notes = {}, {}, []
     try:
-        from logic import cold_start  # noqa: PLC0415
+        import logic  # noqa: F401, PLC0415
     except ImportError:
         notes.append("the logic's bench (benches/logic.py) is not on this branch: band and gain codes "
                      "from the model's rendering of the logic's rules, no lock time")
@@ -626,9 +682,20 @@ def calibration(fit_path: Path, rundir: Path, fit: Fit) -> tuple[dict, dict, lis
             for d in COUNT_ERRORS:
                 cases[(n, f"count difference {d:+d}")] = (band, OP.gain_code(*OP.counts(fit, band, n, d)))
         return cases, starts, notes
+    runs = [(n, slip) for n in N_RANGE for slip in COUNT_ERRORS]
+    if jobs == 1:
+        done = cold_starts(str(fit_path), str(rundir), runs)
+    else:
+        # The cold starts are independent: `jobs` processes (spawned, so no thread of this one is
+        # forked) each take every jobs-th one in a folder of its own.
+        ctx = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as procs:
+            futures = [procs.submit(cold_starts, str(fit_path), str(rundir / f"part{k}"), runs[k::jobs])
+                       for k in range(jobs)]
+            done = {key: r for f in futures for key, r in f.result().items()}
     for n in N_RANGE:
         for slip in COUNT_ERRORS:
-            r = cold_start(str(fit_path), n, str(rundir), count_slip=slip)
+            r = done[(n, slip)]
             starts[(n, slip)] = r
             cases[(n, f"logic, count slip {slip:+d}")] = (int(r["band"]), int(r["gain"]))
         band, gain = cases[(n, "logic, count slip +0")]
@@ -693,78 +760,121 @@ def plot_noise(path: Path, f, dens, rms, f0: float, corner: str, lp: OP.LockPoin
     fig.savefig(path)
 
 
+def block_runs(corner: str, base: Path, pool: Executor, jobs: int) -> tuple[Fit, Path]:
+    """The block runs at the corner and the fit they give, written to base/fit.json.
+
+    Every ngspice run is a job of the pool (so no more than its workers run at a time), submitted as
+    soon as what it needs is known: the pfd load and the preset settling first; then the band
+    table cut into `jobs` runs; then the operating point beside the kicks' free run (which needs only
+    a bound on the period); then the kicked run (its spacing is the operating point's period) beside
+    the pump and the regulator; then the frozen bias points.
+    """
+    f_loads = pool.submit(pfd_input_charge, corner, base / "pfd", DENSE_LEVEL)
+    f_settle = pool.submit(settling_run, corner, base / "settle")
+    loads = f_loads.result()
+    for k, c in loads.items():
+        print(f"# pfd load on {k}: {c * 1e15:.3f} fF (charge over swing)")
+    band_fit, band_points = band_table(corner, base / "band", loads, pool, jobs)
+    in_range = [abs(r["fit_error"]) for r in band_points
+                if min(N_RANGE) * FREF / 1.2 <= r["f"] <= max(N_RANGE) * FREF * 1.2]
+    if not in_range:
+        raise BenchError("no measured band point lies near the output range")
+    print(f"# band table: {len(band_points)} points measured, fit error {band_fit.error * 100:.2f}% "
+          f"of the period (largest over the measured points), {max(in_range) * 100:.2f}% over those at "
+          f"{min(N_RANGE) * FREF / 1.2e9:.2f}-{max(N_RANGE) * FREF * 1.2e-9:.1f} GHz")
+    settle = f_settle.result()
+    print(f"# vc_preset {settle['vc_preset'] * 1e3:.2f} mV settles in {settle['t_preset'] * 1e9:.1f} ns "
+          f"from power-up; vc_step {settle['vc_step'] * 1e3:.2f} mV in {settle['t_step'] * 1e9:.1f} ns")
+    table = band_fit.table()
+    draft = dict(corner=corner, fref=FREF, c_lf=4e-12, icp=tuple([40e-6] * 8),
+                 vc_preset=settle["vc_preset"], vc_step=settle["vc_step"], band_v=LEVELS,
+                 band_f=tuple(tuple(float(x) for x in row) for row in table), reg_pole=1e9,
+                 t_preset=settle["t_preset"], t_step=settle["t_step"], offset=OFFSET_NOMINAL,
+                 trim_delay=tuple(c * TRIM_STEP_NOMINAL for c in TRIM_CODES))
+    fit0 = Fit(**draft)
+    lp20 = OP.lock_point(fit0, 20)
+    band, v = lp20.band, lp20.vctrl
+    f_op = pool.submit(operating_point, corner, base / "operating", loads, band, v)
+    # The free run does not depend on where the kicks fall, only on how long it must run: it
+    # starts beside the operating point, long enough for the kicks of a period up to
+    # FREE_MARGIN above the table's, and is cut to the kicked run's length.
+    _, free_stop = kick_schedule(FREE_MARGIN / OP.line_frequency(fit0, band, v))
+    f_free = pool.submit(kick_deck_run, corner, base / "kicks" / "free", loads, band, v, [], free_stop)
+    op = f_op.result()
+    print(f"# N = 20 point: band {band}, vctrl {v * 1e3:.2f} mV; kv {op['kv']:.3f}/V "
+          f"measured, {lp20.kv:.3f}/V from the table; line {op['f'] / 1e9:.4f} GHz, "
+          f"{op['i_line'] * 1e3:.3f} mA, {op['r_inc']:.1f} ohm")
+    period = 1 / op["f"]
+    kicks, kick_stop = kick_schedule(period)
+    f_kicked = pool.submit(kick_deck_run, corner, base / "kicks" / "kicked", loads, band, v, kicks, kick_stop)
+    vload = (op["r_inc"], op["v_rest"])
+    f_reg = pool.submit(regulator_run, corner, base / "regulator", v, vload)
+    f_pump = pool.submit(pump_runs, corner, base / "pump", v, settle["vc_preset"], vload)
+    free = f_free.result()
+    if free["time"][-1] < kick_stop * (1 - 1e-6):
+        print(f"# the free run for the kicks ended at {free['time'][-1] * 1e9:.3f} ns, before the kicks' "
+              f"{kick_stop * 1e9:.3f} ns (the line is more than {(FREE_MARGIN - 1) * 100:.0f}% slower than "
+              f"its table): run again to that end")
+        free = pool.submit(kick_deck_run, corner, base / "kicks" / "free_longer", loads, band, v, [],
+                           kick_stop).result()
+    kick = kick_measure(f_kicked.result(), free, kicks, period)
+    f_frozen = pool.submit(frozen_noise, corner, base / "frozen", band, kick["vreg"], kick["bias"])
+    reg = f_reg.result()
+    f_reg0 = pool.submit(regulator_run, corner, base / "regulator_quiet_bias", v, vload, nb_reg=reg["nb_reg"])
+    pump = f_pump.result()
+    for code in GAIN_CODES:
+        print(f"# gain {code}: Icp {pump['icp'][code] * 1e6:.2f} uA at vc_preset, "
+              f"{pump['spread'][code] * 100:.1f}% over 0.35-0.50 V, up/down within "
+              f"{pump['match'][code] * 100:.2f}%")
+    print(f"# C_lf {pump['c_lf'] * 1e12:.4f} pF on vctrl (loop filter, pump, regulator input, wire)")
+    reg0 = f_reg0.result()
+    print(f"# regulator: vctrl to vreg -3 dB at {reg['pole'] / 1e6:.1f} MHz with the line's load")
+    line = line_noise(kick, f_frozen.result())
+    for node, st in line["stats"].items():
+        print(f"# ISF at {node}: rms {st['isf_rms_per_fc']:.4f} rad/fC, mean {st['isf_dc_per_fc']:+.4f} rad/fC")
+    scale = (2 * math.pi * kick["f0"]) ** 2
+    period_var = line["white"] / scale / 2 / kick["f0"]
+    ref_sigma = math.sqrt(REF_STAGES * period_var / 8)
+    noise = {
+        "line_white": line["white"], "line_flicker": line["flicker"], "line_f0": kick["f0"],
+        "line_isf": line["stats"],
+        "reg_f": [float(x) for x in reg0["noise_f"]], "reg_s": [float(x) for x in reg0["noise_s"]],
+        "reg_bias_s": [float(x) for x in reg["noise_s"] - reg0["noise_s"]],
+        "pump_f": [float(x) for x in pump["noise_f"]],
+        "pump_s": [[float(x) for x in s] for s in pump["noise_s"]],
+        "t_on": T_ON, "ref_sigma": ref_sigma, "band_fit_error": band_fit.error,
+    }
+    fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
+    fit_path = base / "fit.json"
+    fit.to_json(fit_path)
+    print(f"# fit written to {fit_path}; the untrimmed offset ({OFFSET_NOMINAL * 1e12:.1f} ps) and the trim "
+          f"table ({TRIM_STEP_NOMINAL * 1e12:.3f} ps a code) are nominal, not measured here")
+    return fit, fit_path
+
+
 def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
     p.add_argument("--plot", default=None, help="write the phase noise by source as a PNG here")
+    p.add_argument("--jobs", type=int, default=2,
+                   help="block runs (ngspice processes) and cold starts at a time (default 2)")
     a = p.parse_args()
+    if a.jobs < 1:
+        p.error("--jobs must be 1 or more")
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     base = spice.rundir_for(f"model_{corner}")
     failed, missing = [], []
     try:
-        loads = pfd_input_charge(corner, base / "pfd", DENSE_LEVEL)
-        for k, c in loads.items():
-            print(f"# pfd load on {k}: {c * 1e15:.3f} fF (charge over swing)")
-        band_fit, band_points = band_table(corner, base / "band", loads)
-        in_range = [abs(r["fit_error"]) for r in band_points
-                    if min(N_RANGE) * FREF / 1.2 <= r["f"] <= max(N_RANGE) * FREF * 1.2]
-        if not in_range:
-            raise BenchError("no measured band point lies near the output range")
-        print(f"# band table: {len(band_points)} points measured, fit error {band_fit.error * 100:.2f}% "
-              f"of the period (largest over the measured points), {max(in_range) * 100:.2f}% over those at "
-              f"{min(N_RANGE) * FREF / 1.2e9:.2f}-{max(N_RANGE) * FREF * 1.2e-9:.1f} GHz")
-        settle = settling_run(corner, base / "settle")
-        print(f"# vc_preset {settle['vc_preset'] * 1e3:.2f} mV settles in {settle['t_preset'] * 1e9:.1f} ns "
-              f"from power-up; vc_step {settle['vc_step'] * 1e3:.2f} mV in {settle['t_step'] * 1e9:.1f} ns")
-        table = band_fit.table()
-        draft = dict(corner=corner, fref=FREF, c_lf=4e-12, icp=tuple([40e-6] * 8),
-                     vc_preset=settle["vc_preset"], vc_step=settle["vc_step"], band_v=LEVELS,
-                     band_f=tuple(tuple(float(x) for x in row) for row in table), reg_pole=1e9,
-                     t_preset=settle["t_preset"], t_step=settle["t_step"], offset=OFFSET_NOMINAL,
-                     trim_delay=tuple(c * TRIM_STEP_NOMINAL for c in TRIM_CODES))
-        fit0 = Fit(**draft)
-        lp20 = OP.lock_point(fit0, 20)
-        op = operating_point(corner, base / "operating", loads, lp20.band, lp20.vctrl)
-        print(f"# N = 20 point: band {lp20.band}, vctrl {lp20.vctrl * 1e3:.2f} mV; kv {op['kv']:.3f}/V "
-              f"measured, {lp20.kv:.3f}/V from the table; line {op['f'] / 1e9:.4f} GHz, "
-              f"{op['i_line'] * 1e3:.3f} mA, {op['r_inc']:.1f} ohm")
-        vload = (op["r_inc"], op["v_rest"])
-        pump = pump_runs(corner, base / "pump", lp20.vctrl, settle["vc_preset"], vload)
-        for code in GAIN_CODES:
-            print(f"# gain {code}: Icp {pump['icp'][code] * 1e6:.2f} uA at vc_preset, "
-                  f"{pump['spread'][code] * 100:.1f}% over 0.35-0.50 V, up/down within "
-                  f"{pump['match'][code] * 100:.2f}%")
-        print(f"# C_lf {pump['c_lf'] * 1e12:.4f} pF on vctrl (loop filter, pump, regulator input, wire)")
-        reg = regulator_run(corner, base / "regulator", lp20.vctrl, vload)
-        reg0 = regulator_run(corner, base / "regulator_quiet_bias", lp20.vctrl, vload, nb_reg=reg["nb_reg"])
-        print(f"# regulator: vctrl to vreg -3 dB at {reg['pole'] / 1e6:.1f} MHz with the line's load")
-        kick = kick_run(corner, base / "kicks", loads, lp20.band, lp20.vctrl, 1 / op["f"])
-        frozen = frozen_noise(corner, base / "frozen", lp20.band, kick["vreg"], kick["bias"])
-        line = line_noise(kick, frozen)
-        for node, st in line["stats"].items():
-            print(f"# ISF at {node}: rms {st['isf_rms_per_fc']:.4f} rad/fC, mean {st['isf_dc_per_fc']:+.4f} rad/fC")
-        scale = (2 * math.pi * kick["f0"]) ** 2
-        period_var = line["white"] / scale / 2 / kick["f0"]
-        ref_sigma = math.sqrt(REF_STAGES * period_var / 8)
-        noise = {
-            "line_white": line["white"], "line_flicker": line["flicker"], "line_f0": kick["f0"],
-            "line_isf": line["stats"],
-            "reg_f": [float(x) for x in reg0["noise_f"]], "reg_s": [float(x) for x in reg0["noise_s"]],
-            "reg_bias_s": [float(x) for x in reg["noise_s"] - reg0["noise_s"]],
-            "pump_f": [float(x) for x in pump["noise_f"]],
-            "pump_s": [[float(x) for x in s] for s in pump["noise_s"]],
-            "t_on": T_ON, "ref_sigma": ref_sigma, "band_fit_error": band_fit.error,
-        }
-        fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
-        fit_path = base / "fit.json"
-        fit.to_json(fit_path)
-        print(f"# fit written to {fit_path}; the untrimmed offset ({OFFSET_NOMINAL * 1e12:.1f} ps) and the trim "
-              f"table ({TRIM_STEP_NOMINAL * 1e12:.3f} ps a code) are nominal, not measured here")
-
+        pool = ThreadPoolExecutor(max_workers=a.jobs)
+        try:
+            fit, fit_path = block_runs(corner, base, pool, a.jobs)
+        finally:
+            # after a failed run, the runs still queued are dropped, not simulated
+            pool.shutdown(wait=True, cancel_futures=True)
         bw_window = row_window("loop_bandwidth", 1e6)
-        cases, starts, notes = calibration(fit_path, base / "logic", fit)
+        cases, starts, notes = calibration(fit_path, base / "logic", fit, a.jobs)
         for note in notes:
             print(f"# {note}")
         rows = model_rows(fit, cases)
