@@ -796,8 +796,8 @@ def block_runs(corner: str, base: Path, pool: Executor, jobs: int) -> tuple[Fit,
     band, v = lp20.band, lp20.vctrl
     f_op = pool.submit(operating_point, corner, base / "operating", loads, band, v)
     # The free run does not depend on where the kicks fall, only on how long it must run: it
-    # starts beside the operating point, long enough for the kicks of a period up to
-    # FREE_MARGIN above the table's, and is cut to the kicked run's length.
+    # starts beside the operating point, long enough for the kicks of a period up to FREE_MARGIN
+    # above the table's (kick_measure reads its frequency over the kicked run's span only).
     _, free_stop = kick_schedule(FREE_MARGIN / OP.line_frequency(fit0, band, v))
     f_free = pool.submit(kick_deck_run, corner, base / "kicks" / "free", loads, band, v, [], free_stop)
     op = f_op.result()
