@@ -504,6 +504,55 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
 ### Model bench: benches/model.py is not importable as `model`
 - The bench shares its name with the package model/, so `import model` finds the package. The loop
   bench loads it by path (importlib.util.spec_from_file_location), as `benches/loop.py` does.
+
+### Model bench: run time
+- What: the bench took 24-26 minutes a corner in the sign-off run beside the other benches, and
+  the sign-off runs it six more times for the two circuit faults, so the faults waited on it. At
+  tt it took 15.2 minutes with one ngspice process, alone until its kick run and beside other
+  runs from there.
+- Cause: every block run ran after the one before on one thread. At tt, from its run folders:
+  the band table 4.3 minutes (58 ns of the line at a 2 ps step), the kick run 6.4 (the kicked and
+  then the free run, 23 ns each at 1 ps, in one deck), the pump 1.2, the operating point 0.9, the
+  frozen points 0.6, the 33 cold starts 2.5, the rest 0.3. Most of these runs need nothing from
+  each other.
+- Fix: `--jobs` (default 2): every run is a job of a pool of two ngspice processes, started as
+  soon as what it needs is in. The band table is cut into two runs of consecutive points, each
+  from rest (at tt 32 and 31 ns instead of 58; no vctrl step grows). The free run is its own deck
+  of the same circuit and starts beside the operating point: it needs only an end time, sized for
+  a period 5% above the band table's, and f0 is read over the kicked run's span. The kicked run
+  (its spacing from the operating point's period, as before) runs beside the pump and the
+  regulator; the frozen points follow; the cold starts run two at a time. The time steps, the
+  settles, the windows and the kicks are as they were; nothing is simulated coarser or shorter.
+- What it moves: the band table's periods by up to 116 ppm (rms 36 ppm) at tt against the one-run
+  table; the first run's points, whose history is unchanged, moved by up to 64 ppm, which is
+  ngspice's own spread between two runs of different length. The free run as its own deck moved
+  the edges by at most 9 fs against the second run of one deck (same inputs). Through the lock
+  point (vctrl 0.02-0.04 mV apart) the ISF values move by up to 2% and the figures by less than
+  their tolerances (table below). At ss, N = 11, the logic's nominal cold start now picks gain 4
+  where it picked 3: its kv count sits on the code's boundary (slip -1 gave 4, +1 gives 3 in both
+  runs), and the cases already held both codes, so bw_mhz and peaking_db keep their values.
+- Tried and not kept: the operating point's middle point in a run of its own beside the two kv
+  points (so the kicks start 30 s sooner) moved the incremental resistance from 317.7 to 295.9 ohm
+  at tt: the kv points then follow a 10 mV step (the regulator's tail is larger 2.5 ns later) and
+  the current's windows are not whole periods, so the run stays one deck of three points. KLU: with
+  it ngspice's resource report gives 84% of the operating point deck's time to loading the
+  devices and 6% to factoring, and it runs no .noise, so it buys little here.
+- Runs (`python3 benches/model.py --corner <c>`; before: the bench at 7737577, one process;
+  after: --jobs 2; the machine's load average beside them in brackets, 8 cores):
+
+  | corner | bw_mhz before / after | peaking_db | jitter_ps | lock_us | wall min before / after |
+  |---|---|---|---|---|---|
+  | tt | 9.888-10.823 / 9.889-10.827 | 0.7986 / 0.7989 | 0.9200 / 0.9179 | 3.5300 / 3.5300 | 15.19 (0.3, then 6-10) / 10.28 (11) |
+  | ss | 9.273-10.098 / 9.274-10.103 | 0.8526 / 0.8530 | 0.9744 / 0.9737 | 3.5300 / 3.5300 | 16.38 (10) / 10.84 (12-14) |
+  | ff | 9.47-10.47 / 9.475-10.469 | 0.8388 / 0.8389 | 0.8495 / 0.8485 | 3.5300 / 3.5300 | not run alone / 8.95 (7-11) |
+
+  ff before is the last sign-off run's (24-26 minutes a corner there, beside the other benches).
+  The user CPU time of a run rose from 15.0 to 16.4-16.8 minutes (the second band run's start,
+  the free run's 5% margin, and the load).
+  The two circuit faults at tt, each applied to a copy (`patch -p1`) and run there with the new
+  bench: the half loop capacitor gives bw_mhz 23.78-26.67 MHz (above 25 at 7 of the 11 N) in 9.5
+  minutes, the short pump base cells 6.77-7.38 MHz (below 8 at every N) in 9.4 minutes.
+
 ## Interface changes: the line and the detector (second review)
 
 - **ring gains pre_p, pre_n** (stage 3's outputs) at the end of its ports, as planned. pre_p rises one

@@ -65,11 +65,16 @@ nominal (0 ps, 0.156 ps a code) for the logic's cold start.
 Model figures, schematic blocks, wire = 1, from `make model` (tt) and
 `python3 benches/model.py --corner ss` / `--corner ff`, one ngspice thread.
 
-| corner | bw_mhz, N = 10..20 (8-25) | N = 10 / 20 | beta over N and cases | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time |
+| corner | bw_mhz, N = 10..20 (8-25) | N = 10 / 20 | beta over N and cases | peaking_db (<= 1) | lock_us (<= 4) | jitter_ps, estimate (<= 4) | band fit error | wall time, one process |
 |---|---|---|---|---|---|---|---|---|
 | tt | 8.73-10.59 | 10.25 / 10.40 | 0.194-0.239 | 0.816 | 3.538 | 0.948 | 1.51% (0.60% at 2.1-6 GHz) | 11.7 min |
 | ss | 8.62-10.40 | 10.24 / 9.20 | 0.191-0.237 | 0.820 | 3.534 | 1.067 | 3.29% (1.80%) | 10.1 min |
 | ff | 9.97-10.54 | 10.50 / 10.17 | 0.219-0.230 | 0.769 | 3.530 | 0.868 | 0.70% (0.23%) | 11.4 min |
+
+The bench now runs its block runs two at a time (`--jobs 2`, the default): on the present design
+10.3, 10.8 and 9.0 minutes at tt, ss and ff beside other runs on a loaded 8-core machine, against
+15.2 (tt) and 16.4 (ss) minutes with the runs one after the other, and the same figures within
+0.3% (doc/design-notes.md, "Model bench: run time").
 
 bw_mhz is printed once for each N: of the cases the bench runs, the one nearest an end of the
 window. The cases are the logic's cold start around the fit with the kv count at the step level
@@ -84,6 +89,10 @@ count slips cover such a difference.
 With the loop capacitor at half its value (`tests/faults/loop_filter_half_capacitor.patch` applied
 to a copy, then `python3 benches/model.py --corner tt` there), C_lf reads 2.00 pF and bw_mhz
 24.6-27.4 MHz, outside 8-25 MHz at every N but 12, with peaking 1.60 dB (9.6 min).
+On the present design, with the bench's two processes: C_lf 2.00 pF, bw_mhz 23.78-26.67 MHz,
+above 25 MHz at N = 10, 12, 15, 16, 17, 18 and 20, peaking 1.567 dB (9.5 min). With the pump's
+base cells short (`tests/faults/pump_base_cells_short.patch`): Icp 26.4 uA at gain 2, bw_mhz
+6.77-7.38 MHz, below 8 MHz at every N (9.4 min).
 
 ## Jitter budget at 5 GHz (tt, estimate)
 
