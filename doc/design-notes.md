@@ -551,7 +551,8 @@ inverter later for a short latency, out after a tapered chain into 25 fF. vreg i
   the free run's 5% margin, and the load).
   The two circuit faults at tt, each applied to a copy (`patch -p1`) and run there with the new
   bench: the half loop capacitor gives bw_mhz 23.78-26.67 MHz (above 25 at 7 of the 11 N) in 9.5
-  minutes, the short pump base cells 6.77-7.38 MHz (below 8 at every N) in 9.4 minutes.
+  minutes (the bench at 7737577: 23.78-26.66 MHz at the same 7 N in 17.5 minutes, one process),
+  the short pump base cells 6.77-7.38 MHz (below 8 at every N) in 9.4 minutes.
 
 ## Interface changes: the line and the detector (second review)
 
