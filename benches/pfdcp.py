@@ -1,6 +1,14 @@
 #!/usr/bin/env python3
 """Detector-and-pump bench: pfd, pump, loop_filter, bias and the ring's mux stage over fixed
-mismatch seeds, at one corner."""
+mismatch seeds, at one corner.
+
+Each pass is one ngspice run of 0.8 ns cycles (about 11 s a cycle at ss: the 2 ps step limit sets
+most of its 470 time points). Seed 0 runs in three passes from one operating point: the pump null
+and the bb threshold with the single-bit trim codes (10 cycles), the windows (15) and the wide
+windows (15); each seed is one pass of 7 cycles from its own operating point. The passes run
+--jobs at a time (2 by default) and the seeds start once the first two passes are measured; no
+pass depends on another's timing, so the figures do not depend on the order or on --jobs.
+"""
 from __future__ import annotations
 
 import argparse
@@ -10,6 +18,7 @@ import re
 import sys
 import time
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,12 +46,22 @@ CYCLE = 0.80e-9
 T_WARM = 0.1e-9        # a first reference edge that charges the missing-edge detector
 T_FIRST = T_WARM + CYCLE
 PAUSE = 0.40e-9        # after each reference edge: decisions read, next cycle's stimulus set
-T_SAMPLE = 0.22e-9     # arbiter outputs read this long after the reference edge
+# The arbiters' outputs are read as fbdiv (at the pfd) rises through half the supply: the detector
+# holds its decisions until fbdiv clears it, some gates after that. A fixed time 0.22 ns after the
+# reference edge came before the late decision in wide mode (0.222 ns at tt and later the further
+# the line's edge lags, while the clear comes at 0.30 ns at tt and 0.32 ns at ss).
 FBDIV = (0.25e-9, 0.37e-9)   # the detector is cleared while fbdiv is high
 REF_HIGH = 0.33e-9
 LEAD = 1               # line periods before the slot-opening edge
 BASE = 100e-12         # the line's PWL sources run BASE early and are delayed by BASE + offset
-OFFSET_MAX = 80e-12
+# A target (the offset at the mux inputs) stays within TARGET_MAX, where the deck and cycle_edges
+# still find one line edge within half a line period of the reference edge. The drive offset is
+# the target less the latency difference (shift, -45 ps at ss, -26 ps at tt), so it runs from
+# DRIVE_MIN to DRIVE_MAX: at the pause where the deck changes the delay BASE + drive, the line's
+# and tc's sources are flat for any delay from 0 to 0.42 ns, so no source jumps.
+TARGET_MAX = 0.45 * T_LINE
+DRIVE_MIN = -80e-12
+DRIVE_MAX = 200e-12
 VCTRL = 0.44           # vctrl and vreg held at vc_preset, the middle of the lock window
 GAIN = 3               # pump gain code, as in the loop bench
 TRIM_BITS = 7
@@ -393,9 +412,12 @@ def control(steps: list[Step], vdd: float, preamble: list[str], shift: float,
             lines.append("delete all")
             if k < last:
                 lines.append(f"stop when time > {pause_time(k):.9e}")
-            lines += [f"let off = ({step.target}) - shift",
-                      f"if off > {OFFSET_MAX}", f"let off = {OFFSET_MAX}", "end",
-                      f"if off < {-OFFSET_MAX}", f"let off = {-OFFSET_MAX}", "end",
+            lines += [f"let off = ({step.target})",
+                      f"if off > {TARGET_MAX}", f"let off = {TARGET_MAX}", "end",
+                      f"if off < {-TARGET_MAX}", f"let off = {-TARGET_MAX}", "end",
+                      "let off = off - shift",
+                      f"if off > {DRIVE_MAX}", f"let off = {DRIVE_MAX}", "end",
+                      f"if off < {DRIVE_MIN}", f"let off = {DRIVE_MIN}", "end",
                       f"let o{k} = off", f"let tdv = {BASE} + off",
                       "alter @vdrv_n[td] = $&tdv", "alter @vdrv_p[td] = $&tdv",
                       "alter @vtc[td] = $&tdv"]
@@ -411,9 +433,11 @@ def control(steps: list[Step], vdd: float, preamble: list[str], shift: float,
                           f"let lb{b} = nb{b}"]
             lines.append("resume")
         t0 = pause_time(k - 1) if k > 0 else pause_time(-1)
-        lines += [f"meas tran bb{k} find v(bb) at={tr + T_SAMPLE:.9e}",
-                  f"meas tran early{k} find v(early) at={tr + T_SAMPLE:.9e}",
-                  f"meas tran late{k} find v(late) at={tr + T_SAMPLE:.9e}",
+        lines += [f"meas tran ts{k} when v(fbdiv)={vdd / 2} rise=1 from={tr:.9e} "
+                  f"to={tr + CYCLE / 2:.9e}", f"let ts = ts{k}",
+                  f"meas tran bb{k} find v(bb) at=$&ts",
+                  f"meas tran early{k} find v(early) at=$&ts",
+                  f"meas tran late{k} find v(late) at=$&ts",
                   f"meas tran q{k} integ i(vhold) from={t0:.9e} to={pause_time(k):.9e}",
                   # the offset at the mux inputs, and with it the latency difference
                   "let dref = v(ref_p) - v(ref_n)", "let dfb = v(fb_p) - v(fb_n)",
@@ -442,7 +466,8 @@ def instance(name: str, sub: str, ports: list[str], nets: dict[str, str]) -> str
 
 
 SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(bb)", "v(early)", "v(late)",
-         "v(sel_p)", "v(up)", "v(dn)", "i(vhold)"] + [f"v(trim{b})" for b in range(TRIM_BITS)]
+         "v(fbdiv)", "v(sel_p)", "v(up)", "v(dn)", "i(vhold)"] + [
+             f"v(trim{b})" for b in range(TRIM_BITS)]
 
 
 def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: Timing,
@@ -559,8 +584,9 @@ def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
 # programs
 
 SLOPE_GUESS = 40e-6    # C/s: the pump's charge per cycle against the offset (Icp about 41 uA)
-BISECT = {"bb": (-12e-12, 12e-12), "early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
-BISECT_WIDE = {"early": (-75e-12, -15e-12), "late": (15e-12, 75e-12)}
+BISECT = {"bb": (-12e-12, 12e-12)}
+WINDOWS = {"early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
+WINDOWS_WIDE = {"early": (-75e-12, -15e-12), "late": (15e-12, 75e-12)}
 # single-bit codes: the trim's code-to-delay table is their sum (the bank's bits are separate)
 TABLE_CODES = [1, 2, 4, 8, 16, 32, -64]
 
@@ -580,20 +606,33 @@ def newton_lines(k: int, name: str) -> list[str]:
             "if dx < -15e-12", "let dx = -15e-12", "end", f"let {name} = d{k} - dx"]
 
 
-def nominal_program(n_bisect: int, early_late: bool,
-                    windows_only: bool = False) -> tuple[list[Step], list[str]]:
+def nominal_program(n_bisect: int) -> tuple[list[Step], list[str]]:
     """Seed 0: the pump null at code 0 (three cycles, each aimed by the charge of the one
-    before), then the arbiters' thresholds by bisection, with the single-bit trim codes riding on
-    those cycles."""
-    pre = [f"let slope = {SLOPE_GUESS}"]
-    for name, (lo, hi) in {**BISECT, **(BISECT_WIDE if windows_only else {})}.items():
-        pre += [f"let lo_{name} = {lo}", f"let hi_{name} = {hi}"]
+    before), then the bb threshold by bisection, with the single-bit trim codes riding on those
+    cycles (near the null, where their charges place their nulls)."""
+    lo, hi = BISECT["bb"]
+    pre = [f"let slope = {SLOPE_GUESS}", f"let lo_bb = {lo}", f"let hi_bb = {hi}"]
     steps = [Step("0", "0", newton_lines(0, "n1")),
              Step("n1", "0", newton_lines(1, "n2")),
              Step("n2", "0")]
-    names = ([] if windows_only else ["bb"]) + (["early", "late"] if early_late else [])
     codes = list(TABLE_CODES)
-    for name in names:
+    for _ in range(n_bisect):
+        k = len(steps)
+        code = str(codes.pop(0)) if codes else "0"
+        steps.append(Step("0.5 * (lo_bb + hi_bb)", code, bisect_lines("bb", k)))
+    return steps, pre
+
+
+def window_program(brackets: dict[str, tuple[float, float]], n_bisect: int,
+                   codes: list[int] | None = None) -> tuple[list[Step], list[str]]:
+    """Seed 0: a settling cycle, then each window's threshold by bisection from its bracket, with
+    the given trim codes riding on the first cycles."""
+    pre = [f"let slope = {SLOPE_GUESS}"]
+    for name, (lo, hi) in brackets.items():
+        pre += [f"let lo_{name} = {lo}", f"let hi_{name} = {hi}"]
+    steps = [Step("0", "0")]
+    codes = list(codes or [])
+    for name in brackets:
         for _ in range(n_bisect):
             k = len(steps)
             code = str(codes.pop(0)) if codes else "0"
@@ -654,6 +693,19 @@ def logged_cycles(rundir: Path, n: int) -> np.ndarray:
     return np.array([out[k] for k in range(n)])
 
 
+def sample_times(t: np.ndarray, fbdiv: np.ndarray, starts: np.ndarray, vdd: float) -> np.ndarray:
+    """Where the deck reads each cycle's decisions: fbdiv's first rise through half the supply
+    within half a cycle of the cycle's reference edge."""
+    rises = E.crossings(t, fbdiv, vdd / 2, "rise", 0.1 * vdd)
+    out = []
+    for k, s in enumerate(starts):
+        sel = rises[(rises >= s) & (rises < s + CYCLE / 2)]
+        if sel.size == 0:
+            raise MeasureError(f"fbdiv does not rise in cycle {k}")
+        out.append(float(sel[0]))
+    return np.array(out)
+
+
 def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: float,
             leak: float) -> PassData:
     t = d["time"]
@@ -661,7 +713,7 @@ def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: f
     p, m = bench.mux_out
     edges = P.cycle_edges(t, d["v(ref_p)"], d["v(ref_n)"], d["v(fb_p)"], d["v(fb_n)"],
                           d[f"v(xring.{m})"], d[f"v(xring.{p})"], starts, T_LINE, 0.05 * VCTRL)
-    samples = starts + T_SAMPLE
+    samples = sample_times(t, d["v(fbdiv)"], starts, vdd)
     code_bits = [P.decisions(t, d[f"v(trim{b})"], starts, vdd) for b in range(TRIM_BITS)]
     u = sum(bit << b for b, bit in enumerate(code_bits))
     code = np.where(u >= 64, u - 128, u)
@@ -697,8 +749,6 @@ class NominalResult:
     slope: float
     weights: np.ndarray | None   # trim delay of each code bit (s), from the single-bit codes
     null_scale: float            # the pump null's shift over the trim delay's
-    early: tuple[float, float] | None
-    late: tuple[float, float] | None
     bracket: float = 6e-12
 
     @property
@@ -717,9 +767,11 @@ class NominalResult:
 
 def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float]:
     """Null and slope at code 0 from the code-0 cycles. The slope is a straight line's through
-    those within 15 ps of the null (or the given slope where they span less than 1 ps); the null
-    is interpolated between the nearest cycles on either side where they bracket it, else taken
-    from the nearest one along the slope."""
+    those within 15 ps of the null (or the given slope where they span less than 1 ps, or where
+    the line's slope is not within a factor of two of the given one, the deck's own rule for its
+    Newton step: two cycles 1.5 ps apart, one of them the first, whose edges are up to 1.5 ps off,
+    gave -1.7 uA at tt); the null is interpolated between the nearest cycles on either side where
+    they bracket it, else taken from the nearest one along the slope."""
     idx = np.flatnonzero(p.code == 0)
     if idx.size == 0:
         raise MeasureError("no cycle at code 0")
@@ -728,7 +780,12 @@ def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float
     guess = x[near] - q[near] / (slope or SLOPE_GUESS)
     keep = np.abs(x - guess) < 15e-12
     if keep.sum() >= 2 and np.ptp(x[keep]) > 1e-12:
-        _, slope = P.null_offset(x[keep], q[keep])
+        if slope is None:
+            _, slope = P.null_offset(x[keep], q[keep])
+        else:
+            fit = float(np.polyfit(x[keep], q[keep], 1)[0])
+            if 0.5 * slope < fit < 2 * slope:
+                slope = fit
     elif slope is None:
         raise MeasureError("the code-0 cycles give no slope")
     below, above = np.flatnonzero(q < 0), np.flatnonzero(q >= 0)
@@ -772,11 +829,57 @@ def nominal_result(p: PassData) -> NominalResult:
             c = int(p.code[k])
             scale = float((p.edges.offset[k] - p.charge[k] / slope - null0) /
                           float(np.dot(bits(c), weights)))
-    early = late = None
-    if p.early[1:].any():
-        early = P.threshold(x, p.early[1:], rising=False)
-        late = P.threshold(x, p.late[1:], rising=True)
-    return NominalResult(shift, 0.5 * (lo + hi), null0, slope, weights, scale, early, late)
+    return NominalResult(shift, 0.5 * (lo + hi), null0, slope, weights, scale)
+
+
+def joined(a: PassData, b: PassData) -> PassData:
+    """Pass a followed by the cycles of pass b after its settling cycle, as one pass (two runs of
+    the same circuit from the same operating point)."""
+    cat = lambda u, v: np.concatenate([u, v[1:]])  # noqa: E731
+    edges = P.CycleEdges(*(cat(getattr(a.edges, f), getattr(b.edges, f))
+                           for f in ("ref", "fb", "natural", "ref_out", "natural_out")))
+    delay = None
+    if a.trim_delay is not None and b.trim_delay is not None:
+        delay = cat(a.trim_delay, b.trim_delay)
+    return PassData(edges, cat(a.drive, b.drive), cat(a.code, b.code), cat(a.bb, b.bb),
+                    cat(a.early, b.early), cat(a.late, b.late), cat(a.charge, b.charge), a.leak,
+                    delay, a.fault or b.fault)
+
+
+# Where a window's bisection sees one decision only, its threshold lies beyond the bracket: the
+# bracket moves that way by its width (from the last offset measured), at most this many times
+# and never past TARGET_MAX, each time in a pass of its own.
+WIDEN_MAX = 2
+
+
+def window_decisions(passes: list[PassData], name: str) -> tuple[np.ndarray, np.ndarray]:
+    """Offsets and decisions of a window's arbiter over the passes, settling cycles left out."""
+    x = np.concatenate([p.edges.offset[1:] for p in passes])
+    dec = np.concatenate([getattr(p, name)[1:] for p in passes])
+    return x, dec
+
+
+def widened(x: np.ndarray, dec: np.ndarray, name: str,
+            bracket: tuple[float, float]) -> tuple[float, float] | None:
+    """The next bracket where every decision is the same, else None. late is 1 above its
+    threshold, early below it."""
+    one = dec == (0 if name == "early" else 1)   # the decision that lies above the threshold
+    if one.any() and not one.all():
+        return None
+    width = bracket[1] - bracket[0]
+    if one.all():                                # the threshold lies below every offset run
+        hi = float(x.min())
+        lo = max(hi - width, -TARGET_MAX)
+        if hi - lo < 0.1 * width:
+            raise MeasureError(f"{name}: every decision is the same from {hi * 1e12:.1f} ps up, "
+                               f"and the bench can run no offset below {-TARGET_MAX * 1e12:.0f} ps")
+    else:
+        lo = float(x.max())
+        hi = min(lo + width, TARGET_MAX)
+        if hi - lo < 0.1 * width:
+            raise MeasureError(f"{name}: every decision is the same up to {lo * 1e12:.1f} ps, "
+                               f"and the bench can run no offset above {TARGET_MAX * 1e12:.0f} ps")
+    return lo, hi
 
 
 @dataclass
@@ -876,30 +979,96 @@ def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, r
     raise spice.SpiceError(f"seed {seed}: no operating point in quarter steps of mismatch: {last}")
 
 
-def run_seed(corner: str, seed: int, avt: float, base: Path, steps: list[Step], pre: list[str],
-             band: int, vdd: float, nodeset: dict[str, float] | None, wide: int = 0,
-             name: str | None = None, only: str | None = None,
-             shift: float = 0.0) -> tuple[Bench, PassData, dict[str, float]]:
-    """Build, run and measure one pass; returns the pass's operating point too."""
-    bench = make_bench(corner, seed, avt, only)
-    rundir = base / (name or f"seed{seed:02d}")
+def simulate(bench: Bench, rundir: Path, steps: list[Step], pre: list[str], band: int,
+             vdd: float, op: dict[str, float], leak: float, wide: int = 0,
+             shift: float = 0.0) -> PassData:
+    """Run and measure one pass from the given operating point.
+
+    The transient starts from that operating point as it is (uic): its own operating point,
+    found again from the same start, failed at ff (nan) where the plain one had converged.
+    The devices' internal nodes start at 0 and settle within the first cycle, which no
+    threshold uses."""
     netlist = write_netlist(bench, rundir)
-    if nodeset is None:
-        # from rest at 25 C, then from there at the corner's temperature: at ff, -40 C, every
-        # stepping of ngspice's fails from rest (the node voltages turn to nan)
-        op, leak = operating_point(bench, rundir / "op_25c", netlist, band, temp=25)
-        if spice.corner_values(corner)["temp"] != 25:
-            op, leak = operating_point(bench, rundir / "op", netlist, band, nodeset=op)
-    else:
-        op, leak = seed_operating_point(corner, seed, avt, only, rundir, band, nodeset)
-    # The transient starts from that operating point as it is (uic): its own operating point,
-    # found again from the same start, failed at ff (nan) where the plain one had converged.
-    # The devices' internal nodes start at 0 and settle within the first cycle, which no
-    # threshold uses.
     text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, preamble=pre,
                 shift=shift, ic=op)
     d = run_pass(text, rundir, len(steps))
-    return bench, analyse(d, rundir, bench, len(steps), vdd, leak), op
+    return analyse(d, rundir, bench, len(steps), vdd, leak)
+
+
+def nominal_operating_point(corner: str, bench: Bench, rundir: Path,
+                            band: int) -> tuple[dict[str, float], float]:
+    """From rest at 25 C, then from there at the corner's temperature: at ff, -40 C, every
+    stepping of ngspice's fails from rest (the node voltages turn to nan)."""
+    netlist = write_netlist(bench, rundir)
+    op, leak = operating_point(bench, rundir / "op_25c", netlist, band, temp=25)
+    if spice.corner_values(corner)["temp"] != 25:
+        op, leak = operating_point(bench, rundir / "op", netlist, band, nodeset=op)
+    return op, leak
+
+
+def window_job(bench: Bench, base: Path, name: str, brackets: dict[str, tuple[float, float]],
+               codes: list[int], n_bisect: int, band: int, vdd: float, op: dict[str, float],
+               leak: float, wide: int) -> tuple[PassData, dict[str, tuple[float, float]],
+                                                dict[str, str], list[str]]:
+    """The windows' thresholds at seed 0: one pass bisects every bracket; a bracket that holds
+    no threshold (every decision the same) moves by its width and is bisected again, the moved
+    brackets together in a pass of their own (WIDEN_MAX passes at most). Returns the first pass,
+    the thresholds' brackets, why a window has none, and a note for each move."""
+    steps, pre = window_program(brackets, n_bisect, codes)
+    first = simulate(bench, base / name, steps, pre, band, vdd, op, leak, wide=wide)
+    shift = float(np.median(first.edges.offset - first.drive))
+    passes = {w: [first] for w in brackets}
+    current = dict(brackets)
+    found: dict[str, tuple[float, float]] = {}
+    missing: dict[str, str] = {}
+    notes: list[str] = []
+    for n in range(WIDEN_MAX + 1):
+        moves = {}
+        for w in brackets:
+            if w in found or w in missing:
+                continue
+            x, dec = window_decisions(passes[w], w)
+            try:
+                nxt = widened(x, dec, w, current[w])
+            except MeasureError as exc:
+                missing[w] = str(exc)
+                continue
+            if nxt is None:
+                found[w] = P.threshold(x, dec, rising=w != "early")
+            elif n == WIDEN_MAX:
+                missing[w] = (f"every {w} decision is the same after {WIDEN_MAX} moves of its "
+                              f"bracket, the last to {current[w][0] * 1e12:.1f} ... "
+                              f"{current[w][1] * 1e12:.1f} ps")
+            else:
+                moves[w] = nxt
+                notes.append(f"# {name}: no {w} threshold within {current[w][0] * 1e12:.1f} ... "
+                             f"{current[w][1] * 1e12:.1f} ps; bisected again within "
+                             f"{nxt[0] * 1e12:.1f} ... {nxt[1] * 1e12:.1f} ps")
+        if not moves:
+            break
+        current.update(moves)
+        steps, pre = window_program(moves, n_bisect)
+        more = simulate(bench, base / f"{name}_{n + 1}", steps, pre, band, vdd, op, leak,
+                        wide=wide, shift=shift)
+        for w in moves:
+            passes[w].append(more)
+    return first, found, missing, notes
+
+
+def seed_job(corner: str, seed: int, avt: float, base: Path, nom: "NominalResult", n_bisect: int,
+             band: int, vdd: float, op0: dict[str, float],
+             only: str | None) -> SeedResult | spice.SpiceError | MeasureError:
+    """One seed's pass, from its own operating point; a failure is returned, not raised."""
+    try:
+        bench = make_bench(corner, seed, avt, only)
+        rundir = base / f"seed{seed:02d}"
+        write_netlist(bench, rundir)
+        op, leak = seed_operating_point(corner, seed, avt, only, rundir, band, op0)
+        steps, pre = seed_program(nom, n_bisect)
+        p = simulate(bench, rundir, steps, pre, band, vdd, op, leak, shift=nom.shift)
+        return seed_result(seed, p, nom)
+    except (spice.SpiceError, MeasureError) as exc:
+        return exc
 
 
 def main() -> int:
@@ -907,12 +1076,17 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seeds", type=int, default=SEEDS)
     ap.add_argument("--bisect", type=int, default=5, help="bisection cycles a seed")
+    ap.add_argument("--jobs", type=int, default=2,
+                    help="ngspice runs at a time (the passes are independent; the figures do not "
+                         "depend on this)")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--only", default=None,
                     help="mismatch only on devices whose subckt/name matches this pattern "
                          "(to find which devices set a figure)")
     ap.add_argument("--seed-list", default=None, help="comma-separated seeds instead of 1..--seeds")
     a = ap.parse_args()
+    if a.jobs < 1:
+        ap.error("--jobs must be at least 1")
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner, vdd, avt = cv["corner"], cv["vdd"], cv["avt"]
@@ -920,25 +1094,47 @@ def main() -> int:
         print(f"no band code for corner {corner}", file=sys.stderr)
         return 1
     band = BAND[corner]
-    base = Path(a.rundir) if a.rundir else spice.rundir_for("pfdcp")
+    base = Path(a.rundir).resolve() if a.rundir else spice.rundir_for("pfdcp")
     base.mkdir(parents=True, exist_ok=True)
     ps = 1e12
+    seeds = [int(x) for x in a.seed_list.split(",")] if a.seed_list else list(range(1, a.seeds + 1))
     print(f"# pfdcp bench, corner {corner}: transistors (schematic, pre-layout), band {band}, "
-          f"vctrl and vreg {VCTRL} V, gain code {GAIN}, {a.seeds} mismatch seeds "
-          f"(avt {avt * 1e3:.1f} mV), run folder {base}")
+          f"vctrl and vreg {VCTRL} V, gain code {GAIN}, {len(seeds)} mismatch seeds "
+          f"(avt {avt * 1e3:.1f} mV), {a.jobs} ngspice runs at a time, run folder {base}")
+    sys.stdout.flush()
+    # Seed 0 runs in three passes from one operating point: the pump null and the bb threshold
+    # (with the single-bit trim codes), the windows, the wide windows. The seeds start once the
+    # first two are measured; every pass and seed is independent of the others' timing.
+    pool = ThreadPoolExecutor(max_workers=a.jobs)
     try:
-        steps, pre = nominal_program(7, True)
-        bench0, p0, op0 = run_seed(corner, 0, avt, base, steps, pre, band, vdd, None, name="nominal")
-        nom = nominal_result(p0)
-        wide_nom = None
+        bench0 = make_bench(corner, 0, avt)
+        op0, leak0 = nominal_operating_point(corner, bench0, base / "nominal", band)
+        steps, pre = nominal_program(7)
+        f_null = pool.submit(simulate, bench0, base / "nominal", steps, pre, band, vdd, op0,
+                             leak0)
+        f_win = pool.submit(window_job, bench0, base, "nominal_windows", WINDOWS, [], 7, band,
+                            vdd, op0, leak0, 0)
+        f_wide = None
         if "wide" in bench0.pfd_ports:
-            steps, pre = nominal_program(7, True, windows_only=True)
-            _, pw, _ = run_seed(corner, 0, avt, base, steps, pre, band, vdd, op0, wide=1,
-                                name="nominal_wide", shift=nom.shift)
-            wide_nom = nominal_result(pw)
+            f_wide = pool.submit(window_job, bench0, base, "nominal_wide", WINDOWS_WIDE,
+                                 TABLE_CODES, 7, band, vdd, op0, leak0, 1)
+        p_win, windows, missing, notes = f_win.result()
+        # the null fit, the code-0 trim delay and the shift take the windows' code-0 cycles too
+        p0 = joined(f_null.result(), p_win)
+        nom = nominal_result(p0)
+        futures = [pool.submit(seed_job, corner, seed, avt, base, nom, a.bisect, band, vdd, op0,
+                               a.only) for seed in seeds]
+        wide = None
+        if f_wide is not None:
+            _, wide, wide_missing, wide_notes = f_wide.result()
+            notes += wide_notes
+            missing.update({f"{w}_wide": why for w, why in wide_missing.items()})
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# nominal run failed: {exc}")
+        pool.shutdown(wait=False, cancel_futures=True)
         return 1
+    for line in notes:
+        print(line)
     print(f"# nominal (no mismatch): bb threshold {nom.thr * ps:+.2f} ps, pump null at code 0 "
           f"{nom.null0 * ps:+.2f} ps, pump slope {nom.slope * 1e6:.1f} uA, mux branches "
           f"{float(np.mean(p0.edges.branch[1:])) * ps:+.2f} ps")
@@ -955,35 +1151,32 @@ def main() -> int:
     if math.isfinite(nom.null0):
         print(f"nominal_spe_untrim_ps = {(branch0 - nom.null0) * ps:.3f}")
     print(f"trim_step_mean_ps = {nom.step * ps:.3f}")
-    for tag, n in (("", nom), ("_wide", wide_nom)):
-        if n is None or n.early is None:
-            continue
-        print(f"window_early{tag}_ps = {-0.5 * (n.early[0] + n.early[1]) * ps:.3f}")
-        print(f"window_late{tag}_ps = {0.5 * (n.late[0] + n.late[1]) * ps:.3f}")
+    for tag, win in (("", windows), ("_wide", wide)):
+        for w, sign in (("early", -1), ("late", 1)):
+            if win is not None and w in win:
+                print(f"window_{w}{tag}_ps = {sign * 0.5 * (win[w][0] + win[w][1]) * ps:.3f}")
+    for w, why in missing.items():
+        # beyond the offsets that the bench can run: no figure, and the reason
+        print(f"# window_{w}_ps not measured: {why}")
     sys.stdout.flush()
     results: list[SeedResult] = []
     failed: list[int] = []
     sim_failed: list[int] = []
-    seeds = [int(x) for x in a.seed_list.split(",")] if a.seed_list else range(1, a.seeds + 1)
     if a.only:
         print(f"# mismatch only on devices matching {a.only!r}: an attribution run, not the row")
-    for seed in seeds:
-        steps, pre = seed_program(nom, a.bisect)
-        try:
-            _, p, _ = run_seed(corner, seed, avt, base, steps, pre, band, vdd, op0, only=a.only,
-                               shift=nom.shift)
-            r = seed_result(seed, p, nom)
-        except spice.SpiceError as exc:
-            print(f"# seed {seed:2d}: SIMULATION FAILED: {exc}")
+    for seed, fut in zip(seeds, futures):
+        r = fut.result()
+        if isinstance(r, spice.SpiceError):
+            print(f"# seed {seed:2d}: SIMULATION FAILED: {r}")
             sim_failed.append(seed)
-            continue
-        except MeasureError as exc:
-            print(f"# seed {seed:2d}: not measured: {exc}")
+        elif isinstance(r, MeasureError):
+            print(f"# seed {seed:2d}: not measured: {r}")
             failed.append(seed)
-            continue
-        results.append(r)
-        print(seed_line(r))
+        else:
+            results.append(r)
+            print(seed_line(r))
         sys.stdout.flush()
+    pool.shutdown()
     if failed or sim_failed or not results:
         print(f"# seeds not simulated: {sim_failed}, not measured: {failed}; no figure is given")
         print(f"wall_min = {(time.time() - wall0) / 60:.2f}")

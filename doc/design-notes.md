@@ -1237,6 +1237,26 @@ pump's pins for zero charge) and the pfd's part (the rest).
 - Runs: `make test` (pfdcp at tt, ss, ff); `python3 benches/pfdcp.py --corner tt --seeds 0` with
   the pfd of each version.
 
+### pfdcp bench: the late window in wide mode read before it was decided (the stop at tt)
+- What: at tt the nominal run stopped ("every decision is the same: the threshold is not
+  bracketed"): the wide-window pass read no late decision from +45 ps on. At ss the same pass read
+  no early decision down to -74.5 ps and the bench printed no wide window figures, without a word.
+- Cause: two limits of the bench, not of the circuit. (1) The drive offset was clamped at 80 ps,
+  and the drive is the target less the latency difference (-26 ps at tt, -45 ps at ss), so no
+  cycle ran beyond +54.3 ps at tt (+35.8 ps at ss): the six late cycles after +45 ps all ran at
+  +54.3 ps. (2) The decisions were read 0.22 ns after the reference edge, and in wide mode the late
+  arbiter decides 0.220-0.222 ns after it at tt (0.235 ns with the line 90 ps late); the detector
+  holds the decision until fbdiv clears it at 0.30 ns (0.32 ns at ss). At ss the narrow late
+  decision came at 0.215-0.217 ns, 3 ps before the read.
+- Fix: targets (the offset at the mux inputs) are clamped at +-90 ps and drives at -80 ... +200 ps
+  (at the pause the line's and tc's sources are flat for any delay up to 0.42 ns); the decisions
+  are read as fbdiv rises through half the supply; a window bracket whose decisions are all the
+  same moves by its width (from the last offset run) and is bisected again in a pass of its own, at
+  most twice and never past +-90 ps; a window beyond that is printed as not measured, with why.
+- Runs: `python3 benches/pfdcp.py --corner tt --seed-list 1` before (stop; the wide pass's late
+  cycles at 54.34 ps) and after (window_late_wide_ps 64.993, early 65.598; the narrow windows and
+  the nominal figures as before within the bisection's 0.4 ps).
+
 ### Supply bench: the sign-off run timed it out
 - What: in the sign-off run the supply bench had not finished any corner after its 25 minutes
   (about 30 minutes alone since it finds its own band and reads six-cycle windows, 40 beside the
