@@ -796,14 +796,17 @@ def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float
     return float(x[near] - q[near] / slope), float(slope)
 
 
-def nominal_result(p: PassData) -> NominalResult:
+def nominal_result(p: PassData, p_null: PassData | None = None) -> NominalResult:
     """The first cycle settles the bench (its edges differ from the later cycles' by up to a few
-    ps at the arbiters), so thresholds leave it out."""
+    ps at the arbiters), so thresholds leave it out. The pump null and slope come from p_null
+    (default p): the pass whose code-0 cycles aim at the null. (Window cycles at code 0 that
+    happen to lie within 15 ps of it would decide whether a slope is fitted at all: at ss one at
+    -28.8 ps gives 50.9 uA, one at -30.4 ps none.)"""
     shift = float(np.median(p.edges.offset - p.drive))
     try:
         if p.fault:
             raise MeasureError(f"detector fault without mismatch: {p.fault}")
-        null0, slope = null_at_code0(p)
+        null0, slope = null_at_code0(p if p_null is None else p_null)
     except MeasureError as exc:
         # the seeds' searches then start from the threshold; their nulls are judged on their own
         print(f"# nominal pump null not measured: {exc}")
@@ -1119,9 +1122,10 @@ def main() -> int:
             f_wide = pool.submit(window_job, bench0, base, "nominal_wide", WINDOWS_WIDE,
                                  TABLE_CODES, 7, band, vdd, op0, leak0, 1)
         p_win, windows, missing, notes = f_win.result()
-        # the null fit, the code-0 trim delay and the shift take the windows' code-0 cycles too
-        p0 = joined(f_null.result(), p_win)
-        nom = nominal_result(p0)
+        # the code-0 trim delay, the shift and the mux branches take the windows' cycles too
+        p_null = f_null.result()
+        p0 = joined(p_null, p_win)
+        nom = nominal_result(p0, p_null)
         futures = [pool.submit(seed_job, corner, seed, avt, base, nom, a.bisect, band, vdd, op0,
                                a.only) for seed in seeds]
         wide = None

@@ -1253,9 +1253,50 @@ pump's pins for zero charge) and the pfd's part (the rest).
   are read as fbdiv rises through half the supply; a window bracket whose decisions are all the
   same moves by its width (from the last offset run) and is bisected again in a pass of its own, at
   most twice and never past +-90 ps; a window beyond that is printed as not measured, with why.
+- Also seen: at ss the narrow late decisions were read on their rising edge too (0.33-0.38 V of
+  0.665 V at 0.22 ns in the last four late cycles), so window_late_ps there moves from 35.250 to
+  34.718 ps; at ss the wide windows lie beyond +-90 ps (no early decision down to -89.8 ps, no late
+  up to +89.9 ps) and are printed as not measured. nominal_branch_ps averages every nominal cycle,
+  the late window's included, where the branch is 12-17 ps (at +30 ... +36 ps, ss) against -0.6 ...
+  +0.2 ps near the null and the threshold; with the late cycles moved it reads 4.985 in place of
+  4.700 ps at ss. It would better be taken from the null and bb cycles alone (-0.46 ps at ss).
 - Runs: `python3 benches/pfdcp.py --corner tt --seed-list 1` before (stop; the wide pass's late
   cycles at 54.34 ps) and after (window_late_wide_ps 64.993, early 65.598; the narrow windows and
-  the nominal figures as before within the bisection's 0.4 ps).
+  the nominal figures as before within the bisection's 0.4 ps); `--corner ss` before and after.
+
+### pfdcp bench: a seed's pump slope from two cycles 1.5 ps apart
+- What: at tt seed 1 was counted as a detector fault ("the charge does not rise with the offset
+  (slope -1.731e-06)"), so the corner would give no static phase error.
+- Cause: its two code-0 cycles landed 1.5 ps apart (-14.37 and -15.86 ps, 0.079 and 0.077 fC),
+  one of them the first cycle, whose edges are up to 1.5 ps off; the straight line through them
+  was taken for the pump's slope.
+- Fix: a fitted slope is used only within a factor of two of the nominal one (the deck's own rule
+  for its Newton step), else the nominal slope: seed 1 then reads a null of -16.22 ps. No ss seed
+  changes (their fitted slopes are 36.7 and 45.6 uA, the others have none).
+- Run: `python3 benches/pfdcp.py --corner tt --seed-list 1`, analysed again.
+
+### pfdcp bench run time
+- What: 55 minutes at ss and about as long at ff in the sign-off run, beside the other benches
+  (38.8 minutes here for the nominal passes and 18 seeds, one run at a time, the machine's load
+  near 10): seed 0 in two serial passes of 24 and 17 cycles, then 20 seeds of 7 cycles, one
+  ngspice run at a time.
+- Why: every 0.8 ns cycle costs 11-14 s at ss (470 time points, 77% of them at the 2 ps step
+  limit), so the time is the count of cycles run one after the other. The wide pass repeated the
+  pump null's three cycles and found the operating point again.
+- Changed: seed 0 runs in three passes from one operating point: the pump null and the bb
+  threshold with the single-bit trim codes (10 cycles), the windows (15), the wide windows (15,
+  one settling cycle in place of three null cycles); the passes and the seeds run two at a time
+  (--jobs), the seeds once the first two passes are measured. The nominal figures take the same
+  cycles as before (the pump null from the cycles aimed at it). Not changed: the step limit. With
+  4 ps a seed pass took 51 s instead of 81 s, but its charges moved by up to 0.03 fC (0.7 ps of
+  pump null) against 0.002 fC between 2 ps and 1 ps, so 2 ps stays.
+- Result at ss: 23.7 minutes with two runs at a time, the machine's load 11-12 (195 cycles, 45
+  minutes of ngspice: the wide windows' second pass, 15 cycles, finds nothing within +-90 ps);
+  about 19 minutes at the 11.5 s a cycle of a quieter machine. Every row figure and every seed's
+  line within 0.03 ps of the run before; the nominal figures as in the notes above. The 12-minute
+  aim is not met: the 140 seed cycles alone take 13-16 minutes two at a time.
+- Runs: `python3 benches/pfdcp.py --corner ss` before (18 seeds, 38.8 minutes) and after (23.7);
+  `--corner tt` after.
 
 ### Supply bench: the sign-off run timed it out
 - What: in the sign-off run the supply bench had not finished any corner after its 25 minutes
