@@ -1295,8 +1295,11 @@ pump's pins for zero charge) and the pfd's part (the rest).
   about 19 minutes at the 11.5 s a cycle of a quieter machine. Every row figure and every seed's
   line within 0.03 ps of the run before; the nominal figures as in the notes above. The 12-minute
   aim is not met: the 140 seed cycles alone take 13-16 minutes two at a time.
+- Result at tt: 25.2 minutes with two runs at a time, the load 7-8 (180 cycles, 45 minutes of
+  ngspice); before, the nominal run stopped after about 9 minutes. spe_trim_ps 104.495,
+  spe_untrim_ps 123.291, thr_spread_ps 4.524, no failed seed, 17 seeds at the trim's end code.
 - Runs: `python3 benches/pfdcp.py --corner ss` before (18 seeds, 38.8 minutes) and after (23.7);
-  `--corner tt` after.
+  `--corner tt` before and after.
 
 ### Supply bench: the sign-off run timed it out
 - What: in the sign-off run the supply bench had not finished any corner after its 25 minutes
