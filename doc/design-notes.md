@@ -1470,8 +1470,14 @@ pump's pins for zero charge) and the pfd's part (the rest).
   collapsed at 5.7 ns (trap), 9.8 ns (rshunt = 1e12; gmin = 1e-10), 4.1 ns (gear), at the initial
   point (itl4 = 40), also with xmu = 0.45; at 2.5 ps with xmu = 0.45 it passed with 4931 points
   against 6146 at 2 ps, net charge +0.463 fC at 437.06 mV where the 2 ps runs give +0.463 fC,
-  detector error within 0.2 ps. `python3 benches/loop.py --corner ff` with these changes at 2 ps:
-  FF_RESULT
+  detector error within 0.2 ps. `python3 benches/loop.py --corner ff` at 2 ps, before the bb
+  offset and the 2.5 ps step: band 11 in one round, the trim-0 lock 437.543 mV in one held round,
+  then trim +51 (bb turned between +0.73 and +1.75 ps of detector error) and the lock vctrl
+  437.089 mV in four more; its transistor run was stopped after 13 minutes for the sign-off run
+  (the ff figures are that run's). `python3 benches/loop.py --corner tt`: band 6 in one round,
+  the trim-0 lock 433.529 mV (as before) in one held round, the end code +63 in the next
+  (bb turned between +1.59 and +2.22 ps), lock vctrl 432.874 mV (432.870 before): two rounds
+  where five ran before.
 
 ### Sign-off: the band-bank fault took most of CI's time
 - What: the sign-off run's faults reran the band bench at every corner and temperature for the
