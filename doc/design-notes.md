@@ -1298,8 +1298,13 @@ pump's pins for zero charge) and the pfd's part (the rest).
 - Result at tt: 25.2 minutes with two runs at a time, the load 7-8 (180 cycles, 45 minutes of
   ngspice); before, the nominal run stopped after about 9 minutes. spe_trim_ps 104.495,
   spe_untrim_ps 123.291, thr_spread_ps 4.524, no failed seed, 17 seeds at the trim's end code.
+- Result at ff, seed 0 only (`--seeds 0`, 5.7 minutes): as before within 0.2 ps but the pump null
+  -8.862 ps (was -9.567), nominal_spe_untrim_ps 8.958 (9.662) and trim_step_mean_ps 0.249 (0.199):
+  the slope is now fitted through the three cycles aimed at the null (49.4 uA), where the window
+  cycles at code 0 up to 15 ps from it (-17.4 ... -29.9 ps) flattened it to 29.0 uA (the same
+  cycles in one pass give -9.556 ps again); the null lies 0.03 fC beyond the last cycle either way.
 - Runs: `python3 benches/pfdcp.py --corner ss` before (18 seeds, 38.8 minutes) and after (23.7);
-  `--corner tt` before and after.
+  `--corner tt` before and after; `--corner ff --seeds 0` after.
 
 ### Supply bench: the sign-off run timed it out
 - What: in the sign-off run the supply bench had not finished any corner after its 25 minutes
