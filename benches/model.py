@@ -23,6 +23,7 @@ from concurrent.futures import Executor, ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NICE = 10               # priority step beside the loop bench (main)
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
@@ -858,7 +859,12 @@ def main() -> int:
     p.add_argument("--plot", default=None, help="write the phase noise by source as a PNG here")
     p.add_argument("--jobs", type=int, default=2,
                    help="block runs (ngspice processes) and cold starts at a time (default 2)")
+    p.add_argument("--nice", type=int, default=NICE,
+                    help="priority step of this bench and its ngspice runs (default %(default)s)")
     a = p.parse_args()
+    # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
+    # are the run's longest chain; its ngspice runs inherit the step.
+    os.nice(a.nice)
     if a.jobs < 1:
         p.error("--jobs must be 1 or more")
     wall0 = time.time()

@@ -23,6 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NICE = 10               # priority step beside the loop bench (main)
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
@@ -1087,7 +1088,12 @@ def main() -> int:
                     help="mismatch only on devices whose subckt/name matches this pattern "
                          "(to find which devices set a figure)")
     ap.add_argument("--seed-list", default=None, help="comma-separated seeds instead of 1..--seeds")
+    ap.add_argument("--nice", type=int, default=NICE,
+                    help="priority step of this bench and its ngspice runs (default %(default)s)")
     a = ap.parse_args()
+    # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
+    # are the run's longest chain; its ngspice runs inherit the step.
+    os.nice(a.nice)
     if a.jobs < 1:
         ap.error("--jobs must be at least 1")
     wall0 = time.time()

@@ -19,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NICE = 10               # priority step beside the loop bench (main)
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
@@ -427,7 +428,12 @@ def main() -> int:
     p.add_argument("--whole", action="store_true", help="the whole 1.2 us run instead of windows")
     p.add_argument("--cycles", type=int, default=None,
                    help="reference cycles of the whole run (default: 1.2 us)")
+    p.add_argument("--nice", type=int, default=NICE,
+                    help="priority step of this bench and its ngspice runs (default %(default)s)")
     args = p.parse_args()
+    # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
+    # are the run's longest chain; its ngspice runs inherit the step.
+    os.nice(args.nice)
     return whole(args) if args.whole else windowed(args)
 
 
