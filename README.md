@@ -26,44 +26,48 @@ The blocks are one subcircuit a file in `analog/` (`bias`, `pfd`, `pump`, `loop_
 
 ## Results
 
-Figures from `make test` (the sign-off run: every bench at tt, ss and ff; the band bench at -40 and
-105 °C) on the line with the band bank on stages 2, 3 and 4, on transistors (schematic,
-pre-layout, wire loads x1) unless the source says model or RTL. The model's figures come from the
-phase-domain model fitted by the model bench to transistor block runs at its corner; its jitter is
-an estimate. Each bench also runs alone at one corner: `python3 benches/<bench>.py --corner <c>`.
-A row that is not met is on `signoff/pending` with its reason; "no value" means the bench printed
+Figures on the line with the band bank on stages 2, 3 and 4, on transistors (schematic,
+pre-layout, wire loads x1) unless the source says model or RTL, at tt, ss and ff (the band bench
+at -40 and 105 °C). Each figure comes from the run its column names: "sign-off" is `make test`
+(every bench at every corner, side by side; figures read from its logs in
+`build/signoff/meetrix/spec/<bench>/<corner>/command.log`), "alone" is
+`python3 benches/<bench>.py --corner <c>`. The model's figures come from the phase-domain model
+fitted by the model bench to transistor block runs at its corner; its jitter is an estimate. A
+row that is not met is on `signoff/pending` with its reason; "no value" means the bench printed
 none, and why is on that list.
 
-| row | limit | tt | ss | ff | bench | source |
+| row | limit | tt | ss | ff | bench (run) | source |
 |---|---|---|---|---|---|---|
-| range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.16 / 1.45 | 0.76 / 0.96 | 1.78 / 2.19 | band | transistors |
-| range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.34 / 10.99 | 9.30 / 9.02 | 13.53 / 13.05 | band | transistors |
-| band_overlap, -40 / 105 °C | >= 10% | 77.6 / 67.9 | 74.7 / 64.8 | 81.5 / 72.5 | band | transistors |
-| spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | **no value** (no lock vctrl) | loop | transistors |
-| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | not read yet | 122.36 | not read yet | pfdcp | transistors |
-| static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | no value | loop (held runs) | transistors |
-| spe_mismatch (20 seeds, after trim) | <= 3 ps | not read yet | **104.93** | not read yet | pfdcp | transistors |
-| ref_spur | <= -32 dBc | -60.6 | **no value** | **no value** | loop | transistors |
-| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.82 | 9.27-10.10 | 9.47-10.47 | model | model |
-| peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model | model |
-| lock_time | <= 4 us | 3.530 | 3.530 | 3.530 | model (the logic's own cold start) | model and RTL |
-| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.920 | 0.974 | 0.850 | model | model |
-| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 2.15 (64.9 dB), alone | not run on this line yet | not run on this line yet | supply | transistors |
-| power at 5 GHz | <= 6 mW at tt | 0.828 | 0.733 (not locked) | no value | loop | transistors |
-| lock_typical | 1 at tt | 1 | | | loop (both runs) | transistors, and behavioural ring and counter |
-| lock | 1 | 1 | **0** | **no value** | loop (both runs) | transistors, and behavioural ring and counter |
-| model_agreement | <= 20% | **67.5** | **not met** | **no value** | loop | transistors against model |
-| logic_bench: failures | 0 | 0 (17 cases) | | | logic | RTL around the edge-level model |
-| logic_reset: unknown_outputs | 0 | 0 | | | logic | RTL |
+| range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.16 / 1.45 | 0.76 / 0.96 | 1.78 / 2.19 | band (sign-off) | transistors |
+| range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.36 / 11.00 | 9.31 / 9.03 | 13.55 / 13.06 | band (sign-off) | transistors |
+| band_overlap, -40 / 105 °C | >= 10% | 77.7 / 68.0 | 74.7 / 64.8 | 81.4 / 72.6 | band (sign-off) | transistors |
+| spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | see `signoff/pending` | loop (alone) | transistors |
+| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | 123.29 | 122.36 | no-mismatch run only: 8.96 | pfdcp (alone) | transistors |
+| static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | 11.82 (detector at the trim-0 lock) | loop (alone; ff sign-off) | transistors |
+| spe_mismatch (20 seeds, after trim) | <= 3 ps | **104.50** | **104.93** | no-mismatch run only: 2.49 | pfdcp (alone) | transistors |
+| ref_spur | <= -32 dBc | -60.6 | **no value** | see `signoff/pending` | loop (alone) | transistors |
+| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.83 | 9.27-10.10 | 9.48-10.47 | model (sign-off; ff alone) | model |
+| peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model (sign-off; ff alone) | model |
+| lock_time | <= 4 us | 3.530 | 3.530 | 3.530 | model (sign-off; ff alone; the logic's own cold start) | model and RTL |
+| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.918 | 0.974 | 0.849 | model (sign-off; ff alone) | model |
+| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 2.15 (64.9 dB) | 2.10 (82.2 dB) | 2.29 (59.1 dB) | supply (alone) | transistors |
+| power at 5 GHz | <= 6 mW at tt | 0.828 | 0.733 (not locked) | | loop (alone) | transistors |
+| lock_typical | 1 at tt | 1 | | | loop (alone; both runs) | transistors, and behavioural ring and counter |
+| lock | 1 | 1 | **0** | see `signoff/pending` | loop (alone; both runs) | transistors, and behavioural ring and counter |
+| model_agreement | <= 20% | **67.5** | **149** | see `signoff/pending` | loop (alone) | transistors against model |
+| logic_bench: failures | 0 | 0 (17 cases) | | | logic (sign-off) | RTL around the edge-level model |
+| logic_reset: unknown_outputs | 0 | 0 | | | logic (sign-off) | RTL |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
 
-The loop bench at tt (`make loop`, 51 minutes alone): band 6, the trim-0 lock at 433.53 mV with the
-detector at -17.8 ps, the trim search at its end code +63, then the transistor run from lock: the
-40 ps late and the 40 ps early step each keep 20 edges in every cycle and the loop re-locks
+The loop bench at tt (`make loop`, 52 minutes with the sign-off run beside it for its last 17):
+band 6 in one round of three free-running runs, the trim-0 lock at 433.53 mV with the detector at
+-17.8 ps in one held round, the trim's end code +63 in the next, then the transistor run from lock:
+the 40 ps late and the 40 ps early step each keep 20 edges in every cycle and the loop re-locks
 (locked 1: spe_ps 1.92, spur_dbc -60.6, power 0.828 mW); the settling run (ring and counter
 behavioural) locks in 18 cycles. The slot's margins at N = 20: 42.8 / 34.6 / 40.9 / 38.0 ps at tt,
-57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). `doc/lock_transient.png` is that run's
-record (`make loop`).
+57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). The ss figures of the loop are those
+of `python3 benches/loop.py --corner ss` on this line before the bench's shorter search (the
+circuits are the same). `doc/lock_transient.png` is the tt run's record (`make loop`).
 
 Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
 

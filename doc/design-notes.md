@@ -1484,6 +1484,22 @@ pump's pins for zero charge) and the pfd's part (the rest).
   (bb turned between +1.59 and +2.22 ps), lock vctrl 432.874 mV (432.870 before): two rounds
   where five ran before.
 
+### Sign-off run: the benches' time side by side
+- What: with every bench shortened (band, model, supply, pfdcp and loop notes above), a sign-off
+  run of commit 018682e on a fresh clone still ran 8 benches at a time with two or three ngspice
+  runs each, at a load of 16-18 on 8 cores: the band benches took 16-20 minutes (9-11 on a load
+  of 10), the model 20.5, and the loop at ff, which the sign-off starts only when the first band
+  run ends (16 minutes in), was still in its fifth held round 55 minutes in, with its 138 ns
+  transistor run at 2.5 ps still to come. The run was stopped there.
+- Cause: the loop bench's runs are the sign-off run's longest chain, and beside the others each
+  of them got about half a core.
+- Fix: the pfdcp, supply and model benches lower their priority by 10 (`--nice`, their ngspice
+  runs inherit it), so the loop bench's runs get whole cores and the others fill what is left;
+  their time-outs allow for the wait (60, 100 and 80 minutes). The band bench keeps its priority:
+  the loop at ff waits for its first run to end.
+- Run: `.ci/run` on a fresh clone with an empty HOME (commit 018682e, stopped; the next one is in
+  the README).
+
 ### Sign-off: the band-bank fault took most of CI's time
 - What: the sign-off run's faults reran the band bench at every corner and temperature for the
   band-bank wiring fault (six runs of 13-22 minutes, two at a time beside the other faults): about
