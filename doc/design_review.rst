@@ -128,7 +128,10 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - A whole ``.ci/run`` of this line on a fresh clone had its tt loop at 78 minutes beside the other benches, so the loop's time-out is now 95 minutes; that run had not ended when this table was written. The one before it (last stop) passed in 78 minutes.
+     - A whole ``.ci/run`` on a fresh clone (commit d4c0af2) in 86 minutes (README): benches 72 minutes
+       side by side, the loop at ff the longest (57 minutes from its start 15 minutes in), then
+       the faults. Each bench now runs two ngspice runs at a time, and the pfdcp, supply and
+       model benches yield the processor to the loop bench. The aim of 30 minutes is not met.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
@@ -186,9 +189,11 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in both runs at every corner: 78 minutes at tt beside the other benches (time-out now 95); the settling run locks at
-       tt (18 cycles), ss (17) and ff (not run on this line). ``make settle`` (the whole transistor settling run at
-       tt, about an hour) has not been run with these blocks (``signoff/pending``).
+     - Loop bench in both runs at every corner: at tt 52 minutes (``make loop``, the held search in two
+       rounds where it took five, the settling run bounded at 34 cycles); the settling run locks at tt
+       (18 cycles), ss (17) and ff (16, before this line). At ff every run is at 2.5 ps from the 25 C
+       state. ``make settle`` (the whole transistor settling run at tt, about an hour) has not been
+       run with these blocks (``signoff/pending``).
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
        40 ps with every row passing at N = 20.

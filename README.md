@@ -41,20 +41,20 @@ none, and why is on that list.
 | range_low: fmin, -40 / 105 °C | <= 2.5 GHz | 1.16 / 1.45 | 0.76 / 0.96 | 1.78 / 2.19 | band (sign-off) | transistors |
 | range_high: fmax, -40 / 105 °C | >= 5.0 GHz | 11.36 / 11.00 | 9.31 / 9.03 | 13.55 / 13.06 | band (sign-off) | transistors |
 | band_overlap, -40 / 105 °C | >= 10% | 77.7 / 68.0 | 74.7 / 64.8 | 81.4 / 72.6 | band (sign-off) | transistors |
-| spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | see `signoff/pending` | loop (alone) | transistors |
-| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | 123.29 | 122.36 | no-mismatch run only: 8.96 | pfdcp (alone) | transistors |
-| static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | 11.82 (detector at the trim-0 lock) | loop (alone; ff sign-off) | transistors |
-| spe_mismatch (20 seeds, after trim) | <= 3 ps | **104.50** | **104.93** | no-mismatch run only: 2.49 | pfdcp (alone) | transistors |
-| ref_spur | <= -32 dBc | -60.6 | **no value** | see `signoff/pending` | loop (alone) | transistors |
-| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.83 | 9.27-10.10 | 9.48-10.47 | model (sign-off; ff alone) | model |
-| peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model (sign-off; ff alone) | model |
-| lock_time | <= 4 us | 3.530 | 3.530 | 3.530 | model (sign-off; ff alone; the logic's own cold start) | model and RTL |
-| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.918 | 0.974 | 0.849 | model (sign-off; ff alone) | model |
-| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 2.15 (64.9 dB) | 2.10 (82.2 dB) | 2.29 (59.1 dB) | supply (alone) | transistors |
-| power at 5 GHz | <= 6 mW at tt | 0.828 | 0.733 (not locked) | | loop (alone) | transistors |
+| spe_locked (after trim) | <= 3 ps | 1.92 | **no value** (not locked after the early step) | 0.63 | loop (alone and sign-off; ff sign-off) | transistors |
+| spe_untrimmed (stretch: printed, worst of 20 seeds) | none | 123.29 | 122.36 | no-mismatch run only: 8.96 | pfdcp (tt, ff alone; ss sign-off) | transistors |
+| static error before trim, no mismatch (printed) | none | 17.72 | 16.46 | 11.46 | loop (alone and sign-off; ff sign-off) | transistors |
+| spe_mismatch (20 seeds, after trim) | <= 3 ps | **104.50** | **104.93** | no-mismatch run only: 2.49 | pfdcp (tt, ff alone; ss sign-off) | transistors |
+| ref_spur | <= -32 dBc | -60.6 | **no value** | -38.8 | loop (alone and sign-off; ff sign-off) | transistors |
+| loop_bandwidth, N = 10 ... 20 | 8-25 MHz | 9.89-10.83 | 9.27-10.10 | 9.48-10.47 | model (sign-off) | model |
+| peaking | <= 1 dB | 0.799 | 0.853 | 0.839 | model (sign-off) | model |
+| lock_time | <= 4 us | 3.530 | 3.530 | 3.530 | model (sign-off; the logic's own cold start) | model and RTL |
+| jitter, integrated (estimate) | <= 4 ps at tt (stretch 3) | 0.918 | 0.974 | 0.849 | model (sign-off) | model |
+| supply_jitter, 10 mV pk-pk 1 MHz (psrr_db) | <= 8 ps (stretch 4) | 2.15 (64.9 dB) | 2.10 (82.2 dB) | 2.29 (59.1 dB) | supply (sign-off) | transistors |
+| power at 5 GHz | <= 6 mW at tt | 0.828 | 0.733 (not locked) | 1.020 | loop (alone and sign-off; ff sign-off) | transistors |
 | lock_typical | 1 at tt | 1 | | | loop (alone; both runs) | transistors, and behavioural ring and counter |
-| lock | 1 | 1 | **0** | see `signoff/pending` | loop (alone; both runs) | transistors, and behavioural ring and counter |
-| model_agreement | <= 20% | **67.5** | **149** | see `signoff/pending` | loop (alone) | transistors against model |
+| lock | 1 | 1 | **0** | 1 | loop (alone and sign-off; ff sign-off; both runs) | transistors, and behavioural ring and counter |
+| model_agreement | <= 20% | **67.5** | **149.0** | **132.8** | loop (alone and sign-off; ff sign-off) | transistors against model |
 | logic_bench: failures | 0 | 0 (17 cases) | | | logic (sign-off) | RTL around the edge-level model |
 | logic_reset: unknown_outputs | 0 | 0 | | | logic (sign-off) | RTL |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | **not built** | | | flow | |
@@ -65,9 +65,10 @@ band 6 in one round of three free-running runs, the trim-0 lock at 433.53 mV wit
 the 40 ps late and the 40 ps early step each keep 20 edges in every cycle and the loop re-locks
 (locked 1: spe_ps 1.92, spur_dbc -60.6, power 0.828 mW); the settling run (ring and counter
 behavioural) locks in 18 cycles. The slot's margins at N = 20: 42.8 / 34.6 / 40.9 / 38.0 ps at tt,
-57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). The ss figures of the loop are those
-of `python3 benches/loop.py --corner ss` on this line before the bench's shorter search (the
-circuits are the same). `doc/lock_transient.png` is the tt run's record (`make loop`).
+57.0 / 20.2 / 52.7 / 26.8 ps at ss (half a stage: 12.5 ps). The sign-off run gives the same
+figures at tt (49 minutes beside the other benches) and ss (locked 0: the settling run locks in 17
+cycles, the transistor run is not within +-1 ps of lock 20 cycles after the early step;
+model_error_pct 149) and ff (locked 1 through both steps: band 11, trim +52, spe_ps 0.63, spur_dbc -38.8, power 1.02 mW, margins 32.7 / 46.5 / 33.0 / 46.2 ps, settling in 16 cycles, 57 minutes). `doc/lock_transient.png` is the tt run's record (`make loop`).
 
 Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
 
@@ -81,7 +82,7 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
-A whole `.ci/run` of this line on a fresh clone with an empty HOME (commit b86cafe) had its tt loop bench at 78.1 minutes beside the other benches (its time-out was 80, now 95), the band benches at 23-36 minutes and the model at about 26; it had not ended when this README was written, so the supply figures and the pfdcp figures at tt and ff of this line are not given here ("not read yet"). The last stop's whole CI passed in 78 minutes.
+A whole `.ci/run` on a fresh clone with an empty HOME (commit d4c0af2) ended SIGNOFF OPEN, every failing item on `signoff/pending`, in 86 min 33 s: the benches 72 minutes side by side (the loop at ff, started 15 minutes in when the first band run ended, 57 minutes; tt 49, ss 49; pfdcp 53-55; model 16-32; supply 18-19; band 15-18 a corner and temperature), then the three faults, all caught, in 14 minutes. CI aims at 30 minutes; this is not met: the loop bench's transistor runs at ff (2.5 ps step) and the pfdcp bench's 20 seeds are the longest parts.
 
 ## Set-up
 

@@ -1497,8 +1497,10 @@ pump's pins for zero charge) and the pfd's part (the rest).
   runs inherit it), so the loop bench's runs get whole cores and the others fill what is left;
   their time-outs allow for the wait (60, 100 and 80 minutes). The band bench keeps its priority:
   the loop at ff waits for its first run to end.
-- Run: `.ci/run` on a fresh clone with an empty HOME (commit 018682e, stopped; the next one is in
-  the README).
+- Runs: `.ci/run` on a fresh clone with an empty HOME: commit 018682e, stopped as above; commit
+  d4c0af2, with the priorities: SIGNOFF OPEN in 86 min 33 s, the benches 72 minutes (the loop at
+  ff 57 minutes from its start 15 minutes in, tt and ss 49, pfdcp 53-55, model 16-32, supply
+  18-19, band 15-18), the three faults caught in 14 minutes.
 
 ### Sign-off: the band-bank fault took most of CI's time
 - What: the sign-off run's faults reran the band bench at every corner and temperature for the
