@@ -77,8 +77,10 @@ SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it set
 # Starting points, per corner. The band search starts at BAND_PRESET and its two neighbours (the
 # bench still finds the code itself: one round when the preset still holds); BAND_PRESET is the
 # code that search found in the bench's last run at each corner, and
-# VCTRL_GUESS the trim-0 lock vctrl there, about which the held search's first round starts and
-# which the reference-loss run, the speed study and `make settle` take as given.
+# VCTRL_GUESS the trim-0 lock vctrl there (tt and ss from its sign-off run of b86cafe, ff from its
+# 2 ps run at ff; the sign-off run of d4c0af2 found 433.529, 441.306 and 437.550 mV, each within the
+# first round's span), about which the held search's first round starts and which the
+# reference-loss run, the speed study and `make settle` take as given.
 BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
 VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43754}
 VC_PRESET = 0.44
