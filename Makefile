@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: loop settle test pytest signoff model regulator band supply supply-whole startup window refloss \
-	pfdcp trim dev-loop logic rtl-lint clean
+	pfdcp trim dev-loop logic rtl-lint clean margins crossings startup-ends
 
 # The main job: the loop bench at one corner (a transistor run started in lock and the settling run
 # with the fitted behavioural ring and counter); writes the lock transient to doc/lock_transient.png.
@@ -53,17 +53,48 @@ supply-whole:
 
 # Design-review runs (doc/design_review.rst)
 startup:
-	$(PYTHON) benches/startup.py --corner $(CORNER)
+	$(PYTHON) benches/startup.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(WIRE),--wire $(WIRE))
+
+# The start-up deck at ss and ff at both ends of the temperature range, wire = 2 (review R9), the
+# four runs side by side; CASES=a,b picks cases (benches/startup.py CASES); logs in build/.
+startup-ends:
+	mkdir -p build
+	for c in ss ff; do for t in -40 105; do \
+		( $(PYTHON) benches/startup.py --corner $$c --temp $$t --wire 2 --jobs 2 $(if $(CASES),--cases $(CASES)) \
+			> build/startup_$${c}_$${t}_w2.log 2>&1; echo "startup $$c $$t C: exit $$?" ) & \
+	done; done; wait
 
 window:
 	$(PYTHON) benches/window.py --corner $(CORNER)
 
 refloss:
-	$(PYTHON) benches/refloss.py --corner $(CORNER)
+	$(PYTHON) benches/refloss.py --corner $(CORNER) $(if $(WIRE),--wire $(WIRE))
 
 # Detector, pump and mux over 20 fixed mismatch seeds (the pfdcp rows)
 pfdcp:
 	$(PYTHON) benches/pfdcp.py --corner $(CORNER)
+
+# The wire-load margins study: every signoff bench (and the regulator and trim benches) at tt, ss
+# and ff at wire = 1 and 2, then doc/margins.md. MARGINS_W1=build/signoff/meetrix takes the x1
+# figures of the signoff benches from that sign-off run (make test) instead of running them again.
+MARGINS_W1 ?=
+OWN_BENCHES := regulator,trim
+margins:
+	$(if $(MARGINS_W1),$(PYTHON) benches/margins.py run --wire 1 --benches $(OWN_BENCHES),$(PYTHON) benches/margins.py run --wire 1)
+	$(PYTHON) benches/margins.py run --wire 2
+	$(PYTHON) benches/margins.py report --out doc/margins.md $(if $(MARGINS_W1),--w1-signoff $(MARGINS_W1))
+	$(PYTHON) benches/band.py --plot doc/tuning_curves_wire.png \
+		$(foreach c,ss ff,$(call band_w1,$(c),105) build/band/$(c)_105_wire2/table.json)
+	$(PYTHON) benches/regulator.py --plot doc/regulator_rejection_wire.png \
+		$(foreach w,1 2,$(foreach c,tt ss ff,build/margins/w$(w)/regulator_$(c)/rejection.json))
+# a band table at wire = 1: from the sign-off run's folder, or from the margins run at x1
+band_w1 = $(if $(MARGINS_W1),$(MARGINS_W1)/spec/band/$(1)_temp_$(2)/table.json,build/band/$(1)_$(2)_wire1/table.json)
+
+# The crossings (slow devices cold, fast devices hot at 0.665 V, passives against the devices),
+# each block's shortest bench once, wire = 2; then doc/crossings.md.
+crossings:
+	$(PYTHON) benches/crossings.py run
+	$(PYTHON) benches/crossings.py report --out doc/crossings.md
 
 # pfd delay trim and arbiter windows: make trim CORNER=ss WIRE=2
 WIRE ?=

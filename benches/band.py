@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import os
 import sys
 import time
@@ -404,7 +405,8 @@ def main_run(args) -> int:
     temp = float(args.temp) if args.temp is not None else cv["temp"]
     rundir = (Path(args.rundir) if args.rundir else
               Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else
-              ROOT / "build" / "band" / f"{corner}_{temp:g}")
+              ROOT / "build" / "band" / (f"{corner}_{temp:g}"
+                                         + (f"_{spice.override_tag()}" if spice.override_tag() else "")))
     rundir.mkdir(parents=True, exist_ok=True)
     print(f"# band bench, corner {corner} (vdd {cv['vdd']} V, {temp:g} C, cscale {cv['cscale']}, "
           f"wire {cv['wire']}), transistors: bias, regulator, ring, out_buffer, pfd; vctrl held at "
@@ -477,8 +479,9 @@ def main_run(args) -> int:
     print(f"overlap_pct = {b['overlap_pct']:.3f}")
     print(f"wall_s = {time.time() - t0:.1f}")
     (rundir / "table.json").write_text(json.dumps({
-        "corner": corner, "temp": temp, "vctrl": VCTRL, "window": WINDOW,
-        "command": f"python3 benches/band.py --corner {corner} --temp {temp:g}",
+        "corner": corner, "temp": temp, "vctrl": VCTRL, "window": WINDOW, "wire": cv["wire"],
+        "command": " ".join(["python3", "benches/band.py", "--corner", corner, "--temp", f"{temp:g}"]
+                            + ([f"--wire {cv['wire']:g}"] if spice.overrides().get("wire") else [])),
         "codes": {c: {"vreg": [p["vreg"] for p in table[c]], "f": [p["f"] for p in table[c]],
                       "f_ends": ends[c]["f"].tolist(), "kv_ends": ends[c]["kv"].tolist()}
                   for c in CODES},
@@ -487,14 +490,26 @@ def main_run(args) -> int:
     return 0
 
 
+def table_wire(path: Path, d: dict) -> float:
+    """A table's wire factor: its own field, else its run folder's override tag (build/band/
+    <corner>_<temp>_..._wire<W>), else 1 (the corner's, as in the sign-off run's folders)."""
+    if "wire" in d:
+        return float(d["wire"])
+    m = re.search(r"_wire([0-9.]+)$", path.parent.name)
+    return float(m.group(1)) if m else 1.0
+
+
 def plot(tables: list[Path], out: Path) -> int:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     data = [json.loads(p.read_text()) for p in tables]
-    fig, axes = plt.subplots(1, len(data), figsize=(5.2 * len(data), 4.6), sharey=True, squeeze=False)
-    for ax, d in zip(axes[0], data):
+    wires = [table_wire(p, d) for p, d in zip(tables, data)]
+    cols = len(data) if len(data) <= 3 else (len(data) + 1) // 2
+    rows = (len(data) + cols - 1) // cols
+    fig, axes = plt.subplots(rows, cols, figsize=(5.2 * cols, 4.3 * rows), sharey=True, squeeze=False)
+    for ax, d, w in zip(axes.flat, data, wires):
         cmap = plt.get_cmap("viridis")
         for c, row in d["codes"].items():
             color = cmap(int(c) / 31)
@@ -504,15 +519,20 @@ def plot(tables: list[Path], out: Path) -> int:
             ax.axvline(end * 1e3, color="0.6", lw=0.8, ls="--")
         ax.axhline(2.5, color="tab:red", lw=0.8)
         ax.axhline(5.0, color="tab:red", lw=0.8)
-        ax.set_title(f"{d['corner']}, {d['temp']:g} C: fmin {d['fmin_ghz']:.2f}, fmax "
+        ax.set_title(f"{d['corner']}, {d['temp']:g} C, wire {w:g}: fmin {d['fmin_ghz']:.2f}, fmax "
                      f"{d['fmax_ghz']:.2f} GHz, overlap {d['overlap_pct']:.0f}%", fontsize=9)
         ax.set_xlabel("vreg (mV), measured")
         ax.grid(alpha=0.3)
-    axes[0][0].set_ylabel("line frequency (GHz)")
-    cmds = "; ".join(d["command"] for d in data)
-    fig.suptitle(f"Band codes 0 (top) to 31, transistors (schematic, pre-layout)\n{cmds}", fontsize=9)
+    for ax in axes.flat[len(data):]:
+        ax.set_visible(False)
+    for r in range(rows):
+        axes[r][0].set_ylabel("line frequency (GHz)")
+    cmds = "; ".join(d["command"] + ("" if "wire" in d or w == 1 else f" --wire {w:g}")
+                     for d, w in zip(data, wires))
+    fig.suptitle("Band codes 0 (top) to 31, transistors (schematic, pre-layout)\n"
+                 + "\n".join(cmds[i:i + 150] for i in range(0, len(cmds), 150)), fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=65)
     print(f"# wrote {out}")
     return 0
 
@@ -527,7 +547,9 @@ def main() -> int:
     p.add_argument("--direct-op", action="store_true",
                    help="start from ngspice's own operating point (fails at ss and ff, -40 C)")
     p.add_argument("tables", nargs="*", type=Path)
+    spice.add_override_args(p)
     args = p.parse_args()
+    spice.apply_override_args(args)
     if args.plot:
         if not args.tables:
             print("# FAILED: --plot needs the table.json files of band runs", file=sys.stderr)

@@ -77,7 +77,8 @@ SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it set
 # Starting points, per corner. The band search starts at BAND_PRESET and its two neighbours (the
 # bench still finds the code itself: one round when the preset still holds); BAND_PRESET is the
 # code that search found in the bench's last run at each corner, and
-# VCTRL_GUESS the trim-0 lock vctrl there (tt and ss from its sign-off run of b86cafe, ff from its
+# VCTRL_GUESS (used only at the corner as signoff runs it, with no override of its wire load,
+# temperature or supply) the trim-0 lock vctrl there (tt and ss from its sign-off run of b86cafe, ff from its
 # 2 ps run at ff; the sign-off run of d4c0af2 found 433.529, 441.306 and 437.550 mV, each within the
 # first round's span), about which the held search's first round starts and which the
 # reference-loss run, the speed study and `make settle` take as given.
@@ -311,7 +312,9 @@ class Held:
     dn: float
 
 
-HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.15e-9
+# the charge window about r2 ends half a period after it: r2 reaches the mux up to 0.18 ns after
+# its grid time (ss, wire = 2), so the run goes on 0.3 ns past r2 + TREF/2
+HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.3e-9
 
 
 def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
@@ -921,7 +924,9 @@ def main() -> int:
                    help="only the settling run, every block on transistors, at the recorded codes")
     p.add_argument("--shared-step", action="store_true",
                    help="after the first collapsed time step, every later run at the fallback step")
+    spice.add_override_args(p)
     a = p.parse_args()
+    spice.apply_override_args(a)
     SHARED_STEP[0] = a.shared_step
     # line by line, so that a run stopped by a time-out still leaves what it printed
     sys.stdout.reconfigure(line_buffering=True)
@@ -948,7 +953,7 @@ def transistor_part(corner: str, base: Path, band: int, ic: dict, vdd: float, jo
                     guess: float):
     # held runs: the trim-0 lock, then the code where the sign search on bb ends
     s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
-    if corner in VCTRL_GUESS:
+    if corner in VCTRL_GUESS and not spice.overrides():
         # the corner's trim-0 lock from the bench's last run there: the first round brackets it
         # at the fine span (a miss costs one more round, from the straight line through it)
         print(f"# first held round about the corner's recorded trim-0 lock "

@@ -861,7 +861,9 @@ def main() -> int:
                    help="block runs (ngspice processes) and cold starts at a time (default 2)")
     p.add_argument("--nice", type=int, default=NICE,
                     help="priority step of this bench and its ngspice runs (default %(default)s)")
+    spice.add_override_args(p)
     a = p.parse_args()
+    spice.apply_override_args(a)
     # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
     # are the run's longest chain; its ngspice runs inherit the step.
     os.nice(a.nice)

@@ -1090,7 +1090,9 @@ def main() -> int:
     ap.add_argument("--seed-list", default=None, help="comma-separated seeds instead of 1..--seeds")
     ap.add_argument("--nice", type=int, default=NICE,
                     help="priority step of this bench and its ngspice runs (default %(default)s)")
+    spice.add_override_args(ap)
     a = ap.parse_args()
+    spice.apply_override_args(a)
     # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
     # are the run's longest chain; its ngspice runs inherit the step.
     os.nice(a.nice)
@@ -1103,7 +1105,7 @@ def main() -> int:
         print(f"no band code for corner {corner}", file=sys.stderr)
         return 1
     band = BAND[corner]
-    base = Path(a.rundir).resolve() if a.rundir else spice.rundir_for("pfdcp")
+    base = Path(a.rundir).resolve() if a.rundir else spice.rundir_for(f"pfdcp_{corner}")
     base.mkdir(parents=True, exist_ok=True)
     ps = 1e12
     seeds = [int(x) for x in a.seed_list.split(",")] if a.seed_list else list(range(1, a.seeds + 1))

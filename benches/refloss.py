@@ -113,7 +113,9 @@ def main() -> int:
     p.add_argument("--rundir", default=None)
     p.add_argument("--vctrl", type=float, default=None, help="vctrl at the start (V)")
     p.add_argument("--band", type=int, default=None, help="band code (default: loop's preset)")
+    spice.add_override_args(p, temp=True)
     a = p.parse_args()
+    spice.apply_override_args(a)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner, vdd = cv["corner"], cv["vdd"]

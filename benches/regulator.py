@@ -248,7 +248,7 @@ Xi_refp 0 vdd hi ref_p INVx1_ASAP7_75t_L
 Xi_refn 0 vdd lo ref_n INVx1_ASAP7_75t_L
 Xi_band 0 vdd hi band INVx1_ASAP7_75t_L
 Xi_rst 0 vdd rsti rst INVx1_ASAP7_75t_L
-Xring vline 0 ref_p ref_n sel_p sel_n band band band band band rst out_p out_n fb_p fb_n ring
+Xring vline 0 ref_p ref_n sel_p sel_n band band band band band rst out_p out_n fb_p fb_n pre_p pre_n ring
 .options method=trap {SHUNT}
 .control
 set filetype=binary
@@ -315,30 +315,32 @@ def plot(files: list[Path], out: Path, load: str = "0.5") -> int:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    fig, ax = plt.subplots(figsize=(6.8, 4.6))
     colors = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
-    corners = []
+    commands = []
     for path in files:
         d = json.loads(path.read_text())
-        corners.append(d["corner"])
+        wire = float(d.get("wire", 1.0))
+        commands.append(d["command"])
         for vreg, style in (("0.40", "-"), ("0.47", "--")):
             c = d["curves"][vreg]
             if load not in c:
                 raise BenchError(f"{path}: no curve at {load} mA")
-            ax.semilogx(c["f"], c[load], style, color=colors.get(d["corner"], "k"), lw=1.2,
-                        label=f"{d['corner']} ({d['vdd']} V, {d['temp']:g} C), vreg {vreg} V")
+            ax.semilogx(c["f"], c[load], style, color=colors.get(d["corner"], "k"),
+                        lw=1.6 if wire == 1 else 0.9, alpha=1.0 if wire == 1 else 0.7,
+                        label=f"{d['corner']} ({d['vdd']} V, {d['temp']:g} C), wire {wire:g}, vreg {vreg} V")
     ax.axvline(F_PSRR, color="0.5", lw=0.8, ls=":")
     ax.axhline(LIMITS["psrr_db"][1], color="0.3", lw=0.8)
     ax.set_xlim(1e4, 1e11)
     ax.set_xlabel("frequency of the ripple on vdd (Hz)")
     ax.set_ylabel("rejection, vdd to vreg (dB)")
+    cmds = "; ".join(commands).replace(str(ROOT) + "/", "")
     ax.set_title(f"Regulator supply rejection at a {load} mA line, transistors (schematic)\n"
-                 f"make regulator: python3 benches/regulator.py --corner {' | '.join(corners)}",
-                 fontsize=8)
+                 + "\n".join(cmds[i:i + 110] for i in range(0, len(cmds), 110)), fontsize=7)
     ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=6, ncol=2)
     fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    fig.savefig(out, dpi=100)
     print(f"# wrote {out}")
     return 0
 
@@ -351,7 +353,9 @@ def main(argv=None) -> int:
     p.add_argument("--no-tran", action="store_true", help="skip the pulsed-load transient")
     p.add_argument("--plot", default=None, help="plot the rejection.json files given")
     p.add_argument("files", nargs="*", type=Path)
+    spice.add_override_args(p)
     args = p.parse_args(argv)
+    spice.apply_override_args(args)
     if args.plot:
         if not args.files:
             print("# FAILED: --plot needs the rejection.json files of regulator runs", file=sys.stderr)
@@ -359,7 +363,8 @@ def main(argv=None) -> int:
         return plot(args.files, Path(args.plot))
     t0 = time.time()
     rundir = (Path(args.rundir) if args.rundir else Path(os.environ["SIGNOFF_DIR"])
-              if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "regulator" / args.corner)
+              if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "regulator" /
+              (args.corner + (f"_{spice.override_tag()}" if spice.override_tag() else "")))
     rundir.mkdir(parents=True, exist_ok=True)
     cv = spice.corner_values(args.corner)
     corner = cv.get("corner", args.corner)
@@ -432,7 +437,8 @@ def main(argv=None) -> int:
     print(f"wall_s = {time.time() - t0:.1f}")
     (rundir / "rejection.json").write_text(json.dumps({
         "corner": corner, "vdd": vdd, "temp": cv["temp"],
-        "command": f"python3 benches/regulator.py --corner {corner}", "curves": rejection}))
+        "command": " ".join(["python3", "benches/regulator.py", *(argv if argv is not None else sys.argv[1:])]),
+        "wire": cv["wire"], "curves": rejection}))
     if misses:
         print("# figures that miss their limits: " + "; ".join(misses), file=sys.stderr)
         return 2

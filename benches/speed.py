@@ -76,7 +76,9 @@ def main() -> int:
     p.add_argument("--vctrl", type=float, default=None)
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--only", default="")
+    spice.add_override_args(p)
     a = p.parse_args()
+    spice.apply_override_args(a)
     cv = spice.corner_values(a.corner)
     corner, vdd = cv["corner"], cv["vdd"]
     band = a.band if a.band is not None else LP.BAND_PRESET[corner]

@@ -7,6 +7,8 @@ Every bench script and make target runs ngspice through this module. It
   signoff/meetrix.limits.toml and the eight blocks' files in analog/;
 * copies the kit cells a bench names (reference buffer, code drivers) out of the kit's SPICE netlist
   into the run folder, with device names that OSDI accepts;
+* applies a study's overrides of the corner (make margins: the wire factor; the crossings: the
+  temperature, supply or passives of another corner), standalone only;
 * runs ngspice in batch mode, one thread, in the run folder, and fails loudly: a non-zero exit, an
   error or abort in the log, a missing or short raw file all raise SpiceError (ASAP7 runs can abort
   with exit code 0, so the log is always read);
@@ -47,6 +49,81 @@ _STEPPED = re.compile(r"(gmin stepping completed|source stepping completed)", re
 
 class SpiceError(RuntimeError):
     """A simulation that did not run to its end, or whose output can't be read."""
+
+
+# Overrides of the corner for the margins study and the crossings. A bench's --wire and --crossing
+# options put them in the environment (so that every process the bench starts sees them); the
+# header and corner_values apply them after the corner's own values. Under signoff the corner is
+# signoff's alone, and an override there is an error.
+OVERRIDE_ENV = "MEETRIX_OVERRIDE"
+OVERRIDE_KEYS = ("temp", "vdd", "cscale", "rscale", "wire")
+# The crossings of the specification's ranges that no corner holds: slow devices cold, fast devices
+# hot at the low supply, and the passives against the devices. Each is built on one corner.
+CROSSINGS = {
+    "ss_cold": ("ss", {"temp": -40.0}),
+    "ff_hot_lowv": ("ff", {"temp": 105.0, "vdd": 0.665}),
+    "ss_passives_low": ("ss", {"cscale": 0.8, "rscale": 0.8}),
+    "ff_passives_high": ("ff", {"cscale": 1.2, "rscale": 1.2}),
+}
+
+
+def overrides() -> dict[str, float]:
+    """The overrides in force: {} when none. A garbled value is an error, never ignored."""
+    text = os.environ.get(OVERRIDE_ENV, "").strip()
+    if not text:
+        return {}
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SpiceError(f"${OVERRIDE_ENV} is set ({text!r}) under signoff, whose corner can't be overridden")
+    out: dict[str, float] = {}
+    for item in text.split(","):
+        key, sep, val = item.partition("=")
+        key = key.strip()
+        if not sep or key not in OVERRIDE_KEYS:
+            raise SpiceError(f"${OVERRIDE_ENV}: {item!r} is not KEY=VALUE with KEY one of {OVERRIDE_KEYS}")
+        try:
+            out[key] = float(val)
+        except ValueError:
+            raise SpiceError(f"${OVERRIDE_ENV}: {item!r} has no number") from None
+    return out
+
+
+def override_tag() -> str:
+    """A short name for the overrides in force, for run folders: '' when none."""
+    o = overrides()
+    return "_".join(f"{k}{o[k]:g}" for k in OVERRIDE_KEYS if k in o)
+
+
+def add_override_args(parser, temp: bool = False) -> None:
+    """The margins study's and the crossings' options, for a bench's argument parser; with temp,
+    also --temp for a bench that has no temperature option of its own."""
+    parser.add_argument("--wire", type=float, default=None,
+                        help="wire-load multiplier instead of the corner's (make margins)")
+    if temp:
+        parser.add_argument("--temp", type=float, default=None,
+                            help="temperature (C) instead of the corner's (the corner at the other end)")
+        parser.set_defaults(temp_override=True)
+    parser.add_argument("--crossing", default=None, choices=sorted(CROSSINGS),
+                        help="a crossing of the ranges, built on --corner (make crossings)")
+
+
+def apply_override_args(args) -> None:
+    """Put a bench's --wire and --crossing into the environment; the crossing must be built on
+    the bench's --corner."""
+    o: dict[str, float] = {}
+    if getattr(args, "crossing", None):
+        base, values = CROSSINGS[args.crossing]
+        if args.corner != base:
+            raise SpiceError(f"crossing {args.crossing} is built on corner {base}, not {args.corner}")
+        o.update(values)
+    if getattr(args, "temp_override", False) and args.temp is not None:
+        o["temp"] = float(args.temp)
+    if getattr(args, "wire", None) is not None:
+        if not args.wire > 0:
+            raise SpiceError(f"--wire {args.wire}: the factor must be positive")
+        o["wire"] = args.wire
+    if o:
+        os.environ[OVERRIDE_ENV] = ",".join(f"{k}={v:g}" for k, v in o.items())
+        overrides()  # fails here under signoff
 
 
 def pdk_root() -> Path:
@@ -95,6 +172,12 @@ def header_text(corner: str = "tt", temp: float | None = None, **params: float) 
         ]
         for k, v in c.get("params", {}).items():
             lines.append(f".param {k}={v}")
+    over = overrides()
+    if over:
+        lines.append(f"* overrides of the corner: {os.environ[OVERRIDE_ENV]}")
+        if "temp" in over and temp is None:
+            lines.append(f".temp {over['temp']:g}")
+        lines += [f".param {k}={over[k]:g}" for k in OVERRIDE_KEYS if k in over and k != "temp"]
     for k, v in params.items():
         lines.append(f".param {k}={v}")
     return "\n".join(lines) + "\n"
@@ -107,10 +190,12 @@ def corner_values(corner: str = "tt") -> dict[str, float]:
         for k in ("cscale", "rscale", "wire", "avt"):
             out[k] = float(os.environ[f"SIGNOFF_{k.upper()}"])
         out["corner"] = os.environ.get("SIGNOFF_CORNER", corner)
+        overrides()  # fails under signoff if one is set
         return out
     c = corner_table()[corner]
     out = {"vdd": float(c["vdd"]), "temp": float(c["temp"]), "corner": corner}
     out.update({k: float(v) for k, v in c.get("params", {}).items()})
+    out.update(overrides())
     return out
 
 
@@ -365,10 +450,12 @@ def read_raw(path: Path | str) -> dict[str, np.ndarray]:
 
 
 def rundir_for(bench: str) -> Path:
-    """The run folder: signoff's $SIGNOFF_DIR, else build/<bench>/ in the project."""
+    """The run folder: signoff's $SIGNOFF_DIR, else build/<bench>/ in the project (with the
+    overrides' tag, build/<bench>_<tag>/)."""
     env = os.environ.get("SIGNOFF_DIR")
     if env:
         return Path(env)
-    d = ROOT / "build" / bench
+    tag = override_tag()
+    d = ROOT / "build" / (f"{bench}_{tag}" if tag else bench)
     d.mkdir(parents=True, exist_ok=True)
     return d

@@ -169,7 +169,9 @@ def main() -> int:
     p.add_argument("--rundir", default=None)
     p.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     p.add_argument("--cases", default=None, help="comma-separated case names (default: all)")
+    spice.add_override_args(p, temp=True)
     a = p.parse_args()
+    spice.apply_override_args(a)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner, vdd = cv["corner"], cv["vdd"]

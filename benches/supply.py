@@ -262,7 +262,8 @@ def setup(args) -> tuple:
     loop.corner_setup(corner)
     rundir = (Path(args.rundir) if args.rundir else Path(os.environ["SIGNOFF_DIR"])
               if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "supply" /
-              (f"{corner}_whole" if args.whole else corner))
+              ((f"{corner}_whole" if args.whole else corner)
+               + (f"_{spice.override_tag()}" if spice.override_tag() else "")))
     rundir = rundir.resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     if args.jobs < 1:
@@ -295,7 +296,9 @@ def first_point(corner: str, rundir: Path, vdd: float, temp: float, args) -> tup
         return args.band, v0, start_states(corner, rundir, args.band, v0, temp, vdd)
     bias = lambda: D.bias_start(corner, rundir / "bias_start", loop.VC_PRESET, loop.GAIN)  # noqa: E731
     t0 = time.time()
-    band, v0, ic = BAND_FOUND.get(corner), None, None
+    # the recorded code and vctrl are the corner's as signoff runs it, not with an override
+    recorded = not spice.overrides()
+    band, v0, ic = (BAND_FOUND.get(corner) if recorded else None), None, None
     if band is not None and (args.vctrl or corner in VCTRL_FOUND):
         v0 = float(args.vctrl) if args.vctrl else VCTRL_FOUND[corner]
         ic_bias, ic = parallel(args.jobs, [bias, lambda: start_states(corner, rundir, band, v0,
@@ -430,7 +433,9 @@ def main() -> int:
                    help="reference cycles of the whole run (default: 1.2 us)")
     p.add_argument("--nice", type=int, default=NICE,
                     help="priority step of this bench and its ngspice runs (default %(default)s)")
+    spice.add_override_args(p)
     args = p.parse_args()
+    spice.apply_override_args(args)
     # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
     # are the run's longest chain; its ngspice runs inherit the step.
     os.nice(args.nice)

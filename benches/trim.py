@@ -27,16 +27,16 @@ FIGURES = ["trim_code0_ps", "trim_step_max_ps", "trim_step_min_ps", "trim_rise_m
 def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
-    p.add_argument("--wire", type=float, default=None, help="wire-load multiplier (default: the corner's)")
+    spice.add_override_args(p)
     a = p.parse_args()
+    spice.apply_override_args(a)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
-    params = {} if a.wire is None else {"wire": a.wire}
-    wire = cv["wire"] if a.wire is None else a.wire
-    rundir = spice.rundir_for(f"trim_{cv['corner']}_w{wire:g}")
+    wire = cv["wire"]
+    rundir = spice.rundir_for(f"trim_{cv['corner']}")
     try:
         text = "\n".join(["* pfd delay trim and arbiter windows",
-                          spice.header_text(a.corner, **params), spice.netlist_text(["pfd"]),
+                          spice.header_text(a.corner), spice.netlist_text(["pfd"]),
                           spice.kit_cells(["BUFx2_ASAP7_75t_L"], rundir),
                           (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]])
         spice.run(text, rundir, expect_raw=False)

@@ -363,7 +363,9 @@ def main() -> int:
     p.add_argument("--scan-vctrl", type=float, default=0.44)
     p.add_argument("--targets", default=None,
                    help="line errors in ps, comma separated (default -80..80 in 10 ps steps)")
+    spice.add_override_args(p)
     a = p.parse_args()
+    spice.apply_override_args(a)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner, vdd = cv["corner"], cv["vdd"]

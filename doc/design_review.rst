@@ -230,3 +230,39 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - An end code closes the loop; cal_fail only if lock does not follow within 8 us.
      - Logic cases ``end_code_locks`` and ``calibration_fails``.
      - Met in RTL (logic bench).
+   * - W1
+     - With every wire load doubled the select slot opens too late at ss: its set path is logic on
+       vdd, slower by 16 ps at ss with the loads doubled, while the line's period is set by the loop.
+     - high
+     - Not fixed yet. Removing the two open-delay inverters gives back 18-23 ps at ss but takes the
+       open-after margin at ff, N = 10 below half a stage (estimate); an open delay chosen by N is
+       the next step (doc/design-notes.md, "Select slot at ss, wire = 2").
+     - ``make margins`` (loop and pfdcp benches at wire = 2); the slot deck
+       (benches/dev/slot_open_tb.py, with ``--variant no_open_delay``).
+     - Not met: ss, wire = 2: open-before 6.3 ps in the locked run (12.5 ps floor), the early step
+       corrected the wrong way, not locked; the pfdcp bench's nominal run stops (``signoff/pending``
+       margins_wire2_slot).
+   * - W2
+     - The detector's untrimmed error grows with the wire loads and leaves the trim's reach.
+     - high
+     - Not fixed yet: the pump's null (about -18 ps at wire 1) is its cause (R11); the trim's reach
+       (+14.0 / -13.3 ps at tt) cannot follow 23 ps.
+     - ``make margins`` (loop bench at wire = 2).
+     - Not met: tt, wire = 2: untrimmed 23.3 ps, trim at +63, spe_ps 8.73 ps, spur_dbc -29.0 dBc; ff
+       spe_ps 2.84 ps at the end code (``signoff/pending`` margins_wire2_spe).
+   * - W3
+     - The regulator's amplifier current follows the bias resistor: at the passives' low end it
+       passes its budget.
+     - medium
+     - Not fixed yet (a smaller tail ratio, with the bandwidth's margin at ss, 275 MHz against 150).
+     - ``make crossings`` (regulator bench at the four crossings, wire = 2).
+     - Not met at two crossings: 228.0 uA at ss with cscale = rscale = 0.8, 213.8 uA at ff, 105 C,
+       0.665 V (budget 200 uA); 199.96 uA at ff, wire 1 (``make margins``).
+   * - W4
+     - A review bench outside the sign-off run can go stale when a block's ports change.
+     - low
+     - The regulator bench's ring deck took the ring's pre_p and pre_n (it had stopped with "too few
+       parameters" since the ring gained them); the margins study runs the regulator and trim benches
+       beside the sign-off benches.
+     - ``make margins`` (regulator bench at wire 1 and 2).
+     - Met: the regulator bench runs to its end at tt, ss and ff, wire 1 and 2.

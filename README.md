@@ -77,12 +77,33 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | window, loop open, line error -80 ... +80 ps (`make window`) | N edges, no runt, PFD within +-2 ps | **not met** at the early end: tt, N = 20 meets -92.5 ... +58.7 ps (at +73.6 ps the net pulse is 6.9 ps off), N = 10 -79.8 ... +59.9 ps (the +80 ps point has two runts); ss and ff not run |
 | start-up from all nodes at 0 (`make startup`) | fbdiv toggles within 32 reference cycles | met at tt; ss, ff and the temperature ends not run |
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
-| regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg | met at tt, ss, ff (68 mV, 48-57 dB, from 275 MHz, 73.7-75.5 deg) |
+| regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg, amplifier <= 200 uA | met at tt, ss, ff, wire 1 and 2 (make margins: headroom 69.2 mV at ss, 0.47 V; rejection >= 45.3 dB; bandwidth >= 275 MHz; phase margin 72.3-76.8 deg; amplifier 199.96 uA at ff); over its current budget at two crossings (make crossings) |
 | delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (steps 0.176-0.249 ps) |
 | whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
 A whole `.ci/run` on a fresh clone with an empty HOME (commit d4c0af2) ended SIGNOFF OPEN, every failing item on `signoff/pending`, in 86 min 33 s: the benches 72 minutes side by side (the loop at ff, started 15 minutes in when the first band run ended, 57 minutes; tt 49, ss 49; pfdcp 53-55; model 16-32; supply 18-19; band 15-18 a corner and temperature), then the three faults, all caught, in 14 minutes. CI aims at 30 minutes; this is not met: the loop bench's transistor runs at ff (2.5 ps step) and the pfdcp bench's 20 seeds are the longest parts.
+
+### Margins with every wire load doubled
+
+`make margins` runs every sign-off bench (and the regulator and trim benches) at tt, ss and ff
+with the wire loads at x1 and x2 and writes `doc/margins.md`: each row's figure, its margin to the
+limit and the run that made it (transistors, schematic; the model rows from the model fitted at
+that corner and wire factor). The x1 column is the sign-off run of d4c0af2 (`make test`); the x2
+runs were made with `--wire 2`, their wall times are in the same file. What holds at wire = 2: the
+range and overlap (fmax at ss, 105 C 7.71 GHz, fmin at ff, 105 C 2.16 GHz, overlap >= 68.5%), the
+model's rows (bandwidth 9.20-10.47 MHz, peaking <= 0.879 dB, lock 3.53 us, jitter 0.910 ps
+estimate), supply jitter (2.44 / 4.50 / 2.22 ps), power (0.876 mW at tt), the regulator's
+headroom, phase margin, bandwidth and rejection, and the loop at ff (locked 1, spe 2.84 ps, spur
+-46.2 dBc). What does not: at ss the select slot opens 6.3 ps before the line's edge (20.2 ps at
+x1, floor 12.5 ps), the early step is corrected the wrong way and the loop is not locked; at tt the
+untrimmed error grows to 23.3 ps, beyond the trim's reach (spe 8.73 ps, spur -29.0 dBc) and the
+settling run is not settled in 34 cycles. These are rows of `signoff/pending` (margins_wire2_*),
+with the analysis in `doc/design-notes.md` ("Wire loads doubled"); no circuit has been re-sized for
+them yet. `doc/tuning_curves_wire.png` and `doc/regulator_rejection_wire.png` compare x1 and x2.
+`make crossings` runs each block's shortest bench at the crossings that no corner holds
+(`doc/crossings.md`): the regulator's amplifier goes over its 200 uA budget at ss with the
+passives at -20% (228 uA) and at ff, 105 C, 0.665 V (214 uA).
 
 ## Set-up
 

@@ -1524,3 +1524,94 @@ pump's pins for zero charge) and the pfd's part (the rest).
 - Runs: `PYTHONPATH=$PWD python3 benches/logic.py --rundir build/logic` (before: no results;
   after: failures = 0), and the same in a copy with tests/faults/lol_clear_wins.patch applied
   (failures = 1, lol_write_clear).
+
+## Wire loads doubled (the margins study)
+
+`make margins` runs every sign-off bench, and the regulator and trim benches, at tt, ss and ff with
+the wire loads at x1 and x2 (`--wire`, an override of the corner's parameter, standalone only) and
+writes `doc/margins.md`; `make crossings` runs each block's shortest bench at the crossings that no
+corner holds (`doc/crossings.md`). The notes below are what those runs showed.
+
+### Select slot at ss, wire = 2: the slot opens about 6 ps before the reference
+- What: the pfdcp bench at ss with the wire loads doubled stops in its nominal run ("no mux output
+  edge after the reference in cycle 3 between 3.4490 and 3.5490 ns"): in that cycle sel_p rises
+  at 3.4425 ns and the reference at the mux (ref_p) at 3.4490 ns, 6.5 ps later, with the
+  reference placed 0.4 ps after the line's own edge; the mux has not switched when the edge
+  comes. At x1 the loop bench reads the slot's open-before margin at ss as 20.2 ps (half a stage,
+  R2's floor: 12.5 ps at N = 20).
+- Cause: the slot's set path is logic on vdd: the fb restorer, two open-delay inverters (the first a
+  minimum inverter with 0.3 fF), the set NAND3, the slot latch's NAND2 and the two-stage taper to
+  the 8 mux enables. Its delay from fb_p's fall grows by a quarter at ss when every wire load
+  doubles, while the line's period stays 200 ps (the loop sets it). The slot deck
+  (`python3 benches/dev/slot_open_tb.py --corner C --wire W`: the pfd alone, its fb inputs from
+  its own reference copy of ring stages 3 and 4) reads fb_p's fall to sel_p's rise as 50.9 /
+  60.9 ps at tt, 67.8 / 83.8 ps at ss and 38.9 / 44.9 ps at ff (wire 1 / 2): +16.0 ps at ss, so
+  the 20.2 ps margin at x1 becomes about 4 ps, as the pfdcp run shows.
+- Attempt 1 (analysis with the slot deck, not yet a design change): the set path without its two
+  open-delay inverters (`--variant no_open_delay`: fb_nr drives the set NAND3 and the pulse chain)
+  reads 38.5 / 45.6 ps at tt, 49.7 / 60.7 ps at ss and 30.4 / 34.8 ps at ff. At N = 20 that gives
+  back 18 ps at ss (x1) and 23 ps (x2): open-before near 38 and 27 ps. But the inverters are there
+  for N = 10 at ff (the comment beside them in analog/pfd.sp): stage 1 carries no band load, so its
+  exit time after fb_p's fall does not grow with the period (at N = 10 vreg is lower, so if anything
+  it comes later), while half a stage at N = 10 is 25 ps; the loop's open-after margin at ff,
+  N = 20 (32.7 ps at x1) less the 8.5 ps the variant saves there is about 24 ps, below 25 ps. This
+  is an estimate from these figures; the window bench at ff, N = 10 has not been run with the
+  variant. A fixed logic delay can't serve both ends: at ss, N = 20 the slot must open
+  as early as the logic allows, at ff, N = 10 no earlier than 25 ps after stage 1's exit.
+- Fix: not made yet. The next step is an open delay chosen by N (the two inverters switched in
+  for the low-frequency half of the range, which the logic knows from N), or one that scales with
+  the line's period. The row stands in `signoff/pending` (margins_slot_wire2).
+- Runs: `python3 benches/pfdcp.py --corner ss --wire 2` (the margins run); the slot deck at tt,
+  ss and ff, wire 1 and 2, with and without `--variant no_open_delay`.
+
+### Regulator bench: the real-ring check ran the ring with its old ports
+- What: `python3 benches/regulator.py --corner tt --wire 1` (the margins run) stopped in its
+  last deck: "Too few parameters for subcircuit type ring"; its headroom, rejection, bandwidth
+  and phase margin had been printed before it.
+- Cause: the ring's subcircuit gained pre_p and pre_n (stage 3's outputs, for the pfd's close)
+  after the regulator bench was written; the bench's ring deck still instanced the old port list.
+  The bench is not a sign-off bench, so no run had met it since.
+- Fix: the ring deck instances the ring with pre_p and pre_n (left to their own load).
+- Run: the same command after the fix: exit 0 at tt, ss and ff.
+
+### Margins run: the lower priority of the other benches did not weigh
+- What: in the first margins run the loop bench's ngspice runs got about 45% of a core each,
+  the same as the pfdcp, band and supply runs started at nice 10 beside them.
+- Cause: each bench was started in a session of its own, and the kernel's scheduler shares the
+  processor between sessions (autogroups) before it looks at a process's nice step.
+- Fix: benches/margins.py starts each bench in a process group of its own within its own session,
+  so the nice steps weigh; the runs already going were lowered through their autogroups.
+- Run: `python3 benches/margins.py run --wire 2` (top: the loop bench's ngspice runs at 100% after
+  the change).
+
+### Loop bench at wire = 2: the first held round at the corner's recorded lock point
+- What: at tt and ss with the wire loads doubled the loop bench stopped in its first held round:
+  tt "reference cycle 0 holds 19 output edges, not N = 20", ss "the averaging window reaches
+  outside the record".
+- Cause: tt: the first held round brackets VCTRL_GUESS, the corner's trim-0 lock at x1 (433.53
+  mV), while the lock at x2 lies near 444 mV; 10 mV off lock the line's error over a reference cycle
+  passes the slot and the cycle loses an edge. ss: the held run ends 0.15 ns after the last charge
+  window's nominal end, and with the wire loads doubled the reference reaches the mux 0.18 ns after
+  its grid time at ss, so the window ran past the record.
+- Fix: the recorded starting points (the loop bench's VCTRL_GUESS, the supply bench's BAND_FOUND
+  and VCTRL_FOUND) are used only at the corner as signoff runs it, with no override; elsewhere the
+  search starts from the line's fitted kv as before those records. The held run goes on 0.3 ns past
+  the last window (HELD_TSTOP).
+- Runs: `python3 benches/loop.py --corner tt --wire 2` and `--corner ss --wire 2` (the margins
+  run), before and after.
+
+### Crossings: the bias cell at the temperature crossings and the regulator's amplifier
+- What (`make crossings`, every wire load doubled): the bias cell's bench at ss, -40 C
+  (`MEETRIX_OVERRIDE=temp=-40,wire=2 python3 benches/dev/bias_tb.py --corner ss`, through
+  benches/crossings.py) reads vc_preset 0.452 V with the reference running (budget 0.44 V +-10 mV),
+  0.482 V at the high preset without it (0.47 V +-10 mV), nb_reg 3.41 uA without the reference
+  (5 uA +-30%) and nb_cp drifting 2.8% over the last 100 ns (budget 1%); at ff, 105 C, 0.665 V it
+  reads vc_preset 0.423 V and 0.451 V and 42.0 uA in all (budget 40 uA). The regulator bench reads
+  the amplifier at 228.0 uA at ss with cscale = rscale = 0.8 and 213.8 uA at ff, 105 C, 0.665 V
+  (budget 200 uA); at ff, wire 1 it is 199.96 uA (`make margins`).
+- Cause: not isolated. The regulator's tail current comes from the bias cell's nb_reg, whose
+  current is set by a resistor, so rscale = 0.8 raises it; at ff, 105 C the same current sees
+  lower thresholds. The bias cell's preset moves about -0.2 mV/C (0.452 V at ss, -40 C; 0.423 V
+  at ff, 105 C), more than its +-10 mV allows across the whole temperature range.
+- Fix: not made in this study; both are rows of `signoff/pending` (crossings_regulator_amp,
+  crossings_bias).
