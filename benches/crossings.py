@@ -121,6 +121,7 @@ def report() -> str:
                     res += "; " + ", ".join(parts)
                 except (MeasureError, KeyError) as exc:
                     res += f"; band figures unread: {exc}"
+            shown = f"`{r['command']}`"
             L.append(f"| {name} | {block} | {shown} | {what} | {res} | {r['wall_min']} |")
     return "\n".join(L) + "\n"
 

@@ -266,3 +266,12 @@ margin or a recovery path; *low*, a figure's method or the run time.
        beside the sign-off benches.
      - ``make margins`` (regulator bench at wire 1 and 2).
      - Met: the regulator bench runs to its end at tt, ss and ff, wire 1 and 2.
+   * - W5
+     - The bias cell's preset and currents follow temperature and the resistors: at a crossing
+       vc_preset leaves its +-10 mV.
+     - medium
+     - Not fixed yet.
+     - ``make crossings`` (benches/dev/bias_tb.py at the four crossings, wire = 2).
+     - Not met at all four crossings: vc_preset 0.452 V (ss, -40 C), 0.423 V (ff, 105 C, 0.665 V),
+       0.482 V (ss, passives 0.8), 0.421 V (ff, passives 1.2) against 0.44 V +-10 mV; nb_reg and
+       the total current outside their budgets at two (``signoff/pending`` crossings_bias).

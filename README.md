@@ -78,11 +78,11 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | start-up from all nodes at 0 (`make startup`) | fbdiv toggles within 32 reference cycles | met at tt; ss, ff and the temperature ends not run |
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
 | regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg, amplifier <= 200 uA | met at tt, ss, ff, wire 1 and 2 (make margins: headroom 69.2 mV at ss, 0.47 V; rejection >= 45.3 dB; bandwidth >= 275 MHz; phase margin 72.3-76.8 deg; amplifier 199.96 uA at ff); over its current budget at two crossings (make crossings) |
-| delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (steps 0.176-0.249 ps) |
+| delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (make margins: steps <= 0.251 ps, reach at least +12.9 / -12.3 ps at wire 2) and at the crossings run |
 | whole transistor settling run at tt (`make settle`, about an hour) | locks from preset codes | not run with these blocks |
 | phase noise by source (`make model`) | budget by source | `doc/phase_noise.png`; line 0.55, pump 0.51, regulator 0.54 ps rms (tt, estimate) |
 
-A whole `.ci/run` on a fresh clone with an empty HOME (commit d4c0af2) ended SIGNOFF OPEN, every failing item on `signoff/pending`, in 86 min 33 s: the benches 72 minutes side by side (the loop at ff, started 15 minutes in when the first band run ended, 57 minutes; tt 49, ss 49; pfdcp 53-55; model 16-32; supply 18-19; band 15-18 a corner and temperature), then the three faults, all caught, in 14 minutes. CI aims at 30 minutes; this is not met: the loop bench's transistor runs at ff (2.5 ps step) and the pfdcp bench's 20 seeds are the longest parts.
+A whole `.ci/run` on a fresh clone with an empty HOME (commit 4dde1cc) ended SIGNOFF OPEN, every failing item on `signoff/pending`, 322 pytest cases passed, in 98 min 39 s: the benches 83 minutes side by side (loop tt 55, ss 57, ff 66; pfdcp 62-64; model 18-40; supply 19-20; band 17-21 a corner and temperature), then the three faults, all caught, in 15 minutes. The crossings and trim runs of the margins study (`make crossings`, `make margins`) shared the machine for its first 49 and last 18 minutes at a lower priority; the same run of d4c0af2 alone took 86 min 33 s, with the same figures. CI aims at 30 minutes; this is not met: the loop bench's transistor runs at ff (2.5 ps step) and the pfdcp bench's 20 seeds are the longest parts.
 
 ### Margins with every wire load doubled
 
@@ -103,7 +103,9 @@ with the analysis in `doc/design-notes.md` ("Wire loads doubled"); no circuit ha
 them yet. `doc/tuning_curves_wire.png` and `doc/regulator_rejection_wire.png` compare x1 and x2.
 `make crossings` runs each block's shortest bench at the crossings that no corner holds
 (`doc/crossings.md`): the regulator's amplifier goes over its 200 uA budget at ss with the
-passives at -20% (228 uA) and at ff, 105 C, 0.665 V (214 uA).
+passives at -20% (228 uA) and at ff, 105 C, 0.665 V (214 uA), and the bias cell's preset leaves
+0.44 V +-10 mV at all four crossings (0.421-0.482 V); the pump, pfd (trim), line (band), counter
+and output buffer meet their own budgets at every crossing run.
 
 ## Set-up
 

@@ -1600,18 +1600,33 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
 - Runs: `python3 benches/loop.py --corner tt --wire 2` and `--corner ss --wire 2` (the margins
   run), before and after.
 
-### Crossings: the bias cell at the temperature crossings and the regulator's amplifier
+### Crossings: the bias cell's preset and currents, and the regulator's amplifier
 - What (`make crossings`, every wire load doubled): the bias cell's bench at ss, -40 C
   (`MEETRIX_OVERRIDE=temp=-40,wire=2 python3 benches/dev/bias_tb.py --corner ss`, through
   benches/crossings.py) reads vc_preset 0.452 V with the reference running (budget 0.44 V +-10 mV),
   0.482 V at the high preset without it (0.47 V +-10 mV), nb_reg 3.41 uA without the reference
   (5 uA +-30%) and nb_cp drifting 2.8% over the last 100 ns (budget 1%); at ff, 105 C, 0.665 V it
-  reads vc_preset 0.423 V and 0.451 V and 42.0 uA in all (budget 40 uA). The regulator bench reads
+  reads vc_preset 0.423 V and 0.451 V and 42.0 uA in all (budget 40 uA); with the passives at -20%
+  on ss devices 0.482 V and 0.512 V, nb_reg 6.76 uA and 43.4 uA in all; with the passives at +20%
+  on ff devices 0.421 V and 0.449 V. The regulator bench reads
   the amplifier at 228.0 uA at ss with cscale = rscale = 0.8 and 213.8 uA at ff, 105 C, 0.665 V
   (budget 200 uA); at ff, wire 1 it is 199.96 uA (`make margins`).
 - Cause: not isolated. The regulator's tail current comes from the bias cell's nb_reg, whose
   current is set by a resistor, so rscale = 0.8 raises it; at ff, 105 C the same current sees
   lower thresholds. The bias cell's preset moves about -0.2 mV/C (0.452 V at ss, -40 C; 0.423 V
-  at ff, 105 C), more than its +-10 mV allows across the whole temperature range.
+  at ff, 105 C) and with the resistors (0.482 V at rscale 0.8, 0.421 V at 1.2), more than its
+  +-10 mV allows once temperature or the passives run against the devices.
 - Fix: not made in this study; both are rows of `signoff/pending` (crossings_regulator_amp,
   crossings_bias).
+
+### Margins run: run times beside each other
+- What: in the margins run at wire 2 the trim bench ran past 60 minutes at tt, ss and ff beside
+  the other benches and was stopped (and at 20 minutes at wire 1 in the first schedule); the
+  regulator bench ran past 30 minutes at wire 2. Run again with the machine less loaded they took
+  15-31 minutes (trim) and 22 minutes (regulator); doc/margins.md holds those runs. The loop
+  bench at wire 2 took 42 (tt), 32 (ss, not locked) and 49 minutes (ff); pfdcp 68-71 and supply
+  70-81 minutes at the lowest priority beside them.
+- The records of the band runs at ff, the pfdcp runs at tt and ff and the supply runs at wire 2
+  carry no exit code: their scheduler was stopped (to lift the loop bench's time-out while its
+  held search started 10 mV off, see "Loop bench at wire = 2") while they ran on to their end;
+  doc/margins.md says so beside each.

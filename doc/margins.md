@@ -125,15 +125,15 @@ The slot's four margins and the lock point from the loop bench, the line's rejec
 | regulator.amp_ua | tt | <= 200 | 165.49 | 34.51 | 165.49 | 34.51 |
 | regulator.amp_ua | ss | <= 200 | 144.4 | 55.6 | 144.4 | 55.6 |
 | regulator.amp_ua | ff | <= 200 | 199.96 | 0.04 | 199.96 | 0.04 |
-| trim.trim_reach_pos_ps | tt | >= 10 | 14.011 | 4.011 | no value (timed out) |  |
-| trim.trim_reach_pos_ps | ss | >= 10 | 14.687 | 4.687 | no value (timed out) |  |
-| trim.trim_reach_pos_ps | ff | >= 10 | 13.952 | 3.952 | no value (timed out) |  |
-| trim.trim_reach_neg_ps | tt | <= -10 | -13.277 | 3.277 | no value (timed out) |  |
-| trim.trim_reach_neg_ps | ss | <= -10 | -13.93 | 3.93 | no value (timed out) |  |
-| trim.trim_reach_neg_ps | ff | <= -10 | -13.295 | 3.295 | no value (timed out) |  |
-| trim.trim_step_max_ps | tt | <= 0.3 | 0.238 | 0.062 | no value (timed out) |  |
-| trim.trim_step_max_ps | ss | <= 0.3 | 0.251 | 0.049 | no value (timed out) |  |
-| trim.trim_step_max_ps | ff | <= 0.3 | 0.237 | 0.063 | no value (timed out) |  |
+| trim.trim_reach_pos_ps | tt | >= 10 | 14.011 | 4.011 | 12.865 | 2.865 |
+| trim.trim_reach_pos_ps | ss | >= 10 | 14.687 | 4.687 | 13.464 | 3.464 |
+| trim.trim_reach_pos_ps | ff | >= 10 | 13.952 | 3.952 | 12.932 | 2.932 |
+| trim.trim_reach_neg_ps | tt | <= -10 | -13.277 | 3.277 | -12.317 | 2.317 |
+| trim.trim_reach_neg_ps | ss | <= -10 | -13.93 | 3.93 | -12.906 | 2.906 |
+| trim.trim_reach_neg_ps | ff | <= -10 | -13.295 | 3.295 | -12.379 | 2.379 |
+| trim.trim_step_max_ps | tt | <= 0.3 | 0.238 | 0.062 | 0.213 | 0.087 |
+| trim.trim_step_max_ps | ss | <= 0.3 | 0.251 | 0.049 | 0.231 | 0.069 |
+| trim.trim_step_max_ps | ff | <= 0.3 | 0.237 | 0.063 | 0.212 | 0.088 |
 
 ## Runs
 
@@ -184,6 +184,6 @@ The slot's four margins and the lock point from the loop bench, the line's rejec
 | supply_ff | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/supply.py --corner ff --wire 2` | not recorded: the scheduler was stopped while this run went on to its end | 81.13 | 80 |
 | supply_ss | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/supply.py --corner ss --wire 2` | not recorded: the scheduler was stopped while this run went on to its end | 70.2 | 80 |
 | supply_tt | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/supply.py --corner tt --wire 2` | not recorded: the scheduler was stopped while this run went on to its end | 70.36 | 80 |
-| trim_ff | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner ff --wire 2` | timed out; no figure line (name = number) in the bench's output | 60.02 | 60 |
-| trim_ss | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner ss --wire 2` | timed out; no figure line (name = number) in the bench's output | 60.02 | 60 |
-| trim_tt | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner tt --wire 2` | timed out; no figure line (name = number) in the bench's output | 60.02 | 60 |
+| trim_ff | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner ff --wire 2` | 0 | 15.67 | 60 |
+| trim_ss | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner ss --wire 2` | 0 | 15.42 | 60 |
+| trim_tt | 2 | make margins (benches/margins.py run --wire 2) | `python3 benches/trim.py --corner tt --wire 2` | 0 | 15.08 | 60 |
