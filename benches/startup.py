@@ -54,7 +54,7 @@ CASES = [Case(10e-9, 0, True), Case(10e-9, 31, True), Case(1e-6, 0, True), Case(
          Case(10e-9, 0, False), Case(10e-9, 31, False)]
 
 BETWEEN = ["nb_cp", "nb_reg", "vc_preset", "vctrl", "vreg", "ref_p", "ref_n", "sel_p", "sel_n",
-           "out_p", "out_n", "fb_p", "fb_n", "clk_int", "tc", "fbdiv", "out", "en", "step",
+           "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "clk_int", "tc", "fbdiv", "out", "en", "step",
            "rst_line", "rst_count", "band0", "band1", "band2", "band3", "band4",
            "n0", "n1", "n2", "n3", "n4"]
 
@@ -95,16 +95,18 @@ def startup_deck(corner: str, rundir: Path, case: Case) -> str:
         f"Xbias vdd 0 {n('ref_in')} {n('en')} {n('step')} nb_cp nb_reg vc_preset bias",
         f"Xreg vdd 0 vctrl vreg nb_reg {n('en')} regulator",
         f"Xring vreg 0 {n('ref_p')} {n('ref_n')} {n('sel_p')} {n('sel_n')} {band} {n('rst_line')} "
-        "out_p out_n fb_p fb_n ring",
+        "out_p out_n fb_p fb_n pre_p pre_n ring",
         f"Xcnt vdd 0 clk_int {ncode} {n('rst_count')} tc fbdiv counter",
         "Xobuf vdd 0 vreg out_p out_n out clk_int out_buffer",
         f"Rpreset vc_preset vctrl {RPRESET}",
         "Cload out 0 {25f*cscale}",
         "Cpfd_fb_p fb_p 0 {3f*cscale}", "Cpfd_fb_n fb_n 0 {3f*cscale}",
+        # the pfd's pre restorer is the fb restorer's twin: the same stand-in on stage 3's outputs
+        "Cpfd_pre_p pre_p 0 {3f*cscale}", "Cpfd_pre_n pre_n 0 {3f*cscale}",
         f"Cw_ref_in {n('ref_in')} 0 {{5f*wire*cscale}}"]
     lines += [f"Cw_{x} {n(x)} 0 {{1f*wire*cscale}}" for x in BETWEEN]
     saves = ["v(vdd)", "v(vreg)", "v(vctrl)", "v(out_p)", "v(out_n)", "v(fbdiv)", "v(clk_int)",
-             "v(rst_count)", "v(xring.s1p)", "v(xring.s1n)", "v(xring.s3p)", "v(xring.s3n)",
+             "v(rst_count)", "v(xring.s1p)", "v(xring.s1n)", "v(pre_p)", "v(pre_n)",
              "v(fb_p)", "v(fb_n)"] + (["v(rst_line)"] if case.reset else [])
     # 2 ps maximum step throughout (tmax = tstep); abstol 10 pA as in benches/deck.py
     lines += [f".tran 2p {case.tstop:.7e} uic", ".control", "set filetype=binary",

@@ -102,8 +102,13 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Differential reset in stage 1, held until vreg settles.
      - ``make startup`` (benches/startup.py): all nodes from 0, vdd ramps of 10 ns and 1 us, band
        codes 0 and 31.
-     - Met at tt: fbdiv toggles 1.10-1.46 ns after the reset's release, outputs differential. ss,
-       ff and the temperature ends not run.
+     - Met at tt with the line before the band bank moved onto stages 2, 3 and 4 (commit cc7374b):
+       fbdiv toggles 1.10-1.46 ns after the reset's release, outputs differential. From that change
+       until the margins study the deck stopped on the ring's new ports (pre_p, pre_n); with them its
+       transient runs to the end, and its record's write, which then stopped on a stage-3 node, is
+       fixed but not run again (doc/design-notes.md, "Start-up bench: the ring's new ports"). ss and
+       ff at both temperature ends (``make startup-ends``): not yet run to the end, see
+       ``signoff/pending`` (review_R9_corners).
    * - R10
      - No way back from a lost reference, a write to N, or loss of lock.
      - high

@@ -75,7 +75,7 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 | run | criterion | latest result |
 |---|---|---|
 | window, loop open, line error -80 ... +80 ps (`make window`) | N edges, no runt, PFD within +-2 ps | **not met** at the early end: tt, N = 20 meets -92.5 ... +58.7 ps (at +73.6 ps the net pulse is 6.9 ps off), N = 10 -79.8 ... +59.9 ps (the +80 ps point has two runts); ss and ff not run |
-| start-up from all nodes at 0 (`make startup`) | fbdiv toggles within 32 reference cycles | met at tt; ss, ff and the temperature ends not run |
+| start-up from all nodes at 0 (`make startup`, `make startup-ends`) | fbdiv toggles within 32 reference cycles | met at tt with the line before the band bank moved onto stages 2, 3 and 4; the deck had stopped on the ring's new ports since; fixed, not run to the end again; see `doc/design_review.rst` (R9) for the corners |
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
 | regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg, amplifier <= 200 uA | met at tt, ss, ff, wire 1 and 2 (make margins: headroom 69.2 mV at ss, 0.47 V; rejection >= 45.3 dB; bandwidth >= 275 MHz; phase margin 72.3-76.8 deg; amplifier 199.96 uA at ff); over its current budget at two crossings (make crossings) |
 | delay trim (`make trim CORNER=c WIRE=w`) | monotonic, step <= 0.3 ps, reach >= +-10 ps | met at every corner, wire 1 and 2 (make margins: steps <= 0.251 ps, reach at least +12.9 / -12.3 ps at wire 2) and at the crossings run |

@@ -1630,3 +1630,17 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   carry no exit code: their scheduler was stopped (to lift the loop bench's time-out while its
   held search started 10 mV off, see "Loop bench at wire = 2") while they ran on to their end;
   doc/margins.md says so beside each.
+
+### Start-up bench: the ring's new ports
+- What: `make startup-ends` stopped in every case at once: "Too few parameters for subcircuit type
+  ring".
+- Cause: as in the regulator bench, the start-up deck instanced the ring with its port list from
+  before pre_p and pre_n; the deck had not run since the line's change that added them (the R9
+  result at tt, commit cc7374b, is from the line before it).
+- Fix: the deck takes pre_p and pre_n, loaded like fb_p and fb_n (3 fF for the pfd's pre restorer,
+  the fb restorer's twin, and 1 fF x wire of route).
+- Then: with the ports in place the four conditions ran their 10 ns ramp cases to the end of the
+  transient (14-16 minutes each, side by side) and stopped at the raw file's write: "vector
+  xring.s3p is not available". Stage 3's outputs left the ring's inside with the same change (they
+  are its ports pre_p and pre_n); the deck now saves those. Not run again yet.
+- Run: `make startup-ends CASES=ramp10ns_code0,ramp10ns_code31` (before and between the fixes).
