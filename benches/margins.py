@@ -212,7 +212,7 @@ def report(w1: dict, w2: dict, commit: str) -> str:
          f"the circuits of analog/ as at commit {commit}. Every figure is from transistors (the schematic, pre-layout; no "
          "analog block is drawn on ASAP7, so doubling every stated wire load stands in for layout), "
          "except the model bench's rows, which are the phase-domain model fitted to block runs on "
-         "transistors at that corner and wire factor. A margin is how far the figure lies inside the "
+         "transistors at that corner and wire factor, and the loop bench's locked (and lock rows), which also take its settling run with the ring and counter behavioural, fitted at that corner. A margin is how far the figure lies inside the "
          "specification's limit, in the row's unit (negative: outside); for a row with several values "
          "(bandwidth for each N) the value with the least margin is shown. 'x2/x1' is the margin at x2 "
          "over the margin at x1.",

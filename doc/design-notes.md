@@ -1560,7 +1560,7 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   as early as the logic allows, at ff, N = 10 no earlier than 25 ps after stage 1's exit.
 - Fix: not made yet. The next step is an open delay chosen by N (the two inverters switched in
   for the low-frequency half of the range, which the logic knows from N), or one that scales with
-  the line's period. The row stands in `signoff/pending` (margins_slot_wire2).
+  the line's period. The row stands in `signoff/pending` (margins_wire2_slot).
 - Runs: `python3 benches/pfdcp.py --corner ss --wire 2` (the margins run); the slot deck at tt,
   ss and ff, wire 1 and 2, with and without `--variant no_open_delay`.
 
@@ -1579,7 +1579,7 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   the same as the pfdcp, band and supply runs started at nice 10 beside them.
 - Cause: each bench was started in a session of its own, and the kernel's scheduler shares the
   processor between sessions (autogroups) before it looks at a process's nice step.
-- Fix: benches/margins.py starts each bench in a process group of its own within its own session,
+- Fix: benches/margins.py starts each bench in a process group of its own within the scheduler's session,
   so the nice steps weigh; the runs already going were lowered through their autogroups.
 - Run: `python3 benches/margins.py run --wire 2` (top: the loop bench's ngspice runs at 100% after
   the change).
@@ -1644,3 +1644,16 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   xring.s3p is not available". Stage 3's outputs left the ring's inside with the same change (they
   are its ports pre_p and pre_n); the deck now saves those. Not run again yet.
 - Run: `make startup-ends CASES=ramp10ns_code0,ramp10ns_code31` (before and between the fixes).
+
+### Loop at tt, wire = 2: static error past the trim's reach, and the settling run not settled
+- What: `python3 benches/loop.py --corner tt --wire 2` (the margins run): the transistor run locks
+  through both steps, but spe_ps is 8.73 ps and spur_dbc -29.0 dBc: the untrimmed error is 23.3 ps
+  (17.7 ps at wire 1) and the trim ends at its end code +63. The settling run (ring and counter
+  behavioural) is not settled in its 34 cycles: vctrl from 438.6 mV overshoots to 451 mV with 19-
+  and 21-edge cycles through the 16th, and the detector error is still moving about 1 ps a cycle
+  at the end (20.9 ps off its mean over the last ten), so locked = 0.
+- Cause: the static error: the pump's null (about -18 ps at wire 1, R11) grows with the wire loads
+  past the trim's reach (+12.9 / -12.3 ps at tt, wire 2). The settling run: not isolated (the
+  lock point lies 5.5 mV above vc_preset at wire 2, and the slot's open-before margin falls from
+  34.6 to 28.1 ps).
+- Fix: none yet; rows margins_wire2_spe and margins_wire2_settle of `signoff/pending`.
