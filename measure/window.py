@@ -176,6 +176,38 @@ def worst_deviation(a, b) -> float:
     return float(d[int(np.argmax(np.abs(d)))])
 
 
+def slot_edges(selp_rise, selp_fall, seln_rise, seln_fall,
+               max_skew: float = 50e-12) -> tuple[np.ndarray, np.ndarray]:
+    """The select slot's openings and closings from both select lines (design review R21).
+
+    The mux passes the reference only once sel_p is high and sel_n low, so a slot opens at the
+    later of sel_p's rise and sel_n's fall and closes at the earlier of sel_p's fall and sel_n's
+    rise. Each sel_p edge is paired with the nearest sel_n edge of the opposite sense; a sel_p edge
+    with no partner within max_skew, or a partner taken twice, raises.
+    """
+    pr = increasing(selp_rise, "sel_p rising edges", 1)
+    pf = increasing(selp_fall, "sel_p falling edges", 1)
+    nr = increasing(seln_rise, "sel_n rising edges", 1)
+    nf = increasing(seln_fall, "sel_n falling edges", 1)
+    max_skew = scalar(max_skew, "max_skew", positive=True)
+
+    def paired(a, b, pick, what):
+        out, used = [], set()
+        for x in a:
+            i = int(np.argmin(np.abs(b - x)))
+            if abs(b[i] - x) > max_skew:
+                raise MeasureError(f"no {what} within {max_skew * 1e12:.1f} ps of {x:.6e} s")
+            if i in used:
+                raise MeasureError(f"the {what} at {b[i]:.6e} s pairs with two edges")
+            used.add(i)
+            out.append(pick(x, b[i]))
+        return np.asarray(out)
+
+    opens = paired(pr, nf, max, "sel_n falling edge")
+    closes = paired(pf, nr, min, "sel_n rising edge")
+    return opens, closes
+
+
 def slot_margins(slot_open, slot_close, fb_rise, fb_fall, s1_rise, s1_fall) -> dict[str, np.ndarray]:
     """The select slot's four margins for each slot that opens (design review R2), in seconds.
 
@@ -218,4 +250,4 @@ def slot_margins(slot_open, slot_close, fb_rise, fb_fall, s1_rise, s1_fall) -> d
 
 
 __all__ = ["runts", "pulses", "narrowest_pulse", "time_above", "NetPulses", "pfd_net_pulses",
-           "injected_edges", "edges_between", "worst_deviation", "slot_margins"]
+           "injected_edges", "edges_between", "worst_deviation", "slot_edges", "slot_margins"]

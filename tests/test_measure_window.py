@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.window import (edges_between, injected_edges, narrowest_pulse, pfd_net_pulses, pulses,
-                            slot_margins,
+                            slot_edges, slot_margins,
                             runts, time_above, worst_deviation)
 
 PS = 1e-12
@@ -274,3 +274,38 @@ def test_slot_margins_reject_a_slot_that_never_closes_and_missing_edges():
                      np.array([210]) * PS, np.array([25]) * PS, np.array([120]) * PS)
     with pytest.raises(MeasureError):
         slot_margins(None, np.array([150]) * PS, **args)
+
+
+# slot edges from both select lines
+
+def test_slot_edges_open_at_the_later_and_close_at_the_earlier_line():
+    # slot 1: sel_n falls 12 ps after sel_p rises and rises 5 ps before sel_p falls;
+    # slot 2: the other way round (sel_n leads on opening, lags on closing)
+    opens, closes = slot_edges(np.array([60, 1060]) * PS, np.array([150, 1150]) * PS,
+                               np.array([145, 1158]) * PS, np.array([72, 1051]) * PS)
+    assert opens == pytest.approx(np.array([72, 1060]) * PS, abs=1e-3 * PS)
+    assert closes == pytest.approx(np.array([145, 1150]) * PS, abs=1e-3 * PS)
+
+
+def test_slot_edges_feed_the_margins_with_sel_n_lagging():
+    # as the known answer above, with sel_n falling 12 ps late: open_after and open_before move by 12
+    opens, closes = slot_edges(np.array([60]) * PS, np.array([150]) * PS,
+                               np.array([150]) * PS, np.array([72]) * PS)
+    m = slot_margins(opens, closes, np.array([100]) * PS, np.array([0, 210]) * PS,
+                     np.array([25]) * PS, np.array([120]) * PS)
+    assert m["open_after"][0] == pytest.approx(47 * PS, abs=1e-3 * PS)
+    assert m["open_before"][0] == pytest.approx(28 * PS, abs=1e-3 * PS)
+
+
+def test_slot_edges_reject_a_missing_partner_a_shared_partner_and_garbled_input():
+    with pytest.raises(MeasureError):
+        slot_edges(np.array([60]) * PS, np.array([150]) * PS, np.array([150]) * PS,
+                   np.array([200]) * PS)
+    with pytest.raises(MeasureError):
+        slot_edges(np.array([60, 70]) * PS, np.array([150, 160]) * PS, np.array([150, 160]) * PS,
+                   np.array([65]) * PS)
+    with pytest.raises(MeasureError):
+        slot_edges(np.array([60, 50]) * PS, np.array([150]) * PS, np.array([150]) * PS,
+                   np.array([65]) * PS)
+    with pytest.raises(MeasureError):
+        slot_edges(None, np.array([150]) * PS, np.array([150]) * PS, np.array([65]) * PS)
