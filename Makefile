@@ -1,14 +1,24 @@
 # Meetrix: make loop (the main job) and make test (what CI runs). Review runs are make targets too;
 # their latest results are recorded in doc/design_review.rst.
-PYTHON ?= python3
+# The pinned Python packages (requirements.txt) live in a virtual environment of the checkout, as in
+# CI; make loop, settle and test (and its parts) install them first (make packages).
+VENV ?= .ci/venv
+PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
+.DEFAULT_GOAL := loop
 
-.PHONY: loop settle test pytest signoff model regulator band supply supply-whole startup window refloss \
+packages: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+.PHONY: packages loop settle test pytest signoff model regulator band supply supply-whole startup window refloss \
 	pfdcp trim dev-loop logic rtl-lint clean margins crossings startup-ends
 
 # The main job: the loop bench at one corner (a transistor run started in lock and the settling run
 # with the fitted behavioural ring and counter); writes the lock transient to doc/lock_transient.png.
-loop:
+loop: packages
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
 
 # The phase-domain model at one corner: block runs, the fit, bandwidth, peaking, lock time and the
@@ -17,17 +27,18 @@ model:
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
 
 # The settling run with every block on transistors, at tt (about an hour).
-settle:
+settle: packages
 	$(PYTHON) benches/loop.py --corner tt --settle-transistor
 
 # The tests: the measurements' pytest cases, then the sign-off run, whole.
 test: pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/meetrix.toml
+# The benches' python3 is the environment's, put first on PATH.
+signoff: packages
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/meetrix.toml
 
 # Regulator at the three corners (exit 2: a figure misses its budget); writes
 # doc/regulator_rejection.png.

@@ -460,6 +460,7 @@ def main_run(args) -> int:
     except (spice.SpiceError, MeasureError, ValueError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
         print(f"wall_s = {time.time() - t0:.1f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
 
     ends, b = fig["ends"], fig["band"]
@@ -478,6 +479,7 @@ def main_run(args) -> int:
     print(f"fmax_ghz = {b['fmax_ghz']:.5f}")
     print(f"overlap_pct = {b['overlap_pct']:.3f}")
     print(f"wall_s = {time.time() - t0:.1f}")
+    print(f"core_min = {spice.core_min():.2f}")
     (rundir / "table.json").write_text(json.dumps({
         "corner": corner, "temp": temp, "vctrl": VCTRL, "window": WINDOW, "wire": cv["wire"],
         "command": " ".join(["python3", "benches/band.py", "--corner", corner, "--temp", f"{temp:g}"]

@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -25,6 +26,12 @@ TYPICAL_FIT = ROOT / "tests" / "cases" / "logic_fit_typical.json"
 
 class LogicBenchError(RuntimeError):
     """A simulation that could not run, or whose result can't be read."""
+
+
+def core_min() -> float:
+    """Processor minutes of this bench and the simulators it has waited for (user and system)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60.0
 
 
 def _runner(build_dir: Path):
@@ -178,6 +185,7 @@ def main() -> int:
     except LogicBenchError as exc:
         print(f"logic bench failed: {exc}", file=sys.stderr)
         print(f"wall_min = {(time.time() - start) / 60:.2f}")
+        print(f"core_min = {core_min():.2f}")
         return 1
     for line in cases:
         print(f"# case {line}")
@@ -186,6 +194,7 @@ def main() -> int:
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"wall_min = {(time.time() - start) / 60:.2f}")
+    print(f"core_min = {core_min():.2f}")
     return 0
 
 

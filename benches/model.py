@@ -931,6 +931,7 @@ def main() -> int:
     except (spice.SpiceError, MeasureError, BenchError, FitError, Z.ModelError, RuntimeError) as exc:
         failed.append(str(exc))
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+    print(f"core_min = {spice.core_min():.2f}")
     # A figure with no value is left unprinted, so its row fails; a run that broke fails the bench.
     for line in missing + failed:
         print(f"model bench: {line}", file=sys.stderr)

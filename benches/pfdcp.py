@@ -1192,6 +1192,7 @@ def main() -> int:
     if failed or sim_failed or not results:
         print(f"# seeds not simulated: {sim_failed}, not measured: {failed}; no figure is given")
         print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1 if sim_failed else 0
     labels = [r.seed for r in results]
     thr, s_thr = P.worst([0.5 * sum(r.thr) - nom.thr for r in results], labels)
@@ -1226,6 +1227,7 @@ def main() -> int:
         print(f"leak_ps = {max(abs(r.leak) for r in good) * ps:.4f}")
         print(f"trim_end_seeds = {sum(r.trim.at_end for r in good)}")
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+    print(f"core_min = {spice.core_min():.2f}")
     return 0
 
 

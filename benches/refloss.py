@@ -196,8 +196,10 @@ def main() -> int:
     except (spice.SpiceError, MeasureError) as exc:
         print(f"refloss bench failed: {exc}", file=sys.stderr)
         print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+    print(f"core_min = {spice.core_min():.2f}")
     for m in misses:
         print(f"criterion missed: {m}", file=sys.stderr)
     return 0 if ok else 2

@@ -433,8 +433,10 @@ def main(argv=None) -> int:
     except (spice.SpiceError, MeasureError, BenchError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
         print(f"wall_s = {time.time() - t0:.1f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
     print(f"wall_s = {time.time() - t0:.1f}")
+    print(f"core_min = {spice.core_min():.2f}")
     (rundir / "rejection.json").write_text(json.dumps({
         "corner": corner, "vdd": vdd, "temp": cv["temp"],
         "command": " ".join(["python3", "benches/regulator.py", *(argv if argv is not None else sys.argv[1:])]),

@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -459,3 +460,12 @@ def rundir_for(bench: str) -> Path:
     d = ROOT / "build" / (f"{bench}_{tag}" if tag else bench)
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def core_min() -> float:
+    """Processor minutes of this bench so far: its own and those of every child it has waited for
+    (the ngspice runs, and their children), user and system time; printed as core_min beside the
+    bench's wall time."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60.0

@@ -363,6 +363,7 @@ def windowed(args) -> int:
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
         print(f"wall_s = {time.time() - t0:.1f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
     print(f"vctrl_held_mv = {v * 1e3:.4f}")
     print(f"latency_ps = {lat * 1e12:.2f}")
@@ -379,6 +380,7 @@ def windowed(args) -> int:
     print(f"dj_pp_ps = {dj:.3f}")
     print(f"psrr_db = {psrr:.2f}")
     print(f"wall_s = {time.time() - t0:.1f}")
+    print(f"core_min = {spice.core_min():.2f}")
     return 0
 
 
@@ -403,6 +405,7 @@ def whole(args) -> int:
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# FAILED: {exc}", file=sys.stderr)
         print(f"wall_s = {time.time() - t0:.1f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
     print(f"vctrl_held_mv = {v * 1e3:.4f}")
     print(f"latency_ps = {lat * 1e12:.2f}")
@@ -413,6 +416,7 @@ def whole(args) -> int:
     else:
         print(f"whole_psrr_db = {psrr:.2f}")
     print(f"wall_s = {time.time() - t0:.1f}")
+    print(f"core_min = {spice.core_min():.2f}")
     (rundir / "whole.json").write_text(json.dumps({"corner": corner, "vctrl": v, "latency": lat,
                                                    "dj_pp_ps": dj, "psrr_db": psrr,
                                                    "grid_ps": (grid * 1e12).tolist()}))

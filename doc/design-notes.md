@@ -1657,3 +1657,17 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   lock point lies 5.5 mV above vc_preset at wire 2, and the slot's open-before margin falls from
   34.6 to 28.1 ps).
 - Fix: none yet; rows margins_wire2_spe and margins_wire2_settle of `signoff/pending`.
+
+## Run records
+Run times and the runs they come from, moved here from the sign-off configuration's comments
+(`signoff/meetrix.toml` keeps each bench's process count and time-out only).
+- Sign-off run of d4c0af2 (make test, wire = 1, every bench side by side on 8 cores): loop 49
+  minutes at tt and ss, 57 at ff (2.5 ps step); model 16-32 minutes a corner; pfdcp 53-55; band
+  15-18 a corner and temperature; CI 87-99 minutes in all.
+- Alone on a shared machine (load 7-12): model 9-11 minutes a corner with two ngspice processes;
+  pfdcp 24-25 with its two runs; band 9-11 a corner and temperature; supply 10-14 (band check,
+  then one round of crest and trough windows side by side; a second round adds about 10); logic
+  under a minute.
+- Sign-off run of d88fb37: loop 31.4 / 31.5 / 37.8 minutes and pfdcp 34-36 minutes a corner.
+- Every bench now prints `core_min` (its own processor time and that of the ngspice runs it waited
+  for) beside its wall time, and `.ci/run` sums them.
