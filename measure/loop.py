@@ -98,6 +98,66 @@ def model_error_pct(e_tran, e_model, k_max: int = 30) -> float:
     return float(100 * np.max(np.abs(a[1:k_max + 1] - b[1:k_max + 1])) / norm)
 
 
+def model_agreement(e_tran_ps, e_model_ps, step_cycles, level_ps, tol_ps=1.0, before=3,
+                    k_max=10) -> dict:
+    """The model against a run through a whole reference sequence, step by step.
+
+    e_tran_ps holds the run's detector error (ps) in each reference cycle and level_ps its locked
+    level; e_model_ps holds the model's errors (ps) about its own lock in the same cycles, driven
+    through the same reference sequence (model.zdomain.sequence_errors). step_cycles are the cycles
+    in which the reference steps. A step is compared only when the `before` cycles ahead of it sit
+    within +-tol_ps of level_ps. Its percentage is model_error_pct over k = 1..k_max after it, with
+    the run taken about level_ps, and infinite when the run's first correction (k = 1) does not
+    have the opposite sign of the step as the detector sees it (k = 0).
+
+    Returns "pct", the worst over the compared steps (NaN when none is compared), and "steps", one
+    dict a step: cycle, compared, reason, pct and sign_ok (pct and sign_ok are given for a step that
+    is not compared too, as long as the run shows the step).
+    """
+    tran = vector(e_tran_ps, "run's detector errors", 2)
+    model = vector(e_model_ps, "model's detector errors", 2)
+    if model.size != tran.size:
+        raise MeasureError(f"the model has {model.size} cycles and the run {tran.size}")
+    level = scalar(level_ps, "level_ps")
+    tol = scalar(tol_ps, "tol_ps", positive=True)
+    before = count(before, "before", 1)
+    k_max = count(k_max, "k_max", 1)
+    cycles = vector(step_cycles, "step cycles", 1)
+    if np.any(cycles != np.round(cycles)) or np.any(np.diff(cycles) <= 0):
+        raise MeasureError(f"the step cycles must be whole and rising: {list(cycles)}")
+    cycles = cycles.astype(int)
+    ends = np.r_[cycles[1:], tran.size]
+    for s, end in zip(cycles, ends):
+        if s < before:
+            raise MeasureError(f"the step at cycle {s} has fewer than {before} cycles before it")
+        if s + k_max >= end:
+            what = "the record ends" if end == tran.size else f"the next step (cycle {end}) comes"
+            raise MeasureError(f"the step at cycle {s} needs {k_max} cycles after it; {what} first")
+
+    steps = []
+    for s in cycles:
+        seen = tran[s:s + k_max + 1] - level
+        off = np.abs(tran[s - before:s] - level)
+        row = {"cycle": int(s), "compared": False, "reason": "", "pct": None, "sign_ok": None}
+        if abs(seen[0]) <= tol:
+            row["reason"] = f"no step seen: {seen[0]:+.3f} ps from the level at the step"
+            steps.append(row)
+            continue
+        row["sign_ok"] = bool(np.sign(seen[1]) == -np.sign(seen[0]))
+        row["pct"] = (model_error_pct(seen, model[s:s + k_max + 1], k_max) if row["sign_ok"]
+                      else float("inf"))
+        if np.any(off > tol):
+            row["reason"] = (f"not settled: cycle {s - before + int(np.argmax(off))} sits "
+                             f"{off.max():.3f} ps off the level (tolerance {tol:g} ps)")
+        else:
+            row["compared"] = True
+            row["reason"] = "compared"
+        steps.append(row)
+
+    compared = [r["pct"] for r in steps if r["compared"]]
+    return {"pct": max(compared) if compared else float("nan"), "steps": steps}
+
+
 def locked_run_figures(t, vctrl, i_branch, vdd, out_edges, ref_edges, fb_edges, n, latency,
                        cycles: int = 10) -> dict[str, float]:
     """locked, power_mw, and (only when locked) spe_ps and spur_dbc, over the same last cycles.
@@ -171,4 +231,4 @@ def settled_cycle(t, vctrl, out_edges, ref_edges, fb_edges, n, cycles: int = 10)
 
 
 __all__ = ["LockStatus", "lock_status", "mean_between", "power_mw", "model_error_pct",
-           "locked_run_figures", "charge_per_cycle", "step_response", "settled_cycle"]
+           "model_agreement", "locked_run_figures", "charge_per_cycle", "step_response", "settled_cycle"]

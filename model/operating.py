@@ -15,6 +15,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .params import BAND_CODES, GAIN_CODES, Fit
 from .zdomain import FREF, ModelError
@@ -69,13 +70,7 @@ def lock_vctrl(fit: Fit, band: int, n: int) -> float:
     if g_lo * g_hi > 0:
         raise ModelError(f"band {band} does not reach {n * fit.fref / 1e9:.3f} GHz inside "
                          f"{lo:.3f}-{hi:.3f} V ({math.exp(p(lo)) / 1e9:.3f}-{math.exp(p(hi)) / 1e9:.3f} GHz)")
-    for _ in range(80):
-        mid = 0.5 * (lo + hi)
-        if (p(mid) - target) * g_lo > 0:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    return float(brentq(lambda v: p(v) - target, lo, hi, xtol=1e-15))
 
 
 def search_band(fit: Fit, n: int) -> int:

@@ -21,6 +21,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 
 FREF = 250e6
 
@@ -73,6 +74,20 @@ def _count(n) -> int:
     return int(n)
 
 
+def _errors(b: float, a: float, g: float, r: np.ndarray, x_start: float) -> np.ndarray:
+    """e[k] for the reference at r[k] (r[-1] = 0), from a line whose N-th edge sits x_start off
+    with vreg settled on vctrl."""
+    e = np.empty(r.size)
+    c = w = x_start
+    r_last = 0.0
+    for k in range(r.size):
+        x = (1 - g) * c + g * w
+        e[k] = x + r_last - r[k]
+        c, w = c - b * e[k], a * w + (1 - a) * c
+        r_last = r[k]
+    return e
+
+
 def step_errors(beta, e0, k_max, reg_pole=None, fref: float = FREF) -> np.ndarray:
     """Detector errors e[0..k_max] after a reference phase step; e[0] = e0 is the step itself.
 
@@ -88,14 +103,31 @@ def step_errors(beta, e0, k_max, reg_pole=None, fref: float = FREF) -> np.ndarra
         raise ModelError("e0 is not finite")
     k_max = _count(k_max)
     a, g, _ = lag_constants(reg_pole, fref)
-    e = np.empty(k_max + 1)
-    e[0] = e0
-    c = w = 0.0
-    c, w = c - b * e0, a * w + (1 - a) * c
-    for k in range(1, k_max + 1):
-        e[k] = (1 - g) * c + g * w
-        c, w = c - b * e[k], a * w + (1 - a) * c
-    return e
+    return _errors(b, a, g, np.full(k_max + 1, -e0), 0.0)
+
+
+def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: float = FREF) -> np.ndarray:
+    """Detector errors (ps) in each reference cycle of a whole reference sequence, about the locked
+    level.
+
+    ref_shift_ps[k] is the reference's cumulative shift (ps, later positive) in cycle k against the
+    grid the loop was locked to before cycle 0. Cycle 0 is the first whose error the pump acts on.
+    e_start_ps is the error that cycle 0 would show without a shift: a line whose N-th edge sits
+    e_start_ps off at the start (vctrl off its lock point, vreg settled on it), so that
+    e[0] = e_start_ps - ref_shift_ps[0]. A late step s gives -s at its cycle, as in step_errors.
+    """
+    b = _beta(beta)
+    try:
+        r = np.asarray(ref_shift_ps, dtype=float)
+        e_start = float(e_start_ps)
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"the reference sequence or the start error is not numeric: {exc}") from exc
+    if r.ndim != 1 or r.size < 1:
+        raise ModelError(f"the reference sequence has shape {r.shape}; one or more cycles are needed")
+    if not np.all(np.isfinite(r)) or not math.isfinite(e_start):
+        raise ModelError("the reference sequence or the start error holds NaN or infinity")
+    a, g, _ = lag_constants(reg_pole, fref)
+    return _errors(b, a, g, r, e_start)
 
 
 def loop_shape(z, reg_pole, fref: float = FREF):
@@ -125,14 +157,8 @@ def bandwidth(beta, reg_pole=None, fref: float = FREF) -> float:
         raise ModelError(f"|H| stays above -3 dB up to fref/2 at beta {beta}")
     i = below[0]
     lo = f[i - 1] if i else 0.0
-    hi = f[i]
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if abs(tracking_h(beta, mid, reg_pole, fref)) ** 2 < 0.5:
-            hi = mid
-        else:
-            lo = mid
-    return 0.5 * (lo + hi)
+    return float(brentq(lambda x: abs(tracking_h(beta, x, reg_pole, fref)) ** 2 - 0.5, lo, f[i],
+                        xtol=1e-9, rtol=1e-15))
 
 
 def cycle_response(beta, n, fp, source: str, reg_pole=None, fref: float = FREF) -> np.ndarray:
@@ -205,6 +231,6 @@ def peaking_db(beta, n, reg_pole=None, fref: float = FREF, f_low: float = 1e4,
     return float(gg[j]), float(ff[j])
 
 
-__all__ = ["FREF", "ModelError", "lag_constants", "edge_weights", "step_errors", "loop_shape",
+__all__ = ["FREF", "ModelError", "lag_constants", "edge_weights", "step_errors", "sequence_errors", "loop_shape",
            "tracking_h", "bandwidth", "cycle_response", "output_component", "jitter_transfer",
            "peaking_db"]

@@ -7,7 +7,7 @@ import pytest
 from measure.spectrum import tone
 from measure_synth import T_REF, mdll_tracking_edges
 from model.zdomain import (ModelError, bandwidth, jitter_transfer, lag_constants, peaking_db,
-                           step_errors, tracking_h)
+                           sequence_errors, step_errors, tracking_h)
 
 FREF = 1 / T_REF
 
@@ -76,6 +76,47 @@ def test_step_errors_with_lag_match_a_time_step_simulation():
     a, g, _ = lag_constants(pole, FREF)
     assert e[1] == pytest.approx((1 - g) * beta * 40e-12, rel=1e-12)
     assert e[1] < 0.95 * beta * 40e-12                      # the lag takes about 13% from the first cycle
+
+
+@pytest.mark.parametrize("pole", [None, 300e6])
+def test_a_sequence_with_one_step_is_the_step_response(pole):
+    r = np.r_[np.zeros(4), np.full(31, 40.0)]
+    e = sequence_errors(0.3, r, reg_pole=pole)
+    np.testing.assert_array_equal(e[:4], 0.0)
+    np.testing.assert_allclose(e[4:], step_errors(0.3, -40e-12, 30, reg_pole=pole) * 1e12,
+                               rtol=1e-9, atol=1e-9)
+
+
+def test_a_late_then_early_sequence_adds_the_two_responses():
+    beta = 0.19
+    r = np.zeros(30)
+    r[5:16] = 40.0
+    e = sequence_errors(beta, r, e_start_ps=5.0)
+    k = np.arange(30)
+    late = np.where(k > 5, beta * 40 * (1 - beta) ** (k - 6.0), 0.0)
+    early = np.where(k > 16, -beta * 40 * (1 - beta) ** (k - 17.0), 0.0)
+    want = 5.0 * (1 - beta) ** k + late + early
+    want[5] -= 40.0
+    want[16] += 40.0
+    np.testing.assert_allclose(e, want, rtol=1e-12, atol=1e-12)
+    assert e[5] < -30 and e[6] > 0 and e[16] > 30 and e[17] < 0
+
+
+def test_a_sequence_with_the_lag_matches_a_time_step_simulation():
+    beta, pole = 0.23, 200e6
+    r = np.zeros(40)
+    r[13:24] = 40e-12                                       # late, then early 11 cycles on
+    x, _ = simulate_loop(beta, r, pole)
+    e_sim = x[:-1] + r[:-1] - r[1:]
+    e = sequence_errors(beta, r[1:] * 1e12, reg_pole=pole) * 1e-12
+    np.testing.assert_allclose(e, e_sim, atol=2e-15)
+
+
+@pytest.mark.parametrize("r, start", [([], 0.0), ([[0.0, 40.0]], 0.0), ([0.0, np.nan], 0.0),
+                                      ([0.0, 40.0], float("inf")), ("x", 0.0), ([0.0], None)])
+def test_a_garbled_sequence_raises(r, start):
+    with pytest.raises(ModelError):
+        sequence_errors(0.2, r, start)
 
 
 @pytest.mark.parametrize("beta, db", [(0.18, 0.62), (0.24, 0.81), (0.30, 1.00), (0.35, 1.16)])
