@@ -38,6 +38,7 @@ from measure import edges as E  # noqa: E402
 from measure import noise as MN  # noqa: E402
 from model import noise as NZ  # noqa: E402
 from model import operating as OP  # noqa: E402
+from model import transfer as TF  # noqa: E402
 from model import zdomain as Z  # noqa: E402
 from model.params import GAIN_CODES, TRIM_CODES, Fit, FitError  # noqa: E402
 
@@ -712,8 +713,8 @@ def model_rows(fit: Fit, cases: dict) -> list[dict]:
     rows = []
     for (n, label), (band, gain) in cases.items():
         lp = OP.lock_point(fit, n, band=band, gain=gain)
-        bw = Z.bandwidth(lp.beta, fit.reg_pole, fit.fref)
-        pk, f_pk = Z.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
+        bw = TF.bandwidth(lp.beta, fit.reg_pole, fit.fref)
+        pk, f_pk = TF.peaking_db(lp.beta, n, fit.reg_pole, fit.fref)
         rows.append({"n": n, "case": label, "lp": lp, "bw": bw, "peak": pk, "f_peak": f_pk})
     return rows
 
