@@ -5,9 +5,14 @@ edges that the logic's bench supplies.
                   and straight on with its end slope beyond the table; vreg lags vctrl through
                   the regulator's pole
     counter       phase in line periods; fbdiv rises at 1 and falls at ceil(N/2) + 1 (mid-count)
-    slot          opens SLOT_OPEN of a line period before the line's own N-th edge; the reference
-                  edge replaces that edge, the line stalls in the slot until ref rises, and a
-                  reference already high when the slot opens is injected at once
+    slot          opens slot_open line periods before the line's own N-th edge and closes
+                  slot_close line periods before the injected edge returns to the mux, half a line
+                  period after the injection (Fit.slot_offsets: by default the loop bench's
+                  measured margins at the corner); the reference edge replaces the line's edge,
+                  the line stalls in the slot until ref rises, a reference already high when the
+                  slot opens is injected at once, a reference rising again before the close is
+                  injected again, and a slot that closes after the injected edge's return
+                  (slot_close < 0) holds the line there until it closes
     detector      e = t_fb - t_ref at the mux input; with the phase reset on each captured edge,
                   e = N T_line - T_ref
     pump          vctrl += Icp[gain] (e - offset - trim_delay[trim]) / C_lf, so the loop settles
@@ -26,11 +31,10 @@ from collections import deque
 from dataclasses import dataclass
 
 from model.operating import band_law
-from model.params import BAND_CODES, GAIN_CODES, TRIM_CODES, Fit
+from model.params import BAND_CODES, GAIN_CODES, TRIM_CODES, Fit, FitError
 from model.zdomain import ModelError
 
 # figures that the fit does not carry
-SLOT_OPEN = 3 / 8       # fb_p falls half a line period before its edge; the replica stage adds 1/8
 REF_OK_TRIP = 1.2       # reference periods; the reference-loss run measured 4.76 ns at tt
 REF_OK_RISE = 50e-12    # the missing-edge detector's recharge after ref's first edge
 ARBITER_DELAY = 30e-12  # arbiter outputs after the later of their two edges
@@ -88,6 +92,10 @@ class EdgeModel:
         if not isinstance(fit, Fit):
             raise EdgeModelError(f"a Fit is needed, not {type(fit).__name__}")
         self.fit = fit
+        try:
+            self.slot_open, self.slot_close = fit.slot_offsets()
+        except FitError as exc:
+            raise EdgeModelError(str(exc)) from exc
         self.laws: dict[int, tuple] = {}
         self.t_ref = 1.0 / fit.fref
         self.t = 0.0
@@ -98,6 +106,8 @@ class EdgeModel:
         self.phase = 0.0
         self.stalled = False
         self.slot = False
+        self.injected = False
+        self.held_until = None
         self.pending_fb = None
         self.fbdiv = 0
         self.slip = 0
@@ -173,8 +183,15 @@ class EdgeModel:
     def _next_line_event(self, f: float, c: Controls) -> tuple[float, str]:
         if f <= 0 or c.rst_count or self.stalled:
             return math.inf, "none"
+        if self.held_until is not None:
+            return self.held_until, "slot_close"
         thresholds = [(1.0, "fbdiv_rise"), (float(self._mid_count(c)), "fbdiv_fall"),
-                      (c.ndiv - SLOT_OPEN, "slot"), (float(c.ndiv), "own_edge")]
+                      (c.ndiv - self.slot_open, "slot"), (float(c.ndiv), "own_edge")]
+        if self.slot and self.injected:
+            close = min(0.5 - self.slot_close, 0.5)
+            if close <= self.phase:
+                return self.t, "slot_close"
+            thresholds.insert(0, (close, "slot_close"))
         for level, name in thresholds:
             if level > self.phase:
                 return self.t + (level - self.phase) / f, name
@@ -205,7 +222,7 @@ class EdgeModel:
         vreg_target = 0.5 * (vctrl_start + self.vctrl) if c.en else 0.0
         self.vreg = vreg_target + (self.vreg - vreg_target) * math.exp(
             -2 * math.pi * self.fit.reg_pole * dt)
-        if not c.rst_count and not self.stalled:
+        if not c.rst_count and not self.stalled and self.held_until is None:
             self.phase += f * dt
 
     def _pump(self, error: float, c: Controls) -> None:
@@ -292,11 +309,17 @@ class EdgeModel:
     def _inject(self, t: float, f: float, ndiv: int) -> None:
         """The reference edge starts cycle 0; the line's own edge, if still to come, reaches the
         detector at its own time."""
-        if not self.stalled and f > 0:
+        if not self.stalled and not self.injected and f > 0:
             self.pending_fb = t + (ndiv - self.phase) / f
         self.phase = 0.0
         self.stalled = False
+        self.injected = True
+        self.held_until = None
+
+    def _close_slot(self) -> None:
         self.slot = False
+        self.injected = False
+        self.held_until = None
 
     def _line_event(self, name: str, f: float, c: Controls, events: list) -> None:
         if name == "fbdiv_rise":
@@ -310,10 +333,17 @@ class EdgeModel:
                 self.fbdiv = 0
                 events.append((self.t, "fbdiv", 0))
             self.armed = self._injecting(c)
+        elif name == "slot_close":
+            if self.held_until is None and self.slot_close < 0:
+                self.phase = 0.5
+                self.held_until = self.t - self.slot_close / f
+            else:
+                self._close_slot()
         elif name == "slot":
-            self.phase = c.ndiv - SLOT_OPEN
+            self.phase = c.ndiv - self.slot_open
             if self._injecting(c):
                 self.slot = True
+                self.injected = False
                 self.window = True
                 self.arbiter_ref = self.arbiter_fb = None
                 if self.ref_level:
@@ -321,7 +351,7 @@ class EdgeModel:
                     self._inject(self.t, f, c.ndiv)
         elif name == "own_edge":
             self.phase = float(c.ndiv)
-            if self.slot:
+            if self.slot and not self.injected:
                 self.stalled = True
                 self._pfd_edge("fb", self.t, c)
                 self._arbiter_edge("fb", self.t, c, events)
@@ -344,7 +374,7 @@ class EdgeModel:
         """ref_ok falls: the pfd closes the slot and clears the detector; the line runs free."""
         self.ref_ok = False
         events.append((self.t, "ref_ok", 0))
-        self.slot = False
+        self._close_slot()
         self.window = False
         self.pending_fb = None
         self.pfd_ref = self.pfd_fb = None
@@ -374,13 +404,15 @@ class EdgeModel:
 
         if c.rst_count or not c.en or c.rst_line:
             self.phase = 0.0
-            self.stalled = self.slot = False
+            self.stalled = False
+            self._close_slot()
             self.pending_fb = None
             if self.fbdiv:
                 self.fbdiv = 0
                 events.append((self.t, "fbdiv", 0))
         if not self._injecting(c):
-            self.slot = self.window = False
+            self._close_slot()
+            self.window = False
             self.pfd_ref = self.pfd_fb = None
             self.armed = False
             if self.stalled:

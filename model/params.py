@@ -14,6 +14,12 @@ TRIM_CODES = tuple(range(-64, 64))
 BAND_CODES = tuple(range(32))
 GAIN_CODES = tuple(range(8))
 
+# The slot's open-before and close-before margins (ps) that the loop bench prints at each corner
+# (margin_open_before_ps, margin_close_before_ps: its transistor run from lock, N = 20, wire = 2).
+# A Fit that carries no slot offsets of its own takes these.
+SLOT_MARGINS_PS = {"tt": (28.081, 32.160), "ss": (6.316, 17.783), "ff": (42.768, 43.208)}
+SLOT_MARGINS_N = 20
+
 
 class FitError(ValueError):
     """A fit that is incomplete or not physical."""
@@ -38,6 +44,8 @@ class Fit:
     window: float = 20e-12                   # early/late half-width
     window_wide: float = 40e-12              # lock judged in this half-width until the trim converges
     noise: dict = field(default_factory=dict)  # noise terms by source (model bench's own keys)
+    slot_open: float | None = None           # line periods the slot opens before the line's N-th edge
+    slot_close: float | None = None          # line periods it closes before the injected edge returns
 
     def __post_init__(self):
         if len(self.icp) != len(GAIN_CODES):
@@ -61,6 +69,23 @@ class Fit:
         for name in ("fref", "c_lf", "reg_pole", "t_preset", "t_step"):
             if getattr(self, name) <= 0:
                 raise FitError(f"{name} must be positive")
+        if self.slot_open is not None and not 0 < self.slot_open < 1:
+            raise FitError(f"slot_open {self.slot_open} must lie between 0 and 1 line period")
+        if self.slot_close is not None and not -0.5 < self.slot_close < 0.5:
+            raise FitError(f"slot_close {self.slot_close} must lie between -0.5 and 0.5 line periods")
+
+    def slot_offsets(self) -> tuple[float, float]:
+        """(open, close) of the select slot in line periods: the Fit's own, else the corner's margins
+        at N = 20 over that line period."""
+        if self.slot_open is not None and self.slot_close is not None:
+            return self.slot_open, self.slot_close
+        if self.corner not in SLOT_MARGINS_PS:
+            raise FitError(f"no slot margins are recorded for corner {self.corner!r}: give slot_open "
+                           "and slot_close")
+        period_ps = 1e12 / (SLOT_MARGINS_N * self.fref)
+        measured = [m / period_ps for m in SLOT_MARGINS_PS[self.corner]]
+        return (self.slot_open if self.slot_open is not None else measured[0],
+                self.slot_close if self.slot_close is not None else measured[1])
 
     def to_json(self, path: Path | str) -> None:
         Path(path).write_text(json.dumps(asdict(self), indent=1))

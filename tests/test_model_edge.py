@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from model.edge import REF_OK_RISE, REF_OK_TRIP, SLOT_OPEN, Controls, EdgeModel, EdgeModelError
-from model.params import Fit
+from model.edge import REF_OK_RISE, REF_OK_TRIP, Controls, EdgeModel, EdgeModelError
+from model.params import Fit, FitError
 
 FREF = 250e6
 T_REF = 1 / FREF
@@ -15,13 +15,14 @@ C_LF = 4e-12
 
 def fit(f_low=5e9, f_high=5e9, **changes) -> Fit:
     """Every band has f_low at 0.40 V and f_high at 0.48 V; a flat table holds the line's period
-    whatever vctrl does."""
+    whatever vctrl does. The slot opens 75 ps before the line's edge at 5 GHz, wide enough for the
+    +-30 ps errors below; the corner's measured slot is tested on its own."""
     base = Fit(
         corner="tt", fref=FREF, c_lf=C_LF, icp=tuple(40e-6 * (0.6 + k / 7) for k in range(8)),
         vc_preset=0.44, vc_step=0.47, band_v=(0.40, 0.48),
         band_f=tuple((f_low, f_high) for _ in range(32)), reg_pole=1e11, t_preset=1e-9,
         t_step=1e-9, offset=0.0, trim_delay=tuple(k * 0.2e-12 for k in range(-64, 64)),
-        arbiter_offset=0.0, window=20e-12, window_wide=40e-12)
+        arbiter_offset=0.0, window=20e-12, window_wide=40e-12, slot_open=3 / 8, slot_close=0.13)
     return dataclasses.replace(base, **changes)
 
 
@@ -173,7 +174,7 @@ def test_the_slow_side_pulls_in_from_about_a_quarter(slow, pulls_in):
 
 def test_a_line_beyond_the_slow_capture_limit_slips_cycles_and_reads_late():
     period = 1 / 5e9
-    error = 1.5 * SLOT_OPEN * period
+    error = 1.5 * EdgeModel(fit()).slot_open * period
     f = line_error_frequency(error)
     b = Bench(fit(f, f))
     b.cycles(100, held())
@@ -276,3 +277,90 @@ def test_missing_or_garbled_inputs_fail():
         m.run(T_REF, [(0.0, 2)], held())
     with pytest.raises(EdgeModelError):
         m.run(0.0, [], held())
+
+
+def measured(corner, f_line=5e9, **changes) -> Fit:
+    """A fit with the corner's measured slot (no slot offsets of its own)."""
+    return fit(f_line, f_line, **{"corner": corner, "slot_open": None, "slot_close": None, **changes})
+
+
+@pytest.mark.parametrize("corner, open_ps, close_ps", [("tt", 28.081, 32.160), ("ss", 6.316, 17.783),
+                                                       ("ff", 42.768, 43.208)])
+def test_the_slot_defaults_to_the_corners_measured_margins(corner, open_ps, close_ps):
+    m = EdgeModel(measured(corner))
+    assert m.slot_open == pytest.approx(open_ps / 200, rel=1e-12)
+    assert m.slot_close == pytest.approx(close_ps / 200, rel=1e-12)
+    own = EdgeModel(measured(corner, slot_open=0.3))
+    assert own.slot_open == 0.3 and own.slot_close == pytest.approx(close_ps / 200, rel=1e-12)
+
+
+def early_step(f: Fit, early=40e-12) -> list[float]:
+    """Detector errors (ps) of a held line on the grid, then the reference `early` ahead."""
+    b = Bench(f)
+    b.cycles(20, held())
+    b.events += b.model.run(b.t + T_REF - early, [(b.t, 1), (b.t + T_REF / 2, 0)], held())
+    b.t += T_REF - early
+    b.cycles(4, held())
+    return [d.error * 1e12 for d in list(b.model.decisions)[-6:]]
+
+
+@pytest.mark.parametrize("corner, cut", [("tt", 40 - 28.081), ("ff", 0.0)])
+def test_an_early_step_beyond_the_open_margin_is_cut_at_the_slot(corner, cut):
+    """At tt the slot opens 28.1 ps before the line's edge, so a reference 40 ps early is injected
+    when it opens: the arbiters read the open margin, and the next cycle starts 11.9 ps late. At
+    ff (42.8 ps) the whole step is taken."""
+    e = early_step(measured(corner))
+    assert e[:2] == [pytest.approx(0.0, abs=1e-9)] * 2
+    assert e[2] == pytest.approx(40.0 - cut, abs=1e-6)
+    assert e[3] == pytest.approx(cut, abs=1e-6)
+    assert e[4:] == [pytest.approx(0.0, abs=1e-9)] * 2
+
+
+@pytest.mark.parametrize("corner, error, reads", [("tt", 25e-12, 25e-12), ("tt", 35e-12, None),
+                                                  ("ff", 35e-12, 35e-12), ("ff", 45e-12, None)])
+def test_a_held_line_slower_than_the_open_margin_reads_the_margin(corner, error, reads):
+    f = line_error_frequency(error)
+    b = Bench(measured(corner, f))
+    b.cycles(40, held())
+    margin = b.model.slot_open / f                           # the open margin at this line's period
+    want = reads if reads is not None else margin
+    assert all(d.error == pytest.approx(want, abs=1e-15) for d in list(b.model.decisions)[-10:])
+    assert b.rises(since=20 * T_REF) == 20
+
+
+@pytest.mark.parametrize("close, stretch", [(0.1, 0.0), (-0.05, 10e-12), (-0.1, 20e-12)])
+def test_a_slot_closing_after_the_injected_edge_returns_holds_the_line(close, stretch):
+    b = Bench(fit(slot_close=close))
+    b.cycles(30, held())
+    assert all(d.error == pytest.approx(stretch, abs=1e-15) for d in list(b.model.decisions)[-10:])
+
+
+@pytest.mark.parametrize("again, shift", [(15e-12, 15e-12), (20e-12, 20e-12), (90e-12, 0.0)])
+def test_a_reference_rising_again_before_the_close_is_injected_again(again, shift):
+    """tt closes the slot 32.2 ps before the injected edge returns, 67.8 ps after the injection."""
+    b = Bench(measured("tt"))
+    b.cycles(20, held())
+    edges = [(b.t, 1), (b.t + 5e-12, 0), (b.t + again, 1), (b.t + T_REF / 2, 0)]
+    b.events += b.model.run(b.t + T_REF, edges, held())
+    b.t += T_REF
+    b.cycles(1, held())
+    assert b.model.decisions[-1].error == pytest.approx(shift, abs=1e-15)
+
+
+def test_slot_offsets_outside_their_range_or_unknown_corner_fail():
+    with pytest.raises(EdgeModelError):
+        EdgeModel(measured("sf"))
+    assert EdgeModel(fit(corner="sf")).slot_open == 3 / 8
+    for changes in ({"slot_open": 0.0}, {"slot_open": 1.2}, {"slot_close": 0.5},
+                    {"slot_close": -0.6}, {"slot_open": float("nan")}):
+        with pytest.raises(FitError):
+            fit(**changes)
+
+
+def test_the_slot_offsets_go_through_json(tmp_path):
+    f = fit(slot_open=0.21, slot_close=0.07)
+    f.to_json(tmp_path / "fit.json")
+    back = Fit.from_json(tmp_path / "fit.json")
+    assert back.slot_offsets() == (0.21, 0.07)
+    measured("ss").to_json(tmp_path / "ss.json")
+    assert Fit.from_json(tmp_path / "ss.json").slot_offsets() == pytest.approx((6.316 / 200, 17.783 / 200))
