@@ -1657,3 +1657,51 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   lock point lies 5.5 mV above vc_preset at wire 2, and the slot's open-before margin falls from
   34.6 to 28.1 ps).
 - Fix: none yet; rows margins_wire2_spe and margins_wire2_settle of `signoff/pending`.
+
+## The model against the transistors
+
+### Model agreement: the early step was scored on the late step's tail
+- What: model_error_pct 67-165% at the three corners (`make margins`, wire 1 and 2), mostly from
+  the early step. A record that is exactly the model scored 19.2% at beta 0.19, and a 5 ps error at
+  the start scored 29.5% for a perfect model (design review R28).
+- Cause: the model was started from rest at each step (`step_errors`), while the run still carried
+  the late step's tail and its own start error when the early step came.
+- Fix: `model.zdomain.sequence_errors` drives the model through the run's whole reference sequence
+  from the locked level, with the start error given; `measure.loop.model_agreement` scores each step
+  over k = 1..10 about the run's locked level, compares a step only when the three cycles before it
+  sit within +-1 ps of that level, and scores a first correction of the wrong sign as infinite. A
+  step whose ten cycles run into the next step or past the record raises.
+- Found with it: at beta 0.19 the late step's tail is 1.74, 1.41 and 1.14 ps at k = 8, 9 and 10, so
+  an early step ten cycles after the late one is never compared. It must come at least 13 cycles
+  after the late step (12 at beta 0.23) for the +-1 ps gate to admit it.
+- Run: `python -m pytest -q tests/test_model_agreement.py tests/test_model_zdomain.py` (the model's
+  own two-step record scores 0% with both steps compared, the model at half beta over 20%). The
+  loop bench has not yet run with the new comparison.
+
+### python-control: `bandwidth` fails on a discrete-time system
+- What: `control.bandwidth(H)` for H(z) = beta / (z - 1 + beta) at T = 4 ns stopped with "f(a) and
+  f(b) must have different signs".
+- Cause: control 0.10.2 brackets the -3 dB point on the frequency response but refines it by
+  evaluating the system at z = j omega, which is the continuous-time rule.
+- Fix: model/transfer.py brackets |H| = 1/sqrt(2) on a grid of the transfer function's own response
+  at z = exp(j omega T) and refines it with scipy's brentq.
+- Run: a direct call with beta 0.2 and 0.35; `python -m pytest -q tests/test_model_transfer.py`
+  (34 cases against model.zdomain).
+
+### Edge model: the logic's manual_band_too_slow case with the measured slot
+- What: with the slot at the measured margins (tt: open 28.1 ps, close 32.2 ps before the line's
+  edges, in place of 3/8 of a period, 75 ps), the logic bench reports one failure:
+  manual_band_too_slow locks (band 31, the line at 1.002 of N fref, lock at 2.77 us, no cal_fail).
+  Every other case passes, and half_rate_is_no_lock still ends in cal_fail (the line at 0.787 of
+  N fref instead of 0.500).
+- Cause: the case's premise, that band 31 at N = 20 lies beyond what the slow side pulls in, held
+  only for the 3/8 slot. With the slot opening at 0.30 or 0.20 of a period the loop pulls the line
+  in too, driving vctrl past the band table to where the table's straight extension reaches 5 GHz
+  (below the pump's 0.6 V limit). A simple bench of the edge model alone (band 31 from 0.47 V,
+  pump on, 1,500 cycles) does not pull in at either slot, so the outcome rests on the logic's own
+  sequence.
+- Fix: none in the model, which now follows the measured slot. The case needs a band and N that
+  cannot reach N fref even at the pump's limit; until then it is a listed miss of the logic bench.
+- Runs: `python3 benches/logic.py --rundir RUN` on the working tree of 2a8c9a5: failures = 1; the
+  same with the typical fit's slot_open set to 0.375, 0.3 and 0.2 (close 0.1608): 0, 1 and 1
+  failures; before the change (3ef65c7): failures = 0.

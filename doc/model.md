@@ -9,10 +9,11 @@ figures. The model never runs a simulation; every number it uses comes from the 
 
 | part | file | content |
 |---|---|---|
-| tracking loop | model/zdomain.py | one update a reference cycle with the regulator's lag; step response, exact -3 dB bandwidth, the jitter transfer to the output edges and its peaking |
+| tracking loop | model/zdomain.py | one update a reference cycle with the regulator's lag; step response and the errors through a whole reference sequence, exact -3 dB bandwidth, the jitter transfer to the output edges and its peaking |
+| transfer functions | model/transfer.py | the same loop as python-control transfer functions at T = 1/fref (H, the line's correction, vreg's share); the bandwidth and peaking that the bench prints |
 | operating point | model/operating.py | line frequency and kv from the band table, lock vctrl, the logic's band search and gain rule, beta at the lock point |
 | noise | model/noise.py | output density of each source through the loop, rms jitter, phase noise |
-| edge level | model/edge.py | the blocks edge by edge for the logic's bench, the line on the operating point's law; a count slip adds or swallows one fbdiv edge |
+| edge level | model/edge.py | the blocks edge by edge for the logic's bench, the line on the operating point's law, the select slot at its measured margins; a count slip adds or swallows one fbdiv edge |
 | fit | model/params.py | the parameters the bench hands over, as JSON |
 
 The tracking loop is e[k] = -beta (1 - beta)^(k-1) e0 after a reference step e0, with
@@ -21,7 +22,34 @@ see only part of a new vctrl, and the rest the next cycle (`lag_constants`). The
 exact -3 dB point of H(z) = beta L(z) / (z - 1 + beta L(z)). The peaking is the largest gain from
 the reference's phase to the output edges' time deviation at the same frequency, 10 kHz to fref/2:
 the injected edge passes straight through, and the loop's correction builds up over the N - 1 edges
-that follow.
+that follow. The bench takes both from the transfer functions in python-control (model/transfer.py),
+which agree with the z-domain equations (the bandwidth within 1e-9 of itself, the peaking within
+1e-6 dB: tests/test_model_transfer.py). The -3 dB point is
+bracketed on a grid and refined by scipy's brentq, because control 0.10.2's own `bandwidth` fails on
+a discrete-time system.
+
+Against the transistor run the model is driven through the run's whole reference sequence from
+the locked level (`sequence_errors`: the reference's shift in each cycle, and the error the first
+cycle shows without a shift). `measure.loop.model_agreement` then scores each step over the ten
+cycles after it, about the run's locked level, and only where the three cycles before the step sit
+within +-1 ps of that level; a first correction of the wrong sign scores infinity. At beta 0.19 the
+late step's tail is still 1.14 ps ten cycles on, so the early step must come at least 13 cycles
+after the late one to be compared.
+
+The edge-level model's select slot opens `slot_open` line periods before the line's own N-th edge
+and closes `slot_close` line periods before the injected edge returns to the mux. A fit that gives
+neither takes the margins that the loop bench prints at its corner (margin_open_before_ps and
+margin_close_before_ps, N = 20, wire = 2) over the 200 ps line period:
+
+| corner | open before (ps) | close before (ps) | slot_open | slot_close |
+|---|---|---|---|---|
+| tt | 28.081 | 32.160 | 0.1404 | 0.1608 |
+| ss | 6.316 | 17.783 | 0.0316 | 0.0889 |
+| ff | 42.768 | 43.208 | 0.2138 | 0.2160 |
+
+A reference that comes before the slot opens is injected when it opens, so an early step larger
+than the open margin is cut there (at tt a 40 ps early step reads 28.1 ps, and the next cycle
+11.9 ps).
 
 Noise enters the same loop as three kinds of input: the line's timing rate (the line's own devices,
 and the regulator's output noise times kv), accumulated from each injection; the pump's current
