@@ -1697,7 +1697,7 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
 - Cause: the case's premise, that band 31 at N = 20 lies beyond what the slow side pulls in, held
   only for the 3/8 slot. With the slot opening at 0.30 or 0.20 of a period the loop pulls the line
   in too, driving vctrl past the band table to where the table's straight extension reaches 5 GHz
-  (below the pump's 0.6 V limit). A simple bench of the edge model alone (band 31 from 0.47 V,
+  (about 0.585 V in the typical fit, below the pump's 0.6 V limit). A simple bench of the edge model alone (band 31 from 0.47 V,
   pump on, 1,500 cycles) does not pull in at either slot, so the outcome rests on the logic's own
   sequence.
 - Fix: none in the model, which now follows the measured slot. The case needs a band and N that
