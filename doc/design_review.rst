@@ -280,3 +280,29 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Not met at all four crossings: vc_preset 0.452 V (ss, -40 C), 0.423 V (ff, 105 C, 0.665 V),
        0.482 V (ss, passives 0.8), 0.421 V (ff, passives 1.2) against 0.44 V +-10 mV; nb_reg and
        the total current outside their budgets at two (``signoff/pending`` crossings_bias).
+   * - R28
+     - The model's score on the early step carried the late step's tail and the run's start error:
+       a record that is exactly the model scored 19.2 % at beta 0.19.
+     - high
+     - The model is driven through the run's whole reference sequence from the locked level
+       (``model.zdomain.sequence_errors``); each step is scored over k = 1..10 about the run's
+       level, only when the three cycles before it sit within +-1 ps of it, and a wrong-sign first
+       correction scores infinity (``measure.loop.model_agreement``). At beta 0.19 the early step
+       must come at least 13 cycles after the late one to be compared.
+     - pytest ``tests/test_model_agreement.py``: the model's own two-step record, the model at half
+       beta, a wrong-sign record, an unsettled cycle, both orders of the worse step, garbled input.
+     - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. The loop bench
+       has not run with it yet.
+   * - R29 (slot part)
+     - The edge model's slot opened at a fixed 3/8 of a period (75 ps at 5 GHz) against 6-46 ps
+       measured.
+     - medium
+     - The slot's open and close offsets are fit parameters (``Fit.slot_open``, ``Fit.slot_close``),
+       by default the loop bench's printed margins at the corner (N = 20, wire = 2). The pump's up
+       and down currents from detector-driven pulses (R29's other part) are not done here.
+     - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step cut at
+       the slot at tt and taken whole at ff; a slow line reads the open margin; a late close holds
+       the line; ``make logic``.
+     - Met in pytest (model). The logic bench fails one case (manual_band_too_slow) whose premise
+       held only for the 3/8 slot (doc/design-notes.md, "Edge model: the logic's
+       manual_band_too_slow case with the measured slot").
