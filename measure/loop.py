@@ -10,7 +10,9 @@ Definitions (the project's architecture):
   spur_dbc    from the output edges of those cycles (spectrum.spur_dbc), only from a locked run;
   power_mw    vdd x mean supply current over those cycles;
   model_error_pct  100 max_{k=1..30} |e_tran[k] - e_model[k]| / max_{k>=1} |e_tran[k]|, where
-              e[0] is the step itself (step_response gives e_tran from a run's detector errors).
+              e[0] is the step itself (step_response gives e_tran from a run's detector errors);
+  model_agreement  the same step by step through a whole reference sequence, about the run's
+              locked level, for the steps whose cycles before them sit at that level.
 """
 from __future__ import annotations
 
