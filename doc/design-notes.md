@@ -1705,3 +1705,11 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
 - Runs: `python3 benches/logic.py --rundir RUN` on the working tree of 2a8c9a5: failures = 1; the
   same with the typical fit's slot_open set to 0.375, 0.3 and 0.2 (close 0.1608): 0, 1 and 1
   failures; before the change (3ef65c7): failures = 0.
+
+### Model bench at tt with the transfer functions and the measured slot
+- Run: `python3 benches/model.py --corner tt` (the corner as signed off, wire = 2, two ngspice
+  processes) at 2a8c9a5: 7.42 minutes. bw_mhz 9.669-10.474 over N = 10..20, peaking_db 0.7742
+  (N = 20, beta 0.225, 22.9 MHz), jitter_ps 0.9102 (estimate), lock_us 3.5300 (the slowest of 33
+  cold starts around the fit, the edge model's slot at tt's measured margins). C_lf 4.0045 pF,
+  regulator pole 867.7 MHz, Icp 36.98 uA at gain 2. The bandwidth and peaking from the transfer
+  functions agree with the z-domain equations on this fit to 1e-14 and 1e-10 dB.
