@@ -74,17 +74,20 @@ def _count(n) -> int:
     return int(n)
 
 
-def _errors(b: float, a: float, g: float, r: np.ndarray, x_start: float) -> np.ndarray:
+def _errors(b: float, a: float, g: float, r: np.ndarray, x_start: float,
+            slot_open: float = math.inf) -> np.ndarray:
     """e[k] for the reference at r[k] (r[-1] = 0), from a line whose N-th edge sits x_start off
-    with vreg settled on vctrl."""
+    with vreg settled on vctrl; a reference more than slot_open ahead of the line's edge is
+    injected only when the slot opens, which delays the next cycle by the rest."""
     e = np.empty(r.size)
     c = w = x_start
-    r_last = 0.0
+    r_last = cut = 0.0
     for k in range(r.size):
         x = (1 - g) * c + g * w
-        e[k] = x + r_last - r[k]
+        e[k] = x + r_last - r[k] + cut
         c, w = c - b * e[k], a * w + (1 - a) * c
         r_last = r[k]
+        cut = max(0.0, e[k] - slot_open)
     return e
 
 
@@ -106,7 +109,8 @@ def step_errors(beta, e0, k_max, reg_pole=None, fref: float = FREF) -> np.ndarra
     return _errors(b, a, g, np.full(k_max + 1, -e0), 0.0)
 
 
-def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: float = FREF) -> np.ndarray:
+def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: float = FREF,
+                    slot_open_ps=None) -> np.ndarray:
     """Detector errors (ps) in each reference cycle of a whole reference sequence, about the locked
     level.
 
@@ -115,6 +119,11 @@ def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: flo
     e_start_ps is the error that cycle 0 would show without a shift: a line whose N-th edge sits
     e_start_ps off at the start (vctrl off its lock point, vreg settled on it), so that
     e[0] = e_start_ps - ref_shift_ps[0]. A late step s gives -s at its cycle, as in step_errors.
+
+    With slot_open_ps (the slot's open-before margin) a reference that comes more than that ahead
+    of the line's edge (e[k] > slot_open_ps) is injected when the slot opens: the pump still sees
+    e[k], and e[k+1] carries the e[k] - slot_open_ps by which the injection came late. None: the
+    injection always takes the whole step.
     """
     b = _beta(beta)
     try:
@@ -127,7 +136,9 @@ def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: flo
     if not np.all(np.isfinite(r)) or not math.isfinite(e_start):
         raise ModelError("the reference sequence or the start error holds NaN or infinity")
     a, g, _ = lag_constants(reg_pole, fref)
-    return _errors(b, a, g, r, e_start)
+    if slot_open_ps is None:
+        return _errors(b, a, g, r, e_start)
+    return _errors(b, a, g, r, e_start, _positive(slot_open_ps, "slot_open_ps"))
 
 
 def loop_shape(z, reg_pole, fref: float = FREF):

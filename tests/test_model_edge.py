@@ -2,10 +2,12 @@
 import dataclasses
 import math
 
+import numpy as np
 import pytest
 
 from model.edge import REF_OK_RISE, REF_OK_TRIP, Controls, EdgeModel, EdgeModelError
 from model.params import Fit, FitError
+from model.zdomain import sequence_errors
 
 FREF = 250e6
 T_REF = 1 / FREF
@@ -364,3 +366,28 @@ def test_the_slot_offsets_go_through_json(tmp_path):
     assert back.slot_offsets() == (0.21, 0.07)
     measured("ss").to_json(tmp_path / "ss.json")
     assert Fit.from_json(tmp_path / "ss.json").slot_offsets() == pytest.approx((6.316 / 200, 17.783 / 200))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner):
+    """A 40 ps early step with the pump on: the detector's errors after it against
+    model.zdomain.sequence_errors at the edge model's beta and open margin. The arbiters read the
+    open margin in a cycle whose reference comes before the slot, so those cycles are left out; the
+    edge model's pump acts from the later edge, not from the injection (about 1%)."""
+    f = measured(corner, band_f=tuple((4e9, 6e9) for _ in range(32)))
+    b = Bench(f)
+    b.model.vctrl = b.model.vreg = 0.40 + 0.08 * math.log(5 / 4) / math.log(1.5)
+    c = held(preset=False, cp_en=True)
+    b.cycles(20, c)
+    b.events += b.model.run(b.t + T_REF - 40e-12, [(b.t, 1), (b.t + T_REF / 2, 0)], c)
+    b.t += T_REF - 40e-12
+    b.cycles(12, c)
+    seen = np.array([d.error * 1e12 for d in list(b.model.decisions)[-13:]])   # the cycle before on
+    open_ps = b.model.slot_open * 200
+    r = np.r_[0.0, np.full(12, -40.0)]
+    z = sequence_errors(b.model.beta(c), r, slot_open_ps=open_ps)
+    keep = z <= open_ps
+    assert keep[0] and keep[2:].all() and keep[1] == (corner == "ff")
+    np.testing.assert_allclose(seen[keep], z[keep], atol=0.2)
+    whole = sequence_errors(b.model.beta(c), r)
+    assert (abs(whole[2] - seen[2]) > 10) == (corner == "tt")

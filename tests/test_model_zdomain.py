@@ -112,6 +112,24 @@ def test_a_sequence_with_the_lag_matches_a_time_step_simulation():
     np.testing.assert_allclose(e, e_sim, atol=2e-15)
 
 
+def test_an_early_step_beyond_the_slot_is_injected_late_by_the_rest():
+    # beta 0.2, open margin 28 ps, 40 ps early: the pump takes 40 ps, the next cycle also carries
+    # the 12 ps by which the injection came late (-8 + 12 = 4), and then the line is 8.8 ps fast
+    r = np.r_[np.zeros(3), np.full(8, -40.0)]
+    e = sequence_errors(0.2, r, slot_open_ps=28.0)
+    np.testing.assert_allclose(e[:7], [0, 0, 0, 40, 4, -8.8, -7.04], rtol=1e-12, atol=1e-12)
+    whole = sequence_errors(0.2, r)
+    np.testing.assert_allclose(whole[:6], [0, 0, 0, 40, -8, -6.4], rtol=1e-12, atol=1e-12)
+    np.testing.assert_array_equal(sequence_errors(0.2, r, slot_open_ps=42.8), whole)
+    np.testing.assert_array_equal(sequence_errors(0.2, -r, slot_open_ps=20.0), sequence_errors(0.2, -r))
+
+
+@pytest.mark.parametrize("slot", [0.0, -5.0, float("nan"), "x"])
+def test_a_garbled_slot_margin_raises(slot):
+    with pytest.raises(ModelError):
+        sequence_errors(0.2, [0.0, -40.0], slot_open_ps=slot)
+
+
 @pytest.mark.parametrize("r, start", [([], 0.0), ([[0.0, 40.0]], 0.0), ([0.0, np.nan], 0.0),
                                       ([0.0, 40.0], float("inf")), ("x", 0.0), ([0.0], None)])
 def test_a_garbled_sequence_raises(r, start):

@@ -48,8 +48,12 @@ margin_close_before_ps, N = 20, wire = 2) over the 200 ps line period:
 | ff | 42.768 | 43.208 | 0.2138 | 0.2160 |
 
 A reference that comes before the slot opens is injected when it opens, so an early step larger
-than the open margin is cut there (at tt a 40 ps early step reads 28.1 ps, and the next cycle
-11.9 ps).
+than the open margin is cut there: at tt the arbiters read a 40 ps early step as 28.1 ps, and the
+next cycle starts 11.9 ps late. `sequence_errors` takes the same cut when it is given the open
+margin (`slot_open_ps`): the pump still sees the whole error, and the next cycle carries the part
+by which the injection came late. It follows the edge-level model through a 40 ps early step
+within 0.2 ps at tt and ff (tests/test_model_edge.py). At ss the margin (6.3 ps) is below the
+loop's first correction of a 40 ps step at beta 0.2 (8 ps), so even the late step is cut there.
 
 Noise enters the same loop as three kinds of input: the line's timing rate (the line's own devices,
 and the regulator's output noise times kv), accumulated from each injection; the pump's current
