@@ -298,11 +298,12 @@ margin or a recovery path; *low*, a figure's method or the run time.
        measured.
      - medium
      - The slot's open and close offsets are fit parameters (``Fit.slot_open``, ``Fit.slot_close``),
-       by default the loop bench's printed margins at the corner (N = 20, wire = 2). The pump's up
-       and down currents from detector-driven pulses (R29's other part) are not done here.
+       by default the loop bench's printed margins at the corner (N = 20, wire = 2);
+       ``sequence_errors`` takes the open margin too (``slot_open_ps``). The pump's up and down
+       currents from detector-driven pulses (R29's other part) are not done here.
      - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step cut at
        the slot at tt and taken whole at ff; a slow line reads the open margin; a late close holds
-       the line; ``make logic``.
+       the line; the z-domain sequence against the edge model; ``make logic``.
      - Met in pytest (model). The logic bench fails one case (manual_band_too_slow) whose premise
        held only for the 3/8 slot (doc/design-notes.md, "Edge model: the logic's
        manual_band_too_slow case with the measured slot").
