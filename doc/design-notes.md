@@ -1712,4 +1712,6 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   (N = 20, beta 0.225, 22.9 MHz), jitter_ps 0.9102 (estimate), lock_us 3.5300 (the slowest of 33
   cold starts around the fit, the edge model's slot at tt's measured margins). C_lf 4.0045 pF,
   regulator pole 867.7 MHz, Icp 36.98 uA at gain 2. The bandwidth and peaking from the transfer
-  functions agree with the z-domain equations on this fit to 1e-14 and 1e-10 dB.
+  functions agree with the z-domain equations on this fit to 1e-14 and 1e-10 dB. The same command
+  at 8810d68 (the z-domain sequence with the slot's margin added) printed the same lines in
+  8.27 minutes.
