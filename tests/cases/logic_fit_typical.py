@@ -51,6 +51,12 @@ def typical() -> Fit:
         arbiter_offset=1e-12,  # the budget's arbiter figure
         window=20.3e-12,       # make trim CORNER=tt, wire = 1: narrow window
         window_wide=56.4e-12,  # the same run: wide window
+        # The slot as the logic's cases were written around: open 3/8 of a line period before the
+        # N-th edge. The measured margin at tt, wire = 2 (28.1 ps, 0.14 of a period) lets
+        # manual_band_too_slow pull band 31 in on this fit's straight extension of the band table
+        # (signoff/pending: logic_case_band_too_slow), so that case's premise rests on this slot.
+        slot_open=3 / 8,
+        slot_close=32.16e-12 / 200e-12,  # the loop bench's close-before margin at tt, wire = 2
     )
 
 

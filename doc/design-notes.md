@@ -1729,3 +1729,18 @@ Run times and the runs they come from, moved here from the sign-off configuratio
   functions agree with the z-domain equations on this fit to 1e-14 and 1e-10 dB. The same command
   at 8810d68 (the z-domain sequence with the slot's margin added) printed the same lines in
   8.27 minutes.
+
+### The logic's band-too-slow case and the measured slot
+- What: with the edge model's slot at the loop bench's measured tt margins (open 28.1 ps, close
+  32.2 ps before, wire = 2) in place of the fixed 3/8 of a period, the logic bench's case
+  manual_band_too_slow fails: band 31 is pulled in (the line ends at 1.002 of N fref and locks at
+  2.78 us), so no cal_fail. With the open at 0.375, 0.3 and 0.2 of a period the case gives 0, 1
+  and 1 failures (`python3 benches/logic.py`).
+- Cause: the typical fit's band 31 reaches 5 GHz at about 0.585 V on the straight extension of the
+  band table, below the pump's 0.6 V limit; the case passed only because the 3/8 slot let the slow
+  line's own edge reach the detector first. The case's premise (a band that cannot reach N fref)
+  does not hold on this fit.
+- Fix so far: the typical fit (tests/cases/logic_fit_typical.py) carries its slot as the cases were
+  written around (open 3/8, close at the measured tt margin) so the logic bench runs as before;
+  the case is to be rebuilt on a band that cannot reach N fref even at the pump's limit, with the
+  measured slot (signoff/pending: logic_case_band_too_slow).
