@@ -3,13 +3,24 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: loop settle test pytest signoff model regulator band supply supply-whole startup window refloss \
+.PHONY: loop presets settle test pytest signoff model regulator band supply supply-whole startup window refloss \
 	pfdcp trim dev-loop logic rtl-lint clean margins crossings startup-ends
 
 # The main job: the loop bench at one corner (a transistor run started in lock and the settling run
 # with the fitted behavioural ring and counter); writes the lock transient to doc/lock_transient.png.
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/lock_transient.png
+
+# The loop bench's preset rows (benches/presets.toml): band, trim and lock vctrl found on
+# transistors at each corner, the corners side by side (PRESETS_JOBS ngspice runs each); logs in build/.
+PRESETS_JOBS ?= 2
+presets:
+	mkdir -p build
+	pids=""; for c in $(CORNERS); do \
+		$(PYTHON) benches/presets.py --corner $$c --jobs $(PRESETS_JOBS) $(if $(WIRE),--wire $(WIRE)) \
+			> build/presets_$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(CORNERS); do echo "== $$c"; tail -n 5 build/presets_$$c.log; done; exit $$status
 
 # The phase-domain model at one corner: block runs, the fit, bandwidth, peaking, lock time and the
 # jitter estimate; at tt it writes the phase noise by source to doc/phase_noise.png.

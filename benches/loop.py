@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Loop bench: the MDLL at N = 20 (5 GHz) at one corner, in the specification's two-run form.
 
-    python3 benches/loop.py [--corner tt] [--plot doc/lock_transient.png] [--jobs 3]
+    python3 benches/loop.py [--corner tt] [--plot doc/lock_transient.png]
     python3 benches/loop.py --corner tt --settle-transistor     (make settle)
 """
 from __future__ import annotations
 
 import argparse
+import multiprocessing
 import re
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +27,7 @@ import deck as D  # noqa: E402
 from measure import edges as E  # noqa: E402
 from measure import loop as L  # noqa: E402
 from measure import cycles as C  # noqa: E402
+from measure import window as W  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
 N = 20
@@ -36,8 +39,6 @@ GAIN = 3               # pump gain code (0.6 + 3/7 = 1.03 x 40 uA)
 TRIM = 0               # the untrimmed code
 TRIM_RANGE = (-64, 63)
 STEP = 40e-12          # reference phase step, late then early
-JOBS = 3               # ngspice runs at a time, one thread each: held rounds take two, the
-                       # settling run the third
 # Maximum step of every run of this bench (benches/speed.py): against 1 ps it moves the held line's
 # period by 0.3 ps, which the loop takes up in vctrl, and the detector error and static phase
 # error at the held-run lock point by less than 0.1 ps. A run that stops with "timestep too
@@ -45,11 +46,17 @@ JOBS = 3               # ngspice runs at a time, one thread each: held rounds ta
 TSTEP = "3p"
 TSTEP_FALLBACK = "2p"
 
-# transistor run started in lock
-CLOSED_LATE_AT = 4     # reference edge of the late step (the pump is on from cycle 1's mid-count)
-AFTER_LATE = 10        # cycles after the late step
-AFTER_EARLY = 20       # cycles after the early step: the lock window starts 10 cycles after it
-LOCK_CYCLES = 10
+# transistor run started in lock from the corner's preset row (benches/presets.toml)
+PUMP_ON_AT = 1         # the pump turns on at this cycle's mid-count
+PUMP_BEFORE_STEP = 12  # reference edges the pump acts on before the late step
+CLOSED_LATE_AT = PUMP_ON_AT + 1 + PUMP_BEFORE_STEP   # reference edge of the late step
+AFTER_LATE = 11        # cycles from the late step to the early step: ten responses between them
+AFTER_EARLY = 10       # cycles after the early step
+# one edge past the last cycle after the early step, so that its detector error is whole
+CLOSED_CYCLES = CLOSED_LATE_AT + AFTER_LATE + AFTER_EARLY + 1
+LOCK_CYCLES = 10       # the lock window: the cycles just before the late step
+BEFORE_STEP = 3        # cycles before a step that must sit at the locked level (model comparison)
+PRESET_TOL_PS = 1.0    # the held check: the row's distance from lock, in detector ps
 
 # held-vctrl runs
 VTOL = 50e-6           # lock vctrl found to this or better
@@ -625,93 +632,124 @@ def choose_code(q: dict[int, float], lo: int, hi: int) -> int:
 
 def closed_deck(corner: str, rundir: Path, band: int, trim: int, vctrl0: float, ic: dict,
                 ncyc: int) -> str:
-    t_cp = T_REF0 + TREF + TREF / 2
+    t_cp = T_REF0 + PUMP_ON_AT * TREF + TREF / 2
     controls = {"en": 1, "step": 0, "preset": 0, "wide": 0,
                 "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
                 "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
                 "inj_en": D.level_pwl([(T_REF0 + 0.05e-9, 1)]),
                 "cp_en": D.level_pwl([(t_cp, 1)])}
     controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
-    early_at = CLOSED_LATE_AT + AFTER_LATE
-
-    def shift(k: int) -> float:
-        return STEP if CLOSED_LATE_AT <= k < early_at else 0.0
-
-    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(xdut.sel_p)", "v(xdut.xring.s1p)", "v(out)",
-             "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)", "i(vdd)"]
+    saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(xdut.sel_p)", "v(xdut.sel_n)", "v(xdut.xring.s1p)",
+             "v(out)", "v(vctrl)", "v(vreg)", "v(xdut.up)", "v(xdut.dn)", "i(vdd)"]
     return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
-                       ref=D.ref_pwl(T_REF0, ncyc + 1, shift), controls=controls,
+                       ref=D.ref_pwl(T_REF0, ncyc + 1, ref_shift), controls=controls,
                        tstop=closed_tstop(ncyc), saves=saves, vctrl_ic=vctrl0, ic=ic, tstep=TSTEP,
                        title=f"MDLL closed from lock, band {band}, trim {trim}")
+
+
+def ref_shift(k: int) -> float:
+    """The reference's shift at edge k of the closed run: 40 ps late from CLOSED_LATE_AT, back
+    (40 ps early) AFTER_LATE edges later."""
+    return STEP if CLOSED_LATE_AT <= k < CLOSED_LATE_AT + AFTER_LATE else 0.0
 
 
 def closed_tstop(ncyc: int) -> float:
     return T_REF0 + ncyc * TREF + 0.3e-9
 
 
-def slot_margins(d, vdd: float) -> dict[str, float]:
-    """The select slot's four margins (design review R2), worst over the last 10 cycles, in ps.
+MARGINS = ("open_after", "open_before", "close_after", "close_before")
 
-    open_after:   slot opens after fb_p's falling edge has left stage 1 (s1p crossing);
-    open_before:  slot opens before fb_p's N-th rising edge reaches the mux input;
-    close_after:  slot closes after the injected edge has left stage 1 (s1p falling);
-    close_before: slot closes before the injected edge returns to the mux input (fb_p falling).
+
+def slot_cycle_margins(d, ref: np.ndarray) -> dict[str, np.ndarray]:
+    """The select slot's four margins (design review R2) in the cycle of each reference edge, in
+    seconds; NaN where no slot opens within half a reference period of the edge.
+
+    The slot opens at the later of sel_p's rise and sel_n's fall and closes at the earlier of
+    sel_p's fall and sel_n's rise (measure.window.slot_edges); edges before r0's half period are
+    left out (the line is still in reset). Each select line is cut at half its own swing.
     """
     t = d["time"]
     vreg = float(np.median(d["v(vreg)"]))
     h = 0.1 * vreg
-    sel_up = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    sel_dn = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "fall", hysteresis=0.1 * vdd)
-    fb_up = E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=h)
-    fb_dn = E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "fall", hysteresis=h)
-    s1_up = E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "rise", hysteresis=h)
-    s1_dn = E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h)
-    sel_up = sel_up[-10:]
-    if sel_up.size < 10:
-        raise MeasureError("fewer than 10 slots in the record")
-    m = {k: [] for k in ("open_after", "open_before", "close_after", "close_before")}
-    for so in sel_up:
-        sc = sel_dn[sel_dn > so]
-        if sc.size == 0:
-            raise MeasureError("a slot that never closes")
-        sc = sc[0]
-        f_fall = fb_dn[fb_dn < so][-1]
-        s1_after_fall = s1_up[s1_up > f_fall][0]
-        f_rise = fb_up[fb_up > f_fall][0]
-        s1_inj = s1_dn[s1_dn > so][0]
-        f_ret = fb_dn[fb_dn > sc][0]
-        m["open_after"].append(so - s1_after_fall)
-        m["open_before"].append(f_rise - so)
-        m["close_after"].append(sc - s1_inj)
-        m["close_before"].append(f_ret - sc)
-    return {f"margin_{k}_ps": float(np.min(v) * 1e12) for k, v in m.items()}
+    t_cut = T_REF0 + TREF / 2
+
+    def edges(node, level, hyst, sense):
+        x = E.crossings(t, d[node], level, sense, hysteresis=hyst)
+        return x[x > t_cut]
+
+    sel = {}
+    for node in ("v(xdut.sel_p)", "v(xdut.sel_n)"):
+        late = t > t_cut
+        lo, hi = float(np.min(d[node][late])), float(np.max(d[node][late]))
+        if hi - lo < 0.5 * vreg:
+            raise MeasureError(f"{node} swings only {(hi - lo)*1e3:.0f} mV after r0")
+        sel[node] = [edges(node, 0.5 * (lo + hi), 0.1 * (hi - lo), s) for s in ("rise", "fall")]
+    opens, closes = W.slot_edges(*sel["v(xdut.sel_p)"], *sel["v(xdut.sel_n)"])
+    m = W.slot_margins(opens, closes,
+                       edges("v(xdut.fb_p)", vreg / 2, h, "rise"), edges("v(xdut.fb_p)", vreg / 2, h, "fall"),
+                       edges("v(xdut.xring.s1p)", vreg / 2, h, "rise"),
+                       edges("v(xdut.xring.s1p)", vreg / 2, h, "fall"))
+    out = {k: np.full(ref.size, np.nan) for k in MARGINS}
+    for j, r in enumerate(ref):
+        near = np.flatnonzero(np.abs(opens - r) < TREF / 2)
+        if near.size > 1:
+            raise MeasureError(f"{near.size} slots open within half a reference period of the edge "
+                               f"at {r:.6e} s")
+        if near.size == 1:
+            for k in MARGINS:
+                out[k][j] = m[k][near[0]]
+    return out
 
 
 def closed_run(corner: str, base: Path, band: int, trim: int, v_lock: float, ic: dict,
                vdd: float) -> dict:
-    ncyc = CLOSED_LATE_AT + AFTER_LATE + AFTER_EARLY
     rundir = base / "closed"
-    d = run(closed_deck(corner, rundir, band, trim, v_lock, ic, ncyc), rundir, closed_tstop(ncyc))
+    d = run(closed_deck(corner, rundir, band, trim, v_lock, ic, CLOSED_CYCLES), rundir,
+            closed_tstop(CLOSED_CYCLES))
     return closed_measure(d, vdd)
 
 
+# Cycle indices of the closed run's detector errors: index i is reference edge r(i + 1), r1 being
+# the first injection.
+I_LATE = CLOSED_LATE_AT - 1
+I_EARLY = CLOSED_LATE_AT + AFTER_LATE - 1
+I_LOCK = I_LATE - LOCK_CYCLES - 1       # first edge of the lock window
+
+
 def closed_measure(d: dict, vdd: float) -> dict:
+    """The closed run's detector error, output edge count, vctrl and slot margins in every cycle,
+    and the lock figures over the LOCK_CYCLES cycles before the late step (edges r(I_LOCK + 1) to
+    r(I_LATE): the cycle that ends on the late edge is left out, since its injected period carries
+    the step)."""
     t = d["time"]
     r = ref_edges(d)
-    out = out_edges(d, vdd)
-    fb = fb_edges(d)
-    latency = injection_latency(r[-11:-1], out)
-    # the lock figures from the last cycles alone: the early step may break the count for a cycle
-    fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, r[-(LOCK_CYCLES + 3):],
-                               fb, N, latency)
     rr = r[r > T_REF0 + TREF / 2]          # r1, r2, ...: r1 is the first injection
     rr = rr[rr < t[-1] - 0.2e-9]
+    if rr.size < I_EARLY + AFTER_EARLY + 1:
+        raise MeasureError(f"the closed run has {rr.size} reference edges after r0; "
+                           f"{I_EARLY + AFTER_EARLY + 1} are needed")
+    out = out_edges(d, vdd)
+    fb = fb_edges(d)
+    window = rr[I_LOCK:I_LATE]
+    latency = injection_latency(window, out)
+    fig = L.locked_run_figures(t, d["v(vctrl)"], d["i(vdd)"], vdd, out, window, fb, N, latency,
+                               cycles=LOCK_CYCLES)
     err = C.detector_errors(fb, rr)
     counts = C.edges_per_injection(out, rr, latency, TREF / N)
     mid = 0.5 * (rr[:-1] + rr[1:])
-    fig.update(slot_margins(d, vdd))
     return {"d": d, "fig": fig, "errors": err, "counts": counts, "ref": rr, "latency": latency,
-            "vctrl_mid": np.interp(mid, t, d["v(vctrl)"])}
+            "vctrl_mid": np.interp(mid, t, d["v(vctrl)"]), "margins": slot_cycle_margins(d, rr)}
+
+
+def preset_check(corner: str, base: Path, row: dict, ic: dict, vdd: float) -> float:
+    """A held run at the row's band, trim and lock vctrl: the net charge there, as the detector
+    error (s) by which the row's vctrl sits off lock (the trim-0 runs' charge and error slopes)."""
+    h = held_run(corner, base / "preset_check", row["band"], row["trim"], row["lock_vctrl"], ic, vdd)
+    off = h.charge / row["charge_slope"] * row["error_slope"]
+    print(f"# preset check, held run at band {row['band']}, trim {row['trim']:+d}, vctrl "
+          f"{row['lock_vctrl']*1e3:.4f} mV: net charge {h.charge*1e15:+.4f} fC, detector error "
+          f"{h.error*1e12:+.3f} ps (the row's lock {row['lock_error_ps']:+.3f} ps), bb {h.bb}")
+    return off
 
 
 # the settling run
@@ -866,42 +904,48 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
 
 # model comparison
 
-def model_fit(corner: str, base: Path, band: int, v_lock: float) -> tuple[dict | None, str]:
+def model_fit(corner: str, base: Path, band: int, v_lock: float) -> dict:
     """The model's loop gain at the lock point (benches/model.py's measure_beta, from block runs
-    at this corner), with model.zdomain's step response; None and the reason when not there."""
+    at this corner)."""
     import importlib.util
-    try:
-        from model.zdomain import step_errors
-    except ImportError as exc:
-        return None, f"model.zdomain.step_errors is not available ({exc})"
     path = ROOT / "benches" / "model.py"
     if not path.exists():
-        return None, "benches/model.py (measure_beta) is not available"
+        raise MeasureError("benches/model.py (measure_beta) is not available")
     spec = importlib.util.spec_from_file_location("model_bench", path)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    fit = bench.measure_beta(corner, base / "beta", band, v_lock, GAIN)
-    return {"fit": fit, "step_errors": step_errors}, ""
+    return bench.measure_beta(corner, base / "beta", band, v_lock, GAIN)
 
 
-def model_compare(model: dict, steps: dict[str, np.ndarray]) -> tuple[float, str]:
-    """model_error_pct for each step (k = 1 up to the cycles the run has after it, at most 30),
-    the worse of the two."""
-    import inspect
-    fit, step_errors = model["fit"], model["step_errors"]
-    accepted = inspect.signature(step_errors).parameters
-    extra = {k: v for k, v in fit.items() if k in accepted and k not in ("beta", "e0", "k_max")}
-    worst, notes = None, []
-    for name, e_tran in steps.items():
-        k_max = min(30, e_tran.size - 1)
-        e_model = np.asarray(step_errors(fit["beta"], float(e_tran[0]), k_max, **extra), dtype=float)
-        if e_model.size == k_max:
-            e_model = np.r_[e_tran[0], e_model]
-        pct = L.model_error_pct(e_tran[:k_max + 1], e_model[:k_max + 1], k_max)
-        notes.append(f"{name} step {pct:.2f} % over k = 1..{k_max}")
-        worst = pct if worst is None else max(worst, pct)
-    return worst, f"beta {fit['beta']:.4f} (" + ", ".join(f"{k} {v:.4g}" for k, v in fit.items()
-                                                       if isinstance(v, float)) + "); " + ", ".join(notes)
+def model_functions():
+    """model.zdomain.sequence_errors and measure.loop.model_agreement, imported when needed; a
+    missing one raises ImportError with its name."""
+    from model import zdomain
+    from measure import loop as measure_loop
+    missing = [name for mod, name in ((zdomain, "sequence_errors"), (measure_loop, "model_agreement"))
+               if not hasattr(mod, name)]
+    if missing:
+        raise ImportError(f"{', '.join(missing)} not found in model.zdomain / measure.loop")
+    return zdomain.sequence_errors, measure_loop.model_agreement
+
+
+def model_compare(fit: dict, err_ps: np.ndarray, level_ps: float) -> dict:
+    """The model driven through the closed run's whole reference sequence, from the first edge
+    the pump acts on (r(PUMP_ON_AT + 1)) with the run's own error there, against the run's
+    detector errors; both steps scored by measure.loop.model_agreement."""
+    sequence_errors, model_agreement = model_functions()
+    first = PUMP_ON_AT
+    e_tran = np.asarray(err_ps[first:], dtype=float)
+    shifts = np.array([ref_shift(i + 1) * 1e12 for i in range(first, first + e_tran.size)])
+    e_model = level_ps + np.asarray(
+        sequence_errors(fit["beta"], shifts, e_start_ps=float(e_tran[0] - level_ps),
+                        reg_pole=fit.get("reg_pole")), dtype=float)
+    if e_model.shape != e_tran.shape:
+        raise MeasureError(f"the model gave {e_model.size} cycles for {e_tran.size} reference cycles")
+    res = model_agreement(e_tran, e_model, [I_LATE - first, I_EARLY - first], level_ps,
+                          tol_ps=PRESET_TOL_PS, before=BEFORE_STEP, k_max=AFTER_EARLY)
+    res["e_model"] = np.r_[np.full(first, np.nan), e_model]
+    return res
 
 
 def corner_setup(corner: str) -> None:
@@ -919,7 +963,6 @@ def main() -> int:
     p = argparse.ArgumentParser()
     p.add_argument("--corner", default="tt")
     p.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
-    p.add_argument("--jobs", type=int, default=JOBS)
     p.add_argument("--settle-transistor", action="store_true",
                    help="only the settling run, every block on transistors, at the recorded codes")
     p.add_argument("--shared-step", action="store_true",
@@ -929,169 +972,194 @@ def main() -> int:
     spice.apply_override_args(a)
     SHARED_STEP[0] = a.shared_step
     # line by line, so that a run stopped by a time-out still leaves what it printed
-    sys.stdout.reconfigure(line_buffering=True)
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner = cv["corner"]
     vdd = cv["vdd"]
     corner_setup(corner)
     base = spice.rundir_for(f"loop_{corner}" + ("_settle" if a.settle_transistor else ""))
+    from presets import PresetError
+    status = 0
     try:
         if a.settle_transistor:
             settle_transistor(corner, base, vdd)
         else:
-            two_runs(corner, base, vdd, a.jobs, a.plot)
-    except (spice.SpiceError, MeasureError) as exc:
+            status = two_runs(corner, base, vdd, a.plot)
+    except (spice.SpiceError, MeasureError, PresetError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
-        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-        return 1
+        status = 1
+    print_times(wall0)
+    return status
+
+
+def print_times(wall0: float) -> None:
+    """Wall time, and core time as the CPU time (user + system) summed over every process the
+    bench started and waited for: the ngspice runs and the settling run's process."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-    return 0
+    print("# core_min: user + system CPU time of every process the bench started and waited for "
+          "(ngspice runs and the settling run's process), from getrusage")
+    print(f"core_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
-def transistor_part(corner: str, base: Path, band: int, ic: dict, vdd: float, jobs: int,
-                    guess: float):
-    # held runs: the trim-0 lock, then the code where the sign search on bb ends
-    s = HeldSearch(corner, base, band, ic, vdd, max(1, jobs - 1))
-    if corner in VCTRL_GUESS and not spice.overrides():
-        # the corner's trim-0 lock from the bench's last run there: the first round brackets it
-        # at the fine span (a miss costs one more round, from the straight line through it)
-        print(f"# first held round about the corner's recorded trim-0 lock "
-              f"{VCTRL_GUESS[corner]*1e3:.3f} mV, +-{FINE_SPAN*1e3:.2f} mV")
-        v0, slope_q, bound = find_trim0_lock(s, VCTRL_GUESS[corner], FINE_SPAN)
-    else:
-        v0, slope_q, bound = find_trim0_lock(s, guess)
-    t0 = s.trim0()
-    spe_untrim = float(np.interp(v0, [h.vctrl for h in t0], [h.spe for h in t0]))
-    e0 = float(np.interp(v0, [h.vctrl for h in t0], [h.error for h in t0]))
-    print(f"# trim-0 lock vctrl {v0*1e3:.4f} mV (between held runs {2*FINE_SPAN*1e3:.2f} mV "
-          f"apart; curvature bound {bound*1e6:.1f} uV); detector error there {e0*1e12:+.3f} ps")
-    trim = find_trim(s, v0, slope_q)
-    print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
-          f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
-          + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
-    print(f"trim_code = {trim['trim']}")
-    v_lock = trim["v_lock"]
-    print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
-    print(f"# held-run rounds: {s.rounds}, runs: {len(s.runs)}")
-
-    # the transistor run from lock; beside it the model's block runs at the lock point
-    with ThreadPoolExecutor(1) as ex:
-        closed_job = ex.submit(closed_run, corner, base, band, trim["trim"], v_lock, ic, vdd)
-        model, why = model_fit(corner, base, band, v_lock)
-        closed = closed_job.result()
-    return trim, v_lock, spe_untrim, closed, model, why
-
-
-def two_runs(corner: str, base: Path, vdd: float, jobs: int, plot_path: str | None) -> None:
-    ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
+def settle_chain(corner: str, base: Path, band: int, ic: dict, vdd: float) -> dict:
+    """The settling run with its own fit: the free-running line at the band (vc_preset and
+    FIT_OFFSETS about it), the stand-ins' calibration, then the run. One ngspice run at a time; the
+    bench runs this in a process of its own beside the transistor runs."""
     vc = ic["xdut.vc_preset"]
-
-    # band search at vc_preset, then the ring's fit at that band
-    band, runs = band_search(corner, base, ic, vdd, jobs)
-    for c in sorted(runs):
-        r = runs[c]
-        print(f"# free-running line, band {c}: {r.freq/1e9:.4f} GHz at vctrl {r.vctrl*1e3:.2f} mV "
-              f"(vc_preset), vreg {r.vreg*1e3:.2f} mV")
-    print(f"band_code = {band}")
-    with ThreadPoolExecutor(min(jobs, len(FIT_OFFSETS))) as ex:
-        fits = list(ex.map(lambda dv: free_run(corner, base / f"fit_{dv*1e3:+.0f}mv", band, ic, vdd,
-                                               vctrl=vc + dv), FIT_OFFSETS))
-    fits.append(runs[band])
+    fits = [free_run(corner, base / f"fit_{dv*1e3:+.0f}mv", band, ic, vdd,
+                     vctrl=None if dv == 0 else vc + dv) for dv in (0.0, *FIT_OFFSETS)]
+    at_band = fits[0]
+    lines = [f"free-running line, band {band}: {at_band.freq/1e9:.4f} GHz at vc_preset "
+             f"{vc*1e3:.2f} mV, vreg {at_band.vreg*1e3:.2f} mV"]
     fits.sort(key=lambda r: r.vreg)
-    for r in fits:
-        print(f"# ring fit point: vctrl {r.vctrl*1e3:.2f} mV, vreg {r.vreg*1e3:.2f} mV, "
-              f"{r.freq/1e9:.4f} GHz, ring current {r.i_ring*1e6:.1f} uA")
-    kv = float(np.polyfit([r.vctrl for r in fits], [r.freq for r in fits], 1)[0] / F_TARGET)
-    guess = vc + (F_TARGET / runs[band].freq - 1) / kv
-    print(f"# kv about {kv:.2f} /V at the band; first guess of the lock vctrl {guess*1e3:.3f} mV")
+    lines += [f"ring fit point: vctrl {r.vctrl*1e3:.2f} mV, vreg {r.vreg*1e3:.2f} mV, "
+              f"{r.freq/1e9:.4f} GHz, ring current {r.i_ring*1e6:.1f} uA" for r in fits]
     files = behavioural_files(base / "behav")
     cal = calibrate_behaviour(corner, base / "behav_cal", files, vdd)
-    lat = {"tc": runs[band].tc_latency, "fbdiv": runs[band].fbdiv_latency}
-    params = fit_params(fits, cal, lat)
+    params = fit_params(fits, cal, {"tc": at_band.tc_latency, "fbdiv": at_band.fbdiv_latency})
+    settle = settle_run(corner, base / "settle", band, TRIM, ic, vdd, files, params)
+    return {"settle": settle, "params": params, "lines": lines, "vc": vc}
 
-    # The settling run closes the loop as the sequencer does, before the offset trim: trim 0.
-    # It runs beside the held runs and the transistor run.
-    with ThreadPoolExecutor(1) as settle_pool:
-        settle_job = settle_pool.submit(settle_run, corner, base / "settle", band, TRIM, ic, vdd,
-                                        files, params)
 
+def two_runs(corner: str, base: Path, vdd: float, plot_path: str | None) -> int:
+    """The transistor run from the corner's preset row and, in a process beside it, the settling
+    run with its own fit. Returns the exit status: 1 when a figure could not be computed."""
+    from presets import PresetError, checked_row
+    row, digest, parts = checked_row(corner)
+    print(f"# preset row {corner}: band {row['band']}, trim {row['trim']:+d}, lock vctrl "
+          f"{row['lock_vctrl']*1e3:.4f} mV ({row['made_by']})")
+    print(f"preset_digest = {digest}")
+    print("# digest parts: " + ", ".join(f"{k} {v[:16]}" for k, v in sorted(parts.items())))
+    band, trim, v_lock = row["band"], row["trim"], row["lock_vctrl"]
+    ic = D.bias_start(corner, base / "bias_start", VC_PRESET, GAIN)
+
+    ctx = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(1, mp_context=ctx) as settle_pool:
+        settle_job = settle_pool.submit(settle_chain, corner, base, band, ic, vdd)
         try:
-            trim, v_lock, spe_untrim, closed, model, why = transistor_part(
-                corner, base, band, ic, vdd, jobs, guess)
-        except (spice.SpiceError, MeasureError):
+            off = preset_check(corner, base, row, ic, vdd)
+            print(f"preset_check_error_ps = {off*1e12:+.3f}")
+            if abs(off) > PRESET_TOL_PS * 1e-12:
+                raise PresetError(f"the preset row's vctrl sits {off*1e12:+.3f} ps off lock (more "
+                                  f"than +-{PRESET_TOL_PS:g} ps): run `python3 benches/presets.py "
+                                  f"--corner {corner}` again")
+            with ThreadPoolExecutor(1) as model_pool:
+                model_job = model_pool.submit(model_fit, corner, base, band, v_lock)
+                closed = closed_run(corner, base, band, trim, v_lock, ic, vdd)
+                try:
+                    fit, why = model_job.result(), ""
+                except (spice.SpiceError, MeasureError, Exception) as exc:  # noqa: BLE001
+                    fit, why = None, f"the model's block runs failed: {exc}"
+        except (spice.SpiceError, MeasureError, PresetError):
             # the settling run's figures still count: print them, then fail
-            print_settle(settle_job.result(), band, vc, params)
+            try:
+                print_settle(settle_job.result(), band)
+            except (spice.SpiceError, MeasureError) as exc:
+                print(f"loop bench: the settling run failed too: {exc}", file=sys.stderr)
             raise
-        settle = settle_job.result()
+        status = print_closed(closed, row, fit, why)
+        chain = settle_job.result()
 
+    print_settle(chain, band)
+    st = chain["settle"]["status"]
+    print("# both runs")
+    print(f"locked = {int(closed['tran_locked'] and st.locked)}")
+    if plot_path:
+        plot(closed, chain["settle"], v_lock, Path(plot_path), corner, band, trim)
+    return status
+
+
+def print_closed(closed: dict, row: dict, fit: dict | None, why: str) -> int:
     fig = closed["fig"]
-    print("# transistor run started in lock: analog/mdll.sp, eight transistor blocks, band "
-          f"{band}, trim {trim['trim']:+d}, vctrl from {v_lock*1e3:.4f} mV; 40 ps late step at "
-          f"reference edge {CLOSED_LATE_AT}, 40 ps early step at {CLOSED_LATE_AT + AFTER_LATE}, "
-          f"{AFTER_EARLY} cycles after it; figures over the last {LOCK_CYCLES} cycles")
-    err, counts = closed["errors"], closed["counts"]
-    for k, e in enumerate(err[:-1]):
-        print(f"# cycle {k + 1}: detector error {e*1e12:+.3f} ps, output edges {counts[k]}, "
-              f"vctrl {closed['vctrl_mid'][k]*1e3:.3f} mV")
-    # Both steps are measured from the locked error of the run's last cycles (the reference ends
-    # at its first phase); the cycles before the late step still settle from the start.
-    level = float(np.mean(err[-(LOCK_CYCLES + 1):-1])) if fig["locked"] else None
-    late = L.step_response(err, CLOSED_LATE_AT - 1, level=level)[:AFTER_LATE]
-    early = L.step_response(err, CLOSED_LATE_AT + AFTER_LATE - 1, level=level)[:-1]
-    clean = {}
-    for name, first, resp in (("late", CLOSED_LATE_AT - 1, late),
-                              ("early", CLOSED_LATE_AT + AFTER_LATE - 1, early)):
-        n_k = counts[first:first + resp.size]
-        clean[name] = bool(np.all(n_k == N))
-        print(f"{name}_step_edges_min = {int(n_k.min())}")
-        print(f"{name}_step_edges_max = {int(n_k.max())}")
-        if clean[name]:
-            print(f"{name}_step_error_ps = {resp[0]*1e12:.3f}")
-            print(f"{name}_first_correction_ps = {resp[1]*1e12:.3f}")
-            print(f"{name}_correction_sign_ok = {int(np.sign(resp[1]) == -np.sign(resp[0]))}")
-        else:
-            print(f"# {name} step: a cycle after it does not hold {N} output edges (see the cycles "
-                  "above); its response is not compared with the model")
-    print(f"tran_locked = {int(fig['locked'])}")
+    err, counts, m = closed["errors"], closed["counts"], closed["margins"]
+    print(f"# transistor run started in lock: analog/mdll.sp, eight transistor blocks, band "
+          f"{row['band']}, trim {row['trim']:+d}, vctrl from {row['lock_vctrl']*1e3:.4f} mV; pump "
+          f"on at cycle {PUMP_ON_AT}'s mid-count, 40 ps late step at reference edge "
+          f"{CLOSED_LATE_AT}, 40 ps early step at {CLOSED_LATE_AT + AFTER_LATE}, "
+          f"{AFTER_EARLY} cycles after it; lock figures over the {LOCK_CYCLES} cycles before the "
+          "late step; margins in ps (open after, open before, close after, close before)")
+    for i in range(counts.size):
+        marg = " ".join("-" if np.isnan(m[k][i]) else f"{m[k][i]*1e12:.2f}" for k in MARGINS)
+        print(f"# cycle {i + 1}: detector error {err[i]*1e12:+.3f} ps, output edges {counts[i]}, "
+              f"vctrl {closed['vctrl_mid'][i]*1e3:.3f} mV, margins {marg}")
+    err_ps = err * 1e12
+    level = float(np.mean(err_ps[I_LATE - LOCK_CYCLES:I_LATE]))
+    print(f"level_ps = {level:.3f}")
+    for name, i in (("late", I_LATE), ("early", I_EARLY)):
+        before = err_ps[i - BEFORE_STEP:i]
+        print(f"# {name} step: detector error in the {BEFORE_STEP} cycles before it "
+              + ", ".join(f"{e:+.3f}" for e in before) + " ps")
+        print(f"{name}_level_before_ps = {float(np.max(np.abs(before - level))):.3f}")
+
+    # count and sign of correction through both steps
+    through = counts[I_LOCK:]
+    print(f"edges_min = {int(through.min())}")
+    print(f"edges_max = {int(through.max())}")
+    signs = {}
+    for name, i in (("late", I_LATE), ("early", I_EARLY)):
+        resp = err_ps[i:i + 2] - level
+        signs[name] = bool(np.sign(resp[1]) == -np.sign(resp[0]) != 0)
+        print(f"{name}_step_error_ps = {resp[0]:.3f}")
+        print(f"{name}_first_correction_ps = {resp[1]:.3f}")
+        print(f"{name}_correction_sign_ok = {int(signs[name])}")
+    window_locked = bool(fig["locked"])
+    closed["tran_locked"] = window_locked and bool(np.all(through == N)) and all(signs.values())
+    print(f"window_locked = {int(window_locked)}")
+    print(f"tran_locked = {int(closed['tran_locked'])}")
     if fig["locked"]:
         print(f"spe_ps = {fig['spe_ps']:.4f}")
         print(f"spur_dbc = {fig['spur_dbc']:.3f}")
     print(f"power_mw = {fig['power_mw']:.4f}")
-    for k in ("margin_open_after_ps", "margin_open_before_ps", "margin_close_after_ps",
-              "margin_close_before_ps"):
-        print(f"{k} = {fig[k]:.3f}")
+
+    # slot margins: the worst in every cycle from the lock window through both steps
+    worst = {}
+    for k in MARGINS:
+        v = m[k][I_LOCK:counts.size]
+        if np.any(np.isnan(v)):
+            raise MeasureError(f"no slot found in cycle {I_LOCK + 1 + int(np.flatnonzero(np.isnan(v))[0])}")
+        worst[k] = float(np.min(v)) * 1e12
+        print(f"margin_{k}_ps = {worst[k]:.3f}")
     print(f"half_stage_ps = {TREF / N / 16 * 1e12:.3f}")
-    print("# held runs at the trim-0 lock vctrl (the loop's steady state without trim)")
-    print(f"spe_untrim_ps = {abs(spe_untrim)*1e12:.4f}")
+    print(f"band_code = {row['band']}")
+    print(f"trim_code = {row['trim']}")
+    print(f"lock_vctrl_mv = {row['lock_vctrl']*1e3:.4f}")
+    print("# held runs at the trim-0 lock vctrl (the preset search)")
+    print(f"spe_untrim_ps = {row['spe_untrim_ps']:.4f}")
 
-    print("# model against the transistor run: detector error after each step")
-    steps = {k: v for k, v in (("late", late), ("early", early)) if clean[k]}
-    if model is None or not steps:
-        why = why if model is None else "neither step kept N edges in every cycle after it"
+    print("# model against the transistor run: the whole reference sequence")
+    status = 0
+    if fit is None:
         print(f"loop bench: model_error_pct not computed: {why}", file=sys.stderr)
-        print(f"# model_error_pct not computed: {why}")
-    else:
-        pct, why = model_compare(model, steps)
-        print(f"# {why}")
-        print(f"model_error_pct = {pct:.3f}")
+        return 1
+    print(f"# model fit: " + ", ".join(f"{k} {v:.4g}" for k, v in fit.items() if isinstance(v, float)))
+    print(f"model_beta = {fit['beta']:.4f}")
+    try:
+        res = model_compare(fit, err_ps, level)
+    except ImportError as exc:
+        print(f"loop bench: model_error_pct not computed: {exc}", file=sys.stderr)
+        return 1
+    closed["e_model"] = res["e_model"]
+    for s in res["steps"]:
+        print(f"# model, step at reference edge {int(s['cycle']) + PUMP_ON_AT + 1}: compared "
+              f"{int(bool(s['compared']))}, {float(s['pct']):.2f} %, correction sign "
+              f"{'right' if s['sign_ok'] else 'wrong'}" + (f" ({s['reason']})" if s['reason'] else ""))
+    print(f"model_error_pct = {float(res['pct']):.3f}")
+    return status
 
-    print_settle(settle, band, vc, params)
-    st = settle["status"]
-    print("# both runs")
-    print(f"locked = {int(bool(fig['locked']) and st.locked)}")
-    if plot_path:
-        plot(closed, settle, v_lock, Path(plot_path), corner, band, trim["trim"])
 
-
-def print_settle(settle: dict, band: int, vc: float, params: list[str]) -> None:
-    st = settle["status"]
+def print_settle(chain: dict, band: int) -> None:
+    settle, st = chain["settle"], chain["settle"]["status"]
+    for line in chain["lines"]:
+        print(f"# {line}")
     print("# settling run: analog/mdll.sp with the ring and counter behavioural (benches/behav/, "
           f"fitted at this corner and band), the other six blocks on transistors; band {band}, "
           f"trim {TRIM} (before the offset trim), "
-          f"vctrl from vc_preset {vc*1e3:.2f} mV, reference {SETTLE_PHASE*1e12:.0f} ps off the "
+          f"vctrl from vc_preset {chain['vc']*1e3:.2f} mV, reference {SETTLE_PHASE*1e12:.0f} ps off the "
           f"grid from r1, pump on at cycle {SETTLE_PUMP_AT}'s mid-count, {SETTLE_CYCLES} cycles")
-    for line in params:
+    for line in chain["params"]:
         print(f"# {line}")
     print(f"settle_locked = {int(st.locked)}")
     if settle["settled"] is not None:
@@ -1130,7 +1198,11 @@ def plot(closed: dict, settle: dict, v_lock: float, path: Path, corner: str, ban
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(3, 1, figsize=(7, 6), dpi=100)
     err = closed["errors"]
-    ax[0].plot(np.arange(1, err.size + 1), err * 1e12, "o-", ms=3, lw=0.8)
+    ax[0].plot(np.arange(1, err.size + 1), err * 1e12, "o-", ms=3, lw=0.8, label="transistors")
+    if "e_model" in closed:
+        ax[0].plot(np.arange(1, closed["e_model"].size + 1), closed["e_model"], "x--", ms=3, lw=0.6,
+                   label="model")
+        ax[0].legend(fontsize=7)
     for k in (CLOSED_LATE_AT, CLOSED_LATE_AT + AFTER_LATE):
         ax[0].axvline(k, color="r", lw=0.6, ls="--")
     ax[0].set_ylabel("detector error\n(ps)")
@@ -1153,4 +1225,6 @@ def plot(closed: dict, settle: dict, v_lock: float, path: Path, corner: str, ban
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run as the module `loop`, the one benches/presets.py imports, so that both share one copy
+    import loop
+    sys.exit(loop.main())
