@@ -49,6 +49,12 @@ HEADER = """\
 """
 
 
+# the lock vctrl is checked and moved by held runs at the trim code until it is this close to lock
+# (detector ps); the loop bench's own check allows LP.PRESET_TOL_PS
+REFINE_PS = 0.3
+REFINE_RUNS = 3
+
+
 class PresetError(RuntimeError):
     """A preset row that is missing, garbled or stale."""
 
@@ -70,6 +76,10 @@ def _statements(text: str) -> list[str]:
     return [" ".join(s.lower().split()) for s in out]
 
 
+# statements outside the subcircuits that only tie a netlist file into a deck
+OUTSIDE_IGNORED = (".include", ".inc ", ".lib", ".option", ".temp", ".end", ".title")
+
+
 def netlist_parts(text: str) -> dict[str, str]:
     """Each subcircuit's normalised text by name, and the statements outside subcircuits."""
     parts: dict[str, list[str]] = {}
@@ -85,7 +95,7 @@ def netlist_parts(text: str) -> dict[str, str]:
             parts[current].append(s)
             if s.startswith(".ends"):
                 current = None
-        elif s != ".end":
+        elif not s.startswith(OUTSIDE_IGNORED):
             outside.append(s)
     if current is not None:
         raise PresetError(f"subcircuit {current} has no .ends")
@@ -299,7 +309,7 @@ def find_presets(corner: str, base: Path, vdd: float, jobs: int) -> dict:
     print(f"# bb changes sign between held vctrl {trim['bb_bracket'][0]*1e3:.4f} and "
           f"{trim['bb_bracket'][1]*1e3:.4f} mV; net charge there by code: "
           + ", ".join(f"{c:+d}: {q*1e15:+.4f} fC" for c, q in sorted(trim["charge_at_v_bb"].items())))
-    v_lock = float(trim["v_lock"])
+    v_lock = refine_lock(s, trim["trim"], float(trim["v_lock"]), slope_q, slope_e)
     print(f"trim_code = {trim['trim']}")
     print(f"lock_vctrl_mv = {v_lock*1e3:.4f}")
     print(f"spe_untrim_ps = {abs(spe_untrim)*1e12:.4f}")
@@ -308,6 +318,22 @@ def find_presets(corner: str, base: Path, vdd: float, jobs: int) -> dict:
             "trim0_lock_vctrl": float(v0), "error_slope": float(slope_e),
             "charge_slope": float(slope_q), "lock_error_ps": float(slope_e * (v_lock - v_e0) * 1e12),
             "spe_untrim_ps": float(abs(spe_untrim) * 1e12)}
+
+
+def refine_lock(s: LP.HeldSearch, trim: int, v_lock: float, slope_q: float, slope_e: float) -> float:
+    """The lock vctrl at the trim code, checked by a held run there as the loop bench checks it,
+    and moved along the charge slope until the run's net charge puts it within REFINE_PS of lock.
+    The search's estimate comes from a straight line through runs at other codes and vctrl, and
+    the bench's check allows PRESET_TOL_PS."""
+    for k in range(REFINE_RUNS):
+        h = LP.held_run(s.corner, s.base / f"lock_check_{k}", s.band, trim, v_lock, s.ic, s.vdd)
+        off = h.charge / slope_q * slope_e
+        print(f"# lock check at trim {trim:+d}, vctrl {v_lock*1e3:.4f} mV: {off*1e12:+.3f} ps off lock")
+        if abs(off) <= REFINE_PS * 1e-12:
+            return v_lock
+        v_lock -= h.charge / slope_q
+    raise MeasureError(f"the lock vctrl at trim {trim:+d} is not within {REFINE_PS} ps of lock "
+                       f"after {REFINE_RUNS} held runs")
 
 
 def main() -> int:

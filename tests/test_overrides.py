@@ -30,14 +30,14 @@ def parse(argv, temp=False):
 def test_no_override_leaves_the_corner():
     parse(["--corner", "ss"])
     cv = spice.corner_values("ss")
-    assert cv["wire"] == 1.0 and cv["temp"] == 105.0 and cv["vdd"] == 0.665
+    assert cv["wire"] == 2.0 and cv["temp"] == 105.0 and cv["vdd"] == 0.665
 
 
 def test_wire_override_comes_after_the_corner_in_the_header():
-    parse(["--corner", "ss", "--wire", "2"])
+    parse(["--corner", "ss", "--wire", "1"])
     head = spice.header_text("ss").splitlines()
-    assert spice.corner_values("ss")["wire"] == 2.0
-    assert head.index(".param wire=2") > head.index(".param wire=1.0")
+    assert spice.corner_values("ss")["wire"] == 1.0
+    assert head.index(".param wire=1") > head.index(".param wire=2.0")
 
 
 def test_crossing_sets_temperature_and_supply():

@@ -53,6 +53,17 @@ def test_signoff_netlist_gives_the_same_digest(fixed_conditions, monkeypatch, tm
     assert presets.netlist_digest() == own
 
 
+def test_include_lines_do_not_move_the_digest_but_a_parameter_does(fixed_conditions, monkeypatch,
+                                                                    tmp_path):
+    own = presets.netlist_digest()
+    joined = tmp_path / "netlist.sp"
+    joined.write_text(".include /some/models.pm\n.option seed=1\n" + blocks_text() + ".end\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(joined))
+    assert presets.netlist_digest() == own
+    joined.write_text(".param cscale=1.1\n" + blocks_text())
+    assert presets.netlist_digest() != own
+
+
 def test_comments_do_not_move_the_digest(fixed_conditions, monkeypatch, tmp_path):
     own = presets.netlist_digest()
     text = blocks_text().replace("\n.subckt ring", "\n* a new comment\n.subckt ring", 1)
