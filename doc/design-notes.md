@@ -1744,3 +1744,31 @@ Run times and the runs they come from, moved here from the sign-off configuratio
   written around (open 3/8, close at the measured tt margin) so the logic bench runs as before;
   the case is to be rebuilt on a band that cannot reach N fref even at the pump's limit, with the
   measured slot (signoff/pending: logic_case_band_too_slow).
+
+### Select slot timed by the line: attempt 2, withdrawn unfinished (R20, R21, R22, R32)
+Attempt 1 is "Select slot at ss, wire = 2" above. This attempt was built, measured in the slot deck
+and withdrawn before it reached the loop: the design as committed keeps the vdd-timed slot, and
+the row margins_wire2_slot stays open. The circuit it measured is not in the design, so its figures
+cannot be repeated from this tree; they are kept for the next attempt.
+- What was built: the slot moved from vdd logic to one differential stage on vreg (sel_p and sel_n
+  switching together), driven by buffered taps of ring stages 1 and 2 (18 n / 24 p-fin inverters
+  on vreg), opening on stage 1's tap and closing on stage 2's, armed by tc through a latch
+  transparent while clk_int is low; the detector's reset and timeout kept as the fallback close.
+- Measured (slot deck with the ring, pfd, counter and output buffer on transistors and vreg held,
+  N = 10 with the line near 5 GHz, T about 200 ps, wire 2; margins open-after / open-before /
+  close-after / close-before): tt (vreg 0.455 V) 21.6 / 56.2 / 53.9 / 23.9 ps; ff (0.45 V) 17.8 /
+  61.5 / 49.1 / 29.5 ps; ss (0.45 V) 28.5 / 49.2 / 61.9 / 16.3 ps. Every margin is above T/16, but
+  open-before at ss misses 40 ps + T/16 = 52.5 ps by 3.4 ps; at 2.5 GHz (tt, band 19, an earlier
+  sizing) open-after was 23.5 ps against T/16 = 26.5 ps.
+- Failures met: (1) arming by a flop on clk_int's fall armed after the opening edge (19 edges a
+  cycle in the window bench at tt): clk_int falls T/4 after the mux edge plus the output buffer,
+  and the flop adds about 40 ps; a latch transparent while clk_int is low replaced it. Arming a
+  whole line cycle ahead, as R20 asks, needs tc a cycle earlier from the counter. (2) A second slot
+  after the close at ss with a 96-fin arm device (the latch took 74 ps to drop arm); a faster latch
+  and a 72-fin arm device removed it, with only 10-20 ps of slack left at ss. (3) Stage 1 still
+  carries 28 gate fins more than before (the taps), and stage 2 gains 42 a node, so the tuning
+  curves move and the band bench must run again.
+- Still to do before it can enter the design: the open driver's band share (needed at N = 10,
+  costing open-before at ss at N = 20), tc a cycle earlier from the counter, the window and band
+  benches at tt, ss and ff, the pfdcp deck driving clk_int (it ties it low, so the slot would never
+  arm there), and the sel threshold at vreg/2 in the loop bench's reading (sel would swing on vreg).
