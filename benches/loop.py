@@ -81,14 +81,12 @@ SETTLE_PUMP_AT = 4      # injection on at r0; the pump on at this cycle's mid-co
 SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it settled in 16-18 at
                         # tt, ss and ff, and the lock window takes LOCK_CYCLES after that
 
-# Starting points, per corner. The band search starts at BAND_PRESET and its two neighbours (the
-# bench still finds the code itself: one round when the preset still holds); BAND_PRESET is the
-# code that search found in the bench's last run at each corner, and
-# VCTRL_GUESS (used only at the corner as signoff runs it, with no override of its wire load,
-# temperature or supply) the trim-0 lock vctrl there (tt and ss from its sign-off run of b86cafe, ff from its
-# 2 ps run at ff; the sign-off run of d4c0af2 found 433.529, 441.306 and 437.550 mV, each within the
-# first round's span), about which the held search's first round starts and which the
-# reference-loss run, the speed study and `make settle` take as given.
+# Starting points, per corner, for the searches (benches/presets.py) and the review runs that take
+# them as given (the reference-loss run, the speed study, `make settle`): the band search starts at
+# BAND_PRESET and its two neighbours (it still finds the code itself), and VCTRL_GUESS (used only
+# at the corner as signoff runs it, with no override of its wire load, temperature or supply) is
+# where the held search's first round starts. Both are the values found by earlier runs of the
+# searches; the runs are in doc/design-notes.md.
 BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
 VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43754}
 VC_PRESET = 0.44

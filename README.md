@@ -112,11 +112,15 @@ and output buffer meet their own budgets at every crossing run.
 Two commands do all the set-up, from the project's root (ngspice 45, the ASAP7 kit under $PDK_ROOT and
 `signoff` on PATH; Python packages pinned in `requirements.txt`):
 
-    make presets  # the loop bench's preset rows (benches/presets.toml): band, trim and lock vctrl
-                  # found on transistors at tt, ss and ff side by side
     make loop     # the main job: the loop bench at tt, N = 20 (the transistor run from the preset
                   # row with both reference steps, and the settling run); writes doc/lock_transient.png
     make test     # the tests: pytest, then `signoff run signoff/meetrix.toml` whole (what CI runs)
+
+Both install the pinned packages first (`make packages`, into `.ci/venv`, as CI does). The loop
+bench starts from a committed preset row for its corner (`benches/presets.toml`: band, trim and
+lock vctrl found on transistors, with a digest of the netlists, the decks and the corner); it
+refuses a row whose digest no longer matches, and `make presets` (tt, ss and ff side by side,
+about 25 minutes) writes the rows again after a change to a block or a deck.
 
 `.ci/run` installs the pinned packages and runs `make test` on a clean clone.
 
