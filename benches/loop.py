@@ -935,14 +935,16 @@ def model_compare(fit: dict, err_ps: np.ndarray, level_ps: float) -> dict:
     first = PUMP_ON_AT
     e_tran = np.asarray(err_ps[first:], dtype=float)
     shifts = np.array([ref_shift(i + 1) * 1e12 for i in range(first, first + e_tran.size)])
-    e_model = level_ps + np.asarray(
+    # the model's errors about its own lock, as model_agreement takes them (it takes the run about
+    # level_ps itself)
+    e_model = np.asarray(
         sequence_errors(fit["beta"], shifts, e_start_ps=float(e_tran[0] - level_ps),
                         reg_pole=fit.get("reg_pole")), dtype=float)
     if e_model.shape != e_tran.shape:
         raise MeasureError(f"the model gave {e_model.size} cycles for {e_tran.size} reference cycles")
     res = model_agreement(e_tran, e_model, [I_LATE - first, I_EARLY - first], level_ps,
                           tol_ps=PRESET_TOL_PS, before=BEFORE_STEP, k_max=AFTER_EARLY)
-    res["e_model"] = np.r_[np.full(first, np.nan), e_model]
+    res["e_model"] = np.r_[np.full(first, np.nan), level_ps + e_model]  # on the run's scale
     return res
 
 

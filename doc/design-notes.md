@@ -1772,3 +1772,16 @@ cannot be repeated from this tree; they are kept for the next attempt.
   costing open-before at ss at N = 20), tc a cycle earlier from the counter, the window and band
   benches at tt, ss and ff, the pfdcp deck driving clk_int (it ties it low, so the slot would never
   arm there), and the sel threshold at vreg/2 in the loop bench's reading (sel would swing on vreg).
+
+### Loop bench: the model compared off its level
+- What: the loop bench's model comparison added the run's locked level to the model's sequence,
+  while measure.loop.model_agreement takes the model about its own lock and the run about the
+  level: the model stood the level (-8.3 ps at tt, wire 2) away from the run in every cycle, so
+  model_error_pct read the level, not the loop.
+- Cause: the two sides of the comparison were written apart, each taking the level on one side.
+- Fix: the bench passes the model's errors about its own lock (the plot adds the level back);
+  pytest tests/test_loop_model_compare.py: the model's own record about a level of -8.3 ps scores
+  under 1%, the half-beta model over 20%, and the level does not move the score (the first and
+  third fail with the old line).
+- Run: the sign-off run of cf03e9b (`.ci/run`) ran with the old line; its model_error_pct figures
+  are recomputed from its printed cycles with the fixed comparison (doc/design_review.rst R28).
