@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Window bench (design review R1): the whole MDLL on transistors, loop open, injection on.
 
-    python3 benches/window.py --corner tt [--n 10,20] [--targets=-40,0,40] [--rundir DIR]
+    python3 benches/window.py --corner tt [--n 10,20] [--targets=-40,0,40] [--rundir DIR] [--jobs 3]
     python3 benches/window.py --corner tt --n 10 --scan-bands 17,18
 """
 from __future__ import annotations
@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 
 import spice  # noqa: E402
 import deck as D  # noqa: E402
+import loop  # noqa: E402
 from measure import edges as E  # noqa: E402
 from measure import cycles as C  # noqa: E402
 from measure import window as W  # noqa: E402
@@ -39,14 +40,25 @@ TRIM = 0               # delay trim code: no offset
 TARGETS_PS = list(range(-80, 81, 10))
 NET_TOL_PS = 2.0       # PFD net pulse against the line error
 SPAN_TOL_PS = 5.0      # the reached errors must come within this of -80 and +80 ps
-JOBS = 3               # ngspice runs at a time (one thread each)
+JOBS = 3               # ngspice runs at a time (one thread each); --jobs sets another count
+JOBS_RUN = JOBS
 
-# Band code and a first guess of the vctrl of zero error per (corner, N), from the scans
-#   python3 benches/window.py --corner tt --n 20 --scan-bands 4,5,6 --scan-vctrl 0.4134
-#   python3 benches/window.py --corner tt --n 10 --scan-bands 19,20,21 --scan-vctrl 0.4416
-# and the free-running line of the first window runs; de/dvctrl = -T_ref kv is about -25 ps/mV.
-BAND = {("tt", 20): 5, ("tt", 10): 19}
-VCTRL_GUESS = {("tt", 20): 0.4189, ("tt", 10): 0.4409}
+# Band code and a first guess of the vctrl of zero error per (corner, N), at the corner's own
+# wire loads (wire = 2). The band is the code whose free-running line error (err_free_ps) at
+# 0.44 V, the lock window's middle, lies nearest zero, from the scans
+#   tt, N = 20: python3 benches/window.py --corner tt --n 20 --scan-bands 5,6,7 --scan-vctrl 0.44
+#   tt, N = 10: python3 benches/window.py --corner tt --n 10 --scan-bands 17,18 --scan-vctrl 0.44
+#   ss, N = 20: python3 benches/window.py --corner ss --n 20 --scan-bands 2,3,4 --scan-vctrl 0.44
+#   ss, N = 10: python3 benches/window.py --corner ss --n 10 --scan-bands 10,11,12 --scan-vctrl 0.44
+#   ff, N = 20: python3 benches/window.py --corner ff --n 20 --scan-bands 10,11,12 --scan-vctrl 0.44
+#   ff, N = 10: python3 benches/window.py --corner ff --n 10 --scan-bands 29,30,31 --scan-vctrl 0.44
+# and the guess is 0.44 V less that code's error over an error slope of about -25, -20 and
+# -27 ps/mV at tt, ss and ff (SLOPE_GUESS; benches/presets.toml); the bench's two calibration
+# runs then fit the slope.
+BAND = {("tt", 20): 6, ("tt", 10): 18, ("ss", 20): 3, ("ss", 10): 12, ("ff", 20): 11,
+        ("ff", 10): 30}
+VCTRL_GUESS = {("tt", 20): 0.4434, ("tt", 10): 0.4398, ("ss", 20): 0.4364, ("ss", 10): 0.4423,
+               ("ff", 20): 0.4428, ("ff", 10): 0.4402}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 
@@ -63,6 +75,7 @@ def deck(corner: str, rundir: Path, n: int, band: int, vctrl: float,
                 "rst_count": D.level_pwl([(t_count, 0)], start=1),
                 "inj_en": D.level_pwl([(t_inj, 1)])}
     saves = ["v(xdut.ref_p)", "v(xdut.ref_n)", "v(xdut.fb_p)", "v(xdut.fb_n)", "v(xdut.sel_p)",
+             "v(xdut.sel_n)",
              "v(xdut.xring.s1p)", "v(xdut.xring.s1n)", "v(out)", "v(vreg)", "v(xdut.up)",
              "v(xdut.dn)"]
     return D.mdll_deck(corner, rundir, band=band, n=n, gain=GAIN, trim=TRIM,
@@ -82,7 +95,11 @@ def tstop() -> float:
 
 def simulate(corner: str, rundir: Path, n: int, band: int, vctrl: float,
              ic: dict[str, float] | None = None) -> dict:
-    return spice.run(deck(corner, rundir, n, band, vctrl, ic), rundir, tstop=tstop())
+    """The run through the loop bench's starts (benches/loop.py run): a deck with no operating
+    point starts (uic) from its own state at 25 C, and at ff every deck does so from the start
+    (loop.corner_setup, called in main); a collapsed time step runs again at the fallback step.
+    Each fallback is printed."""
+    return loop.run(deck(corner, rundir, n, band, vctrl, ic), rundir, tstop=tstop())
 
 
 MUX_NODES = ["v(xdut.fb_p)", "v(xdut.fb_n)", "v(xdut.ref_p)", "v(xdut.ref_n)",
@@ -197,21 +214,26 @@ def run_point(corner: str, rundir: Path, n: int, band: int, vctrl: float, vdd: f
 
 
 def margins(d: dict, n: int, vdd: float) -> dict[str, float]:
-    """The slot's four margins (ps), the least over the slots that open after r1 (the first slot
-    aligns the line and is not judged)."""
+    """The slot's four margins (ps), the least over the slots of r2 and r3 (the first slot, at r1,
+    aligns the line and is not judged).
+
+    The slot opens at the later of sel_p's rise and sel_n's fall and closes at the earlier of
+    sel_p's fall and sel_n's rise: the loop bench's measure (benches/loop.py slot_cycle_margins).
+    A judged cycle with no slot raises."""
     t = d["time"]
     vreg = float(np.median(d["v(vreg)"][t > T_REF0]))
-    h = 0.1 * vreg
-    ref = E.crossings(t, d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=h)
-    r1 = ref[ref > T_REF0 + TREF / 2][0]
-    sel_up = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    sel_dn = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "fall", hysteresis=0.1 * vdd)
-    m = W.slot_margins(sel_up[sel_up > r1 + TREF / 2], sel_dn,
-                       E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=h),
-                       E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "fall", hysteresis=h),
-                       E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "rise", hysteresis=h),
-                       E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h))
-    return {f"margin_{k}_ps": float(np.min(v)) * 1e12 for k, v in m.items()}
+    ref = E.crossings(t, d["v(xdut.ref_p)"], vreg / 2, "rise", hysteresis=0.1 * vreg)
+    r = ref[ref > T_REF0 + TREF / 2][:NCYC]
+    if r.size < NCYC:
+        raise MeasureError(f"{r.size} reference edges at the mux after r0; {NCYC} are needed")
+    m = loop.slot_cycle_margins(d, r[1:])
+    out = {}
+    for k, v in m.items():
+        if np.any(np.isnan(v)):
+            k0 = int(np.flatnonzero(np.isnan(v))[0])
+            raise MeasureError(f"no slot opens within half a reference period of r{k0 + 2}")
+        out[f"margin_{k}_ps"] = float(np.min(v)) * 1e12
+    return out
 
 
 def fmt(v: float) -> str:
@@ -253,7 +275,7 @@ class Report:
 
 def run_many(jobs: list[tuple], corner: str, vdd: float, ic: dict[str, float] | None):
     """jobs: (rundir, n, band, vctrl); yields the results in order as they come, JOBS at a time."""
-    with ThreadPoolExecutor(JOBS) as ex:
+    with ThreadPoolExecutor(JOBS_RUN) as ex:
         yield from ex.map(lambda j: run_point(corner, j[0], j[1], j[2], j[3], vdd, ic), jobs)
 
 
@@ -266,9 +288,15 @@ def window_n(corner: str, base: Path, n: int, vdd: float, rep: Report,
     v0 = VCTRL_GUESS[(corner, n)]
     vs = [v0 - 80e-12 / SLOPE_GUESS, v0 + 20e-12 / SLOPE_GUESS]
     cal = [(base / pre / f"cal{k}", n, band, v) for k, v in enumerate(vs)]
-    # the bias cell and the pump start settled (deck.bias_start, as in benches/loop.py); the pump
-    # is off, so one start at v0 serves every held value
-    ic = D.bias_start(corner, base / pre / "bias_start", v0, GAIN)
+    # the bias cell and the pump start settled (deck.bias_start at the loop bench's VC_PRESET, as
+    # in benches/loop.py); the pump is off, so one start serves every held value. (At ss the start
+    # at the held value of zero error, 436.4 mV, collapsed its time step in the bias cell.)
+    try:
+        ic = D.bias_start(corner, base / pre / "bias_start", loop.VC_PRESET, GAIN)
+    except spice.SpiceError as exc:
+        rep.sim_failed = True
+        print(f"# {pre}: SIMULATION FAILED: bias start: {exc}; no points run")
+        return
     res = list(run_many(cal, corner, vdd, ic))
     errs = []
     for k, (v, r) in enumerate(zip(vs, res)):
@@ -363,13 +391,19 @@ def main() -> int:
     p.add_argument("--scan-vctrl", type=float, default=0.44)
     p.add_argument("--targets", default=None,
                    help="line errors in ps, comma separated (default -80..80 in 10 ps steps)")
+    p.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
     spice.add_override_args(p)
     a = p.parse_args()
     spice.apply_override_args(a)
+    global JOBS_RUN
+    if a.jobs < 1:
+        p.error("--jobs must be at least 1")
+    JOBS_RUN = a.jobs
     wall0 = time.time()
     cv = spice.corner_values(a.corner)
     corner, vdd = cv["corner"], cv["vdd"]
     base = Path(a.rundir) if a.rundir else spice.rundir_for("window")
+    loop.corner_setup(corner)
     base.mkdir(parents=True, exist_ok=True)
     ns = [int(x) for x in a.n.split(",")]
     rep = Report()

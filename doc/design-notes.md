@@ -1658,6 +1658,66 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   34.6 to 28.1 ps).
 - Fix: none yet; rows margins_wire2_spe and margins_wire2_settle of `signoff/pending`.
 
+### Window bench at wire = 2: tt, ss and ff
+- Results (transistors, schematic, pre-layout; wire = 2, loop open, pump off, trim 0, targets
+  -40, -20, 0, +20, +40 ps; net = the PFD's net pulse less the line error; margins at zero error
+  open-after / open-before / close-after / close-before):
+
+  | corner, N | band | zero error at | edges, runts | worst net (ps) | errors reached (ps) | margins at 0 (ps) | T/16 (ps) | wall (min) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, 20 | 6 | 443.8 mV | 20 each cycle, 0 | -0.42 | -41.4 ... +43.4 | 63.5 / 14.6 / 36.7 / 42.3 | 12.5 | 9.6 |
+  | tt, 10 | 18 | 439.8 mV | 10 each cycle, 0 | -1.47 | -40.7 ... +40.4 | 68.0 / 100.5 / 40.6 / 126.6 | 25.0 | 9.4 |
+  | ss, 20 | 3 | 436.7 mV | 20 each cycle, 0 | -2.72 (+40 ps point) | -42.5 ... +46.8 | 87.6 / -11.4 / 50.7 / 32.5 | 12.5 | 8.7 |
+  | ss, 10 | 12 | 442.5 mV | 10 each cycle, 0 | -1.24 | -40.3 ... +39.7 | 91.1 / 77.1 / 51.4 / 117.3 | 25.0 | 8.4 |
+  | ff, 20 | 11 | 442.8 mV | 20 each cycle, 0 | +4.02 (+40 ps point) | -41.4 ... +39.9 | 47.6 / 31.7 / 28.7 / 50.4 | 12.5 | 10.0 |
+  | ff, 10 | 30 | 440.2 mV | 10 each cycle, 0 | -1.02 | -41.0 ... +40.5 | 52.6 / 116.7 / 33.4 / 132.6 | 25.0 | 9.4 |
+
+  At N = 10 every corner meets every criterion; tt at N = 20 meets them with open-before 2.1 ps
+  above T/16. The band codes at N = 20 are the loop presets' (tt 6, ss 3, ff 11); at N = 10 the
+  band is 18, 12 and 30 (of 0 ... 31: ff at N = 10 has one code left above it).
+- What failed: (1) ss, N = 20: open-before at zero error is -11.4 ps (T/16 = 12.5 ps): the slot
+  opens 7.0 ps after the reference and 11.3 ps after the line's own fb_p edge. (2) ss, N = 20, the
+  +40 ps point: the net pulse 2.72 ps under the error at r3 (limit 2.0). (3) ff, N = 20, the +40 ps
+  point: the net pulse 4.02 ps over the error at r2. (4) ff: with a plain start the three runs of the first ff
+  scan stopped at the operating point ("trouble with node xhi.n_m0_s"), as in "Whole-loop decks do not reach an
+  operating point at ff". (5) ss, N = 20: the first run stopped in the bias start (deck.bias_start
+  at the held zero-error value 436.4 mV: "Timestep too small ... trouble with node xbias.rgn");
+  the bench printed a traceback.
+- Cause, as far as read from the runs: (1) the slot of "Select slot at ss, wire = 2": at ss, e = 0
+  (r2), fb_p falls 103.4 ps before the reference, sel_p rises 92.6 ps after that fall and sel_n
+  falls 17.8 ps after sel_p (13.7 ps at tt), so the slot, which opens at the later of the two,
+  opens at +7.0 ps, after the line's own edge at -4.3 ps. Read from sel_p alone the margin would be
+  +6.5 ps, still under T/16. The line still keeps 20 edges and the net pulse agrees (the line's edge
+  and the reference coincide at e = 0). (2) From +20 ps the reference reaches the mux before the
+  slot opens (sel_n falls 24.0 ps after it at +20 ps, 42.2 ps at +40 ps) and the injected edge
+  waits for it: at the +40 ps point stage 1's exit after the reference grows from 19 ps (e = 0)
+  to 35 ps at r2 and 63 ps at r3, the latency from 89 to 116 ps, and the held line's error grows
+  from 32.7 ps (r2) to 60.9 ps (r3) (14.0 to 24.7 ps at +20 ps); the PFD reads 58.2 ps at r3. The slow side at ss
+  does not hold a steady +40 ps error with the loop open. (3) At ff, +40 ps, r2: fb_p rises 43.2 ps
+  after ref_p but dn rises 47.3 ps after up; at r3 (36.6 ps) the two agree within 0.3 ps, and at
+  +20 ps within 0.6 ps. The slot opened 9.5 ps after the reference at r2 and 3.4 ps after it at
+  r3; the cause of the 4 ps is not isolated. (4) As in that note. (5) The bias cell's transient
+  at ss collapsed its step at that held vctrl; at 0.44 V (the scans) it ran.
+- Fix: the bench, not the circuit: the slot from both select lines (the later of sel_p's rise and
+  sel_n's fall opens it, the earlier of sel_p's fall and sel_n's rise closes it; benches/loop.py
+  slot_cycle_margins, judged at r2 and r3; pytest tests/test_window_margins.py); the runs through
+  the loop bench's starts (at ff every deck from its own state at 25 C with uic, 2.5 ps step and
+  xmu = 0.45; every ff run then completed, with no collapsed step); the bias start at the loop
+  bench's VC_PRESET (0.44 V) for every held value (the pump is off; at tt the runs with the start
+  at the held guess, 443.4 and 439.8 mV, read the same figures to 0.01 ps), and a failed bias start printed as a
+  simulation failure; the band and vctrl guesses for every corner and N at wire 2. No circuit
+  change: (1), and (2) through the late opening, are the slot of the open row
+  margins_wire2_slot; (3) is not fixed.
+- Also read: at +20 and +40 ps the close-after margin reads -163 to -185 ps (tt and ss, N = 20):
+  the injected edge leaves stage 1 (20.5 ps after the reference at tt, +40 ps) before sel_n has
+  fallen to half its swing (23.2 ps), so the measure takes the next s1p fall. Margins are judged
+  at zero error only.
+- Runs: the band scans `python3 benches/window.py --corner C --n N --scan-bands CODES
+  --scan-vctrl 0.44` (tt 20: 5,6,7; tt 10: 19,20,21 and 17,18; ss 20: 2,3,4; ss 10: 14,15,16 and
+  10,11,12; ff 20: 10,11,12; ff 10: 22,24,26 and 29,30,31), then
+  `python3 benches/window.py --corner C --n N --targets=-40,-20,0,20,40` for C in tt, ss, ff and N
+  in 20, 10 (`--jobs 2`, two benches side by side).
+
 ## Run records
 Run times and the runs they come from, moved here from the sign-off configuration's comments
 (`signoff/meetrix.toml` keeps each bench's process count and time-out only).
