@@ -699,11 +699,39 @@ def slot_cycle_margins(d, ref: np.ndarray) -> dict[str, np.ndarray]:
     return out
 
 
+# A closed run started from the state at 25 C (uic, _NO_COLD_OP) holds vctrl at its preset value
+# through a bench conductance until this long before the pump turns on. Without it the start
+# moved vctrl at ff by +0.64 mV in the first time step (443.24 mV against the row's 442.61 mV):
+# charge shared from device nodes at their 25 C values, about 15 ps of detector error that the
+# loop was still taking out when the late step came (doc/design-notes.md, "Loop at ff: the start
+# from the state at 25 C moved vctrl"). A run from the corner's own operating point needs no hold.
+HOLD_RELEASE_BEFORE_PUMP = 0.5e-9
+
+
+def with_vctrl_hold(text: str, vctrl: float, t_release: float) -> str:
+    """The deck with vctrl held at `vctrl` by a bench conductance of 1 S (3 ps on the loop
+    capacitor) that falls linearly to zero over 30 ps from t_release; no new node, so the start
+    state's .ic lines are unchanged."""
+    i = text.find("\n.tran ")
+    if i < 0:
+        raise spice.SpiceError("no .tran line in the deck")
+    t_off = t_release + 30e-12
+    hold = "\n".join([
+        "* bench: vctrl held at the preset until the pump turns on (uic start only)",
+        f"Bhold vctrl 0 I=(v(vctrl)-{vctrl:.10g})*max(0,min(1,({t_off:.7e}-time)/30e-12))"])
+    return text[:i] + "\n" + hold + text[i:]
+
+
 def closed_run(corner: str, base: Path, band: int, trim: int, v_lock: float, ic: dict,
                vdd: float) -> dict:
     rundir = base / "closed"
-    d = run(closed_deck(corner, rundir, band, trim, v_lock, ic, CLOSED_CYCLES), rundir,
-            closed_tstop(CLOSED_CYCLES))
+    text = closed_deck(corner, rundir, band, trim, v_lock, ic, CLOSED_CYCLES)
+    if _NO_COLD_OP:
+        t_cp = T_REF0 + PUMP_ON_AT * TREF + TREF / 2
+        text = with_vctrl_hold(text, v_lock, t_cp - HOLD_RELEASE_BEFORE_PUMP)
+        print(f"# closed run from the state at 25 C: vctrl held at {v_lock*1e3:.4f} mV until "
+              f"{(t_cp - HOLD_RELEASE_BEFORE_PUMP)*1e9:.2f} ns, the pump on at {t_cp*1e9:.2f} ns")
+    d = run(text, rundir, closed_tstop(CLOSED_CYCLES))
     return closed_measure(d, vdd)
 
 

@@ -1144,6 +1144,8 @@ def main() -> int:
     except (spice.SpiceError, MeasureError) as exc:
         print(f"# nominal run failed: {exc}")
         pool.shutdown(wait=False, cancel_futures=True)
+        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+        print(f"core_min = {spice.core_min():.2f}")
         return 1
     for line in notes:
         print(line)

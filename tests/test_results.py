@@ -1,0 +1,61 @@
+"""doc/results.py: the README's results table from a sign-off run's table.md and values.csv."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import results as R  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "results"
+
+
+def lines(spec: Path = CASES):
+    return R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(spec / "table.md"),
+                   R.read_values(spec / "values.csv"))
+
+
+def test_known_table():
+    out = lines()
+    assert out[2] == ("| spe_locked (ps) | at most 3 | 8.4 | no value | 0.6 ... 2.5 (2 values) "
+                      "| **not met** |")
+    assert out[3] == "| power (mW) | at most 6 | 0.876 |  |  | met |"
+
+
+def test_range_in_both_orders(tmp_path):
+    for a, b in (("2.5", "0.6"), ("0.6", "2.5")):
+        (tmp_path / "table.md").write_text((CASES / "table.md").read_text())
+        (tmp_path / "values.csv").write_text(
+            "row,where,value,unit,netlist\n"
+            f"spe_locked,ff,{a},ps,x\nspe_locked,ff,{b},ps,x\npower,tt,1,mW,x\n")
+        assert "0.6 ... 2.5 (2 values)" in lines(tmp_path)[2]
+
+
+def test_missing_values_fail(tmp_path):
+    shutil.copy(CASES / "table.md", tmp_path / "table.md")
+    with pytest.raises(R.ResultsError):
+        lines(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    shutil.copy(CASES / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nspe_locked,tt,8.4ps,ps,x\n")
+    with pytest.raises(R.ResultsError):
+        lines(tmp_path)
+
+
+def test_rows_out_of_order_fail(tmp_path):
+    t = (CASES / "table.md").read_text().splitlines()
+    (tmp_path / "table.md").write_text("\n".join(t[:2] + [t[3], t[2]]) + "\n")
+    shutil.copy(CASES / "values.csv", tmp_path / "values.csv")
+    with pytest.raises(R.ResultsError):
+        lines(tmp_path)
+
+
+def test_place_without_corner_fails(tmp_path):
+    shutil.copy(CASES / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nspe_locked,,8.4,ps,x\n")
+    with pytest.raises(R.ResultsError):
+        lines(tmp_path)

@@ -1718,6 +1718,35 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   `python3 benches/window.py --corner C --n N --targets=-40,-20,0,20,40` for C in tt, ss, ff and N
   in 20, 10 (`--jobs 2`, two benches side by side).
 
+### Loop at ff: the start from the state at 25 C moved vctrl
+- What: in the `.ci/run` of 162c1f4 the loop bench at ff read window_locked 0: the detector error
+  came down from -17.6 ps in the first cycle the pump acted on (-2.4 ps in the preset's held check)
+  and was still 0.5 ps off its end 12 cycles later, so the lock window (within 1 ps of its mean over
+  ten cycles) failed, and neither step was compared with the model.
+- Cause: every ff deck starts with uic from the same deck's state at 25 C (no operating point at
+  -40 C). In the closed run vctrl read 443.24 mV at the first time point against the row's
+  442.61 mV in its .ic: charge shared at t = 0 from device nodes at their 25 C values. Nothing
+  drives vctrl before the pump turns on, so the 0.64 mV (about 15 ps at the line) stayed. tt and ss
+  start from their own operating point and read the .ic value.
+- Fix: at a corner whose decks start from the state at 25 C, the closed run holds vctrl at the
+  row's value through a bench conductance (1 S, falling to zero over 30 ps) until 0.5 ns before
+  the pump turns on (benches/loop.py `with_vctrl_hold`); tt and ss are unchanged. A three-cycle
+  check of the deck read 442.6075 mV at 7.4 and 7.9 ns and 442.6039 mV after the first pump pulse.
+- Run: `python3 benches/loop.py --corner ff`, before (the `.ci/run` of 162c1f4: -17.6 ps in the
+  first cycle the pump acted on, window_locked 0, locked 0) and after (-2.42 ps, the cycles before
+  the late step within 0.06 ps of the level, window_locked 1, both steps with 20 edges and the right
+  sign, locked 1: spe_ps 2.51, spur_dbc -49.0, model_error_pct 25.7 from the early step).
+
+### `.ci/run` stopped at a bench log without core_min
+- What: the `.ci/run` of 162c1f4 ended its sign-off SIGNOFF OPEN, printed the wall times and then
+  stopped with status 1 without the core-minute sum, the pending list or its wall time.
+- Cause: the pfdcp bench at ss stops at its nominal run (the slot, margins_wire2_slot) before it
+  printed wall_min and core_min; in the core-minute sum `grep` found no line, and under `set -o
+  pipefail` and `set -e` the failed pipeline ended the script.
+- Fix: the sum names the logs with no core_min line instead of failing on them; the pfdcp bench
+  prints its wall time and core-minutes on that path too.
+- Run: `.ci/run` on a fresh clone of 162c1f4 (and of the commit that holds the fix).
+
 ## Run records
 Run times and the runs they come from, moved here from the sign-off configuration's comments
 (`signoff/meetrix.toml` keeps each bench's process count and time-out only).
@@ -1843,5 +1872,6 @@ cannot be repeated from this tree; they are kept for the next attempt.
   pytest tests/test_loop_model_compare.py: the model's own record about a level of -8.3 ps scores
   under 1%, the half-beta model over 20%, and the level does not move the score (the first and
   third fail with the old line).
-- Run: the sign-off run of cf03e9b (`.ci/run`) ran with the old line; its model_error_pct figures
-  are recomputed from its printed cycles with the fixed comparison (doc/design_review.rst R28).
+- Run: the sign-off run of cf03e9b (`.ci/run`) ran with the old line; the `.ci/run` of 162c1f4
+  ran with the fixed one: model_error_pct 3.60 at tt (the late step; the early step not compared,
+  its cycles 1.35 ps off the level), no value at ss and ff (neither step's cycles within 1 ps).
