@@ -7,6 +7,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+# the project root ahead of benches/, as benches/loop.py puts it: `model` is the package, not
+# benches/model.py, whatever test ran first
+sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 from model.zdomain import sequence_errors  # noqa: E402
