@@ -4,9 +4,12 @@ Design review table
 The findings of the plan's design review (R1 to R12), of the review of the first transistor loop (R13
 to R19) and the five cases of the second review of the plan (C1 to C5): for each, the failing case
 in short, its severity, the fix or the reason for none, the test or run that covers it, and its
-latest result. Results are from transistors (schematic, pre-layout, wire loads x1) unless the row
-says model or RTL; every run named here is a make target or bench command of the project. A result
-that is not met, or a run that has not been made, is also a row of ``signoff/pending``.
+latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31). Results
+are from transistors (schematic, pre-layout) unless the row says model or RTL. Rows that name
+the ``.ci/run`` of bd43655 quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
+wire load); a row that names no run there quotes the earlier run it names, at wire = 1. Every run
+named here is a make target or bench command of the project. A result that is not met, or a run
+that has not been made, is also a row of ``signoff/pending``.
 
 Severity: *high*, the loop fails to lock, locks wrongly or misses a binding row; *medium*, a row's
 margin or a recovery path; *low*, a figure's method or the run time.
@@ -28,38 +31,40 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot closes on the later of ref_p and fb_p (C-element); the PFD takes fb until then.
      - ``make window`` (benches/window.py): loop open, line error -80 ... +80 ps, N = 10 and 20: N
        edges, no runt, PFD net pulse within +-2 ps of the error.
-     - Not met at the early end, with the band bank on stages 2, 3 and 4. tt, N = 20 (band 5):
-       -92.5 ... +58.7 ps meet all three (net pulse within -1.38 ... +0.75 ps); at +73.6 ps the
-       20 edges stay but the net pulse is 6.9 ps off. N = 10 (band 19): -79.8 ... +59.9 ps meet;
-       the +80 ps point (+67.8 ps reached) has two runts. ss and ff not run. Runs:
-       ``python3 benches/window.py --corner tt --n 20 --targets=-40,0,30,40,50,60`` and
-       ``--n 10 --targets=-80,0,40,60,80``.
+     - Window bench at wire = 2, targets -40 ... +40 ps (``python3 benches/window.py --corner C --n
+       N --targets=-40,-20,0,20,40``): N = 10 meets all three criteria at tt, ss and ff (bands 18,
+       12, 30); N = 20 meets them at tt (band 6); at ss the open-before margin at zero error is
+       -11.4 ps and the +40 ps point's net pulse is 2.72 ps off; at ff the +40 ps point's net pulse
+       is 4.02 ps off (doc/design-notes.md, "Window bench at wire = 2"; ``signoff/pending``
+       review_R1_window). The -80 ... +80 ps span is not run at wire = 2.
    * - R2
      - The slot's budget as "half a period each side" collides with the injected edge's return.
      - high
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - Loop bench (``make test``), N = 20: tt 42.8 / 34.6 / 40.9 / 38.0 ps, ss 57.0 / 20.2 / 52.7 /
-       26.8 ps (half a stage 12.5 ps); ff no value (no lock vctrl). Window bench, tt, zero error:
-       N = 20 43.0 / 33.5 / 41.8 / 36.2 ps (T/16 = 12.5), N = 10 46.3 / 122.5 / 43.8 / 123.9 ps
-       (T/16 = 25). The 40 ps early step is wider than the open-before margin at tt and ss, so
-       the slot cuts it (R13, R5).
+     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of bd43655, open-
+       after / open-before / close-after / close-before): tt 63.5 / 13.5 / 36.5 / 42.1 ps, ss 87.4 /
+       -12.2 / -186.2 / 28.9 ps, ff 47.1 / 31.1 / 28.3 / 37.8 ps (half a stage 12.5 ps). At ss the
+       slot opens after the reference (R20). Window bench at zero error, N = 10 (T/16 = 25 ps): tt
+       68.0 / 100.5 / 40.6 / 126.6, ss 91.1 / 77.1 / 51.4 / 117.3, ff 52.6 / 116.7 / 33.4 / 132.6
+       ps.
    * - R3
      - Bandwidth from the small-beta rule understates it (beta 0.55 gives 33.6 MHz, not 22).
      - medium
      - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
-     - pytest passes. Model bench (model fitted to transistor block runs, ``make test``): bw_mhz
-       9.89-10.82 (tt), 9.27-10.10 (ss), 9.47-10.47 (ff) over N = 10 ... 20.
+     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of bd43655):
+       bw_mhz 9.67-10.47 (tt), 9.20-10.48 (ss), 9.61-10.17 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
      - medium
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench: peaking_db 0.799 (tt), 0.853 (ss), 0.839 (ff).
+     - pytest passes. Model bench (the ``.ci/run`` of bd43655): peaking_db 0.774 (tt), 0.847 (ss),
+       0.879 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
      - low
@@ -67,9 +72,11 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes. Loop bench, both steps: 67.5% at tt and 149% at ss, from the early step
-       (the late step alone 7.9% and 14.2%): the early step is cut at the slot, which the model's
-       injection does not have (``signoff/pending``, model_agreement). ff: no value (no lock vctrl).
+     - pytest passes. Loop bench (the ``.ci/run`` of bd43655), scored as R28 sets out: tt 3.60 % (the
+       late step; the early step not compared, its cycles 1.35 ps off the level); ss no value
+       (neither step's cycles within 1 ps of the level); ff 25.70 % (the late step 6.10 %, the early
+       step 25.70 %, cut at the slot, which the model does not have) (``signoff/pending``
+       meetrix:spec:model_agreement).
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -125,29 +132,29 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
      - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
-     - Not met: tt no value (the bench's nominal run stops); ss 112.5 ps and ff 186.4 ps after
-       trim, with seed pump nulls the pump deck does not show (not trusted until explained).
-       Without mismatch: 1.39 ps (ss), -2.22 ps (ff) after trim.
+     - Not met (the ``.ci/run`` of bd43655): spe_trim_ps 130.45 ps (tt) and 135.40 ps (ff), worst of
+       20 seeds, extrapolated past each seed's two cycles (R27); ss no value (the nominal run stops:
+       no mux output edge after the reference, the slot of R20). Without mismatch: 0.07 ps (tt) and
+       -2.58 ps (ff) after trim, untrimmed 23.95 and 12.97 ps.
    * - R12
      - Simulation time did not fit CI.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - A whole ``.ci/run`` on a fresh clone (commit d4c0af2) in 86 minutes (README): benches 72 minutes
-       side by side, the loop at ff the longest (57 minutes from its start 15 minutes in), then
-       the faults. Each bench now runs two ngspice runs at a time, and the pfdcp, supply and
-       model benches yield the processor to the loop bench. The aim of 30 minutes is not met.
+     - See R31: the ``.ci/run`` of bd43655 took 51 min 39 s on 8 cores, the benches 305.3 core-minutes.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
      - The C-element closes on stage 3's restored edge or the detector's reset, not stage 4.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Met at tt with the bank on stages 2, 3 and 4: both steps keep 20 edges in every cycle and
-       the loop re-locks (locked 1, ``make loop``). ss: 20 edges in every cycle, but the slot opens
-       only 20.2 ps before the reference, so the 43 ps early error is cut at the slot, the next
-       cycle reads +18.3 ps and 20 cycles later the error still moves 0.1 ps a cycle (locked 0,
-       ``python3 benches/loop.py --corner ss``). ff: no value (no lock vctrl, ``signoff/pending``).
+     - Loop bench (the ``.ci/run`` of bd43655): every cycle keeps 20 edges through both steps at every
+       corner. tt: locked through both steps in the transistor run, but the 41.1 ps early error is
+       cut at the slot (open-before 13.5 ps): the first correction reads -1.8 ps where the late
+       step's reads +9.0 ps. ss: the slot opens after the reference; the early step's first
+       correction is +23.3 ps (wrong sign), not locked. ff: locked through both steps; the early
+       step is cut at the slot (open-before 31.1 ps against the 41.6 ps error): its first correction
+       reads -15.4 ps where the model reads -11.4 ps.
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high
@@ -168,17 +175,17 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - The slot opens on fb_p's falling edge restored, after a copy of stage 1.
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Window bench, tt, zero error: open-after 43.0 ps at N = 20 and 46.3 ps at N = 10 (half a
-       stage 12.5 / 25 ps). Loop bench, N = 20: open-after 42.8 ps (tt), 57.0 ps (ss)
-       (``python3 benches/loop.py --corner tt|ss``). N = 10 at ss and ff not run.
+     - Loop bench, N = 20 (the ``.ci/run`` of bd43655): open-after 63.5 ps (tt), 87.4 ps (ss), 47.1 ps
+       (ff). Window bench at zero error, wire = 2: open-after 63.5 / 68.0 ps (tt, N = 20 / 10), 87.6
+       / 91.1 (ss), 47.6 / 52.6 (ff) against T/16 12.5 / 25 ps.
    * - R17
      - Start-up no longer fit 4 us with the measured settling times.
      - high
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - Model bench: lock_us 3.530 (tt), 3.530 (ss), 3.530 (ff), with waits of 160 cycles for
-       vc_preset (518 ns at ss) and 80 for the kv step (252 ns at ss).
+     - Model bench (the ``.ci/run`` of bd43655): lock_us 3.530 at tt, ss and ff, with waits of 160
+       cycles for vc_preset and 80 for the kv step.
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
      - high
@@ -194,19 +201,18 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in both runs at every corner: at tt 52 minutes (``make loop``, the held search in two
-       rounds where it took five, the settling run bounded at 34 cycles); the settling run locks at tt
-       (18 cycles), ss (17) and ff (16, before this line). At ff every run is at 2.5 ps from the 25 C
-       state. ``make settle`` (the whole transistor settling run at tt, about an hour) has not been
-       run with these blocks (``signoff/pending``).
+     - Loop bench in the two-run form (the ``.ci/run`` of bd43655): 21.5 (tt), 20.1 (ss), 23.25 (ff)
+       minutes. The settling run locks at ss (18 cycles) and ff (16); at tt it is not settled in its
+       34 cycles (20.9 ps off its mean over the last ten), so lock_typical is not met
+       (``signoff/pending``). ``make settle`` has not been run with these blocks.
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
        40 ps with every row passing at N = 20.
      - high
      - The slot opens on fb_p's own falling edge; tc only enables it.
      - Window bench at N = 10 (margins and PFD error); the closed loop at N = 10 is not built.
-     - Window bench, tt, N = 10: margins 46.3 / 122.5 / 43.8 / 123.9 ps, PFD within 1.8 ps from
-       -79.8 to +59.9 ps. Closed loop at N = 10 and the corners: not run (``signoff/pending``).
+     - Window bench, N = 10, wire = 2 (-40 ... +40 ps): met at tt, ss and ff, margins at zero error
+       at least 33.4 ps (T/16 = 25 ps). The closed loop at N = 10: not run (``signoff/pending``).
    * - C2
      - With ref stopped low the line stalls and nothing clocked by ref can clear lock or set lol.
      - high
@@ -244,17 +250,18 @@ margin or a recovery path; *low*, a figure's method or the run time.
        the next step (doc/design-notes.md, "Select slot at ss, wire = 2").
      - ``make margins`` (loop and pfdcp benches at wire = 2); the slot deck
        (benches/dev/slot_open_tb.py, with ``--variant no_open_delay``).
-     - Not met: ss, wire = 2: open-before 6.3 ps in the locked run (12.5 ps floor), the early step
-       corrected the wrong way, not locked; the pfdcp bench's nominal run stops (``signoff/pending``
-       margins_wire2_slot).
+     - Not met at wire = 2, now the sign-off's wire (the ``.ci/run`` of bd43655): at ss the slot opens
+       after the reference (open-before -12.2 ps, sel_n read), the early step is corrected the wrong
+       way and the loop is not locked; the pfdcp bench's nominal run stops there (R20).
    * - W2
      - The detector's untrimmed error grows with the wire loads and leaves the trim's reach.
      - high
      - Not fixed yet: the pump's null (about -18 ps at wire 1) is its cause (R11); the trim's reach
        (+14.0 / -13.3 ps at tt) cannot follow 23 ps.
      - ``make margins`` (loop bench at wire = 2).
-     - Not met: tt, wire = 2: untrimmed 23.3 ps, trim at +63, spe_ps 8.73 ps, spur_dbc -29.0 dBc; ff
-       spe_ps 2.84 ps at the end code (``signoff/pending`` margins_wire2_spe).
+     - Not met (the ``.ci/run`` of bd43655): tt untrimmed 23.28 ps, trim at +63, spe_ps 8.39 ps,
+       spur_dbc -29.36 dBc; ff spe_ps 2.51 ps at the trim's end code +63 (16.92 ps untrimmed),
+       spur_dbc -49.03 dBc (R24).
    * - W3
      - The regulator's amplifier current follows the bias resistor: at the passives' low end it
        passes its budget.
@@ -280,6 +287,78 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Not met at all four crossings: vc_preset 0.452 V (ss, -40 C), 0.423 V (ff, 105 C, 0.665 V),
        0.482 V (ss, passives 0.8), 0.421 V (ff, passives 1.2) against 0.44 V +-10 mV; nb_reg and
        the total current outside their budgets at two (``signoff/pending`` crossings_bias).
+   * - R20
+     - The slot is timed by about eight gates on vdd, not by the line: its open spreads two to one
+       over the corners while the servoed line holds its stage delay, and at ss, wire = 2 the
+       40 ps early step is cut at the slot.
+     - high
+     - Not fixed yet. The slot timed by the line (tc retimed a line cycle ahead, the open on stage
+       1's own edge through a driver on vreg with half a stage's band share, the close on stage 2's
+       edge) was built in the slot deck and withdrawn unfinished: ss open-before 49.2 ps against
+       52.5 ps, and the 2.5 GHz open-after 23.5 ps against 26.5 ps (doc/design-notes.md, "Select
+       slot timed by the line: attempt 2").
+     - Loop bench at tt, ss and ff, wire = 2 (per-cycle margins through both steps); window bench
+       at tt, ss and ff, N = 10 and 20.
+     - Not met (the ``.ci/run`` of bd43655): loop bench open-before, worst of every cycle: 13.5 ps
+       (tt), -12.2 ps (ss), 31.1 ps (ff); window bench at ss, N = 20: -11.4 ps. Attempt 2 is
+       recorded, not in the design (``signoff/pending`` slot_timed_by_line).
+   * - R21
+     - sel_n switches one gate after sel_p, and no bench read sel_n.
+     - high
+     - The loop bench saves sel_n and reads the open at the later of sel_p rising and sel_n
+       falling, the close at the earlier of sel_p falling and sel_n rising
+       (``measure.window.slot_margins`` through ``benches/loop.py``); sel_p and sel_n from one
+       driver of equal depth is part of R20's slot, not built.
+     - pytest ``tests/test_loop_slot_cycles.py``; loop bench at every corner.
+     - Done in the loop bench and the window bench (both select lines read). In the window bench at
+       ss, N = 20, sel_n falls 17.8 ps after sel_p (13.7 ps at tt). The differential driver: not
+       built.
+   * - R22
+     - Mending only the open moves the ss failure to the close.
+     - high
+     - Not fixed: the close from the line is part of R20's slot. The loop bench prints the four
+       margins in every cycle through both steps.
+     - Loop bench at every corner (the "# cycle" lines of its log).
+     - Not met: the close at ss, loop bench (the ``.ci/run`` of bd43655): close-after -186.2 ps in the
+       cycle of the early step (the measure takes the next edge once the injected edge leaves before
+       sel_n has fallen), close-before 28.9 ps.
+   * - R23
+     - The margins were read only after recovery, and the window only at tt.
+     - medium
+     - Per-cycle margins through both steps in the loop bench; band codes for ss and ff in the
+       window bench.
+     - Loop bench at tt, ss, ff; ``make window`` at tt, ss, ff.
+     - Loop bench at tt, ss, ff (the ``.ci/run`` of bd43655): the four margins in every cycle (its
+       log's "# cycle" lines). Window bench at tt, ss, ff, N = 10 and 20, wire = 2: see R1.
+   * - R24
+     - The pump's null (about -18 ps, 23 ps at wire = 2) comes from its switch drive and leaves
+       the trim's reach.
+     - high
+     - Not fixed yet (the pump's drive is the next piece of work).
+     - Loop bench ``spe_untrim_ps`` at every corner; the null deck (benches/dev/pump_null_tb.py).
+     - Not met (the ``.ci/run`` of bd43655): spe_untrim_ps 23.28 (tt), 20.14 (ss), 16.92 (ff) from the
+       presets' held runs; the trim at its end code +63 at every corner.
+   * - R25
+     - The pump's up/down match rests on 2- and 4-fin replicas near weak inversion.
+     - high
+     - Not fixed yet.
+     - pfdcp bench over its 20 seeds.
+     - Not met (the ``.ci/run`` of bd43655): pfdcp spe_untrim_ps 150.05 (tt), 150.54 (ff), worst of 20
+       seeds; ss no value.
+   * - R26
+     - The trim only moves the lock onto the arbiter's threshold; the threshold spreads with
+       mismatch.
+     - high
+     - Not fixed yet.
+     - pfdcp bench ``spe_trim_ps`` at every corner.
+     - Not met (the ``.ci/run`` of bd43655): pfdcp threshold spread 4.53 ps (tt), 4.79 ps (ff) worst
+       of 20 seeds; nominal after trim 0.07 (tt), -2.58 ps (ff).
+   * - R27
+     - The mismatch figure is extrapolated past two code-0 cycles, not measured.
+     - high
+     - Not fixed yet: each seed's null is still carried along the nominal slope.
+     - pfdcp bench at every corner.
+     - Not met: unchanged (``signoff/pending`` meetrix:spec:spe_mismatch).
    * - R28
      - The model's score on the early step carried the late step's tail and the run's start error:
        a record that is exactly the model scored 19.2 % at beta 0.19.
@@ -291,8 +370,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
        must come at least 13 cycles after the late one to be compared.
      - pytest ``tests/test_model_agreement.py``: the model's own two-step record, the model at half
        beta, a wrong-sign record, an unsettled cycle, both orders of the worse step, garbled input.
-     - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. The loop bench
-       has not run with it yet.
+     - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. Loop bench (the
+       `.ci/run` of bd43655): see R5.
    * - R29 (slot part)
      - The edge model's slot opened at a fixed 3/8 of a period (75 ps at 5 GHz) against 6-46 ps
        measured.
@@ -304,6 +383,31 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step cut at
        the slot at tt and taken whole at ff; a slow line reads the open margin; a late close holds
        the line; the z-domain sequence against the edge model; ``make logic``.
-     - Met in pytest (model). The logic bench fails one case (manual_band_too_slow) whose premise
-       held only for the 3/8 slot (doc/design-notes.md, "Edge model: the logic's
-       manual_band_too_slow case with the measured slot").
+     - Met in pytest (model). The logic bench passes with its typical fit carrying the 3/8 slot its
+       cases were written around; its band-too-slow case does not hold with the measured slot
+       (``signoff/pending`` logic_case_band_too_slow).
+   * - R30
+     - Records disagreed, with stale results and no pending rows for CI time and the datasheet.
+     - medium
+     - The README's results table is generated from one sign-off run's own tables by
+       ``doc/results.py`` (committed beside it, with pytest); this table and ``signoff/pending``
+       quote the same run; pending has rows ci_time and datasheet.
+     - ``python3 doc/results.py --spec build/signoff/meetrix/spec --run ... --write README.md``
+       after ``.ci/run``; pytest ``tests/test_results.py``.
+     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of bd43655.
+   * - R31
+     - CI took 87-99 minutes, the loop bench searching band, trim-0 lock and trim on transistors
+       before its run.
+     - low
+     - The loop bench in the two-run form: the transistor run starts in lock from a committed
+       preset row (``make presets``: band, trim and lock vctrl with a digest of the netlists, the
+       decks and the corner), checked by a short held run; the settling run's fit beside the
+       transistor run. Each bench prints its wall time and core-minutes a corner, and ``.ci/run``
+       sums them.
+     - pytest ``tests/test_presets.py`` (a netlist copy with one fin changed is refused);
+       ``.ci/run``.
+     - Partly met: the ``.ci/run`` of bd43655 took 51 min 39 s on 8 cores (aim 60: met) and its
+       benches 305.3 core-minutes (aim 240: not met); a corner's bench at most 25.0 minutes (pfdcp
+       at tt; aim 25): loop 20-23, pfdcp 10-25, supply 17-20, model 9-15, band 8-9 a corner and
+       temperature. The same benches took 113.6 minutes in the ``.ci/run`` of b417c0b
+       (``signoff/pending`` ci_time).

@@ -6,13 +6,16 @@
 It reads what `signoff run` left in its spec folder: table.md (each row's limit and status, in the
 order of the rows in signoff/meetrix.limits.toml) and values.csv (every value, where it was taken).
 It judges nothing itself: the limit and the status are signoff's, copied; the corner columns list
-the values that signoff read at each corner. With --write, the table replaces the lines between
+the values that signoff read at each corner. A row that signoff left out of values.csv (one corner
+gave no value) shows, at the corners that did, the figure as the bench printed it in that corner's
+command.log, marked "(its log)". With --write, the table replaces the lines between
 the two marker lines of the file; without, it is printed.
 """
 from __future__ import annotations
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -88,16 +91,39 @@ def fmt(v: float) -> str:
 
 
 def cell(vals: list[tuple[str, float]] | None) -> str:
-    """One corner's values: one value as it is, several as least ... greatest (how many)."""
+    """One corner's values: one value as it is; values at temperatures each with its temperature;
+    several others as least ... greatest (how many)."""
     if not vals:
         return "no value"
     xs = [v for _, v in vals]
     if len(xs) == 1:
         return fmt(xs[0])
+    temps = [w.split("temp=", 1)[1].split()[0] if "temp=" in w else None for w, _ in vals]
+    if all(t is not None for t in temps):
+        return " / ".join(fmt(x) for x in xs) + " (" + " / ".join(temps) + " °C)"
     return f"{fmt(min(xs))} ... {fmt(max(xs))} ({len(xs)} values)"
 
 
-def table(rows: list[dict], signoff_table: list[dict], values: dict) -> list[str]:
+def log_value(spec: Path, figure: str, corner: str) -> float | None:
+    """The figure BENCH.NAME as the bench printed it at the corner ("NAME = number" in
+    BENCH/CORNER/command.log), for a row that signoff left out of values.csv because another
+    corner gave no value. None when the log or the line is not there; a garbled line fails."""
+    bench, name = figure.split(".", 1)
+    log = spec / bench / corner / "command.log"
+    if not log.exists():
+        return None
+    got = None
+    for ln in log.read_text().splitlines():
+        if ln.startswith(name + " = "):
+            try:
+                got = float(ln.split("=", 1)[1])
+            except ValueError as e:
+                raise ResultsError(f"{log}: {ln!r}") from e
+    return got
+
+
+def table(rows: list[dict], signoff_table: list[dict], values: dict,
+          spec: Path | None = None) -> list[str]:
     if len(rows) != len(signoff_table):
         raise ResultsError(f"{len(rows)} rows in the limits against {len(signoff_table)} in table.md")
     out = ["| row | limit | tt | ss | ff | status (signoff) |", "|---|---|---|---|---|---|"]
@@ -109,9 +135,18 @@ def table(rows: list[dict], signoff_table: list[dict], values: dict) -> list[str
         name = r["name"] + (f" ({unit})" if unit else "") + (" (stretch)" if r.get("stretch") else "")
         per = values.get(r["name"], {})
         corners = r.get("corners", list(CORNERS))
-        cells = [cell(per.get(c)) if c in corners else "" for c in CORNERS]
+        cells = []
+        for c in CORNERS:
+            if c not in corners:
+                cells.append("")
+            elif per.get(c) or spec is None or "." not in r.get("figure", ""):
+                cells.append(cell(per.get(c)))
+            else:
+                v = log_value(spec, r["figure"], c)
+                ok = v is not None and math.isfinite(v)
+                cells.append(f"{fmt(v)} (its log)" if ok else "no value")
         status = t["Status"]
-        if "not met" in status or "no value" in status:
+        if any(w in status for w in ("not met", "no value", "missed", "not measured")):
             status = f"**{status}**"
         out.append(f"| {name} | {t['Limit']} | " + " | ".join(cells) + f" | {status} |")
     return out
@@ -127,12 +162,13 @@ def main() -> int:
     spec = Path(a.spec)
     try:
         lines = table(spec_rows(Path(a.limits)), read_table(spec / "table.md"),
-                      read_values(spec / "values.csv"))
+                      read_values(spec / "values.csv"), spec)
     except ResultsError as e:
         print(f"results: {e}", file=sys.stderr)
         return 1
     lines.append("")
-    lines.append(f"Values as read by signoff in {a.run}.")
+    lines.append(f"Values as signoff read them, or as the bench printed them where marked (its log), "
+                 f"in {a.run}.")
     if a.write is None:
         print("\n".join(lines))
         return 0

@@ -59,3 +59,34 @@ def test_place_without_corner_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nspe_locked,,8.4,ps,x\n")
     with pytest.raises(R.ResultsError):
         lines(tmp_path)
+
+
+def test_temperatures_each_with_its_own():
+    assert R.cell([("tt temp=-40", 1.14), ("tt temp=105", 1.43)]) == "1.14 / 1.43 (-40 / 105 °C)"
+
+
+def test_row_left_out_reads_the_bench_log(tmp_path):
+    shutil.copy(CASES / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,0.876,mW,x\n")
+    (tmp_path / "loop" / "tt").mkdir(parents=True)
+    (tmp_path / "loop" / "tt" / "command.log").write_text("# x\nspe_ps = 8.3935\nspe_psx = 1\n")
+    out = R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(tmp_path / "table.md"),
+                  R.read_values(tmp_path / "values.csv"), tmp_path)
+    assert out[2].startswith("| spe_locked (ps) | at most 3 | 8.393 (its log) | no value | no value |")
+
+
+def test_garbled_log_line_fails(tmp_path):
+    (tmp_path / "loop" / "ff").mkdir(parents=True)
+    (tmp_path / "loop" / "ff" / "command.log").write_text("spe_ps = 2.5 ps\n")
+    with pytest.raises(R.ResultsError):
+        R.log_value(tmp_path, "loop.spe_ps", "ff")
+
+
+def test_nan_in_the_log_is_no_value(tmp_path):
+    shutil.copy(CASES / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,0.876,mW,x\n")
+    (tmp_path / "loop" / "tt").mkdir(parents=True)
+    (tmp_path / "loop" / "tt" / "command.log").write_text("spe_ps = nan\n")
+    out = R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(tmp_path / "table.md"),
+                  R.read_values(tmp_path / "values.csv"), tmp_path)
+    assert out[2].startswith("| spe_locked (ps) | at most 3 | no value |")

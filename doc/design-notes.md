@@ -1747,6 +1747,16 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   prints its wall time and core-minutes on that path too.
 - Run: `.ci/run` on a fresh clone of 162c1f4 (and of the commit that holds the fix).
 
+### pytest: `model` taken from benches/ after a new test of the loop bench
+- What: the `.ci/run` of e9e7c51 stopped in pytest's collection: tests/test_loop_model_compare.py
+  and tests/test_model_agreement.py imported benches/model.py as `model` ("cannot import name
+  'noise' from partially initialized module 'model'").
+- Cause: tests/test_loop_hold.py, collected before them, imported the loop bench first; the loop
+  bench puts the project root ahead of benches/ only when it is first imported, and the next test
+  put benches/ ahead again, so `model` resolved to the model bench.
+- Fix: the tests that import the loop bench put the project root ahead of benches/ themselves.
+- Run: `make pytest` (the `.ci/run` of bd43655 passes it).
+
 ## Run records
 Run times and the runs they come from, moved here from the sign-off configuration's comments
 (`signoff/meetrix.toml` keeps each bench's process count and time-out only).
@@ -1760,6 +1770,16 @@ Run times and the runs they come from, moved here from the sign-off configuratio
 - Sign-off run of d88fb37: loop 31.4 / 31.5 / 37.8 minutes and pfdcp 34-36 minutes a corner.
 - Every bench now prints `core_min` (its own processor time and that of the ngspice runs it waited
   for) beside its wall time, and `.ci/run` sums them.
+- `.ci/run` of 162c1f4 on a fresh clone (wire = 2; the window bench and one loop run shared the
+  machine for part of it): 76 minutes; spec checks 64 minutes, faults 11.6; loop 25-27 minutes a
+  corner, pfdcp 35-36, supply 28-32, model 11-19, band 11-13; it then stopped on the core-minute
+  sum ("`.ci/run` stopped at a bench log without core_min").
+- `.ci/run` of bd43655 on a fresh clone, the machine to itself: 51 min 39 s, SIGNOFF OPEN; spec
+  checks 43.7 minutes, faults 7.5; loop 20.1-23.3 minutes a corner (core 27.9-43.3), pfdcp 25.0
+  (tt), 24.9 (ff), 10.2 (ss, stopped at its nominal run), supply 17.5-19.8, model 8.8-15.5, band
+  7.5-8.8 a corner and temperature, logic 0.2; the benches 305.3 core-minutes in all.
+- The `.ci/run` of b417c0b, on another machine: 113.6 minutes (loop 42-53 minutes a corner, pfdcp
+  54-55, supply 37-46, model 18-32, band 14-17).
 
 ## The model against the transistors
 
