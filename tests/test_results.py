@@ -20,8 +20,9 @@ def lines(spec: Path = CASES):
 def test_known_table():
     out = lines()
     assert out[2] == ("| spe_locked (ps) | at most 3 | 8.4 | no value | 0.6 ... 2.5 (2 values) "
-                      "| **not met** |")
-    assert out[3] == "| power (mW) | at most 6 | 0.876 |  |  | met |"
+                      "| **not met** | transistors (settling run: ring and counter behavioural) |")
+    assert out[3] == ("| power (mW) | at most 6 | 0.876 |  |  | met "
+                      "| transistors (settling run: ring and counter behavioural) |")
 
 
 def test_range_in_both_orders(tmp_path):
@@ -65,13 +66,17 @@ def test_temperatures_each_with_its_own():
     assert R.cell([("tt temp=-40", 1.14), ("tt temp=105", 1.43)]) == "1.14 / 1.43 (-40 / 105 °C)"
 
 
+def table_in(folder):
+    return R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(folder / "table.md"),
+                   R.read_values(folder / "values.csv"), folder)
+
+
 def test_row_left_out_reads_the_bench_log(tmp_path):
     shutil.copy(CASES / "table.md", tmp_path / "table.md")
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,0.876,mW,x\n")
     (tmp_path / "loop" / "tt").mkdir(parents=True)
     (tmp_path / "loop" / "tt" / "command.log").write_text("# x\nspe_ps = 8.3935\nspe_psx = 1\n")
-    out = R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(tmp_path / "table.md"),
-                  R.read_values(tmp_path / "values.csv"), tmp_path)
+    out = table_in(tmp_path)
     assert out[2].startswith("| spe_locked (ps) | at most 3 | 8.393 (its log) | no value | no value |")
 
 
@@ -87,6 +92,5 @@ def test_nan_in_the_log_is_no_value(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,0.876,mW,x\n")
     (tmp_path / "loop" / "tt").mkdir(parents=True)
     (tmp_path / "loop" / "tt" / "command.log").write_text("spe_ps = nan\n")
-    out = R.table(R.spec_rows(CASES / "limits.toml"), R.read_table(tmp_path / "table.md"),
-                  R.read_values(tmp_path / "values.csv"), tmp_path)
+    out = table_in(tmp_path)
     assert out[2].startswith("| spe_locked (ps) | at most 3 | no value |")
