@@ -422,6 +422,7 @@ def main() -> int:
             tg = [int(x) for x in a.targets.split(",")] if a.targets else TARGETS_PS
             window_n(corner, base, n, vdd, rep, tg)
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+    print(f"core_min = {spice.core_min():.2f}")
     if rep.sim_failed:
         return 1
     return 2 if rep.missed else 0

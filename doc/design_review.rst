@@ -319,9 +319,11 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Not fixed: the close from the line is part of R20's slot. The loop bench prints the four
        margins in every cycle through both steps.
      - Loop bench at every corner (the "# cycle" lines of its log).
-     - Not met: the close at ss, loop bench (the ``.ci/run`` of bd43655): close-after -186.2 ps in the
-       cycle of the early step (the measure takes the next edge once the injected edge leaves before
-       sel_n has fallen), close-before 28.9 ps.
+     - Not met: the close at ss, loop bench (the ``.ci/run`` of bd43655): close-after -186.2 ps in
+       the cycle of the early step (-158.6 and -168.7 ps in two other cycles), close-before 28.9 ps.
+       In the window bench at +20 and +40 ps the same reading came from the measure taking the next
+       stage-1 edge once the injected edge had left before sel_n fell; whether the loop run's
+       readings are that is not checked.
    * - R23
      - The margins were read only after recovery, and the window only at tt.
      - medium

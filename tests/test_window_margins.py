@@ -12,20 +12,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import window  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
-VREG, VDD, RAMP, PS = 0.44, 0.7, 5e-12, 1e-12
+import test_loop_slot_cycles as SC  # noqa: E402  (the same waveform helper and time grid)
+
+VREG, VDD, PS = SC.VREG, SC.VDD, 1e-12
 REFS = np.array([6.25e-9, 10.25e-9, 14.25e-9])       # r1, r2, r3 as the bench places them
-T = np.arange(0, 15e-9, 0.5e-12)
-
-
-def wave(edges, start, high):
-    """Levels 0 / high switching at each time of edges (alternating from start), 5 ps ramps."""
-    v = np.full(T.size, float(start) * high)
-    level = start
-    for x in sorted(edges):
-        level = 1 - level
-        ramp = np.clip((T - (x - RAMP / 2)) / RAMP, 0, 1)
-        v = v + (level - (1 - level)) * high * ramp
-    return v
+T = SC.T
+wave = SC.wave
 
 
 def record(open_p=-60 * PS, open_n=-55 * PS, close_p=70 * PS, close_n=65 * PS, r1_shift=0.0,
