@@ -4,14 +4,14 @@
 + n0 n1 n2 n3 n4 out vctrl vreg fbdiv bb early late ref_ok
 
 Xbias vdd vss ref_in en step nb_cp nb_reg vc_preset bias
-Xpfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n inj_en wide
+Xpfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n t1p t1n inj_en wide
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd
 Xpump vdd vss vctrl up upb dn dnb nb_cp cp_en gain0 gain1 gain2 pump
 Xlf vdd vss vctrl vc_preset preset loop_filter
 Xreg vdd vss vctrl vreg nb_reg en regulator
 Xring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst_line out_p out_n fb_p fb_n
-+ pre_p pre_n ring
++ pre_p pre_n t1p t1n ring
 Xcnt vdd vss clk_int n0 n1 n2 n3 n4 rst_count tc fbdiv counter
 Xobuf vdd vss vreg out_p out_n out clk_int out_buffer
 
@@ -37,6 +37,8 @@ Cw_fb_p fb_p vss {1f*wire*cscale}
 Cw_fb_n fb_n vss {1f*wire*cscale}
 Cw_pre_p pre_p vss {1f*wire*cscale}
 Cw_pre_n pre_n vss {1f*wire*cscale}
+Cw_t1p t1p vss {1f*wire*cscale}
+Cw_t1n t1n vss {1f*wire*cscale}
 Cw_clk_int clk_int vss {1f*wire*cscale}
 Cw_tc tc vss {1f*wire*cscale}
 Cw_fbdiv fbdiv vss {1f*wire*cscale}

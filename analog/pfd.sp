@@ -1,5 +1,5 @@
 * pfd: reference buffer, select slot, phase-frequency detector, delay trim, arbiters, ref_ok
-.subckt pfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n en_inj wide
+.subckt pfd vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n t1p t1n en_inj wide
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok
 
@@ -86,37 +86,27 @@ Crt_rep_p rep_p vss {0.85f*wire*cscale}
 Crt_rep_n rep_n vss {0.85f*wire*cscale}
 
 * restorers
-* Four identical restorers bring a vreg-swing pair to vdd logic: ref, fb, pre, and a copy on rep
-* that only loads it like the pre restorer loads stage 3. The n-pair is driven by only 0.40-0.47 V,
-* so it is 6x the cross-coupled p loads to win the fight.
+* Identical restorers bring a vreg-swing pair to vdd logic: ref and fb here, the select lines in
+* the slot (for the fb window). The n-pair is driven by only 0.40-0.47 V, so it is 6x the
+* cross-coupled p loads to win the fight.
 Nqa1 qrn ref_p vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa2 qrp ref_n vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
 Nqa3 qrn qrp vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load, 2 fins: weak so the n-pair wins
 Nqa4 qrp qrn vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load
 Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to two gates
 Nqa5p ref_r qrn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Nqa6n ref_nr qrp vss vss nmos_lvt nfin=3 nf=1 $ ref_nr: same inverter as fb_nr, for symmetry
+Nqa6n ref_nr qrp vss vss nmos_lvt nfin=3 nf=1 $ ref_nr: the same inverter as fb_nr, for symmetry
 Nqa6p ref_nr qrp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Ndmn dmo ref_nr vss vss nmos_lvt nfin=1 nf=1 $ dummy load: fb_nr's open delay inverter, minimum
-Ndmp dmo ref_nr vdd vdd pmos_lvt nfin=1 nf=1 $ dummy load (an inverter, so it has a DC path)
+Ndmn dmo ref_nr vss vss nmos_lvt nfin=2 nf=1 $ dummy load: the window-set NAND's gate on fb_nr
+Ndmp dmo ref_nr vdd vdd pmos_lvt nfin=2 nf=1 $ dummy load (an inverter, so it has a DC path)
 Nqb1 qfn fb_p vss vss nmos_lvt nfin=4 nf=3 $ fb restorer: identical to the ref restorer
 Nqb2 qfp fb_n vss vss nmos_lvt nfin=4 nf=3 $ fb restorer
 Nqb3 qfn qfp vdd vdd pmos_lvt nfin=2 nf=1 $ fb restorer load
 Nqb4 qfp qfn vdd vdd pmos_lvt nfin=2 nf=1 $ fb restorer load
 Nqb5n fb_r qfn vss vss nmos_lvt nfin=3 nf=1 $ fb_r = fb_p restored
 Nqb5p fb_r qfn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Nqb6n fb_nr qfp vss vss nmos_lvt nfin=3 nf=1 $ fb_nr = fb_n restored (rises when fb_p falls)
+Nqb6n fb_nr qfp vss vss nmos_lvt nfin=3 nf=1 $ fb_nr = fb_n restored (rises when fb_p falls): the window's set
 Nqb6p fb_nr qfp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Nqc1 qpn pre_p vss vss nmos_lvt nfin=4 nf=3 $ pre restorer: the same restorer on stage 3
-Nqc2 qpp pre_n vss vss nmos_lvt nfin=4 nf=3 $ pre restorer
-Nqc3 qpn qpp vdd vdd pmos_lvt nfin=2 nf=1 $ pre restorer load
-Nqc4 qpp qpn vdd vdd pmos_lvt nfin=2 nf=1 $ pre restorer load
-Nqc5n pre_r qpn vss vss nmos_lvt nfin=3 nf=1 $ pre_r rises one stage before fb_r
-Nqc5p pre_r qpn vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Nqd1 qdn rep_p vss vss nmos_lvt nfin=4 nf=3 $ copy of the pre restorer's input on rep
-Nqd2 qdp rep_n vss vss nmos_lvt nfin=4 nf=3 $ copy
-Nqd3 qdn qdp vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
-Nqd4 qdp qdn vdd vdd pmos_lvt nfin=2 nf=1 $ copy load
 
 * delay trim (ref path) and its twin (fb path)
 * ref_t = g_ref through two inverters; the inner node tr carries 127 equal units. A unit is a
@@ -180,7 +170,7 @@ Nfu0d fu0 vss vdd vdd pmos_lvt nfin=1 nf=126 $ twin
 
 * enable and clear
 * enok = en_inj and ref_ok; clr = fbdiv or not enok (holds the detector and the fb window clear);
-* arm = tc and enok enables the slot's set
+* tc and enok arm the slot (the arming latch in the select slot)
 Nek1 enok_b en_inj ek1 vss nmos_lvt nfin=2 nf=1 $ NAND2 en_inj, ref_ok
 Nek2 ek1 ref_ok vss vss nmos_lvt nfin=2 nf=1 $ NAND2
 Nek3 enok_b en_inj vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p, 2 fins (static path)
@@ -193,75 +183,138 @@ Ncl3 cl1 fbdiv vdd vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p, 6 fins
 Ncl4 clr_b enok_b cl1 vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p
 Ncl5 clr clr_b vss vss nmos_lvt nfin=2 nf=1 $ clr inverter
 Ncl6 clr clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ clr inverter
-Nar1 arm_b tc ar1 vss nmos_lvt nfin=2 nf=1 $ NAND2 tc, enok (static while the slot opens)
-Nar2 ar1 enok vss vss nmos_lvt nfin=2 nf=1 $ NAND2
-Nar3 arm_b tc vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
-Nar4 arm_b enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
-Nar5 arm arm_b vss vss nmos_lvt nfin=2 nf=1 $ inverter
-Nar6 arm arm_b vdd vdd pmos_lvt nfin=3 nf=1 $ inverter
 
-* select slot
-* set: a pulse on fb_p's falling edge (fbo rising while its delayed inverse fbd_b is still high)
-* in the cycle that tc marks. The edge, not the level, opens the slot: tc may rise while fb_p is
-* low, and a level would then open it late, on the wrong edge. Stage 1 carries no band load, so
-* its delay, and the time the edge needs to leave it, is the same at every band code.
-* close (C-element): ref_r, and pre_r or fb_r. pre_r is stage 3's edge, one stage before fb_p's,
-* so the close does not wait on the last stage; fb_r stands in where stage 3, which carries the
-* band bank, turns a short pulse into a runt (a high code with the reference early). A reference
-* so early that the line's own pulse dies in the ring would leave the mux on ref for good: the
-* detector's reset (done, at the latest its timeout) then closes the slot. enok low also closes.
-* slot = NAND(set_b, hold_b), hold_b = NAND3(slot, c_b, enok),
-* c_b = not(ref_r and (pre_r or fb_r or done)).
-* The set waits two more gate delays (fbo) so that the slot opens at least T/16 after the edge has
-* left stage 1 at N = 10 and ff, where stage 1 takes about 15 ps and the logic is fastest.
-Nfo1n fbo1 fb_nr vss vss nmos_lvt nfin=1 nf=1 $ open delay, minimum inverter
-Nfo1p fbo1 fb_nr vdd vdd pmos_lvt nfin=1 nf=1 $ open delay
-Cfo1 fbo1 vss {0.3f*cscale}
-Nfo2n fbo fbo1 vss vss nmos_lvt nfin=2 nf=1 $ open delay, drives the NAND3 and the pulse chain
-Nfo2p fbo fbo1 vdd vdd pmos_lvt nfin=3 nf=1 $ open delay
-Nfd1n fbd1 fbo vss vss nmos_lvt nfin=1 nf=1 $ pulse width: three minimum inverters and Cfd2
-Nfd1p fbd1 fbo vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
-Nfd2n fbd2 fbd1 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
-Nfd2p fbd2 fbd1 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
-Cfd2 fbd2 vss {1.0f*cscale}             $ 1 fF: at ff, -40 C the set pulse lasts 18 ps, long enough for the slot latch (11 ps with 0.3 fF did not hold it)
-Nfd3n fbd_b fbd2 vss vss nmos_lvt nfin=1 nf=1 $ pulse width
-Nfd3p fbd_b fbd2 vdd vdd pmos_lvt nfin=1 nf=1 $ pulse width
-Nss1 set_b fbo ss1 vss nmos_lvt nfin=3 nf=1 $ NAND3 fbo, fbd_b, arm: 3 series n, 3 fins
-Nss2 ss1 arm ss2 vss nmos_lvt nfin=3 nf=1 $ NAND3
-Nss3 ss2 fbd_b vss vss nmos_lvt nfin=3 nf=1 $ NAND3
-Nss4 set_b fbo vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Nss5 set_b arm vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Nss6 set_b fbd_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Ncc1 c_b ref_r cc1 vss nmos_lvt nfin=3 nf=1 $ OAI31: ref_r in series with (pre_r or fb_r or done)
-Ncc2 cc1 pre_r vss vss nmos_lvt nfin=3 nf=1 $ OAI31
-Ncc2f cc1 fb_r vss vss nmos_lvt nfin=3 nf=1 $ OAI31, fb side
-Ncc2d cc1 done vss vss nmos_lvt nfin=2 nf=1 $ OAI31, detector reset (static by then)
-Ncc3 c_b ref_r vdd vdd pmos_lvt nfin=3 nf=1 $ OAI31 p
-Ncc4 c_b pre_r cc4 vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack 6 fins
-Ncc4f cc4 fb_r cc5 vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack
-Ncc4d cc5 done vdd vdd pmos_lvt nfin=3 nf=2 $ OAI31 p, series stack
-Nsl1 slot set_b sl1 vss nmos_lvt nfin=3 nf=1 $ NAND2 set_b, hold_b
-Nsl2 sl1 hold_b vss vss nmos_lvt nfin=3 nf=1 $ NAND2
-Nsl3 slot set_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
-Nsl4 slot hold_b vdd vdd pmos_lvt nfin=3 nf=1 $ NAND2 p
-Nsh1 hold_b slot sh1 vss nmos_lvt nfin=3 nf=1 $ NAND3 slot, c_b, enok
-Nsh2 sh1 c_b sh2 vss nmos_lvt nfin=3 nf=1 $ NAND3
-Nsh3 sh2 enok vss vss nmos_lvt nfin=3 nf=1 $ NAND3
-Nsh4 hold_b slot vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Nsh5 hold_b c_b vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-Nsh6 hold_b enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND3 p
-* drivers: sel_p = slot, sel_n = hold_b (its complement one gate later); each drives 8 enable gates
-* of the mux (84 n-fins, 96 p-fins): a 2-stage taper, 4 then 16 fins
-Nsd1n sd1 slot vss vss nmos_lvt nfin=2 nf=2 $ taper stage 1, 4 n-fins
-Nsd1p sd1 slot vdd vdd pmos_lvt nfin=3 nf=2 $ 6 p-fins
-Nsd2n sel_p sd1 vss vss nmos_lvt nfin=4 nf=4 $ taper stage 2, 16 n-fins
-Nsd2p sel_p sd1 vdd vdd pmos_lvt nfin=4 nf=6 $ 24 p-fins
-Nsd3n sd3 hold_b vss vss nmos_lvt nfin=2 nf=2 $ sel_n taper, same sizes
-Nsd3p sd3 hold_b vdd vdd pmos_lvt nfin=3 nf=2 $ sel_n taper
-Nsd4n sel_n sd3 vss vss nmos_lvt nfin=4 nf=4 $ sel_n taper stage 2
-Nsd4p sel_n sd3 vdd vdd pmos_lvt nfin=4 nf=6 $ sel_n taper stage 2
+* the arming latch's gates on pre_p (16 p-fins, 3 n-fins) and pre_n (12 n-fins, 8 p-fins), copied on
+* rep_p and rep_n
+Nrdp1 vreg rep_p vreg vreg pmos_lvt nfin=4 nf=4 $ gate load copy, 16 p-fins
+Nrdp2 vss rep_p vss vss nmos_lvt nfin=3 nf=1 $ gate load copy, 3 n-fins
+Nrdn1 vss rep_n vss vss nmos_lvt nfin=3 nf=4 $ gate load copy, 12 n-fins
+Nrdn2 vreg rep_n vreg vreg pmos_lvt nfin=4 nf=2 $ gate load copy, 8 p-fins
+* fb taps for the slot: fa_p = not fb_p, fa_n = not fb_n, inverters on vreg, each with its close
+* edge (fb_p rising) through the larger device, so the slot closes sooner after the line's own edge
+* than it opens after the falling one; the same inverters on ref_p and ref_n keep the two mux inputs'
+* loads equal
+Nfapn fa_p fb_p vss vss nmos_lvt nfin=3 nf=8 $ 24 n-fins: fa_p falls quickly as fb_p rises (the close)
+Nfapp fa_p fb_p vreg vreg pmos_lvt nfin=4 nf=4 $ 16 p-fins: fa_p rises as fb_p falls (the open), about a stage delay into 72 gate fins
+Nfann fa_n fb_n vss vss nmos_lvt nfin=3 nf=4 $ 12 n-fins: fa_n falls as fb_p falls (the open)
+Nfanp fa_n fb_n vreg vreg pmos_lvt nfin=4 nf=8 $ 32 p-fins: fa_n rises quickly as fb_p rises (the close)
+Nrapn ra_p ref_p vss vss nmos_lvt nfin=3 nf=8 $ load copy on ref_p, as Nfapn
+Nrapp ra_p ref_p vreg vreg pmos_lvt nfin=4 nf=4 $ as Nfapp
+Nrann ra_n ref_n vss vss nmos_lvt nfin=3 nf=4 $ load copy on ref_n, as Nfann
+Nranp ra_n ref_n vreg vreg pmos_lvt nfin=4 nf=8 $ as Nfanp
+* ra_p and ra_n carry the gates that fa_p and fa_n drive in the slot driver, so that each copy's
+* input sees the same Miller charge as its fb tap
+Nrlpn vss ra_p vss vss nmos_lvt nfin=3 nf=8 $ as Nsnd_1's gate on fa_p, 24 n-fins
+Nrlpp vreg ra_p vreg vreg pmos_lvt nfin=4 nf=12 $ as Nsnu_1's gate on fa_p, 48 p-fins
+Nrlnn vss ra_n vss vss nmos_lvt nfin=3 nf=8 $ as Nspd_1's gate on fa_n, 24 n-fins
+Nrlnp vreg ra_n vreg vreg pmos_lvt nfin=4 nf=12 $ as Nspu_1's gate on fa_n, 48 p-fins
+* select slot, timed by the line (R20, R21, R22, R32)
+* sel_p = wq and (s1p or not fb_p) = wq and (t1n or fa_p), sel_n its complement: one complex gate
+* each on vreg, every switching input an inverter tap of the line (fa on fb here, t1 on stage 1 in
+* the ring) and every series pair two deep, so sel_p and sel_n switch together and their delay
+* follows the line's stage delay. In the armed cycle the slot opens a tap and a driver delay after
+* fb_p falls (about 20 ps after that edge has left stage 1 at N = 20) and closes after the later of
+* s1p's fall (the injected edge has left stage 1) and fb_p's own rise (the line's own edge has
+* reached the mux), so the mux goes back to fb with both inputs high: a reference that comes early
+* is taken whole, a late one stalls the line in the slot, one earlier than the open injects at the
+* open. The driver carries a share of the band bank on both select lines, so that the open moves
+* later with the stage delay at N = 10 (half a stage after stage 1's exit needs 25 ps there). wq
+* arms one slot and changes only while the slot's shape is low (the arming latch below). The select
+* lines carry the mux's 8 enable gates (72 n-fins, 96 p-fins), their route and the band share; the
+* series devices that are static at an edge are twice the switching ones.
+Nsnd_1 sel_n fa_p ysn vss nmos_lvt nfin=3 nf=8 $ sel_n pull-down, open: fa_p rises as fb_p falls; 24 fins as a line stage
+Nsnd_2 sel_n t1n ysn vss nmos_lvt nfin=3 nf=8 $ hold: t1n high (s1p high), 24 fins
+Nsnd_w ysn wq vss vss nmos_lvt nfin=3 nf=16 $ in series: wq, static in the slot (gate at vreg), 48 fins
+Nsnu_1 sel_n fa_p xsn vreg pmos_lvt nfin=4 nf=12 $ sel_n pull-up, close: fb_p has risen (fa_p falls), 48 fins
+Nsnu_2 xsn t1n vreg vreg pmos_lvt nfin=4 nf=16 $ and s1p has fallen (t1n falls), 64 fins
+Nsnu_w sel_n wq vreg vreg pmos_lvt nfin=4 nf=4 $ or disarmed (a reference so early that the injected pulse dies), 16 fins
+Nspu_1 sel_p fa_n xsp vreg pmos_lvt nfin=4 nf=12 $ sel_p pull-up, open: fa_n falls as fb_p falls; 48 fins
+Nspu_2 sel_p t1p xsp vreg pmos_lvt nfin=4 nf=10 $ hold: t1p low (s1p high), 40 fins (t1p's load as t1n's)
+Nspu_w xsp wq_b vreg vreg pmos_lvt nfin=4 nf=16 $ in series: wq_b, static in the slot, 64 fins
+Nspd_1 sel_p fa_n ysp vss nmos_lvt nfin=3 nf=8 $ sel_p pull-down, close: fb_p has risen (fa_n rises), 24 fins
+Nspd_2 ysp t1p vss vss nmos_lvt nfin=3 nf=16 $ and s1p has fallen (t1p rises), 48 fins
+Nspd_w sel_p wq_b vss vss nmos_lvt nfin=3 nf=4 $ or disarmed, 12 fins
+Nsxpn sel_n sel_p vss vss nmos_lvt nfin=3 nf=1 $ cross-coupled pair: sel_p and sel_n cross together
+Nsxpp sel_n sel_p vreg vreg pmos_lvt nfin=4 nf=1 $ pair, small against the driver
+Nsxnn sel_p sel_n vss vss nmos_lvt nfin=3 nf=1 $ pair, other side
+Nsxnp sel_p sel_n vreg vreg pmos_lvt nfin=4 nf=1 $ pair, other side
+Cbs0_p sel_p bs0_p {1*1.5f*cscale}
+Cbs1_p sel_p bs1_p {2*1.5f*cscale}
+Cbs2_p sel_p bs2_p {4*1.5f*cscale}
+Cbs3_p sel_p bs3_p {8*1.5f*cscale}
+Cbs4_p sel_p bs4_p {16*1.5f*cscale}
+Nbs0_p bs0_p band0 vss vss nmos_lvt nfin=1 nf=1 $ band share switch, bit 0
+Nbs1_p bs1_p band1 vss vss nmos_lvt nfin=1 nf=2 $ bit 1
+Nbs2_p bs2_p band2 vss vss nmos_lvt nfin=1 nf=4 $ bit 2
+Nbs3_p bs3_p band3 vss vss nmos_lvt nfin=1 nf=8 $ bit 3
+Nbs4_p bs4_p band4 vss vss nmos_lvt nfin=1 nf=16 $ bit 4
+Cbs0_n sel_n bs0_n {1*1.5f*cscale}
+Cbs1_n sel_n bs1_n {2*1.5f*cscale}
+Cbs2_n sel_n bs2_n {4*1.5f*cscale}
+Cbs3_n sel_n bs3_n {8*1.5f*cscale}
+Cbs4_n sel_n bs4_n {16*1.5f*cscale}
+Nbs0_n bs0_n band0 vss vss nmos_lvt nfin=1 nf=1 $ band share switch, bit 0
+Nbs1_n bs1_n band1 vss vss nmos_lvt nfin=1 nf=2 $ bit 1
+Nbs2_n bs2_n band2 vss vss nmos_lvt nfin=1 nf=4 $ bit 2
+Nbs3_n bs3_n band3 vss vss nmos_lvt nfin=1 nf=8 $ bit 3
+Nbs4_n bs4_n band4 vss vss nmos_lvt nfin=1 nf=16 $ bit 4
+* arming latch on vreg, clocked by stage 3: wq follows d = tc and enok and not od while pre_p is
+* low, from two stage delays after the previous cycle's stage-1 exit (that cycle's slot shape has
+* closed) to two stage delays after the armed cycle's (this slot has opened), so it changes only
+* while the shape is low and is timed by the line as the driver is. tc rises about half a line
+* period before that window and falls within the slot. Clocked inverters, one for wq and one for
+* wq_b, with a weak pair; wq on vreg levels drives the driver's series devices.
+Ntcb1 tcb tc tcb1 vss nmos_lvt nfin=2 nf=1 $ tcb = NAND2(tc, enok) on vdd
+Ntcb2 tcb1 enok vss vss nmos_lvt nfin=2 nf=1 $ NAND2
+Ntcb3 tcb tc vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Ntcb4 tcb enok vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Ntcen tce tcb vss vss nmos_lvt nfin=2 nf=1 $ tce = tc and enok
+Ntcep tce tcb vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
+* one slot an arming: od (opened, taken while pre_p is high) disarms the latch once the slot has
+* opened, so a reference early enough to inject at the open (which brings the next pre_p low
+* phase forward by up to 60 ps, before tc has fallen) cannot arm a second slot; opened clears at
+* mid-count, and od with it
+Nodp1 od1 pre_n vreg vreg pmos_lvt nfin=4 nf=2 $ od_b = not opened while pre_p is high (pre_n low); 8 fins in series overpower the 1-fin keeper
+Nodp2 od_b opened od1 vreg pmos_lvt nfin=4 nf=2 $ clocked inverter, 8 fins
+Nodn1 od_b opened od2 vss nmos_lvt nfin=3 nf=1 $ 3 fins in series against the keeper
+Nodn2 od2 pre_p vss vss nmos_lvt nfin=3 nf=1 $ same
+Nodkp od_b odk vreg vreg pmos_lvt nfin=1 nf=1 $ weak keeper: odk = not od_b feeds back
+Nodkn od_b odk vss vss nmos_lvt nfin=1 nf=1 $ weak keeper
+Nodin odk od_b vss vss nmos_lvt nfin=1 nf=1 $ keeper's inverter
+Nodip odk od_b vreg vreg pmos_lvt nfin=1 nf=1 $ keeper's inverter
+Nddb1 d_b tce dd1 vss nmos_lvt nfin=3 nf=1 $ d_b = NAND2(tce, od_b) on vreg: the latch's data
+Nddb2 dd1 od_b vss vss nmos_lvt nfin=3 nf=1 $ NAND2
+Nddb3 d_b tce vreg vreg pmos_lvt nfin=2 nf=1 $ NAND2 p (tce on vdd turns it fully off)
+Nddb4 d_b od_b vreg vreg pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nddn d d_b vss vss nmos_lvt nfin=2 nf=1 $ d = tc and enok and not od
+Nddp d d_b vreg vreg pmos_lvt nfin=3 nf=1 $ 2:3
+Nlwp1 lw1 pre_p vreg vreg pmos_lvt nfin=4 nf=2 $ wq pull-up while pre_p is low and d_b low, 8 fins in series
+Nlwp2 wq d_b lw1 vreg pmos_lvt nfin=4 nf=2 $ 8 fins
+Nlwn1 wq d_b lw2 vss nmos_lvt nfin=3 nf=2 $ wq pull-down while pre_n is high and d_b high, 6 fins
+Nlwn2 lw2 pre_n vss vss nmos_lvt nfin=3 nf=2 $ 6 fins
+Nlbp1 lb1 pre_p vreg vreg pmos_lvt nfin=4 nf=2 $ wq_b: the same clocked inverter on d
+Nlbp2 wq_b d lb1 vreg pmos_lvt nfin=4 nf=2 $ same
+Nlbn1 wq_b d lb2 vss nmos_lvt nfin=3 nf=2 $ same
+Nlbn2 lb2 pre_n vss vss nmos_lvt nfin=3 nf=2 $ same
+Nlkp1 wq wq_b vreg vreg pmos_lvt nfin=1 nf=1 $ weak pair: holds wq and wq_b while pre_p is high
+Nlkn1 wq wq_b vss vss nmos_lvt nfin=1 nf=1 $ weak pair
+Nlkp2 wq_b wq vreg vreg pmos_lvt nfin=1 nf=1 $ weak pair, other side
+Nlkn2 wq_b wq vss vss nmos_lvt nfin=1 nf=1 $ weak pair, other side
+* the fb window's set: the arming restored to vdd, and fb_p low (set_b low while both hold). The
+* window opens half a line period before the line's own edge, so a reference that comes before the
+* slot opens still reaches the arbiters and the detector at its own time
+Nqs1 qsn wq vss vss nmos_lvt nfin=4 nf=3 $ restorer pull-down, 12 fins as the others
+Nqs2 qsp wq_b vss vss nmos_lvt nfin=4 nf=3 $ restorer pull-down
+Nqs3 qsn qsp vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load, weak
+Nqs4 qsp qsn vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load
+Nqs5n sel_r qsn vss vss nmos_lvt nfin=2 nf=1 $ sel_r = armed, restored
+Nqs5p sel_r qsn vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
+Nqs6n set_b sel_r qs6 vss nmos_lvt nfin=2 nf=1 $ set_b = NAND2(sel_r, fb_nr): armed and fb_p low, so
+Nqs6m qs6 fb_nr vss vss nmos_lvt nfin=2 nf=1 $ the window never opens on fb_p's high level
+Nqs6p set_b sel_r vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nqs6q set_b fb_nr vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
 
-* fb window: opened = set with the slot, cleared by clr; held through the slot's close
+* fb window: opened = set with the arming, cleared by clr; held through the slot's close
 Nop1 opened set_b op1 vss nmos_lvt nfin=2 nf=2 $ NAND2 set_b, opened_h: 4 fins, opened starts an early g_ref
 Nop2 op1 opened_h vss vss nmos_lvt nfin=2 nf=2 $ NAND2
 Nop3 opened set_b vdd vdd pmos_lvt nfin=3 nf=2 $ NAND2 p, 6 fins
@@ -498,18 +551,8 @@ Cw_qrn qrn vss {0.15f*wire*cscale}
 Cw_qrp qrp vss {0.15f*wire*cscale}
 Cw_qfn qfn vss {0.15f*wire*cscale}
 Cw_qfp qfp vss {0.15f*wire*cscale}
-Cw_qpn qpn vss {0.15f*wire*cscale}
-Cw_qpp qpp vss {0.15f*wire*cscale}
-Cw_qdn qdn vss {0.15f*wire*cscale}
-Cw_qdp qdp vss {0.15f*wire*cscale}
 Cw_ref_r ref_r vss {0.15f*wire*cscale}
-Cw_ref_nr ref_nr vss {0.15f*wire*cscale}
-Cw_dmo dmo vss {0.15f*wire*cscale}
-Cw_cc4 cc4 vss {0.15f*wire*cscale}
-Cw_cc5 cc5 vss {0.15f*wire*cscale}
 Cw_fb_r fb_r vss {0.15f*wire*cscale}
-Cw_fb_nr fb_nr vss {0.15f*wire*cscale}
-Cw_pre_r pre_r vss {0.15f*wire*cscale}
 Cw_tr tr vss {0.15f*wire*cscale}
 Cw_fr fr vss {0.15f*wire*cscale}
 Cw_ref_t ref_t vss {0.15f*wire*cscale}
@@ -537,21 +580,7 @@ Cw_enok enok vss {0.15f*wire*cscale}
 Cw_enok_b enok_b vss {0.15f*wire*cscale}
 Cw_clr clr vss {0.15f*wire*cscale}
 Cw_clr_b clr_b vss {0.15f*wire*cscale}
-Cw_arm arm vss {0.15f*wire*cscale}
-Cw_arm_b arm_b vss {0.15f*wire*cscale}
 Cw_set_b set_b vss {0.15f*wire*cscale}
-Cw_fbo1 fbo1 vss {0.15f*wire*cscale}
-Cw_fbo fbo vss {0.15f*wire*cscale}
-Cw_fbd1 fbd1 vss {0.15f*wire*cscale}
-Cw_fbd2 fbd2 vss {0.15f*wire*cscale}
-Cw_fbd_b fbd_b vss {0.15f*wire*cscale}
-Cw_ss1 ss1 vss {0.15f*wire*cscale}
-Cw_ss2 ss2 vss {0.15f*wire*cscale}
-Cw_c_b c_b vss {0.15f*wire*cscale}
-Cw_slot slot vss {0.15f*wire*cscale}
-Cw_hold_b hold_b vss {0.15f*wire*cscale}
-Cw_sd1 sd1 vss {0.15f*wire*cscale}
-Cw_sd3 sd3 vss {0.15f*wire*cscale}
 Cw_opened opened vss {0.15f*wire*cscale}
 Cw_opened_h opened_h vss {0.15f*wire*cscale}
 Cw_uy uy vss {0.15f*wire*cscale}
@@ -611,8 +640,6 @@ Cw_ae1 ae1 vss {0.15f*wire*cscale}
 Cw_ae2 ae2 vss {0.15f*wire*cscale}
 Cw_al1 al1 vss {0.15f*wire*cscale}
 Cw_al2 al2 vss {0.15f*wire*cscale}
-Cw_ar1 ar1 vss {0.15f*wire*cscale}
-Cw_cc1 cc1 vss {0.15f*wire*cscale}
 Cw_cl1 cl1 vss {0.15f*wire*cscale}
 Cw_dh1 dh1 vss {0.15f*wire*cscale}
 Cw_dq1 dq1 vss {0.15f*wire*cscale}
@@ -628,11 +655,51 @@ Cw_okr okr vss {0.15f*wire*cscale}
 Cw_op1 op1 vss {0.15f*wire*cscale}
 Cw_rd1 rd1 vss {0.15f*wire*cscale}
 Cw_ru1 ru1 vss {0.15f*wire*cscale}
-Cw_sh1 sh1 vss {0.15f*wire*cscale}
-Cw_sh2 sh2 vss {0.15f*wire*cscale}
-Cw_sl1 sl1 vss {0.15f*wire*cscale}
 Cw_to1 to1 vss {0.15f*wire*cscale}
 Cw_tz1 tz1 vss {0.15f*wire*cscale}
 Cw_uq2 uq2 vss {0.15f*wire*cscale}
 Cw_uy1 uy1 vss {0.15f*wire*cscale}
+* wire loads of the select slot's nets
+* wire loads of the select slot's nets
+Cw_bs0_n bs0_n vss {0.15f*wire*cscale}
+Cw_bs0_p bs0_p vss {0.15f*wire*cscale}
+Cw_bs1_n bs1_n vss {0.15f*wire*cscale}
+Cw_bs1_p bs1_p vss {0.15f*wire*cscale}
+Cw_bs2_n bs2_n vss {0.15f*wire*cscale}
+Cw_bs2_p bs2_p vss {0.15f*wire*cscale}
+Cw_bs3_n bs3_n vss {0.15f*wire*cscale}
+Cw_bs3_p bs3_p vss {0.15f*wire*cscale}
+Cw_bs4_n bs4_n vss {0.15f*wire*cscale}
+Cw_bs4_p bs4_p vss {0.15f*wire*cscale}
+Cw_lb1 lb1 vss {0.15f*wire*cscale}
+Cw_tcb tcb vss {0.15f*wire*cscale}
+Cw_wq wq vss {0.15f*wire*cscale}
+Cw_wq_b wq_b vss {0.15f*wire*cscale}
+Cw_xsn xsn vss {0.15f*wire*cscale}
+Cw_xsp xsp vss {0.15f*wire*cscale}
+Cw_ysn ysn vss {0.15f*wire*cscale}
+Cw_ysp ysp vss {0.15f*wire*cscale}
+Cw_fa_p fa_p vss {0.15f*wire*cscale}
+Cw_fa_n fa_n vss {0.15f*wire*cscale}
+Cw_ra_p ra_p vss {0.15f*wire*cscale}
+Cw_ra_n ra_n vss {0.15f*wire*cscale}
+Cw_qsn qsn vss {0.15f*wire*cscale}
+Cw_qsp qsp vss {0.15f*wire*cscale}
+Cw_sel_r sel_r vss {0.15f*wire*cscale}
+Cw_lb2 lb2 vss {0.15f*wire*cscale}
+Cw_lw1 lw1 vss {0.15f*wire*cscale}
+Cw_lw2 lw2 vss {0.15f*wire*cscale}
+Cw_tcb1 tcb1 vss {0.15f*wire*cscale}
+Cw_tce tce vss {0.15f*wire*cscale}
+Cw_d d vss {0.15f*wire*cscale}
+Cw_d_b d_b vss {0.15f*wire*cscale}
+Cw_dd1 dd1 vss {0.15f*wire*cscale}
+Cw_od1 od1 vss {0.15f*wire*cscale}
+Cw_od2 od2 vss {0.15f*wire*cscale}
+Cw_od_b od_b vss {0.15f*wire*cscale}
+Cw_odk odk vss {0.15f*wire*cscale}
+Cw_qs6 qs6 vss {0.15f*wire*cscale}
+Cw_fb_nr fb_nr vss {0.15f*wire*cscale}
+Cw_ref_nr ref_nr vss {0.15f*wire*cscale}
+Cw_dmo dmo vss {0.15f*wire*cscale}
 .ends pfd

@@ -1,6 +1,6 @@
 * ring: the line, four pseudo-differential stages on vreg; stage 1 is the injection mux
 .subckt ring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n
-+ pre_p pre_n
++ pre_p pre_n t1p t1n
 
 * stage k: sKp = not(input p), sKn = not(input n), a cross-coupled pair between them. fb_p = s4n and
 * fb_n = s4p (the crossing makes the differential loop odd); pre_p/pre_n are stage 3's outputs.
@@ -63,6 +63,14 @@ Nx4pp fb_p fb_n vreg vreg pmos_lvt nfin=4 nf=4 $ latch
 Nx4pn fb_p fb_n vss vss nmos_lvt nfin=3 nf=4 $ latch
 Nx4np fb_n fb_p vreg vreg pmos_lvt nfin=4 nf=4 $ latch
 Nx4nn fb_n fb_p vss vss nmos_lvt nfin=3 nf=4 $ latch
+
+* slot taps (R20): stage 1's edges for the select slot's driver in pfd, one small inverter on vreg
+* each, so that the slot is timed by the line's own edges and stage 1 sees only these few fins.
+* t1p = not s1p, t1n = not s1n.
+Nt1pn t1p s1p vss vss nmos_lvt nfin=3 nf=3 $ 6 n-fins: drives the slot driver's 56 gate fins and its route
+Nt1pp t1p s1p vreg vreg pmos_lvt nfin=4 nf=3 $ 8 p-fins, 3:4 as the line
+Nt1nn t1n s1n vss vss nmos_lvt nfin=3 nf=3 $ same on stage 1's other output
+Nt1np t1n s1n vreg vreg pmos_lvt nfin=4 nf=3 $ same
 
 * band bank
 * Binary capacitors on the outputs of stages 2, 3 and 4, to vss through n-switches. Stage 1 (the

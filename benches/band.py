@@ -100,7 +100,7 @@ def circuit(corner: str, temp: float | None, kit: str, vctrl: float,
 
     kit is the .include line of the kit cells (spice.kit_cells), written once for all runs."""
     wires = ["vreg", "nb_reg", "nb_cp", "vc_preset", "vctrl", "ref_p", "ref_n", "sel_p", "sel_n",
-             "up", "upb", "dn", "dnb", "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "clk_int",
+             "up", "upb", "dn", "dnb", "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "t1p", "t1n", "clk_int",
              "out", "hi", "lo",
              "rst_line", "band0", "band1", "band2", "band3", "band4", "bb", "early", "late", "ref_ok"]
     lines = [
@@ -123,9 +123,9 @@ def circuit(corner: str, temp: float | None, kit: str, vctrl: float,
         "Xbias vdd 0 ref_in hi lo nb_cp nb_reg vc_preset bias",
         "Xreg vdd 0 vctrl vreg nb_reg hi regulator",
         "Xring vreg 0 ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst_line out_p out_n "
-        "fb_p fb_n pre_p pre_n ring",
+        "fb_p fb_n pre_p pre_n t1p t1n ring",
         "Xobuf vdd 0 vreg out_p out_n out clk_int out_buffer",
-        "Xpfd vdd 0 vreg ref_in lo clk_int lo fb_p fb_n pre_p pre_n lo lo band0 band1 band2 band3 "
+        "Xpfd vdd 0 vreg ref_in lo clk_int lo fb_p fb_n pre_p pre_n t1p t1n lo lo band0 band1 band2 band3 "
         "band4 lo lo lo lo lo lo lo ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd",
 
         "* loads: the clock-tree root, and the counter's clock input (1.7-2.3 fF) on clk_int",

@@ -74,6 +74,7 @@ BB_OFFSET_PS = 2.4     # first guess of how much later than its inputs' crossing
 BAND_RUNS = 12         # most free-running runs in the band search
 FREE_TSTOP = 5.2e-9    # free-running runs: line released at 0.2 ns, counter at 0.5 ns
 FIT_OFFSETS = (-0.03, 0.03)   # the ring's fit: held vctrl at vc_preset and these offsets (V)
+TAP_CAL_TAU = 10e-12   # the behavioural slot taps' lag in the stand-ins' calibration run
 
 # settling run
 SETTLE_PHASE = 250e-12  # the reference from r1 on, against the 250 MHz grid that r0 starts
@@ -87,8 +88,8 @@ SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it set
 # at the corner as signoff runs it, with no override of its wire load, temperature or supply) is
 # where the held search's first round starts. Both are the values found by earlier runs of the
 # searches; the runs are in doc/design-notes.md.
-BAND_PRESET = {"tt": 6, "ss": 4, "ff": 11}
-VCTRL_GUESS = {"tt": 0.43353, "ss": 0.44133, "ff": 0.43754}
+BAND_PRESET = {"tt": 5, "ss": 3, "ff": 10}
+VCTRL_GUESS = {"tt": 0.43874, "ss": 0.44991, "ff": 0.44092}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"
@@ -185,7 +186,24 @@ def start_state(text: str, rundir: Path) -> dict[str, float]:
         except spice.SpiceError:
             _NO_COLD_OP.append(rundir.name)
     i = text.find("\n.tran ")
-    return D.operating_point(text[:i] + "\n.temp 25" + text[i:], rundir)
+    for k, temp in enumerate(START_TEMPS):
+        try:
+            state = D.operating_point(text[:i] + f"\n.temp {temp:g}" + text[i:], rundir)
+        except spice.SpiceError:
+            if k == len(START_TEMPS) - 1:
+                raise
+            continue
+        if k:
+            print(f"# {rundir.parent.name}: no operating point at 25 C; the start state is taken at "
+                  f"{temp:g} C")
+        return state
+    raise AssertionError("unreachable")
+
+
+# Temperatures at which start_state looks for the deck's state, in turn. At ff one free-running deck
+# of the ring's fit (vctrl 471.5 mV) had no operating point at 25 C (gmin and source stepping and
+# the transient op all stopped at a kit tie cell's node), and had one at 24 C.
+START_TEMPS = (25.0, 24.0, 26.0, 20.0)
 
 
 def with_start(text: str, state: dict[str, float]) -> str:
@@ -233,6 +251,8 @@ class FreeRun:
     # clk_int rising to tc (and fbdiv) rising and falling; None when the run is too short for it
     tc_latency: tuple[float, float] | None
     fbdiv_latency: tuple[float, float] | None
+    # stage 1's output s1p to the slot tap t1p (both edges' mean); None when no edge pair was found
+    tap_delay: float | None = None
 
 
 def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
@@ -244,7 +264,8 @@ def free_run(corner: str, rundir: Path, band: int, ic: dict, vdd: float,
                 "rst_line": D.level_pwl([(0.2e-9, 0)], start=1),
                 "rst_count": D.level_pwl([(0.5e-9, 0)], start=1),
                 "inj_en": 0, "cp_en": 0}
-    saves = ["v(out)", "v(vreg)", "v(xdut.clk_int)", "v(xdut.tc)", "v(fbdiv)", "i(v.xdut.vring_supply)"]
+    saves = ["v(out)", "v(vreg)", "v(xdut.clk_int)", "v(xdut.tc)", "v(fbdiv)", "i(v.xdut.vring_supply)",
+             "v(xdut.xring.s1p)", "v(xdut.t1p)"]
     text = D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=TRIM,
                        ref=D.ref_pwl(T_REF0, 0), controls=controls, tstop=FREE_TSTOP, saves=saves,
                        vctrl_hold=vctrl, vctrl_ic=vc if vctrl is None else None, ic=ic,
@@ -268,7 +289,28 @@ def free_measure(d: dict, band: int, vctrl: float, vdd: float) -> FreeRun:
             if x.size:
                 pair.append(float(np.median(C.edge_delays(clk, x, 0.75 / f))))
         lat[name] = tuple(pair) if len(pair) == 2 else None
-    return FreeRun(band, vctrl, f, vreg, i_ring, lat["tc"], lat["fbdiv"])
+    tap = None
+    if "v(xdut.t1p)" in d:
+        tap = tap_delay(t, d["v(xdut.xring.s1p)"], d["v(xdut.t1p)"], vreg, t0, 0.25 / f)
+    return FreeRun(band, vctrl, f, vreg, i_ring, lat["tc"], lat["fbdiv"], tap)
+
+
+def tap_delay(t: np.ndarray, s1: np.ndarray, tap: np.ndarray, vreg: float, t0: float,
+              window: float) -> float | None:
+    """The slot tap's delay (an inverter: s1 rising to tap falling and the reverse), the mean of
+    the two edges' medians from t0 on, at half of vreg; None when either signal has no such edge
+    after t0. A tap edge that does not follow within `window` (a quarter period: the tap is a
+    single gate) raises MeasureError, as a tap of the wrong polarity does."""
+    h = 0.1 * vreg
+    pair = []
+    for a, b in (("rise", "fall"), ("fall", "rise")):
+        x = E.crossings(t, s1, vreg / 2, a, hysteresis=h)
+        y = E.crossings(t, tap, vreg / 2, b, hysteresis=h)
+        x, y = x[x > t0], y[y > t0]
+        if x.size == 0 or y.size == 0:
+            return None
+        pair.append(float(np.median(C.edge_delays(x, y, window))))
+    return float(np.mean(pair))
 
 
 def band_search(corner: str, base: Path, ic: dict, vdd: float, jobs: int) -> tuple[int, dict]:
@@ -815,12 +857,14 @@ def calibrate_behaviour(corner: str, rundir: Path, files: dict[str, Path], vdd: 
              f".param ring_k=1 ring_f0={f_cal} ring_f1=0 ring_f2=0 ring_v0=0.44",
              ".param ring_i0=0 ring_i1=0 ring_i2=0",
              f".param count_tc_edge={te[0]} count_fbdiv_edge={te[1]}",
+             f".param ring_tap={TAP_CAL_TAU}",
              "Vreg vreg 0 0.44", "Vsel sel_p 0 0", "Vseln sel_n 0 {vdd}", "Vrefp ref_p 0 0",
              "Vrefn ref_n 0 0.44", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
              "Vrst rst 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)"]
     ring_nodes = {"vreg": "vreg", "vss": "0", "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p",
                   "sel_n": "sel_n", "rst": "rst", "out_p": "out_p", "out_n": "out_n",
-                  "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n"}
+                  "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n",
+                  "t1p": "t1p", "t1n": "t1n"}
     ring_ports = D.subckt_ports(files["ring"].read_text(), "ring")
     lines.append("Xring " + " ".join(ring_nodes.get(p, "lo") for p in ring_ports) + " ring")
     clk = " ".join(f"{k*200e-12 + 1e-9:.4e} 0 {k*200e-12 + 1.015e-9:.4e} {{vdd}} "
@@ -832,7 +876,8 @@ def calibrate_behaviour(corner: str, rundir: Path, files: dict[str, Path], vdd: 
     lines += ["Vdd vdd 0 {vdd}", f"Vclk clk 0 pwl(0 0 {clk})", "Vcrst crst 0 pwl(0 {vdd} 0.9n {vdd} 0.93n 0)",
               "Xcnt " + " ".join(count_nodes.get(p, bits.get(p, "lo")) for p in cports) + " counter",
               ".tran 1p 7n", ".control", "set filetype=binary", "option method=trap",
-              "save v(out_p) v(clk) v(tc) v(fbdiv)", "run", "write run.raw v(out_p) v(clk) v(tc) v(fbdiv)",
+              "save v(out_p) v(clk) v(tc) v(fbdiv) v(xring.a1) v(t1p)", "run",
+              "write run.raw v(out_p) v(clk) v(tc) v(fbdiv) v(xring.a1) v(t1p)",
               ".endc", ".end"]
     d = spice.run("\n".join(lines) + "\n", rundir, tstop=7e-9)
     t = d["time"]
@@ -840,6 +885,10 @@ def calibrate_behaviour(corner: str, rundir: Path, files: dict[str, Path], vdd: 
     f_b = E.frequency(out[out > 1.5e-9], min_periods=4)
     clk_e = E.crossings(t, d["v(clk)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     cal = {"ring_k": f_cal / f_b}
+    tap = tap_delay(t, d["v(xring.a1)"], d["v(t1p)"], 0.44, 1.5e-9, 0.25 / f_b)
+    if tap is None:
+        raise MeasureError("the behavioural ring's calibration run has no tap edges")
+    cal["tap"] = tap
     for name, edge in (("tc", te[0]), ("fbdiv", te[1])):
         lat = []
         for sense in ("rise", "fall"):
@@ -849,7 +898,8 @@ def calibrate_behaviour(corner: str, rundir: Path, files: dict[str, Path], vdd: 
     return cal
 
 
-def fit_params(fits: list[FreeRun], cal: dict, counter_lat: dict) -> list[str]:
+def fit_params(fits: list[FreeRun], cal: dict, counter_lat: dict,
+               tap: float | None = None) -> list[str]:
     """.param lines for the stand-ins: the ring's frequency and supply current as quadratics in
     vreg through the fit runs, and the counter's output edges for the measured latencies.
 
@@ -864,6 +914,10 @@ def fit_params(fits: list[FreeRun], cal: dict, counter_lat: dict) -> list[str]:
     out = [f".param ring_k={cal['ring_k']:.6g} ring_v0={v0:.6g}",
            f".param ring_f0={pf[2]:.6g} ring_f1={pf[1]:.6g} ring_f2={pf[0]:.6g}",
            f".param ring_i0={pi[2]:.6g} ring_i1={pi[1]:.6g} ring_i2={pi[0]:.6g}"]
+    # the slot taps: the stand-in's lag scaled from its calibration to the transistor tap's delay
+    if tap is None:
+        raise MeasureError("the free-running run at the band gave no slot tap delay")
+    out.append(f".param ring_tap={TAP_CAL_TAU * tap / cal['tap']:.6g}")
     for name in ("tc", "fbdiv"):
         edge, lat = cal[name]
         internal = lat - edge / 2
@@ -1047,7 +1101,8 @@ def settle_chain(corner: str, base: Path, band: int, ic: dict, vdd: float) -> di
               f"{r.freq/1e9:.4f} GHz, ring current {r.i_ring*1e6:.1f} uA" for r in fits]
     files = behavioural_files(base / "behav")
     cal = calibrate_behaviour(corner, base / "behav_cal", files, vdd)
-    params = fit_params(fits, cal, {"tc": at_band.tc_latency, "fbdiv": at_band.fbdiv_latency})
+    params = fit_params(fits, cal, {"tc": at_band.tc_latency, "fbdiv": at_band.fbdiv_latency},
+                        at_band.tap_delay)
     settle = settle_run(corner, base / "settle", band, TRIM, ic, vdd, files, params)
     return {"settle": settle, "params": params, "lines": lines, "vc": vc}
 

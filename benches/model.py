@@ -84,10 +84,10 @@ OPTIONS = ["option abstol=1e-11", "option rshunt=1e11"]
 # The ring's and the pfd's ports that this bench drives; a port not named here stops the bench.
 RING_NETS = {"vreg": "vline", "vss": "0", "ref_p": "lo", "ref_n": "vline", "sel_p": "lo",
              "sel_n": "hi", "rst": "rst", "out_p": "out_p", "out_n": "out_n", "fb_p": "fb_p",
-             "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n",
+             "fb_n": "fb_n", "pre_p": "pre_p", "pre_n": "pre_n", "t1p": "t1p", "t1n": "t1n",
              **{f"band{k}": f"band{k}" for k in range(5)},
              **{n: n for n in STAGE_NODES}}
-PFD_DRIVEN = ("fb_p", "fb_n", "pre_p", "pre_n")
+PFD_DRIVEN = ("fb_p", "fb_n", "pre_p", "pre_n", "t1p", "t1n")
 
 
 class BenchError(RuntimeError):
@@ -232,9 +232,9 @@ def line_deck(corner: str, rundir: Path, changes: list[tuple[float, float, int]]
               "* the counter's clock input", "Ccnt clk_int 0 {3f*cscale}"]
     for p, c in loads.items():
         lines.append(f"Cpfd_{p} {p} 0 {c:.4e}")
-    for net in ["vctrl", "vreg", "out_p", "out_n", "clk_int", "out"] + [p for p in ("fb_p", "fb_n", "pre_p", "pre_n") if p in ring_ports]:
+    for net in ["vctrl", "vreg", "out_p", "out_n", "clk_int", "out"] + [p for p in PFD_DRIVEN if p in ring_ports]:
         lines.append(f"Cw_{net} {net} 0 {{1f*wire*cscale}}")
-    for p in ("pre_p", "pre_n"):
+    for p in ("pre_p", "pre_n", "t1p", "t1n"):
         if p not in ring_ports:
             continue
         if p not in loads:

@@ -68,10 +68,10 @@ GAIN = 3               # pump gain code, as in the loop bench
 TRIM_BITS = 7
 SIM_OPTIONS = ["option method=trap", "option abstol=1e-11"]
 TSTEP_MAX = "2p"       # at 3 ps and more the transient stops with "timestep too small"
-# Band code per corner: the code whose free-running line is nearest 5 GHz at vreg 0.44 V
-# (benches/dev/ring_tb.py --vreg 0.44: tt codes 5 / 6 5.41 / 4.98 GHz; ss codes 3 / 4 5.22 /
-# 4.66 GHz; ff codes 10 / 11 5.23 / 4.97 GHz).
-BAND = {"tt": 6, "ss": 3, "ff": 11}
+# Band code per corner: the code whose free-running whole-deck line at vctrl 0.44 V lies nearest the
+# 250 MHz reference at N = 20, with the select slot's taps on the line (the window bench's scans:
+# tt code 5 -90 ps, code 6 +226 ps; ss code 2 -232 ps, code 3 +120 ps; ff code 10 -11 ps).
+BAND = {"tt": 5, "ss": 3, "ff": 10}
 # Kit inverters drive every input; their sources are the complements of the nets they make.
 DRIVER = "INVx4_ASAP7_75t_L"      # the line's drivers, on the line's level
 CLOCK = "INVx2_ASAP7_75t_L"       # reference and bias clock into their routes
@@ -188,7 +188,11 @@ def open_ring(ring: Subckt) -> tuple[Subckt, tuple[str, str]]:
                 if n not in RAILS:
                     counts[n] = counts.get(n, 0) + 1
     mux_out = {n for n, c in counts.items() if c >= 2}
-    stage2 = [d for _, d in devs if d.g in mux_out and d.d not in mux_out and d.s not in mux_out]
+    # stage 2: the devices on the mux outputs whose outputs drive gates in the ring (the slot taps
+    # on stage 1 drive only the pfd)
+    gates = {d.g for _, d in devs}
+    stage2 = [d for _, d in devs if d.g in mux_out and d.d not in mux_out and d.s not in mux_out
+              and ({d.d, d.s} - RAILS) <= gates]
     x2 = {n for d in stage2 for n in (d.d, d.s) if n not in RAILS}
     stage3 = [(i, d) for i, d in devs if d.g in x2 and d.d not in x2 and d.s not in x2]
     x3 = {n for _, d in stage3 for n in (d.d, d.s) if n not in RAILS}
@@ -483,7 +487,7 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
     band_bits = {f"band{k}": ("hi" if (band >> k) & 1 else "lo") for k in range(5)}
     nets = {"vdd": "vdd", "vss": "0", "vreg": "vreg", "ref_in": "ref_in", "tc": "tc",
             "clk_int": "lo", "fbdiv": "fbdiv", "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p",
-            "pre_n": "pre_n", "en_inj": "hi", "wide": "hi" if wide else "lo",
+            "pre_n": "pre_n", "t1p": "t1p", "t1n": "t1n", "en_inj": "hi", "wide": "hi" if wide else "lo",
             "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p", "sel_n": "sel_n", "up": "up",
             "upb": "upb", "dn": "dn", "dnb": "dnb", "bb": "bb", "early": "early", "late": "late",
             "ref_ok": "ref_ok", "rst": "lo", "out_p": "out_p", "out_n": "out_n",

@@ -248,7 +248,7 @@ Xi_refp 0 vdd hi ref_p INVx1_ASAP7_75t_L
 Xi_refn 0 vdd lo ref_n INVx1_ASAP7_75t_L
 Xi_band 0 vdd hi band INVx1_ASAP7_75t_L
 Xi_rst 0 vdd rsti rst INVx1_ASAP7_75t_L
-Xring vline 0 ref_p ref_n sel_p sel_n band band band band band rst out_p out_n fb_p fb_n pre_p pre_n ring
+Xring vline 0 ref_p ref_n sel_p sel_n band band band band band rst out_p out_n fb_p fb_n pre_p pre_n t1p t1n ring
 .options method=trap {SHUNT}
 .control
 set filetype=binary

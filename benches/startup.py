@@ -54,7 +54,7 @@ CASES = [Case(10e-9, 0, True), Case(10e-9, 31, True), Case(1e-6, 0, True), Case(
          Case(10e-9, 0, False), Case(10e-9, 31, False)]
 
 BETWEEN = ["nb_cp", "nb_reg", "vc_preset", "vctrl", "vreg", "ref_p", "ref_n", "sel_p", "sel_n",
-           "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "clk_int", "tc", "fbdiv", "out", "en", "step",
+           "out_p", "out_n", "fb_p", "fb_n", "pre_p", "pre_n", "t1p", "t1n", "clk_int", "tc", "fbdiv", "out", "en", "step",
            "rst_line", "rst_count", "band0", "band1", "band2", "band3", "band4",
            "n0", "n1", "n2", "n3", "n4"]
 
@@ -70,8 +70,9 @@ def startup_deck(corner: str, rundir: Path, case: Case) -> str:
     for k, b in enumerate(D.bits(N, 5)):
         net[f"n{k}"] = "hi" if b else "lo"
     # Stand-ins: vctrl comes from vc_preset through RPRESET (the preset switch, closed during the
-    # start-up sequence); the slot is closed and ref held low; 3 fF on fb_p and fb_n stand for the
-    # pfd's restorer. The kit drivers' supply ramps with vdd, their inputs are at vdd from t = 0.
+    # start-up sequence); the slot is closed and ref held low; capacitors stand for the pfd's gates on
+    # the line: 5 fF on fb_p and fb_n (the restorer and the slot's fb taps), 3 fF on pre_p and pre_n
+    # (the arming latch) and 5 fF on the stage-1 taps t1p and t1n (the slot driver). The kit drivers' supply ramps with vdd, their inputs are at vdd from t = 0.
     lines = [f"* start-up deck (R9): {case.name}", spice.header_text(corner),
              spice.netlist_text(["bias", "regulator", "ring", "counter", "out_buffer"]), kit,
              f"Vdd vdd 0 {ramp}", f"Vdrv vdrv 0 {ramp}", *D.TIES]
@@ -95,14 +96,14 @@ def startup_deck(corner: str, rundir: Path, case: Case) -> str:
         f"Xbias vdd 0 {n('ref_in')} {n('en')} {n('step')} nb_cp nb_reg vc_preset bias",
         f"Xreg vdd 0 vctrl vreg nb_reg {n('en')} regulator",
         f"Xring vreg 0 {n('ref_p')} {n('ref_n')} {n('sel_p')} {n('sel_n')} {band} {n('rst_line')} "
-        "out_p out_n fb_p fb_n pre_p pre_n ring",
+        "out_p out_n fb_p fb_n pre_p pre_n t1p t1n ring",
         f"Xcnt vdd 0 clk_int {ncode} {n('rst_count')} tc fbdiv counter",
         "Xobuf vdd 0 vreg out_p out_n out clk_int out_buffer",
         f"Rpreset vc_preset vctrl {RPRESET}",
         "Cload out 0 {25f*cscale}",
-        "Cpfd_fb_p fb_p 0 {3f*cscale}", "Cpfd_fb_n fb_n 0 {3f*cscale}",
-        # the pfd's pre restorer is the fb restorer's twin: the same stand-in on stage 3's outputs
+        "Cpfd_fb_p fb_p 0 {5f*cscale}", "Cpfd_fb_n fb_n 0 {5f*cscale}",
         "Cpfd_pre_p pre_p 0 {3f*cscale}", "Cpfd_pre_n pre_n 0 {3f*cscale}",
+        "Cpfd_t1p t1p 0 {5f*cscale}", "Cpfd_t1n t1n 0 {5f*cscale}",
         f"Cw_ref_in {n('ref_in')} 0 {{5f*wire*cscale}}"]
     lines += [f"Cw_{x} {n(x)} 0 {{1f*wire*cscale}}" for x in BETWEEN]
     saves = ["v(vdd)", "v(vreg)", "v(vctrl)", "v(out_p)", "v(out_n)", "v(fbdiv)", "v(clk_int)",

@@ -62,19 +62,16 @@ CAPTURE = 30e-12               # free-running error beyond which the injected er
 SLOPE_GUESS = -25e-12 / 1e-3
 JOBS = 2                       # ngspice processes at a time, one thread each
 
-# Where the bench's searches ended at each corner, so that a run starts there instead of searching
-# again; the bench still checks both. BAND_FOUND is the code that the loop bench's band search
-# chose in this bench's runs of the line with the band bank on stages 2, 3 and 4 (tt: 5.186 GHz,
-# ss: 5.007 GHz, ff: 5.138 GHz at vc_preset; each above 5 GHz, so band + 1 is the neighbour that
-# the check runs first). VCTRL_FOUND is the held vctrl of the windows' mean line error nearest
-# zero, from this bench's runs at each corner (doc/design-notes.md, "Supply bench: run time"):
-#   tt  432.4657 mV: -0.15 ps, round 1 of the two-round run from vc_preset's guess
-#   ss  440.0103 mV: the secant's zero of -2.17 ps at 440.1250 mV and -0.53 ps at 440.0383 mV
-#   ff  437.1200 mV: +0.18 ps, round 0
-# The held vctrl where the search stops moves dj_pp_ps by about a fifth of the line error left
-# there (ss: 1.987 ps at -0.53 ps), so the search starts where that error is nearest zero.
-BAND_FOUND = {"tt": 6, "ss": 4, "ff": 11}
-VCTRL_FOUND = {"tt": 0.4324657, "ss": 0.4400103, "ff": 0.4371200}
+# Where the bench's searches are expected to end at each corner, so that a run starts there instead
+# of searching again; the bench still checks both. BAND_FOUND is the code that the loop bench's band
+# search chose with the select slot timed by the line (benches/presets.toml: tt 5, ss 3, ff 10).
+# VCTRL_FOUND is the held vctrl of zero line error at that code from the window bench's calibration
+# runs at N = 20 (benches/window.py VCTRL_GUESS), where this bench's search for the windows' mean
+# line error nearest zero starts. The held vctrl where the search stops moves dj_pp_ps by about a
+# fifth of the line error left there (ss, before the slot was timed by the line: 1.987 ps at
+# -0.53 ps), so the search starts where that error is nearest zero.
+BAND_FOUND = {"tt": 5, "ss": 3, "ff": 10}
+VCTRL_FOUND = {"tt": 0.4384, "ss": 0.4497, "ff": 0.4411}
 
 
 def controls() -> dict:
@@ -144,7 +141,8 @@ def edges(d: dict, vdd: float) -> dict:
     s1_dn = E.crossings(t, d["v(xdut.xring.s1p)"], vreg / 2, "fall", hysteresis=h)
     # out is taken at half the supply it runs from, ripple and all
     out = E.crossings(t, d["v(out)"] - d["v(vdd)"] / 2, 0.0, "rise", hysteresis=0.1 * vdd)
-    sel = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    # sel_p swings on the line's supply (the slot's driver runs from vreg)
+    sel = E.crossings(t, d["v(xdut.sel_p)"], vreg / 2, "rise", hysteresis=h)
     ref, mux_ref = ref[ref > T_REF0 + TREF / 2], mux_ref[mux_ref > T_REF0 + TREF / 2]
     return {"ref": ref, "mux_ref": mux_ref, "fb": fb, "s1_dn": s1_dn, "out": out, "sel": sel}
 

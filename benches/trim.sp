@@ -53,9 +53,9 @@ Xt5 0 vdrv t5src trim5 BUFx2_ASAP7_75t_L
 Xt6 0 vdrv t6src trim6 BUFx2_ASAP7_75t_L
 
 * the pfd, loaded as in mdll.sp (1 fF x wire between blocks, 5 fF x wire on the ref route)
-* fb_p/fb_n and pre_p/pre_n take ref_p/ref_n, so both restorers see the same edges; the trim is read
+* fb_p/fb_n, pre_p/pre_n and the stage-1 taps t1p/t1n take ref_p/ref_n, so both restorers see the same edges; the trim is read
 * between each path's own restored and trimmed node.
-Xdut vdd 0 vreg ref_in hi lo fbdiv ref_p ref_n ref_p ref_n hi wide lo lo lo lo lo
+Xdut vdd 0 vreg ref_in hi lo fbdiv ref_p ref_n ref_p ref_n ref_p ref_n hi wide lo lo lo lo lo
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok pfd
 Cref ref_in 0 {5f*wire*cscale}
 Cp ref_p 0 {3f*wire*cscale}

@@ -46,19 +46,18 @@ JOBS_RUN = JOBS
 # Band code and a first guess of the vctrl of zero error per (corner, N), at the corner's own
 # wire loads (wire = 2). The band is the code whose free-running line error (err_free_ps) at
 # 0.44 V, the lock window's middle, lies nearest zero, from the scans
-#   tt, N = 20: python3 benches/window.py --corner tt --n 20 --scan-bands 5,6,7 --scan-vctrl 0.44
-#   tt, N = 10: python3 benches/window.py --corner tt --n 10 --scan-bands 17,18 --scan-vctrl 0.44
-#   ss, N = 20: python3 benches/window.py --corner ss --n 20 --scan-bands 2,3,4 --scan-vctrl 0.44
-#   ss, N = 10: python3 benches/window.py --corner ss --n 10 --scan-bands 10,11,12 --scan-vctrl 0.44
-#   ff, N = 20: python3 benches/window.py --corner ff --n 20 --scan-bands 10,11,12 --scan-vctrl 0.44
-#   ff, N = 10: python3 benches/window.py --corner ff --n 10 --scan-bands 29,30,31 --scan-vctrl 0.44
-# and the guess is 0.44 V less that code's error over an error slope of about -25, -20 and
-# -27 ps/mV at tt, ss and ff (SLOPE_GUESS; benches/presets.toml); the bench's two calibration
-# runs then fit the slope.
-BAND = {("tt", 20): 6, ("tt", 10): 18, ("ss", 20): 3, ("ss", 10): 12, ("ff", 20): 11,
+#   tt, N = 20: python3 benches/window.py --corner tt --n 20 --scan-bands 3,4,5,6 --scan-vctrl 0.44
+#   ss, N = 20: python3 benches/window.py --corner ss --n 20 --scan-bands 0,1,2,3 --scan-vctrl 0.44
+#   ff, N = 20: python3 benches/window.py --corner ff --n 20 --scan-bands 7,8,9,10,11 --scan-vctrl 0.44
+# (run with the select slot timed by the line; doc/design-notes.md). At N = 10 the codes are those
+# of the scans before it (tt 17, 18; ss 10, 11, 12; ff 29, 30, 31 at 0.44 V), whose zero-error
+# points still lie inside the lock window. Each guess is the zero of the line error between the
+# bench's two calibration runs of its last run at that corner and N; the bench's two calibration
+# runs then fit the slope again.
+BAND = {("tt", 20): 5, ("tt", 10): 18, ("ss", 20): 3, ("ss", 10): 12, ("ff", 20): 10,
         ("ff", 10): 30}
-VCTRL_GUESS = {("tt", 20): 0.4434, ("tt", 10): 0.4398, ("ss", 20): 0.4364, ("ss", 10): 0.4423,
-               ("ff", 20): 0.4428, ("ff", 10): 0.4402}
+VCTRL_GUESS = {("tt", 20): 0.4384, ("tt", 10): 0.4424, ("ss", 20): 0.4497, ("ss", 10): 0.4469,
+               ("ff", 20): 0.4411, ("ff", 10): 0.4417}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 
@@ -127,7 +126,8 @@ def measure(d: dict, n: int, vdd: float) -> tuple[dict, list[str], list[str]]:
     if r.size < NCYC:
         raise MeasureError(f"{r.size} reference edges at the mux after r0; {NCYC} are needed")
     fb = E.crossings(t, d["v(xdut.fb_p)"], vreg / 2, "rise", hysteresis=h)
-    sel = E.crossings(t, d["v(xdut.sel_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    # sel_p swings on the line's supply (the slot's driver runs from vreg)
+    sel = E.crossings(t, d["v(xdut.sel_p)"], vreg / 2, "rise", hysteresis=h)
     fig: dict[str, float] = {"vreg_mv": vreg * 1e3}
     notes: list[str] = []
     misses: list[str] = []

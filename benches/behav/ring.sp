@@ -6,7 +6,7 @@
 * p side, so the stand-in cannot latch in common mode. The line's supply current is a quadratic in
 * vreg too (ring_i0 .. ring_i2), drawn from vreg.
 .subckt ring vreg vss ref_p ref_n sel_p sel_n band0 band1 band2 band3 band4 rst out_p out_n fb_p fb_n
-+ pre_p pre_n
++ pre_p pre_n t1p t1n
 
 * switching functions
 * th() is tanh with its argument held within +-20: a wild Newton step otherwise gives inf/inf
@@ -18,8 +18,8 @@
 .func rate() {ring_k*max(ring_f0+ring_f1*(vr()-ring_v0)+ring_f2*(vr()-ring_v0)*(vr()-ring_v0), 1e8)}
 .func slew(target, x) {1f*cscale*vr()*rate()*th((target-x)/(0.1*vr()))}
 
-* stage 1: the mux (ref while sel_p is high), held low by rst
-Bsel sel vss V={hi((v(sel_p)-vdd/2)/vdd)}
+* stage 1: the mux (ref while sel_p is high; sel_p swings on vreg), held low by rst
+Bsel sel vss V={hi((v(sel_p)-vr()/2)/vr())}
 Brst rsth vss V={hi((v(rst)-vdd/2)/vdd)}
 Bin1 in1 vss V={v(sel)*hi(v(ref_p)/vr()-0.5)+(1-v(sel))*hi(v(fb_p)/vr()-0.5)}
 B1 vss a1 I={slew(vr()*(1-v(in1))*(1-v(rsth)), v(a1))}
@@ -46,6 +46,14 @@ Bpp pre_p vss V={v(a3)}
 Bpn pre_n vss V={v(vreg)-v(a3)}
 Bfp fb_p vss V={v(vreg)-v(a4)}
 Bfn fb_n vss V={v(a4)}
+
+* the slot taps: t1p = not s1p (a1) and t1n its complement, through a first-order lag of time
+* constant ring_tap that the bench fits to the transistor taps' delay
+Bt1a t1a vss V={vr()-v(a1)}
+Rt1 t1a t1l {ring_tap/1f}
+Ct1 t1l vss 1f
+Bt1p t1p vss V={v(t1l)}
+Bt1n t1n vss V={v(vreg)-v(t1l)}
 
 * supply current (taken to zero below 0.3 V, far outside the fit, for the operating point's search)
 Bline vreg vss I={max(ring_i0+ring_i1*(vr()-ring_v0)+ring_i2*(vr()-ring_v0)*(vr()-ring_v0), 0)*min(1, max(v(vreg), 0)/0.3)}

@@ -135,7 +135,7 @@ def deck(corner: str, rundir: Path, vctrl: float, gain: int, offsets: list[float
     gain_bits = " ".join("hi" if (gain >> b) & 1 else "lo" for b in range(3))
     lines += [
         "Xbias vdd 0 ref_in hi lo nb_cp nb_reg vc_preset bias",
-        "Xpfd vdd 0 vreg ref_in tc lo fbdiv fb_p fb_n pre_p pre_n hi lo "
+        "Xpfd vdd 0 vreg ref_in tc lo fbdiv fb_p fb_n pre_p pre_n fb_p fb_n hi lo "
         f"{band_bits} lo lo lo lo lo lo lo ref_p ref_n sel_p sel_n {pins} bb early late "
         "ref_ok pfd",
         f"Xpump vddp 0 vctrl up upb dn dnb nb_cp hi {gain_bits} pump",

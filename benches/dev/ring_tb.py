@@ -36,14 +36,16 @@ Vrn ref_n 0 {vreg}
 * line reset released at 100 ps
 Vrst rst_src 0 {D.level_pwl([(100e-12, 0)], start=1)}
 Xrst 0 vdrv rst_src rst BUFx2_ASAP7_75t_L
-Xr vreg 0 ref_p ref_n lo hi {band} rst out_p out_n fb_p fb_n pre_p pre_n ring
-* out_buffer input and pfd restorer, with the routes
+Xr vreg 0 ref_p ref_n lo hi {band} rst out_p out_n fb_p fb_n pre_p pre_n t1p t1n ring
+* out_buffer input and the pfd's gates on the line (restorer, arming latch, slot driver), with the routes
 Cl1 out_p 0 {{(1f+1f*wire)*cscale}}
 Cl2 out_n 0 {{(1f+1f*wire)*cscale}}
 Cl3 fb_p 0 {{(3f+1f*wire)*cscale}}
 Cl4 fb_n 0 {{(3f+1f*wire)*cscale}}
 Cl5 pre_p 0 {{(3f+1f*wire)*cscale}}
 Cl6 pre_n 0 {{(3f+1f*wire)*cscale}}
+Cl7 t1p 0 {{(5f+1f*wire)*cscale}}
+Cl8 t1n 0 {{(5f+1f*wire)*cscale}}
 .tran 0.5p 3n
 .control
 set filetype=binary

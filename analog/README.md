@@ -47,14 +47,21 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   band bank, switched by the same code → a copy of stage 4 with the same bank and loads →
   `ref_p/ref_n`. Both mux inputs therefore have the same edge at every code (window bench, tt: the
   PFD reads the line error within 1.4 ps from -92 to +59 ps at N = 20).
-- pfd opens the slot (`sel_p` high, `sel_n` low) on fb_p's falling edge (fb_n rising, restored) in the
-  cycle where tc is high: the slot is self-timed from the line and scales with N; tc only enables it
-  (tc must be stable from ≈ T/4 + 60 ps before to ≈ T/2 after that edge, which holds for latency
-  clk_int→tc below 3T/4). The slot opens about 55 ps after fb_p falls (tt), once the edge has left
-  stage 1. It closes on the later of ref_p's rising edge and stage 3's (`pre_p`, one stage before
-  fb_p's), or fb_p's where stage 3's pulse is a runt (C-element), or on the detector's reset when
-  the line's own pulse has died in the ring (a reference too early for the line to follow). ref_ok
-  low or en_inj low hold the slot closed. A reference earlier than the slot's opening waits for it.
+- select slot (pfd, timed by the line): `sel_p` = wq and (s1p or (not fb_p and not pre_p)),
+  `sel_n` its complement, each one complex gate on vreg driven by inverter taps of fb_p/fb_n and
+  pre_p/pre_n (in pfd, with copies on the reference path's ref_p/ref_n and rep_p/rep_n) and of stage
+  1's outputs (`t1p` = not s1p, `t1n` = not s1n, in the ring), with a share of the band bank on both
+  select lines (1.5 fF a code unit). In the armed cycle the slot opens a tap and a driver delay
+  after fb_p falls (about 20 ps after that edge has left stage 1 at N = 20) and closes the same delay
+  after the later of s1p's fall (the injected edge has left stage 1) and the line's own edge at
+  stage 3 (a stage before it reaches the mux; the driver's delay is longer than a stage), so a
+  reference 40 ps early is taken whole and one that comes late stalls the line in the slot. A
+  reference earlier than the opening injects at the opening. wq arms one slot: tc and enok through
+  clocked inverters on vreg that pass while stage 3's `pre_p` is low (after the previous slot's
+  shape has closed, until after this one has opened); once the slot has opened (`opened`, taken
+  while pre_p is high) the latch is disarmed, so tc still high when an early injection brings pre_p
+  low again cannot arm a second slot. sel_p and sel_n swing on vreg. ref_ok low or en_inj low drop
+  wq: the slot closes within a line cycle.
 - PFD: cleared while fbdiv is high and while en_inj is low; ref accepted from mid-count (fbdiv low),
   fb only inside the slot. up = ref leads fb (the line is slow): the pump raises vctrl, vreg rises,
   the line speeds up. Either output alone for longer than about 0.25 ns (tt) resets both until the
@@ -77,10 +84,10 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
 | block | ports | notes |
 |---|---|---|
 | bias | vdd vss ref en step nb_cp nb_reg vc_preset | nb_cp, nb_reg: gate voltages of diode-connected nmos_lvt mirrors (the pump and regulator mirror them); vc_preset 0.44 V, 0.47 V with step, ±10 mV over corners; ≤ 40 µA |
-| pfd | vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n en_inj wide band0..band4 trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol; band0..4 switch the reference path's copy of the bank; wide (vdd level, from the logic) doubles the arbiters' window |
+| pfd | vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n t1p t1n en_inj wide band0..band4 trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol; band0..4 switch the reference path's copy of the bank; wide (vdd level, from the logic) doubles the arbiters' window |
 | pump | vdd vss vctrl up upb dn dnb nb_cp en gain0..gain2 | Icp = Iunit × (0.6 + code/7), up sources into vctrl |
 | loop_filter | vdd vss vctrl vc_preset preset | C_lf, preset switch |
 | regulator | vdd vss vctrl vreg nb_reg en | vreg follows vctrl; PMOS pass device carries the line current |
-| ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n pre_p pre_n | band code 0 = fastest; pre_p/pre_n are stage 3's outputs (pre_p rises one stage before fb_p) |
+| ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n pre_p pre_n t1p t1n | band code 0 = fastest; pre_p/pre_n are stage 3's outputs (pre_p rises one stage before fb_p); t1p/t1n are inverter taps of stage 1's outputs for the select slot |
 | counter | vdd vss clk_int n0..n4 rst tc fbdiv | N = n4..n0, 10..20 |
 | out_buffer | vdd vss vreg in_p in_n out clk_int | out drives 25 fF |

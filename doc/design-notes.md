@@ -1882,6 +1882,86 @@ cannot be repeated from this tree; they are kept for the next attempt.
   benches at tt, ss and ff, the pfdcp deck driving clk_int (it ties it low, so the slot would never
   arm there), and the sel threshold at vreg/2 in the loop bench's reading (sel would swing on vreg).
 
+### Select slot timed by the line: attempt 3, in the design (R20, R21, R22, R32)
+Attempts 1 and 2 are "Select slot at ss, wire = 2" and "Select slot timed by the line: attempt 2"
+above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the design.
+- What was built: sel_p = wq and (s1p or not fb_p), sel_n its complement, each one complex gate on
+  vreg whose switching inputs are inverter taps of the line: fa_p/fa_n on fb_p/fb_n in the pfd (with
+  copies on ref_p/ref_n, their output gate loads copied too) and t1p/t1n on stage 1's outputs in the
+  ring (new ring and pfd ports). The slot opens a tap and a driver delay after fb_p falls and closes
+  after the later of s1p's fall and fb_p's own rise; each fb tap takes its close edge through the
+  larger device. The select lines carry a band share of 1.5 fF a code unit and swing on vreg. The
+  arming latch is two clocked inverters on vreg, passing tc and enok while stage 3's pre_p is low;
+  od (opened taken while pre_p is high) disarms it once the slot has opened. The fb window's set is
+  the select lines restored to vdd. The vdd set path (open-delay inverters, pulse, NAND latch,
+  tapers), the C-element close, the pre restorer and its copy on rep, and fb_nr/ref_nr are gone.
+- Failures met on the way (window-bench runs at the held point of zero error unless stated; these
+  circuits are not in the tree, their figures are kept as found):
+  1. Open on stage 1's own edge (taps of s1p and s1n, a driver of two stacks): the open came 38 to
+     46 ps after stage 1's exit at N = 20 (two vreg stages into the mux's 168 enable-gate fins), so
+     open-before was 16 to 48 ps. The open's edge was moved one stage earlier, to fb_p's fall
+     (taps in the pfd), so the same two stages land it 15 to 25 ps after stage 1's exit.
+  2. Arming latch on vdd, opened by the slot shape restored to vdd: the restorer and latch took 60
+     to 90 ps at ss, longer than the 75 ps between the previous shape's close and the open at
+     N = 20, so the slot opened late or a cycle late. Clocked by clk_int instead, wq still rose 59
+     ps after clk_int fell at ss, after the open's tap. The latch moved to vreg and to stage 3.
+  3. With the vreg latch, a reference more than the open-before margin early injected at the open;
+     the shortened pulse brought the next pre_p low phase forward, before tc had fallen, and a
+     second slot opened; od was added.
+  4. od's keeper (one fin) held od_b against the first clocked inverter (two 2-fin p devices in
+     series): no slot opened; the clocked inverter went to 8 p-fins.
+  5. The disarming devices on the select lines (2 fins) took 50 to 60 ps to close a slot whose
+     injected pulse had died; 12 and 16 fins.
+  6. The close waited on fb_p's own rise through the tap and a driver stack as weak as half the
+     open's: with the reference 40 ps early the slot closed as the injected edge came back
+     (close-before 1.5 to 2.4 ps), the next edge lost about 20 ps and the following cycle injected
+     at the open. The close stacks were made as strong as the open's, and each fb tap's close edge
+     goes through its larger device.
+  7. Stage 3's own edge taken into the close (a tap of pre_p in series with fa_p, then a gate
+     ap = wq and stage 3, then the same from pre_n directly): each slowed the open by 8 to 25 ps
+     (open-before 31 to 46 ps); withdrawn. A device name of the gate clashed with the arbiter's
+     (ngspice stopped: "device already exists").
+  8. The taps and the latch load the line: at 0.44 V its free-running period at band 6 (tt) grew
+     about 2.5%, and the band codes at N = 20 moved (tt 6 to 5, ff 11 to 10).
+- Results (transistors, schematic, pre-layout, wire = 2; the sign-off corners): the loop bench
+  (`python3 benches/loop.py --corner C`, from the rows of `make presets`, which found the bands tt
+  5, ss 3, ff 10 with the taps' load):
+
+  | corner | locked | spe (ps) | spur (dBc) | slot margins, worst cycle: open-after / open-before / close-after / close-before (ps) | first corrections, late / early step (ps) | model_error_pct | settling run |
+  |---|---|---|---|---|---|---|---|
+  | tt | 1 | 7.17 | -30.96 | 19.1 / 57.2 / 40.2 / 30.9 | +7.90 / -11.28 | 20.59 (late step) | locks in 16 cycles |
+  | ss | 1 | 1.20 | -52.01 | 21.6 / 53.7 / 43.5 / 19.2 | +6.44 / -11.30 | 10.30 (late step) | locks in 23 cycles |
+  | ff | 1 | 1.46 | -56.67 | 17.1 / 61.5 / 34.9 / 22.8 | +10.33 / -15.60 | 26.37 (early step) | locks in 12 cycles |
+
+  Every margin is at least T/16 = 12.5 ps in every cycle through both steps, open-before is at
+  least 40 ps + T/16 = 52.5 ps, and each step's first correction has the right sign, at every
+  corner. The window bench (`python3 benches/window.py --corner C --n N
+  --targets=-40,-20,0,20,40`): every point keeps N edges a cycle; margins at zero error at least
+  19.1 ps (N = 20) and 26.9 ps (N = 10). Not met: at N = 20 the +40 ps point at every corner (the
+  line, loop open, is not held at +40 ps: its error moves from +43 ps at r2 to +33 ps (tt, ff) or
+  +50 ps (ss) at r3, the PFD's net pulse reads +5.9 ps (tt) and +74 ps (ff) off the error, and at
+  ss the r3 reference comes before the open and the shortened pulse leaves two runts); at ss the
+  PFD's net pulse sits 1.4 to 2.1 ps under the line error at every point (2.08, 2.05 and 2.00 ps
+  at -20 and +20 ps, against 2 ps).
+- Runs: `make presets`; `python3 benches/loop.py --corner C` for C in tt, ss, ff; the window
+  scans and points above; `make band CORNER=tt` (doc/tuning_curves.png); the development deck
+  `python3 benches/dev/slot_line_tb.py --corner C --n N` for failures 1 to 5 (its earlier slot deck,
+  `benches/dev/slot_open_tb.py`, measured the vdd-timed slot and went with it).
+
+### Presets at ff: a fit deck with no operating point at 25 C
+- What: `python3 benches/presets.py --corner ff` stopped in the ring's fit ("ngspice exited 1",
+  build/presets_ff/fit_+30mv/start/op.log): the deck held at vctrl 471.5 mV had no operating point
+  at 25 C (gmin stepping, source stepping and the transient op all stopped at the kit tie cell's
+  node xhi.n_m0_s), the state the ff decks start from (start_state).
+- Cause: a convergence failure of that one deck at that one temperature, with the select slot timed
+  by the line in the netlist; the same deck found its operating point at 24 C. The other fit and
+  band decks at ff found theirs at 25 C.
+- Fix: start_state tries 25, 24, 26 and 20 C in turn and prints the temperature it took when it
+  is not 25 C (benches/loop.py START_TEMPS); the run at the corner's temperature settles from it
+  as from the 25 C state.
+- Run: `python3 benches/presets.py --corner ff` again ("fit_+30mv: no operating point at 25 C; the
+  start state is taken at 24 C"; row ff written).
+
 ### Loop bench: the model compared off its level
 - What: the loop bench's model comparison added the run's locked level to the model's sequence,
   while measure.loop.model_agreement takes the model about its own lock and the run about the
