@@ -15,9 +15,10 @@ BAND_CODES = tuple(range(32))
 GAIN_CODES = tuple(range(8))
 
 # The slot's open-before and close-before margins (ps) that the loop bench prints at each corner
-# (margin_open_before_ps, margin_close_before_ps: its transistor run from lock, N = 20, wire = 2).
+# (margin_open_before_ps, margin_close_before_ps, the worst cycle of its transistor run from lock
+# through both steps, N = 20, wire = 2, with the select slot timed by the line).
 # A Fit that carries no slot offsets of its own takes these.
-SLOT_MARGINS_PS = {"tt": (28.081, 32.160), "ss": (6.316, 17.783), "ff": (42.768, 43.208)}
+SLOT_MARGINS_PS = {"tt": (57.172, 30.854), "ss": (53.657, 19.242), "ff": (61.545, 22.826)}
 SLOT_MARGINS_N = 20
 
 

@@ -286,8 +286,8 @@ def measured(corner, f_line=5e9, **changes) -> Fit:
     return fit(f_line, f_line, **{"corner": corner, "slot_open": None, "slot_close": None, **changes})
 
 
-@pytest.mark.parametrize("corner, open_ps, close_ps", [("tt", 28.081, 32.160), ("ss", 6.316, 17.783),
-                                                       ("ff", 42.768, 43.208)])
+@pytest.mark.parametrize("corner, open_ps, close_ps", [("tt", 57.172, 30.854), ("ss", 53.657, 19.242),
+                                                       ("ff", 61.545, 22.826)])
 def test_the_slot_defaults_to_the_corners_measured_margins(corner, open_ps, close_ps):
     m = EdgeModel(measured(corner))
     assert m.slot_open == pytest.approx(open_ps / 200, rel=1e-12)
@@ -306,20 +306,21 @@ def early_step(f: Fit, early=40e-12) -> list[float]:
     return [d.error * 1e12 for d in list(b.model.decisions)[-6:]]
 
 
-@pytest.mark.parametrize("corner, cut", [("tt", 40 - 28.081), ("ff", 0.0)])
-def test_an_early_step_beyond_the_open_margin_is_cut_at_the_slot(corner, cut):
-    """At tt the slot opens 28.1 ps before the line's edge, so a reference 40 ps early is injected
-    when it opens: the arbiters read the open margin, and the next cycle starts 11.9 ps late. At
-    ff (42.8 ps) the whole step is taken."""
-    e = early_step(measured(corner))
+@pytest.mark.parametrize("corner, early, cut", [("tt", 40e-12, 0.0), ("ss", 40e-12, 0.0),
+                                                ("ss", 60e-12, 60 - 53.657)])
+def test_an_early_step_beyond_the_open_margin_is_cut_at_the_slot(corner, early, cut):
+    """The slot opens 57.2 ps (tt) and 53.7 ps (ss) before the line's edge, so a reference 40 ps
+    early is taken whole; one 60 ps early at ss is injected when the slot opens: the arbiters read
+    the open margin, and the next cycle starts 6.3 ps late."""
+    e = early_step(measured(corner), early)
     assert e[:2] == [pytest.approx(0.0, abs=1e-9)] * 2
-    assert e[2] == pytest.approx(40.0 - cut, abs=1e-6)
+    assert e[2] == pytest.approx(early * 1e12 - cut, abs=1e-6)
     assert e[3] == pytest.approx(cut, abs=1e-6)
     assert e[4:] == [pytest.approx(0.0, abs=1e-9)] * 2
 
 
-@pytest.mark.parametrize("corner, error, reads", [("tt", 25e-12, 25e-12), ("tt", 35e-12, None),
-                                                  ("ff", 35e-12, 35e-12), ("ff", 45e-12, None)])
+@pytest.mark.parametrize("corner, error, reads", [("tt", 50e-12, 50e-12), ("tt", 65e-12, None),
+                                                  ("ss", 45e-12, 45e-12), ("ss", 60e-12, None)])
 def test_a_held_line_slower_than_the_open_margin_reads_the_margin(corner, error, reads):
     f = line_error_frequency(error)
     b = Bench(measured(corner, f))
@@ -365,29 +366,36 @@ def test_the_slot_offsets_go_through_json(tmp_path):
     back = Fit.from_json(tmp_path / "fit.json")
     assert back.slot_offsets() == (0.21, 0.07)
     measured("ss").to_json(tmp_path / "ss.json")
-    assert Fit.from_json(tmp_path / "ss.json").slot_offsets() == pytest.approx((6.316 / 200, 17.783 / 200))
+    assert Fit.from_json(tmp_path / "ss.json").slot_offsets() == pytest.approx((53.657 / 200, 19.242 / 200))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner):
-    """A 40 ps early step with the pump on: the detector's errors after it against
+@pytest.mark.parametrize("corner, early_ps, cut", [("tt", 40, False), ("ff", 40, False),
+                                                    ("tt", 70, True)])
+def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner, early_ps, cut):
+    """An early step with the pump on: the detector's errors after it against
     model.zdomain.sequence_errors at the edge model's beta and open margin. The arbiters read the
-    open margin in a cycle whose reference comes before the slot, so those cycles are left out; the
-    edge model's pump acts from the later edge, not from the injection (about 1%)."""
+    open margin in a cycle whose reference comes before the slot (a 70 ps step at tt, whose slot
+    opens 57.2 ps before the line's edge), so those cycles are left out; the edge model's pump acts
+    from the later edge, not from the injection (about 1%)."""
     f = measured(corner, band_f=tuple((4e9, 6e9) for _ in range(32)))
     b = Bench(f)
     b.model.vctrl = b.model.vreg = 0.40 + 0.08 * math.log(5 / 4) / math.log(1.5)
     c = held(preset=False, cp_en=True)
     b.cycles(20, c)
-    b.events += b.model.run(b.t + T_REF - 40e-12, [(b.t, 1), (b.t + T_REF / 2, 0)], c)
-    b.t += T_REF - 40e-12
+    b.events += b.model.run(b.t + T_REF - early_ps * 1e-12, [(b.t, 1), (b.t + T_REF / 2, 0)], c)
+    b.t += T_REF - early_ps * 1e-12
     b.cycles(12, c)
     seen = np.array([d.error * 1e12 for d in list(b.model.decisions)[-13:]])   # the cycle before on
     open_ps = b.model.slot_open * 200
-    r = np.r_[0.0, np.full(12, -40.0)]
+    r = np.r_[0.0, np.full(12, -float(early_ps))]
     z = sequence_errors(b.model.beta(c), r, slot_open_ps=open_ps)
     keep = z <= open_ps
-    assert keep[0] and keep[2:].all() and keep[1] == (corner == "ff")
-    np.testing.assert_allclose(seen[keep], z[keep], atol=0.2)
+    assert keep[0] and keep[2:].all() and keep[1] == (not cut)
+    # the cycle after a cut one differs most (0.28 ps at tt, 70 ps): its charge followed the open,
+    # not the reference
+    tol = np.full(keep.sum(), 0.2)
+    if cut:
+        tol[1] = 0.3
+    assert np.all(np.abs(seen[keep] - z[keep]) <= tol)
     whole = sequence_errors(b.model.beta(c), r)
-    assert (abs(whole[2] - seen[2]) > 10) == (corner == "tt")
+    assert (abs(whole[2] - seen[2]) > 5) == cut
