@@ -71,31 +71,35 @@ Values as signoff read them, or as the bench printed them where marked (its log)
 Beside the rows, from the loop bench's logs of the same run (N = 20, the transistor run started
 in lock from the preset row, a 40 ps late and a 40 ps early reference step; margins open-after /
 open-before / close-after / close-before, the worst of every cycle through both steps, half a
-stage 12.5 ps):
+stage 12.5 ps, and 40 ps + T/16 = 52.5 ps for open-before):
 
 | corner | preset: band, trim, lock vctrl | untrimmed error | transistor run | margins (ps) | settling run | model_error_pct | wall / core minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 6, +63, 444.17 mV | 23.28 ps | locked through both steps; spe 8.39 ps, spur -29.36 dBc, 0.876 mW; the early step cut at the slot (first correction -1.8 ps) | 63.5 / 13.5 / 36.5 / 42.1 | **not settled** in 34 cycles (20.9 ps off) | 3.60 (late step) | 21.5 / 29.2 |
-| ss | 3, +63, 436.71 mV | 20.14 ps | **not locked**: the slot opens after the reference, the early step corrected the wrong way (+23.3 ps) | 87.4 / **-12.2** / **-186.2** / 28.9 | locked, 18 cycles | no value | 20.1 / 27.9 |
-| ff | 11, +63, 442.61 mV | 16.92 ps | locked through both steps; spe 2.51 ps, spur -49.03 dBc, 1.060 mW; the early step cut at the slot (first correction -15.4 ps) | 47.1 / 31.1 / 28.3 / 37.8 | locked, 16 cycles | 25.70 (early step; the late 6.10) | 23.25 / 43.29 |
+| tt | 5, +63, 438.74 mV | 22.19 ps | locked through both steps (first corrections +7.90 / -11.28 ps); spe 7.17 ps, spur -30.96 dBc, 0.857 mW | 19.1 / 57.2 / 40.2 / 30.9 | locked, 16 cycles | 20.59 (late step) | @TTW@ |
+| ss | 3, +63, 449.91 mV | 17.48 ps | locked through both steps (+6.44 / -11.30 ps); spe 1.20 ps, spur -52.01 dBc, 0.768 mW | 21.6 / 53.7 / 43.5 / 19.2 | locked, 23 cycles | 10.30 (late step) | @SSW@ |
+| ff | 10, +63, 440.92 mV | 16.07 ps | locked through both steps (+10.33 / -15.60 ps); spe 1.46 ps, spur -56.67 dBc, 1.047 mW | 17.1 / 61.5 / 34.9 / 22.8 | locked, 12 cycles | 26.37 (early step; the late 13.43) | @FFW@ |
 
-The window bench (loop open, targets -40 ... +40 ps, wire = 2; `python3 benches/window.py --corner
-C --n N --targets=-40,-20,0,20,40`) meets its three criteria (N edges, no runt, PFD net pulse within
-2 ps of the line error) at N = 10 at tt, ss and ff, and at N = 20 at tt; at ss, N = 20 the slot
-opens after the reference (open-before -11.4 ps) and the +40 ps point's net pulse is 2.72 ps off;
-at ff, N = 20 the +40 ps point's is 4.02 ps off (`doc/design-notes.md`, "Window bench at wire = 2").
+The select slot is timed by the line (`analog/README.md`, `doc/design-notes.md` "Select slot timed
+by the line: attempt 3"): at every corner each margin is above T/16 in every cycle and the 40 ps
+early step is taken whole. The window bench (loop open, targets -40 ... +40 ps, wire = 2; `python3
+benches/window.py --corner C --n N --targets=-40,-20,0,20,40`) keeps N edges a cycle at every
+point, with margins at zero error of at least 17.0 ps (N = 20) and 26.9 ps (N = 10); its PFD
+criterion (net pulse within 2 ps of the line error) is met at N = 10 and 20 at tt and ff except
+the +40 ps point at N = 20 (tt +5.9 ps, ff +74 ps: the open-loop line is not held at +40 ps, its
+error moving to +33 ps at the next cycle), and at ss the net pulse sits 1.4 to 2.1 ps under the
+error (2.00 to 2.08 ps at three points) and the +40 ps point at N = 20 leaves two runts.
 
-The main causes, each in `doc/design-notes.md` and `doc/design_review.rst`: the select slot is
-timed by gates on vdd, and at ss it opens after the reference (R20; the slot timed by the line is
-not built yet); the pump's null (about -20 ps untrimmed) is beyond the trim's reach, so the trim
-ends at +63 at every corner (R24); the mismatch figure is extrapolated and far over its limit
-(R25-R27); at tt the settling run is not settled.
+The main causes, each in `doc/design-notes.md` and `doc/design_review.rst`: the pump's null (about
+-16 to -22 ps untrimmed) is beyond the trim's reach, so the trim ends at +63 at every corner and
+spe and the spur miss at tt (R24); the mismatch bench's nominal run stops at every corner with the
+new slot (the bench holds its line still between cycles, and the slot stays armed across it), so
+spe_mismatch has no value (R25-R27); the model's agreement misses at tt (20.6%) and ff (26.4%).
 
 Design-review runs (make targets; each result and its run in `doc/design_review.rst`):
 
 | run | criterion | latest result |
 |---|---|---|
-| window, loop open (`make window`; `--targets=-40,-20,0,20,40`) | N edges, no runt, PFD within +-2 ps | wire = 2, -40 ... +40 ps: met at N = 10 (tt, ss, ff) and N = 20 at tt; **not met** at N = 20 at ss (slot) and ff (+40 ps point); -80 ... +80 ps not run at wire = 2 |
+| window, loop open (`make window`; `--targets=-40,-20,0,20,40`) | N edges, no runt, PFD within +-2 ps | wire = 2, -40 ... +40 ps, the slot timed by the line: N edges at every point; met at tt and ff at N = 10 and at N = 20 to +20 ps; **not met** at the +40 ps point at N = 20 (every corner) and at ss's PFD net pulse (2.00-2.08 ps at three points); -80 ... +80 ps not run at wire = 2 |
 | start-up from all nodes at 0 (`make startup`, `make startup-ends`) | fbdiv toggles within 32 reference cycles | met at tt with the line before the band bank moved onto stages 2, 3 and 4 (wire = 1); fixed since, not run to the end again; see `doc/design_review.rst` (R9) for the corners |
 | reference stopped low in lock (`make refloss`) | ref_ok trips, the line runs, never faster than locked | met at tt (wire = 1: ref_ok 4.81 ns, vctrl -2.5 mV, worst -1.4 ... -41.7%); ss and ff not run |
 | regulator (`make regulator`) | headroom >= 50 mV at ss, rejection >= 32 dB, bandwidth >= 150 MHz, phase margin >= 60 deg, amplifier <= 200 uA | met at tt, ss, ff, wire 1 and 2 (make margins: headroom 69.2 mV at ss, 0.47 V; rejection >= 45.3 dB; bandwidth >= 275 MHz; phase margin 72.3-76.8 deg; amplifier 199.96 uA at ff); over its current budget at two crossings (make crossings) |
@@ -125,9 +129,9 @@ headroom, phase margin, bandwidth and rejection, and the loop at ff (locked 1, s
 x1, floor 12.5 ps), the early step is corrected the wrong way and the loop is not locked; at tt the
 untrimmed error grows to 23.3 ps, beyond the trim's reach (spe 8.73 ps, spur -29.0 dBc) and the
 settling run is not settled in 34 cycles. Since the sign-off moved to wire = 2 these stand in
-`signoff/pending` under the specification's rows (lock, lock_typical, spe_locked, ref_spur) and
-slot_timed_by_line, with the analysis in `doc/design-notes.md` ("Wire loads doubled"); no circuit
-has been re-sized for them yet. `doc/tuning_curves_wire.png` and `doc/regulator_rejection_wire.png` compare x1 and x2.
+`signoff/pending` under the specification's rows (lock, lock_typical, spe_locked, ref_spur), with
+the analysis in `doc/design-notes.md` ("Wire loads doubled"); since then the select slot is timed
+by the line and the loop locks at ss (the table above); the pump has not been re-sized. `doc/tuning_curves_wire.png` and `doc/regulator_rejection_wire.png` compare x1 and x2.
 `make crossings` runs each block's shortest bench at the crossings that no corner holds
 (`doc/crossings.md`): the regulator's amplifier goes over its 200 uA budget at ss with the
 passives at -20% (228 uA) and at ff, 105 C, 0.665 V (214 uA), and the bias cell's preset leaves

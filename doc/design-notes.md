@@ -1937,7 +1937,7 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   least 40 ps + T/16 = 52.5 ps, and each step's first correction has the right sign, at every
   corner. The window bench (`python3 benches/window.py --corner C --n N
   --targets=-40,-20,0,20,40`): every point keeps N edges a cycle; margins at zero error at least
-  19.1 ps (N = 20) and 26.9 ps (N = 10). Not met: at N = 20 the +40 ps point at every corner (the
+  17.0 ps (N = 20) and 26.9 ps (N = 10). Not met: at N = 20 the +40 ps point at every corner (the
   line, loop open, is not held at +40 ps: its error moves from +43 ps at r2 to +33 ps (tt, ff) or
   +50 ps (ss) at r3, the PFD's net pulse reads +5.9 ps (tt) and +74 ps (ff) off the error, and at
   ss the r3 reference comes before the open and the shortened pulse leaves two runts); at ss the
@@ -1947,6 +1947,25 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   scans and points above; `make band CORNER=tt` (doc/tuning_curves.png); the development deck
   `python3 benches/dev/slot_line_tb.py --corner C --n N` for failures 1 to 5 (its earlier slot deck,
   `benches/dev/slot_open_tb.py`, measured the vdd-timed slot and went with it).
+
+### pfdcp bench: the slot stays armed across the stopped line between cycles
+- What: with the select slot timed by the line, the pfdcp bench's nominal run stops at tt, ss and
+  ff ("no mux output edge after the reference in cycle 1"): the first cycle's slot opens and takes
+  the reference, and the second cycle has none.
+- Cause: the bench's line runs one lead period before each slot and is held high between cycles
+  (stage 3's pre_p high), so the arming latch, which changes only while pre_p is low, keeps the
+  first cycle's armed state until the second cycle's first lead pulse. There wq falls only as
+  that pulse's fb_p falls, the fb window (armed and fb_p low) opens on it, and od then disarms the
+  latch before the armed pulse (node times of the deck with the latch's nodes saved: wq falls at
+  1.4968 ns, opened rises at 1.5299 ns, od_b falls at 1.5807 ns, no slot at 1.71 ns). In the ring
+  the line never stops: the latch disarms a stage after the injected edge has passed stage 3,
+  before the next fb_p fall, and the loop bench shows one slot a reference cycle at every corner.
+- Fix: not made yet. Either the bench's line keeps running between cycles as the ring's does, or
+  the latch clears on clr (fbdiv high or enok low), which the ring would also use for a faster
+  disarm when the reference is lost; the mismatch bench is to be rebuilt from small decks without
+  the ring (the pump's issue), and spe_mismatch stays on `signoff/pending`.
+- Runs: the sign-off run (`make signoff`) of 8601fa0; the nominal deck run again with wq, d, od_b,
+  opened, pre_p and tc saved.
 
 ### Presets at ff: a fit deck with no operating point at 25 C
 - What: `python3 benches/presets.py --corner ff` stopped in the ring's fit ("ngspice exited 1",
