@@ -238,6 +238,9 @@ Nsxpn sel_n sel_p vss vss nmos_lvt nfin=3 nf=1 $ cross-coupled pair: sel_p and s
 Nsxpp sel_n sel_p vreg vreg pmos_lvt nfin=4 nf=1 $ pair, small against the driver
 Nsxnn sel_p sel_n vss vss nmos_lvt nfin=3 nf=1 $ pair, other side
 Nsxnp sel_p sel_n vreg vreg pmos_lvt nfin=4 nf=1 $ pair, other side
+* band share: 1.5 fF a code unit on each select line, switched as the ring's bank: at N = 10 (codes
+* 12-30) it keeps the open at least 25 ps after stage 1's exit, at N = 20 (codes 3-10) open-before
+* stays over 52.5 ps (window and loop benches)
 Cbs0_p sel_p bs0_p {1*1.5f*cscale}
 Cbs1_p sel_p bs1_p {2*1.5f*cscale}
 Cbs2_p sel_p bs2_p {4*1.5f*cscale}
@@ -272,8 +275,8 @@ Ntcen tce tcb vss vss nmos_lvt nfin=2 nf=1 $ tce = tc and enok
 Ntcep tce tcb vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
 * one slot an arming: od (opened, taken while pre_p is high) disarms the latch once the slot has
 * opened, so a reference early enough to inject at the open (which brings the next pre_p low
-* phase forward by up to 60 ps, before tc has fallen) cannot arm a second slot; opened clears at
-* mid-count, and od with it
+* phase forward by up to 60 ps, before tc has fallen) cannot arm a second slot; opened clears while
+* fbdiv is high, and od with it at the next pre_p high phase
 Nodp1 od1 pre_n vreg vreg pmos_lvt nfin=4 nf=2 $ od_b = not opened while pre_p is high (pre_n low); 8 fins in series overpower the 1-fin keeper
 Nodp2 od_b opened od1 vreg pmos_lvt nfin=4 nf=2 $ clocked inverter, 8 fins
 Nodn1 od_b opened od2 vss nmos_lvt nfin=3 nf=1 $ 3 fins in series against the keeper

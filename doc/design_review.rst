@@ -6,7 +6,7 @@ to R19) and the five cases of the second review of the plan (C1 to C5): for each
 in short, its severity, the fix or the reason for none, the test or run that covers it, and its
 latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31). Results
 are from transistors (schematic, pre-layout) unless the row says model or RTL. Rows that name
-the ``.ci/run`` of bd43655 quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
+the ``.ci/run`` of b8af783 quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
 wire load); a row that names no run there quotes the earlier run it names, at wire = 1. Every run
 named here is a make target or bench command of the project. A result that is not met, or a run
 that has not been made, is also a row of ``signoff/pending``.
@@ -31,23 +31,25 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot closes on the later of ref_p and fb_p (C-element); the PFD takes fb until then.
      - ``make window`` (benches/window.py): loop open, line error -80 ... +80 ps, N = 10 and 20: N
        edges, no runt, PFD net pulse within +-2 ps of the error.
-     - Window bench at wire = 2, targets -40 ... +40 ps (``python3 benches/window.py --corner C --n
-       N --targets=-40,-20,0,20,40``): N = 10 meets all three criteria at tt, ss and ff (bands 18,
-       12, 30); N = 20 meets them at tt (band 6); at ss the open-before margin at zero error is
-       -11.4 ps and the +40 ps point's net pulse is 2.72 ps off; at ff the +40 ps point's net pulse
-       is 4.02 ps off (doc/design-notes.md, "Window bench at wire = 2"; ``signoff/pending``
-       review_R1_window). The -80 ... +80 ps span is not run at wire = 2.
+     - Window bench at wire = 2 with the slot timed by the line, targets -40 ... +40 ps (``python3
+       benches/window.py --corner C --n N --targets=-40,-20,0,20,40``): N edges a cycle at every
+       point and corner; the PFD criterion met at tt and ff at N = 10, and at N = 20 to +20 ps; not
+       met at the +40 ps point at N = 20 at every corner (the open-loop line is not held at +40 ps:
+       +43 ps at r2, +33 ps (tt, ff) or +50 ps (ss) at r3; net pulse +5.88 ps (tt) and +73.9 ps (ff)
+       off; two runts at ss) and at ss, where the net pulse sits 1.4 to 2.1 ps under the error (2.00
+       to 2.08 ps at three points) (doc/design-notes.md, "Select slot timed by the line: attempt 3";
+       ``signoff/pending`` review_R1_window). The -80 ... +80 ps span is not run at wire = 2.
    * - R2
      - The slot's budget as "half a period each side" collides with the injected edge's return.
      - high
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of bd43655, open-
-       after / open-before / close-after / close-before): tt 63.5 / 13.5 / 36.5 / 42.1 ps, ss 87.4 /
-       -12.2 / -186.2 / 28.9 ps, ff 47.1 / 31.1 / 28.3 / 37.8 ps (half a stage 12.5 ps). At ss the
-       slot opens after the reference (R20). Window bench at zero error, N = 10 (T/16 = 25 ps): tt
-       68.0 / 100.5 / 40.6 / 126.6, ss 91.1 / 77.1 / 51.4 / 117.3, ff 52.6 / 116.7 / 33.4 / 132.6
+     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of b8af783,
+       open-after / open-before / close-after / close-before): tt 19.1 / 57.2 / 40.2 / 30.9 ps, ss
+       21.6 / 53.7 / 43.5 / 19.2 ps, ff 17.1 / 61.5 / 34.9 / 22.8 ps (half a stage 12.5 ps;
+       open-before at least 52.5 ps at every corner). Window bench at zero error, N = 10 (T/16 = 25
+       ps): the least margin 29.4 ps (tt), 31.5 ps (ss), 26.9 ps (ff); N = 20: 19.1, 21.4 and 17.0
        ps.
    * - R3
      - Bandwidth from the small-beta rule understates it (beta 0.55 gives 33.6 MHz, not 22).
@@ -55,16 +57,16 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
-     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of bd43655):
-       bw_mhz 9.67-10.47 (tt), 9.20-10.48 (ss), 9.61-10.17 (ff) over N = 10 ... 20.
+     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of
+       b8af783): bw_mhz 9.52-10.37 (tt), 9.20-9.90 (ss), 9.41-10.24 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
      - medium
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench (the ``.ci/run`` of bd43655): peaking_db 0.774 (tt), 0.847 (ss),
-       0.879 (ff).
+     - pytest passes. Model bench (the ``.ci/run`` of b8af783): peaking_db 0.848 (tt), 0.839 (ss),
+       0.895 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
      - low
@@ -72,11 +74,10 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes. Loop bench (the ``.ci/run`` of bd43655), scored as R28 sets out: tt 3.60 % (the
-       late step; the early step not compared, its cycles 1.35 ps off the level); ss no value
-       (neither step's cycles within 1 ps of the level); ff 25.70 % (the late step 6.10 %, the early
-       step 25.70 %, cut at the slot, which the model does not have) (``signoff/pending``
-       meetrix:spec:model_agreement).
+     - pytest passes. Loop bench (the ``.ci/run`` of b8af783), scored as R28 sets out: tt 20.59 %
+       (the late step; the early step not compared, the cycle before it 1.12 ps off the level); ss
+       10.30 % (the late step; the early not compared, 1.70 ps off); ff 26.37 % (the early step; the
+       late 13.43 %) (``signoff/pending`` meetrix:spec:model_agreement).
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -132,29 +133,30 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
      - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
-     - Not met (the ``.ci/run`` of bd43655): spe_trim_ps 130.45 ps (tt) and 135.40 ps (ff), worst of
-       20 seeds, extrapolated past each seed's two cycles (R27); ss no value (the nominal run stops:
-       no mux output edge after the reference, the slot of R20). Without mismatch: 0.07 ps (tt) and
-       -2.58 ps (ff) after trim, untrimmed 23.95 and 12.97 ps.
+     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops at tt, ss and
+       ff ("no mux output edge after the reference in cycle 1": the bench holds its line still
+       between cycles and the slot timed by the line stays armed across the pause;
+       doc/design-notes.md). Before the slot was timed by the line (the ``.ci/run`` of bd43655):
+       spe_trim_ps 130.45 ps (tt) and 135.40 ps (ff), extrapolated (R27); without mismatch 0.07 ps
+       (tt) and -2.58 ps (ff) after trim.
    * - R12
      - Simulation time did not fit CI.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - See R31: the ``.ci/run`` of bd43655 took 51 min 39 s on 8 cores, the benches 305.3 core-minutes.
+     - See R31: the ``.ci/run`` of b8af783.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
-     - The C-element closes on stage 3's restored edge or the detector's reset, not stage 4.
+     - The slot closes after the later of s1p's fall and fb_p's own rise, timed by the line (R20);
+       the C-element is gone.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Loop bench (the ``.ci/run`` of bd43655): every cycle keeps 20 edges through both steps at every
-       corner. tt: locked through both steps in the transistor run, but the 41.1 ps early error is
-       cut at the slot (open-before 13.5 ps): the first correction reads -1.8 ps where the late
-       step's reads +9.0 ps. ss: the slot opens after the reference; the early step's first
-       correction is +23.3 ps (wrong sign), not locked. ff: locked through both steps; the early
-       step is cut at the slot (open-before 31.1 ps against the 41.6 ps error): its first correction
-       reads -15.4 ps where the model reads -11.4 ps.
+     - Met at every corner (loop bench, the ``.ci/run`` of b8af783): every cycle keeps 20 edges
+       through both steps; the slot opens at least 52.5 ps before the line's edge in every cycle
+       (53.7 ps at ss, the least), so the 40.8 ps (tt), 41.8 ps (ss) and 40.9 ps (ff) early errors
+       are taken whole: first corrections -11.28, -11.30 and -15.60 ps, the late step's +7.90, +6.44
+       and +10.33 ps.
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high
@@ -173,18 +175,19 @@ margin or a recovery path; *low*, a figure's method or the run time.
    * - R16
      - The slot opened while stage 1 was still switching at N = 10 and at ff.
      - high
-     - The slot opens on fb_p's falling edge restored, after a copy of stage 1.
+     - The slot opens a tap and a driver delay on vreg after fb_p's fall, after stage 1's exit; a
+       share of the band bank on the select lines moves it later at N = 10 (R20).
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Loop bench, N = 20 (the ``.ci/run`` of bd43655): open-after 63.5 ps (tt), 87.4 ps (ss), 47.1 ps
-       (ff). Window bench at zero error, wire = 2: open-after 63.5 / 68.0 ps (tt, N = 20 / 10), 87.6
-       / 91.1 (ss), 47.6 / 52.6 (ff) against T/16 12.5 / 25 ps.
+     - Loop bench, N = 20 (the ``.ci/run`` of b8af783): open-after 19.1 ps (tt), 21.6 ps (ss), 17.1
+       ps (ff), the worst of every cycle. Window bench at zero error, wire = 2: open-after 19.1 /
+       29.4 ps (tt, N = 20 / 10), 21.4 / 31.5 (ss), 17.0 / 26.9 (ff) against T/16 12.5 / 25 ps.
    * - R17
      - Start-up no longer fit 4 us with the measured settling times.
      - high
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - Model bench (the ``.ci/run`` of bd43655): lock_us 3.530 at tt, ss and ff, with waits of 160
+     - Model bench (the ``.ci/run`` of b8af783): lock_us 3.530 at tt, ss and ff, with waits of 160
        cycles for vc_preset and 80 for the kv step.
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
@@ -201,10 +204,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in the two-run form (the ``.ci/run`` of bd43655): 21.5 (tt), 20.1 (ss), 23.25 (ff)
-       minutes. The settling run locks at ss (18 cycles) and ff (16); at tt it is not settled in its
-       34 cycles (20.9 ps off its mean over the last ten), so lock_typical is not met
-       (``signoff/pending``). ``make settle`` has not been run with these blocks.
+     - Loop bench in the two-run form (the ``.ci/run`` of b8af783): 21.5 (tt), 20.6 (ss), 20.3 (ff)
+       minutes. The settling run locks at tt (16 cycles), ss (23) and ff (12). ``make settle`` has
+       not been run with these blocks (``signoff/pending`` review_R19_settle).
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
        40 ps with every row passing at N = 20.
@@ -245,23 +247,21 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - With every wire load doubled the select slot opens too late at ss: its set path is logic on
        vdd, slower by 16 ps at ss with the loads doubled, while the line's period is set by the loop.
      - high
-     - Not fixed yet. Removing the two open-delay inverters gives back 18-23 ps at ss but takes the
-       open-after margin at ff, N = 10 below half a stage (estimate); an open delay chosen by N is
-       the next step (doc/design-notes.md, "Select slot at ss, wire = 2").
-     - ``make margins`` (loop and pfdcp benches at wire = 2); the slot deck
-       (benches/dev/slot_open_tb.py, with ``--variant no_open_delay``).
-     - Not met at wire = 2, now the sign-off's wire (the ``.ci/run`` of bd43655): at ss the slot opens
-       after the reference (open-before -12.2 ps, sel_n read), the early step is corrected the wrong
-       way and the loop is not locked; the pfdcp bench's nominal run stops there (R20).
+     - The slot timed by the line (R20): its delay follows the line's stage delay at every corner
+       and wire load, with no gate on vdd in its timing.
+     - Loop bench at tt, ss and ff, wire = 2 (the sign-off's wire); window bench.
+     - Met at wire = 2 with the slot timed by the line (the ``.ci/run`` of b8af783): open-before
+       57.2 / 53.7 / 61.5 ps at tt / ss / ff, the loop locked at every corner (R20). The pfdcp
+       bench's nominal run now stops for a reason of its own (R11).
    * - W2
      - The detector's untrimmed error grows with the wire loads and leaves the trim's reach.
      - high
      - Not fixed yet: the pump's null (about -18 ps at wire 1) is its cause (R11); the trim's reach
        (+14.0 / -13.3 ps at tt) cannot follow 23 ps.
      - ``make margins`` (loop bench at wire = 2).
-     - Not met (the ``.ci/run`` of bd43655): tt untrimmed 23.28 ps, trim at +63, spe_ps 8.39 ps,
-       spur_dbc -29.36 dBc; ff spe_ps 2.51 ps at the trim's end code +63 (16.92 ps untrimmed),
-       spur_dbc -49.03 dBc (R24).
+     - Not met (the ``.ci/run`` of b8af783): tt untrimmed 22.19 ps, trim at +63, spe_ps 7.17 ps,
+       spur_dbc -30.96 dBc; ss spe_ps 1.20 ps (17.48 ps untrimmed) and ff 1.46 ps (16.07 ps
+       untrimmed), each at the trim's end code +63, spur_dbc -52.01 and -56.67 dBc (R24).
    * - W3
      - The regulator's amplifier current follows the bias resistor: at the passives' low end it
        passes its budget.
@@ -292,69 +292,72 @@ margin or a recovery path; *low*, a figure's method or the run time.
        over the corners while the servoed line holds its stage delay, and at ss, wire = 2 the
        40 ps early step is cut at the slot.
      - high
-     - Not fixed yet. The slot timed by the line (tc retimed a line cycle ahead, the open on stage
-       1's own edge through a driver on vreg with half a stage's band share, the close on stage 2's
-       edge) was built in the slot deck and withdrawn unfinished: ss open-before 49.2 ps against
-       52.5 ps, and the 2.5 GHz open-after 23.5 ps against 26.5 ps (doc/design-notes.md, "Select
-       slot timed by the line: attempt 2").
+     - The slot timed by the line (attempt 3, doc/design-notes.md): sel_p = wq and (s1p or not
+       fb_p), sel_n its complement, one complex gate each on vreg driven by inverter taps of
+       fb_p/fb_n (in the pfd, copied on the reference path) and of stage 1 (ring ports t1p, t1n); a
+       band share of 1.5 fF a code unit on the select lines; tc and enok armed through clocked
+       inverters on vreg clocked by stage 3 (the line's own edges, so the arming follows the line as
+       the slot does), disarmed once the fb window has opened. It opens about 20 ps after stage 1's
+       exit at N = 20 and closes after the later of s1p's fall and fb_p's own rise.
      - Loop bench at tt, ss and ff, wire = 2 (per-cycle margins through both steps); window bench
        at tt, ss and ff, N = 10 and 20.
-     - Not met (the ``.ci/run`` of bd43655): loop bench open-before, worst of every cycle: 13.5 ps
-       (tt), -12.2 ps (ss), 31.1 ps (ff); window bench at ss, N = 20: -11.4 ps. Attempt 2 is
-       recorded, not in the design (``signoff/pending`` slot_timed_by_line).
+     - Met (the ``.ci/run`` of b8af783): loop bench, worst of every cycle through both steps:
+       open-before 57.2 ps (tt), 53.7 ps (ss), 61.5 ps (ff), every margin at least T/16, locked at
+       every corner. Window bench: see R1 and R2. Attempts 1 and 2 and the failures of attempt 3 are
+       in doc/design-notes.md.
    * - R21
      - sel_n switches one gate after sel_p, and no bench read sel_n.
      - high
-     - The loop bench saves sel_n and reads the open at the later of sel_p rising and sel_n
-       falling, the close at the earlier of sel_p falling and sel_n rising
-       (``measure.window.slot_margins`` through ``benches/loop.py``); sel_p and sel_n from one
-       driver of equal depth is part of R20's slot, not built.
+     - The loop bench saves sel_n and reads the open at the later of sel_p rising and sel_n falling,
+       the close at the earlier of sel_p falling and sel_n rising (``measure.window.slot_margins``
+       through ``benches/loop.py``); sel_p and sel_n from one driver stage of equal depth (R20).
      - pytest ``tests/test_loop_slot_cycles.py``; loop bench at every corner.
-     - Done in the loop bench and the window bench (both select lines read). In the window bench at
-       ss, N = 20, sel_n falls 17.8 ps after sel_p (13.7 ps at tt). The differential driver: not
-       built.
+     - Done: sel_p and sel_n come from one complex gate each at equal depth, with a cross-coupled
+       pair between them; both are read in the loop and window benches (the ``.ci/run`` of b8af783,
+       R2).
    * - R22
      - Mending only the open moves the ss failure to the close.
      - high
-     - Not fixed: the close from the line is part of R20's slot. The loop bench prints the four
-       margins in every cycle through both steps.
+     - The close is timed by the line: after the later of s1p's fall (the injected edge has left
+       stage 1) and fb_p's own rise (the line's own edge has reached the mux), through the same taps
+       and driver as the open, with the close's stacks as strong as the open's and each fb tap's
+       close edge through its larger device. The loop bench prints the four margins in every cycle
+       through both steps.
      - Loop bench at every corner (the "# cycle" lines of its log).
-     - Not met: the close at ss, loop bench (the ``.ci/run`` of bd43655): close-after -186.2 ps in
-       the cycle of the early step (-158.6 and -168.7 ps in two other cycles), close-before 28.9 ps.
-       In the window bench at +20 and +40 ps the same reading came from the measure taking the next
-       stage-1 edge once the injected edge had left before sel_n fell; whether the loop run's
-       readings are that is not checked.
+     - Met (the ``.ci/run`` of b8af783): close-after 40.2 / 43.5 / 34.9 ps and close-before 30.9 /
+       19.2 / 22.8 ps at tt / ss / ff, the worst of every cycle through both steps.
    * - R23
      - The margins were read only after recovery, and the window only at tt.
      - medium
      - Per-cycle margins through both steps in the loop bench; band codes for ss and ff in the
        window bench.
      - Loop bench at tt, ss, ff; ``make window`` at tt, ss, ff.
-     - Loop bench at tt, ss, ff (the ``.ci/run`` of bd43655): the four margins in every cycle (its
-       log's "# cycle" lines). Window bench at tt, ss, ff, N = 10 and 20, wire = 2: see R1.
+     - Loop bench at tt, ss, ff (the ``.ci/run`` of b8af783): the four margins in every cycle (its
+       log's "# cycle" lines), all above T/16. Window bench at tt, ss, ff, N = 10 and 20, wire = 2:
+       see R1.
    * - R24
      - The pump's null (about -18 ps, 23 ps at wire = 2) comes from its switch drive and leaves
        the trim's reach.
      - high
      - Not fixed yet (the pump's drive is the next piece of work).
      - Loop bench ``spe_untrim_ps`` at every corner; the null deck (benches/dev/pump_null_tb.py).
-     - Not met (the ``.ci/run`` of bd43655): spe_untrim_ps 23.28 (tt), 20.14 (ss), 16.92 (ff) from the
-       presets' held runs; the trim at its end code +63 at every corner.
+     - Not met (the ``.ci/run`` of b8af783): spe_untrim_ps 22.19 (tt), 17.48 (ss), 16.07 (ff) from
+       the presets' held runs; the trim at its end code +63 at every corner.
    * - R25
      - The pump's up/down match rests on 2- and 4-fin replicas near weak inversion.
      - high
      - Not fixed yet.
      - pfdcp bench over its 20 seeds.
-     - Not met (the ``.ci/run`` of bd43655): pfdcp spe_untrim_ps 150.05 (tt), 150.54 (ff), worst of 20
-       seeds; ss no value.
+     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops (R11). Before
+       (the ``.ci/run`` of bd43655): spe_untrim_ps 150.05 (tt), 150.54 (ff), worst of 20 seeds.
    * - R26
      - The trim only moves the lock onto the arbiter's threshold; the threshold spreads with
        mismatch.
      - high
      - Not fixed yet.
      - pfdcp bench ``spe_trim_ps`` at every corner.
-     - Not met (the ``.ci/run`` of bd43655): pfdcp threshold spread 4.53 ps (tt), 4.79 ps (ff) worst
-       of 20 seeds; nominal after trim 0.07 (tt), -2.58 ps (ff).
+     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops (R11). Before
+       (the ``.ci/run`` of bd43655): threshold spread 4.53 ps (tt), 4.79 ps (ff) worst of 20 seeds.
    * - R27
      - The mismatch figure is extrapolated past two code-0 cycles, not measured.
      - high
@@ -373,7 +376,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest ``tests/test_model_agreement.py``: the model's own two-step record, the model at half
        beta, a wrong-sign record, an unsettled cycle, both orders of the worse step, garbled input.
      - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. Loop bench (the
-       `.ci/run` of bd43655): see R5.
+       ``.ci/run`` of b8af783): see R5.
    * - R29 (slot part)
      - The edge model's slot opened at a fixed 3/8 of a period (75 ps at 5 GHz) against 6-46 ps
        measured.
@@ -382,12 +385,15 @@ margin or a recovery path; *low*, a figure's method or the run time.
        by default the loop bench's printed margins at the corner (N = 20, wire = 2);
        ``sequence_errors`` takes the open margin too (``slot_open_ps``). The pump's up and down
        currents from detector-driven pulses (R29's other part) are not done here.
-     - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step cut at
-       the slot at tt and taken whole at ff; a slow line reads the open margin; a late close holds
-       the line; the z-domain sequence against the edge model; ``make logic``.
-     - Met in pytest (model). The logic bench passes with its typical fit carrying the 3/8 slot its
-       cases were written around; its band-too-slow case does not hold with the measured slot
-       (``signoff/pending`` logic_case_band_too_slow).
+     - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step taken
+       whole at tt and ss and a 60 ps one cut at ss; a slow line reads the open margin; a late close
+       holds the line; the z-domain sequence against the edge model (40 ps at tt and ff, 70 ps at
+       tt); ``make logic``.
+     - Met in pytest (model), with the margins of the slot timed by the line (open-before 57.2 /
+       53.7 / 61.5 ps, close-before 30.9 / 19.2 / 22.8 ps at tt / ss / ff, ``model/params.py``). The
+       logic bench passes with its typical fit carrying the 3/8 slot its cases were written around;
+       its band-too-slow case is not checked with the measured slot (``signoff/pending``
+       logic_case_band_too_slow).
    * - R30
      - Records disagreed, with stale results and no pending rows for CI time and the datasheet.
      - medium
@@ -396,7 +402,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        quote the same run; pending has rows ci_time and datasheet.
      - ``python3 doc/results.py --spec build/signoff/meetrix/spec --run ... --write README.md``
        after ``.ci/run``; pytest ``tests/test_results.py``.
-     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of bd43655.
+     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of b8af783.
    * - R31
      - CI took 87-99 minutes, the loop bench searching band, trim-0 lock and trim on transistors
        before its run.

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import window  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
-import test_loop_slot_cycles as SC  # noqa: E402  (the same waveform helper and time grid)
+import test_loop_slot_cycles as SC  # noqa: E402  (the same waveform builder and time grid)
 
 VREG, VDD, PS = SC.VREG, SC.VDD, 1e-12
 REFS = np.array([6.25e-9, 10.25e-9, 14.25e-9])       # r1, r2, r3 as the bench places them

@@ -45,23 +45,24 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   (a reference that comes early) passes.
 - reference path in pfd: ref_in (vdd) → a level stage on vreg → a copy of stage 3 with the same
   band bank, switched by the same code → a copy of stage 4 with the same bank and loads →
-  `ref_p/ref_n`. Both mux inputs therefore have the same edge at every code (window bench, tt: the
-  PFD reads the line error within 1.4 ps from -92 to +59 ps at N = 20).
-- select slot (pfd, timed by the line): `sel_p` = wq and (s1p or (not fb_p and not pre_p)),
-  `sel_n` its complement, each one complex gate on vreg driven by inverter taps of fb_p/fb_n and
-  pre_p/pre_n (in pfd, with copies on the reference path's ref_p/ref_n and rep_p/rep_n) and of stage
-  1's outputs (`t1p` = not s1p, `t1n` = not s1n, in the ring), with a share of the band bank on both
-  select lines (1.5 fF a code unit). In the armed cycle the slot opens a tap and a driver delay
-  after fb_p falls (about 20 ps after that edge has left stage 1 at N = 20) and closes the same delay
-  after the later of s1p's fall (the injected edge has left stage 1) and the line's own edge at
-  stage 3 (a stage before it reaches the mux; the driver's delay is longer than a stage), so a
-  reference 40 ps early is taken whole and one that comes late stalls the line in the slot. A
-  reference earlier than the opening injects at the opening. wq arms one slot: tc and enok through
-  clocked inverters on vreg that pass while stage 3's `pre_p` is low (after the previous slot's
-  shape has closed, until after this one has opened); once the slot has opened (`opened`, taken
-  while pre_p is high) the latch is disarmed, so tc still high when an early injection brings pre_p
-  low again cannot arm a second slot. sel_p and sel_n swing on vreg. ref_ok low or en_inj low drop
-  wq: the slot closes within a line cycle.
+  `ref_p/ref_n`. Both mux inputs therefore have the same edge at every code (window bench: the
+  PFD's net pulse within 2 ps of the line error at tt and ff; at ss 1.4 to 2.1 ps under it).
+- select slot (pfd, timed by the line): `sel_p` = wq and (s1p or not fb_p), `sel_n` its
+  complement, each one complex gate on vreg driven by inverter taps of fb_p/fb_n (in pfd, with
+  copies on the reference path's ref_p/ref_n) and of stage 1's outputs (`t1p` = not s1p, `t1n` =
+  not s1n, in the ring), with a share of the band bank on both select lines (1.5 fF a code unit).
+  In the armed cycle the slot opens a tap and a driver delay after fb_p falls (about 20 ps after
+  that edge has left stage 1 at N = 20, 27-32 ps at N = 10) and closes after the later of s1p's
+  fall (the injected edge has left stage 1) and fb_p's own rise (the line's own edge has reached
+  the mux), so a reference 40 ps early is taken whole and one that comes late stalls the line in
+  the slot. A reference earlier than the opening injects at the opening. wq arms one slot: tc and
+  enok through clocked inverters on vreg that pass while stage 3's `pre_p` is low (after the
+  previous slot's shape has closed, until after this one has opened); once the fb window has
+  opened (`opened`, taken while pre_p is high) the latch is disarmed, so tc still high when an
+  early injection brings pre_p low again cannot arm a second slot. The fb window opens on the
+  arming and fb_p low, half a line period before the line's own edge. sel_p and sel_n swing on
+  vreg. ref_ok low or en_inj low drop wq at the next pre_p low phase: the slot closes within a
+  line cycle.
 - PFD: cleared while fbdiv is high and while en_inj is low; ref accepted from mid-count (fbdiv low),
   fb only inside the slot. up = ref leads fb (the line is slow): the pump raises vctrl, vreg rises,
   the line speeds up. Either output alone for longer than about 0.25 ns (tt) resets both until the
@@ -73,11 +74,10 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
 - arbiters: bb = 1 when ref comes first; early = 1 when fb leads ref by more than w, late = 1 when ref
   leads fb by more than w; w is about 20 ps, about 40 ps while `wide` is high (trim deck: 20.2 / 56.2
   ps at tt, 18.5 / 37.1 ps at ff with wire = 2).
-- capture: every point from -92 to +59 ps (N = 20, band 5) and from -80 to +60 ps (N = 10, band 19)
-  keeps N edges, no runt and a PFD net pulse within 2 ps of the line error (window bench, tt). A
-  reference earlier than that leaves the line a last pulse too short for the banked stages 2, 3
-  and 4 (N = 10, +68 ps: two runts), or waits for the slot (N = 20, +74 ps: 20 edges, the net
-  pulse 6.9 ps off) (doc/design-notes.md).
+- capture (window bench, wire = 2, loop open): every point from -40 to +40 ps keeps N edges a
+  cycle at N = 10 and 20 at tt, ss and ff; a reference earlier than the slot's open-before margin
+  (53.7-61.5 ps at N = 20) is injected at the open, and with the loop open the +40 ps point at
+  N = 20 does not hold its error (doc/design-notes.md, "Select slot timed by the line: attempt 3").
 
 ## Block ports and budgets
 

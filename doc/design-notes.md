@@ -1780,6 +1780,14 @@ Run times and the runs they come from, moved here from the sign-off configuratio
   7.5-8.8 a corner and temperature, logic 0.2; the benches 305.3 core-minutes in all.
 - The `.ci/run` of b417c0b, on another machine: 113.6 minutes (loop 42-53 minutes a corner, pfdcp
   54-55, supply 37-46, model 18-32, band 14-17).
+- With the select slot timed by the line, alone or with the window runs beside: `make presets`
+  (each corner with two ngspice runs, side by side) 8.1 (tt), 6.4 (ss) and 8.8 (ff, its second run)
+  minutes; the loop bench alone at each corner 15.2 / 14.3 / 18.7 minutes (core 26.2 / 24.5 / 34.2);
+  the window bench with one ngspice run, six side by side, 13.2-24.4 minutes a corner and N. The
+  sign-off run of 504bf5b (`make signoff`, 33 minutes for the specification's checks): loop
+  20.3-21.5 minutes a corner (core 27.8-36.4), pfdcp 9.3-9.5 (its nominal run stops), supply
+  10.3-13.6, model 7.3-14.8, band 7.3-8.8 a corner and temperature; the benches 228.6
+  core-minutes.
 
 ## The model against the transistors
 
@@ -1895,6 +1903,19 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   od (opened taken while pre_p is high) disarms it once the slot has opened. The fb window's set is
   the select lines restored to vdd. The vdd set path (open-delay inverters, pulse, NAND latch,
   tapers), the C-element close, the pre restorer and its copy on rep, and fb_nr/ref_nr are gone.
+- Where it departs from the plan's slot (architecture, "Select slot"): the open is timed from
+  fb_p's fall through a tap, not from stage 1's own output edge (failure 1: two vreg stages after
+  stage 1 came too late at N = 20); it lands after stage 1's exit by the taps' and driver's delay,
+  measured in every cycle (open-after). The close comes after the later of s1p's fall and fb_p's
+  own rise through the same driver, not on stage 2's edge through a full-share driver. tc is
+  taken through a latch clocked by stage 3, not a flop a line cycle ahead from an earlier tc. The
+  detector's reset and timeout no longer close the slot: the close needs only the reference's own
+  edge through stage 1 and the line's own edge, and a slot whose injected pulse died closes when
+  the latch disarms (or when enok falls, for a lost reference). `analog/pfd.sp` is still one flat
+  subcircuit, not organised into subcircuits within the file (`signoff/pending` pfd_subcircuits).
+  The block decks that tie the ring's select inputs (the model bench's line runs, the regulator's
+  real-ring check, the start-up deck) still tie them at vdd levels, where the pfd now drives them
+  on vreg levels (`signoff/pending` select_levels_in_block_decks).
 - Failures met on the way (window-bench runs at the held point of zero error unless stated; these
   circuits are not in the tree, their figures are kept as found):
   1. Open on stage 1's own edge (taps of s1p and s1n, a driver of two stacks): the open came 38 to
@@ -1923,6 +1944,11 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
      (ngspice stopped: "device already exists").
   8. The taps and the latch load the line: at 0.44 V its free-running period at band 6 (tt) grew
      about 2.5%, and the band codes at N = 20 moved (tt 6 to 5, ff 11 to 10).
+  9. The fb window set by the restored select lines came after a reference 40 ps early had reached
+     the arbiters (the +40 ps point's net pulse 6.7 ps off at tt); set by the arming alone, it
+     opened at N = 10 on fb_p's high level (the arming comes before fb_p's fall there) and the fb
+     arbiter fired at once (net pulse 222 ps off at tt). It is now set by the arming and fb_p low
+     (fb_nr, restored again for it). The +40 ps point's net pulse still reads 5.9 ps off at tt.
 - Results (transistors, schematic, pre-layout, wire = 2; the sign-off corners): the loop bench
   (`python3 benches/loop.py --corner C`, from the rows of `make presets`, which found the bands tt
   5, ss 3, ff 10 with the taps' load):
@@ -1963,7 +1989,7 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Fix: not made yet. Either the bench's line keeps running between cycles as the ring's does, or
   the latch clears on clr (fbdiv high or enok low), which the ring would also use for a faster
   disarm when the reference is lost; the mismatch bench is to be rebuilt from small decks without
-  the ring (the pump's issue), and spe_mismatch stays on `signoff/pending`.
+  the ring (with the pump's re-design), and spe_mismatch stays on `signoff/pending`.
 - Runs: the sign-off run (`make signoff`) of 8601fa0; the nominal deck run again with wq, d, od_b,
   opened, pre_p and tc saved.
 
