@@ -144,7 +144,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - See R31: the ``.ci/run`` of b8af783.
+     - See R31: the ``.ci/run`` of b8af783 took 42 min 32 s on 8 cores, the benches 223.4
+       core-minutes.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
@@ -399,7 +400,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - medium
      - The README's results table is generated from one sign-off run's own tables by
        ``doc/results.py`` (committed beside it, with pytest); this table and ``signoff/pending``
-       quote the same run; pending has rows ci_time and datasheet.
+       quote the same run; pending has a row for the datasheet, and one for CI time while it misses its aim.
      - ``python3 doc/results.py --spec build/signoff/meetrix/spec --run ... --write README.md``
        after ``.ci/run``; pytest ``tests/test_results.py``.
      - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of b8af783.
@@ -414,8 +415,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
        sums them.
      - pytest ``tests/test_presets.py`` (a netlist copy with one fin changed is refused);
        ``.ci/run``.
-     - Partly met: the ``.ci/run`` of bd43655 took 51 min 39 s on 8 cores (aim 60: met) and its
-       benches 305.3 core-minutes (aim 240: not met); a corner's bench at most 25.0 minutes (pfdcp
-       at tt; aim 25): loop 20-23, pfdcp 10-25, supply 17-20, model 9-15, band 8-9 a corner and
-       temperature. The same benches took 113.6 minutes in the ``.ci/run`` of b417c0b
-       (``signoff/pending`` ci_time).
+     - Met in the ``.ci/run`` of b8af783, with a caveat: 42 min 32 s on 8 cores (aim 60), the
+       benches 223.4 core-minutes (aim 240), a corner's bench at most 20.5 minutes (the loop at tt;
+       aim 25): loop 19.4-20.5, supply 10.9-13.8, model 6.9-16.8, pfdcp 10.1-10.5, band 6.7-8.0 a
+       corner and temperature. The pfdcp bench's nominal run stops after about 10 minutes (R11);
+       with its seeds run it took 25 minutes and about 25 more core-minutes a corner (the
+       ``.ci/run`` of bd43655: 51 min 39 s, 305.3 core-minutes).

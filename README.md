@@ -75,9 +75,9 @@ stage 12.5 ps, and 40 ps + T/16 = 52.5 ps for open-before):
 
 | corner | preset: band, trim, lock vctrl | untrimmed error | transistor run | margins (ps) | settling run | model_error_pct | wall / core minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 5, +63, 438.74 mV | 22.19 ps | locked through both steps (first corrections +7.90 / -11.28 ps); spe 7.17 ps, spur -30.96 dBc, 0.857 mW | 19.1 / 57.2 / 40.2 / 30.9 | locked, 16 cycles | 20.59 (late step) | 21.5 / 29.4 |
-| ss | 3, +63, 449.91 mV | 17.48 ps | locked through both steps (+6.44 / -11.30 ps); spe 1.20 ps, spur -52.01 dBc, 0.768 mW | 21.6 / 53.7 / 43.5 / 19.2 | locked, 23 cycles | 10.30 (late step) | 20.6 / 27.8 |
-| ff | 10, +63, 440.92 mV | 16.07 ps | locked through both steps (+10.33 / -15.60 ps); spe 1.46 ps, spur -56.67 dBc, 1.047 mW | 17.1 / 61.5 / 34.9 / 22.8 | locked, 12 cycles | 26.37 (early step; the late 13.43) | 20.3 / 36.4 |
+| tt | 5, +63, 438.74 mV | 22.19 ps | locked through both steps (first corrections +7.90 / -11.28 ps); spe 7.17 ps, spur -30.96 dBc, 0.857 mW | 19.1 / 57.2 / 40.2 / 30.9 | locked, 16 cycles | 20.59 (late step) | 20.5 / 28.5 |
+| ss | 3, +63, 449.91 mV | 17.48 ps | locked through both steps (+6.44 / -11.30 ps); spe 1.20 ps, spur -52.01 dBc, 0.768 mW | 21.6 / 53.7 / 43.5 / 19.2 | locked, 23 cycles | 10.30 (late step) | 20.0 / 26.8 |
+| ff | 10, +63, 440.92 mV | 16.07 ps | locked through both steps (+10.33 / -15.60 ps); spe 1.46 ps, spur -56.67 dBc, 1.047 mW | 17.1 / 61.5 / 34.9 / 22.8 | locked, 12 cycles | 26.37 (early step; the late 13.43) | 19.4 / 35.2 |
 
 The select slot is timed by the line (`analog/README.md`, `doc/design-notes.md` "Select slot timed
 by the line: attempt 3"): at every corner each margin is above T/16 in every cycle and the 40 ps
@@ -110,9 +110,13 @@ Design-review runs (make targets; each result and its run in `doc/design_review.
 `doc/lock_transient.png` is drawn by `make loop` (tt, wire = 2): the transistor run's detector
 error and vctrl through both steps, with the model's sequence beside it.
 
-The `.ci/run` of bd43655 ended SIGNOFF OPEN (every failing item on `signoff/pending`) in 51 min 39 s on 8 cores:
-pytest 434 cases passed; the specification's checks took 43.7 minutes with every bench side by side (the loop 20-23 minutes a corner, pfdcp 10-25, supply 17-20, model 9-15, band 8-9 a corner and temperature), then the three faults, all caught, 7.5 minutes; the benches 305.3 core-minutes. CI aims at 60 minutes and 240 core-minutes, each bench at 25 minutes a corner: the wall time is
-met, the core-minutes are not (`signoff/pending` ci_time).
+The `.ci/run` of b8af783 ended SIGNOFF OPEN (every failing item on `signoff/pending`) in 42 min 32 s on 8 cores,
+on a fresh clone with an empty HOME: pytest 444 cases passed; the specification's checks took 34.3 minutes with every bench
+side by side (the loop 19.4-20.5 minutes a corner, supply 10.9-13.8, model 6.9-16.8, pfdcp 10.1-10.5, band 6.7-8.0 a
+corner and temperature), then the three faults, all caught, 7.8 minutes; the benches 223.4 core-minutes. CI aims at 60
+minutes and 240 core-minutes, each bench at 25 minutes a corner: all three are met in this run, but only because the
+pfdcp bench's nominal run stops after about 10 minutes (the slot stays armed across its stopped line); with its seeds
+run, as before the slot was timed by the line, it took 25 minutes and about 25 more core-minutes a corner.
 
 ### Margins with every wire load doubled (the study before sign-off moved to wire = 2)
 

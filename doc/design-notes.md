@@ -1788,6 +1788,11 @@ Run times and the runs they come from, moved here from the sign-off configuratio
   20.3-21.5 minutes a corner (core 27.8-36.4), pfdcp 9.3-9.5 (its nominal run stops), supply
   10.3-13.6, model 7.3-14.8, band 7.3-8.8 a corner and temperature; the benches 228.6
   core-minutes.
+- `.ci/run` of b8af783 on a fresh clone, the machine to itself: 42 min 32 s, SIGNOFF OPEN; pytest
+  444; spec checks 34.3 minutes, faults 7.8 (3 of 3 caught); loop 19.4-20.5 minutes a corner (core
+  26.8-35.2), supply 10.9-13.8, model 6.9-16.8, pfdcp 10.1-10.5 (its nominal run stops at every
+  corner), band 6.7-8.0 a corner and temperature, logic 0.2; the benches 223.4 core-minutes. Its
+  figures equal those of the sign-off run of 504bf5b bench by bench.
 
 ## The model against the transistors
 
