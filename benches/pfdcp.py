@@ -68,9 +68,8 @@ GAIN = 3               # pump gain code, as in the loop bench
 TRIM_BITS = 7
 SIM_OPTIONS = ["option method=trap", "option abstol=1e-11"]
 TSTEP_MAX = "2p"       # at 3 ps and more the transient stops with "timestep too small"
-# Band code per corner: the code whose free-running whole-deck line at vctrl 0.44 V lies nearest the
-# 250 MHz reference at N = 20, with the select slot's taps on the line (the window bench's scans:
-# tt code 5 -90 ps, code 6 +226 ps; ss code 2 -232 ps, code 3 +120 ps; ff code 10 -11 ps).
+# Band code per corner: the loop bench's preset band (benches/presets.toml, make presets: the code
+# whose free-running line at vc_preset is nearest 5 GHz), with the select slot timed by the line.
 BAND = {"tt": 5, "ss": 3, "ff": 10}
 # Kit inverters drive every input; their sources are the complements of the nets they make.
 DRIVER = "INVx4_ASAP7_75t_L"      # the line's drivers, on the line's level

@@ -49,11 +49,12 @@ JOBS_RUN = JOBS
 #   tt, N = 20: python3 benches/window.py --corner tt --n 20 --scan-bands 3,4,5,6 --scan-vctrl 0.44
 #   ss, N = 20: python3 benches/window.py --corner ss --n 20 --scan-bands 0,1,2,3 --scan-vctrl 0.44
 #   ff, N = 20: python3 benches/window.py --corner ff --n 20 --scan-bands 7,8,9,10,11 --scan-vctrl 0.44
-# (run with the select slot timed by the line; doc/design-notes.md). At N = 10 the codes are those
+# (run on an earlier sizing of the select slot timed by the line; make presets found the same codes at
+# N = 20 on the netlist as it stands; doc/design-notes.md). At N = 10 the codes are those
 # of the scans before it (tt 17, 18; ss 10, 11, 12; ff 29, 30, 31 at 0.44 V), whose zero-error
-# points still lie inside the lock window. Each guess is the zero of the line error between the
-# bench's two calibration runs of its last run at that corner and N; the bench's two calibration
-# runs then fit the slope again.
+# points still lie inside the lock window. Each guess is the zero of the line error from the
+# calibration runs of an earlier run at that corner and N; the bench's two calibration runs then
+# fit the slope again.
 BAND = {("tt", 20): 5, ("tt", 10): 18, ("ss", 20): 3, ("ss", 10): 12, ("ff", 20): 10,
         ("ff", 10): 30}
 VCTRL_GUESS = {("tt", 20): 0.4384, ("tt", 10): 0.4424, ("ss", 20): 0.4497, ("ss", 10): 0.4469,

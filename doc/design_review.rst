@@ -388,9 +388,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
        currents from detector-driven pulses (R29's other part) are not done here.
      - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step taken
        whole at tt and ss and a 60 ps one cut at ss; a slow line reads the open margin; a late close
-       holds the line; the z-domain sequence against the edge model (40 ps at tt and ff, 70 ps at
-       tt); ``make logic``.
-     - Met in pytest (model), with the margins of the slot timed by the line (open-before 57.2 /
+       holds the line; the z-domain sequence against the edge model (40 ps at tt and ff; the 70 ps case at tt
+       an expected failure, ``signoff/pending`` model_edge_cut_cycle); ``make logic``.
+     - Met in pytest (model), but for the listed expected failure, with the margins of the slot timed by the line (open-before 57.2 /
        53.7 / 61.5 ps, close-before 30.9 / 19.2 / 22.8 ps at tt / ss / ff, ``model/params.py``). The
        logic bench passes with its typical fit carrying the 3/8 slot its cases were written around;
        its band-too-slow case is not checked with the measured slot (``signoff/pending``

@@ -369,8 +369,13 @@ def test_the_slot_offsets_go_through_json(tmp_path):
     assert Fit.from_json(tmp_path / "ss.json").slot_offsets() == pytest.approx((53.657 / 200, 19.242 / 200))
 
 
-@pytest.mark.parametrize("corner, early_ps, cut", [("tt", 40, False), ("ff", 40, False),
-                                                    ("tt", 70, True)])
+@pytest.mark.parametrize("corner, early_ps, cut", [
+    ("tt", 40, False), ("ff", 40, False),
+    # A listed miss (signoff/pending model_edge_cut_cycle): with the slot's open margins measured on
+    # the slot timed by the line, the cycle after a cut one differs from the z-domain sequence by
+    # 0.26-0.36 ps for steps of 60-80 ps at tt, ss and ff (0.28 ps here), over the 0.2 ps bound.
+    pytest.param("tt", 70, True, marks=pytest.mark.xfail(
+        strict=True, reason="the cycle after a cut one is 0.28 ps off the z-domain sequence"))])
 def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner, early_ps, cut):
     """An early step with the pump on: the detector's errors after it against
     model.zdomain.sequence_errors at the edge model's beta and open margin. The arbiters read the
@@ -391,11 +396,6 @@ def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner, earl
     z = sequence_errors(b.model.beta(c), r, slot_open_ps=open_ps)
     keep = z <= open_ps
     assert keep[0] and keep[2:].all() and keep[1] == (not cut)
-    # the cycle after a cut one differs most (0.28 ps at tt, 70 ps): its charge followed the open,
-    # not the reference
-    tol = np.full(keep.sum(), 0.2)
-    if cut:
-        tol[1] = 0.3
-    assert np.all(np.abs(seen[keep] - z[keep]) <= tol)
+    np.testing.assert_allclose(seen[keep], z[keep], atol=0.2)
     whole = sequence_errors(b.model.beta(c), r)
     assert (abs(whole[2] - seen[2]) > 5) == cut

@@ -1562,7 +1562,8 @@ corner holds (`doc/crossings.md`). The notes below are what those runs showed.
   for the low-frequency half of the range, which the logic knows from N), or one that scales with
   the line's period. The row stands in `signoff/pending` (margins_wire2_slot).
 - Runs: `python3 benches/pfdcp.py --corner ss --wire 2` (the margins run); the slot deck at tt,
-  ss and ff, wire 1 and 2, with and without `--variant no_open_delay`.
+  ss and ff, wire 1 and 2, with and without `--variant no_open_delay` (benches/dev/slot_open_tb.py,
+  removed with the vdd-timed slot it measured in attempt 3: these figures are no longer repeated).
 
 ### Regulator bench: the real-ring check ran the ring with its old ports
 - What: `python3 benches/regulator.py --corner tt --wire 1` (the margins run) stopped in its
@@ -1987,16 +1988,29 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   (stage 3's pre_p high), so the arming latch, which changes only while pre_p is low, keeps the
   first cycle's armed state until the second cycle's first lead pulse. There wq falls only as
   that pulse's fb_p falls, the fb window (armed and fb_p low) opens on it, and od then disarms the
-  latch before the armed pulse (node times of the deck with the latch's nodes saved: wq falls at
-  1.4968 ns, opened rises at 1.5299 ns, od_b falls at 1.5807 ns, no slot at 1.71 ns). In the ring
+  latch before the armed pulse. The bench saves sel_p, fb_p and fbdiv, which show the first
+  slot and no second; the latch's nodes were read once from a copy of the nominal deck with them
+  added to its saves, which no bench repeats, so this reading is an analysis, not a bench's. In the ring
   the line never stops: the latch disarms a stage after the injected edge has passed stage 3,
   before the next fb_p fall, and the loop bench shows one slot a reference cycle at every corner.
 - Fix: not made yet. Either the bench's line keeps running between cycles as the ring's does, or
   the latch clears on clr (fbdiv high or enok low), which the ring would also use for a faster
   disarm when the reference is lost; the mismatch bench is to be rebuilt from small decks without
   the ring (with the pump's re-design), and spe_mismatch stays on `signoff/pending`.
-- Runs: the sign-off run (`make signoff`) of 8601fa0; the nominal deck run again with wq, d, od_b,
-  opened, pre_p and tc saved.
+- Runs: the sign-off run (`make signoff`) of 8601fa0 and the `.ci/run` of b8af783 (pfdcp at tt,
+  ss and ff).
+
+### Edge model: the cycle after a cut step, with the new slot margins
+- What: with the slot's measured margins of the slot timed by the line in model/params.py, no 40 ps
+  step is cut at the slot any more, so the test of the z-domain sequence against the edge model
+  took steps beyond the open margin for its cut case; the cycle after the cut one then differs by
+  0.26-0.36 ps (steps of 60-80 ps at tt, ss and ff) against the test's 0.2 ps bound, where the old
+  margins (a 40 ps step cut by 11.9 ps at tt) stayed within it.
+- Cause: not checked; the edge model's pump acts from the later edge (the open) in the cut cycle,
+  which the sequence does not have, and a larger cut margin may carry more of it.
+- Fix: none yet; the 70 ps case at tt is an expected failure (xfail, strict) with the 0.2 ps bound
+  kept (`signoff/pending` model_edge_cut_cycle).
+- Run: pytest tests/test_model_edge.py.
 
 ### Presets at ff: a fit deck with no operating point at 25 C
 - What: `python3 benches/presets.py --corner ff` stopped in the ring's fit ("ngspice exited 1",
