@@ -88,9 +88,11 @@ Crt_rep_n rep_n vss {0.85f*wire*cscale}
 * restorers
 * Identical restorers bring a vreg-swing pair to vdd logic: ref and fb here, the select lines in
 * the slot (for the fb window). The n-pair is driven by only 0.40-0.47 V, so it is 6x the
-* cross-coupled p loads to win the fight.
-Nqa1 qrn ref_p vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
-Nqa2 qrp ref_n vss vss nmos_lvt nfin=4 nf=3 $ ref restorer pull-down, 12 fins
+* cross-coupled p loads to win the fight. At 20 fins (12 before) the fb restorer also reads the short
+* fb pulse of a reference about 40 ps early at N = 20 (fb_p then peaks at about 84% of vreg) within
+* about 1 ps of its half-swing crossing; at 12 fins it read it 7.6 ps late (window bench, +40 ps).
+Nqa1 qrn ref_p vss vss nmos_lvt nfin=4 nf=5 $ ref restorer pull-down, 20 fins: quick on a part swing (below)
+Nqa2 qrp ref_n vss vss nmos_lvt nfin=4 nf=5 $ ref restorer pull-down, 20 fins
 Nqa3 qrn qrp vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load, 2 fins: weak so the n-pair wins
 Nqa4 qrp qrn vdd vdd pmos_lvt nfin=2 nf=1 $ cross-coupled load
 Nqa5n ref_r qrn vss vss nmos_lvt nfin=3 nf=1 $ ref_r = ref restored, fans out to two gates
@@ -99,8 +101,8 @@ Nqa6n ref_nr qrp vss vss nmos_lvt nfin=3 nf=1 $ ref_nr: the same inverter as fb_
 Nqa6p ref_nr qrp vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 Ndmn dmo ref_nr vss vss nmos_lvt nfin=2 nf=1 $ dummy load: the window-set NAND's gate on fb_nr
 Ndmp dmo ref_nr vdd vdd pmos_lvt nfin=2 nf=1 $ dummy load (an inverter, so it has a DC path)
-Nqb1 qfn fb_p vss vss nmos_lvt nfin=4 nf=3 $ fb restorer: identical to the ref restorer
-Nqb2 qfp fb_n vss vss nmos_lvt nfin=4 nf=3 $ fb restorer
+Nqb1 qfn fb_p vss vss nmos_lvt nfin=4 nf=5 $ fb restorer: identical to the ref restorer
+Nqb2 qfp fb_n vss vss nmos_lvt nfin=4 nf=5 $ fb restorer
 Nqb3 qfn qfp vdd vdd pmos_lvt nfin=2 nf=1 $ fb restorer load
 Nqb4 qfp qfn vdd vdd pmos_lvt nfin=2 nf=1 $ fb restorer load
 Nqb5n fb_r qfn vss vss nmos_lvt nfin=3 nf=1 $ fb_r = fb_p restored
@@ -184,11 +186,11 @@ Ncl4 clr_b enok_b cl1 vdd pmos_lvt nfin=3 nf=2 $ NOR2 series p
 Ncl5 clr clr_b vss vss nmos_lvt nfin=2 nf=1 $ clr inverter
 Ncl6 clr clr_b vdd vdd pmos_lvt nfin=3 nf=1 $ clr inverter
 
-* the arming latch's gates on pre_p (16 p-fins, 3 n-fins) and pre_n (12 n-fins, 8 p-fins), copied on
+* the arming latch's gates on pre_p (24 p-fins, 3 n-fins) and pre_n (18 n-fins, 8 p-fins), copied on
 * rep_p and rep_n
-Nrdp1 vreg rep_p vreg vreg pmos_lvt nfin=4 nf=4 $ gate load copy, 16 p-fins
+Nrdp1 vreg rep_p vreg vreg pmos_lvt nfin=4 nf=6 $ gate load copy, 24 p-fins
 Nrdp2 vss rep_p vss vss nmos_lvt nfin=3 nf=1 $ gate load copy, 3 n-fins
-Nrdn1 vss rep_n vss vss nmos_lvt nfin=3 nf=4 $ gate load copy, 12 n-fins
+Nrdn1 vss rep_n vss vss nmos_lvt nfin=3 nf=6 $ gate load copy, 18 n-fins
 Nrdn2 vreg rep_n vreg vreg pmos_lvt nfin=4 nf=2 $ gate load copy, 8 p-fins
 * fb taps for the slot: fa_p = not fb_p, fa_n = not fb_n, inverters on vreg, each with its close
 * edge (fb_p rising) through the larger device, so the slot closes sooner after the line's own edge
@@ -293,10 +295,12 @@ Nddn d d_b vss vss nmos_lvt nfin=2 nf=1 $ d = tc and enok and not od
 Nddp d d_b vreg vreg pmos_lvt nfin=3 nf=1 $ 2:3
 Nlwp1 lw1 pre_p vreg vreg pmos_lvt nfin=4 nf=2 $ wq pull-up while pre_p is low and d_b low, 8 fins in series
 Nlwp2 wq d_b lw1 vreg pmos_lvt nfin=4 nf=2 $ 8 fins
-Nlwn1 wq d_b lw2 vss nmos_lvt nfin=3 nf=2 $ wq pull-down while pre_n is high and d_b high, 6 fins
-Nlwn2 lw2 pre_n vss vss nmos_lvt nfin=3 nf=2 $ 6 fins
-Nlbp1 lb1 pre_p vreg vreg pmos_lvt nfin=4 nf=2 $ wq_b: the same clocked inverter on d
-Nlbp2 wq_b d lb1 vreg pmos_lvt nfin=4 nf=2 $ same
+Nlwn1 wq d_b lw2 vss nmos_lvt nfin=3 nf=4 $ wq pull-down (the disarm) while pre_n is high and d_b high, 12 fins:
+* the disarm must land before fb_p falls again; a reference 40 ps early shortens fb_p's high pulse to about
+* 45 ps, and at 6 fins wq fell 34 ps after fb_p at ss and the slot opened a second time (window bench)
+Nlwn2 lw2 pre_n vss vss nmos_lvt nfin=3 nf=4 $ 12 fins
+Nlbp1 lb1 pre_p vreg vreg pmos_lvt nfin=4 nf=4 $ wq_b: the same clocked inverter on d; its disarm side (wq_b up) 16 fins
+Nlbp2 wq_b d lb1 vreg pmos_lvt nfin=4 nf=4 $ 16 fins, as Nlbp1
 Nlbn1 wq_b d lb2 vss nmos_lvt nfin=3 nf=2 $ same
 Nlbn2 lb2 pre_n vss vss nmos_lvt nfin=3 nf=2 $ same
 Nlkp1 wq wq_b vreg vreg pmos_lvt nfin=1 nf=1 $ weak pair: holds wq and wq_b while pre_p is high
