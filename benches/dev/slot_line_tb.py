@@ -2,7 +2,9 @@
 """Development deck for the select slot timed by the line: one point of the window bench (the whole
 MDLL on transistors, vctrl held, pump off, injection on) at one corner and N, with the slot's four
 margins at r1 to r3 and the times of tc, the arming latch's output wq and the fb window's opened
-against fb_p's fall before each slot.
+against fb_p's fall before each slot; then the detector's edge times about r2 and r3 (the restored
+mux inputs, the arbiters' latched edges, the trimmed edges, up and dn, the latch's wq) against the
+reference edge at the mux, and fb_p's highest level in that cycle.
 
     python3 benches/dev/slot_line_tb.py --corner ss --n 20 [--vctrl 0.4497] [--band 3]
 """
@@ -26,7 +28,15 @@ from measure import edges as E  # noqa: E402
 
 EXTRA = ["v(xdut.tc)", "v(xdut.xpfd.wq)", "v(xdut.xpfd.wq_b)", "v(xdut.xpfd.sel_r)",
          "v(xdut.xpfd.opened)", "v(xdut.xpfd.d)", "v(xdut.xpfd.od_b)", "v(xdut.pre_p)",
-         "v(xdut.out_p)", "v(xdut.clk_int)", "v(xdut.t1p)", "v(xdut.xpfd.fa_p)"]
+         "v(xdut.out_p)", "v(xdut.clk_int)", "v(xdut.t1p)", "v(xdut.xpfd.fa_p)",
+         "v(xdut.xpfd.ref_r)", "v(xdut.xpfd.fb_r)", "v(xdut.xpfd.g_ref)", "v(xdut.xpfd.g_fb)",
+         "v(xdut.xpfd.ref_t)", "v(xdut.xpfd.fb_t)"]
+# the detector's nodes on vdd levels, and the mux side on vreg levels (name, vdd level or not)
+DETECTOR = [("v(xdut.ref_p)", False), ("v(xdut.fb_p)", False), ("v(xdut.sel_p)", False),
+            ("v(xdut.xring.s1p)", False), ("v(xdut.xpfd.ref_r)", True), ("v(xdut.xpfd.fb_r)", True),
+            ("v(xdut.xpfd.opened)", True), ("v(xdut.xpfd.g_ref)", True), ("v(xdut.xpfd.g_fb)", True),
+            ("v(xdut.xpfd.ref_t)", True), ("v(xdut.xpfd.fb_t)", True), ("v(xdut.up)", True),
+            ("v(xdut.dn)", True), ("v(xdut.xpfd.wq)", False)]
 
 
 def main() -> int:
@@ -72,6 +82,17 @@ def main() -> int:
                     k = np.argmin(np.abs(x - f0[-1]))
                     rel.append((x[k] - f0[-1]) * 1e12)
             print(f"{node}_{sense}_after_fb_fall_ps = " + " ".join(f"{v:.1f}" for v in rel))
+    # the detector's edges from 250 ps before to 350 ps after r2 and r3, against that edge
+    for k, rr in enumerate(r[1:]):
+        near = (t > rr - 50e-12) & (t < rr + 150e-12)
+        print(f"r{k + 2}_fb_p_peak_mv = {float(np.max(d['v(xdut.fb_p)'][near])) * 1e3:.1f}")
+        for node, on_vdd in DETECTOR:
+            level = vdd / 2 if on_vdd else vreg / 2
+            for sense in ("rise", "fall"):
+                x = E.crossings(t, d[node], level, sense, hysteresis=0.2 * level)
+                x = x[(x > rr - 250e-12) & (x < rr + 350e-12)]
+                name = node[2:-1].replace("xdut.", "").replace("xpfd.", "").replace("xring.", "")
+                print(f"r{k + 2}_{name}_{sense}_ps = " + " ".join(f"{(v - rr) * 1e12:+.1f}" for v in x))
     return 0
 
 
