@@ -342,12 +342,22 @@ Nuyip uyb uy vdd vdd pmos_lvt nfin=1 nf=1 $ y's sense inverter
 Nuq1 uq_b uy vdd vdd pmos_lvt nfin=2 nf=1 $ q_b pulled up while y is low
 Nuq2 uq_b ref_t uq2 vss nmos_lvt nfin=3 nf=1 $ clock's rising edge pulls q_b low (y high)
 Nuq3 uq2 uy vss vss nmos_lvt nfin=3 nf=1 $ series with the clock device
-Nuqk uq_b up vdd vdd pmos_lvt nfin=1 nf=1 $ keeper: holds q_b high while up is low (weak)
-Nuqkn uq_b up vss vss nmos_lvt nfin=1 nf=1 $ keeper: holds q_b low while up is high (weak)
-Nuon up uq_b vss vss nmos_lvt nfin=3 nf=1 $ up = not q_b; drives the pump's steering gate
-Nuop up uq_b vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Nubn upb up vss vss nmos_lvt nfin=2 nf=1 $ upb = not up
-Nubp upb up vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
+Nuqk uq_b ua vdd vdd pmos_lvt nfin=1 nf=1 $ keeper: holds q_b high while up is low (weak)
+Nuqkn uq_b ua vss vss nmos_lvt nfin=1 nf=1 $ keeper: holds q_b low while up is high (weak)
+* output stage: up = not q_b through a pass gate and an inverter, upb = q_b through two inverters,
+* so up and upb (dn and dnb) are complements of equal delay, both from the flop's own q_b; the
+* pump's own inverters set where each pair's gates cross. The reset gates and the keepers take ua and
+* da, a gate before up and dn, so up and dn carry only the pump's pins (6 fins each) and their wire.
+Nuan ua uq_b vss vss nmos_lvt nfin=3 nf=1 $ ua = not q_b: the reset gates, the keepers and upb's driver; 3:4, as at 2:3 upb came 3 ps after up
+Nuap ua uq_b vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
+Nutn ut vdd uq_b vss nmos_lvt nfin=2 nf=1 $ ut = q_b through a pass gate, about one gate delay
+Nutp ut vss uq_b vdd pmos_lvt nfin=3 nf=1 $ pass gate, p half
+Nudmn udm ut vss vss nmos_lvt nfin=3 nf=1 $ dummy load on ut: about the reset gates' and keepers' fins on ua
+Nudmp udm ut vdd vdd pmos_lvt nfin=5 nf=1 $ dummy load (an inverter, so it has a DC path)
+Nuon up ut vss vss nmos_lvt nfin=3 nf=1 $ up = not ut; drives one 6-fin inverter in the pump
+Nuop up ut vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
+Nubn upb ua vss vss nmos_lvt nfin=3 nf=1 $ upb = not ua: the same inverter as up's, so up and upb are
+Nubp upb ua vdd vdd pmos_lvt nfin=4 nf=1 $ complements of equal delay from the flop's q_b
 Ndy1 dy1 fb_t vdd vdd pmos_lvt nfin=4 nf=1 $ dn side: same flop, clocked by fb_t
 Ndy2 dy rst_dn dy1 vdd pmos_lvt nfin=4 nf=1 $ same
 Ndy3 dy rst_dn vss vss nmos_lvt nfin=2 nf=1 $ same
@@ -357,31 +367,37 @@ Ndyip dyb dy vdd vdd pmos_lvt nfin=1 nf=1 $ same sense inverter
 Ndq1 dq_b dy vdd vdd pmos_lvt nfin=2 nf=1 $ same
 Ndq2 dq_b fb_t dq2 vss nmos_lvt nfin=3 nf=1 $ same
 Ndq3 dq2 dy vss vss nmos_lvt nfin=3 nf=1 $ same
-Ndqk dq_b dn vdd vdd pmos_lvt nfin=1 nf=1 $ same keeper
-Ndqkn dq_b dn vss vss nmos_lvt nfin=1 nf=1 $ same keeper
-Ndon dn dq_b vss vss nmos_lvt nfin=3 nf=1 $ dn = not q_b
-Ndop dn dq_b vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
-Ndbn dnb dn vss vss nmos_lvt nfin=2 nf=1 $ dnb = not dn
-Ndbp dnb dn vdd vdd pmos_lvt nfin=3 nf=1 $ 2:3
+Ndqk dq_b da vdd vdd pmos_lvt nfin=1 nf=1 $ same keeper
+Ndqkn dq_b da vss vss nmos_lvt nfin=1 nf=1 $ same keeper
+Ndan da dq_b vss vss nmos_lvt nfin=3 nf=1 $ da = not q_b, as ua
+Ndap da dq_b vdd vdd pmos_lvt nfin=4 nf=1 $ as Nuap
+Ndtn dt vdd dq_b vss nmos_lvt nfin=2 nf=1 $ dt = q_b through a pass gate, as ut
+Ndtp dt vss dq_b vdd pmos_lvt nfin=3 nf=1 $ as Nutp
+Nddmn ddm dt vss vss nmos_lvt nfin=3 nf=1 $ dummy load on dt, as on ut
+Nddmp ddm dt vdd vdd pmos_lvt nfin=5 nf=1 $ dummy load
+Ndon dn dt vss vss nmos_lvt nfin=3 nf=1 $ dn = not dt, as up
+Ndop dn dt vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
+Ndbn dnb da vss vss nmos_lvt nfin=3 nf=1 $ dnb = not da, as upb
+Ndbp dnb da vdd vdd pmos_lvt nfin=4 nf=1 $ 3:4
 
 * reset
 * done is set by up and dn together after a few gate delays (an overlap of at least 25 ps keeps the
 * pump out of its dead zone), or by either one alone for longer than any pulse of the capture
 * range (about 0.25 ns at tt), and held until clr; rst_up = done or clr; rst_dn = rst_up or not opened.
 * The timeout ends the lone dn pulse that a lost reference leaves (fb came, ref never will).
-Nad1 ud_b up ad1 vss nmos_lvt nfin=2 nf=1 $ NAND2 up, dn
-Nad2 ad1 dn vss vss nmos_lvt nfin=2 nf=1 $ NAND2
-Nad3 ud_b up vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
-Nad4 ud_b dn vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nad1 ud_b ua ad1 vss nmos_lvt nfin=2 nf=1 $ NAND2 ua, da (up and dn a gate early)
+Nad2 ad1 da vss vss nmos_lvt nfin=2 nf=1 $ NAND2
+Nad3 ud_b ua vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
+Nad4 ud_b da vdd vdd pmos_lvt nfin=2 nf=1 $ NAND2 p
 Nde1n de1 ud_b vss vss nmos_lvt nfin=1 nf=1 $ reset delay: two minimum inverters (the latch and
 * the reset gates add the rest of the overlap)
 Nde1p de1 ud_b vdd vdd pmos_lvt nfin=1 nf=1 $ reset delay
 Nde2n de2_b de1 vss vss nmos_lvt nfin=1 nf=1 $ reset delay
 Nde2p de2_b de1 vdd vdd pmos_lvt nfin=1 nf=1 $ reset delay
-Nto1 any_b up vss vss nmos_lvt nfin=1 nf=1 $ NOR2 up, dn: any_b low while either is on, minimum
-Nto2 any_b dn vss vss nmos_lvt nfin=1 nf=1 $ NOR2
-Nto3 to1 up vdd vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
-Nto4 any_b dn to1 vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
+Nto1 any_b ua vss vss nmos_lvt nfin=1 nf=1 $ NOR2 ua, da: any_b low while either is on, minimum
+Nto2 any_b da vss vss nmos_lvt nfin=1 nf=1 $ NOR2
+Nto3 to1 ua vdd vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
+Nto4 any_b da to1 vdd pmos_lvt nfin=2 nf=1 $ NOR2 series p
 Nto5 tz1 any_b vdd vdd pmos_lvt nfin=1 nf=1 $ timeout: two series single fins charge Cto slowly
 Nto6 tz any_b tz1 vdd pmos_lvt nfin=1 nf=1 $ timeout, second series fin
 Nto7 tz any_b vss vss nmos_lvt nfin=2 nf=1 $ timeout reset: empties Cto at once when both are off
@@ -592,6 +608,12 @@ Cw_uq_b uq_b vss {0.15f*wire*cscale}
 Cw_dy dy vss {0.15f*wire*cscale}
 Cw_dyb dyb vss {0.15f*wire*cscale}
 Cw_dq_b dq_b vss {0.15f*wire*cscale}
+Cw_ua ua vss {0.15f*wire*cscale}
+Cw_ut ut vss {0.15f*wire*cscale}
+Cw_da da vss {0.15f*wire*cscale}
+Cw_dt dt vss {0.15f*wire*cscale}
+Cw_udm udm vss {0.15f*wire*cscale}
+Cw_ddm ddm vss {0.15f*wire*cscale}
 Cw_ud_b ud_b vss {0.15f*wire*cscale}
 Cw_de1 de1 vss {0.15f*wire*cscale}
 Cw_de2_b de2_b vss {0.15f*wire*cscale}

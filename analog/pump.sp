@@ -60,34 +60,56 @@ NU0 su gp0 vdd vdd pmos_lvt nfin=5 nf=2         $ 5 units, 10 fins: iunit/7
 NU1 su gp1 vdd vdd pmos_lvt nfin=5 nf=4         $ 10 units, 20 fins: 2 iunit/7
 NU2 su gp2 vdd vdd pmos_lvt nfin=5 nf=8         $ 20 units, 40 fins: 4 iunit/7
 
+* switch drivers
+* Each pin drives one inverter whose output is a switch gate, so up, upb, dn and dnb each load the
+* pfd with the same 6 fins. The pfd gives each pair a true and a complement of equal delay; these
+* inverters set where the pair's gates cross. A p-switch conducts only with its gate below about
+* su - |Vtp| (0.2-0.25 V), an n-switch only above sd + Vtn (about 0.5 V), so the up pair's gates fall
+* fast and rise slowly (they cross low) and the down pair's rise fast and fall slowly (they cross
+* high): each pair makes before it breaks, at both edges.
+NIUN_N gun up vss vss nmos_lvt nfin=4 nf=1      $ gun = not up, NSU_ON's gate: 4 n-fins fall fast
+NIUN_P gun up vdd vdd pmos_lvt nfin=2 nf=1      $ 2 p-fins rise slowly (1.5 n-fins against 4): crossing low
+NIUF_N guf upb vss vss nmos_lvt nfin=4 nf=1     $ guf = not upb, NSU_OFF's gate: as NIUN_N
+NIUF_P guf upb vdd vdd pmos_lvt nfin=2 nf=1     $ as NIUN_P
+NIDN_P gdn dnb vdd vdd pmos_lvt nfin=5 nf=1     $ gdn = not dnb, NSD_ON's gate: 5 p-fins rise fast
+NIDN_N gdn dnb vss vss nmos_lvt nfin=1 nf=1     $ 1 n-fin falls slowly: crossing high, so sd dips less
+NIDF_P gdf dn vdd vdd pmos_lvt nfin=5 nf=1      $ gdf = not dn, NSD_OFF's gate: as NIDN_P
+NIDF_N gdf dn vss vss nmos_lvt nfin=1 nf=1      $ as NIDN_N
+
 * steering switches
-NSU_ON vctrl upb su vdd pmos_lvt nfin=4 nf=4    $ 16 fins: 10-20 mV at 64 uA leaves the up source its headroom
-NSU_OFF dump up su vdd pmos_lvt nfin=4 nf=4     $ as NSU_ON, so su sees the same load either way
-NSD_ON vctrl dn sd vss nmos_lvt nfin=4 nf=3     $ 12 fins: a cascode of the down cells, sd near 0.3 V
-NSD_OFF dump dnb sd vss nmos_lvt nfin=4 nf=3    $ as NSD_ON, so sd sees the same load either way
+NSU_ON vctrl gun su vdd pmos_lvt nfin=4 nf=4    $ 16 fins: 10-20 mV at 64 uA leaves the up source its headroom
+NSU_OFF dump guf su vdd pmos_lvt nfin=4 nf=4    $ as NSU_ON, so su sees the same load either way
+NSD_ON vctrl gdn sd vss nmos_lvt nfin=4 nf=3    $ 12 fins: a cascode of the down cells, sd near 0.3 V
+NSD_OFF dump gdf sd vss nmos_lvt nfin=4 nf=3    $ as NSD_ON, so sd sees the same load either way
 
-* replica and matching loop A2
-* A2 sets pb so that the replica's up current equals its down current at the actual vctrl, which
-* holds the match over vctrl 0.35-0.50 V although the up source has only about 0.15 V at ss, 0.50 V.
-NRN sdr nb_cp vss vss nmos_lvt nfin=2 nf=1      $ replica down cell, 2 units: 2.3 uA
-NRSN rep vdd sdr vss nmos_lvt nfin=1 nf=1       $ always-on copy of NSD_ON: one fin carries about the cells' density at mid code
-NRP sur pb vdd vdd pmos_lvt nfin=4 nf=1         $ replica up cell, 2 units
-NRSP rep vss sur vdd pmos_lvt nfin=1 nf=1       $ always-on copy of NSU_ON, as NRSN
-NA2T t2 nb_cp vss vss nmos_lvt nfin=2 nf=1      $ A2 tail, 2 units: 2.3 uA
-NA2P a2d rep t2 vss nmos_lvt nfin=4 nf=2        $ 8 fins at 0.14 uA each: the tail stays saturated at vctrl 0.35 V
-NA2M pb vctrl t2 vss nmos_lvt nfin=4 nf=2       $ as NA2P, the input at vctrl; its drain is pb
-NA2L1 a2d a2d vdd vdd pmos_lvt nfin=2 nf=1      $ mirror load, 0.6 uA per fin at 1.15 uA a side
-NA2L2 pb a2d vdd vdd pmos_lvt nfin=2 nf=1       $ as NA2L1, the output side
-CC2 pb vdd {1p*cscale}                          $ dominant pole of the matching loop; holds pb against switching kicks
+* matching amplifier
+* The off branch dump carries I_up - I_dn while both pairs are off, and only the amplifier's gate
+* besides, so it integrates the difference. A pre-amplifier compares dump with vctrl; its outputs
+* steer the tail of a second pair between the dummy diode NPA and NPB, whose gate pb feeds the up
+* cells: dump above vctrl takes current from NPB, and the up cells give less. The loop settles
+* where the idle currents are equal with dump = vctrl + the pre-amplifier's offset and what its
+* gain leaves of the correction, so the match is set on the main cells themselves. pb is a diode
+* node and qa, qb diode-loaded (low impedance), so dump's capacitance is the loop's dominant pole.
+NQT tq nb_cp tqt vss nmos_lvt nfin=4 nf=2       $ pre-amplifier tail, two 8-fin devices in series: about 4.5 uA
+NQT2 tqt nb_cp vss vss nmos_lvt nfin=4 nf=2     $ the stack's lower device
+NQP qa dump tq vss nmos_lvt nfin=4 nf=16        $ input pair, 64 fins a side: sigma(dVth) 3.1 mV, the loop's offset; weak inversion keeps the tail's headroom at vctrl 0.35 V
+NQM qb vctrl tq vss nmos_lvt nfin=4 nf=16       $ as NQP, the vctrl side
+NLA qa qa vdd vdd pmos_lvt nfin=2 nf=2          $ diode load, 4 fins
+NLB qb qb vdd vdd pmos_lvt nfin=2 nf=2          $ as NLA
+NXA qa qb vdd vdd pmos_lvt nfin=1 nf=1          $ cross-coupled, a quarter of the diode: gain about 3 (at half, ff at -40 C had no operating point)
+NXB qb qa vdd vdd pmos_lvt nfin=1 nf=1          $ as NXA
+NAT ta nb_cp tat vss nmos_lvt nfin=4 nf=8       $ second tail, two 32-fin devices in series (about 16 units, 18 uA): sigma(dVth) 3.1 mV
+NAT2 tat nb_cp vss vss nmos_lvt nfin=4 nf=8     $ the stack's lower device; half the tail is NPB's at balance, so the correction spans 0-2x
+NAP ad qb ta vss nmos_lvt nfin=4 nf=8           $ second pair, 32 fins a side: qb rises with dump and takes the tail from NPB
+NAM pb qa ta vss nmos_lvt nfin=4 nf=8           $ as NAP; its drain is pb
+NPA ad ad vdd vdd pmos_lvt nfin=4 nf=4          $ dummy diode, as NPB: the pair's drains sit at equal voltages
+NPB pb pb vdd vdd pmos_lvt nfin=4 nf=4          $ diode of 8 up units (16 fins) at half the tail; the up cells mirror it
+CDUMP dump vss {500f*cscale}                    $ the loop's dominant pole; holds dump through a net pulse: 40 ps at 64 uA moves it 5 mV
 
-* dump buffer A1, a follower: dump = vctrl
-NA1T t1 nb_cp vss vss nmos_lvt nfin=2 nf=1      $ tail, 2 units: 2.3 uA absorbs the small up and down difference at dump
-NA1P a1d vctrl t1 vss nmos_lvt nfin=4 nf=2      $ 8 fins at 0.14 uA each, as NA2P
-NA1M dump dump t1 vss nmos_lvt nfin=4 nf=2      $ as NA1P, the input tied to the output
-NA1L1 a1d a1d vdd vdd pmos_lvt nfin=2 nf=1      $ mirror load, as NA2L1
-NA1L2 dump a1d vdd vdd pmos_lvt nfin=2 nf=1     $ as NA1L1, the output side
-CDUMP dump vss {100f*cscale}                    $ holds dump through a net pulse: 40 ps at 64 uA moves it 26 mV
-
+Cw_gun gun vss {0.15f*wire*cscale}
+Cw_guf guf vss {0.15f*wire*cscale}
+Cw_gdn gdn vss {0.15f*wire*cscale}
+Cw_gdf gdf vss {0.15f*wire*cscale}
 Cw_enb enb vss {0.15f*wire*cscale}
 Cw_e0b e0b vss {0.15f*wire*cscale}
 Cw_e1b e1b vss {0.15f*wire*cscale}
@@ -110,11 +132,11 @@ Cw_su su vss {0.15f*wire*cscale}
 Cw_sd sd vss {0.15f*wire*cscale}
 Cw_dump dump vss {0.15f*wire*cscale}
 Cw_pb pb vss {0.15f*wire*cscale}
-Cw_rep rep vss {0.15f*wire*cscale}
-Cw_sdr sdr vss {0.15f*wire*cscale}
-Cw_sur sur vss {0.15f*wire*cscale}
-Cw_t1 t1 vss {0.15f*wire*cscale}
-Cw_t2 t2 vss {0.15f*wire*cscale}
-Cw_a1d a1d vss {0.15f*wire*cscale}
-Cw_a2d a2d vss {0.15f*wire*cscale}
+Cw_ta ta vss {0.15f*wire*cscale}
+Cw_tq tq vss {0.15f*wire*cscale}
+Cw_tqt tqt vss {0.15f*wire*cscale}
+Cw_qa qa vss {0.15f*wire*cscale}
+Cw_qb qb vss {0.15f*wire*cscale}
+Cw_tat tat vss {0.15f*wire*cscale}
+Cw_ad ad vss {0.15f*wire*cscale}
 .ends pump

@@ -1,6 +1,13 @@
 """Development deck for the pump's null: the pfd drives the pump, the loop filter loads it.
 
     python3 benches/dev/pump_null_tb.py --corner tt [--vctrl 0.44] [--gain 3] [--offsets ...]
+
+fb_p and fb_n (and pre_p, pre_n) come through a copy of the pfd's own reference buffer (its level
+stage and its banked copies of stages 3 and 4, taken from analog/pfd.sp), so the line's edge at the
+mux input has the reference's shape and the pfd's part of the null is its own. Each steering
+switch of the pump gets a 0 V ammeter in its drain; for every edge at the pump's pins the deck
+prints how long both switches of that pair carried under a tenth of the unit current (both off)
+and how far su or sd moved.
 """
 from __future__ import annotations
 
@@ -20,6 +27,7 @@ import spice  # noqa: E402
 from coldstart import continuation_ic, ic_lines  # noqa: E402
 from measure import edges as E  # noqa: E402
 from measure import pfdcp as P  # noqa: E402
+from measure import pump as M  # noqa: E402
 from measure._checks import MeasureError  # noqa: E402
 
 TREF = 4e-9
@@ -33,13 +41,16 @@ WINDOW = (-2.1e-9, 1.9e-9)  # a cycle's charge window about its reference edge, 
 BAND = {"tt": 6, "ss": 3, "ff": 11}
 KIT_START = 190e-12    # kit drive: dn's rising edge after ref, near the pfd's at tt
 KIT_OVERLAP = 68e-12   # and its width, the pfd's reset overlap at tt
+SWITCHES = ("NSU_ON", "NSU_OFF", "NSD_ON", "NSD_OFF")
+TRAIL = 3                      # line periods after the compared edge
+EDGE_SPAN = (15e-12, 45e-12)   # an edge's window at the pump's pins: before, after
 OFFSETS = [-24e-12, -16e-12, -8e-12, 0.0, 8e-12, 16e-12]
 GATE = "INVx1_ASAP7_75t_L"
 CLOCK = "INVx2_ASAP7_75t_L"
 DRIVER = "INVx4_ASAP7_75t_L"
 SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
          "i(vhold)", "i(vpump)", "v(nb_cp)", "v(xpump.su)", "v(xpump.sd)", "v(xpump.dump)",
-         "v(xpump.pb)"]
+         "v(xpump.pb)"] + [f"i(v.xpump.vm_{n.lower()})" for n in SWITCHES]
 
 
 def inverted(changes: list[tuple[float, int]], start: int, td: float = 0.0) -> str:
@@ -77,6 +88,53 @@ def bias_started(rundir: Path) -> str:
     return f".include {path}\n"
 
 
+REF_BUFFER = re.compile(r"^(Nr1|Nr2|Nlv|Nrep|Nrp|Nrn|Nrx|Cb\d_re[pf]_|Nsw\d_re[pf]_|Crt_rep_|"
+                        r"Cw_(r1|r2|r2t|lvl_p|lvl_n|rep_p|rep_n)\s)", re.IGNORECASE)
+I_OFF = 0.1 * 40e-6 / 35     # a switch is off below a tenth of one unit (iunit/35)
+
+
+def fb_copy(rundir: Path) -> str:
+    """A subcircuit made of the pfd's reference-buffer lines: fb_in -> pre_p/pre_n, fb_p/fb_n."""
+    body = [l for l in spice.block_text("pfd").splitlines() if REF_BUFFER.match(l)]
+    if len(body) < 60:
+        raise spice.SpiceError(f"only {len(body)} reference-buffer lines found in the pfd")
+    text = ("\n".join([".subckt fbcopy vdd vss vreg ref_in band0 band1 band2 band3 band4 rep_p "
+                       "rep_n ref_p ref_n", *body, ".ends fbcopy"]) + "\n")
+    path = rundir.resolve() / "fbcopy.sp"
+    path.write_text(text)
+    return f".include {path}\n"
+
+
+def pump_probed(rundir: Path) -> str:
+    """The pump with a 0 V ammeter in each steering switch's drain."""
+    text = spice.block_text("pump")
+    for name in SWITCHES:
+        m = re.search(rf"^{name}\s+(\S+)\s", text, re.MULTILINE | re.IGNORECASE)
+        if not m:
+            raise spice.SpiceError(f"the pump's switch {name} was not found")
+        node = m.group(1)
+        text = (text[:m.start(1)] + f"{name.lower()}_d" + text[m.end(1):])
+        text = re.sub(r"^\.ends", f"Vm_{name.lower()} {name.lower()}_d {node} 0\n.ends", text,
+                      count=1, flags=re.MULTILINE)
+    path = rundir.resolve() / "pump_probed.sp"
+    path.write_text(text)
+    return f".include {path}\n"
+
+
+def op_nodeset(circuit: str, rundir: Path) -> str:
+    """`.nodeset` lines from the circuit's own operating point, found by an op run alone (the
+    transient's operating point of this deck stopped at source stepping where a plain op ran)."""
+    text = "\n".join(["* operating point for the nodeset", circuit, ".control",
+                      "set filetype=binary", "option klu", "op", "write start.raw all", ".endc",
+                      ".end"]) + "\n"
+    d = spice.run(text, rundir, name="start")
+    lines = [f".nodeset v({k[2:-1]})={float(v[0]):.7g}" for k, v in d.items()
+             if k.startswith("v(") and "#" not in k]
+    if not lines:
+        raise spice.SpiceError(f"{rundir / 'start.raw'} holds no node voltages")
+    return "\n".join(lines) + "\n"
+
+
 def deck(corner: str, rundir: Path, vctrl: float, gain: int, offsets: list[float],
          band: int, tstep: str, extra: list[str] = (), period: float = T_LINE,
          kit: bool = False) -> tuple[str, float]:
@@ -96,10 +154,15 @@ def deck(corner: str, rundir: Path, vctrl: float, gain: int, offsets: list[float
         # the slot (tc high), the rising edge at 0 is the one the mux discards
         for j in (2, 1, 0):
             line += [(t0 - (j + 0.5) * period, 0), (t0 - j * period, 1)]
+        # the line runs on past the compared edge until the detector is cleared, as in the loop: the
+        # arming latch is transparent only while pre_p is low, and with the line stopped high it
+        # kept the armed state to the next cycle and opened that cycle's window a period early
+        for j in range(1, TRAIL + 1):
+            line += [(t0 + (j - 0.5) * period, 0), (t0 + j * period, 1)]
         tc += [(t0 - period, 1), (t0, 0)]
     pre = [(t - PRE_LEAD, v) for t, v in line]
     # kit drive: the pump's inputs come from kit cells, dn at KIT_START and up offset from it, both
-    # ending KIT_OVERLAP later, upb and dnb one inverter after up and dn as in the pfd
+    # ending KIT_OVERLAP later; upb and dnb are complements of equal delay, as the pfd makes them
     up_w, dn_w = [], []
     for k in range(1, cycles):
         t1 = ref_time(k) + KIT_START
@@ -107,7 +170,8 @@ def deck(corner: str, rundir: Path, vctrl: float, gain: int, offsets: list[float
         dn_w += [(t1, 1), (t1 + KIT_OVERLAP, 0)]
     lines = [f"* pump null deck, corner {corner}, vctrl {vctrl} V, gain {gain}",
              spice.header_text(corner),
-             spice.netlist_text(["pfd", "pump", "loop_filter"]), bias_started(rundir),
+             spice.netlist_text(["pfd", "loop_filter"]), pump_probed(rundir), fb_copy(rundir),
+             bias_started(rundir),
              spice.kit_cells([GATE, CLOCK, DRIVER], rundir),
              f".param vline={vctrl}",
              "Vdd vdd 0 {vdd}", "Vpump vddp 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vline vline 0 {vline}",
@@ -118,20 +182,25 @@ def deck(corner: str, rundir: Path, vctrl: float, gain: int, offsets: list[float
              f"Vtc tcsrc 0 {pwl(inverted(tc, 0), 'vdd')}", f"Xtc 0 vdrv tcsrc tc {GATE}",
              f"Vfbdiv fbdivsrc 0 {pwl(inverted(fbdiv, 0), 'vdd')}",
              f"Xfbdiv 0 vdrv fbdivsrc fbdiv {GATE}"]
-    for net, wave, start in (("fb_p", line, 1), ("pre_p", pre, 1)):
-        comp = [(t, 1 - v) for t, v in wave]
-        neg = net.replace("_p", "_n")
-        lines += [f"V{net} {net}_src 0 {pwl(inverted(wave, start), 'vline')}",
-                  f"X{net} 0 vline {net}_src {net} {DRIVER}",
-                  f"V{neg} {neg}_src 0 {pwl(inverted(comp, 1 - start), 'vline')}",
-                  f"X{neg} 0 vline {neg}_src {neg} {DRIVER}"]
+    band_bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(5))
+    # the line's edge: a kit clock inverter into a copy of the reference buffer, so fb_p and pre_p
+    # have ref_p's and rep_p's edges; the copy's latency is the reference's, so no aim is added
+    # (it starts low, as ref_in does, and rises before the first reference edge: the operating
+    # point with the copy high and the reference low was not found)
+    fbin = [(0.2e-9, 1)] + [(t - FB_AIM, v) for t, v in line]
+    lines += [f"Vfbin fbin_src 0 {pwl(inverted(fbin, 0), 'vdd')}",
+              f"Xfbin 0 vdrv fbin_src fb_in {CLOCK}",
+              "Cw_fb_in fb_in 0 {5f*wire*cscale}",
+              f"Xfbcopy vdd 0 vreg fb_in {band_bits} pre_p pre_n fb_p fb_n fbcopy"]
     pins = "pup pupb pdn pdnb" if kit else "up upb dn dnb"
     if kit:
         lines += [f"Vup up_src 0 {pwl(inverted(up_w, 0), 'vdd')}", f"Xup 0 vdrv up_src up {CLOCK}",
                   f"Vdn dn_src 0 {pwl(inverted(dn_w, 0), 'vdd')}", f"Xdn 0 vdrv dn_src dn {CLOCK}",
-                  f"Xupb 0 vdd up upb {GATE}", f"Xdnb 0 vdd dn dnb {GATE}"]
+                  f"Vupb upb_src 0 {pwl(inverted([(t, 1 - v) for t, v in up_w], 1), 'vdd')}",
+                  f"Xupb 0 vdrv upb_src upb {CLOCK}",
+                  f"Vdnb dnb_src 0 {pwl(inverted([(t, 1 - v) for t, v in dn_w], 1), 'vdd')}",
+                  f"Xdnb 0 vdrv dnb_src dnb {CLOCK}"]
         lines += [f"Cw_{n} {n} 0 {{1f*wire*cscale}}" for n in ("pup", "pupb", "pdn", "pdnb")]
-    band_bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(5))
     gain_bits = " ".join("hi" if (gain >> b) & 1 else "lo" for b in range(3))
     lines += [
         "Xbias vdd 0 ref_in hi lo nb_cp nb_reg vc_preset bias",
@@ -161,7 +230,8 @@ def analyse(d: dict[str, np.ndarray], n: int, vdd: float, vctrl: float,
     up_f = E.crossings(t, d["v(up)"], vdd / 2, "fall", 0.1 * vdd)
     dn_r = E.crossings(t, d["v(dn)"], vdd / 2, "rise", 0.1 * vdd)
     dn_f = E.crossings(t, d["v(dn)"], vdd / 2, "fall", 0.1 * vdd)
-    out = {k: [] for k in ("offset", "wup", "wdn", "charge")}
+    out = {k: [] for k in ("offset", "wup", "wdn", "charge", "off", "exc")}
+    isw = {n: d[f"i(v.xpump.vm_{n.lower()})"] for n in SWITCHES}
     for k in range(1, n + 1):
         tr = ref_time(k)
         lo, hi = tr + WINDOW[0], tr + WINDOW[1]
@@ -176,6 +246,15 @@ def analyse(d: dict[str, np.ndarray], n: int, vdd: float, vctrl: float,
         f = one(fb_e, r - period / 2, r + period / 2, "fb_p")
         u0, u1 = one(up_r, lo, hi, "up rising"), one(up_f, lo, hi, "up falling")
         d0, d1 = one(dn_r, lo, hi, "dn rising"), one(dn_f, lo, hi, "dn falling")
+        # each pin edge: both switches of its pair off, and su or sd's move
+        offs, excs = [], []
+        for te, pair, node in ((u0, "SU", "su"), (u1, "SU", "su"), (d0, "SD", "sd"),
+                               (d1, "SD", "sd")):
+            offs.append(M.both_off(t, isw[f"N{pair}_ON"], isw[f"N{pair}_OFF"], I_OFF,
+                                   te - EDGE_SPAN[0], te + EDGE_SPAN[1]))
+            excs.append(M.excursion(t, d[f"v(xpump.{node})"], te, *EDGE_SPAN))
+        out["off"].append(offs)
+        out["exc"].append(excs)
         out["offset"].append(f - r)
         out["wup"].append(u1 - u0)
         out["wdn"].append(d1 - d0)
@@ -213,11 +292,14 @@ def main() -> int:
     text, tstop = deck(a.corner, rundir, a.vctrl, a.gain, offsets, BAND[a.corner], a.tstep, extra,
                          a.period * 1e-12, a.kit)
     ic = ""
-    if a.coldstart:
-        circuit = text.split("\n.control", 1)[0]
-        ic = ic_lines(continuation_ic(circuit, rundir, cv["temp"])[0], skip=("vctrl",))
-        text = text.replace("\n.control", "\n" + ic + ".control", 1)
     try:
+        circuit = text.split("\n.control", 1)[0]
+        if a.coldstart:
+            ic = ic_lines(continuation_ic(circuit, rundir, cv["temp"])[0], skip=("vctrl",))
+        else:
+            ic = op_nodeset(circuit, rundir)
+        # KLU stops with "out of memory" on .nodeset and .ic lines: the default solver here
+        text = text.replace("\n.control", "\n" + ic + ".control", 1).replace("option klu\n", "")
         try:
             d = spice.run(text, rundir, tstop=tstop)
         except spice.SpiceError as exc:
@@ -228,7 +310,7 @@ def main() -> int:
             print(f"# {exc}; run again with a 1.5 ps step")
             text, tstop = deck(a.corner, rundir, a.vctrl, a.gain, offsets, BAND[a.corner], "1.5p", extra,
                              a.period * 1e-12, a.kit)
-            text = text.replace("\n.control", "\n" + ic + ".control", 1)
+            text = text.replace("\n.control", "\n" + ic + ".control", 1).replace("option klu\n", "")
             d = spice.run(text, rundir, tstop=tstop)
         r = analyse(d, len(offsets), vdd, a.vctrl, a.period * 1e-12)
         null, slope = P.null_offset(r["offset"], r["charge"])
@@ -242,11 +324,20 @@ def main() -> int:
           f"line period {a.period:g} ps: "
           + ("pump driven by kit cells, the pfd's outputs unloaded: the fb - ref column does not "
              "set the pulses" if a.kit else
-             "transistors (schematic); fb drivers are kit cells, so the pfd's own zero is approximate"))
+             "transistors (schematic); fb through a copy of the reference buffer"))
     print("# cycle  fb-ref ps  up ps  dn ps  up-dn ps  charge fC")
     for k in range(len(offsets)):
         print(f"# {k + 1:5d} {r['offset'][k] * ps:10.3f} {r['wup'][k] * ps:6.2f} "
               f"{r['wdn'][k] * ps:6.2f} {dw[k] * ps:9.3f} {r['charge'][k] * fc:10.4f}")
+    print("# cycle  both off ps: up rise  up fall  dn rise  dn fall   su mV: rise  fall   "
+          "sd mV: rise  fall")
+    for k in range(len(offsets)):
+        o, x = r["off"][k] * ps, r["exc"][k] * 1e3
+        print(f"# {k + 1:5d} {o[0]:22.2f} {o[1]:8.2f} {o[2]:8.2f} {o[3]:8.2f} {x[0]:12.1f} "
+              f"{x[1]:5.1f} {x[2]:12.1f} {x[3]:5.1f}")
+    print(f"both_off_max_ps = {np.max(r['off']) * ps:.2f}")
+    print(f"su_excursion_max_mv = {np.max(np.abs(r['exc'][:, :2])) * 1e3:.1f}")
+    print(f"sd_excursion_max_mv = {np.max(np.abs(r['exc'][:, 2:])) * 1e3:.1f}")
     resid = r["charge"] - slope * (r["offset"] - null)
     if not a.kit:
         print(f"null_ps = {null * ps:.3f}")

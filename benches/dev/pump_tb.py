@@ -1,4 +1,9 @@
-"""Development bench for analog/pump.sp: currents, match and pulse charge at one corner."""
+"""Development bench for analog/pump.sp: currents, match and pulse charge at one corner.
+
+The DC figures of each gain code come from the match deck at seed 0 (benches/dev/pump_match_tb.py:
+the up and dn currents with pb and dump held at the idle pump's, since the matching amplifier
+sets pb from the idle currents); the DC deck here checks only that en low stops the currents.
+"""
 from __future__ import annotations
 
 import argparse
@@ -7,7 +12,10 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import spice  # noqa: E402
+import pump_match_tb  # noqa: E402
 
 BUF = "BUFx2_ASAP7_75t_L"
 INV = "INVx2_ASAP7_75t_L"
@@ -26,7 +34,7 @@ def icp_nominal(code: int) -> float:
 
 
 def dc_deck(rundir: Path) -> str:
-    """Four pump instances (up only, down only, both on, both to dump) on one swept vctrl."""
+    """Four pump instances (up only, down only, both on, both to dump) on one swept vctrl, en low."""
     lines = [spice.header_text(CORNER, temp=TEMP), spice.netlist_text(["pump"]),
              spice.kit_cells([BUF], rundir)]
     lines.append(f"""
@@ -67,10 +75,6 @@ xi vdi 0 vci lo hi lo hi nb_cp en g0 g1 g2 pump
 set filetype=binary
 """)
     npts = len(VSWEEP)
-    for code in range(8):
-        b = [(code >> k) & 1 for k in range(3)]
-        lines.append(f"alterparam b0={b[0]}\nalterparam b1={b[1]}\nalterparam b2={b[2]}\nalterparam ben=1\nreset")
-        lines.append(_sweep_block(f"c{code}", npts))
     lines.append("alterparam b0=1\nalterparam b1=1\nalterparam b2=1\nalterparam ben=0\nreset")
     lines.append(_sweep_block("off", npts))
     lines.append(".endc\n.end\n")
@@ -190,7 +194,26 @@ def main() -> int:
         if args.only in (None, "dc"):
             spice.run(dc_deck(rundir), rundir, name="dc", expect_raw=False)
             v = spice.log_values(rundir, "dc")
-            for code in list(range(8)) + ["off"]:
+            seed0 = pump_match_tb.one_seed(CORNER, 0, 0.0, list(range(8)), rundir / "match")
+            k35, k44, k50 = 0, 9, 15   # 0.35, 0.44 and 0.50 V on the match deck's 10 mV grid
+            for code in range(8):
+                col = seed0[code]
+                out[f"code{code}_icp_nom_ua"] = icp_nominal(code) * 1e6
+                for vv, k in ((35, k35), (44, k44), (50, k50)):
+                    out[f"code{code}_iup_v{vv}_ua"] = col["iup"][k] * 1e6
+                    out[f"code{code}_idn_v{vv}_ua"] = col["idn"][k] * 1e6
+                m = pump_match_tb.M.match_worst(col["iup"], col["idn"], col["dv"],
+                                                [0.35 + 0.01 * k for k in range(16)])
+                out[f"code{code}_match_pct"] = m.ratio * 100
+                out[f"code{code}_dump_mv"] = m.dump * 1e3
+                out[f"code{code}_power_uw"] = max(col["psup"]) * 1e6
+                out[f"code{code}_icp_err_pct"] = (0.5 * (col["iup"][k44] + col["idn"][k44])
+                                                  / icp_nominal(code) - 1) * 100
+                if abs(m.ratio) > 0.05:
+                    bad.append(f"code {code}: up/down match {m.ratio * 100:.2f}% beyond 5% over 0.35-0.50 V")
+                if max(col["psup"]) > 100e-6:
+                    bad.append(f"code {code}: power {max(col['psup']) * 1e6:.1f} uW > 100 uW")
+            for code in ["off"]:
                 t = f"c{code}" if code != "off" else "off"
                 keys = [f"mis_{t}", f"netmax_{t}", f"iup35_{t}", f"iup44_{t}", f"iup50_{t}",
                         f"idn35_{t}", f"idn44_{t}", f"idn50_{t}", f"isupply_{t}", f"idump_{t}",
@@ -203,20 +226,6 @@ def main() -> int:
                     out["off_idn_ua"] = max(abs(v[f"idnmax_{t}"]), abs(v[f"idnmin_{t}"])) * 1e6
                     out["off_supply_ua"] = v[f"isupply_{t}"] * 1e6
                     out["off_idle_vctrl_na"] = v[f"idump_{t}"] * 1e9
-                    continue
-                out[f"code{code}_icp_nom_ua"] = icp_nominal(code) * 1e6
-                for vv in (35, 44, 50):
-                    out[f"code{code}_iup_v{vv}_ua"] = v[f"iup{vv}_{t}"] * 1e6
-                    out[f"code{code}_idn_v{vv}_ua"] = v[f"idn{vv}_{t}"] * 1e6
-                out[f"code{code}_match_pct"] = v[f"mis_{t}"] * 100
-                out[f"code{code}_net_both_on_pct"] = v[f"netmax_{t}"] / v[f"idn44_{t}"] * 100
-                out[f"code{code}_idle_vctrl_na"] = v[f"idump_{t}"] * 1e9
-                out[f"code{code}_power_uw"] = v[f"isupply_{t}"] * vdd * 1e6
-                out[f"code{code}_icp_err_pct"] = (0.5 * (v[f"iup44_{t}"] + v[f"idn44_{t}"]) / icp_nominal(code) - 1) * 100
-                if v[f"mis_{t}"] > 0.05:
-                    bad.append(f"code {code}: up/down match {v[f'mis_{t}'] * 100:.2f}% > 5% over 0.35-0.50 V")
-                if v[f"isupply_{t}"] * vdd > 100e-6:
-                    bad.append(f"code {code}: power {v[f'isupply_{t}'] * vdd * 1e6:.1f} uW > 100 uW")
             # en low leaves only the off cells' subthreshold leakage (largest at ss, 105 C)
             if max(out["off_iup_ua"], out["off_idn_ua"]) > 0.01 * icp_nominal(7) * 1e6:
                 bad.append("en low does not stop the currents (> 1% of Icp at code 7)")
@@ -250,7 +259,7 @@ def main() -> int:
                     out[f"power_tran_{s}_uw"] = -v[f"isup_{s}"] * vdd * 1e6
                     if v[f"q_ud_{s}"] <= 0 or v[f"q_du_{s}"] >= 0:
                         bad.append(f"{s}: pulse charge has the wrong sign")
-    except spice.SpiceError as exc:
+    except (spice.SpiceError, pump_match_tb.MeasureError) as exc:
         print(f"# run failed: {exc}")
         return 1
     out["wall_s"] = time.time() - t0
