@@ -99,11 +99,11 @@ NLB qb qb vdd vdd pmos_lvt nfin=2 nf=2          $ as NLA
 NXA qa qb vdd vdd pmos_lvt nfin=1 nf=1          $ cross-coupled, a quarter of the diode: gain about 3 (at half, ff at -40 C had no operating point)
 NXB qb qa vdd vdd pmos_lvt nfin=1 nf=1          $ as NXA
 NAT ta nb_cp tat vss nmos_lvt nfin=4 nf=8       $ second tail, two 32-fin devices in series (about 16 units, 18 uA): sigma(dVth) 3.1 mV
-NAT2 tat nb_cp vss vss nmos_lvt nfin=4 nf=8     $ the stack's lower device; half the tail is NPB's at balance, so the correction spans 0-2x
+NAT2 tat nb_cp vss vss nmos_lvt nfin=4 nf=8     $ the stack's lower device
 NAP ad qb ta vss nmos_lvt nfin=4 nf=8           $ second pair, 32 fins a side: qb rises with dump and takes the tail from NPB
 NAM pb qa ta vss nmos_lvt nfin=4 nf=8           $ as NAP; its drain is pb
-NPA ad ad vdd vdd pmos_lvt nfin=4 nf=4          $ dummy diode, as NPB: the pair's drains sit at equal voltages
-NPB pb pb vdd vdd pmos_lvt nfin=4 nf=4          $ diode of 8 up units (16 fins) at half the tail; the up cells mirror it
+NPA ad ad vdd vdd pmos_lvt nfin=4 nf=3          $ dummy diode, as NPB: the pair's drains sit at equal voltages
+NPB pb pb vdd vdd pmos_lvt nfin=4 nf=3          $ diode of 6 up units (12 fins); the up cells mirror it. At balance it takes 3/4 of half the tail, so the correction spans -100 to +167% (at 16 fins, +100% was too little for seed 12 at ff)
 CDUMP dump vss {500f*cscale}                    $ the loop's dominant pole; holds dump through a net pulse: 40 ps at 64 uA moves it 5 mV
 
 Cw_gun gun vss {0.15f*wire*cscale}

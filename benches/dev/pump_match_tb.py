@@ -140,6 +140,8 @@ def main() -> int:
     ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     ap.add_argument("--seeds", type=int, default=20, help="seeds 1..SEEDS, with seed 0 besides")
     ap.add_argument("--codes", default=None, help="comma-separated gain codes (all 8 by default)")
+    ap.add_argument("--seed-list", default=None,
+                    help="comma-separated seeds to run instead of 0..SEEDS (a look at a few seeds)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--rundir", default=None)
     a = ap.parse_args()
@@ -148,7 +150,8 @@ def main() -> int:
     top = Path(a.rundir) if a.rundir else spice.rundir_for(f"pump_match_{a.corner}")
     top.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    seeds = list(range(a.seeds + 1))
+    seeds = (list(range(a.seeds + 1)) if a.seed_list is None
+             else sorted({0, *(int(x) for x in a.seed_list.split(","))}))
     try:
         with ThreadPoolExecutor(max_workers=a.jobs) as ex:
             res = dict(zip(seeds, ex.map(lambda s: one_seed(a.corner, s, cv["avt"], codes, top),

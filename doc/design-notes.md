@@ -404,12 +404,16 @@ copy. iunit, the pump's unit current, is a parameter of the cell, and CB scales 
 **Pump.** Icp = iunit x (0.6 + code/7). A unit is one nmos_lvt fin at the density of the bias
 cell's nb_cp diode (iunit/35, 1.14 uA at 40 uA) or two pmos_lvt fins; the base cell is 21 units and
 the gain cells 5, 10 and 20. Both sources stay on, and up and dn steer them between vctrl and a dump
-node that the follower A1 holds at vctrl, so su and sd see the same voltage either way. A replica
-(an up and a down cell, each with an always-on copy of its switch) meets at rep, and A2 sets the up
-cells' gate line pb so that rep = vctrl; this matches up and down at the actual vctrl. The code and
-en switch the cells' gates, so that no switch sits in the up path's headroom. With en low the cells
-are off while the replica, A1 and A2 keep running on nb_cp (about 7 uA), so the pump restarts at
-once.
+node. The matching amplifier (a pre-amplifier with 64-fin inputs, then a second pair that steers its
+tail between a dummy diode and the diode NPB whose gate pb feeds the up cells) compares dump with
+vctrl: while both pairs are off, dump integrates I_up - I_dn, so the loop settles with the idle
+currents equal and dump at vctrl within the pre-amplifier's offset, and the match is set on the main
+cells themselves. dump's 0.5 pF is the loop's one slow pole (pb and the pre-amplifier's outputs are
+diode nodes). Each pin drives one inverter in the pump whose output is a switch gate: the up pair's
+gates fall fast and rise slowly, the down pair's rise fast and fall slowly, so each pair makes
+before it breaks (see "Pump null"). The code and en switch the cells' gates, so that no switch sits
+in the up path's headroom. With en low the cells are off while the amplifier keeps running on nb_cp
+(about 22 uA at tt), so the pump restarts at once.
 
 **Loop filter.** C_LF from vctrl to vss is the whole loop filter: injection resets the phase every
 reference cycle, so the tracking loop is first order. It is x cscale like the capacitor that sets
@@ -1162,7 +1166,12 @@ The null deck (`benches/dev/pump_null_tb.py`) drives the pump from the pfd, with
 vctrl and vctrl held at 0.44 V (gain code 3), and steps the line's edge against the reference over
 a few cycles. The null is the input offset (fb - ref at the mux input) at which the net charge a
 cycle is zero; the deck also splits it into the pump's part (the up-minus-dn pulse width at the
-pump's pins for zero charge) and the pfd's part (the rest).
+pump's pins for zero charge) and the pfd's part (the rest). fb_p, fb_n, pre_p and pre_n come
+through a copy of the pfd's reference buffer (its lines taken from analog/pfd.sp), so the line's
+edge has the reference's shape; a 0 V ammeter in each steering switch's drain gives, for every edge
+at the pump's pins, the time both switches of that pair carry less than a tenth of a unit (both
+off), and the deck prints su's and sd's largest move at each edge. The first four notes below are
+about the pump as it was (direct drive, replica match); the rest are the present design.
 
 ### Pump: an 18 ps null with the pfd's own edges
 - What: main's pump gave zero net charge at an offset of -18.16 ps (tt, band 6, six offsets,
@@ -1237,6 +1246,108 @@ pump's pins for zero charge) and the pfd's part (the rest).
   dn's currents together from the pfd's true edges, not from upb and dnb, and pass the pulse pairs.
 - Run: `python3 benches/dev/pump_tb.py --corner tt` (869 s); the nulls from
   `python3 benches/dev/pump_null_tb.py` at each corner as in the notes above (104-173 s each).
+### Pump match: the first matching amplifier ran out of range (R25)
+- What: with the match set on the main cells (the off branch dump against vctrl, one nmos pair
+  steering a 4-unit tail into the pb diode beside two fixed 2-unit sinks), I_up/I_dn - 1 over the 20
+  seeds reached -31.3% at tt and -20.6% at ss (seed 12), with dump 392 mV below vctrl; at ff seed 2
+  found no operating point.
+- Cause: the pair could move NPB's current by only +-50%, and the 2- and 4-fin sinks and tail
+  (sigma(dVth) 12.5-17.7 mV, about 25-35% in current near weak inversion) asked for more: seed 12
+  drew its tail 1.9 sigma weak and NPB 1.7 sigma off. Past its range the loop balanced dump by the
+  cells' output conductance instead.
+- Fix: no fixed sinks (the pair's tail alone feeds NPB, range 0-2x), the tail two 32-fin devices in
+  series, NPB 16 fins. Then -4.4% at tt and -6.4% at ss (seed 12, code 7, vctrl 0.50 V, dump -56 mV):
+  one pair turns a 10% correction into about 8 mV at dump (12.5/V), and at 0.50 V the up cells
+  keep only about 0.15 V at ss, so each 10 mV at dump costs about 1.2%. A pre-amplifier (64-fin
+  inputs, diode loads with a cross-coupled pair) in front of the pair gave -1.7% at tt and -3.0% at
+  ss. With the cross-coupled pair at half the diode, ff (-40 C) found no operating point in the
+  continuation at seed 3; at a quarter (NXA, NXB one fin) it does. That left ff at -9.5% (seed 12,
+  codes 4-7, vctrl 0.50 V, dump 98 mV below vctrl) with -2.2, -3.6 and -3.0% for the other seeds at
+  tt, ss and ff: seed 12 draws its up gain cell NU1 +2.4 sigma, NSU_ON +3.5 sigma and the second
+  tail's two devices 1.9 and 1.7 sigma weak, and at ff, -40 C it asked for more than twice NPB's
+  current (the pre-amplifier's one side was off, qa at 0.73 V). NPB at 12 fins (6 units, from 8)
+  takes 3/4 of half the tail at balance, so the range is -100 to +167%: seed 12 at ff then reads
+  -1.7% (`--seed-list 12`), and that is the design.
+- Run: `python3 benches/dev/pump_match_tb.py --corner tt` (and ss, ff), with each netlist form in
+  turn.
+
+### Pump null: the new pfd output stage and the pump's drivers
+- What: with up and upb (dn and dnb) as an inverter against a pass gate and a 5-fin inverter per
+  pin in the pump, the pump's part of the null was +4.16 ps at tt (the pfd's -4.93 ps, null
+  -0.76 ps); upb and dnb came 2.5-3.2 ps after up and dn at both edges.
+- Cause: the pass gate (2 n-fins, 3 p-fins) hands q_b's edge on to ut sooner than ua's 2:3
+  inverter switches under its load (the reset gates, the keepers and upb's inverter, 16 fins; ut
+  carries 15 with its dummy).
+- Fix: first the pump's drivers, the up pair's fast fall 5 fins and the down pair's slow fall 2
+  fins: +5.15 ps. Then ua's and da's inverters 3:4 (from 2:3): +1.37 ps (the pfd's part -4.83 ps,
+  with the deck's kit-driven fb); with fb through the reference-buffer copy (next note) +1.87 ps at
+  tt and +2.05 ps at ff. The down pair at 5 p-fins against 1 n-fin cut sd's dip at the edges from
+  113 to 43 mV (tt) but left the pump's part at +1.94 and +2.17 ps; two 1-fin p in series on the up
+  pair's slow rise gave +2.16 and +2.80 ps. The design: the up pair's inverters 4 n-fins against 2
+  p-fins, the down pair's 5 p-fins against 1 n-fin, 6 fins on every pin (the table below).
+- Run: `python3 benches/dev/pump_null_tb.py --corner tt --offsets=-8,0,8` (ff with `--coldstart`),
+  with each netlist form in turn; the first three with the deck's earlier kit-driven fb.
+
+### Pump null deck: the reference-buffer copy on fb
+- What: with fb through the copy of the reference buffer the deck found no operating point at tt
+  (the transient's operating point stopped at source stepping; an op run alone converged), and
+  `--coldstart` and the op's node voltages as .nodeset both stopped with "out of memory". Once
+  running, cycle 2 took the line's edge a period early (dn rose 120 ps after fb_p's edge at
+  -400 ps) and up never fired.
+- Cause: KLU does not take .nodeset or .ic lines in this deck; and the line stopped high after the
+  compared edge, so the arming latch (transparent only while pre_p is low) held the armed state to
+  the next cycle and its window opened on the next cycle's first falling edge of fb_p.
+- Fix: the deck runs an op first and starts the transient from it through .nodeset, without KLU;
+  the line runs on for three periods after the compared edge, as it does in the loop, until the
+  detector is cleared.
+- Run: `python3 benches/dev/pump_null_tb.py --corner tt --offsets=-8,0,8`.
+
+### Pump: the present design, figures
+Transistors (schematic), gain code 3, vctrl 0.44 V, wire = 2:
+
+| corner | null ps | pump's part ps | pfd's part ps | both off ps | su, sd largest move mV | slope uA |
+|---|---|---|---|---|---|---|
+| tt | -2.56 | -0.62 | -1.94 | 0.00 | 9.9, 42.7 | 44.6 |
+| ss | -3.45 | -1.53 | -1.92 | 0.00 | 9.1, 49.7 | 52.3 |
+| ff (`--coldstart`) | -2.64 | -0.45 | -2.19 | 0.00 | 10.1, 25.4 | 36.8 |
+
+Run: `python3 benches/dev/pump_null_tb.py --corner tt --offsets=-8,0,8` (ss the same, ff with
+`--coldstart`), 50-61 s each. Both switches of a pair are never off together at any edge. ss now
+runs with the pfd in place (dn fires; see "Pump null deck: ss and ff do not run with the pfd in
+place" for the old deck). The pump's part moved by about -2 ps when NPB went from 16 to 12 fins
+(+1.52, +1.33, +1.67 ps before): seed 0's I_up/I_dn - 1 went from -0.5 to +0.6%, and 1% over the
+pulses' 90-135 ps overlap is about 1 ps. The pfd's part (-1.9 to -2.2 ps) is now the larger.
+
+Up/down match over the 20 seeds of `benches/pfdcp.py` (its `with_mismatch`), every gain code, vctrl
+0.35-0.50 V (`python3 benches/dev/pump_match_tb.py --corner tt`, and ss, ff):
+
+| corner | worst I_up/I_dn - 1 | worst dump - vctrl | all seeds | Icp at code 0 / 3 / 7, seed 0 | largest power |
+|---|---|---|---|---|---|
+| tt | +1.71% (seed 9, code 3) | -18.1 mV | -1.57 ... +1.71% | 25.5 / 43.2 / 66.3 uA | 61.6 uW |
+| ss | +3.10% (seed 9, code 7) | +20.0 mV | -2.30 ... +3.10% | 25.2 / 42.5 / 65.2 uA | 58.1 uW |
+| ff | -2.40% (seed 4, code 0) | -25.8 mV | -2.40 ... +2.16% | 25.9 / 44.0 / 67.7 uA | 65.5 uW |
+
+The limit of +-5% is met at every corner (seed 0: +0.5 to +0.7%, dump 5-9 mV above vctrl). With
+the base cells at 4 of 7 fingers (the fault patch tests/faults/pump_base_cells_short.patch, applied
+to a copy) Icp at tt, seed 0 falls to 14.7 / 32.6 / 56.0 uA at codes 0 / 3 / 7 (-42 / -25 / -16%)
+and the match stays at +0.6%.
+
+Pulse pairs (`python3 benches/dev/pump_tb.py --corner tt --only tran`, kit inverters giving exact
+complements): 65 ps against 25 ps and 25 against 65 ps give 1.017-1.076 times (t_up - t_dn) Icp
+at codes 0, 3 and 7 and vctrl 0.35, 0.44 and 0.50 V (limit 0.8-1.2; 1.058 and 1.054 at code 3,
+0.44 V), and 25 ps against 25 ps leaves -0.001 to +0.025 fC (292 s). ss and ff were not run.
+
+Area and power (tt, seed 0), before (the replica design, main's pump, `python3
+benches/dev/pump_tb.py --corner tt --only dc` at that netlist) and now:
+
+| | devices | fins | capacitors | power, code 0 ... 7 |
+|---|---|---|---|---|
+| before | 70 | 320 (cells 168, switches 56, replica, A1 and A2 52, gates 44) | 1.1 pF (CC2 1 pF, CDUMP 0.1 pF) | 22.9 ... 51.6 uW |
+| now | 78 | 598 (cells 168, switches 56, drivers 24, matching amplifier 306, gates 44) | 0.5 pF (CDUMP) | 32.9 ... 61.6 uW |
+
+The amplifier draws about 22 uA (7 uA before); the largest power over the corners is 65.5 uW at
+ff, code 7 (limit 100 uW).
+
 ### Supply bench at ss and ff: the held-vctrl search started on the wrong band
 - What: at ss the supply bench ran band 4 from a held vctrl of 447.8 mV, a preset taken from the
   band bench. The free-running line's error was -472.94 ps a reference cycle (about 5.67 GHz), and
