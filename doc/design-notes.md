@@ -1333,9 +1333,11 @@ to a copy) Icp at tt, seed 0 falls to 14.7 / 32.6 / 56.0 uA at codes 0 / 3 / 7 (
 and the match stays at +0.6%.
 
 Pulse pairs (`python3 benches/dev/pump_tb.py --corner tt --only tran`, kit inverters giving exact
-complements): 65 ps against 25 ps and 25 against 65 ps give 1.017-1.076 times (t_up - t_dn) Icp
-at codes 0, 3 and 7 and vctrl 0.35, 0.44 and 0.50 V (limit 0.8-1.2; 1.058 and 1.054 at code 3,
-0.44 V), and 25 ps against 25 ps leaves -0.001 to +0.025 fC (292 s). ss and ff were not run.
+complements, and ss, ff the same): 65 ps against 25 ps and 25 against 65 ps give (t_up - t_dn) Icp
+times 1.017-1.076 at tt, 1.002-1.088 at ss and 1.003-1.107 at ff, at codes 0, 3 and 7 and vctrl
+0.35, 0.44 and 0.50 V (limit 0.8-1.2; at code 3, 0.44 V 1.058 and 1.054, 1.056 and 1.025, 1.085 and
+1.077), and 25 ps against 25 ps leaves -0.001 to +0.025, +0.020 to +0.038 and -0.005 to +0.044 fC
+(286-292 s each).
 
 Area and power (tt, seed 0), before (the replica design, main's pump, `python3
 benches/dev/pump_tb.py --corner tt --only dc` at that netlist) and now:
