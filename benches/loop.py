@@ -365,10 +365,11 @@ HELD_TSTOP = T_REF0 + 2.5 * TREF + 0.3e-9
 
 
 def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
-              **sim) -> str:
+              gain: int = GAIN, **sim) -> str:
     """vctrl held by a source, injection on from r0 (the first slot aligns the line at r1), the
-    pump on from cycle 0's mid-count, the wide early/late window on as before the trim converges.
-    Everything is read in the cycle of r2. sim goes to deck.mdll_deck (tstep, options, rusage)."""
+    pump on from cycle 0's mid-count at the gain code (the bench's GAIN unless given), the wide
+    early/late window on as before the trim converges. Everything is read in the cycle of r2. sim
+    goes to deck.mdll_deck (tstep, options, rusage)."""
     controls = {"en": 1, "step": 0, "preset": 0, "wide": 1,
                 "rst_line": D.level_pwl([(0.5e-9, 0)], start=1),
                 "rst_count": D.level_pwl([(T_REF0 + 0.10e-9, 0)], start=1),
@@ -377,7 +378,7 @@ def held_deck(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic:
     controls = {k: v for k, v in controls.items() if k in D.CONTROLS or k in D.mdll_ports()}
     saves = ["v(xdut.ref_p)", "v(xdut.fb_p)", "v(out)", "v(vreg)", "v(bb)", "i(vhold)",
              "v(xdut.xpfd.g_fb)", "v(xdut.xpfd.g_ref)", "v(xdut.up)", "v(xdut.dn)"]
-    return D.mdll_deck(corner, rundir, band=band, n=N, gain=GAIN, trim=trim,
+    return D.mdll_deck(corner, rundir, band=band, n=N, gain=gain, trim=trim,
                        ref=D.ref_pwl(T_REF0, 4), controls=controls, tstop=HELD_TSTOP, saves=saves,
                        vctrl_hold=vctrl, ic=ic,
                        title=f"MDLL held vctrl {vctrl:.6f} V, band {band}, trim {trim}",
@@ -418,8 +419,8 @@ def held_measure(d: dict, vctrl: float, trim: int, vdd: float) -> Held:
 
 
 def held_run(corner: str, rundir: Path, band: int, trim: int, vctrl: float, ic: dict,
-             vdd: float) -> Held:
-    d = run(held_deck(corner, rundir, band, trim, vctrl, ic), rundir, HELD_TSTOP)
+             vdd: float, gain: int = GAIN) -> Held:
+    d = run(held_deck(corner, rundir, band, trim, vctrl, ic, gain), rundir, HELD_TSTOP)
     return held_measure(d, vctrl, trim, vdd)
 
 
@@ -984,9 +985,10 @@ def settle_run(corner: str, rundir: Path, band: int, trim: int, ic: dict, vdd: f
 
 # model comparison
 
-def model_fit(corner: str, base: Path, band: int, v_lock: float) -> dict:
-    """The model's loop gain at the lock point (benches/model.py's measure_beta, from block runs
-    at this corner)."""
+def model_fit(corner: str, base: Path, row: dict) -> dict:
+    """The model's loop gain at the preset row's lock point (benches/model.py's measure_beta, from
+    block runs at this corner), with the pump's up and down currents from held runs about the row's
+    lock vctrl, from the bias cell's clocked state; the row's error slope places them."""
     import importlib.util
     path = ROOT / "benches" / "model.py"
     if not path.exists():
@@ -994,7 +996,8 @@ def model_fit(corner: str, base: Path, band: int, v_lock: float) -> dict:
     spec = importlib.util.spec_from_file_location("model_bench", path)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    return bench.measure_beta(corner, base / "beta", band, v_lock, GAIN)
+    return bench.measure_beta(corner, base / "beta", row["band"], row["lock_vctrl"], GAIN, trim=row["trim"],
+                              de_dv=row["error_slope"])
 
 
 def model_functions():
@@ -1018,9 +1021,10 @@ def model_compare(fit: dict, err_ps: np.ndarray, level_ps: float) -> dict:
     e_tran = np.asarray(err_ps[first:], dtype=float)
     shifts = np.array([ref_shift(i + 1) * 1e12 for i in range(first, first + e_tran.size)])
     # the model's errors about its own lock, as model_agreement takes them (it takes the run about
-    # level_ps itself)
+    # level_ps itself); the pump's gain for each direction when the fit has the pair
+    beta = (fit["beta_up"], fit["beta_dn"]) if "beta_up" in fit else fit["beta"]
     e_model = np.asarray(
-        sequence_errors(fit["beta"], shifts, e_start_ps=float(e_tran[0] - level_ps),
+        sequence_errors(beta, shifts, e_start_ps=float(e_tran[0] - level_ps),
                         reg_pole=fit.get("reg_pole")), dtype=float)
     if e_model.shape != e_tran.shape:
         raise MeasureError(f"the model gave {e_model.size} cycles for {e_tran.size} reference cycles")
@@ -1049,6 +1053,9 @@ def main() -> int:
                    help="only the settling run, every block on transistors, at the recorded codes")
     p.add_argument("--shared-step", action="store_true",
                    help="after the first collapsed time step, every later run at the fallback step")
+    p.add_argument("--jobs", type=int, choices=(2, 3), default=3,
+                   help="ngspice runs at a time: 3 runs the model's block runs beside the transistor "
+                        "run and the settling run; 2 runs them after the transistor run (default 3)")
     spice.add_override_args(p)
     a = p.parse_args()
     spice.apply_override_args(a)
@@ -1068,7 +1075,7 @@ def main() -> int:
         if a.settle_transistor:
             settle_transistor(corner, base, vdd)
         else:
-            status = two_runs(corner, base, vdd, a.plot)
+            status = two_runs(corner, base, vdd, a.plot, a.jobs)
     except (spice.SpiceError, MeasureError, PresetError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         status = 1
@@ -1107,9 +1114,10 @@ def settle_chain(corner: str, base: Path, band: int, ic: dict, vdd: float) -> di
     return {"settle": settle, "params": params, "lines": lines, "vc": vc}
 
 
-def two_runs(corner: str, base: Path, vdd: float, plot_path: str | None) -> int:
+def two_runs(corner: str, base: Path, vdd: float, plot_path: str | None, jobs: int = 3) -> int:
     """The transistor run from the corner's preset row and, in a process beside it, the settling
-    run with its own fit. Returns the exit status: 1 when a figure could not be computed."""
+    run with its own fit; the model's block runs beside the transistor run (jobs 3) or after it
+    (jobs 2). Returns the exit status: 1 when a figure could not be computed."""
     from presets import PresetError, checked_row
     row, digest, parts = checked_row(corner)
     print(f"# preset row {corner}: band {row['band']}, trim {row['trim']:+d}, lock vctrl "
@@ -1130,8 +1138,11 @@ def two_runs(corner: str, base: Path, vdd: float, plot_path: str | None) -> int:
                                   f"than +-{PRESET_TOL_PS:g} ps): run `python3 benches/presets.py "
                                   f"--corner {corner}` again")
             with ThreadPoolExecutor(1) as model_pool:
-                model_job = model_pool.submit(model_fit, corner, base, band, v_lock)
+                if jobs >= 3:
+                    model_job = model_pool.submit(model_fit, corner, base, row)
                 closed = closed_run(corner, base, band, trim, v_lock, ic, vdd)
+                if jobs < 3:
+                    model_job = model_pool.submit(model_fit, corner, base, row)
                 try:
                     fit, why = model_job.result(), ""
                 except (spice.SpiceError, MeasureError, Exception) as exc:  # noqa: BLE001
@@ -1218,7 +1229,24 @@ def print_closed(closed: dict, row: dict, fit: dict | None, why: str) -> int:
         print(f"loop bench: model_error_pct not computed: {why}", file=sys.stderr)
         return 1
     print(f"# model fit: " + ", ".join(f"{k} {v:.4g}" for k, v in fit.items() if isinstance(v, float)))
+    for line in fit.get("pulse_lines", []):
+        print(f"# {line}")
     print(f"model_beta = {fit['beta']:.4f}")
+    print("# beta for each direction: the model's, (Icp_up, Icp_dn) kv / (C_lf fref) with Icp from the "
+          "held pulse runs, kv from the line's block run and C_lf from the AC run, beside the held runs' "
+          "own, (dQ/de) |de/dV| / C_lf from the same runs' charge and error steps; the aim is a ratio "
+          "within 5 % (printed, not a gate); beside them the transistor run's own step beta, "
+          "vctrl's move across each step's pulse over the step's error, times |de/dV| of the preset row")
+    for d in ("up", "dn"):
+        if f"beta_{d}" in fit:
+            print(f"model_beta_{d} = {fit[f'beta_{d}']:.4f}")
+            print(f"held_beta_{d} = {fit[f'held_beta_{d}']:.4f}")
+            print(f"beta_ratio_{d} = {fit[f'beta_{d}'] / fit[f'held_beta_{d}']:.4f}")
+    # the transistor run's own pump at each step: vctrl's move across the step's pulse (mid-cycle
+    # samples either side of it) over the step's error about the level, times the row's |de/dV|
+    for d, i in (("dn", I_LATE), ("up", I_EARLY)):
+        dv = closed["vctrl_mid"][i] - closed["vctrl_mid"][i - 1]
+        print(f"closed_step_beta_{d} = {dv / (err[i] - level * 1e-12) * abs(row['error_slope']):.4f}")
     try:
         res = model_compare(fit, err_ps, level)
     except ImportError as exc:

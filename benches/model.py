@@ -35,6 +35,7 @@ from measure import MeasureError  # noqa: E402
 from measure import ac as AC  # noqa: E402
 from measure import blockfit as BF  # noqa: E402
 from measure import edges as E  # noqa: E402
+from measure import loop as ML  # noqa: E402
 from measure import noise as MN  # noqa: E402
 from model import noise as NZ  # noqa: E402
 from model import operating as OP  # noqa: E402
@@ -75,6 +76,20 @@ T_ON = 62e-12
 REF_STAGES = 6
 OFFSET_NOMINAL = 0.0
 TRIM_STEP_NOMINAL = 10e-12 / 64
+# The pump's pulse runs: the whole deck with vctrl held (benches/loop.py's held run: the pfd drives
+# the pump from the line's and the reference's own edges, the bias cell clocked by the reference),
+# at the lock point and at the vctrl values that put the detector error this far above and below it:
+# the loop bench's reference step, so the chords are those of a step's first correction.
+PULSE_ERROR = 40e-12
+VC_PRESET = 0.44          # vctrl of the bias and pump starting state (deck.bias_start), as the loop bench's
+# The pulse runs start from the bias cell and the pump clocked this long by the 250 MHz reference from
+# deck.bias_start's state (its switched capacitor averaged), so that the held runs see the clocked
+# bias cell's own settled state, not the averaged one (a held run lasts 12 ns; the bias cell settles
+# over about a microsecond). The run ends 0.5 ns after a falling reference edge, as a held deck's
+# reference starts low, and nb_cp's drift over its last CLOCKED_TAIL is printed.
+CLOCKED_SETTLE = 0.6e-6
+CLOCKED_TAIL = 200e-9
+CLOCKED_DRIFT_TOL = 1e-3  # nb_cp may move at most this (V) over the last CLOCKED_TAIL
 
 # abstol 10 pA: at 1 pA the kit cells' extracted networks take 10-20 Newton iterations a point.
 # rshunt 1e11 ohm (10 pA at 1 V) on every node: the bias cell's averaged copy (the switched capacitor's
@@ -625,11 +640,174 @@ def line_noise(kick: dict, frozen: dict) -> dict:
     return {"white": white, "flicker": flicker, "stats": stats}
 
 
-def measure_beta(corner: str, rundir: Path | str, band: int, vctrl: float, gain: int) -> dict:
-    """kv, Icp, C_lf, beta and the regulator's pole at one operating point (band, vctrl, gain
-    code), from short block runs at the corner: the line through the regulator at vctrl and
-    vctrl +- KV_DELTA, the pump's DC current at the gain code, the capacitance on vctrl, and
-    the regulator's vctrl-to-vreg response with the line as its load."""
+# the pump's pulse runs
+
+def preset_start(corner: str) -> dict | str:
+    """Where the pulse runs start: the loop bench's preset row for the corner (band, trim and lock
+    vctrl found on transistors) when it is current; else the reason why not, and the runs start at
+    the model's own lock point (band and vctrl from the band table) at the untrimmed code. Called
+    before any run starts: the row's digest swaps the deck builders' header for a token while it
+    builds the decks."""
+    import presets  # noqa: PLC0415
+    try:
+        row, _, _ = presets.checked_row(corner)
+    except presets.PresetError as exc:
+        return str(exc)
+    return {"band": row["band"], "trim": row["trim"], "vctrl": row["lock_vctrl"],
+            "de_dv": row["error_slope"], "source": f"the preset row ({row['made_by']})"}
+
+
+def clocked_bias_start(corner: str, rundir: Path, vctrl: float, gain: int) -> dict[str, float]:
+    """The bias cell and the pump (off, vctrl held, gain code set) after CLOCKED_SETTLE with the bias
+    cell's switched capacitor clocked by a 250 MHz reference, from deck.bias_start's state:
+    {"state": the state keyed as the whole deck's .ic ("xdut." + node), "drift": nb_cp's drift over
+    the last CLOCKED_TAIL, which must stay within CLOCKED_DRIFT_TOL, "averaged_nb_cp": nb_cp at the
+    averaged start}."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    start = D.bias_start(corner, rundir / "averaged", VC_PRESET, gain)
+    t_end = CLOCKED_SETTLE + 0.5e-9
+    g = [f"{{{b}*vdd}}" for b in D.bits(gain, 3)]
+    ics = [f".ic v({k[len('xdut.'):]})={v:.6f}" for k, v in start.items()]
+    lines = ["* model bench: the bias cell clocked by the reference, and the pump, from the averaged start",
+             spice.header_text(corner), spice.netlist_text(["bias", "pump"]),
+             "Vdd vdd 0 {vdd}",
+             # straight from a source (a kit buffer's gate node stopped the time step at its first
+             # edge): rising at 2 ns + k 4 ns, falling 2 ns later, 30 ps edges; t_end is 0.5 ns after
+             # a fall
+             "Vref ref_in 0 pulse(0 {vdd} 2n 30p 30p 1.97n 4n)",
+             "Ven en 0 {vdd}", "Vstep step 0 0",
+             "Xbias vdd 0 ref_in en step nb_cp nb_reg vc_preset bias",
+             f"Vg0 g0 0 {g[0]}", f"Vg1 g1 0 {g[1]}", f"Vg2 g2 0 {g[2]}",
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             "Xpump vdd 0 vctrl up upb dn dnb nb_cp en g0 g1 g2 pump",
+             *[f"Cw_{n} {n} 0 {{1f*wire*cscale}}" for n in ("nb_cp", "nb_reg", "vc_preset")],
+             f"Vhold vctrl 0 {vctrl:.6f}", *ics,
+             # 5 ps maximum step, as the bias cell's own deck (benches/dev/bias_tb.py): with 20 ps,
+             # trap or gear, the time step collapsed at the bias cell's enable node at the first
+             # reference edge. uic: from the averaged state itself, with no operating point (at ff,
+             # -40 C the whole-loop decks have none)
+             f".tran 0.5p {run_time(t_end)} {run_time(t_end - CLOCKED_TAIL)} 5p uic", ".control",
+             "set filetype=binary", "option method=trap", *OPTIONS, "run", "write run.raw all",
+             ".endc", ".end"]
+    d = spice.run("\n".join(lines) + "\n", rundir, tstop=t_end)
+    t = d["time"]
+    period = 4e-9
+    first = BF.mean_between(t, d["v(nb_cp)"], t[0], t[0] + 5 * period)
+    last = BF.mean_between(t, d["v(nb_cp)"], t_end - 0.5e-9 - 5 * period, t_end - 0.5e-9)
+    out = {}
+    for name, v in d.items():
+        key = name[2:-1] if name.startswith("v(") else name
+        if (key.startswith(("xbias.", "xpump.")) or key in ("nb_cp", "nb_reg", "vc_preset")) and "#" not in key:
+            out["xdut." + key] = float(v[-1])
+    if "xdut.nb_cp" not in out:
+        raise BenchError(f"the clocked bias run in {rundir} gave no nb_cp")
+    drift = last - first
+    if abs(drift) > CLOCKED_DRIFT_TOL:
+        raise BenchError(f"nb_cp still moves {drift * 1e3:+.3f} mV over the clocked run's last "
+                         f"{CLOCKED_TAIL * 1e9:.0f} ns")
+    return {"state": out, "drift": drift, "averaged_nb_cp": start["xdut.nb_cp"]}
+
+
+def held_pulse(corner: str, rundir: Path, band: int, trim: int, gain: int, vctrl: float, ic: dict):
+    """One held run of the whole deck (benches/loop.py held_run) at the gain code: the net charge
+    and the detector error in the cycle of its third reference edge."""
+    import loop as LP  # noqa: PLC0415
+    return LP.held_run(corner, Path(rundir), band, trim, vctrl, ic, spice.corner_values(corner)["vdd"],
+                       gain=gain)
+
+
+def secant_lock(runs) -> float:
+    """The vctrl of zero net charge: the straight line through the two held runs that bracket it
+    (else the two nearest it)."""
+    h = sorted(runs, key=lambda r: r.vctrl)
+    pairs = [(a, b) for a, b in zip(h, h[1:]) if a.charge * b.charge <= 0]
+    a, b = pairs[0] if pairs else sorted(h, key=lambda r: abs(r.charge))[:2]
+    if a.vctrl == b.vctrl or a.charge == b.charge:
+        raise BenchError("the held runs give no slope of the net charge")
+    return a.vctrl - a.charge * (b.vctrl - a.vctrl) / (b.charge - a.charge)
+
+
+def error_slope(runs) -> float:
+    """de/dvctrl (s/V) of the held runs: the straight line through their errors."""
+    v = [r.vctrl for r in runs]
+    if len(set(v)) < 2:
+        raise BenchError("fewer than two held vctrl values")
+    slope = float(np.polyfit(v, [r.error for r in runs], 1)[0])
+    if slope >= 0:
+        raise BenchError(f"the detector error does not fall as vctrl rises ({slope:.4e} s/V)")
+    return slope
+
+
+def pump_pulses(pool: Executor, corner: str, rundir: Path, band: int, trim: int, gain: int,
+                v_guess: float, de_dv: float, ic: dict) -> dict:
+    """Icp_up and Icp_dn from detector-driven pulses at the lock point (measure.loop
+    direction_currents): held runs of the whole deck at the lock vctrl and at the vctrl values
+    PULSE_ERROR of detector error below and above it (de_dv, s/V, from the block runs or the preset
+    row), from the state ic. The first round runs v_guess and its two sides; when v_guess is not at
+    the lock (the lock run's charge beyond direction_currents' tolerance) a second round runs about
+    the lock found by the straight line through the first. The runs are jobs of pool."""
+    def round_at(v_lock, slope, with_lock, k):
+        dv = PULSE_ERROR / abs(slope)
+        points = ([("lock", v_lock)] if with_lock else []) + [("up", v_lock - dv), ("dn", v_lock + dv)]
+        jobs = {name: pool.submit(held_pulse, corner, rundir / f"r{k}_{name}", band, trim, gain, v, ic)
+                for name, v in points}
+        return {name: f.result() for name, f in jobs.items()}
+
+    runs = round_at(v_guess, de_dv, True, 0)
+    every = list(runs.values())
+    try:
+        currents = ML.direction_currents(*((runs[k].error, runs[k].charge) for k in ("lock", "up", "dn")))
+        rounds = 1
+    except MeasureError as exc:
+        if "not near zero" not in str(exc):
+            raise
+        slope = error_slope(every)
+        runs = round_at(secant_lock(every), slope, True, 1)
+        every += list(runs.values())
+        currents = ML.direction_currents(*((runs[k].error, runs[k].charge) for k in ("lock", "up", "dn")))
+        rounds = 2
+    return {"icp_up": currents[0], "icp_dn": currents[1], "runs": runs, "rounds": rounds,
+            "de_dv": error_slope(list(runs.values()))}
+
+
+def clocked_lines(ic: dict) -> list[str]:
+    """The clocked bias run as the bench prints it."""
+    return [f"clocked bias cell: nb_cp {ic['state']['xdut.nb_cp'] * 1e3:.3f} mV after {CLOCKED_SETTLE * 1e6:.1f} us "
+            f"(averaged start {ic['averaged_nb_cp'] * 1e3:.3f} mV), drift {ic['drift'] * 1e3:+.3f} mV over "
+            f"the last {CLOCKED_TAIL * 1e9:.0f} ns"]
+
+
+def pulse_lines(pulses: dict) -> list[str]:
+    """The pulse runs as the bench prints them."""
+    out = []
+    for name in ("dn", "lock", "up"):
+        h = pulses["runs"][name]
+        out.append(f"pulse run {name}: vctrl {h.vctrl * 1e3:.4f} mV, detector error {h.error * 1e12:+.3f} ps, "
+                   f"net charge {h.charge * 1e15:+.4f} fC, up {h.up * 1e12:.0f} ps, dn {h.dn * 1e12:.0f} ps")
+    out.append(f"Icp_up {pulses['icp_up'] * 1e6:.3f} uA, Icp_dn {pulses['icp_dn'] * 1e6:.3f} uA (net charge "
+               f"per second of detector error, {PULSE_ERROR * 1e12:.0f} ps either side of the lock run), "
+               f"de/dvctrl {pulses['de_dv'] * 1e12 / 1e3:.3f} ps/mV, {pulses['rounds']} round(s)")
+    return out
+
+
+def held_betas(pulses: dict, c_lf: float) -> tuple[float, float]:
+    """The held runs' own beta for each direction, (dQ/de) |de/dV| / C_lf = |dQ/dV| / C_lf, from the
+    pulse runs' charge and vctrl steps away from the lock run."""
+    r = pulses["runs"]
+    lock = r["lock"]
+    return tuple((r[k].charge - lock.charge) / (lock.vctrl - r[k].vctrl) / c_lf for k in ("up", "dn"))
+
+
+def measure_beta(corner: str, rundir: Path | str, band: int, vctrl: float, gain: int, trim: int = 0,
+                 de_dv: float | None = None) -> dict:
+    """kv, Icp (DC, and up and down from detector-driven pulses), C_lf, beta for each direction and
+    the regulator's pole at one operating point (band, vctrl, gain and trim code), from short block
+    runs at the corner: the line through the regulator at vctrl and vctrl +- KV_DELTA, the pump's
+    DC current at the gain code, the capacitance on vctrl, the regulator's vctrl-to-vreg response
+    with the line as its load, and the pump's pulse runs (pump_pulses) about vctrl, taken as the
+    lock vctrl (de_dv places them; else kv), from the bias cell's clocked state. beta is the mean of
+    beta_up and beta_dn."""
     rundir = Path(rundir)
     if gain not in GAIN_CODES:
         raise BenchError(f"gain code {gain} is outside 0..7")
@@ -638,10 +816,19 @@ def measure_beta(corner: str, rundir: Path | str, band: int, vctrl: float, gain:
     vload = (op["r_inc"], op["v_rest"])
     pump = pump_runs(corner, rundir / "pump", vctrl, vctrl, vload)
     reg = regulator_run(corner, rundir / "regulator", vctrl, vload)
+    ic = clocked_bias_start(corner, rundir / "clocked_bias", vctrl, gain)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pulses = pump_pulses(pool, corner, rundir / "pulses", band, trim, gain, vctrl,
+                             de_dv if de_dv is not None else -op["kv"] / FREF, ic["state"])
     icp = pump["icp"][gain]
-    beta = icp * op["kv"] / (pump["c_lf"] * FREF)
-    return {"kv": op["kv"], "icp": icp, "c_lf": pump["c_lf"], "beta": beta, "reg_pole": reg["pole"],
-            "f_line": op["f"], "i_line": op["i_line"]}
+    scale = op["kv"] / (pump["c_lf"] * FREF)
+    held_up, held_dn = held_betas(pulses, pump["c_lf"])
+    return {"kv": op["kv"], "icp": icp, "icp_up": pulses["icp_up"], "icp_dn": pulses["icp_dn"],
+            "c_lf": pump["c_lf"], "beta_up": pulses["icp_up"] * scale, "beta_dn": pulses["icp_dn"] * scale,
+            "beta": (pulses["icp_up"] + pulses["icp_dn"]) / 2 * scale,
+            "held_beta_up": held_up, "held_beta_dn": held_dn, "de_dv": pulses["de_dv"],
+            "reg_pole": reg["pole"], "f_line": op["f"], "i_line": op["i_line"],
+            "pulse_lines": clocked_lines(ic) + pulse_lines(pulses)}
 
 
 # the model's rows
@@ -725,7 +912,7 @@ def jitter_budget(fit: Fit, lp: OP.LockPoint) -> tuple[np.ndarray, dict[str, np.
     f = np.logspace(4, np.log10(fit.fref / 2), 61)
     b, n, pole = lp.beta, lp.n, fit.reg_pole
     t_ref = 1 / fit.fref
-    icp = fit.icp[lp.gain]
+    icp = sum(fit.pump_currents(lp.gain)) / 2      # the mean, as the loop's beta takes it
     line = NZ.line_rate_density(nz["line_white"], nz["line_flicker"], nz["line_f0"])
     reg = NZ.table_density(nz["reg_f"], np.array(nz["reg_s"]) * lp.kv ** 2)
     pump = NZ.table_density(nz["pump_f"], np.array(nz["pump_s"][lp.gain]) * nz["t_on"] / t_ref / icp ** 2)
@@ -771,6 +958,7 @@ def block_runs(corner: str, base: Path, pool: Executor, jobs: int) -> tuple[Fit,
     a bound on the period); then the kicked run (its spacing is the operating point's period) beside
     the pump and the regulator; then the frozen bias points.
     """
+    row = preset_start(corner)
     f_loads = pool.submit(pfd_input_charge, corner, base / "pfd", DENSE_LEVEL)
     f_settle = pool.submit(settling_run, corner, base / "settle")
     loads = f_loads.result()
@@ -796,6 +984,21 @@ def block_runs(corner: str, base: Path, pool: Executor, jobs: int) -> tuple[Fit,
     fit0 = Fit(**draft)
     lp20 = OP.lock_point(fit0, 20)
     band, v = lp20.band, lp20.vctrl
+    # The pump's pulse runs at N = 20 with the gain code the calibration's rule gives there; a
+    # thread of their own submits their rounds to the pool and waits for them.
+    import loop as LP  # noqa: PLC0415
+    LP.corner_setup(corner)
+    start = row if isinstance(row, dict) else {
+        "band": band, "trim": 0, "vctrl": v, "de_dv": None,
+        "source": f"the band table's lock point at trim 0 (no current preset row: {row})"}
+    print(f"# pump pulse runs from {start['source']}: band {start['band']}, trim {start['trim']:+d}, "
+          f"vctrl {start['vctrl'] * 1e3:.4f} mV, gain {lp20.gain}")
+    f_ic = pool.submit(clocked_bias_start, corner, base / "pulses" / "clocked_bias", start["vctrl"], lp20.gain)
+    driver = ThreadPoolExecutor(max_workers=1)
+    f_pulses = driver.submit(lambda: pump_pulses(
+        pool, corner, base / "pulses", start["band"], start["trim"], lp20.gain, start["vctrl"],
+        start["de_dv"] if start["de_dv"] is not None else -lp20.kv / FREF, f_ic.result()["state"]))
+    driver.shutdown(wait=False)
     f_op = pool.submit(operating_point, corner, base / "operating", loads, band, v)
     # The free run does not depend on where the kicks fall, only on how long it must run: it
     # starts beside the operating point, long enough for the kicks of a period up to FREE_MARGIN
@@ -846,7 +1049,18 @@ def block_runs(corner: str, base: Path, pool: Executor, jobs: int) -> tuple[Fit,
         "pump_s": [[float(x) for x in s] for s in pump["noise_s"]],
         "t_on": T_ON, "ref_sigma": ref_sigma, "band_fit_error": band_fit.error,
     }
-    fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise))
+    pulses = f_pulses.result()
+    for line in clocked_lines(f_ic.result()) + pulse_lines(pulses):
+        print(f"# {line}")
+    g = lp20.gain
+    ratios = (pulses["icp_up"] / pump["icp"][g], pulses["icp_dn"] / pump["icp"][g])
+    held_up, held_dn = held_betas(pulses, pump["c_lf"])
+    print(f"# pump pulses at gain {g} against the DC table's {pump['icp'][g] * 1e6:.3f} uA: up {ratios[0]:.4f}, "
+          f"down {ratios[1]:.4f}; the other codes' Icp_up and Icp_dn are their DC currents times these "
+          f"ratios. The pulse runs' own beta (|dQ/dvctrl| / C_lf): up {held_up:.4f}, down {held_dn:.4f}")
+    fit = Fit(**dict(draft, c_lf=pump["c_lf"], icp=tuple(pump["icp"]), reg_pole=reg["pole"], noise=noise,
+                     icp_up=tuple(i * ratios[0] for i in pump["icp"]),
+                     icp_dn=tuple(i * ratios[1] for i in pump["icp"])))
     fit_path = base / "fit.json"
     fit.to_json(fit_path)
     print(f"# fit written to {fit_path}; the untrimmed offset ({OFFSET_NOMINAL * 1e12:.1f} ps) and the trim "
@@ -894,8 +1108,8 @@ def main() -> int:
             lp = worst["lp"]
             print(f"# N = {n}: band {lp.band}, lock vctrl {lp.vctrl * 1e3:.1f} mV, kv {lp.kv:.2f}/V")
             for r in mine:
-                print(f"#   {r['case']}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f}, {r['bw'] / 1e6:.2f} MHz, "
-                      f"peaking {r['peak']:.3f} dB")
+                print(f"#   {r['case']}: gain {r['lp'].gain}, beta {r['lp'].beta:.3f} (up {r['lp'].beta_up:.3f}, "
+                      f"down {r['lp'].beta_dn:.3f}), {r['bw'] / 1e6:.2f} MHz, peaking {r['peak']:.3f} dB")
             print(f"bw_mhz = {worst['bw'] / 1e6:.3f}")
         pk = max(rows, key=lambda r: r["peak"])
         print(f"# worst peaking at N = {pk['n']} ({pk['case']}), beta {pk['lp'].beta:.3f}, "

@@ -200,6 +200,43 @@ def charge_per_cycle(t, i_branch, centres, period) -> np.ndarray:
     return np.array([mean_between(t, i_branch, x - period / 2, x + period / 2) * period for x in c])
 
 
+def direction_currents(lock, up, down, lock_tol: float = 0.15) -> tuple[float, float]:
+    """(Icp_up, Icp_dn): the pump's net charge per second of detector error when the up pulse is the
+    wider and when the down pulse is, from three held runs, each an (error s, net charge C) pair:
+    one at the lock point, one whose error lies above it (the reference first) and one below it.
+
+        Icp_up = (Q_up - Q_lock) / (e_up - e_lock)      Icp_dn = (Q_lock - Q_down) / (e_lock - e_down)
+
+    The lock run's net charge must lie within lock_tol of the smaller of the two charge steps from
+    it (else it is not at the lock point); each current must be positive (the net charge rises with
+    the error). A swapped pair (up's error not above the lock's, or down's not below) raises.
+    """
+    pts = {}
+    for name, pair in (("lock", lock), ("up", up), ("down", down)):
+        if pair is None:
+            raise MeasureError(f"the {name} run is missing")
+        try:
+            e, q = pair
+        except (TypeError, ValueError) as exc:
+            raise MeasureError(f"the {name} run is not an (error, charge) pair: {pair!r}") from exc
+        pts[name] = (scalar(e, f"{name} run's error"), scalar(q, f"{name} run's charge"))
+    tol = scalar(lock_tol, "lock_tol", positive=True)
+    (e0, q0), (eu, qu), (ed, qd) = pts["lock"], pts["up"], pts["down"]
+    if not eu > e0:
+        raise MeasureError(f"the up run's error {eu:.4e} s is not above the lock run's {e0:.4e} s")
+    if not ed < e0:
+        raise MeasureError(f"the down run's error {ed:.4e} s is not below the lock run's {e0:.4e} s")
+    icp_up = (qu - q0) / (eu - e0)
+    icp_dn = (q0 - qd) / (e0 - ed)
+    if icp_up <= 0 or icp_dn <= 0:
+        raise MeasureError(f"the net charge does not rise with the error (up {icp_up:.4e} A, "
+                           f"down {icp_dn:.4e} A)")
+    if abs(q0) > tol * min(abs(qu - q0), abs(q0 - qd)):
+        raise MeasureError(f"the lock run's net charge {q0:.4e} C is not near zero against the "
+                           f"steps to either side ({qu - q0:.4e}, {q0 - qd:.4e} C)")
+    return float(icp_up), float(icp_dn)
+
+
 def step_response(errors, k_step: int, before: int = 2, level=None) -> np.ndarray:
     """Detector errors from the cycle of a step on, less the locked level: `level` when given
     (the run's own locked error, e.g. its last cycles'), else their mean over the `before` cycles
@@ -233,4 +270,5 @@ def settled_cycle(t, vctrl, out_edges, ref_edges, fb_edges, n, cycles: int = 10)
 
 
 __all__ = ["LockStatus", "lock_status", "mean_between", "power_mw", "model_error_pct",
-           "model_agreement", "locked_run_figures", "charge_per_cycle", "step_response", "settled_cycle"]
+           "model_agreement", "locked_run_figures", "charge_per_cycle", "direction_currents", "step_response",
+           "settled_cycle"]

@@ -15,8 +15,10 @@ edges that the logic's bench supplies.
                   (slot_close < 0) holds the line there until it closes
     detector      e = t_fb - t_ref at the mux input; with the phase reset on each captured edge,
                   e = N T_line - T_ref
-    pump          vctrl += Icp[gain] (e - offset - trim_delay[trim]) / C_lf, so the loop settles
-                  with fb - ref = offset + trim_delay[trim]
+    pump          vctrl += Icp (e - offset - trim_delay[trim]) / C_lf, Icp = Icp_up[gain] when
+                  that net error is positive (the up pulse the wider) and Icp_dn[gain] when it is
+                  negative (Fit.pump_currents), so the loop settles with fb - ref = offset +
+                  trim_delay[trim]
     arbiters      bb = (e > arbiter_offset), early = (e < -w), late = (e > w), w = window or
                   window_wide; each decision holds until the next one
     preset, step  vctrl -> vc_preset or vc_step with time constant t_preset or t_step / SETTLE_TAUS
@@ -165,9 +167,15 @@ class EdgeModel:
         return (self.frequency(band, vreg + dv) - self.frequency(band, vreg - dv)) / (
             2 * dv * self.frequency(band, vreg))
 
+    def betas(self, c: Controls) -> tuple[float, float]:
+        """Loop gains (Icp_up, Icp_dn) kv / (C_lf fref) at the present vreg."""
+        scale = self.kv(c.band, self.vreg) / (self.fit.c_lf * self.fit.fref)
+        icp_up, icp_dn = self.fit.pump_currents(c.gain)
+        return icp_up * scale, icp_dn * scale
+
     def beta(self, c: Controls) -> float:
-        """Loop gain Icp kv / (C_lf fref) at the present vreg."""
-        return self.fit.icp[c.gain] * self.kv(c.band, self.vreg) / (self.fit.c_lf * self.fit.fref)
+        """Loop gain at the present vreg, the mean of the up and the down pulses' gains."""
+        return sum(self.betas(c)) / 2
 
     def _line_frequency(self, c: Controls) -> float:
         if not c.en or c.rst_line:
@@ -229,7 +237,9 @@ class EdgeModel:
         if not c.cp_en or c.preset:
             return
         trim_delay = self.fit.trim_delay[c.trim - TRIM_CODES[0]]
-        charge = self.fit.icp[c.gain] * (error - self.fit.offset - trim_delay)
+        net = error - self.fit.offset - trim_delay      # > 0: the up pulse is the wider
+        icp_up, icp_dn = self.fit.pump_currents(c.gain)
+        charge = (icp_up if net > 0 else icp_dn) * net
         self.vctrl = min(max(self.vctrl + charge / self.fit.c_lf, 0.0), VCTRL_MAX)
 
     # detector

@@ -105,11 +105,20 @@ def gain_code(count_low: int, count_high: int) -> int:
                if delta <= GAIN_SCALE * COUNT_CYCLES // (400 * k + 1880))
 
 
-def beta(fit: Fit, band: int, vctrl: float, gain: int) -> float:
-    """beta = Icp kv / (C_lf fref) at the lock point, with the fitted pump current and capacitor."""
+def betas(fit: Fit, band: int, vctrl: float, gain: int) -> tuple[float, float]:
+    """(beta_up, beta_dn) = (Icp_up, Icp_dn) kv / (C_lf fref) at the lock point: the loop gain when
+    the up pulse is the wider (a positive error) and when the down pulse is."""
     if gain not in GAIN_CODES:
         raise ModelError(f"gain code {gain} is outside 0..7")
-    return fit.icp[gain] * kv(fit, band, vctrl) / (fit.c_lf * fit.fref)
+    icp_up, icp_dn = fit.pump_currents(gain)
+    scale = kv(fit, band, vctrl) / (fit.c_lf * fit.fref)
+    return icp_up * scale, icp_dn * scale
+
+
+def beta(fit: Fit, band: int, vctrl: float, gain: int) -> float:
+    """beta at the lock point for the small-signal figures (bandwidth, peaking, noise): the mean of
+    beta_up and beta_dn, (Icp_up + Icp_dn) / 2 kv / (C_lf fref)."""
+    return sum(betas(fit, band, vctrl, gain)) / 2
 
 
 @dataclass(frozen=True)
@@ -119,8 +128,10 @@ class LockPoint:
     vctrl: float
     kv: float
     gain: int
-    beta: float
+    beta: float              # the mean of beta_up and beta_dn: bandwidth, peaking and noise take it
     count_error: int
+    beta_up: float           # the error sequences take the pair
+    beta_dn: float
 
 
 def lock_point(fit: Fit, n: int, count_error: int = 0, band: int | None = None,
@@ -131,8 +142,9 @@ def lock_point(fit: Fit, n: int, count_error: int = 0, band: int | None = None,
     v = lock_vctrl(fit, band, n)
     if gain is None:
         gain = gain_code(*counts(fit, band, n, count_error))
+    b_up, b_dn = betas(fit, band, v, gain)
     return LockPoint(n=n, band=band, vctrl=v, kv=kv(fit, band, v), gain=gain,
-                     beta=beta(fit, band, v, gain), count_error=count_error)
+                     beta=(b_up + b_dn) / 2, count_error=count_error, beta_up=b_up, beta_dn=b_dn)
 
 
 
@@ -148,5 +160,5 @@ def least_margin(values, low: float, high: float) -> float:
 
 
 __all__ = ["band_law", "COUNT_CYCLES", "BETA_TARGET", "GAIN_SCALE", "BETA_COUNTED", "UNIT_CURRENT", "C_NOMINAL", "STEP_NOMINAL",
-           "line_frequency", "kv", "lock_vctrl", "search_band", "counts", "gain_code", "beta",
+           "line_frequency", "kv", "lock_vctrl", "search_band", "counts", "gain_code", "beta", "betas",
            "LockPoint", "lock_point", "least_margin"]

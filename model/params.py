@@ -31,7 +31,7 @@ class Fit:
     corner: str
     fref: float                              # reference frequency
     c_lf: float                              # loop capacitor, as built at the corner
-    icp: tuple[float, ...]                   # pump current at gain codes 0..7
+    icp: tuple[float, ...]                   # pump current at gain codes 0..7 (DC, up and down's mean)
     vc_preset: float                         # preset level with step low
     vc_step: float                           # preset level with step high
     band_v: tuple[float, ...]                # vctrl points of the band table, rising
@@ -47,10 +47,21 @@ class Fit:
     noise: dict = field(default_factory=dict)  # noise terms by source (model bench's own keys)
     slot_open: float | None = None           # line periods the slot opens before the line's N-th edge
     slot_close: float | None = None          # line periods it closes before the injected edge returns
+    # The pump's charge per second of detector error when the up pulse is the wider (reference
+    # first) and when the down pulse is, at gain codes 0..7, from detector-driven pulses; None: icp
+    # for both.
+    icp_up: tuple[float, ...] | None = None
+    icp_dn: tuple[float, ...] | None = None
 
     def __post_init__(self):
         if len(self.icp) != len(GAIN_CODES):
             raise FitError(f"icp needs {len(GAIN_CODES)} values, has {len(self.icp)}")
+        for name in ("icp_up", "icp_dn"):
+            v = getattr(self, name)
+            if v is not None and len(v) != len(GAIN_CODES):
+                raise FitError(f"{name} needs {len(GAIN_CODES)} values, has {len(v)}")
+        if (self.icp_up is None) != (self.icp_dn is None):
+            raise FitError("icp_up and icp_dn come together: give both or neither")
         if len(self.band_f) != len(BAND_CODES):
             raise FitError(f"band_f needs {len(BAND_CODES)} rows, has {len(self.band_f)}")
         if any(len(row) != len(self.band_v) for row in self.band_f):
@@ -70,10 +81,22 @@ class Fit:
         for name in ("fref", "c_lf", "reg_pole", "t_preset", "t_step"):
             if getattr(self, name) <= 0:
                 raise FitError(f"{name} must be positive")
+        for name in ("icp", "icp_up", "icp_dn"):
+            if any(x <= 0 for x in getattr(self, name) or ()):
+                raise FitError(f"{name} holds a current that is zero or negative")
         if self.slot_open is not None and not 0 < self.slot_open < 1:
             raise FitError(f"slot_open {self.slot_open} must lie between 0 and 1 line period")
         if self.slot_close is not None and not -0.5 < self.slot_close < 0.5:
             raise FitError(f"slot_close {self.slot_close} must lie between -0.5 and 0.5 line periods")
+
+    def pump_currents(self, gain: int) -> tuple[float, float]:
+        """(Icp_up, Icp_dn) at a gain code: the pump's charge per second of detector error when the
+        up pulse is the wider and when the down pulse is; icp for both when the fit has no pair."""
+        if gain not in GAIN_CODES:
+            raise FitError(f"gain code {gain} is outside 0..7")
+        if self.icp_up is None:
+            return self.icp[gain], self.icp[gain]
+        return self.icp_up[gain], self.icp_dn[gain]
 
     def slot_offsets(self) -> tuple[float, float]:
         """(open, close) of the select slot in line periods: the Fit's own, else the corner's margins
@@ -101,8 +124,8 @@ class Fit:
         unknown = set(data) - names
         if unknown:
             raise FitError(f"{path}: unknown keys {sorted(unknown)}")
-        for key in ("icp", "band_v", "trim_delay"):
-            if key in data:
+        for key in ("icp", "band_v", "trim_delay", "icp_up", "icp_dn"):
+            if data.get(key) is not None:
                 data[key] = tuple(data[key])
         if "band_f" in data:
             data["band_f"] = tuple(tuple(row) for row in data["band_f"])

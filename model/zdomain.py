@@ -8,13 +8,20 @@ cycle's start):
 
     e[j+1] = x[j] + r[j] - r[j+1]                 detector error, fb minus ref
     x[j]   = (1 - g) c[j] + g w[j]                N-th edge shift of cycle j
-    c[j+1] = c[j] - beta e[j+1]                   pump, beta = Icp kv / (C_lf fref)
+    c[j+1] = c[j] - beta(e[j+1]) e[j+1]           pump
     w[j+1] = a w[j] + (1 - a) c[j]                regulator, a = exp(-T / tau)
+
+    beta(e) = beta_up = Icp_up kv / (C_lf fref)   for e > 0: the reference first, the up pulse the wider
+    beta(e) = beta_dn = Icp_dn kv / (C_lf fref)   for e < 0: the line first, the down pulse the wider
 
 with g = (tau / T)(1 - a). Edge k of the cycle is shifted by (k / N) c[j] + h[k] (w[j] - c[j]),
 h[k] = (tau / T)(1 - exp(-k T / (N tau))). Without the lag (reg_pole None) a = g = h = 0 and the loop
 is H(z) = beta / (z - 1 + beta); with it H(z) = beta L(z) / (z - 1 + beta L(z)),
 L(z) = (1 - g) + g (1 - a) / (z - a).
+
+The error sequences (step_errors, sequence_errors) take beta as one number (both directions) or as
+the pair (beta_up, beta_dn). The transfer functions, bandwidth, peaking and noise are small-signal
+and take one beta: the lock point gives them the mean of the pair (model.operating.LockPoint).
 """
 from __future__ import annotations
 
@@ -47,6 +54,16 @@ def _beta(beta) -> float:
     return b
 
 
+def _betas(beta) -> tuple[float, float]:
+    """(beta_up, beta_dn) from one beta (both directions) or from the pair."""
+    if isinstance(beta, (tuple, list, np.ndarray)):
+        if len(beta) != 2:
+            raise ModelError(f"beta as a pair is (beta_up, beta_dn); got {len(beta)} values")
+        return _beta(beta[0]), _beta(beta[1])
+    b = _beta(beta)
+    return b, b
+
+
 def lag_constants(reg_pole, fref: float = FREF) -> tuple[float, float, float]:
     """(a, g, tau) of the regulator's pole over one reference period; zeros without a lag."""
     fref = _positive(fref, "fref")
@@ -74,17 +91,19 @@ def _count(n) -> int:
     return int(n)
 
 
-def _errors(b: float, a: float, g: float, r: np.ndarray, x_start: float,
+def _errors(b_up: float, b_dn: float, a: float, g: float, r: np.ndarray, x_start: float,
             slot_open: float = math.inf) -> np.ndarray:
     """e[k] for the reference at r[k] (r[-1] = 0), from a line whose N-th edge sits x_start off
-    with vreg settled on vctrl; a reference more than slot_open ahead of the line's edge is
-    injected only when the slot opens, which delays the next cycle by the rest."""
+    with vreg settled on vctrl; the pump acts with b_up on a positive error and b_dn on a negative
+    one; a reference more than slot_open ahead of the line's edge is injected only when the slot
+    opens, which delays the next cycle by the rest."""
     e = np.empty(r.size)
     c = w = x_start
     r_last = cut = 0.0
     for k in range(r.size):
         x = (1 - g) * c + g * w
         e[k] = x + r_last - r[k] + cut
+        b = b_up if e[k] > 0 else b_dn
         c, w = c - b * e[k], a * w + (1 - a) * c
         r_last = r[k]
         cut = max(0.0, e[k] - slot_open)
@@ -94,10 +113,11 @@ def _errors(b: float, a: float, g: float, r: np.ndarray, x_start: float,
 def step_errors(beta, e0, k_max, reg_pole=None, fref: float = FREF) -> np.ndarray:
     """Detector errors e[0..k_max] after a reference phase step; e[0] = e0 is the step itself.
 
-    A reference that steps late by s gives e0 = -s. Without the lag e[k] = -beta (1 - beta)^(k-1) e0.
+    A reference that steps late by s gives e0 = -s. Without the lag and with one beta
+    e[k] = -beta (1 - beta)^(k-1) e0. beta is one number or the pair (beta_up, beta_dn).
     The array's index is the reference cycle, so it can be handed to measure.loop.model_error_pct.
     """
-    b = _beta(beta)
+    b_up, b_dn = _betas(beta)
     try:
         e0 = float(e0)
     except (TypeError, ValueError) as exc:
@@ -106,7 +126,7 @@ def step_errors(beta, e0, k_max, reg_pole=None, fref: float = FREF) -> np.ndarra
         raise ModelError("e0 is not finite")
     k_max = _count(k_max)
     a, g, _ = lag_constants(reg_pole, fref)
-    return _errors(b, a, g, np.full(k_max + 1, -e0), 0.0)
+    return _errors(b_up, b_dn, a, g, np.full(k_max + 1, -e0), 0.0)
 
 
 def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: float = FREF,
@@ -124,8 +144,11 @@ def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: flo
     of the line's edge (e[k] > slot_open_ps) is injected when the slot opens: the pump still sees
     e[k], and e[k+1] carries the e[k] - slot_open_ps by which the injection came late. None: the
     injection always takes the whole step.
+
+    beta is one number (both directions) or the pair (beta_up, beta_dn): in each cycle the pump
+    acts with beta_up on a positive error and with beta_dn on a negative one.
     """
-    b = _beta(beta)
+    b_up, b_dn = _betas(beta)
     try:
         r = np.asarray(ref_shift_ps, dtype=float)
         e_start = float(e_start_ps)
@@ -137,8 +160,8 @@ def sequence_errors(beta, ref_shift_ps, e_start_ps=0.0, reg_pole=None, fref: flo
         raise ModelError("the reference sequence or the start error holds NaN or infinity")
     a, g, _ = lag_constants(reg_pole, fref)
     if slot_open_ps is None:
-        return _errors(b, a, g, r, e_start)
-    return _errors(b, a, g, r, e_start, _positive(slot_open_ps, "slot_open_ps"))
+        return _errors(b_up, b_dn, a, g, r, e_start)
+    return _errors(b_up, b_dn, a, g, r, e_start, _positive(slot_open_ps, "slot_open_ps"))
 
 
 def loop_shape(z, reg_pole, fref: float = FREF):

@@ -43,3 +43,18 @@ def test_the_level_does_not_move_the_score():
     a = loop.model_compare({"beta": BETA}, record(BETA, level=0.0), 0.0)["pct"]
     b = loop.model_compare({"beta": BETA}, record(BETA, level=+12.0), +12.0)["pct"]
     assert abs(a - b) < 1e-6
+
+
+PAIR = (0.26, 0.20)
+
+
+def test_the_bench_takes_the_fits_up_and_down_gains():
+    """A record made with unequal up and down gains scores near 0% with that pair in the fit, and
+    fails with the pair swapped or with their mean alone."""
+    rec = record(PAIR)
+    own = loop.model_compare({"beta": sum(PAIR) / 2, "beta_up": PAIR[0], "beta_dn": PAIR[1]}, rec, LEVEL)
+    swapped = loop.model_compare({"beta": sum(PAIR) / 2, "beta_up": PAIR[1], "beta_dn": PAIR[0]}, rec, LEVEL)
+    mean = loop.model_compare({"beta": sum(PAIR) / 2}, rec, LEVEL)
+    assert own["pct"] < 1.0
+    assert swapped["pct"] > 20.0
+    assert mean["pct"] > 5.0

@@ -225,3 +225,62 @@ def test_settled_cycle_is_where_lock_starts_to_hold():
     assert settled_cycle(t, v, out, ref, fb, N) == 3
     with pytest.raises(MeasureError):
         settled_cycle(t, v, out, ref[:5], fb, N)
+
+
+# direction_currents: held runs at the lock point and 40 ps either side of it
+
+from measure.loop import direction_currents  # noqa: E402
+
+I_UP, I_DN, E_LOCK = 44e-6, 40e-6, -8e-12
+
+
+def held(e, i_up=I_UP, i_dn=I_DN):
+    """(error, net charge) of a held run whose pump gives i_up per second of error above the lock
+    and i_dn below it."""
+    d = e - E_LOCK
+    return e, (i_up if d > 0 else i_dn) * d
+
+
+def test_direction_currents_known_answer():
+    up, dn = direction_currents(held(E_LOCK), held(E_LOCK + 40e-12), held(E_LOCK - 40e-12))
+    assert up == pytest.approx(I_UP, rel=1e-9)
+    assert dn == pytest.approx(I_DN, rel=1e-9)
+
+
+def test_direction_currents_follow_the_pump_in_both_orders():
+    """Unequal currents either way round: the larger one is reported on its own side."""
+    up, dn = direction_currents(held(E_LOCK, I_DN, I_UP), held(E_LOCK + 30e-12, I_DN, I_UP),
+                                held(E_LOCK - 50e-12, I_DN, I_UP))
+    assert up == pytest.approx(I_DN, rel=1e-9)
+    assert dn == pytest.approx(I_UP, rel=1e-9)
+
+
+def test_direction_currents_with_the_lock_slightly_off_zero_charge():
+    lock = (E_LOCK + 1e-12, I_UP * 1e-12)
+    up, dn = direction_currents(lock, held(E_LOCK + 41e-12), held(E_LOCK - 39e-12))
+    assert up == pytest.approx(I_UP, rel=1e-9)
+    # the down chord from the lock run spans 1 ps of the up side and 39 ps of the down side
+    assert dn == pytest.approx((I_UP * 1 + I_DN * 39) / 40, rel=1e-9)
+
+
+def test_direction_currents_swapped_runs_raise():
+    with pytest.raises(MeasureError, match="up run"):
+        direction_currents(held(E_LOCK), held(E_LOCK - 40e-12), held(E_LOCK + 40e-12))
+
+
+def test_direction_currents_a_lock_run_off_the_lock_raises():
+    with pytest.raises(MeasureError, match="not near zero"):
+        direction_currents(held(E_LOCK + 20e-12), held(E_LOCK + 40e-12), held(E_LOCK - 40e-12))
+
+
+def test_direction_currents_a_charge_falling_with_the_error_raises():
+    """A pump of the wrong sign (charge falling as the error rises)."""
+    with pytest.raises(MeasureError, match="does not rise"):
+        direction_currents(held(E_LOCK, -I_UP, -I_DN), held(E_LOCK + 40e-12, -I_UP, -I_DN),
+                           held(E_LOCK - 40e-12, -I_UP, -I_DN))
+
+
+@pytest.mark.parametrize("bad", [None, (1e-12,), (float("nan"), 0.0), ("x", 0.0)])
+def test_direction_currents_missing_or_garbled_runs_raise(bad):
+    with pytest.raises(MeasureError):
+        direction_currents(held(E_LOCK), bad, held(E_LOCK - 40e-12))

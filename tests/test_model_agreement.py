@@ -150,3 +150,55 @@ def test_garbled_input_raises():
         model_agreement(tran, model, steps, LEVEL, tol_ps=0.0)
     with pytest.raises(MeasureError):
         model_agreement(tran, model, steps, LEVEL, k_max=0)
+
+
+# the pump with an up and a down current: beta = (beta_up, beta_dn)
+
+PAIR = (0.26, 0.20)           # up pulses' gain, down pulses' gain
+
+
+@pytest.mark.parametrize("pair", [PAIR, PAIR[::-1]])
+def test_a_record_with_unequal_currents_scores_under_1_pct_with_its_own_pair(pair):
+    # at an up gain of 0.20 the late step's tail needs 16 cycles to come within 1 ps
+    tran, r, steps = record(beta=pair, after_late=16)
+    got = model_agreement(tran, sequence_errors(pair, r, 2.0), steps, LEVEL)
+    assert [s["compared"] for s in got["steps"]] == [True, True]
+    assert got["pct"] < 1.0
+
+
+@pytest.mark.parametrize("pair", [PAIR, PAIR[::-1]])
+def test_a_record_with_unequal_currents_fails_with_the_currents_swapped(pair):
+    tran, r, steps = record(beta=pair, after_late=16)
+    got = model_agreement(tran, sequence_errors(pair[::-1], r, 2.0), steps, LEVEL)
+    assert got["pct"] > 20.0
+
+
+def test_the_pair_acts_by_the_sign_of_each_cycles_error():
+    """A late step (error -40 ps at the step) is corrected first by a down pulse, so the first
+    correction is beta_dn 40 ps; an early step's first correction is beta_up 40 ps (no lag)."""
+    r, steps = shifts(after_late=13)
+    e = sequence_errors(PAIR, r, 0.0)
+    late, early = steps
+    assert e[late] == pytest.approx(-STEP)
+    assert e[late + 1] == pytest.approx(PAIR[1] * STEP, rel=1e-9)
+    # the tail after the late step is positive: up pulses, ratio 1 - beta_up a cycle
+    assert e[late + 2] / e[late + 1] == pytest.approx(1 - PAIR[0], rel=1e-9)
+    # the early step meets the late step's small positive tail: the line's edge then moves by
+    # -beta_up e against a reference that comes STEP back
+    assert e[early] > STEP
+    assert e[early + 1] == pytest.approx((1 - PAIR[0]) * e[early] - STEP, rel=1e-9)
+    assert e[early + 2] / e[early + 1] == pytest.approx(1 - PAIR[1], rel=1e-9)
+
+
+def test_one_beta_and_an_equal_pair_agree():
+    r, _ = shifts(after_late=13)
+    np.testing.assert_allclose(sequence_errors((BETA, BETA), r, 2.0, reg_pole=900e6),
+                               sequence_errors(BETA, r, 2.0, reg_pole=900e6), rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("bad", [(0.2,), (0.2, 0.2, 0.2), (0.2, -0.1), (0.2, float("nan"))])
+def test_a_garbled_pair_raises(bad):
+    from model.zdomain import ModelError
+    r, _ = shifts()
+    with pytest.raises(ModelError):
+        sequence_errors(bad, r, 0.0)

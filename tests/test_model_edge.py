@@ -393,9 +393,22 @@ def test_the_z_domain_sequence_with_the_slot_follows_the_edge_model(corner, earl
     seen = np.array([d.error * 1e12 for d in list(b.model.decisions)[-13:]])   # the cycle before on
     open_ps = b.model.slot_open * 200
     r = np.r_[0.0, np.full(12, -float(early_ps))]
-    z = sequence_errors(b.model.beta(c), r, slot_open_ps=open_ps)
+    z = sequence_errors(b.model.betas(c), r, slot_open_ps=open_ps)
     keep = z <= open_ps
     assert keep[0] and keep[2:].all() and keep[1] == (not cut)
     np.testing.assert_allclose(seen[keep], z[keep], atol=0.2)
-    whole = sequence_errors(b.model.beta(c), r)
+    whole = sequence_errors(b.model.betas(c), r)
     assert (abs(whole[2] - seen[2]) > 5) == cut
+
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_one_pump_pulse_takes_the_up_or_the_down_current_by_the_errors_sign(error):
+    up = tuple(44e-6 * (0.6 + k / 7) for k in range(8))
+    dn = tuple(40e-6 * (0.6 + k / 7) for k in range(8))
+    f = line_error_frequency(error)
+    b = Bench(fit(f, f, icp_up=up, icp_dn=dn))
+    b.cycles(20, held())
+    before = b.model.vctrl
+    b.cycles(1, held(preset=False, cp_en=True))
+    expected = (up[3] if error > 0 else dn[3]) * error / C_LF
+    assert b.model.vctrl - before == pytest.approx(expected, rel=1e-9)

@@ -130,3 +130,33 @@ def test_fit_round_trip_and_garbled_files(tmp_path):
         Fit.from_json(tmp_path / "missing.json")
     with pytest.raises(FitError):
         make_fit(band_f=tuple(tuple(np.full(5, 1e9)) for _ in range(31)))
+
+
+UP = tuple(44e-6 * (0.6 + c / 7) for c in range(8))
+DN = tuple(40e-6 * (0.6 + c / 7) for c in range(8))
+
+
+@pytest.mark.parametrize("up, dn", [(UP, DN), (DN, UP)])
+def test_lock_point_betas_for_each_direction_and_their_mean(up, dn):
+    fit = make_fit(c_lf=2e-12, icp_up=up, icp_dn=dn)
+    lp = lock_point(fit, 20, band=10, gain=3)
+    scale = KV / (2e-12 * 250e6)
+    assert lp.beta_up == pytest.approx(up[3] * scale, rel=1e-9)
+    assert lp.beta_dn == pytest.approx(dn[3] * scale, rel=1e-9)
+    assert lp.beta == pytest.approx((up[3] + dn[3]) / 2 * scale, rel=1e-9)
+
+
+def test_a_fit_without_the_pair_takes_icp_both_ways():
+    lp = lock_point(make_fit(), 20, band=10, gain=3)
+    assert lp.beta_up == lp.beta_dn == lp.beta
+
+
+def test_the_pair_round_trips_and_a_garbled_pair_raises(tmp_path):
+    fit = make_fit(icp_up=UP, icp_dn=DN)
+    p = tmp_path / "fit.json"
+    fit.to_json(p)
+    assert Fit.from_json(p) == fit
+    for bad in ({"icp_up": UP}, {"icp_up": UP[:7], "icp_dn": DN}, {"icp_up": UP, "icp_dn": (0.0,) * 8},
+                {"icp_up": UP, "icp_dn": DN[:-1] + (float("nan"),)}):
+        with pytest.raises(FitError):
+            make_fit(**bad)

@@ -17,7 +17,12 @@ figures. The model never runs a simulation; every number it uses comes from the 
 | fit | model/params.py | the parameters the bench hands over, as JSON |
 
 The tracking loop is e[k] = -beta (1 - beta)^(k-1) e0 after a reference step e0, with
-beta = Icp kv / (C_lf fref). vreg follows vctrl through the regulator's pole, so a cycle's N edges
+beta = Icp kv / (C_lf fref). The pump's up and down currents differ, so the error sequences take
+a pair: in each cycle the pump acts with beta_up = Icp_up kv / (C_lf fref) on a positive error (the
+reference first, the up pulse the wider) and with beta_dn on a negative one. A late step (error
+-s at the step) is thus first corrected by a down pulse (first correction beta_dn s), and its tail,
+now positive, by up pulses; an early step the other way round. The small-signal figures
+(bandwidth, peaking, noise) take one beta, the mean of the pair (`LockPoint.beta`). vreg follows vctrl through the regulator's pole, so a cycle's N edges
 see only part of a new vctrl, and the rest the next cycle (`lag_constants`). The bandwidth is the
 exact -3 dB point of H(z) = beta L(z) / (z - 1 + beta L(z)). The peaking is the largest gain from
 the reference's phase to the output edges' time deviation at the same frequency, 10 kHz to fref/2:
@@ -74,6 +79,8 @@ $SIGNOFF_NETLIST under signoff); codes and controls come through kit buffers.
 | settling | bias, loop_filter (preset on), pump, regulator, from power-up | `vc_preset`, `vc_step`, `t_preset`, `t_step` (within 1 mV) |
 | operating point | as the band table, at the N = 20 band and lock vctrl +- 5 mV | kv measured against the table's, the line's current and incremental resistance |
 | pump | pump, loop_filter, regulator input, bias (switched capacitor averaged) | `icp` at each gain code (DC, vctrl 0.35-0.50 V), `c_lf` (AC at 1 MHz), the pump's noise with up and dn on (.noise) |
+| clocked bias | bias (its switched capacitor clocked by a 250 MHz reference), pump (off), vctrl held; from the averaged state, 1.2 us | the bias cell's and the pump's settled state, the start of the pulse runs; nb_cp's drift over the last 200 ns (at most 1 mV) |
+| pump pulses | the whole deck with vctrl held (benches/loop.py's held run: the pfd drives the pump from the line's and the reference's edges), the N = 20 band, the gain code the rule gives there, from the clocked bias state | `icp_up`, `icp_dn`: the net charge a cycle per second of detector error from the lock run to runs 40 ps of error above and below it (`measure.loop.direction_currents`); the lock, band and trim from the loop bench's preset row when it is current, else the table's lock point at trim 0 and a second round about the lock the first round finds |
 | regulator | bias, regulator, the line as its incremental resistance | `reg_pole` (vctrl to vreg, -3 dB), vreg's noise with and without the bias cell's (.noise) |
 | kicks | as the band table, at the N = 20 point | 36 charge kicks of 0.5 fC on s1p, out_p and fb_n (12 phases each) against a run without kicks: dphi/dq |
 | frozen points | ring, its eight stage nodes held at the free run's values at each kick | each probed node's noise current at that phase (.noise): white and flicker parts |
@@ -86,6 +93,10 @@ The ISF's mean, which sets how flicker reaches the line's phase, is the small di
 lobes, so the line's flicker term is uncertain (it moved by a factor of 60 between a 2 ps and a 1 ps
 step in the kick run at tt, while the white term moved by 1.3%); the line's jitter over 10 kHz to
 125 MHz comes from its white part.
+
+The pump pulses are measured at one gain code; the fit's `icp_up` and `icp_dn` at the other codes
+are their DC currents times the two ratios measured there. C_lf and the pump's noise still come
+from the bias cell with its switched capacitor averaged (AC and .noise need an operating point).
 
 Not measured by the bench: the detector's reset overlap (T_on = 62 ps, the first whole-loop run at
 tt), which scales the pump's noise; the reference path's jitter, estimated as six line stage
