@@ -385,7 +385,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot's open and close offsets are fit parameters (``Fit.slot_open``, ``Fit.slot_close``),
        by default the loop bench's printed margins at the corner (N = 20, wire = 2);
        ``sequence_errors`` takes the open margin too (``slot_open_ps``). The pump's up and down
-       currents from detector-driven pulses (R29's other part) are not done here.
+       currents from detector-driven pulses are the next row.
      - pytest ``tests/test_model_edge.py``: the defaults at tt, ss and ff; a 40 ps early step taken
        whole at tt and ss and a 60 ps one cut at ss; a slow line reads the open margin; a late close
        holds the line; the z-domain sequence against the edge model (40 ps at tt and ff; the 70 ps case at tt
@@ -395,6 +395,24 @@ margin or a recovery path; *low*, a figure's method or the run time.
        logic bench passes with its typical fit carrying the 3/8 slot its cases were written around;
        its band-too-slow case is not checked with the measured slot (``signoff/pending``
        logic_case_band_too_slow).
+   * - R29 (pump part)
+     - The fit took one DC pump current, from the bias cell with an ideal averaged resistor in place
+       of its switched capacitor.
+     - high
+     - ``Fit.icp_up`` and ``Fit.icp_dn`` from held runs of the whole deck (the pfd driving the pump,
+       vctrl at the lock and 40 ps of error either side, the gain code in use), started from the
+       bias cell clocked by the reference (``benches/model.py`` ``pump_pulses``,
+       ``measure.loop.direction_currents``); the error sequences and the edge-level pump take
+       beta_up on a positive error and beta_dn on a negative one; bandwidth, peaking and noise take
+       the mean. C_lf and the pump's noise still come from the averaged bias cell (AC, .noise).
+     - pytest: the chord measure's known answers in both orders, a swapped pair, garbled input; a
+       two-step record with unequal gains under 1 % with its own pair and over 20 % swapped; loop
+       bench prints the model's beta for each direction beside the held runs' own (aim within 5 %).
+     - Met in pytest. Loop bench (``python3 benches/loop.py --corner C --jobs 2``, doc/design-notes.md
+       "Model agreement: the pump's up and down currents"): ratios 0.978 / 1.039 (tt), 0.977 / 1.046
+       (ff), up / down; model_error_pct 13.32 % (tt, was 20.59) and 21.57 % (ff, was 26.37): ff
+       still misses 20 %, from the line's response in the cycle after a step, which differs with
+       the step's direction; ss not run.
    * - R30
      - Records disagreed, with stale results and no pending rows for CI time and the datasheet.
      - medium

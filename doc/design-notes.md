@@ -2039,3 +2039,61 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Run: the sign-off run of cf03e9b (`.ci/run`) ran with the old line; the `.ci/run` of 162c1f4
   ran with the fixed one: model_error_pct 3.60 at tt (the late step; the early step not compared,
   its cycles 1.35 ps off the level), no value at ss and ff (neither step's cycles within 1 ps).
+
+### Model agreement: the pump's up and down currents (R29's pump part)
+- What: with one pump current, the DC Icp of the bias cell with its switched capacitor averaged
+  (42.80 uA at gain 3, tt), model_error_pct read 20.59 % at tt (the late step) and 26.37 % at ff
+  (the early step) in the `.ci/run` of b8af783, against 20 %.
+- Cause, in part: the pump's charge a cycle per ps of detector error differs between the up and the
+  down pulses, and both differ from the DC current. Held runs of the whole deck (the pfd driving the
+  pump, vctrl held at the preset row's lock and 40 ps of detector error either side of it, gain 3,
+  from the bias cell clocked by the reference) give, per second of error from the lock run,
+  Icp_up 41.92 uA and Icp_dn 40.22 uA at tt (DC 42.80 uA), and 37.94 and 32.74 uA at ff (DC
+  35.87 uA).
+- Fix: the model takes the pair (model/zdomain.py, model/edge.py, `Fit.icp_up`, `Fit.icp_dn`): in
+  each cycle the pump acts with beta_up on a positive error and beta_dn on a negative one, so a late
+  step's first correction is beta_dn times the step and its tail is corrected with beta_up; the
+  bandwidth, peaking and noise take the mean. The model bench measures the pair (`pump_pulses`,
+  `measure.loop.direction_currents`) at the gain code its rule gives at N = 20, from the bias cell
+  and pump clocked for 0.6 us from the averaged state (nb_cp 264.225 mV against 264.028 mV averaged
+  at tt, 265.599 against 265.407 mV at ff, drift within 0.001 mV over the last 200 ns); the
+  loop bench's model takes it at gain 3 and prints the model's beta for each direction beside the
+  held runs' own, (dQ/de) |de/dV| / C_lf, and the transistor run's own step beta (vctrl's move
+  across each step's pulse over the step's error, times the row's |de/dV|).
+- Results (transistors for the runs, the model fitted to transistor block runs; wire = 2):
+
+  | corner | model beta up / down | held runs' beta up / down | ratio up / down | transistor run's step beta up / down | model_error_pct: late / early step |
+  |---|---|---|---|---|---|
+  | tt | 0.2437 / 0.2338 | 0.2491 / 0.2250 | 0.978 / 1.039 | 0.244 / 0.231 (from its printed cycles) | 13.32 (compared) / 21.10 (not compared: the cycle before it 1.12 ps off the level) |
+  | ff | 0.3178 / 0.2743 | 0.3254 / 0.2623 | 0.977 / 1.046 | 0.3131 / 0.2712 | 4.03 / 21.57 (both compared) |
+
+  model_error_pct is 13.32 % at tt (was 20.59) and 21.57 % at ff (was 26.37): ff still misses 20 %
+  by 1.57 points. The ratios lie within 5 % at both corners. ss was not run.
+- Model bench at tt (the model fitted to transistor block runs): the pulse runs at gain 2 (the
+  rule's code at N = 20) give Icp_up 36.30 uA and Icp_dn 34.74 uA against 36.98 uA DC (0.981 and
+  0.939 of it, as at gain 3: 0.979 and 0.940), so beta at N = 20 is 0.206 (up 0.210, down 0.201);
+  bw_mhz 9.09-9.90 over N = 10..20 (the `.ci/run` of b8af783: 9.52-10.37), peaking_db 0.8157
+  (0.848), jitter_ps 0.8815 (estimate; 0.877), lock_us 3.534 (3.53); 15.5 minutes with one ngspice
+  run at a time beside the loop bench.
+- Still open: the model's beta for each direction now matches the pump's own charge at each step
+  in the transistor run within 1.5 % at ff (0.3178 against 0.3131 up, 0.2743 against 0.2712 down),
+  but the cycle after a step does not follow it: at ff the early step's first correction is
+  -15.60 ps, 0.382 of the 40.88 ps step, against the model's 0.318 less its lag, and at tt the late
+  step's is 0.197 of the step and the early step's 0.276, with the pump's step betas 0.231 and
+  0.244. So the line's shift in the cycle after the step, per mV of vctrl, differs with the
+  direction of the step. The regulator is not the cause as far as its mean goes: over the cycle
+  after each step at tt, mean vreg moved by 1.02 (down) and 0.97 (up) of vctrl's move (an analysis
+  of the closed run's saved vctrl and vreg, not a bench figure); the injection's delay from ref_p
+  to stage 1's output moved by less than 0.2 ps. Not isolated further.
+- Runs: `python3 benches/loop.py --corner tt --jobs 2` and `python3 benches/loop.py --corner ff
+  --jobs 2` (two ngspice runs at a time: the model's block runs after the transistor run; the
+  default, 3, runs them beside it; 22.8 and 27.1 minutes); `python3 benches/model.py --corner tt
+  --jobs 1`;
+  pytest tests/test_measure_loop.py, tests/test_model_agreement.py,
+  tests/test_loop_model_compare.py, tests/test_model_operating.py, tests/test_model_edge.py.
+- Failures on the way: the clocked bias deck stopped at its first reference edge ("timestep too
+  small" at a kit buffer's gate node, then at the bias cell's enable node, with 20 ps and 10 ps
+  steps, trap and gear); the reference now comes straight from a source and the step is 5 ps, as in
+  the bias cell's own deck. A first model bench run took its pulse runs at the loop bench's gain 3
+  (the held deck had no gain argument) and divided them by the DC current at gain 2, which put the
+  pulses 13 % and 9 % above DC; the held deck now takes the gain code.

@@ -79,7 +79,7 @@ $SIGNOFF_NETLIST under signoff); codes and controls come through kit buffers.
 | settling | bias, loop_filter (preset on), pump, regulator, from power-up | `vc_preset`, `vc_step`, `t_preset`, `t_step` (within 1 mV) |
 | operating point | as the band table, at the N = 20 band and lock vctrl +- 5 mV | kv measured against the table's, the line's current and incremental resistance |
 | pump | pump, loop_filter, regulator input, bias (switched capacitor averaged) | `icp` at each gain code (DC, vctrl 0.35-0.50 V), `c_lf` (AC at 1 MHz), the pump's noise with up and dn on (.noise) |
-| clocked bias | bias (its switched capacitor clocked by a 250 MHz reference), pump (off), vctrl held; from the averaged state, 1.2 us | the bias cell's and the pump's settled state, the start of the pulse runs; nb_cp's drift over the last 200 ns (at most 1 mV) |
+| clocked bias | bias (its switched capacitor clocked by a 250 MHz reference), pump (off), vctrl held; from the averaged state, 0.6 us | the bias cell's and the pump's settled state, the start of the pulse runs; nb_cp's drift over the last 200 ns (at most 1 mV) |
 | pump pulses | the whole deck with vctrl held (benches/loop.py's held run: the pfd drives the pump from the line's and the reference's edges), the N = 20 band, the gain code the rule gives there, from the clocked bias state | `icp_up`, `icp_dn`: the net charge a cycle per second of detector error from the lock run to runs 40 ps of error above and below it (`measure.loop.direction_currents`); the lock, band and trim from the loop bench's preset row when it is current, else the table's lock point at trim 0 and a second round about the lock the first round finds |
 | regulator | bias, regulator, the line as its incremental resistance | `reg_pole` (vctrl to vreg, -3 dB), vreg's noise with and without the bias cell's (.noise) |
 | kicks | as the band table, at the N = 20 point | 36 charge kicks of 0.5 fC on s1p, out_p and fb_n (12 phases each) against a run without kicks: dphi/dq |
