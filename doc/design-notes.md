@@ -2064,7 +2064,7 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 
   | corner | model beta up / down | held runs' beta up / down | ratio up / down | transistor run's step beta up / down | model_error_pct: late / early step |
   |---|---|---|---|---|---|
-  | tt | 0.2437 / 0.2338 | 0.2491 / 0.2250 | 0.978 / 1.039 | 0.244 / 0.231 (from its printed cycles) | 13.32 (compared) / 21.10 (not compared: the cycle before it 1.12 ps off the level) |
+  | tt | 0.2437 / 0.2338 | 0.2491 / 0.2250 | 0.978 / 1.039 | 0.2446 / 0.2310 | 13.32 (compared) / 21.10 (not compared: the cycle before it 1.12 ps off the level) |
   | ff | 0.3178 / 0.2743 | 0.3254 / 0.2623 | 0.977 / 1.046 | 0.3131 / 0.2712 | 4.03 / 21.57 (both compared) |
 
   model_error_pct is 13.32 % at tt (was 20.59) and 21.57 % at ff (was 26.37): ff still misses 20 %
@@ -2079,15 +2079,15 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   in the transistor run within 1.5 % at ff (0.3178 against 0.3131 up, 0.2743 against 0.2712 down),
   but the cycle after a step does not follow it: at ff the early step's first correction is
   -15.60 ps, 0.382 of the 40.88 ps step, against the model's 0.318 less its lag, and at tt the late
-  step's is 0.197 of the step and the early step's 0.276, with the pump's step betas 0.231 and
-  0.244. So the line's shift in the cycle after the step, per mV of vctrl, differs with the
+  step's is 0.197 of the step and the early step's 0.276, with the pump's step betas 0.2310 and
+  0.2446 (model 0.2338 and 0.2437). So the line's shift in the cycle after the step, per mV of vctrl, differs with the
   direction of the step. The regulator is not the cause as far as its mean goes: over the cycle
   after each step at tt, mean vreg moved by 1.02 (down) and 0.97 (up) of vctrl's move (an analysis
   of the closed run's saved vctrl and vreg, not a bench figure); the injection's delay from ref_p
   to stage 1's output moved by less than 0.2 ps. Not isolated further.
 - Runs: `python3 benches/loop.py --corner tt --jobs 2` and `python3 benches/loop.py --corner ff
   --jobs 2` (two ngspice runs at a time: the model's block runs after the transistor run; the
-  default, 3, runs them beside it; 22.8 and 27.1 minutes); `python3 benches/model.py --corner tt
+  default, 3, runs them beside it; 25.7 and 27.1 minutes); `python3 benches/model.py --corner tt
   --jobs 1`;
   pytest tests/test_measure_loop.py, tests/test_model_agreement.py,
   tests/test_loop_model_compare.py, tests/test_model_operating.py, tests/test_model_edge.py.
