@@ -53,12 +53,15 @@ JOBS_RUN = JOBS
 # N = 20 on the netlist as it stands; doc/design-notes.md). At N = 10 the codes are those
 # of the scans before it (tt 17, 18; ss 10, 11, 12; ff 29, 30, 31 at 0.44 V), whose zero-error
 # points still lie inside the lock window. Each guess is the zero of the line error from the
-# calibration runs of an earlier run at that corner and N; the bench's two calibration runs then
-# fit the slope again.
-BAND = {("tt", 20): 5, ("tt", 10): 18, ("ss", 20): 3, ("ss", 10): 12, ("ff", 20): 10,
+# calibration runs of an earlier run at that corner and N, moved by the line error that the pfd's
+# 20-fin restorers and its arming latch's doubled disarm side add (about +40 ps at N = 20 at the
+# same vctrl, from the bench's points before and after; +25 ps estimated at N = 10); at ss, N = 20
+# the band is the presets' new code 2 and the guess its trim-0 lock vctrl (make presets). The
+# bench's two calibration runs then fit the slope again.
+BAND = {("tt", 20): 5, ("tt", 10): 18, ("ss", 20): 2, ("ss", 10): 12, ("ff", 20): 10,
         ("ff", 10): 30}
-VCTRL_GUESS = {("tt", 20): 0.4384, ("tt", 10): 0.4424, ("ss", 20): 0.4497, ("ss", 10): 0.4469,
-               ("ff", 20): 0.4411, ("ff", 10): 0.4417}
+VCTRL_GUESS = {("tt", 20): 0.4401, ("tt", 10): 0.4446, ("ss", 20): 0.4334, ("ss", 10): 0.4498,
+               ("ff", 20): 0.4427, ("ff", 10): 0.4434}
 SLOPE_GUESS = -25e-12 / 1e-3
 
 
