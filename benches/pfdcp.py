@@ -1,13 +1,39 @@
 #!/usr/bin/env python3
-"""Detector-and-pump bench: pfd, pump, loop_filter, bias and the ring's mux stage over fixed
-mismatch seeds, at one corner.
+"""Detector-and-pump bench: the static phase error over fixed mismatch seeds, at one corner, from
+small decks (the ring never closed).
 
-Each pass is one ngspice run of 0.8 ns cycles (about 11 s a cycle at ss: the 2 ps step limit sets
-most of its 470 time points). Seed 0 runs in three passes from one operating point: the pump null
-and the bb threshold with the single-bit trim codes (10 cycles), the windows (15) and the wide
-windows (15); each seed is one pass of 7 cycles from its own operating point. The passes run
---jobs at a time (2 by default) and the seeds start once the first two passes are measured; no
-pass depends on another's timing, so the figures do not depend on the order or on --jobs.
+Per seed (seed 0 is the circuit without mismatch):
+
+- the detector deck: bias, pump, loop_filter and pfd with the seed's mismatch, vctrl and vreg held
+  at 0.44 V, gain code 3, the bias cell clocked at 250 MHz as in the design. The pfd's line
+  inputs come from the ring opened between stages 2 and 3 (no mismatch), its stage 3 driven by
+  kit inverters, so fb_p and pre_p have the ring's own edges and loads; the line runs a period
+  before the slot-opening edge and a period after its discarded edge in every cycle, so the
+  slot's arming latch disarms as in the ring. Each cycle is one short pulse pair of the detector;
+  its charge is the current into the held vctrl over the cycle plus the leakage over the rest of
+  a reference period. Every run starts from the deck's operating point with the bias cell's
+  switched capacitor averaged by a resistor (for that point only); the transient runs the real
+  circuit from there.
+- the seed's first run: cycles at planned offsets (fb - ref at the detector's inputs) at code 0,
+  bb's threshold by bisection (the deck sets each cycle's offset from the decisions so far), two
+  long cycles in which bb is read as the logic reads it (at ref_clk's falling edge, 2.0 ns after
+  the reference, with fbdiv high from 0.25 ns to past that read), and cycles at the end code that
+  the nominal seed's trim reached. The arbiter is not chopped in this design yet: one phase.
+- the pump null at each code: further runs at offsets planned from the cycles so far by a secant
+  on each side's own slope (measure.pfdcp.null_search), until a cycle on each side lies within
+  2 ps of the other; with the null beyond +-90 ps the line runs at a 400 ps period. A null not
+  bracketed within RUNS_MAX runs fails the seed, and a failed seed fails the bench.
+- the trim: the code where the logic's sign search on bb ends (rtl/offset_trim.sv), from the
+  logic's readings of bb and the pump nulls; the nulls at the codes where it ends are bracketed
+  by measured cycles at those codes, the others predicted from the trim's step (the trim deck's
+  reach, scaled to the nulls measured).
+- stage 1: the ring's mux stage (and stage 2 as its load) alone with the seed's mismatch, its
+  inputs and select lines driven by kit inverters on the line's level: the delay from its ref
+  input less that from its fb input, with the line's discarded edge at the seed's null (the mux
+  term), at code 0 and at each end code's null.
+
+The static error is the mux term less the null: untrimmed at code 0, trimmed at the codes where
+the search ends (the worse of the two). The seeds run --jobs at a time after seed 0.
 """
 from __future__ import annotations
 
@@ -37,44 +63,41 @@ from measure._checks import MeasureError  # noqa: E402
 BLOCKS = ["bias", "pfd", "pump", "loop_filter", "ring"]
 SEEDS = 20
 TREF = 4e-9
-N = 20
-T_LINE = TREF / N
 EDGE = 30e-12
-# The bench steps its offsets every CYCLE. The bias cell keeps its own 250 MHz clock (its
-# switched-capacitor resistor sets the pump current), and the leakage into vctrl over the rest of
-# a reference period is added to each cycle's charge.
-CYCLE = 0.80e-9
-T_WARM = 0.1e-9        # a first reference edge that charges the missing-edge detector
-T_FIRST = T_WARM + CYCLE
-PAUSE = 0.40e-9        # after each reference edge: decisions read, next cycle's stimulus set
-# The arbiters' outputs are read as fbdiv (at the pfd) rises through half the supply: the detector
-# holds its decisions until fbdiv clears it, some gates after that. A fixed time 0.22 ns after the
-# reference edge came before the late decision in wide mode (0.222 ns at tt and later the further
-# the line's edge lags, while the clear comes at 0.30 ns at tt and 0.32 ns at ss).
-FBDIV = (0.25e-9, 0.37e-9)   # the detector is cleared while fbdiv is high
-REF_HIGH = 0.33e-9
-LEAD = 1               # line periods before the slot-opening edge
-BASE = 100e-12         # the line's PWL sources run BASE early and are delayed by BASE + offset
-# A target (the offset at the mux inputs) stays within TARGET_MAX, where the deck and cycle_edges
-# still find one line edge within half a line period of the reference edge. The drive offset is
-# the target less the latency difference (shift, -45 ps at ss, -26 ps at tt), so it runs from
-# DRIVE_MIN to DRIVE_MAX: at the pause where the deck changes the delay BASE + drive, the line's
-# and tc's sources are flat for any delay from 0 to 0.42 ns, so no source jumps.
-TARGET_MAX = 0.45 * T_LINE
-DRIVE_MIN = -80e-12
-DRIVE_MAX = 200e-12
-VCTRL = 0.44           # vctrl and vreg held at vc_preset, the middle of the lock window
-GAIN = 3               # pump gain code, as in the loop bench
+VCTRL = 0.44            # vctrl and vreg held at vc_preset, the middle of the lock window
+GAIN = 3                # pump gain code, as in the loop bench
 TRIM_BITS = 7
 SIM_OPTIONS = ["option method=trap", "option abstol=1e-11"]
-TSTEP_MAX = "2p"       # at 3 ps and more the transient stops with "timestep too small"
-# Band code per corner: the loop bench's preset band (benches/presets.toml, make presets: the code
-# whose free-running line at vc_preset is nearest 5 GHz), with the select slot timed by the line.
+TSTEP_MAX = "2p"        # at 3 ps and more the transient stopped with "timestep too small"
+# Band code per corner: the loop bench's preset band (benches/presets.toml, make presets).
 BAND = {"tt": 5, "ss": 3, "ff": 10}
+# The trim's reach at +63 and -64 (ps) against code 0 at wire = 2, from the trim deck
+# (python3 benches/trim.py --corner C --wire 2): the mean step a code is the starting guess of the
+# trim's null table; the nulls at the codes where the search ends are measured.
+TRIM_REACH = {"tt": (12.86, -12.32), "ss": (13.48, -12.91), "ff": (12.93, -12.39)}
 # Kit inverters drive every input; their sources are the complements of the nets they make.
 DRIVER = "INVx4_ASAP7_75t_L"      # the line's drivers, on the line's level
 CLOCK = "INVx2_ASAP7_75t_L"       # reference and bias clock into their routes
 GATE = "INVx1_ASAP7_75t_L"        # controls and codes; also the logic's input load
+
+# cycle layout (times after the cycle's reference edge at ref_in's source)
+T_LINE = 200e-12        # the line period; LONG_LINE where a null lies beyond 0.45 T_LINE
+LONG_LINE = 400e-12
+T_WARM = 0.1e-9         # a first reference edge that charges the missing-edge detector
+REF_HIGH = 0.33e-9
+LOGIC_READ = 2.0e-9     # the logic takes bb at ref_clk's falling edge, half a reference period on
+# fbdiv (the detector's clear) rises about 0.25 ns after the reference at N = 20 and falls at
+# mid-count, about 11 line periods after it; short cycles end the clear early (nothing is read
+# after it), long ones keep it past the logic's read.
+LONG_FBDIV = (0.25e-9, 2.05e-9)
+LONG_CYCLE = 2.5e-9
+LEAD = 1                # line periods before the slot-opening edge
+BASE = 100e-12          # the line's sources run BASE early and are delayed by BASE + drive
+WIDTH = 2e-12           # a null is bracketed by cycles within this of each other
+RUNS_MAX = 4            # detector runs a code at most
+SLOPE_GUESS = 40e-6     # C/s: the pump's charge a cycle against the offset (Icp about 40 uA)
+BB_SPAN = 6e-12        # bb's bisection starts within the nominal threshold +- this
+BISECT = 5
 
 
 # netlist
@@ -246,64 +269,141 @@ def with_mismatch(sub: Subckt, seed: int, avt: float, only: str | None = None,
     return Subckt(sub.name, sub.ports, body)
 
 
-def sc_node(bias: Subckt) -> str:
-    """The node that the bias cell's switched-capacitor resistor (NS1 to CB) discharges."""
-    for line in bias.body:
+
+
+def with_average_resistor(bias: Subckt) -> Subckt:
+    """The bias cell with the resistance that its switched capacitor averages to, 1/(CB fref),
+    beside it: for the operating point that starts a run only (a switched capacitor carries no DC
+    current, so an operating point of the real cell has no pump current). With the reference low
+    the capacitor's switch to that node (NS1) is off."""
+    if not any(re.match(r"^NS1\s", l, re.IGNORECASE) for l in bias.body):
+        raise spice.SpiceError("the bias cell's switched-capacitor switch NS1 was not found")
+    node = next(Device.parse(l).d for l in bias.body if re.match(r"^NS1\s", l, re.IGNORECASE))
+    return Subckt(bias.name, bias.ports,
+                  bias.body + [f"Rsc_avg {node} vss {{1/(cb_sc*cscale*{1 / TREF:.6e})}}"])
+
+
+def stage1_only(ring: Subckt) -> Subckt:
+    """The ring's stages 1 and 2 (stage 1 is the mux; stage 2 its load, with its band bank): every
+    element on stages 3 and 4's outputs (pre_p, pre_n, fb_p, fb_n) and their bank is left out,
+    so fb_p and fb_n become inputs; stage 3's input devices stay as gate loads on stage 2."""
+    cut = {"pre_p", "pre_n", "fb_p", "fb_n"}
+    elems = []
+    for line in ring.body:
+        tok = line.split()
+        elems.append((line, tok))
+    # bank nodes: the far plates of capacitors on a cut net
+    bank = set()
+    for line, tok in elems:
+        if tok[0][0] in "cC" and len(tok) >= 3 and ({tok[1].lower(), tok[2].lower()} & cut):
+            bank |= {tok[1].lower(), tok[2].lower()} - cut - RAILS
+    gone = cut | bank
+    body = []
+    for line, tok in elems:
         d = Device.parse(line)
-        if d is not None and d.name.lower() == "ns1":
-            return d.d
-    raise spice.SpiceError("the bias cell's switched-capacitor switch NS1 was not found")
-
-
-def bias_started(bias: Subckt) -> Subckt:
-    """The bias cell with a starting resistor beside its switched-capacitor resistor.
-
-    The resistor has the average resistance 1/(CB fref) at the operating point and opens 1 ps into
-    the transient, so the switched capacitor starts from its settled state: a DC operating point
-    can't find that state, because the switched capacitor carries no DC current.
-    """
-    line = (f"Rstart {sc_node(bias)} vss r = 'time > 1p ? 1e15 : "
-            f"{{1/(cb_sc*cscale*{1 / TREF:.6e})}}'")
-    return Subckt(bias.name, bias.ports, bias.body + [line])
+        if d is not None:
+            if {d.d, d.s} & gone:
+                if d.g not in gone and d.g not in RAILS:   # a gate load on a kept net
+                    body.append(Device(d.name + "_ld", d.s, d.g, d.s, d.b, d.rest).line())
+                continue
+            body.append(line)
+        elif tok[0][0] in "cC" and ({tok[1].lower(), tok[2].lower()} & gone):
+            continue
+        else:
+            body.append(line)
+    return Subckt("ring_s1", ring.ports, body)
 
 
 @dataclass
-class Bench:
-    """The bench's circuits at one seed."""
-    corner: str
+class Circuits:
+    """A seed's subcircuits (mismatch applied to bias, pfd, pump and loop_filter in the detector
+    deck, to the ring in the stage-1 deck)."""
     seed: int
-    subs: dict[str, Subckt]
+    detector: dict[str, Subckt]
+    stage1: Subckt
     mux_out: tuple[str, str]
-    has_trim_nodes: bool
     pfd_ports: list[str]
     ring_ports: list[str]
 
 
-def make_bench(corner: str, seed: int, avt: float, only: str | None = None,
-               scale: float = 1.0) -> Bench:
+def make_circuits(seed: int, avt: float, scale: float = 1.0) -> Circuits:
     subs = parse_subckts(netlist_source())
     missing = [b for b in BLOCKS if b not in subs]
     if missing:
         raise spice.SpiceError(f"the netlist has no subcircuit {missing}")
     ring, mux = open_ring(subs["ring"])
-    out = {}
-    for name in ("bias", "pfd", "pump", "loop_filter"):
-        out[name] = with_mismatch(subs[name], seed, avt, only, scale)
-    out["ring_open"] = with_mismatch(ring, seed, avt, only, scale)
-    out["bias"] = bias_started(out["bias"])
-    pfd_nets = {n for l in subs["pfd"].body for n in l.split()[1:4]}
-    return Bench(corner, seed, out, mux, {"ref_r", "ref_t"} <= pfd_nets,
-                 subs["pfd"].ports, ring.ports)
+    det = {name: with_mismatch(subs[name], seed, avt, None, scale)
+           for name in ("bias", "pfd", "pump", "loop_filter")}
+    det["ring_open"] = ring
+    s1 = stage1_only(with_mismatch(subs["ring"], seed, avt, None, scale))
+    return Circuits(seed, det, s1, mux, subs["pfd"].ports, ring.ports)
 
 
-def write_netlist(bench: Bench, rundir: Path) -> Path:
-    rundir.mkdir(parents=True, exist_ok=True)
-    path = rundir / f"blocks_seed{bench.seed:02d}.sp"
-    path.write_text("".join(s.text() for s in bench.subs.values()))
+def write_subckts(subs: list[Subckt], path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(s.text() for s in subs))
     return path
 
 
 # stimulus
+
+
+@dataclass(frozen=True)
+class Cycle:
+    """One cycle of a detector run: the target offset (fb - ref at the detector's inputs, s), the
+    trim code, whether it is measured (the first cycle, and the first after a code change, settle),
+    whether it is long (bb read as the logic reads it), and whether it bisects bb's threshold (its
+    target is then the middle of the bracket so far, set by the deck itself)."""
+    target: float
+    code: int = 0
+    measured: bool = True
+    long: bool = False
+    bisect: bool = False
+
+
+@dataclass(frozen=True)
+class Layout:
+    """Where a run's cycles lie: reference edges (at ref_in's source), fbdiv's clear, the pause
+    after each cycle, for a line period."""
+    period: float
+    ref: tuple[float, ...]
+    fbdiv: tuple[tuple[float, float], ...]
+    ref_high: tuple[float, ...]
+    pause: tuple[float, ...]
+    start: float              # beginning of the first cycle's charge window
+
+    @property
+    def tstop(self) -> float:
+        return self.pause[-1] + 20e-12
+
+    def window(self, k: int) -> tuple[float, float]:
+        return (self.start if k == 0 else self.pause[k - 1]), self.pause[k]
+
+
+def short_cycle(period: float) -> float:
+    """A short cycle holds the line's lead, its discarded edge and its tail, a shift of the drive
+    up to a line period between cycles, and the detector's clear."""
+    return 0.8e-9 if period <= T_LINE else 1.6e-9
+
+
+def layout(cycles: list[Cycle], period: float) -> Layout:
+    fb_rise = 0.25e-9 if period <= T_LINE else 0.45e-9
+    t = T_WARM + short_cycle(period)
+    ref, fbd, high, pause = [], [], [], []
+    for c in cycles:
+        ref.append(t)
+        if c.long:
+            fbd.append((t + LONG_FBDIV[0], t + LONG_FBDIV[1]))
+            high.append(LOGIC_READ)
+            pause.append(t + LONG_FBDIV[1] + 0.05e-9)
+            t += LONG_CYCLE
+        else:
+            fbd.append((t + fb_rise, t + fb_rise + 0.12e-9))
+            high.append(REF_HIGH)
+            pause.append(t + fb_rise + 0.15e-9)
+            t += short_cycle(period)
+    start = ref[0] - short_cycle(period) + (pause[0] - ref[0])
+    return Layout(period, tuple(ref), tuple(fbd), tuple(high), tuple(pause), start)
 
 
 @dataclass
@@ -311,31 +411,10 @@ class Timing:
     """Latencies that place the stimulus: the line's edge reaches the mux input fb_latency after
     its driver's PWL edge, the reference's ref_latency after its PWL edge, and the slot-opening
     edge reaches the pfd's set gate restore_latency after the mux input. Measured offsets never
-    depend on them."""
+    depend on them; shift (measured offset less drive) is learnt from the runs."""
     fb_latency: float = 51e-12
     ref_latency: float = 66e-12
     restore_latency: float = 17e-12
-
-
-@dataclass
-class Step:
-    """One measured cycle of a pass. target (fb - ref at the mux inputs, s) and code are
-    control-language expressions that the deck evaluates at the pause before the cycle (the first
-    step's must be numbers); after holds control lines run once the cycle's decisions, charge and
-    offset d<k> are measured. The deck turns a target into a drive offset with the latency
-    difference measured so far (shift)."""
-    target: str
-    code: str = "0"
-    after: list[str] = field(default_factory=list)
-
-
-def ref_time(k: int) -> float:
-    return T_FIRST + k * CYCLE
-
-
-def pause_time(k: int) -> float:
-    """End of cycle k's charge window, where the deck pauses to set cycle k + 1."""
-    return ref_time(k) + PAUSE
 
 
 def pwl(points: list[tuple[float, float]], scale: str, td: float | None = None) -> str:
@@ -361,101 +440,39 @@ def bits(code: int) -> list[int]:
     return [(u >> b) & 1 for b in range(TRIM_BITS)]
 
 
-def sources(n_cycles: int, timing: Timing, offset0: float, code0: int) -> dict[str, str]:
-    """The PWL sources of a pass: reference, bias clock and fbdiv fixed; the line's drivers and
-    tc are delayed by BASE + offset (the deck changes that delay between cycles); trim bits start
-    at code0."""
-    tstop = pause_time(n_cycles - 1)
-    ref = [(T_WARM, 1), (T_WARM + REF_HIGH, 0)]
-    fbdiv = [(T_WARM + FBDIV[0], 1), (T_WARM + FBDIV[1], 0)]
-    tc: list[tuple[float, int]] = []
-    line: list[tuple[float, int]] = []
-    for k in range(n_cycles):
-        tr = ref_time(k)
-        ref += [(tr, 1), (tr + REF_HIGH, 0)]
-        fbdiv += [(tr + FBDIV[0], 1), (tr + FBDIV[1], 0)]
-        # fb at the mux input (high between cycles) runs LEAD periods at the line's rate: the
-        # last natural rising edge comes at -T, the falling edge at -T/2 opens the slot, and the
-        # rising edge at 0 is the one that the mux discards
-        t0 = tr + timing.ref_latency - timing.fb_latency - BASE
+def sources(cycles: list[Cycle], lay: Layout, drives: list[float], timing: Timing) -> dict[str, str]:
+    """The PWL sources of a detector run. Per cycle the line (fb at the mux input, high between
+    cycles) runs LEAD periods before the slot-opening fall, its discarded edge at the drive
+    offset, and a tail of one period after it, so that the slot's arming latch disarms on the
+    tail's low phase, as in the ring; tc arms the slot. The line's and tc's sources are delayed
+    by BASE + drives[0]; each cycle's own drive is placed in them."""
+    T = lay.period
+    ref, fbdiv, tc, line, clock = [], [], [], [], []
+    ref += [(T_WARM, 1), (T_WARM + REF_HIGH, 0)]
+    code_changes: list[tuple[float, int]] = []
+    for k, (c, tr) in enumerate(zip(cycles, lay.ref)):
+        ref += [(tr, 1), (tr + lay.ref_high[k], 0)]
+        fbdiv += [(lay.fbdiv[k][0], 1), (lay.fbdiv[k][1], 0)]
+        t0 = tr + timing.ref_latency - timing.fb_latency - BASE + (drives[k] - drives[0])
         for j in range(LEAD, -1, -1):
-            line += [(t0 - (j + 0.5) * T_LINE, 0), (t0 - j * T_LINE, 1)]
-        t_open = t0 - 0.5 * T_LINE + timing.fb_latency + timing.restore_latency
-        tc += [(t_open - 0.6 * T_LINE, 1), (t_open + 0.4 * T_LINE, 0)]
-    clock = []
+            line += [(t0 - (j + 0.5) * T, 0), (t0 - j * T, 1)]
+        line += [(t0 + 0.5 * T, 0), (t0 + T, 1)]
+        t_open = t0 - 0.5 * T + timing.fb_latency + timing.restore_latency
+        tc += [(t_open - 0.6 * T, 1), (t_open + 0.4 * T, 0)]
+        if k > 0 and c.code != cycles[k - 1].code:
+            code_changes.append((lay.pause[k - 1] + 0.05e-9, c.code))
     t = T_WARM
-    while t < tstop:
+    while t < lay.tstop:
         clock += [(t, 1), (t + TREF / 2, 0)]
         t += TREF
-    td = BASE + offset0
+    td = BASE + drives[0]
     out = {"ref": levels(ref, "vdd"), "clock": levels(clock, "vdd"), "fbdiv": levels(fbdiv, "vdd"),
            "tc": levels(tc, "vdd", td=td), "drv_n": levels(line, "vline", start=1, td=td),
            "drv_p": levels([(t, 1 - v) for t, v in line], "vline", start=0, td=td)}
-    for b, v in enumerate(bits(code0)):
-        out[f"trim{b}"] = levels([], "vdd", start=v)
+    for b in range(TRIM_BITS):
+        ch = [(t, bits(code)[b]) for t, code in code_changes]
+        out[f"trim{b}"] = levels(ch, "vdd", start=bits(cycles[0].code)[b])
     return out
-
-
-def control(steps: list[Step], vdd: float, preamble: list[str], shift: float,
-            uic: bool = False) -> list[str]:
-    """The deck's control lines: run cycle by cycle, pausing after each one's decisions to set
-    the next cycle's offset and code from what the cycles so far have measured."""
-    lines = ["set filetype=binary", *SIM_OPTIONS, f"let vhalf = {vdd / 2}",
-             f"let shift = {shift:.6e}"]
-    lines += [f"let lb{b} = {(1 - v) * vdd}" for b, v in enumerate(bits(int(float(steps[0].code))))]
-    last = len(steps) - 1
-    lines += [f"let o0 = {float(steps[0].target) - shift:.6e}",
-              f"let c0 = {int(float(steps[0].code))}"]
-    lines += preamble
-    if last > 0:
-        lines.append(f"stop when time > {pause_time(0):.9e}")
-    lines.append(f"tran 1p {tstop_of(len(steps)):.9e} 0 {TSTEP_MAX}" + (" uic" if uic else ""))
-    for k, step in enumerate(steps):
-        tr = ref_time(k)
-        if k > 0:
-            lines.append("delete all")
-            if k < last:
-                lines.append(f"stop when time > {pause_time(k):.9e}")
-            lines += [f"let off = ({step.target})",
-                      f"if off > {TARGET_MAX}", f"let off = {TARGET_MAX}", "end",
-                      f"if off < {-TARGET_MAX}", f"let off = {-TARGET_MAX}", "end",
-                      "let off = off - shift",
-                      f"if off > {DRIVE_MAX}", f"let off = {DRIVE_MAX}", "end",
-                      f"if off < {DRIVE_MIN}", f"let off = {DRIVE_MIN}", "end",
-                      f"let o{k} = off", f"let tdv = {BASE} + off",
-                      "alter @vdrv_n[td] = $&tdv", "alter @vdrv_p[td] = $&tdv",
-                      "alter @vtc[td] = $&tdv"]
-            lines += [f"let c = floor({step.code} + 0.5)",
-                      "if c > 63", "let c = 63", "end", "if c < -64", "let c = -64", "end",
-                      f"let c{k} = c", "let u = c", "if u < 0", "let u = u + 128", "end"]
-            t1 = pause_time(k - 1) + 0.05e-9
-            for b in range(TRIM_BITS):
-                lines += [f"let nb{b} = (1 - floor(u / {2 ** b}) + 2 * floor(u / {2 ** (b + 1)})) "
-                          f"* {vdd}",
-                          f"alter @vtrim{b}[pwl] = [ 0 $&lb{b} {t1:.9e} $&lb{b} "
-                          f"{t1 + EDGE:.9e} $&nb{b} ]",
-                          f"let lb{b} = nb{b}"]
-            lines.append("resume")
-        t0 = pause_time(k - 1) if k > 0 else pause_time(-1)
-        lines += [f"meas tran ts{k} when v(fbdiv)={vdd / 2} rise=1 from={tr:.9e} "
-                  f"to={tr + CYCLE / 2:.9e}", f"let ts = ts{k}",
-                  f"meas tran bb{k} find v(bb) at=$&ts",
-                  f"meas tran early{k} find v(early) at=$&ts",
-                  f"meas tran late{k} find v(late) at=$&ts",
-                  f"meas tran q{k} integ i(vhold) from={t0:.9e} to={pause_time(k):.9e}",
-                  # the offset at the mux inputs, and with it the latency difference
-                  "let dref = v(ref_p) - v(ref_n)", "let dfb = v(fb_p) - v(fb_n)",
-                  f"meas tran tr{k} when dref=0 rise=1 from={tr:.9e} to={tr + CYCLE / 2:.9e}",
-                  f"let ta = tr{k} - {T_LINE / 2}", f"let tb = tr{k} + {T_LINE / 2}",
-                  f"meas tran tf{k} when dfb=0 rise=1 from=$&ta to=$&tb",
-                  f"let d{k} = tf{k} - tr{k}", f"let shift = d{k} - o{k}"]
-        lines += step.after
-        lines.append(f'echo "pfdcp_cycle {k} $&o{k} $&c{k}"')
-    return lines
-
-
-def tstop_of(n_cycles: int) -> float:
-    return pause_time(n_cycles - 1) + 20e-12
 
 
 def vdd_value(corner: str) -> float:
@@ -469,32 +486,33 @@ def instance(name: str, sub: str, ports: list[str], nets: dict[str, str]) -> str
     return f"{name} {' '.join(nets[p] for p in ports)} {sub}"
 
 
-SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(bb)", "v(early)", "v(late)",
-         "v(fbdiv)", "v(sel_p)", "v(up)", "v(dn)", "i(vhold)"] + [
-             f"v(trim{b})" for b in range(TRIM_BITS)]
+SAVES = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(bb)", "v(fbdiv)", "v(up)", "v(dn)",
+         "i(vhold)"] + [f"v(trim{b})" for b in range(TRIM_BITS)]
 
 
-def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: Timing,
-         band: int, wide: int = 0, nodeset: dict[str, float] | None = None,
-         op_only: bool = False, preamble: list[str] | None = None, shift: float = 0.0,
-         temp: float | None = None, ic: dict[str, float] | None = None) -> str:
-    """A pass deck; with op_only, a deck that writes its operating point."""
+def detector_deck(corner: str, circ: Circuits, netlist: Path, rundir: Path, band: int,
+                  cycles: list[Cycle], lay: Layout, drives: list[float], timing: Timing,
+                  wide: int, temp: float | None = None, nodeset: dict[str, float] | None = None,
+                  ic: dict[str, float] | None = None, control: list[str] | None = None,
+                  op_only: bool = False) -> str:
+    """The detector deck: with op_only, a deck that writes its operating point (the netlist then
+    holds the bias cell with its average resistor); else a transient from the given state (uic)."""
     rundir.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells([GATE, CLOCK, DRIVER], rundir)
-    vdd = vdd_value(bench.corner)
-    src = sources(len(steps), timing, float(steps[0].target) - shift, int(float(steps[0].code)))
+    src = sources(cycles, lay, drives, timing)
     band_bits = {f"band{k}": ("hi" if (band >> k) & 1 else "lo") for k in range(5)}
     nets = {"vdd": "vdd", "vss": "0", "vreg": "vreg", "ref_in": "ref_in", "tc": "tc",
             "clk_int": "lo", "fbdiv": "fbdiv", "fb_p": "fb_p", "fb_n": "fb_n", "pre_p": "pre_p",
-            "pre_n": "pre_n", "t1p": "t1p", "t1n": "t1n", "en_inj": "hi", "wide": "hi" if wide else "lo",
+            "pre_n": "pre_n", "t1p": "t1p", "t1n": "t1n", "en_inj": "hi",
+            "wide": "hi" if wide else "lo",
             "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p", "sel_n": "sel_n", "up": "up",
             "upb": "upb", "dn": "dn", "dnb": "dnb", "bb": "bb", "early": "early", "late": "late",
             "ref_ok": "ref_ok", "rst": "lo", "out_p": "out_p", "out_n": "out_n",
             "drv_out_p": "drv_p", "drv_out_n": "drv_n", **band_bits}
     nets.update({f"trim{b}": f"trim{b}" for b in range(TRIM_BITS)})
     gain = " ".join("hi" if (GAIN >> k) & 1 else "lo" for k in range(3))
-    lines = [f"* pfdcp bench, corner {bench.corner}, seed {bench.seed}, {len(steps)} cycles",
-             spice.header_text(bench.corner, temp=temp), f".include {netlist}", kit,
+    lines = [f"* pfdcp detector deck, corner {corner}, seed {circ.seed}, {len(cycles)} cycles",
+             spice.header_text(corner, temp=temp), f".include {netlist}", kit,
              f".param vline={VCTRL}", "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}",
              "Vline vline 0 {vline}", f"Vreg vreg 0 {VCTRL}", f"Vhold vctrl 0 {VCTRL}",
              "Vhisrc hisrc 0 0", f"Xhi 0 vdrv hisrc hi {GATE}",
@@ -503,16 +521,14 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
              f"Vclock clocksrc 0 {src['clock']}", f"Xclock 0 vdrv clocksrc bias_ref {CLOCK}"]
     for name in ["tc", "fbdiv"] + [f"trim{b}" for b in range(TRIM_BITS)]:
         lines += [f"V{name} {name}_src 0 {src[name]}", f"X{name} 0 vdrv {name}_src {name} {GATE}"]
-    # the line's drivers run from the line's level; drv_n rises with fb_p
     lines += [f"Vdrv_n drv_n_src 0 {src['drv_n']}", f"Xdrv_n 0 vline drv_n_src drv_n {DRIVER}",
               f"Vdrv_p drv_p_src 0 {src['drv_p']}", f"Xdrv_p 0 vline drv_p_src drv_p {DRIVER}"]
     lines += [
         "Xbias vdd 0 bias_ref hi lo nb_cp nb_reg vc_preset bias",
-        instance("Xpfd", "pfd", bench.pfd_ports, nets),
+        instance("Xpfd", "pfd", circ.pfd_ports, nets),
         f"Xpump vdd 0 vctrl up upb dn dnb nb_cp hi {gain} pump",
         "Xlf vdd 0 vctrl vc_preset lo loop_filter",
-        instance("Xring", "ring_open", bench.ring_ports, nets)]
-    # the logic's inputs load the detector's outputs
+        instance("Xring", "ring_open", circ.ring_ports, nets)]
     lines += [f"Xld_{n} 0 vdrv {n} ld_{n} {GATE}" for n in ("bb", "early", "late", "ref_ok")]
     lines += ["Cw_ref_in ref_in 0 {5f*wire*cscale}", "Cw_bias_ref bias_ref 0 {5f*wire*cscale}"]
     for n in ["nb_cp", "nb_reg", "vc_preset", "vctrl", "vreg", "ref_p", "ref_n", "sel_p", "sel_n",
@@ -520,49 +536,74 @@ def deck(bench: Bench, rundir: Path, netlist: Path, steps: list[Step], timing: T
               "early", "late", "ref_ok", "hi", "lo"] + [f"trim{b}" for b in range(TRIM_BITS)]:
         lines.append(f"Cw_{n} {n} 0 {{1f*wire*cscale}}")
     lines += [f".nodeset v({k})={v:.6f}" for k, v in (nodeset or {}).items()]
-    lines += [f".ic v({k})={v:.6f}" for k, v in (ic or {}).items()]
     if op_only:
-        lines += [".control", "set filetype=binary", "option abstol=1e-11", "op",
-                  "write op.raw all", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
-    p, n = bench.mux_out
-    saves = SAVES + [f"v(xring.{p})", f"v(xring.{n})"]
-    if bench.has_trim_nodes:
-        saves += ["v(xpfd.ref_r)", "v(xpfd.ref_t)"]
-    lines.append(".save " + " ".join(saves))
-    lines += [".control", *control(steps, vdd, preamble or [], shift, ic is not None),
-              "write run.raw " + " ".join(saves), ".endc", ".end"]
+        opts = ".option gminsteps=0 srcsteps=0\n" if nodeset else ""
+        return "\n".join(lines) + "\n" + opts + "\n".join(
+            [".control", "set filetype=binary", "option abstol=1e-11", "op",
+             "write op.raw all", ".endc", ".end"]) + "\n"
+    lines += [f".ic v({k})={v:.6f}" for k, v in (ic or {}).items()]
+    lines.append(".save " + " ".join(SAVES))
+    run = control if control is not None else [f"tran 1p {lay.tstop:.9e} 0 {TSTEP_MAX} uic"]
+    lines += [".control", "set filetype=binary", *SIM_OPTIONS, *run,
+              "write run.raw " + " ".join(SAVES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def operating_point(bench: Bench, rundir: Path, netlist: Path, band: int,
-                    nodeset: dict[str, float] | None = None,
-                    temp: float | None = None) -> tuple[dict[str, float], float]:
-    """Node voltages at the bench's operating point, and the current into vctrl there (its
-    leakage). From a
-    starting guess, Newton's method alone must converge (gmin and source stepping, which take
-    minutes to fail here, are left out)."""
-    text = deck(bench, rundir, netlist, [Step("0")], Timing(), band, nodeset=nodeset, op_only=True,
-                temp=temp)
-    if nodeset is not None:
-        text = text.replace(".control\n", ".option gminsteps=0 srcsteps=0\n.control\n", 1)
-    spice.run(text, rundir, name="op", expect_raw=False)
+def read_op(rundir: Path) -> tuple[dict[str, float], float]:
     d = spice.read_raw(rundir / "op.raw")
     out = {k[2:-1]: float(v[0]) for k, v in d.items()
            if k.startswith("v(") and "#" not in k and "%" not in k}
-    if "i(vhold)" not in d and "vhold#branch" not in d:
+    cur = d.get("i(vhold)", d.get("vhold#branch"))
+    if cur is None:
         raise spice.SpiceError(f"{rundir / 'op.raw'} holds no current of vhold")
-    return out, float(d.get("i(vhold)", d.get("vhold#branch"))[0])
+    if not all(math.isfinite(v) for v in out.values()):
+        raise spice.SpiceError(f"{rundir / 'op.raw'} holds a non-finite node voltage")
+    return out, float(cur[0])
 
 
-def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
-    """Run a pass deck through the project's runner.
+def detector_op(corner: str, circ: Circuits, rundir: Path, band: int,
+                nodeset: dict[str, float] | None, temp: float | None = None
+                ) -> tuple[dict[str, float], float]:
+    """The detector deck's operating point (the bias cell with its average resistor) and the
+    current into the held vctrl there (the leakage)."""
+    subs = dict(circ.detector)
+    subs["bias"] = with_average_resistor(subs["bias"])
+    netlist = write_subckts(list(subs.values()), rundir / "blocks_op.sp")
+    cyc = [Cycle(0.0)]
+    text = detector_deck(corner, circ, netlist, rundir, band, cyc, layout(cyc, T_LINE), [0.0],
+                         Timing(), 0, temp=temp, nodeset=nodeset, op_only=True)
+    spice.run(text, rundir, name="op", expect_raw=False)
+    return read_op(rundir)
 
-    The deck pauses after every cycle (ngspice's stop and resume), and ngspice logs each pause as
-    "doAnalyses: pause requested", which the runner takes for an error. Only that line is
-    excused here: the log is checked again without it, with the runner's own patterns.
-    """
-    tstop = tstop_of(n_cycles)
+
+def seed_op(corner: str, seed: int, avt: float, rundir: Path, band: int,
+            nominal: dict[str, float] | None) -> tuple[Circuits, dict[str, float], float]:
+    """The seed's operating point: without mismatch from rest at 25 C, then at the corner's
+    temperature from there (at ff, -40 C, ngspice's steppings fail from rest); with mismatch from
+    the nominal point in steps of the mismatch (halves, else quarters), each from the one before."""
+    if seed == 0 or nominal is None:
+        circ = make_circuits(seed, avt)
+        op, leak = detector_op(corner, circ, rundir / "op_25c", band, None, temp=25)
+        if spice.corner_values(corner)["temp"] != 25:
+            op, leak = detector_op(corner, circ, rundir / "op", band, op)
+        return circ, op, leak
+    last = None
+    for scales in ((0.5, 1.0), (0.25, 0.5, 0.75, 1.0)):
+        op = nominal
+        try:
+            for scale in scales:
+                circ = make_circuits(seed, avt, scale)
+                op, leak = detector_op(corner, circ, rundir / f"op_{scale:g}", band, op)
+            return circ, op, leak
+        except spice.SpiceError as exc:
+            last = exc
+    raise spice.SpiceError(f"seed {seed}: no operating point in quarter steps of mismatch: {last}")
+
+
+def run_deck(text: str, rundir: Path, tstop: float) -> dict[str, np.ndarray]:
+    """Run a deck through the project's runner. A deck that pauses between cycles (ngspice's
+    stop and resume) logs "doAnalyses: pause requested", which the runner takes for an error;
+    only that line is excused, and the log is checked again without it."""
     try:
         return spice.run(text, rundir, tstop=tstop)
     except spice.SpiceError as exc:
@@ -585,528 +626,516 @@ def run_pass(text: str, rundir: Path, n_cycles: int) -> dict[str, np.ndarray]:
     return data
 
 
-# programs
-
-SLOPE_GUESS = 40e-6    # C/s: the pump's charge per cycle against the offset (Icp about 41 uA)
-BISECT = {"bb": (-12e-12, 12e-12)}
-WINDOWS = {"early": (-55e-12, -5e-12), "late": (5e-12, 55e-12)}
-WINDOWS_WIDE = {"early": (-75e-12, -15e-12), "late": (15e-12, 75e-12)}
-# single-bit codes: the trim's code-to-delay table is their sum (the bank's bits are separate)
-TABLE_CODES = [1, 2, 4, 8, 16, 32, -64]
-
-
-def bisect_lines(name: str, k: int) -> list[str]:
-    """Update the bracket (lo_name, hi_name) with cycle k's offset and decision. bb and late are
-    1 above their threshold, early below it."""
-    above = name != "early"
-    if_one = f"let hi_{name} = d{k}" if above else f"let lo_{name} = d{k}"
-    if_zero = f"let lo_{name} = d{k}" if above else f"let hi_{name} = d{k}"
-    return [f"if {name}{k} > vhalf", if_one, "else", if_zero, "end"]
-
-
-def newton_lines(k: int, name: str) -> list[str]:
-    """name = the offset that cycle k's charge points to along the slope, at most 15 ps away."""
-    return [f"let dx = q{k} / slope", "if dx > 15e-12", "let dx = 15e-12", "end",
-            "if dx < -15e-12", "let dx = -15e-12", "end", f"let {name} = d{k} - dx"]
-
-
-def nominal_program(n_bisect: int) -> tuple[list[Step], list[str]]:
-    """Seed 0: the pump null at code 0 (three cycles, each aimed by the charge of the one
-    before), then the bb threshold by bisection, with the single-bit trim codes riding on those
-    cycles (near the null, where their charges place their nulls)."""
-    lo, hi = BISECT["bb"]
-    pre = [f"let slope = {SLOPE_GUESS}", f"let lo_bb = {lo}", f"let hi_bb = {hi}"]
-    steps = [Step("0", "0", newton_lines(0, "n1")),
-             Step("n1", "0", newton_lines(1, "n2")),
-             Step("n2", "0")]
-    codes = list(TABLE_CODES)
-    for _ in range(n_bisect):
-        k = len(steps)
-        code = str(codes.pop(0)) if codes else "0"
-        steps.append(Step("0.5 * (lo_bb + hi_bb)", code, bisect_lines("bb", k)))
-    return steps, pre
-
-
-def window_program(brackets: dict[str, tuple[float, float]], n_bisect: int,
-                   codes: list[int] | None = None) -> tuple[list[Step], list[str]]:
-    """Seed 0: a settling cycle, then each window's threshold by bisection from its bracket, with
-    the given trim codes riding on the first cycles."""
-    pre = [f"let slope = {SLOPE_GUESS}"]
-    for name, (lo, hi) in brackets.items():
-        pre += [f"let lo_{name} = {lo}", f"let hi_{name} = {hi}"]
-    steps = [Step("0", "0")]
-    codes = list(codes or [])
-    for name in brackets:
-        for _ in range(n_bisect):
-            k = len(steps)
-            code = str(codes.pop(0)) if codes else "0"
-            steps.append(Step(f"0.5 * (lo_{name} + hi_{name})", code, bisect_lines(name, k)))
-    return steps, pre
-
-
-def seed_program(nominal: "NominalResult", n_bisect: int) -> tuple[list[Step], list[str]]:
-    """One seed: the pump null at code 0 (two cycles), then the bb threshold by bisection, each
-    of those cycles at the trim code that the nulls so far put nearest to the bracket's middle
-    (alternating sides), which measures the nulls where the sign search ends."""
-    lo, hi = nominal.thr - nominal.bracket, nominal.thr + nominal.bracket
-    pre = [f"let slope = {nominal.slope}", f"let step = {nominal.step}",
-           f"let lo_bb = {lo}", f"let hi_bb = {hi}"]
-    start = nominal.null0 if math.isfinite(nominal.null0) else nominal.thr
-    steps = [Step(f"{start}", "0", newton_lines(0, "n1")),
-             Step("n1", "0",
-                  ["let dd = d1 - d0", "if abs(dd) > 1e-12", "let s1 = (q1 - q0) / dd",
-                   f"if s1 > {0.5 * nominal.slope}", f"if s1 < {2 * nominal.slope}",
-                   "let slope = s1", "end", "end", "end",
-                   "let null0 = d1 - q1 / slope"])]
-    for j in range(n_bisect):
-        k = len(steps)
-        side = "+ 1" if j % 2 else ""
-        code = f"floor((0.5 * (lo_bb + hi_bb) - null0) / step) {side}"
-        after = bisect_lines("bb", k) + [
-            f"if abs(c{k}) > 1.5", f"let s1 = (d{k} - q{k} / slope - null0) / c{k}",
-            f"if s1 > {0.25 * nominal.step}", "let step = s1", "end", "end"]
-        steps.append(Step("0.5 * (lo_bb + hi_bb)", code, after))
-    return steps, pre
-
-
-# analysis
+# detector runs
 
 
 @dataclass
-class PassData:
-    """What one pass measured, cycle by cycle."""
-    edges: P.CycleEdges
+class RunData:
+    """What a detector run measured in each cycle."""
+    offset: np.ndarray       # fb - ref at the detector's inputs (s)
     drive: np.ndarray
     code: np.ndarray
-    bb: np.ndarray
-    early: np.ndarray
-    late: np.ndarray
-    charge: np.ndarray
-    leak: float
-    trim_delay: np.ndarray | None
-    fault: str | None
+    charge: np.ndarray       # net charge into vctrl a reference period (C)
+    bb: np.ndarray           # bb at its decision (read as fbdiv rises)
+    bb_logic: np.ndarray     # bb where the logic reads it (long cycles; -1 elsewhere)
 
 
-def logged_cycles(rundir: Path, n: int) -> np.ndarray:
-    """The drive offsets that the deck chose, from its log."""
-    out = {}
-    for m in re.finditer(r"^pfdcp_cycle (\d+) (\S+) (\S+)", (rundir / "run.log").read_text(), re.M):
-        out[int(m.group(1))] = float(m.group(2))
-    if sorted(out) != list(range(n)):
-        raise MeasureError(f"the log names cycles {sorted(out)}, not 0..{n - 1}")
-    return np.array([out[k] for k in range(n)])
-
-
-def sample_times(t: np.ndarray, fbdiv: np.ndarray, starts: np.ndarray, vdd: float) -> np.ndarray:
-    """Where the deck reads each cycle's decisions: fbdiv's first rise through half the supply
-    within half a cycle of the cycle's reference edge."""
-    rises = E.crossings(t, fbdiv, vdd / 2, "rise", 0.1 * vdd)
-    out = []
-    for k, s in enumerate(starts):
-        sel = rises[(rises >= s) & (rises < s + CYCLE / 2)]
+def analyse(d: dict[str, np.ndarray], cycles: list[Cycle], lay: Layout, drives: list[float],
+            vdd: float, leak: float, check_pulses: bool) -> RunData:
+    t = d["time"]
+    starts = np.array(lay.ref)
+    ref_e, fb_e = P.detector_edges(t, d["v(ref_p)"], d["v(ref_n)"], d["v(fb_p)"], d["v(fb_n)"],
+                                   starts, lay.period, 0.05 * VCTRL)
+    n = len(cycles)
+    bounds = np.array([lay.window(0)[0]] + list(lay.pause))
+    if check_pulses:
+        # the detector must answer every cycle with one up and one dn pulse
+        for name in ("up", "dn"):
+            count = P.edge_counts(t, d[f"v({name})"], bounds, vdd / 2, 0.1 * vdd)
+            bad = np.flatnonzero(count != 1)
+            if bad.size:
+                raise MeasureError(f"{name} pulsed {count[bad[0]]} times in cycle {bad[0]} "
+                                   f"(cycles {bad.tolist()} of {n})")
+    lengths = np.diff(bounds)
+    charge = P.charges(t, d["i(vhold)"], bounds) + leak * (TREF - lengths)
+    rises = E.crossings(t, d["v(fbdiv)"], vdd / 2, "rise", 0.1 * vdd)
+    samples = []
+    for k, tr in enumerate(lay.ref):
+        sel = rises[(rises >= tr) & (rises < lay.fbdiv[k][1])]
         if sel.size == 0:
             raise MeasureError(f"fbdiv does not rise in cycle {k}")
-        out.append(float(sel[0]))
-    return np.array(out)
-
-
-def analyse(d: dict[str, np.ndarray], rundir: Path, bench: Bench, n: int, vdd: float,
-            leak: float) -> PassData:
-    t = d["time"]
-    starts = np.array([ref_time(k) for k in range(n)])
-    p, m = bench.mux_out
-    edges = P.cycle_edges(t, d["v(ref_p)"], d["v(ref_n)"], d["v(fb_p)"], d["v(fb_n)"],
-                          d[f"v(xring.{m})"], d[f"v(xring.{p})"], starts, T_LINE, 0.05 * VCTRL)
-    samples = sample_times(t, d["v(fbdiv)"], starts, vdd)
+        samples.append(float(sel[0]))
+    # an arbiter read at its threshold may still be resolving: read at half the swing
+    bb = P.decisions(t, d["v(bb)"], samples, vdd, strict=False)
+    logic = np.full(n, -1)
+    longs = [k for k, c in enumerate(cycles) if c.long]
+    if longs:
+        at = [lay.ref[k] + LOGIC_READ for k in longs]
+        logic[longs] = P.decisions(t, d["v(bb)"], at, vdd, strict=False)
     code_bits = [P.decisions(t, d[f"v(trim{b})"], starts, vdd) for b in range(TRIM_BITS)]
     u = sum(bit << b for b, bit in enumerate(code_bits))
     code = np.where(u >= 64, u - 128, u)
-    bounds = np.array([pause_time(k) for k in range(-1, n)])
-    # the detector must answer every cycle with one up and one dn pulse
-    fault = None
-    for name in ("up", "dn"):
-        count = P.edge_counts(t, d[f"v({name})"], bounds, vdd / 2, 0.1 * vdd)
-        bad = np.flatnonzero(count != 1)
-        if bad.size and fault is None:
-            fault = (f"{name} pulsed {count[bad[0]]} times in cycle {bad[0]} (cycles "
-                     f"{bad.tolist()} of {n} miss)")
-    charge = P.charges(t, d["i(vhold)"], bounds) + leak * (TREF - CYCLE)
-    delay = None
-    if "v(xpfd.ref_r)" in d:
-        delay = P.edge_delays(t, d["v(xpfd.ref_r)"], d["v(xpfd.ref_t)"], starts, CYCLE, vdd / 2,
-                              0.1 * vdd)
-    # an arbiter sampled at its threshold may still be resolving: read at half the swing, as
-    # the deck's own search does
-    return PassData(edges, logged_cycles(rundir, n), code,
-                    P.decisions(t, d["v(bb)"], samples, vdd, strict=False),
-                    P.decisions(t, d["v(early)"], samples, vdd, strict=False),
-                    P.decisions(t, d["v(late)"], samples, vdd, strict=False), charge, leak, delay,
-                    fault)
+    want = np.array([c.code for c in cycles])
+    if not np.array_equal(code, want):
+        raise MeasureError(f"trim codes at the reference edges {code.tolist()}, planned "
+                           f"{want.tolist()}")
+    return RunData(fb_e - ref_e, np.array(drives), code, charge, bb, logic)
 
 
 @dataclass
-class NominalResult:
-    """Seed 0 (no mismatch): where the searches of every seed start, and the window widths."""
-    shift: float           # measured offset less drive offset
-    thr: float
-    null0: float
-    slope: float
-    weights: np.ndarray | None   # trim delay of each code bit (s), from the single-bit codes
-    null_scale: float            # the pump null's shift over the trim delay's
-    bracket: float = 6e-12
+class Seed:
+    """A seed's circuits, its starting state and what its runs have learnt."""
+    corner: str
+    circ: Circuits
+    op: dict[str, float]
+    leak: float
+    base: Path
+    band: int
+    vdd: float
+    shift: float = -30e-12     # measured offset less drive, updated from every run
+    runs: int = 0
+    cycles: int = 0
+    points: dict[int, list[tuple[float, float]]] = field(default_factory=dict)  # code: (x, q)
+
+    def netlist(self) -> Path:
+        return write_subckts(list(self.circ.detector.values()), self.base / "blocks.sp")
+
+    def simulate(self, cycles: list[Cycle], period: float, control: list[str] | None = None,
+                 drives: list[float] | None = None) -> tuple[RunData, Layout]:
+        lay = layout(cycles, period)
+        if drives is None:
+            drives = [c.target - self.shift for c in cycles]
+        rundir = self.base / f"run{self.runs:02d}"
+        self.runs += 1
+        self.cycles += len(cycles)
+        text = detector_deck(self.corner, self.circ, self.netlist(), rundir, self.band, cycles,
+                             lay, drives, Timing(), wide=1, ic=self.op,
+                             control=control)
+        d = run_deck(text, rundir, lay.tstop)
+        if control:
+            drives = logged_drives(rundir, len(cycles))
+        r = analyse(d, cycles, lay, drives, self.vdd, self.leak, check_pulses=True)
+        self.shift = float(np.median(r.offset - r.drive))
+        for k, c in enumerate(cycles):
+            if c.measured and not c.long:
+                self.points.setdefault(c.code, []).append((float(r.offset[k]),
+                                                           float(r.charge[k])))
+        (rundir / "cycles.txt").write_text("".join(
+            f"{k} code {c.code:+d} measured {int(c.measured)} long {int(c.long)} target "
+            f"{c.target * 1e12:+.3f} ps offset {r.offset[k] * 1e12:+.3f} ps charge "
+            f"{r.charge[k] * 1e15:+.4f} fC bb {r.bb[k]} logic {r.bb_logic[k]}\n"
+            for k, c in enumerate(cycles)))
+        return r, lay
+
+
+def logged_drives(rundir: Path, n: int) -> list[float]:
+    """The drive offsets that an arbiter run chose, from its log."""
+    out = {}
+    for m in re.finditer(r"^pfdcp_cycle (\d+) (\S+)", (rundir / "run.log").read_text(), re.M):
+        out[int(m.group(1))] = float(m.group(2))
+    if sorted(out) != list(range(n)):
+        raise MeasureError(f"the log of {rundir} names cycles {sorted(out)}, not 0..{n - 1}")
+    return [out[k] for k in range(n)]
+
+
+def bracket_nulls(s: Seed, first: dict[int, list[float] | None]) -> dict[int, P.NullBracket]:
+    """Bracket the pump null at each code: runs of the detector deck, each code's cycles after a
+    settling cycle at that code, planned from the cycles so far (P.null_search), RUNS_MAX runs at
+    most. first gives each code's first offsets, or None where the cycles already measured at that
+    code plan them. A code that is not bracketed raises."""
+    done: dict[int, P.NullBracket] = {}
+    todo: dict[int, list[float]] = {}
+
+    def plan(c: int) -> None:
+        x, q = np.array(s.points[c]).T
+        br, offsets = P.null_search(x, q, WIDTH, SLOPE_GUESS, 0.45 * LONG_LINE)
+        if br is not None:
+            done[c] = br
+        else:
+            todo[c] = offsets
+
+    for c, offsets in first.items():
+        if offsets is None:
+            plan(c)
+        else:
+            todo[c] = list(offsets)
+    for _ in range(RUNS_MAX):
+        if not todo:
+            return done
+        cycles: list[Cycle] = []
+        for c, offsets in todo.items():
+            cycles.append(Cycle(offsets[0], c, measured=False))
+            cycles += [Cycle(x, c) for x in offsets]
+        period = T_LINE if max(abs(c.target) for c in cycles) <= 0.45 * T_LINE else LONG_LINE
+        s.simulate(cycles, period)
+        codes, todo = list(todo), {}
+        for c in codes:
+            plan(c)
+    if not todo:
+        return done
+    raise MeasureError(f"the null at code {sorted(todo)} is not bracketed within {WIDTH * 1e12:g} ps "
+                       f"after {RUNS_MAX} runs (cycles " + "; ".join(
+                           f"code {c}: " + ", ".join(f"{x * 1e12:+.2f} ps {q * 1e15:+.3f} fC"
+                                                     for x, q in s.points[c]) for c in todo) + ")")
+
+
+@dataclass(frozen=True)
+class Arbiter:
+    """bb's threshold (the offset where it flips, bracketed) at its decision, and as the logic
+    reads it: logic_thr where the logic's readings flip as the decisions do, else logic_const, the
+    one value the logic reads."""
+    thr: tuple[float, float]
+    readings: tuple[tuple[float, int, int], ...]   # long cycles: offset, decision, logic's reading
+    logic_thr: tuple[float, float] | None
+    logic_const: int | None
 
     @property
-    def step(self) -> float:
-        """The pump null's mean shift a trim code (s)."""
-        if self.weights is None:
-            return 0.15e-12
-        return float(self.null_scale * (self.table(63) - self.table(-64)) / 127)
-
-    def table(self, code: int) -> float:
-        """The trim's delay at a code less that at code 0, as the sum of its bits' delays."""
-        if self.weights is None:
-            raise MeasureError("the trim's code-to-delay table was not measured")
-        return float(np.dot(bits(code), self.weights))
+    def mid(self) -> float:
+        return 0.5 * (self.thr[0] + self.thr[1])
 
 
-def null_at_code0(p: PassData, slope: float | None = None) -> tuple[float, float]:
-    """Null and slope at code 0 from the code-0 cycles. The slope is a straight line's through
-    those within 15 ps of the null (or the given slope where they span less than 1 ps, or where
-    the line's slope is not within a factor of two of the given one, the deck's own rule for its
-    Newton step: two cycles 1.5 ps apart, one of them the first, whose edges are up to 1.5 ps off,
-    gave -1.7 uA at tt); the null is interpolated between the nearest cycles on either side where
-    they bracket it, else taken from the nearest one along the slope."""
-    idx = np.flatnonzero(p.code == 0)
-    if idx.size == 0:
-        raise MeasureError("no cycle at code 0")
-    x, q = p.edges.offset[idx], p.charge[idx]
-    near = int(np.argmin(np.abs(q)))
-    guess = x[near] - q[near] / (slope or SLOPE_GUESS)
-    keep = np.abs(x - guess) < 15e-12
-    if keep.sum() >= 2 and np.ptp(x[keep]) > 1e-12:
-        if slope is None:
-            _, slope = P.null_offset(x[keep], q[keep])
-        else:
-            fit = float(np.polyfit(x[keep], q[keep], 1)[0])
-            if 0.5 * slope < fit < 2 * slope:
-                slope = fit
-    elif slope is None:
-        raise MeasureError("the code-0 cycles give no slope")
-    below, above = np.flatnonzero(q < 0), np.flatnonzero(q >= 0)
-    if below.size and above.size:
-        lo, hi = below[np.argmax(q[below])], above[np.argmin(q[above])]
-        if abs(x[hi] - x[lo]) < 5e-12:
-            return P.null_offset(x[[lo, hi]], q[[lo, hi]])[0], float(slope)
-    return float(x[near] - q[near] / slope), float(slope)
+def first_program(plans: dict[int, list[float]], lo: float, hi: float) -> list[Cycle]:
+    """A seed's first detector run: at code 0 a settling cycle and the planned offsets, then bb's
+    bisection (BISECT cycles, each at the middle of the bracket so far) and two long cycles read
+    as the logic reads bb (2 ps below and above the threshold found); then, for each other code
+    planned, a settling cycle and its offsets."""
+    cycles = [Cycle(plans[0][0], 0, measured=False)] + [Cycle(x, 0) for x in plans[0]]
+    cycles += [Cycle(0.5 * (lo + hi), 0, bisect=True) for _ in range(BISECT)]
+    cycles += [Cycle(-2e-12, 0, long=True), Cycle(2e-12, 0, long=True)]
+    for c, offsets in plans.items():
+        if c != 0:
+            cycles.append(Cycle(offsets[0], c, measured=False))
+            cycles += [Cycle(x, c) for x in offsets]
+    return cycles
 
 
-def nominal_result(p: PassData, p_null: PassData | None = None) -> NominalResult:
-    """The first cycle settles the bench (its edges differ from the later cycles' by up to a few
-    ps at the arbiters), so thresholds leave it out. The pump null and slope come from p_null
-    (default p): the pass whose code-0 cycles aim at the null. (Window cycles at code 0 that
-    happen to lie within 15 ps of it would decide whether a slope is fitted at all: at ss one at
-    -28.8 ps gives 50.9 uA, one at -30.4 ps none.)"""
-    shift = float(np.median(p.edges.offset - p.drive))
-    try:
-        if p.fault:
-            raise MeasureError(f"detector fault without mismatch: {p.fault}")
-        null0, slope = null_at_code0(p if p_null is None else p_null)
-    except MeasureError as exc:
-        # the seeds' searches then start from the threshold; their nulls are judged on their own
-        print(f"# nominal pump null not measured: {exc}")
-        null0, slope = float("nan"), SLOPE_GUESS
-    x = p.edges.offset[1:]
-    lo, hi = P.threshold(x, p.bb[1:], rising=True)
-    weights = None
-    scale = 1.0
-    if p.trim_delay is not None:
-        zero = float(np.median(p.trim_delay[p.code == 0]))
-        w = []
-        for c in TABLE_CODES:
-            sel = p.trim_delay[p.code == c]
-            if sel.size == 0:
-                raise MeasureError(f"the single-bit code {c} was not run")
-            w.append(float(sel[0]) - zero)
-        weights = np.array(w)
-        # the null moves more than the trim's delay at half swing: scale by the large code
-        # whose cycle lies nearest its null
-        big = [k for k in range(len(p.code)) if abs(int(p.code[k])) >= 8]
-        if big and math.isfinite(null0):
-            k = min(big, key=lambda k: abs(p.charge[k]))
-            c = int(p.code[k])
-            scale = float((p.edges.offset[k] - p.charge[k] / slope - null0) /
-                          float(np.dot(bits(c), weights)))
-    return NominalResult(shift, 0.5 * (lo + hi), null0, slope, weights, scale)
+def control_lines(cycles: list[Cycle], lay: Layout, lo: float, hi: float, shift: float,
+                  vdd: float, drive0: float) -> list[str]:
+    """The first run's control: the deck pauses after each cycle, reads bb as fbdiv rises and the
+    offset at the detector's inputs (and so the latency difference, shift), updates bb's bracket
+    after a bisecting cycle, and sets the next cycle's drive: the planned offset, the bracket's
+    middle, or (long cycles) that middle -+ 2 ps, less the shift."""
+    lines = [f"let vhalf = {vdd / 2}", f"let lo_bb = {lo}", f"let hi_bb = {hi}",
+             f"let shift = {shift:.6e}", f"let o0 = {drive0:.6e}",
+             f"stop when time > {lay.pause[0]:.9e}",
+             f"tran 1p {lay.tstop:.9e} 0 {TSTEP_MAX} uic"]
+    last = len(cycles) - 1
+    for k, c in enumerate(cycles):
+        tr = lay.ref[k]
+        if k > 0:
+            if c.bisect:
+                target = "0.5 * (lo_bb + hi_bb)"
+            elif c.long:
+                target = f"0.5 * (lo_bb + hi_bb) + {c.target:.6e}"
+            else:
+                target = f"{c.target:.6e}"
+            lines.append("delete all")
+            if k < last:
+                lines.append(f"stop when time > {lay.pause[k]:.9e}")
+            lines += [f"let off = ({target}) - shift",
+                      "if off > 170e-12", "let off = 170e-12", "end",
+                      "if off < -90e-12", "let off = -90e-12", "end",
+                      f"let o{k} = off", f"let tdv = {BASE} + off",
+                      "alter @vdrv_n[td] = $&tdv", "alter @vdrv_p[td] = $&tdv",
+                      "alter @vtc[td] = $&tdv", "resume"]
+        lines += [f"meas tran ts{k} when v(fbdiv)={vdd / 2} rise=1 from={tr:.9e} "
+                  f"to={lay.fbdiv[k][1]:.9e}", f"let ts = ts{k}",
+                  f"meas tran bb{k} find v(bb) at=$&ts",
+                  "let dref = v(ref_p) - v(ref_n)", "let dfb = v(fb_p) - v(fb_n)",
+                  f"meas tran tr{k} when dref=0 rise=1 from={tr:.9e} to={tr + 0.4e-9:.9e}",
+                  f"let ta = tr{k} - {lay.period / 2}", f"let tb = tr{k} + {lay.period / 2}",
+                  f"meas tran tf{k} when dfb=0 rise=1 from=$&ta to=$&tb",
+                  f"let d{k} = tf{k} - tr{k}", f"let shift = d{k} - o{k}"]
+        if c.bisect:
+            lines += [f"if bb{k} > vhalf", f"let hi_bb = d{k}", "else", f"let lo_bb = d{k}",
+                      "end"]
+        lines.append(f'echo "pfdcp_cycle {k} $&o{k}"')
+    return lines
 
 
-def joined(a: PassData, b: PassData) -> PassData:
-    """Pass a followed by the cycles of pass b after its settling cycle, as one pass (two runs of
-    the same circuit from the same operating point)."""
-    cat = lambda u, v: np.concatenate([u, v[1:]])  # noqa: E731
-    edges = P.CycleEdges(*(cat(getattr(a.edges, f), getattr(b.edges, f))
-                           for f in ("ref", "fb", "natural", "ref_out", "natural_out")))
-    delay = None
-    if a.trim_delay is not None and b.trim_delay is not None:
-        delay = cat(a.trim_delay, b.trim_delay)
-    return PassData(edges, cat(a.drive, b.drive), cat(a.code, b.code), cat(a.bb, b.bb),
-                    cat(a.early, b.early), cat(a.late, b.late), cat(a.charge, b.charge), a.leak,
-                    delay, a.fault or b.fault)
+def first_run(s: Seed, plans: dict[int, list[float]], centre: float) -> Arbiter:
+    """The seed's first detector run (first_program); returns the arbiter's threshold and the
+    logic's readings. Where bb's bisection sees one decision only, the threshold lies beyond
+    centre +- BB_SPAN: one more run bisects the next span that way (from the last offset run), and
+    a threshold beyond that fails the seed."""
+    lo, hi = centre - BB_SPAN, centre + BB_SPAN
+    for attempt in range(2):
+        cycles = first_program(plans, lo, hi)
+        lay = layout(cycles, T_LINE)
+        drive0 = cycles[0].target - s.shift
+        ctl = control_lines(cycles, lay, lo, hi, s.shift, s.vdd, drive0)
+        r, _ = s.simulate(cycles, T_LINE, control=ctl, drives=[drive0] * len(cycles))
+        sel = [k for k, c in enumerate(cycles) if c.bisect]
+        x, dec = r.offset[sel], r.bb[sel]
+        if not (dec.all() or not dec.any()):
+            break
+        if attempt:
+            raise MeasureError(f"bb reads {int(dec[0])} at every offset from "
+                               f"{x.min() * 1e12:+.1f} to {x.max() * 1e12:+.1f} ps: its threshold "
+                               f"lies beyond {lo * 1e12:+.1f} ... {hi * 1e12:+.1f} ps")
+        edge = float(x.min() if dec.all() else x.max())
+        lo, hi = (edge - 2 * BB_SPAN, edge) if dec.all() else (edge, edge + 2 * BB_SPAN)
+        plans = {0: [0.5 * (lo + hi)]}
+    thr = P.threshold(x, dec, rising=True)
+    longs = [k for k, c in enumerate(cycles) if c.long]
+    readings = tuple((float(r.offset[k]), int(r.bb[k]), int(r.bb_logic[k])) for k in longs)
+    logic = np.array([v[2] for v in readings])
+    decided = np.array([v[1] for v in readings])
+    if np.array_equal(logic, decided) and logic.any() and not logic.all():
+        return Arbiter(thr, readings, thr, None)
+    if logic.all() or not logic.any():
+        return Arbiter(thr, readings, None, int(logic[0]))
+    raise MeasureError("the logic's readings of bb flip, but not where its decisions do: " +
+                       ", ".join(f"{o * 1e12:+.2f} ps: {a} / {b}" for o, a, b in readings))
 
 
-# Where a window's bisection sees one decision only, its threshold lies beyond the bracket: the
-# bracket moves that way by its width (from the last offset measured), at most this many times
-# and never past TARGET_MAX, each time in a pass of its own.
-WIDEN_MAX = 2
+# stage 1
 
 
-def window_decisions(passes: list[PassData], name: str) -> tuple[np.ndarray, np.ndarray]:
-    """Offsets and decisions of a window's arbiter over the passes, settling cycles left out."""
-    x = np.concatenate([p.edges.offset[1:] for p in passes])
-    dec = np.concatenate([getattr(p, name)[1:] for p in passes])
-    return x, dec
+def stage1_deck(corner: str, circ: Circuits, netlist: Path, rundir: Path, band: int,
+                offsets: list[float], period: float, temp: float | None = None,
+                nodeset: dict[str, float] | None = None, ic: dict[str, float] | None = None,
+                op_only: bool = False) -> tuple[str, list[float]]:
+    """Stage 1 (and stage 2 as its load) with every input from kit inverters on the line's level.
+    Per cycle: the line's last natural edge a period before its discarded edge, the slot opened
+    40 ps after the line's fall, the reference edge, the discarded edge at the given offset after
+    it, the slot closed 74 ps after the reference (and at least 30 ps after the discarded edge),
+    then the line's tail. Returns the deck and the reference edges' nominal times."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    kit = spice.kit_cells([GATE, DRIVER], rundir)
+    T = period
+    fb, ref, sel = [], [], []
+    refs = []
+    t = 0.3e-9 + 2 * T
+    for x in offsets:
+        tf = t + x
+        fb += [(tf - 2.5 * T, 0), (tf - 2 * T, 1), (tf - 1.5 * T, 0), (tf - T, 1),
+               (tf - 0.5 * T, 0), (tf, 1), (tf + 0.5 * T, 0), (tf + T, 1)]
+        ref += [(t, 1), (t + 1.5 * T, 0)]
+        sel += [(tf - 0.5 * T + 40e-12, 1), (max(t + 74e-12, tf + 30e-12), 0)]
+        refs.append(t)
+        t += 4 * T + 0.3e-9
+    tstop = t
+    band_bits = {f"band{k}": ("hi" if (band >> k) & 1 else "lo") for k in range(5)}
+    nets = {"vreg": "vreg", "vss": "0", "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p",
+            "sel_n": "sel_n", "rst": "lo", "out_p": "out_p", "out_n": "out_n", "fb_p": "fb_p",
+            "fb_n": "fb_n", "pre_p": "lo", "pre_n": "lo", "t1p": "t1p", "t1n": "t1n",
+            **band_bits}
+    lines = [f"* pfdcp stage-1 deck, corner {corner}, seed {circ.seed}",
+             spice.header_text(corner, temp=temp), f".include {netlist}", kit,
+             f".param vline={VCTRL}", "Vdrv vdrv 0 {vdd}", "Vline vline 0 {vline}",
+             f"Vreg vreg 0 {VCTRL}",
+             "Vhisrc hisrc 0 0", f"Xhi 0 vdrv hisrc hi {GATE}",
+             "Vlosrc losrc 0 {vdd}", f"Xlo 0 vdrv losrc lo {GATE}"]
+    for name, ch in (("fb", fb), ("ref", ref), ("sel", sel)):
+        lines += [f"V{name}_p {name}_p_src 0 {levels(ch, 'vline')}",
+                  f"X{name}_p 0 vline {name}_p_src {name}_p {DRIVER}",
+                  f"V{name}_n {name}_n_src 0 {levels([(t, 1 - v) for t, v in ch], 'vline', 1)}",
+                  f"X{name}_n 0 vline {name}_n_src {name}_n {DRIVER}"]
+    lines.append(instance("Xring", "ring_s1", circ.stage1.ports, nets))
+    for n in ["ref_p", "ref_n", "fb_p", "fb_n", "sel_p", "sel_n", "out_p", "out_n", "t1p", "t1n"]:
+        lines.append(f"Cw_{n} {n} 0 {{1f*wire*cscale}}")
+    lines += [f".nodeset v({k})={v:.6f}" for k, v in (nodeset or {}).items()]
+    if op_only:
+        return "\n".join(lines + [".control", "set filetype=binary", "op", "write op.raw all",
+                                  ".endc", ".end"]) + "\n", refs
+    p, n = circ.mux_out
+    saves = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", f"v(xring.{p})", f"v(xring.{n})"]
+    lines += [f".ic v({k})={v:.6f}" for k, v in (ic or {}).items()]
+    lines += [".save " + " ".join(saves), ".control", "set filetype=binary", *SIM_OPTIONS,
+              f"tran 1p {tstop:.9e} 0 {TSTEP_MAX} uic", "write run.raw " + " ".join(saves),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", refs
 
 
-def widened(x: np.ndarray, dec: np.ndarray, name: str,
-            bracket: tuple[float, float]) -> tuple[float, float] | None:
-    """The next bracket where every decision is the same, else None. late is 1 above its
-    threshold, early below it."""
-    one = dec == (0 if name == "early" else 1)   # the decision that lies above the threshold
-    if one.any() and not one.all():
-        return None
-    width = bracket[1] - bracket[0]
-    if one.all():                                # the threshold lies below every offset run
-        hi = float(x.min())
-        lo = max(hi - width, -TARGET_MAX)
-        if hi - lo < 0.1 * width:
-            raise MeasureError(f"{name}: every decision is the same from {hi * 1e12:.1f} ps up, "
-                               f"and the bench can run no offset below {-TARGET_MAX * 1e12:.0f} ps")
-    else:
-        lo = float(x.max())
-        hi = min(lo + width, TARGET_MAX)
-        if hi - lo < 0.1 * width:
-            raise MeasureError(f"{name}: every decision is the same up to {lo * 1e12:.1f} ps, "
-                               f"and the bench can run no offset above {TARGET_MAX * 1e12:.0f} ps")
-    return lo, hi
+def mux_terms(corner: str, circ: Circuits, rundir: Path, band: int,
+              offsets: list[float]) -> np.ndarray:
+    """The mux term (stage 1's delay from its ref input less that from its fb input) with the
+    line's discarded edge at each offset after the reference."""
+    period = T_LINE if max(abs(x) for x in offsets) <= 0.45 * T_LINE else LONG_LINE
+    netlist = write_subckts([circ.stage1], rundir / "stage1.sp")
+    text, _ = stage1_deck(corner, circ, netlist, rundir / "op_25c", band, offsets, period,
+                          temp=25, op_only=True)
+    spice.run(text, rundir / "op_25c", name="op", expect_raw=False)
+    op, _ = read_op_any(rundir / "op_25c")
+    if spice.corner_values(corner)["temp"] != 25:
+        text, _ = stage1_deck(corner, circ, netlist, rundir / "op", band, offsets, period,
+                              nodeset=op, op_only=True)
+        spice.run(text, rundir / "op", name="op", expect_raw=False)
+        op, _ = read_op_any(rundir / "op")
+    text, refs = stage1_deck(corner, circ, netlist, rundir, band, offsets, period, ic=op)
+    tstop = refs[-1] + 4 * period + 0.3e-9
+    d = spice.run(text, rundir, tstop=tstop * (1 - 1e-6))
+    p, n = circ.mux_out
+    starts = np.array(refs) - period / 4
+    e = P.cycle_edges(d["time"], d["v(ref_p)"], d["v(ref_n)"], d["v(fb_p)"], d["v(fb_n)"],
+                      d[f"v(xring.{n})"], d[f"v(xring.{p})"], starts, period, 0.05 * VCTRL)
+    got = e.offset
+    if np.max(np.abs(got - np.array(offsets))) > 3e-12:
+        raise MeasureError(f"stage-1 deck: offsets {np.round(got * 1e12, 2).tolist()} ps, "
+                           f"planned {np.round(np.array(offsets) * 1e12, 2).tolist()}")
+    return e.branch
+
+
+def read_op_any(rundir: Path) -> tuple[dict[str, float], None]:
+    d = spice.read_raw(rundir / "op.raw")
+    out = {k[2:-1]: float(v[0]) for k, v in d.items()
+           if k.startswith("v(") and "#" not in k and "%" not in k}
+    if not out or not all(math.isfinite(v) for v in out.values()):
+        raise spice.SpiceError(f"{rundir / 'op.raw'} holds no finite operating point")
+    return out, None
+
+
+# the trim
+
+
+def trim_step(corner: str) -> float:
+    pos, neg = TRIM_REACH[corner]
+    return (pos - neg) * 1e-12 / 127
 
 
 @dataclass
 class SeedResult:
     seed: int
-    thr: tuple[float, float]
-    branch: float
-    fault: str | None = None
-    null0: float = float("nan")
-    slope: float = float("nan")
-    trim: P.TrimResult | None = None
-    nulls: dict[int, tuple[float, bool]] = field(default_factory=dict)  # code: (null, measured)
-    leak: float = float("nan")
+    null0: P.NullBracket
+    arbiter: Arbiter
+    trim: P.TrimResult
+    nulls: dict[int, P.NullBracket]       # the codes where the search ends, bracketed
+    branch0: float                        # mux term at the code-0 null
+    branch: dict[int, float]              # mux term at each end code's null
+    runs: int
+    cycles: int
+    predicted: dict[int, float]           # the search's predicted nulls (s) at codes not measured
+    shift: float                          # measured offset less drive in its last run
 
     @property
     def spe_untrim(self) -> float:
-        if self.fault:
-            raise MeasureError(self.fault)
-        return self.branch - self.null0
+        return self.branch0 - self.null0.null
 
     @property
     def spe_trim(self) -> float:
-        if self.fault or self.trim is None:
-            raise MeasureError(self.fault or "no trim result")
-        return max((self.branch - self.nulls[c][0] for c in self.trim.codes), key=abs)
+        return max((self.branch[c] - self.nulls[c].null for c in set(self.trim.codes)), key=abs)
 
 
-def seed_result(seed: int, p: PassData, nominal: NominalResult) -> SeedResult:
-    lo, hi = P.threshold(p.edges.offset[1:], p.bb[1:], rising=True)
-    thr = 0.5 * (lo + hi)
-    branch = float(np.mean(p.edges.branch[1:]))
-    if p.fault:
-        return SeedResult(seed, (lo, hi), branch, fault=p.fault)
+def logic_trim(arb: Arbiter, null) -> P.TrimResult:
+    """The code where the logic's sign search ends, from the logic's readings of bb. With a
+    reading that never changes the search runs to the end code of its direction (bb = 0: up)."""
+    if arb.logic_thr is not None:
+        return P.trim_search(null, 0.5 * (arb.logic_thr[0] + arb.logic_thr[1]))
+    end = 63 if arb.logic_const == 0 else -64
+    return P.TrimResult((end, end), True, (0, end))
+
+
+def seed_job(corner: str, seed: int, avt: float, base: Path, band: int, vdd: float,
+             nominal: "SeedResult | None", nominal_op: dict[str, float] | None,
+             nominal_shift: float | None) -> "SeedResult | Exception":
+    """One seed's decks; a failure is returned, not raised."""
     try:
-        null0, slope = null_at_code0(p, nominal.slope)
-    except MeasureError as exc:
-        return SeedResult(seed, (lo, hi), branch, fault=f"pump null not measured: {exc}")
-    measured: dict[int, list[float]] = {}
-    for k in range(len(p.code)):
-        c = int(p.code[k])
-        x = p.edges.offset[k] - p.charge[k] / slope
-        if c != 0 and abs(x - p.edges.offset[k]) < 5e-12:
-            measured.setdefault(c, []).append(x)
-    nulls = {c: (float(np.mean(v)), True) for c, v in measured.items()}
-    nulls[0] = (null0, True)
-    # codes that no cycle ran: the nominal table, scaled to the nulls measured at other codes
-    scale = nominal.null_scale
-    if measured and nominal.weights is not None:
-        a = np.array([(nominal.table(c), nulls[c][0] - null0) for c in measured])
-        if np.dot(a[:, 0], a[:, 0]) > 0:
-            scale = float(np.dot(a[:, 0], a[:, 1]) / np.dot(a[:, 0], a[:, 0]))
-
-    def null(c: int) -> float:
-        if c not in nulls:
-            nulls[c] = (null0 + scale * nominal.table(c), False)
-        return nulls[c][0]
-
-    trim = P.trim_search(null, thr)
-    return SeedResult(seed, (lo, hi), branch, None, null0, slope, trim, nulls,
-                      p.leak * TREF / slope)
-
-
-def seed_line(r: SeedResult) -> str:
-    ps = 1e12
-    head = (f"# seed {r.seed:2d}: bb threshold {0.5 * (r.thr[0] + r.thr[1]) * ps:+.2f} ps "
-            f"(+-{0.5 * (r.thr[1] - r.thr[0]) * ps:.2f}), mux branches {r.branch * ps:+.2f} ps, ")
-    if r.fault:
-        return head + f"detector fault: {r.fault}"
-    codes = " / ".join(f"{c:+d} ({r.nulls[c][0] * ps:+.2f} ps{'' if r.nulls[c][1] else ', table'})"
-                       for c in r.trim.codes)
-    end = ", trim at its end code (cal_fail)" if r.trim.at_end else ""
-    return head + (f"pump null at code 0 {r.null0 * ps:+.2f} ps, trim codes {codes}{end}, "
-                   f"after trim {r.spe_trim * ps:+.2f} ps, untrimmed {r.spe_untrim * ps:+.2f} ps, "
-                   f"leakage {r.leak * ps:+.3f} ps")
-
-
-# the bench
-
-
-def seed_operating_point(corner: str, seed: int, avt: float, only: str | None, rundir: Path,
-                         band: int, nominal: dict[str, float]) -> tuple[dict[str, float], float]:
-    """The seed's operating point, reached from the nominal one in steps of its mismatch, each
-    from the one before: in halves, else in quarters. (A direct step that fails costs minutes in
-    ngspice's own fallbacks; two steps that converge cost under a second.)"""
-    last = None
-    for scales in ((0.5, 1.0), (0.25, 0.5, 0.75, 1.0)):
-        op = nominal
-        try:
-            for scale in scales:
-                part = make_bench(corner, seed, avt, only, scale)
-                folder = rundir / f"op_{scale:g}"
-                op, leak = operating_point(part, folder, write_netlist(part, folder), band,
-                                           nodeset=op)
-            return op, leak
-        except spice.SpiceError as exc:
-            last = exc
-    raise spice.SpiceError(f"seed {seed}: no operating point in quarter steps of mismatch: {last}")
-
-
-def simulate(bench: Bench, rundir: Path, steps: list[Step], pre: list[str], band: int,
-             vdd: float, op: dict[str, float], leak: float, wide: int = 0,
-             shift: float = 0.0) -> PassData:
-    """Run and measure one pass from the given operating point.
-
-    The transient starts from that operating point as it is (uic): its own operating point,
-    found again from the same start, failed at ff (nan) where the plain one had converged.
-    The devices' internal nodes start at 0 and settle within the first cycle, which no
-    threshold uses."""
-    netlist = write_netlist(bench, rundir)
-    text = deck(bench, rundir, netlist, steps, Timing(), band, wide=wide, preamble=pre,
-                shift=shift, ic=op)
-    d = run_pass(text, rundir, len(steps))
-    return analyse(d, rundir, bench, len(steps), vdd, leak)
-
-
-def nominal_operating_point(corner: str, bench: Bench, rundir: Path,
-                            band: int) -> tuple[dict[str, float], float]:
-    """From rest at 25 C, then from there at the corner's temperature: at ff, -40 C, every
-    stepping of ngspice's fails from rest (the node voltages turn to nan)."""
-    netlist = write_netlist(bench, rundir)
-    op, leak = operating_point(bench, rundir / "op_25c", netlist, band, temp=25)
-    if spice.corner_values(corner)["temp"] != 25:
-        op, leak = operating_point(bench, rundir / "op", netlist, band, nodeset=op)
-    return op, leak
-
-
-def window_job(bench: Bench, base: Path, name: str, brackets: dict[str, tuple[float, float]],
-               codes: list[int], n_bisect: int, band: int, vdd: float, op: dict[str, float],
-               leak: float, wide: int) -> tuple[PassData, dict[str, tuple[float, float]],
-                                                dict[str, str], list[str]]:
-    """The windows' thresholds at seed 0: one pass bisects every bracket; a bracket that holds
-    no threshold (every decision the same) moves by its width and is bisected again, the moved
-    brackets together in a pass of their own (WIDEN_MAX passes at most). Returns the first pass,
-    the thresholds' brackets, why a window has none, and a note for each move."""
-    steps, pre = window_program(brackets, n_bisect, codes)
-    first = simulate(bench, base / name, steps, pre, band, vdd, op, leak, wide=wide)
-    shift = float(np.median(first.edges.offset - first.drive))
-    passes = {w: [first] for w in brackets}
-    current = dict(brackets)
-    found: dict[str, tuple[float, float]] = {}
-    missing: dict[str, str] = {}
-    notes: list[str] = []
-    for n in range(WIDEN_MAX + 1):
-        moves = {}
-        for w in brackets:
-            if w in found or w in missing:
-                continue
-            x, dec = window_decisions(passes[w], w)
-            try:
-                nxt = widened(x, dec, w, current[w])
-            except MeasureError as exc:
-                missing[w] = str(exc)
-                continue
-            if nxt is None:
-                found[w] = P.threshold(x, dec, rising=w != "early")
-            elif n == WIDEN_MAX:
-                missing[w] = (f"every {w} decision is the same after {WIDEN_MAX} moves of its "
-                              f"bracket, the last to {current[w][0] * 1e12:.1f} ... "
-                              f"{current[w][1] * 1e12:.1f} ps")
-            else:
-                moves[w] = nxt
-                notes.append(f"# {name}: no {w} threshold within {current[w][0] * 1e12:.1f} ... "
-                             f"{current[w][1] * 1e12:.1f} ps; bisected again within "
-                             f"{nxt[0] * 1e12:.1f} ... {nxt[1] * 1e12:.1f} ps")
-        if not moves:
-            break
-        current.update(moves)
-        steps, pre = window_program(moves, n_bisect)
-        more = simulate(bench, base / f"{name}_{n + 1}", steps, pre, band, vdd, op, leak,
-                        wide=wide, shift=shift)
-        for w in moves:
-            passes[w].append(more)
-    return first, found, missing, notes
-
-
-def seed_job(corner: str, seed: int, avt: float, base: Path, nom: "NominalResult", n_bisect: int,
-             band: int, vdd: float, op0: dict[str, float],
-             only: str | None) -> SeedResult | spice.SpiceError | MeasureError:
-    """One seed's pass, from its own operating point; a failure is returned, not raised."""
-    try:
-        bench = make_bench(corner, seed, avt, only)
         rundir = base / f"seed{seed:02d}"
-        write_netlist(bench, rundir)
-        op, leak = seed_operating_point(corner, seed, avt, only, rundir, band, op0)
-        steps, pre = seed_program(nom, n_bisect)
-        p = simulate(bench, rundir, steps, pre, band, vdd, op, leak, shift=nom.shift)
-        return seed_result(seed, p, nom)
+        circ, op, leak = seed_op(corner, seed, avt, rundir, band, nominal_op)
+        s = Seed(corner, circ, op, leak, rundir, band, vdd)
+        if nominal_shift is not None:
+            s.shift = nominal_shift
+        step = trim_step(corner)
+        if nominal is None:
+            plans = {0: [x * 1e-12 for x in (-24, -12, 0)]}
+            centre = 0.0
+        else:
+            plans = {0: [nominal.null0.null + x * 1e-12 for x in (-5, 5)]}
+            for c, n in nominal.nulls.items():
+                if c:
+                    plans[c] = [n.null + x * 1e-12 for x in (-5, 5)]
+            centre = nominal.arbiter.mid
+        arb = first_run(s, plans, centre)
+        measured = bracket_nulls(s, {c: None for c in plans})
+        null0 = measured[0]
+        scale = 1.0
+        for _ in range(3):
+            far = [c for c in measured if c]
+            if far:
+                c = max(far, key=abs)
+                scale = (measured[c].null - null0.null) / (step * c)
+
+            def null(c: int) -> float:
+                return measured[c].null if c in measured else null0.null + scale * step * c
+            trim = logic_trim(arb, null)
+            need = sorted(set(trim.codes) - set(measured))
+            if not need:
+                break
+            measured.update(bracket_nulls(s, {c: None if c in s.points else
+                                              [null(c) - 0.4 * WIDTH, null(c) + 0.4 * WIDTH]
+                                              for c in need}))
+        else:
+            raise MeasureError(f"the trim search's end codes moved on every measurement "
+                               f"(last {trim.codes})")
+        ends = sorted(set(trim.codes))
+        branch = mux_terms(corner, circ, rundir / "stage1", band,
+                           [null0.null] + [measured[c].null for c in ends])
+        predicted = {c: null0.null + scale * step * c for c in trim.path if c not in measured}
+        return SeedResult(seed, null0, arb, trim, {c: measured[c] for c in ends}, float(branch[0]),
+                          {c: float(b) for c, b in zip(ends, branch[1:])}, s.runs, s.cycles,
+                          predicted, s.shift)
     except (spice.SpiceError, MeasureError) as exc:
         return exc
+
+
+def seed_lines(r: SeedResult) -> list[str]:
+    ps = 1e12
+    a = r.arbiter
+    if a.logic_thr is not None:
+        logic = "the logic reads the decision"
+    else:
+        logic = (f"the logic reads {a.logic_const} at " + ", ".join(
+            f"{o * ps:+.1f} ps (decided {d})" for o, d, _ in a.readings))
+    codes = "/".join(f"{c:+d}" for c in sorted(set(r.trim.codes)))
+    end = " at its end code (cal_fail)" if r.trim.at_end else ""
+    tag = f"s{r.seed:02d}"
+    return [
+        f"# seed {r.seed:2d}: pump null {r.null0.null * ps:+.2f} ps (bracket "
+        f"{r.null0.x_lo * ps:+.2f} / {r.null0.x_hi * ps:+.2f} ps, slopes "
+        f"{r.null0.slope_lo * 1e6:.1f} / {r.null0.slope_hi * 1e6:.1f} uA), bb threshold "
+        f"{a.mid * ps:+.2f} ps (+-{0.5 * (a.thr[1] - a.thr[0]) * ps:.2f}; {logic}), mux term "
+        f"{r.branch0 * ps:+.2f} ps, trim {codes}{end} (nulls " + ", ".join(
+            f"{c:+d}: {n.null * ps:+.2f} ps" for c, n in sorted(r.nulls.items())) +
+        f"), after trim {r.spe_trim * ps:+.2f} ps, untrimmed {r.spe_untrim * ps:+.2f} ps; "
+        f"{r.runs} detector runs, {r.cycles} cycles",
+        f"null_ps_{tag} = {r.null0.null * ps:.3f}",
+        f"bb_thr_ps_{tag} = {a.mid * ps:.3f}",
+        f"mux_ps_{tag} = {r.branch0 * ps:.3f}",
+        f"trim_code_{tag} = {min(r.trim.codes, key=lambda c: abs(r.branch[c] - r.nulls[c].null))}",
+        f"spe_trim_ps_{tag} = {r.spe_trim * ps:.3f}",
+        f"spe_untrim_ps_{tag} = {r.spe_untrim * ps:.3f}"]
 
 
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seeds", type=int, default=SEEDS)
-    ap.add_argument("--bisect", type=int, default=5, help="bisection cycles a seed")
     ap.add_argument("--jobs", type=int, default=2,
-                    help="ngspice runs at a time (the passes are independent; the figures do not "
+                    help="ngspice runs at a time (the seeds are independent; the figures do not "
                          "depend on this)")
     ap.add_argument("--rundir", default=None)
-    ap.add_argument("--only", default=None,
-                    help="mismatch only on devices whose subckt/name matches this pattern "
-                         "(to find which devices set a figure)")
     ap.add_argument("--seed-list", default=None, help="comma-separated seeds instead of 1..--seeds")
     ap.add_argument("--nice", type=int, default=NICE,
                     help="priority step of this bench and its ngspice runs (default %(default)s)")
     spice.add_override_args(ap)
     a = ap.parse_args()
     spice.apply_override_args(a)
-    # In the sign-off run this bench yields the processor to the loop bench, whose transistor runs
-    # are the run's longest chain; its ngspice runs inherit the step.
     os.nice(a.nice)
     if a.jobs < 1:
         ap.error("--jobs must be at least 1")
     wall0 = time.time()
+
+    def stop(why: str) -> int:
+        print(f"# {why}")
+        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+        print(f"core_min = {spice.core_min():.2f}")
+        return 1
+
     cv = spice.corner_values(a.corner)
     corner, vdd, avt = cv["corner"], cv["vdd"], cv["avt"]
-    if corner not in BAND:
-        print(f"no band code for corner {corner}", file=sys.stderr)
-        return 1
+    if corner not in BAND or corner not in TRIM_REACH:
+        return stop(f"no band code or trim reach for corner {corner}")
     band = BAND[corner]
     base = Path(a.rundir).resolve() if a.rundir else spice.rundir_for(f"pfdcp_{corner}")
     base.mkdir(parents=True, exist_ok=True)
@@ -1115,122 +1144,53 @@ def main() -> int:
     print(f"# pfdcp bench, corner {corner}: transistors (schematic, pre-layout), band {band}, "
           f"vctrl and vreg {VCTRL} V, gain code {GAIN}, {len(seeds)} mismatch seeds "
           f"(avt {avt * 1e3:.1f} mV), {a.jobs} ngspice runs at a time, run folder {base}")
+    print("# the arbiter is not chopped in this design: one phase; bb read at its decision "
+          "(fbdiv's rise) and as the logic reads it (2.0 ns after the reference)")
     sys.stdout.flush()
-    # Seed 0 runs in three passes from one operating point: the pump null and the bb threshold
-    # (with the single-bit trim codes), the windows, the wide windows. The seeds start once the
-    # first two are measured; every pass and seed is independent of the others' timing.
-    pool = ThreadPoolExecutor(max_workers=a.jobs)
-    try:
-        bench0 = make_bench(corner, 0, avt)
-        op0, leak0 = nominal_operating_point(corner, bench0, base / "nominal", band)
-        steps, pre = nominal_program(7)
-        f_null = pool.submit(simulate, bench0, base / "nominal", steps, pre, band, vdd, op0,
-                             leak0)
-        f_win = pool.submit(window_job, bench0, base, "nominal_windows", WINDOWS, [], 7, band,
-                            vdd, op0, leak0, 0)
-        f_wide = None
-        if "wide" in bench0.pfd_ports:
-            f_wide = pool.submit(window_job, bench0, base, "nominal_wide", WINDOWS_WIDE,
-                                 TABLE_CODES, 7, band, vdd, op0, leak0, 1)
-        p_win, windows, missing, notes = f_win.result()
-        # the code-0 trim delay, the shift and the mux branches take the windows' cycles too
-        p_null = f_null.result()
-        p0 = joined(p_null, p_win)
-        nom = nominal_result(p0, p_null)
-        futures = [pool.submit(seed_job, corner, seed, avt, base, nom, a.bisect, band, vdd, op0,
-                               a.only) for seed in seeds]
-        wide = None
-        if f_wide is not None:
-            _, wide, wide_missing, wide_notes = f_wide.result()
-            notes += wide_notes
-            missing.update({f"{w}_wide": why for w, why in wide_missing.items()})
-    except (spice.SpiceError, MeasureError) as exc:
-        print(f"# nominal run failed: {exc}")
-        pool.shutdown(wait=False, cancel_futures=True)
-        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-        print(f"core_min = {spice.core_min():.2f}")
-        return 1
-    for line in notes:
+    # seed 0 first: its null, threshold, shift and operating point start every seed's search
+    nom = seed_job(corner, 0, avt, base, band, vdd, None, None, None)
+    if isinstance(nom, Exception):
+        return stop(f"seed 0 (no mismatch) failed: {nom}")
+    for line in seed_lines(nom):
         print(line)
-    print(f"# nominal (no mismatch): bb threshold {nom.thr * ps:+.2f} ps, pump null at code 0 "
-          f"{nom.null0 * ps:+.2f} ps, pump slope {nom.slope * 1e6:.1f} uA, mux branches "
-          f"{float(np.mean(p0.edges.branch[1:])) * ps:+.2f} ps")
-    if nom.weights is not None:
-        print("# trim bit delays at half swing " + ", ".join(
-            f"{c:+d}: {w * ps:+.3f} ps" for c, w in zip(TABLE_CODES, nom.weights)) +
-            f"; the pump null moves {nom.null_scale:.2f} times as far")
-    branch0 = float(np.mean(p0.edges.branch[1:]))
-    print(f"nominal_thr_ps = {nom.thr * ps:.3f}")
-    if math.isfinite(nom.null0):
-        print(f"nominal_null_ps = {nom.null0 * ps:.3f}")
-    print(f"nominal_branch_ps = {branch0 * ps:.3f}")
-    print(f"nominal_spe_trim_ps = {(branch0 - nom.thr) * ps:.3f}")
-    if math.isfinite(nom.null0):
-        print(f"nominal_spe_untrim_ps = {(branch0 - nom.null0) * ps:.3f}")
-    print(f"trim_step_mean_ps = {nom.step * ps:.3f}")
-    for tag, win in (("", windows), ("_wide", wide)):
-        for w, sign in (("early", -1), ("late", 1)):
-            if win is not None and w in win:
-                print(f"window_{w}{tag}_ps = {sign * 0.5 * (win[w][0] + win[w][1]) * ps:.3f}")
-    for w, why in missing.items():
-        # beyond the offsets that the bench can run: no figure, and the reason
-        print(f"# window_{w}_ps not measured: {why}")
     sys.stdout.flush()
+    nominal_op = read_op(base / "seed00" / ("op" if cv["temp"] != 25 else "op_25c"))[0]
+    nominal_shift = nom.shift
     results: list[SeedResult] = []
-    failed: list[int] = []
-    sim_failed: list[int] = []
-    if a.only:
-        print(f"# mismatch only on devices matching {a.only!r}: an attribution run, not the row")
-    for seed, fut in zip(seeds, futures):
-        r = fut.result()
-        if isinstance(r, spice.SpiceError):
-            print(f"# seed {seed:2d}: SIMULATION FAILED: {r}")
-            sim_failed.append(seed)
-        elif isinstance(r, MeasureError):
-            print(f"# seed {seed:2d}: not measured: {r}")
-            failed.append(seed)
-        else:
-            results.append(r)
-            print(seed_line(r))
-        sys.stdout.flush()
-    pool.shutdown()
-    if failed or sim_failed or not results:
-        print(f"# seeds not simulated: {sim_failed}, not measured: {failed}; no figure is given")
-        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
-        print(f"core_min = {spice.core_min():.2f}")
-        return 1 if sim_failed else 0
+    failed: list[tuple[int, str]] = []
+    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        futures = [pool.submit(seed_job, corner, seed, avt, base, band, vdd, nom, nominal_op,
+                               nominal_shift) for seed in seeds]
+        for seed, fut in zip(seeds, futures):
+            r = fut.result()
+            if isinstance(r, Exception):
+                print(f"# seed {seed:2d}: FAILED: {r}")
+                failed.append((seed, str(r)))
+            else:
+                results.append(r)
+                for line in seed_lines(r):
+                    print(line)
+            sys.stdout.flush()
+    print(f"failed_seeds = {len(failed)}")
+    if failed or not results:
+        return stop(f"seeds {[s for s, _ in failed]} failed: spe_trim_ps and spe_untrim_ps are "
+                    "not given")
     labels = [r.seed for r in results]
-    thr, s_thr = P.worst([0.5 * sum(r.thr) - nom.thr for r in results], labels)
-    branch, s_branch = P.worst([r.branch for r in results], labels)
-    print(f"# worst seeds: bb threshold {s_thr} ({thr * ps:+.2f} ps from nominal), mux branches "
-          f"{s_branch} ({branch * ps:+.2f} ps)")
+    trim, s_trim = P.worst([r.spe_trim for r in results], labels)
+    untrim, s_untrim = P.worst([r.spe_untrim for r in results], labels)
+    thr, s_thr = P.worst([r.arbiter.mid - nom.arbiter.mid for r in results], labels)
+    mux, s_mux = P.worst([r.branch0 for r in results], labels)
+    print(f"# worst seeds: after trim {s_trim} ({trim * ps:+.2f} ps), untrimmed {s_untrim} "
+          f"({untrim * ps:+.2f} ps), bb threshold {s_thr} ({thr * ps:+.2f} ps from nominal), mux "
+          f"term {s_mux} ({mux * ps:+.2f} ps)")
+    ends = [r.seed for r in results if r.trim.at_end]
+    if ends:
+        print(f"# the trim ends at its end code (cal_fail) at seeds {ends}")
+    print(f"spe_trim_ps = {abs(trim) * ps:.3f}")
+    print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
     print(f"thr_spread_ps = {abs(thr) * ps:.3f}")
-    print(f"branch_worst_ps = {abs(branch) * ps:.3f}")
-    arb, s_arb = P.worst([r.branch - 0.5 * sum(r.thr) for r in results], labels)
-    # the error that the trim leaves from the arbiter and the mux alone (quantisation and leakage
-    # aside), over every seed, also those whose detector or pump fails
-    print(f"spe_arbiter_mux_ps = {abs(arb) * ps:.3f}")
-    print(f"# worst seed for the arbiter and mux terms: {s_arb} ({arb * ps:+.2f} ps)")
-    faults = [r.seed for r in results if r.fault]
-    good = [r for r in results if not r.fault]
-    print(f"failed_seeds = {len(faults)}")
-    if good:
-        glabels = [r.seed for r in good]
-        trim, s_trim = P.worst([r.spe_trim for r in good], glabels)
-        untrim, s_untrim = P.worst([r.spe_untrim for r in good], glabels)
-        if faults:
-            # a seed whose detector fails has no static error at all, so the rows get no figure
-            print(f"# the detector or the pump null fails at seeds {faults}: no static phase error "
-                  f"is given. Over "
-                  f"the {len(good)} seeds that work: after trim {abs(trim) * ps:.2f} ps (seed "
-                  f"{s_trim}), untrimmed {abs(untrim) * ps:.2f} ps (seed {s_untrim})")
-        else:
-            print(f"spe_trim_ps = {abs(trim) * ps:.3f}")
-            print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
-            print(f"# worst seeds: after trim {s_trim} ({trim * ps:+.2f} ps), untrimmed "
-                  f"{s_untrim} ({untrim * ps:+.2f} ps)")
-        print(f"leak_ps = {max(abs(r.leak) for r in good) * ps:.4f}")
-        print(f"trim_end_seeds = {sum(r.trim.at_end for r in good)}")
+    print(f"mux_worst_ps = {abs(mux) * ps:.3f}")
+    print(f"trim_end_seeds = {len(ends)}")
     print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
     print(f"core_min = {spice.core_min():.2f}")
     return 0

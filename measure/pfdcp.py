@@ -206,3 +206,131 @@ def worst(values, labels) -> tuple[float, object]:
         raise MeasureError("values and labels differ in length")
     k = int(np.argmax(np.abs(v)))
     return float(v[k]), labels[k]
+
+
+def detector_edges(t, ref_p, ref_n, fb_p, fb_n, starts, period,
+                   hysteresis: float) -> tuple[np.ndarray, np.ndarray]:
+    """The reference edge and the line's edge at the detector's inputs in each cycle: the first
+    reference edge (ref_p - ref_n rising through 0) within a line period after the cycle's start,
+    and the one line edge (fb_p - fb_n rising) within half a line period of it. A cycle without
+    them, or with two line edges that near, raises."""
+    t, ref_p = trace(t, ref_p, "ref_p")
+    period = scalar(period, "period", positive=True)
+    starts = increasing(starts, "cycle starts", 1)
+    ref_n, fb_p, fb_n = (trace(t, w, n)[1] for w, n in zip((ref_n, fb_p, fb_n),
+                                                           ("ref_n", "fb_p", "fb_n")))
+    ref_e = crossings(t, ref_p - ref_n, 0.0, "rise", hysteresis)
+    fb_e = crossings(t, fb_p - fb_n, 0.0, "rise", hysteresis)
+    refs, fbs = [], []
+    for k, s in enumerate(starts):
+        r = _first(ref_e, s, s + period, f"reference edge in cycle {k}")
+        near = fb_e[np.abs(fb_e - r) < period / 2]
+        if near.size != 1:
+            raise MeasureError(f"cycle {k}: {near.size} line edges within half a period of the "
+                               "reference edge, one is needed")
+        refs.append(r)
+        fbs.append(float(near[0]))
+    return np.array(refs), np.array(fbs)
+
+
+@dataclass(frozen=True)
+class NullBracket:
+    """The pump's null bracketed by two measured cycles, one on each side: (x_lo, q_lo) with a
+    negative charge and (x_hi, q_hi) with a positive one. null is where each side's own secant
+    (slope_lo, slope_hi) crosses zero, the mean of the two, kept between the two cycles. Two
+    cycles whose charges contradict each other by less than half the bracket width (a negative
+    charge up to that far beyond a positive one: the charge's repeatability) bracket the null
+    between them too (x_lo > x_hi then)."""
+    x_lo: float
+    q_lo: float
+    x_hi: float
+    q_hi: float
+    slope_lo: float
+    slope_hi: float
+    null: float
+
+    @property
+    def width(self) -> float:
+        return abs(self.x_hi - self.x_lo)
+
+
+def _side_slope(x: np.ndarray, q: np.ndarray, inner: float, apart: float) -> float | None:
+    """The secant through the point of one side nearest the other side (x nearest `inner`) and
+    the next nearest at least `apart` from it in offset (cycles closer than that differ by little
+    more than their repeatability), or None where the side has no such pair."""
+    if x.size == 0:
+        return None
+    order = np.argsort(np.abs(x - inner))
+    a = order[0]
+    for b in order[1:]:
+        dx = x[a] - x[b]
+        if abs(dx) >= apart:
+            return float((q[a] - q[b]) / dx)
+    return None
+
+
+def null_search(x, q, width: float, slope_guess: float,
+                limit: float) -> tuple[NullBracket | None, list[float]]:
+    """One step of the search for the offset where the charge a cycle is zero (the charge rises
+    with the offset). From the cycles measured so far (offsets x, charges q, in any order):
+    either the bracket, once a cycle on each side lies within `width` of the other, or the
+    offsets to run next. Each side extrapolates to zero along its own slope (the secant through
+    its point nearest the other side and the next at least width/2 from it), so unequal slopes on
+    the two sides do not bias the search; where the two sides' estimates differ by more than
+    width/2 (a curve steeper or flatter at the null than on its sides), the next cycles go where
+    the secant across the bracket crosses zero. A side slope that does not rise is not used.
+    Raises where the charge falls with the offset (one side only), where the cycles contradict
+    each other by more than width/2 (a negative charge beyond a positive one), or where the null
+    lies beyond +-limit."""
+    x = vector(x, "offsets", 1)
+    q = vector(q, "charges", 1)
+    if x.size != q.size:
+        raise MeasureError("offsets and charges differ in length")
+    width = scalar(width, "bracket width", positive=True)
+    slope_guess = scalar(slope_guess, "slope guess", positive=True)
+    limit = scalar(limit, "offset limit", positive=True)
+    neg, pos = q < 0, q >= 0
+    xn, qn, xp, qp = x[neg], q[neg], x[pos], q[pos]
+    if xn.size and xp.size:
+        i, j = int(np.argmax(xn)), int(np.argmin(xp))
+        a, b = float(xn[i]), float(xp[j])
+        if a >= b:
+            if a - b > width / 2:
+                raise MeasureError(f"the charge is not monotonic: negative at {a * 1e12:.2f} ps, "
+                                   f"positive at {b * 1e12:.2f} ps")
+            across = float((qp[j] - qn[i]) / (b - a)) if b != a else slope_guess
+            return NullBracket(a, float(qn[i]), b, float(qp[j]), abs(across), abs(across),
+                               0.5 * (a + b)), []
+        across = float((qp[j] - qn[i]) / (b - a))
+        s_lo = _side_slope(xn, qn, b, width / 2)
+        s_hi = _side_slope(xp, qp, a, width / 2)
+        s_lo = s_lo if s_lo is not None and s_lo > 0 else None
+        s_hi = s_hi if s_hi is not None and s_hi > 0 else None
+        s_lo = s_lo or s_hi or across
+        s_hi = s_hi or s_lo
+        e_lo = min(max(a - qn[i] / s_lo, a), b)
+        e_hi = min(max(b - qp[j] / s_hi, a), b)
+        if b - a <= width:
+            return NullBracket(a, float(qn[i]), b, float(qp[j]), s_lo, s_hi,
+                               0.5 * (e_lo + e_hi)), []
+        m = 0.5 * (e_lo + e_hi) if abs(e_lo - e_hi) <= width / 2 else a - qn[i] / across
+        m = min(max(m, a + width / 2), b - width / 2)
+        return None, [m - 0.4 * width, m + 0.4 * width]
+    # one side only: extrapolate from the point nearest the null along that side's slope, and
+    # run a point beyond the estimate as well, so that the next run crosses
+    if xn.size:
+        i = int(np.argmax(xn))
+        s1 = _side_slope(xn, qn, xn[i], width / 2)
+        x1, q1, step = float(xn[i]), float(qn[i]), 1.0
+    else:
+        i = int(np.argmin(xp))
+        s1 = _side_slope(xp, qp, xp[i], width / 2)
+        x1, q1, step = float(xp[i]), float(qp[i]), -1.0
+    if s1 is not None and not s1 > 0:
+        raise MeasureError(f"the charge does not rise with the offset (slope {s1:.3e} A) and "
+                           f"does not cross zero")
+    e = x1 - q1 / (s1 or slope_guess)
+    if abs(e) > limit:
+        raise MeasureError(f"the null lies beyond +-{limit * 1e12:.0f} ps (estimated at "
+                           f"{e * 1e12:.1f} ps): it cannot be bracketed")
+    return None, [e - 0.4 * step * width, e + 0.4 * step * width, e + step * 3 * width]

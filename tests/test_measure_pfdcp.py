@@ -166,3 +166,121 @@ def test_edge_counts_count_rising_edges_in_each_window():
     t = np.arange(0, 3000 * PS, STEP)
     v = ramp_train(t, [500 * PS, 1500 * PS, 1800 * PS], [700 * PS, 1600 * PS, 2000 * PS], hi=0.7)
     assert list(edge_counts(t, v, [0, 1000 * PS, 2500 * PS, 3000 * PS - STEP], 0.35, 0.07)) == [1, 2, 0]
+
+
+# the pump null's bracketing search (null_search) and the detector's input edges
+
+from measure.pfdcp import detector_edges, null_search  # noqa: E402
+
+
+def kinked(x0, s_lo, s_hi):
+    """A charge a cycle that crosses zero at x0 with one slope below and another above."""
+    return lambda x: s_lo * (x - x0) if x < x0 else s_hi * (x - x0)
+
+
+def search(curve, first, limit=180 * PS, runs=6):
+    """Run the search as the bench does: measure the planned offsets, plan again."""
+    xs, qs = [], []
+    offsets = list(first)
+    for _ in range(runs):
+        xs += offsets
+        qs += [curve(x) for x in offsets]
+        br, offsets = null_search(xs, qs, 2 * PS, 40e-6, limit)
+        if br is not None:
+            return br, len(xs)
+    raise AssertionError("not bracketed")
+
+
+@pytest.mark.parametrize("s_lo, s_hi", [(20e-6, 60e-6), (60e-6, 20e-6)])
+@pytest.mark.parametrize("x0", [-19.6 * PS, 7.3 * PS])
+def test_null_search_brackets_a_kinked_curve_with_unequal_slopes_either_way(s_lo, s_hi, x0):
+    br, n = search(kinked(x0, s_lo, s_hi), [x0 - 13 * PS, x0 - 2 * PS, x0 + 9 * PS])
+    # a cycle that lands on the null itself (zero charge) counts on the upper side
+    assert br.x_lo < x0 <= br.x_hi and br.width <= 2 * PS
+    assert br.q_lo < 0 <= br.q_hi
+    # each side's own secant lands on the kink exactly; one straight line across would not
+    assert br.null == pytest.approx(x0, abs=0.01 * PS)
+    assert br.slope_lo == pytest.approx(s_lo, rel=1e-6) or br.slope_hi == pytest.approx(s_hi, rel=1e-6)
+    assert n <= 9
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_null_search_from_one_side_crosses_on_the_next_run(side):
+    x0 = -12 * PS
+    curve = kinked(x0, 30e-6, 55e-6)
+    br, _ = search(curve, [x0 + side * 20 * PS, x0 + side * 12 * PS])
+    assert br.x_lo < x0 <= br.x_hi and br.width <= 2 * PS
+    assert br.null == pytest.approx(x0, abs=0.01 * PS)
+
+
+def test_null_search_result_does_not_depend_on_the_order_of_the_cycles():
+    curve = kinked(3 * PS, 25e-6, 50e-6)
+    x = np.array([-8, 2.2, 3.9, 12]) * PS
+    q = np.array([curve(v) for v in x])
+    a, _ = null_search(x, q, 2 * PS, 40e-6, 90 * PS)
+    b, _ = null_search(x[::-1], q[::-1], 2 * PS, 40e-6, 90 * PS)
+    assert a == b and a.null == pytest.approx(3 * PS, abs=0.01 * PS)
+
+
+def test_null_search_plans_inside_a_wide_bracket_from_both_sides():
+    curve = kinked(-5 * PS, 20e-6, 60e-6)
+    x = np.array([-20, -14, 4, 10]) * PS
+    br, nxt = null_search(x, [curve(v) for v in x], 2 * PS, 40e-6, 90 * PS)
+    assert br is None and len(nxt) == 2
+    assert all(-14 * PS < v < 4 * PS for v in nxt)
+    assert min(nxt) < -5 * PS < max(nxt) and max(nxt) - min(nxt) <= 2 * PS
+
+
+def test_null_search_fails_on_a_curve_that_never_crosses():
+    with pytest.raises(MeasureError):
+        search(lambda x: -0.5e-15 + 1e-6 * x, [-10 * PS, 0.0, 10 * PS], limit=180 * PS)
+    with pytest.raises(MeasureError):          # flat: no slope to follow
+        null_search([-10 * PS, 0.0], [-1e-16, -1e-16], 2 * PS, 40e-6, 90 * PS)
+
+
+def test_null_search_fails_on_a_falling_or_contradicting_charge():
+    with pytest.raises(MeasureError):
+        null_search([-10 * PS, -5 * PS], [-1e-16, -3e-16], 2 * PS, 40e-6, 90 * PS)
+    with pytest.raises(MeasureError):          # negative 5 ps beyond positive
+        null_search([-10 * PS, -5 * PS], [1e-16, -1e-16], 2 * PS, 40e-6, 90 * PS)
+
+
+def test_null_search_takes_a_contradiction_within_its_repeatability_as_the_bracket():
+    br, nxt = null_search([-10 * PS, -9.4 * PS, 5 * PS], [1e-17, -1e-17, 6e-16], 2 * PS, 40e-6,
+                          90 * PS)
+    assert nxt == [] and br.null == pytest.approx(-9.7 * PS) and br.width <= 1 * PS
+
+
+def test_null_search_steps_across_a_flat_stretch_by_the_secant_over_the_bracket():
+    # flat (a dead zone) between -26 and -24 ps, the crossing at -27.5 ps
+    curve = lambda x: 2.5e-17 if -26 * PS <= x <= -24 * PS else (  # noqa: E731
+        20e-6 * (x + 27.5 * PS) if x < -26 * PS else 2.5e-17 + 40e-6 * (x + 24 * PS))
+    br, _ = search(curve, [-31.3 * PS, -26.1 * PS, -24.6 * PS, -24 * PS])
+    assert br.x_lo < -27.5 * PS <= br.x_hi and br.width <= 2 * PS
+
+
+def test_null_search_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        null_search([-10 * PS, 0.0], [-1e-16], 2 * PS, 40e-6, 90 * PS)
+    with pytest.raises(MeasureError):
+        null_search([-10 * PS, np.nan], [-1e-16, 1e-16], 2 * PS, 40e-6, 90 * PS)
+    with pytest.raises(MeasureError):
+        null_search([], [], 2 * PS, 40e-6, 90 * PS)
+    with pytest.raises(MeasureError):
+        null_search([-10 * PS], [-1e-16], 0.0, 40e-6, 90 * PS)
+
+
+@pytest.mark.parametrize("offset", [3 * PS, -7 * PS])
+def test_detector_edges_give_the_offset_with_its_sign(offset):
+    t, ref_p, ref_n, fb_p, fb_n, _, _ = mux_record(offset)
+    r, f = detector_edges(t, ref_p, ref_n, fb_p, fb_n, [900 * PS], T, 0.02)
+    assert r[0] == pytest.approx(1000 * PS, abs=0.01 * PS)
+    assert f[0] - r[0] == pytest.approx(offset, abs=0.01 * PS)
+
+
+def test_detector_edges_fail_without_a_reference_edge_or_on_garbled_input():
+    t, ref_p, ref_n, fb_p, fb_n, _, _ = mux_record(0.0)
+    with pytest.raises(MeasureError):
+        detector_edges(t, np.zeros_like(t), np.full_like(t, 0.44), fb_p, fb_n, [900 * PS], T, 0.02)
+    with pytest.raises(MeasureError):
+        detector_edges(t, ref_p, ref_n, fb_p[:-3], fb_n, [900 * PS], T, 0.02)
