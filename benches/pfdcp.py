@@ -17,7 +17,7 @@ Per seed (seed 0 is the circuit without mismatch):
 - the seed's first run: cycles at planned offsets (fb - ref at the detector's inputs) at code 0,
   bb's threshold by bisection (the deck sets each cycle's offset from the decisions so far), two
   long cycles in which bb is read as the logic reads it (at ref_clk's falling edge, 2.0 ns after
-  the reference, with fbdiv high from 0.25 ns to past that read), and cycles at the end code that
+  the reference, with fbdiv high from after the pulses to past that read), and cycles at the end code that
   the nominal seed's trim reached. The arbiter is not chopped in this design yet: one phase.
 - the pump null at each code: further runs at offsets planned from the cycles so far by a secant
   on each side's own slope (measure.pfdcp.null_search), until a cycle on each side lies within
@@ -86,10 +86,10 @@ LONG_LINE = 400e-12
 T_WARM = 0.1e-9         # a first reference edge that charges the missing-edge detector
 REF_HIGH = 0.33e-9
 LOGIC_READ = 2.0e-9     # the logic takes bb at ref_clk's falling edge, half a reference period on
-# fbdiv (the detector's clear) rises about 0.25 ns after the reference at N = 20 and falls at
-# mid-count, about 11 line periods after it; short cycles end the clear early (nothing is read
-# after it), long ones keep it past the logic's read.
-LONG_FBDIV = (0.25e-9, 2.05e-9)
+# fbdiv (the detector's clear) rises after the pulses (clear_after) and falls at mid-count, about
+# 11 line periods after the reference; short cycles end the clear early (nothing is read after
+# it), long ones keep it past the logic's read.
+LONG_FBDIV = (0.5e-9, 2.05e-9)
 LONG_CYCLE = 2.5e-9
 LEAD = 1                # line periods before the slot-opening edge
 BASE = 100e-12          # the line's sources run BASE early and are delayed by BASE + drive
@@ -380,20 +380,33 @@ class Layout:
         return (self.start if k == 0 else self.pause[k - 1]), self.pause[k]
 
 
-def short_cycle(period: float) -> float:
-    """A short cycle holds the line's lead, its discarded edge and its tail, a shift of the drive
-    up to a line period between cycles, and the detector's clear."""
-    return 0.8e-9 if period <= T_LINE else 1.6e-9
+def short_cycle(period: float, control: bool) -> float:
+    """A short cycle holds the line's lead, its discarded edge and its tail, the detector's clear
+    after its pulses, and the drive's change between cycles: planned drives differ by less than
+    a line period; a deck that sets its own drives (control) pauses after the clear, and its
+    line's sources must be flat there for any drive from -90 to +170 ps."""
+    if period > T_LINE:
+        return 1.7e-9
+    return 1.05e-9 if control else 0.8e-9
 
 
-def layout(cycles: list[Cycle], period: float) -> Layout:
-    fb_rise = 0.25e-9 if period <= T_LINE else 0.45e-9
-    t = T_WARM + short_cycle(period)
+def clear_after(period: float) -> float:
+    """fbdiv's rise after the reference edge at ref_in's source: after the pulses end. The
+    reference reaches the mux input about 0.12 ns (tt) to 0.15 ns (ss) after the source, and up
+    rises about as long after that; a clear at 0.25 ns came in the middle of the pulses at tt and
+    before up at ss (doc/design-notes.md)."""
+    return 0.5e-9 if period <= T_LINE else 0.75e-9
+
+
+def layout(cycles: list[Cycle], period: float, control: bool = False) -> Layout:
+    fb_rise = clear_after(period)
+    short = short_cycle(period, control)
+    t = T_WARM + short
     ref, fbd, high, pause = [], [], [], []
     for c in cycles:
         ref.append(t)
         if c.long:
-            fbd.append((t + LONG_FBDIV[0], t + LONG_FBDIV[1]))
+            fbd.append((t + fb_rise, t + LONG_FBDIV[1]))
             high.append(LOGIC_READ)
             pause.append(t + LONG_FBDIV[1] + 0.05e-9)
             t += LONG_CYCLE
@@ -401,8 +414,8 @@ def layout(cycles: list[Cycle], period: float) -> Layout:
             fbd.append((t + fb_rise, t + fb_rise + 0.12e-9))
             high.append(REF_HIGH)
             pause.append(t + fb_rise + 0.15e-9)
-            t += short_cycle(period)
-    start = ref[0] - short_cycle(period) + (pause[0] - ref[0])
+            t += short
+    start = ref[0] - short + (pause[0] - ref[0])
     return Layout(period, tuple(ref), tuple(fbd), tuple(high), tuple(pause), start)
 
 
@@ -702,7 +715,7 @@ class Seed:
 
     def simulate(self, cycles: list[Cycle], period: float, control: list[str] | None = None,
                  drives: list[float] | None = None) -> tuple[RunData, Layout]:
-        lay = layout(cycles, period)
+        lay = layout(cycles, period, control is not None)
         if drives is None:
             drives = [c.target - self.shift for c in cycles]
         rundir = self.base / f"run{self.runs:02d}"
@@ -861,7 +874,7 @@ def first_run(s: Seed, plans: dict[int, list[float]], centre: float) -> Arbiter:
     lo, hi = centre - BB_SPAN, centre + BB_SPAN
     for attempt in range(2):
         cycles = first_program(plans, lo, hi)
-        lay = layout(cycles, T_LINE)
+        lay = layout(cycles, T_LINE, control=True)
         drive0 = cycles[0].target - s.shift
         ctl = control_lines(cycles, lay, lo, hi, s.shift, s.vdd, drive0)
         r, _ = s.simulate(cycles, T_LINE, control=ctl, drives=[drive0] * len(cycles))
@@ -895,7 +908,7 @@ def first_run(s: Seed, plans: dict[int, list[float]], centre: float) -> Arbiter:
 def stage1_deck(corner: str, circ: Circuits, netlist: Path, rundir: Path, band: int,
                 offsets: list[float], period: float, temp: float | None = None,
                 nodeset: dict[str, float] | None = None, ic: dict[str, float] | None = None,
-                op_only: bool = False) -> tuple[str, list[float]]:
+                op_only: bool = False, extra: float = 0.0) -> tuple[str, list[float]]:
     """Stage 1 (and stage 2 as its load) with every input from kit inverters on the line's level.
     Per cycle: the line's last natural edge a period before its discarded edge, the slot opened
     40 ps after the line's fall, the reference edge, the discarded edge at the given offset after
@@ -915,7 +928,7 @@ def stage1_deck(corner: str, circ: Circuits, netlist: Path, rundir: Path, band: 
         sel += [(tf - 0.5 * T + 40e-12, 1), (max(t + 74e-12, tf + 30e-12), 0)]
         refs.append(t)
         t += 4 * T + 0.3e-9
-    tstop = t
+    tstop = t + extra
     band_bits = {f"band{k}": ("hi" if (band >> k) & 1 else "lo") for k in range(5)}
     nets = {"vreg": "vreg", "vss": "0", "ref_p": "ref_p", "ref_n": "ref_n", "sel_p": "sel_p",
             "sel_n": "sel_n", "rst": "lo", "out_p": "out_p", "out_n": "out_n", "fb_p": "fb_p",
@@ -963,9 +976,21 @@ def mux_terms(corner: str, circ: Circuits, rundir: Path, band: int,
                               nodeset=op, op_only=True)
         spice.run(text, rundir / "op", name="op", expect_raw=False)
         op, _ = read_op_any(rundir / "op")
-    text, refs = stage1_deck(corner, circ, netlist, rundir, band, offsets, period, ic=op)
-    tstop = refs[-1] + 4 * period + 0.3e-9
-    d = spice.run(text, rundir, tstop=tstop * (1 - 1e-6))
+    # ngspice stopped a few of these decks at their very last time point ("timestep too small"
+    # at tstop: seeds 8 and 10 at tt, with the 400 ps period); such a deck runs once more with
+    # its end 13 ps later
+    for extra in (0.0, 13e-12):
+        text, refs = stage1_deck(corner, circ, netlist, rundir, band, offsets, period, ic=op,
+                                 extra=extra)
+        tstop = refs[-1] + 4 * period + 0.3e-9
+        try:
+            d = spice.run(text, rundir, tstop=tstop * (1 - 1e-6))
+            break
+        except spice.SpiceError:
+            log = (rundir / "run.log").read_text() if (rundir / "run.log").exists() else ""
+            m = re.search(r"Timestep too small; time = (\S+),", log)
+            if extra or m is None or abs(float(m.group(1)) - tstop) > 1e-12:
+                raise
     p, n = circ.mux_out
     starts = np.array(refs) - period / 4
     e = P.cycle_edges(d["time"], d["v(ref_p)"], d["v(ref_n)"], d["v(fb_p)"], d["v(fb_n)"],
@@ -1172,6 +1197,11 @@ def main() -> int:
                     print(line)
             sys.stdout.flush()
     print(f"failed_seeds = {len(failed)}")
+    if failed and results:
+        t, st = P.worst([r.spe_trim for r in results], [r.seed for r in results])
+        u, su = P.worst([r.spe_untrim for r in results], [r.seed for r in results])
+        print(f"# over the {len(results)} seeds measured (not a figure): after trim worst "
+              f"{t * ps:+.2f} ps (seed {st}), untrimmed worst {u * ps:+.2f} ps (seed {su})")
     if failed or not results:
         return stop(f"seeds {[s for s, _ in failed]} failed: spe_trim_ps and spe_untrim_ps are "
                     "not given")
