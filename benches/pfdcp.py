@@ -685,7 +685,10 @@ def analyse(d: dict[str, np.ndarray], cycles: list[Cycle], lay: Layout, drives: 
     if longs:
         at = [lay.ref[k] + LOGIC_READ for k in longs]
         logic[longs] = P.decisions(t, d["v(bb)"], at, vdd, strict=False)
-    code_bits = [P.decisions(t, d[f"v(trim{b})"], starts, vdd) for b in range(TRIM_BITS)]
+    # the code each cycle ran at, read at its end (a code line is still moving at the reference
+    # edge of the settling cycle after a change, at ss)
+    code_bits = [P.decisions(t, d[f"v(trim{b})"], np.array(lay.pause) - 0.02e-9, vdd)
+                 for b in range(TRIM_BITS)]
     u = sum(bit << b for b, bit in enumerate(code_bits))
     code = np.where(u >= 64, u - 128, u)
     want = np.array([c.code for c in cycles])
