@@ -17,8 +17,9 @@ Per seed (seed 0 is the circuit without mismatch):
 - the seed's first run: cycles at planned offsets (fb - ref at the detector's inputs) at code 0,
   bb's threshold by bisection (the deck sets each cycle's offset from the decisions so far), two
   long cycles in which bb is read as the logic reads it (at ref_clk's falling edge, 2.0 ns after
-  the reference, with fbdiv high from after the pulses to past that read), and cycles at the end code that
-  the nominal seed's trim reached. The arbiter is not chopped in this design yet: one phase.
+  the reference, with fbdiv high from after the pulses to past that read), and cycles at the end
+  code that the nominal seed's trim reached. The arbiter is not chopped in this design yet: one
+  phase.
 - the pump null at each code: further runs at offsets planned from the cycles so far by a secant
   on each side's own slope (measure.pfdcp.null_search), until a cycle on each side lies within
   2 ps of the other; with the null beyond +-90 ps the line runs at a 400 ps period. A null not
@@ -453,7 +454,8 @@ def bits(code: int) -> list[int]:
     return [(u >> b) & 1 for b in range(TRIM_BITS)]
 
 
-def sources(cycles: list[Cycle], lay: Layout, drives: list[float], timing: Timing) -> dict[str, str]:
+def sources(cycles: list[Cycle], lay: Layout, drives: list[float],
+            timing: Timing) -> dict[str, str]:
     """The PWL sources of a detector run. Per cycle the line (fb at the mux input, high between
     cycles) runs LEAD periods before the slot-opening fall, its discarded edge at the drive
     offset, and a tail of one period after it, so that the slot's arming latch disarms on the
@@ -789,7 +791,8 @@ def bracket_nulls(s: Seed, first: dict[int, list[float] | None]) -> dict[int, P.
             plan(c)
     if not todo:
         return done
-    raise MeasureError(f"the null at code {sorted(todo)} is not bracketed within {WIDTH * 1e12:g} ps "
+    raise MeasureError(f"the null at code {sorted(todo)} is not bracketed within "
+                       f"{WIDTH * 1e12:g} ps "
                        f"after {RUNS_MAX} runs (cycles " + "; ".join(
                            f"code {c}: " + ", ".join(f"{x * 1e12:+.2f} ps {q * 1e15:+.3f} fC"
                                                      for x, q in s.points[c]) for c in todo) + ")")

@@ -200,7 +200,8 @@ def test_null_search_brackets_a_kinked_curve_with_unequal_slopes_either_way(s_lo
     assert br.q_lo < 0 <= br.q_hi
     # each side's own secant lands on the kink exactly; one straight line across would not
     assert br.null == pytest.approx(x0, abs=0.01 * PS)
-    assert br.slope_lo == pytest.approx(s_lo, rel=1e-6) or br.slope_hi == pytest.approx(s_hi, rel=1e-6)
+    assert (br.slope_lo == pytest.approx(s_lo, rel=1e-6)
+            or br.slope_hi == pytest.approx(s_hi, rel=1e-6))
     assert n <= 9
 
 
