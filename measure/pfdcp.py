@@ -1,5 +1,6 @@
-"""Detector-and-pump measurements: edges at the mux, decisions, charges, thresholds, pump nulls,
-the trim search and the static phase error.
+"""Detector-and-pump measurements: edges at the mux and at the detector's inputs, decisions,
+charges, thresholds, pump nulls and the search that brackets them, the trim search and the static
+phase error.
 
 Offsets are fb - ref at the mux inputs (positive: the line's edge after the reference edge).
 """

@@ -1,5 +1,5 @@
-"""measure.pfdcp: mux edges, decisions, charges, thresholds, pump nulls, the trim search, worst
-seed."""
+"""measure.pfdcp: mux edges, decisions, charges, thresholds, pump nulls and their bracketing
+search, the detector's input edges, the trim search, worst seed."""
 import numpy as np
 import pytest
 

@@ -1997,6 +1997,8 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   the latch clears on clr (fbdiv high or enok low), which the ring would also use for a faster
   disarm when the reference is lost; the mismatch bench is to be rebuilt from small decks without
   the ring (with the pump's re-design), and spe_mismatch stays on `signoff/pending`.
+- Later: the rebuilt bench runs its line a period past each discarded edge, so the latch disarms
+  on that period's low phase as in the ring ("pfdcp bench: rebuilt from small decks", below).
 - Runs: the sign-off run (`make signoff`) of 8601fa0 and the `.ci/run` of b8af783 (pfdcp at tt,
   ss and ff).
 
@@ -2039,3 +2041,145 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Run: the sign-off run of cf03e9b (`.ci/run`) ran with the old line; the `.ci/run` of 162c1f4
   ran with the fixed one: model_error_pct 3.60 at tt (the late step; the early step not compared,
   its cycles 1.35 ps off the level), no value at ss and ff (neither step's cycles within 1 ps).
+
+## Mismatch bench from small decks (R27, R35)
+
+### pfdcp bench: rebuilt from small decks
+- What: `benches/pfdcp.py` no longer runs the pfd with the ring's mux stage in long passes. Per
+  seed (20 fixed seeds, `with_mismatch`, avt from the corner) it runs small decks:
+  - the detector deck: bias, pump, loop_filter and pfd with the seed's mismatch, vctrl and vreg
+    held at 0.44 V, gain code 3, the bias cell clocked at 250 MHz as in the design; the pfd's line
+    inputs from the ring opened between stages 2 and 3 (no mismatch; stage 3 driven by kit
+    inverters), the line running a period before the slot-opening edge and a period after its
+    discarded edge in every cycle (so the slot's arming latch disarms as in the ring; "pfdcp
+    bench: the slot stays armed across the stopped line between cycles"). Each run starts from
+    the deck's operating point with the bias cell's switched capacitor averaged by a resistor for
+    that point only (no time switch in the transient; the earlier Rstart is gone). A cycle is one
+    pulse pair; its charge is the current into the held vctrl over the cycle plus the leakage at
+    the operating point over the rest of a reference period.
+  - the pump null at code 0 and at the codes where the trim ends, each bracketed within 2 ps by
+    two measured cycles, the runs planned from the cycles so far by a secant on each side's own
+    slope (`measure.pfdcp.null_search`); a null beyond +-90 ps moves the line to a 400 ps period,
+    one beyond +-180 ps fails the seed, and a failed seed fails the bench (no figure printed).
+  - bb's threshold by bisection (5 cycles within +-6 ps of seed 0's) and bb read as the logic
+    reads it, at ref_clk's falling edge 2.0 ns after the reference (two long cycles, 2 ps below
+    and above the threshold). The arbiter is not chopped yet: one phase, said in the output.
+  - the trim code that the logic's sign search (rtl/offset_trim.sv) reaches from those readings,
+    with the trim's step from the trim deck (`python3 benches/trim.py --corner C`, reach at
+    wire = 2: tt +12.86 / -12.32, ss +13.48 / -12.91, ff +12.93 / -12.39 ps) scaled to the nulls
+    measured; the nulls at the end codes are measured, not predicted.
+  - stage 1 alone (the ring's mux stage, stage 2 as its load) with the seed's mismatch, every
+    input from kit inverters on the line's level: the mux term (delay from the ref input less
+    that from the fb input) with the line's discarded edge at the seed's null.
+  spe_untrim_ps is the worst of the seeds' mux term less their null at code 0, spe_trim_ps the
+  worst of the mux term less the null at the codes where the trim ends. Every seed's terms are
+  printed on their own lines.
+- Results (transistors, schematic, wire = 2 from the corner table):
+
+  | corner, run | seeds | failed | null at code 0, seeds (ps) | bb threshold (ps) | mux term (ps) | trim | after trim / untrimmed, worst of those measured (ps) | wall / core min |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, bench of 324857d (clear at 0.25 ns), --jobs 2 | 0-20 | 3, 17, 19 (null beyond +-180 ps), 8, 10 (stage-1 deck) | -76.43 ... +56.73 (seed 0: -19.62) | +0.48 ... +7.26 (seed 0: +3.23) | -0.53 ... +1.63 (seed 0: +0.41) | +63, cal_fail, every seed | +58.81 / +77.37 (seed 11) | 27.84 / 52.58 |
+  | tt, this bench, --jobs 1, stopped after seed 6 | 0-6 | 3 (beyond +-180 ps) | -62.91 ... +1.30 (seed 0: -19.97) | +2.40 ... +5.41 (seed 0: +3.23) | -0.15 ... +0.52 (seed 0: +0.41) | +63, cal_fail | +50.40 / +62.76 (seed 2); seed 0 +5.47 / +20.38 | about 3.3 minutes a seed |
+  SSROW
+  FFROW
+
+  No corner prints spe_trim_ps or spe_untrim_ps: at every corner run some seed's null lies beyond
+  +-180 ps (next note), and the bench fails there. Every seed's terms are in the bench's output,
+  one comment line and six `name_sNN = value` lines a seed (null_ps, bb_thr_ps, mux_ps, trim_code,
+  spe_trim_ps, spe_untrim_ps). All figures are from transistors (schematic, pre-layout).
+- The logic never sees bb (R37, now measured per seed): in every seed at every corner run the
+  arbiter decides 1 at 2 ps above its threshold, but bb reads 0 where the logic takes it (ref_clk's
+  falling edge, 2.0 ns after the reference), because the pfd forces its decisions low when fbdiv
+  rises. The logic's sign search then steps up in every window and ends at +63 with cal_fail, so
+  the trimmed error is the one at +63, not the arbiter's threshold. With the decision held until
+  the logic's read (R37's fix), the bench takes the threshold as the logic reads it, with no change.
+- The mux term stays within +-1.63 ps over the seeds measured at tt (R11's 1.2 ps budget is for
+  the worst of 20 seeds); bb's threshold spreads +0.48 ... +7.26 ps (R26: sigma 0.5 ps wanted).
+- Run time: tt with two ngspice runs at a time (bench of 324857d) 27.8 minutes, 52.6 core
+  minutes, beside other benches: above the 25-minute bench limit and the 20 core-minute
+  aim. A detector cycle costs 5-7 s (0.8-1.05 ns at the 2 ps step limit, about 450 time points of
+  pfd, pump, bias and the opened ring), and a seed takes 20-30 cycles: its first run (2 planned
+  cycles at code 0, 5 bisecting, 2 long ones of 2.5 ns for the logic's read, 2 at the end code,
+  2 settling), then one or two runs of 3-8 cycles to bracket the two nulls. The step limit stays
+  at 2 ps, as in the earlier bench ("pfdcp bench run time").
+- Runs: `python3 benches/pfdcp.py --corner tt` (and `--corner ss --seeds 5`, `--corner ff
+  --seeds 5`); `--seed-list` repeats single seeds after seed 0.
+
+### pfdcp bench: no operating point with the switched capacitor taken out
+- What: the first detector deck's operating point failed at tt, 25 C ("singular matrix: check node
+  xbias.cbt", then every stepping failed).
+- Cause: the bias cell's copy for the operating point had NS1, NS2 and CB taken out (as the loop
+  bench's starting deck does for a transient), which left CB's wire load alone on cbt.
+- Fix: the copy keeps the whole cell and adds the average resistor beside it; with the reference
+  low NS1 is off, so the switched capacitor carries nothing at the operating point. nb_cp there
+  is 0.264 V at tt, the settled value of "Loop bench: the bias cell needs about a microsecond to
+  settle".
+- Run: `python3 benches/pfdcp.py --corner tt` (its seed 0).
+
+### pfdcp bench: a side's slope from two cycles 0.2 ps apart
+- What: seed 0 at tt stopped at code +63 ("the charge does not rise with the offset below the
+  null"): the two cycles below the null nearest it, -6.91 ps (-0.070 fC) and -6.75 ps (-0.118 fC),
+  gave a falling slope.
+- Cause: a cycle's charge repeats to about 0.05 fC (about 1 ps of offset) from run to run: the
+  cycle before it and the run's start leave the pump's inner nodes a little apart. Two cycles
+  0.16 ps apart measure that, not the slope.
+- Fix: a side's slope is the secant through its cycle nearest the other side and the next one at
+  least 1 ps (half the bracket) from it; a side slope that does not rise is not used (the slope
+  across the bracket is), and only a curve seen on one side that falls fails.
+- Run: `python3 benches/pfdcp.py --corner tt` (seed 0, before and after).
+
+### pfdcp bench: the two sides' secants crossed on a curve steeper at its null
+- What: at tt seed 2's null was not bracketed in four runs: every run landed one cycle each side
+  2.2 ps apart (-64.05 and -61.88 ps), and seed 1 stopped on a side slope of -0.5 uA.
+- Cause: near the null the charge rises at about 70 uA (seed 2) against 25-37 uA on its sides,
+  so each side's secant through its outer cycles overshoots to the other side; the planner then
+  ran both estimates, 2.2 ps apart. Seed 1's charge is flat from -26.1 to -24.0 ps (+0.026 to
+  +0.044 fC) and crosses near -27 ps.
+- Fix: where the two sides' estimates differ by more than 1 ps the next two cycles go 1.6 ps
+  apart about the secant across the bracket (regula falsi), and a contradiction of up to 1 ps
+  between two cycles (the repeatability above) is taken as their bracket. pytest: a kinked curve
+  with 20 and 60 uA sides in both orders, one side first from either side, a flat stretch across
+  the null, a contradiction within 1 ps, a curve that never crosses (fails), a falling or
+  contradicting charge (fails), garbled input (fails).
+- Run: `python3 benches/pfdcp.py --corner tt` with the bench of 324857d (seeds 1 and 2), then the
+  run below.
+
+### pfdcp bench: the detector's clear came during the pulses
+- What: at ss seed 0 stopped ("up pulsed 0 times in cycle 1", cycles 1, 3, 5, 7, 9 of 11); at tt
+  up and dn ended together 0.33 ns after the reference's source, 60 ps after fbdiv rose.
+- Cause: the bench raised fbdiv 0.25 ns after the reference's source, as the earlier bench did;
+  the reference now reaches the mux input 0.12 ns (tt) to 0.15 ns (ss) after its source and up
+  rises 0.12-0.15 ns after that, so the clear cut the pulses at tt and came before up at ss.
+- Fix: fbdiv rises 0.5 ns after the source (0.75 ns at the 400 ps line period), after the pulses
+  at every corner; short cycles are 0.8 ns where the drives are planned and 1.05 ns where the deck
+  sets them (its pause comes after the clear). Seed 0 at tt moved from -19.62 to -19.97 ps
+  (null) and from 5.18 to 5.47 ps (after trim). The review's R37 reads fbdiv 0.30 ns (tt) and
+  0.32 ns (ss) after the reference in the loop; whether the loop's own clear cuts its pulses is
+  not checked here.
+- Runs: `python3 benches/pfdcp.py --corner ss` (seed 0 stopped) and `--corner tt`, before and
+  after.
+
+### pfdcp bench: a trim code line still moving at the reference edge (ss)
+- What: at ss seeds 1 and 2 stopped ("undecided level 0.79 of high at 4.1000 ns").
+- Cause: the bench read each cycle's trim code at its reference edge; a code changes 0.1 ns
+  before the settling cycle that follows it, and at ss the code line had not reached its level.
+- Fix: each cycle's code is read at the end of the cycle.
+- Run: `python3 benches/pfdcp.py --corner ss`, before and after.
+
+### pfdcp bench: the stage-1 deck stopped at its last time point
+- What: at tt seeds 8 and 10 stopped in the stage-1 deck ("Timestep too small; time = 4.9e-09",
+  the deck's end), both with a null at +63 beyond 90 ps, so with the 400 ps line period.
+- Cause: not isolated; ngspice stops on the breakpoint at the deck's end.
+- Fix: a stage-1 deck that stops at its very end runs once more with its end 13 ps later. Not yet
+  run again at tt for these two seeds.
+- Run: `python3 benches/pfdcp.py --corner tt` with the bench of 324857d.
+
+### pfdcp bench: seeds whose null lies beyond +-180 ps
+- What: at tt seeds 3, 17 and 19 are not bracketed: their code-0 charges extrapolate to -254,
+  -219 and +2882 ps, beyond the 400 ps line period's +-180 ps, so the bench fails and prints no
+  spe_trim_ps or spe_untrim_ps.
+- Cause: the pump's up/down mismatch (R25): with this pump the seeds' nulls spread from -77 to
+  +57 ps among the seeds bracketed, against the +-2 ps and +-3.5 ps of the budget.
+- Fix: none in the bench (a null it cannot bracket fails it, as R27 asks); the pump's re-design
+  (R24, R25) is to bring the nulls within the trim's reach.
+- Run: `python3 benches/pfdcp.py --corner tt`.
