@@ -328,8 +328,13 @@ def null_search(x, q, width: float, slope_guess: float,
         s1 = _side_slope(xp, qp, xp[i], width / 2)
         x1, q1, step = float(xp[i]), float(qp[i]), -1.0
     if s1 is not None and not s1 > 0:
-        raise MeasureError(f"the charge does not rise with the offset (slope {s1:.3e} A) and "
-                           f"does not cross zero")
+        # a flat or noisy stretch next to the null: the side's slope from its farthest cycle
+        k = int(np.argmax(np.abs((xn if xn.size else xp) - x1)))
+        xf, qf = (xn[k], qn[k]) if xn.size else (xp[k], qp[k])
+        s1 = float((q1 - qf) / (x1 - xf))
+        if not s1 > 0:
+            raise MeasureError(f"the charge does not rise with the offset (slope {s1:.3e} A) "
+                               f"and does not cross zero")
     e = x1 - q1 / (s1 or slope_guess)
     if abs(e) > limit:
         raise MeasureError(f"the null lies beyond +-{limit * 1e12:.0f} ps (estimated at "

@@ -285,3 +285,12 @@ def test_detector_edges_fail_without_a_reference_edge_or_on_garbled_input():
         detector_edges(t, np.zeros_like(t), np.full_like(t, 0.44), fb_p, fb_n, [900 * PS], T, 0.02)
     with pytest.raises(MeasureError):
         detector_edges(t, ref_p, ref_n, fb_p[:-3], fb_n, [900 * PS], T, 0.02)
+
+
+def test_null_search_from_one_side_across_a_noisy_stretch_uses_the_sides_far_slope():
+    # the charges of ff seed 5's first run: all below zero, the last ones flat and noisy
+    x = np.array([-18.695, -8.840, 3.216, 0.195, 1.712, 2.458, 2.087]) * PS
+    q = np.array([-0.4912, -0.2746, -0.0331, -0.0789, -0.0393, -0.0212, -0.0149]) * 1e-15
+    br, nxt = null_search(x, q, 2 * PS, 40e-6, 180 * PS)
+    assert br is None and len(nxt) == 3
+    assert all(v > 3.216 * PS for v in nxt) and max(nxt) < 12 * PS
