@@ -2080,8 +2080,8 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   |---|---|---|---|---|---|---|---|---|
   | tt, bench of 324857d (clear at 0.25 ns), --jobs 2 | 0-20 | 3, 17, 19 (null beyond +-180 ps), 8, 10 (stage-1 deck) | -76.43 ... +56.73 (seed 0: -19.62) | +0.48 ... +7.26 (seed 0: +3.23) | -0.53 ... +1.63 (seed 0: +0.41) | +63, cal_fail, every seed | +58.81 / +77.37 (seed 11) | 27.84 / 52.58 |
   | tt, this bench, --jobs 1, stopped after seed 6 | 0-6 | 3 (beyond +-180 ps) | -62.91 ... +1.30 (seed 0: -19.97) | +2.40 ... +5.41 (seed 0: +3.23) | -0.15 ... +0.52 (seed 0: +0.41) | +63, cal_fail | +50.40 / +62.76 (seed 2); seed 0 +5.47 / +20.38 | about 3.3 minutes a seed |
-  SSROW
-  FFROW
+  | ss, this bench, --jobs 1, --seeds 5 | 0-5 | 3 (beyond +-180 ps) | -57.77 ... +0.13 (seed 0: -15.16) | +1.80 ... +6.68 (seed 0: +3.66) | -0.51 ... +0.27 (seed 0: +0.07) | +63, cal_fail | +43.99 / +57.26 (seed 2); seed 0 +0.11 / +15.23 | 16.87 / 16.87 |
+  | ff, this bench, --jobs 1, --seeds 5 | 0-5 | 3 (beyond +-180 ps), 5 (next note's last entry) | -74.56 ... -15.96 (seed 0: -13.88) | +3.05 ... +5.30 (seed 0: +3.19) | -0.04 ... +0.56 (seed 0: +0.47) | +63, cal_fail | +62.43 / +74.52 (seed 2); seed 0 -0.49 / +14.35 | 15.64 / 15.64 |
 
   No corner prints spe_trim_ps or spe_untrim_ps: at every corner run some seed's null lies beyond
   +-180 ps (next note), and the bench fails there. Every seed's terms are in the bench's output,
@@ -2166,6 +2166,17 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Fix: each cycle's code is read at the end of the cycle.
 - Run: `python3 benches/pfdcp.py --corner ss`, before and after.
 
+### pfdcp bench: a flat stretch beside the null, seen from one side (ff seed 5)
+- What: at ff seed 5 stopped after its first run ("the charge does not rise with the offset
+  (slope -1.610e-05 A) and does not cross zero"): every cycle at code 0 lay below zero, and the
+  five from +0.2 to +3.2 ps read -0.079 to -0.015 fC, not in order.
+- Cause: the side's slope came from its two innermost cycles 1.1 ps apart, inside that stretch.
+- Fix: with one side seen and a local slope that does not rise, the side's slope comes from its
+  farthest cycle (-18.7 ps, -0.491 fC: 21 uA); only a side that falls over its whole span fails.
+  pytest with that run's charges. The seed is run again by `python3 benches/pfdcp.py --corner ff
+  --seed-list 5`.
+- Run: `python3 benches/pfdcp.py --corner ff --seeds 5`.
+
 ### pfdcp bench: the stage-1 deck stopped at its last time point
 - What: at tt seeds 8 and 10 stopped in the stage-1 deck ("Timestep too small; time = 4.9e-09",
   the deck's end), both with a null at +63 beyond 90 ps, so with the 400 ps line period.
@@ -2176,10 +2187,10 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 
 ### pfdcp bench: seeds whose null lies beyond +-180 ps
 - What: at tt seeds 3, 17 and 19 are not bracketed: their code-0 charges extrapolate to -254,
-  -219 and +2882 ps, beyond the 400 ps line period's +-180 ps, so the bench fails and prints no
-  spe_trim_ps or spe_untrim_ps.
+  -219 and +2882 ps, beyond the 400 ps line period's +-180 ps; seed 3 also at ss (-196 ps) and ff
+  (-341 ps). The bench fails at each corner and prints no spe_trim_ps or spe_untrim_ps.
 - Cause: the pump's up/down mismatch (R25): with this pump the seeds' nulls spread from -77 to
-  +57 ps among the seeds bracketed, against the +-2 ps and +-3.5 ps of the budget.
+  +57 ps among the seeds bracketed (tt), against the +-2 ps and +-3.5 ps of the budget.
 - Fix: none in the bench (a null it cannot bracket fails it, as R27 asks); the pump's re-design
   (R24, R25) is to bring the nulls within the trim's reach.
 - Run: `python3 benches/pfdcp.py --corner tt`.
