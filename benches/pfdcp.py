@@ -1222,6 +1222,13 @@ def main() -> int:
     ends = [r.seed for r in results if r.trim.at_end]
     if ends:
         print(f"# the trim ends at its end code (cal_fail) at seeds {ends}")
+    if seeds != list(range(1, SEEDS + 1)):
+        # the rows are the worst of the 20 seeds: a part of them gives no figure
+        print(f"# over seeds {seeds} only (not the rows' 20): after trim {abs(trim) * ps:.3f} ps, "
+              f"untrimmed {abs(untrim) * ps:.3f} ps")
+        print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
+        print(f"core_min = {spice.core_min():.2f}")
+        return 1
     print(f"spe_trim_ps = {abs(trim) * ps:.3f}")
     print(f"spe_untrim_ps = {abs(untrim) * ps:.3f}")
     print(f"thr_spread_ps = {abs(thr) * ps:.3f}")
