@@ -2181,9 +2181,11 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - What: at tt seeds 8 and 10 stopped in the stage-1 deck ("Timestep too small; time = 4.9e-09",
   the deck's end), both with a null at +63 beyond 90 ps, so with the 400 ps line period.
 - Cause: not isolated; ngspice stops on the breakpoint at the deck's end.
-- Fix: a stage-1 deck that stops at its very end runs once more with its end 13 ps later. Not yet
-  run again at tt for these two seeds.
-- Run: `python3 benches/pfdcp.py --corner tt` with the bench of 324857d.
+- Fix: a stage-1 deck that stops at its very end runs once more with its end 13 ps later. Seeds 8
+  and 10 then run through: nulls +113.37 ps (at the 400 ps line period) and -145.38 ps at code 0,
+  +127.49 and -130.08 ps at +63; mux terms -0.27 and -0.01 ps; after trim -128.54 and +129.71 ps.
+- Runs: `python3 benches/pfdcp.py --corner tt` with the bench of 324857d, then
+  `python3 benches/pfdcp.py --corner tt --seed-list 8,10` (12.6 minutes with one ngspice run).
 
 ### pfdcp bench: seeds whose null lies beyond +-180 ps
 - What: at tt seeds 3, 17 and 19 are not bracketed: their code-0 charges extrapolate to -254,
