@@ -2173,9 +2173,10 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Cause: the side's slope came from its two innermost cycles 1.1 ps apart, inside that stretch.
 - Fix: with one side seen and a local slope that does not rise, the side's slope comes from its
   farthest cycle (-18.7 ps, -0.491 fC: 21 uA); only a side that falls over its whole span fails.
-  pytest with that run's charges. The seed is run again by `python3 benches/pfdcp.py --corner ff
-  --seed-list 5`.
-- Run: `python3 benches/pfdcp.py --corner ff --seeds 5`.
+  pytest with that run's charges. Seed 5 then brackets its null at +9.10 ps (+21.32 ps at +63;
+  mux term +0.20 ps; after trim -21.52 ps, untrimmed -8.89 ps).
+- Runs: `python3 benches/pfdcp.py --corner ff --seeds 5`, then `python3 benches/pfdcp.py --corner ff
+  --seed-list 5` (5.7 minutes with one ngspice run).
 
 ### pfdcp bench: the stage-1 deck stopped at its last time point
 - What: at tt seeds 8 and 10 stopped in the stage-1 deck ("Timestep too small; time = 4.9e-09",
