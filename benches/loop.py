@@ -88,8 +88,8 @@ SETTLE_CYCLES = 34      # bound on the settling run, in reference cycles: it set
 # at the corner as signoff runs it, with no override of its wire load, temperature or supply) is
 # where the held search's first round starts. Both are the values found by earlier runs of the
 # searches; the runs are in doc/design-notes.md.
-BAND_PRESET = {"tt": 5, "ss": 3, "ff": 10}
-VCTRL_GUESS = {"tt": 0.43874, "ss": 0.44991, "ff": 0.44092}
+BAND_PRESET = {"tt": 5, "ss": 2, "ff": 10}
+VCTRL_GUESS = {"tt": 0.43982, "ss": 0.43313, "ff": 0.44192}
 VC_PRESET = 0.44
 
 BEHAV = ROOT / "benches" / "behav"

@@ -71,7 +71,7 @@ TRIM_BITS = 7
 SIM_OPTIONS = ["option method=trap", "option abstol=1e-11"]
 TSTEP_MAX = "2p"        # at 3 ps and more the transient stopped with "timestep too small"
 # Band code per corner: the loop bench's preset band (benches/presets.toml, make presets).
-BAND = {"tt": 5, "ss": 3, "ff": 10}
+BAND = {"tt": 5, "ss": 2, "ff": 10}
 # The trim's reach at +63 and -64 (ps) against code 0 at wire = 2, from the trim deck
 # (python3 benches/trim.py --corner C --wire 2): the mean step a code is the starting guess of the
 # trim's null table; the nulls at the codes where the search ends are measured.

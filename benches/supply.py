@@ -64,14 +64,14 @@ JOBS = 2                       # ngspice processes at a time, one thread each
 
 # Where the bench's searches are expected to end at each corner, so that a run starts there instead
 # of searching again; the bench still checks both. BAND_FOUND is the code that the loop bench's band
-# search chose with the select slot timed by the line (benches/presets.toml: tt 5, ss 3, ff 10).
+# search chose with the select slot timed by the line (benches/presets.toml: tt 5, ss 2, ff 10).
 # VCTRL_FOUND is the held vctrl of zero line error at that code from the window bench's calibration
 # runs at N = 20 (benches/window.py VCTRL_GUESS), where this bench's search for the windows' mean
 # line error nearest zero starts. The held vctrl where the search stops moves dj_pp_ps by about a
 # fifth of the line error left there (ss, before the slot was timed by the line: 1.987 ps at
 # -0.53 ps), so the search starts where that error is nearest zero.
-BAND_FOUND = {"tt": 5, "ss": 3, "ff": 10}
-VCTRL_FOUND = {"tt": 0.4384, "ss": 0.4497, "ff": 0.4411}
+BAND_FOUND = {"tt": 5, "ss": 2, "ff": 10}
+VCTRL_FOUND = {"tt": 0.4401, "ss": 0.4334, "ff": 0.4427}
 
 
 def controls() -> dict:

@@ -2212,6 +2212,7 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   the bias cell's own deck. A first model bench run took its pulse runs at the loop bench's gain 3
   (the held deck had no gain argument) and divided them by the DC current at gain 2, which put the
   pulses 13 % and 9 % above DC; the held deck now takes the gain code.
+
 ## Mismatch bench from small decks (R27, R35)
 
 ### pfdcp bench: rebuilt from small decks
