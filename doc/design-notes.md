@@ -2213,6 +2213,46 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   (the held deck had no gain argument) and divided them by the DC current at gain 2, which put the
   pulses 13 % and 9 % above DC; the held deck now takes the gain code.
 
+### Window bench: the +40 ps point at N = 20 and the net pulse at ss (attempts 1 to 3)
+- What failed (the window bench at wire = 2 with the slot timed by the line,
+  `python3 benches/window.py --corner C --n N --targets=-40,-20,0,20,40`): at N = 20 the +40 ps
+  point at every corner (the PFD's net pulse +5.88 ps off the line error at tt and +73.9 ps at ff
+  in the cycle of r2; at ss two runts and the line lost); at ss the net pulse 2.00 to 2.08 ps
+  under the error at three points, against 2 ps.
+- Attempt 1 (analysis): `python3 benches/dev/slot_line_tb.py --corner tt --n 20 --vctrl 0.43658`
+  (the bench's +40 ps point at tt, with the detector's edge times). At r2 the reference comes
+  43.4 ps before fb_p's rise, so the injected edge reaches fb_p 48 ps after that rise: fb_p's high
+  pulse is 48 ps long and peaks at 0.366 V of 0.438 V. Its half-swing crossing is at +43.4 ps, but
+  the fb restorer's output rose 30.5 ps after it against 22.9 ps for the reference's (23.2 ps at
+  r3, where the error is 32.6 ps): the PFD read the error 6 ps long. At ss the same deck at zero
+  error (`--corner ss --n 20 --vctrl 0.4497`) gave ref_t to up 38.4 ps and fb_t to dn 36.4 ps: up
+  rose 2.0 ps later than dn and both fell together, so the net pulse sat 1.4 to 2 ps under the
+  error; up carried the pump's 16-fin p switch gate and dn a 12-fin n gate. At ss, +40 ps, the slot
+  opened a second time in r2's cycle (sel_p rose again 30 ps after it closed): the short fb_p pulse
+  fell at +85.4 ps while the arming latch's wq fell at +119.7 ps (the latch is clocked by stage 3,
+  which falls about one stage before fb_p), so the open condition (armed, fb_p low, s1p low) held
+  again and the line lost its edges.
+- Attempt 2: the ref and fb restorers' n-pairs from 12 to 20 fins (the same on both inputs). The
+  +40 ps point at tt then read +0.98 ps (r2, error 42.6 ps) and -1.07 ps (r3); at ff -1.2 ps
+  (errors 38.9 and 32.4 ps); at ss the second open stayed.
+- Attempt 3: the arming latch's disarm side doubled (wq pull-down 6 to 12 fins, wq_b pull-up 8 to
+  16 fins, their gate loads on pre_p and pre_n copied on rep_p and rep_n). At ss, +40 ps
+  (`--corner ss --n 20 --vctrl 0.44967`, errors 41.3 and 31.3 ps) wq fell at +99.3 ps against
+  fb_p's fall at +91.3 ps, with no second open and the net pulse +0.92 ps off. The disarm still
+  lands after fb_p's fall; what holds the slot shut is the tap's and the driver's delay.
+- With the pump's new switch drive (up and dn now each drive one 6-fin inverter) the net pulse at
+  ss sits +0.25 to +1.03 ps off the error from -40 to +20 ps (N = 20), so the ss net-pulse miss is
+  gone. The +40 ps point still misses at N = 20 at every corner, in r2's cycle, where the bench's
+  first cycle after the alignment puts the error 3 to 4.5 ps beyond the target: tt 43.9 ps read
+  48.1 (+4.18 ps), ss 43.1 ps read 46.7 (+3.66 ps), ff 44.5 ps read 57.1 (+12.63 ps, and one runt
+  on fb_p); in r3 (31.0, 36.7, 30.6 ps) the reading is within 0.5, 2.14 and 0.3 ps. The detector's
+  over-read grows steeply beyond about 42 ps: fb_p's high pulse is then 100 - e - a stage delay
+  long and its peak falls short of vreg, until it is a runt near 45 ps. This is the line's own
+  shape at a reference 40 ps early at N = 20, not a slot failure (the slot's margins at every point
+  hold at least T/16); the row stays open after these three attempts (signoff/pending review_R1_window).
+- Runs: the window bench at N = 20 at tt, ss and ff (the figures above); the slot development deck
+  points named above.
+
 ## Mismatch bench from small decks (R27, R35)
 
 ### pfdcp bench: rebuilt from small decks
