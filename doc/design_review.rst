@@ -4,9 +4,9 @@ Design review table
 The findings of the plan's design review (R1 to R12), of the review of the first transistor loop (R13
 to R19) and the five cases of the second review of the plan (C1 to C5): for each, the failing case
 in short, its severity, the fix or the reason for none, the test or run that covers it, and its
-latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31). Results
+latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31, R35, R36). Results
 are from transistors (schematic, pre-layout) unless the row says model or RTL. Rows that name
-the ``.ci/run`` of b8af783 quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
+the ``.ci/run`` of 14a247d quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
 wire load); a row that names no run there quotes the earlier run it names, at wire = 1. Every run
 named here is a make target or bench command of the project. A result that is not met, or a run
 that has not been made, is also a row of ``signoff/pending``.
@@ -31,23 +31,27 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot closes on the later of ref_p and fb_p (C-element); the PFD takes fb until then.
      - ``make window`` (benches/window.py): loop open, line error -80 ... +80 ps, N = 10 and 20: N
        edges, no runt, PFD net pulse within +-2 ps of the error.
-     - Window bench at wire = 2 with the slot timed by the line, targets -40 ... +40 ps (``python3
-       benches/window.py --corner C --n N --targets=-40,-20,0,20,40``): N edges a cycle at every
-       point and corner; the PFD criterion met at tt and ff at N = 10, and at N = 20 to +20 ps; not
-       met at the +40 ps point at N = 20 at every corner (the open-loop line is not held at +40 ps:
-       +43 ps at r2, +33 ps (tt, ff) or +50 ps (ss) at r3; net pulse +5.88 ps (tt) and +73.9 ps (ff)
-       off; two runts at ss) and at ss, where the net pulse sits 1.4 to 2.1 ps under the error (2.00
-       to 2.08 ps at three points) (doc/design-notes.md, "Select slot timed by the line: attempt 3";
-       ``signoff/pending`` review_R1_window). The -80 ... +80 ps span is not run at wire = 2.
+     - Window bench at wire = 2, targets -40 ... +40 ps (``python3 benches/window.py --corner C
+       --n N --targets=-40,-20,0,20,40``, on the design of 14a247d): N edges a cycle at every point
+       and corner; at N = 10 every corner meets the three criteria (net pulse within 1.13 / 0.61 /
+       1.44 ps at tt / ss / ff); at N = 20 every point but +40 ps meets them (within +0.25 ...
+       +1.40 ps); not met at +40 ps at N = 20 after three recorded attempts (the restorers at 20 fins,
+       the arming latch's disarm doubled): the first cycle after the alignment puts the error at
+       43-44.5 ps, the line's shortened fb pulse is read long by +4.18 (tt), +3.66 (ss) and +12.63 ps
+       (ff, one runt) (doc/design-notes.md, "Window bench: the +40 ps point at N = 20 and the net
+       pulse at ss"; ``signoff/pending`` review_R1_window). The -80 ... +80 ps span is not run at
+       wire = 2.
    * - R2
      - The slot's budget as "half a period each side" collides with the injected edge's return.
      - high
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of b8af783,
-       open-after / open-before / close-after / close-before): tt 19.1 / 57.2 / 40.2 / 30.9 ps, ss
-       21.6 / 53.7 / 43.5 / 19.2 ps, ff 17.1 / 61.5 / 34.9 / 22.8 ps (half a stage 12.5 ps;
+     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of 14a247d,
+       open-after / open-before / close-after / close-before): tt 19.3 / 57.2 / 39.0 / 8.5 ps, ff
+       17.1 / 61.6 / 34.6 / 8.7 ps, close-before under T/16 in the early step's cycle only
+       (``signoff/pending`` review_R2_close_before); ss not measured: the bench stopped at the early
+       step (R20) (half a stage 12.5 ps;
        open-before at least 52.5 ps at every corner). Window bench at zero error, N = 10 (T/16 = 25
        ps): the least margin 29.4 ps (tt), 31.5 ps (ss), 26.9 ps (ff); N = 20: 19.1, 21.4 and 17.0
        ps.
@@ -57,16 +61,16 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
-     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of
-       b8af783): bw_mhz 9.52-10.37 (tt), 9.20-9.90 (ss), 9.41-10.24 (ff) over N = 10 ... 20.
+     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of 14a247d):
+       bw_mhz 10.53-12.10 (tt), 10.14-11.21 (ss), 10.97-11.81 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
      - medium
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench (the ``.ci/run`` of b8af783): peaking_db 0.848 (tt), 0.839 (ss),
-       0.895 (ff).
+     - pytest passes. Model bench (the ``.ci/run`` of 14a247d): peaking_db 0.942 (tt), 0.907 (ss),
+       0.976 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
      - low
@@ -74,10 +78,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes. Loop bench (the ``.ci/run`` of b8af783), scored as R28 sets out: tt 20.59 %
-       (the late step; the early step not compared, the cycle before it 1.12 ps off the level); ss
-       10.30 % (the late step; the early not compared, 1.70 ps off); ff 26.37 % (the early step; the
-       late 13.43 %) (``signoff/pending`` meetrix:spec:model_agreement).
+     - pytest passes. Loop bench (the ``.ci/run`` of 14a247d), scored as R28 sets out, with the
+       model's up and down pump currents (R29): tt 6.00 %, ff 11.91 % (met); ss no value (the bench
+       stopped at the early step, R20; ``signoff/pending`` meetrix:spec:model_agreement).
    * - R6
      - No headroom at the top of the range at ss: rejection collapses.
      - high
@@ -133,19 +136,17 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
      - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
-     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops at tt, ss and
-       ff ("no mux output edge after the reference in cycle 1": the bench holds its line still
-       between cycles and the slot timed by the line stays armed across the pause;
-       doc/design-notes.md). Before the slot was timed by the line (the ``.ci/run`` of bd43655):
-       spe_trim_ps 130.45 ps (tt) and 135.40 ps (ff), extrapolated (R27); without mismatch 0.07 ps
-       (tt) and -2.58 ps (ff) after trim.
+     - Not met (the ``.ci/run`` of 14a247d): the pfdcp bench, rebuilt from small decks (R27), measures
+       every seed; spe_trim_ps 32.67 / 37.37 ps, spe_untrim_ps 17.59 / 17.58 ps at tt / ss, worst of 20
+       seeds, no value at ff (seed 3 not bracketed, R27): the trim runs to its end code because bb is cleared before the logic reads it (R37;
+       ``signoff/pending`` meetrix:spec:spe_mismatch); the mux term is at most 0.77 ps (tt) and 1.29 ps (ss).
    * - R12
      - Simulation time did not fit CI.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - See R31: the ``.ci/run`` of b8af783 took 42 min 32 s on 8 cores, the benches 223.4
-       core-minutes.
+     - See R31: the ``.ci/run`` of 14a247d took 90 min 30 s on 8 cores and ended SIGNOFF FAIL (two
+       faults not caught), the benches 499.0 core-minutes.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
@@ -153,11 +154,10 @@ margin or a recovery path; *low*, a figure's method or the run time.
        the C-element is gone.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Met at every corner (loop bench, the ``.ci/run`` of b8af783): every cycle keeps 20 edges
-       through both steps; the slot opens at least 52.5 ps before the line's edge in every cycle
-       (53.7 ps at ss, the least), so the 40.8 ps (tt), 41.8 ps (ss) and 40.9 ps (ff) early errors
-       are taken whole: first corrections -11.28, -11.30 and -15.60 ps, the late step's +7.90, +6.44
-       and +10.33 ps.
+     - Met at tt and ff (loop bench, the ``.ci/run`` of 14a247d): every cycle keeps 20 edges through
+       both steps, open-before at least 57.2 ps in every cycle, the early errors (42.6 ps at tt,
+       42.4 ps at ff) taken whole: first corrections -19.48 and -24.01 ps, the late step's +9.78 and
+       +11.55 ps. Not measured at ss: the bench stopped at the early step (R20).
    * - R14
      - The lock detector's +-20 ps window sat on the untrimmed offset, so lock never set at ff.
      - high
@@ -179,16 +179,16 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot opens a tap and a driver delay on vreg after fb_p's fall, after stage 1's exit; a
        share of the band bank on the select lines moves it later at N = 10 (R20).
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Loop bench, N = 20 (the ``.ci/run`` of b8af783): open-after 19.1 ps (tt), 21.6 ps (ss), 17.1
-       ps (ff), the worst of every cycle. Window bench at zero error, wire = 2: open-after 19.1 /
-       29.4 ps (tt, N = 20 / 10), 21.4 / 31.5 (ss), 17.0 / 26.9 (ff) against T/16 12.5 / 25 ps.
+     - Loop bench, N = 20 (the ``.ci/run`` of 14a247d): open-after 19.3 ps (tt), 17.1 ps (ff), the
+       worst of every cycle (ss not measured, R20). Window bench at zero error, wire = 2: open-after
+       19.1 / 29.3 ps (tt, N = 20 / 10), 23.8 / 31.4 (ss), 17.0 / 26.9 (ff) against T/16 12.5 / 25 ps.
    * - R17
      - Start-up no longer fit 4 us with the measured settling times.
      - high
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - Model bench (the ``.ci/run`` of b8af783): lock_us 3.530 at tt, ss and ff, with waits of 160
+     - Model bench (the ``.ci/run`` of 14a247d): lock_us 3.530 at tt and ff, 3.526 at ss, with waits of 160
        cycles for vc_preset and 80 for the kv step.
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
@@ -205,8 +205,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in the two-run form (the ``.ci/run`` of b8af783): 21.5 (tt), 20.6 (ss), 20.3 (ff)
-       minutes. The settling run locks at tt (16 cycles), ss (23) and ff (12). ``make settle`` has
+     - Loop bench in the two-run form (the ``.ci/run`` of 14a247d): 23.7 (tt), 22.4 (ss, stopped at the early step), 23.7 (ff) minutes. The settling run
+       locks at tt (17 cycles), ss (22) and ff (13). ``make settle`` has
        not been run with these blocks (``signoff/pending`` review_R19_settle).
    * - C1
      - A slot timed by tc alone cannot suit both 2.5 and 5 GHz; the static error at N = 10 grows to
@@ -251,18 +251,17 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot timed by the line (R20): its delay follows the line's stage delay at every corner
        and wire load, with no gate on vdd in its timing.
      - Loop bench at tt, ss and ff, wire = 2 (the sign-off's wire); window bench.
-     - Met at wire = 2 with the slot timed by the line (the ``.ci/run`` of b8af783): open-before
-       57.2 / 53.7 / 61.5 ps at tt / ss / ff, the loop locked at every corner (R20). The pfdcp
-       bench's nominal run now stops for a reason of its own (R11).
+     - Met at tt and ff with the slot timed by the line (the ``.ci/run`` of 14a247d): open-before 57.2 /
+       61.6 ps, locked; at ss the loop bench stopped at the early step (R20). The window bench's
+       open-before at zero error, ss, N = 20 (band 2): 50.6 ps.
    * - W2
      - The detector's untrimmed error grows with the wire loads and leaves the trim's reach.
      - high
-     - Not fixed yet: the pump's null (about -18 ps at wire 1) is its cause (R11); the trim's reach
-       (+14.0 / -13.3 ps at tt) cannot follow 23 ps.
+     - The pump's switch drive mended (R24): its own null is within 2 ps at every corner.
      - ``make margins`` (loop bench at wire = 2).
-     - Not met (the ``.ci/run`` of b8af783): tt untrimmed 22.19 ps, trim at +63, spe_ps 7.17 ps,
-       spur_dbc -30.96 dBc; ss spe_ps 1.20 ps (17.48 ps untrimmed) and ff 1.46 ps (16.07 ps
-       untrimmed), each at the trim's end code +63, spur_dbc -52.01 and -56.67 dBc (R24).
+     - Met at tt and ff (the ``.ci/run`` of 14a247d): untrimmed 0.82 / 1.02 ps (the presets' held runs),
+       trim +14 / +12, spe_ps 2.68 / 1.70 ps, spur_dbc -32.88 / -35.39 dBc; ss untrimmed 0.85 ps,
+       trim +19, the loop bench's figures not measured (R20).
    * - W3
      - The regulator's amplifier current follows the bias resistor: at the passives' low end it
        passes its budget.
@@ -302,10 +301,13 @@ margin or a recovery path; *low*, a figure's method or the run time.
        exit at N = 20 and closes after the later of s1p's fall and fb_p's own rise.
      - Loop bench at tt, ss and ff, wire = 2 (per-cycle margins through both steps); window bench
        at tt, ss and ff, N = 10 and 20.
-     - Met (the ``.ci/run`` of b8af783): loop bench, worst of every cycle through both steps:
-       open-before 57.2 ps (tt), 53.7 ps (ss), 61.5 ps (ff), every margin at least T/16, locked at
-       every corner. Window bench: see R1 and R2. Attempts 1 and 2 and the failures of attempt 3 are
-       in doc/design-notes.md.
+     - Met at tt and ff (the ``.ci/run`` of 14a247d): open-before at least 57.2 / 61.6 ps in every
+       cycle, locked. Not met at ss: at the early step sel_p rose a second time 43 ps after the slot
+       had closed, with sel_n high (a partial second open; the arming latch disarms after fb_p's
+       early fall), and the loop bench's slot measure stopped the bench (doc/design-notes.md, "Loop
+       at ss: a partial second open at the early step stops the bench"; ``signoff/pending``
+       meetrix:spec:spe_locked). Before the pump was mended and the latch and restorers resized
+       (the ``.ci/run`` of b8af783) ss locked with open-before 53.7 ps. Window bench: see R1.
    * - R21
      - sel_n switches one gate after sel_p, and no bench read sel_n.
      - high
@@ -314,7 +316,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        through ``benches/loop.py``); sel_p and sel_n from one driver stage of equal depth (R20).
      - pytest ``tests/test_loop_slot_cycles.py``; loop bench at every corner.
      - Done: sel_p and sel_n come from one complex gate each at equal depth, with a cross-coupled
-       pair between them; both are read in the loop and window benches (the ``.ci/run`` of b8af783,
+       pair between them; both are read in the loop and window benches (the ``.ci/run`` of 14a247d,
        R2).
    * - R22
      - Mending only the open moves the ss failure to the close.
@@ -325,46 +327,71 @@ margin or a recovery path; *low*, a figure's method or the run time.
        close edge through its larger device. The loop bench prints the four margins in every cycle
        through both steps.
      - Loop bench at every corner (the "# cycle" lines of its log).
-     - Met (the ``.ci/run`` of b8af783): close-after 40.2 / 43.5 / 34.9 ps and close-before 30.9 /
-       19.2 / 22.8 ps at tt / ss / ff, the worst of every cycle through both steps.
+     - Not met (the ``.ci/run`` of 14a247d): close-after 39.0 / 34.6 ps and close-before 8.5 / 8.7 ps at
+       tt / ff, the worst of every cycle through both steps, close-before under T/16 in the early
+       step's cycle (``signoff/pending`` review_R2_close_before); ss not measured (R20).
    * - R23
      - The margins were read only after recovery, and the window only at tt.
      - medium
      - Per-cycle margins through both steps in the loop bench; band codes for ss and ff in the
        window bench.
      - Loop bench at tt, ss, ff; ``make window`` at tt, ss, ff.
-     - Loop bench at tt, ss, ff (the ``.ci/run`` of b8af783): the four margins in every cycle (its
-       log's "# cycle" lines), all above T/16. Window bench at tt, ss, ff, N = 10 and 20, wire = 2:
+     - Loop bench at tt and ff (the ``.ci/run`` of 14a247d; ss stopped, R20): the four margins in every cycle (its
+       log's "# cycle" lines), all above T/16 but close-before in the early step's cycle (R22). Window bench at tt, ss, ff, N = 10 and 20, wire = 2:
        see R1.
    * - R24
      - The pump's null (about -18 ps, 23 ps at wire = 2) comes from its switch drive and leaves
        the trim's reach.
      - high
-     - Not fixed yet (the pump's drive is the next piece of work).
-     - Loop bench ``spe_untrim_ps`` at every corner; the null deck (benches/dev/pump_null_tb.py).
-     - Not met (the ``.ci/run`` of b8af783): spe_untrim_ps 22.19 (tt), 17.48 (ss), 16.07 (ff) from
-       the presets' held runs; the trim at its end code +63 at every corner.
+     - Each steering pair driven from the flop's own q_b: up and upb (dn and dnb) as an inverter
+       after a pass gate against two inverters, of equal delay; the reset gates and keepers take
+       the inner nodes, so up and dn carry only the pump's pins; each pin drives one 6-fin inverter
+       whose output is a switch gate, the up pair's gates falling fast and rising slowly and the down
+       pair's the reverse, so each pair makes before it breaks (R36).
+     - The null deck (``python3 benches/dev/pump_null_tb.py --corner C --offsets=-8,0,8``, ff with
+       ``--coldstart``; fb through a copy of the reference buffer, su and sd saved); pulse pairs
+       (``python3 benches/dev/pump_tb.py --corner C --only tran``); loop ``spe_untrim_ps``.
+     - Met: the pump's part of the null -0.62 / -1.53 / -0.45 ps at tt / ss / ff (the pfd's part
+       -1.94 / -1.92 / -2.19 ps), both switches of a pair never off together at any edge, pulse
+       pairs 65 against 25 ps 1.002-1.107 of (t_up - t_dn) Icp. Loop bench (the ``.ci/run`` of 14a247d):
+       spe_untrim_ps 0.82 (tt), 0.85 (ss), 1.02 (ff) from the presets' held runs (22.19 / 17.48 /
+       16.07 before).
    * - R25
      - The pump's up/down match rests on 2- and 4-fin replicas near weak inversion.
      - high
-     - Not fixed yet.
-     - pfdcp bench over its 20 seeds.
-     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops (R11). Before
-       (the ``.ci/run`` of bd43655): spe_untrim_ps 150.05 (tt), 150.54 (ff), worst of 20 seeds.
+     - The replicas and the follower gone: a matching amplifier (64-fin inputs, a stacked 64-fin
+       tail) compares the off branch (dump) with vctrl and sets the up cells' gate, so the idle
+       currents balance with dump at vctrl; 0.5 pF on dump is the loop's one slow pole.
+     - DC deck over the 20 seeds (``python3 benches/dev/pump_match_tb.py --corner C``, vctrl
+       0.35-0.50 V); pfdcp bench over its 20 seeds.
+     - Met in the DC deck: worst I_up/I_dn - 1 +1.71 / +3.10 / -2.40 % at tt / ss / ff (budget
+       +-5 %), dump - vctrl within -18.1 / +20.0 / -25.8 mV; the pump 78 devices, 598 fins and 0.5 pF
+       (was 70, 320 and 1.1 pF), 32.9-61.6 uW at tt over the gain codes (was 22.9-51.6 uW). pfdcp
+       bench (the ``.ci/run`` of 14a247d): spe_untrim_ps 17.59 / 17.58 ps at tt / ss, worst of 20 seeds
+       (seed 3 both times; 150.05 / 150.54 ps at tt / ff before, extrapolated); no value at ff (R27).
    * - R26
      - The trim only moves the lock onto the arbiter's threshold; the threshold spreads with
        mismatch.
      - high
      - Not fixed yet.
      - pfdcp bench ``spe_trim_ps`` at every corner.
-     - Not measured (the ``.ci/run`` of b8af783): the pfdcp bench's nominal run stops (R11). Before
-       (the ``.ci/run`` of bd43655): threshold spread 4.53 ps (tt), 4.79 ps (ff) worst of 20 seeds.
+     - Not met (the ``.ci/run`` of 14a247d): bb's threshold spreads 2.78 ps (tt) and 2.95 ps (ss) from the nominal over the 20 seeds (pfdcp bench,
+       bisection at bb's decision); the trim cannot move the lock onto it while bb is cleared before
+       the logic reads it (R37; ``signoff/pending`` pfd_held_decisions, pfd_chop).
    * - R27
      - The mismatch figure is extrapolated past two code-0 cycles, not measured.
      - high
-     - Not fixed yet: each seed's null is still carried along the nominal slope.
-     - pfdcp bench at every corner.
-     - Not met: unchanged (``signoff/pending`` meetrix:spec:spe_mismatch).
+     - The pfdcp bench rebuilt from small decks: per seed a detector deck (bias clocked at 250 MHz,
+       pump, loop filter and pfd with the seed's mismatch, the ring opened as the line's driver)
+       started from its operating point, the pump null bracketed within 2 ps by measured cycles
+       planned by a secant on each side's own slope (a 400 ps line period beyond +-90 ps; a seed not
+       bracketed fails), bb's threshold by bisection and as the logic reads it, the trim code the
+       logic's sign search reaches, stage 1 alone for the mux term.
+     - pfdcp bench at every corner; pytest ``tests/test_measure_pfdcp.py`` (the search on curves
+       with unequal slopes, both orders; a curve that never crosses fails).
+     - Every seed bracketed at tt and ss (the ``.ci/run`` of 14a247d); at ff seed 3's charge is not
+       monotonic (negative at +11.24 ps, positive at +9.60 ps), the seed fails and the bench gives no
+       figure there. The figure is not met where it is measured (meetrix:spec:spe_mismatch, R26).
    * - R28
      - The model's score on the early step carried the late step's tail and the run's start error:
        a record that is exactly the model scored 19.2 % at beta 0.19.
@@ -376,8 +403,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
        must come at least 13 cycles after the late one to be compared.
      - pytest ``tests/test_model_agreement.py``: the model's own two-step record, the model at half
        beta, a wrong-sign record, an unsettled cycle, both orders of the worse step, garbled input.
-     - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. Loop bench (the
-       ``.ci/run`` of b8af783): see R5.
+     - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. Loop bench
+       (the ``.ci/run`` of 14a247d): see R5.
    * - R29 (slot part)
      - The edge model's slot opened at a fixed 3/8 of a period (75 ps at 5 GHz) against 6-46 ps
        measured.
@@ -408,11 +435,12 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest: the chord measure's known answers in both orders, a swapped pair, garbled input; a
        two-step record with unequal gains under 1 % with its own pair and over 20 % swapped; loop
        bench prints the model's beta for each direction beside the held runs' own (aim within 5 %).
-     - Met in pytest. Loop bench (``python3 benches/loop.py --corner C --jobs 2``, doc/design-notes.md
-       "Model agreement: the pump's up and down currents"): ratios 0.978 / 1.039 (tt), 0.977 / 1.046
-       (ff), up / down; model_error_pct 13.32 % (tt, was 20.59) and 21.57 % (ff, was 26.37): ff
-       still misses 20 %, from the line's response in the cycle after a step, which differs with
-       the step's direction; ss not run.
+     - Met in pytest. Loop bench (the ``.ci/run`` of 14a247d, with the pump's new drive and
+       match): the model's beta against the held runs' own, up / down, 0.947 / 1.026 (tt, up 5.3 %
+       off against the aim of 5 %) and 0.957 / 1.044 (ff); model_error_pct 6.00 % (tt) and 11.91 %
+       (ff); ss no value (R20). On the earlier pump (``python3 benches/loop.py --corner C --jobs 2``,
+       doc/design-notes.md "Model agreement: the pump's up and down currents") 13.32 % (tt) and
+       21.57 % (ff).
    * - R30
      - Records disagreed, with stale results and no pending rows for CI time and the datasheet.
      - medium
@@ -421,7 +449,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        quote the same run; pending has a row for the datasheet, and one for CI time while it misses its aim.
      - ``python3 doc/results.py --spec build/signoff/meetrix/spec --run ... --write README.md``
        after ``.ci/run``; pytest ``tests/test_results.py``.
-     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of b8af783.
+     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of 14a247d.
    * - R31
      - CI took 87-99 minutes, the loop bench searching band, trim-0 lock and trim on transistors
        before its run.
@@ -433,9 +461,28 @@ margin or a recovery path; *low*, a figure's method or the run time.
        sums them.
      - pytest ``tests/test_presets.py`` (a netlist copy with one fin changed is refused);
        ``.ci/run``.
-     - Met in the ``.ci/run`` of b8af783, with a caveat: 42 min 32 s on 8 cores (aim 60), the
-       benches 223.4 core-minutes (aim 240), a corner's bench at most 20.5 minutes (the loop at tt;
-       aim 25): loop 19.4-20.5, supply 10.9-13.8, model 6.9-16.8, pfdcp 10.1-10.5, band 6.7-8.0 a
-       corner and temperature. The pfdcp bench's nominal run stops after about 10 minutes (R11);
-       with its seeds run it took 25 minutes and about 25 more core-minutes a corner (the
-       ``.ci/run`` of bd43655: 51 min 39 s, 305.3 core-minutes).
+     - Not met in the ``.ci/run`` of 14a247d: 90 min 30 s on 8 cores (aim 60), the benches 499.0
+       core-minutes (aim 240); the loop 22.4-23.7 minutes a corner (aim 25) and the pfdcp bench
+       58.8-59.7, now that it measures every seed (R35; ``signoff/pending`` ci_time, pfdcp_run_time).
+   * - R35
+     - Two benches missed 25 minutes a corner, and bracketing every seed on the first stage would
+       take about 510 core-minutes.
+     - low
+     - The pfdcp bench's per-seed terms from small decks without the ring (the detector deck, bb's
+       threshold, stage 1 alone), the seeds spread over its ngspice runs; the loop bench's fit beside
+       its transistor run.
+     - ``.ci/run`` prints each bench's wall time and core-minutes a corner.
+     - Not met (the ``.ci/run`` of 14a247d): the pfdcp bench 58.8-59.7 minutes and 65.5-67.8
+       core-minutes a corner with two ngspice runs beside the other benches; each seed's detector deck
+       takes 19-27 cycles at the 2 ps step (``signoff/pending`` pfdcp_run_time).
+   * - R36
+     - Equal-delay true and complement drive breaks before it makes: a pair whose 50 % points
+       coincide has both switches off at the crossing.
+     - high
+     - Each pair's crossing set on purpose by the pump's own inverters (R24): the up pair's gates
+       cross low, the down pair's high.
+     - The null deck at tt, ss and ff, wire = 2, saving su and sd: the time both switches of a pair
+       are off at each edge, su's and sd's moves; pulse pairs of 25 and 65 ps.
+     - Met (``python3 benches/dev/pump_null_tb.py --corner C``): both switches of a pair off
+       together for 0.00 ps at every edge at tt, ss and ff; su moves up to 10 mV and sd up to 50 mV;
+       the pump's part of the null within 2 ps; pulse pairs 1.002-1.107.

@@ -76,16 +76,20 @@ k·T. The N-th rising edge is replaced by ref_p's rising edge during the select 
   ps at tt, 18.5 / 37.1 ps at ff with wire = 2).
 - capture (window bench, wire = 2, loop open): every point from -40 to +40 ps keeps N edges a
   cycle at N = 10 and 20 at tt, ss and ff; a reference earlier than the slot's open-before margin
-  (53.7-61.5 ps at N = 20) is injected at the open, and with the loop open the +40 ps point at
-  N = 20 does not hold its error (doc/design-notes.md, "Select slot timed by the line: attempt 3").
+  (50.6-62.2 ps at zero error at N = 20) is injected at the open; at the +40 ps point at N = 20
+  the injected edge's return cuts fb_p's high pulse to under 50 ps and the PFD reads the error
+  3.7-12.6 ps long (doc/design-notes.md, "Window bench: the +40 ps point at N = 20 and the net pulse
+  at ss"). At ss the loop's 40 ps early step makes the slot open a second time, in part (the
+  arming latch disarms after fb_p's early fall; "Loop at ss: a partial second open at the early
+  step stops the bench").
 
 ## Block ports and budgets
 
 | block | ports | notes |
 |---|---|---|
 | bias | vdd vss ref en step nb_cp nb_reg vc_preset | nb_cp, nb_reg: gate voltages of diode-connected nmos_lvt mirrors (the pump and regulator mirror them); vc_preset 0.44 V, 0.47 V with step, ±10 mV over corners; ≤ 40 µA |
-| pfd | vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n t1p t1n en_inj wide band0..band4 trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol; band0..4 switch the reference path's copy of the bank; wide (vdd level, from the logic) doubles the arbiters' window |
-| pump | vdd vss vctrl up upb dn dnb nb_cp en gain0..gain2 | Icp = Iunit × (0.6 + code/7), up sources into vctrl |
+| pfd | vdd vss vreg ref_in tc clk_int fbdiv fb_p fb_n pre_p pre_n t1p t1n en_inj wide band0..band4 trim0..trim6 ref_p ref_n sel_p sel_n up upb dn dnb bb early late ref_ok | see the timing protocol; band0..4 switch the reference path's copy of the bank; wide (vdd level, from the logic) doubles the arbiters' window; up and upb (dn and dnb) are complements of equal delay from the flop's own q_b (an inverter after a pass gate against two inverters), and carry only the pump's pins |
+| pump | vdd vss vctrl up upb dn dnb nb_cp en gain0..gain2 | Icp = Iunit × (0.6 + code/7), up sources into vctrl; each pin drives one 6-fin inverter whose output is a switch gate (the up pair's gates cross low, the down pair's high: each pair makes before it breaks); a matching amplifier compares the off branch (dump) with vctrl and sets the up cells' gate, so the match is set on the main cells |
 | loop_filter | vdd vss vctrl vc_preset preset | C_lf, preset switch |
 | regulator | vdd vss vctrl vreg nb_reg en | vreg follows vctrl; PMOS pass device carries the line current |
 | ring | vreg vss ref_p ref_n sel_p sel_n band0..band4 rst out_p out_n fb_p fb_n pre_p pre_n t1p t1n | band code 0 = fastest; pre_p/pre_n are stage 3's outputs (pre_p rises one stage before fb_p); t1p/t1n are inverter taps of stage 1's outputs for the select slot |

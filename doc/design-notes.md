@@ -1907,6 +1907,12 @@ Run times and the runs they come from, moved here from the sign-off configuratio
   26.8-35.2), supply 10.9-13.8, model 6.9-16.8, pfdcp 10.1-10.5 (its nominal run stops at every
   corner), band 6.7-8.0 a corner and temperature, logic 0.2; the benches 223.4 core-minutes. Its
   figures equal those of the sign-off run of 504bf5b bench by bench.
+- `.ci/run` of 14a247d on a fresh clone, the machine to itself: 90 min 30 s, SIGNOFF FAIL; pytest 494
+  (one expected failure); spec checks 67.5 minutes, faults 22.5 (one of three caught: the model bench stopped at ss on the patched copies of the two model faults); loop 22.4-23.7
+  minutes a corner (core 36.2-47.9), pfdcp 58.8-59.7 (core 65.5-67.8; it now measures every seed),
+  model 18.2-26.0, supply (core 22.8-29.6), band (core 6.2-8.9 a corner and temperature), logic 0.2;
+  the benches 499.0 core-minutes. Its loop, model and band figures equal those of the sign-off run
+  of the same tree (`make signoff`, stopped after those benches) bench by bench.
 
 ## The model against the transistors
 
@@ -2250,8 +2256,96 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   long and its peak falls short of vreg, until it is a runt near 45 ps. This is the line's own
   shape at a reference 40 ps early at N = 20, not a slot failure (the slot's margins at every point
   hold at least T/16); the row stays open after these three attempts (signoff/pending review_R1_window).
-- Runs: the window bench at N = 20 at tt, ss and ff (the figures above); the slot development deck
-  points named above.
+- The window bench on the design as it stands (the pump's new drive, the 20-fin restorers, the
+  doubled disarm; transistors, schematic, wire = 2, loop open, pump off, trim 0):
+
+  | corner, N | band | errors reached (ps) | edges, runts | worst net minus error (ps) | margins at 0 (ps) | T/16 (ps) | wall / core (min) |
+  |---|---|---|---|---|---|---|---|
+  | tt, 20 | 5 | -41.0 ... +37.5 | 20 each cycle, 0 | +4.18 (+40 ps point; others +0.55 ... +0.96) | 19.1 / 57.8 / 39.7 / 36.1 | 12.5 | 16.1 / 15.9 |
+  | ss, 20 | 2 | -40.4 ... +39.9 | 20 each cycle, 0 | +3.66 (+40 ps point; others +0.25 ... +1.03) | 23.8 / 50.6 / 45.9 / 28.4 | 12.5 | 15.4 / 14.9 |
+  | ff, 20 | 10 | -41.2 ... +37.6 | 20 each cycle, 1 runt (+40 ps) | +12.63 (+40 ps point; others +0.80 ... +1.40) | 17.0 / 62.2 / 35.0 / 41.7 | 12.5 | 16.9 / 16.7 |
+  | tt, 10 | 18 | -40.5 ... +40.6 | 10 each cycle, 0 | within 1.13 | 29.3 / 139.8 / 54.0 / 111.1 | 25.0 | 13.3 / 14.3 |
+  | ss, 10 | 12 | -40.2 ... +40.0 | 10 each cycle, 0 | within 0.61 | 31.4 / 136.8 / 56.2 / 110.1 | 25.0 | 12.7 / 13.4 |
+  | ff, 10 | 30 | -40.8 ... +40.8 | 10 each cycle, 0 | within 1.44 | 26.9 / 143.2 / 51.3 / 113.1 | 25.0 | 13.7 / 14.6 |
+
+  At N = 10 every corner meets the three criteria from -40 to +40 ps; at N = 20 every point but
+  +40 ps does. At ss, N = 20 the bench runs on band 2, the presets' new code (the heavier loads
+  moved the line), where open-before at zero error is 50.6 ps (53.7 ps on band 3 before).
+- Runs: `python3 benches/window.py --corner C --n N --targets=-40,-20,0,20,40` for C in tt, ss,
+  ff and N in 20, 10 (two ngspice runs each, three benches side by side); the slot development
+  deck's points named above.
+
+### Loop at ss: a partial second open at the early step stops the bench
+- What: in the sign-off run of the pump's new drive and match (`make signoff`; the loop bench alone
+  repeats it: `python3 benches/loop.py --corner ss`) the loop bench at ss stopped after its
+  transistor run: "no sel_n falling edge within 50.0 ps of 1.023031e-07 s". The settling run
+  locked in 22 cycles; no figure of the transistor run was printed, so spe_locked, lock, ref_spur
+  and model_agreement have no value at ss.
+- Cause, as read from the run's record: at the 40 ps early step (reference edge 25, 102 ns) the
+  reference came 44.7 ps before fb_p's rise; the slot opened 7.7 ps before the reference and
+  closed 82.4 ps after it, fb_p fell again at +90.5 ps (the injected edge's return, 46 ps after
+  its rise) and sel_p rose a second time above half its swing at +125.2 ps, falling at +142.9 ps,
+  while sel_n stayed high: a partial second open, with both mux inputs enabled for about 18 ps
+  (s1p's edge at +118.9 ps came before it and was not moved). The arming latch, clocked by stage 3,
+  had not disarmed the slot by then (the window bench's +40 ps point shows its wq falling 8 ps
+  after fb_p at ss). The bench's slot measure pairs every sel_p rise with a sel_n fall and
+  stops on one without. The step came on a level of +2.6 ps (the trim now sets the lock on the
+  arbiter's threshold, +2.57 ps at ss in the presets' run), so the early error at the mux was
+  larger than the step.
+- Fix: none yet. The disarm must land a stage earlier than fb_p's early fall (a latch clocked
+  from stage 2, or the close itself clearing the arming), or the open condition must not hold a
+  second time while s1p is low; a bench that reads a lone sel_p edge as a glitch rather than
+  stopping is the measure's part. Listed in signoff/pending (meetrix:spec:spe_locked and the rows
+  after it).
+
+### Loop at tt and ff: close-before under T/16 in the early step's cycle
+- What: the same run: close-before 8.51 ps (tt) and 8.67 ps (ff) in the early step's cycle against
+  T/16 = 12.5 ps (36.1-37.2 ps in the other cycles at tt); every other margin in every cycle at
+  least T/16, locked = 1, both steps' first corrections of the right sign.
+- Cause: as at the window bench's +40 ps point: the step came on a level of +2.8 ps (tt) and the
+  detector read +44.6 ps; the injected edge's return shortens the line's last high pulse, so the
+  slot's close (after fb_p's own rise) comes close to fb_p's early fall. Before the pump was
+  mended the level was negative (the untrimmed null near -20 ps at the trim's end code) and the
+  early step's error smaller.
+- Fix: none yet (signoff/pending review_R2_close_before).
+
+### pfdcp bench on the mended pump: seed 3 at ff not bracketed
+- What: in the `.ci/run` of 14a247d (`python3 benches/pfdcp.py --corner C`, two ngspice runs, beside
+  the other benches) every seed is bracketed at tt and ss, but at ff seed 3 fails: "the charge is
+  not monotonic: negative at 11.24 ps, positive at 9.60 ps"; the bench then gives no figure at ff.
+  Over the 20 seeds: spe_untrim_ps 17.59 (tt) and 17.58 ps (ss), seed 3 both times (its pump null
+  +18.10 ps at tt, with side slopes of 15.3 and 57.1 uA); spe_trim_ps 32.67 and 37.37 ps, because
+  the trim runs to its end code +63 at every seed (bb is read as 0 where the logic samples it: R37);
+  bb's threshold spreads 2.78 / 2.95 ps from the nominal; the mux term at most 0.77 / 1.29 ps. At
+  ff the other 19 seeds give 26.67 ps after trim and 10.87 ps untrimmed (seed 20). Run time 58.8 /
+  59.7 / 59.7 minutes a corner, 65.5-67.8 core-minutes.
+- Cause: not isolated. At tt seed 3's charge curve has one side's slope about a quarter of the
+  nominal (15.3 uA), where two cycles about 1.6 ps apart differ by little more than a cycle's
+  repeatability (about 0.05 fC, "pfdcp bench: rebuilt from small decks"); that ff's failure comes
+  from the same is a reading, not checked.
+- Fix: none yet; the bench fails the seed as it should.
+
+### Faults: the model bench stops on the two patched copies
+- What: the `.ci/run` of 14a247d ended SIGNOFF FAIL: the faults pump_base_cells_short and
+  loop_filter_half_capacitor were not caught ("no item of spec:loop_bandwidth went from pass to
+  fail"). On both patched copies the model bench stopped at ss ("model bench: held run: 0 rising
+  edges of v(xdut.xpfd.g_fb) at r2"), so the row read as an error; at tt the pump fault's copy gave
+  bw_mhz 6.76-7.24 MHz, under the 8 MHz limit.
+- Cause, as far as read: the model bench's held pulse runs (the pump's up and down currents, R29)
+  start from the preset row when its digest is current and otherwise from the band table at trim
+  0; on a patched netlist the digest differs, and at ss that start puts fb's edge outside the held
+  run's window. Not checked further.
+- Fix: none yet; the model bench must give its figures on a netlist off its presets (pending rows
+  under meetrix:faults). No CI has been run since.
+
+### Presets for the pump's new drive and match
+- `make presets` (each corner with two ngspice runs, side by side, 11.9 / 15.8 / 16.0 minutes):
+  tt band 5, trim +14, lock 439.82 mV, lock error +2.25 ps, untrimmed 0.82 ps; ss band 2 (was 3:
+  the heavier restorers and latch moved the line about 40 ps at N = 20), trim +19, lock 433.13 mV,
+  lock error +2.57 ps, untrimmed 0.85 ps; ff band 10, trim +12, lock 441.92 mV, lock error
+  +1.52 ps, untrimmed 1.02 ps. With the pump's own null within 2 ps the trim-0 lock sits within
+  about 2.3 ps of zero at every corner (it was 16-22 ps); the trim then moves the lock onto the
+  arbiter's threshold (+1.5 to +2.6 ps, the presets' held runs).
 
 ## Mismatch bench from small decks (R27, R35)
 
