@@ -4,7 +4,7 @@ Design review table
 The findings of the plan's design review (R1 to R12), of the review of the first transistor loop (R13
 to R19) and the five cases of the second review of the plan (C1 to C5): for each, the failing case
 in short, its severity, the fix or the reason for none, the test or run that covers it, and its
-latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31, R35, R36). Results
+latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31, R35 to R37). Results
 are from transistors (schematic, pre-layout) unless the row says model or RTL. Rows that name
 the ``.ci/run`` of 14a247d quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
 wire load); a row that names no run there quotes the earlier run it names, at wire = 1. Every run
@@ -486,3 +486,10 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Met (``python3 benches/dev/pump_null_tb.py --corner C``): both switches of a pair off
        together for 0.00 ps at every edge at tt, ss and ff; su moves up to 10 mV and sd up to 50 mV;
        the pump's part of the null within 2 ps; pulse pairs 1.002-1.107.
+   * - R37
+     - The pfd clears bb, early and late before the logic samples them.
+     - high
+     - Not fixed (a holding latch).
+     - pfdcp bench.
+     - The trim reaches +63, cal_fail at every start; spe and spur fail there; lol blind to phase
+       error.

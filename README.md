@@ -73,7 +73,7 @@ in lock from the preset row, a 40 ps late and a 40 ps early reference step; marg
 open-before / close-after / close-before, the worst of every cycle through both steps, half a
 stage 12.5 ps, and 40 ps + T/16 = 52.5 ps for open-before):
 
-| corner | preset: band, trim, lock vctrl | untrimmed error | transistor run | margins (ps) | settling run | model_error_pct | wall / core minutes |
+| corner | preset: band, trim (the presets' held-vctrl search on bb, not the logic's trim), lock vctrl | untrimmed error | transistor run | margins (ps) | settling run | model_error_pct | wall / core minutes |
 |---|---|---|---|---|---|---|---|
 | tt | 5, +14, 439.82 mV | 0.82 ps | locked through both steps (first corrections +9.78 / -19.48 ps); spe 2.68 ps, spur -32.88 dBc, 0.864 mW | 19.3 / 57.2 / 39.0 / **8.5** | locked, 17 cycles | 6.00 | 23.7 / 38.1 |
 | ss | 2, +19, 433.13 mV | 0.85 ps | **stopped at the early step** (a partial second open of the slot; no figures) | not measured | locked, 22 cycles | no value | 22.4 / 36.2 |
@@ -83,14 +83,18 @@ The pump's switch drive and match are mended (`doc/design-notes.md`, "Pump null"
 its own null is -0.62 / -1.53 / -0.45 ps at tt / ss / ff (the null deck,
 `python3 benches/dev/pump_null_tb.py`), its worst up/down ratio over the 20 seeds +1.71 / +3.10 /
 -2.40 % (`python3 benches/dev/pump_match_tb.py`), and the loop's untrimmed error is now about 1 ps
-at every corner (22.19 / 17.48 / 16.07 ps before). The trim then moves the lock onto the arbiter's
-threshold (+1.5 to +2.6 ps). At tt and ff the loop locks through both steps and spe, the spur and
-the model's agreement are met; close-before falls under T/16 (8.5 and 8.7 ps against 12.5 ps) in
-the early step's cycle, which comes on a level of +1.1 to +2.8 ps. At ss the loop bench stopped at
-the early step: the select line sel_p rose a second time after the slot had closed, with sel_n
-high (a partial second open), and the bench's slot measure stopped on it (`doc/design-notes.md`,
-"Loop at ss: a partial second open at the early step stops the bench"), so the loop's rows have
-no value at ss.
+at every corner (22.19 / 17.48 / 16.07 ps before). The preset trim then moves the lock onto the
+arbiter's threshold (+1.5 to +2.6 ps). At tt and ff the loop locks through both steps and spe, the
+spur and the model's agreement are met, with the preset trim codes from the presets' held-vctrl
+runs; the logic's trim does not reach them while the pfd clears bb before the logic samples it: it
+runs to its end code +63 and sets cal_fail, and at that code the static phase error after trim and
+the spur fail at every corner (the end code moves the lock by the trim's whole reach, at least
+12.9 ps at wire = 2 by the trim bench, `make trim`; `signoff/pending` pfd_held_decisions).
+Close-before falls under T/16 (8.5 and 8.7 ps against 12.5 ps) in the early step's cycle, which
+comes on a level of +1.1 to +2.8 ps. At ss the loop bench stopped at the early step: the select
+line sel_p rose a second time after the slot had closed, with sel_n high (a partial second open),
+and the bench's slot measure stopped on it (`doc/design-notes.md`, "Loop at ss: a partial second
+open at the early step stops the bench"), so the loop's rows have no value at ss.
 
 The window bench (loop open, targets -40 ... +40 ps, wire = 2; `python3 benches/window.py --corner
 C --n N --targets=-40,-20,0,20,40`, on this design) keeps N edges a cycle at every point with the

@@ -2347,6 +2347,27 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   about 2.3 ps of zero at every corner (it was 16-22 ps); the trim then moves the lock onto the
   arbiter's threshold (+1.5 to +2.6 ps, the presets' held runs).
 
+### The trim, lock and loss of lock with the pfd as drawn (R37)
+- What: the README and `signoff/pending` gave spe_locked and ref_spur as met at tt and ff, and
+  `rtl/README.md` said only that the pfd must hold bb, early and late. On the chip the logic reads
+  all three as 0: the trim steps up in every 32-cycle window to its end code +63, sets cal_fail at
+  every start and leaves `wide` high; at that code the static phase error after trim and the spur
+  fail at every corner, because the end code moves the lock by the trim's whole reach (at least
+  12.9 ps at wire = 2, the trim bench); lock rests on the fbdiv count alone, and lol sees no phase
+  error in lock (only ref_ok low sets it).
+- Cause: the pfd clears its decisions when fbdiv rises, 0.30 ns after the reference at tt, and the
+  logic samples them at ref_clk's falling edge, 2.0 ns after it. Two benches did not show it: the
+  presets take the trim from a sign search on bb in held-vctrl runs, not from the logic, and the
+  loop bench starts from those presets; the logic bench's edge model holds each decision until the
+  next one, so its trim converges.
+- Fix: none in the circuit yet (the holding latch, `signoff/pending` pfd_held_decisions). The
+  README's loop paragraph and table, `rtl/README.md` and `signoff/pending` now state these
+  consequences, and write spe_locked and ref_spur as failing with the code the logic reaches.
+- Runs: the pfdcp bench (`python3 benches/pfdcp.py --corner C`, in the `.ci/run` of 14a247d) reads
+  bb as 0 where the logic samples it, and its trim ends at +63 with cal_fail in every seed at tt and
+  ss; the trim bench (`make trim CORNER=c WIRE=2`, through `make margins`) gives the reach. The
+  whole loop on transistors at the end code is not run by a bench of the project.
+
 ## Mismatch bench from small decks (R27, R35)
 
 ### pfdcp bench: rebuilt from small decks
