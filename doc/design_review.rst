@@ -6,7 +6,7 @@ to R19) and the five cases of the second review of the plan (C1 to C5): for each
 in short, its severity, the fix or the reason for none, the test or run that covers it, and its
 latest result; then the wire study (W1 to W5) and the review of the corners (R20 to R31, R35 to R37). Results
 are from transistors (schematic, pre-layout) unless the row says model or RTL. Rows that name
-the ``.ci/run`` of 14a247d quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
+the ``.ci/run`` of 592fcc8 quote that sign-off run, at wire = 2 (every stated wire load doubled, the sign-off's
 wire load); a row that names no run there quotes the earlier run it names, at wire = 1. Every run
 named here is a make target or bench command of the project. A result that is not met, or a run
 that has not been made, is also a row of ``signoff/pending``.
@@ -47,7 +47,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Four margins (open after / before, close after / before), each at least half a stage delay.
      - Loop bench (``make loop``; ``python3 benches/loop.py --corner ss|ff``) prints the four
        margins at N = 20; the window bench prints them per point at N = 10 and 20.
-     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of 14a247d,
+     - Loop bench, N = 20, worst of every cycle through both steps (the ``.ci/run`` of 592fcc8,
        open-after / open-before / close-after / close-before): tt 19.3 / 57.2 / 39.0 / 8.5 ps, ff
        17.1 / 61.6 / 34.6 / 8.7 ps, close-before under T/16 in the early step's cycle only
        (``signoff/pending`` review_R2_close_before); ss not measured: the bench stopped at the early
@@ -61,7 +61,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Bandwidth from the exact H(z) with the regulator's lag (model/zdomain.py).
      - pytest (tests/test_model_zdomain.py: beta 0.2, 0.35, 0.55 give 8.9, 17.4, 33.6 MHz, and a
        case with lag); model bench ``bw_mhz`` at N = 10 ... 20, every corner.
-     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of 14a247d):
+     - pytest passes. Model bench (model fitted to transistor block runs, the ``.ci/run`` of 592fcc8):
        bw_mhz 10.53-12.10 (tt), 10.14-11.21 (ss), 10.97-11.81 (ff) over N = 10 ... 20.
    * - R4
      - Peaking measured on the tracking loop alone reads 0 dB where the output peaks 1.16 dB.
@@ -69,7 +69,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - peaking_db from reference phase to the output edges' time deviation, every N.
      - pytest (tests/test_model_zdomain.py, tests/test_measure_spectrum.py: beta 0.35, N = 20 about
        1.16 dB); model bench ``peaking_db``.
-     - pytest passes. Model bench (the ``.ci/run`` of 14a247d): peaking_db 0.942 (tt), 0.907 (ss),
+     - pytest passes. Model bench (the ``.ci/run`` of 592fcc8): peaking_db 0.942 (tt), 0.907 (ss),
        0.976 (ff).
    * - R5
      - Model agreement normalised by the step let a model with half the true beta pass.
@@ -78,7 +78,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest (tests/test_measure_loop.py: beta 0.35 against 0.175 over 20%, against 0.33 under,
        both orders; garbled input fails); loop bench ``model_error_pct`` against the transistor
        steps.
-     - pytest passes. Loop bench (the ``.ci/run`` of 14a247d), scored as R28 sets out, with the
+     - pytest passes. Loop bench (the ``.ci/run`` of 592fcc8), scored as R28 sets out, with the
        model's up and down pump currents (R29): tt 6.00 %, ff 11.91 % (met); ss no value (the bench
        stopped at the early step, R20; ``signoff/pending`` meetrix:spec:model_agreement).
    * - R6
@@ -136,7 +136,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Mux in the mismatch seeds; the trim a signed 7-bit delay in the PFD's reference input.
      - pfdcp bench (``make pfdcp``; 20 fixed mismatch seeds, three corners).
-     - Not met (the ``.ci/run`` of 14a247d): the pfdcp bench, rebuilt from small decks (R27), measures
+     - Not met (the ``.ci/run`` of 592fcc8): the pfdcp bench, rebuilt from small decks (R27), measures
        every seed; spe_trim_ps 32.67 / 37.37 ps, spe_untrim_ps 17.59 / 17.58 ps at tt / ss, worst of 20
        seeds, no value at ff (seed 3 not bracketed, R27): the trim runs to its end code because bb is cleared before the logic reads it (R37;
        ``signoff/pending`` meetrix:spec:spe_mismatch); the mux term is at most 0.77 ps (tt) and 1.29 ps (ss).
@@ -145,8 +145,8 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - low
      - Supply in windows, pfdcp by bisection, loop by held runs then a closed run.
      - Each bench prints its wall time; ``.ci/run`` prints each bench's wall time and its own.
-     - See R31: the ``.ci/run`` of 14a247d took 90 min 30 s on 8 cores and ended SIGNOFF FAIL (two
-       faults not caught), the benches 499.0 core-minutes.
+     - See R31: the ``.ci/run`` of 592fcc8 took 82 min 39 s on 8 cores and ended SIGNOFF OPEN (two
+       faults not caught, both on ``signoff/pending``), the benches 454.5 core-minutes.
    * - R13
      - The slot's close waited on the last stage, so an early reference step lost fb_p's pulse.
      - high
@@ -154,7 +154,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        the C-element is gone.
      - Loop bench: 40 ps late step, then 40 ps early step, at least ten cycles after each; window
        bench on the early side.
-     - Met at tt and ff (loop bench, the ``.ci/run`` of 14a247d): every cycle keeps 20 edges through
+     - Met at tt and ff (loop bench, the ``.ci/run`` of 592fcc8): every cycle keeps 20 edges through
        both steps, open-before at least 57.2 ps in every cycle, the early errors (42.6 ps at tt,
        42.4 ps at ff) taken whole: first corrections -19.48 and -24.01 ps, the late step's +9.78 and
        +11.55 ps. Not measured at ss: the bench stopped at the early step (R20).
@@ -179,7 +179,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot opens a tap and a driver delay on vreg after fb_p's fall, after stage 1's exit; a
        share of the band bank on the select lines moves it later at N = 10 (R20).
      - Loop bench margins at N = 20 every corner; window bench margins at N = 10 and 20.
-     - Loop bench, N = 20 (the ``.ci/run`` of 14a247d): open-after 19.3 ps (tt), 17.1 ps (ff), the
+     - Loop bench, N = 20 (the ``.ci/run`` of 592fcc8): open-after 19.3 ps (tt), 17.1 ps (ff), the
        worst of every cycle (ss not measured, R20). Window bench at zero error, wire = 2: open-after
        19.1 / 29.3 ps (tt, N = 20 / 10), 23.8 / 31.4 (ss), 17.0 / 26.9 (ff) against T/16 12.5 / 25 ps.
    * - R17
@@ -188,7 +188,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The logic's waits from the benches' measured settling; kv counts sized to need.
      - Model bench ``lock_us`` (the logic's own cold start around the fitted model) at every
        corner.
-     - Model bench (the ``.ci/run`` of 14a247d): lock_us 3.530 at tt and ff, 3.526 at ss, with waits of 160
+     - Model bench (the ``.ci/run`` of 592fcc8): lock_us 3.530 at tt and ff, 3.526 at ss, with waits of 160
        cycles for vc_preset and 80 for the kv step.
    * - R18
      - The two mux inputs had unequal edges, so the static error moved with the band.
@@ -205,7 +205,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Two runs: a transistor run started in lock (held runs, codes found at the corner, two steps)
        and a settling run with the ring and counter behavioural, fitted at the corner.
      - Loop bench at every corner; ``make settle`` (the whole transistor settling run at tt).
-     - Loop bench in the two-run form (the ``.ci/run`` of 14a247d): 23.7 (tt), 22.4 (ss, stopped at the early step), 23.7 (ff) minutes. The settling run
+     - Loop bench in the two-run form (the ``.ci/run`` of 592fcc8): 21.7 (tt), 21.5 (ss, stopped at the early step), 20.4 (ff) minutes. The settling run
        locks at tt (17 cycles), ss (22) and ff (13). ``make settle`` has
        not been run with these blocks (``signoff/pending`` review_R19_settle).
    * - C1
@@ -251,7 +251,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - The slot timed by the line (R20): its delay follows the line's stage delay at every corner
        and wire load, with no gate on vdd in its timing.
      - Loop bench at tt, ss and ff, wire = 2 (the sign-off's wire); window bench.
-     - Met at tt and ff with the slot timed by the line (the ``.ci/run`` of 14a247d): open-before 57.2 /
+     - Met at tt and ff with the slot timed by the line (the ``.ci/run`` of 592fcc8): open-before 57.2 /
        61.6 ps, locked; at ss the loop bench stopped at the early step (R20). The window bench's
        open-before at zero error, ss, N = 20 (band 2): 50.6 ps.
    * - W2
@@ -259,7 +259,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - The pump's switch drive mended (R24): its own null is within 2 ps at every corner.
      - ``make margins`` (loop bench at wire = 2).
-     - Met at tt and ff (the ``.ci/run`` of 14a247d): untrimmed 0.82 / 1.02 ps (the presets' held runs),
+     - Met at tt and ff (the ``.ci/run`` of 592fcc8): untrimmed 0.82 / 1.02 ps (the presets' held runs),
        trim +14 / +12, spe_ps 2.68 / 1.70 ps, spur_dbc -32.88 / -35.39 dBc; ss untrimmed 0.85 ps,
        trim +19, the loop bench's figures not measured (R20).
    * - W3
@@ -301,7 +301,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        exit at N = 20 and closes after the later of s1p's fall and fb_p's own rise.
      - Loop bench at tt, ss and ff, wire = 2 (per-cycle margins through both steps); window bench
        at tt, ss and ff, N = 10 and 20.
-     - Met at tt and ff (the ``.ci/run`` of 14a247d): open-before at least 57.2 / 61.6 ps in every
+     - Met at tt and ff (the ``.ci/run`` of 592fcc8): open-before at least 57.2 / 61.6 ps in every
        cycle, locked. Not met at ss: at the early step sel_p rose a second time 43 ps after the slot
        had closed, with sel_n high (a partial second open; the arming latch disarms after fb_p's
        early fall), and the loop bench's slot measure stopped the bench (doc/design-notes.md, "Loop
@@ -316,7 +316,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        through ``benches/loop.py``); sel_p and sel_n from one driver stage of equal depth (R20).
      - pytest ``tests/test_loop_slot_cycles.py``; loop bench at every corner.
      - Done: sel_p and sel_n come from one complex gate each at equal depth, with a cross-coupled
-       pair between them; both are read in the loop and window benches (the ``.ci/run`` of 14a247d,
+       pair between them; both are read in the loop and window benches (the ``.ci/run`` of 592fcc8,
        R2).
    * - R22
      - Mending only the open moves the ss failure to the close.
@@ -327,7 +327,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        close edge through its larger device. The loop bench prints the four margins in every cycle
        through both steps.
      - Loop bench at every corner (the "# cycle" lines of its log).
-     - Not met (the ``.ci/run`` of 14a247d): close-after 39.0 / 34.6 ps and close-before 8.5 / 8.7 ps at
+     - Not met (the ``.ci/run`` of 592fcc8): close-after 39.0 / 34.6 ps and close-before 8.5 / 8.7 ps at
        tt / ff, the worst of every cycle through both steps, close-before under T/16 in the early
        step's cycle (``signoff/pending`` review_R2_close_before); ss not measured (R20).
    * - R23
@@ -336,7 +336,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Per-cycle margins through both steps in the loop bench; band codes for ss and ff in the
        window bench.
      - Loop bench at tt, ss, ff; ``make window`` at tt, ss, ff.
-     - Loop bench at tt and ff (the ``.ci/run`` of 14a247d; ss stopped, R20): the four margins in every cycle (its
+     - Loop bench at tt and ff (the ``.ci/run`` of 592fcc8; ss stopped, R20): the four margins in every cycle (its
        log's "# cycle" lines), all above T/16 but close-before in the early step's cycle (R22). Window bench at tt, ss, ff, N = 10 and 20, wire = 2:
        see R1.
    * - R24
@@ -353,7 +353,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        (``python3 benches/dev/pump_tb.py --corner C --only tran``); loop ``spe_untrim_ps``.
      - Met: the pump's part of the null -0.62 / -1.53 / -0.45 ps at tt / ss / ff (the pfd's part
        -1.94 / -1.92 / -2.19 ps), both switches of a pair never off together at any edge, pulse
-       pairs 65 against 25 ps 1.002-1.107 of (t_up - t_dn) Icp. Loop bench (the ``.ci/run`` of 14a247d):
+       pairs 65 against 25 ps 1.002-1.107 of (t_up - t_dn) Icp. Loop bench (the ``.ci/run`` of 592fcc8):
        spe_untrim_ps 0.82 (tt), 0.85 (ss), 1.02 (ff) from the presets' held runs (22.19 / 17.48 /
        16.07 before).
    * - R25
@@ -367,7 +367,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - Met in the DC deck: worst I_up/I_dn - 1 +1.71 / +3.10 / -2.40 % at tt / ss / ff (budget
        +-5 %), dump - vctrl within -18.1 / +20.0 / -25.8 mV; the pump 78 devices, 598 fins and 0.5 pF
        (was 70, 320 and 1.1 pF), 32.9-61.6 uW at tt over the gain codes (was 22.9-51.6 uW). pfdcp
-       bench (the ``.ci/run`` of 14a247d): spe_untrim_ps 17.59 / 17.58 ps at tt / ss, worst of 20 seeds
+       bench (the ``.ci/run`` of 592fcc8): spe_untrim_ps 17.59 / 17.58 ps at tt / ss, worst of 20 seeds
        (seed 3 both times; 150.05 / 150.54 ps at tt / ff before, extrapolated); no value at ff (R27).
    * - R26
      - The trim only moves the lock onto the arbiter's threshold; the threshold spreads with
@@ -375,7 +375,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - high
      - Not fixed yet.
      - pfdcp bench ``spe_trim_ps`` at every corner.
-     - Not met (the ``.ci/run`` of 14a247d): bb's threshold spreads 2.78 ps (tt) and 2.95 ps (ss) from the nominal over the 20 seeds (pfdcp bench,
+     - Not met (the ``.ci/run`` of 592fcc8): bb's threshold spreads 2.78 ps (tt) and 2.95 ps (ss) from the nominal over the 20 seeds (pfdcp bench,
        bisection at bb's decision); the trim cannot move the lock onto it while bb is cleared before
        the logic reads it (R37; ``signoff/pending`` pfd_held_decisions, pfd_chop).
    * - R27
@@ -389,7 +389,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        logic's sign search reaches, stage 1 alone for the mux term.
      - pfdcp bench at every corner; pytest ``tests/test_measure_pfdcp.py`` (the search on curves
        with unequal slopes, both orders; a curve that never crosses fails).
-     - Every seed bracketed at tt and ss (the ``.ci/run`` of 14a247d); at ff seed 3's charge is not
+     - Every seed bracketed at tt and ss (the ``.ci/run`` of 592fcc8); at ff seed 3's charge is not
        monotonic (negative at +11.24 ps, positive at +9.60 ps), the seed fails and the bench gives no
        figure there. The figure is not met where it is measured (meetrix:spec:spe_mismatch, R26).
    * - R28
@@ -404,7 +404,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest ``tests/test_model_agreement.py``: the model's own two-step record, the model at half
        beta, a wrong-sign record, an unsettled cycle, both orders of the worse step, garbled input.
      - Met in pytest (model): 0 % with both steps compared, over 20 % at half beta. Loop bench
-       (the ``.ci/run`` of 14a247d): see R5.
+       (the ``.ci/run`` of 592fcc8): see R5.
    * - R29 (slot part)
      - The edge model's slot opened at a fixed 3/8 of a period (75 ps at 5 GHz) against 6-46 ps
        measured.
@@ -435,7 +435,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
      - pytest: the chord measure's known answers in both orders, a swapped pair, garbled input; a
        two-step record with unequal gains under 1 % with its own pair and over 20 % swapped; loop
        bench prints the model's beta for each direction beside the held runs' own (aim within 5 %).
-     - Met in pytest. Loop bench (the ``.ci/run`` of 14a247d, with the pump's new drive and
+     - Met in pytest. Loop bench (the ``.ci/run`` of 592fcc8, with the pump's new drive and
        match): the model's beta against the held runs' own, up / down, 0.947 / 1.026 (tt, up 5.3 %
        off against the aim of 5 %) and 0.957 / 1.044 (ff); model_error_pct 6.00 % (tt) and 11.91 %
        (ff); ss no value (R20). On the earlier pump (``python3 benches/loop.py --corner C --jobs 2``,
@@ -449,7 +449,7 @@ margin or a recovery path; *low*, a figure's method or the run time.
        quote the same run; pending has a row for the datasheet, and one for CI time while it misses its aim.
      - ``python3 doc/results.py --spec build/signoff/meetrix/spec --run ... --write README.md``
        after ``.ci/run``; pytest ``tests/test_results.py``.
-     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of 14a247d.
+     - The README's table, this table and ``signoff/pending`` quote the ``.ci/run`` of 592fcc8.
    * - R31
      - CI took 87-99 minutes, the loop bench searching band, trim-0 lock and trim on transistors
        before its run.
@@ -461,9 +461,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
        sums them.
      - pytest ``tests/test_presets.py`` (a netlist copy with one fin changed is refused);
        ``.ci/run``.
-     - Not met in the ``.ci/run`` of 14a247d: 90 min 30 s on 8 cores (aim 60), the benches 499.0
-       core-minutes (aim 240); the loop 22.4-23.7 minutes a corner (aim 25) and the pfdcp bench
-       58.8-59.7, now that it measures every seed (R35; ``signoff/pending`` ci_time, pfdcp_run_time).
+     - Not met in the ``.ci/run`` of 592fcc8: 82 min 39 s on 8 cores (aim 60), the benches 454.5
+       core-minutes (aim 240); the loop 20.4-21.7 minutes a corner (aim 25) and the pfdcp bench
+       53.2-53.6, now that it measures every seed (R35; ``signoff/pending`` ci_time, pfdcp_run_time).
    * - R35
      - Two benches missed 25 minutes a corner, and bracketing every seed on the first stage would
        take about 510 core-minutes.
@@ -472,9 +472,9 @@ margin or a recovery path; *low*, a figure's method or the run time.
        threshold, stage 1 alone), the seeds spread over its ngspice runs; the loop bench's fit beside
        its transistor run.
      - ``.ci/run`` prints each bench's wall time and core-minutes a corner.
-     - Not met (the ``.ci/run`` of 14a247d): the pfdcp bench 58.8-59.7 minutes and 65.5-67.8
-       core-minutes a corner with two ngspice runs beside the other benches; each seed's detector deck
-       takes 19-27 cycles at the 2 ps step (``signoff/pending`` pfdcp_run_time).
+     - Not met (the ``.ci/run`` of 592fcc8): the pfdcp bench 53.2-53.6 minutes and 59.4-61.0
+       core-minutes a corner with two ngspice runs beside the other benches; each seed's detector decks
+       take 16-30 cycles at the 2 ps step (``signoff/pending`` pfdcp_run_time).
    * - R36
      - Equal-delay true and complement drive breaks before it makes: a pair whose 50 % points
        coincide has both switches off at the crossing.

@@ -2336,7 +2336,12 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
   0; on a patched netlist the digest differs, and at ss that start puts fb's edge outside the held
   run's window. Not checked further.
 - Fix: none yet; the model bench must give its figures on a netlist off its presets (pending rows
-  under meetrix:faults). No CI has been run since.
+  under meetrix:faults).
+- The `.ci/run` of 592fcc8 (no bench changed) gave the same stop at ss on both copies; on the pump
+  fault's copy the model bench also stopped at ff, where its settling run found no operating point
+  ("timestep too small", node xhi.n_m0_g, in the settling run's log). Cause not checked. At tt
+  the pump copy gave 6.76-7.70 MHz (every value under 8 MHz) and the half-capacitor copy
+  25.55-32.51 MHz (every value over 25 MHz; ff 24.29-31.75 MHz).
 
 ### Presets for the pump's new drive and match
 - `make presets` (each corner with two ngspice runs, side by side, 11.9 / 15.8 / 16.0 minutes):
@@ -2363,7 +2368,7 @@ above. This attempt replaced the vdd-timed slot in `analog/pfd.sp` and is in the
 - Fix: none in the circuit yet (the holding latch, `signoff/pending` pfd_held_decisions). The
   README's loop paragraph and table, `rtl/README.md` and `signoff/pending` now state these
   consequences, and write spe_locked and ref_spur as failing with the code the logic reaches.
-- Runs: the pfdcp bench (`python3 benches/pfdcp.py --corner C`, in the `.ci/run` of 14a247d) reads
+- Runs: the pfdcp bench (`python3 benches/pfdcp.py --corner C`, in the `.ci/run` of 592fcc8) reads
   bb as 0 where the logic samples it, and its trim ends at +63 with cal_fail in every seed at tt and
   ss; the trim bench (`make trim CORNER=c WIRE=2`, through `make margins`) gives the reach. The
   whole loop on transistors at the end code is not run by a bench of the project.

@@ -48,10 +48,11 @@ the capture range, until at least the falling edge of ref_clk half a period late
 them there and again at the next rising edge.
 
 The pfd as drawn does not hold them: it clears them when fbdiv rises, about 0.3 ns after the
-reference (tt, N = 20), so the logic reads all three as 0. The trim then steps up in every window, runs to +63
-and sets cal_fail at every start, `wide` stays high, and lock and loss of lock see no phase error
-(lock rests on the fbdiv count alone). The logic bench's cases use a model (`model/edge.py`) that
-holds the decisions until the logic samples them (`signoff/pending` pfd_held_decisions).
+reference (tt, N = 20), so the logic reads all three as 0. The trim then steps up in every window,
+runs to +63 and sets cal_fail at every start, `wide` stays high, and lock and loss of lock see no
+phase error (lock rests on the fbdiv count alone). The logic bench's cases use a model
+(`model/edge.py`) that holds the decisions until the logic samples them (`signoff/pending`
+pfd_held_decisions).
 
 ## Sequence
 
